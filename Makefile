@@ -1,0 +1,57 @@
+# hushspur build and verification
+
+SHELL := /bin/bash
+PYTHON ?= python3
+RUN ?= build/run
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean
+
+all: test
+
+# a missing tool stops the build here
+tools:
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "error: no ihp-sg13g2 kit under $$PDK_ROOT"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" || { echo "error: numpy, matplotlib or pytest missing"; exit 1; }
+
+sizing: tools
+	$(PYTHON) sizing/sweep.py --out sizing --run $(RUN)/sizing
+
+pytest: tools
+	$(PYTHON) -m pytest -q tests
+
+# what CI runs: unit tests, then signoff whole on every configuration
+test: pytest signoff
+
+signoff: tools
+	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+# closed loop at typical, with the lock transient plot
+lock: tools
+	signoff sim signoff/hushspur.toml loop --corner $(CORNER)
+	$(PYTHON) benches/lock_plot.py build/signoff/hushspur.sim.loop/spec/loop/$(CORNER)/offsets.csv doc/lock_transient.png
+
+loop-behavioural: tools
+	mkdir -p $(RUN)/behavioural
+	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN)/behavioural/
+	cd $(RUN)/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.spice > run.log
+	$(PYTHON) benches/loop_behavioural.py $(RUN)/behavioural/loop_behavioural.txt
+
+vco pump: tools
+	signoff sim signoff/hushspur.toml $@ --corner $(CORNER)
+
+plots: tools
+	signoff sim signoff/hushspur.toml vco --corner tt
+	$(PYTHON) benches/vco_plot.py build/signoff/hushspur.sim.vco/spec/vco/tt/vco_tuning.csv doc/tuning_curves.png
+
+clean:
+	rm -rf build

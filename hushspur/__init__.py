@@ -1,0 +1,1 @@
+"""Measurement and ngspice helpers of the hushspur benches."""
