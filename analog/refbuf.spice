@@ -4,15 +4,15 @@
 
 * input stage
 * 3 fF input against the 100 fF route, so the pad driver sees the wire alone
-Xn1 mid ref_in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn1 mid ref_in vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * Wp 2x Wn for a centred trip point on slow input edges
-Xp1 mid ref_in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xp1 mid ref_in vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * output stage
 * fanout 4 from the input stage (sizing/gate_delay.csv), 30 ps edges into about 70 fF
-Xn2 ref mid vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+Xn2 ref mid vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 * Wp 2x Wn, equal rise and fall for the PFD
-Xp2 ref mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+Xp2 ref mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 
 * internal wire
 cwire_mid mid vss 2f

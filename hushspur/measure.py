@@ -76,6 +76,7 @@ def read_wrdata(path, columns, scale="time", single_scale=False):
             row = [_number(word) for word in words]
             if None in row:
                 if not rows and number == 1 and row.count(None) == width:
+                    _check_header(path, words, single_scale)
                     continue
                 raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()[:80]}")
             if not all(map(math.isfinite, row)):
@@ -95,6 +96,14 @@ def read_wrdata(path, columns, scale="time", single_scale=False):
     for index, name in enumerate(columns):
         result[name] = values[:, index].copy()
     return result
+
+
+def _check_header(path, words, single_scale):
+    scales = words[:1] if single_scale else words[0::2]
+    names = words[1:] if single_scale else words[1::2]
+    if len(set(scales)) != 1 or scales[0] in names:
+        raise ValueError(f"{path}: header {' '.join(words)} does not fit the "
+                         f"{'single-scale' if single_scale else 'paired'} layout")
 
 
 def _number(word):

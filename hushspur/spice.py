@@ -54,8 +54,9 @@ class NgspiceError(RuntimeError):
 class Environment:
     header: Path
     netlist: Path
-    work_dir: Path
+    workdir: Path
     corner: str
+    vdd: float
 
 
 def kit_root(kit=KIT):
@@ -113,7 +114,7 @@ def add_arguments(parser):
 
 
 def environment(args=None, root=ROOT):
-    """Header, netlist, work folder and corner, from signoff's variables or else from --corner and --run.
+    """Header, netlist, work folder, corner and supply, from signoff's variables or else from --corner and --run.
 
     args is a parsed namespace with corner and run, or a list of command-line words.
     A hand run gets its own header (with the coil model, as signoff's spice.include
@@ -128,26 +129,35 @@ def environment(args=None, root=ROOT):
         if len(given) != len(names):
             missing = ", ".join(name for name in names if name not in given)
             raise SetupError(f"signoff variables incomplete: {missing} not set")
-        if args.corner or args.run:
+        if getattr(args, "corner", None) or getattr(args, "run", None):
             raise ValueError("--corner and --run are for hand runs; signoff's variables are set")
+        corner = os.environ["SIGNOFF_CORNER"]
+        if os.environ.get("SIGNOFF_VDD"):
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        elif corner in CORNERS:
+            vdd = CORNERS[corner][1]
+        else:
+            raise SetupError(f"corner {corner} is not one of ours and SIGNOFF_VDD is not set")
         return Environment(
-            Path(os.environ["SIGNOFF_HEADER"]),
-            Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]),
-            os.environ["SIGNOFF_CORNER"],
+            Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+            Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+            Path(os.environ["SIGNOFF_DIR"]).resolve(),
+            corner,
+            vdd,
         )
 
-    if args.run is None:
+    run = getattr(args, "run", None)
+    if run is None:
         raise ValueError("a hand run needs --run FOLDER (signoff's variables are not set)")
-    corner = args.corner or "tt"
-    work_dir = prepare_run_dir(args.run)
+    corner = getattr(args, "corner", None) or "tt"
+    work_dir = prepare_run_dir(run)
     header = corner_header(corner)
     coil = Path(root, "analog", "vco_coil.spice")
     if coil.is_file():
         header += f".include {coil.resolve()}\n"
     (work_dir / "header.spice").write_text(header)
     (work_dir / "netlist.spice").write_text(leaf_netlist(root))
-    return Environment(work_dir / "header.spice", work_dir / "netlist.spice", work_dir, corner)
+    return Environment(work_dir / "header.spice", work_dir / "netlist.spice", work_dir, corner, CORNERS[corner][1])
 
 
 def prepare_run_dir(folder, kit=KIT):
@@ -155,7 +165,7 @@ def prepare_run_dir(folder, kit=KIT):
     source = kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
     if not source.is_file():
         raise KitError(f"kit {kit} has no {source}")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text = source.read_text().rstrip("\n")
     (folder / ".spiceinit").write_text(f"{text}\nset num_threads=1\n")

@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -23,7 +22,7 @@ GMID_WIDTH = 5.0
 GATE_LENGTH = 0.13
 GATE_WN = (0.5, 1.0, 2.0)
 FANOUTS = (1, 2, 4)
-PN_RATIOS = (1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
+PN_RATIOS = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
 DIFFUSION_UM = 0.34
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -163,8 +162,8 @@ def gate_cell(kind, name, output, input_a, wn, wp):
 
 
 def delay_deck(kind, wn, wp, fanout):
-    # Edge: pwl pulse, shaping inverter, driver gate; the driver carries the same load as the gate
-    # under test, so the measured input edge matches the output edge of a chain at this fanout.
+    # The driver carries the same load as the gate under test, so the input edge it gives is the
+    # edge of a long chain at this fanout. A shaping inverter sits between the pulse and the driver.
     lines = [f"{kind} delay wn {wn:g}u wp {wp:g}u fanout {fanout}",
              ".lib cornerMOSlv.lib mos_tt",
              f".temp {TEMP}",
@@ -182,11 +181,15 @@ def delay_deck(kind, wn, wp, fanout):
     half = VDD / 2
     lines += [".control",
               "option method=trap",
-              "tran 0.2p 2.6n",
+              "tran 1p 2.6n",
               f"meas tran tphl trig v(in) val={half} rise=2 targ v(out) val={half} fall=2",
               f"meas tran tplh trig v(in) val={half} fall=2 targ v(out) val={half} rise=2",
+              f"meas tran tfall trig v(out) val={0.8 * VDD} fall=2 targ v(out) val={0.2 * VDD} fall=2",
+              f"meas tran trise trig v(out) val={0.2 * VDD} rise=2 targ v(out) val={0.8 * VDD} rise=2",
               'echo "tphl_s = $&tphl"',
               'echo "tplh_s = $&tplh"',
+              'echo "tfall_s = $&tfall"',
+              'echo "trise_s = $&trise"',
               ".endc",
               ".end", ""]
     return "\n".join(lines)
@@ -208,19 +211,22 @@ def parse_figure(log, name, deck):
 def delay(run_dir, kind, wn, wp, fanout):
     name = f"delay_{kind}_wn{wn:g}_wp{wp:g}_fo{fanout}"
     log = run_ngspice(run_dir, name, delay_deck(kind, wn, wp, fanout))
-    return parse_figure(log, "tphl_s", name) * 1e12, parse_figure(log, "tplh_s", name) * 1e12
+    return tuple(parse_figure(log, figure, name) * 1e12 for figure in ("tphl_s", "tplh_s", "tfall_s", "trise_s"))
 
 
 def balanced_ratio(run_dir, kind):
-    """Pick the wp/wn ratio that brings tphl and tplh closest at wn 1 um, fanout 4."""
+    """Pick the wp/wn ratio whose output rise and fall times (20-80 %) match best at wn 1 um, fanout 4."""
+    # Edge times, not tphl against tplh, because in a chain the input slope hides most of the
+    # pull-up to pull-down imbalance from the two delays.
     best = None
     for ratio in PN_RATIOS:
-        tphl, tplh = delay(run_dir, kind, 1.0, ratio, 4)
-        mismatch = abs(tphl - tplh)
-        print(f"  {kind} wp/wn {ratio:g}: tphl {tphl:.1f} ps, tplh {tplh:.1f} ps")
+        tphl, tplh, tfall, trise = delay(run_dir, kind, 1.0, ratio, 4)
+        mismatch = abs(math.log(trise / tfall))
+        print(f"  {kind} wp/wn {ratio:g}: tphl {tphl:.1f} ps, tplh {tplh:.1f} ps, "
+              f"tfall {tfall:.1f} ps, trise {trise:.1f} ps")
         if best is None or mismatch < best[1]:
             best = (ratio, mismatch)
-    print(f"chosen {kind} wp/wn = {best[0]:g} (most balanced edges at wn 1 um, fanout 4)")
+    print(f"chosen {kind} wp/wn = {best[0]:g} (closest rise and fall times at wn 1 um, fanout 4)")
     return best[0]
 
 
@@ -231,7 +237,7 @@ def delay_table(run_dir):
         for wn in GATE_WN:
             wp = round(wn * ratio, 3)
             for fanout in FANOUTS:
-                tphl, tplh = delay(run_dir, kind, wn, wp, fanout)
+                tphl, tplh, _, _ = delay(run_dir, kind, wn, wp, fanout)
                 rows.append((kind, wn, wp, fanout, tphl, tplh, (tphl + tplh) / 2))
     return rows
 
@@ -255,13 +261,14 @@ def plot(out_dir, tables):
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), dpi=80)
     styles = {"sg13_lv_nmos": "-", "sg13_lv_pmos": "--"}
+    colours = dict(zip(GMID_LENGTHS, ("tab:blue", "tab:orange", "tab:green")))
     for device, rows in tables.items():
         data = np.array(rows)
         for length in GMID_LENGTHS:
             selected = data[np.isclose(data[:, 0], length)]
-            label = f"{device[-4:]} L {length:g}"
-            axes[0].loglog(selected[:, 3], selected[:, 2], styles[device], label=label)
-            axes[1].semilogx(selected[:, 2], selected[:, 5], styles[device], label=label)
+            label = f"{device[-4:]} L {length:g} um"
+            axes[0].semilogx(selected[:, 3], selected[:, 2], styles[device], color=colours[length], label=label)
+            axes[1].plot(selected[:, 2], selected[:, 5], styles[device], color=colours[length], label=label)
     axes[0].set_xlabel("ID/W (uA/um)")
     axes[0].set_ylabel("gm/ID (1/V)")
     axes[1].set_xlabel("gm/ID (1/V)")

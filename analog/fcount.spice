@@ -1,0 +1,135 @@
+* gated 14-bit ripple counter of the prescaler output
+
+* static flip-flop, rising edge, clear to q low
+.subckt fcount_dff d ck clear clear_n q vdd vss
+
+* local inverted clock
+Xnc ckb ck vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xpc ckb ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* master, transparent while ck is low
+Xnm1 d ckb master vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xpm1 d ck master vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xnm2 master_n master mid_m vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xnm3 mid_m clear_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xpm2 master_n master vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xpm3 master_n clear_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xnm4 master_fb master_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpm4 master_fb master_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xnm5 master_fb ck master vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpm5 master_fb ckb master vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* slave, transparent while ck is high
+Xns1 master_n ck slave vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xps1 master_n ckb slave vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+Xns2 q slave vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xns3 q clear vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xps2 q slave mid_s vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xps3 mid_s clear vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xns4 slave_fb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xps4 slave_fb q vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xns5 slave_fb ckb slave vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xps5 slave_fb ck slave vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+.ends fcount_dff
+
+* static toggle stage, q toggles when ck rises
+.subckt fcount_bit ck clear clear_n q q_n vdd vss
+xflop q_n ck clear clear_n state vdd vss fcount_dff
+Xn1 q_n state vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp1 q_n state vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn2 q q_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp2 q q_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends fcount_bit
+
+* TSPC toggle stage for the first bit
+.subckt fcount_tspc ck clear q q_n vdd vss
+
+* first stage, follows toggle while ck is low
+Xp1 s1 toggle vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xp2 a ck s1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xn1 a toggle vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* second stage, precharged while ck is low
+Xp3 b ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn2 b a s2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xn3 s2 ck vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* third stage, toggle flips when ck rises
+Xp4 toggle b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xn4 toggle ck s3 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xn5 s3 b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* keeper
+* The gated clock stops low when the gate closes, which leaves toggle floating, so a weak
+* feedback inverter holds it for as long as the logic takes to read the count.
+Xk1 toggle q_n vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xk2 toggle q_n vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* clear, applied while the gated clock is stopped
+Xnc toggle clear vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* outputs
+Xn6 q_n toggle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp6 q_n toggle vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn7 q q_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp7 q q_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends fcount_tspc
+
+.subckt fcount_inv a y vdd vss
+Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends fcount_inv
+
+.subckt fcount_nand2 a b y vdd vss
+Xna y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends fcount_nand2
+
+.subckt fcount clk gate clear q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
+
+* gate and clear polarity
+xgate_inv gate gate_n vdd vss fcount_inv
+xclear_inv1 clear clear_n vdd vss fcount_inv
+xclear_inv2 clear_n clear_int vdd vss fcount_inv
+
+* synchroniser clock, stopped while gate and its synchronised copy are both low
+xenable gate_n sync_n enable vdd vss fcount_nand2
+xck_nand clk enable ck_n vdd vss fcount_nand2
+Xnck ck ck_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpck ck ck_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* gate retimed by clk, last stage on the falling edge
+xsync1 gate ck vss vdd sync1 vdd vss fcount_dff
+xsync2 sync1 ck vss vdd sync2 vdd vss fcount_dff
+xsync3 sync2 ck_n vss vdd sync vdd vss fcount_dff
+xsync_inv sync sync_n vdd vss fcount_inv
+
+* gated clock, whole clk pulses only since sync changes while ck is low
+xgclk_nand ck sync gclk_n vdd vss fcount_nand2
+Xngclk gclk gclk_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xpgclk gclk gclk_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+
+* ripple counter
+xbit0 gclk clear_int q0 q0_n vdd vss fcount_tspc
+xbit1 q0_n clear_int clear_n q1 q1_n vdd vss fcount_bit
+xbit2 q1_n clear_int clear_n q2 q2_n vdd vss fcount_bit
+xbit3 q2_n clear_int clear_n q3 q3_n vdd vss fcount_bit
+xbit4 q3_n clear_int clear_n q4 q4_n vdd vss fcount_bit
+xbit5 q4_n clear_int clear_n q5 q5_n vdd vss fcount_bit
+xbit6 q5_n clear_int clear_n q6 q6_n vdd vss fcount_bit
+xbit7 q6_n clear_int clear_n q7 q7_n vdd vss fcount_bit
+xbit8 q7_n clear_int clear_n q8 q8_n vdd vss fcount_bit
+xbit9 q8_n clear_int clear_n q9 q9_n vdd vss fcount_bit
+xbit10 q9_n clear_int clear_n q10 q10_n vdd vss fcount_bit
+xbit11 q10_n clear_int clear_n q11 q11_n vdd vss fcount_bit
+xbit12 q11_n clear_int clear_n q12 q12_n vdd vss fcount_bit
+xbit13 q12_n clear_int clear_n q13 q13_n vdd vss fcount_bit
+
+* estimated wire loads
+cwire_gclk gclk vss 4f
+cwire_clear_int clear_int vss 30f
+cwire_clear_n clear_n vss 30f
+
+.ends fcount

@@ -1,0 +1,66 @@
+* Tristate PFD of NAND flip-flops, reset through a NAND and an RC delay
+
+.subckt pfd_inv a y vdd vss
+* Wp 2x Wn for balanced edges, the pump's t_inv inverter size (sizing/gate_delay.csv)
+Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends pfd_inv
+
+.subckt pfd_driver a y vdd vss
+* 4x pfd_inv for fanout 6 plus wire
+Xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+Xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+.ends pfd_driver
+
+.subckt pfd_nand2 a b y vdd vss
+* stacked nmos 2.4x the inverter's for a matched pull-down
+Xna y a mid vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xnb mid b vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends pfd_nand2
+
+.subckt pfd_nand3 a b c y vdd vss
+* stacked nmos 3x the inverter's
+Xna y a mid1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xnb mid1 b mid2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xnc mid2 c vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends pfd_nand3
+
+* rising-edge flip-flop, D tied high, active-low clear
+.subckt pfd_dff clk clear_n q vdd vss
+x1 n4 n2 n1 vdd vss pfd_nand2
+x2 n1 clk clear_n n2 vdd vss pfd_nand3
+x3 n2 clk n4 n3 vdd vss pfd_nand3
+x4 n3 clear_n n4 vdd vss pfd_nand2
+x5 n2 qb q vdd vss pfd_nand2
+x6 q n3 clear_n qb vdd vss pfd_nand3
+.ends pfd_dff
+
+.subckt pfd ref fb up dn vdd vss
+
+* flip-flops
+xref ref clear_n qup vdd vss pfd_dff
+xfb fb clear_n qdn vdd vss pfd_dff
+
+* reset NAND and delay
+xreset qup qdn reset_n vdd vss pfd_nand2
+xdelay reset_n reset vdd vss pfd_inv
+Xrdelay reset reset_rc vss rppd w=0.5u l=@RL@u b=0
+Xcdelay reset_rc vss cap_cmim w=@CW@u l=@CW@u
+xclear reset_rc clear_n vdd vss pfd_driver
+
+* output buffers
+xupbuf1 qup up_b vdd vss pfd_inv
+xupbuf2 up_b up vdd vss pfd_driver
+xdnbuf1 qdn dn_b vdd vss pfd_inv
+xdnbuf2 dn_b dn vdd vss pfd_driver
+
+* estimated wire loads
+cwire_clear_n clear_n vss 10f
+cwire_qup qup vss 4f
+cwire_qdn qdn vss 4f
+.ends pfd

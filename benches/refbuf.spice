@@ -1,0 +1,89 @@
+hushspur refbuf and refdiv2 bench
+
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+
+.include ../analog/refbuf.spice
+.include ../analog/refdiv2.spice
+
+* bench driver inverter
+.subckt bench_inv a y vdd vss wn=1 wp=2
+Xn y a vss vss sg13_lv_nmos w={wn*1u} l=0.13u as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u}
+Xp y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u}
+.ends bench_inv
+
+* supplies, one a block for power
+vdd vdd 0 {vdd}
+vdd_refbuf vdd_refbuf 0 {vdd}
+vdd_refdiv2 vdd_refdiv2 0 {vdd}
+
+* external 200 MHz reference with 50 ps edges, bond and route
+vsrc src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+xdrv1 src srcb vdd 0 bench_inv wn=1 wp=2
+xdrv2 srcb ref_in vdd 0 bench_inv wn=4 wp=8
+cwire_ref_in ref_in 0 100f
+
+* reset from the logic, released mid-cycle, asserted again while clk100 is high
+vrst rstsrc 0 pwl(0 {vdd} 21.3n {vdd} 21.35n 0 127.7n 0 127.75n {vdd})
+xrst rstsrc rst_n vdd 0 bench_inv wn=0.5 wp=1
+
+* blocks under test
+xrefbuf ref_in ref vdd_refbuf 0 refbuf
+xrefdiv2 ref clk100 rst_n vdd_refdiv2 0 refdiv2
+
+* ref loads: PFD input gates and 20 um of route
+xpfd_ref ref pfd_ref vdd 0 bench_inv wn=1 wp=2
+xpfd_fb ref pfd_fb vdd 0 bench_inv wn=1 wp=2
+cwire_ref ref 0 40f
+
+* clock tree input of the logic
+cwire_clk100 clk100 0 50f
+
+.csparam vsup={vdd}
+.options method=trap
+.control
+tran 10p 160n
+let v20 = 0.2*vsup
+let v50 = 0.5*vsup
+let v80 = 0.8*vsup
+
+* reference edges and delay
+meas tran ref_rise trig v(ref) val=$&v20 rise=20 targ v(ref) val=$&v80 rise=20
+meas tran ref_fall trig v(ref) val=$&v80 fall=20 targ v(ref) val=$&v20 fall=20
+meas tran dly_rise trig v(ref_in) val=$&v50 rise=20 targ v(ref) val=$&v50 rise=20
+meas tran dly_fall trig v(ref_in) val=$&v50 fall=20 targ v(ref) val=$&v50 fall=20
+meas tran irefbuf avg i(vdd_refbuf) from=40n to=120n
+
+* divider: eight periods after reset release
+meas tran tc1 when v(clk100)=$&v50 rise=2
+meas tran tc9 when v(clk100)=$&v50 rise=10
+meas tran tf1 when v(clk100)=$&v50 fall=2
+meas tran irefdiv2 avg i(vdd_refdiv2) from=40n to=120n
+meas tran clk_reset_max max v(clk100) from=0 to=21.3n
+meas tran clk_reassert_max max v(clk100) from=130n to=160n
+meas tran in_rise trig v(ref_in) val=$&v20 rise=20 targ v(ref_in) val=$&v80 rise=20
+meas tran q_rise trig v(ref) val=$&v50 rise=4 targ v(xrefdiv2.qb) val=$&v50 rise=2
+meas tran q_fall trig v(ref) val=$&v50 rise=5 targ v(xrefdiv2.qb) val=$&v50 fall=2
+
+let ref_rise_ps = ref_rise*1e12
+let ref_fall_ps = ref_fall*1e12
+let refbuf_delay_ps = (dly_rise+dly_fall)/2*1e12
+let refbuf_power_mw = -irefbuf*vsup*1e3
+let clk100_mhz = 8/(tc9-tc1)*1e-6
+let clk100_duty_pct = (tf1-tc1)/((tc9-tc1)/8)*100
+let refdiv2_power_mw = -irefdiv2*vsup*1e3
+let clk100_reset_ok = (clk_reset_max lt 0.1*vsup) * (clk_reassert_max lt 0.1*vsup) * (tc1 gt 21.3e-9)
+echo "ref_rise_ps = $&ref_rise_ps"
+echo "ref_fall_ps = $&ref_fall_ps"
+echo "refbuf_delay_ps = $&refbuf_delay_ps"
+echo "refbuf_power_mw = $&refbuf_power_mw"
+echo "clk100_mhz = $&clk100_mhz"
+echo "clk100_duty_pct = $&clk100_duty_pct"
+echo "refdiv2_power_mw = $&refdiv2_power_mw"
+echo "clk100_reset_ok = $&clk100_reset_ok"
+.endc
+
+.end

@@ -1,0 +1,324 @@
+hushspur VCO bench: tuning curves of all bands, overlap, K_VCO, tuning-port capacitance, power
+
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+
+.include ../analog/vco_coil.spice
+.include ../analog/vco.spice
+.include ../analog/lobuf.spice
+.include ../analog/presc.spice
+.include mixer_load.spice
+
+* bench driver inverter
+.subckt bench_inv a y vdd vss wn=1 wp=2
+Xn y a vss vss sg13_lv_nmos w={wn*1u} l=0.13u as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u}
+Xp y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u}
+.ends bench_inv
+
+* supplies, one a block for power
+vdd vdd 0 {vdd}
+vdd_vco vdd_vco 0 {vdd}
+vdd_lobuf vdd_lobuf 0 {vdd}
+
+* bias currents from a bench reference through kit PMOS mirrors
+iref pbias 0 50u
+XMref pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMivco ivco pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMipresc ipresc pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMilobuf ilobuf pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* band code from the logic
+vband2 band2_src 0 0
+vband1 band1_src 0 0
+vband0 band0_src 0 0
+Xdrv2a band2_src band2_b vdd 0 bench_inv wn=0.5 wp=1
+Xdrv2b band2_b band2 vdd 0 bench_inv wn=0.5 wp=1
+Xdrv1a band1_src band1_b vdd 0 bench_inv wn=0.5 wp=1
+Xdrv1b band1_b band1 vdd 0 bench_inv wn=0.5 wp=1
+Xdrv0a band0_src band0_b vdd 0 bench_inv wn=0.5 wp=1
+Xdrv0b band0_b band0 vdd 0 bench_inv wn=0.5 wp=1
+
+* tuning line, with a 10 mV step at 5 ns for the port charge
+vtune_dc vtune_base 0 0.6
+vtune_step vtune vtune_base pwl(0 0 5n 0 5.02n 10m)
+
+* block under test
+Xvco vtune band2 band1 band0 ivco outp outn vdd_vco 0 vco
+.ic v(outp)=0.7 v(outn)=0.5
+
+* next stages: prescaler, LO buffer with its mixer loads, routes
+Xpresc outp outn 0 ipresc pclk vdd 0 presc
+Xcounter_in pclk counter_in vdd 0 bench_inv wn=1 wp=2
+cwire_pclk pclk 0 40f
+Xlobuf outp outn lo_p lo_n ilobuf vdd_lobuf 0 lobuf
+Xmixer_p lo_p 0 mixer_load
+Xmixer_n lo_n 0 mixer_load
+cwire_outp outp 0 30f
+cwire_outn outn 0 30f
+
+.csparam vsup={vdd}
+.options method=trap
+.control
+set num_threads=1
+let vlow = 0.3
+let vhigh = vsup - 0.3
+let vmid = vsup/2
+let vlevel = vsup/2
+
+* result tables live in the const plot, band b at vtune point j is entry 7*b+j
+setplot const
+let vtv = vlow + (vhigh - vlow)*vector(7)/6
+let ftab = vector(56)*0
+let dutyworst = vector(1)*0 + 50
+let failures = vector(1)*0
+let pvco = vector(1)*0 - 1
+let plobuf = vector(1)*0 - 1
+let cport = vector(3)*0
+echo "band,vtune,f_ghz" > vco_tuning.csv
+
+* settle 2.5 ns, then 12 cycles; port-charge runs go on past the step
+let tsettle = 2.5e-9
+let tstep = 5e-9
+
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let band = 4*$b2 + 2*$b1 + $b0
+      let v2 = vsup*$b2
+      let v1 = vsup*$b1
+      let v0 = vsup*$b0
+      foreach j 0 1 2 3 4 5 6
+        let vt = vtv[$j]
+        reset
+        alter vband2 dc = $&v2
+        alter vband1 dc = $&v1
+        alter vband0 dc = $&v0
+        alter vtune_dc dc = $&vt
+        let cprun = 0
+        if band = 4
+          if $j = 0
+            let cprun = 1
+          end
+          if $j = 3
+            let cprun = 1
+          end
+          if $j = 6
+            let cprun = 1
+          end
+        end
+        if cprun = 1
+          tran 2.8p 7.6n 0 2.8p
+        else
+          tran 2.8p 4.7n 0 2.8p
+        end
+        let vd = v(outp) - v(outn)
+        let tp = -1
+        meas tran tp trig vd val=0 td=$&tsettle rise=1 targ vd val=0 td=$&tsettle rise=13
+        if tp <= 0
+          echo "vco bench: no oscillation at band $&band vtune $&vt"
+          let failures[0] = failures + 1
+          let f = 0
+        else
+          let f = 12/tp/1e9
+        end
+        let ftab[7*band + $j] = f
+        echo "$&band,$&vt,$&f" >> vco_tuning.csv
+
+        * LO duty on both outputs, one cycle after settling
+        let trise1 = -1
+        let tfall = -1
+        let trise2 = -1
+        meas tran trise1 when v(lo_p)=$&vlevel rise=2 td=$&tsettle
+        meas tran tfall when v(lo_p)=$&vlevel fall=1 td=$&trise1
+        meas tran trise2 when v(lo_p)=$&vlevel rise=1 td=$&tfall
+        let dutyp = -1
+        if trise1 > 0
+          if tfall > trise1
+            if trise2 > tfall
+              let dutyp = 100*(tfall - trise1)/(trise2 - trise1)
+            end
+          end
+        end
+        let trise1 = -1
+        let tfall = -1
+        let trise2 = -1
+        meas tran trise1 when v(lo_n)=$&vlevel rise=2 td=$&tsettle
+        meas tran tfall when v(lo_n)=$&vlevel fall=1 td=$&trise1
+        meas tran trise2 when v(lo_n)=$&vlevel rise=1 td=$&tfall
+        let dutyn = -1
+        if trise1 > 0
+          if tfall > trise1
+            if trise2 > tfall
+              let dutyn = 100*(tfall - trise1)/(trise2 - trise1)
+            end
+          end
+        end
+        if dutyp < 0
+          echo "vco bench: lo_p duty not measured at band $&band vtune $&vt"
+          let failures[0] = failures + 1
+        end
+        if dutyn < 0
+          echo "vco bench: lo_n duty not measured at band $&band vtune $&vt"
+          let failures[0] = failures + 1
+        end
+        if abs(dutyp - 50) > abs(dutyworst - 50)
+          let dutyworst[0] = dutyp
+        end
+        if abs(dutyn - 50) > abs(dutyworst - 50)
+          let dutyworst[0] = dutyn
+        end
+
+        * supply power of the VCO and the LO buffer at band 4, vdd/2
+        if band = 4
+          if $j = 3
+            let tend = tsettle + tp
+            meas tran ivco_avg avg i(vdd_vco) from=$&tsettle to=$&tend
+            meas tran ilobuf_avg avg i(vdd_lobuf) from=$&tsettle to=$&tend
+            let pvco[0] = -ivco_avg*vsup*1e3
+            let plobuf[0] = -ilobuf_avg*vsup*1e3
+          end
+        end
+
+        * port capacitance from the charge of the 10 mV step, over 12 cycles either side
+        if cprun = 1
+          let ta = tstep - 20p
+          let tb = ta - tp
+          let tc = ta + tp
+          let qbefore = 0
+          let qafter = 0
+          meas tran qbefore integ i(vtune_dc) from=$&tb to=$&ta
+          meas tran qafter integ i(vtune_dc) from=$&ta to=$&tc
+          let c = -(qafter - qbefore)/10m*1e12
+          if c <= 0
+            echo "vco bench: port charge not measured at vtune $&vt"
+            let failures[0] = failures + 1
+          end
+          let cport[$j/3] = c
+        end
+
+        setplot const
+        destroy all
+      end
+    end
+  end
+end
+
+* bands in order of centre frequency, lowest first
+let order = vector(8)
+let used = vector(8)*0
+let n = 0
+while n < 8
+  let bestf = 1e12
+  let best = -1
+  let b = 0
+  while b < 8
+    if used[b] = 0
+      if ftab[7*b + 3] < bestf
+        let bestf = ftab[7*b + 3]
+        let best = b
+      end
+    end
+    let b = b + 1
+  end
+  let order[n] = best
+  let used[best] = 1
+  let n = n + 1
+end
+
+* smallest overlap of neighbours as a share of their centre spacing
+let overlap = 1e9
+let n = 0
+while n < 7
+  let lower = order[n]
+  let upper = order[n + 1]
+  let ftop = ftab[7*lower]
+  let fbottom = ftab[7*upper]
+  let j = 1
+  while j < 7
+    if ftab[7*lower + j] > ftop
+      let ftop = ftab[7*lower + j]
+    end
+    if ftab[7*upper + j] < fbottom
+      let fbottom = ftab[7*upper + j]
+    end
+    let j = j + 1
+  end
+  let spacing = ftab[7*upper + 3] - ftab[7*lower + 3]
+  if spacing > 0
+    let share = (ftop - fbottom)/spacing
+  else
+    let share = -1
+  end
+  if share < overlap
+    let overlap = share
+  end
+  let n = n + 1
+end
+let flow = ftab[7*order[0]]
+let fhigh = ftab[7*order[7] + 6]
+
+* lock point of each channel: the band whose tuning voltage lies nearest vdd/2, slope of its segment
+foreach target 5.8 5.6
+  let lockband = -1
+  let lockv = -1
+  let kvco = -1
+  let b = 0
+  while b < 8
+    let j = 0
+    while j < 6
+      let fa = ftab[7*b + j]
+      let fb = ftab[7*b + j + 1]
+      if fa <= $target
+        if fb > $target
+          let v = vtv[j] + ($target - fa)/(fb - fa)*(vtv[j + 1] - vtv[j])
+          if abs(v - vmid) < abs(lockv - vmid)
+            let lockband = b
+            let lockv = v
+            let kvco = 1e3*(fb - fa)/(vtv[j + 1] - vtv[j])
+          end
+        end
+      end
+      let j = j + 1
+    end
+    let b = b + 1
+  end
+  if lockband < 0
+    echo "vco bench: $target GHz is in no band"
+    let failures[0] = failures + 1
+  end
+  if $target = 5.8
+    let kvco_5g8 = kvco
+    let band_5g8 = lockband
+    let vtune_5g8 = lockv
+  else
+    let kvco_5g6 = kvco
+    let band_5g6 = lockband
+    let vtune_5g6 = lockv
+  end
+end
+
+if failures = 0
+  echo "f_low_ghz = $&flow"
+  echo "f_high_ghz = $&fhigh"
+  echo "overlap_min = $&overlap"
+  echo "kvco_mhz_v = $&kvco_5g8"
+  echo "band_5g8 = $&band_5g8"
+  echo "vtune_5g8_v = $&vtune_5g8"
+  echo "kvco_5g6_mhz_v = $&kvco_5g6"
+  echo "band_5g6 = $&band_5g6"
+  echo "vtune_5g6_v = $&vtune_5g6"
+  echo "cport_lo_pf = $&cport[0]"
+  echo "cport_mid_pf = $&cport[1]"
+  echo "cport_hi_pf = $&cport[2]"
+  echo "vco_power_mw = $&pvco"
+  echo "lobuf_power_mw = $&plobuf"
+  echo "lobuf_duty_pct = $&dutyworst"
+else
+  echo "vco bench: $&failures measurements failed, no figures printed"
+end
+.endc
+
+.end
