@@ -1,11 +1,8 @@
 * gated 14-bit ripple counter of the prescaler output
 
-* static flip-flop, rising edge, clear to q low
-.subckt fcount_dff d ck clear clear_n q vdd vss
-
-* local inverted clock
-Xnc ckb ck vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-Xpc ckb ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* static flip-flop, rising edge of ck, clear to q low
+* ckb must not lag ck by more than the flop's own clock-to-d loop (three gate delays).
+.subckt fcount_dff d ck ckb clear clear_n q vdd vss
 
 * master, transparent while ck is low
 Xnm1 d ckb master vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -33,8 +30,8 @@ Xps5 slave_fb ck slave vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.
 .ends fcount_dff
 
 * static toggle stage, q toggles when ck rises
-.subckt fcount_bit ck clear clear_n q q_n vdd vss
-xflop q_n ck clear clear_n state vdd vss fcount_dff
+.subckt fcount_bit ck ckb clear clear_n q q_n state vdd vss
+xflop q_n ck ckb clear clear_n state vdd vss fcount_dff
 Xn1 q_n state vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp1 q_n state vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xn2 q q_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -42,7 +39,7 @@ Xp2 q q_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends fcount_bit
 
 * TSPC toggle stage for the first bit
-.subckt fcount_tspc ck clear q q_n vdd vss
+.subckt fcount_tspc ck clear q q_n toggle vdd vss
 
 * first stage, follows toggle while ck is low
 Xp1 s1 toggle vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -89,43 +86,55 @@ Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .subckt fcount clk gate clear q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 
-* gate and clear polarity
-xgate_inv gate gate_n vdd vss fcount_inv
+* clear polarity
 xclear_inv1 clear clear_n vdd vss fcount_inv
 xclear_inv2 clear_n clear_int vdd vss fcount_inv
 
-* synchroniser clock, stopped while gate and its synchronised copy are both low
-xenable gate_n sync_n enable vdd vss fcount_nand2
-xck_nand clk enable ck_n vdd vss fcount_nand2
-Xnck ck ck_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xpck ck ck_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gate latched while clk is low
+* Single-phase latch, so with gate low an idle clk switches no internal node.
+Xpl1 latch_s1 gate vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpl2 latch_x clk latch_s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnl1 latch_x gate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpl3 latch_s2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpl4 gate_latched latch_x latch_s2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnl2 gate_latched latch_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* gate retimed by clk, last stage on the falling edge
-xsync1 gate ck vss vdd sync1 vdd vss fcount_dff
-xsync2 sync1 ck vss vdd sync2 vdd vss fcount_dff
-xsync3 sync2 ck_n vss vdd sync vdd vss fcount_dff
-xsync_inv sync sync_n vdd vss fcount_inv
+* synchroniser clock, running while the latched gate or its synchronised copy is high
+* The latched gate changes only while clk is low, so ck pulses are whole and the first
+* sample after the gate opens falls on the same clk edge as it would when closing.
+xck_gate gate_latched clk ck_gate_n vdd vss fcount_nand2
+xck_sync sync clk ck_sync_n vdd vss fcount_nand2
+Xnck1 ck ck_gate_n mid_ck vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xnck2 mid_ck ck_sync_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpck1 ck ck_gate_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpck2 ck ck_sync_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xck_inv ck ck_n vdd vss fcount_inv
+
+* gate retimed by clk, last stage on the falling edge, cleared with the count
+xsync1 gate_latched ck ck_n clear_int clear_n sync1 vdd vss fcount_dff
+xsync2 sync1 ck ck_n clear_int clear_n sync2 vdd vss fcount_dff
+xsync3 sync2 ck_n ck clear_int clear_n sync vdd vss fcount_dff
 
 * gated clock, whole clk pulses only since sync changes while ck is low
 xgclk_nand ck sync gclk_n vdd vss fcount_nand2
 Xngclk gclk gclk_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xpgclk gclk gclk_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
-* ripple counter
-xbit0 gclk clear_int q0 q0_n vdd vss fcount_tspc
-xbit1 q0_n clear_int clear_n q1 q1_n vdd vss fcount_bit
-xbit2 q1_n clear_int clear_n q2 q2_n vdd vss fcount_bit
-xbit3 q2_n clear_int clear_n q3 q3_n vdd vss fcount_bit
-xbit4 q3_n clear_int clear_n q4 q4_n vdd vss fcount_bit
-xbit5 q4_n clear_int clear_n q5 q5_n vdd vss fcount_bit
-xbit6 q5_n clear_int clear_n q6 q6_n vdd vss fcount_bit
-xbit7 q6_n clear_int clear_n q7 q7_n vdd vss fcount_bit
-xbit8 q7_n clear_int clear_n q8 q8_n vdd vss fcount_bit
-xbit9 q8_n clear_int clear_n q9 q9_n vdd vss fcount_bit
-xbit10 q9_n clear_int clear_n q10 q10_n vdd vss fcount_bit
-xbit11 q10_n clear_int clear_n q11 q11_n vdd vss fcount_bit
-xbit12 q11_n clear_int clear_n q12 q12_n vdd vss fcount_bit
-xbit13 q12_n clear_int clear_n q13 q13_n vdd vss fcount_bit
+* ripple counter, each bit clocked by the previous one's q_n and its inverse
+xbit0 gclk clear_int q0 q0_n state0 vdd vss fcount_tspc
+xbit1 q0_n state0 clear_int clear_n q1 q1_n state1 vdd vss fcount_bit
+xbit2 q1_n state1 clear_int clear_n q2 q2_n state2 vdd vss fcount_bit
+xbit3 q2_n state2 clear_int clear_n q3 q3_n state3 vdd vss fcount_bit
+xbit4 q3_n state3 clear_int clear_n q4 q4_n state4 vdd vss fcount_bit
+xbit5 q4_n state4 clear_int clear_n q5 q5_n state5 vdd vss fcount_bit
+xbit6 q5_n state5 clear_int clear_n q6 q6_n state6 vdd vss fcount_bit
+xbit7 q6_n state6 clear_int clear_n q7 q7_n state7 vdd vss fcount_bit
+xbit8 q7_n state7 clear_int clear_n q8 q8_n state8 vdd vss fcount_bit
+xbit9 q8_n state8 clear_int clear_n q9 q9_n state9 vdd vss fcount_bit
+xbit10 q9_n state9 clear_int clear_n q10 q10_n state10 vdd vss fcount_bit
+xbit11 q10_n state10 clear_int clear_n q11 q11_n state11 vdd vss fcount_bit
+xbit12 q11_n state11 clear_int clear_n q12 q12_n state12 vdd vss fcount_bit
+xbit13 q12_n state12 clear_int clear_n q13 q13_n state13 vdd vss fcount_bit
 
 * estimated wire loads
 cwire_gclk gclk vss 4f

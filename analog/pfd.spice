@@ -1,24 +1,32 @@
-* Tristate PFD of NAND flip-flops, reset through a NAND and an RC delay
+* Tristate PFD of NAND flip-flops with NAND reset
 
 .subckt pfd_inv a y vdd vss
-* Wp 2x Wn for balanced edges, the pump's t_inv inverter size (sizing/gate_delay.csv)
+* Wp 2x Wn for balanced edges
 Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_inv
 
 .subckt pfd_driver a y vdd vss
-* 4x pfd_inv for fanout 6 plus wire
-Xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* 4x pfd_inv, drives the pump, phmon and 20 fF of route
+Xn y a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 .ends pfd_driver
 
 .subckt pfd_nand2 a b y vdd vss
-* stacked nmos 2.4x the inverter's for a matched pull-down
-Xna y a mid vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-Xnb mid b vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* stacked nmos 2x the inverter's
+Xna y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_nand2
+
+.subckt pfd_nand2_q a b y vdd vss
+* output gate, 2x for the q fanout of 3 (t_PFD sweep in the pump run folder)
+Xna y a mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xnb mid b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpb y b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends pfd_nand2_q
 
 .subckt pfd_nand3 a b c y vdd vss
 * stacked nmos 3x the inverter's
@@ -30,14 +38,32 @@ Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_nand3
 
+.subckt pfd_nand3_clear a b c y vdd vss
+* as pfd_nand3 with a 2x pull-up on the clear input, which sets the reset edge
+Xna y a mid1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xnb mid1 b mid2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xnc mid2 c vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpc y c vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends pfd_nand3_clear
+
+.subckt pfd_nand2_reset a b y vdd vss
+* 4x pull-down into the six clear inputs and 10 fF of route
+Xna y a mid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xnb mid b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends pfd_nand2_reset
+
 * rising-edge flip-flop, D tied high, active-low clear
 .subckt pfd_dff clk clear_n q vdd vss
 x1 n4 n2 n1 vdd vss pfd_nand2
-x2 n1 clk clear_n n2 vdd vss pfd_nand3
+x2 n1 clk clear_n n2 vdd vss pfd_nand3_clear
 x3 n2 clk n4 n3 vdd vss pfd_nand3
 x4 n3 clear_n n4 vdd vss pfd_nand2
-x5 n2 qb q vdd vss pfd_nand2
-x6 q n3 clear_n qb vdd vss pfd_nand3
+x5 n2 qb q vdd vss pfd_nand2_q
+x6 q n3 clear_n qb vdd vss pfd_nand3_clear
 .ends pfd_dff
 
 .subckt pfd ref fb up dn vdd vss
@@ -46,12 +72,10 @@ x6 q n3 clear_n qb vdd vss pfd_nand3
 xref ref clear_n qup vdd vss pfd_dff
 xfb fb clear_n qdn vdd vss pfd_dff
 
-* reset NAND and delay
-xreset qup qdn reset_n vdd vss pfd_nand2
-xdelay reset_n reset vdd vss pfd_inv
-Xrdelay reset reset_rc vss rppd w=0.5u l=@RL@u b=0
-Xcdelay reset_rc vss cap_cmim w=@CW@u l=@CW@u
-xclear reset_rc clear_n vdd vss pfd_driver
+* reset
+* No delay chain: the NAND and the clear path give t_PFD 182 ps at tt, and any added gate
+* delay pushes t_PFD past 250 ps at ss_hot.
+xreset qup qdn clear_n vdd vss pfd_nand2_reset
 
 * output buffers
 xupbuf1 qup up_b vdd vss pfd_inv

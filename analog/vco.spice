@@ -1,21 +1,28 @@
-* Complementary LC VCO, 5.3 to 6.2 GHz in eight bands
+* Complementary LC VCO, eight bands from 5.3 to 6.6 GHz
 .subckt vco vtune band2 band1 band0 ibias outp outn vdd vss
 
-* tail mirror, 40:1 from 100 uA
+* tail mirror from 100 uA
+* 10 uA/um at L 0.5u, gm/ID 10 (sizing/sg13_lv_nmos_gmid.csv), L 4x minimum for flicker
 XMbias ibias ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMtail tail ibias vss vss sg13_lv_nmos w=400u l=0.5u ng=80 as=77.5p ad=76p ps=441u pd=430.4u
+* 30 diode units, 3 mA. The tail sits near 0.1 V in oscillation, so it holds 2.6 mA at tt and 2.9 mA
+* at ff_cold, and headroom alone sets 2.2 mA at ss_hot (vco bench).
+XMtail tail ibias vss vss sg13_lv_nmos w=300u l=0.5u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
 
 * cross-coupled pairs
+* gm/ID 8 at the 1.45 mA mean (sizing/sg13_lv_nmos_gmid.csv), start-up gain about 4 over the tank loss
 XMn_p outp outn tail vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMn_n outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* twice the nmos width for equal gm (sizing/sg13_lv_pmos_gmid.csv)
 XMp_p outp outn vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 XMp_n outn outp vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * tank coil and fixed capacitance
 Xcoil outp outn vss vco_coil
-Xcfixed outp outn cap_cmim w=13.5u l=13.5u
+* centres band 4 on 5.8 GHz at vdd/2 (vco bench)
+Xcfixed outp outn cap_cmim w=13.2u l=13.2u
 
 * band control inverters
+* logic load only
 XMband0_n band0_b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMband0_p band0_b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMband1_n band1_b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -23,45 +30,55 @@ XMband1_p band1_b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 XMband2_n band2_b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMband2_p band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* capacitor bank, bit 0
-Xcbank0_p outp bank0_p cap_cmim w=6.8u l=6.8u
-Xcbank0_n outn bank0_n cap_cmim w=6.8u l=6.8u
-XMbank0 bank0_p band0 bank0_n vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+* capacitor bank, bit 0; band high connects it
+* 79 fF a side, 140 MHz a step at 5.8 GHz, half the varactor range (vco bench)
+Xcbank0_p outp bank0_p cap_cmim w=7.2u l=7.2u
+Xcbank0_n outn bank0_n cap_cmim w=7.2u l=7.2u
+* 39 fF on, 4 fF off across the tank, Q 15 on at 5.8 GHz (ac check of the bit)
+XMbank0 bank0_p band0 bank0_n vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
+* 19 kOhm to the inverted bit, so the off switch sits reverse biased at vdd
 Xrbank0_p bank0_p band0_b vss rppd w=0.5u l=38u b=0
 Xrbank0_n bank0_n band0_b vss rppd w=0.5u l=38u b=0
 
 * capacitor bank, bit 1
-Xcbank1_p outp bank1_p cap_cmim w=13.6u l=6.8u
-Xcbank1_n outn bank1_n cap_cmim w=13.6u l=6.8u
-XMbank1 bank1_p band1 bank1_n vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
+* bits 1 and 2 are 2 and 4 copies of bit 0
+Xcbank1_p outp bank1_p cap_cmim w=14.4u l=7.2u
+Xcbank1_n outn bank1_n cap_cmim w=14.4u l=7.2u
+XMbank1 bank1_p band1 bank1_n vss sg13_lv_nmos w=28u l=0.13u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
 Xrbank1_p bank1_p band1_b vss rppd w=0.5u l=38u b=0
 Xrbank1_n bank1_n band1_b vss rppd w=0.5u l=38u b=0
 
 * capacitor bank, bit 2
-Xcbank2_p outp bank2_p cap_cmim w=13.6u l=13.6u
-Xcbank2_n outn bank2_n cap_cmim w=13.6u l=13.6u
-XMbank2 bank2_p band2 bank2_n vss sg13_lv_nmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u
+Xcbank2_p outp bank2_p cap_cmim w=14.4u l=14.4u
+Xcbank2_n outn bank2_n cap_cmim w=14.4u l=14.4u
+XMbank2 bank2_p band2 bank2_n vss sg13_lv_nmos w=56u l=0.13u ng=16 as=11.69p ad=10.64p ps=69.68u pd=62.08u
 Xrbank2_p bank2_p band2_b vss rppd w=0.5u l=38u b=0
 Xrbank2_n bank2_n band2_b vss rppd w=0.5u l=38u b=0
 
-* varactor gate bias
+* varactor gate bias, 0.7 vdd
 Xrdivider_top vdd vvar vss rppd w=0.5u l=24u b=0
 Xrdivider_bottom vvar vss vss rppd w=0.5u l=56u b=0
+* bypass
 Xcvvar vvar vss cap_cmim w=20u l=20u
 
 * varactors, gate bias vdd
-Xcvar_high_p outp var_high_p cap_cmim w=18.2u l=18.2u
-Xcvar_high_n outn var_high_n cap_cmim w=18.2u l=18.2u
-XMvar_high_p vtune var_high_p vtune vss sg13_lv_nmos w=44u l=0.26u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u
-XMvar_high_n vtune var_high_n vtune vss sg13_lv_nmos w=44u l=0.26u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u
+* The source and drain sit on vtune and the gate faces the tank, so capacitance falls as vtune rises
+* and K_VCO is positive. vtune sees only the channel and the reverse-biased junctions.
+* coupling about 3x the varactor at full inversion
+Xcvar_high_p outp var_high_p cap_cmim w=20.3u l=20.3u
+Xcvar_high_n outn var_high_n cap_cmim w=20.3u l=20.3u
+* L 0.26u keeps Q near 12 at 5.8 GHz, 2 um fingers; sets 1.55 band steps of range (vco bench)
+XMvar_high_p vtune var_high_p vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
+XMvar_high_n vtune var_high_n vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
+* 19 kOhm bias feed, 1 % of the tank loss
 Xrvar_high_p var_high_p vdd vss rppd w=0.5u l=38u b=0
 Xrvar_high_n var_high_n vdd vss rppd w=0.5u l=38u b=0
 
-* varactors, gate bias 0.7 vdd
-Xcvar_low_p outp var_low_p cap_cmim w=18.2u l=18.2u
-Xcvar_low_n outn var_low_n cap_cmim w=18.2u l=18.2u
-XMvar_low_p vtune var_low_p vtune vss sg13_lv_nmos w=44u l=0.26u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u
-XMvar_low_n vtune var_low_n vtune vss sg13_lv_nmos w=44u l=0.26u ng=22 rfmode=1 as=8.96p ad=8.36p ps=56.96u pd=52.36u
+* varactors, gate bias 0.7 vdd, centre 0.36 V lower to flatten K_VCO over the window
+Xcvar_low_p outp var_low_p cap_cmim w=20.3u l=20.3u
+Xcvar_low_n outn var_low_n cap_cmim w=20.3u l=20.3u
+XMvar_low_p vtune var_low_p vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
+XMvar_low_n vtune var_low_n vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
 Xrvar_low_p var_low_p vvar vss rppd w=0.5u l=38u b=0
 Xrvar_low_n var_low_n vvar vss rppd w=0.5u l=38u b=0
 .ends vco

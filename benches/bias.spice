@@ -57,7 +57,7 @@ else
   set deck_temp = 27
 end
 
-* every code
+* every code, 0 to 63
 let codes = vector(64)
 let icp_all = 0*codes
 let steps = 0*codes
@@ -178,10 +178,12 @@ let icp_hot = icp_temp[2]
 let rise_hot = icp_temp[2]/icp_temp[1]
 let r2_m40 = r2_temp[0]/r2_temp[1]
 let r2_125 = r2_temp[2]/r2_temp[1]
+let r2_room = r2_temp[1]/1e3
 echo "icp24_m40_ua = $&icp_cold"
 echo "icp24_27_ua = $&icp_room"
 echo "icp24_125_ua = $&icp_hot"
 echo "icp24_rise_125 = $&rise_hot"
+echo "r2_27_kohm = $&r2_room"
 echo "r2_ratio_m40 = $&r2_m40"
 echo "r2_ratio_125 = $&r2_125"
 echo "icpr2_spread_pct = $&product_spread"

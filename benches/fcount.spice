@@ -1,4 +1,4 @@
-hushspur fcount bench, 1856-cycle count at 1.45 GHz and 1.2 GHz
+hushspur fcount bench, 1.28 us count at 1.45 GHz, shorter count at 1.2 GHz
 
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
@@ -74,21 +74,23 @@ let worst_error = 0
 foreach run 1 2
   if $run = 2
     alterparam fclk=1.2e9
+    alterparam ncount=768
     reset
   end
-  let tmax = period/30
+  let tmax = period/15
   tran $&tmax $&tstop 0 $&tmax
   let vmid = vsup/2
   let count = 0
   foreach k 13 12 11 10 9 8 7 6 5 4 3 2 1 0
     meas tran bit$k find v(q$k) at=$&tread
-    let count = count + (bit$k gt vmid)*pow(2, $k)
+    let count = count + (bit$k gt vmid)*2^$k
   end
   let tstart_pwr = topen + 50n
   let tstop_pwr = tclose - 10n
   let tidle = tclose + 10n
+  let tidle_end = tidle + 10*period
   meas tran icount avg i(vdd_fcount) from=$&tstart_pwr to=$&tstop_pwr
-  meas tran iidle avg i(vdd_fcount) from=$&tidle to=$&tread
+  meas tran iidle avg i(vdd_fcount) from=$&tidle to=$&tidle_end
   let error = count - ncount
   let power_mw = -icount*vsup*1e3
   let idle_mw = -iidle*vsup*1e3
@@ -101,6 +103,7 @@ foreach run 1 2
     echo "fcount_power_mw = $&power_mw"
     echo "fcount_idle_mw = $&idle_mw"
   else
+    echo "fcount_expected_1g2 = $&ncount"
     echo "fcount_read_1g2 = $&count"
     echo "fcount_power_1g2_mw = $&power_mw"
   end

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at 5.8 GHz, started near lock with the reference 100 ps late."""
+"""Closed loop at 5.8 GHz: oscillator fit, settling run and transistor run."""
 
 import argparse
-import resource
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -16,191 +16,379 @@ from hushspur import measure, spice  # noqa: E402
 F_REF = 200e6
 N_DIV = 29
 F_TARGET = N_DIV * F_REF
-BAND = (1, 0, 0)
-ICP_CODE = 24
+ICP_CODE_TYPICAL = 24
+KV_TYPICAL = 300e6
 LATE_S = 100e-12
 T_STEP_MAX = 3.4e-12
-RUN_S = 0.8e-6
-PRE_S = 14e-9
-FIRST_FB_AFTER_S = 8e-9
-VCO_WINDOW_S = (5e-9, 12e-9)
+SETTLE_STEP_MAX = 20e-12
+SETTLE_S = 0.8e-6
+TRANSISTOR_CYCLES = 10
+FIT_S = 8e-9
+FIT_WINDOW_S = (3e-9, 8e-9)
+FIT_RAMP_V = 0.02
+PRE_S = 9e-9
+PRE_REF_S = 1e-9
+FB_DRIVER_S = 30e-12
+FIRST_FB_AFTER_S = 5e-9
+LF_C2_NODE = "c2top"
 
-DECK = """hushspur closed loop, {title}
+SUPPLIES = """vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+"""
+
+# oscillator with its real loads, tuning line driven by a slow ramp
+FIT_DECK = """hushspur oscillator fit, band {band}, vtune {vtune:.3f} V
+.include {header}
+.include {netlist}
+.include {root}/benches/driver.spice
+.include {root}/benches/mixer_load.spice
+{supplies}
+{controls}
+vtune vt 0 pwl(0 {v0:.5f} {t_stop:.4e} {v1:.5f})
+xbias icp_code5 icp_code4 icp_code3 icp_code2 icp_code1 icp_code0 icp ivco ipresc ilobuf vdd 0 bias
+xicpload icp icp 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvco vt band2 band1 band0 ivco outp outn vdd 0 vco
+xlobuf outp outn lo_p lo_n ilobuf vdd 0 lobuf
+xpresc outp outn mc ipresc pclk vdd 0 presc
+xcounters pclk s mc fb fb_cnt vdd 0 counters
+xmixp lo_p 0 mixer_load
+xmixn lo_n 0 mixer_load
+{wires}
+cload_fbcnt fb_cnt 0 20f
+cload_fb fb 0 60f
+.ic v(outp)={{vdd/2+0.1}} v(outn)={{vdd/2-0.1}}
+.control
+set num_threads=1
+option method=trap rshunt=1e10
+save v(outp) v(outn) i(vtune)
+tran 1p {t_stop:.4e} 0 {t_max:.3e}
+wrdata {data} v(outp) v(outn) i(vtune)
+rusage all
+.endc
+.end
+"""
+
+# transistor pfd, pump, filter, bias and reference path; oscillator and divider behavioural
+SETTLE_DECK = """hushspur settling run, behavioural oscillator and divider
+.include {header}
+.include {netlist}
+.include {root}/benches/driver.spice
+{supplies}
+{reference}
+{controls}
+xrefbuf ref_in ref vdd 0 refbuf
+xrefdiv2 ref clk100 rst_n vdd 0 refdiv2
+xpfd ref fb up dn vdd 0 pfd
+xcp up dn cp_en up_test icp cpout vdd 0 cp
+xlf cpout vtune lf_preset vpreset_sel1 vpreset_sel0 vdd 0 lf
+xbias icp_code5 icp_code4 icp_code3 icp_code2 icp_code1 icp_code0 icp ivco ipresc ilobuf vdd 0 bias
+xphmon up dn mon_early mon_late lock_early lock_late vdd 0 phmon
+xivcoload ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xipload ipresc ipresc 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xilload ilobuf ilobuf 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cload_clk100 clk100 0 50f
+{wires}
+
+* oscillator fitted at this corner: phase error in cycles against 5.8 GHz, tuning-port capacitance
+cport vtune 0 {cport:.4e}
+bdf dfreq 0 v={{({f0:.6e} + {k1:.6e}*(v(vtune)-{vfit:.5f}) + {k2:.6e}*(v(vtune)-{vfit:.5f})**2 - {ftarget:.6e})*1e-9}}
+aphase dfreq phase_error integrate_ghz
+.model integrate_ghz int(gain=1e9 out_ic=0 out_lower_limit=-1e6 out_upper_limit=1e6 limit_range=1e-3)
+* divider by 29, restored by the counters' output stage
+bfb fbraw 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({ftarget:.6e}*time + v(phase_error) + {ph0:.6f})/{n})))}}
+xdfb fbraw fb vddb 0 bench_driver
+
+.ic v(cpout)={vpre:.5f} v(vtune)={vpre:.5f} v(xlf.{c2}) = {vpre:.5f}
+.control
+set num_threads=1
+option method=trap rshunt=1e10
+save v(ref) v(fb) v(vtune) v(phase_error)
+tran 1p {t_stop:.4e} 0 {t_max:.3e}
+wrdata {data} v(ref) v(fb) v(vtune) v(phase_error)
+rusage all
+.endc
+.end
+"""
+
+# every block on transistors
+CORE_DECK = """hushspur transistor loop, {title}
 .include {header}
 .include {netlist}
 .include {root}/analog/pll_core.spice
 .include {root}/benches/driver.spice
 .include {root}/benches/mixer_load.spice
-
-vdd vdd 0 {{vdd}}
-vbench vddb 0 {{vdd}}
-vmix vmix 0 0.6
-
-* reference: 50 ps edges, held low until its first edge
-vrefsrc refsrc 0 pulse(0 {{vdd}} {t_ref_in} 50p 50p {half_ref} {period_ref})
-xdref refsrc refdrv vddb 0 bench_driver
-cwire_refin refdrv 0 100f
-rrefpad refdrv ref_in 50
-
-* controls from the logic
-vcpen cpensrc 0 pwl(0 0 {t_en} 0 {t_en_end} {{vdd}})
-xdcpen cpensrc cp_en vddb 0 bench_driver
+{supplies}
+{reference}
 {controls}
-
 xcore ref_in rst_n cp_en up_test lf_preset vpreset_sel1 vpreset_sel0
 + band2 band1 band0 icp_code5 icp_code4 icp_code3 icp_code2 icp_code1 icp_code0 s
 + fc_gate fc_clear q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + clk100 fb_cnt lo_p lo_n mon_early mon_late lock_early lock_late vdd 0 pll_core
-
-* mixer load on each LO output
-xmixp lo_p vmix mixer_load
-xmixn lo_n vmix mixer_load
+xmixp lo_p 0 mixer_load
+xmixn lo_n 0 mixer_load
 cload_clk100 clk100 0 50f
 cload_fbcnt fb_cnt 0 20f
-
-* tuning line preset near lock, oscillator kicked
-.ic v(xcore.cpout)={vpre} v(xcore.vtune)={vpre} {c2_ic}
+.ic v(xcore.cpout)={vpre:.5f} v(xcore.vtune)={vpre:.5f} v(xcore.xlf.{c2})={vpre:.5f}
 + v(xcore.outp)={{vdd/2+0.1}} v(xcore.outn)={{vdd/2-0.1}}
-
 .control
 set num_threads=1
-option method=trap
+option method=trap rshunt=1e10
 save v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) v(xcore.vtune) i(vdd)
-tran 1p {t_stop} 0 {t_max}
+tran 1p {t_stop:.4e} 0 {t_max:.3e}
 wrdata {data} v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) v(xcore.vtune) i(vdd)
+rusage all
 .endc
 .end
 """
 
-COLUMNS = ["ref", "fb", "outp", "outn", "vtune", "idd"]
+# estimated wire loads, as in pll_core
+WIRES = {
+    "fit": ["outp 30f", "outn 30f", "pclk 40f", "mc 20f", "ivco 100f", "ipresc 100f", "ilobuf 100f", "icp 100f"],
+    "settle": ["ref 60f", "fb 60f", "up 20f", "dn 20f", "cpout 40f", "vtune 100f", "icp 100f"],
+}
 
 
-def controls():
-    """Static inputs, each from a driver as a logic output would be."""
-    code = [(ICP_CODE >> bit) & 1 for bit in range(5, -1, -1)]
+def wires(kind):
+    return "\n".join(f"cwire_{entry.split()[0]} {entry.split()[0]} 0 {entry.split()[1]}"
+                     for entry in WIRES[kind])
+
+
+def controls(band, code, cp_en_at=None):
+    """Logic inputs, each from a driver as a logic output would be."""
     levels = {
         "rst_n": 1, "up_test": 0, "lf_preset": 0, "vpreset_sel1": 0, "vpreset_sel0": 0,
-        "band2": BAND[0], "band1": BAND[1], "band0": BAND[2], "s": 1,
-        "fc_gate": 0, "fc_clear": 1,
+        "s": 1, "fc_gate": 0, "fc_clear": 1,
     }
-    levels.update({f"icp_code{5 - index}": bit for index, bit in enumerate(code)})
+    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
+    levels.update({f"icp_code{bit}": (code >> bit) & 1 for bit in range(6)})
     lines = []
     for name, level in levels.items():
-        # the driver inverts twice, so its input sits at the wanted level
+        # two inversions in the driver, so its input sits at the wanted level
         source = "vddb" if level else "0"
         lines.append(f"xd{name} {source} {name} vddb 0 bench_driver")
+    if cp_en_at is not None:
+        lines.append(f"vcpen cpensrc 0 pwl(0 0 {cp_en_at:.5e} 0 {cp_en_at + 50e-12:.5e} {{vdd}})")
+        lines.append("xdcp_en cpensrc cp_en vddb 0 bench_driver")
+    else:
+        lines.append("xdcp_en 0 cp_en vddb 0 bench_driver")
     return "\n".join(lines)
 
 
-def c2_node_ic(vpre):
-    node = spice.lf_c2_node()
-    return f"v(xcore.xlf.{node})={vpre}" if node else ""
+def reference(first_edge):
+    """200 MHz with 50 ps edges, held low until its first edge, through a driver and the pad wire."""
+    if first_edge is None:
+        return "xdref 0 ref_in_drv vddb 0 bench_driver\nrrefpad ref_in_drv ref_in 50"
+    return "\n".join([
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {first_edge - 25e-12:.6e} 50p 50p "
+        f"{0.5 / F_REF - 50e-12:.6e} {1 / F_REF:.6e})",
+        "xdref refsrc ref_in_drv vddb 0 bench_driver",
+        "cwire_refin ref_in_drv 0 100f",
+        "rrefpad ref_in_drv ref_in 50",
+    ])
 
 
-def write_deck(env, name, title, vpre, t_stop, t_ref_in, t_en):
-    data = f"{name}.txt"
-    text = DECK.format(
-        title=title, header=env.header, netlist=env.netlist, root=ROOT,
-        t_ref_in=f"{t_ref_in:.6e}", half_ref=f"{0.5 / F_REF - 50e-12:.6e}",
-        period_ref=f"{1 / F_REF:.6e}", t_en=f"{t_en:.6e}", t_en_end=f"{t_en + 50e-12:.6e}",
-        controls=controls(), vpre=f"{vpre:.5f}", c2_ic=c2_node_ic(vpre),
-        t_stop=f"{t_stop:.6e}", t_max=f"{T_STEP_MAX:.3e}", data=data,
-    )
-    deck = env.workdir / f"{name}.spice"
-    deck.write_text(text)
-    return deck, env.workdir / data
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.vdd = env.vdd
+        self.cpu = {}
+        self.lock = threading.Lock()
+
+    def run(self, name, text, columns):
+        deck = self.env.workdir / f"{name}.spice"
+        deck.write_text(text)
+        log = spice.run_ngspice(deck, self.env.workdir, self.env.workdir / f"{name}.log")
+        with self.lock:
+            self.cpu[name] = analysis_seconds(log, name)
+        return measure.read_wrdata(self.env.workdir / f"{name}.txt", columns)
+
+    def common(self):
+        return dict(header=self.env.header, netlist=self.env.netlist, root=ROOT,
+                    supplies=SUPPLIES)
+
+    # oscillator fit
+    def fit_point(self, band, vtune, code):
+        name = f"fit_b{band}_{vtune:.3f}"
+        text = FIT_DECK.format(
+            **self.common(), band=band, vtune=vtune, controls=controls(band, code),
+            v0=vtune - FIT_RAMP_V / 2, v1=vtune + FIT_RAMP_V / 2, t_stop=FIT_S,
+            t_max=T_STEP_MAX, wires=wires("fit"), data=f"{name}.txt")
+        wave = self.run(name, text, ["outp", "outn", "ivtune"])
+        time = wave["time"]
+        edges = measure.crossings(time, wave["outp"] - wave["outn"], 0.0, "rise")
+        inside = edges[(edges >= FIT_WINDOW_S[0]) & (edges <= FIT_WINDOW_S[1])]
+        if inside.size < 10:
+            raise RuntimeError(f"{name}: the oscillator gave {inside.size} cycles in the fit window")
+        frequency = (inside.size - 1) / (inside[-1] - inside[0])
+        window = (time >= inside[0]) & (time <= inside[-1])
+        current = -np.trapezoid(wave["ivtune"][window], time[window]) / (inside[-1] - inside[0])
+        cport = current / (FIT_RAMP_V / FIT_S)
+        return frequency, cport
+
+    def fit_oscillator(self, code):
+        """Band holding 5.8 GHz, and f(vtune) on it as a quadratic through three points."""
+        middle = self.vdd / 2
+        f4, _ = self.fit_point(4, middle, code)
+        f3, _ = self.fit_point(3, middle, code)
+        spacing = f3 - f4
+        if spacing <= 0:
+            raise RuntimeError("band 3 does not lie above band 4")
+        band = int(np.clip(4 - round((F_TARGET - f4) / spacing), 0, 7))
+        points = {4: f4, 3: f3}
+        f_mid = points[band] if band in points else self.fit_point(band, middle, code)[0]
+        low = max(0.3, middle - 0.15)
+        high = min(self.vdd - 0.3, middle + 0.15)
+        f_low, c_low = self.fit_point(band, low, code)
+        f_high, c_high = self.fit_point(band, high, code)
+        volts = np.array([low, middle, high])
+        freqs = np.array([f_low, f_mid, f_high])
+        k2, k1, f0 = np.polyfit(volts - middle, freqs, 2)
+        roots = np.roots([k2, k1, f0 - F_TARGET])
+        roots = roots[np.isreal(roots)].real + middle
+        inside = roots[(roots >= 0.3) & (roots <= self.vdd - 0.3)]
+        if inside.size == 0:
+            raise RuntimeError(f"band {band} does not reach 5.8 GHz inside the tuning window")
+        vlock = float(inside[np.argmin(abs(inside - middle))])
+        kv = k1 + 2 * k2 * (vlock - middle)
+        return dict(band=band, spacing=spacing, f0=f0, k1=k1, k2=k2, vfit=middle,
+                    vlock=vlock, kv=kv, cport=0.5 * (c_low + c_high))
+
+    # run 1: settling with the behavioural oscillator and divider
+    def settle(self, fit, code, ref_delay):
+        first_fb = 3e-9
+        phase0 = N_DIV - first_fb * F_TARGET
+        # the feedback driver's delay is an estimate; the offsets below are measured at the PFD
+        first_ref = first_fb + FB_DRIVER_S + LATE_S - ref_delay
+        text = SETTLE_DECK.format(
+            **self.common(), reference=reference(first_ref),
+            controls=controls(fit["band"], code, cp_en_at=first_ref + 1.5e-9),
+            wires=wires("settle"), cport=fit["cport"], f0=fit["f0"], k1=fit["k1"],
+            k2=fit["k2"], vfit=fit["vfit"], ph0=phase0, n=N_DIV, vpre=fit["vlock"], ftarget=F_TARGET,
+            c2=LF_C2_NODE, t_stop=first_ref + SETTLE_S, t_max=SETTLE_STEP_MAX,
+            data="settle.txt")
+        wave = self.run("settle", text, ["ref", "fb", "vtune", "phase_error"])
+        time = wave["time"]
+        ref = measure.crossings(time, wave["ref"], self.vdd / 2, "rise")
+        fb = measure.crossings(time, wave["fb"], self.vdd / 2, "rise")
+        ref_kept, offsets = measure.edge_pairs(ref, fb)
+        # oscillator edges where the behavioural phase passes whole cycles
+        phase = F_TARGET * time + wave["phase_error"] + phase0
+        cycles = np.arange(np.ceil(phase[0]), np.floor(phase[-1]))
+        osc_edges = np.interp(cycles, phase, time)
+        ppm = measure.freq_error_ppm(osc_edges, N_DIV, F_REF, window=(ref[-11], ref[-1]))
+        return dict(ref=ref_kept, offsets=offsets, ppm=ppm, vtune=wave["vtune"], time=time)
+
+    # run 2: every block on transistors for ten reference cycles
+    def core(self, name, title, fit, code, first_ref, cp_en_at, t_stop):
+        text = CORE_DECK.format(
+            **self.common(), title=title, reference=reference(first_ref),
+            controls=controls(fit["band"], code, cp_en_at=cp_en_at), vpre=fit["vlock"],
+            c2=LF_C2_NODE, t_stop=t_stop, t_max=T_STEP_MAX, data=f"{name}.txt")
+        return self.run(name, text, ["ref", "fb", "outp", "outn", "vtune", "idd"])
+
+    def reference_path(self, fit, code):
+        """Open run with the pump tristated: feedback edges and the reference path's delay."""
+        pre = self.core("core_open", "pump off, feedback edges", fit, code, PRE_REF_S, None, PRE_S)
+        ref = measure.crossings(pre["time"], pre["ref"], self.vdd / 2, "rise")
+        fb = measure.crossings(pre["time"], pre["fb"], self.vdd / 2, "rise")
+        later = fb[fb > FIRST_FB_AFTER_S]
+        if ref.size == 0 or later.size == 0:
+            raise RuntimeError("the open run gave no reference or no feedback edge")
+        return ref[0] - PRE_REF_S, later[0]
+
+    def transistors(self, fit, code, ref_delay, fb_edge):
+        first_ref = fb_edge + LATE_S - ref_delay
+        t_stop = first_ref + (TRANSISTOR_CYCLES + 0.6) / F_REF
+        wave = self.core("core", "ten reference cycles", fit, code, first_ref,
+                         first_ref + 1.5e-9, t_stop)
+        time = wave["time"]
+        ref = measure.crossings(time, wave["ref"], self.vdd / 2, "rise")
+        fb = measure.crossings(time, wave["fb"], self.vdd / 2, "rise")
+        ref_kept, offsets = measure.edge_pairs(ref, fb)
+        osc = measure.crossings(time, wave["outp"] - wave["outn"], 0.0, "rise")
+        counts = [int(np.sum((osc > fb[k]) & (osc <= fb[k + 1]))) for k in range(len(fb) - 1)
+                  if fb[k] >= ref[0] - 1e-9]
+        last = (time >= ref[-6]) & (time <= ref[-1])
+        power = -self.vdd * np.trapezoid(wave["idd"][last], time[last]) / (ref[-1] - ref[-6])
+        return dict(ref=ref_kept, offsets=offsets, counts=counts, power=power)
 
 
-def simulate(env, name, title, vpre, t_stop, t_ref_in, t_en):
-    deck, data = write_deck(env, name, title, vpre, t_stop, t_ref_in, t_en)
-    spice.run_ngspice(deck, env.workdir, env.workdir / f"{name}.log")
-    return measure.read_wrdata(data, COLUMNS)
+def analysis_seconds(log, name):
+    """ngspice's own count of the run's analysis time, from 'rusage all'."""
+    for line in log.splitlines():
+        if line.startswith("Total analysis time (seconds)"):
+            return float(line.split("=")[1])
+    raise RuntimeError(f"{name}: ngspice printed no analysis time")
 
 
-def vco_edges(wave):
-    return measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, "rise")
-
-
-def open_loop(env, vpre, tag):
-    """Pump tristated, tuning line held: the loaded oscillator's frequency and the feedback edges."""
-    wave = simulate(env, f"open_{tag}", f"open loop at vtune {vpre:.3f} V", vpre,
-                    PRE_S, 1e-9, 1.0)
-    edges = vco_edges(wave)
-    frequency = measure.mean_frequency(edges, *VCO_WINDOW_S)
-    return frequency, wave
-
-
-def find_lock_voltage(env, vdd):
-    """Secant search on the loaded oscillator for the tuning voltage of 5.8 GHz."""
-    points = []
-    for vpre in (0.45 * vdd, 0.55 * vdd):
-        frequency, wave = open_loop(env, vpre, f"{len(points)}")
-        points.append((vpre, frequency))
-    for attempt in range(4):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if f1 == f0:
-            raise RuntimeError("oscillator frequency does not move with the tuning voltage")
-        vnext = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
-        if not 0.2 <= vnext <= vdd - 0.2:
-            raise RuntimeError(f"5.8 GHz needs vtune {vnext:.3f} V, outside the window")
-        frequency, wave = open_loop(env, vnext, f"{len(points)}")
-        points.append((vnext, frequency))
-        if abs(frequency - F_TARGET) / F_TARGET < 1e-3:
-            break
-    (v0, f0), (v1, f1) = points[-2], points[-1]
-    kv = (f1 - f0) / (v1 - v0)
-    return points[-1][0], points[-1][1], kv, wave
+def trim_code(kv):
+    """Code the loop-gain trim would pick for this K_VCO, holding Icp*K_VCO at its typical value."""
+    return int(np.clip(round(ICP_CODE_TYPICAL * KV_TYPICAL / kv), 8, 63))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     spice.add_arguments(parser)
     args = parser.parse_args()
-    env = spice.environment(args)
-    vdd = env.vdd
+    bench = Bench(spice.environment(args))
 
-    # lock point of the loaded oscillator
-    vlock, f_open, kv, wave = find_lock_voltage(env, vdd)
-    ref_pfd = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
-    refbuf_delay = ref_pfd[0] - (1e-9 + 25e-12)
-    fb_open = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
-    fb_first = fb_open[fb_open > FIRST_FB_AFTER_S][0]
-    print(f"vlock_v = {vlock:.4f}")
-    print(f"f_open_ghz = {f_open / 1e9:.6f}")
-    print(f"kv_mhz_v = {kv / 1e6:.1f}")
+    fit = bench.fit_oscillator(ICP_CODE_TYPICAL)
+    code = trim_code(fit["kv"])
+    print(f"band = {fit['band']}")
+    print(f"band_spacing_mhz = {fit['spacing'] / 1e6:.1f}")
+    print(f"vlock_v = {fit['vlock']:.4f}")
+    print(f"kv_mhz_v = {fit['kv'] / 1e6:.1f}")
+    print(f"cport_pf = {fit['cport'] / 1e-12:.4f}")
+    print(f"icp_code = {code}")
 
-    # closed loop, reference first edge 100 ps after the feedback edge
-    t_ref_in = fb_first + LATE_S - refbuf_delay - 25e-12
-    t_en = t_ref_in + 1.5e-9
-    t_stop = t_ref_in + RUN_S
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    wave = simulate(env, "closed", "closed loop at 5.8 GHz", vlock, t_stop, t_ref_in, t_en)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    results = {}
+    errors = []
 
-    time = wave["time"]
-    ref_edges = measure.crossings(time, wave["ref"], vdd / 2, "rise")
-    fb_edges = measure.crossings(time, wave["fb"], vdd / 2, "rise")
-    offsets = measure.edge_offsets(ref_edges, fb_edges)
-    wander = measure.lock_wander_ps(offsets, last=10)
-    step = measure.step_ps(offsets, last=10)
-    edges = vco_edges(wave)
-    ppm = measure.freq_error_ppm(edges, N_DIV, F_REF, window=(ref_edges[-11], ref_edges[-1]))
-    locked = (time >= ref_edges[-21]) & (time <= ref_edges[-1])
-    power = -vdd * np.trapezoid(wave["idd"][locked], time[locked]) / (time[locked][-1] - time[locked][0])
+    ref_delay, fb_edge = bench.reference_path(fit, code)
+    print(f"ref_path_delay_ps = {ref_delay / 1e-12:.1f}")
 
-    np.savetxt(env.workdir / "offsets.csv",
-               np.column_stack([ref_edges[:len(offsets)], offsets]),
-               delimiter=",", header="ref_edge_s,offset_s", comments="")
+    def job(key, function, *extra):
+        try:
+            results[key] = function(fit, code, *extra)
+        except Exception as error:  # reported below, and the bench fails
+            errors.append(f"{key}: {error}")
+
+    threads = [threading.Thread(target=job, args=("settle", bench.settle, ref_delay)),
+               threading.Thread(target=job, args=("core", bench.transistors, ref_delay, fb_edge))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        sys.exit("loop bench failed: " + "; ".join(errors))
+
+    # settling run: lock figures
+    settle = results["settle"]
+    offsets = settle["offsets"]
     print(f"first_offset_ps = {offsets[0] / 1e-12:.2f}")
     print(f"locked_offset_ps = {np.mean(offsets[-10:]) / 1e-12:.2f}")
-    print(f"lock_wander_ps = {wander:.3f}")
-    print(f"freq_error_signed_ppm = {ppm:.3f}")
-    print(f"freq_error_ppm = {abs(ppm):.3f}")
-    print(f"step_ps = {step:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {cpu_s:.1f}")
-    print(f"cpu_s_per_us = {cpu_s / (RUN_S / 1e-6):.1f}")
+    print(f"lock_wander_ps = {measure.lock_wander_ps(offsets):.3f}")
+    print(f"step_ps = {measure.step_ps(offsets):.2f}")
+    print(f"freq_error_signed_ppm = {settle['ppm']:.4f}")
+    print(f"freq_error_ppm = {abs(settle['ppm']):.4f}")
+    np.savetxt(bench.env.workdir / "offsets.csv", np.column_stack([settle["ref"], offsets]),
+               delimiter=",", header="ref_edge_s,offset_s", comments="")
+
+    # transistor run: count, sign of the correction, power
+    core = results["core"]
+    moved = core["offsets"][-1] - core["offsets"][0]
+    toward = np.sign(np.mean(offsets[-10:]) - core["offsets"][0])
+    matched = min(len(core["offsets"]), len(offsets))
+    print(f"tr_fb_count_min = {min(core['counts'])}")
+    print(f"tr_fb_count_max = {max(core['counts'])}")
+    print(f"tr_first_offset_ps = {core['offsets'][0] / 1e-12:.2f}")
+    print(f"tr_last_offset_ps = {core['offsets'][-1] / 1e-12:.2f}")
+    print(f"tr_correction_ps = {moved / 1e-12:.2f}")
+    print(f"tr_correction_right_sign = {int(np.sign(moved) == toward)}")
+    print(f"tr_vs_settle_max_ps = {np.max(np.abs(core['offsets'][:matched] - offsets[:matched])) / 1e-12:.2f}")
+    print(f"power_mw = {core['power'] * 1e3:.3f}")
+    for name, seconds in bench.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":

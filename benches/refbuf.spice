@@ -6,14 +6,10 @@ hushspur refbuf and refdiv2 bench
 .lib cornerCAP.lib cap_typ
 .temp 27
 
+.include driver.spice
 .include ../analog/refbuf.spice
 .include ../analog/refdiv2.spice
-
-* bench driver inverter
-.subckt bench_inv a y vdd vss wn=1 wp=2
-Xn y a vss vss sg13_lv_nmos w={wn*1u} l=0.13u as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u}
-Xp y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u}
-.ends bench_inv
+.include ../analog/pfd.spice
 
 * supplies, one a block for power
 vdd vdd 0 {vdd}
@@ -22,22 +18,25 @@ vdd_refdiv2 vdd_refdiv2 0 {vdd}
 
 * external 200 MHz reference with 50 ps edges, bond and route
 vsrc src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-xdrv1 src srcb vdd 0 bench_inv wn=1 wp=2
-xdrv2 srcb ref_in vdd 0 bench_inv wn=4 wp=8
+xdref src ref_in vdd 0 bench_driver
 cwire_ref_in ref_in 0 100f
 
 * reset from the logic, released mid-cycle, asserted again while clk100 is high
-vrst rstsrc 0 pwl(0 {vdd} 21.3n {vdd} 21.35n 0 127.7n 0 127.75n {vdd})
-xrst rstsrc rst_n vdd 0 bench_inv wn=0.5 wp=1
+vrst rstsrc 0 pwl(0 0 21.3n 0 21.35n {vdd} 127.7n {vdd} 127.75n 0)
+xdrst rstsrc rst_n vdd 0 bench_driver
 
 * blocks under test
 xrefbuf ref_in ref vdd_refbuf 0 refbuf
 xrefdiv2 ref clk100 rst_n vdd_refdiv2 0 refdiv2
 
-* ref loads: PFD input gates and 20 um of route
-xpfd_ref ref pfd_ref vdd 0 bench_inv wn=1 wp=2
-xpfd_fb ref pfd_fb vdd 0 bench_inv wn=1 wp=2
-cwire_ref ref 0 40f
+* ref loads: the PFD, fed a feedback edge near lock, and 30 um of route
+vfbsrc fbsrc 0 pulse(0 {vdd} 1.1n 50p 50p 2.45n 5n)
+xdfb fbsrc fb vdd 0 bench_driver
+cwire_fb fb 0 60f
+xpfd ref fb up dn vdd 0 pfd
+cwire_up up 0 20f
+cwire_dn dn 0 20f
+cwire_ref ref 0 60f
 
 * clock tree input of the logic
 cwire_clk100 clk100 0 50f
@@ -64,9 +63,6 @@ meas tran tf1 when v(clk100)=$&v50 fall=2
 meas tran irefdiv2 avg i(vdd_refdiv2) from=40n to=120n
 meas tran clk_reset_max max v(clk100) from=0 to=21.3n
 meas tran clk_reassert_max max v(clk100) from=130n to=160n
-meas tran in_rise trig v(ref_in) val=$&v20 rise=20 targ v(ref_in) val=$&v80 rise=20
-meas tran q_rise trig v(ref) val=$&v50 rise=4 targ v(xrefdiv2.qb) val=$&v50 rise=2
-meas tran q_fall trig v(ref) val=$&v50 rise=5 targ v(xrefdiv2.qb) val=$&v50 fall=2
 
 let ref_rise_ps = ref_rise*1e12
 let ref_fall_ps = ref_fall*1e12

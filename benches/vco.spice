@@ -1,6 +1,7 @@
 hushspur VCO bench: tuning curves of all bands, overlap, K_VCO, tuning-port capacitance, power
 
 .param vdd=1.2
+.param vstep=0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -41,16 +42,20 @@ Xdrv1b band1_b band1 vdd 0 bench_inv wn=0.5 wp=1
 Xdrv0a band0_src band0_b vdd 0 bench_inv wn=0.5 wp=1
 Xdrv0b band0_b band0 vdd 0 bench_inv wn=0.5 wp=1
 
-* tuning line, with a 10 mV step at 5 ns for the port charge
+* tuning line, stiff so that the port charge can be read from its current, with a 50 mV step at 5 ns
 vtune_dc vtune_base 0 0.6
-vtune_step vtune vtune_base pwl(0 0 5n 0 5.02n 10m)
+vtune_step vtune vtune_base pwl(0 0 5n 0 5.02n {vstep})
 
 * block under test
 Xvco vtune band2 band1 band0 ivco outp outn vdd_vco 0 vco
-.ic v(outp)=0.7 v(outn)=0.5
+* a small kick, so the AC couplings downstream start near their settled charge
+.ic v(outp)=0.62 v(outn)=0.58
 
-* next stages: prescaler, LO buffer with its mixer loads, routes
-Xpresc outp outn 0 ipresc pclk vdd 0 presc
+* next stages: prescaler held at divide by 4, LO buffer with its mixer loads, routes
+vmc mc_src 0 0
+Xdrvmca mc_src mc_b vdd 0 bench_inv wn=0.5 wp=1
+Xdrvmcb mc_b mc vdd 0 bench_inv wn=0.5 wp=1
+Xpresc outp outn mc ipresc pclk vdd 0 presc
 Xcounter_in pclk counter_in vdd 0 bench_inv wn=1 wp=2
 cwire_pclk pclk 0 40f
 Xlobuf outp outn lo_p lo_n ilobuf vdd_lobuf 0 lobuf
@@ -72,16 +77,26 @@ let vlevel = vsup/2
 setplot const
 let vtv = vlow + (vhigh - vlow)*vector(7)/6
 let ftab = vector(56)*0
-let dutyworst = vector(1)*0 + 50
+let dutyworst = vector(1)*0 - 1
 let failures = vector(1)*0
 let pvco = vector(1)*0 - 1
 let plobuf = vector(1)*0 - 1
 let cport = vector(3)*0
+let qref = vector(3)*0
 echo "band,vtune,f_ghz" > vco_tuning.csv
 
-* settle 2.5 ns, then 12 cycles; port-charge runs go on past the step
-let tsettle = 2.5e-9
+* Settle 1 ns, then 10 cycles. The varactor gate feeds settle over about 10 ns, so the table
+* reads about 0.2 % above a fully settled run.
+* Port capacitance: band 4 at 0.3 V, vdd/2 and vdd - 0.3 V runs twice, without and with the 50 mV
+* step, and the charge difference up to the same zero crossing of outp - outn cancels both the
+* ripple and the slow drift of the gate feeds. It is the mean over the step, as seen within 2 ns.
+let tsettle = 1e-9
 let tstep = 5e-9
+let tduty = 5.5e-9
+
+* At least 50 steps a cycle: the step is the last measured period over 52. Frequency rises less
+* than 1 % a vtune point and falls from band to band, so the next period is never shorter than 0.99 of it.
+let tmax = vector(1)*0 + 2.8p
 
 foreach b2 0 1
   foreach b1 0 1
@@ -92,11 +107,6 @@ foreach b2 0 1
       let v0 = vsup*$b0
       foreach j 0 1 2 3 4 5 6
         let vt = vtv[$j]
-        reset
-        alter vband2 dc = $&v2
-        alter vband1 dc = $&v1
-        alter vband0 dc = $&v0
-        alter vtune_dc dc = $&vt
         let cprun = 0
         if band = 4
           if $j = 0
@@ -109,98 +119,135 @@ foreach b2 0 1
             let cprun = 1
           end
         end
-        if cprun = 1
-          tran 2.8p 7.6n 0 2.8p
-        else
-          tran 2.8p 4.7n 0 2.8p
-        end
-        let vd = v(outp) - v(outn)
-        let tp = -1
-        meas tran tp trig vd val=0 td=$&tsettle rise=1 targ vd val=0 td=$&tsettle rise=13
-        if tp <= 0
-          echo "vco bench: no oscillation at band $&band vtune $&vt"
-          let failures[0] = failures + 1
-          let f = 0
-        else
-          let f = 12/tp/1e9
-        end
-        let ftab[7*band + $j] = f
-        echo "$&band,$&vt,$&f" >> vco_tuning.csv
 
-        * LO duty on both outputs, one cycle after settling
-        let trise1 = -1
-        let tfall = -1
-        let trise2 = -1
-        meas tran trise1 when v(lo_p)=$&vlevel rise=2 td=$&tsettle
-        meas tran tfall when v(lo_p)=$&vlevel fall=1 td=$&trise1
-        meas tran trise2 when v(lo_p)=$&vlevel rise=1 td=$&tfall
-        let dutyp = -1
-        if trise1 > 0
-          if tfall > trise1
-            if trise2 > tfall
-              let dutyp = 100*(tfall - trise1)/(trise2 - trise1)
+        * pass 1 repeats a port-charge run with the step on
+        foreach pass 0 1
+          if $pass <= cprun
+            if $pass = 1
+              alterparam vstep=50m
+            else
+              alterparam vstep=0
             end
-          end
-        end
-        let trise1 = -1
-        let tfall = -1
-        let trise2 = -1
-        meas tran trise1 when v(lo_n)=$&vlevel rise=2 td=$&tsettle
-        meas tran tfall when v(lo_n)=$&vlevel fall=1 td=$&trise1
-        meas tran trise2 when v(lo_n)=$&vlevel rise=1 td=$&tfall
-        let dutyn = -1
-        if trise1 > 0
-          if tfall > trise1
-            if trise2 > tfall
-              let dutyn = 100*(tfall - trise1)/(trise2 - trise1)
+            reset
+            alter vband2 dc = $&v2
+            alter vband1 dc = $&v1
+            alter vband0 dc = $&v0
+            alter vtune_dc dc = $&vt
+            if cprun = 1
+              tran $&tmax 7.2n 0 $&tmax
+            else
+              tran $&tmax 3.4n 0 $&tmax
             end
+            let vd = v(outp) - v(outn)
+
+            * charge into the tuning port from just before the step to the tenth rising zero crossing
+            if cprun = 1
+              let ta = tstep - 20p
+              let tk = -1
+              let qport = 1
+              meas tran tk when vd=0 rise=10 td=$&ta
+              meas tran qport integ i(vtune_dc) from=$&ta to=$&tk
+              if tk <= 0
+                let qport = 1
+              end
+              if qport = 1
+                echo "vco bench: port charge not measured at vtune $&vt, pass $pass"
+                let failures[0] = failures + 1
+              end
+            end
+
+            if $pass = 1
+              let c = -(qport - qref[$j/3])/50m*1e12
+              if c <= 0
+                echo "vco bench: port capacitance not positive at vtune $&vt"
+                let failures[0] = failures + 1
+              end
+              let cport[$j/3] = c
+            else
+              if cprun = 1
+                let qref[$j/3] = qport
+              end
+
+              let tp = -1
+              meas tran tp trig vd val=0 td=$&tsettle rise=1 targ vd val=0 td=$&tsettle rise=11
+              if tp <= 0
+                echo "vco bench: no oscillation at band $&band vtune $&vt"
+                let failures[0] = failures + 1
+                let f = 0
+              else
+                let f = 10/tp/1e9
+                let tmax[0] = tp/10/52
+              end
+              let ftab[7*band + $j] = f
+              echo "$&band,$&vt,$&f" >> vco_tuning.csv
+
+              * supply power and LO duty at band 4, vdd/2; the duty is taken late, once the couplings have settled
+              if band = 4
+                if $j = 3
+                  let trise1 = -1
+                  let tfall = -1
+                  let trise2 = -1
+                  meas tran trise1 when v(lo_p)=$&vlevel rise=1 td=$&tduty
+                  meas tran tfall when v(lo_p)=$&vlevel fall=1 td=$&trise1
+                  meas tran trise2 when v(lo_p)=$&vlevel rise=1 td=$&tfall
+                  let dutyp = -1
+                  if trise1 > 0
+                    if tfall > trise1
+                      if trise2 > tfall
+                        let dutyp = 100*(tfall - trise1)/(trise2 - trise1)
+                      end
+                    end
+                  end
+                  let trise1 = -1
+                  let tfall = -1
+                  let trise2 = -1
+                  meas tran trise1 when v(lo_n)=$&vlevel rise=1 td=$&tduty
+                  meas tran tfall when v(lo_n)=$&vlevel fall=1 td=$&trise1
+                  meas tran trise2 when v(lo_n)=$&vlevel rise=1 td=$&tfall
+                  let dutyn = -1
+                  if trise1 > 0
+                    if tfall > trise1
+                      if trise2 > tfall
+                        let dutyn = 100*(tfall - trise1)/(trise2 - trise1)
+                      end
+                    end
+                  end
+                  if dutyp < 0
+                    echo "vco bench: lo_p duty not measured"
+                    let failures[0] = failures + 1
+                  end
+                  if dutyn < 0
+                    echo "vco bench: lo_n duty not measured"
+                    let failures[0] = failures + 1
+                  end
+                  let dutyworst[0] = dutyp
+                  if abs(dutyn - 50) > abs(dutyp - 50)
+                    let dutyworst[0] = dutyn
+                  end
+
+                  let tend = tsettle + tp
+                  let ivco_avg = 1
+                  let ilobuf_avg = 1
+                  meas tran ivco_avg avg i(vdd_vco) from=$&tsettle to=$&tend
+                  meas tran ilobuf_avg avg i(vdd_lobuf) from=$&tsettle to=$&tend
+                  if ivco_avg >= 0
+                    echo "vco bench: VCO supply current not measured"
+                    let failures[0] = failures + 1
+                  end
+                  if ilobuf_avg >= 0
+                    echo "vco bench: LO buffer supply current not measured"
+                    let failures[0] = failures + 1
+                  end
+                  let pvco[0] = -ivco_avg*vsup*1e3
+                  let plobuf[0] = -ilobuf_avg*vsup*1e3
+                end
+              end
+            end
+
+            setplot const
+            destroy all
           end
         end
-        if dutyp < 0
-          echo "vco bench: lo_p duty not measured at band $&band vtune $&vt"
-          let failures[0] = failures + 1
-        end
-        if dutyn < 0
-          echo "vco bench: lo_n duty not measured at band $&band vtune $&vt"
-          let failures[0] = failures + 1
-        end
-        if abs(dutyp - 50) > abs(dutyworst - 50)
-          let dutyworst[0] = dutyp
-        end
-        if abs(dutyn - 50) > abs(dutyworst - 50)
-          let dutyworst[0] = dutyn
-        end
-
-        * supply power of the VCO and the LO buffer at band 4, vdd/2
-        if band = 4
-          if $j = 3
-            let tend = tsettle + tp
-            meas tran ivco_avg avg i(vdd_vco) from=$&tsettle to=$&tend
-            meas tran ilobuf_avg avg i(vdd_lobuf) from=$&tsettle to=$&tend
-            let pvco[0] = -ivco_avg*vsup*1e3
-            let plobuf[0] = -ilobuf_avg*vsup*1e3
-          end
-        end
-
-        * port capacitance from the charge of the 10 mV step, over 12 cycles either side
-        if cprun = 1
-          let ta = tstep - 20p
-          let tb = ta - tp
-          let tc = ta + tp
-          let qbefore = 0
-          let qafter = 0
-          meas tran qbefore integ i(vtune_dc) from=$&tb to=$&ta
-          meas tran qafter integ i(vtune_dc) from=$&ta to=$&tc
-          let c = -(qafter - qbefore)/10m*1e12
-          if c <= 0
-            echo "vco bench: port charge not measured at vtune $&vt"
-            let failures[0] = failures + 1
-          end
-          let cport[$j/3] = c
-        end
-
-        setplot const
-        destroy all
       end
     end
   end
@@ -310,9 +357,12 @@ if failures = 0
   echo "kvco_5g6_mhz_v = $&kvco_5g6"
   echo "band_5g6 = $&band_5g6"
   echo "vtune_5g6_v = $&vtune_5g6"
-  echo "cport_lo_pf = $&cport[0]"
-  echo "cport_mid_pf = $&cport[1]"
-  echo "cport_hi_pf = $&cport[2]"
+  let cport_lo = cport[0]
+  let cport_mid = cport[1]
+  let cport_hi = cport[2]
+  echo "cport_lo_pf = $&cport_lo"
+  echo "cport_mid_pf = $&cport_mid"
+  echo "cport_hi_pf = $&cport_hi"
   echo "vco_power_mw = $&pvco"
   echo "lobuf_power_mw = $&plobuf"
   echo "lobuf_duty_pct = $&dutyworst"

@@ -1,0 +1,137 @@
+* phase-error window detector
+
+* inverter of the pump's UP-path type
+.subckt phmon_inv a y vdd vss
+* pfd_inv and pump UP-path size, so every delay here tracks t_inv
+Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends phmon_inv
+
+* branch driver, fanout of four rppd branches
+.subckt phmon_driver a y vdd vss
+Xn y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends phmon_driver
+
+* edge arbiter, its decision held in an SR latch until the next cycle decides
+.subckt phmon_arbiter up_d dn_d later first vdd vss
+
+* mutual exclusion, up_won falls if up_d rises first
+* Cross-coupled NANDs are symmetric, so the edge sits where up_d and dn_d coincide.
+Xna_up_won up_won dn_won mid_up_won vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xnb_up_won mid_up_won up_d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpa_up_won up_won up_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpb_up_won up_won dn_won vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xna_dn_won dn_won up_won mid_dn_won vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xnb_dn_won mid_dn_won dn_d vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpa_dn_won dn_won dn_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpb_dn_won dn_won up_won vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* hold, set when UP wins and reset when DN wins
+* No clock, so there is no setup time to move the edge.
+Xna_up_first up_first up_later mid_up_first vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnb_up_first mid_up_first up_won vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpa_up_first up_first up_won vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpb_up_first up_first up_later vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xna_up_later up_later up_first mid_up_later vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnb_up_later mid_up_later dn_won vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpa_up_later up_later dn_won vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpb_up_later up_later up_first vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* outputs
+Xn1 first up_later vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp1 first up_later vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xn2 later up_first vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp2 later up_first vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends phmon_arbiter
+
+.subckt phmon up dn mon_early mon_late lock_early lock_late vdd vss
+
+* input buffers, equal loads on up and dn
+xup1 up up1 vdd vss phmon_inv
+xdn1 dn dn1 vdd vss phmon_inv
+
+* centre delay, two t_inv
+xup2 up1 up2 vdd vss phmon_inv
+xup3 up2 up3 vdd vss phmon_inv
+
+* pump UP switch replicas
+* Each t_inv-type stage carries the same load as the pump's UP-path inverter, so its delay is t_inv.
+Xswitch_up1 vdd up1 vdd vdd sg13_lv_pmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+Xswitch_up2 vdd up2 vdd vdd sg13_lv_pmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+Xswitch_up3 vdd up3 vdd vdd sg13_lv_pmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+Xswitch_dn1 vdd dn1 vdd vdd sg13_lv_pmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+
+* branch drivers
+xup4 up3 up4 vdd vss phmon_driver
+xdn4 dn1 dn4 vdd vss phmon_driver
+
+* UP branch for lock_lo
+* The falling edge is slowed by the rppd, the rising edge resets the node at once.
+Xnb_up_lock_lo up_lock_lo_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xr_up_lock_lo up_lock_lo_rc up_lock_lo_n vss rppd w=0.5u l=6.2u b=0
+Xpb_up_lock_lo up_lock_lo_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xc_up_lock_lo up_lock_lo_rc vss cap_cmim w=1.8u l=1.8u
+Xnd_up_lock_lo up_lock_lo_d up_lock_lo_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpd_up_lock_lo up_lock_lo_d up_lock_lo_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* DN branch for lock_lo
+Xnb_dn_lock_lo dn_lock_lo_n dn4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xr_dn_lock_lo dn_lock_lo_rc dn_lock_lo_n vss rppd w=0.5u l=15u b=0
+Xpb_dn_lock_lo dn_lock_lo_rc dn4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xc_dn_lock_lo dn_lock_lo_rc vss cap_cmim w=1.8u l=1.8u
+Xnd_dn_lock_lo dn_lock_lo_d dn_lock_lo_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpd_dn_lock_lo dn_lock_lo_d dn_lock_lo_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* UP branch for mon_lo
+Xnb_up_mon_lo up_mon_lo_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xr_up_mon_lo up_mon_lo_rc up_mon_lo_n vss rppd w=0.5u l=9.2u b=0
+Xpb_up_mon_lo up_mon_lo_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xc_up_mon_lo up_mon_lo_rc vss cap_cmim w=1.8u l=1.8u
+Xnd_up_mon_lo up_mon_lo_d up_mon_lo_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpd_up_mon_lo up_mon_lo_d up_mon_lo_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* DN branch for mon_lo
+Xnb_dn_mon_lo dn_mon_lo_n dn4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xr_dn_mon_lo dn_mon_lo_rc dn_mon_lo_n vss rppd w=0.5u l=15u b=0
+Xpb_dn_mon_lo dn_mon_lo_rc dn4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xc_dn_mon_lo dn_mon_lo_rc vss cap_cmim w=1.8u l=1.8u
+Xnd_dn_mon_lo dn_mon_lo_d dn_mon_lo_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpd_dn_mon_lo dn_mon_lo_d dn_mon_lo_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* UP branch for mon_hi
+Xnb_up_mon_hi up_mon_hi_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xr_up_mon_hi up_mon_hi_rc up_mon_hi_n vss rppd w=0.5u l=16.3u b=0
+Xpb_up_mon_hi up_mon_hi_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xc_up_mon_hi up_mon_hi_rc vss cap_cmim w=1.8u l=1.8u
+Xnd_up_mon_hi up_mon_hi_d up_mon_hi_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpd_up_mon_hi up_mon_hi_d up_mon_hi_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* DN branch for mon_hi
+Xnb_dn_mon_hi dn_mon_hi_n dn4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xr_dn_mon_hi dn_mon_hi_rc dn_mon_hi_n vss rppd w=0.5u l=15u b=0
+Xpb_dn_mon_hi dn_mon_hi_rc dn4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xc_dn_mon_hi dn_mon_hi_rc vss cap_cmim w=1.8u l=1.8u
+Xnd_dn_mon_hi dn_mon_hi_d dn_mon_hi_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpd_dn_mon_hi dn_mon_hi_d dn_mon_hi_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* UP branch for lock_hi
+Xnb_up_lock_hi up_lock_hi_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xr_up_lock_hi up_lock_hi_rc up_lock_hi_n vss rppd w=0.5u l=19.5u b=0
+Xpb_up_lock_hi up_lock_hi_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xc_up_lock_hi up_lock_hi_rc vss cap_cmim w=1.8u l=1.8u
+Xnd_up_lock_hi up_lock_hi_d up_lock_hi_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpd_up_lock_hi up_lock_hi_d up_lock_hi_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* DN branch for lock_hi
+Xnb_dn_lock_hi dn_lock_hi_n dn4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xr_dn_lock_hi dn_lock_hi_rc dn_lock_hi_n vss rppd w=0.5u l=15u b=0
+Xpb_dn_lock_hi dn_lock_hi_rc dn4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xc_dn_lock_hi dn_lock_hi_rc vss cap_cmim w=1.8u l=1.8u
+Xnd_dn_lock_hi dn_lock_hi_d dn_lock_hi_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpd_dn_lock_hi dn_lock_hi_d dn_lock_hi_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* window edges, flags held until the next reference cycle
+* early: width difference below the window, late: above it
+xedge_lock_lo up_lock_lo_d dn_lock_lo_d lock_early lock_lo_first vdd vss phmon_arbiter
+xedge_mon_lo up_mon_lo_d dn_mon_lo_d mon_early mon_lo_first vdd vss phmon_arbiter
+xedge_mon_hi up_mon_hi_d dn_mon_hi_d mon_hi_later mon_late vdd vss phmon_arbiter
+xedge_lock_hi up_lock_hi_d dn_lock_hi_d lock_hi_later lock_late vdd vss phmon_arbiter
+
+.ends phmon
