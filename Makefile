@@ -8,6 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean
 
+BLOCK_DECKS := bias divider fcount phmon refbuf
+
 all: test
 
 # a missing tool stops the build here
@@ -48,6 +50,17 @@ loop-behavioural: tools
 
 vco pump: tools
 	signoff sim signoff/hushspur.toml $@ --corner $(CORNER)
+
+# block decks at typical, one run folder each
+blocks: tools
+	@for deck in $(BLOCK_DECKS); do \
+		mkdir -p $(RUN)/$$deck; \
+		cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN)/$$deck/; \
+		echo 'set num_threads=1' >> $(RUN)/$$deck/.spiceinit; \
+		echo "== $$deck"; \
+		(cd $(RUN)/$$deck && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/$$deck.spice > run.log) || exit 1; \
+		grep -E '^[a-z0-9_]+ = ' $(RUN)/$$deck/run.log; \
+	done
 
 plots: tools
 	signoff sim signoff/hushspur.toml vco --corner tt

@@ -5,24 +5,30 @@
 .subckt fcount_dff d ck ckb clear clear_n q vdd vss
 
 * master, transparent while ck is low
+* gates 0.4/0.6 um, the fastest static clock is 0.75 GHz (bit 1)
 Xnm1 d ckb master vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 Xpm1 d ck master vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* clear NAND
 Xnm2 master_n master mid_m vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xnm3 mid_m clear_n vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xpm2 master_n master vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xpm3 master_n clear_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* weak feedback, its gate opens only while the input gate is shut
 Xnm4 master_fb master_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xpm4 master_fb master_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 Xnm5 master_fb ck master vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xpm5 master_fb ckb master vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * slave, transparent while ck is high
+* gate as in the master
 Xns1 master_n ck slave vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 Xps1 master_n ckb slave vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* clear NOR, pmos 3x the nmos for the pair in series
 Xns2 q slave vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 Xns3 q clear vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 Xps2 q slave mid_s vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 Xps3 mid_s clear vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* weak feedback as in the master
 Xns4 slave_fb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xps4 slave_fb q vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 Xns5 slave_fb ckb slave vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -32,8 +38,10 @@ Xps5 slave_fb ck slave vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.
 * static toggle stage, q toggles when ck rises
 .subckt fcount_bit ck ckb clear clear_n q q_n state vdd vss
 xflop q_n ck ckb clear clear_n state vdd vss fcount_dff
+* q_n clocks the next bit and feeds d back, fanout about 3 (sizing/gate_delay.csv)
 Xn1 q_n state vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp1 q_n state vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pin driver, 20 fF route to the logic
 Xn2 q q_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp2 q q_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends fcount_bit
@@ -42,16 +50,20 @@ Xp2 q q_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .subckt fcount_tspc ck clear q q_n toggle vdd vss
 
 * first stage, follows toggle while ck is low
+* pmos pair 1.5 um, about 2x the nmos
 Xp1 s1 toggle vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xp2 a ck s1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xn1 a toggle vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * second stage, precharged while ck is low
+* precharge
 Xp3 b ck vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* nmos pair 1.5 um, b falls within a quarter period at 1.75 GHz
 Xn2 b a s2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xn3 s2 ck vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * third stage, toggle flips when ck rises
+* toggle also drives bit 1's ckb, the keeper and stage one
 Xp4 toggle b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xn4 toggle ck s3 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xn5 s3 b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -59,13 +71,15 @@ Xn5 s3 b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * keeper
 * The gated clock stops low when the gate closes, which leaves toggle floating, so a weak
 * feedback inverter holds it for as long as the logic takes to read the count.
+* L 1 um, weak enough for the third stage to overwrite
 Xk1 toggle q_n vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Xk2 toggle q_n vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * clear, applied while the gated clock is stopped
+* 0.5 um, several times the keeper
 Xnc toggle clear vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* outputs
+* q_n clocks bit 1, q drives the route
 Xn6 q_n toggle vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp6 q_n toggle vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xn7 q q_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -73,11 +87,13 @@ Xp7 q q_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends fcount_tspc
 
 .subckt fcount_inv a y vdd vss
+* ck_n and static nets
 Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends fcount_inv
 
 .subckt fcount_nand2 a b y vdd vss
+* 1 um stack, clk on the bottom device where it is gated
 Xna y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -92,6 +108,7 @@ xclear_inv2 clear_n clear_int vdd vss fcount_inv
 
 * gate latched while clk is low
 * Single-phase latch, so with gate low an idle clk switches no internal node.
+* pmos stack 1 um over 0.5 um nmos, a single clk edge each way
 Xpl1 latch_s1 gate vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpl2 latch_x clk latch_s1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnl1 latch_x gate vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -104,6 +121,7 @@ Xnl2 gate_latched latch_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p 
 * sample after the gate opens falls on the same clk edge as it would when closing.
 xck_gate gate_latched clk ck_gate_n vdd vss fcount_nand2
 xck_sync sync clk ck_sync_n vdd vss fcount_nand2
+* ck drives two flop clocks, the gclk NAND and ck_n, about 10 um of gates
 Xnck1 ck ck_gate_n mid_ck vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xnck2 mid_ck ck_sync_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xpck1 ck ck_gate_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -117,10 +135,13 @@ xsync3 sync2 ck_n ck clear_int clear_n sync vdd vss fcount_dff
 
 * gated clock, whole clk pulses only since sync changes while ck is low
 xgclk_nand ck sync gclk_n vdd vss fcount_nand2
+* gclk drives the four clocked TSPC devices, 5.5 um of gates (fanout 4)
 Xngclk gclk gclk_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xpgclk gclk gclk_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 * ripple counter, each bit clocked by the previous one's q_n and its inverse
+* Bit 0 alone is TSPC, the only stage clocked at the prescaler rate. Bits 1 to 13 are static,
+* since their clocks stand still for up to microseconds and a dynamic node leaks away at ff 125 C.
 xbit0 gclk clear_int q0 q0_n state0 vdd vss fcount_tspc
 xbit1 q0_n state0 clear_int clear_n q1 q1_n state1 vdd vss fcount_bit
 xbit2 q1_n state1 clear_int clear_n q2 q2_n state2 vdd vss fcount_bit

@@ -29,13 +29,13 @@ Xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends lf_nor2
 
 .subckt lf_switch a b on on_n vdd vss
-* transmission gate for the in and vtune nodes, about 150 ohm at vdd/2, settles 1 pF in 1 ns
+* transmission gate for the in and vtune nodes, which carry no test current
 Xn a on b vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xp a on_n b vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 .ends lf_switch
 
 .subckt lf_switch_wide a b on on_n vdd vss
-* transmission gate for the C2 node and the taps, under 50 ohm at ss_hot (preset check)
+* transmission gate for the C2 node and the taps, 42 ohm at tt and 62 ohm at ss_hot near vdd/3
 Xn a on b vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 Xp a on_n b vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 .ends lf_switch_wide
@@ -57,6 +57,9 @@ Xr3 in vtune vss rppd w=0.5u l=5.63u b=0
 Xc3 vtune vss cap_cmim w=10u l=10u
 
 * preset decode
+* vpreset_sel 00: every node to vdd/2. 01: every node to vdd/3 (vdd/2 - 0.2 V at 1.2 V).
+* 10: every node to 2 vdd/3. 11: the C2 node alone to vdd/3, with in and vtune released, for
+* the loop-gain trim in which the UP test current flows through R2 into the held C2 node.
 xpreset_n preset preset_n vdd vss lf_inv
 xpreset_on preset_n preset_on vdd vss lf_driver
 xpreset_off preset_on preset_off vdd vss lf_driver

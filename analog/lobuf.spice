@@ -8,7 +8,7 @@ XMbias ibias ibias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.6
 XMtail tail ibias vss vss sg13_lv_nmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 
 * AC coupling lifts the pair to 0.75 vdd so the tail keeps its headroom
-* 150 fF, five times the pair gate
+* 150 fF, over four times the pair gate
 Xcinput_p inp gate_p cap_cmim w=10u l=10u
 Xcinput_n inn gate_n cap_cmim w=10u l=10u
 * 10 kOhm, so an offset left by start-up settles in about 2 ns

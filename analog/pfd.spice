@@ -1,7 +1,7 @@
 * Tristate PFD of NAND flip-flops with NAND reset
 
 .subckt pfd_inv a y vdd vss
-* Wp 2x Wn for balanced edges
+* Wp 2x Wn, 27 ps at fanout 1 (sizing/gate_delay.csv)
 Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_inv
@@ -21,7 +21,7 @@ Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_nand2
 
 .subckt pfd_nand2_q a b y vdd vss
-* output gate, 2x for the q fanout of 3 (t_PFD sweep in the pump run folder)
+* output gate, 2x for the q fanout of 3, which sets the clock-to-q and clear-to-q edges
 Xna y a mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xnb mid b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -73,8 +73,9 @@ xref ref clear_n qup vdd vss pfd_dff
 xfb fb clear_n qdn vdd vss pfd_dff
 
 * reset
-* No delay chain: the NAND and the clear path give t_PFD 182 ps at tt, and any added gate
-* delay pushes t_PFD past 250 ps at ss_hot.
+* No extra delay chain: the NAND and the clear path through each flip-flop already give
+* t_PFD 165 ps at tt with the pump as load, and gate delay grows 1.45x at ss_hot, so any
+* added stage pushes t_PFD past 250 ps there.
 xreset qup qdn clear_n vdd vss pfd_nand2_reset
 
 * output buffers

@@ -4,12 +4,12 @@
 * tail mirror from 100 uA
 * 10 uA/um at L 0.5u, gm/ID 10 (sizing/sg13_lv_nmos_gmid.csv), L 4x minimum for flicker
 XMbias ibias ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* 30 diode units, 3 mA. The tail sits near 0.1 V in oscillation, so it holds 2.6 mA at tt and 2.9 mA
-* at ff_cold, and headroom alone sets 2.2 mA at ss_hot (vco bench).
+* 30 diode units, 3 mA. The tail sits near 0.1 V in oscillation, so it holds 2.5 mA at tt and 2.8 mA
+* at ff_cold, and headroom alone sets 1.7 mA at ss_hot (vco bench).
 XMtail tail ibias vss vss sg13_lv_nmos w=300u l=0.5u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
 
 * cross-coupled pairs
-* gm/ID 8 at the 1.45 mA mean (sizing/sg13_lv_nmos_gmid.csv), start-up gain about 4 over the tank loss
+* gm/ID 9 at the 1.3 mA mean (sizing/sg13_lv_nmos_gmid.csv), start-up gain about 3 over the tank loss
 XMn_p outp outn tail vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMn_n outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * twice the nmos width for equal gm (sizing/sg13_lv_pmos_gmid.csv)
@@ -19,7 +19,7 @@ XMp_n outn outp vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96
 * tank coil and fixed capacitance
 Xcoil outp outn vss vco_coil
 * centres band 4 on 5.8 GHz at vdd/2 (vco bench)
-Xcfixed outp outn cap_cmim w=13.2u l=13.2u
+Xcfixed outp outn cap_cmim w=12.35u l=12.35u
 
 * band control inverters
 * logic load only
@@ -31,7 +31,7 @@ XMband2_n band2_b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 XMband2_p band2_b band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * capacitor bank, bit 0; band high connects it
-* 79 fF a side, 140 MHz a step at 5.8 GHz, half the varactor range (vco bench)
+* 79 fF a side, 147 MHz a step at 5.8 GHz against 235 MHz of varactor range (vco bench)
 Xcbank0_p outp bank0_p cap_cmim w=7.2u l=7.2u
 Xcbank0_n outn bank0_n cap_cmim w=7.2u l=7.2u
 * 39 fF on, 4 fF off across the tank, Q 15 on at 5.8 GHz (ac check of the bit)
@@ -67,7 +67,7 @@ Xcvvar vvar vss cap_cmim w=20u l=20u
 * coupling about 3x the varactor at full inversion
 Xcvar_high_p outp var_high_p cap_cmim w=20.3u l=20.3u
 Xcvar_high_n outn var_high_n cap_cmim w=20.3u l=20.3u
-* L 0.26u keeps Q near 12 at 5.8 GHz, 2 um fingers; sets 1.55 band steps of range (vco bench)
+* L 0.26u keeps Q near 12 at 5.8 GHz, 2 um fingers; sets 1.6 band steps of range (vco bench)
 XMvar_high_p vtune var_high_p vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
 XMvar_high_n vtune var_high_n vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
 * 19 kOhm bias feed, 1 % of the tank loss

@@ -28,7 +28,7 @@ FIT_WINDOW_S = (3e-9, 8e-9)
 FIT_RAMP_V = 0.02
 PRE_S = 9e-9
 PRE_REF_S = 1e-9
-FB_DRIVER_S = 30e-12
+FB_DRIVER_S = 115e-12
 FIRST_FB_AFTER_S = 5e-9
 LF_C2_NODE = "c2top"
 
@@ -50,16 +50,16 @@ xicpload icp icp 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xvco vt band2 band1 band0 ivco outp outn vdd 0 vco
 xlobuf outp outn lo_p lo_n ilobuf vdd 0 lobuf
 xpresc outp outn mc ipresc pclk vdd 0 presc
-xcounters pclk s mc fb fb_cnt vdd 0 counters
+* the counters' clock input stands in as its gate load, since they do not load the tank
+cload_counters pclk 0 15f
+xdmc 0 mc vddb 0 bench_driver
 xmixp lo_p 0 mixer_load
 xmixn lo_n 0 mixer_load
 {wires}
-cload_fbcnt fb_cnt 0 20f
-cload_fb fb 0 60f
-.ic v(outp)={{vdd/2+0.1}} v(outn)={{vdd/2-0.1}}
+.ic v(outp)={{vdd/2+0.1}} v(outn)={{vdd/2-0.1}} {presc_ic}
 .control
 set num_threads=1
-option method=trap rshunt=1e10
+option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
 save v(outp) v(outn) i(vtune)
 tran 1p {t_stop:.4e} 0 {t_max:.3e}
 wrdata {data} v(outp) v(outn) i(vtune)
@@ -101,7 +101,7 @@ xdfb fbraw fb vddb 0 bench_driver
 .ic v(cpout)={vpre:.5f} v(vtune)={vpre:.5f} v(xlf.{c2}) = {vpre:.5f}
 .control
 set num_threads=1
-option method=trap rshunt=1e10
+option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
 save v(ref) v(fb) v(vtune) v(phase_error)
 tran 1p {t_stop:.4e} 0 {t_max:.3e}
 wrdata {data} v(ref) v(fb) v(vtune) v(phase_error)
@@ -130,9 +130,10 @@ cload_clk100 clk100 0 50f
 cload_fbcnt fb_cnt 0 20f
 .ic v(xcore.cpout)={vpre:.5f} v(xcore.vtune)={vpre:.5f} v(xcore.xlf.{c2})={vpre:.5f}
 + v(xcore.outp)={{vdd/2+0.1}} v(xcore.outn)={{vdd/2-0.1}}
++ {presc_ic} {counters_ic}
 .control
 set num_threads=1
-option method=trap rshunt=1e10
+option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
 save v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) v(xcore.vtune) i(vdd)
 tran 1p {t_stop:.4e} 0 {t_max:.3e}
 wrdata {data} v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) v(xcore.vtune) i(vdd)
@@ -146,6 +147,14 @@ WIRES = {
     "fit": ["outp 30f", "outn 30f", "pclk 40f", "mc 20f", "ivco 100f", "ipresc 100f", "ilobuf 100f", "icp 100f"],
     "settle": ["ref 60f", "fb 60f", "up 20f", "dn 20f", "cpout 40f", "vtune 100f", "icp 100f"],
 }
+
+
+def divider_ic(prefix):
+    """A legal divider state for the operating point, which has no stable DC solution of its own."""
+    presc = " ".join(f"v({prefix}xpresc.{latch}p)={{vdd}} v({prefix}xpresc.{latch}n)={{vdd-0.45}}"
+                     for latch in ("m1", "q1", "m2", "q2", "m3", "q3"))
+    counters = " ".join(f"v({prefix}xcounters.{node})={{vdd}}" for node in ("q1b", "q2b", "q3b", "q4b"))
+    return presc, counters
 
 
 def wires(kind):
@@ -212,7 +221,7 @@ class Bench:
         text = FIT_DECK.format(
             **self.common(), band=band, vtune=vtune, controls=controls(band, code),
             v0=vtune - FIT_RAMP_V / 2, v1=vtune + FIT_RAMP_V / 2, t_stop=FIT_S,
-            t_max=T_STEP_MAX, wires=wires("fit"), data=f"{name}.txt")
+            t_max=T_STEP_MAX, wires=wires("fit"), presc_ic=divider_ic("")[0], data=f"{name}.txt")
         wave = self.run(name, text, ["outp", "outn", "ivtune"])
         time = wave["time"]
         edges = measure.crossings(time, wave["outp"] - wave["outn"], 0.0, "rise")
@@ -257,7 +266,7 @@ class Bench:
     def settle(self, fit, code, ref_delay):
         first_fb = 3e-9
         phase0 = N_DIV - first_fb * F_TARGET
-        # the feedback driver's delay is an estimate; the offsets below are measured at the PFD
+        # the feedback driver's delay was measured at typical; the offsets below are taken at the PFD
         first_ref = first_fb + FB_DRIVER_S + LATE_S - ref_delay
         text = SETTLE_DECK.format(
             **self.common(), reference=reference(first_ref),
@@ -283,7 +292,8 @@ class Bench:
         text = CORE_DECK.format(
             **self.common(), title=title, reference=reference(first_ref),
             controls=controls(fit["band"], code, cp_en_at=cp_en_at), vpre=fit["vlock"],
-            c2=LF_C2_NODE, t_stop=t_stop, t_max=T_STEP_MAX, data=f"{name}.txt")
+            c2=LF_C2_NODE, t_stop=t_stop, t_max=T_STEP_MAX, data=f"{name}.txt",
+            presc_ic=divider_ic("xcore.")[0], counters_ic=divider_ic("xcore.")[1])
         return self.run(name, text, ["ref", "fb", "outp", "outn", "vtune", "idd"])
 
     def reference_path(self, fit, code):

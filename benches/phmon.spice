@@ -12,9 +12,8 @@ hushspur phmon bench, UP/DN width difference swept through both windows
 .include ../analog/cp.spice
 .include ../analog/phmon.spice
 
-* fb runs 2 ps a cycle slower than ref, so the reference lead grows by 2 ps every cycle;
-* lead0 makes up for the reference buffer so that the sweep starts near zero
-.param tref=5n tstep_lead=2p lead0=180p ncycles=85
+* fb runs 2 ps a cycle slower than ref, so the reference lead grows by 2 ps every cycle
+.param tref=5n tstep_lead=2p lead0=-15p ncycles=90
 .param tfb={tref+tstep_lead}
 .param tstop={(ncycles+1)*tref}
 
@@ -22,14 +21,17 @@ hushspur phmon bench, UP/DN width difference swept through both windows
 vdd vdd 0 {vdd}
 vdd_phmon vdd_phmon 0 {vdd}
 
-* reference through the reference buffer, feedback from a driver
+* reference through the reference buffer, feedback through a copy of it so that
+* the sweep starts near zero at every corner
 vref refsrc 0 pulse(0 {vdd} 2n 50p 50p {tref/2-50p} {tref})
 xdref refsrc ref_in vdd 0 bench_driver
 cwire_ref_in ref_in 0 100f
 xrefbuf ref_in ref vdd 0 refbuf
 cwire_ref ref 0 60f
 vfb fbsrc 0 pulse(0 {vdd} {2n+lead0} 50p 50p {tfb/2-50p} {tfb})
-xdfb fbsrc fb vdd 0 bench_driver
+xdfb fbsrc fb_in vdd 0 bench_driver
+cwire_fb_in fb_in 0 100f
+xfbbuf fb_in fb vdd 0 refbuf
 cwire_fb fb 0 60f
 
 xpfd ref fb up dn vdd 0 pfd

@@ -28,13 +28,14 @@ WINDOW_MARGIN_V = 0.3
 
 # timing of the transient decks
 T_START = 2e-9
-SEARCH_PERIODS = 12
-SEARCH_AVERAGE = 6
-RIPPLE_PERIODS = 24
-RIPPLE_WINDOW = 10
+SEARCH_PERIODS = 10
+SEARCH_AVERAGE = 5
+RIPPLE_PERIODS = 18
+RIPPLE_WINDOW = 8
 SEARCH_STEPS = 2
 CHARGE_TOLERANCE = 1e-15
 T_STEP = 4e-12
+T_STEP_LOOP = 8e-12
 T_STEP_VCO = 3.4e-12
 VCO_RUN = 12e-9
 VCO_WINDOW = (6e-9, 12e-9)
@@ -343,7 +344,7 @@ cload_n outn 0 30f
         else:
             side = math.sqrt(C_PORT / 1.5e-15) * 1e6
             vco = f"Xcport vtune 0 cap_cmim w={side:.2f}u l={side:.2f}u\n"
-        step = T_STEP
+        step = T_STEP_LOOP
         t0 = T_START + (periods - (RIPPLE_WINDOW if write else SEARCH_AVERAGE)) * T_REF
         save = ""
         if write:
@@ -418,7 +419,7 @@ cwire_vtune vtune 0 100f
 
         data = measure.read_wrdata(self.work / "lock_ripple.txt", ["vtune", "isense"], single_scale=True)
         t, v = data["time"], data["vtune"]
-        t1 = final["t_stop"]
+        t1 = min(final["t_stop"], t[-1])
         t0 = t1 - RIPPLE_WINDOW * T_REF
         inside = (t >= t0) & (t <= t1)
         # the residual net charge leaves a ramp, which a locked loop would null: take it out

@@ -5,7 +5,6 @@ hushspur VCO bench: tuning curves of all bands, overlap, K_VCO, tuning-port capa
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 
 .include ../analog/vco_coil.spice
 .include ../analog/vco.spice
@@ -42,9 +41,9 @@ Xdrv1b band1_b band1 vdd 0 bench_inv wn=0.5 wp=1
 Xdrv0a band0_src band0_b vdd 0 bench_inv wn=0.5 wp=1
 Xdrv0b band0_b band0 vdd 0 bench_inv wn=0.5 wp=1
 
-* tuning line, stiff so that the port charge can be read from its current, with a 50 mV step at 5 ns
+* tuning line, stiff so that the port charge can be read from its current, with a 50 mV step at 4 ns
 vtune_dc vtune_base 0 0.6
-vtune_step vtune vtune_base pwl(0 0 5n 0 5.02n {vstep})
+vtune_step vtune vtune_base pwl(0 0 4n 0 4.02n {vstep})
 
 * block under test
 Xvco vtune band2 band1 band0 ivco outp outn vdd_vco 0 vco
@@ -85,14 +84,15 @@ let cport = vector(3)*0
 let qref = vector(3)*0
 echo "band,vtune,f_ghz" > vco_tuning.csv
 
-* Settle 1 ns, then 10 cycles. The varactor gate feeds settle over about 10 ns, so the table
+* Settle 0.6 ns, then 10 cycles. The varactor gate feeds settle over about 10 ns, so the table
 * reads about 0.2 % above a fully settled run.
 * Port capacitance: band 4 at 0.3 V, vdd/2 and vdd - 0.3 V runs twice, without and with the 50 mV
 * step, and the charge difference up to the same zero crossing of outp - outn cancels both the
 * ripple and the slow drift of the gate feeds. It is the mean over the step, as seen within 2 ns.
-let tsettle = 1e-9
-let tstep = 5e-9
+let tsettle = 0.6e-9
+let tstep = 4e-9
 let tduty = 5.5e-9
+let tpower = 2.2e-9
 
 * At least 50 steps a cycle: the step is the last measured period over 52. Frequency rises less
 * than 1 % a vtune point and falls from band to band, so the next period is never shorter than 0.99 of it.
@@ -134,9 +134,9 @@ foreach b2 0 1
             alter vband0 dc = $&v0
             alter vtune_dc dc = $&vt
             if cprun = 1
-              tran $&tmax 7.2n 0 $&tmax
+              tran $&tmax 6.2n 0 $&tmax
             else
-              tran $&tmax 3.4n 0 $&tmax
+              tran $&tmax 3n 0 $&tmax
             end
             let vd = v(outp) - v(outn)
 
@@ -181,7 +181,7 @@ foreach b2 0 1
               let ftab[7*band + $j] = f
               echo "$&band,$&vt,$&f" >> vco_tuning.csv
 
-              * supply power and LO duty at band 4, vdd/2; the duty is taken late, once the couplings have settled
+              * supply power and LO duty at band 4, vdd/2, taken late, once the couplings have settled
               if band = 4
                 if $j = 3
                   let trise1 = -1
@@ -225,11 +225,11 @@ foreach b2 0 1
                     let dutyworst[0] = dutyn
                   end
 
-                  let tend = tsettle + tp
+                  let tend = tpower + tp
                   let ivco_avg = 1
                   let ilobuf_avg = 1
-                  meas tran ivco_avg avg i(vdd_vco) from=$&tsettle to=$&tend
-                  meas tran ilobuf_avg avg i(vdd_lobuf) from=$&tsettle to=$&tend
+                  meas tran ivco_avg avg i(vdd_vco) from=$&tpower to=$&tend
+                  meas tran ilobuf_avg avg i(vdd_lobuf) from=$&tpower to=$&tend
                   if ivco_avg >= 0
                     echo "vco bench: VCO supply current not measured"
                     let failures[0] = failures + 1
