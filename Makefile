@@ -64,7 +64,7 @@ blocks: tools
 
 plots: tools
 	signoff sim signoff/hushspur.toml vco --corner tt
-	$(PYTHON) benches/vco_plot.py build/signoff/hushspur.sim.vco/spec/vco/tt/vco_tuning.csv doc/tuning_curves.png
+	$(PYTHON) benches/vco_plot.py build/signoff/hushspur.sim.vco/spec/vco/tt/vco_tuning.csv --output doc/tuning_curves.png --label "tt, schematic, VCO bench"
 
 clean:
 	rm -rf build

@@ -195,6 +195,9 @@ echo "r2_a $&r2"
 
     # PFD reset width and the UP-path inverter delay, reference and feedback in phase
     def delays(self):
+        # measures start a nanosecond before the fourth reference edge, so that a stray pulse
+        # from the PFD's power-up state cannot shift the count of edges
+        window = T_START + 3 * T_REF - 1e-9
         body = self.bias(TRIM_CODE) + self.edges(0.0) + f"""
 xpfd ref fb up dn vdd 0 pfd
 cwire_up up 0 20f
@@ -204,23 +207,23 @@ vtest up_test 0 0
 xcp up dn en up_test icp_cp out vdd 0 cp
 vout out 0 {self.vdd / 2}
 .tran {T_STEP / 2} {T_START + 6 * T_REF - 1e-9} 0 {T_STEP / 2}
-.meas tran up_rise when v(up)={{vdd/2}} rise=4
-.meas tran up_fall when v(up)={{vdd/2}} fall=4
-.meas tran dn_rise when v(dn)={{vdd/2}} rise=4
-.meas tran dn_fall when v(dn)={{vdd/2}} fall=4
+.meas tran up_rise when v(up)={{vdd/2}} rise=1 td={window}
+.meas tran up_fall when v(up)={{vdd/2}} fall=1 td={window}
+.meas tran dn_rise when v(dn)={{vdd/2}} rise=1 td={window}
+.meas tran dn_fall when v(dn)={{vdd/2}} fall=1 td={window}
 .meas tran t_pfd param='min(up_fall,dn_fall)-max(up_rise,dn_rise)'
-.meas tran inv_in_rise when v(xcp.up_on)={{vdd/2}} rise=4
-.meas tran inv_out_fall when v(xcp.sw_p)={{vdd/2}} fall=4
-.meas tran inv_in_fall when v(xcp.up_on)={{vdd/2}} fall=4
-.meas tran inv_out_rise when v(xcp.sw_p)={{vdd/2}} rise=4
+.meas tran inv_in_rise when v(xcp.up_on)={{vdd/2}} rise=1 td={window}
+.meas tran inv_out_fall when v(xcp.sw_p)={{vdd/2}} fall=1 td={window}
+.meas tran inv_in_fall when v(xcp.up_on)={{vdd/2}} fall=1 td={window}
+.meas tran inv_out_rise when v(xcp.sw_p)={{vdd/2}} rise=1 td={window}
 .meas tran t_inv param='0.5*((inv_out_fall-inv_in_rise)+(inv_out_rise-inv_in_fall))'
-.meas tran dn_in_rise when v(dn)={{vdd/2}} rise=4
-.meas tran dn_sw_rise when v(xcp.sw_n)={{vdd/2}} rise=4
-.meas tran up_in_rise when v(up)={{vdd/2}} rise=4
-.meas tran up_sw_fall when v(xcp.sw_p)={{vdd/2}} fall=4
-.meas tran up_gate_rise when v(xcp.up_on)={{vdd/2}} rise=4
-.meas tran ref_in_rise when v(ref)={{vdd/2}} rise=4
-.meas tran fb_in_rise when v(fb)={{vdd/2}} rise=4
+.meas tran dn_in_rise when v(dn)={{vdd/2}} rise=1 td={window}
+.meas tran dn_sw_rise when v(xcp.sw_n)={{vdd/2}} rise=1 td={window}
+.meas tran up_in_rise when v(up)={{vdd/2}} rise=1 td={window}
+.meas tran up_sw_fall when v(xcp.sw_p)={{vdd/2}} fall=1 td={window}
+.meas tran up_gate_rise when v(xcp.up_on)={{vdd/2}} rise=1 td={window}
+.meas tran ref_in_rise when v(ref)={{vdd/2}} rise=1 td={window}
+.meas tran fb_in_rise when v(fb)={{vdd/2}} rise=1 td={window}
 """
         log = self.deck("delays", "PFD reset width and t_inv", body)
         values = measures(log)

@@ -56,10 +56,10 @@ meas tran dly_rise trig v(ref_in) val=$&v50 rise=20 targ v(ref) val=$&v50 rise=2
 meas tran dly_fall trig v(ref_in) val=$&v50 fall=20 targ v(ref) val=$&v50 fall=20
 meas tran irefbuf avg i(vdd_refbuf) from=40n to=120n
 
-* divider: eight periods, starting three after reset release
-meas tran tc1 when v(clk100)=$&v50 rise=4
-meas tran tc9 when v(clk100)=$&v50 rise=12
-meas tran tf1 when v(clk100)=$&v50 fall=4
+* divider: eight periods, from the third after reset release
+meas tran tc1 when v(clk100)=$&v50 rise=3
+meas tran tc9 when v(clk100)=$&v50 rise=11
+meas tran tf1 when v(clk100)=$&v50 fall=3
 meas tran irefdiv2 avg i(vdd_refdiv2) from=40n to=120n
 meas tran clk_reset_max max v(clk100) from=0 to=21.3n
 meas tran clk_reassert_max max v(clk100) from=130n to=160n

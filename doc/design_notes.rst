@@ -15,3 +15,184 @@ Behavioural loop locked 240 ps off
   so the reset pulse was 1.2 ns wide. Setting ``rise_delay`` and
   ``fall_delay`` of the ``d_dff`` model explicitly gave a locked offset of
   35 ps.
+
+Whole transistor loop too slow for one run a corner
+  The first transistor closed loop, every block on transistors at a step of
+  at most 3.4 ps, ran at about 15 CPU seconds a simulated nanosecond at
+  typical (``core`` run of the loop bench: 928 s for 60 ns), so 0.8 µs would
+  take over three hours a corner. The PSP model's load dominates (about
+  10 ms an iteration for the roughly 1,000 devices of the core). The loop
+  bench therefore takes the specification's two-run replacement: a settling
+  run of 0.8 µs with a behavioural oscillator and divider fitted at the same
+  corner, and ten reference cycles with every block on transistors.
+
+Operating point of the whole loop did not converge
+  gmin and source stepping failed and the transient operating point stopped
+  on a NaN inside the swallow flip-flop. The divider has no stable DC state
+  of its own: the prescaler's latches sit at their metastable point with a
+  balanced clock and the TSPC Johnson counter is a loop of inversions. The
+  loop decks now give the divider a legal state (``.ic`` on the latch
+  outputs and the counter's state nodes), a 1 GΩ shunt on every node and
+  looser gmin and iteration limits. The shunt leaks at most 1.2 nA, which
+  moves the 22 pF filter by well under a millivolt in a run.
+
+First offset of the settling run was 15 ps, not 100 ps late
+  The settling run placed its first reference edge from the reference path's
+  delay (299 ps, measured in the open transistor run) and an assumed 30 ps for
+  the feedback driver. The driver into the PFD and 60 fF of wire takes about
+  115 ps, so ``step_ps`` read 70 ps. The estimate is now 115 ps, measured at
+  typical. Both runs print the first offset that the PFD actually saw.
+
+Oscillator
+----------
+
+First tank ran at 7.9 GHz
+  The capacitance needed was underestimated (0.8 pF a side against 1.48 pF).
+  Larger varactors and a fixed MIM capacitor across the tank fixed it.
+
+Band overlap too small
+  The varactors covered only 1.33 to 1.46 band steps, so adjacent bands
+  overlapped by 0.41 to 0.46 of a spacing. The varactor was widened from 44
+  to 54 µm with the coupling capacitors and the bank's least bit rescaled.
+
+Varactor orientation gave a negative K_VCO
+  With the varactor gate on the tuning line, frequency fell as vtune rose,
+  which the pump's polarity cannot use. Source and drain now sit on vtune and
+  the gate faces the tank through the coupling capacitor.
+
+LO buffer outputs latched to the rails
+  A cross-coupled latch between the two inverter chains won over the first
+  stage, which swung only 0.3 V at 5.8 GHz. The latch was removed and the CML
+  stage AC-coupled and biased at 0.75 vdd, which also brought the duty cycle
+  from 44 to 62 % back to 49 to 52 %.
+
+LO buffer duty cycle 18 % at ss_hot
+  The 3/6, 6/12, 12/24 µm inverter chain was too slow at the slow corner. A
+  resized chain gives 51.5 %.
+
+Tail is not a true current source
+  At 1.2 V the VCO's tail sits near 0.1 V in oscillation, so the swing sets
+  the current. The mirror ratio was cut from 40 to 30 so that it caps the
+  current at tt and ff_cold. VCO power is 2 to 3.5 mW.
+
+Real prescaler lowered every band by 2.2 %
+  Its 290 fF input coupling drives about 75 fF of clock gates. The fixed tank
+  capacitor was trimmed from 263 to 231 fF.
+
+Divider
+-------
+
+First prescaler never divided cleanly
+  Latch outputs swung 40 to 180 mV. The latch gain was about 1, a clock buffer
+  gave only 0.17 V into 100 fF, and tail, clock and data transistors stacked
+  three deep had no headroom at 1.14 V. The clock transistors are now the
+  latch tails, the data pairs run at gm/ID about 9 for a gain of 2, and the
+  loads are 740 Ω.
+
+Gated latch never forced low
+  The force current's mirror gate sat on a node that nothing sourced current
+  into, so the prescaler stuck at divide by 4. The gate now ties to the ibias
+  diode.
+
+CML-to-CMOS converter too slow at ss_hot
+  About 250 ps, so the prescaler output reached only 0.8 V at 7 GHz and
+  corrupted the modulus control. A 0.4 mA tail, a 6 µm PMOS, one 5/10 µm
+  inverter and an input taken from the first master latch fixed it.
+
+Modulus-control loop too slow
+  mc passed through three inverters. It now comes straight from the swallow
+  flip-flop, sized to drive the line, to the prescaler's run switch.
+
+Division ratio read 28.004 and 29.003
+  The clock lines' DC level settled over about 4 ns through 10 kΩ. A separate
+  150 µA clock-bias diode, 1.5 kΩ bias resistors and a 380 fF decoupling
+  capacitor settle it within one fb period. The narrower diode then had to be
+  set back to 0.686 V to keep 7.5 GHz at ss_hot.
+
+Pump, PFD and filter
+--------------------
+
+First PFD reset pulse was 520 ps
+  Gates in this kit take 60 to 90 ps at the fanouts involved, so the reset
+  delay chain was removed and the clear path upsized (reset NAND 4x, output
+  NAND 2x). t_PFD is now 164 ps at tt, 223 ps at ss_hot and 124 ps at
+  ff_cold, the last below the 150 ps aim (open).
+
+Cascode bias left N3 at 20 mV
+  The first wide-swing bias starved the mirror reference and Idn/Iup swung
+  ±20 % over the window. The two bias diodes were resized from a DC sweep.
+
+Finger width changed the mirror ratio
+  N1 drawn as 32 fingers of 7.4 µm gave Idn/Iup of 1.70 where 1.48 was meant.
+  Every mirror device now uses 5 µm fingers.
+
+Ratio error 5.3 % at ss_hot (open)
+  At code 63 with the output at 0.3 V the DN cascode runs out of headroom and
+  Idn falls 4.8 %, and at vdd − 0.3 V Iup falls 3.3 %. The pump bench reads
+  ratio_error_pct 3.87 at tt, 5.29 at ss_hot and 4.25 at ff_cold. Longer
+  cascodes flattened the window to about 2 % but slowed turn-on to 1 ns. The
+  fix in view is a cascode bias that follows the code.
+
+Pump turn-on slower than t_PFD (open)
+  With source switching, the cascode's source node recharges at every turn-on,
+  which takes 390 to 610 ps. UP and DN are similarly slow, so the spur still
+  meets its limit by about 17 dB, but the ratio's premise of a current that
+  follows the switch within t_inv does not hold yet.
+
+Preset divider sagged 20 mV
+  The first preset string moved 18 to 23 mV under 100 µA of test current and
+  its C2 switch was 134 Ω at ss_hot. A 210 Ω string and wider switches give
+  9 to 11 mV and 42 to 62 Ω.
+
+Bias
+----
+
+PTAT mirror far off
+  icp came out at 55 µA for 37.5 because the PTAT mirror's drain sat at 0.7 V
+  against 0.19 V on its reference, and weak-inversion DIBL turned 2.4:1 into
+  4.2:1. A cascode holds the drain at the reference's voltage.
+
+Supply sensitivity 3.5 %
+  The beta multiplier's second branch followed vdd through DIBL. A cascode
+  pair brought the current's spread over 1.14 to 1.26 V to 0.5 %.
+
+Start-up slowed to 0.4 µs
+  Longer output mirrors doubled the gate capacitance on the reference line.
+  A 16-unit master diode carrying 25 µA brought start-up back to 0.23 µs.
+
+Measurement code
+----------------
+
+Two wrdata layouts confused
+  A file of two vectors in ngspice's paired layout has the same width as one
+  of three vectors with a single scale, so a garbled input passed silently.
+  The layout is now an explicit argument, checked against a header line when
+  one is present.
+
+Reference path and monitors
+---------------------------
+
+fcount read 101 for 100 at typical
+  The gate synchroniser's flip-flops had no clear and came up high at the
+  operating point. clear now resets them.
+
+fcount reads 101 for 100 at ss_hot (open)
+  A short check of 100 cycles at 1.45 GHz at ss_hot read 101 (50 for 50 at
+  1.2 GHz). The likely cause, not yet confirmed on waveforms, is the
+  falling-edge flop of the gate synchroniser: with its clock-to-output delay
+  and the inverter after it, the enable can rise while the clock is high and
+  give bit 0 a partial first pulse. The fix in view is a single-phase latch
+  transparent while the clock is low.
+
+phmon flags never changed
+  A plain RC low-pass filtered the 170 ps DN pulse away. The rppd now slows
+  only the falling edge, with a PMOS reset and a smaller capacitor.
+
+phmon edges moved with the sampler's setup time
+  TSPC samplers had 40 to 80 ps of setup and hold that depended on the data
+  edge and broke the order of the four window edges. A cross-coupled NAND
+  arbiter with an SR latch decides which edge came first.
+
+phmon window centre off by 16 ps
+  The centre replicates the pump's t_inv inverter and its load. When the
+  pump's inverter changed, the replica load was re-trimmed from 2 to 1.25 µm.

@@ -60,9 +60,9 @@ First round
      - Cascoded pump holding Idn/Iup within ±2 % over the window. Lock uses
        its own window of 2·t_inv ± 40 ps, the monitor keeps ±20 ps.
      - ``pump_ratio`` at three output voltages and three codes, every corner
-       (exists). phmon deck finds both windows' edges (exists). Model run
-       locking near vdd − 0.3 V and the logic case with the ratio 10 % off:
-       pending.
+       (exists; 5.29 % at ss_hot on the first cut, listed as open). phmon
+       deck finds both windows' edges (exists). Model run locking near
+       vdd − 0.3 V and the logic case with the ratio 10 % off: pending.
    * - DR5
      - The varactors put 0.3 to 0.4 pF on the tuning node, against a C1 of
        0.35 pF, so the third pole sat near 30 MHz and the margin fell below
@@ -71,8 +71,11 @@ First round
      - Pump current and capacitors scaled by three (Icp 300 µA, C1 about 1 pF,
        Ctot about 23 pF, R2 about 8.5 kΩ). R3 is set with C3 + C_port for a
        third pole at 80 MHz or more.
-     - VCO bench prints C_port at 0.3 V, vdd/2 and vdd − 0.3 V (exists).
-       Phase margin and model agreement at ss_hot: pending (model).
+     - VCO bench prints C_port at 0.3 V, vdd/2 and vdd − 0.3 V (exists). It
+       reads 0.34 to 0.69 pF at tt within about 2 ns, and the loop bench's
+       slow ramp reads 0.8 to 1.2 pF, more than the plan's 0.3 to 0.4 pF, so
+       the third pole sits nearer 60 MHz than 80 MHz until R3 and C3 are
+       revised. Phase margin and model agreement at ss_hot: pending (model).
    * - DR6
      - Lock on an fb count within 100 ppm needs 25 µs of counting, and the
        Gray hand-off's one-count wander reads as 1,950 ppm in a 1.28 µs
@@ -154,5 +157,8 @@ Second round
        flip an upper bit and spoil the trim count by 1024 or more.
      - high
      - TSPC only for the first fast stages, static flip-flops for the rest.
-     - fcount deck with the full 3.84 µs count and its read, run at ff,
-       125 °C, 1.26 V (a crossing outside CI).
+     - Only bit 0 is TSPC, with a keeper; bits 1 to 13 are static
+       flip-flops. The fcount deck counts exactly at tt. The full 3.84 µs
+       count at ff, 125 °C, 1.26 V (``benches/fcount_long.spice``) is written
+       but has not been run, and a short check at ss_hot read 101 for 100
+       cycles, so this case stays open in ``signoff/pending``.
