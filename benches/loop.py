@@ -318,9 +318,11 @@ class Bench:
         osc = measure.crossings(time, wave["outp"] - wave["outn"], 0.0, "rise")
         counts = [int(np.sum((osc > fb[k]) & (osc <= fb[k + 1]))) for k in range(len(fb) - 1)
                   if fb[k] >= ref[0] - 1e-9]
+        vtune = np.interp([ref_kept[0], ref_kept[-1]], time, wave["vtune"])
         last = (time >= ref[-6]) & (time <= ref[-1])
         power = -self.vdd * np.trapezoid(wave["idd"][last], time[last]) / (ref[-1] - ref[-6])
-        return dict(ref=ref_kept, offsets=offsets, counts=counts, power=power)
+        return dict(ref=ref_kept, offsets=offsets, counts=counts, power=power,
+                    vtune_move=vtune[1] - vtune[0])
 
 
 def analysis_seconds(log, name):
@@ -385,16 +387,20 @@ def main():
                delimiter=",", header="ref_edge_s,offset_s", comments="")
 
     # transistor run: count, sign of the correction, power
+    # A feedback edge early against the reference (negative offset) must pull the tuning line
+    # down. The offset itself can still drift the wrong way for a few cycles, because the line
+    # moves by tens of millivolts from its preset while the oscillator starts.
     core = results["core"]
     moved = core["offsets"][-1] - core["offsets"][0]
-    toward = np.sign(np.mean(offsets[-10:]) - core["offsets"][0])
+    right = np.sign(core["vtune_move"]) == np.sign(core["offsets"][0])
     matched = min(len(core["offsets"]), len(offsets))
     print(f"tr_fb_count_min = {min(core['counts'])}")
     print(f"tr_fb_count_max = {max(core['counts'])}")
     print(f"tr_first_offset_ps = {core['offsets'][0] / 1e-12:.2f}")
     print(f"tr_last_offset_ps = {core['offsets'][-1] / 1e-12:.2f}")
     print(f"tr_correction_ps = {moved / 1e-12:.2f}")
-    print(f"tr_correction_right_sign = {int(np.sign(moved) == toward)}")
+    print(f"tr_vtune_move_mv = {core['vtune_move'] * 1e3:.1f}")
+    print(f"tr_correction_right_sign = {int(right)}")
     print(f"tr_vs_settle_max_ps = {np.max(np.abs(core['offsets'][:matched] - offsets[:matched])) / 1e-12:.2f}")
     print(f"power_mw = {core['power'] * 1e3:.3f}")
     for name, seconds in bench.cpu.items():

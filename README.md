@@ -25,7 +25,43 @@ built yet; `signoff/pending` lists them.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a simulation of the schematic (hand-written
+transistor netlists with junction areas and estimated wire loads). Nothing is
+drawn or extracted yet. The loop figures come from the loop bench
+(`benches/loop.py`), run at typical with `signoff sim signoff/hushspur.toml loop
+--corner tt` or by CI's `signoff run`; the others from the bench named.
+
+| Row | Limit | Typical | Run |
+|---|---|---|---|
+| Lowest band at 0.3 V | ≤ 5.6 GHz | 5.335 GHz | VCO bench, transistors |
+| Highest band at vdd − 0.3 V | ≥ 5.8 GHz | 6.604 GHz | VCO bench, transistors |
+| Band overlap | ≥ 0.25 of spacing | 0.617 | VCO bench, transistors |
+| Lock wander, last 10 cycles | ≤ 2 ps | 0.26 ps | loop bench, settling run (behavioural oscillator and divider, the rest transistors) |
+| Frequency error, last 10 cycles | ≤ 100 ppm | 0.53 ppm | loop bench, settling run |
+| Step from first to locked offset | ≥ 100 ps | see CI (70 ps before the feedback-delay fix) | loop bench, settling run |
+| Count and sign of correction | N = 29, toward lock | 29 every cycle, −100 ps to −24 ps in 10 cycles | loop bench, transistor run (every block on transistors) |
+| Power, locked at 5.8 GHz | ≤ 35 mW | 17.3 mW | loop bench, transistor run |
+| Reference spur | ≤ −45 dBc | −67.2 dBc | pump bench, transistors with the measured K_VCO |
+| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 3.87 % (5.29 % at ss_hot, open) | pump bench, transistors |
+
+The pump bench measures t_inv = 39.3 ps and t_PFD = 164.5 ps at typical, so
+the pump is sized for Idn/Iup = 1.478 (N1/N3 = 1.484). In lock the reference
+leads the feedback edge by about 56 ps, close to 2·t_inv. The loop bench picks
+band 4 at typical, with vtune 0.574 V and K_VCO 437 MHz/V, and the trim code
+16 that holds Icp·K_VCO at its typical value.
+
+### Simulation time
+
+The whole transistor deck (about 1,000 devices) runs at about 15 CPU seconds a
+simulated nanosecond at a step of at most 3.4 ps (the loop bench's transistor
+run at typical: 928 s for 60 ns), so 0.8 µs would take over three hours a
+corner. The loop bench therefore uses the specification's two-run replacement:
+a settling run of 0.8 µs with a behavioural oscillator and divider fitted at
+the same corner (about 18 CPU minutes), and ten reference cycles with every
+block on transistors, started with the tuning line at its lock value and the
+reference 100 ps late (about 15 CPU minutes). The two run side by side, so a
+corner takes about 23 minutes of wall time at typical.
+
 
 ## Commands
 
