@@ -20,7 +20,7 @@ def main():
     axes.plot(data[:, 0] * 1e9, data[:, 1] * 1e12, marker=".", linewidth=0.8)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("fb - ref edge offset (ps)")
-    axes.set_title("Closed loop at 5.8 GHz, tt, transistors", fontsize=10)
+    axes.set_title("Settling run at 5.8 GHz, tt: pfd, cp, lf, bias on transistors,\noscillator and divider behavioural (loop bench)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(sys.argv[2])

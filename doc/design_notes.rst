@@ -43,6 +43,17 @@ First offset of the settling run was 15 ps, not 100 ps late
   115 ps, so ``step_ps`` read 70 ps. The estimate is now 115 ps, measured at
   typical. Both runs print the first offset that the PFD actually saw.
 
+Correction judged the wrong way at ff_cold
+  The transistor run at ff_cold first judged its correction by the edge
+  offset, which moved from −100 ps to −113 ps in ten cycles. The tuning line
+  had risen 30 mV from its preset (0.713 V) while the oscillator started, so
+  the oscillator began fast and the offset kept drifting for four cycles
+  while the DN pulses pulled the line down by 120 mV. The bench now judges the
+  correction by the tuning line's move against the sign of the first offset,
+  and prints both. The same start-up shift is 15 mV at typical. It comes from
+  the varactors' charge under oscillation, which C3 and C_port share before
+  C2 takes it up.
+
 Oscillator
 ----------
 
