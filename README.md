@@ -116,3 +116,8 @@ the rows of the model, the logic and its flow wait for those parts. A whole
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests of the measurement code, and their cases |
 | `doc/` | design review, design notes, plots |
+
+The plots are generated files: `doc/tuning_curves.png` by `benches/vco_plot.py`
+from the VCO bench's table (`make plots`), `doc/lock_transient.png` by
+`benches/lock_plot.py` from the loop bench's `offsets.csv` at typical (`make
+lock`), and `sizing/gmid.png` with the CSV tables by `sizing/sweep.py`.
