@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. The
-run that showed it is named where it matters.
+run that showed it is named where it matters. Every figure here comes from a
+simulation of the schematic, since nothing is drawn or extracted yet.
 
 Loop
 ----

@@ -7,6 +7,10 @@ worked concrete cases through the loop, the logic's sequences and the budgets
 found four more cases (DR10 to DR13). Every case below was shown by arithmetic
 on the plan, and the plan was changed as its fix says. No requirement was eased.
 
+Every figure in this table comes from a simulation of the schematic
+(transistor netlists with junction areas and estimated wire loads), in the
+bench that the text names. Nothing is drawn or extracted yet.
+
 The last column says what covers each case today. "Pending" means the test or
 run does not exist yet, and the part that would hold it is listed in
 ``signoff/pending``.
