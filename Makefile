@@ -38,9 +38,18 @@ signoff: tools
 	@echo "== signoff/pending"; cat signoff/pending
 
 # closed loop at typical, with the lock transient plot
+# The plot is drawn whenever the run wrote its offsets, and the target still ends with signoff's
+# status, so a row that is open (exit 1) neither hides the plot nor passes.
+LOCK_OFFSETS := build/signoff/hushspur.sim.loop/spec/loop/$(CORNER)/offsets.csv
 lock: tools
-	signoff sim signoff/hushspur.toml loop --corner $(CORNER)
-	$(PYTHON) benches/lock_plot.py build/signoff/hushspur.sim.loop/spec/loop/$(CORNER)/offsets.csv doc/lock_transient.png
+	@rm -f $(LOCK_OFFSETS); \
+	signoff sim signoff/hushspur.toml loop --corner $(CORNER); status=$$?; \
+	if [ -f $(LOCK_OFFSETS) ]; then \
+		$(PYTHON) benches/lock_plot.py $(LOCK_OFFSETS) doc/lock_transient.png || status=1; \
+	else \
+		echo "error: the loop bench wrote no $(LOCK_OFFSETS), so no plot"; status=1; \
+	fi; \
+	exit $$status
 
 loop-behavioural: tools
 	mkdir -p $(RUN)/behavioural
