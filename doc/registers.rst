@@ -1,0 +1,343 @@
+Controller registers
+====================
+
+The controller (``hushspur_ctrl``) is an APB3 slave with an 8-bit byte
+address and 16-bit data. Registers sit on word addresses (multiples of 4),
+every transfer completes without wait states, and a write takes effect at the
+end of its access phase. An access to an address outside the map returns
+``pslverr`` and reads zero. Bits not listed read zero and ignore writes.
+
+After reset the controller calibrates by itself on the reset channel
+(5.8 GHz). Software normally writes ``CHANNEL`` and then waits for
+``STATUS.LOCKED`` or the lock interrupt.
+
+Map
+---
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 10 8 10 48
+
+   * - Address
+     - Register
+     - Field
+     - Access
+     - Reset
+     - Meaning
+   * - 0x00
+     - CONTROL
+     - [0] START
+     - W
+     - 0
+     - Writing 1 restarts calibration from the band search, clears
+       ``FAIL`` and the relock history. Reads 0.
+   * -
+     -
+     - [1] NO_RESTART
+     - RW
+     - 0
+     - 1 keeps the loop closed on its band and code after a loss of lock,
+       instead of calibrating again.
+   * -
+     -
+     - [2] MANUAL
+     - RW
+     - 0
+     - 1 stops the sequencer and drives the analog controls from ``MANUAL``,
+       ``BAND_OVERRIDE`` and ``CODE_OVERRIDE``. Clearing it starts a
+       calibration.
+   * -
+     -
+     - [3] COUNT
+     - W
+     - 0
+     - In manual mode, writing 1 takes one 1.28 µs fcount count into
+       ``COUNT``. Reads 0.
+   * -
+     -
+     - [8] IRQ_LOCK
+     - RW
+     - 0
+     - Interrupt on ``LOCK_FLAG``.
+   * -
+     -
+     - [9] IRQ_LOSS
+     - RW
+     - 0
+     - Interrupt on ``LOSS_FLAG``.
+   * -
+     -
+     - [10] IRQ_FAIL
+     - RW
+     - 0
+     - Interrupt while in the fail state.
+   * - 0x04
+     - CHANNEL
+     - [0] CH_5G8
+     - RW
+     - 1
+     - 1 selects 5.8 GHz (N = 29, ``s`` high), 0 selects 5.6 GHz (N = 28).
+       Every write restarts calibration and clears the relock history.
+   * - 0x08
+     - STATUS
+     - [0] LOCKED
+     - R
+     - 0
+     - Lock is declared now (the ``locked`` pin).
+   * -
+     -
+     - [1] LOCK_FLAG
+     - R/W1C
+     - 0
+     - Set each time lock is declared.
+   * -
+     -
+     - [2] LOSS_FLAG
+     - R/W1C
+     - 0
+     - Set at every loss of lock.
+   * -
+     -
+     - [3] FAIL
+     - R
+     - 0
+     - The sequencer is in the fail state and the pump is tristated.
+   * -
+     -
+     - [4] BUSY
+     - R
+     - 1
+     - Calibration is running (states 0 to 9).
+   * -
+     -
+     - [7:5] FAIL_CODE
+     - R
+     - 0
+     - Why calibration failed (table below).
+   * -
+     -
+     - [11:8] STATE
+     - R
+     - 0
+     - Sequencer state (table below).
+   * - 0x0C
+     - BAND
+     - [2:0] BAND
+     - R
+     - 4
+     - Capacitor bank code in use. A higher code is a lower frequency.
+   * - 0x10
+     - CODE
+     - [5:0] ICP_CODE
+     - R
+     - 24
+     - Pump DAC code in use, 12.5 µA of Iup a step.
+   * - 0x14
+     - BAND_OVERRIDE
+     - [2:0] VALUE
+     - RW
+     - 4
+     - Band used when the override is enabled, and in manual mode.
+   * -
+     -
+     - [15] ENABLE
+     - RW
+     - 0
+     - 1 skips the band search.
+   * - 0x18
+     - CODE_OVERRIDE
+     - [5:0] VALUE
+     - RW
+     - 24
+     - Pump code used when the override is enabled, and in manual mode.
+   * -
+     -
+     - [15] ENABLE
+     - RW
+     - 0
+     - 1 skips the loop-gain trim.
+   * - 0x1C
+     - MANUAL
+     - [0] CP_EN
+     - RW
+     - 0
+     - ``cp_en`` in manual mode.
+   * -
+     -
+     - [1] UP_TEST
+     - RW
+     - 0
+     - ``up_test`` in manual mode.
+   * -
+     -
+     - [2] LF_PRESET
+     - RW
+     - 1
+     - ``lf_preset`` in manual mode.
+   * -
+     -
+     - [4:3] VPRESET_SEL
+     - RW
+     - 0
+     - ``vpreset_sel`` in manual mode.
+   * - 0x20
+     - G0
+     - [15:0] G0
+     - RW
+     - 3600
+     - Trim constant. The trimmed code is round(G0/DELTA).
+   * - 0x24
+     - TIMING
+     - [7:0] LOCK_CYCLES
+     - RW
+     - 64
+     - Consecutive clk samples inside the lock window needed for lock.
+   * -
+     -
+     - [12:8] LOSS_CYCLES
+     - RW
+     - 16
+     - Consecutive clk samples outside the lock window that mean loss of
+       lock. Must not be 0.
+   * - 0x28
+     - COUNT
+     - [13:0] COUNT
+     - R
+     - 0
+     - Result of the last fcount count.
+   * - 0x2C
+     - BAND_ERROR
+     - [15:0] ERROR
+     - R
+     - 0
+     - Count of the chosen band at vdd/2 minus 1792, two's complement.
+   * - 0x30
+     - DELTA
+     - [15:0] DELTA
+     - R
+     - 0
+     - Trim count difference B − A, two's complement.
+   * - 0x34
+     - FB_COUNT
+     - [11:0] EDGES
+     - R
+     - 0
+     - Feedback edges (both) in the last 1.28 µs window of lock detection.
+   * - 0x38
+     - RELOCKS
+     - [7:0] RELOCKS
+     - R
+     - 0
+     - Relocks since the last start or channel write, saturating at 255.
+   * - 0x40 to 0x5C
+     - reserved
+     -
+     -
+     -
+     - Kept for the frequency monitor.
+   * - 0x60 to 0x7C
+     - reserved
+     -
+     -
+     -
+     - Kept for the phase monitor.
+
+Sequencer states
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - STATE
+     - Name
+     - What happens
+   * - 0
+     - POWER_UP
+     - 1.0 µs wait after reset with the pump tristated, the filter preset to
+       vdd/2, band 4 and code 24.
+   * - 1
+     - SEARCH_START
+     - One cycle that clears the search record.
+   * - 2
+     - SEARCH
+     - A band count at the vdd/2 preset (0.3 µs settle, 1.28 µs count).
+   * - 3
+     - BRACKET
+     - Picks the next band to count, or the nearer band of the final
+       bracket.
+   * - 4
+     - RANGE
+     - Counts an end band at vdd/3 (band 7) or 2·vdd/3 (band 0).
+   * - 5
+     - BAND_CHOSEN
+     - Checks the relock history.
+   * - 6
+     - TRIM_LOW
+     - Count A, 3.84 µs, C2 node preset to vdd/3, pump tristated, code 3.
+   * - 7
+     - TRIM_HIGH
+     - Count B, 3.84 µs, with ``up_test`` high.
+   * - 8
+     - DIVIDE
+     - round(G0/DELTA), eight cycles.
+   * - 9
+     - CLOSE
+     - 0.3 µs at the vdd/2 preset with the new code, then the loop closes.
+   * - 10
+     - ACQUIRE
+     - Loop closed, waiting for lock.
+   * - 11
+     - LOCKED
+     - Lock declared, watching for loss of lock.
+   * - 12
+     - FAIL
+     - Pump tristated, filter preset to vdd/2.
+   * - 13
+     - MANUAL
+     - Analog controls from the registers.
+
+Lock and relock
+---------------
+
+Lock is declared when the lock window flags have been clear for
+``LOCK_CYCLES`` consecutive clk samples and the last 1.28 µs count of both
+feedback edges was within 2 of 512. Each sample sees the flags of a fresh
+reference cycle, so the default of 64 samples spans 128 reference cycles.
+While locked, ``LOSS_CYCLES`` consecutive samples outside the window, or a
+5.12 µs count more than 4 away from 2048, mean loss of lock. A one-count
+wander of the Gray hand-off moves either count by at most 2.
+
+A loss of lock sets ``LOSS_FLAG`` and starts a relock, which is a whole
+calibration from the band search. The loop also relocks when lock is not
+declared within 20 µs of closing. A relock that starts within 100 µs of the
+previous relock and ends its band search on the same band goes to the fail
+state, because the band cannot hold the target. Relocks further apart never
+fail this way. The relock history is cleared after 1 ms of continuous lock,
+by ``START`` and by a write to ``CHANNEL``. With ``NO_RESTART`` set, the loop
+stays closed after a loss of lock and lock is declared again once the
+conditions above hold.
+
+Fail codes
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - FAIL_CODE
+     - Cause
+   * - 0
+     - No failure.
+   * - 1
+     - Target above every band. Band 0 counts below 1792 with the tuning line
+       preset to 2·vdd/3.
+   * - 2
+     - Target below every band. Band 7 counts above 1792 with the tuning line
+       preset to vdd/3.
+   * - 3
+     - The trimmed code would be below 8.
+   * - 4
+     - The trimmed code would be above 63, or DELTA is not positive.
+   * - 5
+     - Two relocks within 100 µs of each other ended on the same band.
