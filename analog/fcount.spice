@@ -35,6 +35,23 @@ Xns5 slave_fb ckb slave vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 Xps5 slave_fb ck slave vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 .ends fcount_dff
 
+* inverting static latch, transparent while ck is low, clear to q low
+.subckt fcount_latch d ck ckb clear_n q vdd vss
+* pmos 1 um, it passes a rising d as soon as ck falls
+Xn1 d ckb hold vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xp1 d ck hold vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* clear pull-up, well above the feedback in series
+Xpc hold clear_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* weak feedback while the pass gate is shut
+Xn4 hold_fb q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xp4 hold_fb q vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+Xn5 hold_fb ck hold vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xp5 hold_fb ckb hold vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* drives two NAND inputs and the feedback, fanout about 3
+Xn6 q hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp6 q hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends fcount_latch
+
 * static toggle stage, q toggles when ck rises
 .subckt fcount_bit ck ckb clear clear_n q q_n state vdd vss
 xflop q_n ck ckb clear clear_n state vdd vss fcount_dff
@@ -121,17 +138,22 @@ Xnl2 gate_latched latch_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p 
 * sample after the gate opens falls on the same clk edge as it would when closing.
 xck_gate gate_latched clk ck_gate_n vdd vss fcount_nand2
 xck_sync sync clk ck_sync_n vdd vss fcount_nand2
-* ck drives two flop clocks, the gclk NAND and ck_n, about 10 um of gates
+* ck drives the synchroniser, the gclk NAND and ck_n, about 10 um of gates
 Xnck1 ck ck_gate_n mid_ck vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xnck2 mid_ck ck_sync_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xpck1 ck ck_gate_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xpck2 ck ck_sync_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xck_inv ck ck_n vdd vss fcount_inv
 
-* gate retimed by clk, last stage on the falling edge, cleared with the count
+* gate retimed by clk, cleared with the count
+* The last stage is a latch open while ck is low, not a falling-edge flop, so sync2 has a
+* whole ck period to settle. Through a falling-edge flop it had half a period, and at ss_hot
+* its slow fall missed the setup and let one extra pulse through. sync must then settle
+* within ck's low phase, and the closing edge reaches it two stages after ck falls.
 xsync1 gate_latched ck ck_n clear_int clear_n sync1 vdd vss fcount_dff
 xsync2 sync1 ck ck_n clear_int clear_n sync2 vdd vss fcount_dff
-xsync3 sync2 ck_n ck clear_int clear_n sync vdd vss fcount_dff
+xsync2_inv sync2 sync2_n vdd vss fcount_inv
+xsync3 sync2_n ck ck_n clear_n sync vdd vss fcount_latch
 
 * gated clock, whole clk pulses only since sync changes while ck is low
 xgclk_nand ck sync gclk_n vdd vss fcount_nand2
