@@ -7,6 +7,7 @@ hushspur fcount bench, 1.28 us count at 1.45 GHz, shorter count at 1.2 GHz
 .temp 27
 
 .include ../analog/fcount.spice
+.include driver.spice
 
 * count window and clock
 .param fclk=1.45e9 ncount=1856 kopen=30
@@ -16,29 +17,20 @@ hushspur fcount bench, 1.28 us count at 1.45 GHz, shorter count at 1.2 GHz
 .param tread={tclose+20n}
 .param tstop={tread+2n}
 
-* bench driver inverter
-.subckt bench_inv a y vdd vss wn=1 wp=2
-Xn y a vss vss sg13_lv_nmos w={wn*1u} l=0.13u as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u}
-Xp y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u}
-.ends bench_inv
-
 * supplies
 vdd vdd 0 {vdd}
 vdd_fcount vdd_fcount 0 {vdd}
 
 * prescaler output
 vclk clksrc 0 pulse(0 {vdd} 1n 40p 40p {period/2-40p} {period})
-xclk1 clksrc clkb vdd 0 bench_inv wn=1 wp=2
-xclk2 clkb clk vdd 0 bench_inv wn=2 wp=4
+xclk_driver clksrc clk vdd 0 bench_driver
 cwire_clk clk 0 40f
 
 * gate and clear from the logic
 vgate gatesrc 0 pwl(0 0 {topen} 0 {topen+40p} {vdd} {tclose} {vdd} {tclose+40p} 0)
-xgate1 gatesrc gateb vdd 0 bench_inv wn=0.5 wp=1
-xgate2 gateb gate vdd 0 bench_inv wn=0.5 wp=1
+xgate_driver gatesrc gate vdd 0 bench_driver
 vclear clearsrc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-xclear1 clearsrc clearb vdd 0 bench_inv wn=0.5 wp=1
-xclear2 clearb clear vdd 0 bench_inv wn=0.5 wp=1
+xclear_driver clearsrc clear vdd 0 bench_driver
 cwire_gate gate 0 20f
 cwire_clear clear 0 20f
 
