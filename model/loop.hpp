@@ -68,6 +68,7 @@ struct Start {
   double vtune = -1;           // every filter node; below zero takes the vdd/2 preset level
   double first_feedback = -1;  // first feedback edge at the PFD; below zero starts the divider at phase 0 at time 0
   double reference_late = 0;   // first reference edge at the PFD after first_feedback (s), with first_feedback set
+  double pump_enable_at = 0;   // cp_en takes effect from this time on
 };
 
 class Loop {
@@ -81,6 +82,7 @@ class Loop {
   void run_until(double time);
   void run_for(double duration);
   void run_clock_cycles(int count);
+  std::vector<double> run_sampled(double until, double step);  // the tuning line every step until then
 
   // reset and register bus; each transfer takes its clk cycles of loop time
   void set_reset(bool asserted);

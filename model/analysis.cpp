@@ -1,0 +1,363 @@
+#include "analysis.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "measure.hpp"
+#include "pump.hpp"
+
+namespace hushspur {
+
+namespace {
+
+using Complex = std::complex<double>;
+constexpr double boltzmann = 1.380649e-23;
+constexpr int trim_gate_ref_cycles = 768;  // 3.84 us of clk at f_ref / 2
+
+double table_current(const std::vector<double>& table, double code) {
+  code = std::clamp(code, 0.0, static_cast<double>(code_count - 1));
+  const int below = std::min(static_cast<int>(std::floor(code)), code_count - 2);
+  const double share = code - below;
+  return table[below] + share * (table[below + 1] - table[below]);
+}
+
+// A pump setup in lock: both sources' amplitudes, delays, window stretches
+// and time constants, and the leakage.
+struct PumpSetup {
+  double iup = 0, idn = 0;
+  double up_delay = 0, dn_delay = 0;
+  double up_stretch = 0, dn_stretch = 0;
+  double tau_up_on = 0, tau_up_off = 0, tau_dn_on = 0, tau_dn_off = 0;
+  double t_pfd = 0, leak = 0, period = 0;
+};
+
+struct Window {
+  double start = 0, end = 0;
+};
+
+// source windows for a reference edge at 0 and a feedback edge at lead
+std::pair<Window, Window> windows(const PumpSetup& s, double lead) {
+  const double reset = std::max(0.0, lead) + s.t_pfd;
+  Window up{s.up_delay, reset + s.up_delay + s.up_stretch};
+  Window dn{lead + s.dn_delay, reset + s.dn_delay + s.dn_stretch};
+  up.end = std::max(up.end, up.start);
+  dn.end = std::max(dn.end, dn.start);
+  return {up, dn};
+}
+
+double net_charge(const PumpSetup& s, double lead) {
+  const auto [up, dn] = windows(s, lead);
+  return pulse_charge(s.iup, up.end - up.start, s.tau_up_on, s.tau_up_off) -
+         pulse_charge(s.idn, dn.end - dn.start, s.tau_dn_on, s.tau_dn_off) + s.leak * s.period;
+}
+
+// Lead at which a cycle's net charge is zero; the charge rises with the lead.
+double locked_lead(const PumpSetup& s) {
+  double low = -0.5 * s.period, high = 0.5 * s.period;
+  if (net_charge(s, low) > 0 || net_charge(s, high) < 0) throw std::runtime_error("the pump has no locked offset");
+  for (int i = 0; i < 200 && high - low > 1e-18; ++i) {
+    const double middle = 0.5 * (low + high);
+    (net_charge(s, middle) > 0 ? high : low) = middle;
+  }
+  return 0.5 * (low + high);
+}
+
+// Fourier transform at omega of one first-order pulse over a window
+Complex pulse_transform(double current, const Window& w, double tau_on, double tau_off, double omega) {
+  const Complex j(0, 1);
+  const double width = w.end - w.start;
+  const Complex rise_rate = 1 / tau_on + j * omega;
+  const Complex flat = (std::exp(-j * omega * w.start) - std::exp(-j * omega * w.end)) / (j * omega);
+  const Complex rising = std::exp(-j * omega * w.start) * (1.0 - std::exp(-width * rise_rate)) / rise_rate;
+  const double at_end = current * (1 - std::exp(-width / tau_on));
+  const Complex tail = at_end * std::exp(-j * omega * w.end) / (1 / tau_off + j * omega);
+  return current * (flat - rising) + tail;
+}
+
+// f_ref coefficient of the net pump current in lock (A, complex)
+Complex ripple_phasor(const PumpSetup& s) {
+  const double lead = locked_lead(s);
+  const auto [up, dn] = windows(s, lead);
+  const double omega = 2 * M_PI / s.period;
+  const Complex net = pulse_transform(s.iup, up, s.tau_up_on, s.tau_up_off, omega) -
+                      pulse_transform(s.idn, dn, s.tau_dn_on, s.tau_dn_off, omega);
+  return 2.0 * net / s.period;
+}
+
+PumpSetup pump_setup(const Parameters& p, const LoopPoint& point) {
+  const auto [up_stretch, dn_stretch] = pump_stretch(p);
+  PumpSetup s;
+  s.iup = point.iup;
+  s.idn = point.idn;
+  s.up_delay = p.up_delay;
+  s.dn_delay = p.dn_delay;
+  s.up_stretch = up_stretch;
+  s.dn_stretch = dn_stretch;
+  s.tau_up_on = p.tau_up_on;
+  s.tau_up_off = p.tau_up_off;
+  s.tau_dn_on = p.tau_dn_on;
+  s.tau_dn_off = p.tau_dn_off;
+  s.t_pfd = p.t_pfd;
+  s.leak = p.leak;
+  s.period = 1 / p.f_ref;
+  return s;
+}
+
+double interpolate_log(const std::vector<double>& offset, const std::vector<double>& dbc, double f) {
+  size_t i = std::upper_bound(offset.begin(), offset.end(), f) - offset.begin();
+  i = std::clamp<size_t>(i, 1, offset.size() - 1);
+  const double share = std::log(f / offset[i - 1]) / std::log(offset[i] / offset[i - 1]);
+  return dbc[i - 1] + share * (dbc[i] - dbc[i - 1]);
+}
+
+}  // namespace
+
+double up_current(const Parameters& p, double code) { return table_current(p.iup_code, code); }
+double dn_current(const Parameters& p, double code) { return table_current(p.idn_code, code); }
+
+LoopPoint lock_point(const Parameters& p, int modulus, int band, double code) {
+  LoopPoint point;
+  point.modulus = modulus;
+  point.band = band;
+  point.code = code;
+  const double target = modulus * p.f_ref;
+  double low = p.vco_vtune.front(), high = p.vco_vtune.back();
+  if (p.oscillator_frequency(low, band) > target) {
+    point.vtune = low;
+    point.inside = false;
+  } else if (p.oscillator_frequency(high, band) < target) {
+    point.vtune = high;
+    point.inside = false;
+  } else {
+    for (int i = 0; i < 100; ++i) {
+      const double middle = 0.5 * (low + high);
+      (p.oscillator_frequency(middle, band) > target ? high : low) = middle;
+    }
+    point.vtune = 0.5 * (low + high);
+  }
+  point.kv = p.oscillator_gain(point.vtune, band);
+  point.iup = up_current(p, code) * p.up_shape(point.vtune);
+  point.idn = dn_current(p, code) * p.dn_shape(point.vtune);
+  return point;
+}
+
+std::pair<double, double> pump_stretch(const Parameters& p) {
+  const double up = window_for_charge(p.q_up_pulse, p.iup_code[24], p.tau_up_on, p.tau_up_off) - p.t_pfd;
+  const double dn = window_for_charge(p.q_dn_pulse, p.idn_code[24], p.tau_dn_on, p.tau_dn_off) - p.t_pfd;
+  return {up, dn};
+}
+
+LinearLoop::LinearLoop(const Parameters& p, const LoopPoint& point) : p_(p), point_(point) {
+  c3_total_ = p.c3 + p.port_capacitance(point.vtune);
+
+  // In lock the reference leads, so the feedback edge ends the UP window:
+  // a divider edge moves the charge after the divider, the reset and the UP
+  // path, and the stretch of its turn-off.
+  delay_ = p.div_delay + p.t_pfd + p.up_delay + pump_stretch(p).first;
+}
+
+// node voltages of the filter for sources at the C1 node (a current) and in
+// series with R2 and R3 (voltages); returns the tuning line
+Complex LinearLoop::solve(double f, Complex current, Complex e2, Complex e3) const {
+  const Complex s(0, 2 * M_PI * f);
+  const double g2 = 1 / p_.r2, g3 = 1 / p_.r3;
+  Complex a[3][4] = {
+      {s * p_.c1 + g2 + g3, -g2, -g3, current + e2 * g2 + e3 * g3},
+      {-g2, s * p_.c2 + g2, 0.0, -e2 * g2},
+      {-g3, 0.0, s * c3_total_ + g3, -e3 * g3},
+  };
+
+  // Gaussian elimination, the matrix is diagonally dominant
+  for (int k = 0; k < 3; ++k)
+    for (int i = k + 1; i < 3; ++i) {
+      const Complex factor = a[i][k] / a[k][k];
+      for (int j = k; j < 4; ++j) a[i][j] -= factor * a[k][j];
+    }
+  Complex v[3];
+  for (int i = 2; i >= 0; --i) {
+    Complex sum = a[i][3];
+    for (int j = i + 1; j < 3; ++j) sum -= a[i][j] * v[j];
+    v[i] = sum / a[i][i];
+  }
+  return v[2];
+}
+
+Complex LinearLoop::transimpedance(double f) const { return solve(f, 1.0, 0.0, 0.0); }
+
+Complex LinearLoop::resistor_transfer(int which, double f) const {
+  if (which == 2) return solve(f, 0.0, 1.0, 0.0);
+  if (which == 3) return solve(f, 0.0, 0.0, 1.0);
+  throw std::invalid_argument("resistor must be 2 or 3");
+}
+
+Complex LinearLoop::open_loop(double f) const {
+  const Complex s(0, 2 * M_PI * f);
+  const double detector = p_.pump_gain * point_.iup / (2 * M_PI);  // A/rad
+  const Complex oscillator = 2 * M_PI * point_.kv / s;             // rad/s/V integrated
+  const Complex pulse = std::exp(-s * delay_) / (1.0 + s * p_.tau_up_off);
+  return detector * transimpedance(f) * oscillator / static_cast<double>(point_.modulus) * pulse;
+}
+
+double LinearLoop::unity_gain_frequency() const {
+  double low = 1e3, high = 1e10;
+  if (std::abs(open_loop(low)) < 1 || std::abs(open_loop(high)) > 1)
+    throw std::runtime_error("the open loop has no unity-gain crossing between 1 kHz and 10 GHz");
+  for (int i = 0; i < 200 && high / low > 1 + 1e-12; ++i) {
+    const double middle = std::sqrt(low * high);
+    (std::abs(open_loop(middle)) > 1 ? low : high) = middle;
+  }
+  return std::sqrt(low * high);
+}
+
+double LinearLoop::phase_margin_deg() const {
+  const double f = unity_gain_frequency();
+  const Complex s(0, 2 * M_PI * f);
+
+  // the filter and integrator angle lies in (-180, -90], so it is taken whole
+  // and the delay and pulse pole are added as angles, to avoid any wrap
+  const double filter = std::arg(transimpedance(f) / s);
+  const double delay = 2 * M_PI * f * delay_;
+  const double pole = std::atan(2 * M_PI * f * p_.tau_up_off);
+  return 180 + (filter - delay - pole) * 180 / M_PI;
+}
+
+int search_band(const Parameters& p, int modulus) {
+  const double target = modulus * p.f_ref;
+  int best = 0;
+  double best_error = INFINITY;
+  for (int band = 0; band < band_count; ++band) {
+    const double error = std::fabs(p.oscillator_frequency(p.vpreset[0], band) - target);
+    if (error < best_error) {
+      best_error = error;
+      best = band;
+    }
+  }
+  return best;
+}
+
+double trim_delta(const Parameters& p, int modulus, int band) {
+  const double held = p.vpreset[1] + p.leak * p.r2;
+  const double driven = p.vpreset[1] + (p.itest + p.leak) * p.r2;
+  const double gate = trim_gate_ref_cycles / p.f_ref;
+  return 7.0 / modulus * gate * (p.oscillator_frequency(driven, band) - p.oscillator_frequency(held, band));
+}
+
+double code_for_bandwidth(const Parameters& p, int modulus, int band, double target_hz) {
+  auto bandwidth = [&](double code) {
+    return LinearLoop(p, lock_point(p, modulus, band, code)).unity_gain_frequency();
+  };
+  double low = 1, high = code_count - 1;
+  if (bandwidth(low) > target_hz) return low;
+  if (bandwidth(high) < target_hz) return high;
+  for (int i = 0; i < 60; ++i) {
+    const double middle = 0.5 * (low + high);
+    (bandwidth(middle) > target_hz ? high : low) = middle;
+  }
+  return 0.5 * (low + high);
+}
+
+TrimConstant trim_constant(const Parameters& p, double target_hz) {
+  TrimConstant result;
+  for (int modulus : {28, 29}) {
+    const int band = search_band(p, modulus);
+    const double g0 = code_for_bandwidth(p, modulus, band, target_hz) * trim_delta(p, modulus, band);
+    (modulus == 28 ? result.g0_5g6 : result.g0_5g8) = g0;
+  }
+  result.g0 = 0.5 * (result.g0_5g6 + result.g0_5g8);
+  return result;
+}
+
+double model_pump_gain(const Parameters& p, const LoopPoint& point) {
+  const PumpSetup s = pump_setup(p, point);
+  const double lead = locked_lead(s);
+  const double step = 1e-12;
+  return (net_charge(s, lead + step) - net_charge(s, lead - step)) / (2 * step) / s.iup;
+}
+
+SpurPrediction predict_spur(const Parameters& p, const LoopPoint& point) {
+  const PumpSetup actual = pump_setup(p, point);
+  SpurPrediction result;
+  result.locked_lead = locked_lead(actual);
+
+  // Non-idealities switched on one at a time, from an ideal pump (equal
+  // currents, equal delays, sharp edges, no leakage) to the fitted one.
+  PumpSetup stage = actual;
+  stage.idn = actual.iup;
+  stage.up_delay = actual.dn_delay;
+  stage.up_stretch = stage.dn_stretch = 0;
+  stage.tau_up_on = stage.tau_up_off = stage.tau_dn_on = stage.tau_dn_off = 1e-15;
+  stage.leak = 0;
+  std::vector<std::pair<std::string, Complex>> steps;
+  Complex previous = ripple_phasor(stage);
+
+  stage.leak = actual.leak;
+  steps.push_back({"leakage", ripple_phasor(stage) - previous});
+  previous += steps.back().second;
+
+  stage.idn = actual.idn;
+  steps.push_back({"mismatch", ripple_phasor(stage) - previous});
+  previous += steps.back().second;
+
+  stage.up_delay = actual.up_delay;
+  steps.push_back({"switching", ripple_phasor(stage) - previous});
+  previous += steps.back().second;
+
+  stage = actual;
+  steps.push_back({"edges", ripple_phasor(stage) - previous});
+  const Complex total = ripple_phasor(actual);
+
+  const LinearLoop loop(p, point);
+  const Complex filter = loop.transimpedance(p.f_ref);
+  result.ripple_v = std::abs(filter * total);
+  result.dbc = ripple_spur_dbc(point.kv, result.ripple_v, p.f_ref);
+
+  // each step's share of the total, projected on it, so the shares add to one
+  const double norm = std::norm(total);
+  for (const auto& [name, part] : steps)
+    result.shares.push_back({name, norm > 0 ? std::real(part * std::conj(total)) / norm : 0.0});
+  return result;
+}
+
+NoiseEstimate estimate_noise(const Parameters& p, const LoopPoint& point, double f_low, double f_high) {
+  if (!p.has_noise) throw std::runtime_error("the parameter file has no noise keys");
+  const LinearLoop loop(p, point);
+  const double kelvin = p.temp + 273.15;
+  const double modulus = point.modulus;
+
+  NoiseEstimate result;
+  result.sources = {"vco", "cp", "ref", "r2", "r3"};
+  result.source_dbc.resize(result.sources.size());
+  constexpr int points_a_decade = 20;
+  const int count = static_cast<int>(std::round(std::log10(f_high / f_low) * points_a_decade));
+  for (int i = 0; i <= count; ++i) {
+    const double f = f_low * std::pow(f_high / f_low, static_cast<double>(i) / count);
+    const Complex s(0, 2 * M_PI * f);
+    const Complex open = loop.open_loop(f);
+    const Complex closed = 1.0 / (1.0 + open);
+    const Complex oscillator = 2 * M_PI * point.kv / s;
+
+    // one-sided phase spectra at the output (rad^2/Hz)
+    const double vco = 2 * std::pow(10.0, interpolate_log(p.noise_offset_hz, p.noise_vco_dbc, f) / 10) *
+                       std::norm(closed);
+    const double pump_density = p.noise_cp * (1 + p.noise_cp_corner / f);
+    const double cp = pump_density * std::norm(oscillator * loop.transimpedance(f) * closed);
+    const double ref = 2 * std::pow(10.0, p.noise_ref_dbc / 10) * std::norm(modulus * open * closed);
+    const double r2 = 4 * boltzmann * kelvin * p.r2 * std::norm(oscillator * loop.resistor_transfer(2, f) * closed);
+    const double r3 = 4 * boltzmann * kelvin * p.r3 * std::norm(oscillator * loop.resistor_transfer(3, f) * closed);
+
+    const double parts[] = {vco, cp, ref, r2, r3};
+    double total = 0;
+    for (size_t k = 0; k < result.sources.size(); ++k) {
+      result.source_dbc[k].push_back(10 * std::log10(parts[k] / 2));
+      total += parts[k];
+    }
+    result.offset_hz.push_back(f);
+    result.total_dbc.push_back(10 * std::log10(total / 2));
+  }
+  result.jitter_s =
+      integrated_jitter(result.offset_hz, result.total_dbc, f_low, f_high, modulus * p.f_ref);
+  return result;
+}
+
+}  // namespace hushspur

@@ -1,0 +1,91 @@
+// Linear loop, loop-gain trim constant, reference spur and phase noise of the fitted blocks
+#pragma once
+
+#include <complex>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "params.hpp"
+
+namespace hushspur {
+
+// a channel locked on a band at a pump code
+struct LoopPoint {
+  int modulus = 29;
+  int band = 4;
+  double code = 24;  // fractional codes are interpolated in the DAC tables
+  double vtune = 0;
+  double kv = 0;     // Hz/V
+  double iup = 0, idn = 0;
+  bool inside = true;  // false when no tuning voltage in the table reaches the channel
+};
+
+LoopPoint lock_point(const Parameters& p, int modulus, int band, double code);
+
+double up_current(const Parameters& p, double code);
+double dn_current(const Parameters& p, double code);
+
+class LinearLoop {
+ public:
+  LinearLoop(const Parameters& p, const LoopPoint& point);
+
+  // pump current into the C1 node to the tuning line (ohm)
+  std::complex<double> transimpedance(double f) const;
+  // series noise voltage of R2 (which 2) or R3 (which 3) to the tuning line
+  std::complex<double> resistor_transfer(int which, double f) const;
+  std::complex<double> open_loop(double f) const;
+
+  double unity_gain_frequency() const;
+  double phase_margin_deg() const;
+  double loop_delay() const { return delay_; }
+
+ private:
+  std::complex<double> solve(double f, std::complex<double> source1, std::complex<double> source2,
+                             std::complex<double> source3) const;
+
+  Parameters p_;
+  LoopPoint point_;
+  double c3_total_ = 0, delay_ = 0;
+};
+
+// band that the search ends on: the nearer of the bands around the channel at the vdd/2 preset
+int search_band(const Parameters& p, int modulus);
+
+// prescaler count difference of the two 3.84 us trim counts on a band
+double trim_delta(const Parameters& p, int modulus, int band);
+
+// fractional pump code that puts the unity-gain frequency at the target
+double code_for_bandwidth(const Parameters& p, int modulus, int band, double target_hz);
+
+// trim constant for the target bandwidth: code times count difference, mean of both channels
+struct TrimConstant {
+  double g0 = 0;
+  double g0_5g6 = 0, g0_5g8 = 0;
+};
+TrimConstant trim_constant(const Parameters& p, double target_hz);
+
+// window stretches that give the measured in-phase pulse charges
+std::pair<double, double> pump_stretch(const Parameters& p);
+
+// pump net charge a cycle against the reference lead, near lock, as a share of Iup
+double model_pump_gain(const Parameters& p, const LoopPoint& point);
+
+struct SpurPrediction {
+  double locked_lead = 0;  // feedback minus reference at the PFD in lock (s)
+  double ripple_v = 0;     // peak f_ref component of the tuning line
+  double dbc = 0;
+  std::vector<std::pair<std::string, double>> shares;
+};
+SpurPrediction predict_spur(const Parameters& p, const LoopPoint& point);
+
+struct NoiseEstimate {
+  std::vector<double> offset_hz;
+  std::vector<std::string> sources;
+  std::vector<std::vector<double>> source_dbc;  // one curve a source
+  std::vector<double> total_dbc;
+  double jitter_s = 0;
+};
+NoiseEstimate estimate_noise(const Parameters& p, const LoopPoint& point, double f_low, double f_high);
+
+}  // namespace hushspur

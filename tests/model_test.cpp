@@ -1,0 +1,452 @@
+// Known-answer tests of the loop model and its measurement code, one case a run
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+#include "model/analysis.hpp"
+#include "model/expm.hpp"
+#include "model/loop.hpp"
+#include "model/measure.hpp"
+
+using namespace hushspur;
+
+namespace {
+
+std::string cases_folder = "tests/cases";
+
+Parameters typical() { return Parameters::read(cases_folder + "/model_typical.txt"); }
+
+struct Failure : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+void check(bool condition, const std::string& what) {
+  if (!condition) throw Failure(what);
+}
+
+void near(double value, double expected, double tolerance, const std::string& what) {
+  std::printf("%s = %.9g (expected %.9g +- %.3g)\n", what.c_str(), value, expected, tolerance);
+  check(std::fabs(value - expected) <= tolerance, what + " is off");
+}
+
+template <typename Function>
+void throws(Function function, const std::string& what) {
+  try {
+    function();
+  } catch (const Failure&) {
+    throw;
+  } catch (const std::exception& error) {
+    std::printf("%s: refused (%s)\n", what.c_str(), error.what());
+    return;
+  }
+  throw Failure(what + " was accepted");
+}
+
+// Stands in for the controller: presets the filter to vdd/2 on a fixed band
+// and code for 1 us after reset, then closes the loop and declares lock
+// after 64 clk-sampled cycles with neither lock flag. One register at 0x10
+// answers with one wait state; any other address gives pslverr.
+class StandIn : public Controller {
+ public:
+  StandIn(int band, int code, bool swallow) {
+    pins_.band = band;
+    pins_.icp_code = code;
+    pins_.s = swallow;
+  }
+
+  ControllerOutputs evaluate(const ControllerInputs& in) override {
+    const bool rising = in.clk && !clk_;
+    clk_ = in.clk;
+    if (!in.rst_n) {
+      cycles_ = inside_ = 0;
+      pins_.lf_preset = true;
+      pins_.cp_en = false;
+      pins_.locked = false;
+      return pins_;
+    }
+    if (rising) {
+      ++cycles_;
+      if (cycles_ == 100) {
+        pins_.lf_preset = false;
+        pins_.cp_en = true;
+      }
+      inside_ = (!in.lock_early && !in.lock_late && pins_.cp_en) ? inside_ + 1 : 0;
+      if (inside_ >= 32) pins_.locked = true;
+
+      // bus
+      if (in.psel && in.penable) {
+        if (waited_) {
+          if (in.pwrite && in.paddr == 0x10) register_ = in.pwdata;
+          waited_ = false;
+        } else {
+          waited_ = true;
+        }
+      }
+    }
+    pins_.pready = in.psel && in.penable && waited_;
+    pins_.pslverr = pins_.pready && in.paddr != 0x10;
+    pins_.prdata = pins_.pready && in.paddr == 0x10 ? register_ : 0;
+    return pins_;
+  }
+
+ private:
+  ControllerOutputs pins_;
+  bool clk_ = false, waited_ = false;
+  long cycles_ = 0, inside_ = 0;
+  std::uint16_t register_ = 0;
+};
+
+std::vector<double> offsets_of(const Loop& loop) {
+  std::vector<double> offsets;
+  for (const Cycle& cycle : loop.cycles()) offsets.push_back(cycle.offset);
+  return offsets;
+}
+
+// phase-step run from a preset tuning line, reference 100 ps late
+std::vector<double> step_response(const Parameters& p, double code, double icp_scale) {
+  const LoopPoint point = lock_point(p, 29, 4, code);
+  ControllerOutputs pins;
+  pins.band = 4;
+  pins.icp_code = static_cast<int>(code);
+  pins.cp_en = true;
+  pins.lf_preset = false;
+  pins.s = true;
+  Start start;
+  start.vtune = point.vtune;
+  start.first_feedback = 2e-9;
+  start.reference_late = 100e-12;
+  Loop loop(p, make_fixed_controller(pins), start);
+  loop.scale_pump(icp_scale, 1.0);
+  loop.run_until(2e-9 + 160 / p.f_ref);
+  return offsets_of(loop);
+}
+
+std::map<std::string, std::function<void()>> cases() {
+  std::map<std::string, std::function<void()>> all;
+
+  // parameter file
+
+  all["params_typical"] = [] {
+    const Parameters p = typical();
+    check(p.corner == "tt" && p.has_noise, "typical file read");
+    near(p.oscillator_frequency(0.6, 4), 5.8e9, 1e3, "band 4 at 0.6 V (Hz)");
+    near(p.up_shape(0.6), 1.0, 1e-12, "UP share at vdd/2");
+    near(p.up_shape(1.2), 0.0, 1e-12, "UP share at the top rail");
+    near(p.dn_shape(0.0), 0.0, 1e-12, "DN share at the bottom rail");
+  };
+  all["params_missing_key"] = [] { throws([] { Parameters::read(cases_folder + "/model_missing_key.txt"); }, "missing r2"); };
+  all["params_garbled"] = [] { throws([] { Parameters::read(cases_folder + "/model_garbled.txt"); }, "garbled value"); };
+  all["params_short_table"] = [] { throws([] { Parameters::read(cases_folder + "/model_short_table.txt"); }, "short band table"); };
+  all["params_partial_noise"] = [] { throws([] { Parameters::read(cases_folder + "/model_partial_noise.txt"); }, "partial noise keys"); };
+  all["params_no_file"] = [] { throws([] { Parameters::read(cases_folder + "/no_such_file.txt"); }, "missing file"); };
+
+  // matrix exponential
+
+  all["expm_known"] = [] {
+    // a rotation and a Jordan block have closed-form exponentials
+    Matrix<3> a;
+    a(0, 1) = -2.0;
+    a(1, 0) = 2.0;
+    a(2, 2) = -40.0;
+    const Matrix<3> e = expm(a);
+    near(e(0, 0), std::cos(2.0), 1e-13, "rotation cos");
+    near(e(1, 0), std::sin(2.0), 1e-13, "rotation sin");
+    near(e(2, 2), std::exp(-40.0), 1e-25, "stiff decay");
+    Matrix<2> jordan;
+    jordan(0, 0) = jordan(1, 1) = -3.0;
+    jordan(0, 1) = 1.0;
+    const Matrix<2> j = expm(jordan);
+    near(j(0, 1), std::exp(-3.0), 1e-14, "Jordan block off-diagonal");
+  };
+
+  // jitter from a phase-noise curve
+
+  all["jitter_flat"] = [] {
+    // -100 dBc/Hz flat over 10 kHz to 100 MHz: phase variance 2e-10 (1e8 - 1e4) rad^2
+    const double expected = std::sqrt(2e-10 * (1e8 - 1e4)) / (2 * M_PI * 5.8e9);
+    near(integrated_jitter({1e4, 1e8}, {-100, -100}, 1e4, 1e8, 5.8e9), expected, expected * 1e-9, "flat curve (s)");
+    const double narrow = std::sqrt(2e-10 * (1e7 - 1e5)) / (2 * M_PI * 5.8e9);
+    near(integrated_jitter({1e4, 1e6, 1e8}, {-100, -100, -100}, 1e5, 1e7, 5.8e9), narrow, narrow * 1e-9,
+         "flat curve, narrower range (s)");
+  };
+  all["jitter_slopes"] = [] {
+    // -20 dB/decade from -60 dBc/Hz at 10 kHz: integral 1e-6 1e8 (1e-4 - 1e-8)
+    const double twenty = std::sqrt(2 * 1e2 * (1e-4 - 1e-8)) / (2 * M_PI * 5.8e9);
+    near(integrated_jitter({1e4, 1e8}, {-60, -140}, 1e4, 1e8, 5.8e9), twenty, twenty * 1e-9, "1/f^2 curve (s)");
+    // -10 dB/decade from -80 dBc/Hz at 10 kHz: integral 1e-8 1e4 ln(1e4)
+    const double ten = std::sqrt(2 * 1e-4 * std::log(1e4)) / (2 * M_PI * 5.8e9);
+    near(integrated_jitter({1e4, 1e8}, {-80, -120}, 1e4, 1e8, 5.8e9), ten, ten * 1e-9, "1/f curve (s)");
+    // the same curve reversed in slope must differ
+    const double rising = integrated_jitter({1e4, 1e8}, {-120, -80}, 1e4, 1e8, 5.8e9);
+    check(rising > 10 * ten, "a rising curve integrates to more than a falling one");
+  };
+  all["jitter_bad_input"] = [] {
+    throws([] { integrated_jitter({1e8, 1e4}, {-100, -100}, 1e4, 1e8, 5.8e9); }, "descending offsets");
+    throws([] { integrated_jitter({1e5, 1e8}, {-100, -100}, 1e4, 1e8, 5.8e9); }, "range not covered");
+    throws([] { integrated_jitter({1e4, 1e8}, {-100, NAN}, 1e4, 1e8, 5.8e9); }, "NaN in the curve");
+    throws([] { integrated_jitter({1e4, 1e8}, {-100}, 1e4, 1e8, 5.8e9); }, "unequal lengths");
+    throws([] { integrated_jitter({}, {}, 1e4, 1e8, 5.8e9); }, "empty curve");
+  };
+
+  // spur from a spectrum
+
+  all["spur_fm_tone"] = [] {
+    // narrow-band FM: each first sideband is beta/2 of the carrier
+    for (double beta : {0.02, 0.002}) {
+      const auto tone = fm_tone(20000, 1e9, 100e6, 5e6, beta);
+      near(spur_dbc(tone, 1e9, 100e6, 5e6), 20 * std::log10(beta / 2), 0.01,
+           "FM tone of beta " + std::to_string(beta) + " (dBc)");
+    }
+  };
+  all["spur_worst_sideband"] = [] {
+    // unequal sidebands in both orders: the larger one is the spur
+    for (bool upper_larger : {true, false}) {
+      std::vector<double> samples(10000);
+      const double upper = upper_larger ? 0.01 : 0.003, lower = upper_larger ? 0.003 : 0.01;
+      for (size_t n = 0; n < samples.size(); ++n) {
+        const double t = n / 1e9;
+        samples[n] = std::cos(2 * M_PI * 100e6 * t) + upper * std::cos(2 * M_PI * 110e6 * t) +
+                     lower * std::cos(2 * M_PI * 90e6 * t);
+      }
+      near(spur_dbc(samples, 1e9, 100e6, 10e6), -40.0, 1e-6,
+           upper_larger ? "upper sideband larger (dBc)" : "lower sideband larger (dBc)");
+    }
+  };
+  all["spur_bad_input"] = [] {
+    const auto tone = fm_tone(20000, 1e9, 100e6, 5e6, 0.01);
+    throws([&] { spur_dbc(tone, 1e9, 100.003e6, 5e6); }, "carrier off a whole number of periods");
+    throws([&] { spur_dbc({}, 1e9, 100e6, 5e6); }, "empty record");
+    auto broken = tone;
+    broken[7] = NAN;
+    throws([&] { spur_dbc(broken, 1e9, 100e6, 5e6); }, "NaN sample");
+    throws([&] { spur_dbc(tone, 1e9, 100e6, 200e6); }, "offset beyond the carrier");
+  };
+  all["spur_ripple_relation"] = [] {
+    // 400 MHz/V and 0.1 V at 200 MHz: 20 log(0.1)
+    near(ripple_spur_dbc(400e6, 0.1, 200e6), -20.0, 1e-9, "ripple spur (dBc)");
+    throws([] { ripple_spur_dbc(400e6, 0.0, 200e6); }, "zero ripple");
+  };
+  all["worst_of"] = [] {
+    near(largest({3.2, 4.7}), 4.7, 0, "largest, ascending");
+    near(largest({4.7, 3.2}), 4.7, 0, "largest, descending");
+    near(smallest({58.0, 61.0}), 58.0, 0, "smallest, ascending");
+    near(smallest({61.0, 58.0}), 58.0, 0, "smallest, descending");
+    near(peak_to_peak({9, 1, 2, 5, 3}, 3), 3, 0, "peak to peak of the last three");
+    throws([] { largest({}); }, "no values");
+    throws([] { peak_to_peak({1, 2}, 3); }, "too few values");
+  };
+
+  // linear loop and trim
+
+  all["pump_gain"] = [] {
+    // UP window in lock solves 300 uA (w - 120 ps (1 - exp(-w/200 ps))) = 43.107 fC, so w is about
+    // 224.6 ps and the slope is 1 - 0.6 exp(-w/200 ps)
+    const Parameters p = typical();
+    const LoopPoint point = lock_point(p, 29, 4, 24);
+    near(point.vtune, 0.6, 1e-6, "lock point of band 4 (V)");
+    near(model_pump_gain(p, point), 0.8049, 0.002, "incremental gain");
+  };
+  all["trim_g0"] = [] {
+    const Parameters p = typical();
+    const TrimConstant trim = trim_constant(p, 4e6);
+    std::printf("g0 = %.1f (5.6 GHz %.1f, 5.8 GHz %.1f)\n", trim.g0, trim.g0_5g6, trim.g0_5g8);
+    for (int modulus : {28, 29}) {
+      const int band = search_band(p, modulus);
+      const double delta = trim_delta(p, modulus, band);
+      const int code = static_cast<int>(std::lround(trim.g0 / delta));
+      const double bandwidth = LinearLoop(p, lock_point(p, modulus, band, code)).unity_gain_frequency();
+      std::printf("N %d band %d delta %.1f code %d bandwidth %.3f MHz\n", modulus, band, delta, code, bandwidth / 1e6);
+      check(bandwidth > 3.6e6 && bandwidth < 4.4e6, "trimmed bandwidth within 10 % of 4 MHz");
+    }
+  };
+  all["phase_margin_typical"] = [] {
+    const Parameters p = typical();
+    const LinearLoop loop(p, lock_point(p, 29, 4, 16));
+    std::printf("unity gain %.3f MHz, phase margin %.2f deg, delay %.1f ps\n", loop.unity_gain_frequency() / 1e6,
+                loop.phase_margin_deg(), loop.loop_delay() * 1e12);
+    check(loop.phase_margin_deg() > 50 && loop.phase_margin_deg() < 70, "phase margin near the 60 degree design");
+  };
+
+  // time-domain loop
+
+  all["lock_standin"] = [] {
+    const Parameters p = typical();
+    Loop loop(p, std::make_unique<StandIn>(4, 16, true));
+    loop.run_until(0.1e-6);
+    loop.set_reset(false);
+    loop.run_until(12e-6);
+    check(loop.locked(), "stand-in declares lock");
+    const auto offsets = offsets_of(loop);
+    const double wander = peak_to_peak(offsets, 100);
+    std::printf("lock wander %.3f ps, final offset %.2f ps\n", wander * 1e12, offsets.back() * 1e12);
+    check(wander < 0.1e-12, "offset steady over the last 100 cycles");
+    const double lead = predict_spur(p, lock_point(p, 29, 4, 16)).locked_lead;
+    near(offsets.back(), lead, 0.5e-12, "locked offset against charge balance (s)");
+    const double before = loop.feedback_periods();
+    loop.run_for(1000 / p.f_ref);
+    near(loop.feedback_periods() - before, 1000, 1e-4, "feedback periods in 1000 reference periods");
+  };
+  all["step_halved_icp"] = [] {
+    // halving Icp must move the response by more than 20 % of the step
+    const Parameters p = typical();
+    const auto nominal = step_response(p, 16, 1.0);
+    const auto halved = step_response(p, 16, 0.5);
+    check(nominal.size() > 150 && halved.size() > 150, "both runs cover 150 cycles");
+    double locked = 0;
+    for (size_t i = nominal.size() - 10; i < nominal.size(); ++i) locked += nominal[i] / 10;
+    const double step = std::fabs(nominal[0] - locked);
+    double largest_difference = 0;
+    for (size_t i = 0; i < std::min(nominal.size(), halved.size()); ++i)
+      largest_difference = std::max(largest_difference, std::fabs(nominal[i] - halved[i]));
+    std::printf("step %.1f ps, largest difference %.1f ps (%.1f %%)\n", step * 1e12, largest_difference * 1e12,
+                100 * largest_difference / step);
+    check(step > 100e-12, "the step exceeds 100 ps");
+    check(largest_difference > 0.2 * step, "halved Icp moves the response by more than 20 % of the step");
+  };
+  all["trim_count"] = [] {
+    // the loop-gain trim done by hand: C2 node held at vdd/3, UP test current off then on
+    const Parameters p = typical();
+    ControllerOutputs pins;
+    pins.band = 4;
+    pins.icp_code = 3;
+    pins.lf_preset = true;
+    pins.vpreset_sel = 3;
+    auto count = [&](bool test_current) {
+      ControllerOutputs gated = pins;
+      gated.up_test = test_current;
+      Loop loop(p, make_fixed_controller(gated));
+      loop.run_until(1e-6);
+      const double start = loop.feedback_periods();
+      loop.run_for(3.84e-6);
+      return 7 * (loop.feedback_periods() - start);
+    };
+    const double delta = count(true) - count(false);
+    near(delta, trim_delta(p, 29, 4), 0.5, "trim count difference against the analysis");
+  };
+  all["fcount_exact"] = [] {
+    // oscillator held on channel: 1792 prescaler cycles in 1.28 us, 512 fb_cnt edges
+    class Gate : public Controller {
+     public:
+      ControllerOutputs evaluate(const ControllerInputs& in) override {
+        if (in.clk && !clk) {
+          ++cycles;
+          pins.fc_clear = cycles < 10;
+          pins.fc_gate = cycles >= 20 && cycles < 20 + 128;
+          if (pins.fc_gate) edges_seen = true;
+          if (cycles == 20 + 128 + 6) result = in.fc_q;
+        }
+        if (pins.fc_gate && in.fb_cnt != fb) ++fb_edges;
+        fb = in.fb_cnt;
+        clk = in.clk;
+        return pins;
+      }
+      ControllerOutputs pins;
+      bool clk = false, fb = false, edges_seen = false;
+      long cycles = 0, fb_edges = 0;
+      int result = -1;
+    };
+    const Parameters p = typical();
+    auto gate = std::make_unique<Gate>();
+    Gate* probe = gate.get();
+    Loop loop(p, std::move(gate));
+    loop.hold_oscillator(0.0);
+    loop.run_until(2e-6);
+    std::printf("fcount %d, fb_cnt edges %ld\n", probe->result, probe->fb_edges);
+    check(std::abs(probe->result - 1792) <= 1, "fcount reads 1792 +- 1");
+    check(std::abs(probe->fb_edges - 512) <= 1, "fb_cnt gives 512 +- 1 edges");
+  };
+  all["phmon_flags"] = [] {
+    // a late reference gives a negative width difference: lock_early; an early one lock_late
+    const Parameters p = typical();
+    for (double kick : {-150e-12, 150e-12}) {
+      class Flags : public Controller {
+       public:
+        ControllerOutputs evaluate(const ControllerInputs& in) override {
+          early = early || in.lock_early;
+          late = late || in.lock_late;
+          return pins;
+        }
+        ControllerOutputs pins;
+        bool early = false, late = false;
+      };
+      auto flags = std::make_unique<Flags>();
+      flags->pins.band = 4;
+      flags->pins.icp_code = 16;
+      flags->pins.cp_en = true;
+      flags->pins.lf_preset = false;
+      Flags* probe = flags.get();
+      Start start;
+      start.vtune = lock_point(p, 29, 4, 16).vtune;
+      start.first_feedback = 2e-9;
+      start.reference_late = -predict_spur(p, lock_point(p, 29, 4, 16)).locked_lead + kick;
+      Loop loop(p, std::move(flags), start);
+      loop.run_until(2e-9 + 1.5 / p.f_ref);
+      std::printf("reference late by %.0f ps beyond lock: early %d, late %d\n", kick * 1e12, probe->early, probe->late);
+      check(kick > 0 ? (probe->early && !probe->late) : (probe->late && !probe->early), "flag on the right side");
+    }
+  };
+  all["spur_time_domain"] = [] {
+    // ripple of the locked time-domain loop against the Fourier-series prediction
+    const Parameters p = typical();
+    const LoopPoint point = lock_point(p, 29, 4, 16);
+    const SpurPrediction predicted = predict_spur(p, point);
+    ControllerOutputs pins;
+    pins.band = 4;
+    pins.icp_code = 16;
+    pins.cp_en = true;
+    pins.lf_preset = false;
+    Start start;
+    start.vtune = point.vtune;
+    start.first_feedback = 2e-9;
+    start.reference_late = -predicted.locked_lead;
+    Loop loop(p, make_fixed_controller(pins), start);
+    loop.run_until(6e-6);
+    const double step = 1 / p.f_ref / 100;
+    auto samples = loop.run_sampled(loop.time() + 50 / p.f_ref - step / 2, step);
+    const double ripple = tone_amplitude(samples, 1 / step, p.f_ref);
+    std::printf("ripple %.4g uV time domain, %.4g uV predicted; spur %.2f dBc predicted\n", ripple * 1e6,
+                predicted.ripple_v * 1e6, predicted.dbc);
+    for (const auto& [name, share] : predicted.shares) std::printf("share %s = %.3f\n", name.c_str(), share);
+    near(20 * std::log10(ripple / predicted.ripple_v), 0.0, 1.0, "time domain against prediction (dB)");
+  };
+  all["apb_helpers"] = [] {
+    const Parameters p = typical();
+    Loop loop(p, std::make_unique<StandIn>(4, 16, true));
+    loop.set_reset(false);
+    const double before = loop.time();
+    loop.apb_write(0x10, 0xbeef);
+    check(!loop.apb_error(), "write without error");
+    near(loop.apb_read(0x10), 0xbeef, 0, "read back");
+    loop.apb_read(0x22);
+    check(loop.apb_error(), "pslverr on an unknown address");
+    check(loop.time() - before > 8 / p.f_ref, "transfers take clk cycles");
+  };
+  return all;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  auto all = cases();
+  if (argc >= 3) cases_folder = argv[2];
+  if (argc < 2 || std::string(argv[1]) == "--list") {
+    for (const auto& [name, function] : all) std::printf("%s\n", name.c_str());
+    return argc < 2 ? 2 : 0;
+  }
+  const auto it = all.find(argv[1]);
+  if (it == all.end()) {
+    std::fprintf(stderr, "no case %s\n", argv[1]);
+    return 2;
+  }
+  try {
+    it->second();
+  } catch (const std::exception& error) {
+    std::printf("miss: %s\n", error.what());
+    return 1;
+  }
+  std::printf("pass\n");
+  return 0;
+}
