@@ -146,10 +146,9 @@ Xpck2 ck ck_sync_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 xck_inv ck ck_n vdd vss fcount_inv
 
 * gate retimed by clk, cleared with the count
-* The last stage is a latch open while ck is low, not a falling-edge flop, so sync2 has a
-* whole ck period to settle. Through a falling-edge flop it had half a period, and at ss_hot
-* its slow fall missed the setup and let one extra pulse through. sync must then settle
-* within ck's low phase, and the closing edge reaches it two stages after ck falls.
+* The last stage is a latch open while ck is low, which gives sync2 a whole ck period to settle.
+* A falling-edge flop there left half a period, and at ss_hot sync2's slow fall missed it, so
+* one extra pulse got through.
 xsync1 gate_latched ck ck_n clear_int clear_n sync1 vdd vss fcount_dff
 xsync2 sync1 ck ck_n clear_int clear_n sync2 vdd vss fcount_dff
 xsync2_inv sync2 sync2_n vdd vss fcount_inv
