@@ -21,6 +21,8 @@ enum Index { pump_node, c2_node, tuning_node, up_current, dn_current, tuning_int
 // nanosecond step and the exponential needs few squarings.
 constexpr double time_unit = 1e-9;
 
+constexpr double compliance_step = 20e-12;
+
 enum class Kind { up_on, up_off, dn_on, dn_off, pfd_reset, feedback_edge, feedback_count_fall, pump_enable };
 
 struct Event {
@@ -61,7 +63,7 @@ struct Loop::State {
 
   // pump
   bool up_window = false, dn_window = false;
-  double up_on_voltage = 0, dn_on_voltage = 0;
+  bool source_on = false;
   double up_stretch = 0, dn_stretch = 0;
   double icp_scale = 1, ratio_scale = 1;
   bool pump_enabled = true;
@@ -144,17 +146,16 @@ double Loop::State::phase_target() const {
   return count_fall_done ? modulus : prescaler_position(4);
 }
 
+// Each source's current follows the pump node through its measured shape,
+// held over an interval at the node's voltage at the interval's start.
 double Loop::State::up_level() const {
   const int code = out.icp_code;
-  if (out.up_test) {
-    if (code == 3) return p.itest * icp_scale;
-    return p.iup_code[code] * p.up_shape(x[pump_node]) * icp_scale;
-  }
-  return p.iup_code[code] * p.up_shape(up_on_voltage) * icp_scale;
+  if (out.up_test && code == 3) return p.itest * icp_scale;
+  return p.iup_code[code] * p.up_shape(x[pump_node]) * icp_scale;
 }
 
 double Loop::State::dn_level() const {
-  return p.idn_code[out.icp_code] * p.dn_shape(dn_on_voltage) * icp_scale * ratio_scale;
+  return p.idn_code[out.icp_code] * p.dn_shape(x[pump_node]) * icp_scale * ratio_scale;
 }
 
 void Loop::State::prepare() {
@@ -163,6 +164,7 @@ void Loop::State::prepare() {
   const bool dn_on = !out.up_test && active && dn_window;
   const double iup = up_on ? up_level() : 0.0;
   const double idn = dn_on ? dn_level() : 0.0;
+  source_on = up_on || dn_on;
   const double tau_up = up_on ? p.tau_up_on : p.tau_up_off;
   const double tau_dn = dn_on ? p.tau_dn_on : p.tau_dn_off;
 
@@ -358,14 +360,12 @@ void Loop::State::process(const Event& event) {
   switch (event.kind) {
     case Kind::up_on:
       up_window = true;
-      up_on_voltage = x[pump_node];
       break;
     case Kind::up_off:
       up_window = false;
       break;
     case Kind::dn_on:
       dn_window = true;
-      dn_on_voltage = x[pump_node];
       break;
     case Kind::dn_off:
       dn_window = false;
@@ -399,10 +399,18 @@ void Loop::State::advance(double limit, bool inclusive) {
     const double queued = earliest == queue.end() ? INFINITY : earliest->time;
     const double next = std::min(queued, next_ref);
     const bool due = inclusive ? next <= limit : next < limit;
-    const double stop = due ? next : limit;
+    double stop = due ? next : limit;
 
     if (stop > t) {
       prepare();
+
+      // Outside the measured window a source runs out of headroom, so its
+      // current is sampled every compliance step rather than once a pulse.
+      const double v1 = x[pump_node];
+      const bool outside = v1 < p.pump_vout.front() || v1 > p.pump_vout.back();
+      const bool cut = source_on && outside && stop - t > compliance_step;
+      if (cut) stop = t + compliance_step;
+
       const double h = stop - t;
       const auto y = propagate(h);
       const double target = phase_target() - phase;
@@ -424,6 +432,7 @@ void Loop::State::advance(double limit, bool inclusive) {
         continue;
       }
       commit(y, h);
+      if (cut) continue;
     }
     t = stop;
     if (!due) return;

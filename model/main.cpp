@@ -1,0 +1,278 @@
+// hushspur_model: the loop from reset on both channels, or one phase-step run
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <exception>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "loop.hpp"
+#include "measure.hpp"
+#include "params.hpp"
+
+using namespace hushspur;
+
+namespace {
+
+constexpr std::uint8_t channel_register = 0x04;
+constexpr std::uint8_t g0_register = 0x20;
+constexpr double reset_release = 0.1e-6;
+constexpr double sample_step = 10e-9;
+constexpr int hold_cycles = 100;
+constexpr double target_bandwidth = 4e6;
+
+const char* usage =
+    "usage: hushspur_model PARAMS [--out DIR] [--run-us US] [--g0 N]\n"
+    "       hushspur_model PARAMS --step --band B --code C --vtune V --late S\n"
+    "                      [--modulus 28|29] [--first-feedback S] [--pump-on S] [--cycles K] --out FILE\n";
+
+struct Options {
+  std::string params;
+  std::map<std::string, std::string> values;
+  bool step = false;
+
+  bool has(const std::string& name) const { return values.count(name) > 0; }
+
+  double number(const std::string& name, double fallback) const {
+    const auto it = values.find(name);
+    if (it == values.end()) return fallback;
+    size_t used = 0;
+    double value = 0;
+    try {
+      value = std::stod(it->second, &used);
+    } catch (const std::exception&) {
+      used = 0;
+    }
+    if (used != it->second.size() || !std::isfinite(value))
+      throw std::invalid_argument("--" + name + " takes a number, not '" + it->second + "'");
+    return value;
+  }
+
+  double required(const std::string& name) const {
+    if (!has(name)) throw std::invalid_argument("--" + name + " is required");
+    return number(name, 0);
+  }
+};
+
+Options parse(int argc, char** argv) {
+  Options options;
+  const std::vector<std::string> known = {"out", "run-us", "g0", "band", "code", "vtune", "late",
+                                          "modulus", "first-feedback", "pump-on", "cycles"};
+  for (int i = 1; i < argc; ++i) {
+    const std::string word = argv[i];
+    if (word == "--step") {
+      options.step = true;
+    } else if (word.rfind("--", 0) == 0) {
+      const std::string name = word.substr(2);
+      bool found = false;
+      for (const auto& k : known) found = found || k == name;
+      if (!found || i + 1 >= argc) throw std::invalid_argument("unknown option or missing value: " + word);
+      options.values[name] = argv[++i];
+    } else if (options.params.empty()) {
+      options.params = word;
+    } else {
+      throw std::invalid_argument("unexpected argument: " + word);
+    }
+  }
+  if (options.params.empty()) throw std::invalid_argument("no parameter file given");
+  return options;
+}
+
+void print(const std::string& name, double value) {
+  if (!std::isfinite(value)) throw std::runtime_error(name + " is not a finite number");
+  std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+FILE* open_output(const std::string& path) {
+  FILE* file = std::fopen(path.c_str(), "w");
+  if (!file) throw std::runtime_error("cannot write " + path);
+  return file;
+}
+
+struct ChannelRun {
+  std::string name;
+  int modulus = 29;
+  bool locked_once = false;
+  double lock_time = 0;
+  bool held_at_end = false;
+  int band = 0, code = 0;
+  double hold = 0;
+  double ripple = 0;
+  std::uint16_t g0 = 0;
+};
+
+ChannelRun run_from_reset(const Parameters& p, int modulus, double run_length, const Options& options,
+                          const std::string& waveform) {
+  ChannelRun run;
+  run.modulus = modulus;
+  run.name = modulus == 28 ? "5g6" : "5g8";
+
+  Loop loop(p, make_verilated_controller());
+  loop.run_until(reset_release);
+  loop.set_reset(false);
+  if (options.has("g0")) loop.apb_write(g0_register, static_cast<std::uint16_t>(options.number("g0", 0)));
+  if (modulus == 28) loop.apb_write(channel_register, 0);
+  run.g0 = loop.apb_read(g0_register);
+
+  FILE* csv = waveform.empty() ? nullptr : open_output(waveform);
+  if (csv) std::fprintf(csv, "time_s,band,icp_code,vtune_v,locked\n");
+  const double end = reset_release + run_length;
+  while (loop.time() < end - 0.5 * sample_step) {
+    loop.run_for(sample_step);
+    if (loop.locked() && !run.locked_once) {
+      run.locked_once = true;
+      run.lock_time = loop.time() - reset_release;
+    }
+    if (csv)
+      std::fprintf(csv, "%.9e,%d,%d,%.6f,%d\n", loop.time() - reset_release, loop.band(), loop.icp_code(), loop.vtune(),
+                   loop.locked() ? 1 : 0);
+    if (loop.cycles().size() > 4 * hold_cycles && loop.time() < end - 2 * hold_cycles / p.f_ref) loop.clear_cycles();
+  }
+  if (csv) std::fclose(csv);
+  if (!run.locked_once) run.lock_time = run_length;
+  run.held_at_end = loop.locked();
+  run.band = loop.band();
+  run.code = loop.icp_code();
+
+  std::vector<double> offsets;
+  for (const Cycle& cycle : loop.cycles()) offsets.push_back(cycle.offset);
+  run.hold = peak_to_peak(offsets, hold_cycles);
+
+  // tuning-line ripple at f_ref over the last 50 reference cycles
+  const double step = 1 / p.f_ref / 64;
+  const auto samples = loop.run_sampled(loop.time() + 50 / p.f_ref - 0.5 * step, step);
+  run.ripple = tone_amplitude(samples, 1 / step, p.f_ref);
+  return run;
+}
+
+int lock_mode(const Parameters& p, const Options& options) {
+  const std::string out = options.has("out") ? options.values.at("out") : "";
+  const double run_length = options.number("run-us", 50) * 1e-6;
+  if (!(run_length > 2 * hold_cycles / p.f_ref)) throw std::invalid_argument("--run-us is too short");
+
+  std::vector<ChannelRun> runs;
+  for (int modulus : {28, 29}) {
+    const std::string waveform = out.empty() ? "" : out + "/lock_" + (modulus == 28 ? "5g6" : "5g8") + ".csv";
+    runs.push_back(run_from_reset(p, modulus, run_length, options, waveform));
+  }
+
+  std::vector<double> lock_times, bandwidths, margins;
+  for (const ChannelRun& run : runs) {
+    print("locked_" + run.name, run.locked_once && run.held_at_end ? 1 : 0);
+    print("lock_time_" + run.name + "_us", run.lock_time * 1e6);
+    print("band_" + run.name, run.band);
+    print("code_" + run.name, run.code);
+    print("hold_" + run.name + "_ps", run.hold * 1e12);
+    const LinearLoop loop(p, lock_point(p, run.modulus, run.band, run.code));
+    const double bandwidth = loop.unity_gain_frequency(), margin = loop.phase_margin_deg();
+    print("bandwidth_" + run.name + "_mhz", bandwidth / 1e6);
+    print("phase_margin_" + run.name + "_deg", margin);
+    lock_times.push_back(run.lock_time);
+    bandwidths.push_back(bandwidth);
+    margins.push_back(margin);
+  }
+  print("lock_time_us", largest(lock_times) * 1e6);
+  print("hold_5g6_ps", runs[0].hold * 1e12);
+  print("bandwidth_min_mhz", smallest(bandwidths) / 1e6);
+  print("bandwidth_max_mhz", largest(bandwidths) / 1e6);
+  print("phase_margin_deg", smallest(margins));
+  print("div_headroom_pct", (p.div_fmax / p.highest_frequency() - 1) * 100);
+
+  // trim constant for 4 MHz, against the register the runs used
+  const TrimConstant trim = trim_constant(p, target_bandwidth);
+  print("g0_model", trim.g0);
+  print("g0_register", runs[1].g0);
+
+  // reference spur at 5.8 GHz after trim
+  const ChannelRun& high = runs[1];
+  const LoopPoint point = lock_point(p, 29, high.band, high.code);
+  const SpurPrediction spur = predict_spur(p, point);
+  print("pump_gain_model", model_pump_gain(p, point));
+  print("spur_model_dbc", spur.dbc);
+  print("spur_ripple_uv", spur.ripple_v * 1e6);
+  print("spur_locked_lead_ps", spur.locked_lead * 1e12);
+  for (const auto& [name, share] : spur.shares) print("spur_share_" + name, share);
+  print("spur_time_domain_dbc", ripple_spur_dbc(point.kv, high.ripple, p.f_ref));
+
+  // phase noise and jitter at 5.8 GHz, an estimate
+  if (p.has_noise) {
+    const NoiseEstimate noise = estimate_noise(p, point, 1e4, 1e8);
+    print("jitter_ps", noise.jitter_s * 1e12);
+    std::fprintf(stderr, "jitter_ps is an estimate: each noise source shaped by its loop transfer function\n");
+    if (!out.empty()) {
+      FILE* csv = open_output(out + "/phase_noise.csv");
+      std::fprintf(csv, "offset_hz");
+      for (const auto& source : noise.sources) std::fprintf(csv, ",%s", source.c_str());
+      std::fprintf(csv, ",total\n");
+      for (size_t i = 0; i < noise.offset_hz.size(); ++i) {
+        std::fprintf(csv, "%.6e", noise.offset_hz[i]);
+        for (const auto& curve : noise.source_dbc) std::fprintf(csv, ",%.3f", curve[i]);
+        std::fprintf(csv, ",%.3f\n", noise.total_dbc[i]);
+      }
+      std::fclose(csv);
+    }
+  }
+  print("cpu_s", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);
+  return 0;
+}
+
+int step_mode(const Parameters& p, const Options& options) {
+  if (!options.has("out")) throw std::invalid_argument("--out is required in step mode");
+  const int modulus = static_cast<int>(options.number("modulus", 29));
+  if (modulus != 28 && modulus != 29) throw std::invalid_argument("--modulus must be 28 or 29");
+  const int band = static_cast<int>(options.required("band"));
+  const int code = static_cast<int>(options.required("code"));
+  if (band < 0 || band >= band_count || code < 0 || code >= code_count)
+    throw std::invalid_argument("band or code out of range");
+  const int cycles = static_cast<int>(options.number("cycles", 160));
+
+  ControllerOutputs pins;
+  pins.band = band;
+  pins.icp_code = code;
+  pins.cp_en = true;
+  pins.lf_preset = false;
+  pins.s = modulus == 29;
+  Start start;
+  start.vtune = options.required("vtune");
+  start.first_feedback = options.number("first-feedback", p.div_delay + 2e-9);
+  start.reference_late = options.required("late");
+  start.pump_enable_at = options.number("pump-on", 0);
+
+  Loop loop(p, make_fixed_controller(pins), start);
+  loop.run_until(start.first_feedback + start.reference_late + (cycles + 0.5) / p.f_ref);
+
+  FILE* csv = open_output(options.values.at("out"));
+  std::fprintf(csv, "cycle,reference_s,offset_s,vtune_v\n");
+  int index = 0;
+  for (const Cycle& cycle : loop.cycles())
+    std::fprintf(csv, "%d,%.12e,%.6e,%.6f\n", index++, cycle.reference, cycle.offset, cycle.vtune);
+  std::fclose(csv);
+
+  const auto& all = loop.cycles();
+  if (all.size() < 2) throw std::runtime_error("the step run gave fewer than two cycles");
+  print("step_cycles", static_cast<double>(all.size()));
+  print("step_first_offset_ps", all.front().offset * 1e12);
+  print("step_last_offset_ps", all.back().offset * 1e12);
+  print("cpu_s", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    const Options options = parse(argc, argv);
+    const Parameters p = Parameters::read(options.params);
+    return options.step ? step_mode(p, options) : lock_mode(p, options);
+  } catch (const std::invalid_argument& error) {
+    std::fprintf(stderr, "hushspur_model: %s\n%s", error.what(), usage);
+    return 2;
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "hushspur_model: %s\n", error.what());
+    return 1;
+  }
+}
