@@ -7,6 +7,160 @@ bench, which fits every block on transistors at the corner and writes one
 parameter file. The logic bench reads the committed parameter sets in
 ``model/params/``, which ``make params`` writes from the model bench's fits.
 
+Events and the exact solution
+-----------------------------
+
+The events are the reference edges, the feedback edges, the pump's switching
+instants and the edges of clk, which toggles at every reference edge. Between
+two events the state is the C1 node, the C2 node, the tuning line, the UP and
+DN currents and the integral of the tuning line. The filter and the first-order
+currents form one linear system
+
+.. math::
+
+   \dot x = A x + b,
+
+so we step it by the matrix exponential of the augmented matrix (degree-13
+Padé with scaling and squaring), which is exact for any step. Over an interval
+the oscillator is linear in the tuning line around its value at the start,
+:math:`f = f(v_0, \mathrm{band}) + K(v_0)(v - v_0)`, so the phase advances by
+:math:`f(v_0)\,h + K(v_0)\left(\int v\,dt - v_0 h\right)`. A feedback edge
+is the instant at which the phase reaches N cycles, found by Newton steps on the
+exact solution, plus ``div_delay``. The oscillator tables are interpolated by a
+monotone cubic, so K is continuous, and C3 carries ``cport`` at the tuning
+line's voltage.
+
+The PFD is tristate. A reference edge sets the UP flop, a feedback edge the DN
+flop, and once both are set they reset ``t_pfd`` later; an edge that arrives
+while the flops are in reset is lost. Each source conducts from its flop's
+edge plus ``up_delay`` or ``dn_delay`` to the reset plus the same delay plus a
+stretch, and rises and falls towards its current with ``tau_*_on`` and
+``tau_*_off``. We pick each stretch so that an in-phase pulse carries the
+measured ``q_up_pulse`` or ``q_dn_pulse``. The extra delay t_inv of the UP path
+is part of ``up_delay``. A source's current is its code's current times its
+shape at the pump node. Outside the measured window the shape falls linearly to
+zero at the rail that the source pulls towards, and there the current is
+sampled every 20 ps, because a long pulse during acquisition would otherwise
+drive the node through the rail.
+
+The prescaler's edges fall at 4k + min(k, S) oscillator cycles into each
+feedback period (k = 1 to 7), so it runs at 7·f_fb on both channels, and
+``fcount`` counts them while ``fc_gate`` is high. ``fb_cnt`` rises with the
+feedback edge and falls at the fourth prescaler edge. At every PFD reset the
+UP minus DN width difference (the feedback edge minus the reference edge) sets
+the four phase-monitor flags against ``phmon_mon`` and ``phmon_lock``: early
+below the lower edge, late above the upper one. The preset switches are ideal
+and hold their nodes at the ``vpreset`` level.
+
+Linear loop and trim constant
+-----------------------------
+
+Bandwidth and phase margin come from the open loop at the band and code that
+the controller chose in the run from reset,
+
+.. math::
+
+   L(s) = \frac{g\,I_{up}}{2\pi}\,Z(s)\,\frac{2\pi K_v}{s N}\,
+   \frac{e^{-s\tau}}{1 + s\,\tau_{up,off}},
+
+where g is the measured ``pump_gain``, :math:`Z(s)` the filter's
+transimpedance to the tuning line with C3 plus C_port, :math:`K_v` the
+oscillator gain at the lock point, and :math:`\tau` the divider delay plus the
+reset width, the UP path delay and its stretch, since in lock the feedback edge
+ends the UP pulse. The model's own incremental gain is printed as
+``pump_gain_model`` for comparison with the fit.
+
+The trim constant G0 is the product of the count difference and the code that
+puts the unity-gain frequency at 4 MHz. For each channel we take the band that
+the search picks at the vdd/2 preset, the count difference of two 3.84 µs
+counts with the tuning line at ``vpreset[1] + leak·R2`` and at
+``vpreset[1] + (itest + leak)·R2``, and the fractional code for 4 MHz from the
+linear loop. G0 is the mean of the two channels and is printed as
+``g0_model``. The controller's reset value (``G0_RESET``) must be set from the
+typical parameter set. With the hand-written test parameters
+(``tests/cases/model_typical.txt``) G0 is 2719, which trims the two channels to
+3.78 and 4.25 MHz.
+
+Spur and noise
+--------------
+
+The spur follows the Fourier-series ripple analysis of Reference Spurs in an
+Integer-N Phase-Locked Loop, Section 4. We find the locked offset at which a
+cycle's net charge, leakage included, is zero, take the f_ref component of the
+net pump current from the closed-form transform of the two first-order pulses,
+and pass it through :math:`Z(j 2\pi f_{ref})` to get the ripple ΔV, so that
+:math:`P_r = 20\log(K_v \Delta V / 2 f_{ref})`. The shares switch the
+non-idealities on one at a time, from an ideal pump through leakage, current
+mismatch, switching delay and edge rates, and give each step's part of the
+final f_ref phasor projected on it, so they add to one. In the ratioed pump
+mismatch and switching delay cancel, so their shares are large and of opposite
+sign. The locked run's own ripple is printed alongside as
+``spur_time_domain_dbc``.
+
+The jitter is an estimate. The oscillator noise is shaped by
+:math:`1/(1+L)`, the reference floor by :math:`N L/(1+L)`, the pump noise
+current (with its flicker corner) and the thermal noise of R2 and R3 by their
+transfers to the tuning line times :math:`2\pi K_v / s` and :math:`1/(1+L)`.
+The total is integrated from 10 kHz to 100 MHz at 5.8 GHz, each segment as a
+power law.
+
+Program
+-------
+
+``make -f model/Makefile model`` builds ``build/model/hushspur_model``. Given a
+parameter file, it runs the loop from reset at 5.6 and 5.8 GHz (the 5.6 GHz
+run writes ``CHANNEL`` right after reset) for 50 µs each and prints one
+``name = number`` a line::
+
+   hushspur_model PARAMS [--out DIR] [--run-us US] [--g0 N]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - ``lock_time_us``
+     - reset release to ``locked``, the slower channel (the run length when a
+       channel never locks)
+   * - ``hold_5g6_ps``
+     - peak-to-peak reference-to-feedback offset over the last 100 reference
+       cycles of the 5.6 GHz run
+   * - ``bandwidth_min_mhz``, ``bandwidth_max_mhz``, ``phase_margin_deg``
+     - unity-gain frequency and phase margin of the linear loop at each
+       channel's band and code, worst over both channels
+   * - ``div_headroom_pct``
+     - ``div_fmax`` above the highest frequency of any band table
+   * - ``spur_model_dbc``, ``spur_share_*``
+     - reference spur at 5.8 GHz and the share of each non-ideality
+   * - ``jitter_ps``
+     - rms jitter, an estimate, when the noise keys are present
+   * - ``g0_model``, ``g0_register``
+     - trim constant for 4 MHz, and the value the controller used
+   * - ``*_5g6``, ``*_5g8``
+     - the same figures for one channel, with ``locked_*`` (locked at the end),
+       ``band_*`` and ``code_*``
+
+With ``--out`` it writes ``lock_5g6.csv`` and ``lock_5g8.csv`` (time from
+reset release, band, icp_code, vtune, locked, every 10 ns) and
+``phase_noise.csv`` (offset and one column a source in dBc/Hz, and the total).
+``make -f model/Makefile lock-plot`` draws ``doc/lock_from_reset.png`` from
+them.
+
+The phase-step mode starts the loop from a preset tuning line with the
+controller's pins fixed and writes the offset of every reference cycle::
+
+   hushspur_model PARAMS --step --band B --code C --vtune V --late S
+                  [--modulus 28|29] [--first-feedback S] [--pump-on S] [--cycles K] --out FILE
+
+The first feedback edge reaches the PFD at ``--first-feedback`` (default
+``div_delay`` + 2 ns) and the first reference edge ``--late`` after it. The pump
+is tristated until ``--pump-on``. The file has the columns cycle,
+reference_s, offset_s and vtune_v, with the offset as feedback minus reference.
+
+The program exits with 1 when the parameter file or a run fails and with 2 on
+a bad command line. ``make -f model/Makefile model-test`` runs the unit tests
+(``tests/test_model.py``).
+
 Parameter file
 --------------
 
@@ -60,7 +214,7 @@ is an error, and so is a line it cannot read.
    * - ``q_up_pulse``, ``q_dn_pulse``
      - 1 each
      - charge that each source delivers in one reset pulse, reference and
-       feedback in phase (C)
+       feedback in phase, at code 24 with the output at vdd/2 (C)
    * - ``leak``
      - 1
      - current into the filter with both sources off, at vdd/2 (A)
