@@ -87,6 +87,7 @@ struct Loop::State {
   // fcount
   bool gate = false;
   long gate_mark = 0, fcount = 0;
+  mutable long prescaler_seen = 0;
 
   std::vector<Event> queue;
   long order = 0;
@@ -135,11 +136,14 @@ void Loop::State::compute_stretch() {
   dn_stretch = window_for_charge(p.q_dn_pulse, idn, p.tau_dn_on, p.tau_dn_off) - p.t_pfd;
 }
 
+// A backward phase kick must not take prescaler edges back from fcount, so
+// the total never falls.
 long Loop::State::prescaler_total() const {
   long within = 0;
   for (int edge = 1; edge < prescaler_cycles; ++edge)
     if (phase >= prescaler_position(edge)) ++within;
-  return prescaler_cycles * feedback_count + within;
+  prescaler_seen = std::max(prescaler_seen, prescaler_cycles * feedback_count + within);
+  return prescaler_seen;
 }
 
 double Loop::State::phase_target() const {

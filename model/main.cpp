@@ -184,7 +184,7 @@ int lock_mode(const Parameters& p, const Options& options) {
 
   // trim constant for 4 MHz, against the register the runs used
   const TrimConstant trim = trim_constant(p, target_bandwidth);
-  print("g0_model", trim.g0);
+  print("g0_model", std::round(trim.g0));
   print("g0_register", runs[1].g0);
 
   // reference spur at 5.8 GHz after trim
