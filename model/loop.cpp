@@ -3,9 +3,10 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <tuple>
 
+#include "analysis.hpp"
 #include "expm.hpp"
-#include "pump.hpp"
 
 namespace hushspur {
 
@@ -58,7 +59,6 @@ struct Loop::State {
   double t = 0;
   std::array<double, 5> x{};
   std::array<bool, 3> held{};
-  bool preset_applied = false;
   int preset_select = -1;
 
   // pump
@@ -129,12 +129,7 @@ struct Loop::State {
   Transfer apb_transfer(bool write, std::uint8_t address, std::uint16_t data);
 };
 
-void Loop::State::compute_stretch() {
-  // in-phase window that carries the measured pulse charge, at code 24 and vdd/2
-  const double iup = p.iup_code[24], idn = p.idn_code[24];
-  up_stretch = window_for_charge(p.q_up_pulse, iup, p.tau_up_on, p.tau_up_off) - p.t_pfd;
-  dn_stretch = window_for_charge(p.q_dn_pulse, idn, p.tau_dn_on, p.tau_dn_off) - p.t_pfd;
-}
+void Loop::State::compute_stretch() { std::tie(up_stretch, dn_stretch) = pump_stretch(p); }
 
 // A backward phase kick must not take prescaler edges back from fcount, so
 // the total never falls.
