@@ -15,7 +15,7 @@ namespace {
 // state vector: filter nodes, pump currents, the integral of the tuning line
 // over the current interval, and a constant one that carries the inputs
 constexpr int size = 7;
-enum Index { pump_node, c2_node, tuning_node, up_current, dn_current, tuning_integral, one };
+enum Index { pump_node, c2_node, tuning_node, up_source, dn_source, tuning_integral, one };
 
 // Currents are carried as volts a nanosecond on C1 and the integral in volt
 // nanoseconds, so that the entries of the system are near one for a
@@ -177,8 +177,8 @@ void Loop::State::prepare() {
     a(pump_node, pump_node) = -(g2 + g3) / p.c1;
     a(pump_node, c2_node) = g2 / p.c1;
     a(pump_node, tuning_node) = g3 / p.c1;
-    a(pump_node, up_current) = 1 / time_unit;
-    a(pump_node, dn_current) = -1 / time_unit;
+    a(pump_node, up_source) = 1 / time_unit;
+    a(pump_node, dn_source) = -1 / time_unit;
     a(pump_node, one) = p.leak / p.c1;
   }
 
@@ -196,10 +196,10 @@ void Loop::State::prepare() {
 
   // pump currents, first order towards their targets
   const double scale = time_unit / p.c1;
-  a(up_current, up_current) = -1 / tau_up;
-  a(up_current, one) = iup * scale / tau_up;
-  a(dn_current, dn_current) = -1 / tau_dn;
-  a(dn_current, one) = idn * scale / tau_dn;
+  a(up_source, up_source) = -1 / tau_up;
+  a(up_source, one) = iup * scale / tau_up;
+  a(dn_source, dn_source) = -1 / tau_dn;
+  a(dn_source, one) = idn * scale / tau_dn;
 
   a(tuning_integral, tuning_node) = 1 / time_unit;
 
