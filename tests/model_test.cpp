@@ -1,5 +1,6 @@
 // Known-answer tests of the loop model and its measurement code, one case a run
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <functional>
 #include <map>
@@ -411,6 +412,50 @@ std::map<std::string, std::function<void()>> cases() {
                 predicted.ripple_v * 1e6, predicted.dbc);
     for (const auto& [name, share] : predicted.shares) std::printf("share %s = %.3f\n", name.c_str(), share);
     near(20 * std::log10(ripple / predicted.ripple_v), 0.0, 1.0, "time domain against prediction (dB)");
+  };
+  all["closed_loop_against_linear"] = [] {
+    // reference edges phase-modulated at 4 MHz: the feedback edges must follow
+    // by the linear loop's L/(1+L), with the model's own pump gain
+    Parameters p = typical();
+    const LoopPoint point = lock_point(p, 29, 4, 26);
+    p.pump_gain = model_pump_gain(p, point);
+    const LinearLoop linear(p, point);
+    const double f_mod = p.f_ref / 50;
+    const std::complex<double> open = linear.open_loop(f_mod);
+    const std::complex<double> expected = open / (1.0 + open);
+
+    ControllerOutputs pins;
+    pins.band = 4;
+    pins.icp_code = 26;
+    pins.cp_en = true;
+    pins.lf_preset = false;
+    Start start;
+    start.vtune = point.vtune;
+    start.first_feedback = 2e-9;
+    start.reference_late = -predict_spur(p, point).locked_lead;
+    Loop loop(p, make_fixed_controller(pins), start);
+    const double first = start.first_feedback + start.reference_late, period = 1 / p.f_ref;
+    const double depth = 2e-12;
+    double previous = 0;
+    for (int k = 0; k < 1000; ++k) {
+      const double modulation = depth * std::sin(2 * M_PI * k / 50.0);
+      loop.kick_reference(modulation - previous);
+      previous = modulation;
+      loop.run_until(first + (k + 0.5) * period);
+    }
+
+    // last 500 cycles, ten whole modulation periods
+    std::complex<double> reference_tone, feedback_tone;
+    const auto& cycles = loop.cycles();
+    check(cycles.size() >= 1000, "a cycle for every reference edge");
+    for (size_t k = 500; k < 1000; ++k) {
+      const std::complex<double> turn = std::polar(1.0, -2 * M_PI * k / 50.0);
+      reference_tone += (cycles[k].reference - (first + k * period)) * turn;
+      feedback_tone += (cycles[k].feedback - (first + k * period)) * turn;
+    }
+    const std::complex<double> measured = feedback_tone / reference_tone;
+    near(std::abs(measured), std::abs(expected), 0.03 * std::abs(expected), "|H| at 4 MHz");
+    near(std::arg(measured) * 180 / M_PI, std::arg(expected) * 180 / M_PI, 3.0, "angle of H at 4 MHz (deg)");
   };
   all["apb_helpers"] = [] {
     const Parameters p = typical();
