@@ -60,7 +60,7 @@ module hushspur_lock_detect (
     end
   end
 
-  // 1.28 us count, restarted when detection is enabled
+  // 1.28 us count, restarted when detection is enabled and at a loss
   logic [6:0]  short_timer;
   logic [11:0] short_start;
   logic        short_valid;
@@ -71,7 +71,7 @@ module hushspur_lock_detect (
       short_start <= '0;
       short_count <= '0;
       short_valid <= 1'b0;
-    end else if (!enable) begin
+    end else if (!enable || loss) begin
       short_timer <= '0;
       short_start <= fb_total;
       short_valid <= 1'b0;

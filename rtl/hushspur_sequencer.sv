@@ -1,11 +1,10 @@
 // Start-up and calibration sequencer.
 // After the power-up wait it runs a three-step binary band search at the
-// vdd/2 preset, counts the far end of the final bracket where it was not
-// measured and takes the band nearer the target, then trims the pump code from
-// two counts with the tuning line preset alone and driven by the test current.
-// The loop is then closed and watched for lock, and a loss of lock starts the
-// calibration again unless disabled. Every way calibration can fail ends in
-// FAIL with the pump tristated and a code telling which check failed.
+// vdd/2 preset, counts the missing end of the final bracket and keeps the band
+// nearer the target. It then trims the pump code from two counts, one with the
+// tuning line preset and one with it driven by the test current, closes the
+// loop and watches for lock. A loss of lock restarts calibration unless
+// disabled, and every failed check ends in FAIL with the pump tristated.
 module hushspur_sequencer (
   input  logic        clk,
   input  logic        rst_n,
