@@ -4,6 +4,7 @@
 import argparse
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -52,7 +53,7 @@ def main():
     except (OSError, ValueError) as error:
         sys.exit(f"noise_plot: {error}")
 
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
+    figure, axes = plt.subplots(figsize=(7, 3.6), dpi=80)
     for name, values in curves.items():
         if name == "total":
             axes.semilogx(offsets, values, color="black", linewidth=2, label=LABELS[name])
@@ -62,9 +63,9 @@ def main():
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title("Closed-loop phase noise by source", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left")
-    figure.text(0.01, 0.01, args.note, fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
+    figure.text(0.01, 0.01, textwrap.fill(args.note, 120), fontsize=6)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(args.out)
     print(f"wrote {args.out}")
 
