@@ -618,7 +618,6 @@ def model_keys(env, t_pfd, t_inv, band=None, vtune=None, icp_code=ICP_CODE_TYPIC
         report(f"cpu_noise_{name}_s = {now - stage[0]:.1f}")
         stage[0] = now
 
-    spice.prepare_run_dir(env.workdir)
     bench = NoiseBench(env)
     if band is None or vtune is None:
         band, vtune = bench.lock_point(icp_code)
