@@ -6,7 +6,8 @@ RUN ?= build/run
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean
+.PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean \
+	model model-test logic params noise-plot lock-from-reset
 
 BLOCK_DECKS := bias divider fcount phmon refbuf
 
@@ -19,17 +20,31 @@ tools:
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
 	@$(PYTHON) -c "import numpy, matplotlib, pytest" || { echo "error: numpy, matplotlib or pytest missing"; exit 1; }
+	@for tool in verilator iverilog vvp g++; do \
+		command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
+	done
 
 sizing: tools
 	$(PYTHON) sizing/sweep.py --out sizing --run $(RUN)/sizing
 
-pytest: tools
+# the loop model around the Verilated controller, and the logic bench
+model: tools
+	$(MAKE) -f model/Makefile model logic-bench
+
+model-test: model
+	$(MAKE) -f model/Makefile model-test
+
+# reset test in Icarus, then the logic bench around the model
+logic: model
+	$(PYTHON) benches/logic.py --run $(RUN)/logic
+
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs: unit tests, then signoff whole on every configuration
 test: pytest signoff
 
-signoff: tools
+signoff: model
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -41,7 +56,7 @@ signoff: tools
 # The plot is drawn whenever the run wrote its offsets, and the target still ends with signoff's
 # status, so a row that is open (exit 1) neither hides the plot nor passes.
 LOCK_OFFSETS := build/signoff/hushspur.sim.loop/spec/loop/$(CORNER)/offsets.csv
-lock: tools
+lock: model
 	@rm -f $(LOCK_OFFSETS); \
 	signoff sim signoff/hushspur.toml loop --corner $(CORNER); status=$$?; \
 	if [ -f $(LOCK_OFFSETS) ]; then \
