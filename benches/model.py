@@ -1,0 +1,928 @@
+#!/usr/bin/env python3
+"""Model bench: every block fitted on transistors at the corner, then the loop model."""
+
+import argparse
+import concurrent.futures
+import importlib
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from hushspur import fits, measure, spice  # noqa: E402
+
+WORKERS = 2
+F_REF = 200e6
+T_REF = 1 / F_REF
+F_5G8 = 29 * F_REF
+MODULUS = 29
+BANDS = 8
+CODES = 64
+TRIM_CODE = 24
+TEST_CODE = 3
+MODEL = Path(os.environ.get("HUSHSPUR_MODEL_BUILD", ROOT / "build" / "model")) / "hushspur_model"
+WINDOW_MARGIN_V = 0.3
+
+# oscillator tables: whole tuning ramps on three bands, and a short ramp through vdd/2 on the
+# others, whose tables are their neighbours' moved to that point
+TABLE_MARGIN_V = 0.25
+TABLE_POINTS = 15
+RAMP_LOW_V = 0.28
+RAMP_TOP_MARGIN_V = 0.12
+RAMP_S = 10.7e-9
+RAMPED_BANDS = (0, 4, 7)
+SHORT_RAMP_V = 0.1
+OSC_START_S = 3e-9
+OSC_STEP_S = 3.4e-12
+
+# tuning-port capacitance, small-signal while oscillating
+PORT_FREQUENCIES = (20e6, 60e6)
+PORT_STEP_S = 3.4e-12
+
+# filter two-port, 1 kHz to 30 MHz: above that the spread capacitance of R2 shows against a lumped fit
+FILTER_AC = "dec 4 1e3 3e7"
+FILTER_FIT_ERROR = 0.03
+
+# pump pulses: the feedback slips by a fixed step each cycle, so one run sweeps the offset
+PULSE_START_S = 2e-9
+PULSE_STEP_S = 20e-12
+PULSE_WARMUP = 2
+PULSE_OFFSETS_S = (-4e-12, 4e-12, 3)
+GAIN_HALF_WIDTH_S = 20e-12
+# Offsets swept past both lock-window edges. The transistor PFD's width difference runs 5 to 25 ps
+# above the input offset, more as the offset grows, so the window sits below 2 t_inv in offset.
+GAIN_OFFSETS_S = (-62e-12, 38e-12)
+GAIN_STEP_S = 7e-12
+
+# divider: a sine of the oscillator's swing through a source resistance, counted at N = 29.
+# Two pieces at 5.2 and 6.2 GHz give the latency, then a ladder of frequencies above the
+# oscillator's highest, in one run whose phase runs on from piece to piece.
+DIVIDER_PIECES = ((5.2e9, 45), (6.2e9, 58))
+DIVIDER_LADDER = ((1.05, 40), (1.2, 40), (1.35, 40))
+DIVIDER_LATENCY_EDGES = 4
+DIVIDER_STEPS_PER_CYCLE = 20
+
+FCOUNT_CYCLES = 24
+
+PREAMBLE = """{title}
+.include {header}
+.include {netlist}
+.include {root}/benches/driver.spice
+.include {root}/benches/mixer_load.spice
+
+.options gminsteps=0
+
+vdd vdd 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+xdhigh vddb high vddb 0 bench_driver
+xdlow 0 low vddb 0 bench_driver
+"""
+
+BIAS = """xbias{suffix} {code} icp{suffix} ivco{suffix} ipresc{suffix} ilobuf{suffix} vdd 0 bias
+cwire_icp{suffix} icp{suffix} 0 100f
+cwire_ivco{suffix} ivco{suffix} 0 100f
+cwire_ipresc{suffix} ipresc{suffix} 0 100f
+cwire_ilobuf{suffix} ilobuf{suffix} 0 100f
+"""
+
+# tails that a deck does not run, sunk by diodes as their blocks would sink them
+SINKS = {
+    "icp": "xsink_icp{suffix} icp{suffix} icp{suffix} 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n",
+    "ivco": "xsink_vco{suffix} ivco{suffix} ivco{suffix} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n",
+    "ipresc": "xsink_presc{suffix} ipresc{suffix} ipresc{suffix} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n",
+    "ilobuf": "xsink_lobuf{suffix} ilobuf{suffix} ilobuf{suffix} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n",
+}
+
+OSCILLATOR_DECK = """
+{band_pins}
+vtune tune 0 pwl({ramp})
+{bias}
+xvco tune band2 band1 band0 ivco outp outn vdd 0 vco
+xlobuf outp outn lo_p lo_n ilobuf vdd 0 lobuf
+xpresc outp outn low ipresc pclk vdd 0 presc
+* the counters' clock input stands in as its gate load
+cload_counters pclk 0 15f
+xmixp lo_p 0 mixer_load
+xmixn lo_n 0 mixer_load
+cwire_outp outp 0 30f
+cwire_outn outn 0 30f
+cwire_pclk pclk 0 40f
+
+* A small start: a large .ic across the tank leaves an inductor current that overshoots the swing
+* and knocks the varactor gate feeds off their bias for tens of nanoseconds.
+.ic v(outp)={{vdd/2+2.5m}} v(outn)={{vdd/2-2.5m}} {presc_ic}
+.control
+option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
+save {vectors}
+tran 1p {t_stop:.4e} 0 {t_max:.3e}
+set wr_singlescale
+wrdata {data} {vectors}
+.endc
+.end
+"""
+
+CODES_DECK = """
+{code_pins}
+{bias}
+vupsrc upsrc 0 0
+vdnsrc dnsrc 0 0
+xdup upsrc up vddb 0 bench_driver
+xddn dnsrc dn vddb 0 bench_driver
+xcp up dn high low icp out vdd 0 cp
+vout out 0 {vmid}
+.control
+{sweep}
+.endc
+.end
+"""
+
+FILTER_DECK = """
+{bias}
+xcp low low high low icp cpout vdd 0 cp
+xlf cpout vtune low low low vdd 0 lf
+{wires}
+vin cpout 0 dc {vmid} ac 1
+vt vtune 0 dc {vmid} ac 0
+.control
+op
+let leak = i(vin) + i(vt)
+echo "leak $&leak"
+ac {ac}
+let in_re = -real(i(vin))
+let in_im = -imag(i(vin))
+let through_re = -real(i(vt))
+let through_im = -imag(i(vt))
+echo "frequency $&frequency"
+echo "in_re $&in_re"
+echo "in_im $&in_im"
+echo "through_re $&through_re"
+echo "through_im $&through_im"
+alter vin acmag = 0
+alter vt acmag = 1
+ac {ac}
+let out_re = -real(i(vt))
+let out_im = -imag(i(vt))
+let back_re = -real(i(vin))
+let back_im = -imag(i(vin))
+echo "out_re $&out_re"
+echo "out_im $&out_im"
+echo "back_re $&back_re"
+echo "back_im $&back_im"
+.endc
+.end
+"""
+
+PRESET_DECK = """
+{code_pins}
+{bias}
+vensrc ensrc 0 0
+vtestsrc testsrc 0 0
+vpresetsrc presetsrc 0 {vdd}
+vsel1src sel1src 0 0
+vsel0src sel0src 0 0
+xden ensrc en vddb 0 bench_driver
+xdtest testsrc up_test vddb 0 bench_driver
+xdpreset presetsrc preset vddb 0 bench_driver
+xdsel1 sel1src sel1 vddb 0 bench_driver
+xdsel0 sel0src sel0 vddb 0 bench_driver
+xcp low low en up_test icp cpout vdd 0 cp
+vmeter cpout lfin 0
+xlf lfin vtune preset sel1 sel0 vdd 0 lf
+.control
+{sweep}
+.endc
+.end
+"""
+
+PULSE_DECK = """
+* reference through its pad and buffer
+vrefsrc refsrc 0 pulse(0 {{vdd}} {t_ref:.6e} 50p 50p {half_ref:.6e} {period_ref:.6e})
+xdref refsrc ref_drv vddb 0 bench_driver
+cwire_refin ref_drv 0 100f
+rrefpad ref_drv ref_in 50
+xrefbuf ref_in ref vdd 0 refbuf
+cwire_ref ref 0 60f
+
+* Feedback through a copy of the reference path, so that the sweep starts near the offset asked
+* for at every corner, slipping by one offset step a cycle
+vfbsrc fbsrc 0 pulse(0 {{vdd}} {t_fb:.6e} 50p 50p {half_fb:.6e} {period_fb:.6e})
+xdfb fbsrc fb_drv vddb 0 bench_driver
+cwire_fbin fb_drv 0 100f
+rfbpad fb_drv fb_in 50
+xfbbuf fb_in fb vdd 0 refbuf
+cwire_fb fb 0 60f
+
+xpfd ref fb up dn vdd 0 pfd
+cwire_up up 0 20f
+cwire_dn dn 0 20f
+xphmon up dn mon_early mon_late lock_early lock_late vdd 0 phmon
+cwire_mon_early mon_early 0 20f
+cwire_mon_late mon_late 0 20f
+cwire_lock_early lock_early 0 20f
+cwire_lock_late lock_late 0 20f
+{pumps}
+.control
+option method=trap
+tran 1p {t_stop:.6e} 0 {t_max:.3e}
+set wr_singlescale
+wrdata {data} {vectors}
+.endc
+.end
+"""
+
+# one pump, both sources, output held
+PUMP_JOINT = """{bias}
+xcp up dn high low icp out vdd 0 cp
+vout out 0 {vmid}
+"""
+
+# each source in a pump of its own, so that its charge is read alone
+PUMP_SPLIT = """{bias_up}{bias_dn}
+xcp_up up low high low icp_up out_up vdd 0 cp
+xcp_dn low dn high low icp_dn out_dn vdd 0 cp
+vout_up out_up 0 {vmid}
+vout_dn out_dn 0 {vmid}
+"""
+
+DIVIDER_DECK = """
+.include {stdcells}
+.options method=trap
+
+* oscillator swing, each side through the source resistance of a tank output; the phase source
+* holds the input's phase in cycles, so the frequency can step with the phase running on
+vphase phase 0 pwl({phase})
+bosc_p osc_p 0 v={{vdd/2}}+{amplitude:.5f}*sin(2*pi*v(phase))
+bosc_n osc_n 0 v={{vdd/2}}-{amplitude:.5f}*sin(2*pi*v(phase))
+xrsource_p osc_p inp 0 rppd w=2u l=0.5u b=0
+xrsource_n osc_n inn 0 rppd w=2u l=0.5u b=0
+cwire_inp inp 0 30f
+cwire_inn inn 0 30f
+{bias}
+xpresc inp inn mc ipresc pclk vdd 0 presc
+xcounters pclk high mc fb fb_cnt vdd 0 counters
+cwire_pclk pclk 0 40f
+cwire_mc mc 0 20f
+cwire_fb fb 0 60f
+cwire_fb_cnt fb_cnt 0 100f
+
+* next stages: the PFD's fb input with the reference held low, two kit inverters for the
+* frequency counter's clock pin, and a logic input on fb_cnt
+xpfd low fb up dn vdd 0 pfd
+xfcount_load1 fcount_in1 pclk vdd 0 sg13g2_inv_2
+xfcount_load2 fcount_in2 pclk vdd 0 sg13g2_inv_2
+xlogic_load logic_in fb_cnt vdd 0 sg13g2_inv_1
+
+.ic {presc_ic}
+.control
+tran 1p {t_stop:.6e} 0 {t_max:.3e}
+set wr_singlescale
+wrdata {data} v(fb)
+.endc
+.end
+"""
+
+
+class BenchError(RuntimeError):
+    """A fit that gives no figure."""
+
+
+def code_nets(code):
+    """The six icp_code pins, MSB first, on the high or low driver."""
+    return " ".join("high" if (code >> bit) & 1 else "low" for bit in range(5, -1, -1))
+
+
+def code_pins():
+    """icp_code pins from their own drivers, with sources that the control block sets."""
+    return "\n".join(f"vcode{bit} code{bit}src 0 0\nxdcode{bit} code{bit}src icp_code{bit} vddb 0 bench_driver"
+                     for bit in range(6))
+
+
+def set_code(code, vdd):
+    return "\n".join(f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(6))
+
+
+def presc_ic(prefix=""):
+    """A legal prescaler state, which has no stable operating point of its own."""
+    return " ".join(f"v({prefix}xpresc.{latch}p)={{vdd}} v({prefix}xpresc.{latch}n)={{vdd-0.45}}"
+                    for latch in ("m1", "q1", "m2", "q2", "m3", "q3"))
+
+
+def bias(code, sinks, suffix=""):
+    text = BIAS.format(code=code, suffix=suffix)
+    return text + "".join(SINKS[name].format(suffix=suffix) for name in sinks)
+
+
+def table_grid(vdd):
+    return np.linspace(TABLE_MARGIN_V, vdd - TABLE_MARGIN_V, TABLE_POINTS)
+
+
+def echoed(log, name, count=None):
+    """Numbers that the deck echoed after a name; a missing or short line fails."""
+    match = re.search(rf'(?m)^"?{re.escape(name)} ([^"\n]*)"?\s*$', log)
+    if not match:
+        raise BenchError(f"the log has no line '{name}'")
+    try:
+        values = [float(word) for word in match[1].split()]
+    except ValueError:
+        raise BenchError(f"line '{name}' is not a row of numbers: {match[1][:80]}") from None
+    if not values or not all(map(math.isfinite, values)):
+        raise BenchError(f"line '{name}' holds no finite number")
+    if count is not None and len(values) != count:
+        raise BenchError(f"line '{name}' has {len(values)} numbers, not {count}")
+    return values
+
+
+def core_wires(nodes, root=ROOT):
+    """The core's estimated wire loads on the given nets, as capacitor lines of the bench."""
+    text = Path(root, "analog", "pll_core.spice").read_text()
+    lines = []
+    for node in nodes:
+        match = re.search(rf"(?im)^(cwire_\w+)\s+{node}\s+vss\s+(\S+)\s*$", text)
+        if not match:
+            raise BenchError(f"analog/pll_core.spice has no wire load on {node}")
+        lines.append(f"{match[1]} {node} 0 {match[2]}")
+    return "\n".join(lines)
+
+
+class Fitter:
+    def __init__(self, env):
+        self.env = env
+        self.vdd = env.vdd
+        self.work = env.workdir
+
+    def deck(self, name, title, body, may_fail=()):
+        text = PREAMBLE.format(title=title, header=self.env.header, netlist=self.env.netlist, root=ROOT) + body
+        path = self.work / f"{name}.spice"
+        path.write_text(text)
+        return spice.run_ngspice(path, self.work, self.work / f"{name}.log", may_fail=may_fail)
+
+    # oscillator: f(vtune) of one band from a tuning ramp, whole or short
+    def oscillator(self, band, whole):
+        if whole:
+            low, high = RAMP_LOW_V, self.vdd - RAMP_TOP_MARGIN_V
+        else:
+            low, high = self.vdd / 2 - SHORT_RAMP_V, self.vdd / 2 + SHORT_RAMP_V
+        rate = (self.vdd - RAMP_TOP_MARGIN_V - RAMP_LOW_V) / RAMP_S
+        t_stop = OSC_START_S + (high - low) / rate
+        pins = "\n".join(f"xdband{bit} {'vddb' if (band >> bit) & 1 else '0'} band{bit} vddb 0 bench_driver"
+                         for bit in range(3))
+        name = f"osc_band{band}"
+        vectors = ("v(outp) v(outn) v(tune) v(xvco.var_high_p) v(xvco.var_high_n) "
+                   "v(xvco.var_low_p) v(xvco.var_low_n)")
+        body = OSCILLATOR_DECK.format(
+            band_pins=pins, ramp=f"0 {low:.4f} {OSC_START_S:.4e} {low:.4f} {t_stop:.4e} {high:.4f}",
+            bias=bias(code_nets(TRIM_CODE), ["icp"]), presc_ic=presc_ic(), vectors=vectors,
+            t_stop=t_stop, t_max=OSC_STEP_S, data=f"{name}.txt")
+        self.deck(name, f"hushspur model fit, oscillator band {band} on a tuning ramp", body)
+        wave = measure.read_wrdata(self.work / f"{name}.txt",
+                                   ["outp", "outn", "tune", "hp", "hn", "lp", "ln"], single_scale=True)
+        t = wave["time"]
+        differential = wave["outp"] - wave["outn"]
+        starts, periods, (tune, hp, hn, lp, ln) = fits.cycle_means(
+            t, differential, wave["tune"], wave["hp"], wave["hn"], wave["lp"], wave["ln"])
+
+        # the gate feeds' bias is their operating point, before the tank swings
+        high_shift = 0.5 * (hp + hn) - 0.5 * (wave["hp"][0] + wave["hn"][0])
+        low_shift = 0.5 * (lp + ln) - 0.5 * (wave["lp"][0] + wave["ln"][0])
+        effective = fits.effective_tuning(tune, high_shift, low_shift)
+
+        inside = starts >= OSC_START_S
+        middle = self.vdd / 2
+        window = t >= OSC_START_S
+        result = {"band": band, "swing": float(0.5 * (differential[window].max() - differential[window].min()))}
+        if whole:
+            result["table"], result["residual"] = fits.oscillator_table(
+                effective[inside], 1 / periods[inside], table_grid(self.vdd))
+        else:
+            point, result["residual"] = fits.oscillator_table(effective[inside], 1 / periods[inside], [middle],
+                                                              degree=1)
+            result["point"] = float(point[0])
+        return result
+
+    # tuning-port capacitance at the 5.8 GHz lock point
+    def port(self, band, vtune):
+        cport = importlib.import_module("cport")
+        result = cport.measure_cport(self.env, band, vtune, frequencies=PORT_FREQUENCIES, code=TRIM_CODE,
+                                     label="model", t_step=PORT_STEP_S)
+        return {"vtune": vtune, "capacitance": result.capacitance, "conductance": result.conductance}
+
+    # pump currents at every code, and over the tuning window at the trim code
+    def pump_codes(self):
+        vmid = self.vdd / 2
+        window = (WINDOW_MARGIN_V, vmid, self.vdd - WINDOW_MARGIN_V)
+        # Source stepping alone finds each operating point sooner than a first Newton try and gmin
+        # stepping, and vectors made before the first analysis sit in the const plot, so they outlive each op.
+        lines = ["option noopiter", "let iup = vector(64)", "let idn = vector(64)",
+                 "let iup_window = vector(3)", "let idn_window = vector(3)"]
+        for code in range(CODES):
+            lines += [set_code(code, self.vdd),
+                      f"alter vupsrc dc = {self.vdd}", "alter vdnsrc dc = 0", "op", f"let iup[{code}] = i(vout)",
+                      "alter vupsrc dc = 0", f"alter vdnsrc dc = {self.vdd}", "op", f"let idn[{code}] = -i(vout)"]
+        lines += ['echo "iup_code $&iup"', 'echo "idn_code $&idn"', set_code(TRIM_CODE, self.vdd)]
+        for index, volts in enumerate(window):
+            lines += [f"alter vout dc = {volts}",
+                      f"alter vupsrc dc = {self.vdd}", "alter vdnsrc dc = 0", "op", f"let iup_window[{index}] = i(vout)",
+                      "alter vupsrc dc = 0", f"alter vdnsrc dc = {self.vdd}", "op", f"let idn_window[{index}] = -i(vout)"]
+        lines += ['echo "iup_window $&iup_window"', 'echo "idn_window $&idn_window"']
+        body = CODES_DECK.format(code_pins=code_pins(), bias=bias(code_nets_pins(), ["ivco", "ipresc", "ilobuf"]),
+                                 vmid=vmid, sweep="\n".join(lines))
+        log = self.deck("pump_codes", "hushspur model fit, pump currents at every code", body)
+        iup, idn = echoed(log, "iup_code", CODES), echoed(log, "idn_code", CODES)
+        iup_window, idn_window = echoed(log, "iup_window", 3), echoed(log, "idn_window", 3)
+        if not all(i > 0 for i in iup[1:] + idn[1:] + iup_window + idn_window):
+            raise BenchError("a pump current is not positive")
+        return {"iup": iup, "idn": idn, "vout": list(window), "iup_window": iup_window, "idn_window": idn_window,
+                "iup_shape": [i / iup_window[1] for i in iup_window],
+                "idn_shape": [i / idn_window[1] for i in idn_window]}
+
+    # filter elements as the loop sees them, from the pump node and the tuning node
+    def filter_network(self):
+        body = FILTER_DECK.format(bias=bias(code_nets(TRIM_CODE), ["ivco", "ipresc", "ilobuf"]),
+                                  wires=core_wires(("cpout", "vtune")), vmid=self.vdd / 2, ac=FILTER_AC)
+        log = self.deck("filter", "hushspur model fit, filter two-port with the pump tristated", body)
+        frequency = echoed(log, "frequency")
+        count = len(frequency)
+        y = {}
+        for name in ("in", "through", "out", "back"):
+            y[name] = np.array(echoed(log, f"{name}_re", count)) + 1j * np.array(echoed(log, f"{name}_im", count))
+        result = fits.filter_network(frequency, y["in"], y["through"], y["out"], y["back"])
+        if result["error"] > FILTER_FIT_ERROR:
+            raise BenchError(f"the filter two-port departs from C1, R2-C2, R3-C3 by {result['error']:.1%}")
+        result["leak"] = echoed(log, "leak", 1)[0]
+        return result
+
+    # preset levels, and the trim's test current at the voltage it drives
+    def presets(self):
+        lines = [set_code(TRIM_CODE, self.vdd)]
+        for name, (sel1, sel0) in (("mid", (0, 0)), ("low", (0, 1)), ("high", (1, 0))):
+            lines += [f"alter vsel1src dc = {sel1 * self.vdd}", f"alter vsel0src dc = {sel0 * self.vdd}", "op",
+                      f"let level = v(vtune)", f'echo "preset_{name} $&level"']
+        lines += [f"alter vsel1src dc = {self.vdd}", f"alter vsel0src dc = {self.vdd}", "op",
+                  "let level = v(vtune)", 'echo "trim_held $&level"',
+                  set_code(TEST_CODE, self.vdd), f"alter vtestsrc dc = {self.vdd}", "op",
+                  "let level = v(vtune)", "let current = i(vmeter)", 'echo "trim_driven $&level"',
+                  'echo "itest $&current"']
+        body = PRESET_DECK.format(code_pins=code_pins(), bias=bias(code_nets_pins(), ["ivco", "ipresc", "ilobuf"]),
+                                  vdd=self.vdd, sweep="\n".join(lines))
+        log = self.deck("presets", "hushspur model fit, filter presets and the trim's test current", body)
+        levels = [echoed(log, f"preset_{name}", 1)[0] for name in ("mid", "low", "high")]
+        return {"vpreset": levels, "trim_held": echoed(log, "trim_held", 1)[0],
+                "trim_driven": echoed(log, "trim_driven", 1)[0], "itest": echoed(log, "itest", 1)[0]}
+
+    def pulse_run(self, name, title, pumps, offsets, vectors, columns):
+        """PFD, phase monitor and pumps with the feedback edge swept over offsets (first, step, count)."""
+        first, step, count = offsets
+        cycles = PULSE_WARMUP + count
+        t_ref = PULSE_START_S
+        t_fb = t_ref + first - PULSE_WARMUP * step
+        period_fb = T_REF + step
+        body = PULSE_DECK.format(
+            t_ref=t_ref, half_ref=T_REF / 2 - 50e-12, period_ref=T_REF, t_fb=t_fb,
+            half_fb=period_fb / 2 - 50e-12, period_fb=period_fb, pumps=pumps,
+            t_stop=t_ref + (cycles + 0.6) * T_REF, t_max=PULSE_STEP_S, data=f"{name}.txt",
+            vectors=" ".join(vectors))
+        self.deck(name, title, body)
+        wave = measure.read_wrdata(self.work / f"{name}.txt", columns, single_scale=True)
+        return wave, cycles
+
+    def cycles(self, wave, count):
+        """Edges of each reference cycle at the PFD: ref, fb, and the rise and fall of UP and DN."""
+        t = wave["time"]
+        half = self.vdd / 2
+        ref = measure.crossings(t, wave["ref"], half, "rise")
+        fb = measure.crossings(t, wave["fb"], half, "rise")
+        edges = {key: measure.crossings(t, wave[signal], half, kind)
+                 for key, signal, kind in (("up_rise", "up", "rise"), ("up_fall", "up", "fall"),
+                                           ("dn_rise", "dn", "rise"), ("dn_fall", "dn", "fall"))}
+        if ref.size < count:
+            raise BenchError(f"{ref.size} reference edges where {count} were expected")
+        rows = []
+        for k in range(count):
+            begin, end = ref[k] - 1e-9, ref[k] + T_REF - 1e-9
+            row = {"ref": ref[k], "begin": begin, "end": end}
+            for key, times in list(edges.items()) + [("fb", fb)]:
+                inside = times[(times > begin) & (times < end)]
+                if inside.size != 1:
+                    raise BenchError(f"cycle {k}: {inside.size} {key} edges")
+                row[key] = inside[0]
+            rows.append(row)
+        return rows
+
+    # pulses of each source alone around zero offset: delays, time constants, charges, t_PFD, t_inv
+    def pump_pulses(self, levels):
+        vmid = self.vdd / 2
+        pumps = PUMP_SPLIT.format(bias_up=bias(code_nets(TRIM_CODE), ["ivco", "ipresc", "ilobuf"], "_up"),
+                                  bias_dn=bias(code_nets(TRIM_CODE), ["ivco", "ipresc", "ilobuf"], "_dn"), vmid=vmid)
+        columns = ["ref_in", "ref", "fb", "up", "dn", "iup", "idn", "inv_in", "inv_out"]
+        vectors = ["v(ref_in)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vout_up)", "i(vout_dn)",
+                   "v(xcp_up.up_on)", "v(xcp_up.sw_p)"]
+        wave, count = self.pulse_run("pump_pulses", "hushspur model fit, PFD pulses of each source alone",
+                                     pumps, PULSE_OFFSETS_S, vectors, columns)
+        t = wave["time"]
+        wave["idn"] = -wave["idn"]
+        rows = self.cycles(wave, count)[PULSE_WARMUP:]
+        half = vmid
+        pad = measure.crossings(t, wave["ref_in"], half, "rise")
+        inv_in_rise = measure.crossings(t, wave["inv_in"], half, "rise")
+        inv_out_fall = measure.crossings(t, wave["inv_out"], half, "fall")
+        inv_in_fall = measure.crossings(t, wave["inv_in"], half, "fall")
+        inv_out_rise = measure.crossings(t, wave["inv_out"], half, "rise")
+
+        offsets, q_up, q_dn, t_pfd, t_inv, ref_delay = [], [], [], [], [], []
+        for row in rows:
+            window = (t >= row["begin"]) & (t <= row["end"])
+            offsets.append(row["fb"] - row["ref"])
+            q_up.append(np.trapezoid(wave["iup"][window], t[window]))
+            q_dn.append(np.trapezoid(wave["idn"][window], t[window]))
+            t_pfd.append(min(row["up_fall"], row["dn_fall"]) - max(row["up_rise"], row["dn_rise"]))
+            ref_delay.append(row["ref"] - pad[pad < row["ref"]][-1])
+            pick = lambda times: times[(times > row["begin"]) & (times < row["end"])][0]  # noqa: E731
+            t_inv.append(0.5 * ((pick(inv_out_fall) - pick(inv_in_rise)) + (pick(inv_out_rise) - pick(inv_in_fall))))
+        offsets = np.array(offsets)
+        order = np.argsort(offsets)
+
+        # source delays and time constants from the cycle nearest zero offset
+        row = rows[int(np.argmin(np.abs(offsets)))]
+        window = (t >= row["begin"]) & (t <= row["end"])
+        shapes = {}
+        for side, edge in (("up", row["ref"]), ("dn", row["fb"])):
+            current = wave[f"i{side}"][window]
+            start, tau_on = fits.first_order_rise(t[window], current, levels[side])
+            tau_off = fits.first_order_fall(t[window], current)
+            shapes[side] = (start - edge, tau_on, tau_off)
+        return {
+            "q_up": float(np.interp(0.0, offsets[order], np.array(q_up)[order])),
+            "q_dn": float(np.interp(0.0, offsets[order], np.array(q_dn)[order])),
+            "t_pfd": float(np.mean(t_pfd)), "t_inv": float(np.mean(t_inv)), "ref_delay": float(np.mean(ref_delay)),
+            "up_delay": shapes["up"][0], "tau_up_on": shapes["up"][1], "tau_up_off": shapes["up"][2],
+            "dn_delay": shapes["dn"][0], "tau_dn_on": shapes["dn"][1], "tau_dn_off": shapes["dn"][2],
+        }
+
+    # whole pump around its lock point: net charge against offset, and the phase monitor's flags
+    def pump_gain(self, t_inv):
+        pumps = PUMP_JOINT.format(bias=bias(code_nets(TRIM_CODE), ["ivco", "ipresc", "ilobuf"]), vmid=self.vdd / 2)
+        columns = ["ref", "fb", "up", "dn", "iout", "mon_early", "mon_late", "lock_early", "lock_late"]
+        vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vout)", "v(mon_early)", "v(mon_late)",
+                   "v(lock_early)", "v(lock_late)"]
+        low, high = (2 * t_inv + edge for edge in GAIN_OFFSETS_S)
+        offsets = (low, GAIN_STEP_S, int(round((high - low) / GAIN_STEP_S)) + 1)
+        wave, count = self.pulse_run("pump_gain", "hushspur model fit, pump charge and phase monitor around lock",
+                                     pumps, offsets, vectors, columns)
+        t = wave["time"]
+        rows = self.cycles(wave, count)[PULSE_WARMUP:]
+        offsets, charges, differences = [], [], []
+        flags = {name: [] for name in ("mon_early", "mon_late", "lock_early", "lock_late")}
+        for row in rows:
+            window = (t >= row["begin"]) & (t <= row["end"])
+            offsets.append(row["fb"] - row["ref"])
+            charges.append(np.trapezoid(wave["iout"][window], t[window]))
+            differences.append((row["up_fall"] - row["up_rise"]) - (row["dn_fall"] - row["dn_rise"]))
+            # each flag holds the decision of this cycle from DN's rise until the next reference edge
+            for name in flags:
+                flags[name].append(np.interp(row["end"] + 0.5e-9, t, wave[name]) > self.vdd / 2)
+        zero, slope = fits.charge_balance(offsets, charges, GAIN_HALF_WIDTH_S)
+        lock = int(np.argmin(np.abs(np.array(offsets) - zero)))
+        # The model's PFD gives a width difference equal to the input offset, so the model takes
+        # the offsets at which the flags change; the transistor widths are kept as figures.
+        edges = {}
+        for basis, values in (("offset", offsets), ("width", differences)):
+            for name, rising in (("lock_early", False), ("lock_late", True), ("mon_early", False), ("mon_late", True)):
+                try:
+                    edges[basis, name] = fits.flag_edge(values, flags[name], rising)
+                except fits.FitError as error:
+                    raise BenchError(f"phase monitor, {name}: {error}") from None
+        return {
+            "balance_offset": zero, "charge_slope": slope, "lock_difference": differences[lock],
+            "phmon_lock": (edges["offset", "lock_early"], edges["offset", "lock_late"]),
+            "phmon_mon": (edges["offset", "mon_early"], edges["offset", "mon_late"]),
+            "phmon_lock_width": (edges["width", "lock_early"], edges["width", "lock_late"]),
+            "phmon_mon_width": (edges["width", "mon_early"], edges["width", "mon_late"]),
+        }
+
+    # divider: latency, and the highest frequency of a ladder that it still counts
+    def divider(self, f_highest, amplitude):
+        pieces = list(DIVIDER_PIECES) + [(ratio * f_highest, cycles) for ratio, cycles in DIVIDER_LADDER]
+        knots_t, knots_phase = [0.0], [0.0]
+        for frequency, cycles in pieces:
+            knots_t.append(knots_t[-1] + cycles / frequency)
+            knots_phase.append(knots_phase[-1] + cycles)
+        body = DIVIDER_DECK.format(
+            stdcells=spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice",
+            phase=" ".join(f"{t:.6e} {cycles:g}" for t, cycles in zip(knots_t, knots_phase)),
+            amplitude=amplitude, bias=bias(code_nets(TRIM_CODE), ["icp", "ivco", "ilobuf"]), presc_ic=presc_ic(),
+            t_stop=knots_t[-1], t_max=1 / (DIVIDER_STEPS_PER_CYCLE * pieces[-1][0]), data="divider.txt")
+        self.deck("divider", f"hushspur model fit, divider at N = {MODULUS} over a frequency ladder", body)
+        wave = measure.read_wrdata(self.work / "divider.txt", ["fb"], single_scale=True)
+        edges = measure.crossings(wave["time"], wave["fb"], self.vdd / 2, "rise")
+        latency, first, cycles, right = fits.divider_timing(edges, knots_t, knots_phase, MODULUS,
+                                                            DIVIDER_LATENCY_EDGES)
+        # the model's oscillator edge is a rising one, so a falling input edge adds half a cycle
+        delay = latency + (first % 1) / F_5G8
+
+        # a period belongs to the fastest piece that it overlaps
+        ends = np.array(knots_t[1:])
+        fastest = []
+        for begin, end in zip(edges[:-1] - latency, edges[1:] - latency):
+            overlap = [frequency for (frequency, _), stop, start in zip(pieces, ends, [0.0] + knots_t[1:-1])
+                       if start < end and stop > begin]
+            fastest.append(max(overlap))
+        fastest = np.array(fastest)
+        if not np.all(right[fastest <= pieces[1][0]]):
+            raise BenchError(f"the divider miscounts below {pieces[1][0] / 1e9:.2f} GHz: {cycles.round(2).tolist()}")
+        fmax, bracketed = None, False
+        for frequency, _ in pieces[len(DIVIDER_PIECES):]:
+            counted = right[fastest == frequency]
+            if counted.size == 0:
+                raise BenchError(f"no whole output period at {frequency / 1e9:.2f} GHz")
+            if not np.all(counted):
+                bracketed = True
+                break
+            fmax = frequency
+        if fmax is None:
+            raise BenchError(f"the divider miscounts at {pieces[len(DIVIDER_PIECES)][0] / 1e9:.2f} GHz, "
+                             f"the first rung above the oscillator's highest frequency")
+        return {"delay": float(delay), "latency": latency, "fmax": fmax, "fmax_bracketed": bracketed}
+
+    # noise keys at typical, from the noise bench's own function
+    def noise(self, t_pfd, t_inv, band, vtune):
+        module = importlib.import_module("noise")
+        lines = []
+        keys = module.model_keys(self.env, t_pfd, t_inv, band, vtune, TRIM_CODE, report=lines.append)
+        return {"keys": keys, "figures": spice.parse_figures("\n".join(lines))}
+
+    # calibration counter: a short gate at the prescaler's highest output frequency, counted exactly
+    def fcount(self, f_clock):
+        counter = importlib.import_module("fcount_short")
+        return counter.short_count(self.env, FCOUNT_CYCLES, f_clock, name="fcount_model")
+
+
+def code_nets_pins():
+    return " ".join(f"icp_code{bit}" for bit in range(5, -1, -1))
+
+
+def worker(method, env, *args):
+    """One fit in a pool process, with the CPU time of that process and its ngspice runs."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    result = getattr(Fitter(env), method)(*args)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    cpu = sum(a.ru_utime + a.ru_stime - b.ru_utime - b.ru_stime for a, b in zip(after, before))
+    return result, cpu
+
+
+def oscillator_tables(results, grid, vdd):
+    """Every band's table: measured on the ramped bands, moved from the ramped neighbours elsewhere."""
+    tables = {band: results[f"osc_band{band}"]["table"] for band in RAMPED_BANDS}
+    for band in range(BANDS):
+        if band in tables:
+            continue
+        lower = max(b for b in RAMPED_BANDS if b < band)
+        upper = min(b for b in RAMPED_BANDS if b > band)
+        point = results[f"osc_band{band}"]["point"]
+        moved = [fits.translated_table(tables[b], float(np.interp(vdd / 2, grid, tables[b])), point)
+                 for b in (lower, upper)]
+        tables[band] = fits.between_bands(band, lower, upper, *moved)
+    return tables
+
+
+def lock_point(tables, grid, target=F_5G8):
+    """Band whose table holds the target nearest the middle of the window, and the voltage there."""
+    best = None
+    for band, table in tables.items():
+        if not (table.min() <= target <= table.max()) or np.any(np.diff(table) <= 0):
+            continue
+        vtune = float(np.interp(target, table, grid))
+        if best is None or abs(vtune - grid.mean()) < abs(best[1] - grid.mean()):
+            best = (band, vtune)
+    if best is None:
+        raise BenchError(f"no band holds {target / 1e9:.2f} GHz on a rising curve")
+    return best
+
+
+def parameter_file(corner, vdd, temp, header, parts):
+    """The model's parameter file, one quantity a line."""
+    osc, port, codes, network, preset, pulses, gain, divider = (
+        parts[key] for key in ("osc", "port", "codes", "filter", "presets", "pulses", "gain", "divider"))
+
+    def row(name, *values):
+        return f"{name} " + " ".join(f"{value:.6g}" for value in values)
+
+    lines = [header.rstrip("\n"), f"corner {corner}", row("vdd", vdd), row("temp", temp), row("f_ref", F_REF), "",
+             "# oscillator", row("vco_vtune", *osc["grid"])]
+    lines += [row(f"vco_band{band}", *osc["tables"][band]) for band in range(BANDS)]
+    lines += [row("cport_vtune", port["vtune"]), row("cport", port["capacitance"][0]), "",
+              "# pump", row("iup_code", *codes["iup"]), row("idn_code", *codes["idn"]),
+              row("pump_vout", *codes["vout"]), row("iup_shape", *codes["iup_shape"]),
+              row("idn_shape", *codes["idn_shape"]), row("t_pfd", pulses["t_pfd"]), row("t_inv", pulses["t_inv"]),
+              row("pump_gain", gain["charge_slope"] / codes["iup"][TRIM_CODE]),
+              row("up_delay", pulses["up_delay"]), row("dn_delay", pulses["dn_delay"])]
+    lines += [row(name, pulses[name]) for name in ("tau_up_on", "tau_up_off", "tau_dn_on", "tau_dn_off")]
+    lines += [row("q_up_pulse", pulses["q_up"]), row("q_dn_pulse", pulses["q_dn"]), row("leak", network["leak"]),
+              row("itest", preset["itest"]), "", "# filter"]
+    lines += [row(name, network[name]) for name in ("c1", "r2", "c2", "r3", "c3")]
+    lines += [row("vpreset", *preset["vpreset"]), "", "# divider, reference, phase monitor",
+              row("div_delay", divider["delay"]), row("div_fmax", divider["fmax"]), row("ref_delay", pulses["ref_delay"]),
+              row("phmon_mon", *gain["phmon_mon"]), row("phmon_lock", *gain["phmon_lock"])]
+    if parts.get("noise"):
+        lines += ["", "# noise"] + [row(name, *values) for name, values in parts["noise"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def fit_figures(parts):
+    """The fits as figures, in the units that a reader checks them in."""
+    osc, port, codes, network, preset, pulses, gain, divider, count = (
+        parts[key] for key in ("osc", "port", "codes", "filter", "presets", "pulses", "gain", "divider", "fcount"))
+    grid = osc["grid"]
+    figures = {}
+    for band in range(BANDS):
+        figures[f"vco_band{band}_low_ghz"] = np.interp(WINDOW_MARGIN_V, grid, osc["tables"][band]) / 1e9
+        figures[f"vco_band{band}_high_ghz"] = np.interp(grid[-1] + TABLE_MARGIN_V - WINDOW_MARGIN_V, grid,
+                                                        osc["tables"][band]) / 1e9
+    figures["vco_fit_residual_max_mhz"] = max(osc["residual"].values()) / 1e6
+    figures["vco_swing_min_v"] = min(osc["swing"].values())
+    figures["band_5g8"] = osc["band"]
+    figures["vtune_5g8_v"] = osc["vlock"]
+    figures["kv_5g8_mhz_v"] = osc["kv"] / 1e6
+    for frequency, capacitance, conductance in zip(PORT_FREQUENCIES, port["capacitance"], port["conductance"]):
+        figures[f"cport_{frequency / 1e6:.0f}mhz_pf"] = capacitance * 1e12
+        figures[f"gport_{frequency / 1e6:.0f}mhz_us"] = conductance * 1e6
+    for code in (8, TRIM_CODE, 63):
+        figures[f"iup_c{code}_ua"] = codes["iup"][code] * 1e6
+        figures[f"idn_c{code}_ua"] = codes["idn"][code] * 1e6
+    figures["ratio_c24"] = codes["idn"][TRIM_CODE] / codes["iup"][TRIM_CODE]
+    for label, up, dn in zip(("lo", "mid", "hi"), codes["iup_shape"], codes["idn_shape"]):
+        figures[f"iup_shape_{label}"] = up
+        figures[f"idn_shape_{label}"] = dn
+    figures["t_pfd_ps"] = pulses["t_pfd"] * 1e12
+    figures["t_inv_ps"] = pulses["t_inv"] * 1e12
+    figures["up_delay_ps"] = pulses["up_delay"] * 1e12
+    figures["dn_delay_ps"] = pulses["dn_delay"] * 1e12
+    for name in ("tau_up_on", "tau_up_off", "tau_dn_on", "tau_dn_off"):
+        figures[f"{name}_ps"] = pulses[name] * 1e12
+    figures["q_up_pulse_fc"] = pulses["q_up"] * 1e15
+    figures["q_dn_pulse_fc"] = pulses["q_dn"] * 1e15
+    figures["pump_gain"] = gain["charge_slope"] / codes["iup"][TRIM_CODE]
+    figures["balance_offset_ps"] = gain["balance_offset"] * 1e12
+    figures["balance_width_difference_ps"] = gain["lock_difference"] * 1e12
+    figures["leak_na"] = network["leak"] * 1e9
+    figures["itest_ua"] = preset["itest"] * 1e6
+    figures["itest_vtune_v"] = preset["trim_driven"]
+    figures["trim_held_vtune_v"] = preset["trim_held"]
+    figures["c1_pf"] = network["c1"] * 1e12
+    figures["r2_kohm"] = network["r2"] / 1e3
+    figures["c2_pf"] = network["c2"] * 1e12
+    figures["r3_kohm"] = network["r3"] / 1e3
+    figures["c3_pf"] = network["c3"] * 1e12
+    figures["filter_fit_error_pct"] = network["error"] * 100
+    for label, level in zip(("mid", "low", "high"), preset["vpreset"]):
+        figures[f"vpreset_{label}_v"] = level
+    figures["div_delay_ps"] = divider["delay"] * 1e12
+    figures["div_latency_ps"] = divider["latency"] * 1e12
+    figures["div_fmax_ghz"] = divider["fmax"] / 1e9
+    figures["div_fmax_bracketed"] = int(divider["fmax_bracketed"])
+    figures["ref_delay_ps"] = pulses["ref_delay"] * 1e12
+    for window in ("lock", "mon"):
+        figures[f"phmon_{window}_lo_ps"], figures[f"phmon_{window}_hi_ps"] = (
+            edge * 1e12 for edge in gain[f"phmon_{window}"])
+        figures[f"phmon_{window}_lo_width_ps"], figures[f"phmon_{window}_hi_width_ps"] = (
+            edge * 1e12 for edge in gain[f"phmon_{window}_width"])
+    figures["fcount_expected"] = count["fcount_short_expected"]
+    figures["fcount_read"] = count["fcount_short_read"]
+    figures["fcount_error"] = count["fcount_short_error"]
+    return figures
+
+
+def run_model(params, out):
+    """The model program on a parameter file: its figures, and its own CPU time."""
+    if not MODEL.is_file():
+        raise BenchError(f"no model program at {MODEL}; build it with make -f model/Makefile model")
+    out.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([str(MODEL), str(params), "--out", str(out)], capture_output=True, text=True)
+    (out / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the model program failed (exit {done.returncode}): {done.stderr.strip()[:300]}")
+    figures = spice.parse_figures(done.stdout)
+    for name in ("lock_time_us", "hold_5g6_ps", "bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg",
+                 "div_headroom_pct"):
+        if name not in figures:
+            raise BenchError(f"the model program printed no {name}")
+    return figures
+
+
+def run_fits(env, cpu, with_noise):
+    """Every fit on WORKERS processes, each started as soon as the fits it needs are done."""
+    results, started = {}, set()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        running = {pool.submit(worker, "pump_codes", env): "pump_codes"}
+        for band in range(BANDS):
+            running[pool.submit(worker, "oscillator", env, band, band in RAMPED_BANDS)] = f"osc_band{band}"
+        for name in ("filter_network", "presets"):
+            running[pool.submit(worker, name, env)] = name
+
+        while running:
+            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for job in done:
+                name = running.pop(job)
+                try:
+                    results[name], cpu[name] = job.result()
+                    print(f"fit {name} done, {cpu[name]:.1f} CPU s", file=sys.stderr)
+                except Exception:
+                    for other in running:
+                        other.cancel()
+                    raise
+                if name == "pump_codes":
+                    codes = results[name]
+                    levels = {"up": codes["iup_window"][1], "dn": codes["idn_window"][1]}
+                    running[pool.submit(worker, "pump_pulses", env, levels)] = "pump_pulses"
+                elif name == "pump_pulses":
+                    pulses = results[name]
+                    running[pool.submit(worker, "pump_gain", env, pulses["t_inv"])] = "pump_gain"
+                elif name.startswith("osc_band") and all(f"osc_band{band}" in results for band in range(BANDS)):
+                    tables = oscillator_tables(results, table_grid(env.vdd), env.vdd)
+                    results["tables"] = tables
+                    results["lock"] = lock_point(tables, table_grid(env.vdd))
+                    f_highest = max(float(table.max()) for table in tables.values())
+                    swing = min(results[f"osc_band{band}"]["swing"] for band in range(BANDS))
+                    for later, extra in (("port", results["lock"]), ("divider", (f_highest, swing)),
+                                         ("fcount", (f_highest / 4,))):
+                        running[pool.submit(worker, later, env, *extra)] = later
+                if with_noise and "lock" in results and "pump_pulses" in results and "noise" not in started:
+                    started.add("noise")
+                    pulses = results["pump_pulses"]
+                    running[pool.submit(worker, "noise", env, pulses["t_pfd"], pulses["t_inv"],
+                                        *results["lock"])] = "noise"
+    return results
+
+
+def main(argv=None):
+    parser = spice.add_arguments(argparse.ArgumentParser(description=__doc__))
+    parser.add_argument("--params-only", action="store_true", help="write the parameter file and stop")
+    parser.add_argument("--output", type=Path, help="parameter file to write (default: params.txt in the run folder)")
+    args = parser.parse_args(argv)
+    command = "python3 benches/model.py " + " ".join(sys.argv[1:] if argv is None else argv)
+
+    try:
+        env = spice.environment(argparse.Namespace(corner=args.corner, run=args.run))
+        spice.prepare_run_dir(env.workdir)
+        temp = float(os.environ.get("SIGNOFF_TEMP", spice.CORNERS.get(env.corner, (None, None, 27))[2]))
+        cpu = {}
+
+        with_noise = env.corner == "tt" and (ROOT / "benches" / "noise.py").is_file()
+        if env.corner == "tt" and not with_noise:
+            print("note: benches/noise.py is missing, so the parameter file has no noise keys", file=sys.stderr)
+        results = run_fits(env, cpu, with_noise)
+        grid = table_grid(env.vdd)
+        osc = {"grid": grid, "tables": {}, "residual": {}, "swing": {}}
+        for band in range(BANDS):
+            result = results[f"osc_band{band}"]
+            osc["tables"][band], osc["residual"][band], osc["swing"][band] = (
+                results["tables"][band], result["residual"], result["swing"])
+        osc["band"], osc["vlock"] = results["lock"]
+        osc["kv"] = float(np.interp(osc["vlock"], grid, np.gradient(osc["tables"][osc["band"]], grid)))
+        names = {"pump_codes": "codes", "filter_network": "filter", "presets": "presets", "pump_pulses": "pulses",
+                 "pump_gain": "gain", "port": "port", "divider": "divider", "fcount": "fcount"}
+        parts = {part: results[name] for name, part in names.items()}
+        parts["osc"] = osc
+
+        if with_noise:
+            parts["noise"] = results["noise"]["keys"]
+
+        header = (f"# Generated by benches/model.py from transistor fits at {env.corner} "
+                  f"(command: {command}); do not edit.\n")
+        params = args.output or env.workdir / "params.txt"
+        params.parent.mkdir(parents=True, exist_ok=True)
+        params.write_text(parameter_file(env.corner, env.vdd, temp, header, parts))
+
+        figures = fit_figures(parts)
+        if with_noise:
+            figures.update(results["noise"]["figures"])
+        if not args.params_only:
+            model = run_model(params, env.workdir / "model")
+            cpu["model"] = model.pop("cpu_s", 0.0)
+            figures.update(model)
+    except (BenchError, fits.FitError, spice.NgspiceError, spice.SetupError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
+    if figures["fcount_error"] != 0:
+        print(f"note: the calibration counter read {figures['fcount_read']:g} for {figures['fcount_expected']:g}",
+              file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
