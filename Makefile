@@ -38,6 +38,25 @@ model-test: model
 logic: model
 	$(PYTHON) benches/logic.py --run $(RUN)/logic
 
+# committed parameter sets of the logic bench, fitted on transistors at each corner (about
+# 10 CPU minutes a corner, the three side by side)
+PARAM_CORNERS := tt ss_hot ff_cold
+params: tools
+	@mkdir -p model/params $(RUN)/params
+	@pids=""; for corner in $(PARAM_CORNERS); do \
+		$(PYTHON) benches/model.py --corner $$corner --run $(RUN)/params/$$corner --params-only \
+			--output model/params/$$corner.txt > $(RUN)/params-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(PARAM_CORNERS); do echo "== $$corner"; tail -n 3 $(RUN)/params-$$corner.log; done; \
+	exit $$status
+
+# lock from reset and phase noise by source, from the model on the committed typical fits
+lock-from-reset: model
+	$(MAKE) -f model/Makefile lock-plot MODEL_PARAMS=model/params/tt.txt MODEL_RUN=$(RUN)/lock-from-reset
+
+noise-plot: lock-from-reset
+	$(PYTHON) benches/noise_plot.py $(RUN)/lock-from-reset/phase_noise.csv --note "model, typical fits (make noise-plot)"
+
 pytest: model
 	$(PYTHON) -m pytest -q tests
 
