@@ -42,19 +42,19 @@ Xp a on_n b vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=
 
 .subckt lf in vtune preset vpreset_sel1 vpreset_sel0 vdd vss
 
-* C1, R2-C2, R3-C3
-* C1 1.0 pF, 1.5 fF/um2 plus edge
-Xc1 in vss cap_cmim w=25.8u l=25.8u
-* R2 8.5 kOhm, 508 ohm/um at w 0.5u plus 140 ohm of heads (rppd check)
-Xr2 in c2top vss rppd w=0.5u l=16.46u b=0
-* C2 22 pF as four 5.5 pF plates
-Xc2a c2top vss cap_cmim w=60.5u l=60.5u
-Xc2b c2top vss cap_cmim w=60.5u l=60.5u
-Xc2c c2top vss cap_cmim w=60.5u l=60.5u
-Xc2d c2top vss cap_cmim w=60.5u l=60.5u
-* R3 3 kOhm with C3 0.15 pF and C_port 0.35 pF, third pole 106 MHz
-Xr3 in vtune vss rppd w=0.5u l=5.63u b=0
-Xc3 vtune vss cap_cmim w=10u l=10u
+* R2-C2 to the pump's node, R3 to the tuning line
+* No C1 or C3 plate is drawn. The pump's output and its wires (0.4 to 1.1 pF over the corners) serve
+* as C1 and the varactors (0.35 to 0.71 pF small-signal) as C3, and every 0.1 pF added to either
+* costs about 1 degree of phase margin (sizing/loop_filter.py).
+* R2 7 kOhm, 508 ohm/um at w 0.5u plus 140 ohm of heads; Icp 300 uA at the typical K_VCO after trim
+Xr2 in c2top vss rppd w=0.5u l=13.5u b=0
+* C2 26.4 pF as four 6.6 pF plates, zero at 0.86 MHz for 60 degrees at 4 MHz
+Xc2a c2top vss cap_cmim w=66.3u l=66.3u
+Xc2b c2top vss cap_cmim w=66.3u l=66.3u
+Xc2c c2top vss cap_cmim w=66.3u l=66.3u
+Xc2d c2top vss cap_cmim w=66.3u l=66.3u
+* R3 1 kOhm, third pole 185 to 320 MHz on the varactors and the tuning line's wire
+Xr3 in vtune vss rppd w=0.5u l=1.69u b=0
 
 * preset decode
 * vpreset_sel 00: every node to vdd/2. 01: every node to vdd/3 (vdd/2 - 0.2 V at 1.2 V).

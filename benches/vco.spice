@@ -1,7 +1,8 @@
 hushspur VCO bench: tuning curves of all bands, overlap, K_VCO, tuning-port capacitance, power
 
 .param vdd=1.2
-.param vstep=0
+.param vtone=0
+.param rsource=1m
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -41,9 +42,12 @@ Xdrv1b band1_b band1 vdd 0 bench_inv wn=0.5 wp=1
 Xdrv0a band0_src band0_b vdd 0 bench_inv wn=0.5 wp=1
 Xdrv0b band0_b band0 vdd 0 bench_inv wn=0.5 wp=1
 
-* tuning line, stiff so that the port charge can be read from its current, with a 50 mV step at 4 ns
+* tuning line: stiff for the curves; for the port, a 60 MHz tone through the filter's R3
 vtune_dc vtune_base 0 0.6
-vtune_step vtune vtune_base pwl(0 0 4n 0 4.02n {vstep})
+vtune_tone vtune_src vtune_base sin(0 {vtone} 60e6 0)
+rsource vtune_src vtune_line {rsource}
+cwire_vtune vtune_line 0 100f
+vport vtune_line vtune 0
 
 * block under test
 Xvco vtune band2 band1 band0 ivco outp outn vdd_vco 0 vco
@@ -81,16 +85,12 @@ let failures = vector(1)*0
 let pvco = vector(1)*0 - 1
 let plobuf = vector(1)*0 - 1
 let cport = vector(3)*0
-let qref = vector(3)*0
+let gport = vector(3)*0
 echo "band,vtune,f_ghz" > vco_tuning.csv
 
 * Settle 0.6 ns, then 10 cycles. The varactor gate feeds settle over about 10 ns, so the table
 * reads about 0.2 % above a fully settled run.
-* Port capacitance: band 4 at 0.3 V, vdd/2 and vdd - 0.3 V runs twice, without and with the 50 mV
-* step, and the charge difference up to the same zero crossing of outp - outn cancels both the
-* ripple and the slow drift of the gate feeds. It is the mean over the step, as seen within 2 ns.
 let tsettle = 0.6e-9
-let tstep = 4e-9
 let tduty = 5.5e-9
 let tpower = 2.2e-9
 
@@ -107,147 +107,99 @@ foreach b2 0 1
       let v0 = vsup*$b0
       foreach j 0 1 2 3 4 5 6
         let vt = vtv[$j]
-        let cprun = 0
+        reset
+        alter vband2 dc = $&v2
+        alter vband1 dc = $&v1
+        alter vband0 dc = $&v0
+        alter vtune_dc dc = $&vt
+        let longrun = 0
         if band = 4
-          if $j = 0
-            let cprun = 1
-          end
           if $j = 3
-            let cprun = 1
-          end
-          if $j = 6
-            let cprun = 1
+            let longrun = 1
           end
         end
-
-        * pass 1 repeats a port-charge run with the step on
-        foreach pass 0 1
-          if $pass <= cprun
-            if $pass = 1
-              alterparam vstep=50m
-            else
-              alterparam vstep=0
-            end
-            reset
-            alter vband2 dc = $&v2
-            alter vband1 dc = $&v1
-            alter vband0 dc = $&v0
-            alter vtune_dc dc = $&vt
-            if cprun = 1
-              tran $&tmax 6.2n 0 $&tmax
-            else
-              tran $&tmax 3n 0 $&tmax
-            end
-            let vd = v(outp) - v(outn)
-
-            * charge into the tuning port from just before the step to the tenth rising zero crossing
-            if cprun = 1
-              let ta = tstep - 20p
-              let tk = -1
-              let qport = 1
-              meas tran tk when vd=0 rise=10 td=$&ta
-              meas tran qport integ i(vtune_dc) from=$&ta to=$&tk
-              if tk <= 0
-                let qport = 1
-              end
-              if qport = 1
-                echo "vco bench: port charge not measured at vtune $&vt, pass $pass"
-                let failures[0] = failures + 1
-              end
-            end
-
-            if $pass = 1
-              let c = -(qport - qref[$j/3])/50m*1e12
-              if c <= 0
-                echo "vco bench: port capacitance not positive at vtune $&vt"
-                let failures[0] = failures + 1
-              end
-              let cport[$j/3] = c
-            else
-              if cprun = 1
-                let qref[$j/3] = qport
-              end
-
-              let tp = -1
-              meas tran tp trig vd val=0 td=$&tsettle rise=1 targ vd val=0 td=$&tsettle rise=11
-              if tp <= 0
-                echo "vco bench: no oscillation at band $&band vtune $&vt"
-                let failures[0] = failures + 1
-                let f = 0
-              else
-                let f = 10/tp/1e9
-                let tmax[0] = tp/10/52
-              end
-              let ftab[7*band + $j] = f
-              echo "$&band,$&vt,$&f" >> vco_tuning.csv
-
-              * supply power and LO duty at band 4, vdd/2, taken late, once the couplings have settled
-              if band = 4
-                if $j = 3
-                  let trise1 = -1
-                  let tfall = -1
-                  let trise2 = -1
-                  meas tran trise1 when v(lo_p)=$&vlevel rise=1 td=$&tduty
-                  meas tran tfall when v(lo_p)=$&vlevel fall=1 td=$&trise1
-                  meas tran trise2 when v(lo_p)=$&vlevel rise=1 td=$&tfall
-                  let dutyp = -1
-                  if trise1 > 0
-                    if tfall > trise1
-                      if trise2 > tfall
-                        let dutyp = 100*(tfall - trise1)/(trise2 - trise1)
-                      end
-                    end
-                  end
-                  let trise1 = -1
-                  let tfall = -1
-                  let trise2 = -1
-                  meas tran trise1 when v(lo_n)=$&vlevel rise=1 td=$&tduty
-                  meas tran tfall when v(lo_n)=$&vlevel fall=1 td=$&trise1
-                  meas tran trise2 when v(lo_n)=$&vlevel rise=1 td=$&tfall
-                  let dutyn = -1
-                  if trise1 > 0
-                    if tfall > trise1
-                      if trise2 > tfall
-                        let dutyn = 100*(tfall - trise1)/(trise2 - trise1)
-                      end
-                    end
-                  end
-                  if dutyp < 0
-                    echo "vco bench: lo_p duty not measured"
-                    let failures[0] = failures + 1
-                  end
-                  if dutyn < 0
-                    echo "vco bench: lo_n duty not measured"
-                    let failures[0] = failures + 1
-                  end
-                  let dutyworst[0] = dutyp
-                  if abs(dutyn - 50) > abs(dutyp - 50)
-                    let dutyworst[0] = dutyn
-                  end
-
-                  let tend = tpower + tp
-                  let ivco_avg = 1
-                  let ilobuf_avg = 1
-                  meas tran ivco_avg avg i(vdd_vco) from=$&tpower to=$&tend
-                  meas tran ilobuf_avg avg i(vdd_lobuf) from=$&tpower to=$&tend
-                  if ivco_avg >= 0
-                    echo "vco bench: VCO supply current not measured"
-                    let failures[0] = failures + 1
-                  end
-                  if ilobuf_avg >= 0
-                    echo "vco bench: LO buffer supply current not measured"
-                    let failures[0] = failures + 1
-                  end
-                  let pvco[0] = -ivco_avg*vsup*1e3
-                  let plobuf[0] = -ilobuf_avg*vsup*1e3
-                end
-              end
-            end
-
-            setplot const
-            destroy all
-          end
+        if longrun = 1
+          tran $&tmax 6.2n 0 $&tmax
+        else
+          tran $&tmax 3n 0 $&tmax
         end
+        let vd = v(outp) - v(outn)
+
+        let tp = -1
+        meas tran tp trig vd val=0 td=$&tsettle rise=1 targ vd val=0 td=$&tsettle rise=11
+        if tp <= 0
+          echo "vco bench: no oscillation at band $&band vtune $&vt"
+          let failures[0] = failures + 1
+          let f = 0
+        else
+          let f = 10/tp/1e9
+          let tmax[0] = tp/10/52
+        end
+        let ftab[7*band + $j] = f
+        echo "$&band,$&vt,$&f" >> vco_tuning.csv
+
+        * supply power and LO duty at band 4, vdd/2, taken late, once the couplings have settled
+        if longrun = 1
+          let trise1 = -1
+          let tfall = -1
+          let trise2 = -1
+          meas tran trise1 when v(lo_p)=$&vlevel rise=1 td=$&tduty
+          meas tran tfall when v(lo_p)=$&vlevel fall=1 td=$&trise1
+          meas tran trise2 when v(lo_p)=$&vlevel rise=1 td=$&tfall
+          let dutyp = -1
+          if trise1 > 0
+            if tfall > trise1
+              if trise2 > tfall
+                let dutyp = 100*(tfall - trise1)/(trise2 - trise1)
+              end
+            end
+          end
+          let trise1 = -1
+          let tfall = -1
+          let trise2 = -1
+          meas tran trise1 when v(lo_n)=$&vlevel rise=1 td=$&tduty
+          meas tran tfall when v(lo_n)=$&vlevel fall=1 td=$&trise1
+          meas tran trise2 when v(lo_n)=$&vlevel rise=1 td=$&tfall
+          let dutyn = -1
+          if trise1 > 0
+            if tfall > trise1
+              if trise2 > tfall
+                let dutyn = 100*(tfall - trise1)/(trise2 - trise1)
+              end
+            end
+          end
+          if dutyp < 0
+            echo "vco bench: lo_p duty not measured"
+            let failures[0] = failures + 1
+          end
+          if dutyn < 0
+            echo "vco bench: lo_n duty not measured"
+            let failures[0] = failures + 1
+          end
+          let dutyworst[0] = dutyp
+          if abs(dutyn - 50) > abs(dutyp - 50)
+            let dutyworst[0] = dutyn
+          end
+
+          let tend = tpower + tp
+          let ivco_avg = 1
+          let ilobuf_avg = 1
+          meas tran ivco_avg avg i(vdd_vco) from=$&tpower to=$&tend
+          meas tran ilobuf_avg avg i(vdd_lobuf) from=$&tpower to=$&tend
+          if ivco_avg >= 0
+            echo "vco bench: VCO supply current not measured"
+            let failures[0] = failures + 1
+          end
+          if ilobuf_avg >= 0
+            echo "vco bench: LO buffer supply current not measured"
+            let failures[0] = failures + 1
+          end
+          let pvco[0] = -ivco_avg*vsup*1e3
+          let plobuf[0] = -ilobuf_avg*vsup*1e3
+        end
+
+        setplot const
+        destroy all
       end
     end
   end
@@ -347,6 +299,102 @@ foreach target 5.8 5.6
   end
 end
 
+* Port capacitance, small-signal at 60 MHz on the 5.8 GHz band, at 0.3 V, vdd/2 and vdd - 0.3 V.
+* Each point runs twice, with the 10 mV tone in opposite signs, and only the difference is used:
+* the varactor gate feeds settle over about 15 ns and their current is larger than the tone's.
+* The Fourier window starts and ends on rising zero crossings of outp - outn, so the port's
+* ripple at twice the oscillation frequency integrates out.
+let ftone = 60e6
+let ttone = 1/ftone
+let tstart = 3e-9
+let tport = tstart + ttone + 0.4e-9
+let dai = vector(3)*0
+let dbi = vector(3)*0
+let dav = vector(3)*0
+let dbv = vector(3)*0
+if band_5g8 >= 0
+  let pb2 = 0
+  let pb1 = 0
+  let pb0 = 0
+  let rest = band_5g8
+  if rest >= 4
+    let pb2 = vsup
+    let rest = rest - 4
+  end
+  if rest >= 2
+    let pb1 = vsup
+    let rest = rest - 2
+  end
+  if rest >= 1
+    let pb0 = vsup
+  end
+  let fport = ftab[7*band_5g8 + 3]*1e9
+  let tmax[0] = 1/fport/52
+  let halfcycle = 0.5/fport
+  alterparam rsource=1k
+  foreach k 0 1 2
+    let vt = vlow + (vhigh - vlow)*$k/2
+    foreach sgn 1 -1
+      let sign = $sgn
+      let amp = sign*10m
+      alterparam vtone=$&amp
+      reset
+      alter vband2 dc = $&pb2
+      alter vband1 dc = $&pb1
+      alter vband0 dc = $&pb0
+      alter vtune_dc dc = $&vt
+      tran $&tmax $&tport 0 $&tmax
+      let vd = v(outp) - v(outn)
+
+      let ta = -1
+      let tb = -1
+      meas tran ta when vd=0 rise=1 td=$&tstart
+      let tbnear = ta + ttone - halfcycle
+      meas tran tb when vd=0 rise=1 td=$&tbnear
+      if ta > 0
+        if tb > ta
+          let phase = 2*pi*ftone*time
+          let icos = i(vport)*cos(phase)
+          let isin = i(vport)*sin(phase)
+          let vcos = v(vtune_line)*cos(phase)
+          let vsin = v(vtune_line)*sin(phase)
+          let qic = 0
+          let qis = 0
+          let qvc = 0
+          let qvs = 0
+          meas tran qic integ icos from=$&ta to=$&tb
+          meas tran qis integ isin from=$&ta to=$&tb
+          meas tran qvc integ vcos from=$&ta to=$&tb
+          meas tran qvs integ vsin from=$&ta to=$&tb
+          let scale = 2*sign/(tb - ta)
+          let dai[$k] = dai[$k] + scale*qic
+          let dbi[$k] = dbi[$k] + scale*qis
+          let dav[$k] = dav[$k] + scale*qvc
+          let dbv[$k] = dbv[$k] + scale*qvs
+        end
+      end
+      if tb <= ta
+        echo "vco bench: port window not found at vtune $&vt"
+        let failures[0] = failures + 1
+      end
+
+      setplot const
+      destroy all
+    end
+
+    * admittance of the differences, a phasor being a - jb for a cos + b sin
+    let den = dav[$k]*dav[$k] + dbv[$k]*dbv[$k]
+    if den > 0
+      let cport[$k] = (dai[$k]*dbv[$k] - dbi[$k]*dav[$k])/den/(2*pi*ftone)*1e12
+      let gport[$k] = (dai[$k]*dav[$k] + dbi[$k]*dbv[$k])/den*1e6
+    end
+    if cport[$k] <= 0
+      echo "vco bench: port capacitance not positive at vtune $&vt"
+      let failures[0] = failures + 1
+    end
+  end
+end
+
 if failures = 0
   echo "f_low_ghz = $&flow"
   echo "f_high_ghz = $&fhigh"
@@ -360,9 +408,15 @@ if failures = 0
   let cport_lo = cport[0]
   let cport_mid = cport[1]
   let cport_hi = cport[2]
+  let gport_lo = gport[0]
+  let gport_mid = gport[1]
+  let gport_hi = gport[2]
   echo "cport_lo_pf = $&cport_lo"
   echo "cport_mid_pf = $&cport_mid"
   echo "cport_hi_pf = $&cport_hi"
+  echo "gport_lo_us = $&gport_lo"
+  echo "gport_mid_us = $&gport_mid"
+  echo "gport_hi_us = $&gport_hi"
   echo "vco_power_mw = $&pvco"
   echo "lobuf_power_mw = $&plobuf"
   echo "lobuf_duty_pct = $&dutyworst"
