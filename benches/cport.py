@@ -22,7 +22,9 @@ ICP_CODE = 24
 BAND_5G8 = 4
 START_S = 3e-9
 T_STEP_MAX = 3.4e-12
+# A cubic would already absorb part of a window that holds one period of the lowest tone.
 DRIFT_ORDER = 2
+MINIMUM_TONE_V = 1e-3
 
 DECK = """hushspur tuning-port admittance, band {band}, vtune {vtune:.3f} V, tones {sign}
 .include {header}
@@ -57,7 +59,7 @@ cwire_ipresc ipresc 0 100f
 cwire_ilobuf ilobuf 0 100f
 cwire_icp icp 0 100f
 
-* tuning line: bias, two tones, source impedance, then the ammeter at the port
+* tuning line: bias, tones, 1 kOhm for the filter's R3, then the ammeter at the port
 vline_dc tone0 0 {vtune:.5f}
 {tones}
 rsource tone{count} line {source_ohm:g}
@@ -162,8 +164,8 @@ def admittance(runs, frequencies, t0, t1):
         current.append(phasors(middle, i_mean, frequencies, t0, t1))
     dv = voltage[0] - voltage[1]
     di = current[0] - current[1]
-    if np.any(np.abs(dv) == 0):
-        raise CportError("no tone on the tuning line")
+    if np.any(np.abs(dv) < MINIMUM_TONE_V):
+        raise CportError(f"tones of {np.abs(dv) / 2} V on the tuning line, too small to measure")
     return di / dv
 
 
