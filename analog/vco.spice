@@ -4,9 +4,36 @@
 * tail mirror from 100 uA
 * 10 uA/um at L 0.5u, gm/ID 10 (sizing/sg13_lv_nmos_gmid.csv), L 4x minimum for flicker
 XMbias ibias ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* gate-line low-pass
+* The beta multiplier's noise, passed on 30 times by the mirror, set the close-in phase noise, so the
+* tail gate is fed through a 17 kHz low-pass (975 kOhm, 9.4 pF with the tail's own gate). The
+* resistor's thermal noise falls as 1/(C sqrt(R)) above the corner, hence the large R.
+Xrfilter ibias tail_gate vss rppd w=0.5u l=1920u b=0
+Xcfilter_a tail_gate vss cap_cmim w=50u l=50u
+Xcfilter_b tail_gate vss cap_cmim w=50u l=50u
+
+* fast settling at power-up
+* The filter's 9 us time constant would hold back start-up, so a switch shorts the resistor until
+* the timer node has discharged, 0.8 to 1.2 us after supply-on. By then the gate is within 0.2 mV
+* of the diode, and opening the switch moves it by under 0.5 mV. The switch passes 0.45 V and turns
+* off once its own gate falls below about 1 V, so two inverters drive it rather than the timer.
+* 0.6 mS on at ss -40 C, 16 ns with the filter
+XMsettle ibias settle tail_gate vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1 pF from vdd, so the timer node rises with the supply
+Xctimer vdd timer cap_cmim w=26u l=26u
+* 1/200 of the diode's W/L, about 0.9 uA
+XMtimer timer ibias vss vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long first stage, since its input ramps slowly
+XMtimer_inv_n timer_b timer vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMtimer_inv_p timer_b timer vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* logic load only
+XMsettle_inv_n settle timer_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsettle_inv_p settle timer_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * 30 diode units, 3 mA. The tail sits near 0.1 V in oscillation, so it holds 2.5 mA at tt and 2.8 mA
 * at ff_cold, and headroom alone sets 1.7 mA at ss_hot (vco bench).
-XMtail tail ibias vss vss sg13_lv_nmos w=300u l=0.5u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
+XMtail tail tail_gate vss vss sg13_lv_nmos w=300u l=0.5u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
 
 * cross-coupled pairs
 * gm/ID 9 at the 1.3 mA mean (sizing/sg13_lv_nmos_gmid.csv), start-up gain about 3 over the tank loss
