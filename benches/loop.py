@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""Closed loop at 5.8 GHz: oscillator fit, settling run and transistor run."""
+"""Closed loop at 5.8 GHz: oscillator fit, settling run, transistor run, and the model's step against it."""
 
 import argparse
+import concurrent.futures
+import multiprocessing
+import os
+import resource
+import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -10,8 +15,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from hushspur import measure, spice  # noqa: E402
+import model as model_bench  # noqa: E402
+from hushspur import measure, spice, step  # noqa: E402
 
 F_REF = 200e6
 N_DIV = 29
@@ -30,6 +37,7 @@ PRE_S = 9e-9
 PRE_REF_S = 1e-9
 FB_DRIVER_S = 115e-12
 FIRST_FB_AFTER_S = 5e-9
+PUMP_ON_S = 1.5e-9
 LF_C2_NODE = "c2top"
 
 SUPPLIES = """vdd vdd 0 {vdd}
@@ -268,9 +276,10 @@ class Bench:
         phase0 = N_DIV - first_fb * F_TARGET
         # the feedback driver's delay was measured at typical; the offsets below are taken at the PFD
         first_ref = first_fb + FB_DRIVER_S + LATE_S - ref_delay
+        cp_en_at = first_ref + PUMP_ON_S
         text = SETTLE_DECK.format(
             **self.common(), reference=reference(first_ref),
-            controls=controls(fit["band"], code, cp_en_at=first_ref + 1.5e-9),
+            controls=controls(fit["band"], code, cp_en_at=cp_en_at),
             wires=wires("settle"), cport=fit["cport"], f0=fit["f0"], k1=fit["k1"],
             k2=fit["k2"], vfit=fit["vfit"], ph0=phase0, n=N_DIV, vpre=fit["vlock"], ftarget=F_TARGET,
             c2=LF_C2_NODE, t_stop=first_ref + SETTLE_S, t_max=SETTLE_STEP_MAX,
@@ -280,12 +289,14 @@ class Bench:
         ref = measure.crossings(time, wave["ref"], self.vdd / 2, "rise")
         fb = measure.crossings(time, wave["fb"], self.vdd / 2, "rise")
         ref_kept, offsets = measure.edge_pairs(ref, fb)
+        if ref_kept.size == 0 or ref_kept[0] != ref[0]:
+            raise RuntimeError("the settling run's first reference edge has no feedback edge of its own")
         # oscillator edges where the behavioural phase passes whole cycles
         phase = F_TARGET * time + wave["phase_error"] + phase0
         cycles = np.arange(np.ceil(phase[0]), np.floor(phase[-1]))
         osc_edges = np.interp(cycles, phase, time)
         ppm = measure.freq_error_ppm(osc_edges, N_DIV, F_REF, window=(ref[-11], ref[-1]))
-        return dict(ref=ref_kept, offsets=offsets, ppm=ppm, vtune=wave["vtune"], time=time)
+        return dict(ref=ref_kept, offsets=offsets, ppm=ppm, vtune=wave["vtune"], time=time, cp_en_at=cp_en_at)
 
     # run 2: every block on transistors for ten reference cycles
     def core(self, name, title, fit, code, first_ref, cp_en_at, t_stop):
@@ -310,7 +321,7 @@ class Bench:
         first_ref = fb_edge + LATE_S - ref_delay
         t_stop = first_ref + (TRANSISTOR_CYCLES + 0.6) / F_REF
         wave = self.core("core", "ten reference cycles", fit, code, first_ref,
-                         first_ref + 1.5e-9, t_stop)
+                         first_ref + PUMP_ON_S, t_stop)
         time = wave["time"]
         ref = measure.crossings(time, wave["ref"], self.vdd / 2, "rise")
         fb = measure.crossings(time, wave["fb"], self.vdd / 2, "rise")
@@ -338,41 +349,200 @@ def trim_code(kv):
     return int(np.clip(round(ICP_CODE_TYPICAL * KV_TYPICAL / kv), 8, 63))
 
 
+class StepFits:
+    """The block fits that the model's step run reads, one after another on a worker process of their own."""
+
+    def __init__(self, env):
+        self.env = env
+        self.cpu = {}
+        # Fork the worker before any thread starts, so that it stays a plain child whose CPU time
+        # comes back to this process when the pool is shut down.
+        self.pool = concurrent.futures.ProcessPoolExecutor(
+            max_workers=1, mp_context=multiprocessing.get_context("fork"))
+        self.first = self.pool.submit(model_bench.worker, "pump_codes", env)
+
+    def call(self, name, method, *args):
+        result, self.cpu[name] = self.pool.submit(model_bench.worker, method, self.env, *args).result()
+        return result
+
+    def run(self, oscillator):
+        """Pump, filter and presets at once; the band's table, C_port and the divider once the band is known."""
+        parts = {}
+        parts["codes"], self.cpu["pump_codes"] = self.first.result()
+        parts["filter"] = self.call("filter", "filter_network")
+        parts["presets"] = self.call("presets", "presets")
+        levels = {"up": parts["codes"]["iup_window"][1], "dn": parts["codes"]["idn_window"][1]}
+        parts["pulses"] = self.call("pump_pulses", "pump_pulses", levels)
+        parts["gain"] = self.call("pump_gain", "pump_gain", parts["pulses"]["t_inv"])
+
+        band = oscillator.result()["band"]
+        table = self.call("oscillator", "oscillator", band, True)
+        grid = model_bench.table_grid(self.env.vdd)
+        _, vlock = model_bench.lock_point({band: table["table"]}, grid)
+        parts["port"] = self.call("port", "port", band, vlock)
+        # Fitter.divider always climbs its ladder for div_fmax, here only above this band
+        parts["divider"] = self.call("divider", "divider", float(table["table"].max()), table["swing"])
+        parts["osc"] = {"grid": grid, "tables": {other: table["table"] for other in range(model_bench.BANDS)}}
+        kv = float(np.interp(vlock, grid, np.gradient(table["table"], grid)))
+        return dict(parts=parts, band=band, vlock=vlock, kv=kv, grid=grid, table=table["table"])
+
+    def close(self):
+        self.pool.shutdown(cancel_futures=True)
+
+
+def step_parameters(env, command, fitted):
+    band = fitted["band"]
+    temp = float(os.environ.get("SIGNOFF_TEMP", spice.CORNERS.get(env.corner, (None, None, 27))[2]))
+    header = (f"# Generated by benches/loop.py from transistor fits at {env.corner} (command: {command}); "
+              "do not edit.\n"
+              f"# Only band {band} is fitted. The other bands repeat its table and div_fmax comes from a ladder "
+              f"above band {band} alone, which the step run never reads, since it holds band {band} and every "
+              "controller pin.\n")
+    return model_bench.parameter_file(env.corner, env.vdd, temp, header, fitted["parts"])
+
+
+def model_start(settle):
+    """The settling run's start at the PFD, in its own time base."""
+    first_ref = settle["ref"][0]
+    late = -settle["offsets"][0]
+    return dict(first_feedback=first_ref - late, late=late,
+                # cp_en reaches the pump through a bench driver, as the feedback does
+                pump_on=settle["cp_en_at"] + FB_DRIVER_S,
+                cycles=int(round((settle["ref"][-1] - first_ref) * F_REF)) + 1)
+
+
+def model_step(params, out, band, code, vtune, start):
+    """The model program's phase-step run: its cycles, and its own CPU time."""
+    if not model_bench.MODEL.is_file():
+        raise RuntimeError(f"no model program at {model_bench.MODEL}; build it with make -f model/Makefile model")
+    command = [str(model_bench.MODEL), str(params), "--step", "--band", str(band), "--code", str(code),
+               "--vtune", f"{vtune:.6f}", "--late", f"{start['late']:.6e}",
+               "--first-feedback", f"{start['first_feedback']:.6e}", "--pump-on", f"{start['pump_on']:.6e}",
+               "--cycles", str(start["cycles"]), "--out", str(out)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    out.with_suffix(".log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"the model's step run failed (exit {done.returncode}): {done.stderr.strip()[:300]}")
+    figures = spice.parse_figures(done.stdout)
+    if "cpu_s" not in figures:
+        raise RuntimeError("the model's step run printed no cpu_s")
+    return step.read_model_step(out), figures["cpu_s"]
+
+
+def model_comparison(env, command, fit, code, settle, fitted):
+    """The model's step runs against the settling run: figures in print order, and the model's CPU time."""
+    # The model starts at its own table's 5.8 GHz point, not at the settling run's preset. The table
+    # allows for the varactor gate feeds and the quadratic does not, so they place 5.8 GHz tens of
+    # millivolts apart, and the preset itself would hand the model a frequency step of some 20 MHz on
+    # top of its phase step. The comparison therefore rests on K_VCO at lock (kv_mhz_v against
+    # model_kv_mhz_v); model_error_at_preset_pct is the same run started at the preset.
+    params = env.workdir / "step_params.txt"
+    params.write_text(step_parameters(env, command, fitted))
+    start = model_start(settle)
+    offsets = settle["offsets"]
+    step_size = measure.step_ps(offsets) * 1e-12
+    compared = {}
+    model_cpu = 0.0
+    for label, vtune in (("lock", fitted["vlock"]), ("preset", fit["vlock"])):
+        run, seconds = model_step(params, env.workdir / f"model_step_{label}.csv", fit["band"], code, vtune, start)
+        model_cpu += seconds
+        largest, cycle = step.largest_difference(settle["ref"], offsets, run["reference_s"], run["offset_s"], F_REF)
+        compared[label] = (step.error_pct(largest, step_size), largest, cycle, run)
+    pct, largest, cycle, run = compared["lock"]
+    inside = run["reference_s"] <= settle["ref"][-1] + 0.5 / F_REF
+    preset_error = (np.interp(fit["vlock"], fitted["grid"], fitted["table"]) / F_TARGET - 1) * 1e6
+
+    parts = fitted["parts"]
+    codes, pulses, gain, network = parts["codes"], parts["pulses"], parts["gain"], parts["filter"]
+    figures = {
+        "model_vtune_v": f"{fitted['vlock']:.4f}",
+        "model_kv_mhz_v": f"{fitted['kv'] / 1e6:.1f}",
+        "model_freq_at_preset_ppm": f"{preset_error:.1f}",
+        "model_first_offset_ps": f"{run['offset_s'][0] / 1e-12:.2f}",
+        "model_locked_offset_ps": f"{np.mean(run['offset_s'][inside][-10:]) / 1e-12:.2f}",
+        "model_error_ps": f"{largest / 1e-12:.2f}",
+        "model_error_cycle": f"{cycle}",
+        "model_error_pct": f"{pct:.2f}",
+        "model_error_at_preset_pct": f"{compared['preset'][0]:.2f}",
+
+        # the model's fitted blocks
+        "model_cport_pf": f"{parts['port']['capacitance'][0] / 1e-12:.4f}",
+        "model_iup_ua": f"{codes['iup'][code] / 1e-6:.2f}",
+        "model_idn_ua": f"{codes['idn'][code] / 1e-6:.2f}",
+        "model_pump_gain": f"{gain['charge_slope'] / codes['iup'][model_bench.TRIM_CODE]:.4f}",
+        "model_balance_offset_ps": f"{gain['balance_offset'] / 1e-12:.2f}",
+        "model_t_pfd_ps": f"{pulses['t_pfd'] / 1e-12:.1f}",
+        "model_up_delay_ps": f"{pulses['up_delay'] / 1e-12:.1f}",
+        "model_dn_delay_ps": f"{pulses['dn_delay'] / 1e-12:.1f}",
+        "model_div_delay_ps": f"{parts['divider']['delay'] / 1e-12:.1f}",
+    }
+    for name, scale, unit in (("c1", 1e-12, "pf"), ("r2", 1e3, "kohm"), ("c2", 1e-12, "pf"), ("r3", 1e3, "kohm"),
+                              ("c3", 1e-12, "pf")):
+        figures[f"model_{name}_{unit}"] = f"{network[name] / scale:.4f}"
+    return figures, model_cpu
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     spice.add_arguments(parser)
     args = parser.parse_args()
-    bench = Bench(spice.environment(args))
+    command = "python3 benches/loop.py " + " ".join(sys.argv[1:])
+    env = spice.environment(args)
+    spice.prepare_run_dir(env.workdir)
+    bench = Bench(env)
+    fits = StepFits(env)
 
-    fit = bench.fit_oscillator(ICP_CODE_TYPICAL)
-    code = trim_code(fit["kv"])
+    # two lanes of one ngspice run at a time
+    oscillator = concurrent.futures.Future()
+    opened = concurrent.futures.Future()
+    results = {}
+    errors = []
+
+    def settling_lane():
+        fit = bench.fit_oscillator(ICP_CODE_TYPICAL)
+        code = trim_code(fit["kv"])
+        oscillator.set_result(dict(fit, code=code))
+        ref_delay, fb_edge = bench.reference_path(fit, code)
+        opened.set_result((ref_delay, fb_edge))
+        results["settle"] = bench.settle(fit, code, ref_delay)
+
+    def transistor_lane():
+        results["fitted"] = fits.run(oscillator)
+        fit = oscillator.result()
+        ref_delay, fb_edge = opened.result()
+        results["core"] = bench.transistors(fit, fit["code"], ref_delay, fb_edge)
+
+    def lane(name, work):
+        try:
+            work()
+        except Exception as error:  # reported below, and the bench fails
+            errors.append(f"{name}: {error}")
+            for future in (oscillator, opened):
+                try:
+                    future.set_exception(RuntimeError(f"the {name} lane failed"))
+                except concurrent.futures.InvalidStateError:
+                    pass
+
+    threads = [threading.Thread(target=lane, args=("settling", settling_lane)),
+               threading.Thread(target=lane, args=("transistor", transistor_lane))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    fits.close()
+    if errors:
+        sys.exit("loop bench failed: " + "; ".join(errors))
+
+    fit = oscillator.result()
+    code = fit["code"]
+    ref_delay, _ = opened.result()
     print(f"band = {fit['band']}")
     print(f"band_spacing_mhz = {fit['spacing'] / 1e6:.1f}")
     print(f"vlock_v = {fit['vlock']:.4f}")
     print(f"kv_mhz_v = {fit['kv'] / 1e6:.1f}")
     print(f"cport_pf = {fit['cport'] / 1e-12:.4f}")
     print(f"icp_code = {code}")
-
-    results = {}
-    errors = []
-
-    ref_delay, fb_edge = bench.reference_path(fit, code)
     print(f"ref_path_delay_ps = {ref_delay / 1e-12:.1f}")
-
-    def job(key, function, *extra):
-        try:
-            results[key] = function(fit, code, *extra)
-        except Exception as error:  # reported below, and the bench fails
-            errors.append(f"{key}: {error}")
-
-    threads = [threading.Thread(target=job, args=("settle", bench.settle, ref_delay)),
-               threading.Thread(target=job, args=("core", bench.transistors, ref_delay, fb_edge))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if errors:
-        sys.exit("loop bench failed: " + "; ".join(errors))
 
     # settling run: lock figures
     settle = results["settle"]
@@ -403,8 +573,26 @@ def main():
     print(f"tr_correction_right_sign = {int(right)}")
     print(f"tr_vs_settle_max_ps = {np.max(np.abs(core['offsets'][:matched] - offsets[:matched])) / 1e-12:.2f}")
     print(f"power_mw = {core['power'] * 1e3:.3f}")
+
+    # model's step against the settling run
+    try:
+        figures, model_cpu = model_comparison(env, command, fit, code, settle, results["fitted"])
+    except (RuntimeError, ValueError, OSError) as error:
+        sys.exit(f"loop bench failed: model comparison: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"note: model_error_pct compares the model's step run ({env.workdir / 'model_step_lock.csv'}) with the "
+          f"settling run {env.workdir / 'settle.spice'} (oscillator and divider behavioural and fitted at "
+          f"{env.corner}, every other block on transistors) over all {len(offsets)} of its cycles")
+
     for name, seconds in bench.cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
+    for name, seconds in fits.cpu.items():
+        print(f"cpu_step_{name}_s = {seconds:.1f}")
+    print(f"cpu_step_fits_s = {sum(fits.cpu.values()):.1f}")
+    print(f"cpu_step_model_s = {model_cpu:.2f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
 
 
 if __name__ == "__main__":
