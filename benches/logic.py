@@ -2,6 +2,7 @@
 """Controller logic: the Icarus reset test and the logic bench around the loop model."""
 
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -71,7 +72,8 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", type=Path, default=ROOT / "build" / "run" / "logic", help="run folder")
+    default_run = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic"
+    parser.add_argument("--run", type=Path, default=Path(default_run), help="run folder")
     parser.add_argument("--part", choices=("all", "reset", "bench"), default="all")
     parser.add_argument("--params", type=Path, nargs=3, metavar=PARAMETER_SETS,
                         default=[ROOT / "model" / "params" / f"{name}.txt" for name in PARAMETER_SETS],
