@@ -44,7 +44,7 @@ Xp a on_n b vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=
 
 * R2-C2 to the pump's node, R3 to the tuning line
 * No C1 or C3 plate is drawn. The pump's output and its wires (0.4 to 1.1 pF over the corners) serve
-* as C1 and the varactors (0.35 to 0.71 pF small-signal) as C3, and every 0.1 pF added to either
+* as C1 and the varactors (0.34 to 0.73 pF small-signal) as C3, and every 0.1 pF added to either
 * costs about 1 degree of phase margin (sizing/loop_filter.py).
 * R2 7 kOhm, 508 ohm/um at w 0.5u plus 140 ohm of heads; Icp 300 uA at the typical K_VCO after trim
 Xr2 in c2top vss rppd w=0.5u l=13.5u b=0
