@@ -208,3 +208,64 @@ phmon edges moved with the sampler's setup time
 phmon window centre off by 16 ps
   The centre replicates the pump's t_inv inverter and its load. When the
   pump's inverter changed, the replica load was re-trimmed from 2 to 1.25 µm.
+
+Loop model
+----------
+
+Matrix exponential took 95 % of the model's CPU
+  The first lock runs spent almost all their time in the matrix exponential
+  of the filter's state between events (a profile of the model program on the
+  hand-written test parameters). With the pump currents carried in amperes
+  beside voltages, the matrix norm was about 1,000, so each call needed twelve
+  squarings. The currents are now carried as the voltage rate they give on
+  C1 (volts a nanosecond) and the exponential is a Padé-13 form, which cut a
+  lock run on both channels from 0.62 to 0.23 CPU s.
+
+Tuning line driven through the rails when the loop closed
+  The model took the pump's level once, at turn-on, so the first pulse after
+  the trim, which can last a whole reference period, drove the tuning line to
+  −0.05 V and 1.1 V. Each current now falls to zero at its rail and is
+  sampled again every 20 ps outside the window that the pump bench measured.
+
+Noise estimate
+--------------
+
+Every figure here is an estimate from kick-measured sensitivities and
+``.noise`` at frozen bias points on the schematic, from hand runs of
+``benches/noise.py`` at typical, since ngspice has no periodic noise analysis.
+
+A kick across a zero crossing spoiled the sensitivity fit
+  The ISF read 2.35 rms instead of 0.55. A 2 ps kick that overlapped a zero
+  crossing had the crossing counted before the kick, and phases visited in
+  order made the fit ill-conditioned. Crossings inside a kick are now left
+  out and the phases are visited out of order.
+
+Solver timing noise swamped the reference buffer's edge sensitivity
+  Separate decks for the positive and negative kicks differed by 30 to 150 fs
+  from the solver's own time grid, against responses of a few hundred
+  femtoseconds. Both copies of the buffer now sit in one deck and share one
+  time grid, so the solver's error cancels.
+
+A short kick at the buffer output turned its edge back
+  A −4 fC, 1 ps kick gave one copy 34 crossings and the other 33. The kicks
+  are now 2 fC and 5 ps wide, and only the first crossing after each source
+  edge is used.
+
+Every frozen operating point needed gmin stepping
+  48 frozen points took 33 s. With ``noopiter`` and 16 points instead of 24
+  the result moved by under 0.01 dB.
+
+Kick responses over a few cycles missed the slow tail
+  A kick goes on moving the oscillator's phase for 10 ns or more through the
+  tail's common-mode current, which carries most of the flicker up-conversion.
+  The tail is now fitted with 20 cycles watched after the last kick, and a DC
+  current of 20 µA into both tank nodes moved the frequency by 1.11 MHz, as
+  the fitted kicks predict.
+
+Oscillator close-in noise 10 dB over its budget
+  The first estimate gave L(1 MHz) = −99.4 dBc/Hz against the plan's
+  −110 dBc/Hz for the oscillator. About 81 % of the slow common-mode current
+  at 100 kHz came from the bias block's beta multiplier through the 30:1
+  tail mirror. The tail mirror's gate is now fed through an rppd and
+  cap_cmim low-pass, shorted by a timed switch at power-up so that the
+  oscillator still starts inside the bias budget.
