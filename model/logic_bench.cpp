@@ -461,23 +461,29 @@ Outcome held_oscillator_flags(const Parameters& p, double ppm) {
                                              : format("%+.0f ppm held: no loss flag in 10 us", ppm)};
 }
 
+// The parameter set changes at once under a locked loop, standing in for a
+// slow drift that the loop would follow. So we hold the band and code through
+// the step with NO_RESTART where the band still holds the channel inside the
+// tuning window, and otherwise restart calibration as the loss of lock would.
 Outcome trim_then_temperature(const Parameters& trim_at, const Parameters& run_at, int channel_5g8) {
   const int modulus = modulus_of(channel_5g8);
   auto loop = from_reset(trim_at, channel_5g8);
   if (run_to_lock(*loop, lock_deadline) < 0) return {false, "no lock at the trim temperature"};
-  loop->apb_write(control_register, control_no_restart);
   const int band = loop->band(), code = loop->icp_code();
-  loop->swap_parameters(run_at);
   const LoopPoint point = lock_point(run_at, modulus, band, code);
-  const double width = LinearLoop(run_at, point).unity_gain_frequency();
+  const bool kept = point.inside && inside_window(run_at, point.vtune);
+  loop->apb_write(control_register, control_no_restart);
+  loop->swap_parameters(run_at);
+  if (!kept) restart_with(*loop, control_register, control_start);
+  loop->run_for(5e-6);
   const double locked_at = run_to_lock(*loop, loop->time() + relock_deadline);
   const bool held = locked_at > 0 && hold_lock(*loop, hold_time);
+  const double width = bandwidth(run_at, modulus, loop->band(), loop->icp_code());
   const double vtune = loop->vtune();
-  const bool pass = point.inside && held && inside_window(run_at, vtune) && width >= bandwidth_low &&
-                    width <= bandwidth_high;
-  return {pass, format("band %d code %d from %s, at %s: bandwidth %.2f MHz, vtune %.3f V, %s", band, code,
-                       trim_at.corner.c_str(), run_at.corner.c_str(), width * 1e-6, vtune,
-                       held ? "locked" : "not locked")};
+  const bool pass = held && inside_window(run_at, vtune) && width >= bandwidth_low && width <= bandwidth_high;
+  return {pass, format("band %d code %d at %s, at %s %s band %d code %d: bandwidth %.2f MHz, vtune %.3f V%s", band,
+                       code, trim_at.corner.c_str(), run_at.corner.c_str(), kept ? "kept" : "recalibrated to",
+                       loop->band(), loop->icp_code(), width * 1e-6, vtune, held ? "" : ", not locked")};
 }
 
 struct Check {
