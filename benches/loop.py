@@ -432,10 +432,10 @@ def model_step(params, out, band, code, vtune, start):
 def model_comparison(env, command, fit, code, settle, fitted):
     """The model's step runs against the settling run: figures in print order, and the model's CPU time."""
     # The model starts at its own table's 5.8 GHz point, not at the settling run's preset. The table
-    # allows for the varactor gate feeds and the quadratic does not, so they place 5.8 GHz tens of
-    # millivolts apart, and the preset itself would hand the model a frequency step of some 20 MHz on
-    # top of its phase step. The comparison therefore rests on K_VCO at lock (kv_mhz_v against
-    # model_kv_mhz_v); model_error_at_preset_pct is the same run started at the preset.
+    # allows for the varactor gate feeds and the quadratic does not, so the two put 5.8 GHz about 30 mV
+    # apart, and the preset would give the model a frequency step of several megahertz on top of its
+    # phase step (model_freq_at_preset_ppm). The comparison therefore rests on K_VCO at lock (kv_mhz_v
+    # against model_kv_mhz_v); model_error_at_preset_pct is the same run started at the preset.
     params = env.workdir / "step_params.txt"
     params.write_text(step_parameters(env, command, fitted))
     start = model_start(settle)
