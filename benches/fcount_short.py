@@ -102,7 +102,7 @@ def deck(env, cycles, frequency):
 
 
 def short_count(env, cycles=CYCLES, frequency=F_CLOCK, name="fcount_short"):
-    """Expected and read count of a short gate, and the run's analysis time.
+    """Expected and read count of a short gate, and ngspice's analysis time of the run.
 
     Raises spice.NgspiceError when the run fails and CountError when a bit is unreadable.
     """
@@ -118,7 +118,7 @@ def short_count(env, cycles=CYCLES, frequency=F_CLOCK, name="fcount_short"):
     if not seconds:
         raise CountError(f"{name}: ngspice printed no analysis time")
     return {"fcount_short_expected": cycles, "fcount_short_read": read,
-            "fcount_short_error": read - cycles, "fcount_short_cpu_s": float(seconds[0])}
+            "fcount_short_error": read - cycles, "fcount_short_analysis_s": float(seconds[0])}
 
 
 def main(argv=None):

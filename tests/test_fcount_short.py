@@ -100,7 +100,7 @@ def test_short_count_reads_the_log(monkeypatch, env):
     assert figures["fcount_short_expected"] == 100
     assert figures["fcount_short_read"] == 101
     assert figures["fcount_short_error"] == 1
-    assert figures["fcount_short_cpu_s"] == 41.5
+    assert figures["fcount_short_analysis_s"] == 41.5
 
 
 def test_short_count_missing_bit_fails(monkeypatch, env):
