@@ -188,13 +188,20 @@ fcount read 101 for 100 at typical
   The gate synchroniser's flip-flops had no clear and came up high at the
   operating point. clear now resets them.
 
-fcount reads 101 for 100 at ss_hot (open)
-  A short check of 100 cycles at 1.45 GHz at ss_hot read 101 (50 for 50 at
-  1.2 GHz). The likely cause, not yet confirmed on waveforms, is the
-  falling-edge flop of the gate synchroniser: with its clock-to-output delay
-  and the inverter after it, the enable can rise while the clock is high and
-  give bit 0 a partial first pulse. The fix in view is a single-phase latch
-  transparent while the clock is low.
+fcount read 101 for 100 at ss_hot
+  The falling-edge flop at the end of the gate synchroniser gave the second
+  stage half a clock period to settle. At ss_hot that stage falls slowly
+  (245 ps after the clock rises), so at gate close the flop missed its setup
+  and one extra whole pulse reached bit 0. The guess written here first, a
+  partial pulse at the opening edge, was wrong: the waveforms showed 101 whole
+  pulses, the extra one at the closing end. A latch open while the clock is
+  low now takes the flop's place, which gives a whole period (sync falls
+  180 ps before the next clock rise at ss_hot). A first latch of four stages
+  counted right but left only 90 ps, so the closing path was cut to two
+  stages. Hand runs of ``benches/fcount_short.py`` at ss_hot read 101 before
+  and 100 after; ``benches/fcount_long.spice`` read 5568 for 5568 at ff,
+  125 °C, 1.26 V and at ss_hot, twice 200 ns apart (schematic; 70 and 56 CPU
+  minutes).
 
 phmon flags never changed
   A plain RC low-pass filtered the 170 ps DN pulse away. The rppd now slows
