@@ -36,13 +36,20 @@ WINDOW_MARGIN_V = 0.3
 # others, whose tables are their neighbours' moved to that point
 TABLE_MARGIN_V = 0.25
 TABLE_POINTS = 15
-RAMP_LOW_V = 0.28
-RAMP_TOP_MARGIN_V = 0.12
-RAMP_S = 10.7e-9
+RAMP_LOW_V = 0.15
+RAMP_TOP_MARGIN_V = 0.1
+RAMP_S = 12e-9
 RAMPED_BANDS = (0, 4, 7)
 SHORT_RAMP_V = 0.1
-OSC_START_S = 3e-9
 OSC_STEP_S = 3.4e-12
+# Each ramp starts at its top, where the tank has the most gain, from a charge kick of about the
+# swing: a small start takes tens of nanoseconds to grow at ss_hot, and an .ic across the tank
+# leaves an inductor current that overshoots the swing and knocks the varactor feeds off bias.
+OSC_START_S = 3e-9
+KICK_C = 0.5e-12
+KICK_S = 100e-12
+SWING_SETTLED = 0.03
+SWING_DEAD_V = 0.05
 
 # tuning-port capacitance, small-signal while oscillating
 PORT_FREQUENCIES = (20e6, 60e6)
@@ -67,7 +74,7 @@ GAIN_STEP_S = 7e-12
 # Two pieces at 5.2 and 6.2 GHz give the latency, then a ladder of frequencies above the
 # oscillator's highest, in one run whose phase runs on from piece to piece.
 DIVIDER_PIECES = ((5.2e9, 45), (6.2e9, 58))
-DIVIDER_LADDER = ((1.05, 40), (1.2, 40), (1.35, 40))
+DIVIDER_LADDER = ((1.06, 40), (1.13, 40), (1.2, 40), (1.35, 40))
 DIVIDER_LATENCY_EDGES = 4
 DIVIDER_STEPS_PER_CYCLE = 20
 
@@ -117,9 +124,8 @@ cwire_outp outp 0 30f
 cwire_outn outn 0 30f
 cwire_pclk pclk 0 40f
 
-* A small start: a large .ic across the tank leaves an inductor current that overshoots the swing
-* and knocks the varactor gate feeds off their bias for tens of nanoseconds.
-.ic v(outp)={{vdd/2+2.5m}} v(outn)={{vdd/2-2.5m}} {presc_ic}
+ikick outn outp pwl(0 0 {kick_half:.3e} {kick_peak:.4e} {kick_width:.3e} 0)
+.ic {presc_ic}
 .control
 option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
 save {vectors}
@@ -365,7 +371,7 @@ class Fitter:
         path.write_text(text)
         return spice.run_ngspice(path, self.work, self.work / f"{name}.log", may_fail=may_fail)
 
-    # oscillator: f(vtune) of one band from a tuning ramp, whole or short
+    # oscillator: f(vtune) of one band from a falling tuning ramp, whole or short
     def oscillator(self, band, whole):
         if whole:
             low, high = RAMP_LOW_V, self.vdd - RAMP_TOP_MARGIN_V
@@ -379,8 +385,9 @@ class Fitter:
         vectors = ("v(outp) v(outn) v(tune) v(xvco.var_high_p) v(xvco.var_high_n) "
                    "v(xvco.var_low_p) v(xvco.var_low_n)")
         body = OSCILLATOR_DECK.format(
-            band_pins=pins, ramp=f"0 {low:.4f} {OSC_START_S:.4e} {low:.4f} {t_stop:.4e} {high:.4f}",
+            band_pins=pins, ramp=f"0 {high:.4f} {OSC_START_S:.4e} {high:.4f} {t_stop:.4e} {low:.4f}",
             bias=bias(code_nets(TRIM_CODE), ["icp"]), presc_ic=presc_ic(), vectors=vectors,
+            kick_half=KICK_S / 2, kick_peak=2 * KICK_C / KICK_S, kick_width=KICK_S,
             t_stop=t_stop, t_max=OSC_STEP_S, data=f"{name}.txt")
         self.deck(name, f"hushspur model fit, oscillator band {band} on a tuning ramp", body)
         wave = measure.read_wrdata(self.work / f"{name}.txt",
@@ -390,21 +397,32 @@ class Fitter:
         starts, periods, (tune, hp, hn, lp, ln) = fits.cycle_means(
             t, differential, wave["tune"], wave["hp"], wave["hn"], wave["lp"], wave["ln"])
 
+        def swing(begin, end):
+            window = (t >= begin) & (t <= end)
+            return float(0.5 * (differential[window].max() - differential[window].min()))
+
+        # the swing must have settled at the top before the ramp, and must last to its bottom
+        held = swing(OSC_START_S - 1e-9, OSC_START_S)
+        if abs(swing(OSC_START_S - 2e-9, OSC_START_S - 1e-9) / held - 1) > SWING_SETTLED:
+            raise BenchError(f"band {band}: the swing has not settled {OSC_START_S * 1e9:.0f} ns after the kick")
+        last = swing(t_stop - 0.5e-9, t_stop)
+        if last < SWING_DEAD_V:
+            raise BenchError(f"band {band}: the oscillator stops on the way down to {low:.2f} V "
+                             f"(swing {last * 1e3:.0f} mV)")
+
         # the gate feeds' bias is their operating point, before the tank swings
         high_shift = 0.5 * (hp + hn) - 0.5 * (wave["hp"][0] + wave["hn"][0])
         low_shift = 0.5 * (lp + ln) - 0.5 * (wave["lp"][0] + wave["ln"][0])
         effective = fits.effective_tuning(tune, high_shift, low_shift)
 
         inside = starts >= OSC_START_S
-        middle = self.vdd / 2
-        window = t >= OSC_START_S
-        result = {"band": band, "swing": float(0.5 * (differential[window].max() - differential[window].min()))}
+        result = {"band": band, "swing": held, "swing_bottom": last}
         if whole:
             result["table"], result["residual"] = fits.oscillator_table(
                 effective[inside], 1 / periods[inside], table_grid(self.vdd))
         else:
-            point, result["residual"] = fits.oscillator_table(effective[inside], 1 / periods[inside], [middle],
-                                                              degree=1)
+            point, result["residual"] = fits.oscillator_table(effective[inside], 1 / periods[inside],
+                                                              [self.vdd / 2], degree=1)
             result["point"] = float(point[0])
         return result
 
@@ -609,7 +627,7 @@ class Fitter:
         }
 
     # divider: latency, and the highest frequency of a ladder that it still counts
-    def divider(self, f_highest, amplitude):
+    def divider(self, f_highest, swing):
         pieces = list(DIVIDER_PIECES) + [(ratio * f_highest, cycles) for ratio, cycles in DIVIDER_LADDER]
         knots_t, knots_phase = [0.0], [0.0]
         for frequency, cycles in pieces:
@@ -618,7 +636,7 @@ class Fitter:
         body = DIVIDER_DECK.format(
             stdcells=spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice",
             phase=" ".join(f"{t:.6e} {cycles:g}" for t, cycles in zip(knots_t, knots_phase)),
-            amplitude=amplitude, bias=bias(code_nets(TRIM_CODE), ["icp", "ivco", "ilobuf"]), presc_ic=presc_ic(),
+            amplitude=swing / 2, bias=bias(code_nets(TRIM_CODE), ["icp", "ivco", "ilobuf"]), presc_ic=presc_ic(),
             t_stop=knots_t[-1], t_max=1 / (DIVIDER_STEPS_PER_CYCLE * pieces[-1][0]), data="divider.txt")
         self.deck("divider", f"hushspur model fit, divider at N = {MODULUS} over a frequency ladder", body)
         wave = measure.read_wrdata(self.work / "divider.txt", ["fb"], single_scale=True)
@@ -747,7 +765,8 @@ def fit_figures(parts):
         figures[f"vco_band{band}_high_ghz"] = np.interp(grid[-1] + TABLE_MARGIN_V - WINDOW_MARGIN_V, grid,
                                                         osc["tables"][band]) / 1e9
     figures["vco_fit_residual_max_mhz"] = max(osc["residual"].values()) / 1e6
-    figures["vco_swing_min_v"] = min(osc["swing"].values())
+    figures["vco_swing_top_min_v"] = min(osc["swing"].values())
+    figures["vco_swing_bottom_min_v"] = min(osc["swing_bottom"].values())
     figures["band_5g8"] = osc["band"]
     figures["vtune_5g8_v"] = osc["vlock"]
     figures["kv_5g8_mhz_v"] = osc["kv"] / 1e6
@@ -827,38 +846,39 @@ def run_fits(env, cpu, with_noise):
         for name in ("filter_network", "presets"):
             running[pool.submit(worker, name, env)] = name
 
-        while running:
-            done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
-            for job in done:
-                name = running.pop(job)
-                try:
+        try:
+            while running:
+                done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
+                for job in done:
+                    name = running.pop(job)
                     results[name], cpu[name] = job.result()
                     print(f"fit {name} done, {cpu[name]:.1f} CPU s", file=sys.stderr)
-                except Exception:
-                    for other in running:
-                        other.cancel()
-                    raise
-                if name == "pump_codes":
-                    codes = results[name]
-                    levels = {"up": codes["iup_window"][1], "dn": codes["idn_window"][1]}
-                    running[pool.submit(worker, "pump_pulses", env, levels)] = "pump_pulses"
-                elif name == "pump_pulses":
-                    pulses = results[name]
-                    running[pool.submit(worker, "pump_gain", env, pulses["t_inv"])] = "pump_gain"
-                elif name.startswith("osc_band") and all(f"osc_band{band}" in results for band in range(BANDS)):
-                    tables = oscillator_tables(results, table_grid(env.vdd), env.vdd)
-                    results["tables"] = tables
-                    results["lock"] = lock_point(tables, table_grid(env.vdd))
-                    f_highest = max(float(table.max()) for table in tables.values())
-                    swing = min(results[f"osc_band{band}"]["swing"] for band in range(BANDS))
-                    for later, extra in (("port", results["lock"]), ("divider", (f_highest, swing)),
-                                         ("fcount", (f_highest / 4,))):
-                        running[pool.submit(worker, later, env, *extra)] = later
-                if with_noise and "lock" in results and "pump_pulses" in results and "noise" not in started:
-                    started.add("noise")
-                    pulses = results["pump_pulses"]
-                    running[pool.submit(worker, "noise", env, pulses["t_pfd"], pulses["t_inv"],
-                                        *results["lock"])] = "noise"
+                    if name == "pump_codes":
+                        codes = results[name]
+                        levels = {"up": codes["iup_window"][1], "dn": codes["idn_window"][1]}
+                        running[pool.submit(worker, "pump_pulses", env, levels)] = "pump_pulses"
+                    elif name == "pump_pulses":
+                        pulses = results[name]
+                        running[pool.submit(worker, "pump_gain", env, pulses["t_inv"])] = "pump_gain"
+                    elif name.startswith("osc_band") and all(f"osc_band{band}" in results for band in range(BANDS)):
+                        tables = oscillator_tables(results, table_grid(env.vdd), env.vdd)
+                        results["tables"] = tables
+                        results["lock"] = lock_point(tables, table_grid(env.vdd))
+                        f_highest = max(float(table.max()) for table in tables.values())
+                        # the fastest band at the top of its ramp drives the divider's ladder
+                        swing = results["osc_band0"]["swing"]
+                        for later, extra in (("port", results["lock"]), ("divider", (f_highest, swing)),
+                                             ("fcount", (f_highest / 4,))):
+                            running[pool.submit(worker, later, env, *extra)] = later
+                    if with_noise and "lock" in results and "pump_pulses" in results and "noise" not in started:
+                        started.add("noise")
+                        pulses = results["pump_pulses"]
+                        running[pool.submit(worker, "noise", env, pulses["t_pfd"], pulses["t_inv"],
+                                            *results["lock"])] = "noise"
+        except Exception:
+            for job in running:
+                job.cancel()
+            raise
     return results
 
 
@@ -867,7 +887,11 @@ def main(argv=None):
     parser.add_argument("--params-only", action="store_true", help="write the parameter file and stop")
     parser.add_argument("--output", type=Path, help="parameter file to write (default: params.txt in the run folder)")
     args = parser.parse_args(argv)
-    command = "python3 benches/model.py " + " ".join(sys.argv[1:] if argv is None else argv)
+    # the run folder only says where ngspice works, so the recorded command leaves it out
+    words = list(sys.argv[1:] if argv is None else argv)
+    if "--run" in words:
+        del words[words.index("--run"):words.index("--run") + 2]
+    command = " ".join(["python3 benches/model.py"] + words)
 
     try:
         env = spice.environment(argparse.Namespace(corner=args.corner, run=args.run))
@@ -880,11 +904,9 @@ def main(argv=None):
             print("note: benches/noise.py is missing, so the parameter file has no noise keys", file=sys.stderr)
         results = run_fits(env, cpu, with_noise)
         grid = table_grid(env.vdd)
-        osc = {"grid": grid, "tables": {}, "residual": {}, "swing": {}}
-        for band in range(BANDS):
-            result = results[f"osc_band{band}"]
-            osc["tables"][band], osc["residual"][band], osc["swing"][band] = (
-                results["tables"][band], result["residual"], result["swing"])
+        osc = {"grid": grid, "tables": results["tables"]}
+        for key in ("residual", "swing", "swing_bottom"):
+            osc[key] = {band: results[f"osc_band{band}"][key] for band in range(BANDS)}
         osc["band"], osc["vlock"] = results["lock"]
         osc["kv"] = float(np.interp(osc["vlock"], grid, np.gradient(osc["tables"][osc["band"]], grid)))
         names = {"pump_codes": "codes", "filter_network": "filter", "presets": "presets", "pump_pulses": "pulses",

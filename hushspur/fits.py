@@ -261,7 +261,6 @@ def divider_timing(edges, knots_t, knots_phase, modulus, latency_edges, toleranc
     when = lambda cycles: np.interp(cycles, knots_phase, knots_t)  # noqa: E731
     used = edges[:latency_edges]
     frequencies = np.diff(knots_phase) / np.diff(knots_t)
-    period = 1 / frequencies.min()
 
     # every rising and falling input edge in the 2 ns before the first output edge
     top = math.floor(2 * phase(used[0])) / 2
@@ -272,11 +271,13 @@ def divider_timing(edges, knots_t, knots_phase, modulus, latency_edges, toleranc
         spreads.append(np.ptp(latency) if np.all(latency > 0) else np.inf)
     spreads = np.array(spreads)
     best = int(np.argmin(spreads))
-    if not np.isfinite(spreads[best]) or spreads[best] > 0.05 * period:
-        raise FitError(f"no input edge gives one latency for the first {latency_edges} output edges")
-    others = np.delete(spreads, best)
-    if others.size and np.min(others) < 3 * max(spreads[best], 1e-13):
-        raise FitError("two input edges fit the output edges equally well; the frequencies lie too close")
+    # a half-cycle shift of the input edge moves the spread by this much, and the true edge must
+    # stand clear of its neighbours (the latency itself moves a little with frequency)
+    rates = frequencies[np.clip(np.searchsorted(knots_t, used) - 1, 0, frequencies.size - 1)]
+    step = 0.5 * abs(1 / rates.min() - 1 / rates.max())
+    if not np.isfinite(spreads[best]) or spreads[best] > 0.4 * step:
+        raise FitError(f"no input edge gives one latency for the first {latency_edges} output edges "
+                       f"(best spread {spreads[best] * 1e12:.1f} ps against {step * 1e12:.1f} ps a half cycle)")
     first = float(candidates[best])
     latency = float(np.mean(used - when(first + modulus * np.arange(used.size))))
     cycles = np.diff(phase(edges - latency))

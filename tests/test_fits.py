@@ -196,6 +196,19 @@ def test_divider_timing_flags_a_miscount():
     assert cycles[4] == pytest.approx(30, abs=0.01)
 
 
+def test_divider_timing_allows_a_latency_that_moves_a_little_with_frequency():
+    knots_t, knots_phase = ladder([(5.2e9, 45), (6.2e9, 58), (7.0e9, 40)])
+    edges = feedback_edges(knots_t, knots_phase, 11.5, 0.54e-9, 5)
+    edges[2:] += 5e-12
+    latency, found, _, right = fits.divider_timing(edges, knots_t, knots_phase, 29, 4)
+    assert found == 11.5 and right.all()
+    assert latency == pytest.approx(0.5425e-9, abs=1e-13)
+    # half-way between two input edges, so neither can be told from the other
+    edges[2:] += 2.75e-12
+    with pytest.raises(fits.FitError):
+        fits.divider_timing(edges, knots_t, knots_phase, 29, 4)
+
+
 def test_divider_timing_needs_two_frequencies():
     knots_t, knots_phase = ladder([(6.0e9, 200)])
     edges = feedback_edges(knots_t, knots_phase, 12.0, 0.41e-9, 5)
