@@ -16,6 +16,7 @@ PARAMETER_SETS = ("tt", "ss_hot", "ff_cold")
 
 _RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$", re.MULTILINE)
 _BENCH_LINE = re.compile(r"^(failures|cases) = (\d+)$", re.MULTILINE)
+_CASE_LINE = re.compile(r"^(\S+)\s+(pass|miss)\b", re.MULTILINE)
 
 
 class BenchError(RuntimeError):
@@ -61,7 +62,15 @@ def logic_bench(folder, parameters):
     figures = dict(_BENCH_LINE.findall(output))
     if set(figures) != {"failures", "cases"}:
         raise BenchError("the logic bench did not print both failures and cases")
-    return int(figures["failures"]), int(figures["cases"])
+    return int(figures["failures"]), int(figures["cases"]), dict(_CASE_LINE.findall(output))
+
+
+def misses_among(verdicts, prefix):
+    """Cases whose names start with prefix and missed; no such case at all is an error."""
+    chosen = {name: verdict for name, verdict in verdicts.items() if name.startswith(prefix)}
+    if not chosen:
+        raise BenchError(f"no case of the logic bench starts with {prefix!r}")
+    return sorted(name for name, verdict in chosen.items() if verdict == "miss")
 
 
 def cpu_seconds():
@@ -75,27 +84,34 @@ def main():
     default_run = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic"
     parser.add_argument("--run", type=Path, default=Path(default_run), help="run folder")
     parser.add_argument("--part", choices=("all", "reset", "bench"), default="all")
+    parser.add_argument("--must-pass", metavar="PREFIX",
+                        help="exit 1 if a case whose name starts with PREFIX misses (a planted fault's own check)")
     parser.add_argument("--params", type=Path, nargs=3, metavar=PARAMETER_SETS,
                         default=[ROOT / "model" / "params" / f"{name}.txt" for name in PARAMETER_SETS],
                         help="parameter files of the three corners")
     arguments = parser.parse_args()
 
     unknown = None
+    missed = []
     try:
         if arguments.part in ("all", "reset"):
             unknown = reset_test(arguments.run / "reset")
             print(f"reset_unknown_outputs = {unknown}")
         if arguments.part in ("all", "bench"):
-            failures, cases = logic_bench(arguments.run / "bench", arguments.params)
+            failures, cases, verdicts = logic_bench(arguments.run / "bench", arguments.params)
             print(f"failures = {failures}")
             print(f"cases = {cases}")
+            if arguments.must_pass:
+                missed = misses_among(verdicts, arguments.must_pass)
+                for name in missed:
+                    print(f"miss: {name}")
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"cpu_s = {cpu_seconds():.1f}")
 
     # an unknown output after reset fails the run as well as the row
-    return 1 if unknown else 0
+    return 1 if unknown or missed else 0
 
 
 if __name__ == "__main__":
