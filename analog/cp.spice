@@ -14,72 +14,119 @@ Xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends cp_nor2
 
+.subckt cp_aoi21 a b c y vdd vss
+* not (a and b or c), hold gate of the UP cascode
+Xna y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpa top a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpb top b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpc y c top vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends cp_aoi21
+
 .subckt cp_nand2 a b y vdd vss
-* first gate of each switch path
-Xna y a mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xnb mid b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xpb y b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* first gate of each switch path, fanout 3 into the 16 um gate after it
+Xna y a mid vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xnb mid b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xpa y a vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xpb y b vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends cp_nand2
 
 .subckt cp_nand2_drive a b y vdd vss
-* drives the DN switch gate (59 um) or the t_inv inverter (48 um of gate)
-Xna y a mid vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-Xnb mid b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-Xpa y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-Xpb y b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* drives the DN switch with its kick capacitor, or the t_inv inverter, sized so that a 150 ps
+* reset pulse still reaches the switch gates at full swing
+Xna y a mid vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xnb mid b vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xpa y a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xpb y b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 .ends cp_nand2_drive
 
 .subckt cp_tinv a y vdd vss
-* the UP-path inverter whose delay is t_inv, fanout 1 into the 48 um UP switch
+* the UP-path inverter whose delay is t_inv, into the 48 um UP switch and its kick capacitor
 Xn y a vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 Xp y a vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 .ends cp_tinv
 
 .subckt cp up dn en up_test ibias out vdd vss
 
-* reference diode: ibias into a wide-swing diode, a replica of one eighth of N3
-* L 0.5u for the 0.3 V window, 5 um fingers throughout so the ratios are finger ratios of equal devices
-XN5c ibias vcn n5d vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* reference diode: ibias into a wide-swing diode, one eighth of the N3 branch
+* every N device here is a slice of its N3 branch twin, so the ratios are finger ratios
+XN5c ibias vcn n5d vss sg13_lv_nmos w=12u l=0.26u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XN5 n5d ibias n5s vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XN5sw n5s vdd vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XN5sw n5s vdd vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
-* cascode bias: P diode for vcp, N diode for vcn, both tuned on the pump DC sweep
-* (ratio flatness over 0.3 V to vdd - 0.3 V at codes 8, 24, 63)
-XNb1 vcp ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XPcb vcp vcp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XPcb2 vcn vcp vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNcb vcn vcn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascode bias: P diode for vcp, N diode for vcn, set on the pump DC sweep
+* (ratio over 0.3 V to vdd - 0.3 V at codes 8, 24 and 63)
+* Pcb at L 1u keeps the UP cascode saturated at vdd - 0.3 V up to code 63
+XNb1 vcp ibias nb1s vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XNb1sw nb1s vdd vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XPcb vcp vcp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XPcb2 vcn vcp vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* L 2u lifts vcn so that the N mirror keeps about 0.2 V across it
+XNcb vcn vcn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * up mirror branch: N3 is 8x N5 (Iup = 8 ibias), P3 the diode that P1 copies
-XN3sw n3s vdd vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* mirrors at L 0.5u for output resistance, cascodes short so their gates can be kicked
+XN3sw n3s vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XN3 n3d ibias n3s vss sg13_lv_nmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-XN3c vgp vcn n3d vss sg13_lv_nmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-XP3c vgp vcp p3d vdd sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
-XP3 p3d vgp p3s vdd sg13_lv_pmos w=160u l=0.26u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+XN3c vgp vcn n3d vss sg13_lv_nmos w=96u l=0.26u ng=32 as=19.14p ad=18.24p ps=114.8u pd=108.2u
+XP3c vgp vcp p3d vdd sg13_lv_pmos w=144u l=0.13u ng=48 as=28.26p ad=27.36p ps=168.8u pd=162.2u
+XP3 p3d vgp p3s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
 XP3sw p3s vss vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
 
-* UP source: P1 and P1c are copies of P3 and P3c
-* P3sw is the always-on replica of the 48 um switch, so its drop cancels in the mirror
+* UP source: P1, P1c and P1sw are copies of P3, P3c and P3sw
+* P3sw is the always-on replica of the UP switch, so its drop cancels in the mirror
 XP1sw p1s sw_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
-XP1 p1d vgp p1s vdd sg13_lv_pmos w=160u l=0.26u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-XP1c out vcp p1d vdd sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
+XP1 p1d vgp p1s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
+XP1c out g1p p1d vdd sg13_lv_pmos w=144u l=0.13u ng=48 as=28.26p ad=27.36p ps=168.8u pd=162.2u
 
-* DN source: N1/N3 = 1.484 sets Idn/Iup = 2 t_inv/t_PFD + 1 = 1.478 at tt, code 24, vdd/2 (pump bench)
-* N1sw, N1 and N1c are all 1.484x their N3 branch twins
-XN1sw n1s sw_n vss vss sg13_lv_nmos w=59.36u l=0.13u ng=12 as=12.76p ad=11.28p ps=74.41u pd=63.92u
-XN1 n1d ibias n1s vss sg13_lv_nmos w=237.44u l=0.5u ng=47 as=45.87p ad=45.87p ps=260.7u pd=260.7u
-XN1c out vcn n1d vss sg13_lv_nmos w=237.44u l=0.5u ng=47 as=45.87p ad=45.87p ps=260.7u pd=260.7u
+* DN source: N1/N3 = 1.428 sets Idn/Iup = 2 t_inv/t_PFD + 1 = 1.420 at tt, code 24, vdd/2 (pump bench)
+* N1sw, N1 and N1c are all 1.428x their N3 branch twins
+XN1sw n1s sw_n vss vss sg13_lv_nmos w=28.56u l=0.13u ng=6 as=6.854p ad=5.426p ps=40.96u pd=30.84u
+XN1 n1d ibias n1s vss sg13_lv_nmos w=228.5u l=0.5u ng=45 as=44.18p ad=44.18p ps=251u pd=251u
+XN1c out g1n n1d vss sg13_lv_nmos w=137.1u l=0.26u ng=45 as=26.51p ad=26.51p ps=157.5u pd=157.5u
+
+* kicked cascode gates
+* With the source switch alone, p1d and n1d had to be recharged by the source's own current at
+* every turn-on (390 to 610 ps to half current) and drained into out after turn-off, so the pulse
+* charge grew faster than its width. Each cascode gate therefore follows its switch gate through a
+* capacitor: it is held at vcp or vcn while the source is on and kicked about 0.7 V past cut-off
+* when it turns off. The internal node then stays near its on level, and the current settles within
+* 30 to 70 ps of the switch edge (pump bench). The capacitor gives back at the next edge what it
+* took, so the bias lines see only the difference.
+* kick: 0.7 V at the gate against 220 fF of P1c and 200 fF of N1c
+Xkick_p sw_p g1p cap_cmim w=12.11u l=12.11u
+Xkick_n sw_n g1n cap_cmim w=11.55u l=11.55u
+* hold switches close after the kick and open before it, so no charge passes to the bias line
+XSp g1p hold_p vcp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSn g1n hold_n vcn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vcn is 0.6 V, too high for the nmos alone to pass quickly
+XSnp g1n hold_n_b vcn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Weak keepers define the gates at DC and while the pump is tristated. They are off while the
+* hold switches conduct, since at code 8 vcn carries only 1.2 uA.
+XKp g1p hold_p vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKn g1n hold_n_b vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xholdp up_gate_n up_test_n sw_p hold_p vdd vss cp_aoi21
+xswnb sw_n sw_n_b vdd vss cp_inv
+xholdn dn_gate_n sw_n_b hold_n vdd vss cp_nor2
+xholdnb hold_n hold_n_b vdd vss cp_inv
+
+* bias line bypass
+* Small caps take the kicks' steps. ibias gets none, since its 2 pF of mirror gate already makes it
+* the slowest line to settle.
+Xbypass_vgp vgp vdd cap_cmim w=36.51u l=36.51u
+Xbypass_vcn vcn vss cap_cmim w=25.82u l=25.82u
+Xbypass_vcp vcp vdd cap_cmim w=25.82u l=25.82u
 
 * static controls
-* en low holds both sources off; up_test high turns the UP source on alone and the DN source off
+* en low holds both sources off, and up_test high turns the UP source on alone and the DN source off
 xen en en_n vdd vss cp_inv
 xtest up_test up_test_n vdd vss cp_inv
 xdnen en_n up_test dn_enable vdd vss cp_nor2
 
 * switch paths
-* Both paths are two NAND2 of the same size into about the same load, so the UP path is the DN
-* path plus the t_inv inverter alone (t_inv 39 ps, DN path 141 ps, UP path 175 ps at tt).
+* Both paths are the same two NAND2 into about the same load, so the UP path is the DN path plus
+* the t_inv inverter alone.
 xup1 up en up_gate_n vdd vss cp_nand2
 xup2 up_gate_n up_test_n up_on vdd vss cp_nand2_drive
 xtinv up_on sw_p vdd vss cp_tinv
@@ -91,6 +138,7 @@ cwire_sw_p sw_p vss 20f
 cwire_sw_n sw_n vss 20f
 cwire_up_on up_on vss 10f
 cwire_vgp vgp vss 20f
+cwire_g1p g1p vss 10f
+cwire_g1n g1n vss 10f
 cwire_out out vss 20f
 .ends cp
-

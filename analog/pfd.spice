@@ -21,11 +21,11 @@ Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_nand2
 
 .subckt pfd_nand2_q a b y vdd vss
-* output gate, 2x for the q fanout of 3, which sets the clock-to-q and clear-to-q edges
-Xna y a mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xnb mid b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xpb y b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* output gate, 4x for the q fanout of 3 and a sharp clock-to-q edge into the reset buffers
+Xna y a mid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xnb mid b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xpa y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xpb y b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 .ends pfd_nand2_q
 
 .subckt pfd_nand3 a b c y vdd vss
@@ -39,22 +39,30 @@ Xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_nand3
 
 .subckt pfd_nand3_clear a b c y vdd vss
-* as pfd_nand3 with a 2x pull-up on the clear input, which sets the reset edge
+* as pfd_nand3 with a 4x pull-up on the clear input, which sets the reset edge
 Xna y a mid1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xnb mid1 b mid2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xnc mid2 c vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xpc y c vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpc y c vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 .ends pfd_nand3_clear
 
 .subckt pfd_nand2_reset a b y vdd vss
-* 4x pull-down into the six clear inputs and 10 fF of route
-Xna y a mid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xnb mid b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* 3.5 um pull-down into the six clear inputs and 10 fF of route, which holds t_PFD at 150 ps at ff_cold
+Xna y a mid vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+Xnb mid b vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
 Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_nand2_reset
+
+.subckt pfd_reset_buffer a y vdd vss
+* two inverters at fanout 2 restore q's edge, so the reset NAND never sees both inputs mid-swing
+Xn1 mid a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xp1 mid a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xn2 y mid vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xp2 y mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+.ends pfd_reset_buffer
 
 * rising-edge flip-flop, D tied high, active-low clear
 .subckt pfd_dff clk clear_n q vdd vss
@@ -73,10 +81,14 @@ xref ref clear_n qup vdd vss pfd_dff
 xfb fb clear_n qdn vdd vss pfd_dff
 
 * reset
-* No extra delay chain: the NAND and the clear path through each flip-flop already give
-* t_PFD 165 ps at tt with the pump as load, and gate delay grows 1.45x at ss_hot, so any
-* added stage pushes t_PFD past 250 ps there.
-xreset qup qdn clear_n vdd vss pfd_nand2_reset
+* The reset width is gate delay alone, so it tracks t_inv over the corners. That spread is 1.8 to 1
+* from ss_hot to ff_cold, wider than 250 to 150 ps, so we hold 150 ps at ff_cold and ss_hot runs
+* near 275 ps. The buffers keep the later q's delay to reset constant once the edges are 20 ps
+* apart. A NAND driven straight from q shortened the later pulse by about 0.3 ps for each ps of
+* lead near lock, which read as pump gain.
+xresetbufup qup qup_sharp vdd vss pfd_reset_buffer
+xresetbufdn qdn qdn_sharp vdd vss pfd_reset_buffer
+xreset qup_sharp qdn_sharp clear_n vdd vss pfd_nand2_reset
 
 * output buffers
 xupbuf1 qup up_b vdd vss pfd_inv
@@ -88,4 +100,6 @@ xdnbuf2 dn_b dn vdd vss pfd_driver
 cwire_clear_n clear_n vss 10f
 cwire_qup qup vss 4f
 cwire_qdn qdn vss 4f
+cwire_qup_sharp qup_sharp vss 4f
+cwire_qdn_sharp qdn_sharp vss 4f
 .ends pfd

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Ratioed charge pump: delays, currents, ratio, lock-point ripple and reference spur."""
+"""Pump bench: the PFD and the ratioed charge pump near lock, with the reference spur."""
 
 import argparse
+import concurrent.futures
 import math
 import re
 import resource
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -17,58 +20,66 @@ from hushspur import measure, spice  # noqa: E402
 
 F_REF = 200e6
 T_REF = 1 / F_REF
-F_TARGET = 29 * F_REF
-CODES = (8, 24, 63)
-TRIM_CODE = 24
-BAND = (1, 0, 0)
-KV_DEFAULT_HZ_V = 300e6
-C_PORT = 0.35e-12
-KV_STEP_V = 0.05
+N_DIV = 29
+F_TARGET = N_DIV * F_REF
+
+NOMINAL_CODE = 24
+LOWEST_CODE = 8
+HIGHEST_CODE = 63
+TEST_CODE = 3
+KV_TYPICAL = 300e6
 WINDOW_MARGIN_V = 0.3
+NOMINAL_BAND = 4
 
 # timing of the transient decks
 T_START = 2e-9
-SEARCH_PERIODS = 10
-SEARCH_AVERAGE = 5
-RIPPLE_PERIODS = 18
-RIPPLE_WINDOW = 8
-SEARCH_STEPS = 2
-CHARGE_TOLERANCE = 1e-15
-T_STEP = 4e-12
-T_STEP_LOOP = 8e-12
-T_STEP_VCO = 3.4e-12
-VCO_RUN = 12e-9
-VCO_WINDOW = (6e-9, 12e-9)
+EDGE = 50e-12
+STEP_PULSE = 10e-12
+STEP_LOOP = 50e-12
+STEP_VCO = 3.4e-12
+PULSE_LEAD = 1.5e-9
+PULSE_CYCLES = 2
+VCO_RUN = 4e-9
+VCO_SETTLE = 2e-9
+VCO_POINT_STEP = 0.1
+GAIN_SPAN = 20e-12
+SETTLE_CYCLES = 4
+RIPPLE_CYCLES = 3
+GAIN_CYCLES = 2
+SEARCH_CYCLES = 2
+SEARCH_RUNS = 3
+
+WORKERS = 2
 
 PREAMBLE = """{title}
 .include {header}
 .include {netlist}
 .include {root}/benches/driver.spice
-.options method=trap reltol=1e-4 abstol=1e-13
+{extra}.options method=trap reltol=1e-4 abstol=1e-13
 
-vdd vdd 0 {{vdd}}
-vbench vddb 0 {{vdd}}
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
 """
 
-BIAS = """* bias block at a fixed pump code, with its other tails sunk by diodes
-{code_sources}
-xbias icp_code5 icp_code4 icp_code3 icp_code2 icp_code1 icp_code0 icp ivco ipresc ilobuf vdd 0 bias
-vicp icp icp_cp 0
-xsink_presc ipresc ipresc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xsink_lobuf ilobuf ilobuf 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-cwire_icp icp_cp 0 100f
-"""
+# a tail of the bias block that this bench does not power, sunk by a diode
+SINK = "xsink_{name}{tag} {name}{tag} {name}{tag} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n"
 
-SINK_VCO = "xsink_vco ivco ivco 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n"
-
-FALLBACK_BIAS = """* bench current mirror in place of the bias block
-iref vdd iref_d {{code}}*1.5625u
-xmref iref_d iref_d 0 0 sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmp1 pm_d iref_d 0 0 sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmp2 pm_d pm_d vddb vddb sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmp3 icp_cp pm_d vddb vddb sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-vicp icp icp_cp 0
-cwire_icp icp_cp 0 100f
+# prescaler and LO buffer as the oscillator's next stages, with the mixer's LO ports
+OSCILLATOR = """xvco vt band2 band1 band0 ivco outp outn vdd 0 vco
+xlobuf outp outn lo_p lo_n ilobuf vdd 0 lobuf
+xpresc outp outn mc ipresc pclk vdd 0 presc
+* the counters' clock input stands in as its gate load, since they do not load the tank
+cload_counters pclk 0 15f
+xdmc 0 mc vddb 0 bench_driver
+xmixp lo_p 0 mixer_load
+xmixn lo_n 0 mixer_load
+cwire_outp outp 0 30f
+cwire_outn outn 0 30f
+cwire_pclk pclk 0 40f
+cwire_mc mc 0 20f
+cwire_ivco ivco 0 100f
+cwire_ipresc ipresc 0 100f
+cwire_ilobuf ilobuf 0 100f
 """
 
 
@@ -76,18 +87,90 @@ class BenchError(RuntimeError):
     """A run that gives no figure."""
 
 
-def code_sources(code):
-    bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
-    return "\n".join(f"vcode{5 - index} icp_code{5 - index} 0 {'{vdd}' if value else 0}"
-                     for index, value in enumerate(bits))
+# measurement helpers
+
+def first_order_fit(t, current, level, gate_on, gate_off):
+    """Rise and fall of a current pulse as first-order steps.
+
+    The switch gate turns on at gate_on and off at gate_off. Returns the 10, 50 and
+    90 % crossings of the rise, the 90 and 10 % crossings of the fall, and time
+    constants from the 10 to 90 % spans; a step that never reaches 90 % of level
+    before gate_off fails, since its time constant would be a guess.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (level > 0 and math.isfinite(level)):
+        raise ValueError(f"level must be positive, not {level!r}")
+    if not gate_off > gate_on:
+        raise ValueError("the gate must turn off after it turns on")
+
+    def first(fraction, edge, after, before=math.inf):
+        times = measure.crossings(t, current, fraction * level, edge)
+        times = times[(times > after) & (times < before)]
+        if times.size == 0:
+            raise ValueError(f"the current never {edge}s through {fraction:.0%} of {level:.4g} A")
+        return float(times[0])
+
+    rise = {fraction: first(fraction, "rise", gate_on, gate_off) for fraction in (0.1, 0.5, 0.9)}
+    # the fall is taken around the last drop below 10 %, since switching spikes cross 90 % more than once
+    fall10 = first(0.1, "fall", rise[0.9])
+    drops = measure.crossings(t, current, 0.9 * level, "fall")
+    drops = drops[(drops > rise[0.9]) & (drops < fall10)]
+    if drops.size == 0:
+        raise ValueError(f"the current never falls through 90% of {level:.4g} A")
+    fall90 = float(drops[-1])
+    tau_on = (rise[0.9] - rise[0.1]) / math.log(9)
+    tau_off = (fall10 - fall90) / math.log(9)
+    return {
+        "t10": rise[0.1], "t50": rise[0.5], "t90": rise[0.9],
+        "fall90": fall90, "fall10": fall10,
+        "tau_on": tau_on, "tau_off": tau_off,
+        "start": rise[0.1] - tau_on * math.log(10 / 9),
+        "stop": fall90 - tau_off * math.log(10 / 9),
+    }
+
+
+def lock_line(offsets, charges):
+    """Straight line through (offset, net charge a cycle): the offset of zero charge and the slope."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.size != charges.size:
+        raise ValueError("need at least two offsets, each with its charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("offsets or charges hold NaN")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise ValueError(f"net charge does not rise with the feedback delay (slope {slope:g} C/s)")
+    return -intercept / slope, slope
+
+
+def incremental_gain(charge_early, charge_late, span, iup):
+    """Slope of net charge a cycle against feedback delay over span, as a share of Iup."""
+    if not (span > 0 and iup > 0):
+        raise ValueError("span and Iup must be positive")
+    return (charge_late - charge_early) / span / iup
+
+
+def trim_code(kv):
+    """Code that holds Icp*K_VCO at its typical value, as the loop-gain trim does."""
+    if not kv > 0:
+        raise ValueError(f"K_VCO must be positive, not {kv!r}")
+    return int(np.clip(round(NOMINAL_CODE * KV_TYPICAL / kv), LOWEST_CODE, HIGHEST_CODE))
 
 
 def measures(log):
-    """Every 'name = number' that a .meas line printed, with any trig, targ or window words after it."""
+    """Every 'name = number' that a .meas or echo line printed."""
     found = {}
     for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", log):
         found[name.lower()] = float(value)
     return found
+
+
+def needed(values, names, what):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{what}: measure {', '.join(missing)} missing")
+    return [values[name] for name in names]
 
 
 def header_vdd(header):
@@ -99,404 +182,649 @@ def header_vdd(header):
 
 def cells_present(netlist):
     text = Path(netlist).read_text().lower()
-    return {name for name in re.findall(r"(?m)^\.subckt\s+(\S+)", text)}
+    return set(re.findall(r"(?m)^\.subckt\s+(\S+)", text))
 
 
-def lf_drawn_r2(root=ROOT):
-    text = Path(root, "analog", "lf.spice").read_text()
-    match = re.search(r"(?im)^(xr2\s+\S+\s+\S+\s+\S+\s+rppd\s+.*)$", text)
-    if not match:
-        raise BenchError("analog/lf.spice has no Xr2 rppd line")
-    return match[1].split(None, 4)[4]
+def bits(code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"pump code {code} is outside 0 to 63")
+    return [(code >> bit) & 1 for bit in range(6)]
 
 
 class Bench:
-    def __init__(self, env):
+    def __init__(self, env, workers=WORKERS):
         self.env = env
-        self.work = env.workdir
+        self.work = Path(env.workdir)
         self.vdd = header_vdd(env.header)
         cells = cells_present(env.netlist)
-        missing = {"pfd", "cp", "lf"} - cells
+        missing = {"refbuf", "pfd", "cp", "lf", "bias", "vco"} - cells
         if missing:
             raise BenchError(f"netlist lacks {', '.join(sorted(missing))}")
-        self.have_bias = "bias" in cells
-        self.have_vco = "vco" in cells
-        self.have_refbuf = "refbuf" in cells
-        self.figures = {}
+        # The prescaler and LO buffer load the oscillator; a netlist without them gets the repository's.
+        self.next_stages = ""
         self.notes = []
+        absent = [name for name in ("presc", "lobuf") if name not in cells]
+        if absent:
+            self.next_stages = "".join(f".include {ROOT}/analog/{name}.spice\n" for name in absent)
+            self.notes.append(f"oscillator_load: {' and '.join(absent)} taken from analog/, not from the bench's netlist")
+        self.workers = workers
+        self.slots = threading.Semaphore(workers)
+        self.lock = threading.Lock()
+        self.deck_seconds = {}
 
-    def deck(self, name, title, body, may_fail=()):
-        text = PREAMBLE.format(title=title, header=self.env.header, netlist=self.env.netlist, root=ROOT) + body
+    # decks
+
+    def deck(self, name, title, body, extra="", may_fail=()):
+        text = PREAMBLE.format(title=title, header=self.env.header, netlist=self.env.netlist, root=ROOT,
+                               extra=extra, vdd=self.vdd) + body
         path = self.work / f"{name}.spice"
-        path.write_text(text + "\n.end\n")
-        return spice.run_ngspice(path, self.work, self.work / f"{name}.log", may_fail=may_fail)
+        path.write_text(text.rstrip() + "\n.end\n")
+        with self.slots:
+            log = spice.run_ngspice(path, self.work, self.work / f"{name}.log", may_fail=may_fail)
+        with self.lock:
+            self.deck_seconds[name] = analysis_seconds(log)
+        return log
 
-    def bias(self, code, vco=False):
-        """The pump's bias at a code; the oscillator's tail is sunk by a diode unless it runs."""
-        sink = "" if vco else SINK_VCO
-        if self.have_bias:
-            return BIAS.format(code_sources=code_sources(code)) + sink
-        return FALLBACK_BIAS.format(code=code) + ("iivco vddb ivco 100u\n" if vco else "")
+    def parallel(self, *jobs):
+        """Run (function, arguments...) jobs side by side; no more decks run at once than the bench has workers."""
+        with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+            futures = [pool.submit(job[0], *job[1:]) for job in jobs]
+            return [future.result() for future in futures]
 
-    # pump currents at the window's ends and middle
-    def currents(self):
-        vdd = self.vdd
-        points = (WINDOW_MARGIN_V, vdd / 2, vdd - WINDOW_MARGIN_V)
-        results = {}
-        for code in CODES:
-            body = self.bias(code) + f"""
-xdup upsrc up vddb 0 bench_driver
-xddn dnsrc dn vddb 0 bench_driver
+    def bias(self, tag="", code=NOMINAL_CODE, alterable=False, sinks=True):
+        """Bias block with its code on bench drivers, the tails that nothing here powers sunk by diodes."""
+        lines = []
+        for bit, level in enumerate(bits(code)):
+            if alterable:
+                lines.append(f"vcode{tag}{bit} code_in{tag}{bit} 0 {self.vdd * level}")
+                lines.append(f"xdcode{tag}{bit} code_in{tag}{bit} icp_code{tag}{bit} vddb 0 bench_driver")
+            else:
+                lines.append(f"xdcode{tag}{bit} {'vddb' if level else '0'} icp_code{tag}{bit} vddb 0 bench_driver")
+        codes = " ".join(f"icp_code{tag}{bit}" for bit in range(5, -1, -1))
+        lines.append(f"xbias{tag} {codes} icp{tag} ivco{tag} ipresc{tag} ilobuf{tag} vdd 0 bias")
+        lines.append(f"cwire_icp{tag} icp{tag} 0 100f")
+        text = "\n".join(lines) + "\n"
+        if sinks:
+            text += "".join(SINK.format(name=name, tag=tag) for name in ("ivco", "ipresc", "ilobuf"))
+        return text
+
+    def logic(self, **levels):
+        """Static logic inputs, each from a bench driver."""
+        return "".join(f"xd{name} {'vddb' if level else '0'} {name} vddb 0 bench_driver\n"
+                       for name, level in levels.items())
+
+    def band_inputs(self, band):
+        return self.logic(**{f"band{bit}": (band >> bit) & 1 for bit in range(3)})
+
+    def reference(self, tag, first_edge):
+        """Reference from the pad through its buffer, as the core receives it."""
+        half = T_REF / 2 - EDGE
+        return f"""vrefsrc{tag} refsrc{tag} 0 pulse(0 {self.vdd} {first_edge:.6e} {EDGE} {EDGE} {half:.6e} {T_REF:.6e})
+xdref{tag} refsrc{tag} refdrv{tag} vddb 0 bench_driver
+cwire_refin{tag} refdrv{tag} 0 100f
+rrefpad{tag} refdrv{tag} ref_in{tag} 50
+xrefbuf{tag} ref_in{tag} ref{tag} vdd 0 refbuf
+cwire_ref{tag} ref{tag} 0 60f
+"""
+
+    def feedback(self, tag, first_edge):
+        half = T_REF / 2 - EDGE
+        return f"""vfbsrc{tag} fbsrc{tag} 0 pulse(0 {self.vdd} {first_edge:.6e} {EDGE} {EDGE} {half:.6e} {T_REF:.6e})
+xdfb{tag} fbsrc{tag} fb{tag} vddb 0 bench_driver
+cwire_fb{tag} fb{tag} 0 60f
+"""
+
+    def feedback_steps(self, delays):
+        """Feedback edges whose delay behind the reference source changes from cycle to cycle."""
+        points = [(0.0, 0.0)]
+        for cycle, delay in enumerate(delays):
+            rise = T_START + cycle * T_REF + delay
+            fall = rise + T_REF / 2 - EDGE
+            points += [(rise, 0.0), (rise + EDGE, self.vdd), (fall, self.vdd), (fall + EDGE, 0.0)]
+        text = " ".join(f"{when:.6e} {level:.4g}" for when, level in points)
+        return f"vfbsrc fbsrc 0 pwl({text})\nxdfb fbsrc fb vddb 0 bench_driver\ncwire_fb fb 0 60f\n"
+
+    # DC currents
+
+    def dc_currents(self, codes, every_code=False):
+        """Iup and Idn at 0.3 V, vdd/2 and vdd - 0.3 V at each code, the leakage at vdd/2, and optionally both currents at vdd/2 for codes 0 to 63."""
+        points = (WINDOW_MARGIN_V, self.vdd / 2, self.vdd - WINDOW_MARGIN_V)
+        sweep = f"dc vout {points[0]:.4f} {points[2]:.4f} {points[1] - points[0]:.4f}"
+        control = []
+
+        def set_code(code):
+            control.extend(f"alter vcode{bit} dc = {self.vdd * level}" for bit, level in enumerate(bits(code)))
+
+        def both_sources(name, analysis, count):
+            # echo after each analysis, since a new analysis hides the vectors of the last
+            for side, up, dn, sign in (("iup", self.vdd, 0, ""), ("idn", 0, self.vdd, "-")):
+                control.extend([f"alter vupsrc dc = {up}", f"alter vdnsrc dc = {dn}", analysis])
+                if count == 1:
+                    control.append(f"let {side}0 = {sign}i(vout)")
+                else:
+                    control.append(f"let {side} = {sign}i(vout)")
+                    control.extend(f"let {side}{k} = {side}[{k}]" for k in range(count))
+                control.append(f"echo \"{name}_{side} " + " ".join(f"$&{side}{k}" for k in range(count)) + "\"")
+
+        for code in codes:
+            set_code(code)
+            both_sources(f"window_{code}", sweep, len(points))
+        set_code(NOMINAL_CODE)
+        control += ["alter vupsrc dc = 0", "alter vdnsrc dc = 0", f"alter vout dc = {points[1]}", "op",
+                    "let leak = i(vout)", "echo \"leak $&leak\""]
+        if every_code:
+            for code in range(64):
+                set_code(code)
+                both_sources(f"code_{code}", "op", 1)
+
+        body = self.bias(code=NOMINAL_CODE, alterable=True) + self.logic(en=1, up_test=0) + f"""
 vupsrc upsrc 0 0
 vdnsrc dnsrc 0 0
-ven en 0 {{vdd}}
-vtest up_test 0 0
-xcp up dn en up_test icp_cp out vdd 0 cp
-vout out 0 {vdd / 2}
-Xr2copy r2a 0 0 {lf_drawn_r2()}
-vr2 r2a 0 1
+xdup upsrc up vddb 0 bench_driver
+xddn dnsrc dn vddb 0 bench_driver
+xcp up dn en up_test icp out vdd 0 cp
+vout out 0 {points[1]}
 .control
-alter vupsrc dc = {vdd}
-dc vout {points[0]} {points[2]} {points[1] - points[0]}
-let iup = i(vout)
-let iup0 = iup[0]
-let iup1 = iup[1]
-let iup2 = iup[2]
-echo "iup_a $&iup0 $&iup1 $&iup2"
-alter vupsrc dc = 0
-alter vdnsrc dc = {vdd}
-dc vout {points[0]} {points[2]} {points[1] - points[0]}
-let idn = -i(vout)
-let idn0 = idn[0]
-let idn1 = idn[1]
-let idn2 = idn[2]
-echo "idn_a $&idn0 $&idn1 $&idn2"
+""" + "\n".join(control) + "\nrusage all\n.endc\n"
+        log = self.deck("dc_currents_" + ("_".join(map(str, codes)) or "leak") + ("_every_code" if every_code else ""),
+                        "pump currents over the tuning window and the codes", body)
+
+        def row(key, count):
+            match = re.search(rf"(?m)^{key} (.*)$", log)
+            if not match:
+                raise BenchError(f"dc currents: {key} missing")
+            try:
+                values = [float(word) for word in match[1].split()]
+            except ValueError as error:
+                raise BenchError(f"dc currents: {key} unreadable") from error
+            if len(values) != count or not all(map(math.isfinite, values)):
+                raise BenchError(f"dc currents: {key} incomplete or not a number")
+            return values
+
+        window = {}
+        for code in codes:
+            window[code] = {"vout": points, "iup": row(f"window_{code}_iup", 3), "idn": row(f"window_{code}_idn", 3)}
+        result = {"window": window, "leak": row("leak", 1)[0]}
+        if every_code:
+            result["iup_code"] = [row(f"code_{code}_iup", 1)[0] for code in range(64)]
+            result["idn_code"] = [row(f"code_{code}_idn", 1)[0] for code in range(64)]
+        return result
+
+    def window_currents(self, code):
+        """Iup and Idn at 0.3 V, vdd/2 and vdd - 0.3 V at one code."""
+        return self.dc_currents([code])["window"][code]
+
+    def code_currents(self):
+        """Iup and Idn at vdd/2 for every code."""
+        result = self.dc_currents([], every_code=True)
+        return {"iup": result["iup_code"], "idn": result["idn_code"]}
+
+    def leakage(self):
+        """Current into the filter with both sources off, at vdd/2."""
+        return self.dc_currents([])["leak"]
+
+    # loop-gain trim test current
+
+    def test_current(self, code=TEST_CODE, band=NOMINAL_BAND):
+        """UP current at the test code with the filter in trim mode (C2 node held), at the voltage it drives."""
+        body = self.bias(code=code) + self.band_inputs(band) + self.logic(
+            en=0, up_test=1, preset=1, vpreset_sel1=1, vpreset_sel0=1, up=0, dn=0) + """
+xcp up dn en up_test icp cpout vdd 0 cp
+vsense cpout lfin 0
+cwire_cpout cpout 0 40f
+xlf lfin vtune preset vpreset_sel1 vpreset_sel0 vdd 0 lf
+cwire_vtune vtune 0 100f
+xvco vtune band2 band1 band0 vco_still outp outn vdd 0 vco
+.control
 op
-let icp = i(vicp)
-let r2 = -1/i(vr2)
-echo "icp_a $&icp"
-echo "r2_a $&r2"
+let itest = i(vsense)
+let vin = v(lfin)
+let vc2 = v(xlf.c2top)
+let r2 = (v(lfin) - v(xlf.c2top)) / i(vsense)
+echo "itest = $&itest"
+echo "itest_vin = $&vin"
+echo "itest_vc2 = $&vc2"
+echo "itest_r2 = $&r2"
 .endc
 """
-            log = self.deck(f"currents_code{code}", f"pump currents at code {code}", body)
-            found = {}
-            for key in ("iup_a", "idn_a", "icp_a", "r2_a"):
-                match = re.search(rf"(?m)^{key} (.*)$", log)
-                if not match:
-                    raise BenchError(f"currents at code {code}: {key} missing")
-                values = [float(word.strip("{}")) for word in match[1].split()]
-                if not all(math.isfinite(value) for value in values):
-                    raise BenchError(f"currents at code {code}: {key} not a number")
-                found[key] = values
-            if len(found["iup_a"]) != 3 or len(found["idn_a"]) != 3:
-                raise BenchError(f"currents at code {code}: sweep incomplete")
-            results[code] = found
-        return points, results
+        values = measures(self.deck("test_current", f"trim test current at code {code}", body))
+        itest, vin, vc2, r2 = needed(values, ("itest", "itest_vin", "itest_vc2", "itest_r2"), "test current")
+        if not (itest > 0 and r2 > 0):
+            raise BenchError(f"test current {itest:g} A into R2 {r2:g} ohm is not positive")
+        return {"itest": itest, "vin": vin, "vc2": vc2, "r2": r2}
 
-    # PFD reset width and the UP-path inverter delay, reference and feedback in phase
-    def delays(self):
-        # measures start a nanosecond before the fourth reference edge, so that a stray pulse
-        # from the PFD's power-up state cannot shift the count of edges
-        window = T_START + 3 * T_REF - 1e-9
-        body = self.bias(TRIM_CODE) + self.edges(0.0) + f"""
-xpfd ref fb up dn vdd 0 pfd
+    # PFD and pump with reference and feedback in phase
+
+    def in_phase(self, code=NOMINAL_CODE):
+        """t_PFD, t_inv, the PFD and switch-path delays, the reference path skew and the charge of each source in one reset pulse.
+
+        The feedback reaches the PFD through a copy of the reference path, so that both edges arrive
+        together; a bench driver on the same source gives the feedback path of the loop decks.
+        """
+        cycle = T_START + (PULSE_CYCLES - 1) * T_REF
+        window = cycle - 1e-9
+        stop = cycle + T_REF - 1e-9
+        half = self.vdd / 2
+        body = self.bias("a", code) + self.bias("b", code) + self.logic(en=1, up_test=0) \
+            + self.reference("", T_START) + self.reference("copy", T_START) + f"""
+xdfbprobe refsrccopy fbprobe vddb 0 bench_driver
+cwire_fbprobe fbprobe 0 60f
+xpfd ref refcopy up dn vdd 0 pfd
 cwire_up up 0 20f
 cwire_dn dn 0 20f
-ven en 0 {{vdd}}
-vtest up_test 0 0
-xcp up dn en up_test icp_cp out vdd 0 cp
-vout out 0 {self.vdd / 2}
-.tran {T_STEP / 2} {T_START + 6 * T_REF - 1e-9} 0 {T_STEP / 2}
-.meas tran up_rise when v(up)={{vdd/2}} rise=1 td={window}
-.meas tran up_fall when v(up)={{vdd/2}} fall=1 td={window}
-.meas tran dn_rise when v(dn)={{vdd/2}} rise=1 td={window}
-.meas tran dn_fall when v(dn)={{vdd/2}} fall=1 td={window}
-.meas tran t_pfd param='min(up_fall,dn_fall)-max(up_rise,dn_rise)'
-.meas tran inv_in_rise when v(xcp.up_on)={{vdd/2}} rise=1 td={window}
-.meas tran inv_out_fall when v(xcp.sw_p)={{vdd/2}} fall=1 td={window}
-.meas tran inv_in_fall when v(xcp.up_on)={{vdd/2}} fall=1 td={window}
-.meas tran inv_out_rise when v(xcp.sw_p)={{vdd/2}} rise=1 td={window}
-.meas tran t_inv param='0.5*((inv_out_fall-inv_in_rise)+(inv_out_rise-inv_in_fall))'
-.meas tran dn_in_rise when v(dn)={{vdd/2}} rise=1 td={window}
-.meas tran dn_sw_rise when v(xcp.sw_n)={{vdd/2}} rise=1 td={window}
-.meas tran up_in_rise when v(up)={{vdd/2}} rise=1 td={window}
-.meas tran up_sw_fall when v(xcp.sw_p)={{vdd/2}} fall=1 td={window}
-.meas tran up_gate_rise when v(xcp.up_on)={{vdd/2}} rise=1 td={window}
-.meas tran ref_in_rise when v(ref)={{vdd/2}} rise=1 td={window}
-.meas tran fb_in_rise when v(fb)={{vdd/2}} rise=1 td={window}
+xcpa up 0 en up_test icpa outa vdd 0 cp
+xcpb 0 dn en up_test icpb outb vdd 0 cp
+vouta outa 0 {half}
+voutb outb 0 {half}
+.tran {STEP_PULSE / 2} {stop:.6e} 0 {STEP_PULSE}
+.meas tran ref_rise when v(ref)={half} rise=1 td={window:.6e}
+.meas tran fb_rise when v(refcopy)={half} rise=1 td={window:.6e}
+.meas tran probe_rise when v(fbprobe)={half} rise=1 td={window:.6e}
+.meas tran up_rise when v(up)={half} rise=1 td={window:.6e}
+.meas tran up_fall when v(up)={half} fall=1 td={window:.6e}
+.meas tran dn_rise when v(dn)={half} rise=1 td={window:.6e}
+.meas tran dn_fall when v(dn)={half} fall=1 td={window:.6e}
+.meas tran inv_in_rise when v(xcpa.up_on)={half} rise=1 td={window:.6e}
+.meas tran inv_out_fall when v(xcpa.sw_p)={half} fall=1 td={window:.6e}
+.meas tran inv_in_fall when v(xcpa.up_on)={half} fall=1 td={window:.6e}
+.meas tran inv_out_rise when v(xcpa.sw_p)={half} rise=1 td={window:.6e}
+.meas tran sw_n_rise when v(xcpb.sw_n)={half} rise=1 td={window:.6e}
+.meas tran q_up integ i(vouta) from={window:.6e} to={stop:.6e}
+.meas tran q_dn integ i(voutb) from={window:.6e} to={stop:.6e}
 """
-        log = self.deck("delays", "PFD reset width and t_inv", body)
-        values = measures(log)
-        needed = ("t_pfd", "t_inv", "dn_in_rise", "dn_sw_rise", "up_in_rise", "up_gate_rise", "up_sw_fall",
-                  "ref_in_rise", "fb_in_rise")
-        for name in needed:
-            if name not in values:
-                raise BenchError(f"delays: measure {name} missing")
-        t_pfd, t_inv = values["t_pfd"], values["t_inv"]
+        values = measures(self.deck(f"in_phase_{code}", f"PFD and pump, reference and feedback in phase, code {code}", body))
+        names = ("ref_rise", "fb_rise", "probe_rise", "up_rise", "up_fall", "dn_rise", "dn_fall",
+                 "inv_in_rise", "inv_out_fall", "inv_in_fall", "inv_out_rise", "sw_n_rise", "q_up", "q_dn")
+        v = dict(zip(names, needed(values, names, "in phase")))
+        t_pfd = min(v["up_fall"], v["dn_fall"]) - max(v["up_rise"], v["dn_rise"])
+        t_inv = 0.5 * ((v["inv_out_fall"] - v["inv_in_rise"]) + (v["inv_out_rise"] - v["inv_in_fall"]))
         if not (50e-12 < t_pfd < 1e-9 and 1e-12 < t_inv < 200e-12):
-            raise BenchError(f"delays out of range: t_pfd {t_pfd:g} s, t_inv {t_inv:g} s")
+            raise BenchError(f"in phase: t_pfd {t_pfd:g} s or t_inv {t_inv:g} s out of range")
         return {
             "t_pfd": t_pfd,
             "t_inv": t_inv,
-            "dn_path": values["dn_sw_rise"] - values["dn_in_rise"],
-            "up_path": values["up_sw_fall"] - values["up_in_rise"],
-            "up_path_before_inverter": values["up_gate_rise"] - values["up_in_rise"],
-            "ref_path_skew": values["ref_in_rise"] - values["fb_in_rise"],
+            "edge_skew": v["fb_rise"] - v["ref_rise"],
+            "pfd_up_delay": v["up_rise"] - v["ref_rise"],
+            "pfd_dn_delay": v["dn_rise"] - v["fb_rise"],
+            "up_path": v["inv_out_fall"] - v["up_rise"],
+            "dn_path": v["sw_n_rise"] - v["dn_rise"],
+            "ref_path_skew": v["ref_rise"] - v["probe_rise"],
+            "q_up_pulse": v["q_up"],
+            "q_dn_pulse": -v["q_dn"],
         }
 
-    # time from the input edge to half the settled current, each source alone, pulsed 1 ns at f_ref
-    def turn_on(self, iup, idn):
-        times = {}
-        for side, level in (("up", iup), ("dn", idn)):
-            other = "dn" if side == "up" else "up"
-            sign = 1 if side == "up" else -1
-            body = self.bias(TRIM_CODE) + f"""
-v{side}src {side}src 0 pulse(0 {{vdd}} 2n 50p 50p 1n {T_REF})
-v{other}src {other}src 0 0
-xd{side} {side}src {side} vddb 0 bench_driver
-xd{other} {other}src {other} vddb 0 bench_driver
-cwire_up up 0 20f
-cwire_dn dn 0 20f
-ven en 0 {{vdd}}
-vtest up_test 0 0
-xcp up dn en up_test icp_cp out vdd 0 cp
-vout out 0 {self.vdd / 2}
-.tran {T_STEP / 2} 21.5n 0 {T_STEP / 2}
-.meas tran edge when v({side})={{vdd/2}} rise=1 td=16.5n
-.meas tran settled when i(vout)={sign * 0.5 * level} {"rise" if sign > 0 else "fall"}=1 td=16.5n
-"""
-            log = self.deck(f"turnon_{side}", f"pump turn-on, {side} source alone", body)
-            values = measures(log)
-            if "edge" not in values or "settled" not in values:
-                raise BenchError(f"turn-on of the {side} source: measure missing")
-            times[side] = values["settled"] - values["edge"]
-        return times
+    # each source alone
 
-    def edges(self, fb_delay):
-        """Reference through the reference buffer when it exists, feedback from a bench driver."""
-        half = T_REF / 2 - 50e-12
-        ref_path = ("xrefbuf ref_in ref vdd 0 refbuf\ncwire_refin ref_in 0 100f\n"
-                    if self.have_refbuf else "rrefpad ref_in ref 1\n")
-        return f"""
-vrefsrc refsrc 0 pulse(0 {{vdd}} {T_START} 50p 50p {half} {T_REF})
-xdref refsrc refdrv vddb 0 bench_driver
-rrefpad refdrv ref_in 50
-{ref_path}cwire_ref ref 0 60f
-vfbsrc fbsrc 0 pulse(0 {{vdd}} {T_START + fb_delay} 50p 50p {half} {T_REF})
-xdfb fbsrc fb vddb 0 bench_driver
-cwire_fb fb 0 60f
-"""
+    def lone_pulses(self, code=NOMINAL_CODE, levels=None):
+        """Delays, switching times and first-order time constants of each source from a lone pulse.
 
-    # oscillator frequency at one tuning voltage on the 5.8 GHz band
-    def vco_point(self, vtune, name):
-        body = self.bias(TRIM_CODE, vco=True) + self.band() + f"""
-vtune tune 0 {vtune}
-xvco tune band2 band1 band0 ivco outp outn vdd 0 vco
-cload_p outp 0 30f
-cload_n outn 0 30f
-* measurement probe only, it loads nothing
-eprobe outd 0 outp outn 1
-.ic v(outp)={{vdd/2+0.1}} v(outn)={{vdd/2-0.1}}
-.tran {T_STEP_VCO} {VCO_RUN} 0 {T_STEP_VCO}
-.meas tran span trig v(outd) val=0 rise=10 targ v(outd) val=0 rise=40
-"""
-        log = self.deck(name, f"VCO at {vtune:.3f} V", body)
-        values = measures(log)
-        if "span" not in values or not values["span"] > 0:
-            raise BenchError(f"{name}: the oscillator gave no 40 cycles")
-        return 30 / values["span"]
-
-    def vco_pair(self, low, high, name):
-        return self.vco_point(low, f"{name}_low"), self.vco_point(high, f"{name}_high")
-
-    def band(self):
-        return "".join(f"vband{2 - index} band{2 - index} 0 {'{vdd}' if bit else 0}\n" for index, bit in enumerate(BAND))
-
-    def kv(self):
-        if not self.have_vco:
-            self.notes.append("kv_source: default 300 MHz/V, no vco cell in the netlist")
-            return KV_DEFAULT_HZ_V, self.vdd / 2, 0
-        middle = self.vdd / 2
-        f_low, f_high = self.vco_pair(middle - KV_STEP_V, middle + KV_STEP_V, "vco_mid")
-        slope = (f_high - f_low) / (2 * KV_STEP_V)
-        if not slope > 0:
-            raise BenchError(f"VCO gain not positive at vdd/2: {f_low:g} Hz to {f_high:g} Hz")
-        f_mid = 0.5 * (f_low + f_high)
-        lock = middle + (F_TARGET - f_mid) / slope
-        lock = min(max(lock, WINDOW_MARGIN_V + KV_STEP_V), self.vdd - WINDOW_MARGIN_V - KV_STEP_V)
-        if abs(lock - middle) > 0.02:
-            f_low, f_high = self.vco_pair(lock - KV_STEP_V, lock + KV_STEP_V, "vco_lock")
-            slope = (f_high - f_low) / (2 * KV_STEP_V)
-            if not slope > 0:
-                raise BenchError(f"VCO gain not positive at the lock point {lock:.3f} V")
-        self.figures["vco_f_mid_ghz"] = f_mid / 1e9
-        self.notes.append("kv_source: VCO transient at two tuning voltages around the lock point")
-        return slope, lock, 1
-
-    # PFD, pump and filter around the lock point
-    def loop_run(self, name, fb_delay, periods, vlock, write=False):
-        # stop between edges, since a breakpoint at the stop time can stall the step control
-        t_stop = T_START + periods * T_REF - 1e-9
-        if self.have_vco:
-            # The oscillator is held still (no tail current) so that its varactors load the tuning
-            # line at their bias while the run keeps 2 ps steps instead of 50 a VCO cycle.
-            vco = self.band() + """xvco vtune band2 band1 band0 vco_still outp outn vdd 0 vco
-cload_p outp 0 30f
-cload_n outn 0 30f
-"""
-        else:
-            side = math.sqrt(C_PORT / 1.5e-15) * 1e6
-            vco = f"Xcport vtune 0 cap_cmim w={side:.2f}u l={side:.2f}u\n"
-        step = T_STEP_LOOP
-        t0 = T_START + (periods - (RIPPLE_WINDOW if write else SEARCH_AVERAGE)) * T_REF
-        save = ""
-        if write:
-            save = f"""
+        levels is window_currents(code), when the caller has it already.
+        """
+        levels = levels or self.window_currents(code)
+        iup, idn = levels["iup"][1], levels["idn"][1]
+        half = self.vdd / 2
+        stop = T_START + PULSE_CYCLES * T_REF - 0.5e-9
+        body = self.bias("a", code) + self.bias("b", code) + self.logic(en=1, up_test=0) \
+            + self.reference("1", T_START) + self.feedback("1", T_START + PULSE_LEAD) \
+            + self.reference("2", T_START + PULSE_LEAD) + self.feedback("2", T_START) + f"""
+xpfd1 ref1 fb1 up1 dn1 vdd 0 pfd
+xpfd2 ref2 fb2 up2 dn2 vdd 0 pfd
+cwire_up1 up1 0 20f
+cwire_dn1 dn1 0 20f
+cwire_up2 up2 0 20f
+cwire_dn2 dn2 0 20f
+* the unused output of each PFD keeps the pump's input gate as its load
+xload1 dn1 vdd load1 vdd 0 cp_nand2
+xload2 up2 vdd load2 vdd 0 cp_nand2
+xcpa up1 0 en up_test icpa outa vdd 0 cp
+xcpb 0 dn2 en up_test icpb outb vdd 0 cp
+vouta outa 0 {half}
+voutb outb 0 {half}
 .control
-set wr_singlescale
-set wr_vecnames
-run
-linearize v(vtune) i(vsense)
-wrdata {self.work}/{name}.txt v(vtune) i(vsense)
+tran {STEP_PULSE / 2} {stop:.6e} 0 {STEP_PULSE}
+wrdata {self.work}/lone_pulses_{code}.txt v(ref1) v(up1) v(xcpa.sw_p) i(vouta) v(fb2) v(dn2) v(xcpb.sw_n) i(voutb)
+rusage all
 .endc
 """
-        body = self.bias(TRIM_CODE) + self.edges(fb_delay) + vco + f"""
+        self.deck(f"lone_pulses_{code}", f"each source alone, code {code}", body)
+        data = measure.read_wrdata(self.work / f"lone_pulses_{code}.txt",
+                                   ["ref1", "up1", "sw_p", "iup", "fb2", "dn2", "sw_n", "idn"])
+        t = data["time"]
+        start = T_START + (PULSE_CYCLES - 1) * T_REF - 0.5e-9
+        result = {}
+        for side, edge_in, pfd_out, gate, on_edge, current, level in (
+                ("up", "ref1", "up1", "sw_p", "fall", data["iup"], iup),
+                ("dn", "fb2", "dn2", "sw_n", "rise", -data["idn"], idn)):
+            off_edge = "rise" if on_edge == "fall" else "fall"
+
+            def after(name, edge, when):
+                times = measure.crossings(t, data[name], half, edge)
+                times = times[times > when]
+                if times.size == 0:
+                    raise BenchError(f"lone {side} pulse: no {edge} of {name} after {when:g} s")
+                return float(times[0])
+
+            input_edge = after(edge_in, "rise", start)
+            output_rise = after(pfd_out, "rise", input_edge)
+            output_fall = after(pfd_out, "fall", output_rise)
+            gate_on = after(gate, on_edge, input_edge)
+            gate_off = after(gate, off_edge, gate_on)
+            try:
+                fit = first_order_fit(t, current, level, gate_on, gate_off)
+            except ValueError as error:
+                raise BenchError(f"lone {side} pulse: {error}") from error
+            result[side] = {
+                "level": level,
+                "delay": fit["start"] - input_edge,
+                "delay_off": fit["stop"] - output_fall,
+                "input_to_half": fit["t50"] - output_rise,
+                "gate_to_half": fit["t50"] - gate_on,
+                "gate_to_90": fit["t90"] - gate_on,
+                "tau_on": fit["tau_on"],
+                "tau_off": fit["tau_off"],
+            }
+        return result
+
+    # oscillator gain at the lock point, with its real loads
+
+    def oscillator_point(self, band, vtune, code=NOMINAL_CODE):
+        name = f"vco_b{band}_{vtune:.3f}"
+        presc = " ".join(f"v(xpresc.{latch}p)={self.vdd} v(xpresc.{latch}n)={self.vdd - 0.45:.3f}"
+                         for latch in ("m1", "q1", "m2", "q2", "m3", "q3"))
+        body = self.bias(code=code, sinks=False) + self.band_inputs(band) + f"""
+.include {ROOT}/benches/mixer_load.spice
+vtune vt 0 {vtune:.5f}
+{OSCILLATOR}
+.ic v(outp)={self.vdd / 2 + 0.1:.4f} v(outn)={self.vdd / 2 - 0.1:.4f} {presc}
+.control
+tran {STEP_VCO / 2} {VCO_RUN:.4e} 0 {STEP_VCO}
+wrdata {self.work}/{name}.txt v(outp) v(outn)
+rusage all
+.endc
+"""
+        self.deck(name, f"oscillator on band {band} at {vtune:.3f} V, prescaler and LO buffer as loads", body,
+                  extra=self.next_stages)
+        data = measure.read_wrdata(self.work / f"{name}.txt", ["outp", "outn"])
+        edges = measure.crossings(data["time"], data["outp"] - data["outn"], 0.0, "rise")
+        edges = edges[edges > VCO_SETTLE]
+        if edges.size < 10:
+            raise BenchError(f"{name}: the oscillator gave {edges.size} cycles after {VCO_SETTLE:g} s")
+        return (edges.size - 1) / (edges[-1] - edges[0])
+
+    def oscillator(self, code=NOMINAL_CODE):
+        """Band that holds 5.8 GHz inside the window, its tuning voltage there and K_VCO at that point."""
+        middle = self.vdd / 2
+        low_end, high_end = WINDOW_MARGIN_V, self.vdd - WINDOW_MARGIN_V
+        band = NOMINAL_BAND
+        tried = set()
+        while True:
+            tried.add(band)
+            volts = [middle - VCO_POINT_STEP, middle + VCO_POINT_STEP]
+            freqs = self.parallel(*[(self.oscillator_point, band, v, code) for v in volts])
+            slope = (freqs[1] - freqs[0]) / (volts[1] - volts[0])
+            if not slope > 0:
+                raise BenchError(f"band {band}: frequency does not rise with vtune ({freqs[0]:g} to {freqs[1]:g} Hz)")
+            guess = volts[0] + (F_TARGET - freqs[0]) / slope
+            # a higher band code adds capacitance and lowers the frequency
+            step = 0 if low_end <= guess <= high_end else (1 if guess < low_end else -1)
+            if step == 0:
+                break
+            band += step
+            if band in tried or not 0 <= band <= 7:
+                raise BenchError(f"no band holds {F_TARGET / 1e9:.2f} GHz inside the tuning window")
+        volts.append(guess)
+        freqs.append(self.oscillator_point(band, guess, code))
+        k2, k1, k0 = np.polyfit(np.array(volts) - guess, freqs, 2)
+        roots = np.roots([k2, k1, k0 - F_TARGET]).real + guess
+        vlock = float(roots[np.argmin(abs(roots - guess))])
+        kv = k1 + 2 * k2 * (vlock - guess)
+        if not (low_end <= vlock <= high_end and kv > 0):
+            raise BenchError(f"band {band}: lock point {vlock:.3f} V or K_VCO {kv:g} Hz/V unusable")
+        return {"band": band, "vlock": vlock, "kv": kv, "f_middle": 0.5 * (freqs[0] + freqs[1])}
+
+    # PFD, pump and filter near lock
+
+    def loop_deck(self, name, code, band, vlock, delays, measured, ripple=None):
+        """Run with the feedback delay set cycle by cycle; the net charge into the filter of each measured cycle.
+
+        The oscillator is held still (no tail current), so its varactors load the tuning line at
+        their bias while the run takes long steps between the pump's pulses.
+        """
+        stop = T_START + len(delays) * T_REF - 1e-9
+        lines = []
+        for cycle in measured:
+            begin = T_START + cycle * T_REF - 1e-9
+            lines.append(f".meas tran charge{cycle} integ i(vsense) from={begin:.6e} to={begin + T_REF:.6e}")
+        if ripple is not None:
+            cycle = ripple[-1]
+            begin = T_START + cycle * T_REF - 1e-9
+            half = self.vdd / 2
+            lines += [
+                f".meas tran ref_edge when v(ref)={half} rise=1 td={begin:.6e}",
+                f".meas tran fb_edge when v(fb)={half} rise=1 td={begin:.6e}",
+                f".meas tran up_width trig v(up) val={half} rise=1 td={begin:.6e} targ v(up) val={half} fall=1 td={begin:.6e}",
+                f".meas tran dn_width trig v(dn) val={half} rise=1 td={begin:.6e} targ v(dn) val={half} fall=1 td={begin:.6e}",
+            ]
+        save = f"wrdata {self.work}/{name}.txt v(vtune)\n" if ripple is not None else ""
+        body = self.bias(code=code) + self.band_inputs(band) + self.logic(
+            en=1, up_test=0, preset=0, vpreset_sel1=0, vpreset_sel0=0) + self.reference("", T_START) \
+            + self.feedback_steps(delays) + f"""
 xpfd ref fb up dn vdd 0 pfd
 cwire_up up 0 20f
 cwire_dn dn 0 20f
-ven en 0 {{vdd}}
-vtest up_test 0 0
-xcp up dn en up_test icp_cp cpout vdd 0 cp
+xcp up dn en up_test icp cpout vdd 0 cp
 vsense cpout lfin 0
 cwire_cpout cpout 0 40f
-vpreset preset 0 0
-vsel1 sel1 0 0
-vsel0 sel0 0 0
-xlf lfin vtune preset sel1 sel0 vdd 0 lf
+xlf lfin vtune preset vpreset_sel1 vpreset_sel0 vdd 0 lf
 cwire_vtune vtune 0 100f
-.ic v(lfin)={vlock} v(vtune)={vlock} v(xlf.c2top)={vlock}
-.tran {step / 2} {t_stop} 0 {step}
-.meas tran charge integ i(vsense) from={t0} to={t_stop}
-.meas tran ref_edge when v(ref)={{vdd/2}} rise=last
-.meas tran fb_edge when v(fb)={{vdd/2}} rise=last
-.meas tran up_width_a trig v(up) val={{vdd/2}} rise=last targ v(up) val={{vdd/2}} fall=last
-.meas tran dn_width_a trig v(dn) val={{vdd/2}} rise=last targ v(dn) val={{vdd/2}} fall=last
-.meas tran vtune_end find v(vtune) at={t_stop - 1e-12}
-""" + save
-        log = self.deck(name, f"PFD, pump and filter near lock, fb {fb_delay * 1e12:.1f} ps late", body)
-        values = measures(log)
-        for key in ("charge", "ref_edge", "fb_edge", "up_width_a", "dn_width_a", "vtune_end"):
-            if key not in values:
-                raise BenchError(f"{name}: measure {key} missing")
-        cycles = RIPPLE_WINDOW if write else SEARCH_AVERAGE
-        return {
-            "charge_per_cycle": values["charge"] / cycles,
-            "offset": values["fb_edge"] - values["ref_edge"],
-            "up_width": values["up_width_a"],
-            "dn_width": values["dn_width_a"],
-            "vtune_end": values["vtune_end"],
-            "t_stop": t_stop,
-            "t0": t0,
-        }
+xvco vtune band2 band1 band0 vco_still outp outn vdd 0 vco
+.ic v(lfin)={vlock:.5f} v(vtune)={vlock:.5f} v(xlf.c2top)={vlock:.5f}
+""" + "\n".join(lines) + f"""
+.control
+tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
+{save}rusage all
+.endc
+"""
+        values = measures(self.deck(name, f"PFD, pump and filter near lock, code {code}", body))
+        charges = needed(values, [f"charge{cycle}" for cycle in measured], name)
+        result = {"charges": charges}
+        if ripple is not None:
+            ref_edge, fb_edge, up_width, dn_width = needed(values, ("ref_edge", "fb_edge", "up_width", "dn_width"), name)
+            result.update(offset=fb_edge - ref_edge, up_width=up_width, dn_width=dn_width)
+        return result
 
-    def ripple(self, t_inv, skew, vlock):
-        # the ratioed pump locks with the reference early by 2 t_inv: bracket that and interpolate
-        guess = 2 * t_inv + skew
-        tried = []
-        for index, delay in enumerate((guess - 20e-12, guess + 20e-12)):
-            run = self.loop_run(f"lock_search{index}", delay, SEARCH_PERIODS, vlock)
-            tried.append((delay, run["charge_per_cycle"]))
-        for index in range(2, 3 + SEARCH_STEPS):
-            (d1, q1), (d2, q2) = tried[-2], tried[-1]
-            if abs(q2) < CHARGE_TOLERANCE:
-                delay = d2
-                break
-            if q1 == q2:
-                raise BenchError("net charge does not move with the offset")
-            delay = d2 - q2 * (d2 - d1) / (q2 - q1)
-            if index == 2 + SEARCH_STEPS:
-                break
-            run = self.loop_run(f"lock_search{index}", delay, SEARCH_PERIODS, vlock)
-            tried.append((delay, run["charge_per_cycle"]))
-        final = self.loop_run("lock_ripple", delay, RIPPLE_PERIODS, vlock, write=True)
+    def lock_search(self, code, band, vlock, guess):
+        """Feedback delay of zero net charge, from runs of three delays GAIN_SPAN apart, recentred until it is bracketed."""
+        centre = guess
+        for attempt in range(SEARCH_RUNS):
+            offsets = (centre - GAIN_SPAN, centre, centre + GAIN_SPAN)
+            delays = [centre] * (SETTLE_CYCLES - 1)
+            measured = []
+            for offset in offsets:
+                delays += [offset] * SEARCH_CYCLES
+                measured.append(len(delays) - 1)
+            run = self.loop_deck(f"lock_search{attempt}", code, band, vlock, delays, measured)
+            try:
+                delay, slope = lock_line(offsets, run["charges"])
+            except ValueError as error:
+                raise BenchError(f"lock search: {error}") from error
+            if abs(delay - centre) <= GAIN_SPAN:
+                return {"delay": delay, "slope": slope, "runs": attempt + 1}
+            # a line fitted far from its points is only a direction
+            centre += float(np.clip(delay - centre, -3 * GAIN_SPAN, 3 * GAIN_SPAN))
+        raise BenchError(f"lock search: zero net charge not bracketed after {SEARCH_RUNS} runs "
+                         f"(last estimate {delay * 1e12:.1f} ps)")
 
-        data = measure.read_wrdata(self.work / "lock_ripple.txt", ["vtune", "isense"], single_scale=True)
+    def lock_ripple(self, code, band, vlock, delay):
+        """Ripple and residual charge at the lock delay, then the net charge GAIN_SPAN either side of it."""
+        delays = [delay] * (SETTLE_CYCLES + RIPPLE_CYCLES)
+        window = list(range(SETTLE_CYCLES, SETTLE_CYCLES + RIPPLE_CYCLES))
+        # early, late, early again: the mean of the two early cycles cancels a slow drift
+        ends = []
+        for offset in (-GAIN_SPAN, GAIN_SPAN, -GAIN_SPAN):
+            delays += [delay + offset] * GAIN_CYCLES
+            ends.append(len(delays) - 1)
+        measured = window + ends
+        run = self.loop_deck("lock_ripple", code, band, vlock, delays, measured, ripple=window)
+
+        data = measure.read_wrdata(self.work / "lock_ripple.txt", ["vtune"])
         t, v = data["time"], data["vtune"]
-        t1 = min(final["t_stop"], t[-1])
-        t0 = t1 - RIPPLE_WINDOW * T_REF
+        t0 = T_START + SETTLE_CYCLES * T_REF - 1e-9
+        t1 = t0 + RIPPLE_CYCLES * T_REF
         inside = (t >= t0) & (t <= t1)
         # the residual net charge leaves a ramp, which a locked loop would null: take it out
         slope, intercept = np.polyfit(t[inside] - t0, v[inside], 1)
         flat = v - (slope * (t - t0) + intercept)
-        dv = measure.fourier_component(t, flat, F_REF, t0, t1)
-        return dv, final, delay, slope
+        ripple = measure.fourier_component(t, flat, F_REF, t0, t1)
+        charges = run["charges"]
+        return {
+            "ripple": ripple,
+            "drift": slope * T_REF,
+            "residual": float(np.mean(charges[:RIPPLE_CYCLES])),
+            "charge_early": 0.5 * (charges[-3] + charges[-1]),
+            "charge_late": charges[-2],
+            "offset": run["offset"],
+            "up_width": run["up_width"],
+            "dn_width": run["dn_width"],
+        }
+
+    # whole bench
 
     def run(self):
-        points, currents = self.currents()
-        delays = self.delays()
-        t_inv, t_pfd = delays["t_inv"], delays["t_pfd"]
-        target = 2 * t_inv / t_pfd + 1
-        labels = ("lo", "mid", "hi")
-        errors = []
-        for code in CODES:
-            for index, label in enumerate(labels):
-                iup = currents[code]["iup_a"][index]
-                idn = currents[code]["idn_a"][index]
-                if not (iup > 0 and idn > 0):
-                    raise BenchError(f"code {code} at {points[index]:.2f} V: a pump current is not positive")
-                self.figures[f"iup_ua_c{code}_{label}"] = iup * 1e6
-                self.figures[f"idn_ua_c{code}_{label}"] = idn * 1e6
-                errors.append((idn / iup) / target - 1)
-            middle = currents[code]["idn_a"][1] / currents[code]["iup_a"][1]
-            self.figures[f"ratio_c{code}_mid"] = middle
-            window = [currents[code]["idn_a"][i] / currents[code]["iup_a"][i] / middle - 1 for i in range(3)]
-            self.figures[f"ratio_window_pct_c{code}"] = 100 * measure.worst(window)[0]
-        self.figures["icp_ua_c24"] = currents[TRIM_CODE]["icp_a"][0] * 1e6
-        self.figures["t_inv_ps"] = t_inv * 1e12
-        self.figures["t_pfd_ps"] = t_pfd * 1e12
-        self.figures["dn_path_ps"] = delays["dn_path"] * 1e12
-        self.figures["up_path_ps"] = delays["up_path"] * 1e12
-        self.figures["ratio_target"] = target
-        turn_on = self.turn_on(currents[TRIM_CODE]["iup_a"][1], currents[TRIM_CODE]["idn_a"][1])
-        self.figures["turn_on_up_ps"] = turn_on["up"] * 1e12
-        self.figures["turn_on_dn_ps"] = turn_on["dn"] * 1e12
-        self.figures["ratio_error_pct"] = 100 * abs(measure.worst(errors)[0])
-        r2 = currents[TRIM_CODE]["r2_a"][0]
-        self.figures["r2_kohm"] = r2 / 1e3
-        self.figures["icp_r2_v"] = currents[TRIM_CODE]["iup_a"][1] * r2
+        figures = {}
+        window_codes = [LOWEST_CODE, NOMINAL_CODE, HIGHEST_CODE]
+        pool = concurrent.futures.ThreadPoolExecutor(4)
+        oscillator_job = pool.submit(self.oscillator)
+        dc_job = pool.submit(self.dc_currents, window_codes)
+        test_job = pool.submit(self.test_current)
+        try:
+            oscillator = oscillator_job.result()
+            kv, vlock, band = oscillator["kv"], oscillator["vlock"], oscillator["band"]
+            code = trim_code(kv)
+            phase_job = pool.submit(self.in_phase, code)
+            dc = dc_job.result()
+            if code not in dc["window"]:
+                dc["window"][code] = self.window_currents(code)
+            pulses_job = pool.submit(self.lone_pulses, code, dc["window"][code])
+            phase = phase_job.result()
+            t_inv, t_pfd = phase["t_inv"], phase["t_pfd"]
+            if abs(phase["edge_skew"]) > 0.1 * t_inv:
+                raise BenchError(f"in phase: the PFD's inputs are {phase['edge_skew'] * 1e12:.1f} ps apart")
 
-        kv, vlock, measured = self.kv()
-        self.figures["kv_mhz_v"] = kv / 1e6
-        self.figures["kv_measured"] = measured
-        self.figures["vtune_lock_v"] = vlock
-        dv, final, delay, slope = self.ripple(t_inv, delays["ref_path_skew"], vlock)
-        self.figures["lock_offset_ps"] = final["offset"] * 1e12
-        self.figures["fb_delay_ps"] = delay * 1e12
-        self.figures["up_width_ps"] = final["up_width"] * 1e12
-        self.figures["dn_width_ps"] = final["dn_width"] * 1e12
-        self.figures["residual_fc"] = final["charge_per_cycle"] * 1e15
-        self.figures["vtune_drift_uv_per_cycle"] = slope * T_REF * 1e6
-        self.figures["ripple_uv"] = dv * 1e6
-        self.figures["spur_dbc"] = measure.spur_dbc(kv, dv, F_REF)
+            # first guess: UP current pulses 2 t_inv longer than DN ones, less the difference of the switch paths
+            window = dc["window"][code]
+            iup_lock = float(np.interp(vlock, window["vout"], window["iup"]))
+            guess = phase["ref_path_skew"] + 2 * t_inv - (phase["up_path"] - phase["dn_path"])
+            search = self.lock_search(code, band, vlock, guess)
+            final = self.lock_ripple(code, band, vlock, search["delay"])
+            pulses, test = pulses_job.result(), test_job.result()
+        finally:
+            pool.shutdown(cancel_futures=True)
+
+        target = 2 * t_inv / t_pfd + 1
+        figures["t_inv_ps"] = t_inv * 1e12
+        figures["t_pfd_ps"] = t_pfd * 1e12
+        figures["ratio_target"] = target
+        figures["pfd_up_delay_ps"] = phase["pfd_up_delay"] * 1e12
+        figures["pfd_dn_delay_ps"] = phase["pfd_dn_delay"] * 1e12
+        figures["up_path_ps"] = phase["up_path"] * 1e12
+        figures["dn_path_ps"] = phase["dn_path"] * 1e12
+        figures["ref_path_skew_ps"] = phase["ref_path_skew"] * 1e12
+        figures["q_up_pulse_fc"] = phase["q_up_pulse"] * 1e15
+        figures["q_dn_pulse_fc"] = phase["q_dn_pulse"] * 1e15
+
+        # ratio at the window's ends and middle, lowest, trimmed and highest codes
+        errors = []
+        for entry in sorted({LOWEST_CODE, code, HIGHEST_CODE}):
+            window = dc["window"][entry]
+            for index, label in enumerate(("lo", "mid", "hi")):
+                iup, idn = window["iup"][index], window["idn"][index]
+                if not (iup > 0 and idn > 0):
+                    raise BenchError(f"code {entry} at {window['vout'][index]:.2f} V: a pump current is not positive")
+                figures[f"iup_ua_c{entry}_{label}"] = iup * 1e6
+                figures[f"idn_ua_c{entry}_{label}"] = idn * 1e6
+                errors.append((idn / iup) / target - 1)
+            middle = window["idn"][1] / window["iup"][1]
+            figures[f"ratio_c{entry}_mid"] = middle
+            flatness = [window["idn"][k] / window["iup"][k] / middle - 1 for k in range(3)]
+            figures[f"ratio_window_pct_c{entry}"] = 100 * measure.worst(flatness)[0]
+        figures["ratio_error_pct"] = 100 * abs(measure.worst(errors)[0])
+        nominal = dc["window"][NOMINAL_CODE]
+        figures["iup_ua_c24_mid"] = nominal["iup"][1] * 1e6
+        figures["idn_ua_c24_mid"] = nominal["idn"][1] * 1e6
+        figures["ratio_c24_mid"] = nominal["idn"][1] / nominal["iup"][1]
+        figures["leak_na"] = dc["leak"] * 1e9
+
+        for side in ("up", "dn"):
+            entry = pulses[side]
+            figures[f"{side}_delay_ps"] = entry["delay"] * 1e12
+            figures[f"{side}_delay_off_ps"] = entry["delay_off"] * 1e12
+            figures[f"turn_on_{side}_ps"] = entry["input_to_half"] * 1e12
+            figures[f"switch_half_{side}_ps"] = entry["gate_to_half"] * 1e12
+            figures[f"switch_90_{side}_ps"] = entry["gate_to_90"] * 1e12
+            figures[f"tau_{side}_on_ps"] = entry["tau_on"] * 1e12
+            figures[f"tau_{side}_off_ps"] = entry["tau_off"] * 1e12
+
+        figures["itest_ua"] = test["itest"] * 1e6
+        figures["itest_v"] = test["vin"]
+        figures["itest_c2_v"] = test["vc2"]
+        figures["r2_kohm"] = test["r2"] / 1e3
+        figures["icp_r2_v"] = nominal["iup"][1] * test["r2"]
+
+        figures["band"] = band
+        figures["kv_mhz_v"] = kv / 1e6
+        figures["vtune_lock_v"] = vlock
+        figures["vco_f_middle_ghz"] = oscillator["f_middle"] / 1e9
+        figures["trim_code"] = code
+
+        figures["pump_gain"] = incremental_gain(final["charge_early"], final["charge_late"], 2 * GAIN_SPAN, iup_lock)
+        figures["fb_delay_ps"] = search["delay"] * 1e12
+        figures["fb_delay_guess_ps"] = guess * 1e12
+        figures["search_runs"] = search["runs"]
+        figures["lock_offset_ps"] = final["offset"] * 1e12
+        figures["up_width_ps"] = final["up_width"] * 1e12
+        figures["dn_width_ps"] = final["dn_width"] * 1e12
+        figures["width_difference_ps"] = (final["up_width"] - final["dn_width"]) * 1e12
+        figures["two_t_inv_ps"] = 2 * t_inv * 1e12
+        figures["residual_fc"] = final["residual"] * 1e15
+        figures["vtune_drift_uv_per_cycle"] = final["drift"] * 1e6
+        figures["ripple_uv"] = final["ripple"] * 1e6
+        figures["spur_dbc"] = measure.spur_dbc(kv, final["ripple"], F_REF)
+        return figures
+
+
+def analysis_seconds(log):
+    match = re.search(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    return float(match[1]) if match else None
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):
     parser = spice.add_arguments(argparse.ArgumentParser(description=__doc__))
     args = parser.parse_args(argv)
+    started = time.monotonic()
     try:
         env = spice.environment(args)
         spice.prepare_run_dir(env.workdir)
         bench = Bench(env)
-        bench.run()
+        figures = bench.run()
     except (BenchError, spice.NgspiceError, spice.SetupError, ValueError, OSError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
     for note in bench.notes:
         print(note)
-    for name, value in bench.figures.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    for name, seconds in sorted(bench.deck_seconds.items()):
+        if seconds is not None:
+            print(f"deck_cpu_s_{name} = {seconds:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
     return 0
 
 
