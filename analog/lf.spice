@@ -42,19 +42,21 @@ Xp a on_n b vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=
 
 .subckt lf in vtune preset vpreset_sel1 vpreset_sel0 vdd vss
 
-* R2-C2 to the pump's node, R3 to the tuning line
-* No C1 or C3 plate is drawn. The pump's output and its wires (0.4 to 1.1 pF over the corners) serve
-* as C1 and the varactors (0.34 to 0.73 pF small-signal) as C3, and every 0.1 pF added to either
-* costs about 1 degree of phase margin (sizing/loop_filter.py).
-* R2 7 kOhm, 508 ohm/um at w 0.5u plus 140 ohm of heads; Icp 300 uA at the typical K_VCO after trim
+* C1, R2-C2, R3 to the tuning line
+* No C3 plate is drawn: the varactors (0.34 to 0.73 pF small-signal) and the tuning line's wire
+* (0.15 pF) set the third pole, and every 0.1 pF more at either node costs about 1 degree of phase
+* margin (sizing/loop_filter.py).
+* C1 0.5 pF, twice the pump's own output, so the margin holds if the pump changes
+Xc1 in vss cap_cmim w=18.2u l=18.2u
+* R2 7 kOhm, 508 ohm/um at w 0.5u plus 140 ohm of heads; code 23 at the typical K_VCO after trim
 Xr2 in c2top vss rppd w=0.5u l=13.5u b=0
-* C2 26.4 pF as four 6.6 pF plates, zero at 0.86 MHz for 60 degrees at 4 MHz
+* C2 26.4 pF as four 6.6 pF plates, zero at 0.86 MHz
 Xc2a c2top vss cap_cmim w=66.3u l=66.3u
 Xc2b c2top vss cap_cmim w=66.3u l=66.3u
 Xc2c c2top vss cap_cmim w=66.3u l=66.3u
 Xc2d c2top vss cap_cmim w=66.3u l=66.3u
-* R3 1 kOhm, third pole 185 to 320 MHz on the varactors and the tuning line's wire
-Xr3 in vtune vss rppd w=0.5u l=1.69u b=0
+* R3 2 kOhm, third pole 90 to 160 MHz on the varactors and wire
+Xr3 in vtune vss rppd w=0.5u l=3.66u b=0
 
 * preset decode
 * vpreset_sel 00: every node to vdd/2. 01: every node to vdd/3 (vdd/2 - 0.2 V at 1.2 V).
