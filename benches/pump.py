@@ -648,7 +648,7 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
                 delay, slope = lock_line(offsets, run["charges"])
             except ValueError as error:
                 raise BenchError(f"lock search: {error}") from error
-            if abs(delay - centre) <= GAIN_SPAN:
+            if abs(delay - centre) <= 1.5 * GAIN_SPAN:
                 return {"delay": delay, "slope": slope, "runs": attempt + 1}
             # a line fitted far from its points is only a direction
             centre += float(np.clip(delay - centre, -3 * GAIN_SPAN, 3 * GAIN_SPAN))
@@ -711,10 +711,11 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             if abs(phase["edge_skew"]) > 0.1 * t_inv:
                 raise BenchError(f"in phase: the PFD's inputs are {phase['edge_skew'] * 1e12:.1f} ps apart")
 
-            # first guess: UP current pulses 2 t_inv longer than DN ones, less the difference of the switch paths
+            # first guess: the reference has led by about 1.5 t_inv, less the difference of the switch
+            # paths, at every corner so far
             window = dc["window"][code]
             iup_lock = float(np.interp(vlock, window["vout"], window["iup"]))
-            guess = phase["ref_path_skew"] + 2 * t_inv - (phase["up_path"] - phase["dn_path"])
+            guess = phase["ref_path_skew"] + 1.5 * t_inv - (phase["up_path"] - phase["dn_path"])
             search = self.lock_search(code, band, vlock, guess)
             final = self.lock_ripple(code, band, vlock, search["delay"])
             pulses, test = pulses_job.result(), test_job.result()
