@@ -70,7 +70,7 @@ vhold hold 0 {vlock}
 iin 0 in dc 0 ac 1
 ivtune 0 vtune dc 0 ac 0
 
-* R2 and its C2 switch at DC, as the loop-gain trim sees them
+* R2 alone at DC; in the trim its C2 switch adds under 1 %
 xr2copy r2a r2b 0 {r2_line}
 vr2 r2a 0 0.1
 vr2b r2b 0 0
