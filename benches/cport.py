@@ -59,7 +59,7 @@ cwire_ipresc ipresc 0 100f
 cwire_ilobuf ilobuf 0 100f
 cwire_icp icp 0 100f
 
-* tuning line: bias, tones, 1 kOhm for the filter's R3, then the ammeter at the port
+* tuning line: bias, tones, a 1 kOhm source, then the ammeter at the port
 vline_dc tone0 0 {vtune:.5f}
 {tones}
 rsource tone{count} line {source_ohm:g}

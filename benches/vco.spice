@@ -42,7 +42,7 @@ Xdrv1b band1_b band1 vdd 0 bench_inv wn=0.5 wp=1
 Xdrv0a band0_src band0_b vdd 0 bench_inv wn=0.5 wp=1
 Xdrv0b band0_b band0 vdd 0 bench_inv wn=0.5 wp=1
 
-* tuning line: stiff for the curves; for the port, a 60 MHz tone through the filter's R3
+* tuning line: stiff for the curves; for the port, a 60 MHz tone from 1 kOhm
 vtune_dc vtune_base 0 0.6
 vtune_tone vtune_src vtune_base sin(0 {vtone} 60e6 0)
 rsource vtune_src vtune_line {rsource}
