@@ -575,7 +575,7 @@ class Fitter:
         for side, edge in (("up", row["ref"]), ("dn", row["fb"])):
             current = wave[f"i{side}"][window]
             start, tau_on = fits.first_order_rise(t[window], current, levels[side])
-            tau_off = fits.first_order_fall(t[window], current)
+            tau_off = fits.first_order_fall(t[window], current, level=levels[side])
             shapes[side] = (start - edge, tau_on, tau_off)
         return {
             "q_up": float(np.interp(0.0, offsets[order], np.array(q_up)[order])),

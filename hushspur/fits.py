@@ -182,10 +182,21 @@ def first_order_rise(t, current, level, low=0.05, high=0.9):
     above = np.nonzero(share[: peak + 1] >= low)[0]
     if above.size == 0:
         raise FitError(f"the current never reaches {low:.0%} of its settled level")
-    first = above[0]
+    # The kicked pump's switching glitch can dip below zero before the rise, so the rise is the
+    # last unbroken run above `low` that ends at the peak.
+    below = np.nonzero(share[: peak + 1] < low)[0]
+    first = below[-1] + 1 if below.size else above[0]
     top = min(high, 0.98 * share[peak])
     chosen = np.arange(first, peak + 1)
     chosen = chosen[share[chosen] <= top]
+    if chosen.size < 4 and first > 0:
+        # a rise faster than the saved step is taken as half a step long, placed on its half-level crossing
+        step = t[first] - t[first - 1]
+        rise = share[first] - share[first - 1]
+        middle = min(0.5, share[first])
+        crossing = t[first - 1] + (middle - share[first - 1]) / rise * step
+        tau = step / 2
+        return float(crossing - tau * np.log(1 / (1 - middle))), float(tau)
     if chosen.size < 4:
         raise FitError(f"only {chosen.size} samples on the rise")
     y = -np.log(1 - share[chosen])
@@ -195,9 +206,15 @@ def first_order_rise(t, current, level, low=0.05, high=0.9):
     return float(-intercept / slope), float(1 / slope)
 
 
-def first_order_fall(t, current, low=0.1, high=0.9):
-    """Time constant of the decay after the pulse's peak, from `high` to `low` of the peak."""
+def first_order_fall(t, current, low=0.1, high=0.9, level=None):
+    """Time constant of the decay after the pulse's peak, from `high` to `low` of the peak.
+
+    With `level` (the settled current), the decay is taken from the pulse's last sample at `high` of
+    that level, so a switching glitch above it does not stand in for the peak.
+    """
     t, current = _finite(t, current)
+    if level is not None:
+        return _fall_from_level(t, current, level, low, high)
     peak = int(np.argmax(current))
     if not current[peak] > 0:
         raise FitError("the pulse has no positive peak")
@@ -211,6 +228,29 @@ def first_order_fall(t, current, low=0.1, high=0.9):
     if chosen.size < 4:
         raise FitError(f"only {chosen.size} samples on the fall")
     slope, _ = np.polyfit(t[chosen], np.log(current[chosen]), 1)
+    if not slope < 0:
+        raise FitError("the current does not fall")
+    return float(-1 / slope)
+
+
+def _fall_from_level(t, current, level, low, high):
+    if not level > 0:
+        raise FitError(f"settled level {level} is not positive")
+    share = current / level
+    plateau = np.nonzero(share >= high)[0]
+    if plateau.size == 0:
+        raise FitError(f"the current never reaches {high:.0%} of its settled level")
+    end = plateau[-1]
+    gone = np.nonzero(share[end:] < low)[0]
+    if gone.size == 0:
+        raise FitError(f"the current never falls below {low:.0%} of its settled level")
+    stop = end + gone[0]
+    chosen = np.arange(end, stop)
+    chosen = chosen[(share[chosen] <= high) & (share[chosen] >= low)]
+    if chosen.size < 3:
+        # a fall faster than the saved step is taken as half a step long
+        return float((t[stop] - t[stop - 1]) / 2)
+    slope, _ = np.polyfit(t[chosen], np.log(share[chosen]), 1)
     if not slope < 0:
         raise FitError("the current does not fall")
     return float(-1 / slope)

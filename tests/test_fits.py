@@ -236,3 +236,17 @@ def test_flag_edge_rejects_a_flickering_flag_and_a_disordered_sweep():
         fits.flag_edge(differences, flags, rising=True)
     with pytest.raises(fits.FitError):
         fits.flag_edge(differences[::-1], differences[::-1] > 60e-12, rising=True)
+
+
+def test_first_order_fits_pass_a_switching_glitch():
+    t = np.linspace(0, 3e-9, 301)
+    current = pulse(t, 300e-6, 0.5e-9, 0.03e-9, 0.9e-9, 0.04e-9)
+    glitch = (t > 0.45e-9) & (t < 0.5e-9)
+    current[glitch] = -800e-6
+    current[(t > 0.5e-9) & (t < 0.53e-9)] = 900e-6
+    start, tau_on = fits.first_order_rise(t, current, 300e-6)
+    assert 0.49e-9 < start < 0.55e-9
+    assert tau_on < 0.05e-9
+    assert fits.first_order_fall(t, current, level=300e-6) < 0.06e-9
+    assert fits.first_order_fall(t, pulse(t, 300e-6, 0.5e-9, 0.03e-9, 0.9e-9, 0.2e-9), level=300e-6) == \
+        pytest.approx(0.2e-9, rel=0.05)
