@@ -725,6 +725,11 @@ def lock_point(tables, grid, target=F_5G8):
     return best
 
 
+def balanced_dn_charge(pulses, gain):
+    """DN pulse charge that balances the UP pulse at the joint pump's measured offset."""
+    return pulses["q_up"] + gain["charge_slope"] * gain["balance_offset"]
+
+
 def parameter_file(corner, vdd, temp, header, parts):
     """The model's parameter file, one quantity a line."""
     osc, port, codes, network, preset, pulses, gain, divider = (
@@ -743,7 +748,10 @@ def parameter_file(corner, vdd, temp, header, parts):
               row("pump_gain", gain["charge_slope"] / codes["iup"][TRIM_CODE]),
               row("up_delay", pulses["up_delay"]), row("dn_delay", pulses["dn_delay"])]
     lines += [row(name, pulses[name]) for name in ("tau_up_on", "tau_up_off", "tau_dn_on", "tau_dn_off")]
-    lines += [row("q_up_pulse", pulses["q_up"]), row("q_dn_pulse", pulses["q_dn"]), row("leak", network["leak"]),
+    # The DN pulse charge is set so that the model balances where the joint pump does: each source
+    # alone in phase gives a DN charge that puts the model's lock 12 to 32 ps late.
+    lines += [row("q_up_pulse", pulses["q_up"]), row("q_dn_pulse", balanced_dn_charge(pulses, gain)),
+              row("leak", network["leak"]),
               row("itest", preset["itest"]), "", "# filter"]
     lines += [row(name, network[name]) for name in ("c1", "r2", "c2", "r3", "c3")]
     lines += [row("vpreset", *preset["vpreset"]), "", "# divider, reference, phase monitor",
@@ -788,6 +796,7 @@ def fit_figures(parts):
         figures[f"{name}_ps"] = pulses[name] * 1e12
     figures["q_up_pulse_fc"] = pulses["q_up"] * 1e15
     figures["q_dn_pulse_fc"] = pulses["q_dn"] * 1e15
+    figures["q_dn_pulse_balanced_fc"] = balanced_dn_charge(pulses, gain) * 1e15
     figures["pump_gain"] = gain["charge_slope"] / codes["iup"][TRIM_CODE]
     figures["balance_offset_ps"] = gain["balance_offset"] * 1e12
     figures["balance_width_difference_ps"] = gain["lock_difference"] * 1e12

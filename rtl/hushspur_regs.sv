@@ -3,7 +3,7 @@
 // and read back combinationally with no wait states. An address outside the
 // map answers with pslverr, including the ranges kept for the monitors.
 module hushspur_regs #(
-  parameter logic [15:0] G0_RESET = 16'd2104
+  parameter logic [15:0] G0_RESET = 16'd1847
 ) (
   input  logic        clk,
   input  logic        rst_n,
