@@ -156,6 +156,69 @@ Preset divider sagged 20 mV
   its C2 switch was 134 Ω at ss_hot. A 210 Ω string and wider switches give
   9 to 11 mV and 42 to 62 Ω.
 
+Pump switching slower than the reset pulse
+  The first pump took 390 to 610 ps from its input edge to half its current,
+  longer than t_PFD at every corner, so the loop saw an incremental gain of
+  0.88 of Iup at typical. The drain nodes p1d and n1d were recharged by the
+  source's own current at each turn-on and drained into the output after
+  turn-off, and the mirror gate lines dipped. Each cascode gate is now kicked
+  off through a MIM capacitor from its switch gate and held at its bias while
+  the source is on; a source settles 19 to 66 ps after its switch gate's edge
+  (hand runs of the pump bench, ``/work/runs/pump/j_*``, schematic).
+
+PFD reset width depended on the lead
+  Near lock the later pulse got about 0.3 ps shorter for each picosecond of
+  reference lead below about 60 ps, because the reset NAND saw both inputs
+  mid-swing, and that showed up in the pump's gain. The reset NAND is now
+  driven through two-inverter edge buffers.
+
+Pump bench's in-phase run was not in phase
+  Only the reference went through refbuf, so the feedback arrived 184 ps
+  early in the deck that measures t_PFD and the pulse charges. The feedback
+  now passes a copy of the reference path.
+
+Pump bench ran each transient twice
+  A ``.tran`` line together with ``run`` in the control block doubled the
+  bench's CPU time. The bench now takes 216 to 280 CPU s a run, against
+  511 s before.
+
+I_test read 0.002 µA
+  The hold logic of the kicked cascodes ignored up_test, so the UP source
+  stayed off in the trim mode. An AOI21 hold gate now takes up_test.
+
+Keepers loaded vcn at low codes
+  With 1.2 µA on vcn at code 8, the always-on keepers pulled it down. They are
+  now gated off while the hold switches conduct.
+
+Pump gain fell to 0.75 with the first resized filter
+  With the filter of the first resize, which left out the C1 plate and relied
+  on the pump's own output capacitance (about 0.25 pF on the new pump), the
+  gain read 0.75 to 0.77 of Iup at every corner against 0.97 (tt) and 0.93
+  (ss_hot) with the old filter. The cause is not confirmed; 0.6 pF added at
+  the pump's output did not restore it in one run (0.71). The filter has its
+  C1 plate (0.5 pF) back, and the pump bench prints the gain at every corner.
+
+Phase margin 46° at typical with the first filter
+  The exact linear loop (``sizing/loop_filter.py``) gave 45.9° at typical and
+  42.7° at ss_hot for the first filter, which explains the settling run's
+  36 % overshoot. The shunt capacitance at the pump's node was about 2.5 pF
+  against the 1 pF planned: the C1 plate, the old pump's output (0.55 to
+  1.1 pF), the C3 plate, the wires and the varactors. The filter is now C1
+  0.5 pF, R2 7 kΩ, C2 26.4 pF, R3 2 kΩ with no C3 plate, for 62.4° at
+  typical (``/work/runs/filter/sizing_final``).
+
+One-run tone measurement of C_port off by up to 90 %
+  The varactor gate feeds settle over about 15 ns and push more current into
+  the port than a 10 mV tone does, so a single run read 0.41 to 0.96 pF at one
+  point. Each point now runs twice with opposite tones and only the
+  difference is used.
+
+Spur 11 dB worse with no C1 plate
+  The first resize left out the C1 plate and set R3 to 1 kΩ, and the spur at
+  typical fell to −55.5 dBc with the old pump. Once the new pump's output was
+  down to 0.25 pF, C1 came back at 0.5 pF and R3 went to 2 kΩ (−68.2 dBc at
+  typical, hand run ``/work/runs/filter/pump_tt_final``).
+
 Bias
 ----
 
@@ -276,3 +339,67 @@ Oscillator close-in noise 10 dB over its budget
   tail mirror. The tail mirror's gate is now fed through an rppd and
   cap_cmim low-pass, shorted by a timed switch at power-up so that the
   oscillator still starts inside the bias budget.
+
+Logic
+-----
+
+Both-edge feedback count wrapped
+  Two 12-bit counters of the feedback's edges, added into a 13-bit total,
+  wrapped inconsistently. The total is now kept modulo 2^12 on both sides of
+  the Gray hand-off. Found by reading the code before the first simulation.
+
+Reset test read unknown outputs at 1 ns
+  A reset asserted through the variable's initial value makes no edge, so 11
+  outputs read unknown. The testbench now asserts reset after time zero.
+
+Lock declared from a stale count
+  Under NO_RESTART, a 1.28 µs count taken before a loss of lock could declare
+  lock again. The count now restarts at a loss of lock.
+
+G0 too high
+  A trim constant of 3600 gave 5.3 MHz on the hand-written test parameters
+  and 6.3 to 6.6 MHz on the first typical fit. G0 now comes from the model's
+  trim constant on the typical parameter set (``g0_model``).
+
+Model bench
+-----------
+
+Oscillator barely starts at ss_hot
+  From a 5 mV start, band 4 at 0.28 V needs about 13 ns to reach full swing,
+  and from a kick at 0.2 V bands 4 and 7 decay. The bench starts each
+  tuning ramp at its top from a charge kick. The oscillator itself is not
+  mended yet, and the item is listed.
+
+A large ``.ic`` across the tank left 63 mA in the coil
+  The swing overshot to 1.35 V and the varactor feeds moved 40 mV off bias
+  for tens of nanoseconds. A charge kick replaced it.
+
+Varactor feeds lag a tuning ramp
+  At 75 mV/ns the varactor gate feeds lag by about 0.1 V, which the fit now
+  removes with each cycle's mean gate voltage. The varactors' own model
+  states also drift the frequency by about 25 MHz over 40 ns, so short fit
+  windows read about 0.3 % low; that drift is not corrected.
+
+Switching bands inside one transient
+  The bank's nodes were disturbed for several nanoseconds after each switch,
+  so each band now runs alone.
+
+Divider drive doubled
+  The differential swing was applied to each side of the prescaler's input.
+
+R2 is not fully lumped
+  A lumped fit of the filter missed by 4.4 % at 300 MHz because of R2's
+  spread capacitance, so the two-port fit stops at 30 MHz (about 1 %).
+
+Model and settling run locked 32 ps apart
+  The first comparison at typical read ``model_error_pct`` 23.3 %: the model
+  locked at 86.5 ps, the settling run at 54.4 ps (hand run of the loop bench,
+  ``/work/runs/loopcmp/tt``). The model's balance comes from pulse charges
+  measured with each source in its own pump, in phase, at code 24; a sweep of
+  the joint pump at the step's code and voltage balances at 70.5 ps. The
+  transistor pump's first pulse after enable is also weak (25 fC against the
+  model's 42 fC), and its DN source sinks 5 to 14 µA for several
+  nanoseconds after each pulse. Scaling the model's DN pulse charge by 0.96
+  and 0.92 gave 12.5 % and 17.7 % in model-only runs, which shows where the
+  gap lies but is no fit. The fix in view is to fit the pulse windows to the
+  joint pump's charge against offset at the step's code.

@@ -8,8 +8,12 @@ found four more cases (DR10 to DR13). Every case below was shown by arithmetic
 on the plan, and the plan was changed as its fix says. No requirement was eased.
 
 Every figure in this table comes from a simulation of the schematic
-(transistor netlists with junction areas and estimated wire loads), in the
-bench that the text names. Nothing is drawn or extracted yet.
+(transistor netlists with junction areas and estimated wire loads) or from
+the loop model fitted to it, in the bench or run that the text names. Nothing
+is drawn or extracted yet. "Logic bench" means ``benches/logic.py`` (the
+Verilated controller around the model with the committed parameter sets of
+all three corners), run by hand in ``/work/runs/integ/logic`` before the
+whole CI run.
 
 The last column says what covers each case today. "Pending" means the test or
 run does not exist yet, and the part that would hold it is listed in
@@ -38,8 +42,8 @@ First round
        DAC.
      - Pump bench prints ``icp_r2_v`` at every corner (exists). Bias bench
        prints the spread of Icp·R over temperature (exists). Bandwidth and
-       phase-margin rows after trim, and the logic case at 1.33 times Icp·R2:
-       pending (model, logic).
+       phase-margin rows after trim in the model bench at every corner. The
+       logic case at 1.33 times Icp·R2 passes (code 14, 4.05 MHz).
    * - DR2
      - Counting fb gives only about 10 counts between the two K_VCO counts at
        150 MHz/V, so the trimmed bandwidth spans 2.97 to 5.04 MHz.
@@ -47,7 +51,8 @@ First round
      - A gated 14-bit counter (fcount) of the prescaler output, one count per
        prescaler cycle, and DAC steps of 12.5 µA around code 24.
      - fcount deck counts a gate exactly (exists). Logic case sweeping the
-       gate's phase against fb: pending.
+       gate's phase against fb at 153, 155, 547 and 561 MHz/V passes (count
+       error −1.59 to +0.96, bandwidth 3.85 to 4.00 MHz).
    * - DR3
      - A plain 3-step binary band search ends on one fixed side of the
        bracket, up to a whole band spacing from the target, so the loop rails.
@@ -55,7 +60,9 @@ First round
      - Keep each step's signed error, count the far end of the final bracket,
        take the nearer band. Bands overlap by half a spacing at typical.
      - VCO bench ``overlap_min`` at every corner (exists). Logic case sweeping
-       the target across a band gap: pending.
+       the target from 0.1 to 0.9 of a band gap on the ss_hot and ff_cold
+       tables passes in all 18 cases, each on the nearer band. The planted
+       fault that keeps the last band counted misses 8 of them.
    * - DR4
      - With each pump current allowed 5 % over the tuning window, Idn/Iup moves
        about 10 % near vdd − 0.3 V and the locked offset leaves a ±20 ps lock
@@ -64,9 +71,12 @@ First round
      - Cascoded pump holding Idn/Iup within ±2 % over the window. Lock uses
        its own window of 2·t_inv ± 40 ps, the monitor keeps ±20 ps.
      - ``pump_ratio`` at three output voltages and three codes, every corner
-       (exists; 5.29 % at ss_hot on the first cut, listed as open). phmon
+       (exists; 5.29 % at ss_hot on the first cut, met since DR14). phmon
        deck finds both windows' edges (exists). Model run locking near
-       vdd − 0.3 V and the logic case with the ratio 10 % off: pending.
+       vdd − 0.3 V: the model bench's lock rows. The logic case with the
+       ratio 10 % low passes; 10 % high misses (the UP−DN width difference
+       of 124 ps lies outside the fitted lock window of 27 to 97 ps) and is
+       listed.
    * - DR5
      - The varactors put 0.3 to 0.4 pF on the tuning node, against a C1 of
        0.35 pF, so the third pole sat near 30 MHz and the margin fell below
@@ -79,7 +89,9 @@ First round
        reads 0.34 to 0.69 pF at tt within about 2 ns, and the loop bench's
        slow ramp reads 0.8 to 1.2 pF, more than the plan's 0.3 to 0.4 pF, so
        the third pole sits nearer 60 MHz than 80 MHz until R3 and C3 are
-       revised. Phase margin and model agreement at ss_hot: pending (model).
+       revised. The second review's C_port case below (DR16) revised them;
+       phase margin and model agreement at every corner come from the model
+       and loop benches.
    * - DR6
      - Lock on an fb count within 100 ppm needs 25 µs of counting, and the
        Gray hand-off's one-count wander reads as 1,950 ppm in a 1.28 µs
@@ -95,7 +107,8 @@ First round
        clk100 cycles of both fb edges are 2^18 counts, 3.81 ppm a count.
      - medium
      - 2^18 expected, ppm = (count − 2^18)·10^6/2^18, a 19-bit counter.
-     - ``freq_monitor`` row and the logic case: pending.
+     - ``freq_monitor`` row and the logic case: pending (the monitors are
+       not built).
    * - DR8
      - Redoing every block fit inside the loop bench put one corner at 19 to
        37 CPU minutes.
@@ -113,7 +126,9 @@ First round
      - The run starts with the reference 100 ps late (a real step of 130 to
        150 ps), and ``step_start`` needs at least 100 ps.
      - ``step_start`` (exists). The planted fault that halves the model's Icp
-       and must fail ``model_agreement``: pending (model).
+       and must fail ``model_agreement``: the model test
+       ``step_halved_icp`` moves the step response by 33.6 % of a 160 ps step
+       (hand-written test parameters).
 
 Second round
 ------------
@@ -134,7 +149,9 @@ Second round
      - high
      - Count only relocks that follow each other within a stated time. Clear
        the count once lock has held for 1 ms and on a channel change.
-     - Logic case with three well-separated disturbances: pending (logic).
+     - Logic case with three disturbances 250 µs apart passes (three
+       relocks, no fail), two 20 µs apart on one band end in fail code 5, and
+       a channel write clears the history.
    * - DR11
      - Trim at 27 °C sets 4 MHz, then the chip warms to 125 °C while locked.
        A PTAT bias raises Icp·R2 and the bandwidth leaves 3 to 5 MHz, but every
@@ -144,7 +161,10 @@ Second round
        stays within about ±10 % over temperature.
      - Bias bench prints the spread of Icp·R over −40, 27 and 125 °C (exists).
        Model case trimming at one temperature extreme and running at the
-       other: pending (model).
+       other: four logic cases on the ff_cold and ss_hot parameter sets.
+       Three hold 3.74 to 4.41 MHz; trimmed at ss_hot and run at ff_cold on
+       5.8 GHz the kept band holds the channel only at 0.33 V, where the
+       bandwidth is 1.82 MHz, so that case is a listed miss.
    * - DR12
      - At ss_hot the trim's test current at code 4 would drive the tuning line
        to 0.92 to 1.18 V, beyond the window and near the supply. The UP source
@@ -154,7 +174,8 @@ Second round
        The test current is measured at the voltage it produces, at every
        corner, and that value goes to the model.
      - Bias bench prints the 27 to 125 °C rise. The test-current measurement
-       at its own voltage: pending (pump bench and model).
+       at its own voltage: the pump bench prints ``itest_ua`` and the
+       voltage at every corner, and the model takes ``itest``.
    * - DR13
      - fcount's upper TSPC stages must hold a cleared state for up to 2.9 µs.
        A 2 fF node losing 1 nA drops 0.5 V in 1 µs, so hot fast silicon can
@@ -162,7 +183,105 @@ Second round
      - high
      - TSPC only for the first fast stages, static flip-flops for the rest.
      - Only bit 0 is TSPC, with a keeper; bits 1 to 13 are static
-       flip-flops. The fcount deck counts exactly at tt. The full 3.84 µs
-       count at ff, 125 °C, 1.26 V (``benches/fcount_long.spice``) is written
-       but has not been run, and a short check at ss_hot read 101 for 100
-       cycles, so this case stays open in ``signoff/pending``.
+       flip-flops. The full 3.84 µs count (``benches/fcount_long.spice``)
+       read 5568 for 5568 at ff, 125 °C, 1.26 V and at ss_hot, after the
+       synchroniser repair of DR17 (hand runs, 70 and 56 CPU minutes).
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed by reading the netlists of cp, pfd, vco,
+lf, bias and pll_core, the pump bench's logs at typical and ss_hot, and the
+settling run at typical of a whole CI run. Seven cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - The reset pulse (t_PFD 124 to 223 ps) was shorter than the pump's
+       switching (390 to 610 ps from input edge to half current), so the
+       ratio (2·t_inv/t_PFD) + 1, derived for settled pulses, did not hold,
+       and the loop saw an incremental gain of 0.88 of Iup at typical.
+     - high
+     - The pump stays source-switched. Each cascode gate is kicked off through
+       a MIM capacitor from its switch gate, held at its bias by a switch while
+       the source is on, and kept off by a gated keeper, so the drain nodes no
+       longer recharge from the source's own current. The PFD's reset NAND is
+       driven through edge buffers, whose reset no longer depends on the
+       lead. Each source now reaches 90 % of its current 19 to 66 ps after
+       its switch gate's edge, against 390 to 610 ps to half current before;
+       t_PFD is 200 ps at typical, 275 ps at ss_hot and 151 ps at ff_cold.
+       The ratio was sized again from t_inv 41.9 ps and t_PFD 200.2 ps at
+       typical (N1/N3 = 1.428). With the first resized filter, which had no C1
+       plate, the incremental gain read 0.75 to 0.77 of Iup at every corner
+       (0.97 at typical with the old filter); the filter has its C1 plate
+       back, and the item stays listed until the gain is within 10 %.
+     - The pump bench prints ``pump_gain`` (slope of net charge a cycle over
+       ±20 ps around lock, as a share of Iup) and the time from each switch
+       gate's edge to 90 % of its current, at every corner. The model takes
+       the fitted gain, pulse charges and time constants.
+   * - DR15
+     - ``pump_ratio`` read 5.29 % at ss_hot against 5 %.
+     - high
+     - Met after DR14: 3.87 % (tt), 4.33 % (ss_hot), 4.40 % (ff_cold) in hand
+       runs of the pump bench (``/work/runs/pump/j_*``, schematic).
+     - ``pump_ratio`` at every corner.
+   * - DR16
+     - The tuning port's capacitance was known only from a 2 ns reading
+       (0.34 to 0.69 pF) and a slow ramp (0.8 to 1.2 pF), and the settling
+       run at typical overshot by 36 % of its step.
+     - high
+     - C_port is measured small-signal on the running oscillator, loaded by
+       its prescaler and LO buffer, at 20 and 60 MHz on the tuning line
+       (``benches/cport.py``, paired runs with opposite tones): 0.35 to
+       0.73 pF over the window and the corners, flat within 5 % from 20 to
+       60 MHz. The filter was resized with it (C1 0.5 pF, R2 7 kΩ, C2
+       26.4 pF, R3 2 kΩ, and no C3 plate, since the varactors and the
+       tuning line's wire set the third pole at 90 to 160 MHz). The exact
+       linear loop (``sizing/loop_filter.py``, ``sizing/loop_filter.csv``)
+       gives 62.4° and 4.06 MHz at typical and 60.8 to 63.1° at every
+       corner; the old filter scored 45.9° at typical, which explains the
+       overshoot. The model carries both pump currents and C_port.
+     - ``phase_margin`` and the bandwidth rows (model bench), and
+       ``model_agreement`` (loop bench), at every corner.
+   * - DR17
+     - fcount read 101 for 100 at ss_hot, and the long count had never run
+       hot.
+     - high
+     - The last synchroniser stage was a falling-edge flop that left the
+       second stage half a clock period, which ss_hot's slow fall missed at
+       gate close. A latch open while the clock is low now gives a whole
+       period.
+     - ``benches/fcount_short.py`` reads 100 at every corner (101 before the
+       fix) and runs inside the model bench. The long count read 5568 for
+       5568 at ff, 125 °C, 1.26 V and at ss_hot (hand runs).
+   * - DR18
+     - The pump bench's oscillator had no next stage, so it ran 2 % fast and
+       its 5.8 GHz lock point sat at the 0.35 V floor with K_VCO 351 MHz/V
+       against 437 MHz/V in the loop.
+     - medium
+     - The pump bench's oscillator now drives the prescaler, the LO buffer
+       and the mixer load, as in the loop.
+     - ``spur`` at every corner.
+   * - DR19
+     - The README called a 56 ps edge offset "close to 2·t_inv" (79 ps).
+     - low
+     - The README now gives the three figures apart: 2·t_inv (83.7 ps at
+       typical), the UP−DN width difference at the pump (69.7 ps) and the
+       edge offset at the pads (43.5 ps), which also carries the reference
+       path's skew.
+     - README.
+   * - DR20
+     - ``make lock`` on a clean clone ran the loop, printed the rows, then
+       stopped with an error before the plot, because ``signoff sim`` exited 1
+       while ``model_agreement`` had no value.
+     - medium
+     - The target draws the plot whenever the loop bench wrote its offsets,
+       and then exits with signoff's own status.
+     - Both README commands on a clean clone.
