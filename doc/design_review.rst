@@ -219,9 +219,10 @@ settling run at typical of a whole CI run. Seven cases came out of it.
        t_PFD is 200 ps at typical, 275 ps at ss_hot and 151 ps at ff_cold.
        The ratio was sized again from t_inv 41.9 ps and t_PFD 200.2 ps at
        typical (N1/N3 = 1.428). With the first resized filter, which had no C1
-       plate, the incremental gain read 0.75 to 0.77 of Iup at every corner
-       (0.97 at typical with the old filter); the filter has its C1 plate
-       back, and the item stays listed until the gain is within 10 %.
+       plate, the incremental gain read 0.75 to 0.77 of Iup at every corner;
+       with the C1 plate back it reads 0.90 (tt), 0.87 (ss_hot) and 0.93
+       (ff_cold) in the pump bench of the whole CI run, so ss_hot is still 13 %
+       below Iup and the item stays listed as ``pump_gain``.
      - The pump bench prints ``pump_gain`` (slope of net charge a cycle over
        ±20 ps around lock, as a share of Iup) and the time from each switch
        gate's edge to 90 % of its current, at every corner. The model takes
