@@ -708,7 +708,10 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             pulses_job = pool.submit(self.lone_pulses, code, dc["window"][code])
             phase = phase_job.result()
             t_inv, t_pfd = phase["t_inv"], phase["t_pfd"]
-            if abs(phase["edge_skew"]) > 0.1 * t_inv:
+            # A mismatch sample's reference path and its copy differ by up to about 20 ps; t_PFD is the
+            # pulses' overlap and t_inv the inverter's own delay, so both hold at such a skew, while a
+            # deck that is not in phase at all (184 ps once) still stops here.
+            if abs(phase["edge_skew"]) > 0.25 * t_pfd:
                 raise BenchError(f"in phase: the PFD's inputs are {phase['edge_skew'] * 1e12:.1f} ps apart")
 
             # first guess: the reference has led by about 1.5 t_inv, less the difference of the switch
@@ -725,6 +728,7 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         target = 2 * t_inv / t_pfd + 1
         figures["t_inv_ps"] = t_inv * 1e12
         figures["t_pfd_ps"] = t_pfd * 1e12
+        figures["in_phase_skew_ps"] = phase["edge_skew"] * 1e12
         figures["ratio_target"] = target
         figures["pfd_up_delay_ps"] = phase["pfd_up_delay"] * 1e12
         figures["pfd_dn_delay_ps"] = phase["pfd_dn_delay"] * 1e12
