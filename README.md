@@ -180,7 +180,7 @@ That CI run ended with the loop bench's two time-outs and six mismatch
 samples of the pump bench stopped by the bench's own in-phase check, which a
 mismatch sample's reference-path skew (up to about 17 ps) tripped; both are
 mended in the commits after it, and the whole run on a clean clone after
-them is what decides. Every row of the model bench was met at every corner in
+them is what decides. Every row of the model bench that has its part built was met at every corner in
 it, and so were the oscillator rows, the spur, the pump ratio and the loop
 rows at ss_hot. What is open is in `signoff/pending`, with its reason.
 
