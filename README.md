@@ -48,7 +48,7 @@ in `signoff/hushspur.toml`.
 | Model against transistors, phase step | ≤ 20 % of the step | timed out | 62.6 (open) | timed out | loop bench, model against the settling run |
 | Power, locked at 5.8 GHz | ≤ 35 mW | timed out | (12.2, not a row) | timed out | loop bench, transistor run (every block on the schematic) |
 | Reference spur | ≤ −45 dBc | −68.1 | −61.1 | −84.6 | pump bench, schematic, with K_VCO at the lock point |
-| Spur over 8 mismatch samples | ≤ −45 dBc | −67.7 (sample 3; 6 samples stopped on a bench check, since mended) | | | pump bench, schematic |
+| Spur over 8 mismatch samples | ≤ −45 dBc | −77.2 to −67.4 (`signoff sim ... pump --samples 8` after the mended check) | | | pump bench, schematic |
 | Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 3.87 % | 4.33 % | 4.40 % | pump bench, schematic |
 | Hold at 5.6 GHz, last 100 cycles | ≤ 2 ps | 0 | 0 | 0.00 | model bench (model; noiseless, so every locked cycle repeats) |
 | Lock from reset, slower channel | ≤ 25 µs | 16.09 | 16.05 | 16.06 | model bench (model) |
@@ -182,7 +182,12 @@ mismatch sample's reference-path skew (up to about 17 ps) tripped; both are
 mended in the commits after it, and the whole run on a clean clone after
 them is what decides. Every row of the model bench that has its part built was met at every corner in
 it, and so were the oscillator rows, the spur, the pump ratio and the loop
-rows at ss_hot. What is open is in `signoff/pending`, with its reason.
+rows at ss_hot. Of the planted faults, R2 drawn a tenth of its length and the
+DN mirror at the UP mirror's width were caught; the band-search fault's clean
+copy failed there because that clone's ss_hot parameter set predated the last
+fits, and on the committed sets the clean copy passes and the fault copy
+misses 8 band-gap cases (hand runs in `/work/runs/integ`). What is open is in
+`signoff/pending`, with its reason.
 
 ## Layout of the repository
 
