@@ -166,7 +166,7 @@ Pump switching slower than the reset pulse
   the source is on; a source settles 19 to 66 ps after its switch gate's edge
   (hand runs of the pump bench, ``/work/runs/pump/j_*``, schematic).
 
-PFD reset width depended on the lead
+PFD reset width depended on the reference's lead
   Near lock the later pulse got about 0.3 ps shorter for each picosecond of
   reference lead below about 60 ps, because the reset NAND saw both inputs
   mid-swing, and that showed up in the pump's gain. The reset NAND is now

@@ -52,7 +52,7 @@ double net_charge(const PumpSetup& s, double lead) {
          pulse_charge(s.idn, dn.end - dn.start, s.tau_dn_on, s.tau_dn_off) + s.leak * s.period;
 }
 
-// Lead at which a cycle's net charge is zero; the charge rises with the lead.
+// Lead at which a cycle's net charge is zero; the charge rises with the reference's lead.
 double locked_lead(const PumpSetup& s) {
   double low = -0.5 * s.period, high = 0.5 * s.period;
   if (net_charge(s, low) > 0 || net_charge(s, high) < 0) throw std::runtime_error("the pump has no locked offset");
