@@ -39,6 +39,9 @@ FB_DRIVER_S = 115e-12
 FIRST_FB_AFTER_S = 5e-9
 PUMP_ON_S = 1.5e-9
 LF_C2_NODE = "c2top"
+SETTLE_WRAP_S = 3e-9
+CHARGE_HOLD = 8
+CHARGE_SWEEP_PS = (-35.0, 13.0, 20)
 
 SUPPLIES = """vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
@@ -113,6 +116,46 @@ option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
 save v(ref) v(fb) v(vtune) v(phase_error)
 tran 1p {t_stop:.4e} 0 {t_max:.3e}
 wrdata {data} v(ref) v(fb) v(vtune) v(phase_error)
+rusage all
+.endc
+.end
+"""
+
+# the settling run's transistor part with the feedback phase programmed, pump current measured
+CHARGE_DECK = """hushspur pump charge against offset, settling run's pump and filter at code {code}
+.include {header}
+.include {netlist}
+.include {root}/benches/driver.spice
+{supplies}
+{reference}
+{controls}
+xrefbuf ref_in ref vdd 0 refbuf
+xrefdiv2 ref clk100 rst_n vdd 0 refdiv2
+xpfd ref fb up dn vdd 0 pfd
+xcp up dn cp_en up_test icp cpsense vdd 0 cp
+vsense cpsense cpout 0
+xlf cpout vtune lf_preset vpreset_sel1 vpreset_sel0 vdd 0 lf
+xbias icp_code5 icp_code4 icp_code3 icp_code2 icp_code1 icp_code0 icp ivco ipresc ilobuf vdd 0 bias
+xphmon up dn mon_early mon_late lock_early lock_late vdd 0 phmon
+xivcoload ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xipload ipresc ipresc 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xilload ilobuf ilobuf 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cload_clk100 clk100 0 50f
+{wires}
+
+* oscillator held at 5.8 GHz, its phase stepped between feedback edges
+cport vtune 0 {cport:.4e}
+vphase phase_error 0 pwl({phase})
+bfb fbraw 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({ftarget:.6e}*time + v(phase_error) + {ph0:.6f})/{n})))}}
+xdfb fbraw fb vddb 0 bench_driver
+
+.ic v(cpout)={vpre:.5f} v(vtune)={vpre:.5f} v(xlf.{c2}) = {vpre:.5f}
+.control
+set num_threads=1
+option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
+save v(ref) v(fb) i(vsense)
+tran 1p {t_stop:.4e} 0 {t_max:.3e}
+wrdata {data} v(ref) v(fb) i(vsense)
 rusage all
 .endc
 .end
@@ -272,7 +315,7 @@ class Bench:
 
     # run 1: settling with the behavioural oscillator and divider
     def settle(self, fit, code, ref_delay):
-        first_fb = 3e-9
+        first_fb = SETTLE_WRAP_S
         phase0 = N_DIV - first_fb * F_TARGET
         # the feedback driver's delay was measured at typical; the offsets below are taken at the PFD
         first_ref = first_fb + FB_DRIVER_S + LATE_S - ref_delay
@@ -297,6 +340,54 @@ class Bench:
         osc_edges = np.interp(cycles, phase, time)
         ppm = measure.freq_error_ppm(osc_edges, N_DIV, F_REF, window=(ref[-11], ref[-1]))
         return dict(ref=ref_kept, offsets=offsets, ppm=ppm, vtune=wave["vtune"], time=time, cp_en_at=cp_en_at)
+
+    # the settling run's pump at its code and start, offset held and then swept
+    def pump_charge(self, fit, code, ref_delay, iup):
+        """Net pump charge of each reference cycle: the first pulses after enable, then against offset.
+
+        The deck is the settling run's own, so the first reference edge, the enable and the first
+        offset fall where they fall there. The offset is held for CHARGE_HOLD pumped cycles, then
+        stepped once a cycle. Charges are returned as shares of the UP current at the code (s).
+        """
+        first_ref = SETTLE_WRAP_S + FB_DRIVER_S + LATE_S - ref_delay
+        cp_en_at = first_ref + PUMP_ON_S
+        start, step_size, count = CHARGE_SWEEP_PS
+        shifts = [0.0] * (CHARGE_HOLD + 1) + [(start + step_size * k) * 1e-12 for k in range(count)]
+        # a later feedback edge is a phase behind; each change ramps in mid-period, clear of the edges
+        points = ["0 0"]
+        for cycle in range(1, len(shifts)):
+            if shifts[cycle] != shifts[cycle - 1]:
+                wrap = SETTLE_WRAP_S + (cycle - 1) / F_REF
+                points.append(f"{wrap + 0.6e-9:.5e} {-shifts[cycle - 1] * F_TARGET:.6f}")
+                points.append(f"{wrap + 1.6e-9:.5e} {-shifts[cycle] * F_TARGET:.6f}")
+        t_stop = first_ref + ref_delay + (len(shifts) - 1) / F_REF + 4.5e-9
+        text = CHARGE_DECK.format(
+            **self.common(), code=code, reference=reference(first_ref),
+            controls=controls(fit["band"], code, cp_en_at=cp_en_at), wires=wires("settle"),
+            cport=fit["cport"], phase=" ".join(points), ftarget=F_TARGET,
+            ph0=N_DIV - SETTLE_WRAP_S * F_TARGET, n=N_DIV, vpre=fit["vlock"], c2=LF_C2_NODE,
+            t_stop=t_stop, t_max=SETTLE_STEP_MAX, data="pump_charge.txt")
+        wave = self.run("pump_charge", text, ["ref", "fb", "isense"])
+        time = wave["time"]
+        ref = measure.crossings(time, wave["ref"], self.vdd / 2, "rise")
+        fb = measure.crossings(time, wave["fb"], self.vdd / 2, "rise")
+        ref_kept, offsets = measure.edge_pairs(ref, fb)
+        if ref_kept.size != len(shifts) or ref_kept[0] != ref[0]:
+            raise RuntimeError(f"pump_charge: {ref_kept.size} paired cycles where {len(shifts)} were run")
+        charges = []
+        if ref_kept[-1] + 4e-9 > time[-1]:
+            raise RuntimeError("pump_charge: the run ends inside its last cycle")
+        for edge in ref_kept:
+            window = (time >= edge - 1e-9) & (time < edge + 4e-9)
+            charges.append(np.trapezoid(wave["isense"][window], time[window]))
+        charges = np.array(charges) / iup
+        steady = charges[CHARGE_HOLD]
+        order = np.argsort(offsets[CHARGE_HOLD:])
+        table_offsets = offsets[CHARGE_HOLD:][order]
+        if np.any(np.diff(table_offsets) <= 0):
+            raise RuntimeError("pump_charge: the swept offsets do not rise")
+        return dict(code=code, enable=charges[1:CHARGE_HOLD] - steady, offsets=table_offsets,
+                    shares=charges[CHARGE_HOLD:][order], first_offset=offsets[0], iup=iup)
 
     # run 2: every block on transistors for ten reference cycles
     def core(self, name, title, fit, code, first_ref, cp_en_at, t_stop):
@@ -379,7 +470,6 @@ class StepFits:
         table = self.call("oscillator", "oscillator", band, True)
         grid = model_bench.table_grid(self.env.vdd)
         _, vlock = model_bench.lock_point({band: table["table"]}, grid)
-        parts["port"] = self.call("port", "port", band, vlock)
         # Fitter.divider always climbs its ladder for div_fmax, here only above this band
         parts["divider"] = self.call("divider", "divider", float(table["table"].max()), table["swing"])
         parts["osc"] = {"grid": grid, "tables": {other: table["table"] for other in range(model_bench.BANDS)}}
@@ -390,15 +480,49 @@ class StepFits:
         self.pool.shutdown(cancel_futures=True)
 
 
-def step_parameters(env, command, fitted):
+def step_parameters(env, command, fitted, fit, charge, div_delay):
+    """The step run's parameter file: the model bench's block fits with the settling run's own
+    oscillator, C_port and feedback delay, and the joint pump's charge against offset."""
     band = fitted["band"]
     temp = float(os.environ.get("SIGNOFF_TEMP", spice.CORNERS.get(env.corner, (None, None, 27))[2]))
     header = (f"# Generated by benches/loop.py from transistor fits at {env.corner} (command: {command}); "
               "do not edit.\n"
-              f"# Only band {band} is fitted. The other bands repeat its table and div_fmax comes from a ladder "
-              f"above band {band} alone, which the step run never reads, since it holds band {band} and every "
-              "controller pin.\n")
-    return model_bench.parameter_file(env.corner, env.vdd, temp, header, fitted["parts"])
+              "# The oscillator table, cport and div_delay are the settling run's own behavioural oscillator "
+              "and feedback driver, so that both runs share them. Every band repeats the table and div_fmax "
+              f"comes from a ladder above band {band} alone, which the step run never reads, since it holds "
+              f"band {band} and every controller pin.\n")
+    grid = fitted["grid"]
+    table = settle_frequency(fit, grid)
+    parts = dict(fitted["parts"])
+    parts["osc"] = {"grid": grid, "tables": {other: table for other in range(model_bench.BANDS)}}
+    parts["port"] = {"vtune": fit["vlock"], "capacitance": [fit["cport"]]}
+    parts["divider"] = dict(parts["divider"], delay=div_delay)
+    text = model_bench.parameter_file(env.corner, env.vdd, temp, header, parts)
+
+    def row(name, values):
+        return f"{name} " + " ".join(f"{value:.6g}" for value in values)
+
+    return text + "\n".join([
+        "", "# joint pump at the step's code, shares of its UP current",
+        f"charge_code {charge['code']}", row("charge_offset", charge["offsets"]),
+        row("charge_net", charge["shares"]), row("charge_enable", charge["enable"])]) + "\n"
+
+
+def settle_frequency(fit, vtune):
+    """The settling run's behavioural oscillator."""
+    offset = np.asarray(vtune) - fit["vfit"]
+    return fit["f0"] + fit["k1"] * offset + fit["k2"] * offset ** 2
+
+
+def charge_balance(charge):
+    """Offset at which the joint pump's net charge a cycle is zero, and its slope there as a share of Iup."""
+    offsets, shares = charge["offsets"], charge["shares"]
+    crossing = np.nonzero((shares[:-1] > 0) != (shares[1:] > 0))[0]
+    if crossing.size == 0:
+        raise RuntimeError("the joint pump's net charge does not change sign over the swept offsets")
+    k = crossing[0]
+    slope = (shares[k + 1] - shares[k]) / (offsets[k + 1] - offsets[k])
+    return offsets[k] - shares[k] / slope, slope
 
 
 def model_start(settle):
@@ -429,44 +553,46 @@ def model_step(params, out, band, code, vtune, start):
     return step.read_model_step(out), figures["cpu_s"]
 
 
-def model_comparison(env, command, fit, code, settle, fitted):
-    """The model's step runs against the settling run: figures in print order, and the model's CPU time."""
-    # The model starts at its own table's 5.8 GHz point, not at the settling run's preset. The table
-    # allows for the varactor gate feeds and the quadratic does not, so the two put 5.8 GHz about 30 mV
-    # apart, and the preset would give the model a frequency step of several megahertz on top of its
-    # phase step (model_freq_at_preset_ppm). The comparison therefore rests on K_VCO at lock (kv_mhz_v
-    # against model_kv_mhz_v); model_error_at_preset_pct is the same run started at the preset.
-    params = env.workdir / "step_params.txt"
-    params.write_text(step_parameters(env, command, fitted))
+def model_comparison(env, command, fit, code, settle, fitted, charge):
+    """The model's step run against the settling run: figures in print order, and the model's CPU time."""
+    # The model runs on the settling run's own oscillator fit, C_port and feedback delay, from its preset,
+    # and its pump windows follow the charge that the settling run's pump and filter deliver at the
+    # step's code. The model bench's own table is printed beside it (model_table_*) as a check of the
+    # two oscillator fits, which differ by the varactor gate feeds.
     start = model_start(settle)
+    params = env.workdir / "step_params.txt"
+    params.write_text(step_parameters(env, command, fitted, fit, charge, start["first_feedback"] - SETTLE_WRAP_S))
     offsets = settle["offsets"]
     step_size = measure.step_ps(offsets) * 1e-12
-    compared = {}
-    model_cpu = 0.0
-    for label, vtune in (("lock", fitted["vlock"]), ("preset", fit["vlock"])):
-        run, seconds = model_step(params, env.workdir / f"model_step_{label}.csv", fit["band"], code, vtune, start)
-        model_cpu += seconds
-        largest, cycle = step.largest_difference(settle["ref"], offsets, run["reference_s"], run["offset_s"], F_REF)
-        compared[label] = (step.error_pct(largest, step_size), largest, cycle, run)
-    pct, largest, cycle, run = compared["lock"]
+    run, model_cpu = model_step(params, env.workdir / "model_step.csv", fit["band"], code, fit["vlock"], start)
+    largest, cycle = step.largest_difference(settle["ref"], offsets, run["reference_s"], run["offset_s"], F_REF)
+    pct = step.error_pct(largest, step_size)
     inside = run["reference_s"] <= settle["ref"][-1] + 0.5 / F_REF
-    preset_error = (np.interp(fit["vlock"], fitted["grid"], fitted["table"]) / F_TARGET - 1) * 1e6
+    table_error = (np.interp(fit["vlock"], fitted["grid"], fitted["table"]) / F_TARGET - 1) * 1e6
+    balance, slope = charge_balance(charge)
 
     parts = fitted["parts"]
     codes, pulses, gain, network = parts["codes"], parts["pulses"], parts["gain"], parts["filter"]
     figures = {
-        "model_vtune_v": f"{fitted['vlock']:.4f}",
-        "model_kv_mhz_v": f"{fitted['kv'] / 1e6:.1f}",
-        "model_freq_at_preset_ppm": f"{preset_error:.1f}",
         "model_first_offset_ps": f"{run['offset_s'][0] / 1e-12:.2f}",
         "model_locked_offset_ps": f"{np.mean(run['offset_s'][inside][-10:]) / 1e-12:.2f}",
         "model_error_ps": f"{largest / 1e-12:.2f}",
         "model_error_cycle": f"{cycle}",
         "model_error_pct": f"{pct:.2f}",
-        "model_error_at_preset_pct": f"{compared['preset'][0]:.2f}",
+        "model_step_div_delay_ps": f"{(start['first_feedback'] - SETTLE_WRAP_S) / 1e-12:.1f}",
+
+        # the joint pump in the settling run's deck at the step's code
+        "charge_balance_offset_ps": f"{balance / 1e-12:.2f}",
+        "charge_gain": f"{slope:.4f}",
+        "charge_enable_first_fc": f"{charge['enable'][0] * charge['iup'] / 1e-15:.2f}",
+        "charge_enable_second_fc": f"{charge['enable'][1] * charge['iup'] / 1e-15:.2f}",
+
+        # the model bench's own oscillator table at this corner
+        "model_table_vtune_v": f"{fitted['vlock']:.4f}",
+        "model_table_kv_mhz_v": f"{fitted['kv'] / 1e6:.1f}",
+        "model_table_freq_at_preset_ppm": f"{table_error:.1f}",
 
         # the model's fitted blocks
-        "model_cport_pf": f"{parts['port']['capacitance'][0] / 1e-12:.4f}",
         "model_iup_ua": f"{codes['iup'][code] / 1e-6:.2f}",
         "model_idn_ua": f"{codes['idn'][code] / 1e-6:.2f}",
         "model_pump_gain": f"{gain['charge_slope'] / codes['iup'][model_bench.TRIM_CODE]:.4f}",
@@ -510,6 +636,8 @@ def main():
         results["fitted"] = fits.run(oscillator)
         fit = oscillator.result()
         ref_delay, fb_edge = opened.result()
+        iup = results["fitted"]["parts"]["codes"]["iup"][fit["code"]]
+        results["charge"] = bench.pump_charge(fit, fit["code"], ref_delay, iup)
         results["core"] = bench.transistors(fit, fit["code"], ref_delay, fb_edge)
 
     def lane(name, work):
@@ -576,12 +704,12 @@ def main():
 
     # model's step against the settling run
     try:
-        figures, model_cpu = model_comparison(env, command, fit, code, settle, results["fitted"])
+        figures, model_cpu = model_comparison(env, command, fit, code, settle, results["fitted"], results["charge"])
     except (RuntimeError, ValueError, OSError) as error:
         sys.exit(f"loop bench failed: model comparison: {error}")
     for name, value in figures.items():
         print(f"{name} = {value}")
-    print(f"note: model_error_pct compares the model's step run ({env.workdir / 'model_step_lock.csv'}) with the "
+    print(f"note: model_error_pct compares the model's step run ({env.workdir / 'model_step.csv'}) with the "
           f"settling run {env.workdir / 'settle.spice'} (oscillator and divider behavioural and fitted at "
           f"{env.corner}, every other block on transistors) over all {len(offsets)} of its cycles")
 

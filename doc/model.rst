@@ -37,7 +37,18 @@ edge plus ``up_delay`` or ``dn_delay`` to the reset plus the same delay plus a
 stretch, and rises and falls towards its current with ``tau_*_on`` and
 ``tau_*_off``. We pick each stretch so that an in-phase pulse carries the
 measured ``q_up_pulse`` or ``q_dn_pulse``. The extra delay t_inv of the UP path
-is part of ``up_delay``. A source's current is its code's current times its
+is part of ``up_delay``.
+
+A parameter file can also carry the joint pump's net charge a cycle against
+the offset at one code (``charge_code``, ``charge_offset``, ``charge_net``),
+which the loop bench measures in the settling run's own pump and filter. At
+that code each cycle's windows are then fitted at the PFD reset: the model
+works out the charge of its own windows at the cycle's offset, and lengthens
+the UP window for a missing charge or the DN window for a surplus. The first
+pulses after the pump is enabled carry the extra charges of
+``charge_enable``, because the transistor pump's bias lines take several
+cycles to recover from the enable. Both are kept as shares of the UP current,
+so they scale with the pump current as the windows do. A source's current is its code's current times its
 shape at the pump node. Outside the measured window the shape falls linearly to
 zero at the rail that the source pulls towards, and there the current is
 sampled every 20 ps, because a long pulse during acquisition would otherwise
@@ -215,6 +226,15 @@ is an error, and so is a line it cannot read.
      - 1 each
      - charge that each source delivers in one reset pulse, reference and
        feedback in phase, at code 24 with the output at vdd/2 (C)
+   * - ``charge_code``, ``charge_offset``, ``charge_net``
+     - 1, k, k
+     - optional, together: net pump charge of one reference cycle against the
+       feedback-minus-reference offset at that code, as a share of the UP
+       current at the code (s)
+   * - ``charge_enable``
+     - j
+     - optional: extra net charge of the first j pulses after enable, as a
+       share of the UP current (s)
    * - ``leak``
      - 1
      - current into the filter with both sources off, at vdd/2 (A)

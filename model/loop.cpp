@@ -7,6 +7,7 @@
 
 #include "analysis.hpp"
 #include "expm.hpp"
+#include "pump.hpp"
 
 namespace hushspur {
 
@@ -67,6 +68,7 @@ struct Loop::State {
   double up_stretch = 0, dn_stretch = 0;
   double icp_scale = 1, ratio_scale = 1;
   bool pump_enabled = true;
+  size_t pulses_since_enable = 0;
 
   // PFD
   bool up_flop = false, dn_flop = false, resetting = false;
@@ -120,6 +122,8 @@ struct Loop::State {
   void reference_edge();
   void feedback_edge();
   void pfd_reset();
+  double own_charge(double offset, double iup, double idn) const;
+  double charge_correction(double offset);
   void run_to_clock(bool level);
 
   struct Transfer {
@@ -326,11 +330,50 @@ void Loop::State::feedback_edge() {
   }
 }
 
+// Net charge of one cycle's windows at this offset; leak stays with the filter
+double Loop::State::own_charge(double offset, double iup, double idn) const {
+  const double reset = std::max(0.0, offset) + p.t_pfd;
+  const double up_width = std::max(0.0, reset + up_stretch);
+  const double dn_width = std::max(0.0, reset - offset + dn_stretch);
+  return pulse_charge(iup, up_width, p.tau_up_on, p.tau_up_off) -
+         pulse_charge(idn, dn_width, p.tau_dn_on, p.tau_dn_off);
+}
+
+// Charge that this cycle's windows must add to match the joint pump's table
+// and its first pulses after enable. Past the table's ends the correction
+// at the nearest end holds.
+double Loop::State::charge_correction(double offset) {
+  if (!out.cp_en || !pump_enabled || out.up_test) return 0;
+  const double iup = up_level();
+  double extra = 0;
+  if (out.icp_code == p.charge_code) {
+    const double at = std::clamp(offset, p.charge_offset.front(), p.charge_offset.back());
+    extra = p.charge_share(at) * iup - own_charge(at, iup, dn_level());
+  }
+  if (pulses_since_enable < p.charge_enable.size()) extra += p.charge_enable[pulses_since_enable] * iup;
+  ++pulses_since_enable;
+  return extra;
+}
+
 void Loop::State::pfd_reset() {
   const double now = t;
   up_flop = dn_flop = resetting = false;
-  schedule(std::max(now + p.up_delay + up_stretch, up_rise + p.up_delay), Kind::up_off);
-  schedule(std::max(now + p.dn_delay + dn_stretch, dn_rise + p.dn_delay), Kind::dn_off);
+
+  // a missing charge lengthens the UP window, a surplus the DN window
+  const double extra = charge_correction(dn_rise - up_rise);
+  const double iup = up_level(), idn = dn_level();
+  double up_extra = 0, dn_extra = 0;
+  if (extra > 0 && iup > 0) {
+    const double width = std::max(0.0, now - up_rise + up_stretch);
+    const double charge = pulse_charge(iup, width, p.tau_up_on, p.tau_up_off) + extra;
+    up_extra = window_for_charge(charge, iup, p.tau_up_on, p.tau_up_off) - width;
+  } else if (extra < 0 && idn > 0) {
+    const double width = std::max(0.0, now - dn_rise + dn_stretch);
+    const double charge = pulse_charge(idn, width, p.tau_dn_on, p.tau_dn_off) - extra;
+    dn_extra = window_for_charge(charge, idn, p.tau_dn_on, p.tau_dn_off) - width;
+  }
+  schedule(std::max(now + p.up_delay + up_stretch, up_rise + p.up_delay) + up_extra, Kind::up_off);
+  schedule(std::max(now + p.dn_delay + dn_stretch, dn_rise + p.dn_delay) + dn_extra, Kind::dn_off);
 
   Cycle cycle;
   cycle.reference = up_rise;

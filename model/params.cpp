@@ -211,6 +211,20 @@ Parameters Parameters::read(const std::string& path) {
   p.leak = reader.number("leak");
   p.itest = reader.positive("itest");
 
+  // optional charge table, the three keys together
+  const int charge_found = reader.has("charge_code") + reader.has("charge_offset") + reader.has("charge_net");
+  if (charge_found != 0 && charge_found != 3) reader.fail("charge_code, charge_offset and charge_net must come together");
+  if (charge_found == 3) {
+    const double code = reader.number("charge_code");
+    if (!(code >= 1 && code < code_count && code == std::floor(code))) reader.fail("'charge_code' must be a pump code");
+    p.charge_code = static_cast<int>(code);
+    p.charge_offset = reader.numbers("charge_offset");
+    if (p.charge_offset.size() < 2) reader.fail("'charge_offset' needs at least two points");
+    require_ascending(reader, p.charge_offset, "charge_offset");
+    p.charge_net = reader.numbers("charge_net", p.charge_offset.size());
+  }
+  if (reader.has("charge_enable")) p.charge_enable = reader.numbers("charge_enable");
+
   // filter
   p.c1 = reader.positive("c1");
   p.r2 = reader.positive("r2");
@@ -268,6 +282,8 @@ double Parameters::oscillator_gain(double vtune, int band) const {
 }
 
 double Parameters::port_capacitance(double vtune) const { return linear(cport_vtune, cport, vtune); }
+
+double Parameters::charge_share(double offset) const { return linear(charge_offset, charge_net, offset); }
 
 namespace {
 

@@ -28,6 +28,11 @@ struct Parameters {
   double q_up_pulse = 0, q_dn_pulse = 0;
   double leak = 0, itest = 0;
 
+  // joint pump's net charge a cycle against offset at one code, as a share of that code's UP current (s)
+  int charge_code = -1;
+  std::vector<double> charge_offset, charge_net;
+  std::vector<double> charge_enable;  // extra net charge of the first pulses after enable, same share
+
   // filter
   double c1 = 0, r2 = 0, c2 = 0, r3 = 0, c3 = 0;
   std::vector<double> vpreset;
@@ -49,6 +54,7 @@ struct Parameters {
   double port_capacitance(double vtune) const;
   double up_shape(double vout) const;
   double dn_shape(double vout) const;
+  double charge_share(double offset) const;
   double highest_frequency() const;
 };
 

@@ -142,6 +142,7 @@ std::map<std::string, std::function<void()>> cases() {
   all["params_garbled"] = [] { throws([] { Parameters::read(cases_folder + "/model_garbled.txt"); }, "garbled value"); };
   all["params_short_table"] = [] { throws([] { Parameters::read(cases_folder + "/model_short_table.txt"); }, "short band table"); };
   all["params_partial_noise"] = [] { throws([] { Parameters::read(cases_folder + "/model_partial_noise.txt"); }, "partial noise keys"); };
+  all["params_partial_charge"] = [] { throws([] { Parameters::read(cases_folder + "/model_partial_charge.txt"); }, "charge code alone"); };
   all["params_no_file"] = [] { throws([] { Parameters::read(cases_folder + "/no_such_file.txt"); }, "missing file"); };
 
   // matrix exponential
@@ -306,6 +307,34 @@ std::map<std::string, std::function<void()>> cases() {
                 100 * largest_difference / step);
     check(step > 100e-12, "the step exceeds 100 ps");
     check(largest_difference > 0.2 * step, "halved Icp moves the response by more than 20 % of the step");
+  };
+  all["step_charge_table"] = [] {
+    // a charge table whose net charge is Iup times (offset - 30 ps) locks the step at 30 ps
+    Parameters p = typical();
+    const auto own = step_response(p, 16, 1.0);
+    p.charge_code = 16;
+    p.charge_offset = {-300e-12, 300e-12};
+    p.charge_net = {-330e-12, 270e-12};
+    const auto fitted = step_response(p, 16, 1.0);
+    double own_locked = 0, locked = 0;
+    for (size_t i = own.size() - 10; i < own.size(); ++i) own_locked += own[i] / 10;
+    for (size_t i = fitted.size() - 10; i < fitted.size(); ++i) locked += fitted[i] / 10;
+    std::printf("locked at %.2f ps with the table, %.2f ps without\n", locked * 1e12, own_locked * 1e12);
+    near(locked, 30e-12, 1e-12, "locked offset against the table's zero (s)");
+    check(std::fabs(own_locked - 30e-12) > 5e-12, "the model's own windows lock elsewhere");
+    p.charge_code = 17;
+    const auto other_code = step_response(p, 16, 1.0);
+    near(other_code.back(), own.back(), 1e-15, "a table at another code leaves the windows alone (s)");
+  };
+  all["step_charge_enable"] = [] {
+    // extra UP charge in the first pulse speeds the oscillator, so the next feedback edges come earlier
+    Parameters p = typical();
+    const auto plain = step_response(p, 16, 1.0);
+    p.charge_enable = {200e-12};
+    const auto kicked = step_response(p, 16, 1.0);
+    std::printf("cycle 4: %.2f ps plain, %.2f ps kicked\n", plain[4] * 1e12, kicked[4] * 1e12);
+    check(std::fabs(plain[0] - kicked[0]) < 1e-15, "the first cycle is the same");
+    check(plain[4] - kicked[4] > 2e-12, "the kicked run's feedback edge comes earlier");
   };
   all["trim_count"] = [] {
     // the loop-gain trim done by hand: C2 node held at vdd/3, UP test current off then on

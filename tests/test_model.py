@@ -17,9 +17,9 @@ TYPICAL = CASES / "model_typical.txt"
 BINARY_CASES = [
     "apb_helpers", "closed_loop_against_linear", "expm_known", "fcount_exact", "jitter_bad_input", "jitter_flat", "jitter_slopes",
     "lock_standin", "params_garbled", "params_missing_key", "params_no_file", "params_partial_noise",
-    "params_short_table", "params_typical", "phase_margin_typical", "phmon_flags", "pump_gain",
+    "params_partial_charge", "params_short_table", "params_typical", "phase_margin_typical", "phmon_flags", "pump_gain",
     "spur_bad_input", "spur_fm_tone", "spur_ripple_relation", "spur_time_domain", "spur_worst_sideband",
-    "step_halved_icp", "trim_count", "trim_g0", "worst_of",
+    "step_charge_enable", "step_charge_table", "step_halved_icp", "trim_count", "trim_g0", "worst_of",
 ]
 
 ROWS = ["lock_time_us", "hold_5g6_ps", "bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg",
@@ -69,7 +69,8 @@ def test_unknown_case_fails(test_binary):
 
 
 @pytest.mark.parametrize("name", ["model_garbled.txt", "model_missing_key.txt", "model_short_table.txt",
-                                  "model_partial_noise.txt", "no_such_file.txt"])
+                                  "model_partial_noise.txt", "model_partial_charge.txt",
+                                  "no_such_file.txt"])
 def test_program_refuses_bad_parameters(program, name, tmp_path):
     result = subprocess.run([program, CASES / name, "--out", tmp_path], capture_output=True, text=True)
     assert result.returncode == 1
