@@ -353,7 +353,7 @@ class Bench:
         cp_en_at = first_ref + PUMP_ON_S
         start, step_size, count = CHARGE_SWEEP_PS
         shifts = [0.0] * (CHARGE_HOLD + 1) + [(start + step_size * k) * 1e-12 for k in range(count)]
-        # a later feedback edge is a phase behind; each change ramps in mid-period, clear of the edges
+        # A later feedback edge is a phase behind. Each change ramps in mid-period, clear of the edges.
         points = ["0 0"]
         for cycle in range(1, len(shifts)):
             if shifts[cycle] != shifts[cycle - 1]:
@@ -374,9 +374,9 @@ class Bench:
         ref_kept, offsets = measure.edge_pairs(ref, fb)
         if ref_kept.size != len(shifts) or ref_kept[0] != ref[0]:
             raise RuntimeError(f"pump_charge: {ref_kept.size} paired cycles where {len(shifts)} were run")
-        charges = []
         if ref_kept[-1] + 4e-9 > time[-1]:
             raise RuntimeError("pump_charge: the run ends inside its last cycle")
+        charges = []
         for edge in ref_kept:
             window = (time >= edge - 1e-9) & (time < edge + 4e-9)
             charges.append(np.trapezoid(wave["isense"][window], time[window]))
