@@ -75,10 +75,14 @@ xdn4 dn1 dn4 vdd vss phmon_driver
 * The falling edge is slowed by the rppd, the rising edge resets the node at once.
 * The window edges come from rppd length against the DN branch, about 5.7 ps a um at tt,
 * so the half widths follow the passives more than the transistors.
-* nmos 2 um, its on-resistance small against the rppd
+* The lock window is not centred on 2 t_inv. The pump locks where its charges balance, and that
+* offset moves about 40 ps for Idn/Iup 10 % off and follows t_inv less than the centre delay does.
+* Each lock edge sits 14 ps or more outside the locked offsets of Idn/Iup +-10 %, lock_lo bound
+* at ss_hot and lock_hi at ff_cold.
+* nmos 2 um, on-resistance part of this short branch's delay
 Xnb_up_lock_lo up_lock_lo_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 6.45 um, edge trimmed at tt (phmon bench)
-Xr_up_lock_lo up_lock_lo_rc up_lock_lo_n vss rppd w=0.5u l=6.45u b=0
+* 2 um, edge below the locked offset at Idn/Iup -10 % (model bench fit)
+Xr_up_lock_lo up_lock_lo_rc up_lock_lo_n vss rppd w=0.5u l=2u b=0
 * reset only
 Xpb_up_lock_lo up_lock_lo_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * about 5 fF, small enough that the node crosses well inside a 150 ps DN pulse
@@ -152,8 +156,8 @@ Xpd_dn_mon_hi dn_mon_hi_d dn_mon_hi_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34
 * UP branch for lock_hi
 * nmos 2 um, its on-resistance small against the rppd
 Xnb_up_lock_hi up_lock_hi_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 19.65 um, edge trimmed at tt (phmon bench)
-Xr_up_lock_hi up_lock_hi_rc up_lock_hi_n vss rppd w=0.5u l=19.65u b=0
+* 26.5 um, edge above the locked offset at Idn/Iup +10 % (model bench fit)
+Xr_up_lock_hi up_lock_hi_rc up_lock_hi_n vss rppd w=0.5u l=26.5u b=0
 * reset only
 Xpb_up_lock_hi up_lock_hi_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * about 5 fF, small enough that the node crosses well inside a 150 ps DN pulse

@@ -13,7 +13,7 @@ hushspur phmon bench, UP/DN width difference swept through both windows
 .include ../analog/phmon.spice
 
 * fb runs 2 ps a cycle slower than ref, so the reference lead grows by 2 ps every cycle
-.param tref=5n tstep_lead=2p lead0=-15p ncycles=90
+.param tref=5n tstep_lead=2p lead0=-40p ncycles=130
 .param tfb={tref+tstep_lead}
 .param tstop={(ncycles+1)*tref}
 
@@ -108,7 +108,7 @@ let mon_hi_ps = edges[2]*1e12
 let lock_hi_ps = edges[3]*1e12
 let t_inv_ps = t_inv*1e12
 let centre_error_ps = (mon_lo_ps + mon_hi_ps)/2 - 2*t_inv_ps
-let lock_centre_error_ps = (lock_lo_ps + lock_hi_ps)/2 - 2*t_inv_ps
+let lock_centre_ps = (lock_lo_ps + lock_hi_ps)/2
 let mon_half_ps = (mon_hi_ps - mon_lo_ps)/2
 let lock_half_ps = (lock_hi_ps - lock_lo_ps)/2
 meas tran iphmon avg i(vdd_phmon) from=10n to=$&tstop
@@ -119,7 +119,7 @@ echo "mon_hi_ps = $&mon_hi_ps"
 echo "lock_lo_ps = $&lock_lo_ps"
 echo "lock_hi_ps = $&lock_hi_ps"
 echo "phmon_centre_error_ps = $&centre_error_ps"
-echo "phmon_lock_centre_error_ps = $&lock_centre_error_ps"
+echo "phmon_lock_centre_ps = $&lock_centre_ps"
 echo "phmon_mon_half_ps = $&mon_half_ps"
 echo "phmon_lock_half_ps = $&lock_half_ps"
 echo "phmon_power_mw = $&phmon_power_mw"

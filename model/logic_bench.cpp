@@ -414,8 +414,9 @@ Outcome pump_ratio_off(const Parameters& p, double ratio) {
   for (const Cycle& cycle : loop->cycles()) offset += cycle.offset;
   offset /= std::max<std::size_t>(1, loop->cycles().size());
   const bool no_loss = !(loop->apb_read(status_register) & status_loss_flag);
-  return {held && no_loss, format("Idn/Iup x %.2f: lock %.2f us, mean offset %.1f ps, held 20 us: %s", ratio,
-                                  locked_at * 1e6, offset * 1e12, held && no_loss ? "yes" : "no")};
+  return {held && no_loss, format("Idn/Iup x %.2f: lock %.2f us, mean offset %.1f ps in %.1f to %.1f ps, held 20 us: %s",
+                                  ratio, locked_at * 1e6, offset * 1e12, p.phmon_lock[0] * 1e12,
+                                  p.phmon_lock[1] * 1e12, held && no_loss ? "yes" : "no")};
 }
 
 Outcome long_lock(const Parameters& p) {
@@ -672,6 +673,10 @@ int main(int argc, char** argv) {
     run_case(format("trim_gate_phase_k%.0f", kv * 1e-6), [&] { return trim_against_gate_phase(tt, kv); });
   run_case("pump_ratio_plus_10pct", [&] { return pump_ratio_off(tt, 1.1); });
   run_case("pump_ratio_minus_10pct", [&] { return pump_ratio_off(tt, 0.9); });
+  for (const Parameters* p : {&ss_hot, &ff_cold}) {
+    run_case(format("pump_ratio_plus_10pct_%s", p->corner.c_str()), [&] { return pump_ratio_off(*p, 1.1); });
+    run_case(format("pump_ratio_minus_10pct_%s", p->corner.c_str()), [&] { return pump_ratio_off(*p, 0.9); });
+  }
 
   // lock detector
   run_case("lock_held_1ms", [&] { return long_lock(tt); });
