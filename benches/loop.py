@@ -40,8 +40,8 @@ FIRST_FB_AFTER_S = 5e-9
 PUMP_ON_S = 1.5e-9
 LF_C2_NODE = "c2top"
 SETTLE_WRAP_S = 3e-9
-CHARGE_HOLD = 8
-CHARGE_SWEEP_PS = (-35.0, 13.0, 20)
+CHARGE_HOLD = 6
+CHARGE_SWEEP_PS = (-38.0, 26.0, 10)
 
 SUPPLIES = """vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
