@@ -47,6 +47,13 @@ Xn y a vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17
 Xp y a vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 .ends cp_tinv
 
+.subckt cp_kick_driver a y vdd vss
+* beside the t_inv inverter, so the p1d kick does not load sw_p
+* 1.5 um for about the load per um of the t_inv inverter, so the kick keeps pace with sw_p
+Xn y a vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+.ends cp_kick_driver
+
 .subckt cp up dn en up_test ibias out vdd vss
 
 * reference diode: ibias into a wide-swing diode, one eighth of the N3 branch
@@ -97,6 +104,16 @@ XN1c out g1n n1d vss sg13_lv_nmos w=137.1u l=0.26u ng=45 as=26.51p ad=26.51p ps=
 * kick: 0.7 V at the gate against 220 fF of P1c and 200 fF of N1c
 Xkick_p sw_p g1p cap_cmim w=12.11u l=12.11u
 Xkick_n sw_n g1n cap_cmim w=11.55u l=11.55u
+
+* p1d kick
+* While the UP source is off, P1 is still on and pulls p1d up to p1s, about 40 mV above the level
+* that the cascode's kick alone brings back at turn-on. At ss_hot that surplus drained into out
+* over about 100 ps, so the UP current started at 440 to 525 uA and ended a pulse at 260 uA
+* against 209 uA at DC. This kick takes the surplus off p1d at the switch edge instead.
+* The surplus is smaller when cold, and a kick larger than it starves P1c until P1 refills p1d
+* (78 fF left 7 fC of UP charge in the in-phase pulse at ff_cold), so it is kept at 36 fF.
+* 36 fF, set on the pump bench at ss_hot together with the ibias bypass
+Xkick_p1d p1d_kick p1d cap_cmim w=4.9u l=4.9u
 * hold switches close after the kick and open before it, so no charge passes to the bias line
 XSp g1p hold_p vcp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSn g1n hold_n vcn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -112,11 +129,15 @@ xholdn dn_gate_n sw_n_b hold_n vdd vss cp_nor2
 xholdnb hold_n hold_n_b vdd vss cp_inv
 
 * bias line bypass
-* Small caps take the kicks' steps. ibias gets none, since its 2 pF of mirror gate already makes it
-* the slowest line to settle.
+* Small caps take the kicks' steps. Without its own, ibias rose 20 to 26 mV in every DN pulse at
+* ss_hot as N1's gate charge moved with n1d, and the DN current ran at 1.5 times its DC value. The
+* ibias bypass and the p1d kick go together: either alone moves the locked UP - DN width well
+* away from 2 t_inv, since the DN and UP excesses balanced each other.
 Xbypass_vgp vgp vdd cap_cmim w=36.51u l=36.51u
 Xbypass_vcn vcn vss cap_cmim w=25.82u l=25.82u
 Xbypass_vcp vcp vdd cap_cmim w=25.82u l=25.82u
+* 1 pF
+Xbypass_ibias ibias vss cap_cmim w=25.82u l=25.82u
 
 * static controls
 * en low holds both sources off, and up_test high turns the UP source on alone and the DN source off
@@ -130,12 +151,14 @@ xdnen en_n up_test dn_enable vdd vss cp_nor2
 xup1 up en up_gate_n vdd vss cp_nand2
 xup2 up_gate_n up_test_n up_on vdd vss cp_nand2_drive
 xtinv up_on sw_p vdd vss cp_tinv
+xkickdrv up_on p1d_kick vdd vss cp_kick_driver
 xdn1 dn dn_enable dn_gate_n vdd vss cp_nand2
 xdn2 dn_gate_n vdd sw_n vdd vss cp_nand2_drive
 
 * estimated wire loads
 cwire_sw_p sw_p vss 20f
 cwire_sw_n sw_n vss 20f
+cwire_p1d_kick p1d_kick vss 10f
 cwire_up_on up_on vss 10f
 cwire_vgp vgp vss 20f
 cwire_g1p g1p vss 10f
