@@ -34,16 +34,17 @@ DECK = """hushspur tuning-port admittance, band {band}, vtune {vtune:.3f} V, ton
 
 vdd vdd 0 {{vdd}}
 vbench vddb 0 {{vdd}}
-{controls}
+xdhigh vddb high vddb 0 bench_driver
+xdlow 0 low vddb 0 bench_driver
 
-xbias icp_code5 icp_code4 icp_code3 icp_code2 icp_code1 icp_code0 icp ivco ipresc ilobuf vdd 0 bias
+xbias {code} icp ivco ipresc ilobuf vdd 0 bias
 xicpload icp icp 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-xvco port band2 band1 band0 ivco outp outn vdd 0 vco
+xvco port {band_pins} ivco outp outn vdd 0 vco
 
 * next stages
 xlobuf outp outn lo_p lo_n ilobuf vdd 0 lobuf
-xpresc outp outn mc ipresc pclk vdd 0 presc
+xpresc outp outn low ipresc pclk vdd 0 presc
 * the counters' clock input stands in as its gate load
 cload_counters pclk 0 15f
 xmixp lo_p 0 mixer_load
@@ -53,7 +54,6 @@ xmixn lo_n 0 mixer_load
 cwire_outp outp 0 30f
 cwire_outn outn 0 30f
 cwire_pclk pclk 0 40f
-cwire_mc mc 0 20f
 cwire_ivco ivco 0 100f
 cwire_ipresc ipresc 0 100f
 cwire_ilobuf ilobuf 0 100f
@@ -95,13 +95,9 @@ class PortAdmittance:
     cpu_s: float
 
 
-def controls(band, code):
-    """Band and pump code from drivers, as the logic's outputs would give them; divide by 4."""
-    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
-    levels.update({f"icp_code{bit}": (code >> bit) & 1 for bit in range(6)})
-    levels["mc"] = 0
-    return "\n".join(f"xd{name} {'vddb' if level else '0'} {name} vddb 0 bench_driver"
-                     for name, level in levels.items())
+def pins(value, count):
+    """A static control word, MSB first, on the high or low driver."""
+    return " ".join("high" if (value >> bit) & 1 else "low" for bit in range(count - 1, -1, -1))
 
 
 def presc_ic():
@@ -182,7 +178,7 @@ def measure_cport(env, band, vtune, frequencies=FREQUENCIES, code=ICP_CODE, labe
 
     The oscillator runs with its prescaler and LO buffer, and 10 mV tones reach the tuning line
     through 1 kOhm. Two transients of 3 ns plus one period of the lowest tone (53 ns for 20 and
-    60 MHz, about 95 CPU s each), side by side when workers is 2. Prints and returns the CPU time.
+    60 MHz, about 75 CPU s each), side by side when workers is 2. Prints and returns the CPU time.
     """
     frequencies = tuple(float(f) for f in frequencies)
     t0, t1 = START_S, START_S + 1 / min(frequencies)
@@ -194,7 +190,7 @@ def measure_cport(env, band, vtune, frequencies=FREQUENCIES, code=ICP_CODE, labe
         deck = env.workdir / f"{stem}.spice"
         deck.write_text(DECK.format(
             band=band, vtune=vtune, sign=name, header=env.header, netlist=env.netlist, root=ROOT,
-            controls=controls(band, code), tones=tones(frequencies, sign * amplitude),
+            band_pins=pins(band, 3), code=pins(code, 6), tones=tones(frequencies, sign * amplitude),
             count=len(frequencies), source_ohm=SOURCE_OHM, presc_ic=presc_ic(), t_stop=t1 + 0.2e-9,
             t_max=t_step, data=f"{stem}.txt"))
         log = spice.run_ngspice(deck, env.workdir, env.workdir / f"{stem}.log")

@@ -33,7 +33,7 @@ ISF_HARMONICS = 5
 # frozen points of the cycle for .noise
 FROZEN_POINTS = 16
 OFFSETS_HZ = np.logspace(4, 8, 17)
-FROZEN_SWEEP = "dec 10 1k 100G"
+FROZEN_SWEEP = "dec 5 1k 100G"
 
 # lock point search, for hand runs without a band and tuning voltage
 SEARCH_STEP = 3.4e-12
@@ -46,7 +46,7 @@ PUMP_SWEEP = "dec 10 1k 50G"
 CORNER_FIT_HZ = (1e3, 20e6)
 
 # reference buffer: kicks from the source edge's midpoint onwards
-REF_KICKS = 20
+REF_KICKS = 10
 REF_WINDOW = (120e-12, 40e-12)
 # wide and small enough that no kick turns an edge back
 REF_KICK_CHARGE = {"mid": 0.5e-15, "ref": 2e-15}
