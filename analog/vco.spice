@@ -83,21 +83,10 @@ Xrbank2_p bank2_p band2_b vss rppd w=0.5u l=38u b=0
 Xrbank2_n bank2_n band2_b vss rppd w=0.5u l=38u b=0
 
 * varactor gate bias, 0.7 vdd
-Xrdivider_top vdd vvar_divider vss rppd w=0.5u l=24u b=0
-Xrdivider_bottom vvar_divider vss vss rppd w=0.5u l=56u b=0
+Xrdivider_top vdd vvar vss rppd w=0.5u l=24u b=0
+Xrdivider_bottom vvar vss vss rppd w=0.5u l=56u b=0
 * bypass
-Xcdivider vvar_divider vss cap_cmim w=20u l=20u
-
-* bias line low-pass
-* The divider's 12 nV/rtHz moved the low varactors' gates directly, about -110 dBc/Hz at 1 MHz
-* with their 230 MHz/V. A 41 kHz low-pass (975 kOhm, 4 pF) leaves 5 nV/rtHz at 1 MHz, its
-* resistor's own noise falling as 1/(C sqrt(R)) like the tail gate's.
-Xrvvar_filter vvar_divider vvar vss rppd w=0.5u l=1920u b=0
-Xcvvar vvar vss cap_cmim w=50u l=50u
-* shorts the filter while the timer runs, 50 ns to settle; passes 0.84 V with its gate at 0 V
-XMvvar_settle vvar timer_b vvar_divider vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* line to the four feeds
-cwire_vvar vvar vss 20f
+Xcvvar vvar vss cap_cmim w=20u l=20u
 
 * varactors, gate bias vdd
 * The source and drain sit on vtune and the gate faces the tank, so capacitance falls as vtune rises
@@ -108,20 +97,15 @@ Xcvar_high_n outn var_high_n cap_cmim w=20.3u l=20.3u
 * L 0.26u keeps Q near 12 at 5.8 GHz, 2 um fingers; sets 1.6 band steps of range (vco bench)
 XMvar_high_p vtune var_high_p vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
 XMvar_high_n vtune var_high_n vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
-* 4.9 kOhm bias feed, 4 % of the tank loss
-* An amplitude change moves the gates' mean voltage, which then relaxes through the feeds. Slow
-* noise turns into frequency through that tail in proportion to its time constant, so the feeds are
-* kept short (5 ns). With 19 kOhm (20 ns) the tail made half of L(1 MHz); at 2.4 kOhm the tank loss
-* costs more than the shorter tail gains.
-Xrvar_high_p var_high_p vdd vss rppd w=0.5u l=9.5u b=0
-Xrvar_high_n var_high_n vdd vss rppd w=0.5u l=9.5u b=0
+* 19 kOhm bias feed, 1 % of the tank loss
+Xrvar_high_p var_high_p vdd vss rppd w=0.5u l=38u b=0
+Xrvar_high_n var_high_n vdd vss rppd w=0.5u l=38u b=0
 
 * varactors, gate bias 0.7 vdd, centre 0.36 V lower to flatten K_VCO over the window
 Xcvar_low_p outp var_low_p cap_cmim w=20.3u l=20.3u
 Xcvar_low_n outn var_low_n cap_cmim w=20.3u l=20.3u
 XMvar_low_p vtune var_low_p vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
 XMvar_low_n vtune var_low_n vtune vss sg13_lv_nmos w=54u l=0.26u ng=27 rfmode=1 as=10.56p ad=10.56p ps=66.56u pd=66.56u
-* as the high feeds
-Xrvar_low_p var_low_p vvar vss rppd w=0.5u l=9.5u b=0
-Xrvar_low_n var_low_n vvar vss rppd w=0.5u l=9.5u b=0
+Xrvar_low_p var_low_p vvar vss rppd w=0.5u l=38u b=0
+Xrvar_low_n var_low_n vvar vss rppd w=0.5u l=38u b=0
 .ends vco
