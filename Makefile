@@ -7,7 +7,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean \
-	model model-test logic params noise-plot lock-from-reset
+	model model-test logic params noise-plot lock-from-reset cport
 
 BLOCK_DECKS := bias divider fcount phmon refbuf
 
@@ -49,6 +49,13 @@ params: tools
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(PARAM_CORNERS); do echo "== $$corner"; tail -n 3 $(RUN)/params-$$corner.log; done; \
 	exit $$status
+
+# small-signal C_port of the running oscillator at 0.3 V, vdd/2 and vdd - 0.3 V, 20 and 60 MHz
+# (about 450 CPU s a corner); the model bench keeps the lock point alone
+cport: tools
+	@mkdir -p $(RUN)
+	@$(PYTHON) benches/cport.py --corner $(CORNER) --run $(RUN)/cport-$(CORNER) > $(RUN)/cport-$(CORNER).log 2>&1; \
+		status=$$?; cat $(RUN)/cport-$(CORNER).log; exit $$status
 
 # lock from reset and phase noise by source, from the model on the committed typical fits
 lock-from-reset: model

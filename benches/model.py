@@ -65,9 +65,9 @@ PULSE_STEP_S = 20e-12
 PULSE_WARMUP = 2
 PULSE_OFFSETS_S = (-4e-12, 4e-12, 3)
 GAIN_HALF_WIDTH_S = 20e-12
-# Offsets swept past both lock-window edges. The transistor PFD's width difference runs 5 to 25 ps
-# above the input offset, more as the offset grows, so the window sits below 2 t_inv in offset.
-GAIN_OFFSETS_S = (-85e-12, 38e-12)
+# Offsets swept past both lock-window edges. The lock window is sized on the pump's locked offsets
+# with Idn/Iup 10 % off, so it runs from near zero offset to about 2 t_inv + 60 ps.
+GAIN_OFFSETS_S = (-110e-12, 80e-12)
 GAIN_STEP_S = 7e-12
 
 # divider: a sine of the oscillator's swing through a source resistance, counted at N = 29.

@@ -91,6 +91,41 @@ Real prescaler lowered every band by 2.2 %
   Its 290 fF input coupling drives about 75 fF of clock gates. The fixed tank
   capacitor was trimmed from 263 to 231 fF.
 
+Oscillator close-in noise 1.4 dB over its budget after the tail low-pass
+  With the tail low-pass in, the model bench read L(1 MHz) = −108.6 dBc/Hz
+  at typical (whole CI run at 7e55570). About two thirds of it came from a
+  slow tail of the impulse response (19.6 ns): an amplitude change moves the
+  varactor gates' mean voltage, which relaxes through their 19 kΩ feeds.
+  Three attempts, each a copy of the noise bench at typical
+  (``/work/runs/s10/vconoise``, schematic). The PMOS pair at twice minimum
+  length gave −99.4 dBc/Hz, because its capacitance doubled the impulse
+  sensitivity (``r02_a1``). The feeds cut to 4.9 kΩ gave −111.4
+  (``r03_a3``). The same feeds with a 975 kΩ and 4 pF low-pass behind the
+  low varactors' bias divider, shorted while the start-up timer runs, gave
+  −111.0 from the bench, and the varactor gates' voltage noise that the
+  frozen-point estimate cannot see adds −117.7, so −110.1 dBc/Hz in all
+  (``r04_a4``, ``pn_*``). Feeds at 2.4 kΩ cost swing and gave −110.6
+  (``r05_a5``). The third attempt was taken out again: with the 4.9 kΩ
+  feeds the tank's swing at ss_hot fell from 0.89 V to 0.75 V (band 6 at
+  0.67 V), and the model bench's oscillator ramps, which start from a kick of
+  about the old swing, no longer settled within 3 ns
+  (``/work/runs/s10/params``, ``/work/runs/s10/b6``). The oscillator is back
+  at −108.6 dBc/Hz, and the next try must keep the swing at ss_hot, for
+  example lower flicker in the PMOS pair without attempt 1's capacitance.
+
+Noise estimate blind to the varactor gates' bias noise
+  The frozen-point estimate holds the tank nodes and freezes the varactors,
+  so voltage noise on the varactor gates never reaches it. A separate
+  estimate (oscillator at rest, ``.noise`` of the four gate voltages weighted
+  by their measured gains of 233 and 183 MHz/V) puts it at −109.7 dBc/Hz at
+  1 MHz on the present oscillator, mostly the varactor bias divider's
+  12 nV/√Hz against its 0.6 pF bypass (``/work/runs/s10/vconoise``, runs
+  ``pn_*`` and ``pk_*``). Together with the bench's −108.6 dBc/Hz the
+  oscillator sits near −106 dBc/Hz. The estimate also takes the devices as
+  one cyclostationary source, so the pair's two halves cancel in part;
+  summed one by one they give −104.9 dBc/Hz. Neither is in the noise bench
+  yet.
+
 Divider
 -------
 
@@ -219,6 +254,28 @@ Spur 11 dB worse with no C1 plate
   down to 0.25 pF, C1 came back at 0.5 pF and R3 went to 2 kΩ (−68.2 dBc at
   typical, hand run ``/work/runs/filter/pump_tt_final``).
 
+Pump gain 0.87 of Iup at ss_hot
+  The pump bench read pump_gain 0.868 at ss_hot (hand run
+  ``/work/runs/s10/gain/base_ss_hot``). With 0 V probes on both cascode
+  drains the UP charge rose 1.10 Iup for each picosecond of offset and the
+  DN charge rose 0.22 Iup with it, while the PFD's widths followed the
+  offset one to one. Neither source sits at its DC current during a pulse.
+  The UP current peaks at 440 to 525 µA and decays to 260 µA (209 µA at DC),
+  because p1d charges towards p1s through the conducting mirror while the
+  source is off and the kick brings it only part way back. The DN current
+  runs near 450 µA (298 µA at DC), because the unbypassed ibias line rises
+  20 to 26 mV in every DN pulse. The DN charge then grows with the time that
+  the UP source runs alone. A bypass on ibias alone (0.5 to 6 pF) raised the
+  gain to 0.92 to 1.18 but moved the locked UP − DN width far below 2·t_inv,
+  so the UP excess and the DN excess must be cut together. The pump now has
+  1 pF of MIM on ibias and a 36 fF MIM kick to p1d from a small inverter of
+  its own on up_on: 0.927, 0.996 and 1.073 at ss_hot, tt and ff_cold, with
+  ratio error 4.61, 3.46 and 4.03 % (hand runs ``run_n_*``). A larger kick
+  (78 fF with 2 pF on ibias) reached 0.99 at ss_hot but starved short UP
+  pulses when cold (7 fC in phase at ff_cold against 92 fC for DN). Drain
+  holds starved the UP source (40 µA), and kicks from the switch nodes drove
+  n1d below ground (DN up to 594 µA).
+
 Bias
 ----
 
@@ -279,6 +336,33 @@ phmon window centre off by 16 ps
   The centre replicates the pump's t_inv inverter and its load. When the
   pump's inverter changed, the replica load was re-trimmed from 2 to 1.25 µm.
 
+Lock window missed the locked offset with Idn/Iup 10 % off
+  With Idn/Iup 10 % high the model locked with the reference 113.8 ps ahead
+  at tt, above the lock window of 24.4 to 101.1 ps, so lock was never
+  declared (logic bench on the committed sets,
+  ``/work/runs/s10/lockwin/base``). The window was 2·t_inv ± 40 ps with its
+  centre tracking t_inv, but the pump locks where its charges balance, which
+  follows t_PFD and the pump's switching and moves 30 to 44 ps for a 10 %
+  ratio change. At ss_hot the lower edge (50.8 ps) also lay above the −10 %
+  offset. The lock branches' UP resistors are now 2 µm (lower edge, was
+  6.45 µm) and 26.5 µm (upper edge, was 19.65 µm), sized on the model's
+  locked offsets at Idn/Iup 0.9, 1.0 and 1.1 at every corner: edges 4.5 to
+  140.9 ps (tt), 20.9 to 181.7 ps (ss_hot) and −2.0 to 106.4 ps (ff_cold) in
+  offset, at least 14.6 ps outside the ±10 % offsets (``fit_B_*``). A first
+  try at 3 µm and 25.5 µm left 9.1 ps at ss_hot. The monitor window is
+  unchanged. The model bench's offset sweep now runs from 2·t_inv − 110 ps
+  to 2·t_inv + 80 ps, since the old sweep no longer crossed the edges and
+  the fit stopped.
+
+Locked offset moves with temperature
+  Parameter sets fitted at tt and 1.2 V at 125 °C and −40 °C
+  (``/work/runs/s10/lockwin/mb_tt_hot``, ``mb_tt_cold``, model) put the
+  pump's locked offset at 44.7 ps and 118.9 ps against 76.8 ps at 27 °C,
+  while t_inv and t_PFD barely move. The lock window holds the nominal ratio
+  at both temperatures, but Idn/Iup −10 % at 125 °C and +10 % at −40 °C fall
+  outside it. Those sets are not committed, so no case of the logic bench
+  runs them yet.
+
 Loop model
 ----------
 
@@ -296,6 +380,55 @@ Tuning line driven through the rails when the loop closed
   the trim, which can last a whole reference period, drove the tuning line to
   −0.05 V and 1.1 V. Each current now falls to zero at its rail and is
   sampled again every 20 ps outside the window that the pump bench measured.
+
+Model and settling run on different oscillators
+  In the whole CI run at ss_hot the loop bench read ``model_error_pct``
+  62.6 %. The model ran on the model bench's oscillator table, which puts
+  5.8 GHz at 0.4132 V, while the settling run's behavioural oscillator puts
+  it at 0.4252 V (1,104 ppm apart at the preset), with C_port 0.588 pF
+  against 0.711 pF and a divider delay of 632 ps against the settling run's
+  158 ps feedback driver. The loop bench now hands the settling run's own
+  oscillator, C_port and feedback delay to the model, which starts from the
+  same preset. Attempt 1, this change alone, offline on the CI run's saved
+  ss_hot folder: 63.2 %, so the oscillator was not the cause
+  (``/work/runs/s10/agree``).
+
+Model's pump balanced 27 ps late
+  The model's pulse windows came from each source alone at code 24 and
+  vdd/2, and at the step's code 14 and 0.425 V it balanced at 72.5 ps
+  against the settling run's 45.7 ps, with no first-pulse effect, while the
+  transistor pump's first two pulses after enable carry 42 and 20 fC more UP
+  charge than a steady one. The model now takes an optional table of net
+  charge against offset at one code and the extra charge of the first pulses
+  after enable, and fits each cycle's window to it. Attempt 2, a table from a
+  deck like the model bench's gain fit (pump into a voltage source): 47.8 %,
+  because that deck gave −32 fC a cycle at −56 ps where the settling run's
+  own pump gave about −19 fC. Attempt 3, a table from the settling run's own
+  pump, filter and reference path with the oscillator held at 5.8 GHz and
+  its phase stepped (20 offsets): 28.8 %. Attempt 4, the same deck with
+  six held cycles and ten offsets, as committed: 24.7 % offline, and 24.75 %
+  in a whole loop bench run at ss_hot (``confirm2_ss_hot``, 2,393 CPU s).
+  Offline at tt the committed deck reads 21.4 % against 29.5 % before.
+
+Pump balance drifts for a microsecond after enable
+  With the charge table, the model follows the settling run within 3 ps to
+  cycle 40 at ss_hot and then locks at 20.6 ps, while the settling run
+  creeps to 45.7 ps by cycle 160 with its tuning line within 0.5 mV of
+  lock. Filter leakage (24 nA) is too small to explain it. Held at +31 ps,
+  the pump's net charge falls by 0.077 fC a cycle and is still falling at
+  cycle 30: the bias lines take up the kicked cascodes' charge over several
+  hundred nanoseconds after enable, so the balance moves by about 0.4 ps a
+  cycle, and the table holds the balance of the cycles in which it was
+  measured. Measuring the drift to its end needs about 160 held cycles
+  (about 750 CPU s a corner), beyond the loop bench's budget. The row stays
+  open with four recorded attempts.
+
+Charge deck stopped on a time step at a reference breakpoint
+  Held-offset variants of the pump charge deck stopped with "Timestep too
+  small" at the reference source's breakpoints (127.77 ns and 157.77 ns),
+  with or without the current-sense source and with minbreak set. The
+  committed sweep deck runs through at ss_hot and tt; the bench fails if the
+  stop meets it at another corner.
 
 Noise estimate
 --------------
@@ -361,6 +494,26 @@ G0 too high
   and 6.3 to 6.6 MHz on the first typical fit. G0 now comes from the model's
   trim constant on the typical parameter set (``g0_model``).
 
+Bandwidth 1.6 MHz after a trim at ss_hot and a run at ff_cold
+  Trimmed on the ss_hot set and run on the ff_cold set at 5.8 GHz, the kept
+  band 4 holds the channel only at 0.333 V, where K_VCO is 250 MHz/V, and
+  the trimmed code 13 gives 1.60 MHz (logic case ``trim_hot_run_cold_5g8``).
+  Three attempts, each with the same swap in the model
+  (``/work/runs/s10/lockwin/attempts``). Keeping band and code gave
+  1.60 MHz. A retrim on the kept band gave code 19 and 2.16 MHz, because the
+  trim measures K_VCO between vdd/3 and I_test·R2 above it, where band 4
+  averages 400 MHz/V. A whole calibration again chose band 5 and code 20 and
+  gave 3.55 MHz, but nothing in the controller starts it, since no input
+  tells the logic where the tuning line sits in lock and the locked offset
+  moves only 7 ps. Choosing another band at ss_hot does not help, because
+  the swap moves the lock point down by about 0.39 V. The case changes
+  process as well as temperature, which a chip does not do after its trim;
+  with one process (tt sets fitted at 125 °C and −40 °C, not committed) all
+  four trim-and-run cases hold 4.03 to 4.34 MHz. What would hold it is a
+  comparator pair on the tuning line that restarts calibration as a loss of
+  lock does, which needs two new controller inputs. The case stays a listed
+  miss.
+
 Model bench
 -----------
 
@@ -403,6 +556,30 @@ Model and settling run locked 32 ps apart
   and 0.92 gave 12.5 % and 17.7 % in model-only runs, which shows where the
   gap lies but is no fit. The fix in view is to fit the pulse windows to the
   joint pump's charge against offset at the step's code.
+
+Model bench over its CPU budget
+  The model bench took 974, 672 and 811 CPU s at tt, ss_hot and ff_cold in
+  the whole CI run against 600 s a corner. Attempt 1 cut what costs time
+  without moving a fitted key: the port deck's ten static pins share one
+  high and one low driver (port 239 to 151 CPU s at tt, C_port within
+  0.03 %), the divider runs at 14 steps a cycle of its top rung (87 to
+  43 CPU s, delay within 0.1 %), and the reference buffer takes 10 kicks and
+  the frozen sweeps 5 points a decade (reference part 32 to 21 CPU s, floor
+  within 0.1 dB). The bench then took 732 CPU s at tt and 615 at ff_cold
+  against 847 and 673 unchanged, side by side on a loaded machine
+  (``/work/runs/s10/fitcpu/fin_tt``, ``fin_ff``). Attempt 2, KLU: no gain
+  above the 10 to 20 % scatter of side-by-side runs, and oscillator band 0
+  failed its operating point at typical without dynamic gmin stepping.
+  Attempt 3, coarser steps and shorter runs: the port at 6.8 ps took as long
+  under error control, a port window shorter than 50 ns or a single run of
+  the pair moved C_port by 4 % or more, the pump sweep at 40 ps moved the
+  balance by 8 ps, kicks at 50 steps a cycle moved L(1 MHz) by 3.5 dB, and
+  8 ns tuning ramps moved K_VCO by up to 5 % at ss_hot. None of these was
+  kept. The full C_port set at three voltages and two frequencies moved to
+  ``make cport``; the bench keeps the 20 MHz and 60 MHz figures at the lock
+  point. What is left at tt (oscillator ramps about 200 s, port 150, kicks
+  115, pump gain 75, pump codes 50) is at its accuracy limit as tested; the
+  next step would put both runs of each pair into one deck on one time grid.
 
 Whole CI run
 ------------

@@ -89,7 +89,7 @@ Reference buffer
 
 The buffer is driven as in the loop (a bench driver, 100 fF of wire and 50 Ω
 of pad) and loaded by the PFD and the reference divider. Charge kicks at its
-inner node and at its output, at 20 instants spread over the rising edge, give
+inner node and at its output, at 10 instants spread over the rising edge, give
 the shift of the output's crossing per unit charge. Two copies of the circuit
 in one deck take the kicks with opposite signs, so they share one time grid
 and the solver's timing error cancels in their difference. At the same
@@ -152,3 +152,14 @@ low here, or about 0.3 dB. The slow tail is fitted with one time constant over
 about 20 ns, while the DC check settles more slowly, so offsets below 1 MHz
 are the least certain part (L(1 MHz) moved by 0.7 dB between runs at 100 and
 at 80 steps a cycle, with 30 and 20 cycles after the last kick).
+
+The frozen points hold the tank nodes and the varactors' capacitance, so
+voltage noise on the varactor gates does not reach the estimate. A separate
+``.noise`` run of the four gate voltages, weighted by their measured tuning
+gains, puts that part at about −109.7 dBc/Hz at 1 MHz at typical, mostly the
+varactor bias divider against its bypass. The devices are also taken as one
+cyclostationary source, so the two halves of the pair cancel in part; summed
+one by one they read about 4 dB higher at 1 MHz. Both are left out of the
+figures above, so the oscillator's L(1 MHz) is nearer −106 dBc/Hz than the
+−108.6 dBc/Hz that the bench prints. The jitter row keeps a wide margin
+either way.
