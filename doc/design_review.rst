@@ -69,14 +69,19 @@ First round
        window, so lock is never declared.
      - high
      - Cascoded pump holding Idn/Iup within ±2 % over the window. Lock uses
-       its own window of 2·t_inv ± 40 ps, the monitor keeps ±20 ps.
+       its own window, wider than the monitor's ±20 ps. The pump's locked
+       offset follows t_PFD and the pump's switching rather than t_inv and
+       moves 30 to 44 ps for a 10 % ratio change, so the lock window is
+       sized on the model's locked offsets at Idn/Iup 0.9, 1.0 and 1.1 at
+       every corner rather than as 2·t_inv ± 40 ps.
      - ``pump_ratio`` at three output voltages and three codes, every corner
        (exists; 5.29 % at ss_hot on the first cut, met since DR14). phmon
        deck finds both windows' edges (exists). Model run locking near
-       vdd − 0.3 V: the model bench's lock rows. The logic case with the
-       ratio 10 % low passes; 10 % high misses (the UP−DN width difference
-       of 124 ps lies outside the fitted lock window of 27 to 97 ps) and is
-       listed.
+       vdd − 0.3 V: the model bench's lock rows. Logic cases with the ratio
+       10 % high and 10 % low at every corner: all six lock on the refitted
+       sets, with the locked offset 15 to 30 ps inside the window (for
+       example 26.4 ps in 7.5 to 140.2 ps at tt, 10 % low). With the first
+       window (24 to 101 ps at tt) the 10 % high case missed.
    * - DR5
      - The varactors put 0.3 to 0.4 pF on the tuning node, against a C1 of
        0.35 pF, so the third pole sat near 30 MHz and the margin fell below
@@ -162,9 +167,15 @@ Second round
      - Bias bench prints the spread of Icp·R over −40, 27 and 125 °C (exists).
        Model case trimming at one temperature extreme and running at the
        other: four logic cases on the ff_cold and ss_hot parameter sets.
-       Three hold 3.74 to 4.41 MHz; trimmed at ss_hot and run at ff_cold on
-       5.8 GHz the kept band holds the channel only at 0.33 V, where the
-       bandwidth is 1.82 MHz, so that case is a listed miss.
+       Three hold 3.67 to 4.67 MHz on the refitted sets; trimmed at ss_hot
+       and run at ff_cold on 5.8 GHz the kept band holds the channel only at
+       0.33 V, where the bandwidth is 2.09 MHz, so that case is a listed miss
+       after three recorded attempts (keep, retrim on the kept band, whole
+       calibration, which passes but has nothing in the controller to start
+       it). That swap also changes process. Tt sets fitted at 125 °C and
+       −40 °C (hand runs, not committed) hold 4.03 to 4.34 MHz in all four
+       cases. A tuning-line comparator pair that restarts calibration would
+       cover the process swap and needs two controller inputs.
    * - DR12
      - At ss_hot the trim's test current at code 4 would drive the tuning line
        to 0.92 to 1.18 V, beyond the window and near the supply. The UP source
@@ -220,9 +231,14 @@ settling run at typical of a whole CI run. Seven cases came out of it.
        The ratio was sized again from t_inv 41.9 ps and t_PFD 200.2 ps at
        typical (N1/N3 = 1.428). With the first resized filter, which had no C1
        plate, the incremental gain read 0.75 to 0.77 of Iup at every corner;
-       with the C1 plate back it reads 0.90 (tt), 0.87 (ss_hot) and 0.93
-       (ff_cold) in the pump bench of the whole CI run, so ss_hot is still 13 %
-       below Iup and the item stays listed as ``pump_gain``.
+       with the C1 plate back it read 0.90 (tt), 0.87 (ss_hot) and 0.93
+       (ff_cold). At ss_hot neither source sat at its DC current during a
+       pulse: p1d charged towards p1s while the UP source was off, and the
+       unbypassed ibias line rose 20 to 26 mV in every DN pulse, so the DN
+       charge grew with the time the UP source ran alone. A 1 pF MIM bypass
+       on ibias and a 36 fF kick to p1d from an inverter of its own on up_on
+       bring the gain to 0.927 (ss_hot), 0.996 (tt) and 1.073 (ff_cold) in
+       hand runs of the pump bench, with N1/N3 unchanged.
      - The pump bench prints ``pump_gain`` (slope of net charge a cycle over
        ±20 ps around lock, as a share of Iup) and the time from each switch
        gate's edge to 90 % of its current, at every corner. The model takes
@@ -250,7 +266,11 @@ settling run at typical of a whole CI run. Seven cases came out of it.
        corner; the old filter scored 45.9° at typical, which explains the
        overshoot. The model carries both pump currents and C_port.
      - ``phase_margin`` and the bandwidth rows (model bench), and
-       ``model_agreement`` (loop bench), at every corner.
+       ``model_agreement`` (loop bench), at every corner. The model bench
+       measures C_port at the 5.8 GHz lock point; ``make cport`` gives the
+       whole set (at typical: 0.691 and 0.667 pF at 0.3 V, 0.510 and
+       0.504 pF at vdd/2, 0.354 and 0.353 pF at vdd − 0.3 V, at 20 and
+       60 MHz; hand run ``/work/runs/s10/cport``, 727 CPU s).
    * - DR17
      - fcount read 101 for 100 at ss_hot, and the long count had never run
        hot.

@@ -34,38 +34,41 @@ Nothing is drawn or extracted yet: "schematic" below means a simulation of
 the hand-written transistor netlists with junction areas and estimated wire
 loads, and "model" means the C++ loop model fitted to the schematic at the same
 corner. Unless a row names another run, the figures come from CI's whole
-`signoff run` on a clean clone (`.ci/run` in `/work/hushspur-ci`, started at commit 7e55570, before the last fits of `model/params/` and the pump bench's mended in-phase check); each bench and its rows are named
-in `signoff/hushspur.toml`.
+`signoff run` on a clean clone (`.ci/run` in `/work/hushspur-ci` at commit
+78102b8, 3,393 s of wall time and 330 CPU minutes, ending SIGNOFF OPEN with
+every open row in `signoff/pending`); each bench and its rows are named in
+`signoff/hushspur.toml`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest band at 0.3 V | ≤ 5.6 GHz | 5.343 | 5.208 | 5.451 | VCO bench, schematic |
 | Highest band at vdd − 0.3 V | ≥ 5.8 GHz | 6.607 | 6.562 | 6.631 | VCO bench, schematic |
 | Band overlap | ≥ 0.25 of spacing | 0.605 | 0.494 | 0.734 | VCO bench, schematic |
-| Lock wander, last 10 cycles | ≤ 2 ps | timed out | 0.325 | timed out | loop bench, settling run (behavioural oscillator and divider, the rest schematic) |
-| Frequency error, last 10 cycles | ≤ 100 ppm | timed out | 1.55 | timed out | loop bench, settling run |
-| Step from first to locked offset | ≥ 100 ps | timed out | 102.0 | timed out | loop bench, settling run |
-| Model against transistors, phase step | ≤ 20 % of the step | timed out | 62.6 (open) | timed out | loop bench, model against the settling run |
-| Power, locked at 5.8 GHz | ≤ 35 mW | timed out | (12.2, not a row) | timed out | loop bench, transistor run (every block on the schematic) |
-| Reference spur | ≤ −45 dBc | −68.1 | −61.1 | −84.6 | pump bench, schematic, with K_VCO at the lock point |
-| Spur over 8 mismatch samples | ≤ −45 dBc | −77.2 to −67.4 (`signoff sim ... pump --samples 8` after the mended check) | | | pump bench, schematic |
-| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 3.87 % | 4.33 % | 4.40 % | pump bench, schematic |
-| Hold at 5.6 GHz, last 100 cycles | ≤ 2 ps | 0 | 0 | 0.00 | model bench (model; noiseless, so every locked cycle repeats) |
-| Lock from reset, slower channel | ≤ 25 µs | 16.09 | 16.05 | 16.06 | model bench (model) |
-| Bandwidth after trim, both channels | 3 to 5 MHz | 3.90 to 3.97 | 3.37 to 3.94 | 3.32 to 3.39 | model bench (model) |
-| Phase margin after trim | ≥ 55° | 60.7 | 62.1 | 60.0 | model bench (model) |
+| Lock wander, last 10 cycles | ≤ 2 ps | 0.816 | 0.207 | 0.750 | loop bench, settling run (behavioural oscillator and divider, the rest schematic) |
+| Frequency error, last 10 cycles | ≤ 100 ppm | 4.32 | 2.71 | 0.32 | loop bench, settling run |
+| Step from first to locked offset | ≥ 100 ps | 140.8 | 108.5 | 172.6 | loop bench, settling run |
+| Model against transistors, phase step | ≤ 20 % of the step | 21.17 (open) | 24.74 (open) | 15.90 | loop bench, model against the settling run |
+| Power, locked at 5.8 GHz | ≤ 35 mW | 17.5 | (12.2, not a row) | (21.7, not a row) | loop bench, transistor run (every block on the schematic) |
+| Reference spur | ≤ −45 dBc | −67.0 | −60.6 | −81.5 | pump bench, schematic, with K_VCO at the lock point |
+| Spur over 8 mismatch samples | ≤ −45 dBc | −68.9 to −64.5 | | | pump bench, schematic |
+| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 3.46 % | 4.61 % | 4.04 % | pump bench, schematic |
+| Hold at 5.6 GHz, last 100 cycles | ≤ 2 ps | 0 | 0 | 0 | model bench (model; noiseless, so every locked cycle repeats) |
+| Lock from reset, slower channel | ≤ 25 µs | 16.05 | 16.05 | 16.05 | model bench (model) |
+| Bandwidth after trim, both channels | 3 to 5 MHz | 4.03 to 4.10 | 3.67 to 4.29 | 4.47 to 4.58 | model bench (model) |
+| Phase margin after trim | ≥ 55° | 60.6 | 61.4 | 60.3 | model bench (model) |
 | Divider headroom | ≥ 5 % | 35.0 | 13.0 | 35.0 | model bench (transistor divider measured; 35 % is the top of the search ladder) |
-| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.238 | | | model bench (model, an estimate from .noise and the ISF) |
-| Logic bench | 0 failures, ≥ 12 cases | 2 listed misses of 48 | | | logic bench (model around the Verilated controller) |
+| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.231 | | | model bench (model, an estimate from .noise and the ISF) |
+| Logic bench | 0 failures, ≥ 12 cases | 1 listed miss of 52 | | | logic bench (model around the Verilated controller) |
 | Reset test | 0 unknown outputs | 0 | | | logic bench (Icarus) |
 
-The pump bench also prints the figures behind the ratio: t_inv 41.9, 58.8 and
-30.4 ps and t_PFD 200.2, 275.0 and 151.0 ps at tt, ss_hot and ff_cold, and the
-incremental gain near lock, 0.90, 0.87 and 0.93 of Iup. The model's
-Fourier-series spur, from the fitted PFD delay, mismatch, switching, edges,
-leakage and filter, is −80.5, −79.2 and −87.1 dBc (model bench), against the
-pump bench's transistor ripple figures of −68.1, −61.1 and −84.6 dBc above:
-the model's pulses are first-order, and the transistor pump's switching
+The pump bench also prints the figures behind the ratio: t_inv 42.5, 59.6 and
+30.8 ps and t_PFD 200.2, 275.0 and 151.2 ps at tt, ss_hot and ff_cold, and the
+incremental gain near lock, 1.01, 0.94 and 1.08 of Iup, each within 10 % of
+Iup since the ibias bypass and the p1d kick (0.90, 0.87 and 0.93 before). It
+takes 235 to 294 CPU s a run. The model's Fourier-series spur, from the fitted
+PFD delay, mismatch, switching, edges, leakage and filter, is −77.8, −79.5 and
+−90.6 dBc (model bench), against the pump bench's transistor ripple figures
+above: the model's pulses are first-order, and the transistor pump's switching
 glitch and DN tail (doc/design_notes.rst) add ripple that the model does not
 carry.
 
@@ -74,14 +77,14 @@ carry.
 The pump bench measures t_inv and t_PFD with the reference and feedback in
 phase and sizes Idn/Iup = (2·t_inv/t_PFD) + 1 from them at typical
 (N1/N3 = 1.428). In lock three different figures describe the pump's offset,
-and they are easy to mix up. At typical (hand run of the pump bench,
-`/work/runs/pump/j_tt`, schematic):
+and they are easy to mix up. At typical (pump bench in the CI run above,
+schematic):
 
 | Figure | Typical | What it is |
 |---|---|---|
-| 2·t_inv | 83.7 ps | the UP path's extra delay, twice; what the technique cancels |
-| UP width − DN width at the pump | 69.7 ps (267.0 − 197.2 ps) | the widths whose charges balance, Iup·w_up = Idn·w_dn |
-| reference-to-feedback edge offset at the pads | 43.5 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 189.6 ps of reference path |
+| 2·t_inv | 85.0 ps | the UP path's extra delay, twice; what the technique cancels |
+| UP width − DN width at the pump | 61.9 ps (259.1 − 197.1 ps) | the widths whose charges balance, Iup·w_up = Idn·w_dn |
+| reference-to-feedback edge offset at the pads | 36.2 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 189.6 ps of reference path |
 
 So the edge offset is not 2·t_inv: it carries the two paths' skew, and the
 width difference sits below 2·t_inv by the share of the pulses spent switching.
@@ -109,17 +112,21 @@ drawn from the model on the committed typical fits.
 `hushspur_ctrl` checked through reset, release, a read of every register and
 40 µs of calibration) and then the logic bench: the Verilated controller
 closed around the model with the committed parameter sets of the three
-corners (`model/params/`, generated by `make params`). With the committed sets it runs
-48 cases and misses 2, which stay in as listed misses: with Idn/Iup 10 % high
-the loop phase-locks but its UP−DN width difference lies above the lock
-window, so lock is never declared; and trimmed on the ss_hot set then run on
-the ff_cold set at 5.8 GHz, the kept band holds the channel only at 0.33 V,
-where the bandwidth falls to 1.6 MHz. Every other case passes: lock on both
-channels at every corner (16.0 to 16.3 µs), the four ways calibration can fail,
-loss of lock and relock, three disturbances 250 µs apart, 18 targets across
-band gaps, Icp·R2 at 1.33 times typical, the count gate's phase at four
-K_VCO values, 1 ms locked with no false flag, the oscillator held 1,500 ppm
-off, and register access (hand run `/work/runs/integ/logic3`, 38 CPU s).
+corners (`model/params/`, generated by `make params`). With the committed sets
+it runs 52 cases and misses 1, which stays in as a listed miss: trimmed on the
+ss_hot set then run on the ff_cold set at 5.8 GHz, the kept band holds the
+channel only at 0.33 V, where the bandwidth falls to 2.09 MHz. That swap
+changes process as well as temperature; tt sets fitted at 125 °C and −40 °C
+(hand runs, not committed) hold 4.0 to 4.3 MHz in all four trim-and-run cases,
+and `doc/design_notes.rst` gives the three attempts. Every other case passes:
+lock on both channels at every corner (about 16 µs), the four ways
+calibration can fail, loss of lock and relock, three disturbances 250 µs
+apart, 18 targets across band gaps, Icp·R2 at 1.33 times typical, the count
+gate's phase at four K_VCO values, Idn/Iup 10 % high and low at every corner
+(the lock window is sized on the pump's locked offsets for that), 1 ms locked
+with no false flag, the oscillator held 1,500 ppm off, and register access
+(hand run `/work/runs/s10/logic1` on the committed sets, 48 CPU s; the CI run
+above gave the same count).
 
 ### Simulation time
 
@@ -130,14 +137,15 @@ two-run replacement: a settling run of 0.8 µs with a behavioural oscillator and
 divider fitted at the same corner, and ten reference cycles with every block
 on transistors, started with the tuning line at its lock value and the
 reference 100 ps late. Beside them it fits what the model's step response
-needs and compares the two. In that CI run the loop bench at ss_hot took
-2,603 CPU s, and the runs at tt and ff_cold had not finished after the
-40 minutes then allowed, because the machine was also running the parameter
-fits and other hand runs beside CI; the loop bench is now allowed 60 minutes.
-The pump bench took 232 to 261 CPU s a run and the model bench 672 to 974 CPU s
-a corner. Without a loaded machine the loop bench at typical took 21.5 minutes
-of wall time and 2,357 CPU s with its model comparison (hand run
-`/work/runs/loopcmp/tt`, before the pump and filter were reworked).
+needs: the settling run's own oscillator, C_port and feedback delay are handed
+to the model, and the net charge against offset of the settling run's own pump
+and filter at the step's code, with the first pulses after enable, sets the
+model's pulse windows. In the CI run above the loop bench took 2,967, 2,792
+and 3,194 CPU s at tt, ss_hot and ff_cold (60 minutes allowed), the pump bench
+235 to 294 CPU s a run, and the model bench 1,025, 784 and 851 CPU s a corner,
+over its budget of 600 s (listed, with the attempts in
+`doc/design_notes.rst`). The machine also ran `make lock` on a second clone
+during that run.
 
 ## Commands
 
@@ -148,7 +156,8 @@ of wall time and 2,357 CPU s with its model comparison (hand run
 | `make vco`, `make pump` | one bench at one corner (`CORNER=ss_hot`) |
 | `make model`, `make model-test` | the loop model and logic bench, and the model's own tests |
 | `make logic` | the Icarus reset test and the logic bench |
-| `make params` | the committed parameter sets `model/params/*.txt`, fitted at the three corners (about 10 CPU minutes a corner) |
+| `make params` | the committed parameter sets `model/params/*.txt`, fitted at the three corners (about 13 to 17 CPU minutes a corner) |
+| `make cport` | the small-signal C_port of the running oscillator at 0.3 V, vdd/2 and vdd − 0.3 V, 20 and 60 MHz (`CORNER=ss_hot`; about 730 CPU s) |
 | `make lock-from-reset`, `make noise-plot` | `doc/lock_from_reset.png` and `doc/phase_noise.png` from the model on the typical fits |
 | `make loop-behavioural` | the debugging deck with behavioural blocks |
 | `make blocks` | the block decks (bias, divider, fcount, phmon, refbuf) at typical; fcount alone takes about 30 CPU minutes |
@@ -176,18 +185,16 @@ open, the run ends SIGNOFF OPEN, and every open item stands in
 `signoff/pending` with its reason. The stretch row on jitter (1.2 ps) gates
 nothing.
 
-That CI run ended with the loop bench's two time-outs and six mismatch
-samples of the pump bench stopped by the bench's own in-phase check, which a
-mismatch sample's reference-path skew (up to about 17 ps) tripped; both are
-mended in the commits after it, and the whole run on a clean clone after
-them is what decides. Every row of the model bench that has its part built was met at every corner in
-it, and so were the oscillator rows, the spur, the pump ratio and the loop
-rows at ss_hot. Of the planted faults, R2 drawn a tenth of its length and the
-DN mirror at the UP mirror's width were caught; the band-search fault's clean
-copy failed there because that clone's ss_hot parameter set predated the last
-fits, and on the committed sets the clean copy passes and the fault copy
-misses 8 band-gap cases (hand runs in `/work/runs/integ`). What is open is in
-`signoff/pending`, with its reason.
+In the CI run above the three planted faults were caught: R2 drawn a tenth of
+its length took the phase margin to 20.2 to 26.6°, the DN mirror at the UP
+mirror's width took the ratio error to 29.3 to 30.6 %, and the band search
+that keeps its last band made the logic bench exit 1 on its band-gap cases.
+Every row whose part is built was met at every corner except two, which stand
+in `signoff/pending` with their best figures and recorded attempts: the model
+against transistors (21.2 % at tt and 24.7 % at ss_hot against 20 %, 15.9 %
+at ff_cold) and the logic bench's one listed miss. `make lock` on a second
+clean clone ran the loop bench at typical, drew `doc/lock_transient.png` and
+ended with signoff's status (exit 1 from the open model_agreement row).
 
 ## Layout of the repository
 
