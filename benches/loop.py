@@ -79,6 +79,20 @@ rusage all
 .end
 """
 
+# transistor pfd, pump, filter, bias and reference path of the two behavioural-oscillator decks
+PUMP_LOOP = """xrefbuf ref_in ref vdd 0 refbuf
+xrefdiv2 ref clk100 rst_n vdd 0 refdiv2
+xpfd ref fb up dn vdd 0 pfd
+xcp up dn cp_en up_test icp {pump_out} vdd 0 cp
+{sense}xlf cpout vtune lf_preset vpreset_sel1 vpreset_sel0 vdd 0 lf
+xbias icp_code5 icp_code4 icp_code3 icp_code2 icp_code1 icp_code0 icp ivco ipresc ilobuf vdd 0 bias
+xphmon up dn mon_early mon_late lock_early lock_late vdd 0 phmon
+xivcoload ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xipload ipresc ipresc 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xilload ilobuf ilobuf 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cload_clk100 clk100 0 50f
+{wires}"""
+
 # transistor pfd, pump, filter, bias and reference path; oscillator and divider behavioural
 SETTLE_DECK = """hushspur settling run, behavioural oscillator and divider
 .include {header}
@@ -87,18 +101,7 @@ SETTLE_DECK = """hushspur settling run, behavioural oscillator and divider
 {supplies}
 {reference}
 {controls}
-xrefbuf ref_in ref vdd 0 refbuf
-xrefdiv2 ref clk100 rst_n vdd 0 refdiv2
-xpfd ref fb up dn vdd 0 pfd
-xcp up dn cp_en up_test icp cpout vdd 0 cp
-xlf cpout vtune lf_preset vpreset_sel1 vpreset_sel0 vdd 0 lf
-xbias icp_code5 icp_code4 icp_code3 icp_code2 icp_code1 icp_code0 icp ivco ipresc ilobuf vdd 0 bias
-xphmon up dn mon_early mon_late lock_early lock_late vdd 0 phmon
-xivcoload ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xipload ipresc ipresc 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xilload ilobuf ilobuf 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cload_clk100 clk100 0 50f
-{wires}
+{blocks}
 
 * oscillator fitted at this corner: phase error in cycles against 5.8 GHz, tuning-port capacitance
 cport vtune 0 {cport:.4e}
@@ -129,19 +132,7 @@ CHARGE_DECK = """hushspur pump charge against offset, settling run's pump and fi
 {supplies}
 {reference}
 {controls}
-xrefbuf ref_in ref vdd 0 refbuf
-xrefdiv2 ref clk100 rst_n vdd 0 refdiv2
-xpfd ref fb up dn vdd 0 pfd
-xcp up dn cp_en up_test icp cpsense vdd 0 cp
-vsense cpsense cpout 0
-xlf cpout vtune lf_preset vpreset_sel1 vpreset_sel0 vdd 0 lf
-xbias icp_code5 icp_code4 icp_code3 icp_code2 icp_code1 icp_code0 icp ivco ipresc ilobuf vdd 0 bias
-xphmon up dn mon_early mon_late lock_early lock_late vdd 0 phmon
-xivcoload ivco ivco 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xipload ipresc ipresc 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xilload ilobuf ilobuf 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cload_clk100 clk100 0 50f
-{wires}
+{blocks}
 
 * oscillator held at 5.8 GHz, its phase stepped between feedback edges
 cport vtune 0 {cport:.4e}
@@ -211,6 +202,12 @@ def divider_ic(prefix):
 def wires(kind):
     return "\n".join(f"cwire_{entry.split()[0]} {entry.split()[0]} 0 {entry.split()[1]}"
                      for entry in WIRES[kind])
+
+
+def pump_loop(sensed):
+    """The two decks' transistor blocks; a sensed pump output runs through a 0 V source."""
+    return PUMP_LOOP.format(pump_out="cpsense" if sensed else "cpout",
+                            sense="vsense cpsense cpout 0\n" if sensed else "", wires=wires("settle"))
 
 
 def controls(band, code, cp_en_at=None):
@@ -323,7 +320,7 @@ class Bench:
         text = SETTLE_DECK.format(
             **self.common(), reference=reference(first_ref),
             controls=controls(fit["band"], code, cp_en_at=cp_en_at),
-            wires=wires("settle"), cport=fit["cport"], f0=fit["f0"], k1=fit["k1"],
+            blocks=pump_loop(sensed=False), cport=fit["cport"], f0=fit["f0"], k1=fit["k1"],
             k2=fit["k2"], vfit=fit["vfit"], ph0=phase0, n=N_DIV, vpre=fit["vlock"], ftarget=F_TARGET,
             c2=LF_C2_NODE, t_stop=first_ref + SETTLE_S, t_max=SETTLE_STEP_MAX,
             data="settle.txt")
@@ -363,7 +360,7 @@ class Bench:
         t_stop = first_ref + ref_delay + (len(shifts) - 1) / F_REF + 4.5e-9
         text = CHARGE_DECK.format(
             **self.common(), code=code, reference=reference(first_ref),
-            controls=controls(fit["band"], code, cp_en_at=cp_en_at), wires=wires("settle"),
+            controls=controls(fit["band"], code, cp_en_at=cp_en_at), blocks=pump_loop(sensed=True),
             cport=fit["cport"], phase=" ".join(points), ftarget=F_TARGET,
             ph0=N_DIV - SETTLE_WRAP_S * F_TARGET, n=N_DIV, vpre=fit["vlock"], c2=LF_C2_NODE,
             t_stop=t_stop, t_max=SETTLE_STEP_MAX, data="pump_charge.txt")
