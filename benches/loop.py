@@ -47,6 +47,14 @@ SUPPLIES = """vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 """
 
+
+def transient(vectors):
+    """Control block of every deck here: one thread, a transient to t_stop, the vectors written."""
+    return (".control\nset num_threads=1\noption method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400\n"
+            f"save {vectors}\ntran 1p {{t_stop:.4e}} 0 {{t_max:.3e}}\nwrdata {{data}} {vectors}\n"
+            "rusage all\n.endc\n.end\n")
+
+
 # oscillator with its real loads, tuning line driven by a slow ramp
 FIT_DECK = """hushspur oscillator fit, band {band}, vtune {vtune:.3f} V
 .include {header}
@@ -68,16 +76,7 @@ xmixp lo_p 0 mixer_load
 xmixn lo_n 0 mixer_load
 {wires}
 .ic v(outp)={{vdd/2+0.1}} v(outn)={{vdd/2-0.1}} {presc_ic}
-.control
-set num_threads=1
-option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
-save v(outp) v(outn) i(vtune)
-tran 1p {t_stop:.4e} 0 {t_max:.3e}
-wrdata {data} v(outp) v(outn) i(vtune)
-rusage all
-.endc
-.end
-"""
+""" + transient("v(outp) v(outn) i(vtune)")
 
 # transistor pfd, pump, filter, bias and reference path of the two behavioural-oscillator decks
 PUMP_LOOP = """xrefbuf ref_in ref vdd 0 refbuf
@@ -113,16 +112,7 @@ bfb fbraw 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({ftarget:.6e}*time + v(phase_error) +
 xdfb fbraw fb vddb 0 bench_driver
 
 .ic v(cpout)={vpre:.5f} v(vtune)={vpre:.5f} v(xlf.{c2}) = {vpre:.5f}
-.control
-set num_threads=1
-option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
-save v(ref) v(fb) v(vtune) v(phase_error)
-tran 1p {t_stop:.4e} 0 {t_max:.3e}
-wrdata {data} v(ref) v(fb) v(vtune) v(phase_error)
-rusage all
-.endc
-.end
-"""
+""" + transient("v(ref) v(fb) v(vtune) v(phase_error)")
 
 # the settling run's transistor part with the feedback phase programmed, pump current measured
 CHARGE_DECK = """hushspur pump charge against offset, settling run's pump and filter at code {code}
@@ -141,16 +131,7 @@ bfb fbraw 0 v={{vdd/2*(1+tanh(40*sin(2*pi*({ftarget:.6e}*time + v(phase_error) +
 xdfb fbraw fb vddb 0 bench_driver
 
 .ic v(cpout)={vpre:.5f} v(vtune)={vpre:.5f} v(xlf.{c2}) = {vpre:.5f}
-.control
-set num_threads=1
-option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
-save v(ref) v(fb) i(vsense)
-tran 1p {t_stop:.4e} 0 {t_max:.3e}
-wrdata {data} v(ref) v(fb) i(vsense)
-rusage all
-.endc
-.end
-"""
+""" + transient("v(ref) v(fb) i(vsense)")
 
 # every block on transistors
 CORE_DECK = """hushspur transistor loop, {title}
@@ -173,16 +154,7 @@ cload_fbcnt fb_cnt 0 20f
 .ic v(xcore.cpout)={vpre:.5f} v(xcore.vtune)={vpre:.5f} v(xcore.xlf.{c2})={vpre:.5f}
 + v(xcore.outp)={{vdd/2+0.1}} v(xcore.outn)={{vdd/2-0.1}}
 + {presc_ic} {counters_ic}
-.control
-set num_threads=1
-option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
-save v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) v(xcore.vtune) i(vdd)
-tran 1p {t_stop:.4e} 0 {t_max:.3e}
-wrdata {data} v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) v(xcore.vtune) i(vdd)
-rusage all
-.endc
-.end
-"""
+""" + transient("v(xcore.ref) v(xcore.fb) v(xcore.outp) v(xcore.outn) v(xcore.vtune) i(vdd)")
 
 # estimated wire loads, as in pll_core
 WIRES = {
