@@ -154,14 +154,4 @@ xtinv up_on sw_p vdd vss cp_tinv
 xkickdrv up_on p1d_kick vdd vss cp_kick_driver
 xdn1 dn dn_enable dn_gate_n vdd vss cp_nand2
 xdn2 dn_gate_n vdd sw_n vdd vss cp_nand2_drive
-
-* estimated wire loads
-cwire_sw_p sw_p vss 20f
-cwire_sw_n sw_n vss 20f
-cwire_p1d_kick p1d_kick vss 10f
-cwire_up_on up_on vss 10f
-cwire_vgp vgp vss 20f
-cwire_g1p g1p vss 10f
-cwire_g1n g1n vss 10f
-cwire_out out vss 20f
 .ends cp

@@ -95,11 +95,4 @@ xupbuf1 qup up_b vdd vss pfd_inv
 xupbuf2 up_b up vdd vss pfd_driver
 xdnbuf1 qdn dn_b vdd vss pfd_inv
 xdnbuf2 dn_b dn vdd vss pfd_driver
-
-* estimated wire loads
-cwire_clear_n clear_n vss 10f
-cwire_qup qup vss 4f
-cwire_qdn qdn vss 4f
-cwire_qup_sharp qup_sharp vss 4f
-cwire_qdn_sharp qdn_sharp vss 4f
 .ends pfd

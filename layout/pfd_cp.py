@@ -1,0 +1,508 @@
+#!/usr/bin/env python3
+"""Layout of the PFD and the ratioed charge pump, drawn as the two leaf cells pfd and cp."""
+
+import argparse
+import os
+import statistics
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+GRID = 0.005
+
+# GDS layer and datatype of each drawing layer, and the pin and text purposes of the metals
+LAYER = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal2": (10, 0),
+    "psd": (14, 0), "via1": (19, 0), "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+PIN = {"metal2": (10, 2), "metal3": (30, 2)}
+TEXT = {"metal2": (10, 25), "metal3": (30, 25)}
+
+# kit layout rules that the drawing below rests on (um)
+CONT = 0.16
+CONT_PITCH = 0.36
+CONT_TO_GATE = 0.11
+ACTIV_OVER_CONT = 0.07
+POLY_OVER_CONT = 0.07
+POLY_END = 0.18
+POLY_TO_ACTIV = 0.07
+VIA = 0.19
+VIA_END = 0.05
+METAL_PAD = 0.40
+TOP_VIA = 0.42
+TOP_METAL = 1.64
+
+# row geometry
+END_DIFF = ACTIV_OVER_CONT + CONT + CONT_TO_GATE
+INNER_DIFF = CONT + 2 * CONT_TO_GATE
+DOGBONE = CONT + 2 * ACTIV_OVER_CONT
+COLUMN = 0.21
+COLUMN_TOP = 0.02
+GATE_PAD = 0.26
+GATE_PAD_GAP = 0.18
+POLY_PAD = CONT + 2 * POLY_OVER_CONT
+TRACK = 0.24
+TRACK_PITCH = 0.48
+TRACK_END = VIA / 2 + VIA_END
+GATE_TRACK_0 = 0.40
+SD_TRACK_0 = 0.30
+ISLAND_SPACE = 0.30
+TAP = 0.36
+TAP_GAP = 0.60
+TAP_VIA_PITCH = 2.0
+ROW_GAP = 0.80
+PSD_MARGIN = 0.18
+GATE_PSD = 0.30
+METAL_AREA = 0.144
+WELL_MARGIN = 0.40
+TRUNK_MARGIN = 0.30
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Sheet:
+    """One cell being drawn: rectangles by layer name, and port labels."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def port(self, layer, net, x0, y0, x1, y1):
+        number, datatype = PIN[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=number, datatype=datatype))
+        centre = (snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+        for purpose in (PIN, TEXT):
+            number, datatype = purpose[layer]
+            self.cell.add(gdstk.Label(net, centre, layer=number, texttype=datatype))
+
+
+class Island:
+    """One diffusion chain: net, gate, net, gate, ..., net, where a gate is (net, device name).
+
+    A finger whose two diffusions are the same net and whose gate is the off rail is a dummy:
+    it is drawn like any other, and LVS drops it as a shorted device.
+    """
+
+    def __init__(self, width, length, *items):
+        self.width = width
+        self.length = length
+        self.diffusions = list(items[0::2])
+        self.gates = list(items[1::2])
+        assert len(self.diffusions) == len(self.gates) + 1
+
+    @property
+    def narrow(self):
+        return self.width < DOGBONE
+
+    @property
+    def end_diff(self):
+        # a narrow channel gets contact boxes at its ends, and the gate keeps its spacing to them
+        return DOGBONE + POLY_TO_ACTIV if self.narrow else END_DIFF
+
+    @property
+    def active_height(self):
+        return max(self.width, DOGBONE)
+
+    def span(self):
+        return 2 * self.end_diff + len(self.gates) * self.length + (len(self.gates) - 1) * INNER_DIFF
+
+    def terminals(self, x):
+        """Source/drain column and gate centres, from the island's left edge at x."""
+        columns = [(self.diffusions[0], x + ACTIV_OVER_CONT + CONT / 2)]
+        gates = []
+        gate_x = x + self.end_diff
+        for index, (net, _device) in enumerate(self.gates):
+            gates.append((net, gate_x + self.length / 2))
+            gate_x += self.length
+            if index + 1 < len(self.gates):
+                columns.append((self.diffusions[index + 1], gate_x + INNER_DIFF / 2))
+                gate_x += INNER_DIFF
+        columns.append((self.diffusions[-1], x + self.span() - ACTIV_OVER_CONT - CONT / 2))
+        return columns, gates
+
+
+class Row:
+    """Islands of one device type on one baseline, with their tap rail below.
+
+    Source and drain nets leave on Metal1 columns to Metal2 tracks over and below the islands,
+    gates through poly pads to tracks above them. Nets join between rows on Metal3 trunks.
+    """
+
+    def __init__(self, kind, tap, islands, gap=ISLAND_SPACE):
+        self.kind = kind
+        self.tap = tap
+        self.islands = islands
+        self.gap = gap
+        self.x = 0.0
+        self.y = 0.0
+
+    def plan(self, routed):
+        self.columns, self.gate_pads, self.placed = [], [], []
+        x = 0.0
+        for island in self.islands:
+            columns, gates = island.terminals(x)
+            self.columns += [(net, cx, island) for net, cx in columns]
+            self.gate_pads += [(net, gx, island) for net, gx in gates]
+            self.placed.append((x, island))
+            x += island.span() + self.gap
+        self.length = x - self.gap
+        self.sd_nets = sorted({net for net, _, _ in self.columns if net in routed})
+        self.gate_nets = sorted({net for net, _, _ in self.gate_pads if net in routed})
+        self.low = min(island.active_height for island in self.islands)
+        self.high = max(island.active_height for island in self.islands)
+        lowest_track = self.low - SD_TRACK_0 - TRACK_PITCH * max(len(self.sd_nets) - 1, 0)
+        self.bottom = min(-POLY_END, lowest_track - TRACK / 2) - TAP_GAP - TAP
+        self.top = self.high + GATE_TRACK_0 + TRACK_PITCH * max(len(self.gate_nets) - 1, 0) + TRACK / 2
+        self.height = self.top - self.bottom
+
+    def sd_track(self, net):
+        return self.y + self.low - SD_TRACK_0 - TRACK_PITCH * self.sd_nets.index(net)
+
+    def gate_track(self, net):
+        return self.y + self.high + GATE_TRACK_0 + TRACK_PITCH * self.gate_nets.index(net)
+
+    def tap_track(self):
+        return self.y + self.bottom + TAP / 2
+
+    def draw(self, sheet, bands):
+        x0, y0 = self.x, self.y
+        for x, island in self.placed:
+            draw_island(sheet, x0 + x, y0, island, self.kind)
+        for net, cx, island in self.columns:
+            top = y0 + island.active_height - COLUMN_TOP
+            bottom = y0 + ACTIV_OVER_CONT - VIA_END
+            if net in self.sd_nets:
+                track = self.sd_track(net)
+                bottom = min(bottom, track - TRACK_END)
+                sheet.square("via1", x0 + cx, track, VIA)
+                bands.setdefault(net, {}).setdefault(track, []).append(x0 + cx)
+            sheet.rect("metal1", x0 + cx - COLUMN / 2, bottom, x0 + cx + COLUMN / 2, top)
+        for net, gx, island in self.gate_pads:
+            base = y0 + island.active_height
+            pad = max(POLY_PAD, island.length)
+            sheet.rect("gatpoly", x0 + gx - island.length / 2, base, x0 + gx + island.length / 2,
+                       base + GATE_PAD_GAP)
+            sheet.rect("gatpoly", x0 + gx - pad / 2, base + GATE_PAD_GAP - 0.02,
+                       x0 + gx + pad / 2, base + GATE_PAD_GAP - 0.02 + POLY_PAD)
+            contact_y = base + GATE_PAD_GAP - 0.02 + POLY_PAD / 2
+            sheet.square("cont", x0 + gx, contact_y, CONT)
+            top = contact_y + CONT / 2 + VIA_END
+            if net in self.gate_nets:
+                track = self.gate_track(net)
+                top = max(top, track + TRACK_END)
+                sheet.square("via1", x0 + gx, track, VIA)
+                bands.setdefault(net, {}).setdefault(track, []).append(x0 + gx)
+            sheet.rect("metal1", x0 + gx - GATE_PAD / 2, contact_y - CONT / 2 - VIA_END,
+                       x0 + gx + GATE_PAD / 2, max(top, contact_y - CONT / 2 - VIA_END + 0.36))
+        self.draw_tap(sheet, bands)
+        if self.kind == "p":
+            sheet.rect("nwell", x0 - WELL_MARGIN - 0.3, y0 + self.bottom - WELL_MARGIN,
+                       x0 + self.length + WELL_MARGIN + 0.3, y0 + self.top + WELL_MARGIN)
+
+    def draw_tap(self, sheet, bands):
+        x0, x1 = self.x - 0.3, self.x + self.length + 0.3
+        y = self.tap_track()
+        sheet.rect("activ", x0, y - TAP / 2, x1, y + TAP / 2)
+        if self.kind == "n":
+            sheet.rect("psd", x0 - PSD_MARGIN, y - TAP / 2 - PSD_MARGIN, x1 + PSD_MARGIN,
+                       y + TAP / 2 + PSD_MARGIN)
+        count = int((x1 - x0 - 2 * ACTIV_OVER_CONT - CONT) / CONT_PITCH) + 1
+        start = (x0 + x1) / 2 - (count - 1) * CONT_PITCH / 2
+        for index in range(count):
+            sheet.square("cont", start + index * CONT_PITCH, y, CONT)
+        sheet.rect("metal1", x0, y - TRACK / 2 - 0.01, x1, y + TRACK / 2 + 0.01)
+        vias = max(int((x1 - x0 - 1.0) / TAP_VIA_PITCH) + 1, 1)
+        xs = [x0 + 0.5 + index * (x1 - x0 - 1.0) / max(vias - 1, 1) for index in range(vias)]
+        for x in xs:
+            sheet.square("via1", x, y, VIA)
+        bands.setdefault(self.tap, {}).setdefault(y, []).extend(xs)
+
+
+def draw_island(sheet, x, y, island, kind):
+    width, height = island.span(), island.active_height
+    if island.narrow:
+        channel = (height - island.width) / 2
+        sheet.rect("activ", x, y + channel, x + width, y + channel + island.width)
+        sheet.rect("activ", x, y, x + DOGBONE, y + height)
+        sheet.rect("activ", x + width - DOGBONE, y, x + width, y + height)
+    else:
+        sheet.rect("activ", x, y, x + width, y + height)
+    columns, gates = island.terminals(x)
+    count = max(int((height - 2 * ACTIV_OVER_CONT - CONT) / CONT_PITCH) + 1, 1)
+    for _net, cx in columns:
+        start = y + height / 2 - (count - 1) * CONT_PITCH / 2
+        for index in range(count):
+            sheet.square("cont", cx, start + index * CONT_PITCH, CONT)
+    for _net, gx in gates:
+        sheet.rect("gatpoly", gx - island.length / 2, y - POLY_END, gx + island.length / 2, y + height)
+    if kind == "p":
+        sheet.rect("psd", x - GATE_PSD, y - GATE_PSD, x + width + GATE_PSD,
+                   y + height + GATE_PAD_GAP + POLY_PAD + GATE_PSD)
+
+
+class Capacitor:
+    """A kit MIM capacitor with its top and bottom plates brought down to Metal3 trunk ends."""
+
+    def __init__(self, name, top, bottom, side):
+        self.name = name
+        self.top = top
+        self.bottom = bottom
+        self.side = side
+
+
+class Layout:
+    """Rows stacked from the bottom, capacitors above them, nets joined on trunks, and ports."""
+
+    def __init__(self, name, ports, rows, capacitors=(), row_x=None):
+        self.sheet = Sheet(name)
+        self.ports = ports
+        self.rows = rows
+        self.capacitors = capacitors
+        self.row_x = row_x or {}
+
+    def terminal_counts(self):
+        counts = {}
+        for row in self.rows:
+            for island in row.islands:
+                for net in island.diffusions + [gate for gate, _ in island.gates]:
+                    counts[net] = counts.get(net, 0) + 1
+            counts[row.tap] = counts.get(row.tap, 0) + 2
+        for capacitor in self.capacitors:
+            for net in (capacitor.top, capacitor.bottom):
+                counts[net] = counts.get(net, 0) + 2
+        return counts
+
+    def build(self):
+        counts = self.terminal_counts()
+        routed = {net for net, count in counts.items() if count > 1} | set(self.ports)
+        y = 0.0
+        for index, row in enumerate(self.rows):
+            row.plan(routed)
+            row.x = self.row_x.get(index, 0.0)
+            row.y = y - row.bottom
+            y = row.y + row.top + ROW_GAP
+        bands = {}
+        for row in self.rows:
+            row.draw(self.sheet, bands)
+        fixed = self.draw_capacitors(y + 2.0)
+        self.route(bands, fixed)
+        return self.sheet.cell
+
+    def draw_capacitors(self, base):
+        fixed, library = {}, {}
+        x = 0.0
+        for capacitor in self.capacitors:
+            x = draw_capacitor(self.sheet, capacitor, x, base + 2.6, fixed, library)
+        return fixed
+
+    def route(self, bands, fixed):
+        trunks, placed = [], {}
+        for net, points in fixed.items():
+            ys = list(bands.get(net, {}))
+            for x, y in points:
+                trunks.append((x, min(ys + [y]), max(ys + [y]), net))
+                placed.setdefault(net, []).append(x)
+        for net in sorted(bands, key=lambda name: (-len(bands[name]), name)):
+            if net in placed or len(bands[net]) < 2:
+                continue
+            xs = [x for group in bands[net].values() for x in group]
+            low, high = min(bands[net]), max(bands[net])
+            placed[net] = [free_slot(statistics.median(xs), low, high, trunks)]
+            trunks.append((placed[net][0], low, high, net))
+        for x, low, high, net in trunks:
+            self.sheet.rect("metal3", x - TRACK / 2, low - TRACK_END, x + TRACK / 2, high + TRACK_END)
+        for net, group in bands.items():
+            for y, xs in group.items():
+                ends = xs + placed.get(net, [])
+                left, right = min(ends) - TRACK_END, max(ends) + TRACK_END
+                short = max(METAL_AREA / TRACK - (right - left), 0) / 2
+                self.sheet.rect("metal2", left - short, y - TRACK / 2, right + short, y + TRACK / 2)
+                for x in placed.get(net, []):
+                    self.sheet.square("via2", x, y, VIA)
+        for net in self.ports:
+            if net in placed:
+                x = placed[net][0]
+                y = min(bands[net]) if net in bands else fixed[net][0][1]
+                self.sheet.port("metal3", net, x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2)
+            else:
+                y, xs = next(iter(bands[net].items()))
+                self.sheet.port("metal2", net, xs[0] - TRACK / 2, y - TRACK / 2, xs[0] + TRACK / 2,
+                                y + TRACK / 2)
+
+
+def free_slot(x, low, high, trunks):
+    """The trunk position nearest x whose span clears every trunk already placed."""
+    base = round(x / TRACK_PITCH) * TRACK_PITCH
+    for step in range(400):
+        for candidate in ((base + step * TRACK_PITCH, base - step * TRACK_PITCH) if step else (base,)):
+            clear = all(abs(candidate - other) >= TRACK_PITCH - 1e-6
+                        or high + TRACK_MARGIN < other_low or low - TRACK_MARGIN > other_high
+                        for other, other_low, other_high, _ in trunks)
+            if clear:
+                return snap(candidate)
+    raise RuntimeError("no free trunk position")
+
+
+TRACK_MARGIN = 0.5
+
+
+def kit_cmim(side, library):
+    """The kit's cap_cmim PCell at one side length, read back into gdstk."""
+    name = f"cmim_{round(side * 1000)}"
+    if name in library:
+        return library[name]
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+    sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+    import pya
+    import sg13g2_pycell_lib
+    if pya.Library.library_by_name("SG13_dev") is None:
+        sg13g2_pycell_lib.PyCellLib().register("SG13_dev")
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    variant = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+    top = layout.create_cell(name)
+    top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+    top.flatten(True)
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, name + ".gds")
+        top.write(path)
+        cell = gdstk.read_gds(path).cells[0]
+    keep = {LAYER[layer] for layer in ("metal5", "topmetal1")} | {(36, 0), (129, 0)}
+    cell.filter([key for key in {(p.layer, p.datatype) for p in cell.polygons} if key not in keep],
+                remove=True)
+    cell.remove(*cell.labels)
+    library[name] = cell
+    return cell
+
+
+def draw_capacitor(sheet, capacitor, x, base, fixed, library):
+    """The capacitor at (x, base), its bottom plate dropped at its left and its top at its right."""
+    side = capacitor.side
+    sheet.cell.add(gdstk.Reference(kit_cmim(side, library), (snap(x), snap(base))))
+
+    # bottom plate: a Metal5 tab down to a via stack
+    bottom_x, bottom_y = x + 0.8, base - 1.6
+    sheet.rect("metal5", bottom_x - METAL_PAD / 2, bottom_y - METAL_PAD / 2, bottom_x + METAL_PAD / 2, base)
+    stack_down(sheet, bottom_x, bottom_y, "metal5")
+    fixed.setdefault(capacitor.bottom, []).append((snap(bottom_x), snap(bottom_y)))
+
+    # top plate: a TopMetal1 tab out past the bottom plate, through TopVia1 to a Metal5 island
+    top_x, top_y = x + side - 0.56 - TOP_METAL / 2, base - 2.6
+    sheet.rect("topmetal1", top_x - TOP_METAL / 2, top_y - 0.7, top_x + TOP_METAL / 2, base + 0.56 + 0.1)
+    sheet.square("topvia1", top_x, top_y, TOP_VIA)
+    sheet.square("metal5", top_x, top_y, 1.0)
+    stack_down(sheet, top_x, top_y, "metal5")
+    fixed.setdefault(capacitor.top, []).append((snap(top_x), snap(top_y)))
+    return x + side + 0.6 + 3.0
+
+
+def stack_down(sheet, x, y, layer):
+    """Vias from Metal5 down to a Metal3 pad at (x, y)."""
+    for via, metal in (("via4", "metal4"), ("via3", "metal3")):
+        sheet.square(via, x, y, VIA)
+        sheet.square(metal, x, y, METAL_PAD)
+
+
+# PFD
+
+def dff_islands(side, clock, q):
+    """Both halves of one flip-flop (analog/pfd.spice, pfd_dff): nmos islands, pmos islands."""
+    n1, n2, n3, n4, qb = (f"{side}_{name}" for name in ("n1", "n2", "n3", "n4", "qb"))
+    clear = "clear_n"
+    nmos = [
+        Island(1.0, 0.13, n1, (n4, "x1.Xna"), f"{side}_x1_mid", (n2, "x1.Xnb"), "vss"),
+        Island(1.5, 0.13, n2, (n1, "x2.Xna"), f"{side}_x2_mid1", (clock, "x2.Xnb"), f"{side}_x2_mid2",
+               (clear, "x2.Xnc"), "vss"),
+        Island(1.5, 0.13, n3, (n2, "x3.Xna"), f"{side}_x3_mid1", (clock, "x3.Xnb"), f"{side}_x3_mid2",
+               (n4, "x3.Xnc"), "vss"),
+        Island(1.0, 0.13, n4, (n3, "x4.Xna"), f"{side}_x4_mid", (clear, "x4.Xnb"), "vss"),
+        Island(2.0, 0.13, "vss", (qb, "x5.Xnb"), f"{side}_x5_mid", (n2, "x5.Xna"), q, (n2, "x5.Xna"),
+               f"{side}_x5_mid", (qb, "x5.Xnb"), "vss"),
+        Island(1.5, 0.13, qb, (q, "x6.Xna"), f"{side}_x6_mid1", (n3, "x6.Xnb"), f"{side}_x6_mid2",
+               (clear, "x6.Xnc"), "vss"),
+    ]
+    pmos = [
+        Island(1.0, 0.13, n1, (n4, "x1.Xpa"), "vdd", (n2, "x1.Xpb"), n1),
+        Island(1.0, 0.13, n2, (n1, "x2.Xpa"), "vdd", (clock, "x2.Xpb"), n2),
+        Island(2.0, 0.13, n2, (clear, "x2.Xpc"), "vdd", (clear, "x2.Xpc"), n2),
+        Island(1.0, 0.13, n3, (n2, "x3.Xpa"), "vdd", (clock, "x3.Xpb"), n3, (n4, "x3.Xpc"), "vdd"),
+        Island(1.0, 0.13, n4, (n3, "x4.Xpa"), "vdd", (clear, "x4.Xpb"), n4),
+        Island(2.0, 0.13, "vdd", (n2, "x5.Xpa"), q, (qb, "x5.Xpb"), "vdd", (qb, "x5.Xpb"), q,
+               (n2, "x5.Xpa"), "vdd"),
+        Island(1.0, 0.13, qb, (q, "x6.Xpa"), "vdd", (n3, "x6.Xpb"), qb),
+        Island(2.0, 0.13, qb, (clear, "x6.Xpc"), "vdd", (clear, "x6.Xpc"), qb),
+    ]
+    return nmos, pmos
+
+
+def buffer_islands(side, q, sharp, out):
+    """Reset buffer (pfd_reset_buffer) and output buffer (pfd_inv, pfd_driver) of one side."""
+    mid, out_b = f"{side}_reset_mid", f"{side}_b"
+    nmos = [
+        Island(2.0, 0.13, mid, (q, "resetbuf.Xn1"), "vss", (mid, "resetbuf.Xn2"), sharp,
+               (mid, "resetbuf.Xn2"), "vss"),
+        Island(0.5, 0.13, out_b, (q, "buf1.Xn"), "vss"),
+        Island(2.0, 0.13, out, (out_b, "buf2.Xn"), "vss"),
+    ]
+    pmos = [
+        Island(2.0, 0.13, "vdd", (q, "resetbuf.Xp1"), mid, (q, "resetbuf.Xp1"), "vdd",
+               (mid, "resetbuf.Xp2"), sharp, (mid, "resetbuf.Xp2"), "vdd", (mid, "resetbuf.Xp2"), sharp,
+               (mid, "resetbuf.Xp2"), "vdd"),
+        Island(1.0, 0.13, out_b, (q, "buf1.Xp"), "vdd"),
+        Island(2.0, 0.13, "vdd", (out_b, "buf2.Xp"), out, (out_b, "buf2.Xp"), "vdd"),
+    ]
+    return nmos, pmos
+
+
+def pfd_layout():
+    up_n, up_p = dff_islands("ref", "ref", "qup")
+    dn_n, dn_p = dff_islands("fb", "fb", "qdn")
+    upbuf_n, upbuf_p = buffer_islands("up", "qup", "qup_sharp", "up")
+    dnbuf_n, dnbuf_p = buffer_islands("dn", "qdn", "qdn_sharp", "dn")
+    reset_n = [Island(1.75, 0.13, "vss", ("qdn_sharp", "reset.Xnb"), "reset_mid", ("qup_sharp", "reset.Xna"),
+                      "clear_n", ("qup_sharp", "reset.Xna"), "reset_mid", ("qdn_sharp", "reset.Xnb"), "vss")]
+    reset_p = [Island(1.0, 0.13, "clear_n", ("qup_sharp", "reset.Xpa"), "vdd", ("qdn_sharp", "reset.Xpb"),
+                      "clear_n")]
+    rows = [
+        Row("n", "vss", up_n + upbuf_n),
+        Row("p", "vdd", up_p + upbuf_p),
+        Row("p", "vdd", dn_p + dnbuf_p + reset_p),
+        Row("n", "vss", dn_n + dnbuf_n + reset_n),
+    ]
+    return Layout("pfd", ["ref", "fb", "up", "dn", "vdd", "vss"], rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build/gds"))
+    parser.add_argument("cells", nargs="*", default=["pfd", "cp"])
+    args = parser.parse_args()
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    makers = {"pfd": pfd_layout, "cp": globals().get("cp_layout")}
+    for name in args.cells:
+        library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        cell = makers[name]().build()
+        library.add(cell, *cell.dependencies(True))
+        library.write_gds(os.path.join(args.out, f"{name}.gds"))
+        print(f"{name}: {cell.bounding_box()[1][0] - cell.bounding_box()[0][0]:.1f} x "
+              f"{cell.bounding_box()[1][1] - cell.bounding_box()[0][1]:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
