@@ -59,6 +59,7 @@ ROW_GAP = 0.80
 PSD_MARGIN = 0.18
 GATE_PSD = 0.30
 METAL_AREA = 0.144
+METAL1_AREA = 0.10
 WELL_MARGIN = 0.40
 TRUNK_MARGIN = 0.30
 
@@ -80,6 +81,7 @@ class Sheet:
                                       layer=number, datatype=datatype))
 
     def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def port(self, layer, net, x0, y0, x1, y1):
@@ -95,8 +97,8 @@ class Sheet:
 class Island:
     """One diffusion chain: net, gate, net, gate, ..., net, where a gate is (net, device name).
 
-    A finger whose two diffusions are the same net and whose gate is the off rail is a dummy:
-    it is drawn like any other, and LVS drops it as a shorted device.
+    A dummy finger has its gate and both diffusions on one net: it is drawn like any other and
+    is off, and LVS drops it as a shorted device.
     """
 
     def __init__(self, width, length, *items):
@@ -192,6 +194,7 @@ class Row:
                 bottom = min(bottom, track - TRACK_END)
                 sheet.square("via1", x0 + cx, track, VIA)
                 bands.setdefault(net, {}).setdefault(track, []).append(x0 + cx)
+            bottom = min(bottom, top - METAL1_AREA / COLUMN)
             sheet.rect("metal1", x0 + cx - COLUMN / 2, bottom, x0 + cx + COLUMN / 2, top)
         for net, gx, island in self.gate_pads:
             base = y0 + island.active_height
@@ -259,11 +262,12 @@ def draw_island(sheet, x, y, island, kind):
 class Capacitor:
     """A kit MIM capacitor with its top and bottom plates brought down to Metal3 trunk ends."""
 
-    def __init__(self, name, top, bottom, side):
+    def __init__(self, name, top, bottom, side, below=False):
         self.name = name
         self.top = top
         self.bottom = bottom
         self.side = side
+        self.below = below
 
 
 class Layout:
@@ -295,20 +299,25 @@ class Layout:
         for index, row in enumerate(self.rows):
             row.plan(routed)
             row.x = self.row_x.get(index, 0.0)
-            row.y = y - row.bottom
+            row.y = snap(y - row.bottom)
             y = row.y + row.top + ROW_GAP
         bands = {}
         for row in self.rows:
             row.draw(self.sheet, bands)
-        fixed = self.draw_capacitors(y + 2.0)
+        fixed = self.draw_capacitors(y)
         self.route(bands, fixed)
         return self.sheet.cell
 
-    def draw_capacitors(self, base):
+    def draw_capacitors(self, rows_top):
         fixed, library = {}, {}
-        x = 0.0
+        # the lower line starts off the upper one's grid, so their supply trunks never share a column
+        above, below = 0.0, 1.2
         for capacitor in self.capacitors:
-            x = draw_capacitor(self.sheet, capacitor, x, base + 2.6, fixed, library)
+            if capacitor.below:
+                base = self.rows[0].y + self.rows[0].bottom - 4.0 - capacitor.side
+                below = draw_capacitor(self.sheet, capacitor, below, base, 1, fixed, library)
+            else:
+                above = draw_capacitor(self.sheet, capacitor, above, rows_top + 4.0, -1, fixed, library)
         return fixed
 
     def route(self, bands, fixed):
@@ -325,7 +334,11 @@ class Layout:
             low, high = min(bands[net]), max(bands[net])
             placed[net] = [free_slot(statistics.median(xs), low, high, trunks)]
             trunks.append((placed[net][0], low, high, net))
-        for x, low, high, net in trunks:
+        for index, (x, low, high, net) in enumerate(trunks):
+            for other, other_low, other_high, other_net in trunks[index + 1:]:
+                if (other_net != net and abs(other - x) < TRACK_PITCH - 1e-6
+                        and low - TRACK_MARGIN <= other_high and other_low <= high + TRACK_MARGIN):
+                    raise RuntimeError(f"trunks of {net} and {other_net} meet at x = {x:.3f}")
             self.sheet.rect("metal3", x - TRACK / 2, low - TRACK_END, x + TRACK / 2, high + TRACK_END)
         for net, group in bands.items():
             for y, xs in group.items():
@@ -391,28 +404,38 @@ def kit_cmim(side, library):
     return cell
 
 
-def draw_capacitor(sheet, capacitor, x, base, fixed, library):
-    """The capacitor at (x, base), its bottom plate dropped at its left and its top at its right."""
+def draw_capacitor(sheet, capacitor, x, base, side_of_rows, fixed, library):
+    """The capacitor with its lower-left corner at (x, base); its plates leave towards the rows.
+
+    The bottom plate drops from a Metal5 tab at the capacitor's left, the top plate from a
+    TopMetal1 tab at its right through TopVia1 to a Metal5 island, each to a Metal3 trunk end.
+    """
     side = capacitor.side
     sheet.cell.add(gdstk.Reference(kit_cmim(side, library), (snap(x), snap(base))))
+    if side_of_rows < 0:
+        edge, outward = base, -1
+    else:
+        edge, outward = base + side, 1
 
-    # bottom plate: a Metal5 tab down to a via stack
-    bottom_x, bottom_y = x + 0.8, base - 1.6
-    sheet.rect("metal5", bottom_x - METAL_PAD / 2, bottom_y - METAL_PAD / 2, bottom_x + METAL_PAD / 2, base)
-    stack_down(sheet, bottom_x, bottom_y, "metal5")
+    # bottom plate
+    bottom_x, bottom_y = x + 0.8, edge + outward * 1.6
+    sheet.rect("metal5", bottom_x - METAL_PAD / 2, bottom_y + outward * METAL_PAD / 2, bottom_x + METAL_PAD / 2,
+               edge)
+    stack_down(sheet, bottom_x, bottom_y)
     fixed.setdefault(capacitor.bottom, []).append((snap(bottom_x), snap(bottom_y)))
 
-    # top plate: a TopMetal1 tab out past the bottom plate, through TopVia1 to a Metal5 island
-    top_x, top_y = x + side - 0.56 - TOP_METAL / 2, base - 2.6
-    sheet.rect("topmetal1", top_x - TOP_METAL / 2, top_y - 0.7, top_x + TOP_METAL / 2, base + 0.56 + 0.1)
+    # top plate
+    top_x, top_y = x + side - 0.56 - TOP_METAL / 2, edge + outward * 2.6
+    sheet.rect("topmetal1", top_x - TOP_METAL / 2, top_y + outward * 0.7, top_x + TOP_METAL / 2,
+               edge - outward * 0.66)
     sheet.square("topvia1", top_x, top_y, TOP_VIA)
     sheet.square("metal5", top_x, top_y, 1.0)
-    stack_down(sheet, top_x, top_y, "metal5")
+    stack_down(sheet, top_x, top_y)
     fixed.setdefault(capacitor.top, []).append((snap(top_x), snap(top_y)))
     return x + side + 0.6 + 3.0
 
 
-def stack_down(sheet, x, y, layer):
+def stack_down(sheet, x, y):
     """Vias from Metal5 down to a Metal3 pad at (x, y)."""
     for via, metal in (("via4", "metal4"), ("via3", "metal3")):
         sheet.square(via, x, y, VIA)
@@ -488,13 +511,161 @@ def pfd_layout():
     return Layout("pfd", ["ref", "fb", "up", "dn", "vdd", "vss"], rows)
 
 
+# charge pump
+
+def segments(device, count, fingers, width, length, source, gate, drain):
+    """A device cut into islands of an even number of fingers, source at both ends."""
+    items = [source]
+    for finger in range(fingers):
+        items += [(gate, device), drain if finger % 2 == 0 else source]
+    return [Island(width, length, *items) for _ in range(count)]
+
+
+def interleave(*groups):
+    """Islands of several devices spread along a row, each device's as evenly as its count allows."""
+    keyed = []
+    for rank, group in enumerate(groups):
+        keyed += [((index + 0.5) / len(group), rank, island) for index, island in enumerate(group)]
+    return [island for _, _, island in sorted(keyed, key=lambda entry: entry[:2])]
+
+
+def dummies(islands):
+    """A dummy finger at each end of a matched run, its gate and both diffusions on the end net."""
+    first, last = islands[0], islands[-1]
+
+    def rebuilt(island, left, right):
+        items = []
+        for index, gate in enumerate(island.gates):
+            items += [island.diffusions[index], gate]
+        items.append(island.diffusions[-1])
+        if left:
+            items = [items[0], (items[0], "dummy")] + items
+        if right:
+            items = items + [(items[-1], "dummy"), items[-1]]
+        return Island(island.width, island.length, *items)
+
+    if len(islands) == 1:
+        return [rebuilt(first, True, True)]
+    return [rebuilt(first, True, False)] + islands[1:-1] + [rebuilt(last, False, True)]
+
+
+def cp_layout():
+    # mirrors at L 0.5: N3 and N1 in 5 um and 4.76 um fingers, P3 and P1 in 5 um, two rows each
+    # mirrored about the middle, so that every mirror shares one centroid
+    n3 = segments("XN3", 8, 4, 5.0, 0.5, "n3s", "ibias", "n3d")
+    n1 = segments("XN1", 12, 4, 4.76, 0.5, "n1s", "ibias", "n1d")
+    n5 = segments("XN5", 2, 2, 5.0, 0.5, "n5s", "ibias", "n5d")
+    nb1 = segments("XNb1", 2, 2, 5.0, 0.5, "nb1s", "ibias", "vcp")
+    n_mirror = interleave(n1[:6], n3[:4], n5[:1], nb1[:1])
+    n_mirror_b = interleave(n1[6:], n3[4:], n5[1:], nb1[1:])[::-1]
+    p3 = segments("XP3", 16, 4, 5.0, 0.5, "p3s", "vgp", "p3d")
+    p1 = segments("XP1", 16, 4, 5.0, 0.5, "p1s", "vgp", "p1d")
+    p_mirror = interleave(p1[:8], p3[:8])
+    p_mirror_b = interleave(p1[8:], p3[8:])[::-1]
+
+    # cascodes
+    n_cascode = interleave(segments("XN1c", 12, 4, 2.855, 0.26, "n1d", "g1n", "out"),
+                           segments("XN3c", 8, 4, 3.0, 0.26, "n3d", "vcn", "vgp"),
+                           segments("XN5c", 1, 4, 3.0, 0.26, "n5d", "vcn", "ibias"))
+    p_cascode = interleave(segments("XP1c", 12, 4, 3.0, 0.13, "p1d", "g1p", "out"),
+                           segments("XP3c", 12, 4, 3.0, 0.13, "p3d", "vcp", "vgp"))
+
+    # source switches, with P3sw and P1sw sharing their supply diffusions
+    p_switches = [Island(4.8, 0.13, "vdd", *sum(([("vss", "XP3sw"), "p3s", ("vss", "XP3sw"), "vdd",
+                                                  ("sw_p", "XP1sw"), "p1s", ("sw_p", "XP1sw"), "vdd"]
+                                                 for _ in range(5)), []))]
+    n_switches = interleave(segments("XN1sw", 3, 2, 4.76, 0.13, "vss", "sw_n", "n1s"),
+                            segments("XN3sw", 2, 2, 5.0, 0.13, "vss", "vdd", "n3s"))
+    n_switches += [Island(2.5, 0.13, "n5s", ("vdd", "XN5sw"), "vss", ("vdd", "XNb1sw"), "nb1s")]
+
+    # bias diodes, hold switches and keepers
+    n_misc = [
+        Island(4.0, 0.13, "g1p", ("hold_p", "XSp"), "vcp"),
+        Island(4.0, 0.13, "g1n", ("hold_n", "XSn"), "vcn"),
+        Island(1.0, 2.0, "vcn", ("vcn", "XNcb"), "vss"),
+        Island(0.15, 10.0, "g1n", ("hold_n_b", "XKn"), "vss"),
+    ]
+    p_misc = [
+        Island(4.0, 1.0, "vcp", ("vcp", "XPcb"), "vdd", ("vcp", "XPcb"), "vcp"),
+        Island(2.0, 1.0, "vcn", ("vcp", "XPcb2"), "vdd"),
+        Island(8.0, 0.13, "g1n", ("hold_n_b", "XSnp"), "vcn"),
+        Island(0.15, 10.0, "g1p", ("hold_p", "XKp"), "vdd"),
+    ]
+
+    # control gates (cp_aoi21, cp_nor2, cp_inv, cp_nand2, cp_nand2_drive, cp_tinv, cp_kick_driver)
+    def drive(out, a, b, rail):
+        return [rail, (b, "Xnb"), f"{out}_mid", (a, "Xna"), out, (a, "Xna"), f"{out}_mid", (b, "Xnb"), rail,
+                (b, "Xnb"), f"{out}_mid", (a, "Xna"), out, (a, "Xna"), f"{out}_mid", (b, "Xnb"), rail]
+
+    n_logic = [
+        Island(1.0, 0.13, "hold_p", ("up_gate_n", "xholdp.Xna"), "holdp_mid", ("up_test_n", "xholdp.Xnb"), "vss"),
+        Island(0.5, 0.13, "hold_p", ("sw_p", "xholdp.Xnc"), "vss", ("sw_n", "xswnb.Xn"), "sw_n_b"),
+        Island(0.5, 0.13, "hold_n_b", ("hold_n", "xholdnb.Xn"), "vss", ("sw_n_b", "xholdn.Xnb"), "hold_n",
+               ("dn_gate_n", "xholdn.Xna"), "vss"),
+        Island(0.5, 0.13, "en_n", ("en", "xen.Xn"), "vss", ("up_test", "xtest.Xn"), "up_test_n"),
+        Island(0.5, 0.13, "dn_enable", ("en_n", "xdnen.Xna"), "vss", ("up_test", "xdnen.Xnb"), "dn_enable"),
+        Island(6.0, 0.13, "up_gate_n", ("up", "xup1.Xna"), "up1_mid", ("en", "xup1.Xnb"), "vss",
+               ("dn_enable", "xdn1.Xnb"), "dn1_mid", ("dn", "xdn1.Xna"), "dn_gate_n"),
+        Island(4.0, 0.13, *drive("up_on", "up_gate_n", "up_test_n", "vss")),
+        Island(4.0, 0.13, *drive("sw_n", "dn_gate_n", "vdd", "vss")),
+        Island(4.0, 0.13, "vss", ("up_on", "xtinv.Xn"), "sw_p", ("up_on", "xtinv.Xn"), "vss",
+               ("up_on", "xtinv.Xn"), "sw_p", ("up_on", "xtinv.Xn"), "vss"),
+        Island(1.5, 0.13, "p1d_kick", ("up_on", "xkickdrv.Xn"), "vss"),
+    ]
+    tinv_p = ["vdd"]
+    for finger in range(8):
+        tinv_p += [("up_on", "xtinv.Xp"), "sw_p" if finger % 2 == 0 else "vdd"]
+    p_logic = [
+        Island(2.0, 0.13, "hold_p", ("sw_p", "xholdp.Xpc"), "holdp_top", ("up_gate_n", "xholdp.Xpa"), "vdd",
+               ("up_test_n", "xholdp.Xpb"), "holdp_top"),
+        Island(2.0, 0.13, "vdd", ("dn_gate_n", "xholdn.Xpa"), "holdn_mid", ("sw_n_b", "xholdn.Xpb"), "hold_n"),
+        Island(2.0, 0.13, "vdd", ("en_n", "xdnen.Xpa"), "dnen_mid", ("up_test", "xdnen.Xpb"), "dn_enable"),
+        Island(1.0, 0.13, "sw_n_b", ("sw_n", "xswnb.Xp"), "vdd", ("hold_n", "xholdnb.Xp"), "hold_n_b"),
+        Island(1.0, 0.13, "en_n", ("en", "xen.Xp"), "vdd", ("up_test", "xtest.Xp"), "up_test_n"),
+        Island(6.0, 0.13, "up_gate_n", ("up", "xup1.Xpa"), "vdd", ("en", "xup1.Xpb"), "up_gate_n"),
+        Island(6.0, 0.13, "dn_gate_n", ("dn", "xdn1.Xpa"), "vdd", ("dn_enable", "xdn1.Xpb"), "dn_gate_n"),
+        Island(4.0, 0.13, "up_on", ("up_gate_n", "xup2.Xpa"), "vdd", ("up_gate_n", "xup2.Xpa"), "up_on",
+               ("up_test_n", "xup2.Xpb"), "vdd", ("up_test_n", "xup2.Xpb"), "up_on", ("up_gate_n", "xup2.Xpa"),
+               "vdd", ("up_gate_n", "xup2.Xpa"), "up_on", ("up_test_n", "xup2.Xpb"), "vdd",
+               ("up_test_n", "xup2.Xpb"), "up_on"),
+        Island(4.0, 0.13, "sw_n", ("dn_gate_n", "xdn2.Xpa"), "vdd", ("dn_gate_n", "xdn2.Xpa"), "sw_n",
+               ("vdd", "xdn2.Xpb"), "vdd", ("vdd", "xdn2.Xpb"), "sw_n", ("dn_gate_n", "xdn2.Xpa"), "vdd",
+               ("dn_gate_n", "xdn2.Xpa"), "sw_n", ("vdd", "xdn2.Xpb"), "vdd", ("vdd", "xdn2.Xpb"), "sw_n"),
+        Island(4.0, 0.13, *tinv_p),
+        Island(3.0, 0.13, "p1d_kick", ("up_on", "xkickdrv.Xp"), "vdd"),
+    ]
+
+    rows = [
+        Row("n", "vss", n_logic),
+        Row("n", "vss", n_switches + n_misc),
+        Row("n", "vss", dummies(n_mirror)),
+        Row("n", "vss", dummies(n_mirror_b)),
+        Row("n", "vss", dummies(n_cascode)),
+        Row("p", "vdd", dummies(p_cascode)),
+        Row("p", "vdd", dummies(p_mirror)),
+        Row("p", "vdd", dummies(p_mirror_b)),
+        Row("p", "vdd", p_switches + p_misc),
+        Row("p", "vdd", p_logic),
+    ]
+    capacitors = [
+        Capacitor("Xbypass_vgp", "vgp", "vdd", 36.51),
+        Capacitor("Xkick_p", "sw_p", "g1p", 12.11),
+        Capacitor("Xkick_n", "sw_n", "g1n", 11.55),
+        Capacitor("Xkick_p1d", "p1d_kick", "p1d", 4.9),
+        Capacitor("Xbypass_vcn", "vcn", "vss", 25.82, below=True),
+        Capacitor("Xbypass_vcp", "vcp", "vdd", 25.82, below=True),
+        Capacitor("Xbypass_ibias", "ibias", "vss", 25.82, below=True),
+    ]
+    return Layout("cp", ["up", "dn", "en", "up_test", "ibias", "out", "vdd", "vss"], rows, capacitors)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build/gds"))
     parser.add_argument("cells", nargs="*", default=["pfd", "cp"])
     args = parser.parse_args()
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    makers = {"pfd": pfd_layout, "cp": globals().get("cp_layout")}
+    makers = {"pfd": pfd_layout, "cp": cp_layout}
     for name in args.cells:
         library = gdstk.Library(name, unit=1e-6, precision=1e-9)
         cell = makers[name]().build()
