@@ -51,6 +51,13 @@ SEARCH_RUNS = 3
 
 WORKERS = 2
 
+# cells of the two configurations
+LOOP_CELLS = {"refbuf", "pfd", "cp", "lf", "bias", "vco"}
+PAIR_CELLS = {"pfd", "cp"}
+
+# about C1 + C2 of the loop filter
+FILTER_LOAD = 27e-12
+
 PREAMBLE = """{title}
 .include {header}
 .include {netlist}
@@ -158,6 +165,58 @@ def trim_code(kv):
     return int(np.clip(round(NOMINAL_CODE * KV_TYPICAL / kv), LOWEST_CODE, HIGHEST_CODE))
 
 
+def phase_figures(phase):
+    """Figures of the in-phase run, with the ratio target that its t_inv and t_PFD give."""
+    figures = {
+        "t_inv_ps": phase["t_inv"] * 1e12,
+        "t_pfd_ps": phase["t_pfd"] * 1e12,
+        "in_phase_skew_ps": phase["edge_skew"] * 1e12,
+        "ratio_target": 2 * phase["t_inv"] / phase["t_pfd"] + 1,
+        "pfd_up_delay_ps": phase["pfd_up_delay"] * 1e12,
+        "pfd_dn_delay_ps": phase["pfd_dn_delay"] * 1e12,
+        "up_path_ps": phase["up_path"] * 1e12,
+        "dn_path_ps": phase["dn_path"] * 1e12,
+    }
+    if "ref_path_skew" in phase:
+        figures["ref_path_skew_ps"] = phase["ref_path_skew"] * 1e12
+    figures["q_up_pulse_fc"] = phase["q_up_pulse"] * 1e15
+    figures["q_dn_pulse_fc"] = phase["q_dn_pulse"] * 1e15
+    return figures
+
+
+def ratio_figures(dc, code, target):
+    """Pump currents and Idn/Iup at the window's ends and middle at the lowest, trimmed and highest codes.
+
+    dc is what dc_currents gives for those codes and the typical one. Returns the figures, with the
+    worst error against target, and the code and output voltage where that error lies.
+    """
+    figures = {}
+    errors = []
+    points = []
+    for entry in sorted({LOWEST_CODE, code, HIGHEST_CODE}):
+        window = dc["window"][entry]
+        for index, label in enumerate(("lo", "mid", "hi")):
+            iup, idn = window["iup"][index], window["idn"][index]
+            if not (iup > 0 and idn > 0):
+                raise BenchError(f"code {entry} at {window['vout'][index]:.2f} V: a pump current is not positive")
+            figures[f"iup_ua_c{entry}_{label}"] = iup * 1e6
+            figures[f"idn_ua_c{entry}_{label}"] = idn * 1e6
+            errors.append((idn / iup) / target - 1)
+            points.append((entry, window["vout"][index]))
+        middle = window["idn"][1] / window["iup"][1]
+        figures[f"ratio_c{entry}_mid"] = middle
+        flatness = [window["idn"][k] / window["iup"][k] / middle - 1 for k in range(3)]
+        figures[f"ratio_window_pct_c{entry}"] = 100 * measure.worst(flatness)[0]
+    error, worst = measure.worst(errors)
+    figures["ratio_error_pct"] = 100 * abs(error)
+    nominal = dc["window"][NOMINAL_CODE]
+    figures["iup_ua_c24_mid"] = nominal["iup"][1] * 1e6
+    figures["idn_ua_c24_mid"] = nominal["idn"][1] * 1e6
+    figures["ratio_c24_mid"] = nominal["idn"][1] / nominal["iup"][1]
+    figures["leak_na"] = dc["leak"] * 1e9
+    return figures, points[worst]
+
+
 def measures(log):
     """Every 'name = number' that a .meas or echo line printed."""
     found = {}
@@ -185,6 +244,16 @@ def cells_present(netlist):
     return set(re.findall(r"(?m)^\.subckt\s+(\S+)", text))
 
 
+def bench_mode(cells):
+    """The full bench when the netlist holds the blocks around the pump, the pair when it holds the PFD and pump alone."""
+    cells = set(cells)
+    if LOOP_CELLS <= cells:
+        return "full"
+    if PAIR_CELLS <= cells and not cells & {"refbuf", "bias", "vco"}:
+        return "pair"
+    raise BenchError(f"netlist lacks {', '.join(sorted(LOOP_CELLS - cells))}")
+
+
 def bits(code):
     if not 0 <= code <= 63:
         raise ValueError(f"pump code {code} is outside 0 to 63")
@@ -197,20 +266,22 @@ class Bench:
         self.work = Path(env.workdir)
         self.vdd = header_vdd(env.header)
         cells = cells_present(env.netlist)
-        missing = {"refbuf", "pfd", "cp", "lf", "bias", "vco"} - cells
-        if missing:
-            raise BenchError(f"netlist lacks {', '.join(sorted(missing))}")
+        self.mode = bench_mode(cells)
         # The prescaler and LO buffer load the oscillator; a netlist without them gets the repository's.
         self.next_stages = ""
         self.notes = []
         absent = [name for name in ("presc", "lobuf") if name not in cells]
-        if absent:
+        if self.mode == "pair":
+            self.notes.append(f"trim_code: the pair has no oscillator, so the trimmed code is the typical one, {NOMINAL_CODE}")
+            self.notes.append("ibias: a bench current source at what analog/bias.spice delivers into the pump at each code and corner")
+        elif absent:
             self.next_stages = "".join(f".include {ROOT}/analog/{name}.spice\n" for name in absent)
             self.notes.append(f"oscillator_load: {' and '.join(absent)} taken from analog/, not from the bench's netlist")
         self.workers = workers
         self.slots = threading.Semaphore(workers)
         self.lock = threading.Lock()
         self.deck_seconds = {}
+        self.ibias = {}
 
     # decks
 
@@ -248,6 +319,22 @@ class Bench:
             text += "".join(SINK.format(name=name, tag=tag) for name in ("ivco", "ipresc", "ilobuf"))
         return text
 
+    def pump_bias(self, tag="", code=NOMINAL_CODE, alterable=False):
+        """The pump's ibias: the bias block, or in the pair a bench current source at the block's current."""
+        if self.mode == "full":
+            return self.bias(tag, code, alterable)
+        return f"iicp{tag} vddb icp{tag} dc {self.ibias[code]:.6e}\ncwire_icp{tag} icp{tag} 0 100f\n"
+
+    def code_inputs(self, code):
+        """Control lines that set the code on an alterable bias block."""
+        return [f"alter vcode{bit} dc = {self.vdd * level}" for bit, level in enumerate(bits(code))]
+
+    def code_alters(self, code):
+        """Control lines that set the pump's current to that of a code."""
+        if self.mode == "full":
+            return self.code_inputs(code)
+        return [f"alter iicp dc = {self.ibias[code]:.6e}"]
+
     def logic(self, **levels):
         """Static logic inputs, each from a bench driver."""
         return "".join(f"xd{name} {'vddb' if level else '0'} {name} vddb 0 bench_driver\n"
@@ -265,6 +352,14 @@ cwire_refin{tag} refdrv{tag} 0 100f
 rrefpad{tag} refdrv{tag} ref_in{tag} 50
 xrefbuf{tag} ref_in{tag} ref{tag} vdd 0 refbuf
 cwire_ref{tag} ref{tag} 0 60f
+"""
+
+    def direct_reference(self, first_edge):
+        """Reference straight from a bench driver, as the pair receives it without its buffer."""
+        half = T_REF / 2 - EDGE
+        return f"""vrefsrc refsrc 0 pulse(0 {self.vdd} {first_edge:.6e} {EDGE} {EDGE} {half:.6e} {T_REF:.6e})
+xdref refsrc ref vddb 0 bench_driver
+cwire_ref ref 0 60f
 """
 
     def feedback(self, tag, first_edge):
@@ -293,7 +388,7 @@ cwire_fb{tag} fb{tag} 0 60f
         control = []
 
         def set_code(code):
-            control.extend(f"alter vcode{bit} dc = {self.vdd * level}" for bit, level in enumerate(bits(code)))
+            control.extend(self.code_alters(code))
 
         def both_sources(name, analysis, count):
             # echo after each analysis, since a new analysis hides the vectors of the last
@@ -317,7 +412,7 @@ cwire_fb{tag} fb{tag} 0 60f
                 set_code(code)
                 both_sources(f"code_{code}", "op", 1)
 
-        body = self.bias(code=NOMINAL_CODE, alterable=True) + self.logic(en=1, up_test=0) + f"""
+        body = self.pump_bias(code=NOMINAL_CODE, alterable=True) + self.logic(en=1, up_test=0) + f"""
 vupsrc upsrc 0 0
 vdnsrc dnsrc 0 0
 xdup upsrc up vddb 0 bench_driver
@@ -363,6 +458,27 @@ vout out 0 {points[1]}
         """Current into the filter with both sources off, at vdd/2."""
         return self.dc_currents([])["leak"]
 
+    def bias_currents(self, codes):
+        """Current that the bias block of analog/ delivers into the pump's ibias at each code."""
+        half = self.vdd / 2
+        control = []
+        for code in codes:
+            control += self.code_inputs(code)
+            control += ["op", f"let ibias{code} = i(vsense)", f"echo \"ibias_{code} = $&ibias{code}\""]
+        body = self.bias(code=NOMINAL_CODE, alterable=True) + self.logic(en=1, up_test=0, up=0, dn=0) + f"""
+vsense icp ibias 0
+xcp up dn en up_test ibias out vdd 0 cp
+vout out 0 {half}
+.control
+""" + "\n".join(control) + "\nrusage all\n.endc\n"
+        log = self.deck("bias_currents", "bias block current into the pump at each code", body,
+                        extra=f".include {ROOT}/analog/bias.spice\n")
+        values = needed(measures(log), [f"ibias_{code}" for code in codes], "bias currents")
+        for code, current in zip(codes, values):
+            if not current > 0:
+                raise BenchError(f"bias currents: code {code} gives {current:g} A")
+        return dict(zip(codes, values))
+
     # loop-gain trim test current
 
     def test_current(self, code=TEST_CODE, band=NOMINAL_BAND):
@@ -399,27 +515,40 @@ echo "itest_r2 = $&r2"
         """t_PFD, t_inv, the PFD and switch-path delays, the reference path skew and the charge of each source in one reset pulse.
 
         The feedback reaches the PFD through a copy of the reference path, so that both edges arrive
-        together; a bench driver on the same source gives the feedback path of the loop decks.
+        together; a bench driver on the same source gives the feedback path of the loop decks. The
+        pair has no reference buffer, so there both inputs come straight from bench drivers, the
+        outputs charge a filter load and the reference path skew is not measured.
         """
         cycle = T_START + (PULSE_CYCLES - 1) * T_REF
         window = cycle - 1e-9
         stop = cycle + T_REF - 1e-9
         half = self.vdd / 2
-        body = self.bias("a", code) + self.bias("b", code) + self.logic(en=1, up_test=0) \
-            + self.reference("", T_START) + self.reference("copy", T_START) + f"""
+        if self.mode == "full":
+            inputs = self.reference("", T_START) + self.reference("copy", T_START) + """
 xdfbprobe refsrccopy fbprobe vddb 0 bench_driver
-cwire_fbprobe fbprobe 0 60f
-xpfd ref refcopy up dn vdd 0 pfd
+cwire_fbprobe fbprobe 0 60f"""
+            feedback = "refcopy"
+            loads = f"vouta outa 0 {half}\nvoutb outb 0 {half}"
+            probe = f"\n.meas tran probe_rise when v(fbprobe)={half} rise=1 td={window:.6e}"
+        else:
+            inputs = self.direct_reference(T_START) + self.feedback("", T_START).rstrip("\n")
+            feedback = "fb"
+            loads = f"""vouta outa loada 0
+voutb outb loadb 0
+cloada loada 0 {FILTER_LOAD:.4g}
+cloadb loadb 0 {FILTER_LOAD:.4g}
+.ic v(loada)={half} v(loadb)={half}"""
+            probe = ""
+        body = self.pump_bias("a", code) + self.pump_bias("b", code) + self.logic(en=1, up_test=0) + inputs + f"""
+xpfd ref {feedback} up dn vdd 0 pfd
 cwire_up up 0 20f
 cwire_dn dn 0 20f
 xcpa up 0 en up_test icpa outa vdd 0 cp
 xcpb 0 dn en up_test icpb outb vdd 0 cp
-vouta outa 0 {half}
-voutb outb 0 {half}
+{loads}
 .tran {STEP_PULSE / 2} {stop:.6e} 0 {STEP_PULSE}
 .meas tran ref_rise when v(ref)={half} rise=1 td={window:.6e}
-.meas tran fb_rise when v(refcopy)={half} rise=1 td={window:.6e}
-.meas tran probe_rise when v(fbprobe)={half} rise=1 td={window:.6e}
+.meas tran fb_rise when v({feedback})={half} rise=1 td={window:.6e}{probe}
 .meas tran up_rise when v(up)={half} rise=1 td={window:.6e}
 .meas tran up_fall when v(up)={half} fall=1 td={window:.6e}
 .meas tran dn_rise when v(dn)={half} rise=1 td={window:.6e}
@@ -435,12 +564,14 @@ voutb outb 0 {half}
         values = measures(self.deck(f"in_phase_{code}", f"PFD and pump, reference and feedback in phase, code {code}", body))
         names = ("ref_rise", "fb_rise", "probe_rise", "up_rise", "up_fall", "dn_rise", "dn_fall",
                  "inv_in_rise", "inv_out_fall", "inv_in_fall", "inv_out_rise", "sw_n_rise", "q_up", "q_dn")
+        if self.mode == "pair":
+            names = tuple(name for name in names if name != "probe_rise")
         v = dict(zip(names, needed(values, names, "in phase")))
         t_pfd = min(v["up_fall"], v["dn_fall"]) - max(v["up_rise"], v["dn_rise"])
         t_inv = 0.5 * ((v["inv_out_fall"] - v["inv_in_rise"]) + (v["inv_out_rise"] - v["inv_in_fall"]))
         if not (50e-12 < t_pfd < 1e-9 and 1e-12 < t_inv < 200e-12):
             raise BenchError(f"in phase: t_pfd {t_pfd:g} s or t_inv {t_inv:g} s out of range")
-        return {
+        phase = {
             "t_pfd": t_pfd,
             "t_inv": t_inv,
             "edge_skew": v["fb_rise"] - v["ref_rise"],
@@ -448,10 +579,17 @@ voutb outb 0 {half}
             "pfd_dn_delay": v["dn_rise"] - v["fb_rise"],
             "up_path": v["inv_out_fall"] - v["up_rise"],
             "dn_path": v["sw_n_rise"] - v["dn_rise"],
-            "ref_path_skew": v["ref_rise"] - v["probe_rise"],
             "q_up_pulse": v["q_up"],
             "q_dn_pulse": -v["q_dn"],
         }
+        if self.mode == "full":
+            phase["ref_path_skew"] = v["ref_rise"] - v["probe_rise"]
+        # A mismatch sample's reference path and its copy differ by up to about 20 ps; t_PFD is the
+        # pulses' overlap and t_inv the inverter's own delay, so both hold at such a skew, while a
+        # deck that is not in phase at all (184 ps once) still stops here.
+        if abs(phase["edge_skew"]) > 0.25 * t_pfd:
+            raise BenchError(f"in phase: the PFD's inputs are {phase['edge_skew'] * 1e12:.1f} ps apart")
+        return phase
 
     # each source alone
 
@@ -690,7 +828,24 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
 
     # whole bench
 
+    def run_pair(self):
+        """The ratio row alone, on the PFD and pump with the bias block's current at each code."""
+        codes = [LOWEST_CODE, NOMINAL_CODE, HIGHEST_CODE]
+        self.ibias = self.bias_currents(codes)
+        phase, dc = self.parallel((self.in_phase, NOMINAL_CODE), (self.dc_currents, codes))
+        figures = phase_figures(phase)
+        ratios, (worst_code, worst_vout) = ratio_figures(dc, NOMINAL_CODE, figures["ratio_target"])
+        figures.update(ratios)
+        figures["ratio_worst_code"] = worst_code
+        figures["ratio_worst_vout_v"] = worst_vout
+        for code in codes:
+            figures[f"ibias_ua_c{code}"] = self.ibias[code] * 1e6
+        figures["trim_code"] = NOMINAL_CODE
+        return figures
+
     def run(self):
+        if self.mode == "pair":
+            return self.run_pair()
         figures = {}
         window_codes = [LOWEST_CODE, NOMINAL_CODE, HIGHEST_CODE]
         pool = concurrent.futures.ThreadPoolExecutor(4)
@@ -707,12 +862,7 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
                 dc["window"][code] = self.window_currents(code)
             pulses_job = pool.submit(self.lone_pulses, code, dc["window"][code])
             phase = phase_job.result()
-            t_inv, t_pfd = phase["t_inv"], phase["t_pfd"]
-            # A mismatch sample's reference path and its copy differ by up to about 20 ps; t_PFD is the
-            # pulses' overlap and t_inv the inverter's own delay, so both hold at such a skew, while a
-            # deck that is not in phase at all (184 ps once) still stops here.
-            if abs(phase["edge_skew"]) > 0.25 * t_pfd:
-                raise BenchError(f"in phase: the PFD's inputs are {phase['edge_skew'] * 1e12:.1f} ps apart")
+            t_inv = phase["t_inv"]
 
             # first guess: the reference has led by about 1.5 t_inv, less the difference of the switch
             # paths, at every corner so far
@@ -725,40 +875,9 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         finally:
             pool.shutdown(cancel_futures=True)
 
-        target = 2 * t_inv / t_pfd + 1
-        figures["t_inv_ps"] = t_inv * 1e12
-        figures["t_pfd_ps"] = t_pfd * 1e12
-        figures["in_phase_skew_ps"] = phase["edge_skew"] * 1e12
-        figures["ratio_target"] = target
-        figures["pfd_up_delay_ps"] = phase["pfd_up_delay"] * 1e12
-        figures["pfd_dn_delay_ps"] = phase["pfd_dn_delay"] * 1e12
-        figures["up_path_ps"] = phase["up_path"] * 1e12
-        figures["dn_path_ps"] = phase["dn_path"] * 1e12
-        figures["ref_path_skew_ps"] = phase["ref_path_skew"] * 1e12
-        figures["q_up_pulse_fc"] = phase["q_up_pulse"] * 1e15
-        figures["q_dn_pulse_fc"] = phase["q_dn_pulse"] * 1e15
-
-        # ratio at the window's ends and middle, lowest, trimmed and highest codes
-        errors = []
-        for entry in sorted({LOWEST_CODE, code, HIGHEST_CODE}):
-            window = dc["window"][entry]
-            for index, label in enumerate(("lo", "mid", "hi")):
-                iup, idn = window["iup"][index], window["idn"][index]
-                if not (iup > 0 and idn > 0):
-                    raise BenchError(f"code {entry} at {window['vout'][index]:.2f} V: a pump current is not positive")
-                figures[f"iup_ua_c{entry}_{label}"] = iup * 1e6
-                figures[f"idn_ua_c{entry}_{label}"] = idn * 1e6
-                errors.append((idn / iup) / target - 1)
-            middle = window["idn"][1] / window["iup"][1]
-            figures[f"ratio_c{entry}_mid"] = middle
-            flatness = [window["idn"][k] / window["iup"][k] / middle - 1 for k in range(3)]
-            figures[f"ratio_window_pct_c{entry}"] = 100 * measure.worst(flatness)[0]
-        figures["ratio_error_pct"] = 100 * abs(measure.worst(errors)[0])
+        figures.update(phase_figures(phase))
+        figures.update(ratio_figures(dc, code, figures["ratio_target"])[0])
         nominal = dc["window"][NOMINAL_CODE]
-        figures["iup_ua_c24_mid"] = nominal["iup"][1] * 1e6
-        figures["idn_ua_c24_mid"] = nominal["idn"][1] * 1e6
-        figures["ratio_c24_mid"] = nominal["idn"][1] / nominal["iup"][1]
-        figures["leak_na"] = dc["leak"] * 1e9
 
         for side in ("up", "dn"):
             entry = pulses[side]

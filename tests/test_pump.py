@@ -125,3 +125,53 @@ def test_code_bits_are_checked():
     assert pump.bits(24) == [0, 0, 0, 1, 1, 0]
     with pytest.raises(ValueError):
         pump.bits(64)
+
+
+# configuration from the cells in the netlist
+
+LOOP = {"refbuf", "pfd", "cp", "lf", "bias", "vco", "presc", "lobuf"}
+
+
+def test_the_loop_blocks_select_the_full_bench():
+    assert pump.bench_mode(LOOP) == "full"
+    assert pump.bench_mode(LOOP - {"presc", "lobuf"}) == "full"
+
+
+def test_the_pfd_and_pump_alone_select_the_pair():
+    assert pump.bench_mode({"pfd", "cp"}) == "pair"
+    assert pump.bench_mode({"pfd", "cp", "lf"}) == "pair"
+
+
+def test_a_partial_loop_is_refused():
+    for cells in ({"pfd", "cp", "bias"}, {"pfd", "cp", "refbuf", "vco"}, {"pfd"}, LOOP - {"pfd"}):
+        with pytest.raises(pump.BenchError, match="netlist lacks"):
+            pump.bench_mode(cells)
+
+
+def test_an_extracted_pair_reads_as_the_pair(tmp_path):
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text("* pfd, extracted\n.subckt pfd ref fb up dn vdd vss\n.ends pfd\n"
+                       ".SUBCKT cp_inv a y vdd vss\n.ENDS\n.SUBCKT cp up dn en up_test ibias out vdd vss\n.ENDS cp\n")
+    assert pump.cells_present(netlist) == {"pfd", "cp_inv", "cp"}
+    assert pump.bench_mode(pump.cells_present(netlist)) == "pair"
+
+
+# ratio over codes and window
+
+def test_ratio_error_is_the_worst_point_against_the_target():
+    window = {
+        code: {"vout": (0.3, 0.6, 0.9), "iup": [100e-6] * 3, "idn": [142e-6, 142e-6, 142e-6]}
+        for code in (8, 24, 63)
+    }
+    window[63]["idn"][0] = 135e-6
+    figures, worst = pump.ratio_figures({"window": window, "leak": 0.0}, 24, 1.42)
+    assert figures["ratio_error_pct"] == pytest.approx(100 * (1 - 1.35 / 1.42))
+    assert worst == (63, 0.3)
+    assert figures["ratio_c24_mid"] == pytest.approx(1.42)
+    assert figures["ratio_window_pct_c63"] == pytest.approx(100 * (1.35 / 1.42 - 1))
+
+
+def test_a_pump_current_that_is_not_positive_fails():
+    window = {code: {"vout": (0.3, 0.6, 0.9), "iup": [100e-6, 0.0, 100e-6], "idn": [142e-6] * 3} for code in (8, 24, 63)}
+    with pytest.raises(pump.BenchError, match="not positive"):
+        pump.ratio_figures({"window": window, "leak": 0.0}, 24, 1.42)
