@@ -2,12 +2,14 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+# the layout script needs the klayout module that the EDA install's Python carries
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 RUN ?= build/run
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean \
-	model model-test logic params noise-plot lock-from-reset cport
+	model model-test logic params noise-plot lock-from-reset cport layout layout-plot
 
 BLOCK_DECKS := bias divider fcount phmon refbuf
 
@@ -19,10 +21,18 @@ tools:
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "error: no ihp-sg13g2 kit under $$PDK_ROOT"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH"; exit 1; }
-	@$(PYTHON) -c "import numpy, matplotlib, pytest" || { echo "error: numpy, matplotlib or pytest missing"; exit 1; }
+	@$(PYTHON) -c "import numpy, matplotlib, pytest, gdstk" || { echo "error: numpy, matplotlib, pytest or gdstk missing"; exit 1; }
+	@$(LAYOUT_PYTHON) -c "import gdstk, klayout.db" || { echo "error: $(LAYOUT_PYTHON) lacks gdstk or klayout"; exit 1; }
 	@for tool in verilator iverilog vvp g++; do \
 		command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
 	done
+
+# pfd and cp as drawn (GDS under build/gds, never committed)
+layout: tools
+	$(LAYOUT_PYTHON) layout/pfd_cp.py --out build/gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py --gds build/gds --out doc/layout_pfd_cp.png
 
 sizing: tools
 	$(PYTHON) sizing/sweep.py --out sizing --run $(RUN)/sizing
@@ -64,13 +74,13 @@ lock-from-reset: model
 noise-plot: lock-from-reset
 	$(PYTHON) benches/noise_plot.py $(RUN)/lock-from-reset/phase_noise.csv --note "model, typical fits (make noise-plot)"
 
-pytest: model
+pytest: model layout
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs: unit tests, then signoff whole on every configuration
 test: pytest signoff
 
-signoff: model
+signoff: model layout
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

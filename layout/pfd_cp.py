@@ -62,6 +62,9 @@ METAL_AREA = 0.144
 METAL1_AREA = 0.10
 WELL_MARGIN = 0.40
 TRUNK_MARGIN = 0.30
+CAP_SPACE = 3.6
+BOTTOM_DROP = 1.6
+TOP_DROP = 2.6
 
 
 def snap(value):
@@ -260,14 +263,14 @@ def draw_island(sheet, x, y, island, kind):
 
 
 class Capacitor:
-    """A kit MIM capacitor with its top and bottom plates brought down to Metal3 trunk ends."""
+    """A kit MIM capacitor above or below the rows, or at (x, y) with its plates facing down."""
 
-    def __init__(self, name, top, bottom, side, below=False):
+    def __init__(self, name, top, bottom, side, place="above"):
         self.name = name
         self.top = top
         self.bottom = bottom
         self.side = side
-        self.below = below
+        self.place = place
 
 
 class Layout:
@@ -304,20 +307,48 @@ class Layout:
         bands = {}
         for row in self.rows:
             row.draw(self.sheet, bands)
-        fixed = self.draw_capacitors(y)
+        fixed = self.draw_capacitors(y, bands)
         self.route(bands, fixed)
         return self.sheet.cell
 
-    def draw_capacitors(self, rows_top):
-        fixed, library = {}, {}
-        # the lower line starts off the upper one's grid, so their supply trunks never share a column
-        above, below = 0.0, 1.2
+    def draw_capacitors(self, rows_top, bands):
+        fixed, library, drawn, columns = {}, {}, [], []
+        above, below = 0.0, 0.0
         for capacitor in self.capacitors:
-            if capacitor.below:
-                base = self.rows[0].y + self.rows[0].bottom - 4.0 - capacitor.side
-                below = draw_capacitor(self.sheet, capacitor, below, base, 1, fixed, library)
+            if capacitor.place == "below":
+                x, y, facing = below, self.rows[0].y + self.rows[0].bottom - 4.0 - capacitor.side, "up"
+                below += capacitor.side + CAP_SPACE
+            elif capacitor.place == "above":
+                x, y, facing = above, rows_top + 4.0, "down"
+                above += capacitor.side + CAP_SPACE
             else:
-                above = draw_capacitor(self.sheet, capacitor, above, rows_top + 4.0, -1, fixed, library)
+                # beside the short middle rows, next to the gates that drive its plates
+                (x, y), facing = capacitor.place, "down"
+            for other_x, other_y, other_side in drawn:
+                if (x < other_x + other_side + CAP_SPACE and other_x < x + capacitor.side + CAP_SPACE
+                        and y < other_y + other_side + CAP_SPACE and other_y < y + capacitor.side + CAP_SPACE):
+                    raise RuntimeError(f"{capacitor.name} overlaps another capacitor")
+            drawn.append((x, y, capacitor.side))
+
+            # each plate's tab slides along its half of the side until its trunk has a column of its own
+            at = plate_points(capacitor, x, y, facing)
+            chosen = []
+            for net, drop, first, last in ((capacitor.bottom, BOTTOM_DROP, 0.8, capacitor.side / 2 - 0.6),
+                                           (capacitor.top, TOP_DROP, capacitor.side - 0.56 - TOP_METAL / 2,
+                                            capacitor.side / 2 + TOP_METAL / 2)):
+                step = 0.5 if last > first else -0.5
+                for index in range(int(abs(last - first) / 0.5) + 1):
+                    u = first + step * index
+                    point = at(u, drop)
+                    ys = list(bands.get(net, {})) + [point[1]]
+                    if all(abs(point[0] - other) >= TRACK_PITCH or max(ys) + TRACK_MARGIN < low
+                           or min(ys) - TRACK_MARGIN > high for other, low, high in columns):
+                        break
+                else:
+                    raise RuntimeError(f"{capacitor.name}: no free column for its {net} trunk")
+                columns.append((point[0], min(ys), max(ys)))
+                chosen.append(u)
+            draw_capacitor(self.sheet, capacitor, x, y, facing, *chosen, fixed, library)
         return fixed
 
     def route(self, bands, fixed):
@@ -404,42 +435,56 @@ def kit_cmim(side, library):
     return cell
 
 
-def draw_capacitor(sheet, capacitor, x, base, side_of_rows, fixed, library):
-    """The capacitor with its lower-left corner at (x, base); its plates leave towards the rows.
-
-    The bottom plate drops from a Metal5 tab at the capacitor's left, the top plate from a
-    TopMetal1 tab at its right through TopVia1 to a Metal5 island, each to a Metal3 trunk end.
-    """
+def plate_points(capacitor, x, y, facing):
+    """Where a plate's via stack lands for a tab at u along the plates' side."""
     side = capacitor.side
-    sheet.cell.add(gdstk.Reference(kit_cmim(side, library), (snap(x), snap(base))))
-    if side_of_rows < 0:
-        edge, outward = base, -1
-    else:
-        edge, outward = base + side, 1
+
+    def at(u, v):
+        if facing == "down":
+            return x + u, y - v
+        if facing == "up":
+            return x + u, y + side + v
+        return x - v, y + u
+
+    return at
+
+
+def draw_capacitor(sheet, capacitor, x, y, facing, bottom_u, top_u, fixed, library):
+    """The capacitor with its lower-left corner at (x, y), its plates leaving on the side facing.
+
+    The bottom plate leaves from a Metal5 tab, the top plate from a TopMetal1 tab through TopVia1
+    to a Metal5 island, each down a via stack to the end of a Metal3 trunk.
+    """
+    sheet.cell.add(gdstk.Reference(kit_cmim(capacitor.side, library), (snap(x), snap(y))))
+    at = plate_points(capacitor, x, y, facing)
+
+    def box(layer, u0, v0, u1, v1):
+        (x0, y0), (x1, y1) = at(u0, v0), at(u1, v1)
+        sheet.rect(layer, x0, y0, x1, y1)
 
     # bottom plate
-    bottom_x, bottom_y = x + 0.8, edge + outward * 1.6
-    sheet.rect("metal5", bottom_x - METAL_PAD / 2, bottom_y + outward * METAL_PAD / 2, bottom_x + METAL_PAD / 2,
-               edge)
-    stack_down(sheet, bottom_x, bottom_y)
-    fixed.setdefault(capacitor.bottom, []).append((snap(bottom_x), snap(bottom_y)))
+    box("metal5", bottom_u - METAL_PAD / 2, -0.6, bottom_u + METAL_PAD / 2, BOTTOM_DROP + METAL_PAD / 2)
+    point = at(bottom_u, BOTTOM_DROP)
+    stack_down(sheet, *point)
+    fixed.setdefault(capacitor.bottom, []).append(tuple(map(snap, point)))
 
     # top plate
-    top_x, top_y = x + side - 0.56 - TOP_METAL / 2, edge + outward * 2.6
-    sheet.rect("topmetal1", top_x - TOP_METAL / 2, top_y + outward * 0.7, top_x + TOP_METAL / 2,
-               edge - outward * 0.66)
-    sheet.square("topvia1", top_x, top_y, TOP_VIA)
-    sheet.square("metal5", top_x, top_y, 1.0)
-    stack_down(sheet, top_x, top_y)
-    fixed.setdefault(capacitor.top, []).append((snap(top_x), snap(top_y)))
-    return x + side + 0.6 + 3.0
+    box("topmetal1", top_u - TOP_METAL / 2, -0.66, top_u + TOP_METAL / 2, TOP_DROP + 0.7)
+    point = at(top_u, TOP_DROP)
+    sheet.square("topvia1", *point, TOP_VIA)
+    sheet.square("metal5", *point, 1.0)
+    stack_down(sheet, *point)
+    fixed.setdefault(capacitor.top, []).append(tuple(map(snap, point)))
 
 
 def stack_down(sheet, x, y):
-    """Vias from Metal5 down to a Metal3 pad at (x, y)."""
+    """Vias from Metal5 down to a Metal3 pad at (x, y), as narrow as the trunk it ends."""
     for via, metal in (("via4", "metal4"), ("via3", "metal3")):
         sheet.square(via, x, y, VIA)
-        sheet.square(metal, x, y, METAL_PAD)
+        if metal == "metal3":
+            sheet.rect(metal, x - TRACK / 2, y - METAL_PAD / 2, x + TRACK / 2, y + METAL_PAD / 2)
+        else:
+            sheet.square(metal, x, y, METAL_PAD)
 
 
 # PFD
@@ -635,26 +680,27 @@ def cp_layout():
         Island(3.0, 0.13, "p1d_kick", ("up_on", "xkickdrv.Xp"), "vdd"),
     ]
 
+    # outputs at the outer edges, switches beside the control gates in the middle
     rows = [
-        Row("n", "vss", n_logic),
-        Row("n", "vss", n_switches + n_misc),
+        Row("n", "vss", dummies(n_cascode)),
         Row("n", "vss", dummies(n_mirror)),
         Row("n", "vss", dummies(n_mirror_b)),
-        Row("n", "vss", dummies(n_cascode)),
-        Row("p", "vdd", dummies(p_cascode)),
+        Row("n", "vss", n_switches + n_misc),
+        Row("n", "vss", n_logic),
+        Row("p", "vdd", p_logic),
+        Row("p", "vdd", p_switches + p_misc),
         Row("p", "vdd", dummies(p_mirror)),
         Row("p", "vdd", dummies(p_mirror_b)),
-        Row("p", "vdd", p_switches + p_misc),
-        Row("p", "vdd", p_logic),
+        Row("p", "vdd", dummies(p_cascode)),
     ]
     capacitors = [
+        Capacitor("Xkick_n", "sw_n", "g1n", 11.55, place=(31.0, 27.0)),
+        Capacitor("Xkick_p", "sw_p", "g1p", 12.11, place=(32.6, 64.0)),
+        Capacitor("Xkick_p1d", "p1d_kick", "p1d", 4.9, place=(34.2, 84.0)),
+        Capacitor("Xbypass_vcn", "vcn", "vss", 25.82, place=(48.6, 26.0)),
+        Capacitor("Xbypass_ibias", "ibias", "vss", 25.82, place=(48.6, 58.0)),
         Capacitor("Xbypass_vgp", "vgp", "vdd", 36.51),
-        Capacitor("Xkick_p", "sw_p", "g1p", 12.11),
-        Capacitor("Xkick_n", "sw_n", "g1n", 11.55),
-        Capacitor("Xkick_p1d", "p1d_kick", "p1d", 4.9),
-        Capacitor("Xbypass_vcn", "vcn", "vss", 25.82, below=True),
-        Capacitor("Xbypass_vcp", "vcp", "vdd", 25.82, below=True),
-        Capacitor("Xbypass_ibias", "ibias", "vss", 25.82, below=True),
+        Capacitor("Xbypass_vcp", "vcp", "vdd", 25.82),
     ]
     return Layout("cp", ["up", "dn", "en", "up_test", "ibias", "out", "vdd", "vss"], rows, capacitors)
 
