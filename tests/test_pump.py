@@ -175,3 +175,31 @@ def test_a_pump_current_that_is_not_positive_fails():
     window = {code: {"vout": (0.3, 0.6, 0.9), "iup": [100e-6, 0.0, 100e-6], "idn": [142e-6] * 3} for code in (8, 24, 63)}
     with pytest.raises(pump.BenchError, match="not positive"):
         pump.ratio_figures({"window": window, "leak": 0.0}, 24, 1.42)
+
+
+class DeckSeen(Exception):
+    pass
+
+
+def test_the_pair_decks_feed_ibias_from_a_bench_source(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(".subckt pfd ref fb up dn vdd vss\n.ends\n.subckt cp up dn en up_test ibias out vdd vss\n.ends\n")
+    bench = pump.Bench(pump.spice.Environment(header, netlist, tmp_path, "tt", 1.2))
+    bench.ibias = {8: 12.5e-6, 24: 37.6e-6, 63: 98.7e-6}
+    decks = {}
+
+    def deck(name, title, body, extra="", may_fail=()):
+        decks[name] = body
+        raise DeckSeen
+
+    monkeypatch.setattr(bench, "deck", deck)
+    for step in (lambda: bench.in_phase(24), lambda: bench.dc_currents([8, 24, 63])):
+        with pytest.raises(DeckSeen):
+            step()
+    in_phase, dc = decks["in_phase_24"], decks["dc_currents_8_24_63"]
+    assert "iicpa vddb icpa dc 3.760000e-05" in in_phase
+    assert "xpfd ref fb up dn" in in_phase
+    assert "xbias" not in in_phase and "xrefbuf" not in in_phase and "probe_rise" not in in_phase
+    assert "alter iicp dc = 9.870000e-05" in dc and "vcode" not in dc
