@@ -9,7 +9,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean \
-	model model-test logic params noise-plot lock-from-reset cport layout layout-plot
+	model model-test logic params noise-plot lock-from-reset cport layout layout-plot extract
 
 BLOCK_DECKS := bias divider fcount phmon refbuf
 
@@ -30,6 +30,14 @@ tools:
 # pfd and cp as drawn (GDS under build/gds, never committed)
 layout: tools
 	$(LAYOUT_PYTHON) layout/pfd_cp.py --out build/gds
+
+# Magic's extraction through signoff, then each device's fingers merged (capacitance kept whole)
+extract: layout
+	signoff extract signoff/pfd_cp.toml -D merged= pfd cp
+	@mkdir -p build/extracted/merged
+	@for cell in pfd cp; do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py --gds build/gds --out doc/layout_pfd_cp.png
@@ -74,13 +82,13 @@ lock-from-reset: model
 noise-plot: lock-from-reset
 	$(PYTHON) benches/noise_plot.py $(RUN)/lock-from-reset/phase_noise.csv --note "model, typical fits (make noise-plot)"
 
-pytest: model layout
+pytest: model extract
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs: unit tests, then signoff whole on every configuration
 test: pytest signoff
 
-signoff: model layout
+signoff: model extract
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Extracted netlist with each device's parallel fingers merged into one multi-finger instance.
 
-Magic writes every drawn finger as its own transistor, so the drawn pump carries about ten times
-the schematic's device count, and the closed-loop benches pay for each one. Fingers that share
-all four nets, the model, the length and the finger width are one device with ng fingers, which
-is how the schematic writes them; the sums of their widths, junction areas and perimeters go to
-that device, and every parasitic capacitor is kept as extracted.
+Magic writes every drawn finger as its own transistor, so the drawn pump carries about seven
+times the schematic's device count, and the closed-loop benches pay for each one (three times
+the CPU time on the pump bench's in-phase deck). Fingers that share all four nets, the model,
+the length and the finger width are one device with ng fingers, as the schematics and the kit's
+own multi-finger devices write them; the sums of their widths, junction areas and perimeters go
+to that device, and every parasitic capacitor is kept as extracted. Note that the PSP model gives
+a multi-finger device about 7 % less gate capacitance than the same fingers as separate devices
+at the same totals, so the two forms are not identical.
 """
 
 import argparse
@@ -55,7 +58,7 @@ def merge(lines):
         model, drain, gate, source, body, length, _ = key
         entry = merged[key]
         rest = "".join(f" {k}={v}" for k, v in entry["rest"].items())
-        devices.append(f"{entry['name']} {drain} {gate} {source} {body} {model} w={entry['w'] * 1e6:.4g}u "
+        devices.append(f"{entry['name']} {drain} {gate} {source} {body} {model} w={entry['w'] * 1e6:.6g}u "
                        f"l={length} ng={entry['count']} as={entry['as'] * 1e12:.5g}p ad={entry['ad'] * 1e12:.5g}p "
                        f"ps={entry['ps'] * 1e6:.5g}u pd={entry['pd'] * 1e6:.5g}u{rest}")
     return kept, devices
