@@ -558,12 +558,24 @@ def pfd_layout():
 
 # charge pump
 
-def segments(device, count, fingers, width, length, source, gate, drain):
-    """A device cut into islands of an even number of fingers, source at both ends."""
+# the ratio's devices, as analog/cp.spice sizes them: N1 in four-finger islands, and the t_inv
+# inverter's fingers of 4 um
+N1_ISLANDS = 12
+N1_FINGER = 4.76
+TINV_N_FINGERS = 4
+TINV_P_FINGERS = 8
+
+def finger_chain(source, gate, drain, fingers, device):
+    """An even number of fingers on one diffusion, source at both ends."""
     items = [source]
     for finger in range(fingers):
         items += [(gate, device), drain if finger % 2 == 0 else source]
-    return [Island(width, length, *items) for _ in range(count)]
+    return items
+
+
+def segments(device, count, fingers, width, length, source, gate, drain):
+    """A device cut into islands of an even number of fingers, source at both ends."""
+    return [Island(width, length, *finger_chain(source, gate, drain, fingers, device)) for _ in range(count)]
 
 
 def interleave(*groups):
@@ -598,11 +610,12 @@ def cp_layout():
     # mirrors at L 0.5: N3 and N1 in 5 um and 4.76 um fingers, P3 and P1 in 5 um, two rows each
     # mirrored about the middle, so that every mirror shares one centroid
     n3 = segments("XN3", 8, 4, 5.0, 0.5, "n3s", "ibias", "n3d")
-    n1 = segments("XN1", 12, 4, 4.76, 0.5, "n1s", "ibias", "n1d")
+    n1 = segments("XN1", N1_ISLANDS, 4, N1_FINGER, 0.5, "n1s", "ibias", "n1d")
     n5 = segments("XN5", 2, 2, 5.0, 0.5, "n5s", "ibias", "n5d")
     nb1 = segments("XNb1", 2, 2, 5.0, 0.5, "nb1s", "ibias", "vcp")
-    n_mirror = interleave(n1[:6], n3[:4], n5[:1], nb1[:1])
-    n_mirror_b = interleave(n1[6:], n3[4:], n5[1:], nb1[1:])[::-1]
+    half = len(n1) // 2
+    n_mirror = interleave(n1[:half], n3[:4], n5[:1], nb1[:1])
+    n_mirror_b = interleave(n1[half:], n3[4:], n5[1:], nb1[1:])[::-1]
     p3 = segments("XP3", 16, 4, 5.0, 0.5, "p3s", "vgp", "p3d")
     p1 = segments("XP1", 16, 4, 5.0, 0.5, "p1s", "vgp", "p1d")
     p_mirror = interleave(p1[:8], p3[:8])
@@ -653,13 +666,9 @@ def cp_layout():
                ("dn_enable", "xdn1.Xnb"), "dn1_mid", ("dn", "xdn1.Xna"), "dn_gate_n"),
         Island(4.0, 0.13, *drive("up_on", "up_gate_n", "up_test_n", "vss")),
         Island(4.0, 0.13, *drive("sw_n", "dn_gate_n", "vdd", "vss")),
-        Island(4.0, 0.13, "vss", ("up_on", "xtinv.Xn"), "sw_p", ("up_on", "xtinv.Xn"), "vss",
-               ("up_on", "xtinv.Xn"), "sw_p", ("up_on", "xtinv.Xn"), "vss"),
+        Island(4.0, 0.13, *finger_chain("vss", "up_on", "sw_p", TINV_N_FINGERS, "xtinv.Xn")),
         Island(1.5, 0.13, "p1d_kick", ("up_on", "xkickdrv.Xn"), "vss"),
     ]
-    tinv_p = ["vdd"]
-    for finger in range(8):
-        tinv_p += [("up_on", "xtinv.Xp"), "sw_p" if finger % 2 == 0 else "vdd"]
     p_logic = [
         Island(2.0, 0.13, "hold_p", ("sw_p", "xholdp.Xpc"), "holdp_top", ("up_gate_n", "xholdp.Xpa"), "vdd",
                ("up_test_n", "xholdp.Xpb"), "holdp_top"),
@@ -676,7 +685,7 @@ def cp_layout():
         Island(4.0, 0.13, "sw_n", ("dn_gate_n", "xdn2.Xpa"), "vdd", ("dn_gate_n", "xdn2.Xpa"), "sw_n",
                ("vdd", "xdn2.Xpb"), "vdd", ("vdd", "xdn2.Xpb"), "sw_n", ("dn_gate_n", "xdn2.Xpa"), "vdd",
                ("dn_gate_n", "xdn2.Xpa"), "sw_n", ("vdd", "xdn2.Xpb"), "vdd", ("vdd", "xdn2.Xpb"), "sw_n"),
-        Island(4.0, 0.13, *tinv_p),
+        Island(4.0, 0.13, *finger_chain("vdd", "up_on", "sw_p", TINV_P_FINGERS, "xtinv.Xp")),
         Island(3.0, 0.13, "p1d_kick", ("up_on", "xkickdrv.Xp"), "vdd"),
     ]
 
