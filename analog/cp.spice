@@ -87,10 +87,11 @@ XP1sw p1s sw_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62
 XP1 p1d vgp p1s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
 XP1c out g1p p1d vdd sg13_lv_pmos w=144u l=0.13u ng=48 as=28.26p ad=27.36p ps=168.8u pd=162.2u
 
-* DN source: N1/N3 = 1.428 sets Idn/Iup = 2 t_inv/t_PFD + 1 = 1.420 at tt, code 24, vdd/2 (pump bench)
-* N1sw, N1 and N1c are all 1.428x their N3 branch twins, drawn in 4.76 um and 2.855 um fingers
+* DN source: N1/N3 = 1.443 centres Idn/Iup on 2 t_inv/t_PFD + 1 = 1.391 to 1.421 over the corners
+* (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.443x, drawn
+* in 4.76, 4.81 and 2.855 um fingers
 XN1sw n1s sw_n vss vss sg13_lv_nmos w=28.56u l=0.13u ng=6 as=6.854p ad=5.426p ps=40.96u pd=30.84u
-XN1 n1d ibias n1s vss sg13_lv_nmos w=228.48u l=0.5u ng=48 as=60.5p ad=43.4p ps=368u pd=246.7u
+XN1 n1d ibias n1s vss sg13_lv_nmos w=230.88u l=0.5u ng=48 as=61.2p ad=43.9p ps=371.7u pd=249.1u
 XN1c out g1n n1d vss sg13_lv_nmos w=137.04u l=0.26u ng=48 as=36.3p ad=26.0p ps=231u pd=155.3u
 
 * kicked cascode gates

@@ -612,8 +612,8 @@ cwire_dn1 dn1 0 20f
 cwire_up2 up2 0 20f
 cwire_dn2 dn2 0 20f
 * the unused output of each PFD keeps the pump's input gate as its load
-xload1 dn1 vdd load1 vdd 0 cp_nand2
-xload2 up2 vdd load2 vdd 0 cp_nand2
+xload1 dn1 vdd load1 vdd 0 bench_nand2_load
+xload2 up2 vdd load2 vdd 0 bench_nand2_load
 xcpa up1 0 en up_test icpa outa vdd 0 cp
 xcpb 0 dn2 en up_test icpb outb vdd 0 cp
 vouta outa 0 {half}

@@ -543,7 +543,7 @@ def pfd_layout():
     dn_n, dn_p = dff_islands("fb", "fb", "qdn")
     upbuf_n, upbuf_p = buffer_islands("up", "qup", "qup_sharp", "up")
     dnbuf_n, dnbuf_p = buffer_islands("dn", "qdn", "qdn_sharp", "dn")
-    reset_n = [Island(1.75, 0.13, "vss", ("qdn_sharp", "reset.Xnb"), "reset_mid", ("qup_sharp", "reset.Xna"),
+    reset_n = [Island(1.25, 0.13, "vss", ("qdn_sharp", "reset.Xnb"), "reset_mid", ("qup_sharp", "reset.Xna"),
                       "clear_n", ("qup_sharp", "reset.Xna"), "reset_mid", ("qdn_sharp", "reset.Xnb"), "vss")]
     reset_p = [Island(1.0, 0.13, "clear_n", ("qup_sharp", "reset.Xpa"), "vdd", ("qdn_sharp", "reset.Xpb"),
                       "clear_n")]
@@ -561,7 +561,7 @@ def pfd_layout():
 # the ratio's devices, as analog/cp.spice sizes them: N1 in four-finger islands, and the t_inv
 # inverter's fingers of 4 um
 N1_ISLANDS = 12
-N1_FINGER = 4.76
+N1_FINGER = 4.81
 TINV_N_FINGERS = 4
 TINV_P_FINGERS = 8
 
