@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. The
-run that showed it is named where it matters. Every figure here comes from a
-simulation of the schematic, since nothing is drawn or extracted yet.
+run that showed it is named where it matters. Figures come from a simulation
+of the schematic unless an entry says extracted: the PFD and the pump are
+drawn (Layout below), and every other block is still a schematic.
 
 Loop
 ----
@@ -617,3 +618,80 @@ Loop bench timed out at tt and ff_cold
   With the model comparison's fits beside its two runs, and the machine also
   running parameter fits, the loop bench had not finished after 40 minutes.
   It is now allowed 60.
+
+Layout
+------
+
+pSD short of the PMOS gates
+  The kit's deck reported 58 of pSD.i (pSD must enclose a PMOS gate by
+  0.30 µm) on the first pfd. The pSD was drawn 0.18 µm around the active, the
+  rule for plain diffusion. It now covers each PMOS island by 0.30 µm.
+
+Metal areas under the minimum
+  M2.d (0.144 µm²) fell on the tracks of nets with one terminal in a row, and
+  M1.d (0.09 µm²) on a drain column of a 0.5 µm device. Tracks are lengthened
+  to the minimum area and columns to at least 0.48 µm.
+
+Contacts read as contact bars
+  744 CntB.h1 errors on cp: contacts of 0.16 × 0.155 µm, which the deck takes
+  for bars. On the 2.855 µm fingers of N1c the contact centres fell off the
+  5 nm grid, and each edge was snapped alone. Centres are snapped first now.
+
+Supplies shorted through two capacitor trunks
+  LVS stopped with vdd and vss shorted. The bottom plates of the bypass
+  capacitors above and below the rows dropped their trunks at the same x, and
+  the two trunks met over the rows. The script now refuses any two trunks of
+  different nets in one column, and each plate's tab slides along its side
+  until its trunk has a free column.
+
+Dummies counted as devices
+  LVS found two NMOS and four PMOS more in the layout than in the schematic.
+  The end dummies had their gate on the off rail and both diffusions on the
+  mirror's source net, which is not a shorted device. A dummy's gate now sits
+  on the same net as its diffusions, so it is off and dropped.
+
+Via stack against a trunk
+  M3.b (0.21 µm) between the Metal3 pad of a capacitor's via stack (0.4 µm
+  wide) and a trunk one column away. The pad is now as narrow as a trunk.
+
+Switch gates loaded by the routing
+  On the first cp, sw_n carried 76.5 fF and sw_p 71.6 fF of extracted wiring
+  against the 20 fF each that the schematic had estimated, with 17.4 fF from
+  sw_n to p1d_kick and 13.9 fF to sw_p. The NMOS and PMOS of the control
+  gates sat nine rows apart and the kick capacitors above the cell, so these
+  nets ran the cell's height. At tt the DN switch gate rose 179 ps after the
+  DN pulse began, only 0.85 V at its peak (0.49 V at ss_hot), and the
+  in-phase DN charge was 7.1 fC against 73 fC on the schematic (pump bench,
+  extracted pfd and cp). The rows now put the switches beside the control
+  gates with the outputs at the outer edges, and the kick capacitors beside
+  the gates that drive them: sw_n 57.8 fF, sw_p 62.5 fF, cell 76 × 159 µm
+  instead of 87 × 190 µm.
+
+Ratio missed on the extracted pair
+  The pump bench on the extracted PFD and pump alone gave pump_ratio_drawn
+  11.7 %, 15.1 % and 10.5 % at tt, ss_hot and ff_cold. Three causes: the
+  estimated wire loads of the old PFD had held t_PFD at 200 ps at tt, and
+  without them the extracted reset pulse was 156 ps (117 ps at ff_cold), so
+  the target 2·t_inv/t_PFD + 1 rose to 1.49 to 1.57; t_inv grew from 38.8 to
+  40.3 ps with sw_p's wiring; and N1 in 4.76 µm fingers gave 2 % less
+  current than in 5.08 µm ones. Three attempts are recorded, all on the
+  extracted pair: a t_inv inverter twice as wide (t_inv 35.0 ps at tt, error
+  7.6 to 10.6 %); the UP cascode's kick from its own inverter, so that sw_p
+  no longer drives the MIM capacitor (t_inv 33.4 ps, 5.4 to 8.9 %); and the
+  reset NAND's pull-down cut from 3.5 µm to 2.5 µm, which brings t_PFD back
+  to 200, 272 and 147 ps and the target to 1.391 to 1.421 (4.1 to 6.0 %). The
+  last one was kept, with N1 in fingers of 4.81 µm (N1/N3 = 1.443):
+  4.72 %, 4.81 % and 4.79 % (``signoff sim signoff/pfd_cp.toml pump`` at each
+  corner). The rest is the pump's own spread: Idn/Iup moves by −3 to +4.5 %
+  over the tuning window and the codes, so the margin is thin.
+
+Multi-finger devices against single fingers
+  Magic writes every finger as its own transistor, so the extracted pump has
+  525 transistors against the schematic's 54, and the pump bench's in-phase
+  deck took 73 CPU s against 23 s with the fingers merged. The kit's PSP model
+  gives a multi-finger device about 7 % less gate capacitance than the same
+  fingers as separate devices (an 20 µm NMOS: 83.1 fF against 89.1 fF at
+  1 GHz), so the two forms differ: at tt the pair gave t_inv 40.3 against
+  46.5 ps and t_PFD 156.5 against 177.9 ps, and the ratio error 11.7 %
+  against 12.2 %. The benches simulate the merged form, which is how the kit
+  and the schematics write a multi-finger device.
