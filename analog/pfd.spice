@@ -49,9 +49,9 @@ Xpc y c vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.7
 .ends pfd_nand3_clear
 
 .subckt pfd_nand2_reset a b y vdd vss
-* 2.5 um pull-down into the six clear inputs, which holds t_PFD at 147 ps at ff_cold on the extracted PFD
-Xna y a mid vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.95p ad=0.475p ps=6.52u pd=3.26u
-Xnb mid b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.95p ad=0.475p ps=6.52u pd=3.26u
+* 3 um pull-down into the six clear inputs, which holds t_PFD at 147 ps at ff_cold on the extracted PFD
+Xna y a mid vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.14p ad=0.57p ps=7.52u pd=3.76u
+Xnb mid b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.14p ad=0.57p ps=7.52u pd=3.76u
 Xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends pfd_nand2_reset

@@ -670,11 +670,12 @@ Switch gates loaded by the routing
 Ratio missed on the extracted pair
   The pump bench on the extracted PFD and pump alone gave pump_ratio_drawn
   11.7 %, 15.1 % and 10.5 % at tt, ss_hot and ff_cold. Three causes: the
-  estimated wire loads of the old PFD had held t_PFD at 200 ps at tt, and
-  without them the extracted reset pulse was 156 ps (117 ps at ff_cold), so
-  the target 2·t_inv/t_PFD + 1 rose to 1.49 to 1.57; t_inv grew from 38.8 to
-  40.3 ps with sw_p's wiring; and N1 in 4.76 µm fingers gave 2 % less
-  current than in 5.08 µm ones. Three attempts are recorded, all on the
+  extracted reset pulse was 156 ps at tt (117 ps at ff_cold) against 200 ps on
+  the schematic with its estimated loads, since the drawn junctions and wiring
+  came out lighter than the schematic's estimates, so the target
+  2·t_inv/t_PFD + 1 rose to 1.49 to 1.57; t_inv grew from 38.8 to 40.3 ps with
+  sw_p's wiring; and N1 in 4.76 µm fingers gave 2 % less current than in
+  5.08 µm ones. Three attempts are recorded, all on the
   extracted pair: a t_inv inverter twice as wide (t_inv 35.0 ps at tt, error
   7.6 to 10.6 %); the UP cascode's kick from its own inverter, so that sw_p
   no longer drives the MIM capacitor (t_inv 33.4 ps, 5.4 to 8.9 %); and the

@@ -543,15 +543,18 @@ def pfd_layout():
     dn_n, dn_p = dff_islands("fb", "fb", "qdn")
     upbuf_n, upbuf_p = buffer_islands("up", "qup", "qup_sharp", "up")
     dnbuf_n, dnbuf_p = buffer_islands("dn", "qdn", "qdn_sharp", "dn")
-    reset_n = [Island(1.25, 0.13, "vss", ("qdn_sharp", "reset.Xnb"), "reset_mid", ("qup_sharp", "reset.Xna"),
-                      "clear_n", ("qup_sharp", "reset.Xna"), "reset_mid", ("qdn_sharp", "reset.Xnb"), "vss")]
-    reset_p = [Island(1.0, 0.13, "clear_n", ("qup_sharp", "reset.Xpa"), "vdd", ("qdn_sharp", "reset.Xpb"),
-                      "clear_n")]
+    # The reset NAND is split between the halves, each taking the devices of its own input, so
+    # that clear_n and both q_sharp nets are as long on the reference side as on the feedback side.
+    reset_up_n = Island(1.5, 0.13, "reset_mid", ("qup_sharp", "reset.Xna"), "clear_n", ("qup_sharp", "reset.Xna"),
+                        "reset_mid")
+    reset_dn_n = Island(1.5, 0.13, "vss", ("qdn_sharp", "reset.Xnb"), "reset_mid", ("qdn_sharp", "reset.Xnb"), "vss")
+    reset_up_p = Island(1.0, 0.13, "clear_n", ("qup_sharp", "reset.Xpa"), "vdd")
+    reset_dn_p = Island(1.0, 0.13, "clear_n", ("qdn_sharp", "reset.Xpb"), "vdd")
     rows = [
-        Row("n", "vss", up_n + upbuf_n),
-        Row("p", "vdd", up_p + upbuf_p),
-        Row("p", "vdd", dn_p + dnbuf_p + reset_p),
-        Row("n", "vss", dn_n + dnbuf_n + reset_n),
+        Row("n", "vss", up_n + upbuf_n + [reset_up_n]),
+        Row("p", "vdd", up_p + upbuf_p + [reset_up_p]),
+        Row("p", "vdd", dn_p + dnbuf_p + [reset_dn_p]),
+        Row("n", "vss", dn_n + dnbuf_n + [reset_dn_n]),
     ]
     return Layout("pfd", ["ref", "fb", "up", "dn", "vdd", "vss"], rows)
 
