@@ -686,6 +686,17 @@ Ratio missed on the extracted pair
   corner). The rest is the pump's own spread: Idn/Iup moves by −3 to +4.5 %
   over the tuning window and the codes, so the margin is thin.
 
+Extracted PFD faster on the reference side
+  With the ratio met, the pump bench's lock search on the whole extracted
+  loop found the pump balanced with the reference lagging (−41 ps at tt) and
+  equal UP and DN widths, and an incremental gain of 2.07 of Iup. In phase,
+  the PFD's UP output rose 30 ps before DN and stayed 20 ps longer, because
+  the reset NAND sat among the feedback side's rows: qup_sharp and clear_n
+  crossed the cell, and qdn carried 14.6 fF against 8.1 fF on qup. The reset
+  NAND is now split between the halves, each taking the devices of its own
+  input. Its pull-down went back up to 3 µm to keep t_PFD at 198, 272 and
+  147 ps, and pump_ratio_drawn reads 4.37 %, 4.89 % and 4.80 %.
+
 Multi-finger devices against single fingers
   Magic writes every finger as its own transistor, so the extracted pump has
   525 transistors against the schematic's 54, and the pump bench's in-phase
