@@ -111,10 +111,12 @@ Xkick_n sw_n g1n cap_cmim w=11.55u l=11.55u
 * that the cascode's kick alone brings back at turn-on. At ss_hot that surplus drained into out
 * over about 100 ps, so the UP current started at 440 to 525 uA and ended a pulse at 260 uA
 * against 209 uA at DC. This kick takes the surplus off p1d at the switch edge instead.
-* The surplus is smaller when cold, and a kick larger than it starves P1c until P1 refills p1d
-* (78 fF left 7 fC of UP charge in the in-phase pulse at ff_cold), so it is kept at 36 fF.
-* 36 fF, set on the pump bench at ss_hot together with the ibias bypass
-Xkick_p1d p1d_kick p1d cap_cmim w=4.9u l=4.9u
+* The surplus is smaller when cold, and a kick larger than it starves P1c until P1 refills p1d.
+* The drawn p1d carries 130 fF of wiring besides its junctions, 47 fF of it to p1s, so its surplus
+* is larger than the schematic's: 36 fF left the extracted pump balanced with equal UP and DN
+* widths and an incremental gain of 1.7 to 2.1 Iup, 108 fF brings the gain to 0.80 and 1.06 Iup at
+* tt and ff_cold (pump bench on the extracted pfd and cp)
+Xkick_p1d p1d_kick p1d cap_cmim w=8.49u l=8.49u
 * hold switches close after the kick and open before it, so no charge passes to the bias line
 XSp g1p hold_p vcp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSn g1n hold_n vcn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

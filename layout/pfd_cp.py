@@ -708,7 +708,7 @@ def cp_layout():
     capacitors = [
         Capacitor("Xkick_n", "sw_n", "g1n", 11.55, place=(31.0, 27.0)),
         Capacitor("Xkick_p", "sw_p", "g1p", 12.11, place=(32.6, 64.0)),
-        Capacitor("Xkick_p1d", "p1d_kick", "p1d", 4.9, place=(34.2, 84.0)),
+        Capacitor("Xkick_p1d", "p1d_kick", "p1d", 8.49, place=(34.2, 84.0)),
         Capacitor("Xbypass_vcn", "vcn", "vss", 25.82, place=(48.6, 26.0)),
         Capacitor("Xbypass_ibias", "ibias", "vss", 25.82, place=(48.6, 58.0)),
         Capacitor("Xbypass_vgp", "vgp", "vdd", 36.51),
