@@ -55,7 +55,7 @@ def main():
         axis.tick_params(labelsize=7)
         axis.set_xlabel("um", fontsize=7)
     axes[1].legend(loc="upper right", fontsize=6, framealpha=0.8)
-    figure.suptitle("PFD and charge pump as drawn (make layout)", fontsize=10)
+    figure.suptitle("PFD and charge pump as drawn (layout/plot.py, make layout-plot)", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out)
     print(f"wrote {args.out}")
