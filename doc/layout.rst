@@ -42,7 +42,7 @@ mirror, so these are drawn as matched devices.
 =====================  ==============================  ==========================
 Devices                Fingers                         Arrangement
 =====================  ==============================  ==========================
-N1, N3, N5, Nb1        48 × 4.76, 32 × 5, 4 × 5, 4 × 5  interdigitated islands in
+N1, N3, N5, Nb1        48 × 4.81, 32 × 5, 4 × 5, 4 × 5  interdigitated islands in
 (L 0.5 µm)                                              two rows, the second the
                                                         first reversed
 P1, P3 (L 0.5 µm)      64 × 5, 64 × 5                  as above
@@ -59,9 +59,13 @@ devices of a mirror share one centroid. Every matched row carries a dummy
 finger at each end. A dummy's gate and both diffusions sit on the end net, so
 it is off and LVS drops it as a shorted device.
 
-N1 is drawn in 48 fingers of 4.76 µm (228.48 µm against the 228.5 µm that
-sizing gave), so that both mirror rows hold whole four-finger islands; its
-fingers are narrower than N3's 5 µm ones, as the switch N1sw's already were.
+N1 is drawn in 48 fingers of 4.81 µm (N1/N3 = 1.443, sized on the extracted
+pair), so that both mirror rows hold whole four-finger islands; its fingers
+are narrower than N3's 5 µm ones, as the switch N1sw's already were.
+
+In the PFD, the two flip-flops and their buffers take mirrored rows, and the
+reset NAND is split between the halves, each taking the devices of its own
+input, so that clear_n and the two q_sharp nets load both sides alike.
 
 Checks
 ------

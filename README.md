@@ -25,8 +25,9 @@ loop-gain trim, lock and loss-of-lock detection, relock history, APB3
 registers; the map is in `doc/registers.rst`). The loop model in `model/` is an
 event-driven C++ simulator around the Verilated controller, whose block
 parameters the model bench fits on transistors at each corner
-(`doc/model.rst`). The monitors, the drawn PFD and pump, the logic's OpenROAD
-flow and the datasheet are not built yet; `signoff/pending` lists them.
+(`doc/model.rst`). The PFD and the pump are drawn (`layout/`, `doc/layout.rst`)
+and simulated from their extraction. The monitors, the logic's OpenROAD flow
+and the datasheet are not built yet; `signoff/pending` lists them.
 
 ## Results
 
@@ -88,6 +89,32 @@ schematic):
 
 So the edge offset is not 2·t_inv: it carries the two paths' skew, and the
 width difference sits below 2·t_inv by the share of the pulses spent switching.
+
+### The drawn PFD and pump
+
+The PFD and the pump are drawn by `layout/pfd_cp.py` (`make layout`; the
+scheme and the matching are in `doc/layout.rst`), pass the kit's KLayout DRC
+deck and LVS in `signoff/pfd_cp.toml`, and are simulated from Magic's
+extraction (capacitance only) with each device's fingers merged, in both
+configurations (`make extract`). pfd is 23 × 57 µm and cp 76 × 159 µm
+(`doc/layout_pfd_cp.png`). The pump bench on the pair alone, with its own bias
+and a 27 pF load, gives these shifts from the schematic (no wire loads) to the
+extraction of the same design (`signoff sim signoff/pfd_cp.toml pump`, with
+and without `--schematic`, at each corner; 16 to 21 CPU s a run):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| t_inv, schematic → extracted (ps) | 38.56 → 40.18 | 54.12 → 57.34 | 28.04 → 28.73 |
+| t_PFD, schematic → extracted (ps) | 185.7 → 198.3 | 253.4 → 272.1 | 141.0 → 147.2 |
+| target 2·t_inv/t_PFD + 1 | 1.415 → 1.405 | 1.427 → 1.421 | 1.398 → 1.390 |
+| Idn/Iup at code 24, vdd/2 (DC, the same on both) | 1.411 | 1.414 | 1.406 |
+| pump_ratio_drawn, worst of 9 points (≤ 5 %) | 4.23 → 4.45 | 5.23 → 4.85 | 4.30 → 4.86 |
+
+The ratio was sized again on the extraction (N1/N3 = 1.443, the reset NAND's
+pull-down 3 µm), so the margin is thin: Idn/Iup itself moves by −3 to
++4.5 % over the tuning window and the codes. The extraction also moved the
+pump's charge in lock, which the p1d kick (108 fF) and a reset NAND split
+between the PFD's two halves brought back (`doc/design_notes.rst`, Layout).
 
 ### Loop model
 
@@ -152,6 +179,8 @@ during that run.
 | Command | What it does |
 |---|---|
 | `make lock` | the loop bench at typical (both runs and the model comparison), and `doc/lock_transient.png`; it ends with signoff's status |
+| `make layout`, `make extract` | pfd and cp drawn into `build/gds/`, then extracted through `signoff extract` with each device's fingers merged into `build/extracted/merged/` |
+| `make layout-plot` | `doc/layout_pfd_cp.png` from the GDS |
 | `make test` | what CI runs: the model build, the unit tests, then `signoff run` whole on each configuration in `signoff/` |
 | `make vco`, `make pump` | one bench at one corner (`CORNER=ss_hot`) |
 | `make model`, `make model-test` | the loop model and logic bench, and the model's own tests |
@@ -165,8 +194,9 @@ during that run.
 | `make sizing` | the sizing tables, again |
 
 `make test` needs `PDK_ROOT` with the ihp-sg13g2 kit, ngspice with OSDI,
-Verilator, Icarus Verilog, g++, Python 3 with numpy, matplotlib and pytest,
-and `signoff`. A missing one stops make with a message. The two `fcount_long`
+Verilator, Icarus Verilog, g++, Python 3 with numpy, matplotlib, pytest and
+gdstk, the klayout module of the EDA install's Python (`PYTHON_EXE`, or
+`python3` when it carries the module) for the kit's PCells, and `signoff`. A missing one stops make with a message. The two `fcount_long`
 counts (1 CPU hour each) and `sizing/loop_filter.py` are run by hand; their
 results are in `doc/design_notes.rst` and `sizing/loop_filter.csv`.
 
@@ -201,6 +231,7 @@ ended with signoff's status (exit 1 from the open model_agreement row).
 | Folder | Contents |
 |---|---|
 | `analog/` | the leaf blocks and `pll_core.spice` |
+| `layout/` | the layout script of pfd and cp, the finger merge for their extraction, the layout plot |
 | `benches/` | ngspice decks and the command benches (`pump.py`, `loop.py`, `model.py`, `logic.py`, `noise.py`) |
 | `hushspur/` | measurement, fitting and simulation helpers shared by the benches |
 | `rtl/` | the controller (SystemVerilog) |
@@ -210,7 +241,8 @@ ended with signoff's status (exit 1 from the open model_agreement row).
 | `tests/` | unit tests of the measurement and model code, the reset test, the planted faults, and their cases |
 | `doc/` | design review, design notes, registers, model, noise estimate, plots |
 
-The plots are generated files: `doc/tuning_curves.png` by `benches/vco_plot.py`
+The plots are generated files: `doc/layout_pfd_cp.png` by `layout/plot.py`
+from the GDS of `make layout` (`make layout-plot`), `doc/tuning_curves.png` by `benches/vco_plot.py`
 from the VCO bench's table (`make plots`), `doc/lock_transient.png` by
 `benches/lock_plot.py` from the loop bench's `offsets.csv` at typical (`make
 lock`), `doc/lock_from_reset.png` by `model/lock_plot.py` from the model's
