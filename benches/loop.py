@@ -25,7 +25,9 @@ N_DIV = 29
 F_TARGET = N_DIV * F_REF
 ICP_CODE_TYPICAL = 24
 KV_TYPICAL = 300e6
-LATE_S = 100e-12
+# The drawn pump locks with the edges about 0 to 30 ps apart, so a reference 150 ps late keeps the
+# step from first to locked offset above 100 ps at every corner (100 ps late gave 93.5 ps at tt).
+LATE_S = 150e-12
 T_STEP_MAX = 3.4e-12
 SETTLE_STEP_MAX = 20e-12
 SETTLE_S = 0.8e-6
