@@ -9,8 +9,9 @@ on the plan, and the plan was changed as its fix says. No requirement was eased.
 
 Every figure in this table comes from a simulation of the schematic
 (transistor netlists with junction areas and estimated wire loads) or from
-the loop model fitted to it, in the bench or run that the text names. Nothing
-is drawn or extracted yet. "Logic bench" means ``benches/logic.py`` (the
+the loop model fitted to it, in the bench or run that the text names, made
+before the PFD and the pump were drawn. The README gives the figures with
+those two extracted. "Logic bench" means ``benches/logic.py`` (the
 Verilated controller around the model with the committed parameter sets of
 all three corners), run by hand in ``/work/runs/integ/logic`` before the
 whole CI run.
@@ -128,8 +129,10 @@ First round
        pump's locked lead, gave a real step of only 50 to 70 ps, so a model
        twice too slow could pass.
      - medium
-     - The run starts with the reference 100 ps late (a real step of 130 to
-       150 ps), and ``step_start`` needs at least 100 ps.
+     - The run starts with the reference late, and ``step_start`` needs at
+       least 100 ps. 100 ps late gave a real step of 130 to 150 ps on the
+       schematic pump, and 93.5 ps at tt once the drawn pump locked with the
+       edges nearly together, so the run now starts 150 ps late.
      - ``step_start`` (exists). The planted fault that halves the model's Icp
        and must fail ``model_agreement``: the model test
        ``step_halved_icp`` moves the step response by 33.6 % of a 160 ps step
