@@ -66,8 +66,9 @@ PULSE_WARMUP = 2
 PULSE_OFFSETS_S = (-4e-12, 4e-12, 3)
 GAIN_HALF_WIDTH_S = 20e-12
 # Offsets swept past both lock-window edges. The lock window is sized on the pump's locked offsets
-# with Idn/Iup 10 % off, so it runs from near zero offset to about 2 t_inv + 60 ps.
-GAIN_OFFSETS_S = (-110e-12, 80e-12)
+# with Idn/Iup 10 % off, so it runs from near zero offset to about 2 t_inv + 60 ps; with the drawn
+# PFD its late edge reached 2 t_inv + 78 ps at ss_hot, so the sweep goes 120 ps past 2 t_inv.
+GAIN_OFFSETS_S = (-110e-12, 120e-12)
 GAIN_STEP_S = 7e-12
 
 # divider: a sine of the oscillator's swing through a source resistance, counted at N = 29.
