@@ -707,3 +707,31 @@ Multi-finger devices against single fingers
   46.5 ps and t_PFD 156.5 against 177.9 ps, and the ratio error 11.7 %
   against 12.2 %. The benches simulate the merged form, which is how the kit
   and the schematics write a multi-finger device.
+
+Pump's charge in lock moved by the drawn p1d
+  With the PFD symmetric, the extracted pump still balanced with UP and DN
+  about as wide as each other (−2.0 ps at tt, −5.2 ps at ff_cold) and an
+  incremental gain of 1.74 and 1.67 of Iup, where the schematic pump had
+  balanced at a width difference of 62 ps with a gain of 1.01. In phase the
+  UP source gave 88 fC against 68 fC on the schematic for a switch pulse only
+  6.5 ps wider: the drawn p1d carries 130 fF of wiring (47 fF of it to p1s)
+  besides its junctions, so the surplus that P1 leaves on it while the source
+  is off, and that drains into out at turn-on, is larger than the 36 fF kick
+  was set for. The kick is now 108 fF: gain 0.80, 0.67 and 1.06 of Iup and
+  width difference 26.8, 68.0 and 11.9 ps at tt, ss_hot and ff_cold (pump
+  bench, extracted pfd and cp). 72 fF gave 1.12 and 1.37 at tt and ff_cold.
+  The gain stays more than 10 % below Iup at tt and ss_hot, which is listed.
+
+Lock-window sweep short of the late edge at ss_hot
+  The model bench stopped at ss_hot with "phase monitor, lock_late: the flag
+  changes 0 times over the sweep". With the drawn PFD, the lock window's late
+  edge sat at 2·t_inv + 78 ps, at the end of the sweep (2·t_inv + 80 ps). The
+  sweep now runs to 2·t_inv + 120 ps.
+
+Settling run's step under 100 ps
+  The loop bench at tt with pfd and cp extracted gave step_start 93.5 ps: the
+  run starts with the reference 100 ps late, and the drawn pump locks with
+  the edges 1.75 ps apart where the schematic pump locked 45 ps apart. The run
+  now starts 150 ps late. The same run gave model_agreement 103.4 % against
+  21.2 % on the schematic pump (``signoff sim signoff/hushspur.toml loop``,
+  tt, ``/work/runs/s11/loop2_tt``).
