@@ -25,9 +25,11 @@ N_DIV = 29
 F_TARGET = N_DIV * F_REF
 ICP_CODE_TYPICAL = 24
 KV_TYPICAL = 300e6
-# The drawn pump locks with the edges about 0 to 30 ps apart, so a reference 150 ps late keeps the
-# step from first to locked offset above 100 ps at every corner (100 ps late gave 93.5 ps at tt).
-LATE_S = 150e-12
+# The drawn pump locks with the edges about 20 ps apart at most, and the settling run's first offset
+# comes out about 50 ps short of LATE_S at ss_hot, where the feedback driver is slower than its
+# typical delay: 200 ps keeps the step from first to locked offset above 100 ps at every corner
+# (150 ps gave 143.6, 80.0 and 179.7 ps at tt, ss_hot and ff_cold).
+LATE_S = 200e-12
 T_STEP_MAX = 3.4e-12
 SETTLE_STEP_MAX = 20e-12
 SETTLE_S = 0.8e-6
@@ -43,7 +45,8 @@ PUMP_ON_S = 1.5e-9
 LF_C2_NODE = "c2top"
 SETTLE_WRAP_S = 3e-9
 CHARGE_HOLD = 6
-CHARGE_SWEEP_PS = (-38.0, 26.0, 10)
+# from 38 ps ahead of the first offset to 352 ps behind it, across the charge balance at every corner
+CHARGE_SWEEP_PS = (-38.0, 26.0, 16)
 
 SUPPLIES = """vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
