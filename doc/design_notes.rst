@@ -731,7 +731,13 @@ Lock-window sweep short of the late edge at ss_hot
 Settling run's step under 100 ps
   The loop bench at tt with pfd and cp extracted gave step_start 93.5 ps: the
   run starts with the reference 100 ps late, and the drawn pump locks with
-  the edges 1.75 ps apart where the schematic pump locked 45 ps apart. The run
-  now starts 150 ps late. The same run gave model_agreement 103.4 % against
+  the edges 1.75 ps apart where the schematic pump locked 45 ps apart. At
+  150 ps late the whole CI run gave 80.0 ps at ss_hot, where the settling
+  run's first offset comes out about 50 ps short of the start (the feedback
+  driver is slower than its typical delay), and the loop bench stopped at tt
+  and ff_cold because its charge sweep (38 ps ahead to 196 ps behind the first
+  offset) no longer crossed the charge balance. The run now starts 200 ps late
+  and the sweep runs 352 ps past the first offset: steps of 193.8, 129.6 and
+  229.0 ps in the whole CI run at 3e3dd8c. The same run gave model_agreement 103.4 % against
   21.2 % on the schematic pump (``signoff sim signoff/hushspur.toml loop``,
   tt, ``/work/runs/s11/loop2_tt``).

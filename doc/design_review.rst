@@ -132,7 +132,8 @@ First round
      - The run starts with the reference late, and ``step_start`` needs at
        least 100 ps. 100 ps late gave a real step of 130 to 150 ps on the
        schematic pump, and 93.5 ps at tt once the drawn pump locked with the
-       edges nearly together, so the run now starts 150 ps late.
+       edges nearly together, so the run now starts 200 ps late (steps of
+       129.6 to 229.0 ps, whole CI run).
      - ``step_start`` (exists). The planted fault that halves the model's Icp
        and must fail ``model_agreement``: the model test
        ``step_halved_icp`` moves the step response by 33.6 % of a 160 ps step

@@ -31,64 +31,68 @@ and the datasheet are not built yet; `signoff/pending` lists them.
 
 ## Results
 
-Nothing is drawn or extracted yet: "schematic" below means a simulation of
-the hand-written transistor netlists with junction areas and estimated wire
-loads, and "model" means the C++ loop model fitted to the schematic at the same
-corner. Unless a row names another run, the figures come from CI's whole
-`signoff run` on a clean clone (`.ci/run` in `/work/hushspur-ci` at commit
-78102b8, 3,393 s of wall time and 330 CPU minutes, ending SIGNOFF OPEN with
-every open row in `signoff/pending`); each bench and its rows are named in
-`signoff/hushspur.toml`.
+The PFD and the pump are drawn: "extracted" below means a simulation in which
+pfd and cp come from Magic's capacitance-only extraction of their layout, with
+each device's fingers merged (`make extract`), and every other block is still
+a schematic, that is a hand-written transistor netlist with junction areas and
+estimated wire loads. "Model" means the C++ loop model fitted to those
+netlists at the same corner. Unless a row names another run, the figures come
+from CI's whole `signoff run` on a clean clone (`.ci/run` in
+`/work/hushspur-ci` at commit 3e3dd8c, ending SIGNOFF OPEN on
+`signoff/hushspur.toml` with every open row in `signoff/pending`, and
+SIGNOFF PASS on `signoff/pfd_cp.toml`); each bench and its rows are named in
+the two configurations.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest band at 0.3 V | ≤ 5.6 GHz | 5.343 | 5.208 | 5.451 | VCO bench, schematic |
 | Highest band at vdd − 0.3 V | ≥ 5.8 GHz | 6.607 | 6.562 | 6.631 | VCO bench, schematic |
 | Band overlap | ≥ 0.25 of spacing | 0.605 | 0.494 | 0.734 | VCO bench, schematic |
-| Lock wander, last 10 cycles | ≤ 2 ps | 0.816 | 0.207 | 0.750 | loop bench, settling run (behavioural oscillator and divider, the rest schematic) |
-| Frequency error, last 10 cycles | ≤ 100 ppm | 4.32 | 2.71 | 0.32 | loop bench, settling run |
-| Step from first to locked offset | ≥ 100 ps | 140.8 | 108.5 | 172.6 | loop bench, settling run |
-| Model against transistors, phase step | ≤ 20 % of the step | 21.17 (open) | 24.74 (open) | 15.90 | loop bench, model against the settling run |
-| Power, locked at 5.8 GHz | ≤ 35 mW | 17.5 | (12.2, not a row) | (21.7, not a row) | loop bench, transistor run (every block on the schematic) |
-| Reference spur | ≤ −45 dBc | −67.0 | −60.6 | −81.5 | pump bench, schematic, with K_VCO at the lock point |
-| Spur over 8 mismatch samples | ≤ −45 dBc | −68.9 to −64.5 | | | pump bench, schematic |
-| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 3.46 % | 4.61 % | 4.04 % | pump bench, schematic |
+| Lock wander, last 10 cycles | ≤ 2 ps | 0.333 | 0.334 | 0.028 | loop bench, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
+| Frequency error, last 10 cycles | ≤ 100 ppm | 3.59 | 2.07 | 0.44 | loop bench, settling run |
+| Step from first to locked offset | ≥ 100 ps | 193.8 | 129.6 | 229.0 | loop bench, settling run, reference 200 ps late |
+| Model against transistors, phase step | ≤ 20 % of the step | 51.44 (open) | 21.60 (open) | 37.88 (open) | loop bench, model against the settling run |
+| Power, locked at 5.8 GHz | ≤ 35 mW | 17.5 | (12.2, not a row) | (21.7, not a row) | loop bench, transistor run (pfd and cp extracted) |
+| Reference spur | ≤ −45 dBc | −69.4 | −63.0 | −73.7 | pump bench, extracted, with K_VCO at the lock point |
+| Spur over 8 mismatch samples | ≤ −45 dBc | −78.0 to −64.7 | | | pump bench, extracted |
+| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 4.45 % | 4.83 % | 4.89 % | pump bench, extracted |
+| The same on the drawn pair alone (pump_ratio_drawn) | ≤ 5 % | 4.45 % | 4.85 % | 4.86 % | pump bench in `signoff/pfd_cp.toml`, extracted |
 | Hold at 5.6 GHz, last 100 cycles | ≤ 2 ps | 0 | 0 | 0 | model bench (model; noiseless, so every locked cycle repeats) |
-| Lock from reset, slower channel | ≤ 25 µs | 16.05 | 16.05 | 16.05 | model bench (model) |
-| Bandwidth after trim, both channels | 3 to 5 MHz | 4.03 to 4.10 | 3.67 to 4.29 | 4.47 to 4.58 | model bench (model) |
-| Phase margin after trim | ≥ 55° | 60.6 | 61.4 | 60.3 | model bench (model) |
+| Lock from reset, slower channel | ≤ 25 µs | 16.05 | 16.09 | 16.10 | model bench (model) |
+| Bandwidth after trim, both channels | 3 to 5 MHz | 4.58 to 4.66 | 4.10 to 4.79 | 4.47 to 4.58 | model bench (model) |
+| Phase margin after trim | ≥ 55° | 59.0 | 59.4 | 59.8 | model bench (model) |
 | Divider headroom | ≥ 5 % | 35.0 | 13.0 | 35.0 | model bench (transistor divider measured; 35 % is the top of the search ladder) |
-| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.231 | | | model bench (model, an estimate from .noise and the ISF) |
-| Logic bench | 0 failures, ≥ 12 cases | 1 listed miss of 52 | | | logic bench (model around the Verilated controller) |
+| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.216 | | | model bench (model, an estimate from .noise and the ISF) |
+| Logic bench | 0 failures, ≥ 12 cases | 2 listed misses of 52 | | | logic bench (model around the Verilated controller, sets fitted with pfd and cp extracted) |
 | Reset test | 0 unknown outputs | 0 | | | logic bench (Icarus) |
 
-The pump bench also prints the figures behind the ratio: t_inv 42.5, 59.6 and
-30.8 ps and t_PFD 200.2, 275.0 and 151.2 ps at tt, ss_hot and ff_cold, and the
-incremental gain near lock, 1.01, 0.94 and 1.08 of Iup, each within 10 % of
-Iup since the ibias bypass and the p1d kick (0.90, 0.87 and 0.93 before). It
-takes 235 to 294 CPU s a run. The model's Fourier-series spur, from the fitted
-PFD delay, mismatch, switching, edges, leakage and filter, is −77.8, −79.5 and
-−90.6 dBc (model bench), against the pump bench's transistor ripple figures
-above: the model's pulses are first-order, and the transistor pump's switching
-glitch and DN tail (doc/design_notes.rst) add ripple that the model does not
-carry.
+The pump bench also prints the figures behind the ratio: t_inv 40.2, 57.3 and
+28.7 ps and t_PFD 198.4, 272.3 and 147.4 ps at tt, ss_hot and ff_cold
+(extracted). The transistor run of the loop bench counted 29 at every corner
+and corrected with the right sign. The model's Fourier-series spur is −67.1,
+−65.8 and −69.9 dBc (model bench).
 
 ### The ratioed pump in lock
 
 The pump bench measures t_inv and t_PFD with the reference and feedback in
-phase and sizes Idn/Iup = (2·t_inv/t_PFD) + 1 from them at typical
-(N1/N3 = 1.428). In lock three different figures describe the pump's offset,
-and they are easy to mix up. At typical (pump bench in the CI run above,
-schematic):
+phase, and Idn/Iup = (2·t_inv/t_PFD) + 1 is sized from them on the extracted
+pair (N1/N3 = 1.443). In lock three different figures describe the pump's
+offset, and they are easy to mix up. At typical (pump bench in the CI run
+above, pfd and cp extracted):
 
 | Figure | Typical | What it is |
 |---|---|---|
-| 2·t_inv | 85.0 ps | the UP path's extra delay, twice; what the technique cancels |
-| UP width − DN width at the pump | 61.9 ps (259.1 − 197.1 ps) | the widths whose charges balance, Iup·w_up = Idn·w_dn |
-| reference-to-feedback edge offset at the pads | 36.2 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 189.6 ps of reference path |
+| 2·t_inv | 80.4 ps | the UP path's extra delay, twice; what the technique cancels |
+| UP width − DN width at the pump | 26.8 ps (237.2 − 210.3 ps) | the widths whose charges balance |
+| reference-to-feedback edge offset at the pads | 1.5 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 191.2 ps of reference path |
 
 So the edge offset is not 2·t_inv: it carries the two paths' skew, and the
-width difference sits below 2·t_inv by the share of the pulses spent switching.
+width difference sits below 2·t_inv by the charge that the sources move while
+they switch. On the schematic pump the width difference was 61.9 ps of
+85.0 ps; the drawn pump's internal nodes carry more wiring, and its switching
+charge takes a larger share (`doc/design_notes.rst`, Layout), which also
+leaves its incremental gain near lock at 0.80, 0.67 and 1.06 of Iup at tt,
+ss_hot and ff_cold (listed in `signoff/pending`).
 
 ### The drawn PFD and pump
 
@@ -163,16 +167,18 @@ three hours a corner. The loop bench therefore uses the specification's
 two-run replacement: a settling run of 0.8 µs with a behavioural oscillator and
 divider fitted at the same corner, and ten reference cycles with every block
 on transistors, started with the tuning line at its lock value and the
-reference 100 ps late. Beside them it fits what the model's step response
+reference 200 ps late. Beside them it fits what the model's step response
 needs: the settling run's own oscillator, C_port and feedback delay are handed
 to the model, and the net charge against offset of the settling run's own pump
 and filter at the step's code, with the first pulses after enable, sets the
-model's pulse windows. In the CI run above the loop bench took 2,967, 2,792
-and 3,194 CPU s at tt, ss_hot and ff_cold (60 minutes allowed), the pump bench
-235 to 294 CPU s a run, and the model bench 1,025, 784 and 851 CPU s a corner,
+model's pulse windows. In the CI run above the loop bench took 2,789, 2,685
+and 2,998 CPU s at tt, ss_hot and ff_cold (60 minutes allowed), the pump bench
+313 to 349 CPU s a run, and the model bench 909, 714 and 758 CPU s a corner,
 over its budget of 600 s (listed, with the attempts in
-`doc/design_notes.rst`). The machine also ran `make lock` on a second clone
-during that run.
+`doc/design_notes.rst`). pfd and cp are simulated with their fingers merged:
+Magic's netlist carries every finger as its own transistor (525 in cp against
+73 merged), which took three times the CPU time on the pump bench's in-phase
+deck.
 
 ## Commands
 
@@ -203,28 +209,34 @@ results are in `doc/design_notes.rst` and `sizing/loop_filter.csv`.
 ## Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it installed.
-The limits come from the specification, in `signoff/hushspur.limits.toml`, which
-is a locked copy (as is `signoff/pfd_cp.limits.toml`, for the drawn PFD and
-pump to come). `signoff/hushspur.toml` adds the cells, benches, SPICE settings
-and the three planted faults (`tests/faults/`: R2 drawn a tenth of its length
-must fail the phase margin; the DN mirror drawn at the UP mirror's width must
-fail the pump ratio; a band search that keeps the last band it counted must
-fail the logic bench's band-gap cases). The last line of `signoff run` is its
+The limits come from the specification, in two locked copies:
+`signoff/hushspur.limits.toml` for the whole IP and `signoff/pfd_cp.limits.toml`
+for the drawn PFD and pump. `signoff/hushspur.toml` (kind models) adds the
+cells, benches, SPICE settings and three planted faults; `signoff/pfd_cp.toml`
+(kind analog) lists pfd and cp with their layouts, runs the kit's DRC deck,
+LVS and extraction on them and the pump bench on the extracted pair alone, and
+holds the layout fault. The faults are in `tests/faults/`: R2 drawn a tenth of
+its length must fail the phase margin; N1 netlisted and drawn in 32 fingers
+instead of 48 must fail the pump ratio; a band search that keeps the last band
+it counted must fail the logic bench's band-gap cases; and one finger of N1
+left out of the layout must fail LVS. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. While rows or parts are still
 open, the run ends SIGNOFF OPEN, and every open item stands in
 `signoff/pending` with its reason. The stretch row on jitter (1.2 ps) gates
 nothing.
 
-In the CI run above the three planted faults were caught: R2 drawn a tenth of
-its length took the phase margin to 20.2 to 26.6°, the DN mirror at the UP
-mirror's width took the ratio error to 29.3 to 30.6 %, and the band search
-that keeps its last band made the logic bench exit 1 on its band-gap cases.
-Every row whose part is built was met at every corner except two, which stand
-in `signoff/pending` with their best figures and recorded attempts: the model
-against transistors (21.2 % at tt and 24.7 % at ss_hot against 20 %, 15.9 %
-at ff_cold) and the logic bench's one listed miss. `make lock` on a second
-clean clone ran the loop bench at typical, drew `doc/lock_transient.png` and
-ended with signoff's status (exit 1 from the open model_agreement row).
+In the CI run above (2,967 s of wall time, 323 CPU minutes) the four planted
+faults were caught: R2 a tenth of its length took the phase margin to 20.0 to
+27.7°, N1 in 32 fingers took the ratio error to 32.1 to 33.4 %, the band
+search that keeps its last band made the logic bench exit 1 on its band-gap
+cases, and the missing finger made LVS read N1 at 226.07 µm against
+230.88 µm. `signoff/pfd_cp.toml` ended SIGNOFF PASS (DRC, LVS, extraction,
+pump_ratio_drawn 4.45 to 4.86 %, its fault); pfd's extracted wiring is
+201.7 fF and cp's 1,277.7 fF, and their areas 1,315 and 12,072 µm².
+`signoff/hushspur.toml` ended SIGNOFF OPEN: every row whose part is built was
+met at every corner except two, which stand in `signoff/pending` with their
+figures and recorded attempts: the model against transistors (51.4 %, 21.6 %
+and 37.9 % against 20 %) and the logic bench's two listed misses.
 
 ## Layout of the repository
 
