@@ -117,8 +117,10 @@ and without `--schematic`, at each corner; 16 to 21 CPU s a run):
 The ratio was sized again on the extraction (N1/N3 = 1.443, the reset NAND's
 pull-down 3 µm), so the margin is thin: Idn/Iup itself moves by −3 to
 +4.5 % over the tuning window and the codes. The extraction also moved the
-pump's charge in lock, which the p1d kick (108 fF) and a reset NAND split
-between the PFD's two halves brought back (`doc/design_notes.rst`, Layout).
+pump's charge in lock. The p1d kick (108 fF) and a reset NAND split between
+the PFD's two halves brought it only part of the way back: the incremental
+gain near lock is 0.80, 0.67 and 1.06 of Iup (CI pump bench, extracted), and
+stands in `signoff/pending` (`doc/design_notes.rst`, Layout).
 
 ### Loop model
 
