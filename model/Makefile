@@ -51,7 +51,8 @@ $(VERILATED)/libverilated.a: $(VERILATED)/Vhushspur_ctrl__ALL.a
 $(BUILD)/verilated_controller.o: model/verilated_controller.cpp $(HEADERS) $(VERILATED)/Vhushspur_ctrl__ALL.a
 	$(CXX) $(CXXFLAGS) $(VERILATED_FLAGS) -c $< -o $@
 
-CONTROLLER := $(BUILD)/verilated_controller.o $(VERILATED)/Vhushspur_ctrl__ALL.a $(VERILATED)/libverilated.a
+CONTROLLER := $(BUILD)/monitors.o $(BUILD)/verilated_controller.o $(VERILATED)/Vhushspur_ctrl__ALL.a \
+	$(VERILATED)/libverilated.a
 
 $(BUILD)/hushspur_model: $(BUILD)/main.o $(MODEL_OBJECTS) $(CONTROLLER)
 	$(CXX) $(CXXFLAGS) $^ -o $@ -pthread

@@ -76,11 +76,16 @@ struct Loop::State {
 
   // reference and clk
   double ref_period = 0, next_ref = 0;
+  long clock_rises = 0;
+  bool keep_history = false;
+  long history_base = 0;
+  std::vector<long> edge_history;
 
   // oscillator and divider
   double phase = 0;  // oscillator cycles since the last divider wrap
   int modulus = 29, swallow = 1;
   long feedback_count = 0;
+  long fb_edges = 0;
   bool count_fall_done = false;
   double frequency_scale = 1;
   bool oscillator_held = false;
@@ -100,6 +105,8 @@ struct Loop::State {
   // interval constants, set by prepare()
   Matrix<size> system;
   double f0 = 0, gain = 0, v0 = 0;
+  bool frozen = false;
+  double tau_up_now = 0, tau_dn_now = 0;
 
   void compute_stretch();
   void schedule(double time, Kind kind) { queue.push_back({time, order++, kind}); }
@@ -170,6 +177,9 @@ void Loop::State::prepare() {
   source_on = up_on || dn_on;
   const double tau_up = up_on ? p.tau_up_on : p.tau_up_off;
   const double tau_dn = dn_on ? p.tau_dn_on : p.tau_dn_off;
+  frozen = held[pump_node] && held[c2_node] && held[tuning_node] && !source_on;
+  tau_up_now = tau_up;
+  tau_dn_now = tau_dn;
 
   const double g2 = 1 / p.r2, g3 = 1 / p.r3;
   const double c3 = p.c3 + p.port_capacitance(x[tuning_node]);
@@ -220,6 +230,13 @@ void Loop::State::prepare() {
 }
 
 std::array<double, size> Loop::State::propagate(double h) const {
+  // With every filter node preset and both sources off, the currents only
+  // decay, so the exponential has this closed form.
+  if (frozen) {
+    const double scale = time_unit / p.c1;
+    return {x[0], x[1], x[2], x[3] * scale * std::exp(-h / tau_up_now), x[4] * scale * std::exp(-h / tau_dn_now),
+            x[tuning_node] * h / time_unit, 1.0};
+  }
   Matrix<size> scaled = system;
   for (double& v : scaled.value) v *= h;
   const double scale = time_unit / p.c1;
@@ -303,6 +320,10 @@ void Loop::State::reference_edge() {
 
   // clk is the reference divided by two
   in.clk = !in.clk;
+  if (in.clk) {
+    if (keep_history) edge_history.push_back(fb_edges);
+    ++clock_rises;
+  }
   evaluate();
 
   if (resetting || up_flop) return;
@@ -318,6 +339,7 @@ void Loop::State::reference_edge() {
 void Loop::State::feedback_edge() {
   const double now = t;
   in.fb_cnt = true;
+  ++fb_edges;
   evaluate();
 
   if (resetting || dn_flop) return;
@@ -420,6 +442,7 @@ void Loop::State::process(const Event& event) {
       break;
     case Kind::feedback_count_fall:
       in.fb_cnt = false;
+      ++fb_edges;
       evaluate();
       break;
     case Kind::pump_enable:
@@ -623,6 +646,22 @@ double Loop::oscillator_frequency() const {
 }
 
 double Loop::feedback_periods() const { return state_->feedback_count + state_->phase / state_->modulus; }
+long Loop::feedback_edges() const { return state_->fb_edges; }
+long Loop::clock_rises() const { return state_->clock_rises; }
+
+void Loop::start_edge_history() {
+  state_->keep_history = true;
+  state_->history_base = state_->clock_rises;
+  state_->edge_history.clear();
+}
+
+long Loop::edges_before_rise(long rise) const {
+  const State& s = *state_;
+  const long index = rise - s.history_base;
+  if (!s.keep_history || index < 0 || index >= static_cast<long>(s.edge_history.size()))
+    throw std::out_of_range("no fb edge count kept for clk rise " + std::to_string(rise));
+  return s.edge_history[index];
+}
 int Loop::band() const { return state_->out.band; }
 int Loop::icp_code() const { return state_->out.icp_code; }
 bool Loop::locked() const { return state_->out.locked; }

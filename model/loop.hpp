@@ -96,6 +96,13 @@ class Loop {
   double filter_node(int index) const;  // 0 the pump node (C1), 1 the C2 node, 2 the tuning line
   double oscillator_frequency() const;
   double feedback_periods() const;      // feedback periods since the start, with the fraction of the current one
+  long feedback_edges() const;          // fb_cnt edges, rising and falling, since the start
+  long clock_rises() const;             // rising clk edges since the start
+
+  // fb_cnt edges before each rising clk edge from now on, kept for a true
+  // count over a window of the logic's own clk edges
+  void start_edge_history();
+  long edges_before_rise(long rise) const;  // rise counts from the start, as clock_rises() does
   int band() const;
   int icp_code() const;
   bool locked() const;

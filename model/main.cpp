@@ -12,6 +12,7 @@
 #include "analysis.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "monitors.hpp"
 #include "params.hpp"
 
 using namespace hushspur;
@@ -24,6 +25,14 @@ constexpr double reset_release = 0.1e-6;
 constexpr double sample_step = 10e-9;
 constexpr int hold_cycles = 100;
 constexpr double target_bandwidth = 4e6;
+
+// monitors
+constexpr int lock_monitor_samples = 1024;
+constexpr double freqmon_offsets_ppm[] = {-1000, -100, -20, 20, 100, 1000};
+constexpr int phase_sweep_samples = 16;
+constexpr double phase_sweep_margin = 30e-12;
+constexpr double phase_sweep_step = 2e-12;
+constexpr double phase_edge_resolution = 0.05e-12;
 
 const char* usage =
     "usage: hushspur_model PARAMS [--out DIR] [--run-us US] [--g0 N]\n"
@@ -103,6 +112,8 @@ struct ChannelRun {
   double hold = 0;
   double ripple = 0;
   std::uint16_t g0 = 0;
+  int monitor_early = 0, monitor_late = 0;
+  double monitor_difference = 0;
 };
 
 ChannelRun run_from_reset(const Parameters& p, int modulus, double run_length, const Options& options,
@@ -146,7 +157,55 @@ ChannelRun run_from_reset(const Parameters& p, int modulus, double run_length, c
   const double step = 1 / p.f_ref / 64;
   const auto samples = loop.run_sampled(loop.time() + 50 / p.f_ref - 0.5 * step, step);
   run.ripple = tone_amplitude(samples, 1 / step, p.f_ref);
+
+  // phase monitor over one window in lock
+  loop.clear_cycles();
+  loop.apb_write(monitor_map::pmon_window, lock_monitor_samples);
+  loop.apb_write(monitor_map::pmon_control, monitor_map::start);
+  loop.run_clock_cycles(lock_monitor_samples + 4);
+  run.monitor_early = loop.apb_read(monitor_map::pmon_early);
+  run.monitor_late = loop.apb_read(monitor_map::pmon_late);
+  double sum = 0;
+  for (const Cycle& cycle : loop.cycles()) sum += cycle.up_width - cycle.dn_width;
+  if (loop.cycles().empty()) throw std::runtime_error("no PFD cycle during the phase monitor window in lock");
+  run.monitor_difference = sum / loop.cycles().size();
   return run;
+}
+
+// The frequency monitor with the oscillator held off each channel
+void frequency_monitor(const Parameters& p) {
+  double worst = 0, worst_count = 0, worst_held = 0;
+  for (int modulus : {28, 29}) {
+    for (double ppm : freqmon_offsets_ppm) {
+      auto loop = held_loop(p, modulus, ppm);
+      loop->start_edge_history();
+      loop->run_clock_cycles(4);
+      const FrequencyReading reading = frequency_window(*loop, false);
+      if (!(reading.status & monitor_map::valid)) throw std::runtime_error("the frequency monitor gave no result");
+      const std::string name = std::string("freqmon_") + (modulus == 28 ? "5g6" : "5g8") + "_" +
+                               (ppm < 0 ? "minus" : "plus") + std::to_string(static_cast<int>(std::fabs(ppm)));
+      print(name + "_ppm", reading.ppm);
+      worst = std::max(worst, reading.error_ppm);
+      worst_count = std::max(worst_count, std::fabs(double(reading.count - reading.true_count)));
+      worst_held = std::max(worst_held, std::fabs(freqmon_ppm_of(reading.true_count) - ppm));
+    }
+  }
+  print("freqmon_error_ppm", worst);
+  print("freqmon_count_error_max", worst_count);
+  print("freqmon_true_against_held_max_ppm", worst_held);
+}
+
+// The phase monitor's flag changes, with the model's width difference swept
+// by moving the reference against a held oscillator
+void phase_monitor(const Parameters& p) {
+  auto loop = held_loop(p, 29, 0);
+  const auto read = [&](double difference) { return phase_window(*loop, difference, phase_sweep_samples); };
+  const PhaseEdges edges = find_phase_edges(read, p.phmon_mon[0] - phase_sweep_margin,
+                                            p.phmon_mon[1] + phase_sweep_margin, phase_sweep_step,
+                                            phase_edge_resolution);
+  print("phasemon_early_edge_offset_ps", edges.early_edge * 1e12);
+  print("phasemon_late_edge_offset_ps", edges.late_edge * 1e12);
+  print("phasemon_sweep_points", static_cast<double>(edges.sweep.size()));
 }
 
 int lock_mode(const Parameters& p, const Options& options) {
@@ -181,6 +240,16 @@ int lock_mode(const Parameters& p, const Options& options) {
   print("bandwidth_max_mhz", largest(bandwidths) / 1e6);
   print("phase_margin_deg", smallest(margins));
   print("div_headroom_pct", (p.div_fmax / p.highest_frequency() - 1) * 100);
+
+  // monitors
+  for (const ChannelRun& run : runs) {
+    print("phasemon_lock_" + run.name + "_early", run.monitor_early);
+    print("phasemon_lock_" + run.name + "_late", run.monitor_late);
+    print("phasemon_lock_" + run.name + "_difference_ps", run.monitor_difference * 1e12);
+  }
+  print("phasemon_lock_samples", lock_monitor_samples);
+  phase_monitor(p);
+  frequency_monitor(p);
 
   // trim constant for 4 MHz, against the register the runs used
   const TrimConstant trim = trim_constant(p, target_bandwidth);

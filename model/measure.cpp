@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace hushspur {
 
@@ -121,6 +122,82 @@ double peak_to_peak(const std::vector<double>& values, int count) {
     throw std::invalid_argument("fewer values than the " + std::to_string(count) + " asked for");
   const std::vector<double> tail(values.end() - count, values.end());
   return largest(tail) - smallest(tail);
+}
+
+namespace {
+
+enum class Side { early, clear, late, both };
+
+Side side_of(const PhaseReading& reading) {
+  if (reading.early > 0 && reading.late > 0) return Side::both;
+  if (reading.early > 0) return Side::early;
+  if (reading.late > 0) return Side::late;
+  return Side::clear;
+}
+
+const char* name_of(Side side) {
+  switch (side) {
+    case Side::early:
+      return "early";
+    case Side::clear:
+      return "clear";
+    case Side::late:
+      return "late";
+    case Side::both:
+      return "early and late";
+  }
+  return "?";
+}
+
+}  // namespace
+
+double freqmon_ppm_of(double count) { return (count - freqmon_target) * 1e6 / freqmon_target; }
+
+PhaseEdges find_phase_edges(const std::function<PhaseReading(double)>& read, double low, double high, double step,
+                            double resolution) {
+  if (!(step > 0 && resolution > 0 && high > low)) throw std::invalid_argument("phase sweep range or step");
+  PhaseEdges edges;
+  std::vector<Side> sides;
+  for (double x = low; x <= high + 0.5 * step; x += step) {
+    edges.sweep.push_back(read(x));
+    sides.push_back(side_of(edges.sweep.back()));
+  }
+
+  // early, then clear, then late, each side once
+  std::vector<Side> runs;
+  for (Side side : sides)
+    if (runs.empty() || runs.back() != side) runs.push_back(side);
+  if (runs != std::vector<Side>{Side::early, Side::clear, Side::late}) {
+    std::string seen;
+    for (Side side : runs) seen += std::string(seen.empty() ? "" : ", ") + name_of(side);
+    throw std::runtime_error("the phase monitor read " + seen + " over the sweep, not early, clear, late");
+  }
+
+  const auto bisect = [&](Side below, Side above) {
+    size_t k = 0;
+    while (sides[k + 1] != above || sides[k] != below) ++k;
+    double a = low + k * step, b = low + (k + 1) * step;
+    PhaseReading at_a = edges.sweep[k], at_b = edges.sweep[k + 1];
+    while (b - a > resolution) {
+      const double middle = 0.5 * (a + b);
+      const PhaseReading reading = read(middle);
+      const Side side = side_of(reading);
+      if (side == below) {
+        a = middle;
+        at_a = reading;
+      } else if (side == above) {
+        b = middle;
+        at_b = reading;
+      } else {
+        throw std::runtime_error(std::string("the phase monitor read ") + name_of(side) + " between " + name_of(below) +
+                                 " and " + name_of(above));
+      }
+    }
+    return 0.5 * (at_a.difference + at_b.difference);
+  };
+  edges.early_edge = bisect(Side::early, Side::clear);
+  edges.late_edge = bisect(Side::clear, Side::late);
+  return edges;
 }
 
 }  // namespace hushspur

@@ -1,6 +1,8 @@
 // Spur, jitter and edge measurements shared by the model program and the logic bench
 #pragma once
 
+#include <cstdint>
+#include <functional>
 #include <vector>
 
 namespace hushspur {
@@ -30,5 +32,29 @@ double smallest(const std::vector<double>& values);
 
 // peak-to-peak of the last count values
 double peak_to_peak(const std::vector<double>& values, int count);
+
+constexpr long freqmon_window_clocks = 1L << 16;
+constexpr long freqmon_target = 1L << 18;
+
+// ppm of a count of both feedback edges over the monitor's window
+double freqmon_ppm_of(double count);
+
+struct PhaseReading {
+  double difference = 0;  // UP minus DN width of the model's cycles in the window
+  int early = 0, late = 0;
+  std::uint16_t status = 0;
+};
+
+struct PhaseEdges {
+  double early_edge = 0;  // width difference at which mon_early stops, rising through it
+  double late_edge = 0;   // width difference at which mon_late starts
+  std::vector<PhaseReading> sweep;
+};
+
+// Sweeps read from low to high in steps, checks that early reads only below
+// one change and late only above another, with a clear stretch between, and
+// bisects each change to resolution. Throws std::runtime_error otherwise.
+PhaseEdges find_phase_edges(const std::function<PhaseReading(double)>& read, double low, double high, double step,
+                            double resolution);
 
 }  // namespace hushspur

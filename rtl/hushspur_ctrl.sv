@@ -1,8 +1,9 @@
 // Controller of the hushspur synthesizer.
 // It brings the loop up from reset (band search, loop-gain trim, lock), watches
-// lock and recalibrates after a loss, and holds the APB3 registers. Every
-// analog control comes straight from a flop, and the feedback clock is counted
-// in its own domain and handed to clk in Gray code.
+// lock and recalibrates after a loss, runs the frequency and phase-error
+// monitors, and holds the APB3 registers. Every analog control comes straight
+// from a flop, and the feedback clock is counted in its own domain and handed
+// to clk in Gray code.
 module hushspur_ctrl #(
   parameter logic [15:0] G0_RESET = 16'd1847
 ) (
@@ -62,7 +63,14 @@ module hushspur_ctrl #(
   logic [15:0] band_error, trim_delta;
   logic [7:0]  relocks;
   logic [13:0] meas_count;
-  logic [11:0] fb_total, fb_short_count;
+  logic [11:0] fb_short_count;
+  logic [18:0] fb_total;
+
+  logic        fmon_start, fmon_continuous, fmon_busy, fmon_done, fmon_saturated;
+  logic [18:0] fmon_count;
+  logic [15:0] fmon_ppm;
+  logic        pmon_start, pmon_continuous, pmon_busy, pmon_done;
+  logic [15:0] pmon_window, pmon_early, pmon_late;
 
   hushspur_regs #(
     .G0_RESET (G0_RESET)
@@ -93,6 +101,11 @@ module hushspur_ctrl #(
     .g0                 (g0),
     .lock_cycles        (lock_cycles),
     .loss_cycles        (loss_cycles),
+    .fmon_start         (fmon_start),
+    .fmon_continuous    (fmon_continuous),
+    .pmon_start         (pmon_start),
+    .pmon_continuous    (pmon_continuous),
+    .pmon_window        (pmon_window),
     .locked             (locked),
     .lock_event         (lock_event),
     .loss_event         (loss_event),
@@ -107,6 +120,15 @@ module hushspur_ctrl #(
     .trim_delta         (trim_delta),
     .fb_short_count     (fb_short_count),
     .relocks            (relocks),
+    .fmon_busy          (fmon_busy),
+    .fmon_done          (fmon_done),
+    .fmon_count         (fmon_count),
+    .fmon_ppm           (fmon_ppm),
+    .fmon_saturated     (fmon_saturated),
+    .pmon_busy          (pmon_busy),
+    .pmon_done          (pmon_done),
+    .pmon_early         (pmon_early),
+    .pmon_late          (pmon_late),
     .irq                (irq)
   );
 
@@ -126,11 +148,9 @@ module hushspur_ctrl #(
     .count     (meas_count)
   );
 
-  // lock detection
-  logic detect_enable, lock_ok, loss;
-
+  // feedback edges, one count for lock detection and the frequency monitor
   hushspur_fb_count #(
-    .WIDTH (12)
+    .WIDTH (19)
   ) fb_count (
     .clk       (clk),
     .rst_n     (rst_n),
@@ -139,12 +159,15 @@ module hushspur_ctrl #(
     .total     (fb_total)
   );
 
+  // lock detection
+  logic detect_enable, lock_ok, loss;
+
   hushspur_lock_detect lock_detect (
     .clk         (clk),
     .rst_n       (clk_rst_n),
     .lock_early  (lock_early),
     .lock_late   (lock_late),
-    .fb_total    (fb_total),
+    .fb_total    (fb_total[11:0]),
     .enable      (detect_enable),
     .locked      (locked),
     .lock_cycles (lock_cycles),
@@ -197,8 +220,32 @@ module hushspur_ctrl #(
     .relocks            (relocks)
   );
 
-  // The phase monitor's registers come later, so its flags are not read yet.
-  logic unused_monitor;
-  assign unused_monitor = mon_early ^ mon_late;
+  // monitors
+  hushspur_freq_monitor freq_monitor (
+    .clk        (clk),
+    .rst_n      (clk_rst_n),
+    .fb_total   (fb_total),
+    .start      (fmon_start),
+    .continuous (fmon_continuous),
+    .busy       (fmon_busy),
+    .done       (fmon_done),
+    .count      (fmon_count),
+    .ppm        (fmon_ppm),
+    .saturated  (fmon_saturated)
+  );
+
+  hushspur_phase_monitor phase_monitor (
+    .clk         (clk),
+    .rst_n       (clk_rst_n),
+    .mon_early   (mon_early),
+    .mon_late    (mon_late),
+    .start       (pmon_start),
+    .continuous  (pmon_continuous),
+    .window      (pmon_window),
+    .busy        (pmon_busy),
+    .done        (pmon_done),
+    .early_count (pmon_early),
+    .late_count  (pmon_late)
+  );
 
 endmodule

@@ -1,7 +1,7 @@
 // APB3 register block of the controller.
 // Registers sit on word addresses, take effect on the access phase of a write
 // and read back combinationally with no wait states. An address outside the
-// map answers with pslverr, including the ranges kept for the monitors.
+// map answers with pslverr.
 module hushspur_regs #(
   parameter logic [15:0] G0_RESET = 16'd1847
 ) (
@@ -35,6 +35,11 @@ module hushspur_regs #(
   output logic [15:0] g0,
   output logic [7:0]  lock_cycles,
   output logic [4:0]  loss_cycles,
+  output logic        fmon_start,
+  output logic        fmon_continuous,
+  output logic        pmon_start,
+  output logic        pmon_continuous,
+  output logic [15:0] pmon_window,
 
   // status
   input  logic        locked,
@@ -51,6 +56,15 @@ module hushspur_regs #(
   input  logic [15:0] trim_delta,
   input  logic [11:0] fb_short_count,
   input  logic [7:0]  relocks,
+  input  logic        fmon_busy,
+  input  logic        fmon_done,
+  input  logic [18:0] fmon_count,
+  input  logic [15:0] fmon_ppm,
+  input  logic        fmon_saturated,
+  input  logic        pmon_busy,
+  input  logic        pmon_done,
+  input  logic [15:0] pmon_early,
+  input  logic [15:0] pmon_late,
   output logic        irq
 );
 
@@ -69,14 +83,28 @@ module hushspur_regs #(
   localparam logic [7:0] ADDR_DELTA         = 8'h30;
   localparam logic [7:0] ADDR_FB_COUNT      = 8'h34;
   localparam logic [7:0] ADDR_RELOCKS       = 8'h38;
+  localparam logic [7:0] ADDR_FMON_CONTROL  = 8'h40;
+  localparam logic [7:0] ADDR_FMON_STATUS   = 8'h44;
+  localparam logic [7:0] ADDR_FMON_PPM      = 8'h48;
+  localparam logic [7:0] ADDR_FMON_COUNT_LO = 8'h4c;
+  localparam logic [7:0] ADDR_FMON_COUNT_HI = 8'h50;
+  localparam logic [7:0] ADDR_PMON_CONTROL  = 8'h60;
+  localparam logic [7:0] ADDR_PMON_WINDOW   = 8'h64;
+  localparam logic [7:0] ADDR_PMON_STATUS   = 8'h68;
+  localparam logic [7:0] ADDR_PMON_EARLY    = 8'h6c;
+  localparam logic [7:0] ADDR_PMON_LATE     = 8'h70;
 
-  logic write, access;
+  localparam logic [15:0] PMON_WINDOW_RESET = 16'd1024;
+
+  logic write, access, read;
   assign access = psel && penable;
   assign write  = access && pwrite;
+  assign read   = access && !pwrite;
 
   // control fields
   logic       irq_lock_en, irq_loss_en, irq_fail_en;
   logic       lock_flag, loss_flag;
+  logic       pmon_irq_en;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -101,9 +129,17 @@ module hushspur_regs #(
       loss_cycles        <= 5'd16;
       lock_flag          <= 1'b0;
       loss_flag          <= 1'b0;
+      fmon_start         <= 1'b0;
+      fmon_continuous    <= 1'b0;
+      pmon_start         <= 1'b0;
+      pmon_continuous    <= 1'b0;
+      pmon_irq_en        <= 1'b0;
+      pmon_window        <= PMON_WINDOW_RESET;
     end else begin
       start        <= 1'b0;
       manual_count <= 1'b0;
+      fmon_start   <= 1'b0;
+      pmon_start   <= 1'b0;
 
       if (lock_event)
         lock_flag <= 1'b1;
@@ -151,9 +187,62 @@ module hushspur_regs #(
             lock_cycles <= pwdata[7:0];
             loss_cycles <= pwdata[12:8];
           end
+          ADDR_FMON_CONTROL: begin
+            fmon_start      <= pwdata[0];
+            fmon_continuous <= pwdata[1];
+          end
+          ADDR_PMON_CONTROL: begin
+            pmon_start      <= pwdata[0];
+            pmon_continuous <= pwdata[1];
+            pmon_irq_en     <= pwdata[2];
+          end
+          ADDR_PMON_WINDOW: pmon_window <= pwdata;
           default: ;
         endcase
       end
+    end
+  end
+
+  // monitor flags, each set by a finished window and cleared on a written one
+  logic fmon_valid, fmon_updated, pmon_valid, pmon_updated, pmon_outside;
+  logic pmon_early_seen, pmon_late_seen;
+  logic [2:0] fmon_count_high;
+
+  assign pmon_early_seen = pmon_early != '0;
+  assign pmon_late_seen  = pmon_late != '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fmon_valid      <= 1'b0;
+      fmon_updated    <= 1'b0;
+      pmon_valid      <= 1'b0;
+      pmon_updated    <= 1'b0;
+      pmon_outside    <= 1'b0;
+      fmon_count_high <= '0;
+    end else begin
+      if (fmon_done) begin
+        fmon_valid   <= 1'b1;
+        fmon_updated <= 1'b1;
+      end else if (write && paddr == ADDR_FMON_STATUS && pwdata[1]) begin
+        fmon_updated <= 1'b0;
+      end
+
+      if (pmon_done) begin
+        pmon_valid   <= 1'b1;
+        pmon_updated <= 1'b1;
+      end else if (write && paddr == ADDR_PMON_STATUS && pwdata[1]) begin
+        pmon_updated <= 1'b0;
+      end
+
+      if (pmon_done && (pmon_early_seen || pmon_late_seen))
+        pmon_outside <= 1'b1;
+      else if (write && paddr == ADDR_PMON_STATUS && pwdata[5])
+        pmon_outside <= 1'b0;
+
+      // A read of the low half holds the high half of the same count for the
+      // read that follows, so a window ending between them cannot tear it.
+      if (read && paddr == ADDR_FMON_COUNT_LO)
+        fmon_count_high <= fmon_count[18:16];
     end
   end
 
@@ -162,7 +251,8 @@ module hushspur_regs #(
     if (!rst_n)
       irq <= 1'b0;
     else
-      irq <= (irq_lock_en && lock_flag) || (irq_loss_en && loss_flag) || (irq_fail_en && failed);
+      irq <= (irq_lock_en && lock_flag) || (irq_loss_en && loss_flag) || (irq_fail_en && failed)
+          || (pmon_irq_en && pmon_outside);
   end
 
   // read back
@@ -188,6 +278,17 @@ module hushspur_regs #(
       ADDR_DELTA:         read_value = trim_delta;
       ADDR_FB_COUNT:      read_value = {4'd0, fb_short_count};
       ADDR_RELOCKS:       read_value = {8'd0, relocks};
+      ADDR_FMON_CONTROL:  read_value = {14'd0, fmon_continuous, 1'b0};
+      ADDR_FMON_STATUS:   read_value = {12'd0, fmon_saturated, fmon_busy, fmon_updated, fmon_valid};
+      ADDR_FMON_PPM:      read_value = fmon_ppm;
+      ADDR_FMON_COUNT_LO: read_value = fmon_count[15:0];
+      ADDR_FMON_COUNT_HI: read_value = {13'd0, fmon_count_high};
+      ADDR_PMON_CONTROL:  read_value = {13'd0, pmon_irq_en, pmon_continuous, 1'b0};
+      ADDR_PMON_WINDOW:   read_value = pmon_window;
+      ADDR_PMON_STATUS:   read_value = {10'd0, pmon_outside, pmon_late_seen, pmon_early_seen, pmon_busy,
+                                        pmon_updated, pmon_valid};
+      ADDR_PMON_EARLY:    read_value = pmon_early;
+      ADDR_PMON_LATE:     read_value = pmon_late;
       default:            mapped = 1'b0;
     endcase
   end
