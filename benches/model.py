@@ -70,6 +70,7 @@ GAIN_HALF_WIDTH_S = 20e-12
 # PFD its late edge reached 2 t_inv + 78 ps at ss_hot, so the sweep goes 120 ps past 2 t_inv.
 GAIN_OFFSETS_S = (-110e-12, 120e-12)
 GAIN_STEP_S = 7e-12
+PHASEMON_HALF_WIDTH_S = 20e-12
 
 # divider: a sine of the oscillator's swing through a source resistance, counted at N = 29.
 # Two pieces at 5.2 and 6.2 GHz give the latency, then a ladder of frequencies above the
@@ -621,6 +622,7 @@ class Fitter:
                     raise BenchError(f"phase monitor, {name}: {error}") from None
         return {
             "balance_offset": zero, "charge_slope": slope, "lock_difference": differences[lock],
+            "offsets": list(offsets), "differences": list(differences),
             "phmon_lock": (edges["offset", "lock_early"], edges["offset", "lock_late"]),
             "phmon_mon": (edges["offset", "mon_early"], edges["offset", "mon_late"]),
             "phmon_lock_width": (edges["width", "lock_early"], edges["width", "lock_late"]),
@@ -763,6 +765,44 @@ def parameter_file(corner, vdd, temp, header, parts):
     return "\n".join(lines) + "\n"
 
 
+def width_difference(offsets, differences, offset):
+    """Transistor UP minus DN width difference at an input offset, between the gain deck's cycles."""
+    offsets = np.asarray(offsets, dtype=float)
+    differences = np.asarray(differences, dtype=float)
+    if offsets.ndim != 1 or offsets.size != differences.size or offsets.size < 2:
+        raise BenchError("the width map needs an offset and a width difference for every cycle")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(differences))) or np.any(np.diff(offsets) <= 0):
+        raise BenchError("the width map's offsets must be finite and grow from cycle to cycle")
+    if not (np.isfinite(offset) and offsets[0] <= offset <= offsets[-1]):
+        raise BenchError(f"offset {offset * 1e12:.1f} ps lies outside the gain deck's sweep")
+    return float(np.interp(offset, offsets, differences))
+
+
+def phase_monitor_figures(model, gain, t_inv):
+    """The phase monitor's flag changes as transistor width differences, against 2 t_inv +- 20 ps."""
+    for name in ("phasemon_early_edge_offset_ps", "phasemon_late_edge_offset_ps"):
+        if name not in model:
+            raise BenchError(f"the model program printed no {name}")
+    figures = {}
+    for side in ("early", "late"):
+        offset = model[f"phasemon_{side}_edge_offset_ps"] * 1e-12
+        figures[f"phasemon_{side}_edge_ps"] = width_difference(gain["offsets"], gain["differences"], offset) * 1e12
+    figures["phasemon_design_early_ps"] = (2 * t_inv - PHASEMON_HALF_WIDTH_S) * 1e12
+    figures["phasemon_design_late_ps"] = (2 * t_inv + PHASEMON_HALF_WIDTH_S) * 1e12
+    figures["phasemon_edge_error_ps"] = max(
+        abs(figures["phasemon_early_edge_ps"] - figures["phasemon_design_early_ps"]),
+        abs(figures["phasemon_late_edge_ps"] - figures["phasemon_design_late_ps"]))
+    for channel in ("5g6", "5g8"):
+        name = f"phasemon_lock_{channel}_difference_ps"
+        if name not in model:
+            raise BenchError(f"the model program printed no {name}")
+        offset = model[name] * 1e-12
+        if gain["offsets"][0] <= offset <= gain["offsets"][-1]:
+            figures[f"phasemon_lock_{channel}_width_difference_ps"] = width_difference(
+                gain["offsets"], gain["differences"], offset) * 1e12
+    return figures
+
+
 def fit_figures(parts):
     """The fits as figures, in the units that a reader checks them in."""
     osc, port, codes, network, preset, pulses, gain, divider, count = (
@@ -840,7 +880,7 @@ def run_model(params, out):
         raise BenchError(f"the model program failed (exit {done.returncode}): {done.stderr.strip()[:300]}")
     figures = spice.parse_figures(done.stdout)
     for name in ("lock_time_us", "hold_5g6_ps", "bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg",
-                 "div_headroom_pct"):
+                 "div_headroom_pct", "freqmon_error_ppm"):
         if name not in figures:
             raise BenchError(f"the model program printed no {name}")
     return figures
@@ -940,6 +980,7 @@ def main(argv=None):
             model = run_model(params, env.workdir / "model")
             cpu["model"] = model.pop("cpu_s", 0.0)
             figures.update(model)
+            figures.update(phase_monitor_figures(model, parts["gain"], parts["pulses"]["t_inv"]))
     except (BenchError, fits.FitError, spice.NgspiceError, spice.SetupError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

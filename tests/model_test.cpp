@@ -498,6 +498,55 @@ std::map<std::string, std::function<void()>> cases() {
     check(loop.apb_error(), "pslverr on an unknown address");
     check(loop.time() - before > 8 / p.f_ref, "transfers take clk cycles");
   };
+  all["freqmon_scale"] = [] {
+    // 2^18 edges is on target, and each count is 10^6 / 2^18 ppm
+    near(freqmon_ppm_of(262144), 0, 1e-12, "ppm of 2^18");
+    near(freqmon_ppm_of(262145), 3.814697265625, 1e-9, "ppm of one count over");
+    near(freqmon_ppm_of(262144 - 262), -999.4506836, 1e-6, "ppm of 262 counts under");
+  };
+  all["phase_edges_known"] = [] {
+    // early below 41.3 ps and late above 77.9 ps, read at the difference asked for
+    const auto read = [](double difference) {
+      PhaseReading reading;
+      reading.difference = difference;
+      reading.early = difference < 41.3e-12 ? 16 : 0;
+      reading.late = difference > 77.9e-12 ? 16 : 0;
+      return reading;
+    };
+    const PhaseEdges edges = find_phase_edges(read, 10e-12, 110e-12, 2e-12, 0.05e-12);
+    near(edges.early_edge * 1e12, 41.3, 0.05, "early edge (ps)");
+    near(edges.late_edge * 1e12, 77.9, 0.05, "late edge (ps)");
+    check(edges.sweep.size() == 51, "one reading a step over the sweep");
+  };
+  all["phase_edges_bad_input"] = [] {
+    const auto flags = [](double early_below, double late_above, bool swapped, bool both) {
+      return [=](double difference) {
+        PhaseReading reading;
+        reading.difference = difference;
+        const bool early = difference < early_below || (both && difference > late_above);
+        const bool late = difference > late_above;
+        reading.early = (swapped ? late : early) ? 4 : 0;
+        reading.late = (swapped ? early : late) ? 4 : 0;
+        return reading;
+      };
+    };
+    throws([&] { find_phase_edges(flags(40e-12, 80e-12, true, false), 10e-12, 110e-12, 2e-12, 0.1e-12); },
+           "early and late swapped");
+    throws([&] { find_phase_edges(flags(40e-12, 80e-12, false, true), 10e-12, 110e-12, 2e-12, 0.1e-12); },
+           "both flags above the window");
+    throws([&] { find_phase_edges(flags(5e-12, 80e-12, false, false), 10e-12, 110e-12, 2e-12, 0.1e-12); },
+           "no early reading in the sweep");
+    throws([&] { find_phase_edges(flags(40e-12, 80e-12, false, false), 110e-12, 10e-12, 2e-12, 0.1e-12); },
+           "an empty sweep");
+    const auto twice = [](double difference) {
+      PhaseReading reading;
+      reading.difference = difference;
+      reading.early = (difference < 40e-12 || (difference > 60e-12 && difference < 64e-12)) ? 1 : 0;
+      reading.late = difference > 80e-12 ? 1 : 0;
+      return reading;
+    };
+    throws([&] { find_phase_edges(twice, 10e-12, 110e-12, 2e-12, 0.1e-12); }, "early flag changing twice");
+  };
   return all;
 }
 

@@ -15,9 +15,10 @@ BUILD = Path(os.environ.get("HUSHSPUR_MODEL_BUILD", ROOT / "build" / "model"))
 TYPICAL = CASES / "model_typical.txt"
 
 BINARY_CASES = [
-    "apb_helpers", "closed_loop_against_linear", "expm_known", "fcount_exact", "jitter_bad_input", "jitter_flat", "jitter_slopes",
+    "apb_helpers", "closed_loop_against_linear", "expm_known", "fcount_exact", "freqmon_scale", "jitter_bad_input", "jitter_flat", "jitter_slopes",
     "lock_standin", "params_garbled", "params_missing_key", "params_no_file", "params_partial_noise",
-    "params_partial_charge", "params_short_table", "params_typical", "phase_margin_typical", "phmon_flags", "pump_gain",
+    "params_partial_charge", "params_short_table", "params_typical", "phase_edges_bad_input", "phase_edges_known",
+    "phase_margin_typical", "phmon_flags", "pump_gain",
     "spur_bad_input", "spur_fm_tone", "spur_ripple_relation", "spur_time_domain", "spur_worst_sideband",
     "step_charge_enable", "step_charge_table", "step_halved_icp", "trim_count", "trim_g0", "worst_of",
 ]
