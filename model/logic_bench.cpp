@@ -12,6 +12,7 @@
 
 #include "analysis.hpp"
 #include "loop.hpp"
+#include "monitors.hpp"
 #include "params.hpp"
 
 using namespace hushspur;
@@ -558,8 +559,34 @@ Outcome register_access(const Parameters& p) {
   check.expect(band == loop->band() && code == loop->icp_code(), "BAND or CODE differs from the pins");
   check.expect(loop->apb_read(band_error_register) == loop->apb_read(band_error_register), "BAND_ERROR unstable");
 
+  // monitor registers: reset values, masks, read-only fields
+  read(monitor_map::fmon_control, 0x0000, "FMON_CONTROL");
+  read(monitor_map::fmon_status, 0x0000, "FMON_STATUS");
+  read(monitor_map::fmon_ppm, 0x0000, "FMON_PPM");
+  read(monitor_map::fmon_count_low, 0x0000, "FMON_COUNT_LOW");
+  read(monitor_map::fmon_count_high, 0x0000, "FMON_COUNT_HIGH");
+  read(monitor_map::pmon_control, 0x0000, "PMON_CONTROL");
+  read(monitor_map::pmon_window, 0x0400, "PMON_WINDOW");
+  read(monitor_map::pmon_status, 0x0000, "PMON_STATUS");
+  read(monitor_map::pmon_early, 0x0000, "PMON_EARLY");
+  read(monitor_map::pmon_late, 0x0000, "PMON_LATE");
+  loop->apb_write(monitor_map::fmon_control, 0xfffe);
+  read(monitor_map::fmon_control, 0x0002, "FMON_CONTROL mask");
+  loop->apb_write(monitor_map::fmon_control, 0);
+  loop->apb_write(monitor_map::pmon_control, 0xfffe);
+  read(monitor_map::pmon_control, 0x0006, "PMON_CONTROL mask");
+  loop->apb_write(monitor_map::pmon_control, 0);
+  loop->apb_write(monitor_map::pmon_window, 0xa5c3);
+  read(monitor_map::pmon_window, 0xa5c3, "PMON_WINDOW");
+  loop->apb_write(monitor_map::pmon_window, 0x0400);
+  for (std::uint8_t address : {monitor_map::fmon_ppm, monitor_map::fmon_count_low, monitor_map::fmon_count_high,
+                               monitor_map::pmon_early, monitor_map::pmon_late}) {
+    loop->apb_write(address, 0xffff);
+    read(address, 0x0000, format("monitor register 0x%02x after a write", address).c_str());
+  }
+
   // addresses outside the map
-  for (std::uint8_t address : {0x02, 0x3c, 0x40, 0x5c, 0x60, 0x7c, 0x80, 0xfc}) {
+  for (std::uint8_t address : {0x02, 0x3c, 0x54, 0x5c, 0x74, 0x7c, 0x80, 0xfc}) {
     const std::uint16_t value = loop->apb_read(address);
     check.expect(loop->apb_error() && value == 0, format("no pslverr at 0x%02x", address));
   }
@@ -613,6 +640,176 @@ Outcome manual_and_overrides(const Parameters& p) {
   return {check.first_miss.empty(),
           format("manual count %d (expected %.1f), override lock %.2f us after START%s%s", count, expected,
                  (locked_at - start) * 1e6, check.first_miss.empty() ? "" : ", first miss: ", check.first_miss.c_str())};
+}
+
+
+// monitors
+
+constexpr double count_tolerance = 0;      // the register holds exactly the edges of its window
+constexpr double ppm_rounding = 0.5;
+constexpr double locked_ppm_limit = 20;
+constexpr std::uint16_t ppm_full_scale = 32767;
+
+std::string frequency_figure(const FrequencyReading& reading) {
+  return format("count %ld, true %ld, PPM %d (true %+.2f), status 0x%x", reading.count, reading.true_count,
+                reading.ppm, freqmon_ppm_of(reading.true_count), reading.status);
+}
+
+bool frequency_exact(const FrequencyReading& reading) {
+  return std::fabs(double(reading.count - reading.true_count)) <= count_tolerance &&
+         std::fabs(reading.ppm - freqmon_ppm_of(reading.true_count)) <= ppm_rounding;
+}
+
+Outcome freqmon_one_shot(const Parameters& p, int modulus, double ppm) {
+  auto loop = held_loop(p, modulus, ppm);
+  loop->start_edge_history();
+  loop->run_clock_cycles(4);
+  const FrequencyReading reading = frequency_window(*loop, false);
+  const std::uint16_t expected = monitor_map::valid | monitor_map::updated;
+  loop->apb_write(monitor_map::fmon_status, monitor_map::updated);
+  const std::uint16_t cleared = loop->apb_read(monitor_map::fmon_status);
+  const bool pass = frequency_exact(reading) && reading.status == expected && cleared == monitor_map::valid;
+  return {pass, format("%+.0f ppm held: %s, after UPDATED cleared 0x%x", ppm, frequency_figure(reading).c_str(),
+                       cleared)};
+}
+
+Outcome freqmon_continuous(const Parameters& p, int modulus, double ppm) {
+  auto loop = held_loop(p, modulus, ppm);
+  loop->start_edge_history();
+  loop->run_clock_cycles(4);
+  const FrequencyReading first = frequency_window(*loop, true);
+  loop->apb_write(monitor_map::fmon_status, monitor_map::updated);
+  const FrequencyReading second = next_frequency_window(*loop, first);
+
+  // cleared CONTINUOUS lets the running window finish, then the monitor stops
+  loop->apb_write(monitor_map::fmon_control, 0);
+  loop->run_clock_cycles(freqmon_window_clocks + 8);
+  const std::uint16_t stopped = loop->apb_read(monitor_map::fmon_status);
+  const std::uint16_t running = monitor_map::valid | monitor_map::updated | monitor_map::busy;
+  const bool pass = frequency_exact(first) && frequency_exact(second) && first.status == running &&
+                    second.status == running && !(stopped & monitor_map::busy);
+  return {pass, format("%+.0f ppm held, two windows: %s; %s; stopped 0x%x", ppm, frequency_figure(first).c_str(),
+                       frequency_figure(second).c_str(), stopped)};
+}
+
+Outcome freqmon_saturation(const Parameters& p) {
+  std::string figure;
+  bool pass = true;
+  for (double ppm : {50000.0, -50000.0}) {
+    auto loop = held_loop(p, 29, ppm);
+    loop->start_edge_history();
+    loop->run_clock_cycles(4);
+    const FrequencyReading reading = frequency_window(*loop, false);
+    const int full = ppm > 0 ? ppm_full_scale : -ppm_full_scale;
+    pass = pass && reading.count == reading.true_count && reading.ppm == full &&
+           (reading.status & monitor_map::saturated);
+    figure += format("%s%+.0f ppm held: %s", figure.empty() ? "" : "; ", ppm, frequency_figure(reading).c_str());
+  }
+  return {pass, figure};
+}
+
+Outcome freqmon_locked(const Parameters& p, int channel_5g8) {
+  auto loop = from_reset(p, channel_5g8);
+  if (run_to_lock(*loop, lock_deadline) < 0) return {false, "no lock"};
+  loop->set_cycle_log(false);
+  loop->start_edge_history();
+  loop->run_clock_cycles(4);
+  const FrequencyReading reading = frequency_window(*loop, false);
+  const bool pass = frequency_exact(reading) && std::abs(reading.ppm) <= locked_ppm_limit && loop->locked();
+  return {pass, format("locked: %s", frequency_figure(reading).c_str())};
+}
+
+// The flag changes read through the registers fall on the detector's edges
+// that the model carries, early below and late above.
+Outcome phasemon_edges(const Parameters& p) {
+  constexpr double margin = 30e-12, step = 2e-12, resolution = 0.05e-12, tolerance = 0.1e-12;
+  auto loop = held_loop(p, 29, 0);
+  const auto read = [&](double difference) { return phase_window(*loop, difference, 16); };
+  const PhaseEdges edges = find_phase_edges(read, p.phmon_mon[0] - margin, p.phmon_mon[1] + margin, step, resolution);
+  const bool pass = std::fabs(edges.early_edge - p.phmon_mon[0]) <= tolerance &&
+                    std::fabs(edges.late_edge - p.phmon_mon[1]) <= tolerance;
+  return {pass, format("flag changes at %.2f and %.2f ps, detector edges %.2f and %.2f ps", edges.early_edge * 1e12,
+                       edges.late_edge * 1e12, p.phmon_mon[0] * 1e12, p.phmon_mon[1] * 1e12)};
+}
+
+Outcome phasemon_flags(const Parameters& p) {
+  Check check;
+  auto loop = held_loop(p, 29, 0);
+  const double below = p.phmon_mon[0] - 10e-12, inside = 0.5 * (p.phmon_mon[0] + p.phmon_mon[1]),
+               above = p.phmon_mon[1] + 10e-12;
+  constexpr int samples = 40;
+
+  const PhaseReading clear = phase_window(*loop, inside, samples);
+  check.expect(clear.early == 0 && clear.late == 0 && clear.status == (monitor_map::valid | monitor_map::updated),
+               format("inside: early %d, late %d, status 0x%x", clear.early, clear.late, clear.status));
+  check.expect(!loop->outputs().irq, "irq with nothing outside");
+
+  const PhaseReading early = phase_window(*loop, below, samples);
+  const std::uint16_t early_status =
+      monitor_map::valid | monitor_map::updated | monitor_map::pmon_early_seen | monitor_map::pmon_outside;
+  check.expect(early.early == samples && early.late == 0 && early.status == early_status,
+               format("below: early %d, late %d, status 0x%x", early.early, early.late, early.status));
+  check.expect(!loop->outputs().irq, "irq before IRQ_OUTSIDE");
+
+  // OUTSIDE stays set through a clear window until it is written
+  phase_window(*loop, inside, samples);
+  check.expect(loop->apb_read(monitor_map::pmon_status) & monitor_map::pmon_outside, "OUTSIDE did not stay set");
+  loop->apb_write(monitor_map::pmon_control, monitor_map::pmon_irq);
+  loop->run_clock_cycles(2);
+  check.expect(loop->outputs().irq, "no irq with OUTSIDE and IRQ_OUTSIDE");
+  loop->apb_write(monitor_map::pmon_status, monitor_map::pmon_outside | monitor_map::updated);
+  loop->run_clock_cycles(2);
+  check.expect(!loop->outputs().irq, "irq after OUTSIDE was cleared");
+  check.expect(loop->apb_read(monitor_map::pmon_status) == monitor_map::valid, "OUTSIDE or UPDATED did not clear");
+
+  const PhaseReading late = phase_window(*loop, above, samples);
+  const std::uint16_t late_status =
+      monitor_map::valid | monitor_map::updated | monitor_map::pmon_late_seen | monitor_map::pmon_outside;
+  check.expect(late.late == samples && late.early == 0 && late.status == late_status,
+               format("above: early %d, late %d, status 0x%x", late.early, late.late, late.status));
+
+  // continuous windows keep coming
+  loop->apb_write(monitor_map::pmon_control, monitor_map::continuous | monitor_map::start);
+  loop->run_clock_cycles(samples + 4);
+  loop->apb_write(monitor_map::pmon_status, monitor_map::updated);
+  loop->run_clock_cycles(samples + 4);
+  const std::uint16_t running = loop->apb_read(monitor_map::pmon_status);
+  check.expect((running & monitor_map::busy) && (running & monitor_map::updated),
+               format("continuous windows: status 0x%x", running));
+  loop->apb_write(monitor_map::pmon_control, 0);
+
+  return {check.first_miss.empty(),
+          format("%d checks, early %d and late %d of %d samples outside%s%s", check.count, early.early, late.late,
+                 samples, check.first_miss.empty() ? "" : ", first miss: ", check.first_miss.c_str())};
+}
+
+// In lock the counts must agree with the cycles the model ran during the window.
+Outcome phasemon_locked(const Parameters& p, int channel_5g8) {
+  auto loop = from_reset(p, channel_5g8);
+  if (run_to_lock(*loop, lock_deadline) < 0) return {false, "no lock"};
+  loop->run_for(5e-6);
+  constexpr int samples = 1024;
+  loop->clear_cycles();
+  loop->apb_write(monitor_map::pmon_control, monitor_map::start);
+  loop->run_clock_cycles(samples + 4);
+  const int early = loop->apb_read(monitor_map::pmon_early);
+  const int late = loop->apb_read(monitor_map::pmon_late);
+  int below = 0, above = 0;
+  double low = INFINITY, high = -INFINITY;
+  for (const Cycle& cycle : loop->cycles()) {
+    const double difference = cycle.up_width - cycle.dn_width;
+    below += difference < p.phmon_mon[0];
+    above += difference > p.phmon_mon[1];
+    low = std::min(low, difference);
+    high = std::max(high, difference);
+  }
+  const int total = static_cast<int>(loop->cycles().size());
+  const auto agrees = [&](int count, int outside) {
+    return outside == 0 ? count == 0 : outside == total ? count == samples : count <= samples;
+  };
+  const bool pass = total > 0 && agrees(early, below) && agrees(late, above);
+  return {pass, format("locked, width difference %.1f to %.1f ps against %.1f to %.1f ps: early %d, late %d of %d",
+                       low * 1e12, high * 1e12, p.phmon_mon[0] * 1e12, p.phmon_mon[1] * 1e12, early, late, samples)};
 }
 
 }  // namespace
@@ -690,6 +887,19 @@ int main(int argc, char** argv) {
     run_case(format("trim_hot_run_cold_%s", channel_name(channel)),
              [&] { return trim_then_temperature(ss_hot, ff_cold, channel); });
   }
+
+  // frequency monitor
+  run_case("freqmon_5g8_plus_1000ppm", [&] { return freqmon_one_shot(tt, 29, 1000); });
+  run_case("freqmon_5g6_minus_100ppm", [&] { return freqmon_one_shot(ss_hot, 28, -100); });
+  run_case("freqmon_continuous_5g6_plus_20ppm", [&] { return freqmon_continuous(ff_cold, 28, 20); });
+  run_case("freqmon_saturation", [&] { return freqmon_saturation(tt); });
+  run_case("freqmon_locked_5g8", [&] { return freqmon_locked(tt, 1); });
+
+  // phase monitor
+  for (const Parameters& p : corners)
+    run_case(format("phasemon_edges_%s", p.corner.c_str()), [&] { return phasemon_edges(p); });
+  run_case("phasemon_flags_and_irq", [&] { return phasemon_flags(tt); });
+  run_case("phasemon_locked_5g8", [&] { return phasemon_locked(tt, 1); });
 
   // registers
   run_case("register_access", [&] { return register_access(tt); });
