@@ -81,6 +81,22 @@ module reset_test;
     check("after a read");
   endtask
 
+  task automatic apb_write(input logic [7:0] address, input logic [15:0] data);
+    @(negedge clk);
+    psel   = 1'b1;
+    pwrite = 1'b1;
+    paddr  = address;
+    pwdata = data;
+    @(negedge clk);
+    penable = 1'b1;
+    check($sformatf("in a write of 0x%02h", address));
+    @(negedge clk);
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    check("after a write");
+  endtask
+
   int unknown_count;
 
   initial begin
@@ -122,6 +138,24 @@ module reset_test;
       @(negedge clk);
       check("during calibration");
     end
+
+    // both monitors through whole windows, the phase monitor seeing early
+    // and late flags, then every register read again
+    apb_write(8'h64, 16'd100);
+    apb_write(8'h60, 16'h0007);
+    apb_write(8'h40, 16'h0003);
+    mon_early = 1'b1;
+    repeat (300) begin
+      @(negedge clk);
+      check("with the monitors running");
+    end
+    mon_early = 1'b0;
+    mon_late  = 1'b1;
+    repeat (66000) @(negedge clk);
+    check("after a frequency monitor window");
+    mon_late = 1'b0;
+    for (int address = 0; address < 256; address += 4)
+      apb_read(8'(address));
 
     unknown_count = 0;
     for (int i = 0; i < OUTPUTS; i++)
