@@ -61,7 +61,66 @@ feedback edge and falls at the fourth prescaler edge. At every PFD reset the
 UP minus DN width difference (the feedback edge minus the reference edge) sets
 the four phase-monitor flags against ``phmon_mon`` and ``phmon_lock``: early
 below the lower edge, late above the upper one. The preset switches are ideal
-and hold their nodes at the ``vpreset`` level.
+and hold their nodes at the ``vpreset`` level. While all three filter nodes
+are preset and both sources are off, the currents only decay, so the model
+steps the state in closed form instead of by the exponential. The frequency
+monitor's runs spend most of their time there.
+
+What the phase monitor measures
+-------------------------------
+
+Each of phmon's arbiters races UP, delayed by the centre stages and its
+window branch, against DN, delayed by the reference branch. The branches'
+resistors slow only the falling RC node after a rising input, and a falling
+input resets the node at once, so the detector times the rising edges of UP
+and DN at the PFD outputs. Both outputs fall together at the PFD's reset, so
+the time between the two rises is the UP − DN width difference, which is the
+quantity that the specification's window and the ratioed pump's designed
+offset (2·t_inv) are stated in.
+
+In the model the PFD's outputs rise at its input edges and fall together, so
+its width difference equals the input offset, feedback minus reference. On
+transistors the two halves of the PFD take different times from input to
+output, so the width difference at the outputs sits a few tens of picoseconds
+away from the input offset. The model bench's gain deck sweeps the offset and
+records for every cycle both the input offset and the width difference at the
+outputs, with the four flags. It fits every flag edge on both bases:
+``phmon_mon`` and ``phmon_lock`` as the input offsets at which the flags
+change, which the parameter file carries, and the width differences there,
+which it prints as ``phmon_*_width_ps``.
+
+The model carries the offsets. Its loop locks at an input offset (the pump's
+charge table is indexed by it), and its flags must change at the same input
+offset as the transistors' do, so that lock detection and the monitor see
+the same cycles as they would on the chip. For the ``phase_monitor`` row the
+bench turns the model's flag changes back into transistor width differences
+through the gain deck's own pairs of offset and width difference, and
+compares them with 2·t_inv ± 20 ps, t_inv from the same corner's pulse deck.
+It prints the flag changes (``phasemon_early_edge_ps``,
+``phasemon_late_edge_ps``), the designed edges (``phasemon_design_early_ps``,
+``phasemon_design_late_ps``), the larger distance between the two pairs
+(``phasemon_edge_error_ps``), and the width difference of each channel's
+lock reading where it lies inside the deck's sweep.
+
+Monitors
+--------
+
+The frequency monitor is read with the oscillator held at a fixed offset
+from each channel, open loop, so that the true count is known. The model
+counts every ``fb_cnt`` edge and keeps the count at each rising clk edge, and
+the true count of a window is the difference between the counts at the two
+clk edges whose Gray totals the monitor takes (the section Frequency monitor
+of Controller registers gives the window). The error is the larger of the
+register's ppm against the true count's ppm and the raw count against the
+true count, in ppm.
+
+The phase monitor is read with the oscillator held on frequency and the pump
+off, so that the width difference stays where it is put. A kick of the
+reference sets it, and each reading is one window of 16 samples read through
+the registers. The sweep runs from 30 ps below the lower edge of
+``phmon_mon`` to 30 ps above the upper one in 2 ps steps, must read early,
+then clear, then late, each once, and each change is then bisected to
+0.05 ps.
 
 Linear loop and trim constant
 -----------------------------
@@ -150,6 +209,21 @@ run writes ``CHANNEL`` right after reset) for 50 µs each and prints one
    * - ``*_5g6``, ``*_5g8``
      - the same figures for one channel, with ``locked_*`` (locked at the end),
        ``band_*`` and ``code_*``
+   * - ``freqmon_error_ppm``
+     - largest error of the frequency monitor over ±20, ±100 and ±1,000 ppm
+       on both channels, against the true count of the same window
+   * - ``freqmon_5g6_*_ppm``, ``freqmon_5g8_*_ppm``
+     - the ``FMON_PPM`` register at each held offset
+   * - ``freqmon_count_error_max``, ``freqmon_true_against_held_max_ppm``
+     - the raw count against the true count (counts), and the true count
+       against the held offset (ppm), worst over the offsets
+   * - ``phasemon_early_edge_offset_ps``, ``phasemon_late_edge_offset_ps``
+     - the model's width differences (input offsets) at which ``EARLY`` stops
+       and ``LATE`` starts, read through the registers
+   * - ``phasemon_lock_*_early``, ``phasemon_lock_*_late``,
+       ``phasemon_lock_*_difference_ps``
+     - the phase monitor's counts over one 1024-sample window after each
+       run from reset, and the model's mean width difference in it
 
 With ``--out`` it writes ``lock_5g6.csv`` and ``lock_5g8.csv`` (time from
 reset release, band, icp_code, vtune, locked, every 10 ns) and
@@ -259,8 +333,9 @@ is an error, and so is a line it cannot read.
      - reference pad to the PFD input (s)
    * - ``phmon_mon``, ``phmon_lock``
      - 2 each
-     - UP − DN width differences at which the early and late flags of the
-       monitor and lock windows change (s)
+     - reference-to-feedback offsets at the PFD inputs at which the early and
+       late flags of the monitor and lock windows change, which the model
+       compares with its own width difference (s)
    * - ``noise_offset_hz``, ``noise_vco_dbc``
      - j each
      - free-running oscillator phase noise at each offset (typical only)

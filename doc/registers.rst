@@ -229,13 +229,148 @@ Map
      - R
      - 0
      - Relocks since the last start or channel write, saturating at 255.
-   * - 0x40 to 0x5C
+   * - 0x40
+     - FMON_CONTROL
+     - [0] START
+     - W
+     - 0
+     - Writing 1 starts a frequency monitor window, restarting one that is
+       running. Reads 0.
+   * -
+     -
+     - [1] CONTINUOUS
+     - RW
+     - 0
+     - 1 starts the next window as each one ends. Cleared, the running window
+       finishes and the monitor stops.
+   * - 0x44
+     - FMON_STATUS
+     - [0] VALID
+     - R
+     - 0
+     - A window has ended since reset.
+   * -
+     -
+     - [1] UPDATED
+     - R/W1C
+     - 0
+     - Set at the end of every window.
+   * -
+     -
+     - [2] BUSY
+     - R
+     - 0
+     - A window is running.
+   * -
+     -
+     - [3] SATURATED
+     - R
+     - 0
+     - ``PPM`` of the last window is clipped at ±32767.
+   * - 0x48
+     - FMON_PPM
+     - [15:0] PPM
+     - R
+     - 0
+     - Frequency error of the last window in ppm of the reference, two's
+       complement, (COUNT − 2^18)·10^6/2^18 rounded to the nearest ppm.
+   * - 0x4C
+     - FMON_COUNT_LOW
+     - [15:0] COUNT
+     - R
+     - 0
+     - Bits 15 to 0 of the last window's count of both feedback edges. A
+       read also holds bits 18 to 16 of the same count for ``FMON_COUNT_HIGH``.
+   * - 0x50
+     - FMON_COUNT_HIGH
+     - [2:0] COUNT
+     - R
+     - 0
+     - Bits 18 to 16 of the count, as held by the last read of
+       ``FMON_COUNT_LOW``.
+   * - 0x54 to 0x5C
      - reserved
      -
      -
      -
      - Kept for the frequency monitor.
-   * - 0x60 to 0x7C
+   * - 0x60
+     - PMON_CONTROL
+     - [0] START
+     - W
+     - 0
+     - Writing 1 starts a phase monitor window, restarting one that is
+       running. Reads 0.
+   * -
+     -
+     - [1] CONTINUOUS
+     - RW
+     - 0
+     - 1 starts the next window as each one ends.
+   * -
+     -
+     - [2] IRQ_OUTSIDE
+     - RW
+     - 0
+     - Interrupt on ``OUTSIDE``.
+   * - 0x64
+     - PMON_WINDOW
+     - [15:0] SAMPLES
+     - RW
+     - 1024
+     - Window length in clk samples, one reference cycle's flags a sample.
+       0 counts as 1.
+   * - 0x68
+     - PMON_STATUS
+     - [0] VALID
+     - R
+     - 0
+     - A window has ended since reset.
+   * -
+     -
+     - [1] UPDATED
+     - R/W1C
+     - 0
+     - Set at the end of every window.
+   * -
+     -
+     - [2] BUSY
+     - R
+     - 0
+     - A window is running.
+   * -
+     -
+     - [3] EARLY
+     - R
+     - 0
+     - The last window saw the width difference below the monitor window
+       (``PMON_EARLY`` is not zero).
+   * -
+     -
+     - [4] LATE
+     - R
+     - 0
+     - The last window saw it above the monitor window (``PMON_LATE`` is not
+       zero).
+   * -
+     -
+     - [5] OUTSIDE
+     - R/W1C
+     - 0
+     - Set at the end of any window that saw an early or late sample.
+   * - 0x6C
+     - PMON_EARLY
+     - [15:0] COUNT
+     - R
+     - 0
+     - Samples with ``mon_early`` in the last window.
+   * - 0x70
+     - PMON_LATE
+     - [15:0] COUNT
+     - R
+     - 0
+     - Samples with ``mon_late`` in the last window.
+   * - 0x74 to 0x7C
      - reserved
      -
      -
@@ -341,3 +476,46 @@ Fail codes
      - The trimmed code would be above 63, or DELTA is not positive.
    * - 5
      - Two relocks within 100 µs of each other ended on the same band.
+
+Frequency monitor
+-----------------
+
+The frequency monitor counts both edges of ``fb_cnt`` over 2^16 clk cycles
+(655.36 µs). On frequency the feedback runs at f_ref and clk at f_ref/2, so a
+window holds 2^18 edges, and each count is 10^6/2^18 = 3.81 ppm of the
+reference. The count runs in the feedback domain on the counter that lock
+detection also uses, 19 bits wide, and crosses to clk in Gray code through
+two flops. The monitor takes a snapshot of the total at the start and the end
+of the window, so continuous windows follow each other without losing an
+edge. The count fits 19 bits for any error above −100 %, and ``PPM`` clips at
+±32767 ppm (±8589 counts) with ``SATURATED`` set.
+
+For one reading, write ``FMON_CONTROL`` = 0x1, wait for ``UPDATED``, then read
+``FMON_PPM``. With ``CONTINUOUS`` set, clear ``UPDATED`` after each reading
+and wait for it again. For the raw count, read ``FMON_COUNT_LOW`` before
+``FMON_COUNT_HIGH``, so that both halves come from the same window.
+
+A window opened by a ``START`` written in the access phase at clk edge w
+holds the feedback edges from about two clk cycles before w to 2^16 cycles
+after that, because the Gray total is two flops old when it is sampled. The
+model measures the true count over exactly this window.
+
+Phase monitor
+-------------
+
+The phase monitor counts the ``mon_early`` and ``mon_late`` flags of
+``phmon``. The detector sets ``mon_early`` when the UP − DN width difference
+of a reference cycle lies below 2·t_inv − 20 ps and ``mon_late`` when it lies
+above 2·t_inv + 20 ps, and holds each decision until the next cycle decides.
+The monitor synchronises both flags through two flops and samples them at
+every clk edge, which sees one reference cycle in two. A window is
+``PMON_WINDOW`` samples long (1024, or 10.24 µs, after reset). At its end
+``PMON_EARLY`` and ``PMON_LATE`` take the two counts, ``EARLY`` and ``LATE``
+say whether either is not zero, and ``OUTSIDE`` is set until it is cleared,
+so software can leave the monitor running continuously and poll or take the
+interrupt on ``OUTSIDE``.
+
+In lock the width difference should sit at the pump's designed offset,
+2·t_inv, and both counts stay at zero. A count of a few samples points to
+jitter near a window edge, while counts near the window length mean that the
+loop locks off its designed offset.
