@@ -741,3 +741,33 @@ Settling run's step under 100 ps
   229.0 ps in the whole CI run at 3e3dd8c. The same run gave model_agreement 103.4 % against
   21.2 % on the schematic pump (``signoff sim signoff/hushspur.toml loop``,
   tt, ``/work/runs/s11/loop2_tt``).
+
+Monitors
+--------
+
+Phase sweep stopped on its first reading
+  The model's phase-monitor sweep stopped with "width difference step beyond
+  1 ns". With the pump off and the oscillator held, the first cycles after
+  reset sit wherever the divider's phase left the feedback edge, up to a
+  whole reference period from the reference. The sweep now sets the width
+  difference in up to four kicks of the reference, and a kick that moves it
+  earlier is limited to 2 ns, so that the next reference edge never falls
+  before the model's present time.
+
+Frequency monitor runs took 88 CPU s a corner
+  Twelve windows of 2^16 clk cycles on the typical set took 88 CPU s of the
+  model's run (``build/model/hushspur_model model/params/tt.txt``), because
+  every interval between events took a matrix exponential even with the
+  filter preset and the pump off. In that state the currents only decay, so
+  the state is now stepped in closed form. The whole run took 6.1 CPU s, and
+  the lock runs' waveforms came out identical.
+
+Phase-monitor edges on the wrong basis
+  Read against 2·t_inv ± 20 ps, the parameter file's ``phmon_mon`` at tt
+  (41.9 and 77.1 ps, with t_inv 39.1 ps) would put the monitor 16 and 21 ps
+  low. Those edges are input offsets, which the model needs for its own
+  flags, while the detector and the window are stated on the UP − DN width
+  difference at the PFD outputs, which the drawn PFD puts a skew away from
+  the offset. The model bench now maps the model's flag changes to width
+  differences through the gain deck's own cycles before it compares them
+  (Loop model, What the phase monitor measures).
