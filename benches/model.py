@@ -599,13 +599,14 @@ class Fitter:
                                      pumps, offsets, vectors, columns)
         t = wave["time"]
         rows = self.cycles(wave, count)[PULSE_WARMUP:]
-        offsets, charges, differences = [], [], []
+        offsets, charges, differences, rises = [], [], [], []
         flags = {name: [] for name in ("mon_early", "mon_late", "lock_early", "lock_late")}
         for row in rows:
             window = (t >= row["begin"]) & (t <= row["end"])
             offsets.append(row["fb"] - row["ref"])
             charges.append(np.trapezoid(wave["iout"][window], t[window]))
             differences.append((row["up_fall"] - row["up_rise"]) - (row["dn_fall"] - row["dn_rise"]))
+            rises.append(row["dn_rise"] - row["up_rise"])
             # each flag holds the decision of this cycle from DN's rise until the next reference edge
             for name in flags:
                 flags[name].append(np.interp(row["end"] + 0.5e-9, t, wave[name]) > self.vdd / 2)
@@ -614,7 +615,9 @@ class Fitter:
         # The model's PFD gives a width difference equal to the input offset, so the model takes
         # the offsets at which the flags change; the transistor widths are kept as figures.
         edges = {}
-        for basis, values in (("offset", offsets), ("width", differences)):
+        # phmon times the rising edges of UP and DN, so the rise basis is what it sees; the two
+        # differ by the skew between UP's and DN's falls at the reset
+        for basis, values in (("offset", offsets), ("width", differences), ("rise", rises)):
             for name, rising in (("lock_early", False), ("lock_late", True), ("mon_early", False), ("mon_late", True)):
                 try:
                     edges[basis, name] = fits.flag_edge(values, flags[name], rising)
@@ -627,6 +630,8 @@ class Fitter:
             "phmon_mon": (edges["offset", "mon_early"], edges["offset", "mon_late"]),
             "phmon_lock_width": (edges["width", "lock_early"], edges["width", "lock_late"]),
             "phmon_mon_width": (edges["width", "mon_early"], edges["width", "mon_late"]),
+            "phmon_mon_rise": (edges["rise", "mon_early"], edges["rise", "mon_late"]),
+            "lock_fall_skew": differences[lock] - rises[lock],
         }
 
     # divider: latency, and the highest frequency of a ladder that it still counts
@@ -863,6 +868,8 @@ def fit_figures(parts):
             edge * 1e12 for edge in gain[f"phmon_{window}"])
         figures[f"phmon_{window}_lo_width_ps"], figures[f"phmon_{window}_hi_width_ps"] = (
             edge * 1e12 for edge in gain[f"phmon_{window}_width"])
+    figures["phmon_mon_lo_rise_ps"], figures["phmon_mon_hi_rise_ps"] = (edge * 1e12 for edge in gain["phmon_mon_rise"])
+    figures["pfd_fall_skew_at_balance_ps"] = gain["lock_fall_skew"] * 1e12
     figures["fcount_expected"] = count["fcount_short_expected"]
     figures["fcount_read"] = count["fcount_short_read"]
     figures["fcount_error"] = count["fcount_short_error"]

@@ -113,8 +113,10 @@ First round
        clk100 cycles of both fb edges are 2^18 counts, 3.81 ppm a count.
      - medium
      - 2^18 expected, ppm = (count − 2^18)·10^6/2^18, a 19-bit counter.
-     - ``freq_monitor`` row and the logic case: pending (the monitors are
-       not built).
+     - ``freq_monitor`` row (model bench, ±20, ±100 and ±1,000 ppm on both
+       channels) and the logic bench's ``freqmon_*`` cases, which read the
+       count of each window equal to the model's true count. The planted
+       fault that scales by 2^17 misses three of them.
    * - DR8
      - Redoing every block fit inside the loop bench put one corner at 19 to
        37 CPU minutes.
