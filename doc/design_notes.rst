@@ -771,3 +771,24 @@ Phase-monitor edges on the wrong basis
   the offset. The model bench now maps the model's flag changes to width
   differences through the gain deck's own cycles before it compares them
   (Loop model, What the phase monitor measures).
+
+Phase monitor off its window in width difference
+  The model bench gives ``phasemon_edge_error_ps`` 10.25, 20.83 and
+  12.58 ps at tt, ss_hot and ff_cold against 10 ps (``signoff sim
+  signoff/hushspur.toml model`` at each corner, commits f16b6cb at tt and
+  ed9a2e7 at the other two, pfd and cp extracted). The flags change at width
+  differences of 72.2 and 109.9 ps against 62.0 and 102.0 ps designed at tt,
+  111.6 and 156.8 against 96.0 and 136.0 ps at ss_hot, and 51.4 and 82.2
+  against 38.8 and 78.8 ps at ff_cold, so the window sits high at every
+  corner. phmon times the rising edges of UP and DN, and its branches were
+  trimmed in the phmon bench, which runs the schematic PFD. On the drawn PFD,
+  UP falls 27.3 and 14.9 ps after DN at the charge balance at ss_hot and
+  ff_cold (``pfd_fall_skew_at_balance_ps``), and about 21 ps at tt and 26 to
+  30 ps around the monitor window there (the tt run's gain deck, read by a
+  hand script before the bench printed the figure). The skew adds to every
+  width difference but not to the rise difference that phmon sees. The rise-basis edges are 71.1 and 112.2 ps at
+  ss_hot and 33.2 and 61.3 ps at ff_cold. Not repaired here: either the PFD's
+  outputs fall together again, or phmon's monitor branches are trimmed on the
+  extracted PFD, where the skew's spread over the corners (about 12 ps at the
+  balance) takes most of the ±10 ps.
+

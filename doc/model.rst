@@ -73,21 +73,24 @@ Each of phmon's arbiters races UP, delayed by the centre stages and its
 window branch, against DN, delayed by the reference branch. The branches'
 resistors slow only the falling RC node after a rising input, and a falling
 input resets the node at once, so the detector times the rising edges of UP
-and DN at the PFD outputs. Both outputs fall together at the PFD's reset, so
-the time between the two rises is the UP − DN width difference, which is the
-quantity that the specification's window and the ratioed pump's designed
-offset (2·t_inv) are stated in.
+and DN at the PFD outputs. The specification's window and the ratioed pump's
+designed offset (2·t_inv) are stated on the UP − DN width difference, which
+is that rise difference plus the skew between the two falls at the PFD's
+reset. On the drawn PFD the falls do not coincide. In the gain deck at tt
+(``signoff sim signoff/hushspur.toml model --corner tt`` at commit f16b6cb,
+pfd and cp extracted) UP falls 26 to 30 ps after DN around the monitor
+window, and the width difference sits 12 to 16 ps above the input offset
+while the rise difference sits about 15 ps below it.
 
 In the model the PFD's outputs rise at its input edges and fall together, so
-its width difference equals the input offset, feedback minus reference. On
-transistors the two halves of the PFD take different times from input to
-output, so the width difference at the outputs sits a few tens of picoseconds
-away from the input offset. The model bench's gain deck sweeps the offset and
-records for every cycle both the input offset and the width difference at the
-outputs, with the four flags. It fits every flag edge on both bases:
-``phmon_mon`` and ``phmon_lock`` as the input offsets at which the flags
-change, which the parameter file carries, and the width differences there,
-which it prints as ``phmon_*_width_ps``.
+its width difference equals the input offset, feedback minus reference. The
+model bench's gain deck sweeps the offset and records for every cycle the
+input offset, the width difference and the rise difference at the outputs,
+with the four flags. It fits every flag edge on each basis: ``phmon_mon`` and
+``phmon_lock`` as the input offsets at which the flags change, which the
+parameter file carries, and the width and rise differences there, which it
+prints as ``phmon_*_width_ps`` and ``phmon_mon_*_rise_ps``, with the fall
+skew at the charge balance as ``pfd_fall_skew_at_balance_ps``.
 
 The model carries the offsets. Its loop locks at an input offset (the pump's
 charge table is indexed by it), and its flags must change at the same input
