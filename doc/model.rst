@@ -125,6 +125,17 @@ the registers. The sweep runs from 30 ps below the lower edge of
 then clear, then late, each once, and each change is then bisected to
 0.05 ps.
 
+In the model bench at tt, ss_hot and ff_cold (``signoff sim
+signoff/hushspur.toml model --corner CORNER`` at commit f16b6cb for tt and
+ed9a2e7 for the other two, pfd and cp extracted) the count register held
+exactly the true count at every offset, and ``FMON_PPM`` came within
+0.45 ppm of the true count's ppm, which is its rounding. The flag changes
+read through the registers fell within 0.02 ps of the fitted ``phmon_mon``
+at every corner. In lock the phase monitor read 1024 early samples of 1024
+on both channels at every corner, because the model locks at offsets of 42
+to 45, 55 to 59 and 35 to 37 ps (width differences of 51 to 55, 65 to 70
+and 42 to 44 ps), below the monitor window, as the pump does on transistors.
+
 Linear loop and trim constant
 -----------------------------
 
