@@ -786,7 +786,12 @@ Phase monitor off its window in width difference
   ff_cold (``pfd_fall_skew_at_balance_ps``), and about 21 ps at tt and 26 to
   30 ps around the monitor window there (the tt run's gain deck, read by a
   hand script before the bench printed the figure). The skew adds to every
-  width difference but not to the rise difference that phmon sees. The rise-basis edges are 71.1 and 112.2 ps at
+  width difference but not to the rise difference that phmon sees. The phmon
+  bench at tt (``benches/phmon.spice`` run by hand, 449 and 486 CPU s) puts
+  the monitor edges at 51.45 and 90.05 ps with the schematic pfd and cp
+  (t_inv 38.75 ps, centre 6.75 ps below 2·t_inv) and at 73.65 and 113.0 ps
+  with their extraction included instead (t_inv 41.65 ps, centre 10.0 ps
+  above), so the drawn pair moved the window up by about 21 ps. The rise-basis edges are 71.1 and 112.2 ps at
   ss_hot and 33.2 and 61.3 ps at ff_cold. Not repaired here: either the PFD's
   outputs fall together again, or phmon's monitor branches are trimmed on the
   extracted PFD, where the skew's spread over the corners (about 12 ps at the
