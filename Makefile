@@ -9,7 +9,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean \
-	model model-test logic params noise-plot lock-from-reset cport layout layout-plot extract
+	model model-test logic params noise-plot lock-from-reset cport layout layout-plot extract power
 
 BLOCK_DECKS := bias divider fcount phmon refbuf
 
@@ -109,6 +109,11 @@ lock: model
 		echo "error: the loop bench wrote no $(LOCK_OFFSETS), so no plot"; status=1; \
 	fi; \
 	exit $$status
+
+# power of each block on transistors, locked at 5.8 GHz, through signoff's header at the corner
+# (about 20 CPU minutes a corner; CORNER=tt,ss_hot,ff_cold runs two at a time)
+power: extract
+	signoff sim benches/power.toml power --corner $(CORNER) -j 2 --out build/power
 
 loop-behavioural: tools
 	mkdir -p $(RUN)/behavioural
