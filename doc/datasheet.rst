@@ -1,0 +1,837 @@
+hushspur datasheet
+==================
+
+hushspur is an integer-N charge-pump PLL that makes the 5.6 GHz and 5.8 GHz
+LO of an RF transceiver from a 200 MHz reference, in IHP SG13G2 1.2 V CMOS.
+The divider is a CML ÷4/5 prescaler and TSPC pulse-swallow counters, so
+N = 4·7 + S is 28 or 29. Its charge pump is ratioed: the DN current is
+(2·t_inv/t_PFD) + 1 times the UP current, which cancels the tuning-line ripple
+that the UP switch's extra inverter delay and the PFD's reset would otherwise
+leave, and so lowers the reference spur. A small controller in SystemVerilog
+brings the loop up by itself after reset. It searches the oscillator's band,
+trims the pump current against the measured loop gain so that the bandwidth
+holds at 3 to 5 MHz, declares lock and watches for its loss. Software reaches
+it through an APB3 slave.
+
+The IP is delivered as the analog core ``pll_core`` (SPICE, one leaf block a
+file in ``analog/``) and the controller ``hushspur_ctrl`` (``rtl/``). The PFD
+and the pump are drawn (``layout/``) and every other analog block is a
+schematic with junction areas and estimated wire loads. "Extracted" below
+means a simulation with pfd and cp from Magic's capacitance-only extraction
+of their layout and every other block a schematic.
+
+Block diagram
+-------------
+
+::
+
+   ref_in 200 MHz ─► refbuf ─┬─► pfd ─UP/DN─► cp (ratioed) ─► lf (3rd order) ─vtune─► vco ─┬─► lobuf ─► lo_p, lo_n
+                             │    ▲                ▲ icp_code       ▲ preset     band[2:0] │
+                             │    └─ fb ◄─ counters (TSPC) ◄─ presc (CML ÷4/5) ◄───────────┘
+                             │         │ fb_cnt     fcount ◄──────┤ (prescaler output, gated count)
+                             │    phmon ◄─ UP/DN                  ▲ mc
+                             └─► refdiv2 ─ clk100 ─► hushspur_ctrl (sequencer, band search, trim,
+                                                     lock detect, registers) ◄─► APB3
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Function
+   * - refbuf
+     - Reference input buffer, restores the edges of ``ref_in``
+   * - refdiv2
+     - TSPC divide-by-2 of the reference, the controller's 100 MHz clock
+   * - pfd
+     - Tristate PFD of NAND flip-flops with NAND reset (drawn)
+   * - cp
+     - Source-switched ratioed charge pump with tristate and UP-only test
+       inputs (drawn)
+   * - lf
+     - Third-order passive filter in rppd and cap_cmim (C1 0.5 pF, R2 7 kΩ,
+       C2 26.4 pF, R3 2 kΩ), with preset switches on every node
+   * - vco
+     - Complementary cross-coupled LC oscillator, pi-model coil, 3-bit
+       cap_cmim bank and MOS varactors
+   * - presc, counters
+     - CML ÷4/5 prescaler and TSPC program (÷7) and swallow counters
+   * - fcount
+     - 14-bit counter of the prescaler output, gated from clk100, for
+       calibration
+   * - bias
+     - Beta multiplier in weak inversion, 6-bit pump-current DAC, and the
+       tail currents of vco, presc and lobuf
+   * - lobuf
+     - CML stage and CMOS inverters driving the mixer's LO port
+   * - phmon
+     - Phase-error window detector, which flags an UP/DN width difference
+       outside a window centred on 2·t_inv (monitor and lock windows)
+
+Pins
+----
+
+Analog core
+~~~~~~~~~~~
+
+The ports of ``pll_core`` (``analog/pll_core.spice``). Every logic input
+swings from vss to vdd and is driven straight from a controller flop. "clk100"
+means that the controller changes the pin on its clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 16 54
+
+   * - Pin
+     - Dir
+     - Domain
+     - Meaning
+   * - ``ref_in``
+     - in
+     - reference
+     - 200 MHz reference, CMOS levels (see Reference)
+   * - ``rst_n``
+     - in
+     - asynchronous
+     - Low holds refdiv2 in reset with ``clk100`` low. ``clk100`` starts a
+       whole reference cycle after release.
+   * - ``cp_en``
+     - in
+     - clk100
+     - High enables the pump. Low turns both sources off (tristate).
+   * - ``up_test``
+     - in
+     - clk100
+     - High turns the UP source on alone, for the loop-gain trim.
+   * - ``lf_preset``
+     - in
+     - clk100
+     - High connects the filter nodes to the preset divider, which draws
+       about 5.7 mA while it is on.
+   * - ``vpreset_sel1``, ``vpreset_sel0``
+     - in
+     - clk100
+     - Preset level: 00 every node to vdd/2, 01 every node to vdd/3, 10
+       every node to 2·vdd/3, 11 the C2 node alone to vdd/3 with the tuning
+       line released.
+   * - ``band2`` … ``band0``
+     - in
+     - clk100
+     - Capacitor bank code. A higher code is a lower frequency.
+   * - ``icp_code5`` … ``icp_code0``
+     - in
+     - clk100
+     - Pump DAC code, 12.5 µA of Iup a step, Idn/Iup held at every code.
+   * - ``s``
+     - in
+     - clk100
+     - Swallow count. High gives N = 29 (5.8 GHz), low N = 28 (5.6 GHz).
+   * - ``fc_gate``
+     - in
+     - clk100
+     - fcount counts prescaler cycles while high.
+   * - ``fc_clear``
+     - in
+     - clk100
+     - High clears fcount and holds it at zero.
+   * - ``q13`` … ``q0``
+     - out
+     - static
+     - fcount result. It is read once the gate has closed and the ripple
+       has settled.
+   * - ``clk100``
+     - out
+     - clock
+     - 100 MHz clock of the controller, the reference divided by 2.
+   * - ``fb_cnt``
+     - out
+     - feedback
+     - Copy of the 200 MHz feedback clock, whose edges the controller counts
+       in a domain of its own.
+   * - ``lo_p``, ``lo_n``
+     - out
+     - LO
+     - Differential CMOS LO at 5.6 or 5.8 GHz, for a mixer load of two
+       10/0.13 µm switch gates and 20 fF a side on each output
+   * - ``lock_early``, ``lock_late``
+     - out
+     - reference
+     - Lock window flags, one decision a reference cycle, held until the
+       next. One of them high means that the UP/DN width difference fell
+       outside the lock window on that side.
+   * - ``mon_early``, ``mon_late``
+     - out
+     - reference
+     - The same for the narrower monitor window, centred on 2·t_inv
+   * - ``vdd``
+     - supply
+     -
+     - 1.2 V supply of every analog block
+   * - ``vss``
+     - supply
+     -
+     - Ground
+
+Controller
+~~~~~~~~~~
+
+The ports of ``hushspur_ctrl`` (``rtl/hushspur_ctrl.sv``). Its analog
+controls connect to the core's pins of the same name, ``fc_q[13:0]`` to
+``q13`` … ``q0`` and ``clk`` to ``clk100``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 16 54
+
+   * - Pin
+     - Dir
+     - Domain
+     - Meaning
+   * - ``clk``
+     - in
+     - clock
+     - ``clk100`` from the core
+   * - ``rst_n``
+     - in
+     - asynchronous
+     - Active-low reset, asserted asynchronously and released on ``clk``
+       through two flops
+   * - ``psel``, ``penable``, ``pwrite``
+     - in
+     - clk
+     - APB3 control
+   * - ``paddr[7:0]``
+     - in
+     - clk
+     - Byte address, registers on multiples of 4
+   * - ``pwdata[15:0]``
+     - in
+     - clk
+     - Write data
+   * - ``prdata[15:0]``
+     - out
+     - clk
+     - Read data
+   * - ``pready``
+     - out
+     - clk
+     - Always high, no wait states
+   * - ``pslverr``
+     - out
+     - clk
+     - High for an address outside the map
+   * - ``band[2:0]``, ``icp_code[5:0]``, ``cp_en``, ``up_test``,
+       ``lf_preset``, ``vpreset_sel[1:0]``, ``s``, ``fc_gate``, ``fc_clear``
+     - out
+     - clk
+     - Analog controls, each from a flop
+   * - ``fc_q[13:0]``
+     - in
+     - static
+     - fcount result
+   * - ``fb_cnt``
+     - in
+     - clock
+     - Feedback clock, both edges counted for lock detection
+   * - ``lock_early``, ``lock_late``
+     - in
+     - reference
+     - Lock window flags, sampled on ``clk``
+   * - ``mon_early``, ``mon_late``
+     - in
+     - reference
+     - Monitor window flags
+   * - ``locked``
+     - out
+     - clk
+     - Lock is declared now (``STATUS.LOCKED``)
+   * - ``irq``
+     - out
+     - clk
+     - Level interrupt, from the flags that ``CONTROL`` enables
+
+Supplies and reference
+----------------------
+
+The core has one supply, ``vdd``, for every analog block. The controller's
+outputs drive the core's logic inputs directly, so both must sit on supplies
+of the same voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply ``vdd``
+     - 1.2 V ± 5 %
+   * - Temperature
+     - −40 to 125 °C
+   * - Corners simulated
+     - tt (1.2 V, 27 °C, typical passives), ss_hot (ss, 1.14 V, 125 °C,
+       high rppd and MIM), ff_cold (ff, 1.26 V, −40 °C, low rppd and MIM)
+
+Reference
+~~~~~~~~~
+
+``ref_in`` drives a CMOS inverter whose threshold sits near vdd/2, and whose
+own gate is about 5 fF, so the reference must swing from vss to vdd. The PFD
+and the pump's ratio act on rising edges alone, and refdiv2 divides by two, so
+the reference's duty cycle sets neither the loop nor the controller's clock.
+refdiv2 is dynamic TSPC logic, which needs the reference to run while
+``rst_n`` is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - As simulated
+   * - Frequency
+     - 200 MHz
+   * - Levels
+     - vss to vdd
+   * - Edges
+     - 50 ps, from two kit inverters through 50 Ω of pad and 100 fF of route
+   * - Duty cycle
+     - 50 %
+
+Every bench drives ``ref_in`` as in this table. Other edge rates and duty
+cycles have not been simulated. At tt the refbuf bench
+(``benches/refbuf.spice`` as ``make blocks`` runs it, schematic, run at commit
+993ddd1) gives the PFD's reference edges of 47.7 ps rising and 42.8 ps
+falling (20 to 80 %) after a buffer delay of 150.1 ps, and ``clk100`` at
+100 MHz with a duty cycle of 49.6 %.
+
+Registers
+---------
+
+The controller's registers sit on an APB3 slave with an 8-bit byte address
+and 16-bit data. Every transfer completes without wait states, an address
+outside the map returns ``pslverr`` and reads zero, and bits not listed read
+zero. The fields, their reset values and the sequencer states and fail codes
+are in ``doc/registers.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Address
+     - Register
+     - Contents
+   * - 0x00
+     - CONTROL
+     - START, NO_RESTART, MANUAL, COUNT, and the three interrupt enables
+   * - 0x04
+     - CHANNEL
+     - CH_5G8 (reset 1). A write restarts calibration.
+   * - 0x08
+     - STATUS
+     - LOCKED, LOCK_FLAG, LOSS_FLAG, FAIL, BUSY, FAIL_CODE, STATE
+   * - 0x0C
+     - BAND
+     - Capacitor bank code in use
+   * - 0x10
+     - CODE
+     - Pump DAC code in use
+   * - 0x14
+     - BAND_OVERRIDE
+     - Band for the override and manual mode, and its enable
+   * - 0x18
+     - CODE_OVERRIDE
+     - Pump code for the override and manual mode, and its enable
+   * - 0x1C
+     - MANUAL
+     - The analog controls in manual mode
+   * - 0x20
+     - G0
+     - Trim constant (reset 1847)
+   * - 0x24
+     - TIMING
+     - LOCK_CYCLES (reset 64) and LOSS_CYCLES (reset 16)
+   * - 0x28
+     - COUNT
+     - Last fcount result
+   * - 0x2C
+     - BAND_ERROR
+     - Count of the chosen band at vdd/2 less 1792
+   * - 0x30
+     - DELTA
+     - Trim count difference
+   * - 0x34
+     - FB_COUNT
+     - Feedback edges in the last 1.28 µs lock-detection window
+   * - 0x38
+     - RELOCKS
+     - Relocks since the last start or channel write
+   * - 0x40 to 0x5C
+     - reserved
+     - Kept for the frequency monitor
+   * - 0x60 to 0x7C
+     - reserved
+     - Kept for the phase monitor
+
+Start-up
+--------
+
+After reset the controller calibrates on the reset channel (5.8 GHz) with no
+software action. Software normally writes ``CHANNEL`` and waits for
+``STATUS.LOCKED``, or enables the lock interrupt. A write to ``CHANNEL`` or
+``CONTROL.START`` runs the sequence again from the band search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 62 18
+
+   * - Step
+     - What happens
+     - Budget
+   * - reset release
+     - Bias and oscillator start, pump tristated, filter preset to vdd/2,
+       band 4, code 24
+     - 1.0 µs
+   * - band search
+     - Binary search at the vdd/2 preset, each step a 0.3 µs settle and a
+       1.28 µs count, then the nearer band of the final bracket
+     - 6.3 µs
+   * - loop-gain trim
+     - Two 3.84 µs counts on the chosen band at code 3, the C2 node preset
+       alone and then with ``up_test`` high
+     - 8.3 µs
+   * - code
+     - icp_code = round(G0/DELTA) from a small divider
+     - 0.1 µs
+   * - settle and detect
+     - 0.3 µs at the vdd/2 preset with the new code, then the loop closes.
+       Lock is declared after 64 clk samples inside the lock window and a
+       1.28 µs count of both feedback edges within 2 of 512.
+     - 3.5 µs
+   * - total
+     - Reset release to ``STATUS.LOCKED``
+     - 19.2 µs
+
+The model runs the same sequence in the same time at every corner, since
+each step's length is set by the controller's counts and only the band and
+code differ. On the committed parameter sets (``build/model/hushspur_model
+model/params/CORNER.txt --out DIR``, the program that ``make
+lock-from-reset`` runs, at commit 993ddd1), the band search hands over to the
+trim 5.97 µs after reset release, the trimmed code is set at 14.46 µs, and
+lock is declared at 16.05 µs, on both channels at tt, ss_hot and ff_cold
+(read from its ``lock_5g8.csv`` and ``lock_5g6.csv``, sampled every 10 ns).
+So settling and detection take 1.59 µs against a budget of 3.5 µs, and the
+whole sequence 16.05 µs against 19.2 µs.
+
+A loss of lock (16 clk samples in a row outside the lock window, or a 5.12 µs
+count more than 4 edges from 2048) sets ``LOSS_FLAG`` and starts a whole
+calibration again, unless ``NO_RESTART`` is set. Calibration that cannot
+succeed ends in the fail state with the pump tristated and the filter preset
+to vdd/2, and ``FAIL_CODE`` gives the cause: the target above or below every
+band, a trimmed code outside 8 to 63, or two relocks within 100 µs that end on
+one band.
+
+Results
+-------
+
+Unless a row names another run, each figure comes from CI's whole
+``signoff run`` on a clean clone at commit 3e3dd8c, on
+``signoff/hushspur.toml`` and ``signoff/pfd_cp.toml``, at the corner of its
+column. The analog netlists, the layout and the benches have not changed since
+that commit. The Run column names the bench and what it simulates: model
+(the C++ loop model, fitted to the netlists at the same corner), schematic, or
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 13 10 10 10 31
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Run
+   * - Lowest band at 0.3 V
+     - ≤ 5.6 GHz
+     - 5.343
+     - 5.208
+     - 5.451
+     - VCO bench, schematic
+   * - Highest band at vdd − 0.3 V
+     - ≥ 5.8 GHz
+     - 6.607
+     - 6.562
+     - 6.631
+     - VCO bench, schematic
+   * - Band overlap, share of spacing
+     - ≥ 0.25
+     - 0.605
+     - 0.494
+     - 0.734
+     - VCO bench, schematic
+   * - Lock wander at 5.8 GHz, last 10 cycles
+     - ≤ 2 ps
+     - 0.333
+     - 0.334
+     - 0.028
+     - Loop bench settling run, extracted, oscillator and divider
+       behavioural
+   * - Frequency error, last 10 cycles
+     - ≤ 100 ppm
+     - 3.59
+     - 2.07
+     - 0.44
+     - Loop bench settling run, as above
+   * - Step from first to locked offset
+     - ≥ 100 ps
+     - 193.8
+     - 129.6
+     - 229.0
+     - Loop bench settling run, reference 200 ps late
+   * - Transistor run: count and correction
+     - 29, right sign
+     - 29, right
+     - 29, right
+     - 29, right
+     - Loop bench, ten cycles with every block on transistors, extracted
+   * - Model against transistors, phase step
+     - ≤ 20 % of step
+     - 51.44
+     - 21.60
+     - 37.88
+     - Loop bench, model against the settling run (not met)
+   * - Power, locked at 5.8 GHz
+     - ≤ 35 mW at tt
+     - 17.5
+     - 12.2
+     - 21.7
+     - Loop bench transistor run, extracted
+   * - Reference spur
+     - ≤ −45 dBc
+     - −69.4
+     - −63.0
+     - −73.7
+     - Pump bench with K_VCO at the lock point, extracted
+   * - Spur over 8 mismatch samples
+     - ≤ −45 dBc
+     - −78.0 to −64.7
+     -
+     -
+     - Pump bench, extracted
+   * - Idn/Iup against 2·t_inv/t_PFD + 1
+     - ≤ 5 %
+     - 4.45
+     - 4.83
+     - 4.89
+     - Pump bench, extracted
+   * - The same on the drawn pair alone
+     - ≤ 5 %
+     - 4.45
+     - 4.85
+     - 4.86
+     - Pump bench of ``signoff/pfd_cp.toml``, extracted
+   * - Hold at 5.6 GHz, last 100 cycles
+     - ≤ 2 ps
+     - 0
+     - 0
+     - 0
+     - Model bench, model (noiseless, so every locked cycle repeats)
+   * - Lock from reset, slower channel
+     - ≤ 25 µs
+     - 16.05
+     - 16.09
+     - 16.10
+     - Model bench, model
+   * - Bandwidth after trim, both channels
+     - 3 to 5 MHz
+     - 4.58 to 4.66
+     - 4.10 to 4.79
+     - 4.47 to 4.58
+     - Model bench, model
+   * - Phase margin after trim
+     - ≥ 55°
+     - 59.0
+     - 59.4
+     - 59.8
+     - Model bench, model
+   * - Divider headroom
+     - ≥ 5 %
+     - 35.0
+     - 13.0
+     - 35.0
+     - Model bench, divider on transistors (35 % is the top of its search)
+   * - Integrated jitter, 10 kHz to 100 MHz
+     - ≤ 1.5 ps
+     - 0.216
+     -
+     -
+     - Model bench, model (an estimate from ``.noise`` and the ISF)
+   * - Logic bench
+     - 0 failures
+     - 2 listed misses of 52 cases
+     -
+     -
+     - Logic bench, Verilated controller around the model
+   * - Reset test
+     - 0 unknown outputs
+     - 0
+     -
+     -
+     - Logic bench, Icarus
+
+Figures are in GHz, ps, ppm, %, mW, dBc, µs, MHz and degrees as the limit
+gives them. The power row is a limit at tt alone, and ss_hot and ff_cold are
+printed beside it. The pump bench gives t_inv 40.2, 57.3 and 28.7 ps and
+t_PFD 198.4, 272.3 and 147.4 ps at tt, ss_hot and ff_cold (extracted), and
+the model's Fourier-series spur is −67.1, −65.8 and −69.9 dBc (model bench).
+Every phase-noise and jitter figure is an estimate, because ngspice has no
+periodic noise analysis and its devices are silent in a transient.
+
+The VCO bench at tt (schematic, ``make plots`` at commit 993ddd1) puts
+5.8 GHz on band 4 at 0.575 V with K_VCO 435.7 MHz/V, and 5.6 GHz on band 6 at
+0.706 V with 389.5 MHz/V. The tuning port loads the filter with 0.665, 0.507
+and 0.364 pF at 0.3 V, vdd/2 and vdd − 0.3 V, and the duty cycle of the LO
+outputs is 51.1 % at worst, inside its budget of 50 ± 5 %.
+
+Power and area
+--------------
+
+Power by block
+~~~~~~~~~~~~~~
+
+The power bench (``benches/power.py``, ``make power``) runs the loop bench's
+ten-cycle transistor run with the ``vdd`` pin of every block fed through a
+0 V source of its own from the one supply. Every block is on transistors with
+pfd and cp extracted, the oscillator runs on the band and at the pump code
+that the loop bench picks for 5.8 GHz, the tuning line starts at its lock
+value, and the LO buffer drives its mixer load. A block's power is vdd times
+its mean supply current over the last five reference cycles. As in the loop
+bench, the reference starts 200 ps late, so the loop is still correcting
+that step in those cycles. At its UP current of about 0.2 mA the pump's
+pulses change by at most 200 ps a cycle, which is under 0.01 mW on average.
+
+The figures below come from ``make power CORNER=tt,ss_hot,ff_cold``
+(``signoff sim benches/power.toml power``, which runs the bench through
+signoff's header and netlist at each corner) at commit 027b8b0, in mW.
+Budgets are from the hushspur architecture, section Blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Block
+     - tt
+     - ss_hot
+     - ff_cold
+     - Budget
+   * - refbuf
+     - 0.039
+     - 0.035
+     - 0.044
+     - 0.3
+   * - refdiv2
+     - 0.013
+     - 0.011
+     - 0.014
+     - 0.2
+   * - pfd
+     - 0.186
+     - 0.166
+     - 0.208
+     - 0.8 with cp
+   * - cp
+     - 0.571
+     - 0.465
+     - 0.638
+     - 0.6 at code 24
+   * - lf
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     -
+   * - vco
+     - 3.038
+     - 1.920
+     - 3.673
+     - 5
+   * - lobuf
+     - 5.973
+     - 4.119
+     - 7.290
+     - 9
+   * - presc
+     - 7.197
+     - 4.977
+     - 9.287
+     - 7
+   * - counters
+     - 0.124
+     - 0.115
+     - 0.147
+     - 2
+   * - fcount
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - 0 in lock
+   * - bias
+     - 0.311
+     - 0.276
+     - 0.340
+     - 0.8
+   * - phmon
+     - 0.091
+     - 0.081
+     - 0.100
+     - 0.4
+   * - Sum of the blocks
+     - 17.544
+     - 12.167
+     - 21.741
+     - 35 at tt (limit)
+   * - Supply, as the loop bench measures it
+     - 17.544
+     - 12.167
+     - 21.741
+     -
+   * - Loop bench in the CI run
+     - 17.5
+     - 12.2
+     - 21.7
+     -
+
+The sum of the blocks equals the supply's own figure in the same run to
+better than 0.0001 %, so no current reaches the core except through a block's
+pin, and both agree with the loop bench's power in the CI run to its last
+digit. The LO buffer, the prescaler and the oscillator draw 92 % of the total
+at tt, and the prescaler is over its budget at tt and ff_cold. fcount draws
+nothing while its gate is closed, as in lock. The filter's preset divider is
+off in lock, but it draws about 5.7 mA while ``lf_preset`` is high during
+calibration. The core's logic inputs come from bench drivers on a supply of
+their own, so the controller's power is not in these figures. The VCO bench,
+which feeds vco and lobuf from supplies of their own, gives 3.039 and
+5.997 mW at tt (``make plots`` at commit 993ddd1). The power bench took
+1,215, 1,116 and 1,413 CPU s at tt, ss_hot and ff_cold.
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - Block
+     - Size
+     - Area
+     - Source
+   * - pfd
+     - 23.1 × 57.0 µm
+     - 1,315 µm²
+     - Layout, ``signoff/pfd_cp.toml`` in the CI run
+   * - cp
+     - 75.7 × 159.4 µm
+     - 12,072 µm²
+     - as above
+
+The sizes come from ``make layout`` (``layout/pfd_cp.py``) and the areas from
+signoff's figures for the two cells. The other analog blocks are not drawn
+yet, so the area of the whole IP is not known.
+
+Plots
+-----
+
+.. figure:: tuning_curves.png
+
+   Tuning curves of the eight bands at tt (VCO bench, schematic, ``make
+   plots`` at commit 993ddd1). The dashed lines are the two channels.
+
+.. figure:: lock_transient.png
+
+   Reference-to-feedback edge offset in the loop bench's settling run at tt
+   (``make lock`` at commit 78102b8, before pfd and cp were drawn, with the
+   schematic pump and the reference 100 ps late). The oscillator and divider
+   are behavioural, and pfd, cp, lf, bias and the reference path are on
+   transistors.
+
+.. figure:: lock_from_reset.png
+
+   Lock from reset on both channels (model on ``model/params/tt.txt``, the
+   typical fits with pfd and cp extracted, ``make lock-from-reset`` at commit
+   f74bc6c). The band search, the trim at code 3 and lock at about 16 µs can
+   be seen.
+
+.. figure:: phase_noise.png
+
+   Closed-loop phase noise at 5.8 GHz by source (model on the same
+   typical fits, ``make noise-plot`` at commit f74bc6c). It is an estimate from
+   ``.noise`` and the oscillator's impulse sensitivity, as ``doc/noise.rst``
+   explains.
+
+.. figure:: layout_pfd_cp.png
+
+   The drawn pfd and cp (``make layout-plot`` at commit 48651a9, from the GDS
+   of ``make layout``).
+
+Not yet met
+-----------
+
+These items stand in ``signoff/pending`` at commit f88aba1, besides this
+datasheet itself. Each is printed by CI as open until it is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Item
+     - Best figure
+     - Target
+   * - Model against transistors (``model_agreement``)
+     - 51.44 %, 21.60 % and 37.88 % at tt, ss_hot and ff_cold (loop bench,
+       CI run). The model takes its pump charge from a held deck that
+       balances at another offset than the settling run.
+     - ≤ 20 % of the step
+   * - Pump's incremental gain near lock (``pump_gain``)
+     - 0.80, 0.67 and 1.06 of Iup at tt, ss_hot and ff_cold (pump bench,
+       extracted). The drawn p1d's wiring moved the pump's charge in lock.
+     - within 10 % of Iup
+   * - Logic bench (``logic_bench``)
+     - 2 listed misses of 52 cases. Trimmed on the ss_hot set and run on the
+       ff_cold set at 5.8 GHz the bandwidth is 1.72 MHz, and the other way
+       round 2.98 MHz.
+     - 0 failures
+   * - Frequency monitor (``freq_monitor``, ``monitors``)
+     - Not built
+     - within ±50 ppm of the true count (model)
+   * - Phase monitor (``phase_monitor``, ``monitors``)
+     - Registers not built. The phmon monitor window (60 to 95, 94 to 136
+       and 43 to 71 ps at tt, ss_hot and ff_cold, model bench) lies 16 to
+       55 ps above the pump's charge balance (32, 40 and 27 ps).
+     - window edges within 10 ps (model)
+   * - Controller through the OpenROAD flow (``flow``, ``flow_setup``,
+       ``flow_hold``, ``flow_route``, ``flow_drc``)
+     - Not run
+     - routed with no violation, no negative slack at slow and fast with a
+       5 % derate
+   * - Crossings (``crossings``)
+     - Not run
+     - each block's shortest bench at slow and cold, fast and hot at low
+       supply, and passives against transistors
+   * - PFD reset width (``pfd_reset_width``)
+     - 147, 198 and 272 ps at ff_cold, tt and ss_hot (pump bench, drawn
+       pair), a spread of 1.85 to 1
+     - 150 to 250 ps (plan)
+   * - Prescaler power (``presc_power``)
+     - 7.23 mW at ff_cold
+     - 7 mW (plan)
+   * - Oscillator start-up at ss_hot (``vco_startup_ss_hot``)
+     - Band 4 at 0.28 V takes about 13 ns to full swing from a small
+       disturbance, and band 7 at 0.2 V decays (model bench development
+       runs)
+     - start-up on every band over the tuning line
+   * - Oscillator phase noise (``vco_phase_noise``)
+     - L(1 MHz) = −108.6 dBc/Hz at tt (model bench, CI run), nearer
+       −106 dBc/Hz with the varactor gates' bias noise, which the estimate
+       leaves out
+     - −110 dBc/Hz (plan)
+   * - Model bench CPU time (``model_bench_cpu``)
+     - 909, 714 and 758 CPU s at tt, ss_hot and ff_cold (CI run)
+     - 600 s a corner
