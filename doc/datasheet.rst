@@ -269,7 +269,7 @@ of the same voltage.
      - −40 to 125 °C
    * - Corners simulated
      - tt (1.2 V, 27 °C, typical passives), ss_hot (ss, 1.14 V, 125 °C,
-       high rppd and MIM), ff_cold (ff, 1.26 V, −40 °C, low rppd and MIM)
+       wcs passives), ff_cold (ff, 1.26 V, −40 °C, bcs passives)
 
 Reference
 ~~~~~~~~~
@@ -435,8 +435,8 @@ Results
 Unless a row names another run, each figure comes from CI's whole
 ``signoff run`` on a clean clone at commit 3e3dd8c, on
 ``signoff/hushspur.toml`` and ``signoff/pfd_cp.toml``, at the corner of its
-column. The analog netlists, the layout and the benches have not changed since
-that commit. The Run column names the bench and what it simulates: model
+column. The analog netlists, the layout and the benches of CI have not changed
+since that commit. The Run column names the bench and what it simulates: model
 (the C++ loop model, fitted to the netlists at the same corner), schematic, or
 extracted.
 
@@ -606,8 +606,9 @@ that the loop bench picks for 5.8 GHz, the tuning line starts at its lock
 value, and the LO buffer drives its mixer load. A block's power is vdd times
 its mean supply current over the last five reference cycles. As in the loop
 bench, the reference starts 200 ps late, so the loop is still correcting
-that step in those cycles. At its UP current of about 0.2 mA the pump's
-pulses change by at most 200 ps a cycle, which is under 0.01 mW on average.
+that step in those cycles. The correction widens the pump's pulses by at
+most 200 ps a cycle, which at its UP current of about 0.2 mA is about
+0.01 mW on average.
 
 The figures below come from ``make power CORNER=tt,ss_hot,ff_cold``
 (``signoff sim benches/power.toml power``, which runs the bench through

@@ -154,3 +154,32 @@ def test_match_in_both_orders():
         power.match_pct(17.0e-3, 0.0)
     with pytest.raises(ValueError):
         power.match_pct(float("nan"), 17.5e-3)
+
+
+# the bench's deck
+
+def test_the_bench_deck_meters_every_block_once(tmp_path):
+    import sys
+    import types
+    sys.path.insert(0, str(ROOT / "benches"))
+    import power as power_bench
+
+    cells = {}
+    for path in (ROOT / "analog").glob("*.spice"):
+        cells.update(power.subckt_ports(path.read_text()))
+    text, blocks = power.split_supplies((ROOT / "analog" / "pll_core.spice").read_text(), cells)
+    split = tmp_path / "pll_core_split.spice"
+    split.write_text(text)
+    env = types.SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "netlist.spice")
+    deck = power_bench.split_deck(env, split, blocks, {"band": 4, "vlock": 0.57}, 17, 6.6e-9, 60e-9)
+
+    lines = deck.splitlines()
+    for block in blocks:
+        assert lines.count(f"vsupply_{block} vdd vdd_{block} 0") == 1
+        assert f"i(vsupply_{block})" in deck
+    core = next(line for line in lines if line.startswith("xcore "))
+    pins = core.split()[1:-1]
+    assert core.split()[-1] == "pll_core_split"
+    assert len(pins) == len(power.subckt_ports(text)["pll_core_split"])
+    assert [pin for pin in pins if pin.startswith("vdd")] == [f"vdd_{block}" for block in blocks]
+    assert pins[-1] == "0"
