@@ -741,3 +741,17 @@ Settling run's step under 100 ps
   229.0 ps in the whole CI run at 3e3dd8c. The same run gave model_agreement 103.4 % against
   21.2 % on the schematic pump (``signoff sim signoff/hushspur.toml loop``,
   tt, ``/work/runs/s11/loop2_tt``).
+
+Power by block
+--------------
+
+Prescaler over its power budget in the loop
+  The power bench reads the prescaler at 7.20 mW at tt and 9.29 mW at
+  ff_cold against its budget of 7 mW (``make power`` at 027b8b0, every block
+  on transistors, pfd and cp extracted), where the divider bench had read
+  7.23 mW at ff_cold. The divider bench feeds the prescaler an ideal 50 µA
+  bias and a 0.8 V peak-to-peak sine through 100 Ω, while in the core it
+  takes the bias block's ipresc and the oscillator's own swing, and its
+  latches have no tail transistor, so the clock swing steers their current.
+  Which of the two raises it has not been measured, and nothing is mended
+  yet.
