@@ -748,10 +748,10 @@ Power by block
 Prescaler over its power budget in the loop
   The power bench reads the prescaler at 7.20 mW at tt and 9.29 mW at
   ff_cold against its budget of 7 mW (``make power`` at 027b8b0, every block
-  on transistors, pfd and cp extracted), where the divider bench had read
-  7.23 mW at ff_cold. The divider bench feeds the prescaler an ideal 50 µA
-  bias and a 0.8 V peak-to-peak sine through 100 Ω, while in the core it
-  takes the bias block's ipresc and the oscillator's own swing, and its
-  latches have no tail transistor, so the clock swing steers their current.
-  Which of the two raises it has not been measured, and nothing is mended
-  yet.
+  on transistors, pfd and cp extracted). The pending list had 7.23 mW at
+  ff_cold from an earlier run that it does not name. The divider bench feeds
+  the prescaler an ideal 50 µA bias and a 0.8 V peak-to-peak sine through
+  100 Ω, while in the core it takes the bias block's ipresc and the
+  oscillator's own swing, and its latches have no tail transistor, so the
+  clock swing steers their current. Which of the two raises it has not been
+  measured, and nothing is mended yet.
