@@ -66,7 +66,8 @@ Block diagram
      - CML stage and CMOS inverters driving the mixer's LO port
    * - phmon
      - Phase-error window detector, which flags an UP/DN width difference
-       outside a window centred on 2·t_inv (monitor and lock windows)
+       outside a monitor window centred on 2·t_inv, or outside a wider lock
+       window
 
 Pins
 ----
@@ -93,8 +94,8 @@ means that the controller changes the pin on its clock.
    * - ``rst_n``
      - in
      - asynchronous
-     - Low holds refdiv2 in reset with ``clk100`` low. ``clk100`` starts a
-       whole reference cycle after release.
+     - Low holds refdiv2 in reset with ``clk100`` low. After release
+       ``clk100`` rises a whole reference cycle later at the earliest.
    * - ``cp_en``
      - in
      - clk100
