@@ -704,7 +704,7 @@ Budgets are from the hushspur architecture, section Blocks.
 The sum of the blocks equals the supply's own figure in the same run to
 better than 0.0001 %, so no current reaches the core except through a block's
 pin, and both agree with the loop bench's power in the CI run to its last
-digit. ``make lock`` at tt at commit 54d91da gives 17.543 mW, within 0.01 %
+digit. ``make lock`` at tt at commit 2d46f50 gives 17.543 mW, within 0.01 %
 of the sum of the blocks. The LO buffer, the prescaler and the oscillator draw 92 % of the total
 at tt, and the prescaler is over its budget at tt and ff_cold. fcount draws
 nothing while its gate is closed, as in lock. The filter's preset divider is
@@ -750,7 +750,7 @@ Plots
 .. figure:: lock_transient.png
 
    Reference-to-feedback edge offset in the loop bench's settling run at tt
-   (``make lock`` at commit 54d91da). The reference starts 200 ps late, pfd
+   (``make lock`` at commit 2d46f50). The reference starts 200 ps late, pfd
    and cp are extracted, lf, bias and the reference path are schematics, and
    the oscillator and divider are behavioural. The run locks with the edges
    1.85 ps apart and a wander of 0.333 ps, as in the CI run.
