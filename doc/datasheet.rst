@@ -587,6 +587,13 @@ the model's Fourier-series spur is −67.1, −65.8 and −69.9 dBc (model bench
 Every phase-noise and jitter figure is an estimate, because ngspice has no
 periodic noise analysis and its devices are silent in a transient.
 
+The committed parameter sets in ``model/params/``, which the logic bench and
+the model's plots use, give lower bandwidths after trim than the fits of the
+CI run: 3.44 to 3.50 MHz at tt, 2.98 to 3.49 MHz at ss_hot and 3.60 to
+3.68 MHz at ff_cold, with phase margins of 61.3°, 63.1° and 60.4° (the model
+program on each set at commit 993ddd1). The ss_hot set misses the 3 MHz
+floor at 5.8 GHz by 0.02 MHz.
+
 The VCO bench at tt (schematic, ``make plots`` at commit 993ddd1) puts
 5.8 GHz on band 4 at 0.575 V with K_VCO 435.7 MHz/V, and 5.6 GHz on band 6 at
 0.706 V with 389.5 MHz/V. The tuning port loads the filter with 0.665, 0.507
@@ -704,10 +711,10 @@ Budgets are from the hushspur architecture, section Blocks.
 The sum of the blocks equals the supply's own figure in the same run to
 better than 0.0001 %, so no current reaches the core except through a block's
 pin, and both agree with the loop bench's power in the CI run to its last
-digit. ``make lock`` at tt at commit 2d46f50 gives 17.543 mW, within 0.01 %
-of the sum of the blocks. The LO buffer, the prescaler and the oscillator draw 92 % of the total
-at tt, and the prescaler is over its budget at tt and ff_cold. fcount draws
-nothing while its gate is closed, as in lock. The filter's preset divider is
+digit. ``make lock`` at tt at commit 2d46f50 gives 17.543 mW, within
+0.01 % of the sum of the blocks. The LO buffer, the prescaler and the
+oscillator draw 92 % of the total at tt, and the prescaler is over its budget
+at tt and ff_cold. fcount draws nothing while its gate is closed, as in lock. The filter's preset divider is
 off in lock, but it draws about 5.7 mA while ``lf_preset`` is high during
 calibration. The core's logic inputs come from bench drivers on a supply of
 their own, so the controller's power is not in these figures. The VCO bench,
