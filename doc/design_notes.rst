@@ -755,3 +755,12 @@ Prescaler over its power budget in the loop
   oscillator's own swing, and its latches have no tail transistor, so the
   clock swing steers their current. Which of the two raises it has not been
   measured, and nothing is mended yet.
+
+Committed parameter sets below the CI run's bandwidths
+  The model program on the committed sets (``model/params/*.txt``, fitted at
+  cc6bf0b) gives 3.44 to 3.50, 2.98 to 3.49 and 3.60 to 3.68 MHz after trim
+  at tt, ss_hot and ff_cold, where the model bench of the CI run at 3e3dd8c
+  gave 4.58 to 4.66, 4.10 to 4.79 and 4.47 to 4.58 MHz on its own fits. The
+  ss_hot set is under 3 MHz at 5.8 GHz. The model bench's pump-gain sweep was
+  lengthened after the sets were fitted (f0047c8), which may account for it,
+  but the sets have not been fitted again to check.
