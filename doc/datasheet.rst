@@ -830,7 +830,8 @@ datasheet itself. Each is printed by CI as open until it is met.
        pair), a spread of 1.85 to 1
      - 150 to 250 ps (plan)
    * - Prescaler power (``presc_power``)
-     - 7.23 mW at ff_cold
+     - 7.23 mW at ff_cold. In the loop the power bench above reads 7.20 mW
+       at tt and 9.29 mW at ff_cold.
      - 7 mW (plan)
    * - Oscillator start-up at ss_hot (``vco_startup_ss_hot``)
      - Band 4 at 0.28 V takes about 13 ns to full swing from a small
