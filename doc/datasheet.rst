@@ -413,7 +413,8 @@ software action. Software normally writes ``CHANNEL`` and waits for
 
 The model runs the same sequence in the same time at every corner, since
 each step's length is set by the controller's counts and only the band and
-code differ. On the committed parameter sets (``build/model/hushspur_model
+code differ. On the committed parameter sets, fitted with pfd and cp from
+their schematics (``build/model/hushspur_model
 model/params/CORNER.txt --out DIR``, the program that ``make
 lock-from-reset`` runs, at commit 993ddd1), the band search hands over to the
 trim 5.97 µs after reset release, the trimmed code is set at 14.46 µs, and
@@ -571,7 +572,8 @@ extracted.
      - 2 listed misses of 52 cases
      -
      -
-     - Logic bench, Verilated controller around the model
+     - Logic bench, Verilated controller around the model on the committed
+       parameter sets
    * - Reset test
      - 0 unknown outputs
      - 0
@@ -588,11 +590,14 @@ Every phase-noise and jitter figure is an estimate, because ngspice has no
 periodic noise analysis and its devices are silent in a transient.
 
 The committed parameter sets in ``model/params/``, which the logic bench and
-the model's plots use, give lower bandwidths after trim than the fits of the
-CI run: 3.44 to 3.50 MHz at tt, 2.98 to 3.49 MHz at ss_hot and 3.60 to
-3.68 MHz at ff_cold, with phase margins of 61.3°, 63.1° and 60.4° (the model
-program on each set at commit 993ddd1). The ss_hot set misses the 3 MHz
-floor at 5.8 GHz by 0.02 MHz.
+the model's plots use, are fitted by ``make params``, whose runs take pfd and
+cp from their schematics. They give lower bandwidths after trim than the
+CI run's fits on the extracted pair: 3.44 to 3.50 MHz at tt, 2.98 to
+3.49 MHz at ss_hot and 3.60 to 3.68 MHz at ff_cold, with phase margins of
+61.3°, 63.1° and 60.4° (the model program on each set at commit 993ddd1). The
+ss_hot set misses the 3 MHz floor at 5.8 GHz by 0.02 MHz. A fresh fit at
+ss_hot (``python3 benches/model.py --corner ss_hot --params-only`` at commit
+543753c, 595 CPU s) reproduced the committed set exactly.
 
 The VCO bench at tt (schematic, ``make plots`` at commit 993ddd1) puts
 5.8 GHz on band 4 at 0.575 V with K_VCO 435.7 MHz/V, and 5.6 GHz on band 6 at
@@ -765,8 +770,8 @@ Plots
 .. figure:: lock_from_reset.png
 
    Lock from reset on both channels (model on ``model/params/tt.txt``, the
-   typical fits with pfd and cp extracted, ``make lock-from-reset`` at commit
-   f74bc6c). The band search, the trim at code 3 and lock at about 16 µs can
+   typical fits of ``make params`` with pfd and cp from their schematics,
+   ``make lock-from-reset`` at commit f74bc6c). The band search, the trim at code 3 and lock at about 16 µs can
    be seen.
 
 .. figure:: phase_noise.png

@@ -756,11 +756,14 @@ Prescaler over its power budget in the loop
   clock swing steers their current. Which of the two raises it has not been
   measured, and nothing is mended yet.
 
-Committed parameter sets below the CI run's bandwidths
+Committed parameter sets fitted on the schematic pump
   The model program on the committed sets (``model/params/*.txt``, fitted at
   cc6bf0b) gives 3.44 to 3.50, 2.98 to 3.49 and 3.60 to 3.68 MHz after trim
   at tt, ss_hot and ff_cold, where the model bench of the CI run at 3e3dd8c
   gave 4.58 to 4.66, 4.10 to 4.79 and 4.47 to 4.58 MHz on its own fits. The
-  ss_hot set is under 3 MHz at 5.8 GHz. The model bench's pump-gain sweep was
-  lengthened after the sets were fitted (f0047c8), which may account for it,
-  but the sets have not been fitted again to check.
+  ss_hot set is under 3 MHz at 5.8 GHz. A fresh ``--params-only`` fit at
+  ss_hot reproduced the committed set to the byte. ``make params`` runs the
+  model bench by hand, and a hand run's netlist is every leaf of
+  ``analog/``, so its pfd and cp are the schematics, while CI's model bench
+  takes them from the merged extraction. The sets will match CI's fits once
+  a hand run takes the extracted pair as signoff does; that is not done here.
