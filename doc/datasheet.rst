@@ -597,7 +597,8 @@ CI run's fits on the extracted pair: 3.44 to 3.50 MHz at tt, 2.98 to
 61.3°, 63.1° and 60.4° (the model program on each set at commit 993ddd1). The
 ss_hot set misses the 3 MHz floor at 5.8 GHz by 0.02 MHz. A fresh fit at
 ss_hot (``python3 benches/model.py --corner ss_hot --params-only`` at commit
-543753c, 595 CPU s) reproduced the committed set exactly.
+543753c, 595 CPU s) matched the committed set in every line but the first,
+which names the command.
 
 The VCO bench at tt (schematic, ``make plots`` at commit 993ddd1) puts
 5.8 GHz on band 4 at 0.575 V with K_VCO 435.7 MHz/V, and 5.6 GHz on band 6 at

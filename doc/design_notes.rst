@@ -762,8 +762,9 @@ Committed parameter sets fitted on the schematic pump
   at tt, ss_hot and ff_cold, where the model bench of the CI run at 3e3dd8c
   gave 4.58 to 4.66, 4.10 to 4.79 and 4.47 to 4.58 MHz on its own fits. The
   ss_hot set is under 3 MHz at 5.8 GHz. A fresh ``--params-only`` fit at
-  ss_hot reproduced the committed set to the byte. ``make params`` runs the
-  model bench by hand, and a hand run's netlist is every leaf of
-  ``analog/``, so its pfd and cp are the schematics, while CI's model bench
-  takes them from the merged extraction. The sets will match CI's fits once
-  a hand run takes the extracted pair as signoff does; that is not done here.
+  ss_hot matched the committed set in every line but the first, which names
+  the command. ``make params`` runs the model bench by hand, and a hand run's
+  netlist is every leaf of ``analog/``, so its pfd and cp are the
+  schematics, while CI's model bench takes them from the merged extraction.
+  The fix is a hand-run netlist that takes the extracted pair as signoff
+  does, and the sets fitted again. Neither is done here.
