@@ -297,8 +297,8 @@ refdiv2 is dynamic TSPC logic, which needs the reference to run while
    * - Duty cycle
      - 50 %
 
-Every bench drives ``ref_in`` as in this table. Other edge rates and duty
-cycles have not been simulated. At tt the refbuf bench
+The loop, pump, model and power benches drive ``ref_in`` as in this table.
+Other edge rates and duty cycles have not been simulated. At tt the refbuf bench
 (``benches/refbuf.spice`` as ``make blocks`` runs it, schematic, run at commit
 993ddd1) gives the PFD's reference edges of 47.7 ps rising and 42.8 ps
 falling (20 to 80 %) after a buffer delay of 150.1 ps, and ``clk100`` at
