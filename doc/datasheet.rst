@@ -152,8 +152,8 @@ means that the controller changes the pin on its clock.
    * - ``lo_p``, ``lo_n``
      - out
      - LO
-     - Differential CMOS LO at 5.6 or 5.8 GHz, for a mixer load of two
-       10/0.13 µm switch gates and 20 fF a side on each output
+     - Differential CMOS LO at 5.6 or 5.8 GHz, each output driving a mixer
+       load of two 10/0.13 µm switch gates and 20 fF of wire
    * - ``lock_early``, ``lock_late``
      - out
      - reference
