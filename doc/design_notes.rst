@@ -797,3 +797,29 @@ Phase monitor off its window in width difference
   extracted PFD, where the skew's spread over the corners (about 12 ps at the
   balance) takes most of the ±10 ps.
 
+Power by block
+--------------
+
+Prescaler over its power budget in the loop
+  The power bench reads the prescaler at 7.20 mW at tt and 9.29 mW at
+  ff_cold against its budget of 7 mW (``make power`` at 027b8b0, every block
+  on transistors, pfd and cp extracted). The pending list had 7.23 mW at
+  ff_cold from an earlier run that it does not name. The divider bench feeds
+  the prescaler an ideal 50 µA bias and a 0.8 V peak-to-peak sine through
+  100 Ω, while in the core it takes the bias block's ipresc and the
+  oscillator's own swing, and its latches have no tail transistor, so the
+  clock swing steers their current. Which of the two raises it has not been
+  measured, and nothing is mended yet.
+
+Committed parameter sets fitted on the schematic pump
+  The model program on the committed sets (``model/params/*.txt``, fitted at
+  cc6bf0b) gives 3.44 to 3.50, 2.98 to 3.49 and 3.60 to 3.68 MHz after trim
+  at tt, ss_hot and ff_cold, where the model bench of the CI run at 3e3dd8c
+  gave 4.58 to 4.66, 4.10 to 4.79 and 4.47 to 4.58 MHz on its own fits. The
+  ss_hot set is under 3 MHz at 5.8 GHz. A fresh ``--params-only`` fit at
+  ss_hot matched the committed set in every line but the first, which names
+  the command. ``make params`` runs the model bench by hand, and a hand run's
+  netlist is every leaf of ``analog/``, so its pfd and cp are the
+  schematics, while CI's model bench takes them from the merged extraction.
+  The fix is a hand-run netlist that takes the extracted pair as signoff
+  does, and the sets fitted again. Neither is done here.
