@@ -106,7 +106,7 @@ Xpd_dn_lock_lo dn_lock_lo_d dn_lock_lo_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0
 * UP branch for mon_lo
 * nmos 2 um, its on-resistance small against the rppd
 Xnb_up_mon_lo up_mon_lo_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 9.65 um, edge trimmed at tt (phmon bench)
+* 9.65 um, trimmed at tt on the schematic PFD (phmon bench), the DN load below shifts it
 Xr_up_mon_lo up_mon_lo_rc up_mon_lo_n vss rppd w=0.5u l=9.65u b=0
 * reset only
 Xpb_up_mon_lo up_mon_lo_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -131,7 +131,7 @@ Xpd_dn_mon_lo dn_mon_lo_d dn_mon_lo_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34
 * UP branch for mon_hi
 * nmos 2 um, its on-resistance small against the rppd
 Xnb_up_mon_hi up_mon_hi_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 16 um, edge trimmed at tt (phmon bench)
+* 16 um, trimmed at tt on the schematic PFD (phmon bench), the DN load below shifts it
 Xr_up_mon_hi up_mon_hi_rc up_mon_hi_n vss rppd w=0.5u l=16u b=0
 * reset only
 Xpb_up_mon_hi up_mon_hi_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -177,6 +177,15 @@ Xc_dn_lock_hi dn_lock_hi_rc vss cap_cmim w=1.8u l=1.8u
 * t_inv type, restores the slow edge
 Xnd_dn_lock_hi dn_lock_hi_d dn_lock_hi_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xpd_dn_lock_hi dn_lock_hi_d dn_lock_hi_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* monitor DN loads
+* The drawn PFD lets UP fall later than DN, by an amount that follows gate delay, while the branches
+* time the rising edges. These loads slow the monitor's DN reference edge so that the window sits on
+* 2 t_inv +- 20 ps of width difference at the PFD outputs. The lock branches keep their own edges.
+* pmos 1.1 um switch replica, about 12 ps at tt and 15 ps at ss_hot (extracted pfd and cp)
+Xload_dn_mon_lo vdd dn_mon_lo_d vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u
+* pmos 1.1 um, the same for the upper edge
+Xload_dn_mon_hi vdd dn_mon_hi_d vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u
 
 * window edges, flags held until the next reference cycle
 * early: width difference below the window, late: above it
