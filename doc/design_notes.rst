@@ -797,3 +797,68 @@ Phase monitor off its window in width difference
   extracted PFD, where the skew's spread over the corners (about 12 ps at the
   balance) takes most of the ±10 ps.
 
+
+Phase monitor on the drawn PFD
+------------------------------
+
+The monitor window in width difference sat 8 to 21 ps high at every corner
+(Monitors, Phase monitor off its window in width difference). Because the
+fall skew that lifts it follows gate delay, we moved the window with a delay
+of the same kind rather than with the rppd lengths. The runs below used the
+model bench's gain deck (pfd and cp extracted) run alone by hand at each
+corner, with t_inv taken from the model bench, and then the model bench
+itself.
+
+Baseline in the gain deck alone
+  At commit 443fcee the gain deck alone gave the monitor's flag changes at
+  width differences of 72.25 and 109.93 ps at tt, 111.55 and 156.81 ps at
+  ss_hot, and 51.36 and 82.17 ps at ff_cold, the model bench's own figures
+  within 0.05 ps, at about 150 CPU s a corner. The deck steps the offset by
+  7 ps and fits each flag change half-way between two cycles, so every edge
+  that the row reads carries up to 3.5 ps of that step.
+
+Sensitivities
+  Five phmon instances on one extracted pfd and cp, the offset stepped by
+  2.5 ps, compared on the rise difference that phmon times. A 1.25 µm pmos
+  switch replica on the output of each monitor DN reference branch
+  (``dn_mon_lo_d``, ``dn_mon_hi_d``) moved the two edges by −12.3 and
+  −12.7 ps at tt, −15.1 and −14.9 ps at ss_hot and −9.7 and −9.9 ps at
+  ff_cold, and two such replicas by about twice that. Shortening both
+  monitor UP rppd by 2 µm moved them by −12.3 and −10.3, −12.6 and −12.5,
+  and −9.7 and −9.9 ps. Within the deck's step the two kinds of correction
+  spread alike over the corners, so the rppd trim alone would also have
+  served. We took the replica because it follows gate delay as the fall
+  skew does, and it leaves the rppd branches that set the half widths as
+  they were. The extra inputs loaded UP and DN, so this deck's width
+  differences sat about 5 ps above the single instance's and were only used
+  for the shifts.
+
+Attempt 1, a switch-replica load on each monitor DN reference (held)
+  A pmos of 1.1 µm, gate on ``dn_mon_lo_d`` and on ``dn_mon_hi_d``, source,
+  drain and bulk on vdd, sized from the sensitivities to bring the centre
+  close to 2·t_inv at tt and ss_hot. The model bench (``signoff sim
+  signoff/hushspur.toml model --corner tt,ss_hot,ff_cold``, commit ddfde8f,
+  pfd and cp extracted, 930, 718 and 776 CPU s) gives:
+
+  ========================================  ===============  ===============  ===============
+  Figure                                    tt               ss_hot           ff_cold
+  ========================================  ===============  ===============  ===============
+  t_inv (ps)                                40.99            57.99            29.40
+  flag changes, width difference (ps)       64.38 / 102.20   95.17 / 141.76   43.42 / 74.49
+  designed edges 2·t_inv ± 20 (ps)          61.97 / 101.97   95.97 / 135.97   38.79 / 78.79
+  ``phasemon_edge_error_ps`` (limit 10)     2.40             5.79             4.62
+  monitor edges, rise difference (ps)       38.49 / 72.10    57.14 / 98.19    26.28 / 54.21
+  lock window, input offset (ps)            24.86 / 157.62   51.53 / 205.61   8.48 / 120.36
+  ========================================  ===============  ===============  ===============
+
+  The lock window is the one the gain deck gave at commit 443fcee at every
+  corner, since the loads hang on the monitor branches alone. With the gain
+  deck alone at 2.5 ps steps the flag changes fall at 58.83 and 100.30 ps at
+  tt, 95.50 and 142.49 ps at ss_hot, and 39.24 and 72.58 ps at ff_cold, so
+  the finer figure is 3.15, 6.51 and 6.22 ps from the designed edges. What
+  is left is the half width, which follows the rppd branches and the fall
+  skew's growth with the width difference: 20.7, 23.5 and 16.7 ps at tt,
+  ss_hot and ff_cold. In lock the model now reads 0 early and 0 late samples
+  of 1024 at 5.6 GHz at ff_cold, where it locks at a width difference of
+  44.0 ps, just inside the lower edge. Every other lock reading is still
+  1024 early, as the pump locks below the window at those corners.

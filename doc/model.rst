@@ -129,12 +129,30 @@ In the model bench at tt, ss_hot and ff_cold (``signoff sim
 signoff/hushspur.toml model --corner CORNER`` at commit f16b6cb for tt and
 ed9a2e7 for the other two, pfd and cp extracted) the count register held
 exactly the true count at every offset, and ``FMON_PPM`` came within
-0.45 ppm of the true count's ppm, which is its rounding. The flag changes
-read through the registers fell within 0.02 ps of the fitted ``phmon_mon``
-at every corner. In lock the phase monitor read 1024 early samples of 1024
-on both channels at every corner, because the model locks at offsets of 42
-to 45, 55 to 59 and 35 to 37 ps (width differences of 51 to 55, 65 to 70
-and 42 to 44 ps), below the monitor window, as the pump does on transistors.
+0.45 ppm of the true count's ppm, which is its rounding.
+
+The phase-monitor figures below come from the model bench at commit ddfde8f
+(``signoff sim signoff/hushspur.toml model --corner tt,ss_hot,ff_cold``, pfd
+and cp extracted), after phmon's monitor edges were moved onto the drawn PFD
+(Design notes, Phase monitor on the drawn PFD). The flag changes read
+through the registers fell within 0.02 ps of the fitted ``phmon_mon`` at
+every corner. As width differences at the PFD outputs they lie at
+
+=================================  ===============  ===============  ===============
+Figure (ps)                        tt               ss_hot           ff_cold
+=================================  ===============  ===============  ===============
+flag changes, width difference     64.38 / 102.20   95.17 / 141.76   43.42 / 74.49
+2·t_inv ± 20                       61.97 / 101.97   95.97 / 135.97   38.79 / 78.79
+``phasemon_edge_error_ps``         2.40             5.79             4.62
+=================================  ===============  ===============  ===============
+
+against a limit of 10 ps. In lock the model locks at offsets of 42 to 45,
+55 to 59 and 35 to 37 ps (width differences of 51 to 55, 65 to 70 and 42 to
+44 ps). Below the window the monitor read 1024 early samples of 1024 on both
+channels at tt and ss_hot and at 5.8 GHz at ff_cold, while at 5.6 GHz at
+ff_cold the width difference of 44.0 ps lies just inside the lower edge and
+the monitor read no sample early or late. Every lock will read inside only
+once the pump locks at its designed offset.
 
 Linear loop and trim constant
 -----------------------------
