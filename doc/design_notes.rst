@@ -862,3 +862,15 @@ Attempt 1, a switch-replica load on each monitor DN reference (held)
   of 1024 at 5.6 GHz at ff_cold, where it locks at a width difference of
   44.0 ps, just inside the lower edge. Every other lock reading is still
   1024 early, as the pump locks below the window at those corners.
+
+The phmon bench after attempt 1
+  ``benches/phmon.spice`` run by hand at tt (commit ddfde8f) still
+  includes the schematic pfd and cp, on which the window now sits low: the
+  monitor edges fall at 40.05 and 77.80 ps with t_inv 38.75 ps, the centre
+  18.6 ps below 2·t_inv (453 CPU s). With the extracted pfd and cp included
+  in its place they fall at 59.65 and 100.10 ps with t_inv 41.65 ps, the
+  centre 3.4 ps below 2·t_inv and the half width 20.2 ps (about 540 CPU s),
+  close to the gain deck's figures at tt above. The lock edges read 6.55 and
+  150.60 ps on the schematic pair and 24.05 and 173.95 ps on the extracted
+  one. The bench should include the extracted pair, as the model bench does,
+  before it is used to trim phmon again.
