@@ -182,7 +182,7 @@ Xpd_dn_lock_hi dn_lock_hi_d dn_lock_hi_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0
 * The drawn PFD lets UP fall later than DN, by an amount that follows gate delay, while the branches
 * time the rising edges. These loads slow the monitor's DN reference edge so that the window sits on
 * 2 t_inv +- 20 ps of width difference at the PFD outputs. The lock branches keep their own edges.
-* pmos 1.1 um switch replica, sized on the drawn pfd and cp at tt and ss_hot (model bench)
+* pmos 1.1 um switch replica, least edge error over the corners (model bench, drawn pfd and cp)
 Xload_dn_mon_lo vdd dn_mon_lo_d vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u
 * pmos 1.1 um, the same for the upper edge
 Xload_dn_mon_hi vdd dn_mon_hi_d vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u

@@ -835,8 +835,10 @@ Sensitivities
 
 Attempt 1, a switch-replica load on each monitor DN reference (held)
   A pmos of 1.1 µm, gate on ``dn_mon_lo_d`` and on ``dn_mon_hi_d``, source,
-  drain and bulk on vdd, sized from the sensitivities to bring the centre
-  close to 2·t_inv at tt and ss_hot. The model bench (``signoff sim
+  drain and bulk on vdd. Scaled from the sensitivities, 1.1 µm gave the
+  smallest estimated edge error over the three corners, about 6 ps, because
+  the window is wider than 40 ps at ss_hot and narrower at ff_cold, so no
+  centre can cancel both ends there. The model bench (``signoff sim
   signoff/hushspur.toml model --corner tt,ss_hot,ff_cold``, commit ddfde8f,
   pfd and cp extracted, 930, 718 and 776 CPU s) gives:
 
