@@ -9,7 +9,8 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean \
-	model model-test logic params noise-plot lock-from-reset cport layout layout-plot extract
+	model model-test logic params noise-plot lock-from-reset cport layout layout-plot extract \
+	crossings
 
 BLOCK_DECKS := bias divider fcount phmon refbuf
 
@@ -129,6 +130,13 @@ blocks: tools
 		(cd $(RUN)/$$deck && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/$$deck.spice > run.log) || exit 1; \
 		grep -E '^[a-z0-9_]+ = ' $(RUN)/$$deck/run.log; \
 	done
+
+# each block's shortest bench at the four crossings of the specification's ranges, outside CI;
+# the table is printed whole before a failed run makes the target fail
+CROSSINGS_JOBS ?= 2
+crossings: extract
+	@rm -rf build/crossings
+	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS) --build build/crossings
 
 plots: tools
 	signoff sim signoff/hushspur.toml vco --corner tt

@@ -4,7 +4,6 @@ hushspur divider bench: prescaler and counters from a differential sine
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .param vdd=1.2
 
 .include ../analog/presc.spice

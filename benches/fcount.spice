@@ -4,7 +4,6 @@ hushspur fcount bench, 1.28 us count at 1.45 GHz, shorter count at 1.2 GHz
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 
 .include ../analog/fcount.spice
 .include driver.spice

@@ -4,7 +4,6 @@ hushspur phmon bench, UP/DN width difference swept through both windows
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 
 .include driver.spice
 .include ../analog/refbuf.spice

@@ -4,7 +4,6 @@ hushspur refbuf and refdiv2 bench
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 
 .include driver.spice
 .include ../analog/refbuf.spice
