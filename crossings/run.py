@@ -17,8 +17,9 @@ CORNERS = ("ss_cold", "ff_hot", "ss_bcs", "ff_wcs")
 
 
 class Bench:
-    def __init__(self, label, config, name, blocks, log, figures):
+    def __init__(self, label, config, name, blocks, log, figures, cores=1):
         self.label = label
+        self.cores = cores
         self.config = config
         self.name = name
         self.blocks = blocks
@@ -46,14 +47,15 @@ def within(low, high):
 
 ROW = "row"
 
-# longest first, so that the runs pack into the slots
+# Longest first, so that the runs pack into the cores. The pump bench runs two decks at once.
 BENCHES = (
     Bench("pump", "crossings/hushspur.toml", "pump",
           ("refbuf", "pfd", "cp", "lf", "bias", "vco", "presc", "lobuf"), "command.log", (
               ("spur_dbc", ROW), ("ratio_error_pct", ROW), ("t_inv_ps", None), ("t_pfd_ps", None),
               ("ratio_target", None), ("pump_gain", None), ("lock_offset_ps", None),
               ("width_difference_ps", None), ("band", None), ("vtune_lock_v", None),
-              ("kv_mhz_v", None), ("trim_code", None), ("icp_r2_v", None), ("cpu_s", None))),
+              ("kv_mhz_v", None), ("trim_code", None), ("icp_r2_v", None), ("cpu_s", None)),
+          cores=2),
     Bench("vco", "crossings/hushspur.toml", "vco", ("vco", "presc", "lobuf"), "run.log", (
         ("f_low_ghz", ROW), ("f_high_ghz", ROW), ("overlap_min", ROW), ("kvco_mhz_v", None),
         ("band_5g8", None), ("vtune_5g8_v", None), ("band_5g6", None), ("vtune_5g6_v", None),
@@ -78,7 +80,7 @@ BENCHES = (
         ("icpr2_spread_pct", None))),
     Bench("pump_drawn", "crossings/pfd_cp.toml", "pump", ("pfd", "cp"), "command.log", (
         ("ratio_error_pct", ROW), ("t_inv_ps", None), ("t_pfd_ps", None), ("ratio_target", None),
-        ("ratio_c24_mid", None), ("cpu_s", None))),
+        ("ratio_c24_mid", None), ("cpu_s", None)), cores=2),
     Bench("fcount_short", "crossings/hushspur.toml", "fcount_short", ("fcount",), "command.log", (
         ("fcount_short_read", None), ("fcount_short_error", equal(0)))),
 )
@@ -112,7 +114,9 @@ def run_folder(build, bench, corner):
 def launch(bench, corner, build):
     out = run_folder(build, bench, corner)
     log = build / f"{bench.label}-{corner}.log"
-    command = ["signoff", "sim", bench.config, bench.name, "--corner", corner, "-j", "1", "--out", str(out)]
+    # the mismatch samples belong to the typical corner, so they are left out here
+    command = ["signoff", "sim", bench.config, bench.name, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(out)]
     handle = log.open("w")
     handle.write("$ " + " ".join(command) + "\n")
     handle.flush()
@@ -126,7 +130,10 @@ def run_all(jobs, build, benches, corners, results):
     queue = [(bench, corner) for bench in benches for corner in corners]
     running = {}
     while queue or running:
-        while queue and len(running) < jobs:
+        while queue:
+            used = sum(entry[0].cores for entry in running.values())
+            if running and used + queue[0][0].cores > jobs:
+                break
             bench, corner = queue.pop(0)
             process, handle = launch(bench, corner, build)
             running[process.pid] = (bench, corner, process, handle, time.monotonic())
@@ -273,7 +280,7 @@ def summary(build, benches, corners, results, commit):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=3, help="runs side by side, at most 3")
+    parser.add_argument("--jobs", type=int, default=2, help="cores for the runs side by side, at most 3")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "crossings")
     parser.add_argument("--bench", action="append", help="only these benches (labels)")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="only these crossings")
