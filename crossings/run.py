@@ -89,6 +89,11 @@ ROW_LINE = re.compile(r"^row (\S+), ([a-z ]+): (.*)$")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)\b")
 
 
+def met(status):
+    # signoff says "met", or "met on the schematic" where some cells have no layout
+    return status == "met" or status.startswith("met on ")
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
@@ -184,7 +189,7 @@ def collect(build, bench, corner, result):
         if line.startswith("Not a sign-off."):
             continue
         problems.append(line.strip()[:200])
-    missed = [row for row, (status, detail) in rows.items() if status != "met"]
+    missed = [row for row, (status, detail) in rows.items() if not met(status)]
     # signoff sim exits 1 on a missed row, which the table shows as a miss
     if returncode != 0 and not missed:
         problems.append(f"signoff sim exit {returncode}")
@@ -206,7 +211,7 @@ def judge(name, check, run):
             return "-", "no figure"
         if not verdicts:
             return f"{value:.4g}", "no verdict"
-        return f"{value:.4g}", "met" if all(v == "met" for v in verdicts) else "missed"
+        return f"{value:.4g}", "met" if all(met(v) for v in verdicts) else "missed"
     if value is None:
         return "-", "no figure" if check else ""
     if check is None:
