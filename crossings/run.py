@@ -27,7 +27,7 @@ class Bench:
         self.figures = figures
 
 
-# Figures to tabulate, each with the row that judges it (signoff's verdict) or the plan's block
+# Figures to tabulate, each with the row that judges it (signoff's verdict) or the block's
 # budget that we hold it to here, or None where the figure is only recorded.
 def at_most(bound):
     return (f"<= {bound:g}", lambda value: value <= bound)
@@ -39,6 +39,11 @@ def at_least(bound):
 
 def equal(target):
     return (f"= {target:g}", lambda value: value == target)
+
+
+def found():
+    # phmon prints an edge of 1 s when its flag never changes
+    return ("edge found", lambda value: value < 1e11)
 
 
 def within(low, high):
@@ -60,10 +65,10 @@ BENCHES = (
         ("f_low_ghz", ROW), ("f_high_ghz", ROW), ("overlap_min", ROW), ("kvco_mhz_v", None),
         ("band_5g8", None), ("vtune_5g8_v", None), ("band_5g6", None), ("vtune_5g6_v", None),
         ("cport_mid_pf", None), ("vco_power_mw", at_most(5)), ("lobuf_power_mw", at_most(9)),
-        ("lobuf_duty_pct", None))),
+        ("lobuf_duty_pct", within(45, 55)))),
     Bench("phmon", "crossings/hushspur.toml", "phmon", ("refbuf", "pfd", "cp", "phmon"), "run.log", (
-        ("t_inv_ps", None), ("mon_lo_ps", at_most(1e6)), ("mon_hi_ps", at_most(1e6)),
-        ("lock_lo_ps", at_most(1e6)), ("lock_hi_ps", at_most(1e6)), ("phmon_centre_error_ps", None),
+        ("t_inv_ps", None), ("mon_lo_ps", found()), ("mon_hi_ps", found()),
+        ("lock_lo_ps", found()), ("lock_hi_ps", found()), ("phmon_centre_error_ps", None),
         ("phmon_power_mw", at_most(0.4)))),
     Bench("divider", "crossings/hushspur.toml", "divider", ("presc", "counters", "pfd"), "run.log", (
         ("n_s0", equal(28)), ("n_s1", equal(29)), ("f_max_ghz", at_least(7.0)),
@@ -248,7 +253,7 @@ def summary(build, benches, corners, results, commit):
         lines += [f"## {bench.label} ({bench.config} {bench.name}; {', '.join(bench.blocks)})", "",
                   header, rule]
         for name, check in bench.figures:
-            limit = "row" if check == ROW else (check[0] if check else "")
+            limit = "row" if check == ROW else (f"budget {check[0]}" if check else "")
             if check == ROW:
                 limits = [f"{row}" for row, figure in ROW_FIGURES.items() if figure == name
                           and any(row in run["rows"] for run in runs.values())]
