@@ -135,7 +135,7 @@ def launch(bench, corner, build):
     return process, handle
 
 
-def run_all(jobs, build, benches, corners, results):
+def run_all(jobs, build, benches, corners, results, commit):
     # os.wait4 gives each run's own CPU time while others are still going
     queue = [(bench, corner) for bench in benches for corner in corners]
     running = {}
@@ -156,15 +156,23 @@ def run_all(jobs, build, benches, corners, results):
         handle.close()
         cpu = usage.ru_utime + usage.ru_stime
         results[(bench.label, corner)] = (process.returncode, cpu, time.monotonic() - started)
-        save_results(build, results)
+        save_results(build, results, commit)
         print(f"finished {bench.label} at {corner}: exit {process.returncode}, {cpu:.0f} CPU s", flush=True)
     return results
 
 
-def save_results(build, results):
-    entries = [{"bench": label, "corner": corner, "returncode": code, "cpu_s": cpu, "wall_s": wall}
+def save_results(build, results, commit):
+    entries = [{"bench": label, "corner": corner, "returncode": code, "cpu_s": cpu, "wall_s": wall,
+                "commit": commit}
                for (label, corner), (code, cpu, wall) in sorted(results.items())]
     (build / "results.json").write_text(json.dumps(entries, indent=1) + "\n")
+
+
+def run_commits(build):
+    path = build / "results.json"
+    if not path.is_file():
+        return []
+    return sorted({entry.get("commit", "not recorded") for entry in json.loads(path.read_text())})
 
 
 def load_results(build):
@@ -243,7 +251,7 @@ def figure_of_row(row):
 
 
 def summary(build, benches, corners, results, commit):
-    lines = [f"# Crossings at commit {commit}", ""]
+    lines = [f"# Crossings, table at commit {commit}, runs at commit {', '.join(run_commits(build))}", ""]
     failed = []
     header = "| Figure | Limit | " + " | ".join(corners) + " |"
     rule = "|---|---|" + "---|" * len(corners)
@@ -314,7 +322,7 @@ def main(argv=None):
         results = load_results(args.build)
     else:
         results = load_results(args.build)
-        results.update(run_all(args.jobs, args.build, benches, corners, results))
+        results.update(run_all(args.jobs, args.build, benches, corners, results, commit))
 
     text, failed = summary(args.build, benches, corners, results, commit)
     (args.build / "summary.md").write_text(text)
