@@ -27,27 +27,27 @@ class Bench:
         self.figures = figures
 
 
-# Figures to tabulate, each with the row that judges it (signoff's verdict) or the block's
-# budget that we hold it to here, or None where the figure is only recorded.
+# Figures to tabulate, each with the row that judges it (signoff's verdict), the block's budget or
+# a sign that it works, which we hold it to here, or None where the figure is only recorded.
 def at_most(bound):
-    return (f"<= {bound:g}", lambda value: value <= bound)
+    return (f"budget <= {bound:g}", lambda value: value <= bound)
 
 
 def at_least(bound):
-    return (f">= {bound:g}", lambda value: value >= bound)
+    return (f"budget >= {bound:g}", lambda value: value >= bound)
 
 
 def equal(target):
-    return (f"= {target:g}", lambda value: value == target)
+    return (f"works: = {target:g}", lambda value: value == target)
 
 
 def found():
     # phmon prints an edge of 1 s when its flag never changes
-    return ("edge found", lambda value: value < 1e11)
+    return ("works: edge found", lambda value: value < 1e11)
 
 
 def within(low, high):
-    return (f"{low:g} to {high:g}", lambda value: low <= value <= high)
+    return (f"budget {low:g} to {high:g}", lambda value: low <= value <= high)
 
 
 ROW = "row"
@@ -261,7 +261,7 @@ def summary(build, benches, corners, results, commit):
         lines += [f"## {bench.label} ({bench.config} {bench.name}; {', '.join(bench.blocks)})", "",
                   header, rule]
         for name, check in bench.figures:
-            limit = "row" if check == ROW else (f"budget {check[0]}" if check else "")
+            limit = "row" if check == ROW else (check[0] if check else "")
             if check == ROW:
                 limits = [f"{row}" for row, figure in ROW_FIGURES.items() if figure == name
                           and any(row in run["rows"] for run in runs.values())]
