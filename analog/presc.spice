@@ -2,8 +2,8 @@
 
 * CML latch, transparent while ckt is high
 .subckt presc_latch dp dn ckt ckh qp qn vdd vss
-Xrp vdd qp vss rppd w=1u l=2.6u b=0 $ 740 ohm, about 0.5 V swing
-Xrn vdd qn vss rppd w=1u l=2.6u b=0
+Xrp vdd qp vss rppd w=1u l=2.75u b=0 $ about 780 ohm and 0.5 V swing; 2.6u miscounted at 5.8 GHz with bcs rppd at ss, 125 C
+Xrn vdd qn vss rppd w=1u l=2.75u b=0
 Xdp qn dp track vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ gm/ID 9 at 30 uA/um (sizing/sg13_lv_nmos_gmid.csv), gain 2
 Xdn qp dn track vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 Xhp qn qp hold vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ gm/ID 8 at 50 uA/um, regeneration gain 1.7
@@ -14,8 +14,8 @@ Xch hold ckh vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u 
 
 * CML latch whose track input is NOR(a, b), with the series side drawn as in a CMOS NOR
 .subckt presc_norlatch ap an bp bn ckt ckh qp qn vdd vss
-Xrp vdd qp vss rppd w=1u l=2.6u b=0
-Xrn vdd qn vss rppd w=1u l=2.6u b=0
+Xrp vdd qp vss rppd w=1u l=2.75u b=0
+Xrn vdd qn vss rppd w=1u l=2.75u b=0
 Xa qp ap track vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 Xb qp bp track vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 Xsa series an track vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u $ series pair, wider for equal drive
@@ -28,8 +28,8 @@ Xch hold ckh vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u 
 
 * CML latch held at 0 while run is low
 .subckt presc_gatedlatch dp dn ckt ckh run stop qp qn nbias vdd vss
-Xrp vdd qp vss rppd w=1u l=2.6u b=0
-Xrn vdd qn vss rppd w=1u l=2.6u b=0
+Xrp vdd qp vss rppd w=1u l=2.75u b=0
+Xrn vdd qn vss rppd w=1u l=2.75u b=0
 Xdp qn dp track vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 Xdn qp dn track vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 Xhp qn qp hold vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
