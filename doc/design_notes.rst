@@ -741,3 +741,44 @@ Settling run's step under 100 ps
   229.0 ps in the whole CI run at 3e3dd8c. The same run gave model_agreement 103.4 % against
   21.2 % on the schematic pump (``signoff sim signoff/hushspur.toml loop``,
   tt, ``/work/runs/s11/loop2_tt``).
+
+Crossings
+---------
+
+Entries from ``make crossings`` (``doc/crossings.rst``) and the hand runs
+behind them, pfd and cp extracted and every other block a schematic.
+
+Block decks ran at 27 °C at every crossing
+  signoff refused the refbuf deck at ss_cold with "the deck ran at 27 C, not
+  -40 C": the divider, fcount, phmon and refbuf decks carried ``.temp 27``
+  for hand runs, which overrode the corner's temperature. The line is gone,
+  so a hand run takes ngspice's default of 27 °C and a signoff run its
+  corner's.
+
+Oscillator stops at ss_cold
+  The VCO bench printed no figures at ss_cold (ss, 1.14 V, −40 °C, wcs),
+  because the LO buffer never switched in the duty run. A 20 ns run of the
+  same deck at band 4 and 0.57 V shows the tank ringing down from the kick to
+  4 mV peak-to-peak by 10 ns with 0.38 mA in the core, and the tail node at
+  17 mV: cold ss thresholds leave the stacked NMOS and PMOS pairs too little
+  of 1.14 V. At 125 °C the same run oscillates at 1.15 V with 1.75 mA. The
+  oscillator is not changed here, since its start-up is being reworked, and
+  the case is listed.
+
+Pump ratio 6.4 and 6.8 % at ff_hot and ss_bcs
+  The worst point is code 63 at vdd − 0.3 V, where the bcs rppd has raised
+  the bias current (as meant, to hold Icp·R2), so 1.26 to 1.39 mA of DN
+  current runs through N1c. Idn rises 5 to 6 % and Iup falls 4 to 5 % from
+  0.3 V to 0.84 V. pfd and cp are drawn, so no fix is made in the netlist
+  alone, and the case is listed.
+
+Prescaler miscounted at ss_bcs
+  At ss, 1.14 V, 125 °C with bcs passives the divider deck read N = 26.91
+  and 27.39 at 5.8 GHz, though it divided by 29 at 7.0 to 8.0 GHz. 59.78 µA
+  into the bias pin (what the bias block gives there) did not help, and the
+  same corner with wcs rppd divided right, so the 2.6 µm latch loads were too
+  low in resistance with bcs rppd for the latches to hold a state through a
+  5.8 GHz cycle. Loads of 2.9 µm divided right but lowered the deck's highest
+  input at ss_hot from 7.5 to 7.0 GHz. 2.75 µm divides right at ss_bcs and
+  keeps 7.5 GHz at ss_hot, with the modulus-control loop at 173.3 ps against
+  150.4 ps (hand runs of the crossing deck).
