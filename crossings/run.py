@@ -155,16 +155,16 @@ def run_all(jobs, build, benches, corners, results, commit):
         process.returncode = os.waitstatus_to_exitcode(status)
         handle.close()
         cpu = usage.ru_utime + usage.ru_stime
-        results[(bench.label, corner)] = (process.returncode, cpu, time.monotonic() - started)
-        save_results(build, results, commit)
+        results[(bench.label, corner)] = (process.returncode, cpu, time.monotonic() - started, commit)
+        save_results(build, results)
         print(f"finished {bench.label} at {corner}: exit {process.returncode}, {cpu:.0f} CPU s", flush=True)
     return results
 
 
-def save_results(build, results, commit):
+def save_results(build, results):
     entries = [{"bench": label, "corner": corner, "returncode": code, "cpu_s": cpu, "wall_s": wall,
                 "commit": commit}
-               for (label, corner), (code, cpu, wall) in sorted(results.items())]
+               for (label, corner), (code, cpu, wall, commit) in sorted(results.items())]
     (build / "results.json").write_text(json.dumps(entries, indent=1) + "\n")
 
 
@@ -179,13 +179,14 @@ def load_results(build):
     path = build / "results.json"
     if not path.is_file():
         return {}
-    return {(entry["bench"], entry["corner"]): (entry["returncode"], entry["cpu_s"], entry["wall_s"])
+    return {(entry["bench"], entry["corner"]): (entry["returncode"], entry["cpu_s"], entry["wall_s"],
+                                                 entry.get("commit", "not recorded"))
             for entry in json.loads(path.read_text())}
 
 
 def collect(build, bench, corner, result):
     """Status, figures and rows of one run, read from its own logs."""
-    returncode, cpu, wall = result
+    returncode, cpu, wall, commit = result
     log = build / f"{bench.label}-{corner}.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
     bench_log = run_folder(build, bench, corner) / "spec" / bench.name / corner / bench.log

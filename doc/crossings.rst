@@ -77,12 +77,12 @@ Results
 -------
 
 All figures below come from one ``make crossings`` at commit 741670c
-(``crossings/run.py --jobs 2``). Its benches, configurations and decks are
-those of the commit that adds this page, and the tables were written from its
-logs with ``crossings/run.py --summary-only``. pfd and cp are Magic's extraction of
-their layout with the fingers merged, every other block is its schematic. A
-figure that signoff printed with no row or budget is shown for reference
-only. CPU s is the whole ``signoff sim`` with its children.
+(``crossings/run.py --jobs 2``), and the tables were written from its logs
+with ``crossings/run.py --summary-only``. The benches, configurations and
+decks have not changed since, but the prescaler has (Divider at ss_bcs below).
+pfd and cp are Magic's extraction of their layout with the fingers merged, and
+every other block is its schematic. A figure with no row or budget is shown
+for reference only. CPU s is the whole ``signoff sim`` with its children.
 
 Pump bench
 ~~~~~~~~~~
@@ -133,11 +133,11 @@ CPU s                                  27         20            23            24
 VCO bench
 ~~~~~~~~~
 
-The VCO bench runs every band at seven points of the tuning window, from a
-small charge kick across the tank, and measures the frequency over ten
+The VCO bench runs every band at seven points of the tuning window, each from
+a 40 mV differential start across the tank, and measures the frequency over ten
 cycles after 0.6 ns, the band overlap, K_VCO, the tuning port's capacitance,
 the power and the LO buffer's duty (band 4, 0.57 V, after 5.5 ns). It does
-not check that the oscillation grows: a tank that rings down from the kick
+not check that the oscillation grows: a tank that rings down from its start
 still gives ten zero crossings in the frequency window.
 
 ==============  ====================  ===========  ==========  ==========  ==========
@@ -251,19 +251,19 @@ CPU s                           61       64      48      76
 What the crossings found
 ------------------------
 
-The oscillator stops at ss_cold, the pump's ratio misses its row at ff_hot
-and ss_bcs, and the prescaler miscounted at ss_bcs until its latch loads were
-made longer. Every other block works at every crossing and meets its rows and
-budgets, except the prescaler's power at ff_wcs. The hand runs named here reuse the crossing run's own deck and
-header from ``build/crossings`` with only its control block or one value
-changed, one ngspice thread each.
+The oscillator stops at ss_cold, the pump's ratio misses its row at ff_hot and
+ss_bcs, and the prescaler miscounted at ss_bcs until its latch loads were made
+longer. Every other block works at every crossing and meets its rows and
+budgets, except the prescaler's power at ff_wcs. The hand runs named here
+reuse the crossing run's own deck and header from ``build/crossings`` with
+only its control block or one value changed, one ngspice thread each.
 
 Oscillator stops at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The VCO bench printed no figures at ss_cold: the LO buffer's outputs never
 crossed vdd/2 after 5.5 ns in the duty run (band 4, 0.57 V). A 20 ns run of
-the same deck at that point shows why. From the bench's kick (outp 0.62 V,
+the same deck at that point shows why. From the bench's start (outp 0.62 V,
 outn 0.58 V) the differential swing falls to 0.656, 0.205, 0.055 and
 0.004 V peak-to-peak in the nanoseconds after 1, 3, 5 and 10 ns, and the core
 draws 0.38 mA. At ss_hot, which differs only in temperature, the same run
@@ -272,7 +272,7 @@ at −40 °C on ss the gate-source voltages of the NMOS and PMOS pairs take
 nearly all of the 1.14 V supply, so the tail leaves saturation and the core
 current falls below what sustains oscillation. The frequencies that the
 bench wrote into its tuning table at ss_cold are those of the tank ringing
-down from the kick, because the bench's period measure looks at ten zero
+down from its start, because the bench's period measure looks at ten zero
 crossings between 0.6 and 2.4 ns and not at the amplitude. The oscillator's
 start-up is being reworked on its own, so it is not changed here. The case is
 listed (``crossing_vco_ss_cold``).
@@ -290,9 +290,10 @@ code 63, against 99 µA at ss_cold and 83 µA at ff_wcs), as it should to hold
 Icp·R2, so the pump carries 1.26 and 1.39 mA of DN current at the top code.
 From 0.3 V to 0.84 V Idn then rises by 6.4 and 5.4 % while Iup falls by 3.6
 and 4.8 %. ss_hot, with the same process, supply and temperature as ss_bcs
-but wcs rppd, meets the row at 4.85 %. pfd and cp are drawn, so the fix
-belongs to the layout and is not made here: the DN cascode needs more output
-resistance at the top codes, or the cascode bias must follow the code. The
+but wcs rppd, met the row at 4.83 % (pump bench) and 4.85 % (drawn pair) in
+the whole CI run at 3e3dd8c. pfd and cp are drawn, so the fix belongs to the
+layout and is not made here: both sources need more output resistance and
+headroom at the top codes, or a cascode bias that follows the code. The
 case is listed (``crossing_pump_ratio``).
 
 Divider at ss_bcs
@@ -331,7 +332,23 @@ within its 300 ps budget. The divider table above is from the crossing run
 before the change, and the divider deck was run again at the four crossings
 after it:
 
-DIVIDER_AFTER
+``crossings/run.py --jobs 2 --bench divider`` at commit d370d0e (with only
+this page and the design notes edited), schematic prescaler and counters with
+the extracted pfd as the load:
+
+=================  =============  =========  =========  =========  ============
+Figure             Limit          ss_cold    ff_hot     ss_bcs     ff_wcs
+=================  =============  =========  =========  =========  ============
+n_s0               works: = 28    28 met     28 met     28 met     28 met
+n_s1               works: = 29    29 met     29 met     29 met     29 met
+f_max_ghz          budget >= 7    8 met      8 met      8 met      8 met
+mc_loop_ps         budget <= 300  166.2 met  115.5 met  152.3 met  92.9 met
+presc_power_mw     budget <= 7    4.926 met  5.841 met  4.903 met  7.112 missed
+counters_power_mw  budget <= 2    0.137 met  0.15 met   0.139 met  0.177 met
+fb_duty                           0.415      0.419      0.421      0.415
+fb_rise_ps                        85.4       67.5       98         50.7
+CPU s                             235        242        242        253
+=================  =============  =========  =========  =========  ============
 
 The change moves figures that CI makes, and those benches were not run
 again here: the model bench's divider fit (latency and ``div_headroom_pct``,
@@ -343,9 +360,11 @@ oscillator's load.
 Prescaler power at ff_wcs
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The divider deck reads 7.157 mW for the prescaler at ff_wcs, above its
-7 mW budget, with the deck's own 50 µA into the bias pin. The bias block
-gives it 42.1 µA at that crossing (bias deck), so in the chip it draws less.
+The divider deck reads 7.157 mW for the prescaler at ff_wcs (7.112 mW with
+the longer latch loads), above its 7 mW budget, with the deck's own 50 µA
+into the bias pin. The bias block
+gives it 42.1 µA at that crossing (bias deck), so in the chip it should draw
+less, which was not simulated.
 It joins the listed ``presc_power`` item (7.23 mW at ff_cold).
 
 The pump at ss_cold

@@ -758,7 +758,7 @@ Block decks ran at 27 °C at every crossing
 Oscillator stops at ss_cold
   The VCO bench printed no figures at ss_cold (ss, 1.14 V, −40 °C, wcs),
   because the LO buffer never switched in the duty run. A 20 ns run of the
-  same deck at band 4 and 0.57 V shows the tank ringing down from the kick to
+  same deck at band 4 and 0.57 V shows the tank ringing down from its start to
   4 mV peak-to-peak by 10 ns with 0.38 mA in the core, and the tail node at
   17 mV: cold ss thresholds leave the stacked NMOS and PMOS pairs too little
   of 1.14 V. At 125 °C the same run oscillates at 1.15 V with 1.75 mA. The
