@@ -360,12 +360,11 @@ oscillator's load.
 Prescaler power at ff_wcs
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The divider deck reads 7.157 mW for the prescaler at ff_wcs (7.112 mW with
-the longer latch loads), above its 7 mW budget, with the deck's own 50 µA
-into the bias pin. The bias block
-gives it 42.1 µA at that crossing (bias deck), so in the chip it should draw
-less, which was not simulated.
-It joins the listed ``presc_power`` item (7.23 mW at ff_cold).
+The divider deck reads 7.157 mW for the prescaler at ff_wcs (7.112 mW with the
+longer latch loads), above its 7 mW budget, with the deck's own 50 µA into the
+bias pin. The bias block gives it 42.1 µA at that crossing (bias deck), so in
+the chip it should draw less, which was not simulated. It joins the listed
+``presc_power`` item (7.23 mW at ff_cold).
 
 The pump at ss_cold
 ~~~~~~~~~~~~~~~~~~~
@@ -381,5 +380,6 @@ Margins that are thin but held
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss_bcs the lowest band reaches 5.556 GHz at 0.3 V, 44 MHz under the
-5.6 GHz row, since the bcs MIM capacitors raise every band. The spur stays at
+5.6 GHz row (5.208 GHz at ss_hot in the whole CI run at 3e3dd8c), as the
+bcs passives raise every band. The spur stays at
 least 19.8 dB inside its row at every crossing (−64.8 dBc at ss_bcs).
