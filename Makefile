@@ -110,6 +110,11 @@ lock: model
 	fi; \
 	exit $$status
 
+# the controller through the kit's stock OpenROAD flow, then the kit's DRC deck
+.PHONY: flow
+flow:
+	signoff sim signoff/hushspur.toml flow
+
 loop-behavioural: tools
 	mkdir -p $(RUN)/behavioural
 	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN)/behavioural/
