@@ -21,8 +21,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan from the cell count
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.62
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.55
 
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
