@@ -741,3 +741,44 @@ Settling run's step under 100 ps
   229.0 ps in the whole CI run at 3e3dd8c. The same run gave model_agreement 103.4 % against
   21.2 % on the schematic pump (``signoff sim signoff/hushspur.toml loop``,
   tt, ``/work/runs/s11/loop2_tt``).
+
+Logic through the OpenROAD flow
+-------------------------------
+
+Reset into the feedback domain short by 2.3 ns
+  The first hand run of ``flow/run.sh``, made before the flow was first
+  committed, gave a worst setup slack of −2.33 ns at slow, on the
+  recovery of ``fb_count.fb_reset.rst_sync_n`` from ``rst_n``. ``rst_n`` was
+  then budgeted like the APB inputs (4 ns of input delay against ``clk``) and
+  bounded to 2 ns into the ``fb_cnt`` domain, and the bound counts from the
+  input delay, so it could never be met. ``rst_n`` is asynchronous to both
+  clocks and only enters the two reset synchronisers, so it now sits with the
+  phmon flags: no input budget, 2 ns from the port to the first flop, no hold
+  check.
+
+APB read path short by 0.24 ns at slow
+  With 4 ns of input and 4 ns of output budget, ``paddr`` to ``prdata`` had
+  1.8 ns left for the address decode and the read mux, and missed by 0.24 ns
+  at slow after repair in the same run. The read data is combinational by
+  design (no wait states), so the budgets are now 3 ns on each side, which
+  leaves the read path 3.8 ns with the setup uncertainty.
+
+Detailed routing time
+  In that first run (35 % utilisation, placement density 0.55, 2 threads)
+  the cells gathered in the middle of a 431 um die, the detailed router
+  started from 1,102 violations, mostly Metal2 shorts and spacing, and took
+  685 s of the flow's 16 minutes. A denser floorplan (50 % and 0.62,
+  ``signoff sim signoff/hushspur.toml flow`` at commit 0a7e821) made it
+  slower, not faster: it started from 1,178 violations, each of its first
+  three passes took about 3.5 minutes against 2.5, one Metal3 spacing
+  violation stayed for nine passes, and it took 1,009 s before it ended
+  clean. The floorplan was set back to 35 % and 0.55.
+
+KLayout DRC split by rule table
+  ``run_drc.py`` with ``--mp=2`` starts one KLayout process for each of its
+  46 rule tables, each deriving the layers again (10 to 55 s a table), and
+  ran the extra rules beside them; 13 tables had finished after 6 minutes. It
+  also asks for 8 threads unless ``--density_thr`` is given. With ``--mp=1``
+  the whole main deck ran in one process in 298 s on 2 threads with no
+  marker. The extra rules ran for over 7 minutes after that without
+  finishing and were stopped, so the bench leaves them out.
