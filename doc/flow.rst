@@ -55,13 +55,13 @@ is driven by ``sg13g2_buf_4`` and every output loads 10 fF.
      - Why
    * - ``psel``, ``penable``, ``pwrite``, ``paddr``, ``pwdata``, ``fc_q``
      - input 3.0 ns max, 0.5 ns min
-     - the APB master and the fcount bits are timed from ``clk``; fcount's
-       bits are read once the ripple has settled
+     - the APB master is clocked by ``clk``, and fcount's bits are read on
+       ``clk`` once the ripple has settled
    * - every output (APB read data, ``band``, ``icp_code``, pump and filter
        controls, ``s``, ``fc_gate``, ``fc_clear``, ``locked``, ``irq``)
      - output 3.0 ns max, 0 ns min
      - read data is combinational from ``paddr``, so the read path gets the
-       4 ns left between the two budgets
+       4 ns left between the two budgets, less the setup uncertainty
    * - ``rst_n``, ``lock_early``, ``lock_late``, ``mon_early``, ``mon_late``
      - 2.0 ns from the port to the first flop, no hold check
      - asynchronous, each into a two-flop synchroniser (the reset into the
@@ -95,7 +95,7 @@ Other settings follow the platform's known traps. The clock tree's leaves are
 clustered by 8 at most, since Liberty's fanout limit of 8 binds the tree as
 well, and ``CTS_BUF_DISTANCE`` is 100 um. The routing tracks are put on the
 cells' grid (0.48 um in x and 0.42 um in y on Metal1 to Metal5) with a global
-routing adjustment of 0.3. ``OR_SEED`` is fixed at 17, so a run repeats.
+routing adjustment of 0.3. ``OR_SEED``, the flow's only seed, is fixed at 17.
 
 DRC
 ---
@@ -159,8 +159,10 @@ At slow, the worst setup path of each group is 0.666 ns (``clk``), 1.081 ns
 recovery). Power is the estimate of the flow's timer with the clock
 nets at their full rate, so ``fb_cnt`` is counted at 250 MHz throughout.
 
-``doc/layout_logic.png`` shows the routed controller (Metal1 to Metal5 and
-TopMetal1 and 2), drawn by ``flow/plot.py`` from the flow's GDS.
+``doc/layout_logic.png`` shows the routed controller of that run (Metal1 to
+Metal5, TopMetal1 and TopMetal2), drawn by ``flow/plot.py`` from its GDS
+(``klayout -zz -rd gds=6_final.gds -rd out=doc/layout_logic.png -r
+flow/plot.py``).
 
 .. image:: layout_logic.png
    :width: 60 %
