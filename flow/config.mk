@@ -11,8 +11,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS = -noabc
 export SDC_FILE = $(FLOW_DIR)/hushspur_ctrl.sdc
 
-# The tree is built before the SDC's port budgets are read again, so the
-# post-CTS hook needs the SDC under a name the flow does not clear.
+# The post-CTS hook reads the SDC again to time the built tree, and the flow
+# has cleared SDC_FILE by then, so the hook takes it under a name of its own.
 export HUSHSPUR_SDC = $(SDC_FILE)
 
 # slow and fast corners
@@ -28,7 +28,7 @@ export PLACE_DENSITY = 0.55
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# timing repair after the tree, with the port budgets read again
+# timing repair on the built tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.05
