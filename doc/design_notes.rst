@@ -781,4 +781,6 @@ KLayout DRC split by rule table
   also asks for 8 threads unless ``--density_thr`` is given. With ``--mp=1``
   the whole main deck ran in one process in 298 s on 2 threads with no
   marker. The extra rules ran for over 7 minutes after that without
-  finishing and were stopped, so the bench leaves them out.
+  finishing and were stopped. On the GDS of ``make flow`` at commit bbc547e
+  a hand run took 273 s for the main rules and 1,050 s for the extra rules,
+  both without a marker, so the bench leaves the extra rules out.

@@ -104,9 +104,10 @@ The bench runs the kit's ``run_drc.py`` on the flow's ``6_final.gds`` in one
 KLayout process (``--mp=1``), without the density rules, which belong to the
 whole chip. The pins already sit on the kit's pin datatype (2) and on the
 drawing datatype, so the GDS is checked as the flow wrote it. The kit's extra
-rules (``sg13g2_maximal``) are left out: on this block they ran for more than
-seven minutes without finishing, which the time for the whole CI run cannot
-hold.
+rules (``sg13g2_maximal``) are left out, because they run for longer than the
+flow itself. A hand run of ``run_drc.py`` with them (``--mp=1
+--density_thr=2 --no_density``) on the GDS of the run below found no marker in
+either set, the main rules in 273 s and the extra rules in 1,050 s.
 
 Results
 -------
