@@ -155,6 +155,9 @@ layout, with the flow on 2 threads (``NUM_CORES=2``).
      - 21 minutes of wall time, 11.3 of them in the detailed router and 4.7
        in DRC
 
+``make flow`` again at commit 30c21d3, whose flow differs only in comments,
+gave every figure the same, in 1,653 CPU s and 17 minutes of wall time.
+
 At slow, the worst setup path of each group is 0.666 ns (``clk``), 1.081 ns
 (``fb_cnt``), 1.447 ns (the bounded crossings) and 0.781 ns (reset
 recovery). Power is the estimate of the flow's timer with the clock
