@@ -116,6 +116,11 @@ lock: model
 power: extract
 	signoff sim benches/power.toml power --corner $(CORNER) -j 2 --out build/power
 
+# the controller through the kit's stock OpenROAD flow, then the kit's DRC deck
+.PHONY: flow
+flow:
+	signoff sim signoff/hushspur.toml flow
+
 loop-behavioural: tools
 	mkdir -p $(RUN)/behavioural
 	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN)/behavioural/

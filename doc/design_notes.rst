@@ -943,3 +943,46 @@ Prescaler miscounted at ss_bcs
   input at ss_hot from 7.5 to 7.0 GHz. 2.75 µm divides right at ss_bcs and
   keeps 7.5 GHz at ss_hot, with the modulus-control loop at 173.3 ps against
   150.4 ps (hand runs of the crossing deck).
+
+Logic through the OpenROAD flow
+-------------------------------
+
+Reset into the feedback domain short by 2.3 ns
+  The first hand run of ``flow/run.sh``, made before the flow was first
+  committed, gave a worst setup slack of −2.33 ns at slow, on the
+  recovery of ``fb_count.fb_reset.rst_sync_n`` from ``rst_n``. ``rst_n`` was
+  then budgeted like the APB inputs (4 ns of input delay against ``clk``) and
+  bounded to 2 ns into the ``fb_cnt`` domain, and the bound counts from the
+  input delay, so it could never be met. ``rst_n`` is asynchronous to both
+  clocks and only enters the two reset synchronisers, so it now sits with the
+  phmon flags: no input budget, 2 ns from the port to the first flop, no hold
+  check.
+
+APB read path short by 0.24 ns at slow
+  With 4 ns of input and 4 ns of output budget, ``paddr`` to ``prdata`` had
+  1.8 ns left for the address decode and the read mux, and missed by 0.24 ns
+  at slow after repair in the same run. The read data is combinational by
+  design (no wait states), so the budgets are now 3 ns on each side, which
+  leaves the read path 3.8 ns with the setup uncertainty.
+
+Detailed routing time
+  In that first run (35 % utilisation, placement density 0.55, 2 threads)
+  the cells gathered in the middle of a 431 um die, the detailed router
+  started from 1,102 violations, mostly Metal2 shorts and spacing, and took
+  685 s of the flow's 16 minutes. A denser floorplan (50 % and 0.62,
+  ``signoff sim signoff/hushspur.toml flow`` at commit 0a7e821) made it
+  slower, not faster: it started from 1,178 violations, each of its first
+  three passes took about 3.5 minutes against 2.5, one Metal3 spacing
+  violation stayed for nine passes, and it took 1,009 s before it ended
+  clean. The floorplan was set back to 35 % and 0.55.
+
+KLayout DRC split by rule table
+  ``run_drc.py`` with ``--mp=2`` starts one KLayout process for each of its
+  46 rule tables, each deriving the layers again (10 to 55 s a table), and
+  ran the extra rules beside them; 13 tables had finished after 6 minutes. It
+  also asks for 8 threads unless ``--density_thr`` is given. With ``--mp=1``
+  the whole main deck ran in one process in 298 s on 2 threads with no
+  marker. The extra rules ran for over 7 minutes after that without
+  finishing and were stopped. On the GDS of ``make flow`` at commit bbc547e
+  a hand run took 273 s for the main rules and 1,050 s for the extra rules,
+  both without a marker, so the bench leaves the extra rules out.
