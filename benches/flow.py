@@ -52,13 +52,16 @@ def drc(gds, folder, cores):
 
     # One KLayout process for the whole main deck derives the layers once, where
     # --mp starts one for each rule table. With --mp=1 the script writes into a
-    # dated folder under its working directory. The kit's extra rules took over
-    # 7 minutes on this block without finishing, so they are left out.
+    # dated folder under its working directory, and runs the kit's extra rules
+    # (sg13g2_maximal) after the main deck, about 18 minutes on one core here.
     status = run([python, str(deck), f"--path={gds}", f"--topcell={DESIGN}", "--mp=1",
-                  f"--density_thr={cores}", "--no_density", "--disable_extra_rules"],
+                  f"--density_thr={cores}", "--no_density"],
                  folder / "drc.log", cwd=folder, allowed=(0, 1))
-    if "KLayout DRC run for tables 'main' completed" not in (folder / "drc.log").read_text(errors="replace"):
+    log = (folder / "drc.log").read_text(errors="replace")
+    if "KLayout DRC run for tables 'main' completed" not in log:
         raise BenchError(f"the main deck did not finish, see {folder / 'drc.log'}")
+    if "KLayout DRC run for maximum ruleSet completed" not in log:
+        raise BenchError(f"the extra rules did not finish, see {folder / 'drc.log'}")
     markers = flow.drc_markers(sorted(folder.rglob("*.lyrdb")))
     if (status == 0) != (sum(markers.values()) == 0):
         raise BenchError(f"the DRC script's status {status} disagrees with its {sum(markers.values())} markers")
