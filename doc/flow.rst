@@ -104,10 +104,11 @@ The bench runs the kit's ``run_drc.py`` on the flow's ``6_final.gds`` in one
 KLayout process (``--mp=1``), without the density rules, which belong to the
 whole chip. The pins already sit on the kit's pin datatype (2) and on the
 drawing datatype, so the GDS is checked as the flow wrote it. The kit's extra
-rules (``sg13g2_maximal``) are left out, because they run for longer than the
-flow itself. A hand run of ``run_drc.py`` with them (``--mp=1
---density_thr=2 --no_density``) on the GDS of the run below found no marker in
-either set, the main rules in 273 s and the extra rules in 1,050 s.
+rules (``sg13g2_maximal``) run after the main rules in the same process, and
+take longer than the flow itself: on the GDS of the run below a hand run of
+``run_drc.py`` with ``--mp=1 --density_thr=2 --no_density`` took 273 s for
+the main rules and 1,050 s for the extra rules, and found no marker in
+either set.
 
 Results
 -------
