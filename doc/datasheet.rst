@@ -365,12 +365,31 @@ are in ``doc/registers.rst``.
    * - 0x38
      - RELOCKS
      - Relocks since the last start or channel write
-   * - 0x40 to 0x5C
-     - reserved
-     - Kept for the frequency monitor
-   * - 0x60 to 0x7C
-     - reserved
-     - Kept for the phase monitor
+   * - 0x40
+     - FMON_CONTROL
+     - START of one 2^16-cycle window, CONTINUOUS windows back to back
+   * - 0x44
+     - FMON_STATUS
+     - VALID, UPDATED, BUSY, SATURATED
+   * - 0x48
+     - FMON_PPM
+     - Frequency error of the last window in signed ppm, 3.81 ppm a count
+   * - 0x4C, 0x50
+     - FMON_COUNT_LOW, FMON_COUNT_HIGH
+     - Feedback edges (both) of the last window, 2^18 on target
+   * - 0x60
+     - PMON_CONTROL
+     - START, CONTINUOUS, IRQ_OUTSIDE
+   * - 0x64
+     - PMON_WINDOW
+     - Window length in clk samples (reset 1024)
+   * - 0x68
+     - PMON_STATUS
+     - VALID, UPDATED, BUSY, EARLY, LATE, OUTSIDE (sticky)
+   * - 0x6C, 0x70
+     - PMON_EARLY, PMON_LATE
+     - Samples of the last window with the UP/DN width difference below or
+       above the monitor window
 
 Start-up
 --------
