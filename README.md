@@ -21,13 +21,17 @@ Every analog block is a hand-written SPICE subcircuit in `analog/`, one block a
 file, sized from the gm/ID and gate-delay tables in `sizing/`.
 `analog/pll_core.spice` joins them with estimated wire loads. The controller is
 synthesisable SystemVerilog in `rtl/` (start-up sequencer, band search,
-loop-gain trim, lock and loss-of-lock detection, relock history, APB3
-registers; the map is in `doc/registers.rst`). The loop model in `model/` is an
+loop-gain trim, lock and loss-of-lock detection, relock history, the
+frequency and phase-error monitors, APB3 registers; the map is in
+`doc/registers.rst`), placed and routed on the kit's stock OpenROAD flow
+(`flow/`, `doc/flow.rst`). The loop model in `model/` is an
 event-driven C++ simulator around the Verilated controller, whose block
 parameters the model bench fits on transistors at each corner
 (`doc/model.rst`). The PFD and the pump are drawn (`layout/`, `doc/layout.rst`)
-and simulated from their extraction. The monitors, the logic's OpenROAD flow
-and the datasheet are not built yet; `signoff/pending` lists them.
+and simulated from their extraction. An integrator starts from the datasheet,
+`doc/datasheet.rst`. Each block's shortest bench has been run at the
+crossings of the specification's ranges (`make crossings`,
+`doc/crossings.rst`).
 
 ## Results
 
@@ -195,6 +199,9 @@ deck.
 | `make logic` | the Icarus reset test and the logic bench |
 | `make params` | the committed parameter sets `model/params/*.txt`, fitted at the three corners (about 13 to 17 CPU minutes a corner) |
 | `make cport` | the small-signal C_port of the running oscillator at 0.3 V, vdd/2 and vdd − 0.3 V, 20 and 60 MHz (`CORNER=ss_hot`; about 730 CPU s) |
+| `make flow` | the controller through the kit's stock OpenROAD flow at the slow and fast corners, then the kit's KLayout DRC deck (`signoff sim signoff/hushspur.toml flow`; about 40 minutes on 3 cores) |
+| `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI (`crossings/`; `CROSSINGS_JOBS=2` runs at a time); the table goes into `doc/crossings.rst` by hand |
+| `make power` | the power of every block on transistors, locked at 5.8 GHz, outside CI (`benches/power.toml`; `CORNER=tt,ss_hot,ff_cold`, about 20 CPU minutes a corner) |
 | `make lock-from-reset`, `make noise-plot` | `doc/lock_from_reset.png` and `doc/phase_noise.png` from the model on the typical fits |
 | `make loop-behavioural` | the debugging deck with behavioural blocks |
 | `make blocks` | the block decks (bias, divider, fcount, phmon, refbuf) at typical; fcount alone takes about 30 CPU minutes |
@@ -251,11 +258,14 @@ and 37.9 % against 20 %) and the logic bench's two listed misses.
 | `rtl/` | the controller (SystemVerilog) |
 | `model/` | the loop model, the logic bench and the committed parameter sets |
 | `sizing/` | the sweep script and its generated tables |
+| `flow/` | the OpenROAD-flow-scripts configuration, SDC and script of the controller, and its layout plot |
+| `crossings/` | the crossings' configurations (outside `signoff/`, so CI never runs them) and their runner |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests of the measurement and model code, the reset test, the planted faults, and their cases |
-| `doc/` | design review, design notes, registers, model, noise estimate, plots |
+| `doc/` | datasheet, design review, design notes, registers, model, noise estimate, flow, crossings, plots |
 
-The plots are generated files: `doc/layout_pfd_cp.png` by `layout/plot.py`
+The plots are generated files: `doc/layout_logic.png` by `flow/plot.py` from
+the GDS of `make flow`, `doc/layout_pfd_cp.png` by `layout/plot.py`
 from the GDS of `make layout` (`make layout-plot`), `doc/tuning_curves.png` by `benches/vco_plot.py`
 from the VCO bench's table (`make plots`), `doc/lock_transient.png` by
 `benches/lock_plot.py` from the loop bench's `offsets.csv` at typical (`make
@@ -265,4 +275,9 @@ run on `model/params/tt.txt` (`make lock-from-reset`), `doc/phase_noise.png` by
 `sizing/gmid.png` with the CSV tables by `sizing/sweep.py`, and
 `sizing/loop_filter.csv` by `sizing/loop_filter.py`. The parameter sets
 `model/params/*.txt` are written by `benches/model.py` through `make params`,
-and say so in their first line.
+and say so in their first line; `make params` runs the model bench by hand,
+which takes pfd and cp from their schematics, not from their extraction, so
+the committed sets are not yet fitted on the drawn pair (listed in
+`signoff/pending` as params_extracted). The flow bench's test reports in
+`tests/cases/flow/` are written by `tests/cases/flow/make_cases.py`, and say
+so in their first line.
