@@ -31,25 +31,41 @@ module hushspur_fb_count #(
   );
 
   // rising and falling edge counters
+  // Each count is split so that no carry runs through every bit in one fb
+  // cycle: the upper bits step on the edge after the low bits read all ones,
+  // which a flop flags one edge ahead. The Gray copy is taken from the count
+  // itself, one edge later, so the hand-off starts from a single XOR.
+  localparam int LOW = 6;
+  localparam logic [LOW-1:0] LOW_BEFORE_LAST = {{(LOW - 1){1'b1}}, 1'b0};
+
   logic [WIDTH-1:0] rise_count, rise_gray, fall_count, fall_gray;
+  logic             rise_wrap, fall_wrap;
 
   always_ff @(posedge fb_cnt or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
       rise_count <= '0;
+      rise_wrap  <= 1'b0;
       rise_gray  <= '0;
     end else begin
-      rise_count <= rise_count + 1'b1;
-      rise_gray  <= to_gray(rise_count + 1'b1);
+      rise_count[LOW-1:0] <= rise_count[LOW-1:0] + 1'b1;
+      if (rise_wrap)
+        rise_count[WIDTH-1:LOW] <= rise_count[WIDTH-1:LOW] + 1'b1;
+      rise_wrap <= rise_count[LOW-1:0] == LOW_BEFORE_LAST;
+      rise_gray <= to_gray(rise_count);
     end
   end
 
   always_ff @(negedge fb_cnt or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
       fall_count <= '0;
+      fall_wrap  <= 1'b0;
       fall_gray  <= '0;
     end else begin
-      fall_count <= fall_count + 1'b1;
-      fall_gray  <= to_gray(fall_count + 1'b1);
+      fall_count[LOW-1:0] <= fall_count[LOW-1:0] + 1'b1;
+      if (fall_wrap)
+        fall_count[WIDTH-1:LOW] <= fall_count[WIDTH-1:LOW] + 1'b1;
+      fall_wrap <= fall_count[LOW-1:0] == LOW_BEFORE_LAST;
+      fall_gray <= to_gray(fall_count);
     end
   end
 
