@@ -985,4 +985,18 @@ KLayout DRC split by rule table
   marker. The extra rules ran for over 7 minutes after that without
   finishing and were stopped. On the GDS of ``make flow`` at commit bbc547e
   a hand run took 273 s for the main rules and 1,050 s for the extra rules,
-  both without a marker, so the bench leaves the extra rules out.
+  both without a marker. The bench first left the extra rules out, and now
+  runs them after the main rules in the same process, since the flow bench
+  runs beside the longer loop bench in CI.
+
+Feedback counter's carry short at slow with the monitors
+  With the frequency monitor the feedback counters grew from 12 to 19 bits,
+  and the controller from 3,702 to about 6,800 cells. A hand run of
+  ``flow/run.sh`` on 4 threads (commit 6ed23ad) reported a worst setup slack
+  of −0.01 ns at slow after global routing, on the 4 ns path from
+  ``rise_count[1]`` to ``rise_count[18]``: the increment and its Gray copy
+  rippled through every bit in one fb cycle. Each count is now split after
+  its sixth bit, the upper bits stepping on a carry that a flop flags one
+  edge ahead, and the Gray copy is taken from the count one edge later. The
+  logic bench gave the same 62 cases and 2 listed misses on the change, with
+  every frequency-monitor count equal to the true count.
