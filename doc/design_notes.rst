@@ -991,7 +991,7 @@ KLayout DRC split by rule table
 
 Feedback counter's carry short at slow with the monitors
   With the frequency monitor the feedback counters grew from 12 to 19 bits,
-  and the controller from 3,702 to about 6,800 cells. A hand run of
+  and the synthesised controller from 3,602 to 6,739 cells. A hand run of
   ``flow/run.sh`` on 4 threads (commit 6ed23ad) reported a worst setup slack
   of −0.01 ns at slow after global routing, on the 4 ns path from
   ``rise_count[1]`` to ``rise_count[18]``: the increment and its Gray copy
