@@ -1000,3 +1000,11 @@ Feedback counter's carry short at slow with the monitors
   edge ahead, and the Gray copy is taken from the count one edge later. The
   logic bench gave the same 62 cases and 2 listed misses on the change, with
   every frequency-monitor count equal to the true count.
+
+Frequency monitor's scaling short at slow
+  The next hand run (commit 56d0a57, 4 threads) reported −0.04 ns
+  at slow after global routing on the clk path from the feedback total
+  through the window's subtraction, the multiplication by 15625, the
+  rounding and the clipping into ``ppm``, all in one 10 ns cycle. The count
+  is now captured at the window's end and scaled in the next cycle, and
+  ``BUSY`` stays set until the result is written.

@@ -260,7 +260,8 @@ Map
      - [2] BUSY
      - R
      - 0
-     - A window is running.
+     - A window is running, or its result is being written. The result
+       lands one clk cycle after the window ends, when ``UPDATED`` is set.
    * -
      -
      - [3] SATURATED
