@@ -742,7 +742,12 @@ oscillator draw 92 % of the total at tt, and the prescaler is over its budget
 at tt and ff_cold. fcount draws nothing while its gate is closed, as in lock. The filter's preset divider is
 off in lock, but it draws about 5.7 mA while ``lf_preset`` is high during
 calibration. The core's logic inputs come from bench drivers on a supply of
-their own, so the controller's power is not in these figures. The VCO bench,
+their own, so the controller's power is not in these figures. The flow's
+timer puts the controller at 11.06 mW at typical (1.2 V, 25 °C), with its
+default activity of 0.1 on every input and the clocks at their full rate,
+``fb_cnt`` at the 250 MHz of its constraint (``flow/run.sh`` at commit
+490bea0). That estimate is not a simulation of the calibrated, locked
+controller, in which most registers are idle. The VCO bench,
 which feeds vco and lobuf from supplies of their own, gives 3.039 and
 5.997 mW at tt (``make plots`` at commit 993ddd1). The power bench took
 1,215, 1,116 and 1,413 CPU s at tt, ss_hot and ff_cold.
@@ -766,9 +771,16 @@ Area
      - 75.7 × 159.4 µm
      - 12,072 µm²
      - as above
+   * - hushspur_ctrl
+     - 545.1 × 545.1 µm die
+     - 98,014 µm² of cells, 38 % of the core
+     - The OpenROAD flow (``flow/run.sh`` at commit 490bea0); 6,219 cells
+       without fill, 780 of them flops
 
-The sizes come from ``make layout`` (``layout/pfd_cp.py``) and the areas from
-signoff's figures for the two cells. The other analog blocks are not drawn
+The sizes of pfd and cp come from ``make layout`` (``layout/pfd_cp.py``) and
+their areas from signoff's figures for the two cells. The controller's die
+is sized by the flow from its cell count at 35 % utilisation, which leaves
+room for routing; ``doc/flow.rst`` gives the floorplan. The other analog blocks are not drawn
 yet, so the area of the whole IP is not known.
 
 Plots
@@ -805,6 +817,12 @@ Plots
 
    The drawn pfd and cp (``make layout-plot`` at commit 48651a9, from the GDS
    of ``make layout``).
+
+.. figure:: layout_logic.png
+
+   The controller placed and routed by the kit's stock OpenROAD flow
+   (``flow/run.sh`` at commit 490bea0, drawn by ``flow/plot.py`` from its
+   GDS), Metal1 to TopMetal2.
 
 Not yet met
 -----------
