@@ -827,8 +827,8 @@ Plots
 Not yet met
 -----------
 
-These items stand in ``signoff/pending`` at commit f88aba1, besides this
-datasheet itself. Each is printed by CI as open until it is met.
+These items stand in ``signoff/pending`` at commit 490bea0. Each is printed
+by CI as open until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -839,53 +839,48 @@ datasheet itself. Each is printed by CI as open until it is met.
      - Target
    * - Model against transistors (``model_agreement``)
      - 51.44 %, 21.60 % and 37.88 % at tt, ss_hot and ff_cold (loop bench,
-       CI run). The model takes its pump charge from a held deck that
-       balances at another offset than the settling run.
+       CI run at 3e3dd8c). The model takes its pump charge from a held deck
+       that balances at another offset than the settling run.
      - ≤ 20 % of the step
-   * - Pump's incremental gain near lock (``pump_gain``)
-     - 0.80, 0.67 and 1.06 of Iup at tt, ss_hot and ff_cold (pump bench,
-       extracted). The drawn p1d's wiring moved the pump's charge in lock.
-     - within 10 % of Iup
    * - Logic bench (``logic_bench``)
-     - 2 listed misses of 52 cases. Trimmed on the ss_hot set and run on the
+     - 2 listed misses of 62 cases. Trimmed on the ss_hot set and run on the
        ff_cold set at 5.8 GHz the bandwidth is 1.72 MHz, and the other way
        round 2.98 MHz.
      - 0 failures
-   * - Frequency monitor (``freq_monitor``, ``monitors``)
-     - Not built
-     - within ±50 ppm of the true count (model)
-   * - Phase monitor (``phase_monitor``, ``monitors``)
-     - Registers not built. The phmon monitor window (60 to 95, 94 to 136
-       and 43 to 71 ps at tt, ss_hot and ff_cold, model bench) lies 16 to
-       55 ps above the pump's charge balance (32, 40 and 27 ps).
-     - window edges within 10 ps (model)
-   * - Controller through the OpenROAD flow (``flow``, ``flow_setup``,
-       ``flow_hold``, ``flow_route``, ``flow_drc``)
-     - Not run
-     - routed with no violation, no negative slack at slow and fast with a
-       5 % derate
-   * - Crossings (``crossings``)
-     - Not run
-     - each block's shortest bench at slow and cold, fast and hot at low
-       supply, and passives against transistors
-   * - PFD reset width (``pfd_reset_width``)
-     - 147, 198 and 272 ps at ff_cold, tt and ss_hot (pump bench, drawn
-       pair), a spread of 1.85 to 1
-     - 150 to 250 ps (plan)
-   * - Prescaler power (``presc_power``)
-     - 7.23 mW at ff_cold. In the loop the power bench above reads 7.20 mW
-       at tt and 9.29 mW at ff_cold.
-     - 7 mW (plan)
+   * - Parameter sets on the drawn pair (``params_extracted``)
+     - The committed sets that the logic bench and the model's plots use are
+       fitted with pfd and cp from their schematics
+     - sets fitted on the extraction that CI simulates
+   * - Pump's incremental gain near lock (``pump_gain``)
+     - 0.80, 0.67 and 1.06 of Iup at tt, ss_hot and ff_cold (pump bench,
+       extracted), and 0.72 to 1.32 at the crossings
+     - within 10 % of Iup
+   * - Pump ratio at the crossings (``crossing_pump_ratio``)
+     - 6.39 and 6.80 % at the ff_hot and ss_bcs crossings (pump bench,
+       ``make crossings``), worst at code 63 and vdd − 0.3 V
+     - ≤ 5 %
+   * - Oscillator at the ss_cold crossing (``crossing_vco_ss_cold``)
+     - Does not sustain: from the VCO bench's start at band 4 and 0.57 V the
+       swing falls to 4 mV peak-to-peak by 10 ns (``make crossings``)
+     - oscillates on every band at every crossing
    * - Oscillator start-up at ss_hot (``vco_startup_ss_hot``)
      - Band 4 at 0.28 V takes about 13 ns to full swing from a small
        disturbance, and band 7 at 0.2 V decays (model bench development
        runs)
      - start-up on every band over the tuning line
    * - Oscillator phase noise (``vco_phase_noise``)
-     - L(1 MHz) = −108.6 dBc/Hz at tt (model bench, CI run), nearer
-       −106 dBc/Hz with the varactor gates' bias noise, which the estimate
-       leaves out
+     - L(1 MHz) = −108.6 dBc/Hz at tt (model bench, CI run at 3e3dd8c),
+       nearer −106 dBc/Hz with the varactor gates' bias noise, which the
+       estimate leaves out
      - −110 dBc/Hz (plan)
+   * - PFD reset width (``pfd_reset_width``)
+     - 147, 198 and 272 ps at ff_cold, tt and ss_hot (pump bench, drawn
+       pair), a spread of 1.85 to 1
+     - 150 to 250 ps (plan)
+   * - Prescaler power (``presc_power``)
+     - 7.20 mW at tt and 9.29 mW at ff_cold in the loop (power bench above)
+     - 7 mW (plan)
    * - Model bench CPU time (``model_bench_cpu``)
-     - 909, 714 and 758 CPU s at tt, ss_hot and ff_cold (CI run)
+     - 967.5, 749.0 and 755.4 CPU s at tt, ss_hot and ff_cold (hand runs
+       with the monitors)
      - 600 s a corner
