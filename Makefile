@@ -117,9 +117,16 @@ power: extract
 	signoff sim benches/power.toml power --corner $(CORNER) -j 2 --out build/power
 
 # the controller through the kit's stock OpenROAD flow, then the kit's DRC deck
-.PHONY: flow
+.PHONY: flow flow-drc-extra
 flow:
 	signoff sim signoff/hushspur.toml flow
+
+# the kit's whole DRC deck, extra rules included, on the GDS of the last make flow
+# (about 22 minutes on one core, so outside CI)
+FLOW_GDS := build/signoff/hushspur.sim.flow/spec/flow/tt/orfs/results/ihp-sg13g2/hushspur_ctrl/base/6_final.gds
+flow-drc-extra:
+	@test -f $(FLOW_GDS) || { echo "error: no $(FLOW_GDS); run make flow first"; exit 1; }
+	$(PYTHON) benches/flow.py --drc-extra $(FLOW_GDS) --run build/flow-drc-extra
 
 loop-behavioural: tools
 	mkdir -p $(RUN)/behavioural

@@ -36,7 +36,7 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def drc(gds, folder, cores):
+def drc(gds, folder, cores, with_extra=False):
     """Markers of the kit's DRC deck by rule, its density rules left to the chip."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -52,15 +52,17 @@ def drc(gds, folder, cores):
 
     # One KLayout process for the whole main deck derives the layers once, where
     # --mp starts one for each rule table. With --mp=1 the script writes into a
-    # dated folder under its working directory, and runs the kit's extra rules
-    # (sg13g2_maximal) after the main deck, about 18 minutes on one core here.
+    # dated folder under its working directory. The kit's extra rules
+    # (sg13g2_maximal) take about 18 minutes on one core after the main deck,
+    # which puts CI past its time, so `make flow-drc-extra` runs them by hand.
+    extra = ["--disable_extra_rules"] if not with_extra else []
     status = run([python, str(deck), f"--path={gds}", f"--topcell={DESIGN}", "--mp=1",
-                  f"--density_thr={cores}", "--no_density"],
+                  f"--density_thr={cores}", "--no_density", *extra],
                  folder / "drc.log", cwd=folder, allowed=(0, 1))
     log = (folder / "drc.log").read_text(errors="replace")
     if "KLayout DRC run for tables 'main' completed" not in log:
         raise BenchError(f"the main deck did not finish, see {folder / 'drc.log'}")
-    if "KLayout DRC run for maximum ruleSet completed" not in log:
+    if with_extra and "KLayout DRC run for maximum ruleSet completed" not in log:
         raise BenchError(f"the extra rules did not finish, see {folder / 'drc.log'}")
     markers = flow.drc_markers(sorted(folder.rglob("*.lyrdb")))
     if (status == 0) != (sum(markers.values()) == 0):
@@ -74,9 +76,22 @@ def main():
                         default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"),
                         help="run folder (default: $SIGNOFF_DIR, else build/flow)")
     parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", "3")))
+    parser.add_argument("--drc-extra", type=Path, metavar="GDS",
+                        help="only the kit's whole DRC deck, extra rules included, on a routed GDS")
     args = parser.parse_args()
 
     folder = args.run.resolve()
+    if args.drc_extra:
+        try:
+            markers = drc(args.drc_extra.resolve(), folder / "drc_extra", args.cores, with_extra=True)
+        except BenchError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for rule, count in sorted(markers.items()):
+            print(f"drc marker {rule}: {count}")
+        print(f"drc_errors_with_extra_rules = {sum(markers.values())}")
+        return 0
+
     work = folder / "orfs"
     shutil.rmtree(work, ignore_errors=True)
     folder.mkdir(parents=True, exist_ok=True)
