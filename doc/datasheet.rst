@@ -454,10 +454,9 @@ Results
 -------
 
 Unless a row names another run, each figure comes from CI's whole
-``signoff run`` on a clean clone at commit 3e3dd8c, on
+``signoff run`` on a clean clone at commit 490bea0, on
 ``signoff/hushspur.toml`` and ``signoff/pfd_cp.toml``, at the corner of its
-column. The analog netlists, the layout and the benches of CI have not changed
-since that commit. The Run column names the bench and what it simulates: model
+column. The Run column names the bench and what it simulates: model
 (the C++ loop model, fitted to the netlists at the same corner), schematic, or
 extracted.
 
@@ -485,26 +484,26 @@ extracted.
      - VCO bench, schematic
    * - Band overlap, share of spacing
      - ≥ 0.25
-     - 0.605
+     - 0.604
      - 0.494
      - 0.734
      - VCO bench, schematic
    * - Lock wander at 5.8 GHz, last 10 cycles
      - ≤ 2 ps
-     - 0.333
-     - 0.334
-     - 0.028
+     - 0.943
+     - 1.067
+     - 0.451
      - Loop bench settling run, extracted, oscillator and divider
        behavioural
    * - Frequency error, last 10 cycles
      - ≤ 100 ppm
-     - 3.59
-     - 2.07
-     - 0.44
+     - 5.67
+     - 1.44
+     - 3.17
      - Loop bench settling run, as above
    * - Step from first to locked offset
      - ≥ 100 ps
-     - 193.8
+     - 193.6
      - 129.6
      - 229.0
      - Loop bench settling run, reference 200 ps late
@@ -516,25 +515,25 @@ extracted.
      - Loop bench, ten cycles with every block on transistors, extracted
    * - Model against transistors, phase step
      - ≤ 20 % of step
-     - 51.44
-     - 21.60
-     - 37.88
+     - 51.49
+     - 21.64
+     - 37.87
      - Loop bench, model against the settling run (not met)
    * - Power, locked at 5.8 GHz
      - ≤ 35 mW at tt
-     - 17.5
-     - 12.2
-     - 21.7
+     - 17.47
+     - 12.14
+     - 21.62
      - Loop bench transistor run, extracted
    * - Reference spur
      - ≤ −45 dBc
-     - −69.4
-     - −63.0
-     - −73.7
+     - −69.6
+     - −63.1
+     - −74.6
      - Pump bench with K_VCO at the lock point, extracted
    * - Spur over 8 mismatch samples
      - ≤ −45 dBc
-     - −78.0 to −64.7
+     - −77.2 to −64.7
      -
      -
      - Pump bench, extracted
@@ -549,7 +548,8 @@ extracted.
      - 4.45
      - 4.85
      - 4.86
-     - Pump bench of ``signoff/pfd_cp.toml``, extracted
+     - Pump bench of ``signoff/pfd_cp.toml``, extracted (CI run at 3e3dd8c;
+       pfd and cp unchanged since)
    * - Hold at 5.6 GHz, last 100 cycles
      - ≤ 2 ps
      - 0
@@ -559,24 +559,24 @@ extracted.
    * - Lock from reset, slower channel
      - ≤ 25 µs
      - 16.05
-     - 16.09
-     - 16.10
+     - 16.05
+     - 16.05
      - Model bench, model
    * - Bandwidth after trim, both channels
      - 3 to 5 MHz
      - 4.58 to 4.66
-     - 4.10 to 4.79
-     - 4.47 to 4.58
+     - 4.10 to 4.78
+     - 4.57 to 4.67
      - Model bench, model
    * - Phase margin after trim
      - ≥ 55°
      - 59.0
      - 59.4
-     - 59.8
+     - 59.7
      - Model bench, model
    * - Divider headroom
      - ≥ 5 %
-     - 35.0
+     - 20.0
      - 13.0
      - 35.0
      - Model bench, divider on transistors (35 % is the top of its search)
@@ -586,9 +586,23 @@ extracted.
      -
      -
      - Model bench, model (an estimate from ``.noise`` and the ISF)
+   * - Frequency monitor against the true count
+     - ≤ 50 ppm
+     - 0.45
+     - 0.45
+     - 0.45
+     - Model bench, model around the Verilated controller, ±20, ±100 and
+       ±1,000 ppm on both channels
+   * - Phase monitor's flag changes against 2·t_inv ± 20 ps
+     - ≤ 10 ps
+     - 2.40
+     - 5.79
+     - 4.62
+     - Model bench, window edges fitted from the transistor detector with
+       pfd and cp extracted
    * - Logic bench
      - 0 failures
-     - 2 listed misses of 52 cases
+     - 2 listed misses of 62 cases
      -
      -
      - Logic bench, Verilated controller around the model on the committed
@@ -599,6 +613,18 @@ extracted.
      -
      -
      - Logic bench, Icarus
+   * - Worst setup and hold slack, slow and fast, 5 % derate
+     - ≥ 0 ns
+     - 0.573 and 0.057
+     -
+     -
+     - Flow bench, controller routed by the kit's stock OpenROAD flow
+   * - Routing violations and DRC errors
+     - 0
+     - 0 and 0
+     -
+     -
+     - Flow bench, the kit's KLayout deck (main rules)
 
 Figures are in GHz, ps, ppm, %, mW, dBc, µs, MHz and degrees as the limit
 gives them. The power row is a limit at tt alone, and ss_hot and ff_cold are
@@ -727,7 +753,7 @@ Budgets are from the hushspur architecture, section Blocks.
      - 12.167
      - 21.741
      -
-   * - Loop bench in the CI run
+   * - Loop bench in the CI run at 3e3dd8c
      - 17.5
      - 12.2
      - 21.7
@@ -735,9 +761,11 @@ Budgets are from the hushspur architecture, section Blocks.
 
 The sum of the blocks equals the supply's own figure in the same run to
 better than 0.0001 %, so no current reaches the core except through a block's
-pin, and both agree with the loop bench's power in the CI run to its last
+pin, and both agree with the loop bench's power in the CI run at 3e3dd8c to its last
 digit. ``make lock`` at tt at commit 2d46f50 gives 17.543 mW, within
-0.01 % of the sum of the blocks. The LO buffer, the prescaler and the
+0.01 % of the sum of the blocks. The prescaler's latch loads were lengthened
+after these runs (2.6 to 2.75 µm, for the ss_bcs crossing), and the loop
+bench in the CI run at 490bea0 gives 17.47, 12.14 and 21.62 mW. The LO buffer, the prescaler and the
 oscillator draw 92 % of the total at tt, and the prescaler is over its budget
 at tt and ff_cold. fcount draws nothing while its gate is closed, as in lock. The filter's preset divider is
 off in lock, but it draws about 5.7 mA while ``lf_preset`` is high during
@@ -827,7 +855,7 @@ Plots
 Not yet met
 -----------
 
-These items stand in ``signoff/pending`` at commit 490bea0. Each is printed
+These items stand in ``signoff/pending`` at commit aa01180. Each is printed
 by CI as open until it is met.
 
 .. list-table::
@@ -838,8 +866,8 @@ by CI as open until it is met.
      - Best figure
      - Target
    * - Model against transistors (``model_agreement``)
-     - 51.44 %, 21.60 % and 37.88 % at tt, ss_hot and ff_cold (loop bench,
-       CI run at 3e3dd8c). The model takes its pump charge from a held deck
+     - 51.49 %, 21.64 % and 37.87 % at tt, ss_hot and ff_cold (loop bench,
+       CI run at 490bea0). The model takes its pump charge from a held deck
        that balances at another offset than the settling run.
      - ≤ 20 % of the step
    * - Logic bench (``logic_bench``)
@@ -852,8 +880,8 @@ by CI as open until it is met.
        fitted with pfd and cp from their schematics
      - sets fitted on the extraction that CI simulates
    * - Pump's incremental gain near lock (``pump_gain``)
-     - 0.80, 0.67 and 1.06 of Iup at tt, ss_hot and ff_cold (pump bench,
-       extracted), and 0.72 to 1.32 at the crossings
+     - 0.78, 0.67 and 1.05 of Iup at tt, ss_hot and ff_cold (pump bench,
+       extracted, CI run at 490bea0), and 0.72 to 1.32 at the crossings
      - within 10 % of Iup
    * - Pump ratio at the crossings (``crossing_pump_ratio``)
      - 6.39 and 6.80 % at the ff_hot and ss_bcs crossings (pump bench,
@@ -880,7 +908,10 @@ by CI as open until it is met.
    * - Prescaler power (``presc_power``)
      - 7.20 mW at tt and 9.29 mW at ff_cold in the loop (power bench above)
      - 7 mW (plan)
+   * - The kit's extra DRC rules on the controller (``flow_drc_extra_rules``)
+     - Run by hand (``make flow-drc-extra``), not in CI
+     - in CI with the main rules
    * - Model bench CPU time (``model_bench_cpu``)
-     - 967.5, 749.0 and 755.4 CPU s at tt, ss_hot and ff_cold (hand runs
-       with the monitors)
+     - 1,021, 788 and 856 CPU s at tt, ss_hot and ff_cold (CI run at
+       490bea0)
      - 600 s a corner

@@ -41,8 +41,8 @@ each device's fingers merged (`make extract`), and every other block is still
 a schematic, that is a hand-written transistor netlist with junction areas and
 estimated wire loads. "Model" means the C++ loop model fitted to those
 netlists at the same corner. Unless a row names another run, the figures come
-from CI's whole `signoff run` on a clean clone (`.ci/run` in
-`/work/hushspur-ci` at commit 3e3dd8c, ending SIGNOFF OPEN on
+from CI's whole `signoff run` on a clean clone (`.ci/run` beside `../shared`
+under an empty HOME at commit 490bea0, ending SIGNOFF OPEN on
 `signoff/hushspur.toml` with every open row in `signoff/pending`, and
 SIGNOFF PASS on `signoff/pfd_cp.toml`); each bench and its rows are named in
 the two configurations.
@@ -51,24 +51,30 @@ the two configurations.
 |---|---|---|---|---|---|
 | Lowest band at 0.3 V | ≤ 5.6 GHz | 5.343 | 5.208 | 5.451 | VCO bench, schematic |
 | Highest band at vdd − 0.3 V | ≥ 5.8 GHz | 6.607 | 6.562 | 6.631 | VCO bench, schematic |
-| Band overlap | ≥ 0.25 of spacing | 0.605 | 0.494 | 0.734 | VCO bench, schematic |
-| Lock wander, last 10 cycles | ≤ 2 ps | 0.333 | 0.334 | 0.028 | loop bench, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
-| Frequency error, last 10 cycles | ≤ 100 ppm | 3.59 | 2.07 | 0.44 | loop bench, settling run |
-| Step from first to locked offset | ≥ 100 ps | 193.8 | 129.6 | 229.0 | loop bench, settling run, reference 200 ps late |
-| Model against transistors, phase step | ≤ 20 % of the step | 51.44 (open) | 21.60 (open) | 37.88 (open) | loop bench, model against the settling run |
-| Power, locked at 5.8 GHz | ≤ 35 mW | 17.5 | (12.2, not a row) | (21.7, not a row) | loop bench, transistor run (pfd and cp extracted) |
-| Reference spur | ≤ −45 dBc | −69.4 | −63.0 | −73.7 | pump bench, extracted, with K_VCO at the lock point |
-| Spur over 8 mismatch samples | ≤ −45 dBc | −78.0 to −64.7 | | | pump bench, extracted |
+| Band overlap | ≥ 0.25 of spacing | 0.604 | 0.494 | 0.734 | VCO bench, schematic |
+| Lock wander, last 10 cycles | ≤ 2 ps | 0.943 | 1.067 | 0.451 | loop bench, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
+| Frequency error, last 10 cycles | ≤ 100 ppm | 5.67 | 1.44 | 3.17 | loop bench, settling run |
+| Step from first to locked offset | ≥ 100 ps | 193.6 | 129.6 | 229.0 | loop bench, settling run, reference 200 ps late |
+| Model against transistors, phase step | ≤ 20 % of the step | 51.49 (open) | 21.64 (open) | 37.87 (open) | loop bench, model against the settling run |
+| Power, locked at 5.8 GHz | ≤ 35 mW | 17.47 | (12.14, not a row) | (21.62, not a row) | loop bench, transistor run (pfd and cp extracted) |
+| Reference spur | ≤ −45 dBc | −69.6 | −63.1 | −74.6 | pump bench, extracted, with K_VCO at the lock point |
+| Spur over 8 mismatch samples | ≤ −45 dBc | −77.2 to −64.7 | | | pump bench, extracted |
 | Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 4.45 % | 4.83 % | 4.89 % | pump bench, extracted |
-| The same on the drawn pair alone (pump_ratio_drawn) | ≤ 5 % | 4.45 % | 4.85 % | 4.86 % | pump bench in `signoff/pfd_cp.toml`, extracted |
+| The same on the drawn pair alone (pump_ratio_drawn) | ≤ 5 % | 4.45 % | 4.85 % | 4.86 % | pump bench in `signoff/pfd_cp.toml`, extracted (CI run at 3e3dd8c; pfd and cp unchanged since) |
 | Hold at 5.6 GHz, last 100 cycles | ≤ 2 ps | 0 | 0 | 0 | model bench (model; noiseless, so every locked cycle repeats) |
-| Lock from reset, slower channel | ≤ 25 µs | 16.05 | 16.09 | 16.10 | model bench (model) |
-| Bandwidth after trim, both channels | 3 to 5 MHz | 4.58 to 4.66 | 4.10 to 4.79 | 4.47 to 4.58 | model bench (model) |
-| Phase margin after trim | ≥ 55° | 59.0 | 59.4 | 59.8 | model bench (model) |
-| Divider headroom | ≥ 5 % | 35.0 | 13.0 | 35.0 | model bench (transistor divider measured; 35 % is the top of the search ladder) |
+| Lock from reset, slower channel | ≤ 25 µs | 16.05 | 16.05 | 16.05 | model bench (model) |
+| Bandwidth after trim, both channels | 3 to 5 MHz | 4.58 to 4.66 | 4.10 to 4.78 | 4.57 to 4.67 | model bench (model) |
+| Phase margin after trim | ≥ 55° | 59.0 | 59.4 | 59.7 | model bench (model) |
+| Divider headroom | ≥ 5 % | 20.0 | 13.0 | 35.0 | model bench (transistor divider measured; 35 % is the top of the search ladder) |
 | Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.216 | | | model bench (model, an estimate from .noise and the ISF) |
-| Logic bench | 0 failures, ≥ 12 cases | 2 listed misses of 52 | | | logic bench (model around the Verilated controller, sets fitted with pfd and cp extracted) |
+| Frequency monitor against the true count | ≤ 50 ppm | 0.45 | 0.45 | 0.45 | model bench (model around the Verilated controller, ±20, ±100 and ±1,000 ppm on both channels) |
+| Phase monitor's flag changes against 2·t_inv ± 20 ps | ≤ 10 ps | 2.40 | 5.79 | 4.62 | model bench (model, window edges fitted from the transistor detector with pfd and cp extracted) |
+| Logic bench | 0 failures, ≥ 12 cases | 2 listed misses of 62 | | | logic bench (model around the Verilated controller, committed sets) |
 | Reset test | 0 unknown outputs | 0 | | | logic bench (Icarus) |
+| Worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.573 | | | flow bench (controller routed by the kit's stock OpenROAD flow; worst at slow) |
+| Worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.057 | | | flow bench (worst at fast) |
+| Detailed routing violations | 0 | 0 | | | flow bench |
+| Errors of the kit's KLayout DRC deck | 0 | 0 | | | flow bench (main rules, density left to the chip; the extra rules by `make flow-drc-extra`, listed) |
 
 The pump bench also prints the figures behind the ratio: t_inv 40.2, 57.3 and
 28.7 ps and t_PFD 198.4, 272.3 and 147.4 ps at tt, ss_hot and ff_cold
@@ -87,15 +93,15 @@ above, pfd and cp extracted):
 | Figure | Typical | What it is |
 |---|---|---|
 | 2·t_inv | 80.4 ps | the UP path's extra delay, twice; what the technique cancels |
-| UP width − DN width at the pump | 26.8 ps (237.2 − 210.3 ps) | the widths whose charges balance |
-| reference-to-feedback edge offset at the pads | 1.5 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 191.2 ps of reference path |
+| UP width − DN width at the pump | 26.0 ps (236.3 − 210.3 ps) | the widths whose charges balance |
+| reference-to-feedback edge offset at the pads | 1.1 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 191.2 ps of reference path |
 
 So the edge offset is not 2·t_inv: it carries the two paths' skew, and the
 width difference sits below 2·t_inv by the charge that the sources move while
 they switch. On the schematic pump the width difference was 61.9 ps of
 85.0 ps; the drawn pump's internal nodes carry more wiring, and its switching
 charge takes a larger share (`doc/design_notes.rst`, Layout), which also
-leaves its incremental gain near lock at 0.80, 0.67 and 1.06 of Iup at tt,
+leaves its incremental gain near lock at 0.78, 0.67 and 1.05 of Iup at tt,
 ss_hot and ff_cold (listed in `signoff/pending`).
 
 ### The drawn PFD and pump
@@ -123,7 +129,7 @@ pull-down 3 µm), so the margin is thin: Idn/Iup itself moves by −3 to
 +4.5 % over the tuning window and the codes. The extraction also moved the
 pump's charge in lock. The p1d kick (108 fF) and a reset NAND split between
 the PFD's two halves brought it only part of the way back: the incremental
-gain near lock is 0.80, 0.67 and 1.06 of Iup (CI pump bench, extracted), and
+gain near lock is 0.78, 0.67 and 1.05 of Iup (CI pump bench, extracted), and
 stands in `signoff/pending` (`doc/design_notes.rst`, Layout).
 
 ### Loop model
@@ -179,9 +185,9 @@ reference 200 ps late. Beside them it fits what the model's step response
 needs: the settling run's own oscillator, C_port and feedback delay are handed
 to the model, and the net charge against offset of the settling run's own pump
 and filter at the step's code, with the first pulses after enable, sets the
-model's pulse windows. In the CI run above the loop bench took 2,789, 2,685
-and 2,998 CPU s at tt, ss_hot and ff_cold (60 minutes allowed), the pump bench
-313 to 349 CPU s a run, and the model bench 909, 714 and 758 CPU s a corner,
+model's pulse windows. In the CI run above the loop bench took 2,927, 2,760
+and 3,221 CPU s at tt, ss_hot and ff_cold (60 minutes allowed), the pump bench
+309 to 344 CPU s a run, the model bench 1,021, 788 and 856 CPU s a corner,
 over its budget of 600 s (listed, with the attempts in
 `doc/design_notes.rst`). pfd and cp are simulated with their fingers merged:
 Magic's netlist carries every finger as its own transistor (525 in cp against
@@ -201,7 +207,8 @@ deck.
 | `make logic` | the Icarus reset test and the logic bench |
 | `make params` | the committed parameter sets `model/params/*.txt`, fitted at the three corners (about 13 to 17 CPU minutes a corner) |
 | `make cport` | the small-signal C_port of the running oscillator at 0.3 V, vdd/2 and vdd − 0.3 V, 20 and 60 MHz (`CORNER=ss_hot`; about 730 CPU s) |
-| `make flow` | the controller through the kit's stock OpenROAD flow at the slow and fast corners, then the kit's KLayout DRC deck (`signoff sim signoff/hushspur.toml flow`; about 40 minutes on 3 cores) |
+| `make flow` | the controller through the kit's stock OpenROAD flow at the slow and fast corners, then the kit's KLayout DRC deck's main rules (`signoff sim signoff/hushspur.toml flow`; about 25 minutes on 3 cores) |
+| `make flow-drc-extra` | the kit's whole DRC deck, extra rules included, on the GDS of the last `make flow` (about 22 minutes on one core) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI (`crossings/`; `CROSSINGS_JOBS=2` runs at a time); the table goes into `doc/crossings.rst` by hand |
 | `make power` | the power of every block on transistors, locked at 5.8 GHz, outside CI (`benches/power.toml`; `CORNER=tt,ss_hot,ff_cold`, about 20 CPU minutes a corner) |
 | `make lock-from-reset`, `make noise-plot` | `doc/lock_from_reset.png` and `doc/phase_noise.png` from the model on the typical fits |
