@@ -104,18 +104,20 @@ The bench runs the kit's ``run_drc.py`` on the flow's ``6_final.gds`` in one
 KLayout process (``--mp=1``), without the density rules, which belong to the
 whole chip. The pins already sit on the kit's pin datatype (2) and on the
 drawing datatype, so the GDS is checked as the flow wrote it. The kit's extra
-rules (``sg13g2_maximal``) run after the main rules in the same process, and
-take longer than the flow itself: on the GDS of the run below a hand run of
-``run_drc.py`` with ``--mp=1 --density_thr=2 --no_density`` took 273 s for
-the main rules and 1,050 s for the extra rules, and found no marker in
-either set.
+rules (``sg13g2_maximal``) take longer than the flow itself on one core, and
+with them the flow bench became the last bench of CI's run and put it past
+its time, so CI runs the main rules and ``make flow-drc-extra`` runs the
+whole deck, extra rules included, on the GDS of the last ``make flow``
+(listed in ``signoff/pending`` as flow_drc_extra_rules).
 
 Results
 -------
 
-The figures below come from ``make flow`` (``signoff sim
-signoff/hushspur.toml flow``) at commit bbc547e, on the routed and extracted
-layout, with the flow on 2 threads (``NUM_CORES=2``).
+The figures below come from the flow bench in CI's whole run on a clean
+clone at commit 490bea0 (``signoff run signoff/hushspur.toml``, the flow on
+3 threads), on the routed and extracted layout. A hand run of
+``flow/run.sh`` on 5 threads at the same commit gave the same slacks, cells,
+area and power.
 
 .. list-table::
    :header-rows: 1
@@ -124,47 +126,46 @@ layout, with the flow on 2 threads (``NUM_CORES=2``).
    * - Figure
      - Value
      - Limit or note
-   * - Worst setup slack (slow, ``clk``)
-     - 0.666 ns
+   * - Worst setup slack (slow)
+     - 0.573 ns
      - ≥ 0 (flow_setup)
-   * - Worst hold slack (fast, ``clk``)
-     - 0.050 ns
+   * - Worst hold slack (fast)
+     - 0.057 ns
      - ≥ 0 (flow_hold)
    * - Setup slack at fast
-     - 1.400 ns
-     - reset recovery of the falling-edge counters, half an ``fb_cnt`` period
+     - 1.403 ns
+     -
    * - Hold slack at slow
-     - 0.125 ns
+     - 0.105 ns
      -
    * - Detailed routing violations
      - 0
      - ≤ 0 (flow_route)
-   * - Markers of the kit's DRC deck (main rules)
+   * - Markers of the kit's DRC deck, main rules
      - 0
      - ≤ 0 (flow_drc)
    * - Cells, fill left out
-     - 3,702
-     - 506 flops, 144 clock buffers, 328 repair buffers, 1 antenna diode
+     - 6,219
+     - 780 flops, 304 clock buffers and inverters, 513 repair buffers, 3
+       antenna diodes
    * - Cell area, utilisation
-     - 60,496 um², 39 %
-     - typical report
+     - 98,014 µm², 38 %
+     - die 545.1 × 545.1 µm
    * - Power at typical
-     - 7.11 mW
+     - 11.06 mW
      - default activity of 0.1 on the inputs, 1.2 V, 25 °C
-   * - CPU time of the bench
-     - 1,923 s
-     - 21 minutes of wall time, 11.3 of them in the detailed router and 4.7
-       in DRC
 
-``make flow`` again at commit 30c21d3, whose flow differs only in comments,
-gave every figure the same, in 1,653 CPU s and 17 minutes of wall time.
+The flow itself took 24 minutes of wall time in that run, beside the loop
+bench, and the main rules 393 s. That run still ran the extra rules after
+the main rules, and they had not finished 18 minutes later, when this page
+was written; on the smaller controller of commit bbc547e a hand run of
+``run_drc.py --mp=1 --density_thr=2 --no_density`` took 273 s for the main
+rules and 1,050 s for the extra rules, and found no marker in either set. Power is the estimate of the flow's timer with the
+clock nets at their full rate, so ``fb_cnt`` is counted at 250 MHz
+throughout. Before the monitors, at commit bbc547e, the same flow gave
+0.666 ns of setup and 0.050 ns of hold slack on 3,702 cells.
 
-At slow, the worst setup path of each group is 0.666 ns (``clk``), 1.081 ns
-(``fb_cnt``), 1.447 ns (the bounded crossings) and 0.781 ns (reset
-recovery). Power is the estimate of the flow's timer with the clock
-nets at their full rate, so ``fb_cnt`` is counted at 250 MHz throughout.
-
-``doc/layout_logic.png`` shows the routed controller of that run (Metal1 to
+``doc/layout_logic.png`` shows the routed controller of the hand run (Metal1 to
 Metal5, TopMetal1 and TopMetal2), drawn by ``flow/plot.py`` from its GDS
 (``klayout -zz -rd gds=6_final.gds -rd out=doc/layout_logic.png -r
 flow/plot.py``).

@@ -236,8 +236,10 @@ LVS and extraction on them and the pump bench on the extracted pair alone, and
 holds the layout fault. The faults are in `tests/faults/`: R2 drawn a tenth of
 its length must fail the phase margin; N1 netlisted and drawn in 32 fingers
 instead of 48 must fail the pump ratio; a band search that keeps the last band
-it counted must fail the logic bench's band-gap cases; and one finger of N1
-left out of the layout must fail LVS. The last line of `signoff run` is its
+it counted must fail the logic bench's band-gap cases; a frequency monitor
+that scales its count by 2^17 instead of 2^18 must fail the logic bench's
+frequency-monitor cases; and one finger of N1 left out of the layout must
+fail LVS. The last line of `signoff run` is its
 verdict, and only SIGNOFF PASS is signed off. While rows or parts are still
 open, the run ends SIGNOFF OPEN, and every open item stands in
 `signoff/pending` with its reason. The stretch row on jitter (1.2 ps) gates
