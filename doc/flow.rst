@@ -156,9 +156,9 @@ area and power.
      - default activity of 0.1 on the inputs, 1.2 V, 25 °C
 
 The flow itself took 24 minutes of wall time in that run, beside the loop
-bench, and the main rules 393 s. That run still ran the extra rules after
-the main rules, and they had not finished 18 minutes later, when this page
-was written; on the smaller controller of commit bbc547e a hand run of
+bench, and the main rules 393 s. That run also ran the extra rules after
+the main rules, and their result is not recorded here. On the smaller
+controller of commit bbc547e a hand run of
 ``run_drc.py --mp=1 --density_thr=2 --no_density`` took 273 s for the main
 rules and 1,050 s for the extra rules, and found no marker in either set. Power is the estimate of the flow's timer with the
 clock nets at their full rate, so ``fb_cnt`` is counted at 250 MHz
