@@ -245,18 +245,22 @@ open, the run ends SIGNOFF OPEN, and every open item stands in
 `signoff/pending` with its reason. The stretch row on jitter (1.2 ps) gates
 nothing.
 
-In the CI run above (2,967 s of wall time, 323 CPU minutes) the four planted
-faults were caught: R2 a tenth of its length took the phase margin to 20.0 to
-27.7°, N1 in 32 fingers took the ratio error to 32.1 to 33.4 %, the band
-search that keeps its last band made the logic bench exit 1 on its band-gap
-cases, and the missing finger made LVS read N1 at 226.07 µm against
-230.88 µm. `signoff/pfd_cp.toml` ended SIGNOFF PASS (DRC, LVS, extraction,
-pump_ratio_drawn 4.45 to 4.86 %, its fault); pfd's extracted wiring is
-201.7 fF and cp's 1,277.7 fF, and their areas 1,315 and 12,072 µm².
-`signoff/hushspur.toml` ended SIGNOFF OPEN: every row whose part is built was
-met at every corner except two, which stand in `signoff/pending` with their
-figures and recorded attempts: the model against transistors (51.4 %, 21.6 %
-and 37.9 % against 20 %) and the logic bench's two listed misses.
+In the whole CI run at 3e3dd8c (2,967 s of wall time, 323 CPU minutes) the
+four planted faults of that time were caught: R2 a tenth of its length took
+the phase margin to 20.0 to 27.7°, N1 in 32 fingers took the ratio error to
+32.1 to 33.4 %, the band search that keeps its last band made the logic bench
+exit 1 on its band-gap cases, and the missing finger made LVS read N1 at
+226.07 µm against 230.88 µm. `signoff/pfd_cp.toml` ended SIGNOFF PASS (DRC,
+LVS, extraction, pump_ratio_drawn 4.45 to 4.86 %, its fault); pfd's extracted
+wiring is 201.7 fF and cp's 1,277.7 fF, and their areas 1,315 and
+12,072 µm². The frequency monitor's fault was applied by hand to a copy at
+commit 490bea0, where the logic bench printed "miss: freqmon" on three cases
+and exited 1. In the whole CI run at 490bea0 every row of
+`signoff/hushspur.toml` whose part is built was met at every corner except
+two, which stand in `signoff/pending` with their figures and recorded
+attempts: the model against transistors (51.5 %, 21.6 % and 37.9 % against
+20 %) and the logic bench's two listed misses. That run's faults and
+`signoff/pfd_cp.toml` are not recorded here.
 
 ## Layout of the repository
 
