@@ -985,9 +985,14 @@ KLayout DRC split by rule table
   marker. The extra rules ran for over 7 minutes after that without
   finishing and were stopped. On the GDS of ``make flow`` at commit bbc547e
   a hand run took 273 s for the main rules and 1,050 s for the extra rules,
-  both without a marker. The bench first left the extra rules out, and now
-  runs them after the main rules in the same process, since the flow bench
-  runs beside the longer loop bench in CI.
+  both without a marker. With the extra rules run after the main rules in
+  the bench, the whole CI run at 490bea0 started the flow bench 32 minutes
+  in, the flow took 24 minutes and the main rules 393 s, and the extra rules
+  on the larger controller were still running past the 80th minute, with the
+  faults and the pair's configuration still to come, so the run was heading
+  past CI's 100 minutes. The bench runs the main rules again, and
+  ``make flow-drc-extra`` runs the whole deck by hand (listed in
+  ``signoff/pending``).
 
 Feedback counter's carry short at slow with the monitors
   With the frequency monitor the feedback counters grew from 12 to 19 bits,
