@@ -1,0 +1,49 @@
+"""The controller's loop-gain trim, worked out from a bench's own oscillator frequencies."""
+
+import math
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+F_REF = 200e6
+# the long fcount gate: 384 clk cycles at f_ref / 2
+GATE_S = 768 / F_REF
+TEST_CODE = 3
+MIN_CODE = 8
+MAX_CODE = 63
+
+
+def g0_reset(root=ROOT):
+    """G0's reset value, read from the controller's RTL."""
+    text = (Path(root) / "rtl" / "hushspur_ctrl.sv").read_text()
+    found = re.findall(r"G0_RESET\s*=\s*16'd(\d+)", text)
+    if len(found) != 1:
+        raise ValueError("rtl/hushspur_ctrl.sv does not set G0_RESET exactly once")
+    return int(found[0])
+
+
+def count(frequency, modulus):
+    """What fcount holds after the long gate: the oscillator's cycles over modulus / 7."""
+    if not (frequency > 0 and modulus > 0):
+        raise ValueError(f"frequency {frequency!r} and modulus {modulus!r} must be positive")
+    return math.floor(7 / modulus * GATE_S * frequency)
+
+
+def trim(f_held, f_driven, modulus, g0):
+    """Code and count difference of the trim, as the sequencer takes them.
+
+    f_held is the oscillator with the C2 node and tuning line preset, f_driven the same with the
+    UP source on at the test code. The code is round(G0 / delta), and a code outside 8 to 63 or a
+    count that does not rise is the controller's failure, raised here.
+    """
+    delta = count(f_driven, modulus) - count(f_held, modulus)
+    if delta <= 0:
+        raise ValueError(f"the trim count does not rise ({delta}), so the controller fails with FAIL_CODE_HIGH")
+    code = (2 * g0 + delta) // (2 * delta)
+    if code > MAX_CODE:
+        raise ValueError(f"the trimmed code {code} is above {MAX_CODE} (FAIL_CODE_HIGH)")
+    if code < MIN_CODE:
+        raise ValueError(f"the trimmed code {code} is below {MIN_CODE} (FAIL_CODE_LOW)")
+    return code, delta
+
