@@ -97,11 +97,11 @@ signoff: model extract
 	done
 	@echo "== signoff/pending"; cat signoff/pending
 
-# closed loop at typical, with the lock transient plot
+# closed loop at typical, with the lock transient plot; pfd and cp come from their extraction
 # The plot is drawn whenever the run wrote its offsets, and the target still ends with signoff's
 # status, so a row that is open (exit 1) neither hides the plot nor passes.
 LOCK_OFFSETS := build/signoff/hushspur.sim.loop/spec/loop/$(CORNER)/offsets.csv
-lock: model
+lock: model extract
 	@rm -f $(LOCK_OFFSETS); \
 	signoff sim signoff/hushspur.toml loop --corner $(CORNER); status=$$?; \
 	if [ -f $(LOCK_OFFSETS) ]; then \
@@ -118,15 +118,19 @@ power: extract
 
 # the controller through the kit's stock OpenROAD flow, then the kit's DRC deck
 .PHONY: flow flow-drc-extra
-flow:
+flow: tools
 	signoff sim signoff/hushspur.toml flow
 
 # the kit's whole DRC deck, extra rules included, on the GDS of the last make flow
 # (about 22 minutes on one core, so outside CI)
 FLOW_GDS := build/signoff/hushspur.sim.flow/spec/flow/tt/orfs/results/ihp-sg13g2/hushspur_ctrl/base/6_final.gds
-flow-drc-extra:
-	@test -f $(FLOW_GDS) || { echo "error: no $(FLOW_GDS); run make flow first"; exit 1; }
+flow-drc-extra: $(FLOW_GDS)
 	$(PYTHON) benches/flow.py --drc-extra $(FLOW_GDS) --run build/flow-drc-extra
+
+# A fresh clone has no routed controller, so the flow runs first. An existing GDS is kept as it is,
+# even when rtl/ is newer, because the flow takes about 25 minutes.
+$(FLOW_GDS):
+	$(MAKE) flow
 
 loop-behavioural: tools
 	mkdir -p $(RUN)/behavioural
@@ -134,7 +138,10 @@ loop-behavioural: tools
 	cd $(RUN)/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.spice > run.log
 	$(PYTHON) benches/loop_behavioural.py $(RUN)/behavioural/loop_behavioural.txt
 
-vco pump: tools
+# the pump bench simulates pfd and cp from their extraction
+vco: tools
+pump: extract
+vco pump:
 	signoff sim signoff/hushspur.toml $@ --corner $(CORNER)
 
 # block decks at typical, one run folder each

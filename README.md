@@ -198,17 +198,17 @@ deck.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the loop bench at typical (both runs and the model comparison), and `doc/lock_transient.png`; it ends with signoff's status |
+| `make lock` | the model and the extraction of pfd and cp, then the loop bench at typical (both runs and the model comparison) and `doc/lock_transient.png`; it ends with signoff's status |
 | `make layout`, `make extract` | pfd and cp drawn into `build/gds/`, then extracted through `signoff extract` with each device's fingers merged into `build/extracted/merged/` |
 | `make layout-plot` | `doc/layout_pfd_cp.png` from the GDS |
 | `make test` | what CI runs: the model build, the unit tests, then `signoff run` whole on each configuration in `signoff/` |
-| `make vco`, `make pump` | one bench at one corner (`CORNER=ss_hot`) |
+| `make vco`, `make pump` | one bench at one corner (`CORNER=ss_hot`); the pump bench extracts pfd and cp first |
 | `make model`, `make model-test` | the loop model and logic bench, and the model's own tests |
 | `make logic` | the Icarus reset test and the logic bench |
 | `make params` | the committed parameter sets `model/params/*.txt`, fitted at the three corners (about 13 to 17 CPU minutes a corner) |
 | `make cport` | the small-signal C_port of the running oscillator at 0.3 V, vdd/2 and vdd − 0.3 V, 20 and 60 MHz (`CORNER=ss_hot`; about 730 CPU s) |
 | `make flow` | the controller through the kit's stock OpenROAD flow at the slow and fast corners, then the kit's KLayout DRC deck's main rules (`signoff sim signoff/hushspur.toml flow`; about 25 minutes on 3 cores) |
-| `make flow-drc-extra` | the kit's whole DRC deck, extra rules included, on the GDS of the last `make flow` (about 22 minutes on one core) |
+| `make flow-drc-extra` | the kit's whole DRC deck, extra rules included, on the GDS of the last `make flow`, which it runs first when there is none (about 22 minutes on one core) |
 | `make crossings` | each block's shortest bench at the four crossings of the specification's ranges, outside CI (`crossings/`; `CROSSINGS_JOBS=2` runs at a time); the table goes into `doc/crossings.rst` by hand |
 | `make power` | the power of every block on transistors, locked at 5.8 GHz, outside CI (`benches/power.toml`; `CORNER=tt,ss_hot,ff_cold`, about 20 CPU minutes a corner) |
 | `make lock-from-reset`, `make noise-plot` | `doc/lock_from_reset.png` and `doc/phase_noise.png` from the model on the typical fits |
@@ -216,6 +216,11 @@ deck.
 | `make blocks` | the block decks (bias, divider, fcount, phmon, refbuf) at typical; fcount alone takes about 30 CPU minutes |
 | `make plots` | the tuning curves, `doc/tuning_curves.png` |
 | `make sizing` | the sizing tables, again |
+
+Each of these commands builds what it needs on a fresh clone. `tests/test_readme.py`
+checks that with a dry run (`make -n`) of every `make` command in this file in a
+fresh `git clone`: the extraction and the model must be built before any run
+that simulates or calls them.
 
 `make test` needs `PDK_ROOT` with the ihp-sg13g2 kit, ngspice with OSDI,
 Verilator, Icarus Verilog, g++, Python 3 with numpy, matplotlib, pytest and
