@@ -218,9 +218,9 @@ deck.
 | `make sizing` | the sizing tables, again |
 
 Each of these commands builds what it needs on a fresh clone. `tests/test_readme.py`
-checks that with a dry run (`make -n`) of every `make` command in this file in a
-fresh `git clone`: the extraction and the model must be built before any run
-that simulates or calls them.
+checks that with a dry run of every make command in this file in a fresh clone of
+the repository: the extraction and the model must be built before any run that
+simulates or calls them.
 
 `make test` needs `PDK_ROOT` with the ihp-sg13g2 kit, ngspice with OSDI,
 Verilator, Icarus Verilog, g++, Python 3 with numpy, matplotlib, pytest and
