@@ -255,8 +255,9 @@ The oscillator stops at ss_cold, the pump's ratio misses its row at ff_hot and
 ss_bcs, and the prescaler miscounted at ss_bcs until its latch loads were made
 longer. Every other block works at every crossing and meets its rows and
 budgets, except the prescaler's power at ff_wcs. The hand runs named here
-reuse the crossing run's own deck and header from ``build/crossings`` with
-only its control block or one value changed, one ngspice thread each.
+(recorded at commit d243f80) reuse the deck and header that the crossing
+run at commit 741670c wrote, with only its control block or one value
+changed, one ngspice thread each.
 
 Oscillator stops at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -893,8 +893,8 @@ by CI as open until it is met.
      - oscillates on every band at every crossing
    * - Oscillator start-up at ss_hot (``vco_startup_ss_hot``)
      - Band 4 at 0.28 V takes about 13 ns to full swing from a small
-       disturbance, and band 7 at 0.2 V decays (model bench development
-       runs)
+       disturbance, and band 7 at 0.2 V decays (hand runs while the model
+       bench was built, recorded at commit f1ca8ae)
      - start-up on every band over the tuning line
    * - Oscillator phase noise (``vco_phase_noise``)
      - L(1 MHz) = −108.6 dBc/Hz at tt (model bench, CI run at 3e3dd8c),

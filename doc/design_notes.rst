@@ -4,7 +4,10 @@ Design notes
 Each entry is a failure met while designing, with its cause and the fix. The
 run that showed it is named where it matters. Figures come from a simulation
 of the schematic unless an entry says extracted: the PFD and the pump are
-drawn (Layout below), and every other block is still a schematic.
+drawn (Layout below), and every other block is still a schematic. A hand
+run is named by its bench or command, its corner and the commit at which
+its figures were recorded here. Its command line is given where it is
+known, and an entry says so where the commit is not known.
 
 Loop
 ----
@@ -19,14 +22,15 @@ Behavioural loop locked 240 ps off
   35 ps.
 
 Whole transistor loop too slow for one run a corner
-  The first transistor closed loop, every block on transistors at a step of
-  at most 3.4 ps, ran at about 15 CPU seconds a simulated nanosecond at
-  typical (``core`` run of the loop bench: 928 s for 60 ns), so 0.8 µs would
-  take over three hours a corner. The PSP model's load dominates (about
-  10 ms an iteration for the roughly 1,000 devices of the core). The loop
-  bench therefore takes the specification's two-run replacement: a settling
-  run of 0.8 µs with a behavioural oscillator and divider fitted at the same
-  corner, and ten reference cycles with every block on transistors.
+  The first transistor closed loop, every block on transistors at a step of at
+  most 3.4 ps, ran at about 15 CPU seconds a simulated nanosecond at typical
+  (the loop bench's whole-core run at tt, recorded at commit 5fca34e: 928 s
+  for 60 ns), so 0.8 µs would take over three hours a corner. The PSP model's
+  load dominates (about 10 ms an iteration for the roughly 1,000 devices of
+  the core). The loop bench therefore takes the specification's two-run
+  replacement: a settling run of 0.8 µs with a behavioural oscillator and
+  divider fitted at the same corner, and ten reference cycles with every block
+  on transistors.
 
 Operating point of the whole loop did not converge
   gmin and source stepping failed and the transient operating point stopped
@@ -93,39 +97,38 @@ Real prescaler lowered every band by 2.2 %
   capacitor was trimmed from 263 to 231 fF.
 
 Oscillator close-in noise 1.4 dB over its budget after the tail low-pass
-  With the tail low-pass in, the model bench read L(1 MHz) = −108.6 dBc/Hz
-  at typical (whole CI run at 7e55570). About two thirds of it came from a
-  slow tail of the impulse response (19.6 ns): an amplitude change moves the
-  varactor gates' mean voltage, which relaxes through their 19 kΩ feeds.
-  Three attempts, each a copy of the noise bench at typical
-  (``/work/runs/s10/vconoise``, schematic). The PMOS pair at twice minimum
-  length gave −99.4 dBc/Hz, because its capacitance doubled the impulse
-  sensitivity (``r02_a1``). The feeds cut to 4.9 kΩ gave −111.4
-  (``r03_a3``). The same feeds with a 975 kΩ and 4 pF low-pass behind the
-  low varactors' bias divider, shorted while the start-up timer runs, gave
-  −111.0 from the bench, and the varactor gates' voltage noise that the
-  frozen-point estimate cannot see adds −117.7, so −110.1 dBc/Hz in all
-  (``r04_a4``, ``pn_*``). Feeds at 2.4 kΩ cost swing and gave −110.6
-  (``r05_a5``). The third attempt was taken out again: with the 4.9 kΩ
-  feeds the tank's swing at ss_hot fell from 0.89 V to 0.75 V (band 6 at
-  0.67 V), and the model bench's oscillator ramps, which start from a kick of
-  about the old swing, no longer settled within 3 ns
-  (``/work/runs/s10/params``, ``/work/runs/s10/b6``). The oscillator is back
-  at −108.6 dBc/Hz, and the next try must keep the swing at ss_hot, for
+  With the tail low-pass in, the model bench read L(1 MHz) = −108.6 dBc/Hz at
+  typical (whole CI run at 7e55570). About two thirds of it came from a slow
+  tail of the impulse response (19.6 ns): an amplitude change moves the
+  varactor gates' mean voltage, which relaxes through their 19 kΩ feeds. Three
+  attempts, each a hand run of a copy of the noise bench
+  (``benches/noise.py``) at tt on the schematic, recorded at commit 78102b8.
+  The PMOS pair at twice minimum length gave −99.4 dBc/Hz, because its
+  capacitance doubled the impulse sensitivity. The feeds cut to 4.9 kΩ gave
+  −111.4. The same feeds with a 975 kΩ and 4 pF low-pass behind the low
+  varactors' bias divider, shorted while the start-up timer runs, gave −111.0
+  from the bench, and the varactor gates' voltage noise that the frozen-point
+  estimate cannot see adds −117.7, so −110.1 dBc/Hz in all. Feeds at 2.4 kΩ
+  cost swing and gave −110.6. The third attempt was taken out again: with the
+  4.9 kΩ feeds the tank's swing at ss_hot fell from 0.89 V to 0.75 V (band 6
+  at 0.67 V), and the model bench's oscillator ramps, which start from a kick
+  of about the old swing, no longer settled within 3 ns (hand runs of the
+  model bench's fits at ss_hot, recorded at commit 78102b8). The oscillator is
+  back at −108.6 dBc/Hz, and the next try must keep the swing at ss_hot, for
   example lower flicker in the PMOS pair without attempt 1's capacitance.
 
 Noise estimate blind to the varactor gates' bias noise
-  The frozen-point estimate holds the tank nodes and freezes the varactors,
-  so voltage noise on the varactor gates never reaches it. A separate
-  estimate (oscillator at rest, ``.noise`` of the four gate voltages weighted
-  by their measured gains of 233 and 183 MHz/V) puts it at −109.7 dBc/Hz at
-  1 MHz on the present oscillator, mostly the varactor bias divider's
-  12 nV/√Hz against its 0.6 pF bypass (``/work/runs/s10/vconoise``, runs
-  ``pn_*`` and ``pk_*``). Together with the bench's −108.6 dBc/Hz the
-  oscillator sits near −106 dBc/Hz. The estimate also takes the devices as
-  one cyclostationary source, so the pair's two halves cancel in part;
-  summed one by one they give −104.9 dBc/Hz. Neither is in the noise bench
-  yet.
+  The frozen-point estimate holds the tank nodes and freezes the varactors, so
+  voltage noise on the varactor gates never reaches it. A separate estimate
+  (oscillator at rest, ``.noise`` of the four gate voltages weighted by their
+  measured gains of 233 and 183 MHz/V) puts it at −109.7 dBc/Hz at 1 MHz on
+  the present oscillator, mostly the varactor bias divider's 12 nV/√Hz against
+  its 0.6 pF bypass (hand runs at tt on the schematic, recorded at commit
+  78102b8; their command is not recorded). Together with the bench's −108.6
+  dBc/Hz the oscillator sits near −106 dBc/Hz. The estimate also takes the
+  devices as one cyclostationary source, so the pair's two halves cancel in
+  part; summed one by one they give −104.9 dBc/Hz. Neither is in the noise
+  bench yet.
 
 Divider
 -------
@@ -200,7 +203,8 @@ Pump switching slower than the reset pulse
   turn-off, and the mirror gate lines dipped. Each cascode gate is now kicked
   off through a MIM capacitor from its switch gate and held at its bias while
   the source is on; a source settles 19 to 66 ps after its switch gate's edge
-  (hand runs of the pump bench, ``/work/runs/pump/j_*``, schematic).
+  (hand runs of the pump bench at tt, ss_hot and ff_cold on the schematic,
+  recorded at commit 29fbf09).
 
 PFD reset width depended on the reference's lead
   Near lock the later pulse got about 0.3 ps shorter for each picosecond of
@@ -241,7 +245,8 @@ Phase margin 46° at typical with the first filter
   against the 1 pF planned: the C1 plate, the old pump's output (0.55 to
   1.1 pF), the C3 plate, the wires and the varactors. The filter is now C1
   0.5 pF, R2 7 kΩ, C2 26.4 pF, R3 2 kΩ with no C3 plate, for 62.4° at
-  typical (``/work/runs/filter/sizing_final``).
+  typical (``python3 sizing/loop_filter.py --run RUN --out
+  sizing/loop_filter.csv``, whose table was committed at 48e9460).
 
 One-run tone measurement of C_port off by up to 90 %
   The varactor gate feeds settle over about 15 ns and push more current into
@@ -253,25 +258,25 @@ Spur 11 dB worse with no C1 plate
   The first resize left out the C1 plate and set R3 to 1 kΩ, and the spur at
   typical fell to −55.5 dBc with the old pump. Once the new pump's output was
   down to 0.25 pF, C1 came back at 0.5 pF and R3 went to 2 kΩ (−68.2 dBc at
-  typical, hand run ``/work/runs/filter/pump_tt_final``).
+  typical, hand run of the pump bench at tt, recorded at commit 29fbf09).
 
 Pump gain 0.87 of Iup at ss_hot
-  The pump bench read pump_gain 0.868 at ss_hot (hand run
-  ``/work/runs/s10/gain/base_ss_hot``). With 0 V probes on both cascode
-  drains the UP charge rose 1.10 Iup for each picosecond of offset and the
-  DN charge rose 0.22 Iup with it, while the PFD's widths followed the
-  offset one to one. Neither source sits at its DC current during a pulse.
-  The UP current peaks at 440 to 525 µA and decays to 260 µA (209 µA at DC),
-  because p1d charges towards p1s through the conducting mirror while the
-  source is off and the kick brings it only part way back. The DN current
-  runs near 450 µA (298 µA at DC), because the unbypassed ibias line rises
-  20 to 26 mV in every DN pulse. The DN charge then grows with the time that
-  the UP source runs alone. A bypass on ibias alone (0.5 to 6 pF) raised the
-  gain to 0.92 to 1.18 but moved the locked UP − DN width far below 2·t_inv,
-  so the UP excess and the DN excess must be cut together. The pump now has
-  1 pF of MIM on ibias and a 36 fF MIM kick to p1d from a small inverter of
-  its own on up_on: 0.927, 0.996 and 1.073 at ss_hot, tt and ff_cold, with
-  ratio error 4.61, 3.46 and 4.03 % (hand runs ``run_n_*``). A larger kick
+  The pump bench read pump_gain 0.868 at ss_hot (hand run, recorded at commit
+  78102b8). With 0 V probes on both cascode drains the UP charge rose 1.10 Iup
+  for each picosecond of offset and the DN charge rose 0.22 Iup with it, while
+  the PFD's widths followed the offset one to one. Neither source sits at its
+  DC current during a pulse. The UP current peaks at 440 to 525 µA and decays
+  to 260 µA (209 µA at DC), because p1d charges towards p1s through the
+  conducting mirror while the source is off and the kick brings it only part
+  way back. The DN current runs near 450 µA (298 µA at DC), because the
+  unbypassed ibias line rises 20 to 26 mV in every DN pulse. The DN charge
+  then grows with the time that the UP source runs alone. A bypass on ibias
+  alone (0.5 to 6 pF) raised the gain to 0.92 to 1.18 but moved the locked UP
+  − DN width far below 2·t_inv, so the UP excess and the DN excess must be cut
+  together. The pump now has 1 pF of MIM on ibias and a 36 fF MIM kick to p1d
+  from a small inverter of its own on up_on: 0.927, 0.996 and 1.073 at ss_hot,
+  tt and ff_cold, with ratio error 4.61, 3.46 and 4.03 % (hand runs of the
+  pump bench at the three corners, recorded at commit 78102b8). A larger kick
   (78 fF with 2 pF on ibias) reached 0.99 at ss_hot but starved short UP
   pulses when cold (7 fC in phase at ff_cold against 92 fC for DN). Drain
   holds starved the UP source (40 µA), and kicks from the switch nodes drove
@@ -322,7 +327,7 @@ fcount read 101 for 100 at ss_hot
   stages. Hand runs of ``benches/fcount_short.py`` at ss_hot read 101 before
   and 100 after; ``benches/fcount_long.spice`` read 5568 for 5568 at ff,
   125 °C, 1.26 V and at ss_hot, twice 200 ns apart (schematic; 70 and 56 CPU
-  minutes).
+  minutes). These runs were recorded at commit cf71d17.
 
 phmon flags never changed
   A plain RC low-pass filtered the 170 ps DN pulse away. The rppd now slows
@@ -338,31 +343,31 @@ phmon window centre off by 16 ps
   pump's inverter changed, the replica load was re-trimmed from 2 to 1.25 µm.
 
 Lock window missed the locked offset with Idn/Iup 10 % off
-  With Idn/Iup 10 % high the model locked with the reference 113.8 ps ahead
-  at tt, above the lock window of 24.4 to 101.1 ps, so lock was never
-  declared (logic bench on the committed sets,
-  ``/work/runs/s10/lockwin/base``). The window was 2·t_inv ± 40 ps with its
-  centre tracking t_inv, but the pump locks where its charges balance, which
-  follows t_PFD and the pump's switching and moves 30 to 44 ps for a 10 %
-  ratio change. At ss_hot the lower edge (50.8 ps) also lay above the −10 %
-  offset. The lock branches' UP resistors are now 2 µm (lower edge, was
-  6.45 µm) and 26.5 µm (upper edge, was 19.65 µm), sized on the model's
-  locked offsets at Idn/Iup 0.9, 1.0 and 1.1 at every corner: edges 4.5 to
-  140.9 ps (tt), 20.9 to 181.7 ps (ss_hot) and −2.0 to 106.4 ps (ff_cold) in
-  offset, at least 14.6 ps outside the ±10 % offsets (``fit_B_*``). A first
-  try at 3 µm and 25.5 µm left 9.1 ps at ss_hot. The monitor window is
-  unchanged. The model bench's offset sweep now runs from 2·t_inv − 110 ps
-  to 2·t_inv + 80 ps, since the old sweep no longer crossed the edges and
-  the fit stopped.
+  With Idn/Iup 10 % high the model locked with the reference 113.8 ps ahead at
+  tt, above the lock window of 24.4 to 101.1 ps, so lock was never declared
+  (hand run of the logic bench on the committed sets, recorded at commit
+  78102b8). The window was 2·t_inv ± 40 ps with its centre tracking t_inv, but
+  the pump locks where its charges balance, which follows t_PFD and the pump's
+  switching and moves 30 to 44 ps for a 10 % ratio change. At ss_hot the lower
+  edge (50.8 ps) also lay above the −10 % offset. The lock branches' UP
+  resistors are now 2 µm (lower edge, was 6.45 µm) and 26.5 µm (upper edge,
+  was 19.65 µm), sized on the model's locked offsets at Idn/Iup 0.9, 1.0 and
+  1.1 at every corner: edges 4.5 to 140.9 ps (tt), 20.9 to 181.7 ps (ss_hot)
+  and −2.0 to 106.4 ps (ff_cold) in offset, at least 14.6 ps outside the ±10 %
+  offsets (hand runs at the three corners, recorded at commit 78102b8; their
+  command is not recorded). A first try at 3 µm and 25.5 µm left 9.1 ps at
+  ss_hot. The monitor window is unchanged. The model bench's offset sweep now
+  runs from 2·t_inv − 110 ps to 2·t_inv + 80 ps, since the old sweep no longer
+  crossed the edges and the fit stopped.
 
 Locked offset moves with temperature
-  Parameter sets fitted at tt and 1.2 V at 125 °C and −40 °C
-  (``/work/runs/s10/lockwin/mb_tt_hot``, ``mb_tt_cold``, model) put the
-  pump's locked offset at 44.7 ps and 118.9 ps against 76.8 ps at 27 °C,
-  while t_inv and t_PFD barely move. The lock window holds the nominal ratio
-  at both temperatures, but Idn/Iup −10 % at 125 °C and +10 % at −40 °C fall
-  outside it. Those sets are not committed, so no case of the logic bench
-  runs them yet.
+  Parameter sets fitted at tt and 1.2 V at 125 °C and −40 °C (hand runs of the
+  model bench, recorded at commit 78102b8; the sets are not committed) put the
+  pump's locked offset at 44.7 ps and 118.9 ps against 76.8 ps at 27 °C, while
+  t_inv and t_PFD barely move. The lock window holds the nominal ratio at both
+  temperatures, but Idn/Iup −10 % at 125 °C and +10 % at −40 °C fall outside
+  it. Those sets are not committed, so no case of the logic bench runs them
+  yet.
 
 Loop model
 ----------
@@ -390,9 +395,9 @@ Model and settling run on different oscillators
   against 0.711 pF and a divider delay of 632 ps against the settling run's
   158 ps feedback driver. The loop bench now hands the settling run's own
   oscillator, C_port and feedback delay to the model, which starts from the
-  same preset. Attempt 1, this change alone, offline on the CI run's saved
-  ss_hot folder: 63.2 %, so the oscillator was not the cause
-  (``/work/runs/s10/agree``).
+  same preset. Attempt 1, this change alone, offline on the ss_hot settling
+  run that the CI run saved: 63.2 %, so the oscillator was not the cause
+  (recorded at commit 78102b8; its command is not recorded).
 
 Model's pump balanced 27 ps late
   The model's pulse windows came from each source alone at code 24 and
@@ -408,7 +413,8 @@ Model's pump balanced 27 ps late
   pump, filter and reference path with the oscillator held at 5.8 GHz and
   its phase stepped (20 offsets): 28.8 %. Attempt 4, the same deck with
   six held cycles and ten offsets, as committed: 24.7 % offline, and 24.75 %
-  in a whole loop bench run at ss_hot (``confirm2_ss_hot``, 2,393 CPU s).
+  in a whole loop bench run at ss_hot (2,393 CPU s, recorded at commit
+  78102b8).
   Offline at tt the committed deck reads 21.4 % against 29.5 % before.
 
 Pump balance drifts for a microsecond after enable
@@ -436,7 +442,8 @@ Noise estimate
 
 Every figure here is an estimate from kick-measured sensitivities and
 ``.noise`` at frozen bias points on the schematic, from hand runs of
-``benches/noise.py`` at typical, since ngspice has no periodic noise analysis.
+``benches/noise.py`` at tt while the bench was built (recorded at commit
+ce448d0), since ngspice has no periodic noise analysis.
 
 A kick across a zero crossing spoiled the sensitivity fit
   The ISF read 2.35 rms instead of 0.55. A 2 ps kick that overlapped a zero
@@ -499,8 +506,8 @@ Bandwidth 1.6 MHz after a trim at ss_hot and a run at ff_cold
   Trimmed on the ss_hot set and run on the ff_cold set at 5.8 GHz, the kept
   band 4 holds the channel only at 0.333 V, where K_VCO is 250 MHz/V, and
   the trimmed code 13 gives 1.60 MHz (logic case ``trim_hot_run_cold_5g8``).
-  Three attempts, each with the same swap in the model
-  (``/work/runs/s10/lockwin/attempts``). Keeping band and code gave
+  Three attempts, each with the same swap in the model (hand runs of the
+  logic bench, recorded at commit 78102b8). Keeping band and code gave
   1.60 MHz. A retrim on the kept band gave code 19 and 2.16 MHz, because the
   trim measures K_VCO between vdd/3 and I_test·R2 above it, where band 4
   averages 400 MHz/V. A whole calibration again chose band 5 and code 20 and
@@ -547,47 +554,47 @@ R2 is not fully lumped
 
 Model and settling run locked 32 ps apart
   The first comparison at typical read ``model_error_pct`` 23.3 %: the model
-  locked at 86.5 ps, the settling run at 54.4 ps (hand run of the loop bench,
-  ``/work/runs/loopcmp/tt``). The model's balance comes from pulse charges
-  measured with each source in its own pump, in phase, at code 24; a sweep of
-  the joint pump at the step's code and voltage balances at 70.5 ps. The
-  transistor pump's first pulse after enable is also weak (25 fC against the
-  model's 42 fC), and its DN source sinks 5 to 14 µA for several
+  locked at 86.5 ps, the settling run at 54.4 ps (hand run of the loop bench
+  at tt, recorded at commit 29fbf09). The model's balance comes from pulse
+  charges measured with each source in its own pump, in phase, at code 24; a
+  sweep of the joint pump at the step's code and voltage balances at 70.5 ps.
+  The transistor pump's first pulse after enable is also weak (25 fC against
+  the model's 42 fC), and its DN source sinks 5 to 14 µA for several
   nanoseconds after each pulse. Scaling the model's DN pulse charge by 0.96
   and 0.92 gave 12.5 % and 17.7 % in model-only runs, which shows where the
   gap lies but is no fit. The fix in view is to fit the pulse windows to the
   joint pump's charge against offset at the step's code.
 
 Model bench over its CPU budget
-  The model bench took 974, 672 and 811 CPU s at tt, ss_hot and ff_cold in
-  the whole CI run against 600 s a corner. Attempt 1 cut what costs time
-  without moving a fitted key: the port deck's ten static pins share one
-  high and one low driver (port 239 to 151 CPU s at tt, C_port within
-  0.03 %), the divider runs at 14 steps a cycle of its top rung (87 to
-  43 CPU s, delay within 0.1 %), and the reference buffer takes 10 kicks and
-  the frozen sweeps 5 points a decade (reference part 32 to 21 CPU s, floor
-  within 0.1 dB). The bench then took 732 CPU s at tt and 615 at ff_cold
-  against 847 and 673 unchanged, side by side on a loaded machine
-  (``/work/runs/s10/fitcpu/fin_tt``, ``fin_ff``). Attempt 2, KLU: no gain
-  above the 10 to 20 % scatter of side-by-side runs, and oscillator band 0
-  failed its operating point at typical without dynamic gmin stepping.
-  Attempt 3, coarser steps and shorter runs: the port at 6.8 ps took as long
-  under error control, a port window shorter than 50 ns or a single run of
-  the pair moved C_port by 4 % or more, the pump sweep at 40 ps moved the
-  balance by 8 ps, kicks at 50 steps a cycle moved L(1 MHz) by 3.5 dB, and
-  8 ns tuning ramps moved K_VCO by up to 5 % at ss_hot. None of these was
-  kept. The full C_port set at three voltages and two frequencies moved to
-  ``make cport``; the bench keeps the 20 MHz and 60 MHz figures at the lock
-  point. What is left at tt (oscillator ramps about 200 s, port 150, kicks
-  115, pump gain 75, pump codes 50) is at its accuracy limit as tested; the
-  next step would put both runs of each pair into one deck on one time grid.
+  The model bench took 974, 672 and 811 CPU s at tt, ss_hot and ff_cold in the
+  whole CI run against 600 s a corner. Attempt 1 cut what costs time without
+  moving a fitted key: the port deck's ten static pins share one high and one
+  low driver (port 239 to 151 CPU s at tt, C_port within 0.03 %), the divider
+  runs at 14 steps a cycle of its top rung (87 to 43 CPU s, delay within 0.1
+  %), and the reference buffer takes 10 kicks and the frozen sweeps 5 points a
+  decade (reference part 32 to 21 CPU s, floor within 0.1 dB). The bench then
+  took 732 CPU s at tt and 615 at ff_cold against 847 and 673 unchanged, side
+  by side on a loaded machine (hand runs of the model bench at tt and ff_cold,
+  recorded at commit 78102b8). Attempt 2, KLU: no gain above the 10 to 20 %
+  scatter of side-by-side runs, and oscillator band 0 failed its operating
+  point at typical without dynamic gmin stepping. Attempt 3, coarser steps and
+  shorter runs: the port at 6.8 ps took as long under error control, a port
+  window shorter than 50 ns or a single run of the pair moved C_port by 4 % or
+  more, the pump sweep at 40 ps moved the balance by 8 ps, kicks at 50 steps a
+  cycle moved L(1 MHz) by 3.5 dB, and 8 ns tuning ramps moved K_VCO by up to 5
+  % at ss_hot. None of these was kept. The full C_port set at three voltages
+  and two frequencies moved to ``make cport``; the bench keeps the 20 MHz and
+  60 MHz figures at the lock point. What is left at tt (oscillator ramps about
+  200 s, port 150, kicks 115, pump gain 75, pump codes 50) is at its accuracy
+  limit as tested; the next step would put both runs of each pair into one
+  deck on one time grid.
 
 Whole CI run
 ------------
 
 Pulse fits failed on the reworked pump
   The model bench's first-order rise fit stopped with "the current does not
-  rise" at every corner (``make params``, ``/work/runs/integ/run``). The
+  rise" at every corner (``make params``, recorded at commit 9fef078). The
   kicked cascodes put a glitch on the pump's output at each switching event,
   down to −0.8 mA for about 20 ps before the current rises, so the samples
   between 5 % and the peak ran through negative values. The rise is now the
@@ -730,17 +737,18 @@ Lock-window sweep short of the late edge at ss_hot
 
 Settling run's step under 100 ps
   The loop bench at tt with pfd and cp extracted gave step_start 93.5 ps: the
-  run starts with the reference 100 ps late, and the drawn pump locks with
-  the edges 1.75 ps apart where the schematic pump locked 45 ps apart. At
-  150 ps late the whole CI run gave 80.0 ps at ss_hot, where the settling
-  run's first offset comes out about 50 ps short of the start (the feedback
-  driver is slower than its typical delay), and the loop bench stopped at tt
-  and ff_cold because its charge sweep (38 ps ahead to 196 ps behind the first
-  offset) no longer crossed the charge balance. The run now starts 200 ps late
-  and the sweep runs 352 ps past the first offset: steps of 193.8, 129.6 and
-  229.0 ps in the whole CI run at 3e3dd8c. The same run gave model_agreement 103.4 % against
-  21.2 % on the schematic pump (``signoff sim signoff/hushspur.toml loop``,
-  tt, ``/work/runs/s11/loop2_tt``).
+  run starts with the reference 100 ps late, and the drawn pump locks with the
+  edges 1.75 ps apart where the schematic pump locked 45 ps apart. At 150 ps
+  late the whole CI run gave 80.0 ps at ss_hot, where the settling run's first
+  offset comes out about 50 ps short of the start (the feedback driver is
+  slower than its typical delay), and the loop bench stopped at tt and ff_cold
+  because its charge sweep (38 ps ahead to 196 ps behind the first offset) no
+  longer crossed the charge balance. The run now starts 200 ps late and the
+  sweep runs 352 ps past the first offset: steps of 193.8, 129.6 and 229.0 ps
+  in the whole CI run at 3e3dd8c. The first run above, 100 ps late, gave
+  model_agreement 103.4 % against 21.2 % on the schematic pump (hand run of
+  ``signoff sim signoff/hushspur.toml loop --corner tt``, recorded at commit
+  c81d4a4).
 
 Monitors
 --------
@@ -787,7 +795,8 @@ Phase monitor off its window in width difference
   30 ps around the monitor window there (the tt run's gain deck, read by a
   hand script before the bench printed the figure). The skew adds to every
   width difference but not to the rise difference that phmon sees. The phmon
-  bench at tt (``benches/phmon.spice`` run by hand, 449 and 486 CPU s) puts
+  bench at tt (``benches/phmon.spice`` run by hand, recorded at commit
+  443fcee, 449 and 486 CPU s) puts
   the monitor edges at 51.45 and 90.05 ps with the schematic pfd and cp
   (t_inv 38.75 ps, centre 6.75 ps below 2·t_inv) and at 73.65 and 113.0 ps
   with their extraction included instead (t_inv 41.65 ps, centre 10.0 ps
@@ -942,7 +951,7 @@ Prescaler miscounted at ss_bcs
   5.8 GHz cycle. Loads of 2.9 µm divided right but lowered the deck's highest
   input at ss_hot from 7.5 to 7.0 GHz. 2.75 µm divides right at ss_bcs and
   keeps 7.5 GHz at ss_hot, with the modulus-control loop at 173.3 ps against
-  150.4 ps (hand runs of the crossing deck).
+  150.4 ps (hand runs of the crossing deck, recorded at commit d243f80).
 
 Logic through the OpenROAD flow
 -------------------------------

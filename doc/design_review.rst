@@ -13,8 +13,11 @@ the loop model fitted to it, in the bench or run that the text names, made
 before the PFD and the pump were drawn. The README gives the figures with
 those two extracted. "Logic bench" means ``benches/logic.py`` (the
 Verilated controller around the model with the committed parameter sets of
-all three corners), run by hand in ``/work/runs/integ/logic`` before the
-whole CI run.
+all three corners), run by hand as ``python3 benches/logic.py --run RUN``.
+Its figures were recorded at commit 29fbf09, those on the refitted sets
+(DR4, DR11) at commit 4dae1f0 and those of the frequency monitor (DR7) at
+commit ed9a2e7. A hand run below is named by the commit at which its
+figures were recorded here.
 
 The last column says what covers each case today. "Pending" means the test or
 run does not exist yet, and the part that would hold it is listed in
@@ -180,8 +183,9 @@ Second round
        calibration, which passes but has nothing in the controller to start
        it). That swap also changes process. Tt sets fitted at 125 °C and
        −40 °C (hand runs, not committed) hold 4.03 to 4.34 MHz in all four
-       cases. A tuning-line comparator pair that restarts calibration would
-       cover the process swap and needs two controller inputs.
+       cases (recorded at commit 4dae1f0). A tuning-line comparator pair
+       that restarts calibration would cover the process swap and needs two
+       controller inputs.
    * - DR12
      - At ss_hot the trim's test current at code 4 would drive the tuning line
        to 0.92 to 1.18 V, beyond the window and near the supply. The UP source
@@ -202,7 +206,8 @@ Second round
      - Only bit 0 is TSPC, with a keeper; bits 1 to 13 are static
        flip-flops. The full 3.84 µs count (``benches/fcount_long.spice``)
        read 5568 for 5568 at ff, 125 °C, 1.26 V and at ss_hot, after the
-       synchroniser repair of DR17 (hand runs, 70 and 56 CPU minutes).
+       synchroniser repair of DR17 (hand runs of the deck, recorded at
+       commit cf71d17, 70 and 56 CPU minutes).
 
 Review of the first loop
 ------------------------
@@ -244,7 +249,8 @@ settling run at typical of a whole CI run. Seven cases came out of it.
        charge grew with the time the UP source ran alone. A 1 pF MIM bypass
        on ibias and a 36 fF kick to p1d from an inverter of its own on up_on
        bring the gain to 0.927 (ss_hot), 0.996 (tt) and 1.073 (ff_cold) in
-       hand runs of the pump bench, with N1/N3 unchanged.
+       hand runs of the pump bench at those corners (recorded at commit
+       4dae1f0), with N1/N3 unchanged.
      - The pump bench prints ``pump_gain`` (slope of net charge a cycle over
        ±20 ps around lock, as a share of Iup) and the time from each switch
        gate's edge to 90 % of its current, at every corner. The model takes
@@ -253,7 +259,8 @@ settling run at typical of a whole CI run. Seven cases came out of it.
      - ``pump_ratio`` read 5.29 % at ss_hot against 5 %.
      - high
      - Met after DR14: 3.87 % (tt), 4.33 % (ss_hot), 4.40 % (ff_cold) in hand
-       runs of the pump bench (``/work/runs/pump/j_*``, schematic).
+       runs of the pump bench at those corners (schematic, recorded at
+       commit 29fbf09).
      - ``pump_ratio`` at every corner.
    * - DR16
      - The tuning port's capacitance was known only from a 2 ns reading
@@ -276,7 +283,8 @@ settling run at typical of a whole CI run. Seven cases came out of it.
        measures C_port at the 5.8 GHz lock point; ``make cport`` gives the
        whole set (at typical: 0.691 and 0.667 pF at 0.3 V, 0.510 and
        0.504 pF at vdd/2, 0.354 and 0.353 pF at vdd − 0.3 V, at 20 and
-       60 MHz; hand run ``/work/runs/s10/cport``, 727 CPU s).
+       60 MHz; hand run of ``benches/cport.py`` at tt, recorded at commit
+       4dae1f0, 727 CPU s).
    * - DR17
      - fcount read 101 for 100 at ss_hot, and the long count had never run
        hot.
@@ -287,7 +295,8 @@ settling run at typical of a whole CI run. Seven cases came out of it.
        period.
      - ``benches/fcount_short.py`` reads 100 at every corner (101 before the
        fix) and runs inside the model bench. The long count read 5568 for
-       5568 at ff, 125 °C, 1.26 V and at ss_hot (hand runs).
+       5568 at ff, 125 °C, 1.26 V and at ss_hot (hand runs, recorded at
+       commit cf71d17).
    * - DR18
      - The pump bench's oscillator had no next stage, so it ran 2 % fast and
        its 5.8 GHz lock point sat at the 0.35 V floor with K_VCO 351 MHz/V

@@ -105,8 +105,8 @@ Results at typical
 
 Schematic, hand run of ``python3 benches/noise.py --corner tt --run RUN
 --t-pfd-ps 164.5 --t-inv-ps 39.3 --band 4 --vtune 0.555`` (t_PFD and t_inv
-from the pump bench at typical, pump code 24), 166 CPU seconds. All figures
-are estimates.
+from the pump bench at typical, pump code 24), 166 CPU seconds, at commit
+722f667, which added the bench. All figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,8 @@ The frozen points hold the tank nodes and the varactors' capacitance, so
 voltage noise on the varactor gates does not reach the estimate. A separate
 ``.noise`` run of the four gate voltages, weighted by their measured tuning
 gains, puts that part at about −109.7 dBc/Hz at 1 MHz at typical, mostly the
-varactor bias divider against its bypass. The devices are also taken as one
+varactor bias divider against its bypass (hand runs recorded at commit
+78102b8; their command is not recorded). The devices are also taken as one
 cyclostationary source, so the two halves of the pair cancel in part; summed
 one by one they read about 4 dB higher at 1 MHz. Both are left out of the
 figures above, so the oscillator's L(1 MHz) is nearer −106 dBc/Hz than the

@@ -114,7 +114,8 @@ configurations (`make extract`). pfd is 23 × 57 µm and cp 76 × 159 µm
 (`doc/layout_pfd_cp.png`). The pump bench on the pair alone, with its own bias
 and a 27 pF load, gives these shifts from the schematic (no wire loads) to the
 extraction of the same design (`signoff sim signoff/pfd_cp.toml pump`, with
-and without `--schematic`, at each corner; 16 to 21 CPU s a run):
+and without `--schematic`, at each corner, recorded at commit b89993a; 16 to
+21 CPU s a run):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
