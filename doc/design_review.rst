@@ -4,20 +4,21 @@ Design review
 The plan was reviewed twice before the blocks were built. The first round
 worked concrete cases through the loop, the logic's sequences and the budgets
 (DR1 to DR9). A second round read the plan and the specification again and
-found four more cases (DR10 to DR13). Every case below was shown by arithmetic
-on the plan, and the plan was changed as its fix says. No requirement was eased.
+found four more cases (DR10 to DR13). Every case of those two rounds was shown
+by arithmetic on the plan, and the plan was changed as its fix says. Two later
+reviews read the first closed loop (DR14 to DR20) and the drawn pair with the
+fitted model (DR21 to DR28). No requirement was eased.
 
-Every figure in this table comes from a simulation of the schematic
-(transistor netlists with junction areas and estimated wire loads) or from
-the loop model fitted to it, in the bench or run that the text names, made
-before the PFD and the pump were drawn. The README gives the figures with
-those two extracted. "Logic bench" means ``benches/logic.py`` (the
-Verilated controller around the model with the committed parameter sets of
-all three corners), run by hand as ``python3 benches/logic.py --run RUN``.
-Its figures were recorded at commit 29fbf09, those on the refitted sets
-(DR4, DR11) at commit 4dae1f0 and those of the frequency monitor (DR7) at
-commit ed9a2e7. A hand run below is named by the commit at which its
-figures were recorded here.
+Every figure of the first three sections comes from a simulation of the
+schematic (transistor netlists with junction areas and estimated wire loads)
+or from the loop model fitted to it, in the bench or run that the text names,
+made before the PFD and the pump were drawn. The README gives the figures with
+those two extracted. "Logic bench" means ``benches/logic.py`` (the Verilated
+controller around the model with the committed parameter sets of all three
+corners), run by hand as ``python3 benches/logic.py --run RUN``. Its figures
+were recorded at commit 29fbf09, those on the refitted sets (DR4, DR11) at
+commit 4dae1f0 and those of the frequency monitor (DR7) at commit ed9a2e7. A
+hand run below is named by the commit at which its figures were recorded here.
 
 The last column says what covers each case today. "Pending" means the test or
 run does not exist yet, and the part that would hold it is listed in
@@ -321,3 +322,140 @@ settling run at typical of a whole CI run. Seven cases came out of it.
      - The target draws the plot whenever the loop bench wrote its offsets,
        and then exits with signoff's own status.
      - Both README commands on a clean clone.
+
+Review of the drawn pair and the model
+--------------------------------------
+
+The third review was held once pfd and cp were drawn and the model was
+fitted to them. It read the netlists of pfd and cp, the logs of the pump,
+loop and model benches at the three corners from a whole CI run at commit
+f88aba1 on a clean clone, and reruns of that run's settling decks with the
+pump's inner nodes and bias lines saved. Unlike the rows above, its figures
+come from simulations with pfd and cp extracted. Eight cases came out of it.
+DR24, DR25 and DR27 are open, and for DR21 to DR23 no run of the repaired
+pump is recorded here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - The pump does not repeat itself after enable. While the UP source is
+       off, only a weak keeper holds the kicked cascode gate g1p, which sits
+       above vdd and relaxes through the whole run (1.310 V at cycle 10 and
+       1.216 V at cycle 159 at tt, vdd 1.2 V), and p1d starts near ground,
+       so the first UP pulses charge p1d instead of the output. The charge
+       deck, read in cycles 7 to 22, balances at 96 ps while the settling run
+       locks at −1.9 ps, and the model, which takes the first, misses the
+       transistors by 51 % at tt. The same rerun with p1d, g1p, n1d and g1n
+       preset to their late levels locks at −2.8 ps.
+     - high
+     - Every inner node of the pump gets a defined level in every phase of
+       the cycle and while the pump is disabled. No kicked gate is left
+       floating past a rail, and p1d and n1d are held near their working
+       levels while their source is off, so the pump repeats itself within
+       10 reference cycles of enable.
+     - Pump bench prints ``balance_drift_ps`` (the balance's move from cycle
+       10 to cycle 40 at a held offset) and the off-state levels of g1p,
+       g1n, p1d and n1d at cycles 10 and 40, at every corner.
+       ``model_agreement`` at every corner.
+   * - DR22
+     - The benches see two pump gains and the controller a third code. The
+       model bench's gain deck (code 24, output held at vdd/2, read from the
+       second cycle) gives 1.010, 1.029 and 1.019 of Iup at tt, ss_hot and
+       ff_cold, while the pump bench's lock search on the trimmed code and
+       the real filter gives 0.797, 0.673 and 1.063. The model's linear loop
+       uses the first, so its bandwidth and phase margin rest on a gain up
+       to 53 % too high at ss_hot, and every bench reads the pump inside its
+       enable transient.
+     - high
+     - One code a corner, the controller's own, in every bench. The gain is
+       measured on the settled pump (from cycle 10) at its lock point into
+       the real filter, and the model's linear loop and time-domain pump
+       carry that gain. The bandwidth rows are kept met by mending the
+       pump.
+     - ``pump_gain`` (pump bench), ``pump_gain_fit`` (model bench) and
+       ``pump_gain_model`` (the model's own) within 5 % of each other at
+       every corner. The bandwidth rows.
+   * - DR23
+     - The pump locks far from its designed offset. The UP − DN width
+       difference in lock is 26.8, 68.0 and 11.9 ps against 2·t_inv of 80.4,
+       114.7 and 57.5 ps at tt, ss_hot and ff_cold, and the preset rerun
+       above still locks with 18.9 ps at tt. p1d rises to about 1.196 V while
+       the UP source is off and falls to about 0.896 V in each pulse, so its
+       130 fF of drawn wiring hands about 0.3 V worth of extra charge to the
+       output at every turn-on. The phase monitor, centred on 2·t_inv, reads
+       outside in every lock.
+     - high
+     - p1d and n1d are kept short in the layout, the kicks are sized again or
+       removed, and any node holder is keyed to its own source's switch
+       rather than to en, since the trim's UP-only state drives I_test
+       through p1d. The locked width difference comes back to 2·t_inv, and
+       the phase monitor stays centred on 2·t_inv.
+     - Pump bench prints ``width_difference_ps`` and ``two_t_inv_ps`` with
+       ``width_centre_margin_ps`` at every corner. The phase monitor reads
+       inside in lock in the model bench.
+   * - DR24
+     - The oscillator barely starts at ss_hot. Band 4 at 0.28 V takes about
+       13 ns to full swing and band 7 at 0.2 V decays, and while the loop
+       acquires the tuning line can reach either rail, where a stopped
+       oscillator gives the divider no edges. Nothing in CI measures
+       start-up.
+     - high
+     - Start-up margin on every band over the whole tuning line at every
+       corner and crossing.
+     - Open. The VCO bench will print ``startup_ns``, the worst time from a
+       10 mV kick to 90 % of the final swing, at every corner. Until then
+       the case stands in ``signoff/pending`` as ``vco_startup_ss_hot``.
+   * - DR25
+     - The jitter estimate (0.216 ps at tt) leaves out the varactor gates'
+       bias noise, which a separate estimate puts at −109.7 dBc/Hz at 1 MHz,
+       within about 1 dB of the oscillator's other sources, so the
+       oscillator sits nearer −106 dBc/Hz. Jitter is estimated at tt only.
+     - medium
+     - Every noise source in the sum, and the estimate at every corner.
+     - Open. ``jitter_ps`` at every corner, and the phase-noise plot by
+       source.
+   * - DR26
+     - The README and the documents named hand runs by run folders on the
+       machine that ran them, which no reader can open.
+     - low
+     - Each hand run is named by its bench or command, its corner and the
+       commit at which its figures were recorded. Where the command line is
+       not known, the text says so. No figure was changed.
+     - The README and every document under ``doc/`` read through, and a
+       search of them for run folders that finds none.
+   * - DR27
+     - The logic bench's two listed misses are process swaps that no chip
+       sees (trimmed on the ss_hot set and run on the ff_cold set, 1.72 MHz,
+       and trimmed on ff_cold and run on ss_hot, 2.98 MHz). Trimming at one
+       temperature and running at the other on one process is only in hand
+       runs whose parameter sets are not committed.
+     - medium
+     - Parameter sets at each process's cold and hot ends, committed with
+       their generator, and logic cases that trim on one and run on the
+       other. The process swaps stay in as listed misses.
+     - Open. The logic bench's temperature cases on the cold and hot
+       parameter sets.
+   * - DR28
+     - ``make lock``, the README's first command, failed on a fresh clone
+       after 50 s because the loop bench found no extracted pfd. The target
+       built the model alone, while pfd and cp are simulated from their
+       extraction. DR20's repair of the same command was checked before the
+       layout landed.
+     - high
+     - Every make command of the README builds what it needs on a fresh
+       clone. ``make lock`` builds the model and the extraction, ``make
+       pump`` the extraction, and ``make flow-drc-extra`` runs the flow first
+       when there is no routed GDS.
+     - ``tests/test_readme.py`` dry-runs every make command of the README in
+       a fresh clone and fails when the extraction or the model is not built
+       before a run that needs it, or when a target is missing. On the
+       Makefile before the fix it failed on ``make lock``, ``make pump`` and
+       ``make flow-drc-extra``. ``make lock`` on a clean clone, not yet run
+       after the fix.
