@@ -1022,3 +1022,33 @@ Frequency monitor's scaling short at slow
   rounding and the clipping into ``ppm``, all in one 10 ns cycle. The count
   is now captured at the window's end and scaled in the next cycle, and
   ``BUSY`` stays set until the result is written.
+
+README commands and run names
+-----------------------------
+
+make lock failed on a fresh clone
+  ``make lock`` stopped after about 50 s on a fresh clone, because the loop
+  bench found no extracted pfd. The target built the model alone, which was
+  enough until pfd and cp were simulated from their extraction. A dry run of
+  every make command of the README in a fresh clone (``tests/test_readme.py``)
+  found two more: ``make pump`` built no extraction either, and ``make
+  flow-drc-extra`` stopped when no ``make flow`` had run. ``make lock`` now
+  builds the model and the extraction, ``make pump`` the extraction, and
+  ``make flow-drc-extra`` runs the flow when its GDS is missing. The test
+  failed on those three targets before the fix and passes after it.
+
+Hand runs named by folders
+  The README and the documents under ``doc/`` named many hand runs by the
+  run folder on the machine that made them, which no reader can open. Each
+  is now named by its bench or command, its corner and the commit at which
+  its figures were added, found with ``git log -S`` and ``git blame`` on the
+  text. The history gives only that commit, not the commit the run was made
+  on, so the text says "recorded at commit". Where the command line was not
+  known, the text says so.
+
+A later edit moved a figure onto the wrong run
+  In "Settling run's step under 100 ps" the sentence on the whole CI run at
+  3e3dd8c was inserted before "The same run gave model_agreement 103.4 %",
+  so the figure read as that CI run's. The history shows that it came from
+  the hand run at tt with the reference 100 ps late, and the entry now says
+  so.
