@@ -34,7 +34,7 @@ COMMANDS = readme_commands((ROOT / "README.md").read_text())
 
 
 def make_arguments(command):
-    """The arguments after make, with -n so that nothing runs, and the goals named."""
+    """Options and goals after make, and the goals alone."""
     words = shlex.split(command)[1:]
     goals, options = [], []
     index = 0
@@ -60,12 +60,11 @@ def load_config(clone, name):
     config = {"vars": {}, "library": {}, "cell": [], "bench": []}
     if "include" in data:
         for included in [data["include"]] if isinstance(data["include"], str) else data["include"]:
-            if (clone / included).is_file():
-                inner = load_config(clone, included)
-                for key in ("vars", "library"):
-                    config[key].update(inner[key])
-                config["cell"] += inner["cell"]
-                config["bench"] += inner["bench"]
+            inner = load_config(clone, included)
+            for key in ("vars", "library"):
+                config[key].update(inner[key])
+            config["cell"] += inner["cell"]
+            config["bench"] += inner["bench"]
     config["vars"].update(data.get("vars", {}))
     config["library"].update(data.get("library", {}))
     config["cell"] += data.get("cell", [])
@@ -93,10 +92,22 @@ def extracted_cells(config):
     return found
 
 
-def bench_needs(config, bench, schematic):
+def deck_cells(clone, deck, names):
+    """Cells of the library that a deck instantiates."""
+    found = set()
+    for line in (clone / deck).read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            found |= {word for word in words[1:] if "=" not in word} & set(names)
+    return found
+
+
+def bench_needs(clone, config, bench, schematic):
     needs = set()
     cells = bench.get("cell", [])
     cells = [cells] if isinstance(cells, str) else cells
+    if "deck" in bench and not cells:
+        cells = deck_cells(clone, bench["deck"], config["library"].get("cells", []))
     if not schematic:
         needs |= {f"extraction:{cell}" for cell in set(cells) & extracted_cells(config)}
     words = shlex.split(bench.get("command", ""))
@@ -133,7 +144,7 @@ def signoff_needs(clone, words, text):
         if action == "sim":
             benches = [bench for bench in benches if bench["name"] in positional[1:]]
         for bench in benches:
-            needs |= bench_needs(config, bench, schematic)
+            needs |= bench_needs(clone, config, bench, schematic)
     return needs
 
 
@@ -145,7 +156,7 @@ def crossings_needs(clone):
         config = load_config(clone, name)
         for entry in config["bench"]:
             if entry["name"] == bench:
-                needs |= bench_needs(config, entry, schematic=False)
+                needs |= bench_needs(clone, config, entry, schematic=False)
     return needs
 
 
