@@ -915,8 +915,9 @@ The phmon bench after attempt 1
 Crossings
 ---------
 
-Entries from ``make crossings`` (``doc/crossings.rst``) and the hand runs
-behind them, pfd and cp extracted and every other block a schematic.
+Entries from ``make crossings`` at commit 741670c (``doc/crossings.rst``)
+and the hand runs behind them, recorded at commit d243f80, pfd and cp
+extracted and every other block a schematic.
 
 Block decks ran at 27 °C at every crossing
   signoff refused the refbuf deck at ss_cold with "the deck ran at 27 C, not
