@@ -47,13 +47,6 @@ Xn y a vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17
 Xp y a vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 .ends cp_tinv
 
-.subckt cp_kick_driver a y vdd vss
-* beside the t_inv inverter, so the p1d kick does not load sw_p
-* 1.5 um for about the load per um of the t_inv inverter, so the kick keeps pace with sw_p
-Xn y a vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-.ends cp_kick_driver
-
 .subckt cp up dn en up_test ibias out vdd vss
 
 * reference diode: ibias into a wide-swing diode, one eighth of the N3 branch
@@ -106,26 +99,25 @@ XN1c out g1n n1d vss sg13_lv_nmos w=137.04u l=0.26u ng=48 as=36.3p ad=26.0p ps=2
 Xkick_p sw_p g1p cap_cmim w=12.11u l=12.11u
 Xkick_n sw_n g1n cap_cmim w=11.55u l=11.55u
 
-* p1d kick
-* While the UP source is off, P1 is still on and pulls p1d up to p1s, about 40 mV above the level
-* that the cascode's kick alone brings back at turn-on. At ss_hot that surplus drained into out
-* over about 100 ps, so the UP current started at 440 to 525 uA and ended a pulse at 260 uA
-* against 209 uA at DC. This kick takes the surplus off p1d at the switch edge instead.
-* The surplus is smaller when cold, and a kick larger than it starves P1c until P1 refills p1d.
-* The drawn p1d carries 130 fF of wiring besides its junctions, 47 fF of it to p1s, so its surplus
-* is larger than the schematic's: 36 fF left the extracted pump balanced with equal UP and DN
-* widths and an incremental gain of 1.7 to 2.1 Iup, 108 fF brings the gain to 0.80 and 1.06 Iup at
-* tt and ff_cold (pump bench on the extracted pfd and cp)
-Xkick_p1d p1d_kick p1d cap_cmim w=8.49u l=8.49u
+* drain holders
+* While a source is off, its mirror's drain is tied to the same node of its own diode branch, so
+* p1d and n1d start every pulse at their working level whatever the pump did before. Each holder
+* opens one gate ahead of its source's switch and closes one gate after it, so it never conducts
+* with the source on, nor in the trim's UP-only state, where up_on stays high.
+* 1 um: only the off-state leakage and the turn-off step pass through it
+XHp p1d up_on p3d vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHn n1d dn_gate_n n3d vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * hold switches close after the kick and open before it, so no charge passes to the bias line
 XSp g1p hold_p vcp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSn g1n hold_n vcn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * vcn is 0.6 V, too high for the nmos alone to pass quickly
 XSnp g1n hold_n_b vcn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* Weak keepers define the gates at DC and while the pump is tristated. They are off while the
-* hold switches conduct, since at code 8 vcn carries only 1.2 uA.
-XKp g1p hold_p vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKn g1n hold_n_b vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Clamps tie each kicked gate to its rail while its hold switch is open, so the gate starts every
+* turn-on kick from the rail and not from wherever the last kick and leakage left it. They are off
+* while the hold switches conduct, since at code 8 vcn carries only 1.2 uA.
+* 1 um settles the kicked gate to the rail within about a nanosecond of the source's turn-off
+XKp g1p hold_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKn g1n hold_n_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xholdp up_gate_n up_test_n sw_p hold_p vdd vss cp_aoi21
 xswnb sw_n sw_n_b vdd vss cp_inv
 xholdn dn_gate_n sw_n_b hold_n vdd vss cp_nor2
@@ -154,7 +146,6 @@ xdnen en_n up_test dn_enable vdd vss cp_nor2
 xup1 up en up_gate_n vdd vss cp_nand2
 xup2 up_gate_n up_test_n up_on vdd vss cp_nand2_drive
 xtinv up_on sw_p vdd vss cp_tinv
-xkickdrv up_on p1d_kick vdd vss cp_kick_driver
 xdn1 dn dn_enable dn_gate_n vdd vss cp_nand2
 xdn2 dn_gate_n vdd sw_n vdd vss cp_nand2_drive
 .ends cp
