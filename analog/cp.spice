@@ -47,6 +47,12 @@ Xn y a vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17
 Xp y a vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 .ends cp_tinv
 
+.subckt cp_kick_driver a y vdd vss
+* minimum inverter: its load is the p1d kick alone
+Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends cp_kick_driver
+
 .subckt cp up dn en up_test ibias out vdd vss
 
 * reference diode: ibias into a wide-swing diode, one eighth of the N3 branch
@@ -107,6 +113,14 @@ Xkick_n sw_n g1n cap_cmim w=11.55u l=11.55u
 * 1 um: only the off-state leakage and the turn-off step pass through it
 XHp p1d up_on p3d vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHn n1d dn_gate_n n3d vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* p1d kick
+* With p1d held, the typical pump still locked 58 ps short of 2 t_inv, its UP pulses giving more
+* charge than the ratio expects. A small kick from the source's own switch takes some back at
+* turn-on, and the holder undoes the opposite step at turn-off.
+* 8 fF: the typical pump wanted 12 fF and the fast cold pump none (held-offset runs on the
+* extraction with p1d and n1d set to 15 fF of wiring)
+Xkick_p1d p1d_kick p1d cap_cmim w=2.3u l=2.3u
 * hold switches close after the kick and open before it, so no charge passes to the bias line
 XSp g1p hold_p vcp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSn g1n hold_n vcn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -126,8 +140,7 @@ xholdnb hold_n hold_n_b vdd vss cp_inv
 * bias line bypass
 * Small caps take the kicks' steps. Without its own, ibias rose 20 to 26 mV in every DN pulse at
 * ss_hot as N1's gate charge moved with n1d, and the DN current ran at 1.5 times its DC value. The
-* ibias bypass and the p1d kick go together: either alone moves the locked UP - DN width well
-* away from 2 t_inv, since the DN and UP excesses balanced each other.
+* ibias bypass keeps the DN current at its DC value through the pulse.
 Xbypass_vgp vgp vdd cap_cmim w=36.51u l=36.51u
 Xbypass_vcn vcn vss cap_cmim w=25.82u l=25.82u
 Xbypass_vcp vcp vdd cap_cmim w=25.82u l=25.82u
@@ -146,6 +159,7 @@ xdnen en_n up_test dn_enable vdd vss cp_nor2
 xup1 up en up_gate_n vdd vss cp_nand2
 xup2 up_gate_n up_test_n up_on vdd vss cp_nand2_drive
 xtinv up_on sw_p vdd vss cp_tinv
+xkickdrv up_on p1d_kick vdd vss cp_kick_driver
 xdn1 dn dn_enable dn_gate_n vdd vss cp_nand2
 xdn2 dn_gate_n vdd sw_n vdd vss cp_nand2_drive
 .ends cp
