@@ -644,13 +644,15 @@ def cp_layout():
         Island(4.0, 0.13, "g1p", ("hold_p", "XSp"), "vcp"),
         Island(4.0, 0.13, "g1n", ("hold_n", "XSn"), "vcn"),
         Island(1.0, 2.0, "vcn", ("vcn", "XNcb"), "vss"),
-        Island(0.15, 10.0, "g1n", ("hold_n_b", "XKn"), "vss"),
+        Island(0.5, 0.13, "g1n", ("hold_n_b", "XKn"), "vss"),
+        Island(1.0, 0.13, "n1d", ("dn_gate_n", "XHn"), "n3d"),
     ]
     p_misc = [
         Island(4.0, 1.0, "vcp", ("vcp", "XPcb"), "vdd", ("vcp", "XPcb"), "vcp"),
         Island(2.0, 1.0, "vcn", ("vcp", "XPcb2"), "vdd"),
         Island(8.0, 0.13, "g1n", ("hold_n_b", "XSnp"), "vcn"),
-        Island(0.15, 10.0, "g1p", ("hold_p", "XKp"), "vdd"),
+        Island(1.0, 0.13, "g1p", ("hold_p", "XKp"), "vdd"),
+        Island(1.0, 0.13, "p1d", ("up_on", "XHp"), "p3d"),
     ]
 
     # control gates (cp_aoi21, cp_nor2, cp_inv, cp_nand2, cp_nand2_drive, cp_tinv, cp_kick_driver)
@@ -670,7 +672,6 @@ def cp_layout():
         Island(4.0, 0.13, *drive("up_on", "up_gate_n", "up_test_n", "vss")),
         Island(4.0, 0.13, *drive("sw_n", "dn_gate_n", "vdd", "vss")),
         Island(4.0, 0.13, *finger_chain("vss", "up_on", "sw_p", TINV_N_FINGERS, "xtinv.Xn")),
-        Island(1.5, 0.13, "p1d_kick", ("up_on", "xkickdrv.Xn"), "vss"),
     ]
     p_logic = [
         Island(2.0, 0.13, "hold_p", ("sw_p", "xholdp.Xpc"), "holdp_top", ("up_gate_n", "xholdp.Xpa"), "vdd",
@@ -689,7 +690,6 @@ def cp_layout():
                ("vdd", "xdn2.Xpb"), "vdd", ("vdd", "xdn2.Xpb"), "sw_n", ("dn_gate_n", "xdn2.Xpa"), "vdd",
                ("dn_gate_n", "xdn2.Xpa"), "sw_n", ("vdd", "xdn2.Xpb"), "vdd", ("vdd", "xdn2.Xpb"), "sw_n"),
         Island(4.0, 0.13, *finger_chain("vdd", "up_on", "sw_p", TINV_P_FINGERS, "xtinv.Xp")),
-        Island(3.0, 0.13, "p1d_kick", ("up_on", "xkickdrv.Xp"), "vdd"),
     ]
 
     # outputs at the outer edges, switches beside the control gates in the middle
@@ -708,7 +708,6 @@ def cp_layout():
     capacitors = [
         Capacitor("Xkick_n", "sw_n", "g1n", 11.55, place=(31.0, 27.0)),
         Capacitor("Xkick_p", "sw_p", "g1p", 12.11, place=(32.6, 64.0)),
-        Capacitor("Xkick_p1d", "p1d_kick", "p1d", 8.49, place=(34.2, 84.0)),
         Capacitor("Xbypass_vcn", "vcn", "vss", 25.82, place=(48.6, 26.0)),
         Capacitor("Xbypass_ibias", "ibias", "vss", 25.82, place=(48.6, 58.0)),
         Capacitor("Xbypass_vgp", "vgp", "vdd", 36.51),
