@@ -70,15 +70,16 @@ XNcb vcn vcn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN3sw n3s vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XN3 n3d ibias n3s vss sg13_lv_nmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
 XN3c vgp vcn n3d vss sg13_lv_nmos w=96u l=0.26u ng=32 as=19.14p ad=18.24p ps=114.8u pd=108.2u
-XP3c vgp vcp p3d vdd sg13_lv_pmos w=144u l=0.13u ng=48 as=28.26p ad=27.36p ps=168.8u pd=162.2u
+XP3c vgp vcp p3d vdd sg13_lv_pmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
 XP3 p3d vgp p3s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
 XP3sw p3s vss vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
 
 * UP source: P1, P1c and P1sw are copies of P3, P3c and P3sw
+* P1c and P3c in 2.25 um fingers, one beside each P1 and P3 finger on its drain diffusion
 * P3sw is the always-on replica of the UP switch, so its drop cancels in the mirror
 XP1sw p1s sw_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
 XP1 p1d vgp p1s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
-XP1c out g1p p1d vdd sg13_lv_pmos w=144u l=0.13u ng=48 as=28.26p ad=27.36p ps=168.8u pd=162.2u
+XP1c out g1p p1d vdd sg13_lv_pmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
 
 * DN source: N1/N3 = 1.443 centres Idn/Iup on 2 t_inv/t_PFD + 1 = 1.391 to 1.421 over the corners
 * (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.443x, drawn

@@ -40,6 +40,10 @@ TOP_METAL = 1.64
 # row geometry
 END_DIFF = ACTIV_OVER_CONT + CONT + CONT_TO_GATE
 INNER_DIFF = CONT + 2 * CONT_TO_GATE
+# a stepped drain: the contact's part at the wider width, then the narrower gate clear of it
+STEP_DIFF = CONT_TO_GATE + CONT + ACTIV_OVER_CONT + 0.20
+SPINE = ACTIV_OVER_CONT + CONT / 2
+SPINE_CLEAR = 0.55
 DOGBONE = CONT + 2 * ACTIV_OVER_CONT
 COLUMN = 0.21
 COLUMN_TOP = 0.02
@@ -54,6 +58,7 @@ SD_TRACK_0 = 0.30
 ISLAND_SPACE = 0.30
 TAP = 0.36
 TAP_GAP = 0.60
+SPINE_TAP_GAP = 2.0
 TAP_VIA_PITCH = 2.0
 ROW_GAP = 0.80
 PSD_MARGIN = 0.18
@@ -100,16 +105,27 @@ class Sheet:
 class Island:
     """One diffusion chain: net, gate, net, gate, ..., net, where a gate is (net, device name).
 
+    A gate may also be (net, device name, width, length), so that a mirror finger and its cascode
+    finger share one drain diffusion while each keeps its own size: the diffusion steps down from
+    the wider channel to the narrower one, and all channels are aligned at the bottom. A net in
+    taps is contacted by a single contact at the bottom of each of its diffusions and joined on a
+    Metal2 spine along the bottom of the row, for an inner node that carries no current of its own
+    through the contact.
+
     A dummy finger has its gate and both diffusions on one net: it is drawn like any other and
     is off, and LVS drops it as a shorted device.
     """
 
-    def __init__(self, width, length, *items):
-        self.width = width
-        self.length = length
+    def __init__(self, width, length, *items, taps=()):
         self.diffusions = list(items[0::2])
-        self.gates = list(items[1::2])
-        assert len(self.diffusions) == len(self.gates) + 1
+        gates = list(items[1::2])
+        assert len(self.diffusions) == len(gates) + 1
+        self.gates = [gate[:2] for gate in gates]
+        self.gate_widths = [gate[2] if len(gate) > 2 else width for gate in gates]
+        self.gate_lengths = [gate[3] if len(gate) > 2 else length for gate in gates]
+        self.width = max(self.gate_widths)
+        self.length = length
+        self.taps = set(taps)
 
     @property
     def narrow(self):
@@ -124,22 +140,48 @@ class Island:
     def active_height(self):
         return max(self.width, DOGBONE)
 
+    def inner(self, index):
+        """Length of the diffusion after gate index, and whether it steps down or up."""
+        left, right = self.gate_widths[index], self.gate_widths[index + 1]
+        if abs(left - right) < 1e-9:
+            return INNER_DIFF, 0
+        return STEP_DIFF, (1 if left > right else -1)
+
     def span(self):
-        return 2 * self.end_diff + len(self.gates) * self.length + (len(self.gates) - 1) * INNER_DIFF
+        inner = sum(self.inner(index)[0] for index in range(len(self.gates) - 1))
+        return 2 * self.end_diff + sum(self.gate_lengths) + inner
+
+    def segments(self, x):
+        """Each diffusion as (net, contact x, height, left edge, right edge), and each gate as
+        (net, centre, width, length), from the island's left edge at x."""
+        diffusions, gates = [], []
+        gate_x = x + self.end_diff
+        diffusions.append((self.diffusions[0], x + ACTIV_OVER_CONT + CONT / 2, max(self.gate_widths[0], DOGBONE),
+                           x, gate_x))
+        for index, (net, _device) in enumerate(self.gates):
+            length = self.gate_lengths[index]
+            gates.append((net, gate_x + length / 2, self.gate_widths[index], length))
+            gate_x += length
+            if index + 1 < len(self.gates):
+                size, step = self.inner(index)
+                if step > 0:
+                    centre = gate_x + CONT_TO_GATE + CONT / 2
+                elif step < 0:
+                    centre = gate_x + size - CONT_TO_GATE - CONT / 2
+                else:
+                    centre = gate_x + size / 2
+                height = max(self.gate_widths[index], self.gate_widths[index + 1], DOGBONE)
+                diffusions.append((self.diffusions[index + 1], centre, height, gate_x, gate_x + size))
+                gate_x += size
+        right = x + self.span()
+        diffusions.append((self.diffusions[-1], right - ACTIV_OVER_CONT - CONT / 2,
+                           max(self.gate_widths[-1], DOGBONE), gate_x, right))
+        return diffusions, gates
 
     def terminals(self, x):
         """Source/drain column and gate centres, from the island's left edge at x."""
-        columns = [(self.diffusions[0], x + ACTIV_OVER_CONT + CONT / 2)]
-        gates = []
-        gate_x = x + self.end_diff
-        for index, (net, _device) in enumerate(self.gates):
-            gates.append((net, gate_x + self.length / 2))
-            gate_x += self.length
-            if index + 1 < len(self.gates):
-                columns.append((self.diffusions[index + 1], gate_x + INNER_DIFF / 2))
-                gate_x += INNER_DIFF
-        columns.append((self.diffusions[-1], x + self.span() - ACTIV_OVER_CONT - CONT / 2))
-        return columns, gates
+        diffusions, gates = self.segments(x)
+        return [(net, cx) for net, cx, *_ in diffusions], [(net, gx) for net, gx, *_ in gates]
 
 
 class Row:
@@ -161,23 +203,39 @@ class Row:
         self.columns, self.gate_pads, self.placed = [], [], []
         x = 0.0
         for island in self.islands:
-            columns, gates = island.terminals(x)
-            self.columns += [(net, cx, island) for net, cx in columns]
-            self.gate_pads += [(net, gx, island) for net, gx in gates]
+            diffusions, gates = island.segments(x)
+            self.columns += [(net, cx, height, island) for net, cx, height, _, _ in diffusions]
+            self.gate_pads += [(net, gx, width, length) for net, gx, width, length in gates]
             self.placed.append((x, island))
             x += island.span() + self.gap
         self.length = x - self.gap
-        self.sd_nets = sorted({net for net, _, _ in self.columns if net in routed})
-        self.gate_nets = sorted({net for net, _, _ in self.gate_pads if net in routed})
+        self.sd_nets = sorted({net for net, _, _, island in self.columns
+                               if net in routed and net not in island.taps})
+        self.gate_nets = sorted({net for net, _, _, _ in self.gate_pads if net in routed})
         self.low = min(island.active_height for island in self.islands)
         self.high = max(island.active_height for island in self.islands)
-        lowest_track = self.low - SD_TRACK_0 - TRACK_PITCH * max(len(self.sd_nets) - 1, 0)
-        self.bottom = min(-POLY_END, lowest_track - TRACK / 2) - TAP_GAP - TAP
+        self.tracks = {net: self.low - SD_TRACK_0 - TRACK_PITCH * index for index, net in enumerate(self.sd_nets)}
+        if any(island.taps for island in self.islands):
+            # In a row of stacks, the cascode's outputs reach only the narrower height, so each
+            # net's track goes under its shortest column, the tall nets' tracks first.
+            reach = {}
+            for net, _, height, _ in self.columns:
+                if net in self.sd_nets:
+                    reach[net] = min(reach.get(net, height), height)
+            y = float("inf")
+            for net in sorted(self.sd_nets, key=lambda name: (-reach[name], name)):
+                y = min(y - TRACK_PITCH, reach[net] - SD_TRACK_0)
+                self.tracks[net] = y
+            assert min(self.tracks.values()) - TRACK / 2 >= SPINE + TRACK / 2 + 0.21, "tracks reach the spine"
+        lowest_track = min(self.tracks.values(), default=self.low - SD_TRACK_0)
+        # a spine keeps clear of the tap rail's Metal2, which it would otherwise couple to along the row
+        gap = SPINE_TAP_GAP if any(island.taps for island in self.islands) else TAP_GAP
+        self.bottom = min(-POLY_END, lowest_track - TRACK / 2) - gap - TAP
         self.top = self.high + GATE_TRACK_0 + TRACK_PITCH * max(len(self.gate_nets) - 1, 0) + TRACK / 2
         self.height = self.top - self.bottom
 
     def sd_track(self, net):
-        return self.y + self.low - SD_TRACK_0 - TRACK_PITCH * self.sd_nets.index(net)
+        return self.y + self.tracks[net]
 
     def gate_track(self, net):
         return self.y + self.high + GATE_TRACK_0 + TRACK_PITCH * self.gate_nets.index(net)
@@ -189,9 +247,17 @@ class Row:
         x0, y0 = self.x, self.y
         for x, island in self.placed:
             draw_island(sheet, x0 + x, y0, island, self.kind)
-        for net, cx, island in self.columns:
-            top = y0 + island.active_height - COLUMN_TOP
-            bottom = y0 + ACTIV_OVER_CONT - VIA_END
+        for net, cx, height, island in self.columns:
+            if net in island.taps:
+                # one contact at the bottom, straight up to the spine
+                spine = y0 + SPINE
+                sheet.rect("metal1", x0 + cx - GATE_PAD / 2, spine - VIA / 2 - VIA_END,
+                           x0 + cx + GATE_PAD / 2, spine - VIA / 2 - VIA_END + 0.36)
+                sheet.square("via1", x0 + cx, spine, VIA)
+                bands.setdefault(net, {}).setdefault(spine, []).append(x0 + cx)
+                continue
+            top = y0 + height - COLUMN_TOP
+            bottom = y0 + contact_floor(island) - VIA_END
             if net in self.sd_nets:
                 track = self.sd_track(net)
                 bottom = min(bottom, track - TRACK_END)
@@ -199,11 +265,10 @@ class Row:
                 bands.setdefault(net, {}).setdefault(track, []).append(x0 + cx)
             bottom = min(bottom, top - METAL1_AREA / COLUMN)
             sheet.rect("metal1", x0 + cx - COLUMN / 2, bottom, x0 + cx + COLUMN / 2, top)
-        for net, gx, island in self.gate_pads:
-            base = y0 + island.active_height
-            pad = max(POLY_PAD, island.length)
-            sheet.rect("gatpoly", x0 + gx - island.length / 2, base, x0 + gx + island.length / 2,
-                       base + GATE_PAD_GAP)
+        for net, gx, width, length in self.gate_pads:
+            base = y0 + max(width, DOGBONE)
+            pad = max(POLY_PAD, length)
+            sheet.rect("gatpoly", x0 + gx - length / 2, base, x0 + gx + length / 2, base + GATE_PAD_GAP)
             sheet.rect("gatpoly", x0 + gx - pad / 2, base + GATE_PAD_GAP - 0.02,
                        x0 + gx + pad / 2, base + GATE_PAD_GAP - 0.02 + POLY_PAD)
             contact_y = base + GATE_PAD_GAP - 0.02 + POLY_PAD / 2
@@ -240,23 +305,41 @@ class Row:
         bands.setdefault(self.tap, {}).setdefault(y, []).extend(xs)
 
 
+def contact_floor(island):
+    """Height of the lowest contacts of a column: in an island with a spine they stay above it."""
+    return SPINE_CLEAR if island.taps else ACTIV_OVER_CONT
+
+
 def draw_island(sheet, x, y, island, kind):
     width, height = island.span(), island.active_height
+    diffusions, gates = island.segments(x)
     if island.narrow:
         channel = (height - island.width) / 2
         sheet.rect("activ", x, y + channel, x + width, y + channel + island.width)
         sheet.rect("activ", x, y, x + DOGBONE, y + height)
         sheet.rect("activ", x + width - DOGBONE, y, x + width, y + height)
     else:
-        sheet.rect("activ", x, y, x + width, y + height)
-    columns, gates = island.terminals(x)
-    count = max(int((height - 2 * ACTIV_OVER_CONT - CONT) / CONT_PITCH) + 1, 1)
-    for _net, cx in columns:
-        start = y + height / 2 - (count - 1) * CONT_PITCH / 2
+        # each channel with its diffusions, the wider one of a stepped drain over its contact only
+        for index, (_net, gx, gate_width, length) in enumerate(gates):
+            left, right = diffusions[index][3], diffusions[index + 1][4]
+            contact_part = CONT_TO_GATE + CONT + ACTIV_OVER_CONT
+            if index > 0 and island.gate_widths[index - 1] < gate_width - 1e-9:
+                left = gx - length / 2 - contact_part
+            if index + 1 < len(gates) and island.gate_widths[index + 1] < gate_width - 1e-9:
+                right = gx + length / 2 + contact_part
+            sheet.rect("activ", left, y, right, y + gate_width)
+    for net, cx, column_height, _, _ in diffusions:
+        if net in island.taps:
+            sheet.square("cont", cx, y + SPINE, CONT)
+            continue
+        span, first = column_height, contact_floor(island)
+        count = max(int((span - first - ACTIV_OVER_CONT - CONT) / CONT_PITCH) + 1, 1)
+        start = y + (first + span - ACTIV_OVER_CONT) / 2 - (count - 1) * CONT_PITCH / 2
         for index in range(count):
             sheet.square("cont", cx, start + index * CONT_PITCH, CONT)
-    for _net, gx in gates:
-        sheet.rect("gatpoly", gx - island.length / 2, y - POLY_END, gx + island.length / 2, y + height)
+    for _net, gx, gate_width, length in gates:
+        top = y + (height if island.narrow else gate_width)
+        sheet.rect("gatpoly", gx - length / 2, y - POLY_END, gx + length / 2, top)
     if kind == "p":
         sheet.rect("psd", x - GATE_PSD, y - GATE_PSD, x + width + GATE_PSD,
                    y + height + GATE_PAD_GAP + POLY_PAD + GATE_PSD)
@@ -276,8 +359,10 @@ class Capacitor:
 class Layout:
     """Rows stacked from the bottom, capacitors above them, nets joined on trunks, and ports."""
 
-    def __init__(self, name, ports, rows, capacitors=(), row_x=None):
+    def __init__(self, name, ports, rows, capacitors=(), row_x=None, centred=(), quiet=()):
         self.sheet = Sheet(name)
+        self.centred = centred
+        self.quiet = set(quiet)
         self.ports = ports
         self.rows = rows
         self.capacitors = capacitors
@@ -298,10 +383,12 @@ class Layout:
     def build(self):
         counts = self.terminal_counts()
         routed = {net for net, count in counts.items() if count > 1} | set(self.ports)
+        for row in self.rows:
+            row.plan(routed)
+        widest = max((self.rows[index].length for index in self.centred), default=0.0)
         y = 0.0
         for index, row in enumerate(self.rows):
-            row.plan(routed)
-            row.x = self.row_x.get(index, 0.0)
+            row.x = self.row_x.get(index, snap((widest - row.length) / 2) if index in self.centred else 0.0)
             row.y = snap(y - row.bottom)
             y = row.y + row.top + ROW_GAP
         bands = {}
@@ -358,12 +445,13 @@ class Layout:
             for x, y in points:
                 trunks.append((x, min(ys + [y]), max(ys + [y]), net))
                 placed.setdefault(net, []).append(x)
-        for net in sorted(bands, key=lambda name: (-len(bands[name]), name)):
+        # the quiet nets' trunks go first, and every other trunk keeps a wider distance from them
+        for net in sorted(bands, key=lambda name: (name not in self.quiet, -len(bands[name]), name)):
             if net in placed or len(bands[net]) < 2:
                 continue
             xs = [x for group in bands[net].values() for x in group]
             low, high = min(bands[net]), max(bands[net])
-            placed[net] = [free_slot(statistics.median(xs), low, high, trunks)]
+            placed[net] = [free_slot(statistics.median(xs), low, high, trunks, net, self.quiet)]
             trunks.append((placed[net][0], low, high, net))
         for index, (x, low, high, net) in enumerate(trunks):
             for other, other_low, other_high, other_net in trunks[index + 1:]:
@@ -390,20 +478,25 @@ class Layout:
                                 y + TRACK / 2)
 
 
-def free_slot(x, low, high, trunks):
+def free_slot(x, low, high, trunks, net=None, quiet=()):
     """The trunk position nearest x whose span clears every trunk already placed."""
     base = round(x / TRACK_PITCH) * TRACK_PITCH
+
+    def pitch(other_net):
+        return QUIET_PITCH if net in quiet or other_net in quiet else TRACK_PITCH
+
     for step in range(400):
         for candidate in ((base + step * TRACK_PITCH, base - step * TRACK_PITCH) if step else (base,)):
-            clear = all(abs(candidate - other) >= TRACK_PITCH - 1e-6
+            clear = all(abs(candidate - other) >= pitch(other_net) - 1e-6
                         or high + TRACK_MARGIN < other_low or low - TRACK_MARGIN > other_high
-                        for other, other_low, other_high, _ in trunks)
+                        for other, other_low, other_high, other_net in trunks)
             if clear:
                 return snap(candidate)
     raise RuntimeError("no free trunk position")
 
 
 TRACK_MARGIN = 0.5
+QUIET_PITCH = 3 * TRACK_PITCH
 
 
 def kit_cmim(side, library):
@@ -561,10 +654,18 @@ def pfd_layout():
 
 # charge pump
 
-# the ratio's devices, as analog/cp.spice sizes them: N1 in four-finger islands, and the t_inv
-# inverter's fingers of 4 um
+# the ratio's devices, as analog/cp.spice sizes them: N1 in islands of four fingers, each with its
+# N1c finger, and the t_inv inverter's fingers of 4 um; P1c and P3c in 64 fingers of 2.25 um, one
+# for each P1 and P3 finger
 N1_ISLANDS = 12
 N1_FINGER = 4.81
+N1C_FINGERS = 48
+N1C_FINGER = 2.855
+P1C_FINGER = 2.25
+
+# the nodes that the drain holders tie p1d and n1d to while their sources are off
+HOLDER_P_SOURCE = "p3d"
+HOLDER_N_SOURCE = "n3d"
 TINV_N_FINGERS = 4
 TINV_P_FINGERS = 8
 
@@ -595,41 +696,58 @@ def dummies(islands):
 
     def rebuilt(island, left, right):
         items = []
-        for index, gate in enumerate(island.gates):
-            items += [island.diffusions[index], gate]
+        for index, (net, device) in enumerate(island.gates):
+            items += [island.diffusions[index], (net, device, island.gate_widths[index], island.gate_lengths[index])]
         items.append(island.diffusions[-1])
         if left:
-            items = [items[0], (items[0], "dummy")] + items
+            items = [items[0], (items[0], "dummy", island.gate_widths[0], island.gate_lengths[0])] + items
         if right:
-            items = items + [(items[-1], "dummy"), items[-1]]
-        return Island(island.width, island.length, *items)
+            items = items + [(items[-1], "dummy", island.gate_widths[-1], island.gate_lengths[-1]), items[-1]]
+        return Island(island.width, island.length, *items, taps=island.taps)
 
     if len(islands) == 1:
         return [rebuilt(first, True, True)]
     return [rebuilt(first, True, False)] + islands[1:-1] + [rebuilt(last, False, True)]
 
 
+def stacks(count, units, mirror, cascode, source, gate, drain, cascode_gate, out, spine=True):
+    """Islands of mirror fingers, each sharing its drain with a cascode finger and held by one
+    contact: source, mirror, drain, cascode, out, cascode, drain, mirror, source, and so on.
+
+    mirror and cascode are (device, finger width, length). Without a spine, each drain has a
+    full contact column to a track, as a row holds only one spine.
+    """
+    device, width, length = mirror
+    cascode_device, cascode_width, cascode_length = cascode
+    items = [source]
+    for _ in range(units):
+        items += [(gate, device, width, length), drain, (cascode_gate, cascode_device, cascode_width, cascode_length),
+                  out, (cascode_gate, cascode_device, cascode_width, cascode_length), drain,
+                  (gate, device, width, length), source]
+    return [Island(width, length, *items, taps=(drain,) if spine else ()) for _ in range(count)]
+
+
 def cp_layout():
-    # mirrors at L 0.5: N3 and N1 in 5 um and 4.76 um fingers, P3 and P1 in 5 um, two rows each
-    # mirrored about the middle, so that every mirror shares one centroid
-    n3 = segments("XN3", 8, 4, 5.0, 0.5, "n3s", "ibias", "n3d")
-    n1 = segments("XN1", N1_ISLANDS, 4, N1_FINGER, 0.5, "n1s", "ibias", "n1d")
-    n5 = segments("XN5", 2, 2, 5.0, 0.5, "n5s", "ibias", "n5d")
+    # Each mirror finger shares its drain diffusion with a cascode finger, so p1d, n1d, p3d and n3d
+    # are single contacts joined on a Metal2 spine at the bottom of each row. P1/P3 and N1/N3 sit in
+    # rows of their own in the order P3, P1, P1, P3 (and N3, N1, N1, N3), the second row of each
+    # pair the first reversed, so every mirror shares one centroid in x and in y.
+    n1 = stacks(N1_ISLANDS, 2, ("XN1", N1_FINGER, 0.5), ("XN1c", N1C_FINGER, 0.26), "n1s", "ibias", "n1d", "g1n",
+                "out")
+    spare = N1C_FINGERS - 4 * N1_ISLANDS
+    n1 += [Island(N1C_FINGER, 0.26, "n1d", ("g1n", "XN1c"), "out", ("g1n", "XN1c"), "n1d", taps=("n1d",))
+           for _ in range(spare // 2)]
+    n3 = stacks(8, 2, ("XN3", 5.0, 0.5), ("XN3c", 3.0, 0.26), "n3s", "ibias", "n3d", "vcn", "vgp")
+    n5 = stacks(2, 1, ("XN5", 5.0, 0.5), ("XN5c", 3.0, 0.26), "n5s", "ibias", "n5d", "vcn", "ibias",
+               spine=False)
     nb1 = segments("XNb1", 2, 2, 5.0, 0.5, "nb1s", "ibias", "vcp")
     half = len(n1) // 2
-    n_mirror = interleave(n1[:half], n3[:4], n5[:1], nb1[:1])
-    n_mirror_b = interleave(n1[half:], n3[4:], n5[1:], nb1[1:])[::-1]
-    p3 = segments("XP3", 16, 4, 5.0, 0.5, "p3s", "vgp", "p3d")
-    p1 = segments("XP1", 16, 4, 5.0, 0.5, "p1s", "vgp", "p1d")
-    p_mirror = interleave(p1[:8], p3[:8])
-    p_mirror_b = interleave(p1[8:], p3[8:])[::-1]
-
-    # cascodes
-    n_cascode = interleave(segments("XN1c", 12, 4, 2.855, 0.26, "n1d", "g1n", "out"),
-                           segments("XN3c", 8, 4, 3.0, 0.26, "n3d", "vcn", "vgp"),
-                           segments("XN5c", 1, 4, 3.0, 0.26, "n5d", "vcn", "ibias"))
-    p_cascode = interleave(segments("XP1c", 12, 4, 3.0, 0.13, "p1d", "g1p", "out"),
-                           segments("XP3c", 12, 4, 3.0, 0.13, "p3d", "vcp", "vgp"))
+    n1_rows = (n1[:half], n1[half:][::-1])
+    n3_rows = (interleave(n3[:4], n5[:1], nb1[:1]), interleave(n3[4:], n5[1:], nb1[1:])[::-1])
+    p1 = stacks(16, 2, ("XP1", 5.0, 0.5), ("XP1c", P1C_FINGER, 0.13), "p1s", "vgp", "p1d", "g1p", "out")
+    p3 = stacks(16, 2, ("XP3", 5.0, 0.5), ("XP3c", P1C_FINGER, 0.13), "p3s", "vgp", "p3d", "vcp", "vgp")
+    p1_rows = (p1[:8], p1[8:][::-1])
+    p3_rows = (p3[:8], p3[8:][::-1])
 
     # source switches, with P3sw and P1sw sharing their supply diffusions
     p_switches = [Island(4.8, 0.13, "vdd", *sum(([("vss", "XP3sw"), "p3s", ("vss", "XP3sw"), "vdd",
@@ -645,14 +763,12 @@ def cp_layout():
         Island(4.0, 0.13, "g1n", ("hold_n", "XSn"), "vcn"),
         Island(1.0, 2.0, "vcn", ("vcn", "XNcb"), "vss"),
         Island(0.5, 0.13, "g1n", ("hold_n_b", "XKn"), "vss"),
-        Island(1.0, 0.13, "n1d", ("dn_gate_n", "XHn"), "n3d"),
     ]
     p_misc = [
         Island(4.0, 1.0, "vcp", ("vcp", "XPcb"), "vdd", ("vcp", "XPcb"), "vcp"),
         Island(2.0, 1.0, "vcn", ("vcp", "XPcb2"), "vdd"),
         Island(8.0, 0.13, "g1n", ("hold_n_b", "XSnp"), "vcn"),
         Island(1.0, 0.13, "g1p", ("hold_p", "XKp"), "vdd"),
-        Island(1.0, 0.13, "p1d", ("up_on", "XHp"), "p3d"),
     ]
 
     # control gates (cp_aoi21, cp_nor2, cp_inv, cp_nand2, cp_nand2_drive, cp_tinv, cp_kick_driver)
@@ -692,28 +808,40 @@ def cp_layout():
         Island(4.0, 0.13, *finger_chain("vdd", "up_on", "sw_p", TINV_P_FINGERS, "xtinv.Xp")),
     ]
 
-    # outputs at the outer edges, switches beside the control gates in the middle
+    # Drain holders: each in the middle of its mirror's first row, on the spine of the drain that it
+    # holds, with its source on a track of that row. To tie a holder elsewhere, change its source net.
+    holder_n = Island(1.0, 0.13, "n1d", ("dn_gate_n", "XHn"), HOLDER_N_SOURCE, taps=("n1d",))
+    holder_p = Island(1.0, 0.13, "p1d", ("up_on", "XHp"), HOLDER_P_SOURCE, taps=("p1d",))
+    n1_first = dummies(n1_rows[0])
+    p1_first = dummies(p1_rows[0])
+    n1_first.insert(len(n1_first) // 2, holder_n)
+    p1_first.insert(len(p1_first) // 2, holder_p)
+
+    # mirrors at the outer edges, switches beside the control gates in the middle
     rows = [
-        Row("n", "vss", dummies(n_cascode)),
-        Row("n", "vss", dummies(n_mirror)),
-        Row("n", "vss", dummies(n_mirror_b)),
+        Row("n", "vss", dummies(n3_rows[0])),
+        Row("n", "vss", n1_first),
+        Row("n", "vss", dummies(n1_rows[1])),
+        Row("n", "vss", dummies(n3_rows[1])),
         Row("n", "vss", n_switches + n_misc),
         Row("n", "vss", n_logic),
         Row("p", "vdd", p_logic),
         Row("p", "vdd", p_switches + p_misc),
-        Row("p", "vdd", dummies(p_mirror)),
-        Row("p", "vdd", dummies(p_mirror_b)),
-        Row("p", "vdd", dummies(p_cascode)),
+        Row("p", "vdd", dummies(p3_rows[0])),
+        Row("p", "vdd", p1_first),
+        Row("p", "vdd", dummies(p1_rows[1])),
+        Row("p", "vdd", dummies(p3_rows[1])),
     ]
     capacitors = [
-        Capacitor("Xkick_n", "sw_n", "g1n", 11.55, place=(31.0, 27.0)),
-        Capacitor("Xkick_p", "sw_p", "g1p", 12.11, place=(32.6, 64.0)),
-        Capacitor("Xbypass_vcn", "vcn", "vss", 25.82, place=(48.6, 26.0)),
-        Capacitor("Xbypass_ibias", "ibias", "vss", 25.82, place=(48.6, 58.0)),
+        Capacitor("Xkick_n", "sw_n", "g1n", 11.55, place=(30.0, 34.0)),
+        Capacitor("Xkick_p", "sw_p", "g1p", 12.11, place=(30.0, 72.0)),
+        Capacitor("Xbypass_vcn", "vcn", "vss", 25.82, place=(46.2, 33.0)),
+        Capacitor("Xbypass_ibias", "ibias", "vss", 25.82, place=(46.2, 64.0)),
         Capacitor("Xbypass_vgp", "vgp", "vdd", 36.51),
         Capacitor("Xbypass_vcp", "vcp", "vdd", 25.82),
     ]
-    return Layout("cp", ["up", "dn", "en", "up_test", "ibias", "out", "vdd", "vss"], rows, capacitors)
+    return Layout("cp", ["up", "dn", "en", "up_test", "ibias", "out", "vdd", "vss"], rows, capacitors,
+                  centred=(0, 1, 2, 3, 8, 9, 10, 11), quiet=("p1d", "n1d", "p3d", "n3d"))
 
 
 def main():

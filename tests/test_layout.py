@@ -47,27 +47,31 @@ def test_matched_devices_are_drawn_at_their_schematic_widths(layout_module):
     drawn = defaultdict(float)
     for row in layout_module.cp_layout().rows:
         for island in row.islands:
-            for _gate, device in island.gates:
-                drawn[device] += island.width
+            for (_gate, device), width in zip(island.gates, island.gate_widths):
+                drawn[device] += width
     for device in ("XN1", "XN3", "XN5", "XNb1", "XP1", "XP3", "XN1c", "XN3c", "XP1c", "XP3c", "XP1sw",
                    "XP3sw", "XN1sw", "XN3sw"):
         assert drawn[device] == pytest.approx(schematic_width("cp", device), rel=1e-3), device
 
 
 def test_mirror_rows_share_one_centroid(layout_module):
-    rows = layout_module.cp_layout().rows
-    for first, second in ((1, 2), (7, 8)):
+    layout = layout_module.cp_layout()
+    layout.build()
+    for rows in ((0, 1, 2, 3), (8, 9, 10, 11)):
         centres = defaultdict(list)
-        for index in (first, second):
-            x = 0.0
-            for island in rows[index].islands:
+        for index in rows:
+            row = layout.rows[index]
+            for x, island in row.placed:
                 devices = {device for _gate, device in island.gates if device != "dummy"}
                 for device in devices:
-                    centres[device].append(x + island.span() / 2)
-                x += island.span() + rows[index].gap
-        length = max(max(values) for values in centres.values()) + min(min(values) for values in centres.values())
-        for device, values in centres.items():
-            assert sum(values) / len(values) == pytest.approx(length / 2, abs=2.0), device
+                    centres[device].append((row.x + x + island.span() / 2, row.y + island.active_height / 2))
+        mirrors = [device for device in centres if device[:3] in ("XN1", "XN3", "XN5", "XNb", "XP1", "XP3")]
+        middle_x = sum(x for device in mirrors for x, _ in centres[device]) / sum(len(centres[d]) for d in mirrors)
+        middle_y = sum(y for device in mirrors for _, y in centres[device]) / sum(len(centres[d]) for d in mirrors)
+        for device in mirrors:
+            values = centres[device]
+            assert sum(x for x, _ in values) / len(values) == pytest.approx(middle_x, abs=2.0), device
+            assert sum(y for _, y in values) / len(values) == pytest.approx(middle_y, abs=1.0), device
 
 
 @pytest.mark.parametrize("name", ["dn_finger_missing", "dn_mirror_width"])
