@@ -110,13 +110,14 @@ class Island:
     the wider channel to the narrower one, and all channels are aligned at the bottom. A net in
     taps is contacted by a single contact at the bottom of each of its diffusions and joined on a
     Metal2 spine along the bottom of the row, for an inner node that carries no current of its own
-    through the contact.
+    through the contact. With top, the narrower channels are aligned at the top instead, so that
+    their outputs and gates stay far from the spine.
 
     A dummy finger has its gate and both diffusions on one net: it is drawn like any other and
     is off, and LVS drops it as a shorted device.
     """
 
-    def __init__(self, width, length, *items, taps=()):
+    def __init__(self, width, length, *items, taps=(), top=False):
         self.diffusions = list(items[0::2])
         gates = list(items[1::2])
         assert len(self.diffusions) == len(gates) + 1
@@ -126,6 +127,11 @@ class Island:
         self.width = max(self.gate_widths)
         self.length = length
         self.taps = set(taps)
+        self.top = top
+
+    def base(self, height):
+        """Bottom of a channel or diffusion of this height: narrower ones hang from the top if top."""
+        return self.active_height - max(height, DOGBONE) if self.top else 0.0
 
     @property
     def narrow(self):
@@ -205,40 +211,51 @@ class Row:
         for island in self.islands:
             diffusions, gates = island.segments(x)
             self.columns += [(net, cx, height, island) for net, cx, height, _, _ in diffusions]
-            self.gate_pads += [(net, gx, width, length) for net, gx, width, length in gates]
+            self.gate_pads += [(net, gx, width, length, island) for net, gx, width, length in gates]
             self.placed.append((x, island))
             x += island.span() + self.gap
         self.length = x - self.gap
         self.sd_nets = sorted({net for net, _, _, island in self.columns
                                if net in routed and net not in island.taps})
-        self.gate_nets = sorted({net for net, _, _, _ in self.gate_pads if net in routed})
+        self.gate_nets = sorted({net for net, *_ in self.gate_pads if net in routed})
         self.low = min(island.active_height for island in self.islands)
         self.high = max(island.active_height for island in self.islands)
         self.tracks = {net: self.low - SD_TRACK_0 - TRACK_PITCH * index for index, net in enumerate(self.sd_nets)}
         if any(island.taps for island in self.islands):
-            # In a row of stacks, the cascode's outputs reach only the narrower height, so each
-            # net's track goes under its shortest column, the tall nets' tracks first.
-            reach = {}
-            for net, _, height, _ in self.columns:
+            # In a row of stacks, each net's track must lie on all its columns, which span different
+            # heights: the tracks are dealt out from the top, the nets whose columns end highest first.
+            ranges = {}
+            for net, _, height, island in self.columns:
                 if net in self.sd_nets:
-                    reach[net] = min(reach.get(net, height), height)
-            y = float("inf")
-            for net in sorted(self.sd_nets, key=lambda name: (-reach[name], name)):
-                y = min(y - TRACK_PITCH, reach[net] - SD_TRACK_0)
-                self.tracks[net] = y
-            assert min(self.tracks.values()) - TRACK / 2 >= SPINE + TRACK / 2 + 0.21, "tracks reach the spine"
+                    floor = island.base(height)
+                    low, high = ranges.get(net, (-float("inf"), float("inf")))
+                    ranges[net] = (max(low, floor), min(high, floor + height - SD_TRACK_0))
+            # twice the pitch where the row has room for it
+            for pitch in (2 * TRACK_PITCH, TRACK_PITCH):
+                y, tracks = float("inf"), {}
+                for net in sorted(self.sd_nets, key=lambda name: (-ranges[name][1], -ranges[name][0], name)):
+                    y = min(y - pitch, ranges[net][1])
+                    tracks[net] = y
+                if (all(tracks[net] >= ranges[net][0] + SD_TRACK_0 for net in tracks)
+                        and min(tracks.values()) - TRACK / 2 >= SPINE + TRACK / 2 + 0.21):
+                    break
+            else:
+                raise RuntimeError("no room for the tracks of a row of stacks")
+            self.tracks = tracks
         lowest_track = min(self.tracks.values(), default=self.low - SD_TRACK_0)
         # a spine keeps clear of the tap rail's Metal2, which it would otherwise couple to along the row
         gap = SPINE_TAP_GAP if any(island.taps for island in self.islands) else TAP_GAP
         self.bottom = min(-POLY_END, lowest_track - TRACK / 2) - gap - TAP
-        self.top = self.high + GATE_TRACK_0 + TRACK_PITCH * max(len(self.gate_nets) - 1, 0) + TRACK / 2
+        # the gate tracks of a row of stacks run its whole length, so they keep twice the pitch
+        self.gate_pitch = 2 * TRACK_PITCH if any(island.taps for island in self.islands) else TRACK_PITCH
+        self.top = self.high + GATE_TRACK_0 + self.gate_pitch * max(len(self.gate_nets) - 1, 0) + TRACK / 2
         self.height = self.top - self.bottom
 
     def sd_track(self, net):
         return self.y + self.tracks[net]
 
     def gate_track(self, net):
-        return self.y + self.high + GATE_TRACK_0 + TRACK_PITCH * self.gate_nets.index(net)
+        return self.y + self.high + GATE_TRACK_0 + self.gate_pitch * self.gate_nets.index(net)
 
     def tap_track(self):
         return self.y + self.bottom + TAP / 2
@@ -256,8 +273,9 @@ class Row:
                 sheet.square("via1", x0 + cx, spine, VIA)
                 bands.setdefault(net, {}).setdefault(spine, []).append(x0 + cx)
                 continue
-            top = y0 + height - COLUMN_TOP
-            bottom = y0 + contact_floor(island) - VIA_END
+            floor = island.base(height)
+            top = y0 + floor + height - COLUMN_TOP
+            bottom = y0 + floor + contact_floor(island, floor) - VIA_END
             if net in self.sd_nets:
                 track = self.sd_track(net)
                 bottom = min(bottom, track - TRACK_END)
@@ -265,8 +283,8 @@ class Row:
                 bands.setdefault(net, {}).setdefault(track, []).append(x0 + cx)
             bottom = min(bottom, top - METAL1_AREA / COLUMN)
             sheet.rect("metal1", x0 + cx - COLUMN / 2, bottom, x0 + cx + COLUMN / 2, top)
-        for net, gx, width, length in self.gate_pads:
-            base = y0 + max(width, DOGBONE)
+        for net, gx, width, length, island in self.gate_pads:
+            base = y0 + island.base(width) + max(width, DOGBONE)
             pad = max(POLY_PAD, length)
             sheet.rect("gatpoly", x0 + gx - length / 2, base, x0 + gx + length / 2, base + GATE_PAD_GAP)
             sheet.rect("gatpoly", x0 + gx - pad / 2, base + GATE_PAD_GAP - 0.02,
@@ -305,9 +323,10 @@ class Row:
         bands.setdefault(self.tap, {}).setdefault(y, []).extend(xs)
 
 
-def contact_floor(island):
-    """Height of the lowest contacts of a column: in an island with a spine they stay above it."""
-    return SPINE_CLEAR if island.taps else ACTIV_OVER_CONT
+def contact_floor(island, floor=0.0):
+    """Height of the lowest contacts of a column over its floor: in an island with a spine they stay
+    above it."""
+    return max(ACTIV_OVER_CONT, SPINE_CLEAR - floor) if island.taps else ACTIV_OVER_CONT
 
 
 def draw_island(sheet, x, y, island, kind):
@@ -327,19 +346,22 @@ def draw_island(sheet, x, y, island, kind):
                 left = gx - length / 2 - contact_part
             if index + 1 < len(gates) and island.gate_widths[index + 1] < gate_width - 1e-9:
                 right = gx + length / 2 + contact_part
-            sheet.rect("activ", left, y, right, y + gate_width)
+            floor = y + island.base(gate_width)
+            sheet.rect("activ", left, floor, right, floor + gate_width)
     for net, cx, column_height, _, _ in diffusions:
         if net in island.taps:
             sheet.square("cont", cx, y + SPINE, CONT)
             continue
-        span, first = column_height, contact_floor(island)
+        floor = island.base(column_height)
+        span, first = column_height, contact_floor(island, floor)
         count = max(int((span - first - ACTIV_OVER_CONT - CONT) / CONT_PITCH) + 1, 1)
-        start = y + (first + span - ACTIV_OVER_CONT) / 2 - (count - 1) * CONT_PITCH / 2
+        start = y + floor + (first + span - ACTIV_OVER_CONT) / 2 - (count - 1) * CONT_PITCH / 2
         for index in range(count):
             sheet.square("cont", cx, start + index * CONT_PITCH, CONT)
     for _net, gx, gate_width, length in gates:
-        top = y + (height if island.narrow else gate_width)
-        sheet.rect("gatpoly", gx - length / 2, y - POLY_END, gx + length / 2, top)
+        floor = y + island.base(gate_width)
+        top = y + (height if island.narrow else island.base(gate_width) + gate_width)
+        sheet.rect("gatpoly", gx - length / 2, floor - POLY_END, gx + length / 2, top)
     if kind == "p":
         sheet.rect("psd", x - GATE_PSD, y - GATE_PSD, x + width + GATE_PSD,
                    y + height + GATE_PAD_GAP + POLY_PAD + GATE_PSD)
@@ -703,7 +725,7 @@ def dummies(islands):
             items = [items[0], (items[0], "dummy", island.gate_widths[0], island.gate_lengths[0])] + items
         if right:
             items = items + [(items[-1], "dummy", island.gate_widths[-1], island.gate_lengths[-1]), items[-1]]
-        return Island(island.width, island.length, *items, taps=island.taps)
+        return Island(island.width, island.length, *items, taps=island.taps, top=island.top)
 
     if len(islands) == 1:
         return [rebuilt(first, True, True)]
@@ -724,7 +746,7 @@ def stacks(count, units, mirror, cascode, source, gate, drain, cascode_gate, out
         items += [(gate, device, width, length), drain, (cascode_gate, cascode_device, cascode_width, cascode_length),
                   out, (cascode_gate, cascode_device, cascode_width, cascode_length), drain,
                   (gate, device, width, length), source]
-    return [Island(width, length, *items, taps=(drain,) if spine else ()) for _ in range(count)]
+    return [Island(width, length, *items, taps=(drain,) if spine else (), top=True) for _ in range(count)]
 
 
 def cp_layout():
@@ -834,7 +856,7 @@ def cp_layout():
     ]
     capacitors = [
         Capacitor("Xkick_n", "sw_n", "g1n", 11.55, place=(30.0, 34.0)),
-        Capacitor("Xkick_p", "sw_p", "g1p", 12.11, place=(30.0, 72.0)),
+        Capacitor("Xkick_p", "sw_p", "g1p", 12.11, place=(26.5, 72.0)),
         Capacitor("Xbypass_vcn", "vcn", "vss", 25.82, place=(46.2, 33.0)),
         Capacitor("Xbypass_ibias", "ibias", "vss", 25.82, place=(46.2, 64.0)),
         Capacitor("Xbypass_vgp", "vgp", "vdd", 36.51),
