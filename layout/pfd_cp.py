@@ -407,10 +407,13 @@ class Layout:
         routed = {net for net, count in counts.items() if count > 1} | set(self.ports)
         for row in self.rows:
             row.plan(routed)
-        widest = max((self.rows[index].length for index in self.centred), default=0.0)
+        middle = {}
+        for group in self.centred:
+            widest = max(self.rows[index].length for index in group)
+            middle.update({index: snap((widest - self.rows[index].length) / 2) for index in group})
         y = 0.0
         for index, row in enumerate(self.rows):
-            row.x = self.row_x.get(index, snap((widest - row.length) / 2) if index in self.centred else 0.0)
+            row.x = self.row_x.get(index, middle.get(index, 0.0))
             row.y = snap(y - row.bottom)
             y = row.y + row.top + ROW_GAP
         bands = {}
@@ -855,7 +858,7 @@ def cp_layout():
         Row("p", "vdd", dummies(p3_rows[1])),
     ]
     capacitors = [
-        Capacitor("Xkick_n", "sw_n", "g1n", 11.55, place=(30.0, 34.0)),
+        Capacitor("Xkick_n", "sw_n", "g1n", 11.55, place=(30.0, 46.0)),
         Capacitor("Xkick_p", "sw_p", "g1p", 12.11, place=(26.5, 72.0)),
         Capacitor("Xbypass_vcn", "vcn", "vss", 25.82, place=(46.2, 33.0)),
         Capacitor("Xbypass_ibias", "ibias", "vss", 25.82, place=(46.2, 64.0)),
@@ -863,7 +866,7 @@ def cp_layout():
         Capacitor("Xbypass_vcp", "vcp", "vdd", 25.82),
     ]
     return Layout("cp", ["up", "dn", "en", "up_test", "ibias", "out", "vdd", "vss"], rows, capacitors,
-                  centred=(0, 1, 2, 3, 8, 9, 10, 11), quiet=("p1d", "n1d", "p3d", "n3d"))
+                  centred=((0, 1, 2, 3), (8, 9, 10, 11)), quiet=("p1d", "n1d", "p3d", "n3d"))
 
 
 def main():
