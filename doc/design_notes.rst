@@ -1013,3 +1013,60 @@ Frequency monitor's scaling short at slow
   rounding and the clipping into ``ppm``, all in one 10 ns cycle. The count
   is now captured at the window's end and scaled in the next cycle, and
   ``BUSY`` stays set until the result is written.
+
+Stacked pump layout
+-------------------
+
+Entries from drawing the pump's mirrors and cascodes as stacks, each checked by
+``make extract`` and ``signoff run signoff/pfd_cp.toml`` on the extracted cp.
+
+Cascode outputs left off their tracks
+  The first stacked cp extracted with 133 nets against the schematic's 44.
+  The row put its source and drain tracks under the top of its tallest
+  island, as every other row does, but the cascodes' output columns end at
+  the narrower cascode width, below those tracks, so out and vgp reached no
+  track. A stack row now deals its tracks out from the top, the nets whose
+  columns end highest first, each track under the shortest column of its net.
+
+Two spines in one row
+  LVS then found n3d, n5d and n1d joined in one net. The N3 rows held both the
+  n3d and the n5d drains on spines, and both spines lay at the same height.
+  N5's drains now keep full contact columns, so a row carries one spine.
+
+Spine pads short of the via endcap
+  The kit's deck reported 208 of V1.c1 on the spine contacts: the Metal1 pad
+  was drawn from the contact's edge and gave Via1 only 0.035 µm of endcap. The
+  pad now starts 0.05 µm below the via.
+
+p1d at 35.7 fF on the first stacked cp
+  With the stacks alone p1d carried 35.7 fF and n1d 31.7 fF. The holders sat in
+  the switch rows, so p1d ran a track beside p3d there and a trunk beside the
+  trunk of out, the spine lay 0.87 µm from the Metal2 of the tap rail, and every
+  source and output column reached under the spine. Holders in the middle of
+  the first mirror row and a 2 µm tap gap gave 24.6 and 20.5 fF, the lowest
+  contacts 0.55 µm clear of the spine 21.3 and 18.4 fF, the quiet trunks three
+  pitches from all others 19.8 and 15.3 fF, and the cascodes aligned at the top
+  of the stack 17.5 and 14.3 fF.
+
+Kicked gates and sw_p heavier on the stacked rows
+  Each P1c finger had its own gate pad 2.75 µm below the gate track, and the two
+  P1 rows carried g1p's track where one cascode row had, so g1p rose from 56.5
+  to 91.5 fF and g1n from 61.6 to 86.1 fF. The top-aligned cascodes and gate
+  tracks at twice the pitch brought them to 64.8 and 67.7 fF. The UP kick
+  capacitor's sw_p trunk ran 0.56 µm from the DN kick capacitor's sw_n trunk
+  for about 34 µm (12.2 fF between them); with the UP capacitor moved 3.5 µm
+  aside and the DN capacitor off the N3 row, g1p carries 55.1 fF, g1n 47.7 fF,
+  sw_p 56.5 fF and sw_n 51.9 fF.
+
+Pump ratio off its target with the lighter sw_p
+  The pump bench on the drawn pair at commit dbddec0 reads t_inv 39.19, 56.05
+  and 28.02 ps at tt, ss_hot and ff_cold, about 1 ps below the 40.18, 57.34 and
+  28.73 ps of the layout on which N1/N3 was sized (commit 6736b26), and
+  pump_ratio_drawn misses 5 % with 5.23, 5.31 and 5.66 %, worst at code 63 at
+  vdd − 0.3 V. The pump's DC currents are the same in both layouts, since the
+  extraction carries capacitance only. From those currents and the measured
+  t_PFD, the ratio stays within 5 % for t_inv of 39.50 to 42.38 ps at tt,
+  56.62 to 57.76 ps at ss_hot and 28.66 to 31.29 ps at ff_cold. With the old
+  layout and the new holders and clamps, t_inv was 59.6 ps at ss_hot (5.30 to
+  5.70 %), so the new schematic had already moved it out of that window. The
+  layout is not used to trim t_inv, and the ratio is left to the pump's sizing.
