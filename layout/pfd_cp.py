@@ -782,7 +782,7 @@ def cp_layout():
                             segments("XN3sw", 2, 2, 5.0, 0.13, "vss", "vdd", "n3s"))
     n_switches += [Island(2.5, 0.13, "n5s", ("vdd", "XN5sw"), "vss", ("vdd", "XNb1sw"), "nb1s")]
 
-    # bias diodes, hold switches and keepers
+    # bias diodes, hold switches and clamps
     n_misc = [
         Island(4.0, 0.13, "g1p", ("hold_p", "XSp"), "vcp"),
         Island(4.0, 0.13, "g1n", ("hold_n", "XSn"), "vcn"),
@@ -796,7 +796,7 @@ def cp_layout():
         Island(1.0, 0.13, "g1p", ("hold_p", "XKp"), "vdd"),
     ]
 
-    # control gates (cp_aoi21, cp_nor2, cp_inv, cp_nand2, cp_nand2_drive, cp_tinv, cp_kick_driver)
+    # control gates (cp_aoi21, cp_nor2, cp_inv, cp_nand2, cp_nand2_drive, cp_tinv)
     def drive(out, a, b, rail):
         return [rail, (b, "Xnb"), f"{out}_mid", (a, "Xna"), out, (a, "Xna"), f"{out}_mid", (b, "Xnb"), rail,
                 (b, "Xnb"), f"{out}_mid", (a, "Xna"), out, (a, "Xna"), f"{out}_mid", (b, "Xnb"), rail]
