@@ -87,11 +87,11 @@ XP1sw p1s sw_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62
 XP1 p1d vgp p1s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
 XP1c out g1p p1d vdd sg13_lv_pmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
 
-* DN source: N1/N3 = 1.443 centres Idn/Iup on 2 t_inv/t_PFD + 1 = 1.391 to 1.421 over the corners
-* (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.443x, drawn
-* in 4.76, 4.81 and 2.855 um fingers
+* DN source: N1/N3 = 1.437 centres Idn/Iup on 2 t_inv/t_PFD + 1 = 1.384 to 1.416 over the corners
+* (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.437x, drawn
+* in 4.76, 4.79 and 2.855 um fingers
 XN1sw n1s sw_n vss vss sg13_lv_nmos w=28.56u l=0.13u ng=6 as=6.854p ad=5.426p ps=40.96u pd=30.84u
-XN1 n1d ibias n1s vss sg13_lv_nmos w=230.88u l=0.5u ng=48 as=61.2p ad=43.9p ps=371.7u pd=249.1u
+XN1 n1d ibias n1s vss sg13_lv_nmos w=229.92u l=0.5u ng=48 as=60.95p ad=43.72p ps=370.7u pd=248.3u
 XN1c out g1n n1d vss sg13_lv_nmos w=137.04u l=0.26u ng=48 as=36.3p ad=26.0p ps=231u pd=155.3u
 
 * kicked cascode gates
@@ -121,7 +121,7 @@ XHn n1d dn_gate_n n3d vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * turn-on, and the holder undoes the opposite step at turn-off.
 * 8 fF: the typical pump wanted 12 fF and the fast cold pump none (held-offset runs on the
 * extraction with p1d and n1d set to 15 fF of wiring)
-Xkick_p1d p1d_kick p1d cap_cmim w=2.3u l=2.3u
+Xkick_p1d p1d_kick p1d cap_cmim w=2.6u l=2.6u
 * hold switches close after the kick and open before it, so no charge passes to the bias line
 XSp g1p hold_p vcp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSn g1n hold_n vcn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
