@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hushspur import measure, spice  # noqa: E402
+from hushspur import measure, spice, trim  # noqa: E402
 
 F_REF = 200e6
 T_REF = 1 / F_REF
@@ -26,8 +26,7 @@ F_TARGET = N_DIV * F_REF
 NOMINAL_CODE = 24
 LOWEST_CODE = 8
 HIGHEST_CODE = 63
-TEST_CODE = 3
-KV_TYPICAL = 300e6
+TEST_CODE = trim.TEST_CODE
 WINDOW_MARGIN_V = 0.3
 NOMINAL_BAND = 4
 
@@ -41,13 +40,22 @@ PULSE_LEAD = 1.5e-9
 PULSE_CYCLES = 2
 VCO_RUN = 4e-9
 VCO_SETTLE = 2e-9
-VCO_POINT_STEP = 0.1
 GAIN_SPAN = 20e-12
-SETTLE_CYCLES = 4
 RIPPLE_CYCLES = 3
 GAIN_CYCLES = 2
 SEARCH_CYCLES = 2
 SEARCH_RUNS = 3
+SEARCH_STEPS = (-1, 0, 1)
+
+# Cycle 1 opens at the first reference edge, T_START. The pump is enabled from t = 0 and repeats
+# itself only some cycles after enable, so nothing but the enable table is read before SETTLED_CYCLE.
+SETTLED_CYCLE = 10
+DRIFT_CYCLE = 40
+# off-state levels are sampled this long before a cycle's reference edge, with both sources off
+OFF_LEAD = 0.25e-9
+# the phase monitor's window is 2 t_inv with this margin either side
+MONITOR_MARGIN = 20e-12
+PUMP_NODES = ("g1p", "g1n", "p1d", "n1d")
 
 WORKERS = 2
 
@@ -151,6 +159,24 @@ def lock_line(offsets, charges):
     return -intercept / slope, slope
 
 
+def search_line(offsets, charges):
+    """Offset of zero net charge from the three neighbouring offsets around it, their slope and their middle offset.
+
+    A line through all the offsets picks the neighbours; the pump's charge bends with the offset, so
+    only the three nearest the zero set the result.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 3 or offsets.size != charges.size:
+        raise ValueError("need at least three offsets, each with its charge")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("the offsets must rise")
+    estimate, _ = lock_line(offsets, charges)
+    middle = 1 + int(np.argmin(abs(offsets[1:-1] - estimate)))
+    delay, slope = lock_line(offsets[middle - 1:middle + 2], charges[middle - 1:middle + 2])
+    return delay, slope, float(offsets[middle])
+
+
 def incremental_gain(charge_early, charge_late, span, iup):
     """Slope of net charge a cycle against feedback delay over span, as a share of Iup."""
     if not (span > 0 and iup > 0):
@@ -158,11 +184,127 @@ def incremental_gain(charge_early, charge_late, span, iup):
     return (charge_late - charge_early) / span / iup
 
 
-def trim_code(kv):
-    """Code that holds Icp*K_VCO at its typical value, as the loop-gain trim does."""
-    if not kv > 0:
-        raise ValueError(f"K_VCO must be positive, not {kv!r}")
-    return int(np.clip(round(NOMINAL_CODE * KV_TYPICAL / kv), LOWEST_CODE, HIGHEST_CODE))
+def controller_code(f_held, f_driven, g0):
+    """The controller's trimmed code and count difference from the oscillator at the held and driven levels.
+
+    A code that the controller would refuse fails the bench with the controller's reason.
+    """
+    try:
+        return trim.trim(f_held, f_driven, N_DIV, g0)
+    except ValueError as error:
+        raise BenchError(f"loop-gain trim: {error}") from error
+
+
+def cycle_edge(cycle):
+    """Reference source edge that opens a cycle; cycle 1 opens at T_START."""
+    if cycle < 1:
+        raise ValueError(f"cycles count from 1, not {cycle}")
+    return T_START + (cycle - 1) * T_REF
+
+
+def cycle_window(cycle):
+    """Span over which a cycle's net charge is taken, from 1 ns before its reference edge."""
+    begin = cycle_edge(cycle) - 1e-9
+    return begin, begin + T_REF
+
+
+def search_schedule(centre, offsets, repeat=SEARCH_CYCLES):
+    """Feedback delay of each cycle for a lock search, and the cycle read at each offset.
+
+    centre is held from enable up to the settled cycles; each offset then runs for repeat cycles
+    and its last cycle is read.
+    """
+    delays = [centre] * (SETTLED_CYCLE - 1)
+    measured = []
+    for offset in offsets:
+        delays += [offset] * repeat
+        measured.append(len(delays))
+    return delays, measured
+
+
+def hold_schedule(delay, hold=DRIFT_CYCLE, span=GAIN_SPAN, repeat=GAIN_CYCLES):
+    """Delays that hold one offset from enable for hold cycles, then step it early, late and early again.
+
+    Returns the delays and the last cycle of each step. The mean of the two early steps cancels a
+    slow drift of the balance.
+    """
+    if hold < SETTLED_CYCLE + RIPPLE_CYCLES - 1:
+        raise ValueError(f"a hold of {hold} cycles ends before the ripple cycles")
+    delays = [delay] * hold
+    ends = []
+    for offset in (-span, span, -span):
+        delays += [delay + offset] * repeat
+        ends.append(len(delays))
+    return delays, ends
+
+
+def balance_drift(charge_first, charge_last, slope):
+    """Move of the zero-charge offset between two cycles at one held offset, from the lock search's slope."""
+    if not (math.isfinite(slope) and slope > 0):
+        raise ValueError(f"the lock search's slope must be positive, not {slope!r}")
+    if not (math.isfinite(charge_first) and math.isfinite(charge_last)):
+        raise ValueError("a net charge is not a number")
+    return (charge_last - charge_first) / slope
+
+
+def width_centre_margin(width_difference, t_inv, margin=MONITOR_MARGIN):
+    """Room left between the locked width difference and the edge of the phase monitor's window around 2 t_inv."""
+    return margin - abs(width_difference - 2 * t_inv)
+
+
+def window_mean(t, v, begin, end):
+    """Mean of a sampled waveform over [begin, end], by trapezoids with the ends interpolated."""
+    inside = (t > begin) & (t < end)
+    times = np.concatenate(([begin], t[inside], [end]))
+    values = np.concatenate(([np.interp(begin, t, v)], v[inside], [np.interp(end, t, v)]))
+    return np.trapezoid(values, times) / (end - begin)
+
+
+def tuning_ripple(t, v, first_cycle, cycles):
+    """f_ref component of the tuning line over whole cycles, with the residual ramp taken out, and the ramp a cycle.
+
+    The ramp is the move of the cycle mean from the first cycle to the last, so a ripple of any
+    shape and phase leaves it alone, as a straight-line fit would not.
+    """
+    if cycles < 2:
+        raise ValueError("the ramp needs at least two cycles")
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    t0 = cycle_window(first_cycle)[0]
+    t1 = t0 + cycles * T_REF
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 10 * cycles:
+        raise ValueError(f"the tuning line has {np.count_nonzero(inside)} samples in cycles {first_cycle} "
+                         f"to {first_cycle + cycles - 1}")
+    # the residual net charge leaves a ramp, which a locked loop would null: take it out
+    ramp = (window_mean(t, v, t1 - T_REF, t1) - window_mean(t, v, t0, t0 + T_REF)) / (cycles - 1)
+    flat = v - ramp * (t - t0) / T_REF
+    return measure.fourier_component(t, flat, F_REF, t0, t1), ramp
+
+
+def off_levels(t, levels, sw_p, sw_n, cycles, vdd, lead=OFF_LEAD):
+    """Each pump node's level just before the reference edge of each cycle, while its own source is off.
+
+    levels maps g1p, p1d (UP source) and g1n, n1d (DN source) to their waveforms; sw_p is the UP
+    switch gate (off when high) and sw_n the DN switch gate (off when low).
+    """
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("the time axis must rise")
+    missing = [node for node in PUMP_NODES if node not in levels]
+    if missing:
+        raise ValueError(f"no waveform of {', '.join(missing)}")
+    result = {}
+    for cycle in cycles:
+        when = cycle_edge(cycle) - lead
+        if not t[0] <= when <= t[-1]:
+            raise ValueError(f"cycle {cycle}: {when:g} s is outside the run")
+        up_off = np.interp(when, t, sw_p) > vdd / 2
+        dn_off = np.interp(when, t, sw_n) < vdd / 2
+        for node in PUMP_NODES:
+            if not (up_off if node in ("g1p", "p1d") else dn_off):
+                raise ValueError(f"cycle {cycle}: the source of {node} is on {lead * 1e12:.0f} ps before the reference edge")
+            result[node, cycle] = float(np.interp(when, t, levels[node]))
+    return result
 
 
 def phase_figures(phase):
@@ -666,7 +808,7 @@ rusage all
     # oscillator gain at the lock point, with its real loads
 
     def oscillator_point(self, band, vtune, code=NOMINAL_CODE):
-        name = f"vco_b{band}_{vtune:.3f}"
+        name = f"vco_b{band}_{vtune:.3f}" + ("" if code == NOMINAL_CODE else f"_c{code}")
         presc = " ".join(f"v(xpresc.{latch}p)={self.vdd} v(xpresc.{latch}n)={self.vdd - 0.45:.3f}"
                          for latch in ("m1", "q1", "m2", "q2", "m3", "q3"))
         body = self.bias(code=code, sinks=False) + self.band_inputs(band) + f"""
@@ -689,15 +831,20 @@ rusage all
             raise BenchError(f"{name}: the oscillator gave {edges.size} cycles after {VCO_SETTLE:g} s")
         return (edges.size - 1) / (edges[-1] - edges[0])
 
-    def oscillator(self, code=NOMINAL_CODE):
-        """Band that holds 5.8 GHz inside the window, its tuning voltage there and K_VCO at that point."""
-        middle = self.vdd / 2
+    def oscillator(self, first_points, code=TEST_CODE):
+        """Band that holds 5.8 GHz inside the window, its tuning voltage there and K_VCO at that point.
+
+        Each band tried is run first at the two voltages of first_points, and the frequencies there
+        on the chosen band are returned too.
+        """
         low_end, high_end = WINDOW_MARGIN_V, self.vdd - WINDOW_MARGIN_V
+        if not first_points[1] > first_points[0]:
+            raise BenchError(f"oscillator points {first_points[0]:.3f} and {first_points[1]:.3f} V must rise")
         band = NOMINAL_BAND
         tried = set()
         while True:
             tried.add(band)
-            volts = [middle - VCO_POINT_STEP, middle + VCO_POINT_STEP]
+            volts = list(first_points)
             freqs = self.parallel(*[(self.oscillator_point, band, v, code) for v in volts])
             slope = (freqs[1] - freqs[0]) / (volts[1] - volts[0])
             if not slope > 0:
@@ -718,24 +865,25 @@ rusage all
         kv = k1 + 2 * k2 * (vlock - guess)
         if not (low_end <= vlock <= high_end and kv > 0):
             raise BenchError(f"band {band}: lock point {vlock:.3f} V or K_VCO {kv:g} Hz/V unusable")
-        return {"band": band, "vlock": vlock, "kv": kv, "f_middle": 0.5 * (freqs[0] + freqs[1])}
+        return {"band": band, "vlock": vlock, "kv": kv, "points": dict(zip(first_points, freqs[:2]))}
 
     # PFD, pump and filter near lock
 
-    def loop_deck(self, name, code, band, vlock, delays, measured, ripple=None):
+    def loop_deck(self, name, code, band, vlock, delays, measured, widths=None, probes=False):
         """Run with the feedback delay set cycle by cycle; the net charge into the filter of each measured cycle.
 
-        The oscillator is held still (no tail current), so its varactors load the tuning line at
-        their bias while the run takes long steps between the pump's pulses.
+        delays[k] is the delay of cycle k + 1. widths names a cycle whose edge offset and UP and DN
+        widths are measured; probes writes the tuning line, the pump's inner nodes and its switch
+        gates. The oscillator is held still (no tail current), so its varactors load the tuning
+        line at their bias while the run takes long steps between the pump's pulses.
         """
-        stop = T_START + len(delays) * T_REF - 1e-9
+        stop = cycle_edge(len(delays) + 1) - 1e-9
         lines = []
         for cycle in measured:
-            begin = T_START + cycle * T_REF - 1e-9
-            lines.append(f".meas tran charge{cycle} integ i(vsense) from={begin:.6e} to={begin + T_REF:.6e}")
-        if ripple is not None:
-            cycle = ripple[-1]
-            begin = T_START + cycle * T_REF - 1e-9
+            begin, end = cycle_window(cycle)
+            lines.append(f".meas tran charge{cycle} integ i(vsense) from={begin:.6e} to={end:.6e}")
+        if widths is not None:
+            begin = cycle_window(widths)[0]
             half = self.vdd / 2
             lines += [
                 f".meas tran ref_edge when v(ref)={half} rise=1 td={begin:.6e}",
@@ -743,7 +891,10 @@ rusage all
                 f".meas tran up_width trig v(up) val={half} rise=1 td={begin:.6e} targ v(up) val={half} fall=1 td={begin:.6e}",
                 f".meas tran dn_width trig v(dn) val={half} rise=1 td={begin:.6e} targ v(dn) val={half} fall=1 td={begin:.6e}",
             ]
-        save = f"wrdata {self.work}/{name}.txt v(vtune)\n" if ripple is not None else ""
+        save = ""
+        if probes:
+            nodes = " ".join(f"v(xcp.{node})" for node in PUMP_NODES + ("sw_p", "sw_n"))
+            save = f"wrdata {self.work}/{name}.txt v(vtune) {nodes}\n"
         body = self.bias(code=code) + self.band_inputs(band) + self.logic(
             en=1, up_test=0, preset=0, vpreset_sel1=0, vpreset_sel0=0) + self.reference("", T_START) \
             + self.feedback_steps(delays) + f"""
@@ -765,62 +916,64 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
 """
         values = measures(self.deck(name, f"PFD, pump and filter near lock, code {code}", body))
         charges = needed(values, [f"charge{cycle}" for cycle in measured], name)
-        result = {"charges": charges}
-        if ripple is not None:
+        result = {"charges": dict(zip(measured, charges))}
+        if widths is not None:
             ref_edge, fb_edge, up_width, dn_width = needed(values, ("ref_edge", "fb_edge", "up_width", "dn_width"), name)
             result.update(offset=fb_edge - ref_edge, up_width=up_width, dn_width=dn_width)
         return result
 
     def lock_search(self, code, band, vlock, guess):
-        """Feedback delay of zero net charge, from runs of three delays GAIN_SPAN apart, recentred until it is bracketed."""
+        """Feedback delay of zero net charge, from delays GAIN_SPAN apart after the settled cycle, recentred until it is bracketed.
+
+        Each run holds its centre from enable to the settled cycles, so every charge is read on the settled pump.
+        """
         centre = guess
         for attempt in range(SEARCH_RUNS):
-            offsets = (centre - GAIN_SPAN, centre, centre + GAIN_SPAN)
-            delays = [centre] * (SETTLE_CYCLES - 1)
-            measured = []
-            for offset in offsets:
-                delays += [offset] * SEARCH_CYCLES
-                measured.append(len(delays) - 1)
+            offsets = [centre + step * GAIN_SPAN for step in SEARCH_STEPS]
+            delays, measured = search_schedule(centre, offsets)
             run = self.loop_deck(f"lock_search{attempt}", code, band, vlock, delays, measured)
             try:
-                delay, slope = lock_line(offsets, run["charges"])
+                delay, slope, middle = search_line(offsets, [run["charges"][cycle] for cycle in measured])
             except ValueError as error:
                 raise BenchError(f"lock search: {error}") from error
-            if abs(delay - centre) <= 1.5 * GAIN_SPAN:
+            if abs(delay - middle) <= 1.5 * GAIN_SPAN:
                 return {"delay": delay, "slope": slope, "runs": attempt + 1}
             # a line fitted far from its points is only a direction
-            centre += float(np.clip(delay - centre, -3 * GAIN_SPAN, 3 * GAIN_SPAN))
+            reach = 3 * GAIN_SPAN
+            centre += float(np.clip(delay - centre, -reach, reach))
         raise BenchError(f"lock search: zero net charge not bracketed after {SEARCH_RUNS} runs "
                          f"(last estimate {delay * 1e12:.1f} ps)")
 
-    def lock_ripple(self, code, band, vlock, delay):
-        """Ripple and residual charge at the lock delay, then the net charge GAIN_SPAN either side of it."""
-        delays = [delay] * (SETTLE_CYCLES + RIPPLE_CYCLES)
-        window = list(range(SETTLE_CYCLES, SETTLE_CYCLES + RIPPLE_CYCLES))
-        # early, late, early again: the mean of the two early cycles cancels a slow drift
-        ends = []
-        for offset in (-GAIN_SPAN, GAIN_SPAN, -GAIN_SPAN):
-            delays += [delay + offset] * GAIN_CYCLES
-            ends.append(len(delays) - 1)
-        measured = window + ends
-        run = self.loop_deck("lock_ripple", code, band, vlock, delays, measured, ripple=window)
+    def lock_hold(self, code, band, vlock, delay):
+        """The lock delay held from enable to DRIFT_CYCLE, then GAIN_SPAN either side of it.
 
-        data = measure.read_wrdata(self.work / "lock_ripple.txt", ["vtune"])
-        t, v = data["time"], data["vtune"]
-        t0 = T_START + SETTLE_CYCLES * T_REF - 1e-9
-        t1 = t0 + RIPPLE_CYCLES * T_REF
-        inside = (t >= t0) & (t <= t1)
-        # the residual net charge leaves a ramp, which a locked loop would null: take it out
-        slope, intercept = np.polyfit(t[inside] - t0, v[inside], 1)
-        flat = v - (slope * (t - t0) + intercept)
-        ripple = measure.fourier_component(t, flat, F_REF, t0, t1)
+        Gives the net charge of every held cycle, the ripple, widths and residual charge of the first
+        settled cycles, the pump's off-state levels at SETTLED_CYCLE and DRIFT_CYCLE, and the net
+        charge of the early and late steps.
+        """
+        delays, ends = hold_schedule(delay)
+        held = list(range(1, DRIFT_CYCLE + 1))
+        ripple_cycles = list(range(SETTLED_CYCLE, SETTLED_CYCLE + RIPPLE_CYCLES))
+        run = self.loop_deck("lock_hold", code, band, vlock, delays, held + ends,
+                             widths=ripple_cycles[-1], probes=True)
+
+        columns = ["vtune", *PUMP_NODES, "sw_p", "sw_n"]
+        data = measure.read_wrdata(self.work / "lock_hold.txt", columns)
+        try:
+            ripple, drift = tuning_ripple(data["time"], data["vtune"], SETTLED_CYCLE, RIPPLE_CYCLES)
+            levels = off_levels(data["time"], {node: data[node] for node in PUMP_NODES}, data["sw_p"], data["sw_n"],
+                                (SETTLED_CYCLE, DRIFT_CYCLE), self.vdd)
+        except ValueError as error:
+            raise BenchError(f"lock hold: {error}") from error
         charges = run["charges"]
         return {
             "ripple": ripple,
-            "drift": slope * T_REF,
-            "residual": float(np.mean(charges[:RIPPLE_CYCLES])),
-            "charge_early": 0.5 * (charges[-3] + charges[-1]),
-            "charge_late": charges[-2],
+            "drift": drift,
+            "residual": float(np.mean([charges[cycle] for cycle in ripple_cycles])),
+            "held_charges": [charges[cycle] for cycle in held],
+            "off_levels": levels,
+            "charge_early": 0.5 * (charges[ends[0]] + charges[ends[2]]),
+            "charge_late": charges[ends[1]],
             "offset": run["offset"],
             "up_width": run["up_width"],
             "dn_width": run["dn_width"],
@@ -843,19 +996,39 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         figures["trim_code"] = NOMINAL_CODE
         return figures
 
+    def controller_trim(self, band, test, known):
+        """The controller's code from the oscillator on the lock band at the held C2 level and at the level that I_test drives.
+
+        known maps tuning voltages to frequencies already run on that band at the test code.
+        """
+        levels = (test["vc2"], test["vin"])
+        missing = [level for level in levels if level not in known]
+        known = dict(known)
+        if missing:
+            known.update(zip(missing, self.parallel(*[(self.oscillator_point, band, level, TEST_CODE)
+                                                      for level in missing])))
+        f_held, f_driven = (known[level] for level in levels)
+        g0 = trim.g0_reset()
+        code, delta = controller_code(f_held, f_driven, g0)
+        return {"code": code, "delta": delta, "f_held": f_held, "f_driven": f_driven, "g0": g0}
+
     def run(self):
         if self.mode == "pair":
             return self.run_pair()
         figures = {}
         window_codes = [LOWEST_CODE, NOMINAL_CODE, HIGHEST_CODE]
         pool = concurrent.futures.ThreadPoolExecutor(4)
-        oscillator_job = pool.submit(self.oscillator)
         dc_job = pool.submit(self.dc_currents, window_codes)
-        test_job = pool.submit(self.test_current)
         try:
-            oscillator = oscillator_job.result()
+            # The trim's held and driven levels are the band search's first points, so the lock band's
+            # oscillator is run there once. Every oscillator point runs at the trim's test code.
+            test = self.test_current(band=NOMINAL_BAND)
+            oscillator = self.oscillator((test["vc2"], test["vin"]))
             kv, vlock, band = oscillator["kv"], oscillator["vlock"], oscillator["band"]
-            code = trim_code(kv)
+            if band != NOMINAL_BAND:
+                test = self.test_current(band=band)
+            trimmed = self.controller_trim(band, test, oscillator["points"])
+            code = trimmed["code"]
             phase_job = pool.submit(self.in_phase, code)
             dc = dc_job.result()
             if code not in dc["window"]:
@@ -870,8 +1043,8 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             iup_lock = float(np.interp(vlock, window["vout"], window["iup"]))
             guess = phase["ref_path_skew"] + 1.5 * t_inv - (phase["up_path"] - phase["dn_path"])
             search = self.lock_search(code, band, vlock, guess)
-            final = self.lock_ripple(code, band, vlock, search["delay"])
-            pulses, test = pulses_job.result(), test_job.result()
+            final = self.lock_hold(code, band, vlock, search["delay"])
+            pulses = pulses_job.result()
         finally:
             pool.shutdown(cancel_futures=True)
 
@@ -898,22 +1071,41 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         figures["band"] = band
         figures["kv_mhz_v"] = kv / 1e6
         figures["vtune_lock_v"] = vlock
-        figures["vco_f_middle_ghz"] = oscillator["f_middle"] / 1e9
+        figures["g0"] = trimmed["g0"]
+        figures["trim_f_held_ghz"] = trimmed["f_held"] / 1e9
+        figures["trim_f_driven_ghz"] = trimmed["f_driven"] / 1e9
+        figures["trim_delta_counts"] = trimmed["delta"]
         figures["trim_code"] = code
 
         figures["pump_gain"] = incremental_gain(final["charge_early"], final["charge_late"], 2 * GAIN_SPAN, iup_lock)
         figures["fb_delay_ps"] = search["delay"] * 1e12
         figures["fb_delay_guess_ps"] = guess * 1e12
         figures["search_runs"] = search["runs"]
+        figures["search_slope_ua"] = search["slope"] * 1e6
         figures["lock_offset_ps"] = final["offset"] * 1e12
         figures["up_width_ps"] = final["up_width"] * 1e12
         figures["dn_width_ps"] = final["dn_width"] * 1e12
-        figures["width_difference_ps"] = (final["up_width"] - final["dn_width"]) * 1e12
+        width_difference = final["up_width"] - final["dn_width"]
+        figures["width_difference_ps"] = width_difference * 1e12
         figures["two_t_inv_ps"] = 2 * t_inv * 1e12
+        figures["width_centre_margin_ps"] = width_centre_margin(width_difference, t_inv) * 1e12
         figures["residual_fc"] = final["residual"] * 1e15
         figures["vtune_drift_uv_per_cycle"] = final["drift"] * 1e6
         figures["ripple_uv"] = final["ripple"] * 1e6
         figures["spur_dbc"] = measure.spur_dbc(kv, final["ripple"], F_REF)
+
+        # the enable transient at the held lock delay, and the settled pump's move over the hold
+        held = final["held_charges"]
+        for cycle in range(1, SETTLED_CYCLE):
+            figures[f"enable_charge_fc_c{cycle}"] = held[cycle - 1] * 1e15
+        figures[f"settled_charge_fc_c{SETTLED_CYCLE}"] = held[SETTLED_CYCLE - 1] * 1e15
+        figures[f"settled_charge_fc_c{DRIFT_CYCLE}"] = held[DRIFT_CYCLE - 1] * 1e15
+        drift = balance_drift(held[SETTLED_CYCLE - 1], held[DRIFT_CYCLE - 1], search["slope"])
+        figures["balance_drift_ps"] = drift * 1e12
+        figures["balance_drift_abs_ps"] = abs(drift) * 1e12
+        for node in PUMP_NODES:
+            for cycle in (SETTLED_CYCLE, DRIFT_CYCLE):
+                figures[f"off_{node}_v_c{cycle}"] = final["off_levels"][node, cycle]
         return figures
 
 

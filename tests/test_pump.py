@@ -87,6 +87,40 @@ def test_lock_line_rejects_a_falling_or_broken_line():
         pump.lock_line(offsets, [1e-15, 2e-15])
 
 
+def test_the_search_line_uses_the_three_offsets_around_the_zero():
+    offsets = np.array([0, 20, 40, 60, 80]) * PS
+    charges = 300e-6 * (offsets - 55 * PS)
+    delay, slope, middle = pump.search_line(offsets, charges)
+    assert delay == pytest.approx(55 * PS, abs=1e-3 * PS)
+    assert slope == pytest.approx(300e-6, rel=1e-6)
+    assert middle == pytest.approx(60 * PS)
+    # a bending charge: the line through all five misses the zero by 5 ps, the local one by 1.5 ps
+    bent = 3e-4 * (offsets - 35 * PS) + 2e6 * (offsets - 35 * PS) ** 2
+    assert pump.lock_line(offsets, bent)[0] == pytest.approx(30.16 * PS, abs=0.05 * PS)
+    delay, slope, middle = pump.search_line(offsets, bent)
+    assert delay == pytest.approx(33.49 * PS, abs=0.05 * PS)
+    assert middle == pytest.approx(40 * PS)
+
+
+def test_the_search_line_names_the_last_middle_for_a_zero_past_the_end():
+    offsets = np.array([0, 20, 40, 60, 80]) * PS
+    delay, _, middle = pump.search_line(offsets, 300e-6 * (offsets - 110 * PS))
+    assert delay == pytest.approx(110 * PS, abs=1e-3 * PS)
+    assert middle == pytest.approx(60 * PS)
+
+
+def test_the_search_line_refuses_bad_input():
+    offsets = np.array([0, 20, 40, 60, 80]) * PS
+    with pytest.raises(ValueError, match="does not rise"):
+        pump.search_line(offsets, -300e-6 * (offsets - 40 * PS))
+    with pytest.raises(ValueError, match="must rise"):
+        pump.search_line(offsets[::-1], 300e-6 * (offsets[::-1] - 40 * PS))
+    with pytest.raises(ValueError):
+        pump.search_line(offsets[:2], [1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        pump.search_line(offsets, [1e-15, float("nan"), 2e-15, 3e-15, 4e-15])
+
+
 def test_gain_is_a_share_of_iup_with_its_sign():
     span = 40 * PS
     assert pump.incremental_gain(-6e-15, 6e-15, span, 300e-6) == pytest.approx(1.0)
@@ -96,17 +130,174 @@ def test_gain_is_a_share_of_iup_with_its_sign():
         pump.incremental_gain(-6e-15, 6e-15, 0.0, 300e-6)
 
 
-# trim code and log parsing
+# the controller's trim code
 
-def test_trim_code_holds_icp_times_kvco():
-    assert pump.trim_code(300e6) == 24
-    assert pump.trim_code(600e6) == 12
-    assert pump.trim_code(150e6) == 48
-    assert pump.trim_code(80e6) == 63
-    assert pump.trim_code(2e9) == 8
+def test_the_code_is_the_controllers_rounded_quotient():
+    # counts 4634 and 4708 over the long gate at N = 29, so G0 1847 over 74 is 24.96
+    assert pump.controller_code(5.0e9, 5.08e9, 1847) == (25, 74)
+    assert pump.controller_code(5.0e9, 5.16e9, 1847) == (12, 148)
+    assert pump.controller_code(5.0e9, 5.08e9, 2 * 1847) == (50, 74)
+
+
+def test_a_code_the_controller_refuses_fails_the_bench():
+    with pytest.raises(pump.BenchError, match="above 63"):
+        pump.controller_code(5.0e9, 5.01e9, 1847)
+    with pytest.raises(pump.BenchError, match="below 8"):
+        pump.controller_code(5.0e9, 5.6e9, 1847)
+    with pytest.raises(pump.BenchError, match="does not rise"):
+        pump.controller_code(5.08e9, 5.0e9, 1847)
+    with pytest.raises(pump.BenchError):
+        pump.controller_code(float("nan"), 5.0e9, 1847)
+
+
+def test_g0_is_read_from_the_controller(tmp_path):
+    assert pump.trim.g0_reset() > 0
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "hushspur_ctrl.sv").write_text("  parameter logic [15:0] G0_RESET = 16'd2000\n")
+    assert pump.trim.g0_reset(tmp_path) == 2000
+    (tmp_path / "rtl" / "hushspur_ctrl.sv").write_text("  parameter logic [15:0] G0 = 2000\n")
     with pytest.raises(ValueError):
-        pump.trim_code(-300e6)
+        pump.trim.g0_reset(tmp_path)
 
+
+# cycles after enable
+
+def test_cycle_one_opens_at_the_first_reference_edge():
+    assert pump.cycle_edge(1) == pytest.approx(pump.T_START)
+    assert pump.cycle_edge(10) == pytest.approx(pump.T_START + 9 * pump.T_REF)
+    begin, end = pump.cycle_window(10)
+    assert begin < pump.cycle_edge(10) < end
+    assert end - begin == pytest.approx(pump.T_REF)
+    with pytest.raises(ValueError):
+        pump.cycle_edge(0)
+
+
+def test_the_search_reads_no_cycle_before_the_settled_one():
+    offsets = (40 * PS, 60 * PS, 80 * PS)
+    delays, measured = pump.search_schedule(60 * PS, offsets)
+    assert measured == [11, 13, 15]
+    assert min(measured) >= pump.SETTLED_CYCLE
+    assert delays[:9] == [60 * PS] * 9
+    # each read cycle runs at its own offset, and so does the cycle before it
+    for cycle, offset in zip(measured, offsets):
+        assert delays[cycle - 1] == offset and delays[cycle - 2] == offset
+    assert len(delays) == measured[-1]
+
+
+def test_the_bench_search_starts_at_the_settled_cycle():
+    offsets = [100 * PS + step * pump.GAIN_SPAN for step in pump.SEARCH_STEPS]
+    delays, measured = pump.search_schedule(100 * PS, offsets)
+    assert measured[0] == pump.SETTLED_CYCLE + 1
+    assert delays[pump.SETTLED_CYCLE - 1] == pytest.approx(offsets[0])
+    assert delays[pump.SETTLED_CYCLE - 2] == pytest.approx(100 * PS)
+
+
+def test_the_hold_keeps_one_offset_then_steps_early_late_early():
+    delays, ends = pump.hold_schedule(100 * PS)
+    assert delays[:40] == [100 * PS] * 40
+    assert ends == [42, 44, 46]
+    assert delays[ends[0] - 1] == pytest.approx(80 * PS)
+    assert delays[ends[1] - 1] == pytest.approx(120 * PS)
+    assert delays[ends[2] - 1] == pytest.approx(80 * PS)
+    assert len(delays) == 46
+    with pytest.raises(ValueError):
+        pump.hold_schedule(100 * PS, hold=5)
+
+
+def test_balance_drift_is_signed_and_scaled_by_the_slope():
+    slope = 300e-6
+    assert pump.balance_drift(1e-15, 1.6e-15, slope) == pytest.approx(2 * PS)
+    assert pump.balance_drift(1.6e-15, 1e-15, slope) == pytest.approx(-2 * PS)
+    assert pump.balance_drift(1e-15, 1.6e-15, 2 * slope) == pytest.approx(1 * PS)
+    for bad in (0.0, -slope, float("nan")):
+        with pytest.raises(ValueError):
+            pump.balance_drift(1e-15, 1.6e-15, bad)
+    with pytest.raises(ValueError):
+        pump.balance_drift(float("nan"), 1.6e-15, slope)
+
+
+def test_the_centre_margin_is_the_room_inside_the_monitor_window():
+    assert pump.width_centre_margin(75 * PS, 40 * PS) == pytest.approx(15 * PS)
+    assert pump.width_centre_margin(85 * PS, 40 * PS) == pytest.approx(15 * PS)
+    assert pump.width_centre_margin(26 * PS, 40 * PS) == pytest.approx(-34 * PS)
+    assert pump.width_centre_margin(80 * PS, 40 * PS) == pytest.approx(20 * PS)
+
+
+# tuning-line ripple
+
+def test_ripple_reads_the_reference_tone_of_the_settled_cycles():
+    t = np.linspace(0, pump.cycle_edge(16), 40001)
+    ramp = 2e-6 / pump.T_REF
+    v = 0.6 + ramp * t + 50e-6 * np.sin(2 * np.pi * pump.F_REF * t) + 30e-6 * np.sin(4 * np.pi * pump.F_REF * t)
+    # a large tone in the enable cycles must not leak into the settled reading
+    v = v + np.where(t < pump.cycle_window(10)[0] - 0.5e-9, 1e-3 * np.sin(2 * np.pi * pump.F_REF * t), 0.0)
+    ripple, drift = pump.tuning_ripple(t, v, 10, 3)
+    assert ripple == pytest.approx(50e-6, rel=0.01)
+    assert drift == pytest.approx(2e-6, rel=0.01)
+    # a cosine phase and a falling ramp read the same
+    v = 0.6 - ramp * t + 50e-6 * np.cos(2 * np.pi * pump.F_REF * t)
+    ripple, drift = pump.tuning_ripple(t, v, 10, 3)
+    assert ripple == pytest.approx(50e-6, rel=0.01)
+    assert drift == pytest.approx(-2e-6, rel=0.01)
+
+
+def test_ripple_fails_without_samples_in_its_cycles():
+    t = np.linspace(0, pump.cycle_edge(5), 2001)
+    with pytest.raises(ValueError):
+        pump.tuning_ripple(t, np.zeros_like(t), 10, 3)
+
+
+# off-state levels of the pump's inner nodes
+
+def pump_waveforms(t, vdd=1.2):
+    """UP on 150 to 400 ps and DN on 200 to 400 ps after each reference edge; each node's off level rises by cycle."""
+    cycle = np.floor((t - pump.T_START) / pump.T_REF) + 1
+    since = t - pump.cycle_edge(1) - (cycle - 1) * pump.T_REF
+    up_on = (cycle >= 1) & (since > 150 * PS) & (since < 400 * PS)
+    dn_on = (cycle >= 1) & (since > 200 * PS) & (since < 400 * PS)
+    levels = {
+        "g1p": np.where(up_on, 0.5, 1.3 - 0.001 * cycle),
+        "p1d": np.where(up_on, 0.9, 1.19 + 0.0001 * cycle),
+        "g1n": np.where(dn_on, 0.6, -0.1 + 0.001 * cycle),
+        "n1d": np.where(dn_on, 0.3, 0.05 - 0.0001 * cycle),
+    }
+    return levels, np.where(up_on, 0.0, vdd), np.where(dn_on, vdd, 0.0)
+
+
+def test_off_levels_are_read_before_each_cycles_edge():
+    t = np.linspace(0, pump.cycle_edge(41), 200001)
+    levels, sw_p, sw_n = pump_waveforms(t)
+    found = pump.off_levels(t, levels, sw_p, sw_n, (10, 40), 1.2)
+    # the sample 250 ps before cycle 10's edge still lies in cycle 9's off state
+    assert found["g1p", 10] == pytest.approx(1.3 - 0.009, abs=1e-6)
+    assert found["g1p", 40] == pytest.approx(1.3 - 0.039, abs=1e-6)
+    assert found["g1n", 10] == pytest.approx(-0.1 + 0.009, abs=1e-6)
+    assert found["p1d", 40] == pytest.approx(1.19 + 0.0039, abs=1e-6)
+    assert found["n1d", 10] == pytest.approx(0.05 - 0.0009, abs=1e-6)
+
+
+def test_off_levels_refuse_a_source_that_is_on():
+    t = np.linspace(0, pump.cycle_edge(41), 200001)
+    levels, sw_p, sw_n = pump_waveforms(t)
+    with pytest.raises(ValueError, match="is on"):
+        pump.off_levels(t, levels, sw_p, sw_n, (10, 40), 1.2, lead=-300 * PS)
+    with pytest.raises(ValueError, match="is on"):
+        pump.off_levels(t, levels, 1.2 - sw_p, sw_n, (10,), 1.2)
+
+
+def test_off_levels_fail_on_a_missing_node_or_a_short_run():
+    t = np.linspace(0, pump.cycle_edge(41), 200001)
+    levels, sw_p, sw_n = pump_waveforms(t)
+    del levels["n1d"]
+    with pytest.raises(ValueError, match="n1d"):
+        pump.off_levels(t, levels, sw_p, sw_n, (10, 40), 1.2)
+    short = t[t < pump.cycle_edge(20)]
+    levels, sw_p, sw_n = pump_waveforms(short)
+    with pytest.raises(ValueError, match="outside"):
+        pump.off_levels(short, levels, sw_p, sw_n, (10, 40), 1.2)
+
+
+# log parsing
 
 def test_measures_reads_numbers_and_skips_words():
     log = "t_pfd               =  2.00180e-10 targ=  1.2e-08\ncharge3 = -5.97601e-15 from= 1e-08\nnote = none\n"
@@ -203,3 +394,31 @@ def test_the_pair_decks_feed_ibias_from_a_bench_source(tmp_path, monkeypatch):
     assert "xpfd ref fb up dn" in in_phase
     assert "xbias" not in in_phase and "xrefbuf" not in in_phase and "probe_rise" not in in_phase
     assert "alter iicp dc = 9.870000e-05" in dc and "vcode" not in dc
+
+
+def loop_bench(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist = tmp_path / "loop.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in sorted(LOOP)))
+    return pump.Bench(pump.spice.Environment(header, netlist, tmp_path, "tt", 1.2))
+
+
+def test_the_trim_reuses_the_band_search_points_and_runs_only_what_is_missing(tmp_path, monkeypatch):
+    bench = loop_bench(tmp_path)
+    runs = []
+
+    def oscillator_point(band, vtune, code=pump.NOMINAL_CODE):
+        runs.append((band, vtune, code))
+        return 5.0e9 + (vtune - 0.4) / 0.28 * 80e6
+
+    monkeypatch.setattr(bench, "oscillator_point", oscillator_point)
+    test = {"vc2": 0.4, "vin": 0.68}
+    found = bench.controller_trim(4, test, {0.4: 5.0e9, 0.68: 5.08e9})
+    assert runs == []
+    assert (found["code"], found["delta"]) == (pump.controller_code(5.0e9, 5.08e9, found["g0"]))
+    assert found["f_held"] == 5.0e9 and found["f_driven"] == 5.08e9
+
+    found = bench.controller_trim(5, test, {0.4: 5.0e9})
+    assert runs == [(5, 0.68, pump.TEST_CODE)]
+    assert found["f_driven"] == pytest.approx(5.08e9)
