@@ -1013,3 +1013,36 @@ Frequency monitor's scaling short at slow
   rounding and the clipping into ``ppm``, all in one 10 ns cycle. The count
   is now captured at the window's end and scaled in the next cycle, and
   ``BUSY`` stays set until the result is written.
+
+Pump bench on the settled pump
+------------------------------
+
+Ripple ramp taken out by a straight line
+  The pump bench took the tuning line's residual ramp out of its three ripple
+  cycles with a least-squares line. Over whole cycles a ripple correlates
+  with time unless it is in cosine phase at the window's start, so the line
+  took part of the ripple with it. On a test signal of a 50 µV tone at f_ref
+  and a ramp of 2 µV a cycle, the line read the ramp as −1.3 or 12.1 µV a
+  cycle and the tone as 49.7 or 47.0 µV, with the tone in sine or cosine
+  phase. The ramp is now the move of the cycle mean from the first ripple
+  cycle to the last, which a periodic ripple of any shape leaves alone, and
+  the same signals read 2.0 µV and 50.0 µV (``tests/test_pump.py``).
+
+Lock search remembers the held offset
+  With every reading moved to cycle 10 and later, the lock search still needs
+  two runs at tt, and its result depends on the offset held before it. The
+  first run held 224.3 ps for nine cycles and read 7.7, 10.3 and 14.4 fC at
+  204.3, 224.3 and 244.3 ps, whose line crosses zero near 160 ps. The second
+  run held 164.3 ps and read −11.5, −4.6 and 0.6 fC at 144.3, 164.3 and
+  184.3 ps, so the same pump balanced at 181.5 ps, and at 184.3 ps it gave
+  3.5 fC less than the first run's line. The search's slope,
+  301 µA, is also 1.7 times the slope of the early, late and early steps at
+  cycles 41 to 46 (a pump gain of 0.81 of Iup). The search's rising ladder
+  carries each step's history into the next, which the early, late and
+  early order cancels to first order; the split has not been measured
+  further. Both come from the pump's memory of its own history (the design
+  review's first finding on the drawn pair), not from the bench, which keeps
+  two runs and prints the residual charge at the lock delay (1.04 fC a cycle
+  in cycles 10 to 12).
+  All figures are from ``signoff sim signoff/hushspur.toml pump --corner tt
+  --samples 0 -j 1`` at commit db6bd56, pfd and cp extracted.
