@@ -288,11 +288,15 @@ def off_levels(t, levels, sw_p, sw_n, cycles, vdd, lead=OFF_LEAD):
     switch gate (off when high) and sw_n the DN switch gate (off when low).
     """
     t = np.asarray(t, dtype=float)
-    if t.size < 2 or np.any(np.diff(t) <= 0):
+    if t.size < 2 or np.any(np.diff(t) < 0):
         raise ValueError("the time axis must rise")
     missing = [node for node in PUMP_NODES if node not in levels]
     if missing:
         raise ValueError(f"no waveform of {', '.join(missing)}")
+    for name, wave in (*levels.items(), ("sw_p", sw_p), ("sw_n", sw_n)):
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+            raise ValueError(f"the waveform of {name} is not one finite sample a time point")
     result = {}
     for cycle in cycles:
         when = cycle_edge(cycle) - lead

@@ -291,6 +291,12 @@ def test_off_levels_fail_on_a_missing_node_or_a_short_run():
     del levels["n1d"]
     with pytest.raises(ValueError, match="n1d"):
         pump.off_levels(t, levels, sw_p, sw_n, (10, 40), 1.2)
+    levels, sw_p, sw_n = pump_waveforms(t)
+    levels["g1n"] = np.where(t > pump.cycle_edge(30), np.nan, levels["g1n"])
+    with pytest.raises(ValueError, match="g1n"):
+        pump.off_levels(t, levels, sw_p, sw_n, (10, 40), 1.2)
+    with pytest.raises(ValueError, match="sw_n"):
+        pump.off_levels(t, pump_waveforms(t)[0], sw_p, sw_n[:-1], (10, 40), 1.2)
     short = t[t < pump.cycle_edge(20)]
     levels, sw_p, sw_n = pump_waveforms(short)
     with pytest.raises(ValueError, match="outside"):
