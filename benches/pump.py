@@ -1041,11 +1041,12 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             phase = phase_job.result()
             t_inv = phase["t_inv"]
 
-            # first guess: the reference has led by about 1.5 t_inv, less the difference of the switch
-            # paths, at every corner so far
+            # First guess: read from cycle 10 on, the settled pump has locked 0.1 to 0.9 t_inv past the
+            # reference path's skew less the difference of the switch paths, so the search starts half a
+            # t_inv past it and is bracketed in one run at each corner.
             window = dc["window"][code]
             iup_lock = float(np.interp(vlock, window["vout"], window["iup"]))
-            guess = phase["ref_path_skew"] + 1.5 * t_inv - (phase["up_path"] - phase["dn_path"])
+            guess = phase["ref_path_skew"] + 0.5 * t_inv - (phase["up_path"] - phase["dn_path"])
             search = self.lock_search(code, band, vlock, guess)
             final = self.lock_hold(code, band, vlock, search["delay"])
             pulses = pulses_job.result()
