@@ -4,6 +4,7 @@
 #include <cmath>
 #include <stdexcept>
 
+#include "loop.hpp"
 #include "measure.hpp"
 #include "pump.hpp"
 
@@ -268,11 +269,90 @@ TrimConstant trim_constant(const Parameters& p, double target_hz) {
   return result;
 }
 
-double model_pump_gain(const Parameters& p, const LoopPoint& point) {
+double own_pump_gain(const Parameters& p, const LoopPoint& point) {
   const PumpSetup s = pump_setup(p, point);
   const double lead = locked_lead(s);
   const double step = 1e-12;
   return (net_charge(s, lead + step) - net_charge(s, lead - step)) / (2 * step) / s.iup;
+}
+
+namespace {
+
+// Net charge of one cycle into the filter with the oscillator held on the
+// channel and the feedback edge offset after the reference edge. The cycle is
+// the first after the pulses that carry the enable's extra charge, so that
+// the filter still sits at the lock point, and it is read between pulses.
+double held_cycle_charge(const Parameters& p, const LoopPoint& point, double offset) {
+  ControllerOutputs pins;
+  pins.band = point.band;
+  pins.icp_code = static_cast<int>(std::lround(point.code));
+  pins.cp_en = true;
+  pins.lf_preset = false;
+  pins.s = point.modulus == 29;
+  Start start;
+  start.vtune = point.vtune;
+  start.first_feedback = p.div_delay + 2e-9;
+  start.reference_late = -offset;
+  Loop loop(p, make_fixed_controller(pins), start);
+  loop.hold_oscillator(0);
+
+  // C_port moves with the tuning line, so its charge is counted from the start as the integral of
+  // its capacitance; it is linear between its points, and the steps here are millivolts
+  const double period = 1 / p.f_ref;
+  const double first = std::min(start.first_feedback, start.first_feedback - offset);
+  auto charge_at = [&](double time) {
+    loop.run_until(time);
+    const double v3 = loop.filter_node(2);
+    const double port = p.port_capacitance(0.5 * (v3 + point.vtune)) * (v3 - point.vtune);
+    return p.c1 * loop.filter_node(0) + p.c2 * loop.filter_node(1) + p.c3 * v3 + port;
+  };
+  const int skipped = static_cast<int>(p.charge_enable.size());
+  const double before = charge_at(skipped == 0 ? 0.5 * first : first + (skipped - 0.5) * period);
+  return charge_at(first + (skipped + 0.5) * period) - before;
+}
+
+}  // namespace
+
+PumpGain model_pump_gain(const Parameters& p, const LoopPoint& point) {
+  constexpr double sweep_low = -200e-12, sweep_high = 300e-12, sweep_step = 10e-12;
+  constexpr double fit_half_width = 20e-12, fit_step = 2e-12;
+  if (!(point.iup > 0)) throw std::runtime_error("the pump gain needs a positive UP current");
+
+  // coarse sweep for the first rise through zero, then bisection
+  double low = sweep_low, high = sweep_low, low_charge = held_cycle_charge(p, point, low);
+  bool found = false;
+  while (!found && high < sweep_high) {
+    high = low + sweep_step;
+    const double high_charge = held_cycle_charge(p, point, high);
+    found = low_charge < 0 && high_charge >= 0;
+    if (!found) {
+      low = high;
+      low_charge = high_charge;
+    }
+  }
+  if (!found) throw std::runtime_error("the time-domain pump's net charge does not rise through zero");
+  for (int i = 0; i < 40 && high - low > 1e-15; ++i) {
+    const double middle = 0.5 * (low + high);
+    (held_cycle_charge(p, point, middle) < 0 ? low : high) = middle;
+  }
+
+  PumpGain result;
+  result.lock_offset = 0.5 * (low + high);
+
+  // straight line through the points within the fit window
+  const int half = static_cast<int>(std::lround(fit_half_width / fit_step));
+  double sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
+  for (int k = -half; k <= half; ++k) {
+    const double x = k * fit_step;
+    const double y = held_cycle_charge(p, point, result.lock_offset + x);
+    sum_x += x;
+    sum_y += y;
+    sum_xx += x * x;
+    sum_xy += x * y;
+  }
+  const double count = 2 * half + 1;
+  result.gain = (count * sum_xy - sum_x * sum_y) / (count * sum_xx - sum_x * sum_x) / point.iup;
+  return result;
 }
 
 SpurPrediction predict_spur(const Parameters& p, const LoopPoint& point) {

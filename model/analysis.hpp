@@ -68,8 +68,18 @@ TrimConstant trim_constant(const Parameters& p, double target_hz);
 // window stretches that give the measured in-phase pulse charges
 std::pair<double, double> pump_stretch(const Parameters& p);
 
-// pump net charge a cycle against the reference lead, near lock, as a share of Iup
-double model_pump_gain(const Parameters& p, const LoopPoint& point);
+// slope of the windows' own net charge a cycle at their lock point, as a
+// share of Iup, before the gain-setting term
+double own_pump_gain(const Parameters& p, const LoopPoint& point);
+
+// the time-domain pump measured on the loop: its lock offset (feedback minus
+// reference) and the slope of its net charge a cycle over the bench's fit
+// window around it, as a share of Iup at the point's code and tuning voltage
+struct PumpGain {
+  double lock_offset = 0;
+  double gain = 0;
+};
+PumpGain model_pump_gain(const Parameters& p, const LoopPoint& point);
 
 struct SpurPrediction {
   double locked_lead = 0;  // feedback minus reference at the PFD in lock (s)

@@ -25,6 +25,11 @@ constexpr double time_unit = 1e-9;
 
 constexpr double compliance_step = 20e-12;
 
+// The measured pump gain holds within this distance of the lock point, the
+// half-width over which the model bench fits it; further out the windows'
+// own slope returns.
+constexpr double gain_span = 20e-12;
+
 enum class Kind { up_on, up_off, dn_on, dn_off, pfd_reset, feedback_edge, feedback_count_fall, pump_enable };
 
 struct Event {
@@ -130,6 +135,8 @@ struct Loop::State {
   void feedback_edge();
   void pfd_reset();
   double own_charge(double offset, double iup, double idn) const;
+  bool own_lock(double iup, double idn, double& offset, double& slope) const;
+  double gain_correction(double offset, double iup, double idn) const;
   double charge_correction(double offset);
   void run_to_clock(bool level);
 
@@ -361,16 +368,53 @@ double Loop::State::own_charge(double offset, double iup, double idn) const {
          pulse_charge(idn, dn_width, p.tau_dn_on, p.tau_dn_off);
 }
 
-// Charge that this cycle's windows must add to match the joint pump's table
-// and its first pulses after enable. Past the table's ends the correction
-// at the nearest end holds.
+// Offset at which the windows' own net charge, leakage included, is zero, and
+// the charge's slope there; false when no offset balances them.
+bool Loop::State::own_lock(double iup, double idn, double& offset, double& slope) const {
+  if (!(iup > 0 && idn > 0)) return false;
+  const double leak_charge = p.leak * ref_period;
+  const double up_width = p.t_pfd + up_stretch, dn_width = p.t_pfd + dn_stretch;
+  if (own_charge(0, iup, idn) + leak_charge <= 0) {
+    // reference leads: the UP window grows with the offset
+    const double charge = pulse_charge(idn, dn_width, p.tau_dn_on, p.tau_dn_off) - leak_charge;
+    if (!(charge > 0)) return false;
+    const double width = window_for_charge(charge, iup, p.tau_up_on, p.tau_up_off);
+    offset = width - up_width;
+    slope = iup * pulse_slope(width, p.tau_up_on, p.tau_up_off);
+  } else {
+    // feedback leads: the DN window grows as the offset falls
+    const double charge = pulse_charge(iup, up_width, p.tau_up_on, p.tau_up_off) + leak_charge;
+    const double width = window_for_charge(charge, idn, p.tau_dn_on, p.tau_dn_off);
+    offset = dn_width - width;
+    slope = idn * pulse_slope(width, p.tau_dn_on, p.tau_dn_off);
+  }
+  return slope > 0;
+}
+
+// Gain-setting term: the windows' own net charge about their lock point,
+// scaled so that its slope there is pump_gain times the UP current. The lock
+// point stays where the windows put it.
+double Loop::State::gain_correction(double offset, double iup, double idn) const {
+  double lock = 0, slope = 0;
+  if (!own_lock(iup, idn, lock, slope)) return 0;
+  const double scale = p.pump_gain * iup / slope;
+  const double at = std::clamp(offset, lock - gain_span, lock + gain_span);
+  return (scale - 1) * (own_charge(at, iup, idn) + p.leak * ref_period);
+}
+
+// Charge that this cycle's windows must add to carry the measured pump gain,
+// or to match the joint pump's table where one is given at this code, and the
+// first pulses after enable. Past the table's ends the correction at the
+// nearest end holds.
 double Loop::State::charge_correction(double offset) {
   if (!out.cp_en || !pump_enabled || out.up_test) return 0;
-  const double iup = up_level();
+  const double iup = up_level(), idn = dn_level();
   double extra = 0;
   if (out.icp_code == p.charge_code) {
     const double at = std::clamp(offset, p.charge_offset.front(), p.charge_offset.back());
-    extra = p.charge_share(at) * iup - own_charge(at, iup, dn_level());
+    extra = p.charge_share(at) * iup - own_charge(at, iup, idn);
+  } else {
+    extra = gain_correction(offset, iup, idn);
   }
   if (pulses_since_enable < p.charge_enable.size()) extra += p.charge_enable[pulses_since_enable] * iup;
   ++pulses_since_enable;

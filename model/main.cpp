@@ -35,7 +35,7 @@ constexpr double phase_sweep_step = 2e-12;
 constexpr double phase_edge_resolution = 0.05e-12;
 
 const char* usage =
-    "usage: hushspur_model PARAMS [--out DIR] [--run-us US] [--g0 N]\n"
+    "usage: hushspur_model PARAMS [--out DIR] [--run-us US] [--g0 N] [--gain-band B --gain-code C]\n"
     "       hushspur_model PARAMS --step --band B --code C --vtune V --late S\n"
     "                      [--modulus 28|29] [--first-feedback S] [--pump-on S] [--cycles K] --out FILE\n";
 
@@ -70,7 +70,8 @@ struct Options {
 Options parse(int argc, char** argv) {
   Options options;
   const std::vector<std::string> known = {"out", "run-us", "g0", "band", "code", "vtune", "late",
-                                          "modulus", "first-feedback", "pump-on", "cycles"};
+                                          "modulus", "first-feedback", "pump-on", "cycles", "gain-band",
+                                          "gain-code"};
   for (int i = 1; i < argc; ++i) {
     const std::string word = argv[i];
     if (word == "--step") {
@@ -212,6 +213,14 @@ int lock_mode(const Parameters& p, const Options& options) {
   const std::string out = options.has("out") ? options.values.at("out") : "";
   const double run_length = options.number("run-us", 50) * 1e-6;
   if (!(run_length > 2 * hold_cycles / p.f_ref)) throw std::invalid_argument("--run-us is too short");
+  if (options.has("gain-band") != options.has("gain-code"))
+    throw std::invalid_argument("--gain-band and --gain-code go together");
+  if (options.has("gain-band")) {
+    const double band = options.number("gain-band", 0), code = options.number("gain-code", 0);
+    if (band != std::floor(band) || band < 0 || band >= band_count || code != std::floor(code) || code < 1 ||
+        code >= code_count)
+      throw std::invalid_argument("--gain-band or --gain-code is not a band or a pump code");
+  }
 
   std::vector<ChannelRun> runs;
   for (int modulus : {28, 29}) {
@@ -256,11 +265,21 @@ int lock_mode(const Parameters& p, const Options& options) {
   print("g0_model", std::round(trim.g0));
   print("g0_register", runs[1].g0);
 
-  // reference spur at 5.8 GHz after trim
+  // the time-domain pump's gain at 5.8 GHz, at the run's band and code unless the bench names its own
   const ChannelRun& high = runs[1];
+  const int gain_band = static_cast<int>(options.number("gain-band", high.band));
+  const int gain_code = static_cast<int>(options.number("gain-code", high.code));
+  const LoopPoint gain_point = lock_point(p, 29, gain_band, gain_code);
+  const PumpGain gain = model_pump_gain(p, gain_point);
+  print("pump_gain_model", gain.gain);
+  print("pump_gain_model_lock_ps", gain.lock_offset * 1e12);
+  print("pump_gain_model_band", gain_band);
+  print("pump_gain_model_code", gain_code);
+  print("pump_gain_linear", p.pump_gain);
+
+  // reference spur at 5.8 GHz after trim
   const LoopPoint point = lock_point(p, 29, high.band, high.code);
   const SpurPrediction spur = predict_spur(p, point);
-  print("pump_gain_model", model_pump_gain(p, point));
   print("spur_model_dbc", spur.dbc);
   print("spur_ripple_uv", spur.ripple_v * 1e6);
   print("spur_locked_lead_ps", spur.locked_lead * 1e12);

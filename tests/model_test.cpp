@@ -249,7 +249,31 @@ std::map<std::string, std::function<void()>> cases() {
     const Parameters p = typical();
     const LoopPoint point = lock_point(p, 29, 4, 24);
     near(point.vtune, 0.6, 1e-6, "lock point of band 4 (V)");
-    near(model_pump_gain(p, point), 0.8049, 0.002, "incremental gain");
+    near(own_pump_gain(p, point), 0.8049, 0.002, "the windows' own incremental gain");
+  };
+  all["pump_gain_time_domain"] = [] {
+    // The gain-setting term carries pump_gain into the time-domain pump and leaves the lock where the
+    // windows put it: 30 % and twice the own gain of 0.805 are both carried within 1 %.
+    Parameters p = typical();
+    const LoopPoint point = lock_point(p, 29, 4, 24);
+    p.pump_gain = own_pump_gain(p, point);
+    const PumpGain own = model_pump_gain(p, point);
+    near(own.gain, 0.8049, 0.008, "time-domain gain with pump_gain at the own gain");
+    for (double gain : {0.3, 1.6}) {
+      p.pump_gain = gain;
+      const PumpGain carried = model_pump_gain(p, point);
+      std::printf("pump_gain %.2f: time domain %.4f, lock %.2f ps (own %.2f ps)\n", gain, carried.gain,
+                  carried.lock_offset * 1e12, own.lock_offset * 1e12);
+      near(carried.gain, gain, 0.01 * gain, "time-domain gain against pump_gain");
+      near(carried.lock_offset, own.lock_offset, 0.05e-12, "lock offset kept (s)");
+    }
+    // with a charge table at the code, the table's slope is the gain
+    p.charge_code = 24;
+    p.charge_offset = {-300e-12, 300e-12};
+    p.charge_net = {-330e-12 * 0.5, 270e-12 * 0.5};
+    const PumpGain table = model_pump_gain(p, point);
+    near(table.gain, 0.5, 0.01, "time-domain gain of a table of slope 0.5");
+    near(table.lock_offset, 30e-12, 0.5e-12, "lock of the table (s)");
   };
   all["trim_g0"] = [] {
     const Parameters p = typical();
@@ -444,10 +468,11 @@ std::map<std::string, std::function<void()>> cases() {
   };
   all["closed_loop_against_linear"] = [] {
     // reference edges phase-modulated at 4 MHz: the feedback edges must follow
-    // by the linear loop's L/(1+L), with the model's own pump gain
+    // by the linear loop's L/(1+L); pump_gain is set apart from the windows' own
+    // 0.8, so the time-domain pump must carry it
     Parameters p = typical();
     const LoopPoint point = lock_point(p, 29, 4, 26);
-    p.pump_gain = model_pump_gain(p, point);
+    p.pump_gain = 0.6;
     const LinearLoop linear(p, point);
     const double f_mod = p.f_ref / 50;
     const std::complex<double> open = linear.open_loop(f_mod);

@@ -18,7 +18,7 @@ BINARY_CASES = [
     "apb_helpers", "closed_loop_against_linear", "expm_known", "fcount_exact", "freqmon_scale", "jitter_bad_input", "jitter_flat", "jitter_slopes",
     "lock_standin", "params_garbled", "params_missing_key", "params_no_file", "params_partial_noise",
     "params_partial_charge", "params_short_table", "params_typical", "phase_edges_bad_input", "phase_edges_known",
-    "phase_margin_typical", "phmon_flags", "pump_gain",
+    "phase_margin_typical", "phmon_flags", "pump_gain", "pump_gain_time_domain",
     "spur_bad_input", "spur_fm_tone", "spur_ripple_relation", "spur_time_domain", "spur_worst_sideband",
     "step_charge_enable", "step_charge_table", "step_halved_icp", "trim_count", "trim_g0", "worst_of",
 ]
@@ -80,18 +80,24 @@ def test_program_refuses_bad_parameters(program, name, tmp_path):
 
 
 def test_program_refuses_bad_options(program, tmp_path):
-    for arguments in (["--run-us", "fifty"], ["--colour", "blue"], ["--step", "--band", "4", "--out", "x"]):
+    for arguments in (["--run-us", "fifty"], ["--colour", "blue"], ["--step", "--band", "4", "--out", "x"],
+                      ["--gain-band", "4"], ["--gain-band", "4", "--gain-code", "64"],
+                      ["--gain-band", "8", "--gain-code", "20"], ["--gain-band", "4", "--gain-code", "twenty"]):
         result = subprocess.run([program, TYPICAL, *arguments], capture_output=True, text=True)
         assert result.returncode == 2, arguments
 
 
 def test_program_lock_mode(program, tmp_path):
-    result = subprocess.run([program, TYPICAL, "--out", tmp_path, "--run-us", "30"], capture_output=True,
-                            text=True, timeout=600)
+    result = subprocess.run([program, TYPICAL, "--out", tmp_path, "--run-us", "30", "--gain-band", "4",
+                             "--gain-code", "24"], capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     for row in ROWS:
         assert row in found and math.isfinite(found[row]), row
+    # the time-domain pump carries the set's pump_gain of 0.80 at the code asked for
+    assert found["pump_gain_model_code"] == 24 and found["pump_gain_model_band"] == 4
+    assert found["pump_gain_linear"] == pytest.approx(0.80)
+    assert found["pump_gain_model"] == pytest.approx(0.80, rel=0.01)
     for channel in ("5g6", "5g8"):
         with open(tmp_path / f"lock_{channel}.csv") as handle:
             rows = list(csv.DictReader(handle))
