@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from hushspur import fits, measure, spice  # noqa: E402
+from hushspur import fits, measure, spice, trim  # noqa: E402
 
 WORKERS = 2
 F_REF = 200e6
@@ -27,7 +27,8 @@ F_5G8 = 29 * F_REF
 MODULUS = 29
 BANDS = 8
 CODES = 64
-TRIM_CODE = 24
+# code of the block fits; the gain deck runs at the controller's own code
+FIT_CODE = 24
 TEST_CODE = 3
 MODEL = Path(os.environ.get("HUSHSPUR_MODEL_BUILD", ROOT / "build" / "model")) / "hushspur_model"
 WINDOW_MARGIN_V = 0.3
@@ -62,7 +63,9 @@ FILTER_FIT_ERROR = 0.03
 # pump pulses: the feedback slips by a fixed step each cycle, so one run sweeps the offset
 PULSE_START_S = 2e-9
 PULSE_STEP_S = 20e-12
-PULSE_WARMUP = 2
+# The pump repeats itself from the tenth reference cycle after enable, so every pump figure is read
+# from there on.
+PULSE_WARMUP = 10
 PULSE_OFFSETS_S = (-4e-12, 4e-12, 3)
 GAIN_HALF_WIDTH_S = 20e-12
 # Offsets swept past both lock-window edges. The lock window is sized on the pump's locked offsets
@@ -247,10 +250,13 @@ wrdata {data} {vectors}
 .end
 """
 
-# one pump, both sources, output held
-PUMP_JOINT = """{bias}
-xcp up dn high low icp out vdd 0 cp
-vout out 0 {vmid}
+# one pump, both sources, into the loop filter preset at the lock voltage
+PUMP_FILTER = """{bias}
+xcp up dn high low icp cpout vdd 0 cp
+vmeter cpout lfin 0
+xlf lfin vtune low low low vdd 0 lf
+{wires}
+.ic v(cpout)={vlock:.5f} v(vtune)={vlock:.5f} v(xlf.c2top)={vlock:.5f}
 """
 
 # each source in a pump of its own, so that its charge is read alone
@@ -388,7 +394,7 @@ class Fitter:
                    "v(xvco.var_low_p) v(xvco.var_low_n)")
         body = OSCILLATOR_DECK.format(
             band_pins=pins, ramp=f"0 {high:.4f} {OSC_START_S:.4e} {high:.4f} {t_stop:.4e} {low:.4f}",
-            bias=bias(code_nets(TRIM_CODE), ["icp"]), presc_ic=presc_ic(), vectors=vectors,
+            bias=bias(code_nets(FIT_CODE), ["icp"]), presc_ic=presc_ic(), vectors=vectors,
             kick_half=KICK_S / 2, kick_peak=2 * KICK_C / KICK_S, kick_width=KICK_S,
             t_stop=t_stop, t_max=OSC_STEP_S, data=f"{name}.txt")
         self.deck(name, f"hushspur model fit, oscillator band {band} on a tuning ramp", body)
@@ -431,7 +437,7 @@ class Fitter:
     # tuning-port capacitance at the 5.8 GHz lock point
     def port(self, band, vtune):
         cport = importlib.import_module("cport")
-        result = cport.measure_cport(self.env, band, vtune, frequencies=PORT_FREQUENCIES, code=TRIM_CODE,
+        result = cport.measure_cport(self.env, band, vtune, frequencies=PORT_FREQUENCIES, code=FIT_CODE,
                                      label="model", t_step=PORT_STEP_S)
         return {"vtune": vtune, "capacitance": result.capacitance, "conductance": result.conductance}
 
@@ -447,7 +453,7 @@ class Fitter:
             lines += [set_code(code, self.vdd),
                       f"alter vupsrc dc = {self.vdd}", "alter vdnsrc dc = 0", "op", f"let iup[{code}] = i(vout)",
                       "alter vupsrc dc = 0", f"alter vdnsrc dc = {self.vdd}", "op", f"let idn[{code}] = -i(vout)"]
-        lines += ['echo "iup_code $&iup"', 'echo "idn_code $&idn"', set_code(TRIM_CODE, self.vdd)]
+        lines += ['echo "iup_code $&iup"', 'echo "idn_code $&idn"', set_code(FIT_CODE, self.vdd)]
         for index, volts in enumerate(window):
             lines += [f"alter vout dc = {volts}",
                       f"alter vupsrc dc = {self.vdd}", "alter vdnsrc dc = 0", "op", f"let iup_window[{index}] = i(vout)",
@@ -466,7 +472,7 @@ class Fitter:
 
     # filter elements as the loop sees them, from the pump node and the tuning node
     def filter_network(self):
-        body = FILTER_DECK.format(bias=bias(code_nets(TRIM_CODE), ["ivco", "ipresc", "ilobuf"]),
+        body = FILTER_DECK.format(bias=bias(code_nets(FIT_CODE), ["ivco", "ipresc", "ilobuf"]),
                                   wires=core_wires(("cpout", "vtune")), vmid=self.vdd / 2, ac=FILTER_AC)
         log = self.deck("filter", "hushspur model fit, filter two-port with the pump tristated", body)
         frequency = echoed(log, "frequency")
@@ -482,7 +488,7 @@ class Fitter:
 
     # preset levels, and the trim's test current at the voltage it drives
     def presets(self):
-        lines = [set_code(TRIM_CODE, self.vdd)]
+        lines = [set_code(FIT_CODE, self.vdd)]
         for name, (sel1, sel0) in (("mid", (0, 0)), ("low", (0, 1)), ("high", (1, 0))):
             lines += [f"alter vsel1src dc = {sel1 * self.vdd}", f"alter vsel0src dc = {sel0 * self.vdd}", "op",
                       f"let level = v(vtune)", f'echo "preset_{name} $&level"']
@@ -540,8 +546,8 @@ class Fitter:
     # pulses of each source alone around zero offset: delays, time constants, charges, t_PFD, t_inv
     def pump_pulses(self, levels):
         vmid = self.vdd / 2
-        pumps = PUMP_SPLIT.format(bias_up=bias(code_nets(TRIM_CODE), ["ivco", "ipresc", "ilobuf"], "_up"),
-                                  bias_dn=bias(code_nets(TRIM_CODE), ["ivco", "ipresc", "ilobuf"], "_dn"), vmid=vmid)
+        pumps = PUMP_SPLIT.format(bias_up=bias(code_nets(FIT_CODE), ["ivco", "ipresc", "ilobuf"], "_up"),
+                                  bias_dn=bias(code_nets(FIT_CODE), ["ivco", "ipresc", "ilobuf"], "_dn"), vmid=vmid)
         columns = ["ref_in", "ref", "fb", "up", "dn", "iup", "idn", "inv_in", "inv_out"]
         vectors = ["v(ref_in)", "v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vout_up)", "i(vout_dn)",
                    "v(xcp_up.up_on)", "v(xcp_up.sw_p)"]
@@ -587,11 +593,13 @@ class Fitter:
             "dn_delay": shapes["dn"][0], "tau_dn_on": shapes["dn"][1], "tau_dn_off": shapes["dn"][2],
         }
 
-    # whole pump around its lock point: net charge against offset, and the phase monitor's flags
-    def pump_gain(self, t_inv):
-        pumps = PUMP_JOINT.format(bias=bias(code_nets(TRIM_CODE), ["ivco", "ipresc", "ilobuf"]), vmid=self.vdd / 2)
+    # whole pump at the controller's code into the filter around its lock point: net charge
+    # against offset, and the phase monitor's flags
+    def pump_gain(self, t_inv, code, vlock):
+        pumps = PUMP_FILTER.format(bias=bias(code_nets(code), ["ivco", "ipresc", "ilobuf"]),
+                                   wires=core_wires(("cpout", "vtune")), vlock=vlock)
         columns = ["ref", "fb", "up", "dn", "iout", "mon_early", "mon_late", "lock_early", "lock_late"]
-        vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vout)", "v(mon_early)", "v(mon_late)",
+        vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vmeter)", "v(mon_early)", "v(mon_late)",
                    "v(lock_early)", "v(lock_late)"]
         low, high = (2 * t_inv + edge for edge in GAIN_OFFSETS_S)
         offsets = (low, GAIN_STEP_S, int(round((high - low) / GAIN_STEP_S)) + 1)
@@ -624,6 +632,7 @@ class Fitter:
                 except fits.FitError as error:
                     raise BenchError(f"phase monitor, {name}: {error}") from None
         return {
+            "code": code, "vlock": vlock, "charges": list(charges),
             "balance_offset": zero, "charge_slope": slope, "lock_difference": differences[lock],
             "offsets": list(offsets), "differences": list(differences),
             "phmon_lock": (edges["offset", "lock_early"], edges["offset", "lock_late"]),
@@ -644,7 +653,7 @@ class Fitter:
         body = DIVIDER_DECK.format(
             stdcells=spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice",
             phase=" ".join(f"{t:.6e} {cycles:g}" for t, cycles in zip(knots_t, knots_phase)),
-            amplitude=swing / 2, bias=bias(code_nets(TRIM_CODE), ["icp", "ivco", "ilobuf"]), presc_ic=presc_ic(),
+            amplitude=swing / 2, bias=bias(code_nets(FIT_CODE), ["icp", "ivco", "ilobuf"]), presc_ic=presc_ic(),
             t_stop=knots_t[-1], t_max=1 / (DIVIDER_STEPS_PER_CYCLE * pieces[-1][0]), data="divider.txt")
         self.deck("divider", f"hushspur model fit, divider at N = {MODULUS} over a frequency ladder", body)
         wave = measure.read_wrdata(self.work / "divider.txt", ["fb"], single_scale=True)
@@ -682,7 +691,7 @@ class Fitter:
     def noise(self, t_pfd, t_inv, band, vtune):
         module = importlib.import_module("noise")
         lines = []
-        keys = module.model_keys(self.env, t_pfd, t_inv, band, vtune, TRIM_CODE, report=lines.append)
+        keys = module.model_keys(self.env, t_pfd, t_inv, band, vtune, FIT_CODE, report=lines.append)
         return {"keys": keys, "figures": spice.parse_figures("\n".join(lines))}
 
     # calibration counter: a short gate at the prescaler's highest output frequency, counted exactly
@@ -733,9 +742,85 @@ def lock_point(tables, grid, target=F_5G8):
     return best
 
 
-def balanced_dn_charge(pulses, gain):
-    """DN pulse charge that balances the UP pulse at the joint pump's measured offset."""
-    return pulses["q_up"] + gain["charge_slope"] * gain["balance_offset"]
+def pulse_charge(current, width, tau_on, tau_off):
+    """Charge of the model's first-order pulse over a window of the given width."""
+    return current * (width - (tau_on - tau_off) * (1 - math.exp(-width / tau_on)))
+
+
+def window_for_charge(charge, current, tau_on, tau_off):
+    """Window width whose first-order pulse carries the charge."""
+    if not (charge > 0 and current > 0):
+        raise BenchError(f"no window carries {charge!r} C at {current!r} A")
+    width = charge / current
+    for _ in range(200):
+        slope = 1 - (1 - tau_off / tau_on) * math.exp(-width / tau_on)
+        following = max(width - (pulse_charge(current, width, tau_on, tau_off) - charge) / (current * slope),
+                        0.5 * width)
+        if abs(following - width) < 1e-19:
+            return following
+        width = following
+    return width
+
+
+def pump_levels(codes, code, vtune):
+    """UP and DN currents at a code with the pump output at vtune, as the model scales them."""
+    if not 0 <= code < CODES:
+        raise BenchError(f"code {code} lies outside 0 to {CODES - 1}")
+    return (codes["iup"][code] * float(np.interp(vtune, codes["vout"], codes["iup_shape"])),
+            codes["idn"][code] * float(np.interp(vtune, codes["vout"], codes["idn_shape"])))
+
+
+def gain_share(gain, codes):
+    """The gain deck's slope as a share of the UP current at its code and lock voltage."""
+    return gain["charge_slope"] / pump_levels(codes, gain["code"], gain["vlock"])[0]
+
+
+def band_voltage(grid, table, target):
+    """Tuning voltage at which a band's table, interpolated as the model does, reaches the target."""
+    low, high = float(grid[0]), float(grid[-1])
+    if np.any(np.diff(table) <= 0) or not (table[0] <= target <= table[-1]):
+        raise BenchError(f"the band does not reach {target / 1e9:.3f} GHz on a rising curve inside its table")
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if fits.monotone_cubic(grid, table, middle) > target:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def controller_trim(tables, grid, preset, network, g0):
+    """The controller's band and code on the 5.8 GHz channel from the fitted blocks, and the lock
+    voltage on that band."""
+    try:
+        result = trim.controller_code(lambda band, vtune: fits.monotone_cubic(grid, tables[band], vtune),
+                                      preset["vpreset"][0], preset["vpreset"][1], preset["itest"],
+                                      network["leak"], network["r2"], MODULUS, g0)
+    except (ValueError, fits.FitError) as error:
+        raise BenchError(f"controller's trim: {error}") from None
+    result["vlock"] = band_voltage(grid, tables[result["band"]], F_5G8)
+    return result
+
+
+def balanced_dn_charge(pulses, gain, codes, leak):
+    """In-phase DN pulse charge at the fit code that puts the model's own lock, at the gain deck's
+    code and lock voltage, on the offset where the joint pump's net charge crosses zero.
+
+    The model stretches each window so that an in-phase pulse at the fit code carries its pulse
+    charge, and scales the current with the code and the output voltage; each source alone in
+    phase gives a DN charge that puts the model's lock 12 to 32 ps late.
+    """
+    up_fit, dn_fit = codes["iup"][FIT_CODE], codes["idn"][FIT_CODE]
+    t_pfd, balance = pulses["t_pfd"], gain["balance_offset"]
+    up_taus = (pulses["tau_up_on"], pulses["tau_up_off"])
+    dn_taus = (pulses["tau_dn_on"], pulses["tau_dn_off"])
+    up_stretch = window_for_charge(pulses["q_up"], up_fit, *up_taus) - t_pfd
+    iup, idn = pump_levels(codes, gain["code"], gain["vlock"])
+    reset = max(0.0, balance) + t_pfd
+    up_charge = pulse_charge(iup, reset + up_stretch, *up_taus)
+    dn_width = window_for_charge(up_charge + leak / F_REF, idn, *dn_taus)
+    dn_stretch = dn_width - (reset - balance)
+    return pulse_charge(dn_fit, t_pfd + dn_stretch, *dn_taus)
 
 
 def parameter_file(corner, vdd, temp, header, parts):
@@ -753,12 +838,11 @@ def parameter_file(corner, vdd, temp, header, parts):
               "# pump", row("iup_code", *codes["iup"]), row("idn_code", *codes["idn"]),
               row("pump_vout", *codes["vout"]), row("iup_shape", *codes["iup_shape"]),
               row("idn_shape", *codes["idn_shape"]), row("t_pfd", pulses["t_pfd"]), row("t_inv", pulses["t_inv"]),
-              row("pump_gain", gain["charge_slope"] / codes["iup"][TRIM_CODE]),
+              row("pump_gain", gain_share(gain, codes)),
               row("up_delay", pulses["up_delay"]), row("dn_delay", pulses["dn_delay"])]
     lines += [row(name, pulses[name]) for name in ("tau_up_on", "tau_up_off", "tau_dn_on", "tau_dn_off")]
-    # The DN pulse charge is set so that the model balances where the joint pump does: each source
-    # alone in phase gives a DN charge that puts the model's lock 12 to 32 ps late.
-    lines += [row("q_up_pulse", pulses["q_up"]), row("q_dn_pulse", balanced_dn_charge(pulses, gain)),
+    lines += [row("q_up_pulse", pulses["q_up"]),
+              row("q_dn_pulse", balanced_dn_charge(pulses, gain, codes, network["leak"])),
               row("leak", network["leak"]),
               row("itest", preset["itest"]), "", "# filter"]
     lines += [row(name, network[name]) for name in ("c1", "r2", "c2", "r3", "c3")]
@@ -827,10 +911,10 @@ def fit_figures(parts):
     for frequency, capacitance, conductance in zip(PORT_FREQUENCIES, port["capacitance"], port["conductance"]):
         figures[f"cport_{frequency / 1e6:.0f}mhz_pf"] = capacitance * 1e12
         figures[f"gport_{frequency / 1e6:.0f}mhz_us"] = conductance * 1e6
-    for code in (8, TRIM_CODE, 63):
+    for code in (8, FIT_CODE, 63):
         figures[f"iup_c{code}_ua"] = codes["iup"][code] * 1e6
         figures[f"idn_c{code}_ua"] = codes["idn"][code] * 1e6
-    figures["ratio_c24"] = codes["idn"][TRIM_CODE] / codes["iup"][TRIM_CODE]
+    figures["ratio_c24"] = codes["idn"][FIT_CODE] / codes["iup"][FIT_CODE]
     for label, up, dn in zip(("lo", "mid", "hi"), codes["iup_shape"], codes["idn_shape"]):
         figures[f"iup_shape_{label}"] = up
         figures[f"idn_shape_{label}"] = dn
@@ -842,8 +926,16 @@ def fit_figures(parts):
         figures[f"{name}_ps"] = pulses[name] * 1e12
     figures["q_up_pulse_fc"] = pulses["q_up"] * 1e15
     figures["q_dn_pulse_fc"] = pulses["q_dn"] * 1e15
-    figures["q_dn_pulse_balanced_fc"] = balanced_dn_charge(pulses, gain) * 1e15
-    figures["pump_gain"] = gain["charge_slope"] / codes["iup"][TRIM_CODE]
+    figures["q_dn_pulse_balanced_fc"] = balanced_dn_charge(pulses, gain, codes, network["leak"]) * 1e15
+    trimmed = parts["trim"]
+    figures["trim_band_fit"] = trimmed["band"]
+    figures["trim_code_fit"] = trimmed["code"]
+    figures["trim_count_delta_fit"] = trimmed["delta"]
+    figures["trim_held_ghz"] = trimmed["f_held"] / 1e9
+    figures["trim_driven_ghz"] = trimmed["f_driven"] / 1e9
+    figures["pump_gain_lock_v"] = gain["vlock"]
+    figures["pump_gain_iup_ua"] = pump_levels(codes, gain["code"], gain["vlock"])[0] * 1e6
+    figures["pump_gain_fit"] = gain_share(gain, codes)
     figures["balance_offset_ps"] = gain["balance_offset"] * 1e12
     figures["balance_width_difference_ps"] = gain["lock_difference"] * 1e12
     figures["leak_na"] = network["leak"] * 1e9
@@ -876,21 +968,31 @@ def fit_figures(parts):
     return figures
 
 
-def run_model(params, out):
-    """The model program on a parameter file: its figures, and its own CPU time."""
+def run_model(params, out, band, code):
+    """The model program on a parameter file, its pump gain taken at a band and code: its figures,
+    and its own CPU time."""
     if not MODEL.is_file():
         raise BenchError(f"no model program at {MODEL}; build it with make -f model/Makefile model")
     out.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run([str(MODEL), str(params), "--out", str(out)], capture_output=True, text=True)
+    done = subprocess.run([str(MODEL), str(params), "--out", str(out), "--gain-band", str(band),
+                           "--gain-code", str(code)], capture_output=True, text=True)
     (out / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"the model program failed (exit {done.returncode}): {done.stderr.strip()[:300]}")
     figures = spice.parse_figures(done.stdout)
     for name in ("lock_time_us", "hold_5g6_ps", "bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg",
-                 "div_headroom_pct", "freqmon_error_ppm"):
+                 "div_headroom_pct", "freqmon_error_ppm", "pump_gain_model"):
         if name not in figures:
             raise BenchError(f"the model program printed no {name}")
     return figures
+
+
+def gain_error_pct(model_gain, fitted_gain):
+    """The model's own pump gain against the fitted one, in per cent of the fitted one."""
+    for name, value in (("model", model_gain), ("fitted", fitted_gain)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BenchError(f"the {name} pump gain {value!r} is not a positive number")
+    return 100 * abs(model_gain / fitted_gain - 1)
 
 
 def run_fits(env, cpu, with_noise):
@@ -914,9 +1016,6 @@ def run_fits(env, cpu, with_noise):
                         codes = results[name]
                         levels = {"up": codes["iup_window"][1], "dn": codes["idn_window"][1]}
                         running[pool.submit(worker, "pump_pulses", env, levels)] = "pump_pulses"
-                    elif name == "pump_pulses":
-                        pulses = results[name]
-                        running[pool.submit(worker, "pump_gain", env, pulses["t_inv"])] = "pump_gain"
                     elif name.startswith("osc_band") and all(f"osc_band{band}" in results for band in range(BANDS)):
                         tables = oscillator_tables(results, table_grid(env.vdd), env.vdd)
                         results["tables"] = tables
@@ -927,6 +1026,13 @@ def run_fits(env, cpu, with_noise):
                         for later, extra in (("port", results["lock"]), ("divider", (f_highest, swing)),
                                              ("fcount", (f_highest / 4,))):
                             running[pool.submit(worker, later, env, *extra)] = later
+                    # the gain deck runs at the controller's code and lock voltage
+                    ready = ("tables", "presets", "filter_network", "pump_pulses")
+                    if "trim" not in results and all(key in results for key in ready):
+                        results["trim"] = controller_trim(results["tables"], table_grid(env.vdd), results["presets"],
+                                                          results["filter_network"], trim.g0_reset())
+                        running[pool.submit(worker, "pump_gain", env, results["pump_pulses"]["t_inv"],
+                                            results["trim"]["code"], results["trim"]["vlock"])] = "pump_gain"
                     if with_noise and "lock" in results and "pump_pulses" in results and "noise" not in started:
                         started.add("noise")
                         pulses = results["pump_pulses"]
@@ -970,6 +1076,7 @@ def main(argv=None):
                  "pump_gain": "gain", "port": "port", "divider": "divider", "fcount": "fcount"}
         parts = {part: results[name] for name, part in names.items()}
         parts["osc"] = osc
+        parts["trim"] = results["trim"]
 
         if with_noise:
             parts["noise"] = results["noise"]["keys"]
@@ -984,9 +1091,10 @@ def main(argv=None):
         if with_noise:
             figures.update(results["noise"]["figures"])
         if not args.params_only:
-            model = run_model(params, env.workdir / "model")
+            model = run_model(params, env.workdir / "model", parts["trim"]["band"], parts["trim"]["code"])
             cpu["model"] = model.pop("cpu_s", 0.0)
             figures.update(model)
+            figures["pump_gain_model_error_pct"] = gain_error_pct(model["pump_gain_model"], figures["pump_gain_fit"])
             figures.update(phase_monitor_figures(model, parts["gain"], parts["pulses"]["t_inv"]))
     except (BenchError, fits.FitError, spice.NgspiceError, spice.SetupError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -342,3 +342,39 @@ def flag_edge(differences, flags, rising):
     if flags[k + 1] != rising:
         raise FitError("the flag changes the wrong way")
     return float(0.5 * (differences[k] + differences[k + 1]))
+
+
+def monotone_cubic(x, y, at):
+    """Fritsch-Carlson monotone cubic through a table, as the loop model interpolates its tables.
+
+    Outside the table the end slopes continue.
+    """
+    x, y = _finite(x, y)
+    if x.size < 2 or np.any(np.diff(x) <= 0):
+        raise FitError("a table needs two or more strictly ascending abscissae")
+    if not math.isfinite(at):
+        raise FitError(f"cannot interpolate at {at!r}")
+    secants = np.diff(y) / np.diff(x)
+
+    def knot_slope(i):
+        if i == 0:
+            return secants[0]
+        if i == x.size - 1:
+            return secants[-1]
+        left, right = secants[i - 1], secants[i]
+        if left * right <= 0:
+            return 0.0
+        w1 = 2 * (x[i + 1] - x[i]) + (x[i] - x[i - 1])
+        w2 = (x[i + 1] - x[i]) + 2 * (x[i] - x[i - 1])
+        return (w1 + w2) / (w1 / left + w2 / right)
+
+    if at <= x[0]:
+        return float(y[0] + knot_slope(0) * (at - x[0]))
+    if at >= x[-1]:
+        return float(y[-1] + knot_slope(x.size - 1) * (at - x[-1]))
+    i = int(np.searchsorted(x, at, side="right")) - 1
+    h = x[i + 1] - x[i]
+    t = (at - x[i]) / h
+    h00, h10 = (1 + 2 * t) * (1 - t) ** 2, t * (1 - t) ** 2
+    h01, h11 = t * t * (3 - 2 * t), t * t * (t - 1)
+    return float(h00 * y[i] + h10 * h * knot_slope(i) + h01 * y[i + 1] + h11 * h * knot_slope(i + 1))

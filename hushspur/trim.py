@@ -47,3 +47,44 @@ def trim(f_held, f_driven, modulus, g0):
         raise ValueError(f"the trimmed code {code} is below {MIN_CODE} (FAIL_CODE_LOW)")
     return code, delta
 
+
+
+def search_band(frequencies, target):
+    """The band that the search keeps: the one nearest the target at the vdd/2 preset.
+
+    frequencies maps each band to its oscillator frequency at that preset.
+    """
+    if not frequencies:
+        raise ValueError("no band to search")
+    for band, frequency in frequencies.items():
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"band {band}: frequency {frequency!r} is not a positive number")
+    return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
+
+
+def trim_levels(vpreset_trim, itest, leak, r2):
+    """Tuning line during the two trim counts: the C2 node preset, then driven by I_test through R2.
+
+    The leakage flows through R2 in both, as the loop model's trim takes it.
+    """
+    values = (vpreset_trim, itest, leak, r2)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError(f"trim levels need finite numbers, not {values!r}")
+    if not (itest > 0 and r2 > 0):
+        raise ValueError(f"I_test {itest!r} and R2 {r2!r} must be positive")
+    return vpreset_trim + leak * r2, vpreset_trim + (itest + leak) * r2
+
+
+def controller_code(frequency, preset_mid, vpreset_trim, itest, leak, r2, modulus, g0):
+    """Band and code that the controller picks, from a bench's fitted oscillator.
+
+    frequency(band, vtune) gives the fitted oscillator frequency. The band is searched at the
+    vdd/2 preset (preset_mid), and the code comes from the two trim counts on that band.
+    """
+    target = modulus * F_REF
+    band = search_band({band: frequency(band, preset_mid) for band in range(8)}, target)
+    held, driven = trim_levels(vpreset_trim, itest, leak, r2)
+    f_held, f_driven = frequency(band, held), frequency(band, driven)
+    code, delta = trim(f_held, f_driven, modulus, g0)
+    return {"band": band, "code": code, "delta": delta, "held_v": held, "driven_v": driven,
+            "f_held": f_held, "f_driven": f_driven}

@@ -95,3 +95,111 @@ def test_phase_monitor_fails_on_missing_or_garbled_input():
         model.phase_monitor_figures(_model(40.0, 80.0), short, 40e-12)
     with pytest.raises(model.BenchError):
         model.phase_monitor_figures(_model(float("nan"), 80.0), _gain(18.0), 40e-12)
+
+
+def test_monotone_cubic_known_values():
+    from hushspur import fits
+
+    x, y = [0.0, 1.0, 2.0], [0.0, 1.0, 4.0]
+    # knot slopes 1, 1.5 and 3; the Hermite cubic at 0.5 gives 0.4375
+    assert fits.monotone_cubic(x, y, 0.5) == pytest.approx(0.4375)
+    assert fits.monotone_cubic(x, y, 1.0) == pytest.approx(1.0)
+    assert fits.monotone_cubic(x, y, 3.0) == pytest.approx(7.0)
+    assert fits.monotone_cubic(x, y, -1.0) == pytest.approx(-1.0)
+    line = np.linspace(0.25, 0.95, 15)
+    assert fits.monotone_cubic(line, 5e9 + 3e8 * line, 0.437) == pytest.approx(5e9 + 3e8 * 0.437)
+    for bad in (([0.0, 0.0], [1.0, 2.0], 0.5), ([0.0, 1.0], [1.0, float("nan")], 0.5), ([0.0], [1.0], 0.0),
+                ([0.0, 1.0], [1.0, 2.0], float("nan"))):
+        with pytest.raises(fits.FitError):
+            fits.monotone_cubic(*bad)
+
+
+def _tables():
+    grid = np.linspace(0.25, 0.95, 15)
+    return grid, {band: 5.8e9 + (4 - band) * 60e6 + 300e6 * (grid - 0.6) for band in range(8)}
+
+
+def test_controller_trim_picks_band_code_and_lock_voltage():
+    grid, tables = _tables()
+    preset = {"vpreset": [0.6, 0.4, 0.8], "itest": 40e-6}
+    network = {"leak": 0.0, "r2": 7000.0}
+    result = model.controller_trim(tables, grid, preset, network, 1847)
+    assert result["band"] == 4
+    assert result["code"] == round(1847 / result["delta"])
+    assert result["vlock"] == pytest.approx(0.6, abs=1e-6)
+    # the band search follows the preset: at 0.45 V band 3 lies 15 MHz off 5.8 GHz and band 4 45 MHz,
+    # and band 3 reaches 5.8 GHz at 0.4 V
+    lower = dict(preset, vpreset=[0.45, 0.4, 0.8])
+    shifted = model.controller_trim(tables, grid, lower, network, 1847)
+    assert shifted["band"] == 3
+    assert shifted["vlock"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_controller_trim_fails_outside_the_codes_or_without_a_lock_voltage():
+    grid, tables = _tables()
+    network = {"leak": 0.0, "r2": 7000.0}
+    with pytest.raises(model.BenchError):
+        model.controller_trim(tables, grid, {"vpreset": [0.6, 0.4, 0.8], "itest": 1e-6}, network, 1847)
+    flat = dict(tables)
+    flat[4] = 5.7e9 + 1e8 * (grid - 0.6)
+    with pytest.raises(model.BenchError):
+        model.band_voltage(grid, flat[4], 5.8e9)
+
+
+CODES = {"iup": [100e-6 * code / 24 for code in range(64)], "idn": [140e-6 * code / 24 for code in range(64)],
+         "vout": [0.3, 0.6, 0.9], "iup_shape": [1.02, 1.0, 0.96], "idn_shape": [0.96, 1.0, 1.04]}
+SHARP = {"t_pfd": 150e-12, "q_up": 20e-15, "tau_up_on": 1e-15, "tau_up_off": 1e-15, "tau_dn_on": 1e-15,
+         "tau_dn_off": 1e-15}
+
+
+def test_pump_levels_and_gain_share_at_the_lock_voltage():
+    iup, idn = model.pump_levels(CODES, 12, 0.75)
+    assert iup == pytest.approx(50e-6 * 0.98)
+    assert idn == pytest.approx(70e-6 * 1.02)
+    gain = {"charge_slope": 0.8 * iup, "code": 12, "vlock": 0.75}
+    assert model.gain_share(gain, CODES) == pytest.approx(0.8)
+    with pytest.raises(model.BenchError):
+        model.pump_levels(CODES, 64, 0.6)
+
+
+@pytest.mark.parametrize("balance, expected_fc", [(30e-12, 23.0), (-30e-12, 15.8)])
+def test_balanced_dn_charge_of_sharp_pulses(balance, expected_fc):
+    # UP window 200 ps at the fit code, so 50 ps of stretch; at code 12 and vdd/2 the UP pulse carries
+    # 50 uA over max(offset, 0) + 200 ps, and the DN window that matches it at 70 uA sets the stretch
+    gain = {"balance_offset": balance, "code": 12, "vlock": 0.6}
+    assert model.balanced_dn_charge(SHARP, gain, CODES, 0.0) * 1e15 == pytest.approx(expected_fc, rel=1e-6)
+
+
+def test_balanced_dn_charge_puts_the_model_lock_on_the_balance():
+    pulses = dict(SHARP, tau_up_on=12e-12, tau_up_off=8e-12, tau_dn_on=10e-12, tau_dn_off=7e-12, q_up=70e-15)
+    gain = {"balance_offset": 18e-12, "code": 17, "vlock": 0.7}
+    leak = 2e-9
+    q_dn = model.balanced_dn_charge(pulses, gain, CODES, leak)
+    taus_up = (pulses["tau_up_on"], pulses["tau_up_off"])
+    taus_dn = (pulses["tau_dn_on"], pulses["tau_dn_off"])
+    up_stretch = model.window_for_charge(pulses["q_up"], CODES["iup"][24], *taus_up) - pulses["t_pfd"]
+    dn_stretch = model.window_for_charge(q_dn, CODES["idn"][24], *taus_dn) - pulses["t_pfd"]
+    iup, idn = model.pump_levels(CODES, 17, 0.7)
+
+    def net(offset):
+        reset = max(0.0, offset) + pulses["t_pfd"]
+        return (model.pulse_charge(iup, reset + up_stretch, *taus_up)
+                - model.pulse_charge(idn, reset - offset + dn_stretch, *taus_dn) + leak / model.F_REF)
+
+    assert net(18e-12) == pytest.approx(0.0, abs=1e-20)
+    assert net(28e-12) > 0 > net(8e-12)
+
+
+def test_window_for_charge_inverts_the_pulse():
+    width = model.window_for_charge(30e-15, 150e-6, 20e-12, 10e-12)
+    assert model.pulse_charge(150e-6, width, 20e-12, 10e-12) == pytest.approx(30e-15)
+    with pytest.raises(model.BenchError):
+        model.window_for_charge(-1e-15, 150e-6, 20e-12, 10e-12)
+
+
+def test_gain_error_is_a_percentage_of_the_fitted_gain():
+    assert model.gain_error_pct(0.76, 0.8) == pytest.approx(5.0)
+    assert model.gain_error_pct(1.6, 0.8) == pytest.approx(100.0)
+    for bad in ((float("nan"), 0.8), (0.8, 0.0), (-0.8, 0.8), (0.8, None)):
+        with pytest.raises(model.BenchError):
+            model.gain_error_pct(*bad)
