@@ -1,27 +1,36 @@
 #!/usr/bin/env python3
-"""Lock transient plot from the loop bench's offsets.csv (writes a small PNG)."""
+"""Lock transient plot from the loop bench's offsets.csv: the settling run and the model's step (writes a small PNG)."""
 
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from hushspur import step  # noqa: E402
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: lock_plot.py OFFSETS_CSV PNG")
-    data = np.loadtxt(sys.argv[1], delimiter=",", skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 2:
-        sys.exit(f"{sys.argv[1]}: expected two columns and several rows")
-    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
-    axes.plot(data[:, 0] * 1e9, data[:, 1] * 1e12, marker=".", linewidth=0.8)
+    try:
+        data = step.read_offsets(sys.argv[1])
+    except (ValueError, OSError) as error:
+        sys.exit(f"lock_plot.py: {error}")
+    time_ns = data["ref_edge_s"] * 1e9
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    axes.plot(time_ns, data["offset_s"] * 1e12, marker=".", markersize=3, linewidth=0.8,
+              label="settling run (pfd, cp, lf, bias on transistors)")
+    axes.plot(time_ns, data["model_offset_s"] * 1e12, linewidth=1.0, label="model, same start")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("fb - ref edge offset (ps)")
-    axes.set_title("Settling run at 5.8 GHz, tt: pfd, cp, lf, bias on transistors,\noscillator and divider behavioural (loop bench)", fontsize=9)
+    axes.set_title("Step at 5.8 GHz, tt: settling run against the model (loop bench)", fontsize=9)
     axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
 

@@ -18,13 +18,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model as model_bench  # noqa: E402
-from hushspur import measure, spice, step  # noqa: E402
+from hushspur import measure, spice, step, trim  # noqa: E402
 
 F_REF = 200e6
 N_DIV = 29
 F_TARGET = N_DIV * F_REF
-ICP_CODE_TYPICAL = 24
-KV_TYPICAL = 300e6
+ICP_CODE_FIT = 24
 # The drawn pump locks with the edges about 20 ps apart at most, and the settling run's first offset
 # comes out about 50 ps short of LATE_S at ss_hot, where the feedback driver is slower than its
 # typical delay: 200 ps keeps the step from first to locked offset above 100 ps at every corner
@@ -44,7 +43,9 @@ FIRST_FB_AFTER_S = 5e-9
 PUMP_ON_S = 1.5e-9
 LF_C2_NODE = "c2top"
 SETTLE_WRAP_S = 3e-9
-CHARGE_HOLD = 6
+# The offset is held through the pump's enable transient, and the charge table starts at the
+# tenth reference cycle after enable, from which on the pump repeats itself.
+CHARGE_SETTLED = 10
 # from 38 ps ahead of the first offset to 352 ps behind it, across the charge balance at every corner
 CHARGE_SWEEP_PS = (-38.0, 26.0, 16)
 
@@ -320,13 +321,15 @@ class Bench:
         """Net pump charge of each reference cycle: the first pulses after enable, then against offset.
 
         The deck is the settling run's own, so the first reference edge, the enable and the first
-        offset fall where they fall there. The offset is held for CHARGE_HOLD pumped cycles, then
-        stepped once a cycle. Charges are returned as shares of the UP current at the code (s).
+        offset fall where they fall there. The offset is held up to cycle CHARGE_SETTLED after
+        enable, then stepped once a cycle. Charges are returned as shares of the UP current at the
+        code (s): the enable pulses against the settled charge at the held offset, and the table
+        from cycle CHARGE_SETTLED on.
         """
         first_ref = SETTLE_WRAP_S + FB_DRIVER_S + LATE_S - ref_delay
         cp_en_at = first_ref + PUMP_ON_S
         start, step_size, count = CHARGE_SWEEP_PS
-        shifts = [0.0] * (CHARGE_HOLD + 1) + [(start + step_size * k) * 1e-12 for k in range(count)]
+        shifts = [0.0] * (CHARGE_SETTLED + 1) + [(start + step_size * k) * 1e-12 for k in range(count)]
         # A later feedback edge is a phase behind. Each change ramps in mid-period, clear of the edges.
         points = ["0 0"]
         for cycle in range(1, len(shifts)):
@@ -354,14 +357,7 @@ class Bench:
         for edge in ref_kept:
             window = (time >= edge - 1e-9) & (time < edge + 4e-9)
             charges.append(np.trapezoid(wave["isense"][window], time[window]))
-        charges = np.array(charges) / iup
-        steady = charges[CHARGE_HOLD]
-        order = np.argsort(offsets[CHARGE_HOLD:])
-        table_offsets = offsets[CHARGE_HOLD:][order]
-        if np.any(np.diff(table_offsets) <= 0):
-            raise RuntimeError("pump_charge: the swept offsets do not rise")
-        return dict(code=code, enable=charges[1:CHARGE_HOLD] - steady, offsets=table_offsets,
-                    shares=charges[CHARGE_HOLD:][order], first_offset=offsets[0], iup=iup)
+        return charge_tables(offsets, np.array(charges) / iup, code, iup)
 
     # run 2: every block on transistors for ten reference cycles
     def core(self, name, title, fit, code, first_ref, cp_en_at, t_stop):
@@ -401,6 +397,38 @@ class Bench:
                     vtune_move=vtune[1] - vtune[0])
 
 
+def charge_tables(offsets, shares, code, iup, settled=CHARGE_SETTLED):
+    """The pump_charge deck's cycles split into the enable table and the settled charge table.
+
+    Cycle 0 comes before enable and cycles 1 to settled - 1 are the enable pulses, each kept as its
+    charge less the settled charge at the same held offset (cycle settled). The table holds the
+    cycles from settled on, in rising offset.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != shares.shape or offsets.size < settled + 3:
+        raise RuntimeError(f"pump_charge: {offsets.size} cycles, {settled + 3} or more needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(shares))):
+        raise RuntimeError("pump_charge: an offset or a charge is not a finite number")
+    if np.ptp(offsets[:settled + 1]) > 1e-12:
+        raise RuntimeError("pump_charge: the offset moved while it was held through the enable")
+    order = np.argsort(offsets[settled:])
+    table_offsets = offsets[settled:][order]
+    if np.any(np.diff(table_offsets) <= 0):
+        raise RuntimeError("pump_charge: the swept offsets do not rise")
+    return dict(code=code, enable=shares[1:settled] - shares[settled], enable_offset=float(offsets[settled]),
+                offsets=table_offsets, shares=shares[settled:][order], first_offset=float(offsets[0]), iup=iup)
+
+
+def controller_code(fit, presets, network, g0):
+    """The controller's code on the settling run's band, from the settling run's own oscillator fit."""
+    held, driven = trim.trim_levels(presets["vpreset"][1], presets["itest"], network["leak"], network["r2"])
+    f_held, f_driven = settle_frequency(fit, [held, driven])
+    code, delta = trim.trim(float(f_held), float(f_driven), N_DIV, g0)
+    return dict(code=code, delta=delta, f_held=float(f_held), f_driven=float(f_driven), held_v=held,
+                driven_v=driven)
+
+
 def analysis_seconds(log, name):
     """ngspice's own count of the run's analysis time, from 'rusage all'."""
     for line in log.splitlines():
@@ -409,9 +437,6 @@ def analysis_seconds(log, name):
     raise RuntimeError(f"{name}: ngspice printed no analysis time")
 
 
-def trim_code(kv):
-    """Code the loop-gain trim would pick for this K_VCO, holding Icp*K_VCO at its typical value."""
-    return int(np.clip(round(ICP_CODE_TYPICAL * KV_TYPICAL / kv), 8, 63))
 
 
 class StepFits:
@@ -424,23 +449,30 @@ class StepFits:
         # comes back to this process when the pool is shut down.
         self.pool = concurrent.futures.ProcessPoolExecutor(
             max_workers=1, mp_context=multiprocessing.get_context("fork"))
-        self.first = self.pool.submit(model_bench.worker, "pump_codes", env)
+        # the trim's presets and filter first, since the settling run waits for the code
+        self.jobs = {name: self.pool.submit(model_bench.worker, method, env)
+                     for name, method in (("presets", "presets"), ("filter", "filter_network"),
+                                          ("pump_codes", "pump_codes"))}
+
+    def early(self, name):
+        result, self.cpu[name] = self.jobs[name].result()
+        return result
 
     def call(self, name, method, *args):
         result, self.cpu[name] = self.pool.submit(model_bench.worker, method, self.env, *args).result()
         return result
 
     def run(self, oscillator):
-        """Pump, filter and presets at once; the band's table, C_port and the divider once the band is known."""
-        parts = {}
-        parts["codes"], self.cpu["pump_codes"] = self.first.result()
-        parts["filter"] = self.call("filter", "filter_network")
-        parts["presets"] = self.call("presets", "presets")
+        """Presets, filter and pump at once; the gain deck at the code, then the band's table and the
+        divider, once the settling lane has the band and code."""
+        parts = {name: self.early(name) for name in ("presets", "filter")}
+        parts["codes"] = self.early("pump_codes")
         levels = {"up": parts["codes"]["iup_window"][1], "dn": parts["codes"]["idn_window"][1]}
         parts["pulses"] = self.call("pump_pulses", "pump_pulses", levels)
-        parts["gain"] = self.call("pump_gain", "pump_gain", parts["pulses"]["t_inv"])
 
-        band = oscillator.result()["band"]
+        chosen = oscillator.result()
+        parts["gain"] = self.call("pump_gain", "pump_gain", parts["pulses"]["t_inv"], chosen["code"], chosen["vlock"])
+        band = chosen["band"]
         table = self.call("oscillator", "oscillator", band, True)
         grid = model_bench.table_grid(self.env.vdd)
         _, vlock = model_bench.lock_point({band: table["table"]}, grid)
@@ -558,8 +590,8 @@ def model_comparison(env, command, fit, code, settle, fitted, charge):
         # the joint pump in the settling run's deck at the step's code
         "charge_balance_offset_ps": f"{balance / 1e-12:.2f}",
         "charge_gain": f"{slope:.4f}",
-        "charge_enable_first_fc": f"{charge['enable'][0] * charge['iup'] / 1e-15:.2f}",
-        "charge_enable_second_fc": f"{charge['enable'][1] * charge['iup'] / 1e-15:.2f}",
+        "charge_table_first_cycle": f"{CHARGE_SETTLED}",
+        "charge_enable_offset_ps": f"{charge['enable_offset'] / 1e-12:.2f}",
 
         # the model bench's own oscillator table at this corner
         "model_table_vtune_v": f"{fitted['vlock']:.4f}",
@@ -569,7 +601,7 @@ def model_comparison(env, command, fit, code, settle, fitted, charge):
         # the model's fitted blocks
         "model_iup_ua": f"{codes['iup'][code] / 1e-6:.2f}",
         "model_idn_ua": f"{codes['idn'][code] / 1e-6:.2f}",
-        "model_pump_gain": f"{gain['charge_slope'] / codes['iup'][model_bench.TRIM_CODE]:.4f}",
+        "model_pump_gain": f"{model_bench.gain_share(gain, codes):.4f}",
         "model_balance_offset_ps": f"{gain['balance_offset'] / 1e-12:.2f}",
         "model_t_pfd_ps": f"{pulses['t_pfd'] / 1e-12:.1f}",
         "model_up_delay_ps": f"{pulses['up_delay'] / 1e-12:.1f}",
@@ -579,7 +611,8 @@ def model_comparison(env, command, fit, code, settle, fitted, charge):
     for name, scale, unit in (("c1", 1e-12, "pf"), ("r2", 1e3, "kohm"), ("c2", 1e-12, "pf"), ("r3", 1e3, "kohm"),
                               ("c3", 1e-12, "pf")):
         figures[f"model_{name}_{unit}"] = f"{network[name] / scale:.4f}"
-    return figures, model_cpu
+    model_offsets = step.matched_offsets(settle["ref"], run["reference_s"], run["offset_s"], F_REF)
+    return figures, model_cpu, model_offsets
 
 
 def main():
@@ -599,9 +632,11 @@ def main():
     errors = []
 
     def settling_lane():
-        fit = bench.fit_oscillator(ICP_CODE_TYPICAL)
-        code = trim_code(fit["kv"])
-        oscillator.set_result(dict(fit, code=code))
+        fit = bench.fit_oscillator(ICP_CODE_FIT)
+        presets, network = fits.jobs["presets"].result()[0], fits.jobs["filter"].result()[0]
+        trimmed = controller_code(fit, presets, network, trim.g0_reset())
+        code = trimmed["code"]
+        oscillator.set_result(dict(fit, code=code, trim=trimmed))
         ref_delay, fb_edge = bench.reference_path(fit, code)
         opened.set_result((ref_delay, fb_edge))
         results["settle"] = bench.settle(fit, code, ref_delay)
@@ -644,6 +679,9 @@ def main():
     print(f"kv_mhz_v = {fit['kv'] / 1e6:.1f}")
     print(f"cport_pf = {fit['cport'] / 1e-12:.4f}")
     print(f"icp_code = {code}")
+    print(f"trim_count_delta = {fit['trim']['delta']}")
+    print(f"trim_held_ghz = {fit['trim']['f_held'] / 1e9:.6f}")
+    print(f"trim_driven_ghz = {fit['trim']['f_driven'] / 1e9:.6f}")
     print(f"ref_path_delay_ps = {ref_delay / 1e-12:.1f}")
 
     # settling run: lock figures
@@ -655,8 +693,6 @@ def main():
     print(f"step_ps = {measure.step_ps(offsets):.2f}")
     print(f"freq_error_signed_ppm = {settle['ppm']:.4f}")
     print(f"freq_error_ppm = {abs(settle['ppm']):.4f}")
-    np.savetxt(bench.env.workdir / "offsets.csv", np.column_stack([settle["ref"], offsets]),
-               delimiter=",", header="ref_edge_s,offset_s", comments="")
 
     # transistor run: count, sign of the correction, power
     # A feedback edge early against the reference (negative offset) must pull the tuning line
@@ -678,11 +714,18 @@ def main():
 
     # model's step against the settling run
     try:
-        figures, model_cpu = model_comparison(env, command, fit, code, settle, results["fitted"], results["charge"])
+        figures, model_cpu, model_offsets = model_comparison(env, command, fit, code, settle, results["fitted"],
+                                                             results["charge"])
     except (RuntimeError, ValueError, OSError) as error:
         sys.exit(f"loop bench failed: model comparison: {error}")
     for name, value in figures.items():
         print(f"{name} = {value}")
+    # the enable pulses' extra charge, each against the settled pump at the same offset
+    charge = results["charge"]
+    for cycle, share in enumerate(charge["enable"], start=1):
+        print(f"charge_enable_cycle{cycle}_fc = {share * charge['iup'] / 1e-15:.3f}")
+    np.savetxt(bench.env.workdir / "offsets.csv", np.column_stack([settle["ref"], offsets, model_offsets]),
+               delimiter=",", header=",".join(step.OFFSETS_COLUMNS), comments="")
     print(f"note: model_error_pct compares the model's step run ({env.workdir / 'model_step.csv'}) with the "
           f"settling run {env.workdir / 'settle.spice'} (oscillator and divider behavioural and fitted at "
           f"{env.corner}, every other block on transistors) over all {len(offsets)} of its cycles")

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 
 MODEL_COLUMNS = ("cycle", "reference_s", "offset_s", "vtune_v")
+# the loop bench's offsets.csv: the settling run's cycles and the model's step at the same cycles
+OFFSETS_COLUMNS = ("ref_edge_s", "offset_s", "model_offset_s")
 
 # a reference edge further than this share of a period from the grid of its first edge is a fault
 GRID_TOLERANCE = 0.1
@@ -45,6 +47,50 @@ def cycle_numbers(reference, first, f_ref):
     if np.any(np.diff(numbers) <= 0):
         raise ValueError("reference edges repeat or run backwards")
     return numbers.astype(int)
+
+
+def matched_offsets(settle_reference, model_reference, model_offsets, f_ref):
+    """The model's offset at each cycle of the settling run, matched by reference edge as
+    largest_difference matches them; a settling cycle that the model lacks fails."""
+    settle_reference = np.asarray(settle_reference, dtype=float)
+    model_reference = np.asarray(model_reference, dtype=float)
+    model_offsets = np.asarray(model_offsets, dtype=float)
+    for values in (settle_reference, model_reference, model_offsets):
+        if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError("edges and offsets must be non-empty series of finite numbers")
+    if model_reference.size != model_offsets.size:
+        raise ValueError("every model reference edge needs one offset")
+    first = settle_reference[0]
+    model_at = dict(zip(cycle_numbers(model_reference, first, f_ref).tolist(), model_offsets))
+    numbers = cycle_numbers(settle_reference, first, f_ref).tolist()
+    missing = [number for number in numbers if number not in model_at]
+    if missing:
+        raise ValueError(f"the model has no cycle {missing[0]} of the settling run ({len(missing)} missing)")
+    return np.array([model_at[number] for number in numbers])
+
+
+def read_offsets(path):
+    """The loop bench's offsets.csv as {column: array}; a missing, short or garbled file fails."""
+    path = Path(path)
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0].split(",")) != OFFSETS_COLUMNS:
+        raise ValueError(f"{path}: the first line must be {','.join(OFFSETS_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split(",")
+        if len(words) != len(OFFSETS_COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(words)} columns where {len(OFFSETS_COLUMNS)} were expected")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a row of numbers: {line[:80]}") from None
+        if not all(map(math.isfinite, row)):
+            raise ValueError(f"{path}:{number}: NaN or infinite value")
+        rows.append(row)
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} cycle(s), at least two needed")
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(OFFSETS_COLUMNS)}
 
 
 def largest_difference(settle_reference, settle_offsets, model_reference, model_offsets, f_ref):

@@ -40,3 +40,57 @@ def test_settle_frequency_is_the_deck_quadratic():
     vtune = np.array([0.42, 0.57, 0.72])
     expected = 5.875e9 + 5.2e8 * (vtune - 0.57) - 2.5e7 * (vtune - 0.57) ** 2
     assert np.allclose(loop.settle_frequency(fit, vtune), expected, rtol=0, atol=1e-3)
+
+
+def _charge_deck(settled=10, sweep=5, held=-200e-12):
+    offsets = [held] * (settled + 1) + [held - 38e-12 + 26e-12 * k for k in range(sweep)]
+    shares = [0.0] + [1e-12 * (settled - k) for k in range(1, settled)] + [-150e-12]
+    shares += [0.8 * (offset - 40e-12) for offset in offsets[settled + 1:]]
+    return np.array(offsets), np.array(shares)
+
+
+def test_charge_tables_split_the_enable_from_the_settled_pump():
+    offsets, shares = _charge_deck()
+    tables = loop.charge_tables(offsets, shares, 17, 250e-6)
+    # nine enable pulses, each against cycle 10 at the held offset
+    assert tables["enable"].size == 9
+    assert tables["enable"][0] == pytest.approx(9e-12 + 150e-12)
+    assert tables["enable"][-1] == pytest.approx(1e-12 + 150e-12)
+    assert tables["enable_offset"] == pytest.approx(-200e-12)
+    # the table starts at cycle 10 and rises in offset
+    assert tables["offsets"][0] == pytest.approx(-238e-12)
+    assert tables["shares"][tables["offsets"] == -200e-12][0] == pytest.approx(-150e-12)
+    assert np.all(np.diff(tables["offsets"]) > 0)
+    assert tables["code"] == 17 and tables["iup"] == 250e-6
+
+
+def test_charge_tables_fail_on_a_short_garbled_or_moving_deck():
+    offsets, shares = _charge_deck()
+    with pytest.raises(RuntimeError):
+        loop.charge_tables(offsets[:12], shares[:12], 17, 250e-6)
+    broken = shares.copy()
+    broken[11] = np.nan
+    with pytest.raises(RuntimeError):
+        loop.charge_tables(offsets, broken, 17, 250e-6)
+    moved = offsets.copy()
+    moved[5] += 5e-12
+    with pytest.raises(RuntimeError):
+        loop.charge_tables(moved, shares, 17, 250e-6)
+    with pytest.raises(RuntimeError):
+        loop.charge_tables(offsets[:-1], shares, 17, 250e-6)
+
+
+def test_controller_code_from_the_settling_oscillator():
+    # 300 MHz/V at vdd/2 and no curvature: 0.28 V of test drive is 84 MHz, 78 counts of 7/29 over 3.84 us
+    fit = {"f0": 5.8e9, "k1": 3e8, "k2": 0.0, "vfit": 0.6}
+    presets = {"vpreset": [0.6, 0.4, 0.8], "itest": 40e-6}
+    network = {"leak": 0.0, "r2": 7000.0}
+    result = loop.controller_code(fit, presets, network, 1847)
+    assert result["delta"] in (78, 79)
+    assert result["code"] == round(1847 / result["delta"])
+    assert result["f_driven"] - result["f_held"] == pytest.approx(84e6)
+    # twice the oscillator gain halves the code
+    steep = loop.controller_code(dict(fit, k1=6e8), presets, network, 1847)
+    assert 1.9 < result["code"] / steep["code"] < 2.1
+    with pytest.raises(ValueError):
+        loop.controller_code(dict(fit, k1=-3e8), presets, network, 1847)

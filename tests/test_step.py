@@ -160,3 +160,71 @@ def test_model_file_missing_empty_or_garbled_fails(tmp_path):
     nan.write_text(nan.read_text().replace("0.525\n", "nan\n", 1))
     with pytest.raises(ValueError, match="NaN"):
         step.read_model_step(nan)
+
+
+# the model's offsets at the settling run's cycles, and offsets.csv
+
+def test_matched_offsets_follow_the_reference_edges_not_the_rows():
+    reference, offsets = settling(count=12)
+    # the model has one cycle before the settling run's first and two after its last
+    model_reference = np.concatenate([[reference[0] - T_REF], reference, reference[-1] + T_REF * np.arange(1, 3)])
+    model_offsets = np.concatenate([[9.0], offsets + 3 * PS, [0.0, 0.0]])
+    matched = step.matched_offsets(reference, model_reference, model_offsets, F_REF)
+    assert np.allclose(matched, offsets + 3 * PS, rtol=0, atol=1e-18)
+
+
+def test_matched_offsets_fail_on_a_missing_cycle_or_bad_input():
+    reference, offsets = settling(count=12)
+    with pytest.raises(ValueError):
+        step.matched_offsets(reference, reference[:-1], offsets[:-1], F_REF)
+    with pytest.raises(ValueError):
+        step.matched_offsets(reference, reference, offsets[:-1], F_REF)
+    broken = offsets.copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        step.matched_offsets(reference, reference, broken, F_REF)
+
+
+def write_offsets(path, rows, header=",".join(step.OFFSETS_COLUMNS)):
+    path.write_text("\n".join([header] + [",".join(str(value) for value in row) for row in rows]) + "\n")
+    return path
+
+
+def test_offsets_file_reads_back(tmp_path):
+    rows = [(3.2e-9, -2e-10, -1.9e-10), (8.2e-9, -1.5e-10, -1.4e-10), (13.2e-9, -1e-10, -1.1e-10)]
+    data = step.read_offsets(write_offsets(tmp_path / "offsets.csv", rows))
+    assert np.allclose(data["model_offset_s"], [-1.9e-10, -1.4e-10, -1.1e-10], rtol=0, atol=1e-22)
+    assert np.allclose(data["ref_edge_s"], [3.2e-9, 8.2e-9, 13.2e-9], rtol=0, atol=1e-22)
+
+
+@pytest.mark.parametrize("header, rows", [
+    ("ref_edge_s,offset_s", [(1e-9, 2e-12), (2e-9, 3e-12)]),
+    (None, [(1e-9, 2e-12), (2e-9, 3e-12)]),
+    (None, [(1e-9, 2e-12, 1e-12)]),
+    (None, [(1e-9, 2e-12, "nan"), (2e-9, 3e-12, 1e-12)]),
+    (None, [(1e-9, 2e-12, "ps"), (2e-9, 3e-12, 1e-12)]),
+])
+def test_offsets_file_short_or_garbled_fails(tmp_path, header, rows):
+    path = write_offsets(tmp_path / "offsets.csv", rows, header or ",".join(step.OFFSETS_COLUMNS))
+    with pytest.raises(ValueError):
+        step.read_offsets(path)
+    with pytest.raises((ValueError, OSError)):
+        step.read_offsets(tmp_path / "missing.csv")
+
+
+def test_lock_plot_draws_both_runs_and_refuses_a_bad_file(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    script = Path(__file__).resolve().parents[1] / "benches" / "lock_plot.py"
+    reference, offsets = settling(count=20)
+    rows = list(zip(reference, offsets, offsets + 2 * PS))
+    good = write_offsets(tmp_path / "offsets.csv", rows)
+    done = subprocess.run([sys.executable, script, good, tmp_path / "lock.png"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "lock.png").read_bytes()[:4] == b"\x89PNG"
+    old = write_offsets(tmp_path / "old.csv", [(r, o) for r, o in zip(reference, offsets)], "ref_edge_s,offset_s")
+    done = subprocess.run([sys.executable, script, old, tmp_path / "old.png"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not (tmp_path / "old.png").exists()
