@@ -39,15 +39,31 @@ stretch, and rises and falls towards its current with ``tau_*_on`` and
 measured ``q_up_pulse`` or ``q_dn_pulse``. The extra delay t_inv of the UP path
 is part of ``up_delay``.
 
+The windows alone give an incremental gain of their own, close to one share
+of Iup when the reference leads, because each extra picosecond of offset
+lengthens the UP window by a picosecond. The transistor pump's gain near lock
+differs from that (0.67 to 1.06 of Iup on the drawn pump), so the windows
+carry a gain-setting term. At every PFD reset the model works out where its
+own windows balance at the cycle's currents, leakage included, and their
+slope there, and adds (g/g_own − 1) times the windows' own net charge at the
+cycle's offset, where g is ``pump_gain`` and g_own the windows' slope as a
+share of Iup. The offset is clamped to 20 ps either side of the balance,
+the window over which the model bench fits g, so the lock point stays where
+the windows put it and the slope within 20 ps of it is g. Further out the
+correction holds its value at the clamp and the windows' own slope returns.
+As for the table below, a charge to add lengthens the UP window and a
+charge to remove lengthens the DN window, so a pump code or an Idn/Iup ratio
+that moves the windows' balance also moves the model's lock.
+
 A parameter file can also carry the joint pump's net charge a cycle against
 the offset at one code (``charge_code``, ``charge_offset``, ``charge_net``),
 which the loop bench measures in the settling run's own pump and filter. At
-that code each cycle's windows are then fitted at the PFD reset: the model
-works out the charge of its own windows at the cycle's offset, and lengthens
-the UP window for a missing charge or the DN window for a surplus. The first
-pulses after the pump is enabled carry the extra charges of
-``charge_enable``, because the transistor pump's bias lines take several
-cycles to recover from the enable. Both are kept as shares of the UP current,
+that code each cycle's windows are then fitted at the PFD reset instead: the
+model works out the charge of its own windows at the cycle's offset, and
+lengthens the UP window for a missing charge or the DN window for a surplus.
+The first pulses after the pump is enabled carry the extra charges of
+``charge_enable``, because the transistor pump's inner nodes take several
+cycles to settle after the enable. Both are kept as shares of the UP current,
 so they scale with the pump current as the windows do. A source's current is its code's current times its
 shape at the pump node. Outside the measured window the shape falls linearly to
 zero at the rail that the source pulls towards, and there the current is
@@ -154,6 +170,63 @@ ff_cold the width difference of 44.0 ps lies just inside the lower edge and
 the monitor read no sample early or late. Every lock will read inside only
 once the pump locks at its designed offset.
 
+Pump gain
+---------
+
+The linear loop and the time-domain pump use one gain, ``pump_gain``, and
+the model bench measures it where the loop works: at the controller's own
+code, on the settled pump, at its lock point and into the real filter.
+
+The code is worked out the controller's way from the bench's own fits. The
+band is the one whose fitted table lies nearest 5.8 GHz at the vdd/2 preset
+(``vpreset[0]``), as the band search keeps the nearer band. On that band the
+table is read at the two trim levels, the C2 node preset
+(``vpreset[1] + leak·R2``) and the tuning line driven by I_test
+(``vpreset[1] + (itest + leak)·R2``), with the model's own interpolation, and
+each frequency is turned into the long fcount's count. The code is the
+controller's rounding of G0 over the count difference, G0 read from
+``G0_RESET`` in the controller. For example, on the committed typical set this
+gives band 4, a count difference of 115 and code 16. The bench prints it as
+``trim_code_fit``, with ``trim_band_fit`` and ``trim_count_delta_fit``.
+
+The gain deck then runs the reference path, PFD, phase monitor, bias at that
+code, pump and filter on transistors, with the filter preset at the voltage
+where that band reaches 5.8 GHz and the pump's output measured through a 0 V
+source. The feedback edge slips by 7 ps a cycle, and the cycles before the
+tenth after enable are dropped, because the pump's inner nodes still settle
+there. The balance is the offset at which the net charge a cycle crosses
+zero, and the gain is the slope of a straight line through the cycles within
+20 ps of it, divided by Iup at the code and the lock voltage
+(``pump_gain_fit``). The pulse deck that gives the pulse charges, delays and
+time constants also drops its first ten cycles. Its DN pulse charge is
+written so that the windows at the gain deck's code and lock voltage balance
+at the gain deck's balance offset.
+
+``pump_gain_model`` is measured on the time-domain loop, not worked out from
+the windows, so that it sees exactly what a run sees. For each offset a fresh
+loop starts at the lock voltage with the oscillator held on the channel and
+the pump code fixed, and the charge that one cycle puts into the filter is
+read between pulses (C_port's charge as the integral of its capacitance).
+The first cycles that carry ``charge_enable`` are skipped. A 10 ps sweep
+finds the balance, bisection refines it, and a straight line through 2 ps
+steps within 20 ps gives the slope, as the bench fits the transistors. The
+model bench runs it at ``trim_code_fit`` on ``trim_band_fit`` and prints
+``pump_gain_model_error_pct``, the distance from ``pump_gain_fit`` in per cent
+of it.
+
+The loop bench works out its code in the same way from its own fits: its
+settling run's fitted oscillator on the band that holds 5.8 GHz at vdd/2,
+and the presets and filter of the model bench's decks. It runs the same gain
+deck at that code and lock voltage for the step run's parameter file. Its
+charge table comes from the settling run's own pump and filter, with the
+offset held at the run's first offset up to the tenth cycle after enable and
+swept from there. The nine pulses before it are kept apart as
+``charge_enable``, each less the tenth cycle's charge at the same offset, and
+printed as ``charge_enable_cycle1_fc`` to ``charge_enable_cycle9_fc``. Its
+``offsets.csv`` holds the settling run's offsets and the model's at the same
+reference edges, which ``benches/lock_plot.py`` draws on
+``doc/lock_transient.png``.
+
 Linear loop and trim constant
 -----------------------------
 
@@ -165,12 +238,12 @@ the controller chose in the run from reset,
    L(s) = \frac{g\,I_{up}}{2\pi}\,Z(s)\,\frac{2\pi K_v}{s N}\,
    \frac{e^{-s\tau}}{1 + s\,\tau_{up,off}},
 
-where g is the measured ``pump_gain``, :math:`Z(s)` the filter's
+where g is ``pump_gain``, :math:`Z(s)` the filter's
 transimpedance to the tuning line with C3 plus C_port, :math:`K_v` the
 oscillator gain at the lock point, and :math:`\tau` the divider delay plus the
 reset width, the UP path delay and its stretch, since in lock the feedback edge
 ends the UP pulse. The model's own incremental gain is printed as
-``pump_gain_model`` for comparison with the fit.
+``pump_gain_model`` (Pump gain, below).
 
 The trim constant G0 is the product of the count difference and the code that
 puts the unity-gain frequency at 4 MHz. For each channel we take the band that
@@ -214,7 +287,7 @@ parameter file, it runs the loop from reset at 5.6 and 5.8 GHz (the 5.6 GHz
 run writes ``CHANNEL`` right after reset) for 50 µs each and prints one
 ``name = number`` a line::
 
-   hushspur_model PARAMS [--out DIR] [--run-us US] [--g0 N]
+   hushspur_model PARAMS [--out DIR] [--run-us US] [--g0 N] [--gain-band B --gain-code C]
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +309,12 @@ run writes ``CHANNEL`` right after reset) for 50 µs each and prints one
      - reference spur at 5.8 GHz and the share of each non-ideality
    * - ``jitter_ps``
      - rms jitter, an estimate, when the noise keys are present
+   * - ``pump_gain_model``, ``pump_gain_model_lock_ps``
+     - the time-domain pump's gain and balance offset at 5.8 GHz, on
+       ``--gain-band`` and ``--gain-code`` or else the 5.8 GHz run's band
+       and code (``pump_gain_model_band``, ``pump_gain_model_code``)
+   * - ``pump_gain_linear``
+     - the gain that the linear loop uses, ``pump_gain``
    * - ``g0_model``, ``g0_register``
      - trim constant for 4 MHz, and the value the controller used
    * - ``*_5g6``, ``*_5g8``
@@ -320,8 +399,11 @@ is an error, and so is a line it cannot read.
      - PFD reset width and the UP-path inverter delay (s)
    * - ``pump_gain``
      - 1
-     - incremental gain near lock: slope of net charge a cycle against the
-       reference-to-feedback offset over ±20 ps, as a share of Iup
+     - incremental gain at lock: slope of net charge a cycle against the
+       reference-to-feedback offset over ±20 ps, at the controller's code
+       and lock voltage into the filter, from the tenth cycle after enable,
+       as a share of Iup there; the linear loop and the gain-setting term
+       both use it
    * - ``up_delay``, ``dn_delay``
      - 1 each
      - PFD input edge to the start of each source's current (s)
@@ -331,7 +413,9 @@ is an error, and so is a line it cannot read.
    * - ``q_up_pulse``, ``q_dn_pulse``
      - 1 each
      - charge that each source delivers in one reset pulse, reference and
-       feedback in phase, at code 24 with the output at vdd/2 (C)
+       feedback in phase, at code 24 with the output at vdd/2, from the tenth
+       cycle after enable; ``q_dn_pulse`` is the DN charge that balances the
+       windows at the gain deck's balance offset (C)
    * - ``charge_code``, ``charge_offset``, ``charge_net``
      - 1, k, k
      - optional, together: net pump charge of one reference cycle against the
@@ -339,8 +423,9 @@ is an error, and so is a line it cannot read.
        current at the code (s)
    * - ``charge_enable``
      - j
-     - optional: extra net charge of the first j pulses after enable, as a
-       share of the UP current (s)
+     - optional: extra net charge of the first j pulses after enable against
+       the settled pump at the same offset, as a share of the UP current (s);
+       the loop bench writes nine
    * - ``leak``
      - 1
      - current into the filter with both sources off, at vdd/2 (A)
