@@ -1013,3 +1013,37 @@ Frequency monitor's scaling short at slow
   rounding and the clipping into ``ppm``, all in one 10 ns cycle. The count
   is now captured at the window's end and scaled in the next cycle, and
   ``BUSY`` stays set until the result is written.
+
+Pump gain at the controller's code
+----------------------------------
+
+Time-domain gain read low on the held loop
+  The model's own gain, measured on the time-domain loop with the oscillator
+  held, read 0.789 of Iup on the hand-written typical set against 0.805 from
+  the windows' arithmetic (``model_test pump_gain_time_domain`` at commit
+  fad6235 while it was written). Two things caused it. C_port's charge was
+  counted as C(v)·v, which is wrong for a capacitance that moves with the
+  tuning line, and over four counted cycles the C1 node drifted by a few
+  millivolts, which moves the pump's balance through the current shapes,
+  because the net charge is the small difference of two pulses of about
+  90 fC. The measurement now counts C_port's charge as the integral of its
+  capacitance and reads one cycle from the lock voltage. It gives 0.804, and
+  a set whose ``pump_gain`` is 0.3 or 1.6 reads 0.299 and 1.599.
+
+The settled pump locks below the lock window at tt
+  With the gain deck at the controller's code (16), into the filter at the
+  lock voltage (0.538 V) and read from the tenth cycle after enable, the
+  model bench at tt (``signoff sim signoff/hushspur.toml model --corner tt``
+  at commit d7b73dd, pfd and cp extracted) found the balance at an input
+  offset of 21.8 ps and a gain of 1.251 of Iup. The lock window's early edge
+  lies at 24.9 ps in the same deck, so the model's loop, which now locks at
+  21.8 ps as the transistors do, never asserts ``locked``: both channels ran
+  the whole 50 µs, the controller recalibrated after its lock timeout, and
+  ``hold_5g6_ps`` read 3.56 ps in the middle of that. The old deck (code 24,
+  output held at vdd/2, two warm-up cycles) balanced at about 43 ps, inside
+  the window. Nothing in the model was changed for it, since the pump's lock
+  offset is the fault (Design review of the drawn pair and the model, DR23).
+  The same deck shows that the net charge against offset is not straight
+  near the balance: from the tenth cycle on its slope is about 1.9 of Iup
+  below zero offset, 1.25 between 2 and 42 ps and 0.91 from 50 to 150 ps. A
+  balance in that bend makes the gain depend on where the pump balances.
