@@ -44,7 +44,7 @@ PUMP_ON_S = 1.5e-9
 LF_C2_NODE = "c2top"
 SETTLE_WRAP_S = 3e-9
 # The offset is held through the pump's enable transient, and the charge table starts at the
-# tenth reference cycle after enable, from which on the pump repeats itself.
+# tenth reference cycle after enable, within which the pump must repeat itself.
 CHARGE_SETTLED = 10
 # from 38 ps ahead of the first offset to 352 ps behind it, across the charge balance at every corner
 CHARGE_SWEEP_PS = (-38.0, 26.0, 16)

@@ -63,8 +63,8 @@ FILTER_FIT_ERROR = 0.03
 # pump pulses: the feedback slips by a fixed step each cycle, so one run sweeps the offset
 PULSE_START_S = 2e-9
 PULSE_STEP_S = 20e-12
-# The pump repeats itself from the tenth reference cycle after enable, so every pump figure is read
-# from there on.
+# The pump must repeat itself within ten reference cycles of enable, so every pump figure is read
+# from the tenth cycle on.
 PULSE_WARMUP = 10
 PULSE_OFFSETS_S = (-4e-12, 4e-12, 3)
 GAIN_HALF_WIDTH_S = 20e-12
@@ -72,6 +72,10 @@ GAIN_HALF_WIDTH_S = 20e-12
 # with Idn/Iup 10 % off, so it runs from near zero offset to about 2 t_inv + 60 ps; with the drawn
 # PFD its late edge reached 2 t_inv + 78 ps at ss_hot, so the sweep goes 120 ps past 2 t_inv.
 GAIN_OFFSETS_S = (-110e-12, 120e-12)
+# The settled pump at the controller's code balanced at 21.8 ps at tt, and the gain is fitted over
+# 20 ps either side, so the sweep starts at or below -20 ps even where 2 t_inv - 110 ps lies above
+# it (+4.7 ps at ss_hot).
+GAIN_LOWEST_S = -20e-12
 GAIN_STEP_S = 7e-12
 PHASEMON_HALF_WIDTH_S = 20e-12
 
@@ -602,6 +606,7 @@ class Fitter:
         vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vmeter)", "v(mon_early)", "v(mon_late)",
                    "v(lock_early)", "v(lock_late)"]
         low, high = (2 * t_inv + edge for edge in GAIN_OFFSETS_S)
+        low = min(low, GAIN_LOWEST_S)
         offsets = (low, GAIN_STEP_S, int(round((high - low) / GAIN_STEP_S)) + 1)
         wave, count = self.pulse_run("pump_gain", "hushspur model fit, pump charge and phase monitor around lock",
                                      pumps, offsets, vectors, columns)
