@@ -1047,3 +1047,26 @@ The settled pump locks below the lock window at tt
   near the balance: from the tenth cycle on its slope is about 1.9 of Iup
   below zero offset, 1.25 between 2 and 42 ps and 0.91 from 50 to 150 ps. A
   balance in that bend makes the gain depend on where the pump balances.
+
+Charge table from the tenth cycle after enable
+  The loop bench at tt (``signoff sim signoff/hushspur.toml loop --corner
+  tt`` at commit b9e7a70, pfd and cp extracted) held the offset at
+  −195.3 ps up to the tenth cycle after enable and read the table from
+  there. The table balanced at 89.6 ps with a slope of 1.06 of Iup, while
+  the settling run locked at −2.06 ps, so the model locked at 90.44 ps and
+  missed the settling run by 92.9 ps at cycle 155, 48.0 % of the 193.6 ps
+  step (51.5 % with the table from cycle 6). The enable pulses against the
+  tenth cycle's charge ran +6.8, −24.6, −33.4, −44.0, −32.6, −13.1, −5.0,
+  −2.1 and −0.8 fC. The gain deck of the same run, at the same code (17)
+  and the settling fit's lock voltage (0.565 V) but reached along a sweep
+  from −98 ps, balanced at 25.6 ps. The two decks differ only in the pump's
+  history since enable, so the pump is not yet periodic by the tenth cycle
+  (Design review of the drawn pair and the model, DR21), and the model
+  cannot agree with the settling run until it is.
+
+Gain and pulse decks' CPU time
+  Reading from the tenth cycle and driving the filter made the model bench's
+  two pump decks longer. Run alone from the model bench's decks at tt
+  (ngspice on one thread), the gain deck took 191.1 CPU s against 139.4 s
+  for the old one (code 24, output at vdd/2, two warm-up cycles), and the
+  pulse deck 65.2 s against 33.9 s, 83 s more a corner in all.

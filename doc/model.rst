@@ -185,9 +185,8 @@ table is read at the two trim levels, the C2 node preset
 (``vpreset[1] + (itest + leak)·R2``), with the model's own interpolation, and
 each frequency is turned into the long fcount's count. The code is the
 controller's rounding of G0 over the count difference, G0 read from
-``G0_RESET`` in the controller. For example, on the committed typical set this
-gives band 4, a count difference of 115 and code 16. The bench prints it as
-``trim_code_fit``, with ``trim_band_fit`` and ``trim_count_delta_fit``.
+``G0_RESET`` in the controller. The bench prints it as ``trim_code_fit``, with
+``trim_band_fit`` and ``trim_count_delta_fit``.
 
 The gain deck then runs the reference path, PFD, phase monitor, bias at that
 code, pump and filter on transistors, with the filter preset at the voltage
@@ -213,6 +212,16 @@ steps within 20 ps gives the slope, as the bench fits the transistors. The
 model bench runs it at ``trim_code_fit`` on ``trim_band_fit`` and prints
 ``pump_gain_model_error_pct``, the distance from ``pump_gain_fit`` in per cent
 of it.
+
+In the model bench at tt (``signoff sim signoff/hushspur.toml model --corner
+tt`` at commit d7b73dd, pfd and cp extracted) the controller's way gave
+band 4, a count difference of 115 and code 16, the same band and code as the
+model's own run from reset. The gain deck balanced at 21.8 ps with the
+filter at 0.538 V, and gave a gain of 1.251 of Iup (207.8 µA). The
+time-domain pump gave 1.247 at the same band and code, 0.30 % from the fit,
+and balanced at 21.8 ps. That balance lies below the lock window's early
+edge (24.9 ps in the same deck), so the run never asserted ``locked``
+(Design notes, Pump gain at the controller's code).
 
 The loop bench works out its code in the same way from its own fits: its
 settling run's fitted oscillator on the band that holds 5.8 GHz at vdd/2,
