@@ -1059,14 +1059,17 @@ Charge table from the tenth cycle after enable
   tenth cycle's charge ran +6.8, −24.6, −33.4, −44.0, −32.6, −13.1, −5.0,
   −2.1 and −0.8 fC. The gain deck of the same run, at the same code (17)
   and the settling fit's lock voltage (0.565 V) but reached along a sweep
-  from −98 ps, balanced at 25.6 ps. The two decks differ only in the pump's
-  history since enable, so the pump is not yet periodic by the tenth cycle
-  (Design review of the drawn pair and the model, DR21), and the model
-  cannot agree with the settling run until it is.
+  from −98 ps, balanced at 25.6 ps. The two decks differ above all in the
+  pump's history since enable (ten cycles held at −195 ps against a sweep
+  from −98 ps in 7 ps steps, also made with another feedback path), which
+  points to a pump that is not yet periodic by the tenth cycle (Design
+  review of the drawn pair and the model, DR21). The model cannot agree
+  with the settling run until it is.
 
 Gain and pulse decks' CPU time
   Reading from the tenth cycle and driving the filter made the model bench's
-  two pump decks longer. Run alone from the model bench's decks at tt
-  (ngspice on one thread), the gain deck took 191.1 CPU s against 139.4 s
-  for the old one (code 24, output at vdd/2, two warm-up cycles), and the
-  pulse deck 65.2 s against 33.9 s, 83 s more a corner in all.
+  two pump decks longer. The decks that the model bench wrote at tt at
+  commit d7b73dd, and copies of them edited back to the old settings (code
+  24, output held at vdd/2, two warm-up cycles), were each run alone through
+  ngspice on one thread: the gain deck took 191.1 CPU s against 139.4 s, and
+  the pulse deck 65.2 s against 33.9 s, 83 s more a corner in all.
