@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop as loop_bench  # noqa: E402
-from hushspur import measure, power, spice  # noqa: E402
+from hushspur import measure, power, spice, trim  # noqa: E402
 
 CORE = ROOT / "analog" / "pll_core.spice"
 AVERAGED_CYCLES = 5
@@ -81,8 +81,9 @@ def main():
 
     # lock point and the reference's start, as the loop bench finds them
     try:
-        fit = bench.fit_oscillator(loop_bench.ICP_CODE_TYPICAL)
-        code = loop_bench.trim_code(fit["kv"])
+        fit = bench.fit_oscillator(loop_bench.ICP_CODE_FIT)
+        fitter = loop_bench.model_bench.Fitter(env)
+        code = loop_bench.controller_code(fit, fitter.presets(), fitter.filter_network(), trim.g0_reset())["code"]
         ref_delay, fb_edge = bench.reference_path(fit, code)
         first_ref = fb_edge + loop_bench.LATE_S - ref_delay
         t_stop = first_ref + (loop_bench.TRANSISTOR_CYCLES + 0.6) / loop_bench.F_REF
