@@ -1103,3 +1103,63 @@ Lock search remembers the held offset
   in cycles 10 to 12).
   All figures are from ``signoff sim signoff/hushspur.toml pump --corner tt
   --samples 0 -j 1`` at commit db6bd56, pfd and cp extracted.
+
+Pump gain at the controller's code
+----------------------------------
+
+Time-domain gain read low on the held loop
+  The model's own gain, measured on the time-domain loop with the oscillator
+  held, read 0.789 of Iup on the hand-written typical set against 0.805 from
+  the windows' arithmetic (``model_test pump_gain_time_domain`` at commit
+  fad6235 while it was written). Two things caused it. C_port's charge was
+  counted as C(v)·v, which is wrong for a capacitance that moves with the
+  tuning line, and over four counted cycles the C1 node drifted by a few
+  millivolts, which moves the pump's balance through the current shapes,
+  because the net charge is the small difference of two pulses of about
+  90 fC. The measurement now counts C_port's charge as the integral of its
+  capacitance and reads one cycle from the lock voltage. It gives 0.804, and
+  a set whose ``pump_gain`` is 0.3 or 1.6 reads 0.299 and 1.599.
+
+The settled pump locks below the lock window at tt
+  With the gain deck at the controller's code (16), into the filter at the
+  lock voltage (0.538 V) and read from the tenth cycle after enable, the
+  model bench at tt (``signoff sim signoff/hushspur.toml model --corner tt``
+  at commit d7b73dd, pfd and cp extracted) found the balance at an input
+  offset of 21.8 ps and a gain of 1.251 of Iup. The lock window's early edge
+  lies at 24.9 ps in the same deck, so the model's loop, which now locks at
+  21.8 ps as the transistors do, never asserts ``locked``: both channels ran
+  the whole 50 µs, the controller recalibrated after its lock timeout, and
+  ``hold_5g6_ps`` read 3.56 ps in the middle of that. The old deck (code 24,
+  output held at vdd/2, two warm-up cycles) balanced at about 43 ps, inside
+  the window. Nothing in the model was changed for it, since the pump's lock
+  offset is the fault (Design review of the drawn pair and the model, DR23).
+  The same deck shows that the net charge against offset is not straight
+  near the balance: from the tenth cycle on its slope is about 1.9 of Iup
+  below zero offset, 1.25 between 2 and 42 ps and 0.91 from 50 to 150 ps. A
+  balance in that bend makes the gain depend on where the pump balances.
+
+Charge table from the tenth cycle after enable
+  The loop bench at tt (``signoff sim signoff/hushspur.toml loop --corner
+  tt`` at commit b9e7a70, pfd and cp extracted) held the offset at
+  −195.3 ps up to the tenth cycle after enable and read the table from
+  there. The table balanced at 89.6 ps with a slope of 1.06 of Iup, while
+  the settling run locked at −2.06 ps, so the model locked at 90.44 ps and
+  missed the settling run by 92.9 ps at cycle 155, 48.0 % of the 193.6 ps
+  step (51.5 % with the table from cycle 6). The enable pulses against the
+  tenth cycle's charge ran +6.8, −24.6, −33.4, −44.0, −32.6, −13.1, −5.0,
+  −2.1 and −0.8 fC. The gain deck of the same run, at the same code (17)
+  and the settling fit's lock voltage (0.565 V) but reached along a sweep
+  from −98 ps, balanced at 25.6 ps. The two decks differ above all in the
+  pump's history since enable (ten cycles held at −195 ps against a sweep
+  from −98 ps in 7 ps steps, also made with another feedback path), which
+  points to a pump that is not yet periodic by the tenth cycle (Design
+  review of the drawn pair and the model, DR21). The model cannot agree
+  with the settling run until it is.
+
+Gain and pulse decks' CPU time
+  Reading from the tenth cycle and driving the filter made the model bench's
+  two pump decks longer. The decks that the model bench wrote at tt at
+  commit d7b73dd, and copies of them edited back to the old settings (code
+  24, output held at vdd/2, two warm-up cycles), were each run alone through
+  ngspice on one thread: the gain deck took 191.1 CPU s against 139.4 s, and
+  the pulse deck 65.2 s against 33.9 s, 83 s more a corner in all.
