@@ -1163,3 +1163,63 @@ Gain and pulse decks' CPU time
   24, output held at vdd/2, two warm-up cycles), were each run alone through
   ngspice on one thread: the gain deck took 191.1 CPU s against 139.4 s, and
   the pulse deck 65.2 s against 33.9 s, 83 s more a corner in all.
+
+Periodic pump
+-------------
+
+Kicked gates and pump drains left to drift
+  On the drawn pump, g1p sat above vdd while the UP source was off, held only by
+  a weak keeper, and relaxed through the whole settling run, so the pump did not
+  repeat itself from cycle to cycle (see the design review's DR21). Each kicked
+  cascode gate now has a 1 µm clamp to its rail while its hold switch is open,
+  and p1d and n1d are tied to p3d and n3d, the same nodes of their diode
+  branches, while their own source is off. Each holder is keyed to its source's
+  switch path (up_on and dn_gate_n), not to en, so it is off in the trim's
+  UP-only state, where itest reads 40.06, 38.70 and 41.62 µA at tt, ss_hot and
+  ff_cold (``signoff sim signoff/hushspur.toml pump`` at commit 03550e7, pfd and cp
+  extracted). The pump bench now reads
+  balance_drift_ps 0.49, 1.30 and 0.58 ps between cycles 10 and 40, and g1p,
+  g1n, p1d and n1d take the same off-state level at cycles 10 and 40 to within
+  1 mV.
+
+Locked width difference short of 2 t_inv
+  With the holders and the p1d kick taken out, the drawn pump locks with an
+  UP − DN width difference of 58.1, 53.6 and 25.2 ps against 2 t_inv of 78.7,
+  112.4 and 56.3 ps at tt, ss_hot and ff_cold (the same pump bench runs, at
+  the controller's codes 17, 13 and 21). Three attempts to bring it to 2 t_inv
+  were recorded, all with held-offset runs of the pump, its filter and the
+  still oscillator, 16 cycles a delay, by hand:
+
+  - Holders alone, on the old drawing's extraction edited by hand to the new
+    schematic (p1d 138 fF of wiring): −48.0 ps at tt with the old pump bench,
+    so the drawing's p1d wiring was part of the error. On the same extraction
+    with p1d and n1d set to 15 fF the typical pump locked near +21 ps.
+  - n1d tied to n3s instead of n3d, so that every DN pulse would start from a
+    lower n1d: the net charge fell by about 70 fC a cycle at tt, far past the
+    20 fC that was wanted, so the hold level is far too sharp a knob.
+  - A p1d kick driven from up_on through a minimum inverter, to take UP charge
+    back at turn-on. On the hand-edited extraction 12 fF moved tt from −58 to
+    +4 ps of 2 t_inv, ss_hot from −162 to −114 ps and ff_cold from −6 to
+    +36 ps. On the stacked drawing the kit's smallest MIM capacitor that passes
+    TM1.a (2.6 µm, about 10 fF) gave +27 ps at tt and +85 ps at ff_cold, and a
+    6 µm nmos overlap capacitor +6.6 and +64 ps, against −21.5 and +25 ps with
+    no kick, at code 17 (tt) and 30 (ff_cold). The kick moves the fast cold
+    pump about twice as far as the typical one, and the slow hot pump stays
+    60 to 120 ps short, so it was taken out.
+
+  A kick on P3c's width was also tried (half the width): p3d rose by 35 mV, the
+  wrong way, and added 18 fC a cycle. In the in-phase run the UP source gives
+  6 ps and the DN source 35 ps worth of their DC current in a 199 ps reset
+  pulse at tt (pump pair bench, code 24), so both sources are still turning on
+  when the pulse ends, and the lock point rests on their turn-on transients
+  rather than on the ratio. The row pump_centred stays open with these figures.
+
+Drawn ratio at the edge after the holders
+  Taking out the p1d kick's driver lightened up_on and moved t_inv down by
+  about 0.5 ps, which took pump_ratio_drawn to 5.12 % at ss_hot and 4.88 % at
+  ff_cold with N1 in 4.77 µm fingers, and to 5.17 % at ff_cold with 4.79 µm,
+  since the slow hot pump's low end (code 8 at 0.3 V) and the fast cold pump's
+  high end (code 63 at vdd − 0.3 V) are 9.6 % apart. XHp at 2.5 µm and N1 in
+  4.78 µm fingers give 4.58, 4.90 and 4.98 % (``signoff run signoff/pfd_cp.toml`` at commit 803118f), and the pump bench
+  at 03550e7 reads 4.56, 4.93 and 4.9997 %: the ratio holds, with no margin at
+  ff_cold.
