@@ -47,13 +47,6 @@ Xn y a vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17
 Xp y a vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 .ends cp_tinv
 
-.subckt cp_kick_driver a y vdd vss
-* beside the t_inv inverter, so the p1d kick does not load sw_p
-* 1.5 um for about the load per um of the t_inv inverter, so the kick keeps pace with sw_p
-Xn y a vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xp y a vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-.ends cp_kick_driver
-
 .subckt cp up dn en up_test ibias out vdd vss
 
 * reference diode: ibias into a wide-swing diode, one eighth of the N3 branch
@@ -77,21 +70,22 @@ XNcb vcn vcn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN3sw n3s vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XN3 n3d ibias n3s vss sg13_lv_nmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
 XN3c vgp vcn n3d vss sg13_lv_nmos w=96u l=0.26u ng=32 as=19.14p ad=18.24p ps=114.8u pd=108.2u
-XP3c vgp vcp p3d vdd sg13_lv_pmos w=144u l=0.13u ng=48 as=28.26p ad=27.36p ps=168.8u pd=162.2u
+XP3c vgp vcp p3d vdd sg13_lv_pmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
 XP3 p3d vgp p3s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
 XP3sw p3s vss vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
 
 * UP source: P1, P1c and P1sw are copies of P3, P3c and P3sw
+* P1c and P3c in 2.25 um fingers, one beside each P1 and P3 finger on its drain diffusion
 * P3sw is the always-on replica of the UP switch, so its drop cancels in the mirror
 XP1sw p1s sw_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u
 XP1 p1d vgp p1s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
-XP1c out g1p p1d vdd sg13_lv_pmos w=144u l=0.13u ng=48 as=28.26p ad=27.36p ps=168.8u pd=162.2u
+XP1c out g1p p1d vdd sg13_lv_pmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
 
-* DN source: N1/N3 = 1.443 centres Idn/Iup on 2 t_inv/t_PFD + 1 = 1.391 to 1.421 over the corners
-* (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.443x, drawn
-* in 4.76, 4.81 and 2.855 um fingers
+* DN source: N1/N3 = 1.434 centres Idn/Iup on 2 t_inv/t_PFD + 1 over the corners
+* (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.434x, drawn
+* in 4.76, 4.78 and 2.855 um fingers
 XN1sw n1s sw_n vss vss sg13_lv_nmos w=28.56u l=0.13u ng=6 as=6.854p ad=5.426p ps=40.96u pd=30.84u
-XN1 n1d ibias n1s vss sg13_lv_nmos w=230.88u l=0.5u ng=48 as=61.2p ad=43.9p ps=371.7u pd=249.1u
+XN1 n1d ibias n1s vss sg13_lv_nmos w=229.44u l=0.5u ng=48 as=60.82p ad=43.63p ps=370.2u pd=247.9u
 XN1c out g1n n1d vss sg13_lv_nmos w=137.04u l=0.26u ng=48 as=36.3p ad=26.0p ps=231u pd=155.3u
 
 * kicked cascode gates
@@ -106,26 +100,27 @@ XN1c out g1n n1d vss sg13_lv_nmos w=137.04u l=0.26u ng=48 as=36.3p ad=26.0p ps=2
 Xkick_p sw_p g1p cap_cmim w=12.11u l=12.11u
 Xkick_n sw_n g1n cap_cmim w=11.55u l=11.55u
 
-* p1d kick
-* While the UP source is off, P1 is still on and pulls p1d up to p1s, about 40 mV above the level
-* that the cascode's kick alone brings back at turn-on. At ss_hot that surplus drained into out
-* over about 100 ps, so the UP current started at 440 to 525 uA and ended a pulse at 260 uA
-* against 209 uA at DC. This kick takes the surplus off p1d at the switch edge instead.
-* The surplus is smaller when cold, and a kick larger than it starves P1c until P1 refills p1d.
-* The drawn p1d carries 130 fF of wiring besides its junctions, 47 fF of it to p1s, so its surplus
-* is larger than the schematic's: 36 fF left the extracted pump balanced with equal UP and DN
-* widths and an incremental gain of 1.7 to 2.1 Iup, 108 fF brings the gain to 0.80 and 1.06 Iup at
-* tt and ff_cold (pump bench on the extracted pfd and cp)
-Xkick_p1d p1d_kick p1d cap_cmim w=8.49u l=8.49u
+* drain holders
+* While a source is off, its mirror's drain is tied to the same node of its own diode branch, so
+* p1d and n1d start every pulse at their working level whatever the pump did before. Each holder
+* opens one gate ahead of its source's switch and closes one gate after it, so it never conducts
+* with the source on, nor in the trim's UP-only state, where up_on stays high.
+* 1 um: only the off-state leakage and the turn-off step pass through it; XHp is 2.5 um so that
+* up_on carries the load on which N1/N3 was centred
+XHp p1d up_on p3d vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XHn n1d dn_gate_n n3d vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * hold switches close after the kick and open before it, so no charge passes to the bias line
 XSp g1p hold_p vcp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSn g1n hold_n vcn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * vcn is 0.6 V, too high for the nmos alone to pass quickly
 XSnp g1n hold_n_b vcn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* Weak keepers define the gates at DC and while the pump is tristated. They are off while the
-* hold switches conduct, since at code 8 vcn carries only 1.2 uA.
-XKp g1p hold_p vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XKn g1n hold_n_b vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Clamps tie each kicked gate to its rail while its hold switch is open, so the gate starts every
+* turn-on kick from the rail and not from wherever the last kick and leakage left it. They are off
+* while the hold switches conduct, since at code 8 vcn carries only 1.2 uA.
+* 1 um settles the kicked gate to the rail within about a nanosecond of the source's turn-off
+XKp g1p hold_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKn g1n hold_n_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xholdp up_gate_n up_test_n sw_p hold_p vdd vss cp_aoi21
 xswnb sw_n sw_n_b vdd vss cp_inv
 xholdn dn_gate_n sw_n_b hold_n vdd vss cp_nor2
@@ -134,8 +129,7 @@ xholdnb hold_n hold_n_b vdd vss cp_inv
 * bias line bypass
 * Small caps take the kicks' steps. Without its own, ibias rose 20 to 26 mV in every DN pulse at
 * ss_hot as N1's gate charge moved with n1d, and the DN current ran at 1.5 times its DC value. The
-* ibias bypass and the p1d kick go together: either alone moves the locked UP - DN width well
-* away from 2 t_inv, since the DN and UP excesses balanced each other.
+* ibias bypass keeps the DN current at its DC value through the pulse.
 Xbypass_vgp vgp vdd cap_cmim w=36.51u l=36.51u
 Xbypass_vcn vcn vss cap_cmim w=25.82u l=25.82u
 Xbypass_vcp vcp vdd cap_cmim w=25.82u l=25.82u
@@ -154,7 +148,6 @@ xdnen en_n up_test dn_enable vdd vss cp_nor2
 xup1 up en up_gate_n vdd vss cp_nand2
 xup2 up_gate_n up_test_n up_on vdd vss cp_nand2_drive
 xtinv up_on sw_p vdd vss cp_tinv
-xkickdrv up_on p1d_kick vdd vss cp_kick_driver
 xdn1 dn dn_enable dn_gate_n vdd vss cp_nand2
 xdn2 dn_gate_n vdd sw_n vdd vss cp_nand2_drive
 .ends cp

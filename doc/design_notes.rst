@@ -1053,3 +1053,213 @@ A later edit moved a figure onto the wrong run
   so the figure read as that CI run's. The history shows that it came from
   the hand run at tt with the reference 100 ps late, and the entry now says
   so.
+
+Stacked pump layout
+-------------------
+
+Entries from drawing the pump's mirrors and cascodes as stacks, each checked by
+``make extract`` and ``signoff run signoff/pfd_cp.toml`` on the extracted cp.
+
+Cascode outputs left off their tracks
+  The first stacked cp extracted with 133 nets against the schematic's 44.
+  The row put its source and drain tracks under the top of its tallest
+  island, as every other row does, but the cascodes' output columns end at
+  the narrower cascode width, below those tracks, so out and vgp reached no
+  track. A stack row now deals its tracks out from the top, the nets whose
+  columns end highest first, each track under the shortest column of its net.
+
+Two spines in one row
+  LVS then found n3d, n5d and n1d joined in one net. The N3 rows held both the
+  n3d and the n5d drains on spines, and both spines lay at the same height.
+  N5's drains now keep full contact columns, so a row carries one spine.
+
+Spine pads short of the via endcap
+  The kit's deck reported 208 of V1.c1 on the spine contacts: the Metal1 pad
+  was drawn from the contact's edge and gave Via1 only 0.035 µm of endcap. The
+  pad now starts 0.05 µm below the via.
+
+p1d at 35.7 fF on the first stacked cp
+  With the stacks alone p1d carried 35.7 fF and n1d 31.7 fF. The holders sat in
+  the switch rows, so p1d ran a track beside p3d there and a trunk beside the
+  trunk of out, the spine lay 0.87 µm from the Metal2 of the tap rail, and every
+  source and output column reached under the spine. Holders in the middle of
+  the first mirror row and a 2 µm tap gap gave 24.6 and 20.5 fF, the lowest
+  contacts 0.55 µm clear of the spine 21.3 and 18.4 fF, the quiet trunks three
+  pitches from all others 19.8 and 15.3 fF, and the cascodes aligned at the top
+  of the stack 17.5 and 14.3 fF.
+
+Kicked gates and sw_p heavier on the stacked rows
+  Each P1c finger had its own gate pad 2.75 µm below the gate track, and the two
+  P1 rows carried g1p's track where one cascode row had, so g1p rose from 56.5
+  to 91.5 fF and g1n from 61.6 to 86.1 fF. The top-aligned cascodes and gate
+  tracks at twice the pitch brought them to 64.8 and 67.7 fF. The UP kick
+  capacitor's sw_p trunk ran 0.56 µm from the DN kick capacitor's sw_n trunk
+  for about 34 µm (12.2 fF between them); with the UP capacitor moved 3.5 µm
+  aside and the DN capacitor off the N3 row, g1p carries 55.1 fF, g1n 47.7 fF,
+  sw_p 56.5 fF and sw_n 51.9 fF.
+
+Pump ratio off its target with the lighter sw_p
+  The pump bench on the drawn pair at commit dbddec0 reads t_inv 39.19, 56.05
+  and 28.02 ps at tt, ss_hot and ff_cold, about 1 ps below the 40.18, 57.34 and
+  28.73 ps of the layout on which N1/N3 was sized (commit 6736b26), and
+  pump_ratio_drawn misses 5 % with 5.23, 5.31 and 5.66 %, worst at code 63 at
+  vdd − 0.3 V. The pump's DC currents are the same in both layouts, since the
+  extraction carries capacitance only. From those currents and the measured
+  t_PFD, the ratio stays within 5 % for t_inv of 39.50 to 42.38 ps at tt,
+  56.62 to 57.76 ps at ss_hot and 28.66 to 31.29 ps at ff_cold. With the old
+  layout and the new holders and clamps, t_inv was 59.6 ps at ss_hot (5.30 to
+  5.70 %), so the new schematic had already moved it out of that window. The
+  layout is not used to trim t_inv, and the ratio is left to the pump's sizing.
+
+Pump bench on the settled pump
+------------------------------
+
+Ripple ramp taken out by a straight line
+  The pump bench took the tuning line's residual ramp out of its three ripple
+  cycles with a least-squares line. Over whole cycles a ripple correlates
+  with time unless it is in cosine phase at the window's start, so the line
+  took part of the ripple with it. On a test signal of a 50 µV tone at f_ref
+  and a ramp of 2 µV a cycle, the line read the ramp as −1.3 or 12.1 µV a
+  cycle and the tone as 49.7 or 47.0 µV, with the tone in sine or cosine
+  phase. The ramp is now the move of the cycle mean from the first ripple
+  cycle to the last, which a periodic ripple of any shape leaves alone, and
+  the same signals read 2.0 µV and 50.0 µV (``tests/test_pump.py``).
+
+Lock search remembers the held offset
+  With every reading moved to cycle 10 and later, the lock search still needs
+  two runs at tt, and its result depends on the offset held before it. The
+  first run held 224.3 ps for nine cycles and read 7.7, 10.3 and 14.4 fC at
+  204.3, 224.3 and 244.3 ps, whose line crosses zero near 160 ps. The second
+  run held 164.3 ps and read −11.5, −4.6 and 0.6 fC at 144.3, 164.3 and
+  184.3 ps, so the same pump balanced at 181.5 ps, and at 184.3 ps it gave
+  3.5 fC less than the first run's line. The search's slope,
+  301 µA, is also 1.7 times the slope of the early, late and early steps at
+  cycles 41 to 46 (a pump gain of 0.81 of Iup). The search's rising ladder
+  carries each step's history into the next, which the early, late and
+  early order cancels to first order; the split has not been measured
+  further. Both come from the pump's memory of its own history (the design
+  review's first finding on the drawn pair), not from the bench, which keeps
+  two runs and prints the residual charge at the lock delay (1.04 fC a cycle
+  in cycles 10 to 12).
+  All figures are from ``signoff sim signoff/hushspur.toml pump --corner tt
+  --samples 0 -j 1`` at commit db6bd56, pfd and cp extracted.
+
+Pump gain at the controller's code
+----------------------------------
+
+Time-domain gain read low on the held loop
+  The model's own gain, measured on the time-domain loop with the oscillator
+  held, read 0.789 of Iup on the hand-written typical set against 0.805 from
+  the windows' arithmetic (``model_test pump_gain_time_domain`` at commit
+  fad6235 while it was written). Two things caused it. C_port's charge was
+  counted as C(v)·v, which is wrong for a capacitance that moves with the
+  tuning line, and over four counted cycles the C1 node drifted by a few
+  millivolts, which moves the pump's balance through the current shapes,
+  because the net charge is the small difference of two pulses of about
+  90 fC. The measurement now counts C_port's charge as the integral of its
+  capacitance and reads one cycle from the lock voltage. It gives 0.804, and
+  a set whose ``pump_gain`` is 0.3 or 1.6 reads 0.299 and 1.599.
+
+The settled pump locks below the lock window at tt
+  With the gain deck at the controller's code (16), into the filter at the
+  lock voltage (0.538 V) and read from the tenth cycle after enable, the
+  model bench at tt (``signoff sim signoff/hushspur.toml model --corner tt``
+  at commit d7b73dd, pfd and cp extracted) found the balance at an input
+  offset of 21.8 ps and a gain of 1.251 of Iup. The lock window's early edge
+  lies at 24.9 ps in the same deck, so the model's loop, which now locks at
+  21.8 ps as the transistors do, never asserts ``locked``: both channels ran
+  the whole 50 µs, the controller recalibrated after its lock timeout, and
+  ``hold_5g6_ps`` read 3.56 ps in the middle of that. The old deck (code 24,
+  output held at vdd/2, two warm-up cycles) balanced at about 43 ps, inside
+  the window. Nothing in the model was changed for it, since the pump's lock
+  offset is the fault (Design review of the drawn pair and the model, DR23).
+  The same deck shows that the net charge against offset is not straight
+  near the balance: from the tenth cycle on its slope is about 1.9 of Iup
+  below zero offset, 1.25 between 2 and 42 ps and 0.91 from 50 to 150 ps. A
+  balance in that bend makes the gain depend on where the pump balances.
+
+Charge table from the tenth cycle after enable
+  The loop bench at tt (``signoff sim signoff/hushspur.toml loop --corner
+  tt`` at commit b9e7a70, pfd and cp extracted) held the offset at
+  −195.3 ps up to the tenth cycle after enable and read the table from
+  there. The table balanced at 89.6 ps with a slope of 1.06 of Iup, while
+  the settling run locked at −2.06 ps, so the model locked at 90.44 ps and
+  missed the settling run by 92.9 ps at cycle 155, 48.0 % of the 193.6 ps
+  step (51.5 % with the table from cycle 6). The enable pulses against the
+  tenth cycle's charge ran +6.8, −24.6, −33.4, −44.0, −32.6, −13.1, −5.0,
+  −2.1 and −0.8 fC. The gain deck of the same run, at the same code (17)
+  and the settling fit's lock voltage (0.565 V) but reached along a sweep
+  from −98 ps, balanced at 25.6 ps. The two decks differ above all in the
+  pump's history since enable (ten cycles held at −195 ps against a sweep
+  from −98 ps in 7 ps steps, also made with another feedback path), which
+  points to a pump that is not yet periodic by the tenth cycle (Design
+  review of the drawn pair and the model, DR21). The model cannot agree
+  with the settling run until it is.
+
+Gain and pulse decks' CPU time
+  Reading from the tenth cycle and driving the filter made the model bench's
+  two pump decks longer. The decks that the model bench wrote at tt at
+  commit d7b73dd, and copies of them edited back to the old settings (code
+  24, output held at vdd/2, two warm-up cycles), were each run alone through
+  ngspice on one thread: the gain deck took 191.1 CPU s against 139.4 s, and
+  the pulse deck 65.2 s against 33.9 s, 83 s more a corner in all.
+
+Periodic pump
+-------------
+
+Kicked gates and pump drains left to drift
+  On the drawn pump, g1p sat above vdd while the UP source was off, held only by
+  a weak keeper, and relaxed through the whole settling run, so the pump did not
+  repeat itself from cycle to cycle (see the design review's DR21). Each kicked
+  cascode gate now has a 1 µm clamp to its rail while its hold switch is open,
+  and p1d and n1d are tied to p3d and n3d, the same nodes of their diode
+  branches, while their own source is off. Each holder is keyed to its source's
+  switch path (up_on and dn_gate_n), not to en, so it is off in the trim's
+  UP-only state, where itest reads 40.06, 38.70 and 41.62 µA at tt, ss_hot and
+  ff_cold (``signoff sim signoff/hushspur.toml pump`` at commit 03550e7, pfd and cp
+  extracted). The pump bench now reads
+  balance_drift_ps 0.49, 1.30 and 0.58 ps between cycles 10 and 40, and g1p,
+  g1n, p1d and n1d take the same off-state level at cycles 10 and 40 to within
+  1 mV.
+
+Locked width difference short of 2 t_inv
+  With the holders and the p1d kick taken out, the drawn pump locks with an
+  UP − DN width difference of 58.1, 53.6 and 25.2 ps against 2 t_inv of 78.7,
+  112.4 and 56.3 ps at tt, ss_hot and ff_cold (the same pump bench runs, at
+  the controller's codes 17, 13 and 21). Three attempts to bring it to 2 t_inv
+  were recorded, all with held-offset runs of the pump, its filter and the
+  still oscillator, 16 cycles a delay, by hand:
+
+  - Holders alone, on the old drawing's extraction edited by hand to the new
+    schematic (p1d 138 fF of wiring): −48.0 ps at tt with the old pump bench,
+    so the drawing's p1d wiring was part of the error. On the same extraction
+    with p1d and n1d set to 15 fF the typical pump locked near +21 ps.
+  - n1d tied to n3s instead of n3d, so that every DN pulse would start from a
+    lower n1d: the net charge fell by about 70 fC a cycle at tt, far past the
+    20 fC that was wanted, so the hold level is far too sharp a knob.
+  - A p1d kick driven from up_on through a minimum inverter, to take UP charge
+    back at turn-on. On the hand-edited extraction 12 fF moved tt from −58 to
+    +4 ps of 2 t_inv, ss_hot from −162 to −114 ps and ff_cold from −6 to
+    +36 ps. On the stacked drawing the kit's smallest MIM capacitor that passes
+    TM1.a (2.6 µm, about 10 fF) gave +27 ps at tt and +85 ps at ff_cold, and a
+    6 µm nmos overlap capacitor +6.6 and +64 ps, against −21.5 and +25 ps with
+    no kick, at code 17 (tt) and 30 (ff_cold). The kick moves the fast cold
+    pump about twice as far as the typical one, and the slow hot pump stays
+    60 to 120 ps short, so it was taken out.
+
+  A kick on P3c's width was also tried (half the width): p3d rose by 35 mV, the
+  wrong way, and added 18 fC a cycle. In the in-phase run the UP source gives
+  6 ps and the DN source 35 ps worth of their DC current in a 199 ps reset
+  pulse at tt (pump pair bench, code 24), so both sources are still turning on
+  when the pulse ends, and the lock point rests on their turn-on transients
+  rather than on the ratio. The row pump_centred stays open with these figures.
+
+Drawn ratio at the edge after the holders
+  Taking out the p1d kick's driver lightened up_on and moved t_inv down by
+  about 0.5 ps, which took pump_ratio_drawn to 5.12 % at ss_hot and 4.88 % at
+  ff_cold with N1 in 4.77 µm fingers, and to 5.17 % at ff_cold with 4.79 µm,
+  since the slow hot pump's low end (code 8 at 0.3 V) and the fast cold pump's
+  high end (code 63 at vdd − 0.3 V) are 9.6 % apart. XHp at 2.5 µm and N1 in
+  4.78 µm fingers give 4.58, 4.90 and 4.98 % (``signoff run signoff/pfd_cp.toml`` at commit 803118f), and the pump bench
+  at 03550e7 reads 4.56, 4.93 and 4.9997 %: the ratio holds, with no margin at
+  ff_cold.
