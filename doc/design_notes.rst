@@ -1029,20 +1029,24 @@ Ripple ramp taken out by a straight line
   the same signals read 2.0 µV and 50.0 µV (``tests/test_pump.py``).
 
 Lock search remembers the held offset
-  With every reading moved to cycle 10 and later, the lock search still needs
-  two runs at tt, and its result depends on the offset held before it. The
-  first run held 224.3 ps for nine cycles and read 7.7, 10.3 and 14.4 fC at
-  204.3, 224.3 and 244.3 ps, whose line crosses zero near 160 ps. The second
-  run held 164.3 ps and read −11.5, −4.6 and 0.6 fC at 144.3, 164.3 and
-  184.3 ps, so the same pump balanced at 181.5 ps, and at 184.3 ps it gave
-  3.5 fC less than the first run's line. The search's slope,
-  301 µA, is also 1.7 times the slope of the early, late and early steps at
-  cycles 41 to 46 (a pump gain of 0.81 of Iup). The search's rising ladder
-  carries each step's history into the next, which the early, late and
-  early order cancels to first order; the split has not been measured
+  With every reading moved to cycle 10 and later, the lock search's result
+  depends on the offset held before it. At tt the first run held 224.3 ps
+  (the old first guess, 1.5 t_inv past the path skews) for nine cycles and
+  read 7.7, 10.3 and 14.4 fC at 204.3, 224.3 and 244.3 ps, whose line
+  crosses zero near 160 ps. The second run held 164.3 ps and read −11.5,
+  −4.6 and 0.6 fC at 144.3, 164.3 and 184.3 ps, so the same pump balanced at
+  181.5 ps, and at 184.3 ps it gave 3.5 fC less than the first run's line.
+  That search's slope, 301 µA, was 1.7 times the slope of the early, late and
+  early steps at cycles 41 to 46 (a pump gain of 0.81 of Iup). The rising
+  ladder carries each step's history into the next, which the early, late
+  and early order cancels to first order; the split has not been measured
   further. Both come from the pump's memory of its own history (the design
-  review's first finding on the drawn pair), not from the bench, which keeps
-  two runs and prints the residual charge at the lock delay (1.04 fC a cycle
-  in cycles 10 to 12).
-  All figures are from ``signoff sim signoff/hushspur.toml pump --corner tt
-  --samples 0 -j 1`` at commit db6bd56, pfd and cp extracted.
+  review's first finding on the drawn pair), not from the bench (commit
+  db6bd56). The settled pump locked 0.44, 0.91 and 0.08 t_inv past the path
+  skews at tt, ss_hot and ff_cold, so the search now starts 0.5 t_inv past
+  them. At tt it is then bracketed in one run, balances at 179.0 ps with a
+  slope of 214 µA against a gain of 0.83 of Iup, and the bench takes 441
+  CPU s instead of 506 s on the shared machine (commit 83aa97c). The figures
+  are from ``signoff sim signoff/hushspur.toml pump --corner tt --samples 0
+  -j 1`` (the t_inv shares from the same command at ss_hot and ff_cold at
+  db6bd56), pfd and cp extracted.
