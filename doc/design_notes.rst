@@ -1073,3 +1073,18 @@ Gain and pulse decks' CPU time
   24, output held at vdd/2, two warm-up cycles), were each run alone through
   ngspice on one thread: the gain deck took 191.1 CPU s against 139.4 s, and
   the pulse deck 65.2 s against 33.9 s, 83 s more a corner in all.
+
+Parameter sets refitted with the new gain deck
+  The three sets were refitted as ``make params`` fits them, one corner at a
+  time (``python3 benches/model.py --corner CORNER --params-only`` at commit
+  aa23a7c, pfd and cp from their schematics), and the logic bench was run on
+  them (``python3 benches/logic.py --part bench --params`` with the three new
+  sets). The settled schematic pump at the controller's code balanced at
+  115.6, 205.2 and 85.3 ps at tt, ss_hot and ff_cold, with gains of 0.756,
+  1.070 and 0.774 of Iup (codes 16, 13 and 19). At ss_hot the balance lies
+  above the lock window's late edge (186.5 ps), so no ss_hot case locked, and
+  at tt the lower gain trims to about 2.7 MHz with the controller's G0 of
+  1847, which was set on a gain of 1.01. The bench missed 23 of its 62 cases
+  (44.3 CPU s), against the 2 listed misses on the committed sets, so the new
+  sets were not committed. They wait for the pump that locks at its designed
+  offset and for a G0 set again on the typical set.
