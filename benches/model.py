@@ -583,13 +583,21 @@ class Fitter:
         # source delays and time constants from the cycle nearest zero offset
         row = rows[int(np.argmin(np.abs(offsets)))]
         window = (t >= row["begin"]) & (t <= row["end"])
-        shapes = {}
+        shapes, from_peak = {}, {}
         for side, edge in (("up", row["ref"]), ("dn", row["fb"])):
             current = wave[f"i{side}"][window]
             start, tau_on = fits.first_order_rise(t[window], current, levels[side])
-            tau_off = fits.first_order_fall(t[window], current, level=levels[side])
+            try:
+                tau_off = fits.first_order_fall(t[window], current, level=levels[side])
+                from_peak[side] = 0
+            except fits.FitError:
+                # The slow hot pump's reset-width pulse ends before it reaches 90 % of its DC
+                # level, so its fall is fitted from the pulse's own peak instead.
+                tau_off = fits.first_order_fall(t[window], current)
+                from_peak[side] = 1
             shapes[side] = (start - edge, tau_on, tau_off)
         return {
+            "tau_up_off_from_peak": from_peak["up"], "tau_dn_off_from_peak": from_peak["dn"],
             "q_up": float(np.interp(0.0, offsets[order], np.array(q_up)[order])),
             "q_dn": float(np.interp(0.0, offsets[order], np.array(q_dn)[order])),
             "t_pfd": float(np.mean(t_pfd)), "t_inv": float(np.mean(t_inv)), "ref_delay": float(np.mean(ref_delay)),
@@ -929,6 +937,8 @@ def fit_figures(parts):
     figures["dn_delay_ps"] = pulses["dn_delay"] * 1e12
     for name in ("tau_up_on", "tau_up_off", "tau_dn_on", "tau_dn_off"):
         figures[f"{name}_ps"] = pulses[name] * 1e12
+    figures["tau_up_off_from_peak"] = pulses["tau_up_off_from_peak"]
+    figures["tau_dn_off_from_peak"] = pulses["tau_dn_off_from_peak"]
     figures["q_up_pulse_fc"] = pulses["q_up"] * 1e15
     figures["q_dn_pulse_fc"] = pulses["q_dn"] * 1e15
     figures["q_dn_pulse_balanced_fc"] = balanced_dn_charge(pulses, gain, codes, network["leak"]) * 1e15
