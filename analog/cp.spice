@@ -47,6 +47,12 @@ Xn y a vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17
 Xp y a vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 .ends cp_tinv
 
+.subckt cp_kick_driver a y vdd vss
+* minimum inverter: its load is the p1d kick alone
+Xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends cp_kick_driver
+
 .subckt cp up dn en up_test ibias out vdd vss
 
 * reference diode: ibias into a wide-swing diode, one eighth of the N3 branch
@@ -81,11 +87,11 @@ XP1sw p1s sw_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62
 XP1 p1d vgp p1s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
 XP1c out g1p p1d vdd sg13_lv_pmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
 
-* DN source: N1/N3 = 1.434 centres Idn/Iup on 2 t_inv/t_PFD + 1 over the corners
-* (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.434x, drawn
-* in 4.76, 4.78 and 2.855 um fingers
+* DN source: N1/N3 = 1.442 centres Idn/Iup on 2 t_inv/t_PFD + 1 over the corners
+* (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.442x, drawn
+* in 4.76, 4.805 and 2.855 um fingers
 XN1sw n1s sw_n vss vss sg13_lv_nmos w=28.56u l=0.13u ng=6 as=6.854p ad=5.426p ps=40.96u pd=30.84u
-XN1 n1d ibias n1s vss sg13_lv_nmos w=229.44u l=0.5u ng=48 as=60.82p ad=43.63p ps=370.2u pd=247.9u
+XN1 n1d ibias n1s vss sg13_lv_nmos w=230.64u l=0.5u ng=48 as=61.14p ad=43.86p ps=371.4u pd=248.9u
 XN1c out g1n n1d vss sg13_lv_nmos w=137.04u l=0.26u ng=48 as=36.3p ad=26.0p ps=231u pd=155.3u
 
 * kicked cascode gates
@@ -109,6 +115,15 @@ Xkick_n sw_n g1n cap_cmim w=11.55u l=11.55u
 * up_on carries the load on which N1/N3 was centred
 XHp p1d up_on p3d vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XHn n1d dn_gate_n n3d vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* p1d kick
+* With p1d held, the pump still locked 20 to 60 ps short of 2 t_inv, its UP pulses giving more
+* charge than the ratio expects. A pmos gate on p1d, driven from up_on, takes some back at every
+* turn-on: its channel forms from p1d as its gate falls. The holder undoes the opposite step at
+* turn-off. A MIM kick of the kit's smallest size moved the fast cold pump about three times as far
+* as the typical one; the pmos gate moves the three corners more alike.
+* 5 um from held-offset runs at 2.5 um, which moved the lock 18, 18 and 12 ps at tt, ss_hot and ff_cold
+XKk p1d p1d_kick p1d vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * hold switches close after the kick and open before it, so no charge passes to the bias line
 XSp g1p hold_p vcp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -148,6 +163,7 @@ xdnen en_n up_test dn_enable vdd vss cp_nor2
 xup1 up en up_gate_n vdd vss cp_nand2
 xup2 up_gate_n up_test_n up_on vdd vss cp_nand2_drive
 xtinv up_on sw_p vdd vss cp_tinv
+xkickdrv up_on p1d_kick vdd vss cp_kick_driver
 xdn1 dn dn_enable dn_gate_n vdd vss cp_nand2
 xdn2 dn_gate_n vdd sw_n vdd vss cp_nand2_drive
 .ends cp

@@ -683,7 +683,7 @@ def pfd_layout():
 # N1c finger, and the t_inv inverter's fingers of 4 um; P1c and P3c in 64 fingers of 2.25 um, one
 # for each P1 and P3 finger
 N1_ISLANDS = 12
-N1_FINGER = 4.78
+N1_FINGER = 4.805
 N1C_FINGERS = 48
 N1C_FINGER = 2.855
 P1C_FINGER = 2.25
@@ -796,7 +796,7 @@ def cp_layout():
         Island(1.0, 0.13, "g1p", ("hold_p", "XKp"), "vdd"),
     ]
 
-    # control gates (cp_aoi21, cp_nor2, cp_inv, cp_nand2, cp_nand2_drive, cp_tinv)
+    # control gates (cp_aoi21, cp_nor2, cp_inv, cp_nand2, cp_nand2_drive, cp_tinv, cp_kick_driver)
     def drive(out, a, b, rail):
         return [rail, (b, "Xnb"), f"{out}_mid", (a, "Xna"), out, (a, "Xna"), f"{out}_mid", (b, "Xnb"), rail,
                 (b, "Xnb"), f"{out}_mid", (a, "Xna"), out, (a, "Xna"), f"{out}_mid", (b, "Xnb"), rail]
@@ -813,6 +813,7 @@ def cp_layout():
         Island(4.0, 0.13, *drive("up_on", "up_gate_n", "up_test_n", "vss")),
         Island(4.0, 0.13, *drive("sw_n", "dn_gate_n", "vdd", "vss")),
         Island(4.0, 0.13, *finger_chain("vss", "up_on", "sw_p", TINV_N_FINGERS, "xtinv.Xn")),
+        Island(0.5, 0.13, "p1d_kick", ("up_on", "xkickdrv.Xn"), "vss"),
     ]
     p_logic = [
         Island(2.0, 0.13, "hold_p", ("sw_p", "xholdp.Xpc"), "holdp_top", ("up_gate_n", "xholdp.Xpa"), "vdd",
@@ -831,6 +832,7 @@ def cp_layout():
                ("vdd", "xdn2.Xpb"), "vdd", ("vdd", "xdn2.Xpb"), "sw_n", ("dn_gate_n", "xdn2.Xpa"), "vdd",
                ("dn_gate_n", "xdn2.Xpa"), "sw_n", ("vdd", "xdn2.Xpb"), "vdd", ("vdd", "xdn2.Xpb"), "sw_n"),
         Island(4.0, 0.13, *finger_chain("vdd", "up_on", "sw_p", TINV_P_FINGERS, "xtinv.Xp")),
+        Island(1.0, 0.13, "p1d_kick", ("up_on", "xkickdrv.Xp"), "vdd"),
     ]
 
     # Drain holders: each in the middle of its mirror's first row, on the spine of the drain that it
@@ -841,6 +843,7 @@ def cp_layout():
     p1_first = dummies(p1_rows[0])
     n1_first.insert(len(n1_first) // 2, holder_n)
     p1_first.insert(len(p1_first) // 2, holder_p)
+    p1_first.insert(len(p1_first) // 2 + 1, Island(5.0, 0.13, "p1d", ("p1d_kick", "XKk"), "p1d", taps=("p1d",)))
 
     # mirrors at the outer edges, switches beside the control gates in the middle
     rows = [
