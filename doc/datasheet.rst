@@ -346,7 +346,7 @@ are in ``doc/registers.rst``.
      - The analog controls in manual mode
    * - 0x20
      - G0
-     - Trim constant (reset 1847)
+     - Trim constant (reset 3530)
    * - 0x24
      - TIMING
      - LOCK_CYCLES (reset 64) and LOSS_CYCLES (reset 16)

@@ -1242,43 +1242,51 @@ Kicked gates and pump drains left to drift
   1 mV.
 
 Locked width difference short of 2 t_inv
-  With the holders and the p1d kick taken out, the drawn pump locks with an
-  UP − DN width difference of 58.1, 53.6 and 25.2 ps against 2 t_inv of 78.7,
-  112.4 and 56.3 ps at tt, ss_hot and ff_cold (the same pump bench runs, at
-  the controller's codes 17, 13 and 21). Three attempts to bring it to 2 t_inv
-  were recorded, all with held-offset runs of the pump, its filter and the
-  still oscillator, 16 cycles a delay, by hand:
+  With the holders and no p1d kick, the drawn pump locked with an UP − DN
+  width difference of 58.1, 53.6 and 25.2 ps against 2 t_inv of 78.7, 112.4
+  and 56.3 ps at tt, ss_hot and ff_cold (``signoff sim signoff/hushspur.toml
+  pump`` at commit 03550e7, at the controller's codes 17, 13 and 21). In the
+  in-phase run the UP source gives 6 ps and the DN source 35 ps worth of their
+  DC current in a 199 ps reset pulse at tt (pump pair bench, code 24), so both
+  sources are still turning on when the pulse ends, and the lock point rests
+  on their turn-on transients as much as on the ratio. The attempts, each
+  with held-offset runs of the pump, its filter and the still oscillator by
+  hand (16 cycles a delay) before the bench:
 
   - Holders alone, on the old drawing's extraction edited by hand to the new
-    schematic (p1d 138 fF of wiring): −48.0 ps at tt with the old pump bench,
-    so the drawing's p1d wiring was part of the error. On the same extraction
-    with p1d and n1d set to 15 fF the typical pump locked near +21 ps.
-  - n1d tied to n3s instead of n3d, so that every DN pulse would start from a
-    lower n1d: the net charge fell by about 70 fC a cycle at tt, far past the
-    20 fC that was wanted, so the hold level is far too sharp a knob.
-  - A p1d kick driven from up_on through a minimum inverter, to take UP charge
-    back at turn-on. On the hand-edited extraction 12 fF moved tt from −58 to
-    +4 ps of 2 t_inv, ss_hot from −162 to −114 ps and ff_cold from −6 to
-    +36 ps. On the stacked drawing the kit's smallest MIM capacitor that passes
-    TM1.a (2.6 µm, about 10 fF) gave +27 ps at tt and +85 ps at ff_cold, and a
-    6 µm nmos overlap capacitor +6.6 and +64 ps, against −21.5 and +25 ps with
-    no kick, at code 17 (tt) and 30 (ff_cold). The kick moves the fast cold
-    pump about twice as far as the typical one, and the slow hot pump stays
-    60 to 120 ps short, so it was taken out.
-
-  A kick on P3c's width was also tried (half the width): p3d rose by 35 mV, the
-  wrong way, and added 18 fC a cycle. In the in-phase run the UP source gives
-  6 ps and the DN source 35 ps worth of their DC current in a 199 ps reset
-  pulse at tt (pump pair bench, code 24), so both sources are still turning on
-  when the pulse ends, and the lock point rests on their turn-on transients
-  rather than on the ratio. The row pump_centred stays open with these figures.
+    schematic (p1d 138 fF of wiring): −48.0 ps at tt with the old pump bench.
+    On the same extraction with p1d and n1d set to 15 fF the typical pump
+    locked near +21 ps, so the drawing's p1d wiring was part of the error.
+  - n1d tied to n3s instead of n3d, so that every DN pulse starts from a lower
+    n1d: the net charge fell by about 70 fC a cycle at tt, far past the 20 fC
+    that was wanted. The hold level is far too sharp a knob.
+  - P3c at half its width, to lower p3d: p3d rose by 35 mV instead, the wrong
+    way, and added 18 fC a cycle.
+  - A MIM kick on p1d from up_on through a minimum inverter. On the
+    hand-edited extraction 12 fF moved tt from −58 to +4 ps of 2 t_inv,
+    ss_hot from −162 to −114 ps and ff_cold from −6 to +36 ps. On the stacked
+    drawing the kit's smallest MIM capacitor that passes TM1.a (2.6 µm, about
+    10 fF) gave +27 ps at tt and +85 ps at ff_cold, and a 6 µm nmos overlap
+    capacitor +6.6 and +64 ps, against −21.5 and +25 ps with no kick (codes
+    17 and 30). Both move the fast cold pump two to three times as far as the
+    typical one.
+  - A pmos gate on p1d (source and drain on p1d, gate from up_on through the
+    minimum inverter), whose channel forms from p1d at each turn-on. At
+    2.5 µm it moved the lock by 18, 18 and 12 ps at tt, ss_hot and ff_cold
+    (codes 17, 13 and 21), nearly alike. At 5 µm the pump bench reads 80.96,
+    74.07 and 41.88 ps against 80.23, 114.52 and 57.29 ps
+    (``signoff sim signoff/hushspur.toml pump`` at commit b6a086c), inside the
+    phase monitor's window at tt and ff_cold and 0.45 ps outside it at ss_hot,
+    where the lock window (2 t_inv ± 40 ps) holds. The row pump_centred stays
+    open at ss_hot with this figure.
 
 Drawn ratio at the edge after the holders
-  Taking out the p1d kick's driver lightened up_on and moved t_inv down by
-  about 0.5 ps, which took pump_ratio_drawn to 5.12 % at ss_hot and 4.88 % at
-  ff_cold with N1 in 4.77 µm fingers, and to 5.17 % at ff_cold with 4.79 µm,
-  since the slow hot pump's low end (code 8 at 0.3 V) and the fast cold pump's
-  high end (code 63 at vdd − 0.3 V) are 9.6 % apart. XHp at 2.5 µm and N1 in
-  4.78 µm fingers give 4.58, 4.90 and 4.98 % (``signoff run signoff/pfd_cp.toml`` at commit 803118f), and the pump bench
-  at 03550e7 reads 4.56, 4.93 and 4.9997 %: the ratio holds, with no margin at
-  ff_cold.
+  Taking out the old p1d kick's driver lightened up_on and moved t_inv down
+  by about 1 ps, and pump_ratio_drawn went to 5.23, 5.31 and 5.66 % at tt,
+  ss_hot and ff_cold, since the slow hot pump's low end (code 8 at 0.3 V) and
+  the fast cold pump's high end (code 63 at vdd − 0.3 V) are 9.6 to 10 %
+  apart and leave a window of about 0.2 % for N1/N3. The pmos kick's driver
+  put the load back and t_inv rose to 40.07, 57.14 and 28.64 ps; N1 in
+  4.805 µm fingers gives 4.46, 4.83 and 4.92 % (``signoff run
+  signoff/pfd_cp.toml`` at commit b6a086c), and the pump bench reads 4.44,
+  4.86 and 4.95 %. The ratio holds with a margin of 0.05 % at ff_cold.

@@ -184,7 +184,7 @@ Map
      - G0
      - [15:0] G0
      - RW
-     - 1847
+     - 3530
      - Trim constant. The trimmed code is round(G0/DELTA).
    * - 0x24
      - TIMING

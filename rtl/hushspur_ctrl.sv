@@ -5,7 +5,7 @@
 // from a flop, and the feedback clock is counted in its own domain and handed
 // to clk in Gray code.
 module hushspur_ctrl #(
-  parameter logic [15:0] G0_RESET = 16'd1847
+  parameter logic [15:0] G0_RESET = 16'd3530
 ) (
   input  logic        clk,
   input  logic        rst_n,

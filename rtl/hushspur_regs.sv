@@ -3,7 +3,7 @@
 // and read back combinationally with no wait states. An address outside the
 // map answers with pslverr.
 module hushspur_regs #(
-  parameter logic [15:0] G0_RESET = 16'd1847
+  parameter logic [15:0] G0_RESET = 16'd3530
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -14,7 +14,7 @@ def linear_oscillator(band, vtune):
 
 
 def test_g0_is_read_from_the_controller():
-    assert trim.g0_reset() == 1847
+    assert trim.g0_reset() == 3530
 
 
 def test_g0_must_be_set_once(tmp_path):
