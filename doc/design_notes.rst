@@ -1230,16 +1230,21 @@ Kicked gates and pump drains left to drift
   On the drawn pump, g1p sat above vdd while the UP source was off, held only by
   a weak keeper, and relaxed through the whole settling run, so the pump did not
   repeat itself from cycle to cycle (see the design review's DR21). Each kicked
-  cascode gate now has a 1 µm clamp to its rail while its hold switch is open,
-  and p1d and n1d are tied to p3d and n3d, the same nodes of their diode
-  branches, while their own source is off. Each holder is keyed to its source's
-  switch path (up_on and dn_gate_n), not to en, so it is off in the trim's
-  UP-only state, where itest reads 40.06, 38.70 and 41.62 µA at tt, ss_hot and
-  ff_cold (``signoff sim signoff/hushspur.toml pump`` at commit 03550e7, pfd and cp
-  extracted). The pump bench now reads
-  balance_drift_ps 0.49, 1.30 and 0.58 ps between cycles 10 and 40, and g1p,
-  g1n, p1d and n1d take the same off-state level at cycles 10 and 40 to within
-  1 mV.
+  cascode gate now has a clamp to its rail while its hold switch is open, and
+  p1d and n1d are tied to p3d and n3d, the same nodes of their diode branches,
+  while their own source is off. Each holder is keyed to its source's switch
+  path (up_on and dn_gate_n), not to en, so it is off in the trim's UP-only
+  state: itest reads 40.06, 38.70 and 41.62 µA at tt, ss_hot and ff_cold both
+  before the change (pump bench at commit 83aa97c) and after it (commit
+  03550e7). Before, the pump bench read balance_drift_ps 0.83, 3.46 and
+  2.41 ps between cycles 10 and 40; after, 0.49, 1.30 and 0.58 ps at the
+  codes of G0 1847 (commit 03550e7), and g1p, g1n, p1d and n1d take the same
+  off-state level at cycles 10 and 40 to within 1 mV. With the pmos kick and
+  G0 1847 the typical pump read 2.58 ps: its settled charge moved 0.25 fC over
+  the 30 cycles, read through a slope of 97 µA at code 17, while vcn, which
+  carries about 1 µA, still settled by 0.3 mV between cycles 10 and 20 (held
+  run by hand). At the code of G0 3530 (32) the same bench reads 0.14 ps
+  (``signoff sim signoff/hushspur.toml pump --corner tt`` at commit 31276fd).
 
 Locked width difference short of 2 t_inv
   With the holders and no p1d kick, the drawn pump locked with an UP − DN
@@ -1290,3 +1295,16 @@ Drawn ratio at the edge after the holders
   4.805 µm fingers gives 4.46, 4.83 and 4.92 % (``signoff run
   signoff/pfd_cp.toml`` at commit b6a086c), and the pump bench reads 4.44,
   4.86 and 4.95 %. The ratio holds with a margin of 0.05 % at ff_cold.
+
+G0 set again on the measured gain
+  With the gain measured on the settled pump at the controller's code, the
+  model's trimmed bandwidth at G0 1847 fell to 1.75 to 1.78, 2.17 to 2.53 and
+  1.63 to 1.66 MHz at tt, ss_hot and ff_cold (model bench at commit b6a086c),
+  since 1847 had been set on a gain of 1.01. Those corners span 1.56 to 1,
+  inside the 1.67 to 1 of 3 to 5 MHz, so G0 is now set to centre them rather
+  than from the typical set alone: 3530, which trims codes 31, 24 and 37 and
+  gives 3.74 to 3.80, 3.57 to 4.17 and 3.58 to 3.66 MHz with phase margins of
+  60.6, 61.3 and 60.1° (``make params`` at commit 31276fd). At those codes the
+  gains also lie closer together (0.58, 0.69 and 0.52 of Iup against 0.47,
+  0.73 and 0.39), since the sources' fixed turn-on charge weighs less at a
+  higher current.

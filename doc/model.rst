@@ -260,8 +260,11 @@ the search picks at the vdd/2 preset, the count difference of two 3.84 µs
 counts with the tuning line at ``vpreset[1] + leak·R2`` and at
 ``vpreset[1] + (itest + leak)·R2``, and the fractional code for 4 MHz from the
 linear loop. G0 is the mean of the two channels and is printed as
-``g0_model``. The controller's reset value (``G0_RESET``) must be set from the
-typical parameter set. With the hand-written test parameters
+``g0_model``. The controller's reset value (``G0_RESET``) is set so that the
+trimmed bandwidths of the three corners' sets lie in the middle of 3 to 5 MHz,
+since the pump's gain at the controller's code differs from corner to corner:
+3530 gives 3.57 to 4.17 MHz over the committed sets (``make params`` at commit
+31276fd). With the hand-written test parameters
 (``tests/cases/model_typical.txt``) G0 is 2719, which trims the two channels to
 3.78 and 4.25 MHz.
 
