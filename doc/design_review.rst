@@ -332,8 +332,11 @@ loop and model benches at the three corners from a whole CI run at commit
 f88aba1 on a clean clone, and reruns of that run's settling decks with the
 pump's inner nodes and bias lines saved. Unlike the rows above, its figures
 come from simulations with pfd and cp extracted. Eight cases came out of it.
-DR24, DR25 and DR27 are open, and for DR21 to DR23 no run of the repaired
-pump is recorded here yet.
+DR24, DR25 and DR27 are open. DR21 to DR23 were repaired with drain
+holders, rail clamps and a pmos kick on p1d, the stacked drawing and G0 set
+again on the measured gain (design notes, Periodic pump, with each figure's
+run); the project's rows balance_drift, pump_centred and pump_gain_model
+judge them in CI, and what is still open stands in the pending list.
 
 .. list-table::
    :header-rows: 1
