@@ -86,23 +86,30 @@ and corrected with the right sign. The model's Fourier-series spur is −67.1,
 
 The pump bench measures t_inv and t_PFD with the reference and feedback in
 phase, and Idn/Iup = (2·t_inv/t_PFD) + 1 is sized from them on the extracted
-pair (N1/N3 = 1.443). In lock three different figures describe the pump's
-offset, and they are easy to mix up. At typical (pump bench in the CI run
-above, pfd and cp extracted):
+pair (N1/N3 = 1.442). Every figure of the pump bench is read from the tenth
+reference cycle after enable or later, at the code that the controller's trim
+works out from the bench's own oscillator counts, and the bench prints the net
+charge of cycles 1 to 9 as a table of their own. In lock three different
+figures describe the pump's offset, and they are easy to mix up. At typical
+(`signoff sim signoff/hushspur.toml pump --corner tt` at commit 31276fd, code
+32, pfd and cp extracted):
 
 | Figure | Typical | What it is |
 |---|---|---|
-| 2·t_inv | 80.4 ps | the UP path's extra delay, twice; what the technique cancels |
-| UP width − DN width at the pump | 26.0 ps (236.3 − 210.3 ps) | the widths whose charges balance |
-| reference-to-feedback edge offset at the pads | 1.1 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 191.2 ps of reference path |
+| 2·t_inv | 80.0 ps | the UP path's extra delay, twice; what the technique cancels |
+| UP width − DN width at the pump | 93.9 ps (307.0 − 213.1 ps) | the widths whose charges balance; the phase monitor's window is 2·t_inv ± 20 ps |
+| reference-to-feedback edge offset at the pads | 56.2 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 191.2 ps of reference path |
 
-So the edge offset is not 2·t_inv: it carries the two paths' skew, and the
-width difference sits below 2·t_inv by the charge that the sources move while
-they switch. On the schematic pump the width difference was 61.9 ps of
-85.0 ps; the drawn pump's internal nodes carry more wiring, and its switching
-charge takes a larger share (`doc/design_notes.rst`, Layout), which also
-leaves its incremental gain near lock at 0.78, 0.67 and 1.05 of Iup at tt,
-ss_hot and ff_cold (listed in `signoff/pending`).
+The pump repeats itself from cycle 10: each kicked cascode gate is clamped to
+its rail while its hold switch is open, and p1d and n1d are tied to the same
+nodes of their diode branches while their own source is off. A 5 µm pmos gate
+on p1d, driven from up_on, takes back the charge that the UP source still
+gives in excess at each turn-on, which brings the locked width difference to
+2·t_inv at tt and ff_cold; at ss_hot it stays about 40 ps short (the row
+pump_centred, listed in `signoff/pending`, with the attempts in
+`doc/design_notes.rst`, Periodic pump). The pump's incremental gain at its lock
+point is 0.57 of Iup at typical, and the model carries the gain that the model
+bench measures in the same way (`pump_gain_fit`, `pump_gain_model`).
 
 ### The drawn PFD and pump
 
@@ -125,13 +132,14 @@ and without `--schematic`, at each corner, recorded at commit b89993a; 16 to
 | Idn/Iup at code 24, vdd/2 (DC, the same on both) | 1.411 | 1.414 | 1.406 |
 | pump_ratio_drawn, worst of 9 points (≤ 5 %) | 4.23 → 4.45 | 5.23 → 4.85 | 4.30 → 4.86 |
 
-The ratio was sized again on the extraction (N1/N3 = 1.443, the reset NAND's
-pull-down 3 µm), so the margin is thin: Idn/Iup itself moves by −3 to
-+4.5 % over the tuning window and the codes. The extraction also moved the
-pump's charge in lock. The p1d kick (108 fF) and a reset NAND split between
-the PFD's two halves brought it only part of the way back: the incremental
-gain near lock is 0.78, 0.67 and 1.05 of Iup (CI pump bench, extracted), and
-stands in `signoff/pending` (`doc/design_notes.rst`, Layout).
+The ratio was sized again on the extraction (N1/N3 = 1.442, the reset NAND's
+pull-down 3 µm), so the margin is thin: Idn/Iup itself moves by −4 to +4.5 %
+over the tuning window and the codes. The drawing now stacks each mirror
+finger on its cascode finger, so p1d and n1d carry under 20 fF of wiring each
+(`doc/layout.rst`), and the holders, clamps and kick of the periodic pump are
+drawn. On the current pair `signoff run signoff/pfd_cp.toml` at commit b6a086c
+reads pump_ratio_drawn 4.46, 4.83 and 4.92 % with t_inv 40.07, 57.14 and
+28.64 ps; the table above is the earlier drawing.
 
 ### Loop model
 
