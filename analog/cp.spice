@@ -87,11 +87,11 @@ XP1sw p1s sw_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 as=10.56p ad=9.12p ps=62
 XP1 p1d vgp p1s vdd sg13_lv_pmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
 XP1c out g1p p1d vdd sg13_lv_pmos w=144u l=0.13u ng=64 as=28.04p ad=27.36p ps=173.4u pd=168.3u
 
-* DN source: N1/N3 = 1.442 centres Idn/Iup on 2 t_inv/t_PFD + 1 over the corners
-* (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.442x, drawn
-* in 4.76, 4.805 and 2.855 um fingers
+* DN source: N1/N3 = 1.440 centres Idn/Iup on 2 t_inv/t_PFD + 1 over the corners
+* (pump bench on the extracted pair); N1sw and N1c are 1.428x their N3 branch twins, N1 1.440x, drawn
+* in 4.76, 4.8 and 2.855 um fingers
 XN1sw n1s sw_n vss vss sg13_lv_nmos w=28.56u l=0.13u ng=6 as=6.854p ad=5.426p ps=40.96u pd=30.84u
-XN1 n1d ibias n1s vss sg13_lv_nmos w=230.64u l=0.5u ng=48 as=61.14p ad=43.86p ps=371.4u pd=248.9u
+XN1 n1d ibias n1s vss sg13_lv_nmos w=230.4u l=0.5u ng=48 as=61.07p ad=43.81p ps=371.2u pd=248.7u
 XN1c out g1n n1d vss sg13_lv_nmos w=137.04u l=0.26u ng=48 as=36.3p ad=26.0p ps=231u pd=155.3u
 
 * kicked cascode gates

@@ -131,10 +131,10 @@ Xpd_dn_mon_lo dn_mon_lo_d dn_mon_lo_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34
 * UP branch for mon_hi
 * nmos 2 um, its on-resistance small against the rppd
 Xnb_up_mon_hi up_mon_hi_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 16.25 um: at 16 um the late edge sat 10.6 ps inside 2 t_inv + 20 ps at ff_cold and 3.6 ps
-* outside it at ss_hot with the periodic pump, and each um moves it about 15 ps (model bench,
-* drawn pfd and cp); the DN load below shifts it
-Xr_up_mon_hi up_mon_hi_rc up_mon_hi_n vss rppd w=0.5u l=16.25u b=0
+* 16.375 um: the model bench reads the late edge to its 7 ps sweep step; with the periodic pump
+* 16 and 16.25 um left it 10.6 ps inside 2 t_inv + 20 ps at ff_cold, and 16.5 um 11.1 ps outside
+* it at ss_hot (drawn pfd and cp); the DN load below shifts it
+Xr_up_mon_hi up_mon_hi_rc up_mon_hi_n vss rppd w=0.5u l=16.375u b=0
 * reset only
 Xpb_up_mon_hi up_mon_hi_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * about 5 fF, small enough that the node crosses well inside a 150 ps DN pulse

@@ -683,7 +683,7 @@ def pfd_layout():
 # N1c finger, and the t_inv inverter's fingers of 4 um; P1c and P3c in 64 fingers of 2.25 um, one
 # for each P1 and P3 finger
 N1_ISLANDS = 12
-N1_FINGER = 4.805
+N1_FINGER = 4.8
 N1C_FINGERS = 48
 N1C_FINGER = 2.855
 P1C_FINGER = 2.25
