@@ -1308,3 +1308,13 @@ G0 set again on the measured gain
   gains also lie closer together (0.58, 0.69 and 0.52 of Iup against 0.47,
   0.73 and 0.39), since the sources' fixed turn-on charge weighs less at a
   higher current.
+
+Phase monitor's late edge after the pump's repair
+  With the periodic pump and G0 3530 the model bench read phasemon_edge_error
+  10.56 ps at ff_cold, its late edge 10.6 ps inside 2 t_inv + 20 ps (limit
+  10 ps), since t_inv rose by about 0.6 ps with the kick's driver. The edge is
+  read to the gain deck's 7 ps sweep step, so a small trim either leaves it in
+  the same step or moves it a whole step: the late branch's rppd at 16.25 µm
+  gave the same 10.56 ps, and at 16.5 µm 2.97 ps at ff_cold but 11.10 ps at
+  ss_hot (``make params`` at commits e649072 and 9a4d613). 16.375 µm is what
+  is drawn now.
