@@ -458,7 +458,11 @@ Unless a row names another run, each figure comes from CI's whole
 ``signoff/hushspur.toml`` and ``signoff/pfd_cp.toml``, at the corner of its
 column. The Run column names the bench and what it simulates: model
 (the C++ loop model, fitted to the netlists at the same corner), schematic, or
-extracted.
+extracted. The pump was made periodic after that run (drain holders, rail
+clamps and a kick on p1d, and G0 set again on the measured gain; design
+notes, Periodic pump), so the rows of the pump, model and loop benches below
+describe the earlier pump; README.md gives the repaired pump's figures with
+the runs that made them.
 
 .. list-table::
    :header-rows: 1
