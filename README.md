@@ -40,47 +40,53 @@ pfd and cp come from Magic's capacitance-only extraction of their layout, with
 each device's fingers merged (`make extract`), and every other block is still
 a schematic, that is a hand-written transistor netlist with junction areas and
 estimated wire loads. "Model" means the C++ loop model fitted to those
-netlists at the same corner. Unless a row names another run, the figures come
-from CI's whole `signoff run` on a clean clone (`.ci/run` beside `../shared`
-under an empty HOME at commit 490bea0, ending SIGNOFF OPEN on
-`signoff/hushspur.toml` with every open row in `signoff/pending`, and
-SIGNOFF PASS on `signoff/pfd_cp.toml`); each bench and its rows are named in
-the two configurations.
+netlists at the same corner. The pump was made periodic at commit 19a0e54
+(holders, clamps and a kick on p1d, the stacked drawing, G0 3530). The rows
+of the pump bench come from `signoff sim signoff/hushspur.toml pump --corner
+tt,ss_hot,ff_cold --samples 0` and those of the model bench from `make params`,
+both at 19a0e54; the rows of the loop bench, the spur over mismatch samples
+and the VCO and flow benches still come from CI's whole `signoff run` on a
+clean clone at commit 490bea0 (`.ci/run` beside `../shared` under an empty
+HOME), before the pump was made periodic, as each row's Run column says.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest band at 0.3 V | ≤ 5.6 GHz | 5.343 | 5.208 | 5.451 | VCO bench, schematic |
 | Highest band at vdd − 0.3 V | ≥ 5.8 GHz | 6.607 | 6.562 | 6.631 | VCO bench, schematic |
 | Band overlap | ≥ 0.25 of spacing | 0.604 | 0.494 | 0.734 | VCO bench, schematic |
-| Lock wander, last 10 cycles | ≤ 2 ps | 0.943 | 1.067 | 0.451 | loop bench, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
-| Frequency error, last 10 cycles | ≤ 100 ppm | 5.67 | 1.44 | 3.17 | loop bench, settling run |
-| Step from first to locked offset | ≥ 100 ps | 193.6 | 129.6 | 229.0 | loop bench, settling run, reference 200 ps late |
-| Model against transistors, phase step | ≤ 20 % of the step | 51.49 (open) | 21.64 (open) | 37.87 (open) | loop bench, model against the settling run |
-| Power, locked at 5.8 GHz | ≤ 35 mW | 17.47 | (12.14, not a row) | (21.62, not a row) | loop bench, transistor run (pfd and cp extracted) |
-| Reference spur | ≤ −45 dBc | −69.6 | −63.1 | −74.6 | pump bench, extracted, with K_VCO at the lock point |
-| Spur over 8 mismatch samples | ≤ −45 dBc | −77.2 to −64.7 | | | pump bench, extracted |
-| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 4.45 % | 4.83 % | 4.89 % | pump bench, extracted |
-| The same on the drawn pair alone (pump_ratio_drawn) | ≤ 5 % | 4.45 % | 4.85 % | 4.86 % | pump bench in `signoff/pfd_cp.toml`, extracted (CI run at 3e3dd8c; pfd and cp unchanged since) |
+| Lock wander, last 10 cycles | ≤ 2 ps | 0.943 | 1.067 | 0.451 | loop bench at 490bea0, earlier pump, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
+| Frequency error, last 10 cycles | ≤ 100 ppm | 5.67 | 1.44 | 3.17 | loop bench at 490bea0, earlier pump, settling run |
+| Step from first to locked offset | ≥ 100 ps | 193.6 | 129.6 | 229.0 | loop bench at 490bea0, earlier pump, settling run, reference 200 ps late |
+| Model against transistors, phase step | ≤ 20 % of the step | 51.49 (open) | 21.64 (open) | 37.87 (open) | loop bench at 490bea0, earlier pump, model against the settling run |
+| Power, locked at 5.8 GHz | ≤ 35 mW | 17.47 | (12.14, not a row) | (21.62, not a row) | loop bench at 490bea0, earlier pump, transistor run (pfd and cp extracted) |
+| Reference spur | ≤ −45 dBc | −54.1 | −51.8 | −62.4 | pump bench, extracted, read in cycles 10 to 12 at the controller's codes 32, 25 and 41, K_VCO at the lock point |
+| Spur over 8 mismatch samples | ≤ −45 dBc | −77.2 to −64.7 | | | pump bench at 490bea0, earlier pump, extracted |
+| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 4.42 % | 4.94 % | 4.91 % | pump bench, extracted |
+| Balance's move from cycle 10 to 40, held offset (project row) | ≤ 2 ps | 0.09 | 0.45 | −0.02 | pump bench, extracted |
+| Locked UP − DN width difference inside 2·t_inv ± 20 ps (project row, margin) | ≥ 0 ps | 6.1 (93.9 against 80.0) | 4.0 (98.3 against 114.3) | 9.9 (67.3 against 57.2) | pump bench, extracted |
+| Pump gain at the lock point, share of Iup (not a row) | | 0.578 | 0.628 | 0.456 | pump bench, extracted; the model bench's pump_gain_fit is 0.576, 0.687 and 0.524 |
+| The same on the drawn pair alone (pump_ratio_drawn) | ≤ 5 % | 4.37 % | 4.95 % | 4.82 % | `signoff run signoff/pfd_cp.toml` at 19a0e54, extracted |
 | Hold at 5.6 GHz, last 100 cycles | ≤ 2 ps | 0 | 0 | 0 | model bench (model; noiseless, so every locked cycle repeats) |
+| Model's own pump gain against pump_gain_fit (project row) | ≤ 5 % | 0.14 | 0.09 | 0.19 | model bench (model against the gain deck on transistors) |
 | Lock from reset, slower channel | ≤ 25 µs | 16.05 | 16.05 | 16.05 | model bench (model) |
-| Bandwidth after trim, both channels | 3 to 5 MHz | 4.58 to 4.66 | 4.10 to 4.78 | 4.57 to 4.67 | model bench (model) |
-| Phase margin after trim | ≥ 55° | 59.0 | 59.4 | 59.7 | model bench (model) |
+| Bandwidth after trim, both channels | 3 to 5 MHz | 3.74 to 3.80 | 3.57 to 4.17 | 3.58 to 3.66 | model bench (model, gain measured at the controller's code) |
+| Phase margin after trim | ≥ 55° | 60.6 | 61.3 | 60.1 | model bench (model) |
 | Divider headroom | ≥ 5 % | 20.0 | 13.0 | 35.0 | model bench (transistor divider measured; 35 % is the top of the search ladder) |
-| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.216 | | | model bench (model, an estimate from .noise and the ISF) |
+| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.242 | | | model bench (model, an estimate from .noise and the ISF) |
 | Frequency monitor against the true count | ≤ 50 ppm | 0.45 | 0.45 | 0.45 | model bench (model around the Verilated controller, ±20, ±100 and ±1,000 ppm on both channels) |
-| Phase monitor's flag changes against 2·t_inv ± 20 ps | ≤ 10 ps | 2.40 | 5.79 | 4.62 | model bench (model, window edges fitted from the transistor detector with pfd and cp extracted) |
-| Logic bench | 0 failures, ≥ 12 cases | 2 listed misses of 62 | | | logic bench (model around the Verilated controller, committed sets) |
+| Phase monitor's flag changes against 2·t_inv ± 20 ps | ≤ 10 ps | 4.61 | 11.10 (open) | 2.97 | model bench (model, window edges fitted from the transistor detector with pfd and cp extracted, read to a 7 ps step) |
+| Logic bench | 0 failures, ≥ 12 cases | 3 listed misses of 62 | | | logic bench (model around the Verilated controller, the sets of `make params` at 19a0e54; `python3 benches/logic.py` at 1f61f61) |
 | Reset test | 0 unknown outputs | 0 | | | logic bench (Icarus) |
 | Worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.573 | | | flow bench (controller routed by the kit's stock OpenROAD flow; worst at slow) |
 | Worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.057 | | | flow bench (worst at fast) |
 | Detailed routing violations | 0 | 0 | | | flow bench |
 | Errors of the kit's KLayout DRC deck | 0 | 0 | | | flow bench (main rules, density left to the chip; the extra rules by `make flow-drc-extra`, listed) |
 
-The pump bench also prints the figures behind the ratio: t_inv 40.2, 57.3 and
-28.7 ps and t_PFD 198.4, 272.3 and 147.4 ps at tt, ss_hot and ff_cold
-(extracted). The transistor run of the loop bench counted 29 at every corner
-and corrected with the right sign. The model's Fourier-series spur is −67.1,
-−65.8 and −69.9 dBc (model bench).
+The pump bench also prints the figures behind the ratio: t_inv 40.0, 57.2 and
+28.6 ps and t_PFD 198.6, 272.7 and 147.8 ps at tt, ss_hot and ff_cold
+(extracted, at 19a0e54). The transistor run of the loop bench counted 29 at
+every corner and corrected with the right sign (CI run at 490bea0). The model's Fourier-series spur was −67.1,
+−65.8 and −69.9 dBc on the earlier pump (model bench, CI run at 490bea0).
 
 ### The ratioed pump in lock
 
@@ -91,25 +97,26 @@ reference cycle after enable or later, at the code that the controller's trim
 works out from the bench's own oscillator counts, and the bench prints the net
 charge of cycles 1 to 9 as a table of their own. In lock three different
 figures describe the pump's offset, and they are easy to mix up. At typical
-(`signoff sim signoff/hushspur.toml pump --corner tt` at commit 31276fd, code
+(`signoff sim signoff/hushspur.toml pump --corner tt` at commit 19a0e54, code
 32, pfd and cp extracted):
 
 | Figure | Typical | What it is |
 |---|---|---|
 | 2·t_inv | 80.0 ps | the UP path's extra delay, twice; what the technique cancels |
-| UP width − DN width at the pump | 93.9 ps (307.0 − 213.1 ps) | the widths whose charges balance; the phase monitor's window is 2·t_inv ± 20 ps |
+| UP width − DN width at the pump | 93.9 ps (307.1 − 213.2 ps) | the widths whose charges balance; the phase monitor's window is 2·t_inv ± 20 ps |
 | reference-to-feedback edge offset at the pads | 56.2 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 191.2 ps of reference path |
 
 The pump repeats itself from cycle 10: each kicked cascode gate is clamped to
 its rail while its hold switch is open, and p1d and n1d are tied to the same
 nodes of their diode branches while their own source is off. A 5 µm pmos gate
 on p1d, driven from up_on, takes back the charge that the UP source still
-gives in excess at each turn-on, which brings the locked width difference to
-2·t_inv at tt and ff_cold; at ss_hot it stays about 40 ps short (the row
-pump_centred, listed in `signoff/pending`, with the attempts in
+gives in excess at each turn-on, which brings the locked width difference
+within 2·t_inv ± 20 ps at every corner: 93.9, 98.3 and 67.3 ps against 80.0,
+114.3 and 57.2 ps at tt, ss_hot and ff_cold (the attempts are in
 `doc/design_notes.rst`, Periodic pump). The pump's incremental gain at its lock
-point is 0.57 of Iup at typical, and the model carries the gain that the model
-bench measures in the same way (`pump_gain_fit`, `pump_gain_model`).
+point is 0.58, 0.63 and 0.46 of Iup, and the model carries the gain that the
+model bench measures at its own lock point (`pump_gain_fit`, within 9 and 13 %
+of the pump bench's at ss_hot and ff_cold, listed).
 
 ### The drawn PFD and pump
 
