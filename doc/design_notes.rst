@@ -1282,8 +1282,10 @@ Locked width difference short of 2 t_inv
     74.07 and 41.88 ps against 80.23, 114.52 and 57.29 ps
     (``signoff sim signoff/hushspur.toml pump`` at commit b6a086c), inside the
     phase monitor's window at tt and ff_cold and 0.45 ps outside it at ss_hot,
-    where the lock window (2 t_inv ± 40 ps) holds. The row pump_centred stays
-    open at ss_hot with this figure.
+    where the lock window (2 t_inv ± 40 ps) holds. At the codes that G0 3530
+    trims (32, 25 and 41) the sources' fixed turn-on charge weighs less, and
+    the same bench reads 93.9, 98.3 and 67.3 ps against 80.0, 114.3 and
+    57.2 ps, inside the window at every corner (commit 19a0e54).
 
 Drawn ratio at the edge after the holders
   Taking out the old p1d kick's driver lightened up_on and moved t_inv down
