@@ -13,17 +13,20 @@ OFFSETS_COLUMNS = ("ref_edge_s", "offset_s", "model_offset_s")
 GRID_TOLERANCE = 0.1
 
 
-def read_model_step(path):
-    """The model program's step file as {column: array}; a missing, short or garbled file fails."""
+def read_table(path, columns):
+    """A comma-separated table with a header line of exactly these columns, as {column: array}.
+
+    A missing, short or garbled file fails.
+    """
     path = Path(path)
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0].split(",")) != MODEL_COLUMNS:
-        raise ValueError(f"{path}: the first line must be {','.join(MODEL_COLUMNS)}")
+    if not lines or tuple(lines[0].split(",")) != tuple(columns):
+        raise ValueError(f"{path}: the first line must be {','.join(columns)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split(",")
-        if len(words) != len(MODEL_COLUMNS):
-            raise ValueError(f"{path}:{number}: {len(words)} columns where {len(MODEL_COLUMNS)} were expected")
+        if len(words) != len(columns):
+            raise ValueError(f"{path}:{number}: {len(words)} columns where {len(columns)} were expected")
         try:
             row = [float(word) for word in words]
         except ValueError:
@@ -34,7 +37,12 @@ def read_model_step(path):
     if len(rows) < 2:
         raise ValueError(f"{path}: {len(rows)} cycle(s), at least two needed")
     data = np.array(rows)
-    return {name: data[:, index] for index, name in enumerate(MODEL_COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def read_model_step(path):
+    """The model program's step file as {column: array}."""
+    return read_table(path, MODEL_COLUMNS)
 
 
 def cycle_numbers(reference, first, f_ref):
@@ -70,27 +78,8 @@ def matched_offsets(settle_reference, model_reference, model_offsets, f_ref):
 
 
 def read_offsets(path):
-    """The loop bench's offsets.csv as {column: array}; a missing, short or garbled file fails."""
-    path = Path(path)
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0].split(",")) != OFFSETS_COLUMNS:
-        raise ValueError(f"{path}: the first line must be {','.join(OFFSETS_COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split(",")
-        if len(words) != len(OFFSETS_COLUMNS):
-            raise ValueError(f"{path}:{number}: {len(words)} columns where {len(OFFSETS_COLUMNS)} were expected")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a row of numbers: {line[:80]}") from None
-        if not all(map(math.isfinite, row)):
-            raise ValueError(f"{path}:{number}: NaN or infinite value")
-        rows.append(row)
-    if len(rows) < 2:
-        raise ValueError(f"{path}: {len(rows)} cycle(s), at least two needed")
-    data = np.array(rows)
-    return {name: data[:, index] for index, name in enumerate(OFFSETS_COLUMNS)}
+    """The loop bench's offsets.csv as {column: array}."""
+    return read_table(path, OFFSETS_COLUMNS)
 
 
 def largest_difference(settle_reference, settle_offsets, model_reference, model_offsets, f_ref):
