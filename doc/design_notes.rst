@@ -1320,3 +1320,16 @@ Phase monitor's late edge after the pump's repair
   gave the same 10.56 ps, and at 16.5 µm 2.97 ps at ff_cold but 11.10 ps at
   ss_hot (``make params`` at commits e649072 and 9a4d613). 16.375 µm is what
   is drawn now.
+
+160-cycle holds of the periodic pump
+  One hand run a corner held the pump, its filter and the still oscillator at
+  the lock delay for 160 reference cycles (pfd and cp extracted at 19a0e54,
+  the controller's codes 32, 25 and 41, one ngspice thread, maximum step
+  50 ps; a deck of the pump bench's loop-deck form with g1p, p1d, g1n, n1d and
+  the bias lines saved). At tt the net charge of cycles 10 to 159 stayed at
+  −0.05 fC and the off-state levels of g1p, p1d, g1n and n1d at 1.1988, 0.9713,
+  0.0000 and 0.2252 V to within 0.1 mV. At ss_hot the charge stayed between
+  −0.16 and +0.04 fC (g1p 1.1398 to 1.1399 V, p1d 0.9432 to 0.9437 V, n1d
+  0.2517 to 0.2523 V), and at ff_cold between 0.11 and 0.19 fC (g1p 1.2596,
+  p1d 1.0178, n1d 0.2113 V throughout). Before the repair g1p relaxed from
+  1.310 to 1.216 V over the same 160 cycles at tt (the design review's DR21).
