@@ -57,7 +57,7 @@ HOME), before the pump was made periodic, as each row's Run column says.
 | Lock wander, last 10 cycles | ≤ 2 ps | 0.943 | 1.067 | 0.451 | loop bench at 490bea0, earlier pump, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
 | Frequency error, last 10 cycles | ≤ 100 ppm | 5.67 | 1.44 | 3.17 | loop bench at 490bea0, earlier pump, settling run |
 | Step from first to locked offset | ≥ 100 ps | 193.6 | 129.6 | 229.0 | loop bench at 490bea0, earlier pump, settling run, reference 200 ps late |
-| Model against transistors, phase step | ≤ 20 % of the step | 51.49 (open) | 21.64 (open) | 37.87 (open) | loop bench at 490bea0, earlier pump, model against the settling run |
+| Model against transistors, phase step | ≤ 20 % of the step | 1.65 | | | loop bench, model against the settling run (`make lock` on a clean clone at 6694cc1, after the pump's repair; 51.49, 21.64 and 37.87 % on the earlier pump at 490bea0) |
 | Power, locked at 5.8 GHz | ≤ 35 mW | 17.47 | (12.14, not a row) | (21.62, not a row) | loop bench at 490bea0, earlier pump, transistor run (pfd and cp extracted) |
 | Reference spur | ≤ −45 dBc | −54.1 | −51.8 | −62.4 | pump bench, extracted, read in cycles 10 to 12 at the controller's codes 32, 25 and 41, K_VCO at the lock point |
 | Spur over 8 mismatch samples | ≤ −45 dBc | −77.2 to −64.7 | | | pump bench at 490bea0, earlier pump, extracted |
