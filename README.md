@@ -44,23 +44,24 @@ netlists at the same corner. The pump was made periodic at commit 19a0e54
 (holders, clamps and a kick on p1d, the stacked drawing, G0 3530). The rows
 of the pump bench come from `signoff sim signoff/hushspur.toml pump --corner
 tt,ss_hot,ff_cold --samples 0` and those of the model bench from `make params`,
-both at 19a0e54; the rows of the loop bench, the spur over mismatch samples
-and the VCO and flow benches still come from CI's whole `signoff run` on a
-clean clone at commit 490bea0 (`.ci/run` beside `../shared` under an empty
-HOME), before the pump was made periodic, as each row's Run column says.
+both at 19a0e54, the same figures as CI's whole `signoff run` on a clean clone
+at commit 8eecf1a (`.ci/run` beside `../shared` under an empty HOME); the rows
+of the loop bench and the spur over mismatch samples come from that CI run,
+and the VCO and flow rows from the CI run at 490bea0, as each row's Run
+column says.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest band at 0.3 V | ≤ 5.6 GHz | 5.343 | 5.208 | 5.451 | VCO bench, schematic |
 | Highest band at vdd − 0.3 V | ≥ 5.8 GHz | 6.607 | 6.562 | 6.631 | VCO bench, schematic |
 | Band overlap | ≥ 0.25 of spacing | 0.604 | 0.494 | 0.734 | VCO bench, schematic |
-| Lock wander, last 10 cycles | ≤ 2 ps | 0.943 | 1.067 | 0.451 | loop bench at 490bea0, earlier pump, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
-| Frequency error, last 10 cycles | ≤ 100 ppm | 5.67 | 1.44 | 3.17 | loop bench at 490bea0, earlier pump, settling run |
-| Step from first to locked offset | ≥ 100 ps | 193.6 | 129.6 | 229.0 | loop bench at 490bea0, earlier pump, settling run, reference 200 ps late |
-| Model against transistors, phase step | ≤ 20 % of the step | 1.65 | | | loop bench, model against the settling run (`make lock` on a clean clone at 6694cc1, after the pump's repair; 51.49, 21.64 and 37.87 % on the earlier pump at 490bea0) |
-| Power, locked at 5.8 GHz | ≤ 35 mW | 17.47 | (12.14, not a row) | (21.62, not a row) | loop bench at 490bea0, earlier pump, transistor run (pfd and cp extracted) |
+| Lock wander, last 10 cycles | ≤ 2 ps | 1.176 | 0.372 | 0.567 | loop bench in CI at 8eecf1a, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
+| Frequency error, last 10 cycles | ≤ 100 ppm | 6.33 | 1.50 | 4.35 | loop bench in CI at 8eecf1a, settling run |
+| Step from first to locked offset | ≥ 100 ps | 252.6 | 154.8 | 295.2 | loop bench in CI at 8eecf1a, settling run, reference 200 ps late |
+| Model against transistors, phase step | ≤ 20 % of the step | 1.65 | 2.81 | 1.54 | loop bench, model against the settling run (CI's whole run on a clean clone at 8eecf1a, after the pump's repair; 51.49, 21.64 and 37.87 % on the earlier pump at 490bea0) |
+| Power, locked at 5.8 GHz | ≤ 35 mW | 17.79 | (12.31, not a row) | (22.21, not a row) | loop bench in CI at 8eecf1a, transistor run (pfd and cp extracted) |
 | Reference spur | ≤ −45 dBc | −54.1 | −51.8 | −62.4 | pump bench, extracted, read in cycles 10 to 12 at the controller's codes 32, 25 and 41, K_VCO at the lock point |
-| Spur over 8 mismatch samples | ≤ −45 dBc | −77.2 to −64.7 | | | pump bench at 490bea0, earlier pump, extracted |
+| Spur over 8 mismatch samples | ≤ −45 dBc | −55.2 to −53.8 | | | pump bench in CI at 8eecf1a, extracted |
 | Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 4.42 % | 4.94 % | 4.91 % | pump bench, extracted |
 | Balance's move from cycle 10 to 40, held offset (project row) | ≤ 2 ps | 0.09 | 0.45 | −0.02 | pump bench, extracted |
 | Locked UP − DN width difference inside 2·t_inv ± 20 ps (project row, margin) | ≥ 0 ps | 6.1 (93.9 against 80.0) | 4.0 (98.3 against 114.3) | 9.9 (67.3 against 57.2) | pump bench, extracted |
