@@ -859,7 +859,7 @@ Plots
 Not yet met
 -----------
 
-These items stand in ``signoff/pending`` at commit aa01180. Each is printed
+These items stand in ``signoff/pending`` as CI ran it at commit 8eecf1a. Each is printed
 by CI as open until it is met.
 
 .. list-table::
@@ -869,24 +869,25 @@ by CI as open until it is met.
    * - Item
      - Best figure
      - Target
-   * - Model against transistors (``model_agreement``)
-     - 51.49 %, 21.64 % and 37.87 % at tt, ss_hot and ff_cold (loop bench,
-       CI run at 490bea0). The model takes its pump charge from a held deck
-       that balances at another offset than the settling run.
-     - ≤ 20 % of the step
    * - Logic bench (``logic_bench``)
-     - 2 listed misses of 62 cases. Trimmed on the ss_hot set and run on the
-       ff_cold set at 5.8 GHz the bandwidth is 1.72 MHz, and the other way
-       round 2.98 MHz.
+     - 3 listed misses of 62 cases on the sets of ``make params`` at 19a0e54.
+       Trimmed on the ss_hot set and run on the ff_cold set at 5.8 GHz the
+       bandwidth is 1.64 MHz; the count gate's phase at K_VCO 153 and
+       155 MHz/V trims past code 63 with G0 3530.
      - 0 failures
-   * - Parameter sets on the drawn pair (``params_extracted``)
-     - The committed sets that the logic bench and the model's plots use are
-       fitted with pfd and cp from their schematics
-     - sets fitted on the extraction that CI simulates
+   * - Phase monitor's late edge (``phase_monitor``)
+     - 11.10 ps at ss_hot (model bench, ``make params`` at 19a0e54), the edge
+       read to the gain deck's 7 ps sweep step; three trims of the late
+       branch recorded in the design notes
+     - ≤ 10 ps
    * - Pump's incremental gain near lock (``pump_gain``)
-     - 0.78, 0.67 and 1.05 of Iup at tt, ss_hot and ff_cold (pump bench,
-       extracted, CI run at 490bea0), and 0.72 to 1.32 at the crossings
+     - 0.578, 0.628 and 0.456 of Iup at tt, ss_hot and ff_cold at the
+       controller's codes 32, 25 and 41 (pump bench, extracted, at 19a0e54)
      - within 10 % of Iup
+   * - The two benches' gains (``pump_gain_agreement``)
+     - The pump bench's gain and the model bench's ``pump_gain_fit`` differ by
+       0.4, 8.6 and 12.9 % at tt, ss_hot and ff_cold (at 19a0e54)
+     - within 5 %
    * - Pump ratio at the crossings (``crossing_pump_ratio``)
      - 6.39 and 6.80 % at the ff_hot and ss_bcs crossings (pump bench,
        ``make crossings``), worst at code 63 and vdd − 0.3 V
