@@ -204,9 +204,9 @@ reference 200 ps late. Beside them it fits what the model's step response
 needs: the settling run's own oscillator, C_port and feedback delay are handed
 to the model, and the net charge against offset of the settling run's own pump
 and filter at the step's code, read from cycle 10 after enable with the first
-nine pulses kept as a table of their own, sets the model's pulse windows. In the CI run at 490bea0 the loop bench took 2,927, 2,760
-and 3,221 CPU s at tt, ss_hot and ff_cold (60 minutes allowed), the pump bench
-309 to 344 CPU s a run, the model bench 1,021, 788 and 856 CPU s a corner,
+nine pulses kept as a table of their own, sets the model's pulse windows. In CI's whole run at 8eecf1a the loop bench took 2,829, 2,551
+and 2,991 CPU s at tt, ss_hot and ff_cold (60 minutes allowed), the pump bench
+485 to 545 CPU s a corner, the model bench 1,010, 825 and 838 CPU s a corner,
 over its budget of 600 s (listed, with the attempts in
 `doc/design_notes.rst`). pfd and cp are simulated with their fingers merged:
 Magic's netlist carries every finger as its own transistor (525 in cp against
