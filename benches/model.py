@@ -804,11 +804,15 @@ def band_voltage(grid, table, target):
 
 def controller_trim(tables, grid, preset, network, g0):
     """The controller's band and code on the 5.8 GHz channel from the fitted blocks, and the lock
-    voltage on that band."""
+    voltage on that band.
+
+    A code outside 8 to 63 is taken at the limit that the controller leaves in icp_code as it
+    fails, so that the fits go on and the model shows the failure.
+    """
     try:
         result = trim.controller_code(lambda band, vtune: fits.monotone_cubic(grid, tables[band], vtune),
                                       preset["vpreset"][0], preset["vpreset"][1], preset["itest"],
-                                      network["leak"], network["r2"], MODULUS, g0)
+                                      network["leak"], network["r2"], MODULUS, g0, clamp=True)
     except (ValueError, fits.FitError) as error:
         raise BenchError(f"controller's trim: {error}") from None
     result["vlock"] = band_voltage(grid, tables[result["band"]], F_5G8)

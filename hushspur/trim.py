@@ -30,17 +30,20 @@ def count(frequency, modulus):
     return math.floor(7 / modulus * GATE_S * frequency)
 
 
-def trim(f_held, f_driven, modulus, g0):
+def trim(f_held, f_driven, modulus, g0, clamp=False):
     """Code and count difference of the trim, as the sequencer takes them.
 
     f_held is the oscillator with the C2 node and tuning line preset, f_driven the same with the
     UP source on at the test code. The code is round(G0 / delta), and a code outside 8 to 63 or a
-    count that does not rise is the controller's failure, raised here.
+    count that does not rise is the controller's failure, raised here. With clamp, a code outside
+    8 to 63 is returned at the limit that the sequencer writes into icp_code as it fails.
     """
     delta = count(f_driven, modulus) - count(f_held, modulus)
     if delta <= 0:
         raise ValueError(f"the trim count does not rise ({delta}), so the controller fails with FAIL_CODE_HIGH")
     code = (2 * g0 + delta) // (2 * delta)
+    if clamp:
+        return min(max(code, MIN_CODE), MAX_CODE), delta
     if code > MAX_CODE:
         raise ValueError(f"the trimmed code {code} is above {MAX_CODE} (FAIL_CODE_HIGH)")
     if code < MIN_CODE:
@@ -75,7 +78,7 @@ def trim_levels(vpreset_trim, itest, leak, r2):
     return vpreset_trim + leak * r2, vpreset_trim + (itest + leak) * r2
 
 
-def controller_code(frequency, preset_mid, vpreset_trim, itest, leak, r2, modulus, g0):
+def controller_code(frequency, preset_mid, vpreset_trim, itest, leak, r2, modulus, g0, clamp=False):
     """Band and code that the controller picks, from a bench's fitted oscillator.
 
     frequency(band, vtune) gives the fitted oscillator frequency. The band is searched at the
@@ -85,6 +88,6 @@ def controller_code(frequency, preset_mid, vpreset_trim, itest, leak, r2, modulu
     band = search_band({band: frequency(band, preset_mid) for band in range(8)}, target)
     held, driven = trim_levels(vpreset_trim, itest, leak, r2)
     f_held, f_driven = frequency(band, held), frequency(band, driven)
-    code, delta = trim(f_held, f_driven, modulus, g0)
+    code, delta = trim(f_held, f_driven, modulus, g0, clamp)
     return {"band": band, "code": code, "delta": delta, "held_v": held, "driven_v": driven,
             "f_held": f_held, "f_driven": f_driven}

@@ -135,11 +135,13 @@ def test_controller_trim_picks_band_code_and_lock_voltage():
     assert shifted["vlock"] == pytest.approx(0.4, abs=1e-6)
 
 
-def test_controller_trim_fails_outside_the_codes_or_without_a_lock_voltage():
+def test_controller_trim_takes_the_failing_code_at_its_limit_and_fails_without_a_lock_voltage():
     grid, tables = _tables()
     network = {"leak": 0.0, "r2": 7000.0}
-    with pytest.raises(model.BenchError):
-        model.controller_trim(tables, grid, {"vpreset": [0.6, 0.4, 0.8], "itest": 1e-6}, network, 1847)
+    # a test current this small trims far past code 63, where the sequencer leaves icp_code at 63
+    result = model.controller_trim(tables, grid, {"vpreset": [0.6, 0.4, 0.8], "itest": 1e-6}, network, 1847)
+    assert result["code"] == 63
+    assert round(1847 / result["delta"]) > 63
     flat = dict(tables)
     flat[4] = 5.7e9 + 1e8 * (grid - 0.6)
     with pytest.raises(model.BenchError):

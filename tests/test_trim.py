@@ -76,3 +76,11 @@ def test_controller_code_fails_when_the_count_falls():
 
     with pytest.raises(ValueError):
         trim.controller_code(falling, 0.6, 0.4, 40e-6, 0.0, 7000.0, 29, 1847)
+
+
+def test_clamped_trim_returns_the_sequencer_limits():
+    # counts 4634 and 4708 at N = 29 give a difference of 74
+    assert trim.trim(5.0e9, 5.08e9, 29, 10000, clamp=True) == (63, 74)
+    assert trim.trim(5.0e9, 5.08e9, 29, 100, clamp=True) == (8, 74)
+    with pytest.raises(ValueError):
+        trim.trim(5.0e9, 5.08e9, 29, 10000)
