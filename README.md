@@ -47,8 +47,8 @@ tt,ss_hot,ff_cold --samples 0` and those of the model bench from `make params`,
 both at 19a0e54, the same figures as CI's whole `signoff run` on a clean clone
 at commit 8eecf1a (`.ci/run` beside `../shared` under an empty HOME); the rows
 of the loop bench and the spur over mismatch samples come from that CI run,
-and the VCO and flow rows from the CI run at 490bea0, as each row's Run
-column says.
+the flow rows from it too, and the VCO rows from the CI run at 490bea0 (the
+oscillator is unchanged since), as each row's Run column says.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -78,10 +78,10 @@ column says.
 | Phase monitor's flag changes against 2·t_inv ± 20 ps | ≤ 10 ps | 4.61 | 11.10 (open) | 2.97 | model bench (model, window edges fitted from the transistor detector with pfd and cp extracted, read to a 7 ps step) |
 | Logic bench | 0 failures, ≥ 12 cases | 3 listed misses of 62 | | | logic bench (model around the Verilated controller, the sets of `make params` at 19a0e54; `python3 benches/logic.py` at 1f61f61) |
 | Reset test | 0 unknown outputs | 0 | | | logic bench (Icarus) |
-| Worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.573 | | | flow bench (controller routed by the kit's stock OpenROAD flow; worst at slow) |
-| Worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.057 | | | flow bench (worst at fast) |
-| Detailed routing violations | 0 | 0 | | | flow bench |
-| Errors of the kit's KLayout DRC deck | 0 | 0 | | | flow bench (main rules, density left to the chip; the extra rules by `make flow-drc-extra`, listed) |
+| Worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.277 | | | flow bench in CI at 8eecf1a (controller routed by the kit's stock OpenROAD flow; worst at slow) |
+| Worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.059 | | | flow bench in CI at 8eecf1a (worst at fast) |
+| Detailed routing violations | 0 | 0 | | | flow bench in CI at 8eecf1a |
+| Errors of the kit's KLayout DRC deck | 0 | 0 | | | flow bench in CI at 8eecf1a (main rules, density left to the chip; the extra rules by `make flow-drc-extra`, listed) |
 
 The pump bench also prints the figures behind the ratio: t_inv 40.0, 57.2 and
 28.6 ps and t_PFD 198.6, 272.7 and 147.8 ps at tt, ss_hot and ff_cold
