@@ -7,8 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 F_REF = 200e6
-# the long fcount gate: 384 clk cycles at f_ref / 2
-GATE_S = 768 / F_REF
+# the long fcount gate in reference cycles, 384 clk cycles at f_ref / 2
+GATE_CYCLES = 768
 TEST_CODE = 3
 MIN_CODE = 8
 MAX_CODE = 63
@@ -27,7 +27,8 @@ def count(frequency, modulus):
     """What fcount holds after the long gate: the oscillator's cycles over modulus / 7."""
     if not (frequency > 0 and modulus > 0):
         raise ValueError(f"frequency {frequency!r} and modulus {modulus!r} must be positive")
-    return math.floor(7 / modulus * GATE_S * frequency)
+    # integer factors first, so that a whole count is not rounded down by the float product
+    return math.floor(7 * GATE_CYCLES * frequency / (modulus * F_REF))
 
 
 def trim(f_held, f_driven, modulus, g0, clamp=False):

@@ -84,3 +84,8 @@ def test_clamped_trim_returns_the_sequencer_limits():
     assert trim.trim(5.0e9, 5.08e9, 29, 100, clamp=True) == (8, 74)
     with pytest.raises(ValueError):
         trim.trim(5.0e9, 5.08e9, 29, 10000)
+
+
+def test_a_whole_count_is_not_rounded_down():
+    # 5.8 GHz over 29/7 for 3.84 us is exactly 5376 cycles
+    assert trim.count(5.8e9, 29) == 5376
