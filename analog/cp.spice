@@ -112,7 +112,7 @@ Xkick_n sw_n g1n cap_cmim w=11.55u l=11.55u
 * opens one gate ahead of its source's switch and closes one gate after it, so it never conducts
 * with the source on, nor in the trim's UP-only state, where up_on stays high.
 * 1 um: only the off-state leakage and the turn-off step pass through it; XHp is 2.5 um so that
-* up_on carries the load on which N1/N3 was centred
+* up_on carries the load on which N1/N3 was centred before the kick's driver was added
 XHp p1d up_on p3d vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XHn n1d dn_gate_n n3d vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -133,7 +133,8 @@ XSnp g1n hold_n_b vcn vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u 
 * Clamps tie each kicked gate to its rail while its hold switch is open, so the gate starts every
 * turn-on kick from the rail and not from wherever the last kick and leakage left it. They are off
 * while the hold switches conduct, since at code 8 vcn carries only 1.2 uA.
-* 1 um settles the kicked gate to the rail within about a nanosecond of the source's turn-off
+* 1 um brings the kicked gate back to its rail well inside the off time (g1p held at vdd to within
+* 1 mV at every turn-on in the 160-cycle hand holds)
 XKp g1p hold_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKn g1n hold_n_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xholdp up_gate_n up_test_n sw_p hold_p vdd vss cp_aoi21
