@@ -89,7 +89,8 @@ lock-from-reset: model
 	$(MAKE) -f model/Makefile lock-plot MODEL_PARAMS=model/params/tt.txt MODEL_RUN=$(RUN)/lock-from-reset
 
 noise-plot: lock-from-reset
-	$(PYTHON) benches/noise_plot.py $(RUN)/lock-from-reset/phase_noise.csv --note "model, typical fits (make noise-plot)"
+	$(PYTHON) benches/noise_plot.py $(RUN)/lock-from-reset/phase_noise.csv \
+		--note "model on the committed typical fits (make noise-plot); every curve is an estimate from .noise and the impulse sensitivity"
 
 pytest: model extract
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Noise keys of the loop model at typical: oscillator phase noise, pump noise current, reference floor."""
+"""Noise keys of the loop model at a corner: oscillator and varactor bias, pump, reference and divider."""
 
 import argparse
 import resource
@@ -34,6 +34,14 @@ ISF_HARMONICS = 5
 FROZEN_POINTS = 16
 OFFSETS_HZ = np.logspace(4, 8, 17)
 FROZEN_SWEEP = "dec 5 1k 100G"
+VARACTOR_SWEEP = "dec 5 1k 1G"
+
+# varactor gate gains: two runs with currents of both signs into one gate after another
+GATE_CURRENT = 3e-6
+GATE_SEGMENT_CYCLES = 10
+GATE_TAIL_CYCLES = 6
+GATE_RAMP = 50e-12
+GATE_STEPS_PER_CYCLE = 50
 
 # lock point search, for hand runs without a band and tuning voltage
 SEARCH_STEP = 3.4e-12
@@ -126,6 +134,20 @@ wrdata {data} v(outp) v(outn)
 .end
 """
 
+GATE_DECK = """hushspur oscillator varactor gate gains, gate currents of {sign} {current:.3e} A
+{oscillator}
+{sources}
+.ic v(outp)={{vdd/2+0.1}} v(outn)={{vdd/2-0.1}} {state}
+.control
+set num_threads=1
+option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
+save v(outp) v(outn) {gates}
+tran {step:.4e} {stop:.5e} 0 {step:.4e}
+wrdata {data} v(outp) v(outn) {gates}
+.endc
+.end
+"""
+
 # KLU gives wrong .noise results, so the default solver is set explicitly. The operating point with
 # held nodes never converges by plain Newton steps, so noopiter goes to gmin stepping at once.
 FROZEN_DECK = """hushspur oscillator noise at frozen points of its cycle
@@ -136,6 +158,8 @@ hdiff_p sense_diff diff_mid vforce_p 1
 hdiff_n diff_mid 0 vforce_n -1
 hcommon_p sense_common common_mid vforce_p 0.5
 hcommon_n common_mid 0 vforce_n 0.5
+* the varactor gates weighted by their tuning gains (MHz/V)
+{varactor_sum}
 .nodeset {state}
 .control
 set num_threads=1
@@ -154,6 +178,10 @@ destroy all
 noise v(sense_common) vforce_p {sweep}
 setplot noise1
 wrdata {stem}_common.txt onoise_spectrum
+destroy all
+noise v({varactor_node}) vforce_p {varactor_sweep}
+setplot noise1
+wrdata {stem}_varactor.txt onoise_spectrum
 destroy all
 """
 
@@ -311,6 +339,92 @@ destroy all
 """
 
 
+# divider: the feedback edge's CMOS path from the prescaler output to the PFD
+DIVIDER_CLOCK = F_TARGET * 7 / 29
+DIVIDER_NODES = ("fbb", "fbp", "fbd", "fb")
+# small enough that no kick turns an edge back on these nodes of 5 to 130 fF
+DIVIDER_KICK_CHARGE = {"fbb": 0.25e-15, "fbp": 0.5e-15, "fbd": 1e-15, "fb": 2e-15}
+DIVIDER_KICKS = 8
+DIVIDER_WINDOW = (40e-12, 40e-12)
+DIVIDER_SETTLE = 3e-9
+
+DIVIDER_PATH = """.subckt divider_path clk_src vdd vddb
+xdclk clk_src pclk vddb 0 bench_driver
+xdhigh vddb high vddb 0 bench_driver
+xdref 0 ref vddb 0 bench_driver
+xcounters pclk high mc fb fb_cnt vdd 0 counters
+xpfd ref fb up dn vdd 0 pfd
+
+* prescaler's modulus input, calibration counter's clock, pump and monitor inputs, route to the logic
+cload_mc mc 0 25f
+cload_fcount pclk 0 15f
+cload_up up 0 20f
+cload_dn dn 0 20f
+cload_fb_cnt fb_cnt 0 100f
+
+* estimated wire loads
+cwire_pclk pclk 0 40f
+cwire_mc mc 0 20f
+cwire_fb fb 0 60f
+cwire_ref ref 0 60f
+.ends divider_path
+"""
+
+# The prescaler's output is stood in for by a bench driver at its mean rate, 7 cycles a feedback edge.
+DIVIDER_KICK_DECK = """hushspur divider feedback edge sensitivity, kicks of both signs
+.include {header}
+.include {netlist}
+.include {root}/benches/driver.spice
+{path}
+vdd vdd 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+
+* prescaler output rate with 50 ps edges
+vclk clk_src 0 pulse(0 {{vdd}} 0 50p 50p {high:.6e} {period:.6e})
+xplus clk_src vdd vddb divider_path
+xminus clk_src vdd vddb divider_path
+{kicks}
+.control
+set num_threads=1
+option method=trap
+save v(xplus.fb) v(xminus.fb) v(xplus.pclk) {saved}
+tran 0.1p {stop:.5e} 0 200p
+wrdata {data} v(xplus.fb) v(xminus.fb) v(xplus.pclk) {saved}
+.endc
+.end
+"""
+
+DIVIDER_FROZEN_DECK = """hushspur divider noise at frozen points of its feedback edge
+.include {header}
+.include {netlist}
+.include {root}/benches/driver.spice
+{path}
+vdd vdd 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+
+vclk clk_src 0 dc 0
+xpath clk_src vdd vddb divider_path
+
+* clock and the counters' nodes held
+vforce_clk xpath.pclk 0 dc 0 ac 1
+{forces}
+.control
+set num_threads=1
+option sparse noopiter
+{points}
+.endc
+.end
+"""
+
+DIVIDER_FROZEN_POINT = """alter vforce_clk dc = {v_clk:.6f}
+{alters}
+noise v(sense_0) vforce_clk {sweep}
+setplot noise1
+wrdata div_frozen_{index:02d}.txt onoise_spectrum
+destroy all
+"""
+
+
 def code_pins(code):
     return " ".join("high" if (code >> bit) & 1 else "low" for bit in range(5, -1, -1))
 
@@ -356,6 +470,7 @@ class NoiseBench:
         self.env = env
         self.vdd = env.vdd
         self.work = env.workdir
+        self.gates = noise.varactor_gates(Path(env.netlist).read_text())
 
     def run(self, name, text):
         deck = self.work / f"{name}.spice"
@@ -484,12 +599,59 @@ class NoiseBench:
                     fourier_residual=residual, samples=(phases_p, fit["delta"] / KICK_CHARGE),
                     c_diff=c_diff, amplitude=amplitude, outp=outp, outn=outn)
 
+    # tuning gain of each varactor gate
+    def gate_gains(self, band, vtune, code):
+        period = 1 / F_TARGET
+        start = SETTLE_CYCLES * period
+        segment = GATE_SEGMENT_CYCLES * period
+        stop = start + len(self.gates) * segment + GATE_TAIL_CYCLES * period
+        nodes = " ".join(f"v(xvco.{gate})" for gate in self.gates)
+        runs = {}
+        for sign, name in ((1, "gate_plus"), (-1, "gate_minus")):
+            sources = []
+            for k, gate in enumerate(self.gates):
+                on, off = start + k * segment, start + (k + 1) * segment
+                level = sign * GATE_CURRENT
+                shape = [(0.0, 0.0), (on, 0.0), (on + GATE_RAMP, level), (off, level), (off + GATE_RAMP, 0.0)]
+                sources.append(f"igate_{k} 0 xvco.{gate} pwl(\n{pwl_text(shape)})")
+            self.run(name, GATE_DECK.format(
+                oscillator=self.oscillator(band, vtune, code), sign="+" if sign > 0 else "-", current=GATE_CURRENT,
+                sources="\n".join(sources), state=PRESCALER_STATE, gates=nodes,
+                step=period / GATE_STEPS_PER_CYCLE, stop=stop, data=f"{name}.txt"))
+            runs[name] = measure.read_wrdata(self.work / f"{name}.txt", ["outp", "outn"] + self.gates)
+
+        edges = {}
+        for name, wave in runs.items():
+            edges[name] = measure.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0, "rise")
+        plus, minus = noise.pair_crossings(edges["gate_plus"], edges["gate_minus"], period)
+        _, shifts = noise.phase_shifts(plus, minus, plus)
+        means = {name: noise.cycle_means(runs[name]["time"], np.array([runs[name][gate] for gate in self.gates]),
+                                         rising)
+                 for name, rising in (("gate_plus", plus), ("gate_minus", minus))}
+        periods = 0.5 * (np.diff(plus) + np.diff(minus))
+        gains, residual = noise.gate_gains(shifts[1:], means["gate_plus"], means["gate_minus"], periods)
+        return dict(zip(self.gates, gains)), residual
+
     # device noise at frozen points
-    def frozen_noise(self, band, vtune, code, isf):
-        points = "".join(FROZEN_POINT.format(vp=vp, vn=vn, sweep=FROZEN_SWEEP, stem=f"frozen_{j:02d}")
+    def frozen_noise(self, band, vtune, code, isf, gains):
+        varactor_sum, previous = [], "0"
+        for k, gate in enumerate(self.gates):
+            varactor_sum.append(f"evar_{k} var_sum_{k} {previous} xvco.{gate} 0 {gains[gate] * 1e-6:.6e}")
+            previous = f"var_sum_{k}"
+        points = "".join(FROZEN_POINT.format(vp=vp, vn=vn, sweep=FROZEN_SWEEP, stem=f"frozen_{j:02d}",
+                                             varactor_node=previous, varactor_sweep=VARACTOR_SWEEP)
                          for j, (vp, vn) in enumerate(zip(isf["outp"], isf["outn"])))
         self.run("frozen", FROZEN_DECK.format(oscillator=self.oscillator(band, vtune, code), vdd_half=self.vdd / 2,
-                                              state=PRESCALER_STATE, points=points))
+                                              state=PRESCALER_STATE, points=points,
+                                              varactor_sum="\n".join(varactor_sum)))
+
+        # frequency noise of the gates, averaged over the cycle's points
+        varactor = []
+        for j in range(FROZEN_POINTS):
+            f, density = spectrum(self.work / f"frozen_{j:02d}_varactor.txt")
+            varactor.append(density * 1e12)
+        varactor = (f, np.mean(varactor, axis=0))
+
         spectra = {"diff": [], "common": []}
         frequencies = None
         for j in range(FROZEN_POINTS):
@@ -499,11 +661,12 @@ class NoiseBench:
                     raise RuntimeError("the frozen sweeps differ in frequency")
                 frequencies = f
                 spectra[kind].append(density)
-        return frequencies, {kind: np.array(rows) for kind, rows in spectra.items()}
+        return frequencies, {kind: np.array(rows) for kind, rows in spectra.items()}, varactor
 
     def oscillator_noise(self, band, vtune, code):
         isf = self.impulse_sensitivity(band, vtune, code)
-        frequencies, spectra = self.frozen_noise(band, vtune, code, isf)
+        gains, gain_residual = self.gate_gains(band, vtune, code)
+        frequencies, spectra, varactor = self.frozen_noise(band, vtune, code, isf, gains)
 
         # outp's sensitivity and, by the pair's symmetry, outn's half a cycle later
         x = np.arange(FROZEN_POINTS) / FROZEN_POINTS
@@ -522,8 +685,11 @@ class NoiseBench:
         # frequency by the common sensitivity's mean, its slow part included
         gamma = (h_p - h_n) * isf["c_diff"] * isf["amplitude"]
         pushing = (np.mean(h_p + h_n) + np.mean(slow_p + slow_n)) / (2 * np.pi)
+        varactor_dbc = noise.fm_noise_dbc(OFFSETS_HZ, noise.loglog_interp(varactor[0], varactor[1], OFFSETS_HZ))
         isf.update(dbc=dbc, shares=shares, gamma_rms=float(np.sqrt(np.mean(gamma ** 2))),
-                   common_pushing=float(pushing), frequencies=frequencies, spectra=spectra)
+                   common_pushing=float(pushing), frequencies=frequencies, spectra=spectra,
+                   gate_gains=gains, gate_gain_residual=gain_residual, varactor_dbc=varactor_dbc,
+                   total_dbc=noise.power_sum_dbc(dbc, varactor_dbc))
         return isf
 
     # pump
@@ -544,6 +710,95 @@ class NoiseBench:
         white, corner, error_db = noise.white_and_corner(offsets, gated)
         return dict(white=white, corner=corner, fit_error_db=error_db, offsets=offsets, gated=gated,
                     spectra=spectra, frequencies=frequencies)
+
+    # divider
+    def divider_run(self, name, stop, kicks, held=()):
+        period = 1 / DIVIDER_CLOCK
+        columns = ["plus", "minus", "pclk"] + [f"held_{k}" for k in range(len(held))]
+        saved = " ".join(f"v(xplus.xcounters.{node})" for node in held)
+        text = DIVIDER_KICK_DECK.format(**self.files(), path=DIVIDER_PATH, high=period / 2 - 50e-12, period=period,
+                                        kicks=divider_kick_text(kicks), saved=saved, stop=stop, data=f"{name}.txt")
+        self.run(name, text)
+        return measure.read_wrdata(self.work / f"{name}.txt", columns)
+
+    def divider_floor(self):
+        level = self.vdd / 2
+        edge_period = 7 / DIVIDER_CLOCK
+        netlist = Path(self.env.netlist).read_text()
+        inner = [node for node in DIVIDER_NODES if node != "fb"]
+        held = inner + noise.held_nodes(netlist, "counters", inner)
+
+        # the first feedback edge after the counters have settled, and the clock edge that starts it;
+        # this run also gives the levels of the frozen points
+        wave = self.divider_run("div_edge", DIVIDER_SETTLE + 1.5 * edge_period, {}, held)
+        levels = {node: wave[f"held_{k}"] for k, node in enumerate(held)}
+        levels["fb"], levels["pclk"] = wave["plus"], wave["pclk"]
+        rising = measure.crossings(wave["time"], wave["plus"], level, "rise")
+        rising = rising[rising > DIVIDER_SETTLE]
+        if rising.size != 1:
+            raise RuntimeError(f"the divider gave {rising.size} feedback edges where one was expected")
+        clock = measure.crossings(wave["time"], wave["pclk"], level, "rise")
+        clock = clock[clock < rising[0]]
+        if clock.size == 0 or rising[0] - clock[-1] > edge_period / 7:
+            raise RuntimeError("no clock edge within a clock period before the feedback edge")
+        first = rising[0]
+        offsets = np.linspace(clock[-1] - DIVIDER_WINDOW[0], first + DIVIDER_WINDOW[1], DIVIDER_KICKS) - first
+        edge_time = wave["time"]
+
+        # edge 0 stays unkicked, then one node after another
+        count = offsets.size
+        edges = first + edge_period * np.arange(len(DIVIDER_NODES) * count + 1)
+        kicks = {node: edges[1 + k * count:1 + (k + 1) * count] + offsets for k, node in enumerate(DIVIDER_NODES)}
+        wave = self.divider_run("div_kicks", edges[-1] + edge_period / 2, kicks)
+        starts = edges + offsets[0]
+        plus, minus = (first_crossings(wave["time"], wave[copy], level, starts, edge_period / 2)
+                       for copy in ("plus", "minus"))
+        shift = (plus - minus) / 2
+        sensitivity = {node: shift[1 + k * count:1 + (k + 1) * count] / DIVIDER_KICK_CHARGE[node]
+                       for k, node in enumerate(DIVIDER_NODES)}
+        # The retiming flip-flop's output floats from the clock's fall, so its sensitivity is already
+        # high when the window opens; that phase is checked below instead.
+        floating = []
+        for node, values in sensitivity.items():
+            peak = np.max(np.abs(values))
+            if peak == 0 or abs(values[-1]) > 0.1 * peak:
+                raise RuntimeError(f"the kick window does not cover the divider's {node} node")
+            if abs(values[0]) > 0.1 * peak:
+                floating.append(node)
+
+        # Frozen points on the first edge. Every inner node of the counters is held at its level
+        # there, since the dynamic nodes have no DC solution of their own; the nodes that drive a
+        # kicked node through a channel stay free, so their devices' noise reaches it.
+        times = first + offsets
+        forces, sense = [], [f"sense_{k}" for k in range(len(DIVIDER_NODES))] + ["0"]
+        for k, node in enumerate(held):
+            forces.append(f"vhold_{k} xpath.xcounters.{node} 0 dc 0")
+        forces.append("vhold_fb xpath.fb 0 dc 0")
+        for k, node in enumerate(DIVIDER_NODES):
+            source = "vhold_fb" if node == "fb" else f"vhold_{held.index(node)}"
+            forces.append(f"hsense_{node} {sense[k]} {sense[k + 1]} {source} 1")
+        points = ""
+        for j, time in enumerate(times):
+            alters = [f"alter vhold_{k} dc = {np.interp(time, edge_time, levels[node]):.6f}"
+                      for k, node in enumerate(held)]
+            alters.append(f"alter vhold_fb dc = {np.interp(time, edge_time, levels['fb']):.6f}")
+            alters += [f"alter hsense_{node} gain = {sensitivity[node][j]:.6e}" for node in DIVIDER_NODES]
+            points += DIVIDER_FROZEN_POINT.format(index=j, v_clk=np.interp(time, edge_time, levels["pclk"]),
+                                                  alters="\n".join(alters), sweep=REF_NOISE_SWEEP)
+        self.run("div_frozen", DIVIDER_FROZEN_DECK.format(**self.files(), path=DIVIDER_PATH,
+                                                          forces="\n".join(forces), points=points))
+        # thermal floor, above the flicker corner
+        weighted = np.array([spectrum(self.work / f"div_frozen_{j:02d}.txt")[1].min() for j in range(count)])
+        variance = noise.timing_variance(offsets, weighted)
+
+        # a floating node gathers noise for the half clock period before the window at the first
+        # point's density; that part is added and must stay small
+        before = 0.5 * weighted[0] * 0.5 / DIVIDER_CLOCK if floating else 0.0
+        if before > 0.1 * variance:
+            raise RuntimeError(f"the divider's {', '.join(floating)} node gathers noise before the kick window")
+        sigma = np.sqrt(variance + before)
+        return dict(sigma=sigma, dbc=noise.edge_floor_dbc(sigma, F_REF), offsets=offsets,
+                    sensitivity=sensitivity, weighted=weighted, floating_share=before / (variance + before))
 
     # reference buffer
     def edge_runs(self, name, stop, kicks):
@@ -598,32 +853,56 @@ class NoiseBench:
                     sensitivity=sensitivity, weighted=weighted)
 
 
+def divider_kick_text(kicks):
+    """Kick sources of both copies: {node: times}."""
+    lines = []
+    for side, sign in (("plus", 1), ("minus", -1)):
+        for node, times in kicks.items():
+            lines.append(f"ikick_{side}_{node} 0 x{side}.xcounters.{node} pwl(\n" if node != "fb" else
+                         f"ikick_{side}_{node} 0 x{side}.{node} pwl(\n")
+            lines[-1] += pwl_text(triangle_pulses([(t, sign) for t in times], DIVIDER_KICK_CHARGE[node],
+                                                  REF_KICK_WIDTH)) + ")"
+    return "\n".join(lines)
+
+
+def divider_node(copy, node):
+    return f"{copy}.{node}" if node == "fb" else f"{copy}.xcounters.{node}"
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def model_keys(env, t_pfd, t_inv, band=None, vtune=None, icp_code=ICP_CODE_TYPICAL, report=print):
-    """The model's noise keys, {name: [values]}, measured at the environment's corner (typical).
+class Laps:
+    """CPU time of each stage, reported as it ends."""
+
+    def __init__(self, report):
+        self.report = report
+        self.start = self.last = cpu_seconds()
+
+    def __call__(self, name):
+        now = cpu_seconds()
+        self.report(f"cpu_noise_{name}_s = {now - self.last:.1f}")
+        self.last = now
+
+
+def loop_keys(env, t_pfd, t_inv, band=None, vtune=None, icp_code=ICP_CODE_TYPICAL, report=print):
+    """Oscillator and pump noise keys, {name: [values]}, at the environment's corner.
 
     t_pfd and t_inv come from the pump bench's fits (s); band and vtune are the 5.8 GHz lock point,
-    searched here when not given. Figures go to `report`, one 'name = value' a line.
+    searched here when not given, and icp_code the pump's code there. Figures go to `report`, one
+    'name = value' a line.
     """
-    start = cpu_seconds()
-    stage = [start]
-
-    def lap(name):
-        now = cpu_seconds()
-        report(f"cpu_noise_{name}_s = {now - stage[0]:.1f}")
-        stage[0] = now
-
+    lap = Laps(report)
     bench = NoiseBench(env)
     if band is None or vtune is None:
         band, vtune = bench.lock_point(icp_code)
         lap("search")
     report(f"noise_band = {band}")
     report(f"noise_vtune_v = {vtune:.4f}")
+    report(f"noise_icp_code = {icp_code}")
 
     osc = bench.oscillator_noise(band, vtune, icp_code)
     report(f"noise_f0_ghz = {osc['f0'] / 1e9:.4f}")
@@ -635,10 +914,16 @@ def model_keys(env, t_pfd, t_inv, band=None, vtune=None, icp_code=ICP_CODE_TYPIC
     report(f"isf_common_pushing_khz_per_ua = {osc['common_pushing'] * 1e-9:.3f}")
     report(f"tank_c_diff_pf = {osc['c_diff'] * 1e12:.4f}")
     report(f"tank_amplitude_diff_v = {osc['amplitude']:.4f}")
+    for gate, gain in osc["gate_gains"].items():
+        report(f"gate_gain_{gate}_mhz_per_v = {gain * 1e-6:.2f}")
+    report(f"gate_gain_sum_mhz_per_v = {sum(osc['gate_gains'].values()) * 1e-6:.2f}")
+    report(f"gate_gain_fit_residual_mrad = {osc['gate_gain_residual'] * 1e3:.4f}")
     for offset, label in ((1e5, "100khz"), (1e6, "1mhz"), (1e7, "10mhz")):
-        report(f"vco_pn_{label}_dbc = {np.interp(np.log10(offset), np.log10(OFFSETS_HZ), osc['dbc']):.2f}")
+        for name, curve in (("", "total_dbc"), ("_tank", "dbc"), ("_varactor", "varactor_dbc")):
+            value = np.interp(np.log10(offset), np.log10(OFFSETS_HZ), osc[curve])
+            report(f"vco_pn{name}_{label}_dbc = {value:.2f}")
     for name, share in osc["shares"].items():
-        report(f"vco_pn_share_{name}_1mhz = {np.interp(6, np.log10(OFFSETS_HZ), share):.3f}")
+        report(f"vco_pn_tank_share_{name}_1mhz = {np.interp(6, np.log10(OFFSETS_HZ), share):.3f}")
     lap("oscillator")
 
     pump = bench.pump_noise(icp_code, vtune, t_pfd, t_inv)
@@ -646,20 +931,50 @@ def model_keys(env, t_pfd, t_inv, band=None, vtune=None, icp_code=ICP_CODE_TYPIC
     report(f"noise_cp_corner_hz = {pump['corner']:.4e}")
     report(f"noise_cp_fit_error_db = {pump['fit_error_db']:.2f}")
     lap("pump")
+    return {
+        "noise_offset_hz": list(OFFSETS_HZ),
+        "noise_vco_dbc": list(osc["dbc"]),
+        "noise_varactor_dbc": list(osc["varactor_dbc"]),
+        "noise_cp": [pump["white"]],
+        "noise_cp_corner": [pump["corner"]],
+    }
 
+
+def edge_keys(env, report=print):
+    """Reference buffer and divider floors at the PFD, {name: [values]}, at the environment's corner."""
+    lap = Laps(report)
+    bench = NoiseBench(env)
     ref = bench.reference_floor()
     report(f"ref_jitter_fs = {ref['sigma'] * 1e15:.3f}")
     report(f"noise_ref_dbc = {ref['dbc']:.2f}")
     lap("reference")
 
+    div = bench.divider_floor()
+    report(f"div_jitter_fs = {div['sigma'] * 1e15:.3f}")
+    report(f"div_floating_share = {div['floating_share']:.4f}")
+    report(f"noise_div_dbc = {div['dbc']:.2f}")
+    lap("divider")
+    return {"noise_ref_dbc": [ref["dbc"]], "noise_div_dbc": [div["dbc"]]}
+
+
+KEY_ORDER = ("noise_offset_hz", "noise_vco_dbc", "noise_varactor_dbc", "noise_cp", "noise_cp_corner",
+             "noise_ref_dbc", "noise_div_dbc")
+
+
+def model_keys(env, t_pfd, t_inv, band=None, vtune=None, icp_code=ICP_CODE_TYPICAL, report=print):
+    """Every noise key of the model, in the parameter file's order."""
+    start = cpu_seconds()
+    keys = {**loop_keys(env, t_pfd, t_inv, band, vtune, icp_code, report), **edge_keys(env, report)}
     report(f"cpu_noise_s = {cpu_seconds() - start:.1f}")
-    return {
-        "noise_offset_hz": list(OFFSETS_HZ),
-        "noise_vco_dbc": list(osc["dbc"]),
-        "noise_cp": [pump["white"]],
-        "noise_cp_corner": [pump["corner"]],
-        "noise_ref_dbc": [ref["dbc"]],
-    }
+    return ordered(keys)
+
+
+def ordered(keys):
+    """The noise keys in the parameter file's order; every one must be there."""
+    missing = [name for name in KEY_ORDER if name not in keys]
+    if missing:
+        raise ValueError(f"noise keys missing: {', '.join(missing)}")
+    return {name: keys[name] for name in KEY_ORDER}
 
 
 def parameter_lines(keys):

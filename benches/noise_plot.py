@@ -13,8 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-LABELS = {"vco": "oscillator", "cp": "charge pump", "ref": "reference buffer", "r2": "R2", "r3": "R3",
-          "total": "total"}
+LABELS = {"vco": "oscillator tank", "varactor": "varactor bias", "cp": "charge pump", "ref": "reference buffer",
+          "div": "divider", "r2": "R2", "r3": "R3", "total": "total"}
 
 
 def read(path):
@@ -44,8 +44,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("csv", help="phase_noise.csv written by the model program with --out")
     parser.add_argument("--out", default=str(ROOT / "doc" / "phase_noise.png"))
-    parser.add_argument("--note", default="model at typical with fits from schematic benches; oscillator, pump "
-                                          "and reference noise are estimates from .noise and the oscillator's "
+    parser.add_argument("--note", default="model at typical; every curve is an estimate from .noise and the "
                                           "impulse sensitivity")
     args = parser.parse_args()
     try:
@@ -61,7 +60,8 @@ def main():
             axes.semilogx(offsets, values, linewidth=1, label=LABELS.get(name, name))
     axes.set_xlabel("offset from 5.8 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Closed-loop phase noise by source", fontsize=10)
+    axes.set_title("Closed-loop phase noise by source, an estimate from .noise and the impulse sensitivity",
+                   fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
     figure.text(0.01, 0.01, textwrap.fill(args.note, 120), fontsize=6)

@@ -284,12 +284,15 @@ mismatch and switching delay cancel, so their shares are large and of opposite
 sign. The locked run's own ripple is printed alongside as
 ``spur_time_domain_dbc``.
 
-The jitter is an estimate. The oscillator noise is shaped by
-:math:`1/(1+L)`, the reference floor by :math:`N L/(1+L)`, the pump noise
-current (with its flicker corner) and the thermal noise of R2 and R3 by their
-transfers to the tuning line times :math:`2\pi K_v / s` and :math:`1/(1+L)`.
-The total is integrated from 10 kHz to 100 MHz at 5.8 GHz, each segment as a
-power law.
+The jitter is an estimate from ``.noise`` and the impulse sensitivity. The
+oscillator's tank noise and its varactor bias noise are shaped by
+:math:`1/(1+L)`, the reference and divider floors by :math:`N L/(1+L)`, the
+pump noise current (with its flicker corner) and the thermal noise of R2 and
+R3 by their transfers to the tuning line times :math:`2\pi K_v / s` and
+:math:`1/(1+L)`. The total is integrated from 10 kHz to 100 MHz at 5.8 GHz,
+each segment as a power law, and each source is also integrated alone for its
+share of the variance (``jitter_share_<source>``). A parameter file written
+before the varactor and divider keys existed is refused by the program.
 
 Program
 -------
@@ -319,8 +322,9 @@ run writes ``CHANNEL`` right after reset) for 50 µs each and prints one
      - ``div_fmax`` above the highest frequency of any band table
    * - ``spur_model_dbc``, ``spur_share_*``
      - reference spur at 5.8 GHz and the share of each non-ideality
-   * - ``jitter_ps``
-     - rms jitter, an estimate, when the noise keys are present
+   * - ``jitter_ps``, ``jitter_share_*``
+     - rms jitter, an estimate, when the noise keys are present, and each
+       source's share of its variance
    * - ``pump_gain_model``, ``pump_gain_model_lock_ps``
      - the time-domain pump's gain and balance offset at 5.8 GHz, on
        ``--gain-band`` and ``--gain-code`` or else the 5.8 GHz run's band
@@ -467,12 +471,17 @@ is an error, and so is a line it cannot read.
        compares with its own width difference (s)
    * - ``noise_offset_hz``, ``noise_vco_dbc``
      - j each
-     - free-running oscillator phase noise at each offset (typical only)
+     - free-running oscillator phase noise of the tank's sources at each
+       offset (dBc/Hz)
+   * - ``noise_varactor_dbc``
+     - j
+     - free-running oscillator phase noise from the varactor gates' bias at
+       each offset (dBc/Hz)
    * - ``noise_cp``, ``noise_cp_corner``
      - 1 each
      - pump output noise current density at the locked duty (A²/Hz) and its
-       flicker corner (Hz) (typical only)
-   * - ``noise_ref_dbc``
-     - 1
-     - reference buffer phase-noise floor at the PFD input (dBc/Hz) (typical
-       only)
+       flicker corner (Hz)
+   * - ``noise_ref_dbc``, ``noise_div_dbc``
+     - 1 each
+     - reference buffer and divider phase-noise floors at the PFD inputs
+       (dBc/Hz)

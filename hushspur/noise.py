@@ -293,3 +293,170 @@ def edge_floor_dbc(sigma, f_edge):
     if not sigma > 0 or not f_edge > 0:
         raise ValueError("jitter and frequency must be positive")
     return 10 * np.log10((2 * np.pi * f_edge * sigma) ** 2 / f_edge)
+
+
+def varactor_gates(netlist, subckt="vco"):
+    """Gate nodes of the MOS varactors (devices with rfmode=1) in a subcircuit of a SPICE netlist."""
+    lines, inside, gates = [], False, []
+    for raw in netlist.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt.lower()
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and "rfmode=1" in words:
+            if len(words) < 6:
+                raise ValueError(f"varactor {words[0]} has too few nodes")
+            gates.append(words[2])
+    if not gates:
+        raise ValueError(f"no varactor (rfmode=1) found in subcircuit {subckt}")
+    if len(set(gates)) != len(gates):
+        raise ValueError("two varactors share a gate node")
+    return gates
+
+
+def cycle_means(time, values, rising):
+    """Mean of each row of values over every cycle between consecutive rising crossings."""
+    time = _finite("time", time)
+    values = np.atleast_2d(_finite("values", values))
+    rising = _finite("rising crossings", rising)
+    if values.shape[1] != time.size:
+        raise ValueError("values and time differ in length")
+    if rising[0] < time[0] or rising[-1] > time[-1] or rising.size < 2:
+        raise ValueError("the crossings lie outside the run")
+    area = np.concatenate([np.zeros((values.shape[0], 1)),
+                           np.cumsum(0.5 * (values[:, 1:] + values[:, :-1]) * np.diff(time), axis=1)], axis=1)
+    at = np.array([np.interp(rising, time, row) for row in area])
+    return np.diff(at, axis=1) / np.diff(rising)
+
+
+def gate_gains(shifts, plus_means, minus_means, periods):
+    """Tuning gain of each gate (Hz/V) from two runs that drive the gates with currents of both signs.
+
+    shifts[n]: half the phase difference (rad) of the runs at rising crossing n + 1.
+    plus_means, minus_means: each gate's mean voltage over every cycle (gate by cycle) in each run;
+    periods: the cycles' lengths. Half the difference of the means drives the phase as
+    2 pi * sum_k gain_k * integral of it, which is fitted by least squares.
+    Returns the gains and the fit's rms residual (rad).
+    """
+    shifts = _finite("phase shifts", shifts)
+    plus_means = np.atleast_2d(_finite("first run's gate means", plus_means))
+    minus_means = np.atleast_2d(_finite("second run's gate means", minus_means))
+    periods = _finite("periods", periods)
+    if plus_means.shape != minus_means.shape or plus_means.shape[1] != periods.size or shifts.size != periods.size:
+        raise ValueError("shifts, means and periods differ in length")
+    if periods.size < 4 * plus_means.shape[0]:
+        raise ValueError("too few cycles for the gates' gains")
+    drive = np.cumsum(0.5 * (plus_means - minus_means) * periods, axis=1)
+    matrix = 2 * np.pi * drive.T
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("the gates' drives cannot be told apart")
+    gains, *_ = np.linalg.lstsq(matrix, shifts, rcond=None)
+    residual = float(np.sqrt(np.mean((matrix @ gains - shifts) ** 2)))
+    return gains, residual
+
+
+def fm_noise_dbc(offsets, frequency_density):
+    """L(f) in dBc/Hz of a carrier whose frequency carries noise of one-sided density (Hz^2/Hz)."""
+    offsets = _finite("offsets", offsets)
+    frequency_density = _finite("frequency noise density", frequency_density)
+    if frequency_density.shape != offsets.shape:
+        raise ValueError("offsets and density differ in length")
+    if np.any(frequency_density <= 0) or np.any(offsets <= 0):
+        raise ValueError("offsets and density must be positive")
+    return 10 * np.log10(frequency_density / (2 * offsets ** 2))
+
+
+def power_sum_dbc(*curves):
+    """Sum of uncorrelated noise curves given in dB."""
+    if not curves:
+        raise ValueError("no curves to add")
+    curves = [_finite("noise curve", curve) for curve in curves]
+    if any(curve.shape != curves[0].shape for curve in curves):
+        raise ValueError("the curves differ in length")
+    return 10 * np.log10(sum(10 ** (curve / 10) for curve in curves))
+
+
+def _statements(netlist):
+    """Statements of a SPICE netlist, continuation lines joined and comments dropped, in lower case."""
+    statements = []
+    for raw in netlist.splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            statements.append(line)
+    return statements
+
+
+def _flatten(netlist, subckt):
+    """Transistors of a subcircuit, flattened: (drain, gate, source) with inner nodes as inst.node and
+    ports under their own names, and the list of inner nodes."""
+    definitions, current = {}, None
+    for statement in _statements(netlist):
+        words = statement.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            definitions[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            definitions[current][1].append(words)
+
+    def walk(name, prefix, mapping):
+        if name not in definitions:
+            raise ValueError(f"no subcircuit {name} in the netlist")
+        ports, body = definitions[name]
+
+        def resolve(node):
+            if node in mapping:
+                return mapping[node]
+            return node if node in ("0", "gnd") else prefix + node
+
+        devices, inner = [], []
+        for words in body:
+            if not words[0].startswith("x"):
+                continue
+            nodes = [word for word in words[1:] if "=" not in word]
+            model, pins = nodes[-1], [resolve(node) for node in nodes[:-1]]
+            for pin, node in zip(pins, nodes[:-1]):
+                if node not in ports and node not in ("0", "gnd") and pin not in inner:
+                    inner.append(pin)
+            if model in definitions:
+                child_ports = definitions[model][0]
+                child_devices, child_inner = walk(model, f"{prefix}{words[0]}.", dict(zip(child_ports, pins)))
+                devices += child_devices
+                inner += [node for node in child_inner if node not in inner]
+            elif "nmos" in model or "pmos" in model:
+                devices.append(tuple(pins[:3]))
+        return devices, inner
+
+    ports = definitions.get(subckt.lower(), ([], []))[0]
+    return walk(subckt.lower(), "", {port: port for port in ports})
+
+
+def inner_nodes(netlist, subckt):
+    """Nodes inside a subcircuit that are not its ports, with those of its own subcircuits as inst.node."""
+    return _flatten(netlist, subckt)[1]
+
+
+def held_nodes(netlist, subckt, kicked):
+    """Inner nodes to hold at a frozen point: all but the kicked ones and those that reach a kicked node
+    through a transistor's channel, so that every device driving a kicked node stays free."""
+    devices, inner = _flatten(netlist, subckt)
+    kicked = set(kicked)
+    beside = set()
+    for drain, _, source in devices:
+        if drain in kicked:
+            beside.add(source)
+        if source in kicked:
+            beside.add(drain)
+    return [node for node in inner if node not in kicked and node not in beside]

@@ -401,12 +401,14 @@ SpurPrediction predict_spur(const Parameters& p, const LoopPoint& point) {
 
 NoiseEstimate estimate_noise(const Parameters& p, const LoopPoint& point, double f_low, double f_high) {
   if (!p.has_noise) throw std::runtime_error("the parameter file has no noise keys");
+  if (!p.has_noise_budget)
+    throw std::runtime_error("the parameter file has no varactor or divider noise keys; fit it again");
   const LinearLoop loop(p, point);
   const double kelvin = p.temp + 273.15;
   const double modulus = point.modulus;
 
   NoiseEstimate result;
-  result.sources = {"vco", "cp", "ref", "r2", "r3"};
+  result.sources = {"vco", "varactor", "cp", "ref", "div", "r2", "r3"};
   result.source_dbc.resize(result.sources.size());
   constexpr int points_a_decade = 20;
   const int count = static_cast<int>(std::round(std::log10(f_high / f_low) * points_a_decade));
@@ -420,13 +422,16 @@ NoiseEstimate estimate_noise(const Parameters& p, const LoopPoint& point, double
     // one-sided phase spectra at the output (rad^2/Hz)
     const double vco = 2 * std::pow(10.0, interpolate_log(p.noise_offset_hz, p.noise_vco_dbc, f) / 10) *
                        std::norm(closed);
+    const double varactor =
+        2 * std::pow(10.0, interpolate_log(p.noise_offset_hz, p.noise_varactor_dbc, f) / 10) * std::norm(closed);
     const double pump_density = p.noise_cp * (1 + p.noise_cp_corner / f);
     const double cp = pump_density * std::norm(oscillator * loop.transimpedance(f) * closed);
     const double ref = 2 * std::pow(10.0, p.noise_ref_dbc / 10) * std::norm(modulus * open * closed);
+    const double div = 2 * std::pow(10.0, p.noise_div_dbc / 10) * std::norm(modulus * open * closed);
     const double r2 = 4 * boltzmann * kelvin * p.r2 * std::norm(oscillator * loop.resistor_transfer(2, f) * closed);
     const double r3 = 4 * boltzmann * kelvin * p.r3 * std::norm(oscillator * loop.resistor_transfer(3, f) * closed);
 
-    const double parts[] = {vco, cp, ref, r2, r3};
+    const double parts[] = {vco, varactor, cp, ref, div, r2, r3};
     double total = 0;
     for (size_t k = 0; k < result.sources.size(); ++k) {
       result.source_dbc[k].push_back(10 * std::log10(parts[k] / 2));
@@ -437,6 +442,8 @@ NoiseEstimate estimate_noise(const Parameters& p, const LoopPoint& point, double
   }
   result.jitter_s =
       integrated_jitter(result.offset_hz, result.total_dbc, f_low, f_high, modulus * p.f_ref);
+  for (const auto& curve : result.source_dbc)
+    result.source_jitter_s.push_back(integrated_jitter(result.offset_hz, curve, f_low, f_high, modulus * p.f_ref));
   return result;
 }
 

@@ -95,6 +95,7 @@ struct NoiseEstimate {
   std::vector<std::vector<double>> source_dbc;  // one curve a source
   std::vector<double> total_dbc;
   double jitter_s = 0;
+  std::vector<double> source_jitter_s;  // each source integrated alone
 };
 NoiseEstimate estimate_noise(const Parameters& p, const LoopPoint& point, double f_low, double f_high);
 

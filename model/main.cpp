@@ -290,7 +290,10 @@ int lock_mode(const Parameters& p, const Options& options) {
   if (p.has_noise) {
     const NoiseEstimate noise = estimate_noise(p, point, 1e4, 1e8);
     print("jitter_ps", noise.jitter_s * 1e12);
-    std::fprintf(stderr, "jitter_ps is an estimate: each noise source shaped by its loop transfer function\n");
+    for (size_t k = 0; k < noise.sources.size(); ++k)
+      print("jitter_share_" + noise.sources[k], std::pow(noise.source_jitter_s[k] / noise.jitter_s, 2));
+    std::fprintf(stderr, "jitter_ps is an estimate from .noise and the impulse sensitivity: each noise source "
+                         "shaped by its loop transfer function\n");
     if (!out.empty()) {
       FILE* csv = open_output(out + "/phase_noise.csv");
       std::fprintf(csv, "offset_hz");
@@ -355,6 +358,9 @@ int main(int argc, char** argv) {
   try {
     const Options options = parse(argc, argv);
     const Parameters p = Parameters::read(options.params);
+    // refused before the long runs, so that an older file fails at once
+    if (p.has_noise && !p.has_noise_budget)
+      throw std::runtime_error(options.params + ": no varactor or divider noise keys; fit the file again");
     return options.step ? step_mode(p, options) : lock_mode(p, options);
   } catch (const std::invalid_argument& error) {
     std::fprintf(stderr, "hushspur_model: %s\n%s", error.what(), usage);

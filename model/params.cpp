@@ -262,6 +262,14 @@ Parameters Parameters::read(const std::string& path) {
     if (!(p.noise_cp_corner >= 0)) reader.fail("'noise_cp_corner' must not be negative");
     p.noise_ref_dbc = reader.number("noise_ref_dbc");
   }
+  const int budget_found = reader.has("noise_varactor_dbc") + reader.has("noise_div_dbc");
+  if (budget_found != 0 && (budget_found != 2 || !p.has_noise))
+    reader.fail("'noise_varactor_dbc' and 'noise_div_dbc' come together, with the other noise keys");
+  if (budget_found == 2) {
+    p.has_noise_budget = true;
+    p.noise_varactor_dbc = reader.numbers("noise_varactor_dbc", p.noise_offset_hz.size());
+    p.noise_div_dbc = reader.number("noise_div_dbc");
+  }
 
   // the window must reach the lowest loop currents
   if (!(p.vco_vtune.front() <= p.vpreset[1] && p.vco_vtune.back() >= p.vpreset[2]))

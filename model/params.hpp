@@ -41,10 +41,15 @@ struct Parameters {
   double div_delay = 0, div_fmax = 0, ref_delay = 0;
   std::vector<double> phmon_mon, phmon_lock;
 
-  // noise, typical corner only
+  // noise
   bool has_noise = false;
   std::vector<double> noise_offset_hz, noise_vco_dbc;
   double noise_cp = 0, noise_cp_corner = 0, noise_ref_dbc = 0;
+  // varactor bias (free-running, over noise_offset_hz) and divider floor at the PFD; files fitted
+  // before these keys existed lack them, and the noise sum then refuses to run
+  bool has_noise_budget = false;
+  std::vector<double> noise_varactor_dbc;
+  double noise_div_dbc = 0;
 
   // Throws std::runtime_error naming the file and line for anything missing or unreadable.
   static Parameters read(const std::string& path);

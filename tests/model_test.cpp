@@ -1,4 +1,5 @@
 // Known-answer tests of the loop model and its measurement code, one case a run
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -185,6 +186,36 @@ std::map<std::string, std::function<void()>> cases() {
     const double rising = integrated_jitter({1e4, 1e8}, {-120, -80}, 1e4, 1e8, 5.8e9);
     check(rising > 10 * ten, "a rising curve integrates to more than a falling one");
   };
+  // noise sum by source
+  all["noise_sources"] = [] {
+    const Parameters p = typical();
+    const LoopPoint point = lock_point(p, 29, 4, 24);
+    const NoiseEstimate noise = estimate_noise(p, point, 1e4, 1e8);
+    const std::vector<std::string> names = {"vco", "varactor", "cp", "ref", "div", "r2", "r3"};
+    check(noise.sources == names, "sources in order");
+    auto index = [&](const std::string& name) { return std::find(names.begin(), names.end(), name) - names.begin(); };
+    double shares = 0;
+    for (size_t i = 0; i < noise.offset_hz.size(); i += 20) {
+      // the varactor curve lies 10 dB under the oscillator's, and both see the same high-pass
+      near(noise.source_dbc[index("vco")][i] - noise.source_dbc[index("varactor")][i], 10, 1e-9, "varactor below vco (dB)");
+      // the divider's floor enters as the reference's does, 6 dB lower
+      near(noise.source_dbc[index("ref")][i] - noise.source_dbc[index("div")][i], 6, 1e-9, "div below ref (dB)");
+      double total = 0;
+      for (const auto& curve : noise.source_dbc) total += std::pow(10.0, curve[i] / 10);
+      near(10 * std::log10(total), noise.total_dbc[i], 1e-9, "total is the sum of the sources (dBc/Hz)");
+    }
+    for (double jitter : noise.source_jitter_s) shares += std::pow(jitter / noise.jitter_s, 2);
+    near(shares, 1.0, 1e-3, "jitter shares add to one, each curve integrated piecewise on its own");
+  };
+  all["noise_unbudgeted_file"] = [] {
+    const Parameters p = Parameters::read(cases_folder + "/model_noise_unbudgeted.txt");
+    check(p.has_noise && !p.has_noise_budget, "older noise keys read");
+    throws([&] { estimate_noise(p, lock_point(p, 29, 4, 24), 1e4, 1e8); }, "noise sum without the varactor and divider");
+  };
+  all["params_partial_budget"] = [] {
+    throws([] { Parameters::read(cases_folder + "/model_partial_budget.txt"); }, "divider key without the varactor's");
+  };
+
   all["jitter_bad_input"] = [] {
     throws([] { integrated_jitter({1e8, 1e4}, {-100, -100}, 1e4, 1e8, 5.8e9); }, "descending offsets");
     throws([] { integrated_jitter({1e5, 1e8}, {-100, -100}, 1e4, 1e8, 5.8e9); }, "range not covered");

@@ -16,8 +16,9 @@ TYPICAL = CASES / "model_typical.txt"
 
 BINARY_CASES = [
     "apb_helpers", "closed_loop_against_linear", "expm_known", "fcount_exact", "freqmon_scale", "jitter_bad_input", "jitter_flat", "jitter_slopes",
+    "noise_sources", "noise_unbudgeted_file",
     "lock_standin", "params_garbled", "params_missing_key", "params_no_file", "params_partial_noise",
-    "params_partial_charge", "params_short_table", "params_typical", "phase_edges_bad_input", "phase_edges_known",
+    "params_partial_budget", "params_partial_charge", "params_short_table", "params_typical", "phase_edges_bad_input", "phase_edges_known",
     "phase_margin_typical", "phmon_flags", "pump_gain", "pump_gain_time_domain",
     "spur_bad_input", "spur_fm_tone", "spur_ripple_relation", "spur_time_domain", "spur_worst_sideband",
     "step_charge_enable", "step_charge_table", "step_halved_icp", "trim_count", "trim_g0", "worst_of",
@@ -70,7 +71,8 @@ def test_unknown_case_fails(test_binary):
 
 
 @pytest.mark.parametrize("name", ["model_garbled.txt", "model_missing_key.txt", "model_short_table.txt",
-                                  "model_partial_noise.txt", "model_partial_charge.txt",
+                                  "model_partial_noise.txt", "model_partial_budget.txt",
+                                  "model_noise_unbudgeted.txt", "model_partial_charge.txt",
                                   "no_such_file.txt"])
 def test_program_refuses_bad_parameters(program, name, tmp_path):
     result = subprocess.run([program, CASES / name, "--out", tmp_path], capture_output=True, text=True)
@@ -105,7 +107,7 @@ def test_program_lock_mode(program, tmp_path):
         assert len(rows) > 2000
     with open(tmp_path / "phase_noise.csv") as handle:
         header = next(csv.reader(handle))
-    assert header == ["offset_hz", "vco", "cp", "ref", "r2", "r3", "total"]
+    assert header == ["offset_hz", "vco", "varactor", "cp", "ref", "div", "r2", "r3", "total"]
 
 
 def test_program_step_mode(program, tmp_path):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -272,3 +274,65 @@ def test_timing_variance_and_floor():
         noise.timing_variance(times, np.ones(times.size - 1))
     with pytest.raises(ValueError):
         noise.edge_floor_dbc(0.0, 200e6)
+
+
+# netlist readers
+
+NETLIST = (Path(__file__).resolve().parent / "cases" / "noise_netlist.spice").read_text()
+
+
+def test_varactor_gates_are_read_from_the_netlist():
+    assert noise.varactor_gates(NETLIST) == ["gate_p", "gate_n"]
+    with pytest.raises(ValueError):
+        noise.varactor_gates(NETLIST, subckt="path")
+
+
+def test_inner_nodes_and_the_ones_held():
+    assert noise.inner_nodes(NETLIST, "path") == ["outb", "xretime.y", "xretime.mid", "xretime.stack"]
+    # the stack node beside the kicked output stays free, so that its device's noise reaches the output
+    assert noise.held_nodes(NETLIST, "path", ["outb"]) == ["xretime.y", "xretime.mid"]
+    with pytest.raises(ValueError):
+        noise.inner_nodes(NETLIST, "missing")
+
+
+# varactor gates
+
+def test_cycle_means_of_a_sine_and_a_step():
+    time = np.linspace(0, 10e-9, 20001)
+    rising = np.arange(1, 10) * 1e-9
+    values = np.vstack([0.5 + 0.2 * np.sin(2 * np.pi * 1e9 * time), np.where(time > 5e-9, 1.0, 0.0)])
+    means = noise.cycle_means(time, values, rising)
+    assert means.shape == (2, 8)
+    assert np.allclose(means[0], 0.5, atol=1e-6)
+    assert np.allclose(means[1], [0, 0, 0, 0, 1, 1, 1, 1], atol=1e-3)
+    with pytest.raises(ValueError):
+        noise.cycle_means(time, values, np.array([20e-9, 21e-9]))
+
+
+def test_gate_gains_recover_known_gains():
+    # two gates driven one after the other, each with its own lag, and gains of -100 and -40 MHz/V
+    cycles, period = 120, 1 / 5.8e9
+    t = np.arange(cycles) * period
+    drive = np.vstack([np.where(t > 10e-9, 0, 1 - np.exp(-t / 5e-9)) * 0.01,
+                       np.where(t > 10e-9, 1 - np.exp(-(t - 10e-9) / 3e-9), 0) * 0.01])
+    gains = np.array([-100e6, -40e6])
+    periods = np.full(cycles, period)
+    shifts = 2 * np.pi * np.cumsum(drive * periods, axis=1).T @ gains
+    fitted, residual = noise.gate_gains(shifts, 0.6 + drive, 0.6 - drive, periods)
+    assert np.allclose(fitted, gains, rtol=1e-9)
+    assert residual < 1e-12
+    with pytest.raises(ValueError):
+        noise.gate_gains(shifts, np.vstack([drive[0], drive[0]]), -np.vstack([drive[0], drive[0]]), periods)
+    with pytest.raises(ValueError):
+        noise.gate_gains(shifts[:-1], drive, -drive, periods)
+
+
+def test_fm_noise_and_power_sum():
+    # white frequency noise of 1 Hz^2/Hz: L(1 MHz) = 1 / (2 * 1e12), -123.0 dBc/Hz
+    offsets = np.array([1e5, 1e6])
+    assert np.allclose(noise.fm_noise_dbc(offsets, np.ones(2)), [-103.01, -123.01], atol=0.01)
+    assert np.allclose(noise.power_sum_dbc(np.array([-110.0]), np.array([-110.0])), -106.99, atol=0.01)
+    with pytest.raises(ValueError):
+        noise.fm_noise_dbc(offsets, np.array([1.0, 0.0]))
+    with pytest.raises(ValueError):
+        noise.power_sum_dbc(np.zeros(2), np.zeros(3))
