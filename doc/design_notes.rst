@@ -1333,3 +1333,48 @@ Phase monitor's late edge after the pump's repair
   0.2517 to 0.2523 V), and at ff_cold between 0.11 and 0.19 fC (g1p 1.2596,
   p1d 1.0178, n1d 0.2113 V throughout). Before the repair g1p relaxed from
   1.310 to 1.216 V over the same 160 cycles at tt (the design review's DR21).
+
+Noise budget
+------------
+
+Hand runs at tt on the schematic while the varactor and divider sources were
+added on top of commit 71b8bd2: ``benches/noise.py`` whole (``--t-pfd-ps
+198.6 --t-inv-ps 40.0 --band 4 --vtune 0.555``), or its gate-gain and divider
+steps alone through a short script at the same point.
+
+Gate currents of 4 µA moved the two runs too far apart
+  With 4 µA into each varactor gate in turn for 24 cycles, the runs' crossings
+  drifted 25.7 ps apart, past the eighth of a period within which the bench
+  pairs them. The currents were cut to 1.5 µA and later, with 10-cycle turns,
+  raised to 3 µA. The fit's residual stays near 0.03 mrad.
+
+The gains of a symmetric pair came out unequal
+  The high varactors of outp and outn read −107 and −68 MHz/V with 24-cycle
+  turns, −105 and −68 MHz/V with 16-cycle turns after 24 cycles of settling,
+  −106 and −61 MHz/V with 16-cycle turns after 8, and
+  −104 and −53 MHz/V with 10-cycle turns, while the low pair stayed within
+  13 % of each other. The gates are driven in netlist order, so the high_n
+  turn starts while the high_p gate is still relaxing. We take it that the
+  frequency's slow response through the amplitude is then shared out
+  unevenly; a run in the reverse order would check that and was not made. The sum of the
+  four gains moved less (−420 to −404 MHz/V, against 456 MHz/V of K_VCO on
+  band 4 at 0.55 V in the committed typical set), and the varactor curve at
+  1 MHz moved by 0.03 dB between the 16 and 10-cycle turns, so the split was
+  left as measured and is listed in Noise estimate, Limits of the estimate.
+
+The divider's frozen points had no operating point
+  With only the clock and the path's nodes held, ``.noise`` at the third
+  point (clock at 0.90 V) failed gmin and source stepping and then the
+  transient start, after 2 minutes of trying: the counters' dynamic nodes
+  have no DC solution of their own. Every inner node of the counters is now
+  held at its level on the unkicked edge, except the kicked nodes and those
+  that reach them through a channel (the retiming flip-flop's stack node),
+  and the deck runs in about 4 s.
+
+The retiming flip-flop's output read as uncovered by the kick window
+  A 0.25 fC kick there moved the feedback edge by 3.2 ps when the window
+  opened 40 ps before the clock edge, since the node floats while the clock
+  is low. Rather
+  than widen the window for every node, the noise of that phase is taken at
+  the first point's density for half a clock period and added; it is 0.7 %
+  of the variance at typical, and the bench fails above 10 %.

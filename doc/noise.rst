@@ -5,10 +5,13 @@ ngspice has no periodic noise analysis, and its devices are silent in a
 transient run. Every phase-noise and jitter figure of hushspur is therefore an
 estimate, made from sensitivities that transients measure and from device noise
 that ``.noise`` gives with the circuit frozen at points of its cycle. The noise
-bench (``benches/noise.py``) makes the five noise keys of the model's parameter
-file at typical, and the model shapes each source by its loop transfer and
-integrates the jitter. The arithmetic lives in ``hushspur/noise.py`` and has
-its own tests.
+bench (``benches/noise.py``) makes the seven noise keys of the model's
+parameter file, and the model shapes each source by its own loop transfer and
+integrates the jitter. The model bench runs it at every corner, as two jobs of
+its worker pool beside the other fits: the oscillator and the pump at the
+controller's own band, code and lock voltage once the trim is known, and the
+reference buffer and the divider, which need no other fit, from the start.
+The arithmetic lives in ``hushspur/noise.py`` and has its own tests.
 
 Oscillator
 ----------
@@ -53,7 +56,8 @@ Device noise
   current into them from 1 kHz to 100 GHz. Nodes behind AC couplings (the
   varactor gates, the prescaler and LO buffer inputs) sit at their rest bias
   in these points. ``.noise`` runs on the default sparse solver, because KLU
-  gives wrong results there.
+  gives wrong results there. The same points give the varactor gates' noise
+  (below).
 
 Sum
   For each of the two currents, the sensitivity at each point is multiplied
@@ -68,11 +72,43 @@ The ISF rms printed by the bench is the differential sensitivity normalized to
 the tank's differential charge swing, that is the capacitance a kick sees
 times the differential amplitude. An ideal LC tank gives 0.707.
 
+Varactor bias
+-------------
+
+The varactors' gates face the tank through coupling capacitors and are biased
+through 19 kΩ feeds, the high pair from vdd and the low pair from a divider at
+0.7 vdd with its bypass capacitor. A voltage on a gate moves its varactor's
+capacitance as the tuning line does, so the feeds' and the divider's thermal
+noise is frequency noise, which the frozen points above cannot see because
+they hold the tank nodes.
+
+Tuning gain of each gate
+  The bench finds the gates in the oscillator's netlist (the gate of every
+  device with ``rfmode=1``), so a changed oscillator is measured as it is.
+  Two runs at the lock point drive 3 µA into each gate in turn, 10 cycles a
+  gate, the second run with the opposite sign. Half the difference of the
+  runs' zero crossings is the phase that the currents caused, and half the
+  difference of each gate's mean voltage over every cycle is what caused it.
+  A least-squares fit of :math:`\Delta\phi = 2\pi \sum_k K_k \int
+  \Delta v_k\,dt` gives each gate's gain :math:`K_k` in Hz/V. Since every
+  gate's own voltage is read, the fit needs no settling and the current's
+  share that leaks to the other gates is accounted for.
+
+Noise
+  At each frozen point a chain of controlled sources forms
+  :math:`\sum_k K_k v_k`, and ``.noise`` of that node gives the frequency
+  noise density :math:`S_f` in Hz²/Hz, with the correlation of the two low
+  gates through their shared divider kept. The 16 points are averaged, and
+  :math:`L(\Delta f) = S_f / (2 \Delta f^2)` becomes the key
+  ``noise_varactor_dbc``. The oscillator's free-running figure
+  ``vco_pn_1mhz_dbc`` is the sum of this curve and the tank's
+  (``vco_pn_tank_1mhz_dbc``).
+
 Charge pump
 -----------
 
-The pump is frozen in four states at the lock voltage and at the given code,
-with its bias block: UP on, DN on, both on and both off. ``.noise`` gives the
+The pump is frozen in four states at the lock voltage and at the controller's
+code, with its bias block: UP on, DN on, both on and both off. ``.noise`` gives the
 output noise current of each. In lock the UP source is on for
 t_PFD + 2·t_inv and the DN source for the last t_PFD of that, once every
 5 ns. Each gated source folds its noise from every harmonic of the reference
@@ -100,13 +136,70 @@ variance of the edge time, and with one independent edge a reference period
 the floor is :math:`(2\pi f_{ref} \sigma)^2 / f_{ref}`. The reference source's
 own noise is left out.
 
+Divider
+-------
+
+The PFD sees the feedback edge through the counters' retiming flip-flop
+(clocked by the prescaler's output) and three inverters. A bench driver at the
+prescaler's mean output rate, seven cycles a feedback edge, clocks the
+counters, which drive the PFD with its reference input held low and carry
+their other loads. Charge kicks at the flip-flop's output and the three
+inverter outputs, at 8 instants from 40 ps before the clock edge to 40 ps
+after the feedback edge, give each node's sensitivity, with two copies in one
+deck as for the reference buffer. At the same instants of an unkicked edge
+every inner node of the counters is held at its level, because the
+flip-flops' dynamic nodes have no DC solution of their own, except the kicked
+nodes and those that reach them through a transistor's channel, so that every
+device driving a kicked node stays free. The weighted density then gives the
+edge's variance as for the reference buffer, and ``noise_div_dbc`` is the
+floor of one independent edge a reference period.
+
+The flip-flop's output floats from the clock's fall until the edge, so its
+sensitivity is already large when the window opens. Its noise in that phase
+is taken at the first point's density for half a clock period and added, and
+the bench fails if it exceeds a tenth of the variance. The prescaler's CML
+stages are left out, since the bench driver stands in for them.
+
+Sum
+---
+
+The model adds seven sources, each shaped by its own transfer to the output
+phase (:math:`L` is the open loop, :math:`N` the modulus, :math:`Z` the
+filter's transimpedance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Key
+     - Transfer
+   * - oscillator tank
+     - ``noise_vco_dbc``
+     - :math:`1/(1+L)`
+   * - varactor bias
+     - ``noise_varactor_dbc``
+     - :math:`1/(1+L)`
+   * - charge pump
+     - ``noise_cp``, ``noise_cp_corner``
+     - :math:`Z \cdot 2\pi K_v/s \cdot 1/(1+L)`
+   * - reference buffer
+     - ``noise_ref_dbc``
+     - :math:`N L/(1+L)`
+   * - divider
+     - ``noise_div_dbc``
+     - :math:`N L/(1+L)`
+   * - R2, R3
+     - (the filter's own values)
+     - their transfers to the tuning line times :math:`2\pi K_v/s \cdot 1/(1+L)`
+
 Results at typical
 ------------------
 
-Schematic, hand run of ``python3 benches/noise.py --corner tt --run RUN
---t-pfd-ps 164.5 --t-inv-ps 39.3 --band 4 --vtune 0.555`` (t_PFD and t_inv
-from the pump bench at typical, pump code 24), 166 CPU seconds, at commit
-722f667, which added the bench. All figures are estimates.
+From the model bench, ``signoff sim signoff/hushspur.toml model --corner tt
+--samples 0 -j 2`` at commit 63b1ed5: the noise fits on the schematic of the
+oscillator, bias, divider and reference buffer, with pfd and cp from their
+extraction, at the controller's band 4, code 31 and 0.538 V, and then the
+model on that run's fits. All figures are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -114,34 +207,95 @@ from the pump bench at typical, pump code 24), 166 CPU seconds, at commit
    * - Quantity
      - Value
    * - Oscillator frequency in the kick runs
-     - 5.799 GHz
+     - 5.794 GHz
    * - ISF rms (differential, normalized)
-     - 0.55
+     - 0.564
    * - Slow tail time constant
-     - 9.9 ns
+     - 22.0 ns
    * - Frequency moved by DC current into both tank nodes
-     - 29.8 kHz/µA
-   * - L(100 kHz), L(1 MHz), L(10 MHz)
-     - −76.5, −99.4, −129.6 dBc/Hz
-   * - Common-mode share of L(1 MHz)
-     - 0.96
-   * - Pump noise current, white
-     - 3.12 pA/√Hz
-   * - Pump flicker corner
-     - 98.5 kHz
-   * - Reference buffer edge jitter
-     - 83 fs rms
-   * - Reference floor at the PFD
-     - −162.6 dBc/Hz
+     - 48.3 kHz/µA
+   * - Gate tuning gains, high pair (outp, outn)
+     - −99.5, −44.6 MHz/V
+   * - Gate tuning gains, low pair (outp, outn)
+     - −118.4, −130.2 MHz/V
+   * - Sum of the gate gains, against K_VCO at the lock point
+     - −392.7 against 453.4 MHz/V
+   * - Free-running L(100 kHz), L(1 MHz), L(10 MHz), every source
+     - −78.0, −105.8, −130.2 dBc/Hz
+   * - of which the tank's sources
+     - −78.4, −108.1, −132.1 dBc/Hz
+   * - of which the varactor bias
+     - −89.3, −109.6, −134.8 dBc/Hz
+   * - Pump noise current, white, and its flicker corner
+     - 3.48 pA/√Hz, 72.2 kHz
+   * - Reference buffer edge jitter and floor at the PFD
+     - 82.5 fs rms, −162.7 dBc/Hz
+   * - Divider edge jitter and floor at the PFD
+     - 222.5 fs rms, −154.1 dBc/Hz
+   * - Jitter, 10 kHz to 100 MHz
+     - 0.278 ps
+   * - CPU time of the noise fits
+     - 188.1 s (oscillator and pump) and 165.8 s (reference and divider)
 
-Up to about 10 MHz the oscillator is dominated by slow common-mode current.
-At 100 kHz about four fifths of it comes from the bias block's beta
-multiplier, which the 30:1 tail mirror passes on, and the rest from the tail
-mirror's own diode and the PMOS pair. The common-mode sensitivity turns it
-into frequency, so L(1 MHz) lies about 10 dB above the oscillator's
-−110 dBc/Hz budget. A low-pass filter on the tail mirror's gate line would
-cut most of it above its corner. The loop suppresses the oscillator below its
-4 MHz bandwidth, so the jitter suffers far less than L(1 MHz).
+Each source's part of the closed-loop phase noise at 5.8 GHz
+(``phase_noise.csv`` of the same run, in dBc/Hz) and its share of the
+jitter's variance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - Jitter share
+   * - oscillator tank
+     - −128.7
+     - −120.9
+     - −130.2
+     - 0.100
+   * - varactor bias
+     - −139.7
+     - −122.4
+     - −132.9
+     - 0.072
+   * - charge pump
+     - −111.8
+     - −112.7
+     - −122.2
+     - 0.640
+   * - reference buffer
+     - −133.4
+     - −132.2
+     - −141.5
+     - 0.007
+   * - divider
+     - −124.8
+     - −123.6
+     - −132.9
+     - 0.052
+   * - R2
+     - −140.0
+     - −122.5
+     - −129.3
+     - 0.097
+   * - R3
+     - −145.2
+     - −127.7
+     - −134.1
+     - 0.031
+   * - total
+     - −111.5
+     - −111.0
+     - −120.2
+     - 1
+
+The varactor bias adds as much as the tank at 1 MHz, so the free-running
+oscillator lies at −105.8 dBc/Hz, about 4 dB above its −110 dBc/Hz budget.
+Inside the 3.8 MHz bandwidth the loop suppresses it, and the pump's noise
+current sets two thirds of the jitter's variance. The divider's edge carries about 2.7
+times the reference buffer's jitter, because its small flip-flop and
+inverters switch smaller nodes, and both stay minor.
 
 Limits of the estimate
 ----------------------
@@ -153,14 +307,23 @@ about 20 ns, while the DC check settles more slowly, so offsets below 1 MHz
 are the least certain part (L(1 MHz) moved by 0.7 dB between runs at 100 and
 at 80 steps a cycle, with 30 and 20 cycles after the last kick).
 
-The frozen points hold the tank nodes and the varactors' capacitance, so
-voltage noise on the varactor gates does not reach the estimate. A separate
-``.noise`` run of the four gate voltages, weighted by their measured tuning
-gains, puts that part at about −109.7 dBc/Hz at 1 MHz at typical, mostly the
-varactor bias divider against its bypass (hand runs recorded at commit
-78102b8; their command is not recorded). The devices are also taken as one
-cyclostationary source, so the two halves of the pair cancel in part; summed
-one by one they read about 4 dB higher at 1 MHz. Both are left out of the
-figures above, so the oscillator's L(1 MHz) is nearer −106 dBc/Hz than the
-−108.6 dBc/Hz that the bench prints. The jitter row keeps a wide margin
-either way.
+The gates are driven in netlist order, and the symmetric high pair reads
+unequal gains (−99.5 and −44.6 MHz/V at typical). The second gate's turn
+starts while the first is still relaxing, and we take it that the
+frequency's slow response through the amplitude is then shared out unevenly
+(not yet checked by a run in the reverse order). The varactor curve
+is steadier: with turns of 16 and 10 cycles its part of L(1 MHz) read −109.47
+and −109.50 dBc/Hz (hand runs of ``python3 benches/noise.py --corner tt
+--t-pfd-ps 198.6 --t-inv-ps 40.0 --band 4 --vtune 0.555``, schematic, with the
+bench's changes not yet committed on top of commit 71b8bd2). The sum of the
+gains is about 87 % of K_VCO, since part of K_VCO does not pass through the
+gates (the varactors' junctions on the tuning line, for one). The bias
+resistors of the capacitor bank's switches are not in the estimate.
+
+The devices are taken as one cyclostationary source, so the two halves of
+the pair cancel in part; summed one by one they read about 4 dB higher at
+1 MHz (hand runs recorded at commit 78102b8, their command not recorded).
+
+The divider's estimate starts at the prescaler's output, which a bench driver
+stands in for, so the prescaler's CML latches and its CML-to-CMOS stage are
+left out.
