@@ -853,20 +853,18 @@ class NoiseBench:
                     sensitivity=sensitivity, weighted=weighted)
 
 
+def divider_node(copy, node):
+    return f"{copy}.{node}" if node == "fb" else f"{copy}.xcounters.{node}"
+
+
 def divider_kick_text(kicks):
     """Kick sources of both copies: {node: times}."""
     lines = []
     for side, sign in (("plus", 1), ("minus", -1)):
         for node, times in kicks.items():
-            lines.append(f"ikick_{side}_{node} 0 x{side}.xcounters.{node} pwl(\n" if node != "fb" else
-                         f"ikick_{side}_{node} 0 x{side}.{node} pwl(\n")
-            lines[-1] += pwl_text(triangle_pulses([(t, sign) for t in times], DIVIDER_KICK_CHARGE[node],
-                                                  REF_KICK_WIDTH)) + ")"
+            pulses = triangle_pulses([(t, sign) for t in times], DIVIDER_KICK_CHARGE[node], REF_KICK_WIDTH)
+            lines.append(f"ikick_{side}_{node} 0 {divider_node('x' + side, node)} pwl(\n{pwl_text(pulses)})")
     return "\n".join(lines)
-
-
-def divider_node(copy, node):
-    return f"{copy}.{node}" if node == "fb" else f"{copy}.xcounters.{node}"
 
 
 def cpu_seconds():
