@@ -297,6 +297,17 @@ current sets two thirds of the jitter's variance. The divider's edge carries abo
 times the reference buffer's jitter, because its small flip-flop and
 inverters switch smaller nodes, and both stay minor.
 
+At ss_hot
+---------
+
+The same bench at ss_hot (``signoff sim signoff/hushspur.toml model --corner
+ss_hot --samples 0 -j 2`` at commit 63b1ed5, band 4, code 24, 0.720 V) gives
+a free-running L(1 MHz) of −106.9 dBc/Hz (tank −111.4, varactor bias
+−108.8 dBc/Hz) and 0.342 ps of jitter. The pump sets 62 % of the variance and
+the divider 12 %, its edge jitter being 430.6 fs against the reference
+buffer's 149.5 fs. The specification holds the jitter at typical only, so
+the other corners are printed, not judged.
+
 Limits of the estimate
 ----------------------
 
@@ -308,7 +319,9 @@ are the least certain part (L(1 MHz) moved by 0.7 dB between runs at 100 and
 at 80 steps a cycle, with 30 and 20 cycles after the last kick).
 
 The gates are driven in netlist order, and the symmetric high pair reads
-unequal gains (−99.5 and −44.6 MHz/V at typical). The second gate's turn
+unequal gains (−99.5 and −44.6 MHz/V at typical), and at ss_hot the low
+pair does (−16.9 and −59.0 MHz/V) while the sum stays near the typical one
+(−390.2 MHz/V). The second gate's turn
 starts while the first is still relaxing, and we take it that the
 frequency's slow response through the amplitude is then shared out unevenly
 (not yet checked by a run in the reverse order). The varactor curve
@@ -317,7 +330,10 @@ and −109.50 dBc/Hz (hand runs of ``python3 benches/noise.py --corner tt
 --t-pfd-ps 198.6 --t-inv-ps 40.0 --band 4 --vtune 0.555``, schematic, with the
 bench's changes not yet committed on top of commit 71b8bd2). The sum of the
 gains is about 87 % of K_VCO, since part of K_VCO does not pass through the
-gates (the varactors' junctions on the tuning line, for one). The bias
+gates (the varactors' junctions on the tuning line, for one). If a pair's
+true split is even, an uneven fit leaves the shared divider's part as it is,
+since that goes with the pair's sum, and overstates the feeds' part, which
+goes with the sum of the squares. The bias
 resistors of the capacitor bank's switches are not in the estimate.
 
 The devices are taken as one cyclostationary source, so the two halves of
