@@ -225,7 +225,9 @@ def first_order_fall(t, current, low=0.1, high=0.9, level=None):
         raise FitError(f"the current never falls below {low:.0%} of its peak")
     after = after[: below[0]]
     chosen = after[(current[after] / current[peak] <= high) & (current[after] / current[peak] >= low)]
-    if chosen.size < 4:
+    # three samples are enough for the line, as on the fall from the settled level: the fast hot
+    # pump's DN pulse falls through 90 to 10 % of its peak in three 20 ps steps
+    if chosen.size < 3:
         raise FitError(f"only {chosen.size} samples on the fall")
     slope, _ = np.polyfit(t[chosen], np.log(current[chosen]), 1)
     if not slope < 0:

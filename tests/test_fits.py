@@ -139,6 +139,16 @@ def test_first_order_rise_needs_the_right_level():
     assert abs(tau_half / 0.45e-9 - 1) > 0.2
 
 
+def test_first_order_fall_from_peak_on_three_samples():
+    t = np.arange(0, 3e-9, 20e-12)
+    current = pulse(t, 300e-6, 0.5e-9, 0.45e-9, 0.9e-9, 0.03e-9)
+    share = current[np.argmax(current):] / current.max()
+    assert np.count_nonzero((share <= 0.9) & (share >= 0.1)) == 3
+    assert fits.first_order_fall(t, current) == pytest.approx(0.03e-9, rel=0.01)
+    with pytest.raises(fits.FitError):
+        fits.first_order_fall(t, pulse(t, 300e-6, 0.5e-9, 0.45e-9, 0.9e-9, 0.02e-9))
+
+
 def test_first_order_fits_fail_without_a_pulse():
     t = np.linspace(0, 3e-9, 3001)
     with pytest.raises(fits.FitError):
