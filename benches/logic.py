@@ -12,7 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 RESET_TEST = ROOT / "tests" / "logic" / "reset_test.sv"
-PARAMETER_SETS = ("tt", "ss_hot", "ff_cold")
+CORNER_SETS = ("tt", "ss_hot", "ff_cold")
+# fitted through the crossings' configuration; a missing one makes only its own cases miss
+CROSSING_SETS = ("ss_cold", "ff_hot")
+PARAMETER_SETS = CORNER_SETS + CROSSING_SETS
 
 _RESET_LINE = re.compile(r"^reset_unknown_outputs = (\d+)$", re.MULTILINE)
 _BENCH_LINE = re.compile(r"^(failures|cases) = (\d+)$", re.MULTILINE)
@@ -50,7 +53,9 @@ def reset_test(folder):
 
 def logic_bench(folder, parameters):
     folder.mkdir(parents=True, exist_ok=True)
-    for path in parameters:
+    # the bench runs in its own folder, so a relative path is taken from here
+    parameters = [path.resolve() for path in parameters]
+    for path in parameters[:len(CORNER_SETS)]:
         if not path.is_file():
             raise BenchError(f"parameter set {path} is missing")
     binary = ROOT / "build" / "model" / "logic_bench"
@@ -86,9 +91,9 @@ def main():
     parser.add_argument("--part", choices=("all", "reset", "bench"), default="all")
     parser.add_argument("--must-pass", metavar="PREFIX",
                         help="exit 1 if a case whose name starts with PREFIX misses (a planted fault's own check)")
-    parser.add_argument("--params", type=Path, nargs=3, metavar=PARAMETER_SETS,
+    parser.add_argument("--params", type=Path, nargs=len(PARAMETER_SETS), metavar=PARAMETER_SETS,
                         default=[ROOT / "model" / "params" / f"{name}.txt" for name in PARAMETER_SETS],
-                        help="parameter files of the three corners")
+                        help="parameter files of the three corners and the two crossings at each process's other end")
     arguments = parser.parse_args()
 
     unknown = None

@@ -58,6 +58,7 @@ constexpr double hold_time = 10e-6;
 constexpr double frequency_tolerance_ppm = 10;
 constexpr double window_margin = 0.3;
 constexpr double bandwidth_low = 3e6, bandwidth_high = 5e6;
+constexpr double phase_margin_low = 55;
 constexpr double trim_error_limit = 2;
 constexpr double gate_cycles = 128;
 constexpr double chunk = 50e-9;
@@ -67,7 +68,7 @@ int state_of(std::uint16_t status) { return (status >> 8) & 15; }
 
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 std::string format(const char* pattern, ...) {
-  char text[512];
+  char text[1024];
   va_list arguments;
   va_start(arguments, pattern);
   std::vsnprintf(text, sizeof text, pattern, arguments);
@@ -155,6 +156,27 @@ bool inside_window(const Parameters& p, double vtune) {
 
 double bandwidth(const Parameters& p, int modulus, int band, int code) {
   return LinearLoop(p, lock_point(p, modulus, band, code)).unity_gain_frequency();
+}
+
+// the linear loop at a band and code, and the figures that the trim weighs
+struct LoopFigures {
+  LoopPoint point;
+  double bandwidth = 0, phase_margin = 0;
+};
+
+LoopFigures loop_figures(const Parameters& p, int modulus, int band, int code) {
+  LoopFigures figures;
+  figures.point = lock_point(p, modulus, band, code);
+  const LinearLoop loop(p, figures.point);
+  figures.bandwidth = loop.unity_gain_frequency();
+  figures.phase_margin = loop.phase_margin_deg();
+  return figures;
+}
+
+std::string loop_figure(const LoopFigures& figures, const Parameters& p) {
+  return format("vtune %.3f V, K_VCO %.0f MHz/V, Icp %.1f uA, Icp R2 %.3f V, %.2f MHz, %.1f deg", figures.point.vtune,
+                figures.point.kv * 1e-6, figures.point.iup * 1e6, figures.point.iup * p.r2,
+                figures.bandwidth * 1e-6, figures.phase_margin);
 }
 
 // runs until the sequencer reaches a state at or past the given one
@@ -472,6 +494,7 @@ Outcome trim_then_temperature(const Parameters& trim_at, const Parameters& run_a
   auto loop = from_reset(trim_at, channel_5g8);
   if (run_to_lock(*loop, lock_deadline) < 0) return {false, "no lock at the trim temperature"};
   const int band = loop->band(), code = loop->icp_code();
+  const LoopFigures trimmed = loop_figures(trim_at, modulus, band, code);
   const LoopPoint point = lock_point(run_at, modulus, band, code);
   const bool kept = point.inside && inside_window(run_at, point.vtune);
   loop->apb_write(control_register, control_no_restart);
@@ -480,12 +503,14 @@ Outcome trim_then_temperature(const Parameters& trim_at, const Parameters& run_a
   loop->run_for(5e-6);
   const double locked_at = run_to_lock(*loop, loop->time() + relock_deadline);
   const bool held = locked_at > 0 && hold_lock(*loop, hold_time);
-  const double width = bandwidth(run_at, modulus, loop->band(), loop->icp_code());
+  const LoopFigures running = loop_figures(run_at, modulus, loop->band(), loop->icp_code());
   const double vtune = loop->vtune();
-  const bool pass = held && inside_window(run_at, vtune) && width >= bandwidth_low && width <= bandwidth_high;
-  return {pass, format("band %d code %d at %s, at %s %s band %d code %d: bandwidth %.2f MHz, vtune %.3f V%s", band,
-                       code, trim_at.corner.c_str(), run_at.corner.c_str(), kept ? "kept" : "recalibrated to",
-                       loop->band(), loop->icp_code(), width * 1e-6, vtune, held ? "" : ", not locked")};
+  const bool pass = held && inside_window(run_at, vtune) && running.bandwidth >= bandwidth_low &&
+                    running.bandwidth <= bandwidth_high && running.phase_margin >= phase_margin_low;
+  return {pass, format("band %d code %d at %s (%s); at %s %s band %d code %d (%s), vtune %.3f V in the run%s", band,
+                       code, trim_at.corner.c_str(), loop_figure(trimmed, trim_at).c_str(), run_at.corner.c_str(),
+                       kept ? "kept" : "recalibrated to", loop->band(), loop->icp_code(),
+                       loop_figure(running, run_at).c_str(), vtune, held ? "" : ", not locked")};
 }
 
 struct Check {
@@ -815,8 +840,8 @@ Outcome phasemon_locked(const Parameters& p, int channel_5g8) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc != 4) {
-    std::fprintf(stderr, "usage: %s TT SS_HOT FF_COLD (parameter files)\n", argv[0]);
+  if (argc != 6) {
+    std::fprintf(stderr, "usage: %s TT SS_HOT FF_COLD SS_COLD FF_HOT (parameter files)\n", argv[0]);
     return 2;
   }
   std::vector<Parameters> corners;
@@ -829,6 +854,22 @@ int main(int argc, char** argv) {
   const Parameters& tt = corners[0];
   const Parameters& ss_hot = corners[1];
   const Parameters& ff_cold = corners[2];
+
+  // The crossings' sets are fitted by another configuration, so a set that
+  // is missing or unreadable makes only its own cases miss, with the reason.
+  std::vector<std::unique_ptr<Parameters>> crossings;
+  std::vector<std::string> crossing_errors;
+  for (int i = 4; i < 6; ++i) {
+    try {
+      crossings.push_back(std::make_unique<Parameters>(Parameters::read(argv[i])));
+      crossing_errors.emplace_back();
+    } catch (const std::exception& error) {
+      crossings.push_back(nullptr);
+      crossing_errors.emplace_back(error.what());
+    }
+  }
+  const Parameters* ss_cold = crossings[0].get();
+  const Parameters* ff_hot = crossings[1].get();
 
   // lock from reset
   for (const Parameters& p : corners)
@@ -880,11 +921,34 @@ int main(int argc, char** argv) {
   run_case("vco_held_plus_1500ppm", [&] { return held_oscillator_flags(tt, 1500); });
   run_case("vco_held_minus_1500ppm", [&] { return held_oscillator_flags(tt, -1500); });
 
-  // trim at one temperature, run at the other
+  // trim at one temperature, run at the other, on one process
+  struct Process {
+    const char* name;
+    const Parameters* cold;
+    const Parameters* hot;
+    std::string missing;
+  };
+  const Process processes[] = {
+      {"ss", ss_cold, &ss_hot, crossing_errors[0]},
+      {"ff", &ff_cold, ff_hot, crossing_errors[1]},
+  };
+  for (const Process& process : processes)
+    for (int channel : {1, 0})
+      for (bool cold_first : {true, false}) {
+        const std::string name = format("trim_%s_%s_run_%s_%s", process.name, cold_first ? "cold" : "hot",
+                                        cold_first ? "hot" : "cold", channel_name(channel));
+        run_case(name, [&]() -> Outcome {
+          if (!process.cold || !process.hot) throw std::runtime_error(process.missing);
+          return cold_first ? trim_then_temperature(*process.cold, *process.hot, channel)
+                            : trim_then_temperature(*process.hot, *process.cold, channel);
+        });
+      }
+
+  // process swaps that no chip sees, kept to show the trim's reach
   for (int channel : {1, 0}) {
-    run_case(format("trim_cold_run_hot_%s", channel_name(channel)),
+    run_case(format("trim_ff_cold_run_ss_hot_%s", channel_name(channel)),
              [&] { return trim_then_temperature(ff_cold, ss_hot, channel); });
-    run_case(format("trim_hot_run_cold_%s", channel_name(channel)),
+    run_case(format("trim_ss_hot_run_ff_cold_%s", channel_name(channel)),
              [&] { return trim_then_temperature(ss_hot, ff_cold, channel); });
   }
 
