@@ -1333,3 +1333,82 @@ Phase monitor's late edge after the pump's repair
   0.2517 to 0.2523 V), and at ff_cold between 0.11 and 0.19 fC (g1p 1.2596,
   p1d 1.0178, n1d 0.2113 V throughout). Before the repair g1p relaxed from
   1.310 to 1.216 V over the same 160 cycles at tt (the design review's DR21).
+
+Trim across temperature
+-----------------------
+
+Model bench stopped at ff_hot on the DN pulse's fall
+  The first model bench at the ff_hot crossing (``signoff sim
+  crossings/hushspur.toml model --corner ff_hot --samples 0 -j 2`` at commit
+  71b8bd2) stopped after its C_port fit with "only 3 samples on the fall". At
+  that crossing the DN source's reset-width pulse in the pulse deck peaks at
+  377 µA, its fall from the settled level cannot be fitted, and from the peak
+  it passes 90 to 10 % in three saved points of the 20 ps step. The fit from
+  the peak now takes three points, as the fit from the settled level already
+  did (commit d3de9b8). The same run then wrote the ff_hot set with
+  tau_dn_off 29.4 ps (732 CPU s in the bench).
+
+No ss_cold set, since the oscillator does not start
+  The model bench at the ss_cold crossing (the same command with ``--corner
+  ss_cold``, commit d3de9b8) stopped after 2 minutes: "band 2: the swing has
+  not settled 3 ns after the kick", with bands 0 and 1 fitted. No ss_cold set is
+  committed, so the four ss cases of the logic bench miss with "cannot open
+  the parameter file" until ``make params`` runs on the mended oscillator.
+  To exercise them we ran the logic bench with ``--params`` on a stand-in
+  ss_cold set that is not committed: the ss_hot set with the pump currents of
+  every code from the attempt's own pump deck, the filter, presets, test
+  current and leakage from the model bench's own fits run by hand at ss_cold
+  (R2 7.615 kΩ, I_test 39.57 µA), and every band scaled by band 0's
+  cold-to-hot ratio (1.0016 to 1.0063 over the tuning window). The four ss
+  cases passed at 3.55 to 4.30 MHz and 61.2 to 62.5° (code 24 at both ends),
+  but the stand-in's oscillator is a guess, so this shows only that the
+  cases run.
+
+Bandwidth 2.76 MHz after a trim at ff_hot and a run at ff_cold
+  Trimmed on the ff_hot set and run on the ff_cold set with band and code
+  kept, the loop holds 2.86 MHz at 5.8 GHz (band 5, code 28) and 2.76 MHz at
+  5.6 GHz (band 7, code 29), with 58.9 and 58.6° of phase margin
+  (``python3 benches/logic.py`` at commit f111217, model). Two effects add up.
+  The trim at ff_hot lands low, at 3.16 and 3.07 MHz against 3.66 MHz for the
+  trim at ff_cold, because the pump's DAC at ff_hot conducts 6.93 µA UP and
+  9.27 µA DN at code 0, where the other sets have 0.01 to 0.45 µA UP. The
+  trim's test current at code 3 is then 50.16 µA, 3.45 times the DAC's mean
+  step at code 24, against 3.09 at ff_cold and 3.10 to 3.14 in tt and ss_hot,
+  so the count difference comes out about 12 % too large and the code about
+  12 % too small. The pump's gain, which the trim does not measure, is also
+  lowest at ff_hot (0.488 against 0.524 at ff_cold). Then, from 125 °C to
+  −40 °C at code 28, K_VCO at the lock point falls from 466 to 424 MHz/V and
+  Iup·R2 from 2.589 to 2.358 V while the gain rises by 7 %, which takes the
+  bandwidth down by 9.5 %. The other way round, trimmed at ff_cold and run
+  at ff_hot, the loop rises from 3.66 to 4.02 and 4.05 MHz. Three attempts,
+  each on the committed sets with the stand-in ss_cold set:
+
+  - The DAC's code-0 current taken out of every code and out of I_test in the
+    ff_hot set (a hand change of the set, not committed): the ff_hot trim
+    gives codes 32 and 35 and 3.49 and 3.57 MHz, and the run at ff_cold
+    3.22 and 3.26 MHz, so all four ff cases pass (logic bench with
+    ``--params`` at commit f111217).
+  - G0 3880 instead of 3530 in a copy of the tree at commit f111217: all
+    eight cases pass, from 3.01 MHz (trimmed at ff_hot, run at ff_cold,
+    5.6 GHz) to 4.78 MHz (the stand-in ss_cold at 5.6 GHz), too near 3 MHz.
+  - G0 3970 in a copy: all eight cases pass, from 3.09 to 4.78 MHz, and
+    trimmed at ff_cold and run at ff_hot 4.48 and 4.49 MHz. The pump bench
+    on that copy (``signoff sim signoff/hushspur.toml pump --corner
+    tt,ss_hot,ff_cold --samples 0``, pfd and cp extracted) trims codes 36,
+    29 and 46 and meets its four rows: spur −53.99, −51.50 and −62.26 dBc,
+    pump_ratio 4.44, 4.92 and 4.92 %, pump_centred margin 7.29, 5.55 and
+    9.80 ps, balance_drift at most 0.41 ps.
+
+  What would mend it at its cause is a DAC that conducts nothing at code 0 at
+  the fast hot end, in the bias block and the pump, which is not part of the
+  logic. G0 3970 would hold all eight cases on the sets of today, but it
+  moves the controller's codes at every corner, so it is not committed until
+  the model bench and the loop bench have run on it too. The cases stay
+  listed misses.
+
+Process swap trimmed at ss_hot now misses the phase margin too
+  With the phase margin checked beside the bandwidth, the swap trimmed on
+  ss_hot and run on ff_cold at 5.8 GHz (trim_ss_hot_run_ff_cold_5g8) reads
+  1.64 MHz and 50.8°, since the kept band 4 holds the channel only at
+  0.332 V, where K_VCO is 249 MHz/V. The three attempts on the swap are under
+  Bandwidth 1.6 MHz after a trim at ss_hot and a run at ff_cold, above.

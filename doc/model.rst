@@ -268,6 +268,55 @@ since the pump's gain at the controller's code differs from corner to corner:
 (``tests/cases/model_typical.txt``) G0 is 2719, which trims the two channels to
 3.78 and 4.25 MHz.
 
+Trim across temperature
+-----------------------
+
+A chip is trimmed once, at the temperature at which it is started, and then
+keeps its band and code while the temperature drifts, unless it loses lock.
+The logic bench checks that on parameter sets at each process's cold and hot
+ends: ss_cold (ss, 1.14 V, −40 °C, wcs passives) against ss_hot, and ff_cold
+against ff_hot (ff, 1.14 V, 125 °C, bcs passives). ss_cold and ff_hot are
+crossings of the specification's ranges, so ``make params`` fits them through
+``crossings/hushspur.toml`` beside the three corners, and ff_cold keeps its
+1.26 V, so the ff pair changes supply as well.
+
+Each case locks from reset on one set, holds band and code with
+``NO_RESTART``, swaps in the other set at once and runs on it. Where the kept
+band no longer holds the channel inside the tuning window, calibration is
+started again, as a loss of lock would. The case passes when the loop stays
+locked with the tuning line inside the window, a bandwidth of 3 to 5 MHz and a
+phase margin of at least 55°, both from the linear loop above at the band and
+code it runs on. Its line gives, at both ends, the tuning voltage, K_VCO, Iup
+at the code, Iup·R2, the bandwidth and the phase margin. There are eight such
+cases, trim_ss_cold_run_hot_5g8 to trim_ff_hot_run_cold_5g6. A crossing's set
+that is missing or unreadable makes its own cases miss with the reason, and
+every other case still runs. The two process swaps of the earlier bench stay
+in as trim_ff_cold_run_ss_hot and trim_ss_hot_run_ff_cold, although no chip
+changes process after its trim.
+
+On the ff pair (``python3 benches/logic.py`` at commit f111217, the committed
+sets, model):
+
+========================  ==========  ===============  ===============  ============  =======
+Case                      Band, code  Trim set         Run set          vtune in run  Verdict
+========================  ==========  ===============  ===============  ============  =======
+trim_ff_cold_run_hot_5g8  5, 37       3.66 MHz, 60.2°  4.02 MHz, 59.9°  0.617 V       pass
+trim_ff_hot_run_cold_5g8  5, 28       3.16 MHz, 59.5°  2.86 MHz, 58.9°  0.654 V       miss
+trim_ff_cold_run_hot_5g6  7, 40       3.66 MHz, 60.2°  4.05 MHz, 59.9°  0.687 V       pass
+trim_ff_hot_run_cold_5g6  7, 29       3.07 MHz, 59.3°  2.76 MHz, 58.6°  0.727 V       miss
+========================  ==========  ===============  ===============  ============  =======
+
+Bandwidth and phase margin are given at each end. A trim at ff_hot
+lands low, at 3.07 to 3.16 MHz against 3.66 MHz at ff_cold, for two reasons.
+The pump's DAC conducts 6.9 µA at code 0 there, which makes the test current
+at code 3 about 12 % larger against the DAC's mean step at code 24 than at
+ff_cold, and the pump's gain, which the trim does not measure, is 7 % lower
+(0.488 against 0.524). At the same code the bandwidth then falls by about
+10 % from 125 °C to −40 °C, as K_VCO and Iup·R2 both fall by about 9 %.
+The ss_cold set is not fitted yet, since the oscillator does not start at
+that crossing, so the four ss cases miss. The causes, the attempts and what
+would mend them are in Design notes, section Trim across temperature.
+
 Spur and noise
 --------------
 
@@ -384,7 +433,8 @@ is an error, and so is a line it cannot read.
      - Meaning
    * - ``corner``
      - word
-     - corner of the fits (tt, ss_hot, ff_cold)
+     - corner of the fits (tt, ss_hot, ff_cold, or the crossings ss_cold and
+       ff_hot)
    * - ``vdd``, ``temp``, ``f_ref``
      - 1 each
      - supply (V), temperature (°C), reference (Hz)
