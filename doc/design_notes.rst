@@ -1397,14 +1397,24 @@ Bandwidth 2.76 MHz after a trim at ff_hot and a run at ff_cold
     tt,ss_hot,ff_cold --samples 0``, pfd and cp extracted) trims codes 36,
     29 and 46 and meets its four rows: spur −53.99, −51.50 and −62.26 dBc,
     pump_ratio 4.44, 4.92 and 4.92 %, pump_centred margin 7.29, 5.55 and
-    9.80 ps, balance_drift at most 0.41 ps.
+    9.80 ps, balance_drift at most 0.41 ps. The model bench on the same copy
+    (``signoff sim signoff/hushspur.toml model --corner tt,ss_hot,ff_cold
+    --samples 0 -j 1``) fits a higher pump gain at the higher codes, 0.598,
+    0.721 and 0.557 at codes 35, 27 and 42 against 0.576, 0.687 and 0.524 in
+    the committed sets, and reads 4.28 to 4.37, 4.14 to 4.83 and 4.21 to
+    4.32 MHz at tt, ss_hot and ff_cold. Sets refitted at G0 3970 would
+    therefore lift every case by another 4 to 6 %, and the ss cases at
+    5.6 GHz, 4.78 MHz on the stand-in, would come to about 5 MHz.
 
   What would mend it at its cause is a DAC that conducts nothing at code 0 at
   the fast hot end, in the bias block and the pump, which is not part of the
-  logic. G0 3970 would hold all eight cases on the sets of today, but it
-  moves the controller's codes at every corner, so it is not committed until
-  the model bench and the loop bench have run on it too. The cases stay
-  listed misses.
+  logic. A trim that takes its first count with the test path on at code 0
+  instead of the preset alone would cancel the offset in the count
+  difference, but the controller's trim is emulated in the model and in the
+  benches' own code, so that change reaches beyond the controller. G0 alone
+  has too little room: the eight cases span 2.76 to 4.30 MHz on today's sets
+  and the stand-in (1.56 to 1, against 1.67 to 1 for 3 to 5 MHz), and the
+  pump's gain rises with the code. The two cases stay listed misses.
 
 Process swap trimmed at ss_hot now misses the phase margin too
   With the phase margin checked beside the bandwidth, the swap trimmed on
