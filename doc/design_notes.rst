@@ -1350,10 +1350,11 @@ Model bench stopped at ff_hot on the DN pulse's fall
 
 No ss_cold set, since the oscillator does not start
   The model bench at the ss_cold crossing (the same command with ``--corner
-  ss_cold``, commit d3de9b8) stopped after 2 minutes: "band 2: the swing has
-  not settled 3 ns after the kick", with bands 0 and 1 fitted. No ss_cold set is
-  committed, so the four ss cases of the logic bench miss with "cannot open
-  the parameter file" until ``make params`` runs on the mended oscillator.
+  ss_cold``, commit d3de9b8) stopped after 2 minutes: "band 2: the swing
+  has not settled 3 ns after the kick", with bands 0 and 1 fitted. No
+  ss_cold set is committed, so the four ss cases of the logic bench miss with
+  "cannot open the parameter file" until ``make params`` runs on the mended
+  oscillator.
   To exercise them we ran the logic bench with ``--params`` on a stand-in
   ss_cold set that is not committed: the ss_hot set with the pump currents of
   every code from the attempt's own pump deck, the filter, presets, test
@@ -1391,9 +1392,10 @@ Bandwidth 2.76 MHz after a trim at ff_hot and a run at ff_cold
   - G0 3880 instead of 3530 in a copy of the tree at commit f111217: all
     eight cases pass, from 3.01 MHz (trimmed at ff_hot, run at ff_cold,
     5.6 GHz) to 4.78 MHz (the stand-in ss_cold at 5.6 GHz), too near 3 MHz.
-  - G0 3970 in a copy: all eight cases pass, from 3.09 to 4.78 MHz, and
-    trimmed at ff_cold and run at ff_hot 4.48 and 4.49 MHz. The pump bench
-    on that copy (``signoff sim signoff/hushspur.toml pump --corner
+  - G0 3970 in a copy of the same tree: all eight cases pass, from 3.09 to
+    4.78 MHz, and trimmed at ff_cold and run at ff_hot 4.48 and 4.49 MHz.
+    The pump bench on a copy of the tree at commit d3de9b8 with G0 3970
+    (``signoff sim signoff/hushspur.toml pump --corner
     tt,ss_hot,ff_cold --samples 0``, pfd and cp extracted) trims codes 36,
     29 and 46 and meets its four rows: spur −53.99, −51.50 and −62.26 dBc,
     pump_ratio 4.44, 4.92 and 4.92 %, pump_centred margin 7.29, 5.55 and
