@@ -1374,8 +1374,7 @@ The divider's frozen points had no operating point
 The retiming flip-flop's output read as uncovered by the kick window
   A 0.25 fC kick there moved the feedback edge by 3.2 ps when the window
   opened 40 ps before the clock edge, since the node floats while the clock
-  is low. Rather
-  than widen the window for every node, the noise of that phase is taken at
+  is low. Rather than widen the window for every node, the noise of that phase is taken at
   the first point's density for half a clock period and added; it is 0.7 %
   of the variance at typical, and the bench fails above 10 %.
 
