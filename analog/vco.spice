@@ -31,22 +31,26 @@ XMtimer_inv_p timer_b timer vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.
 XMsettle_inv_n settle timer_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMsettle_inv_p settle timer_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* 30 diode units, 3 mA. The tail sits near 0.1 V in oscillation, so it holds 2.5 mA at tt and 2.8 mA
-* at ff_cold, and headroom alone sets 1.7 mA at ss_hot (vco bench).
-XMtail tail tail_gate vss vss sg13_lv_nmos w=300u l=0.5u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
+* 20 diode units, 2 mA. At 3 mA the wider pair's larger swing flattened the varactors' range, and the
+* band overlap at ss_hot fell to 0.24 (vco bench). At ss and -40 C the tail sits in triode, so its
+* width still counts there: band 7 at 0 V started in 5.2 ns with 22 units and 6.1 ns with 18 (hand runs).
+XMtail tail tail_gate vss vss sg13_lv_nmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 
 * cross-coupled pairs
-* gm/ID 9 at the 1.3 mA mean (sizing/sg13_lv_nmos_gmid.csv), start-up gain about 3 over the tank loss
-XMn_p outp outn tail vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMn_n outn outp tail vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* At ss, 1.14 V and -40 C the tail sits in triode and the pair's own Vgs_n + Vsg_p sets the current,
+* so width buys the start-up current there. 2.5 times the first width takes the supply current at that
+* crossing's operating point from 0.38 to 0.79 mA at gm/ID about 20 (12 at tt), and band 7 at 0 V
+* starts in 1.8 ns there (hand runs; sizing/sg13_lv_nmos_gmid.csv)
+XMn_p outp outn tail vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+XMn_n outn outp tail vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 * twice the nmos width for equal gm (sizing/sg13_lv_pmos_gmid.csv)
-XMp_p outp outn vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-XMp_n outn outp vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+XMp_p outp outn vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+XMp_n outn outp vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 
 * tank coil and fixed capacitance
 Xcoil outp outn vss vco_coil
-* centres band 4 on 5.8 GHz at vdd/2 (vco bench)
-Xcfixed outp outn cap_cmim w=12.35u l=12.35u
+* trim of the band centres; the wider pair's own capacitance took the place of the rest (vco bench)
+Xcfixed outp outn cap_cmim w=6.7u l=6.7u
 
 * band control inverters
 * logic load only

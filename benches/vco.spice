@@ -1,8 +1,11 @@
-hushspur VCO bench: tuning curves of all bands, overlap, K_VCO, tuning-port capacitance, power
+hushspur VCO bench: tuning curves of all bands, overlap, K_VCO, tuning-port capacitance, power, start-up
 
 .param vdd=1.2
 .param vtone=0
 .param rsource=1m
+.param vstartp=0.62
+.param vstartn=0.58
+.param ikick=0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -51,8 +54,11 @@ vport vtune_line vtune 0
 
 * block under test
 Xvco vtune band2 band1 band0 ivco outp outn vdd_vco 0 vco
-* a small kick, so the AC couplings downstream start near their settled charge
-.ic v(outp)=0.62 v(outn)=0.58
+* a small kick, so the AC couplings downstream start near their settled charge; the start-up runs
+* set both to the operating point and kick the tank with charge instead
+.ic v(outp)={vstartp} v(outn)={vstartn}
+* differential charge kick, 2 ps wide, off except in the start-up runs
+ikick outn outp pwl(0 0 1p {ikick} 3p {ikick} 4p 0)
 
 * next stages: prescaler held at divide by 4, LO buffer with its mixer loads, routes
 vmc mc_src 0 0
@@ -395,6 +401,129 @@ if band_5g8 >= 0
   end
 end
 
+* Start-up from a 10 mV differential kick about the operating point, at bands 7 and 6 with the tuning
+* line at 0 V, the two slowest cases of a hand sweep over every band at 0 V, vdd/2 and vdd at every
+* corner and crossing. The kick is charge, so
+* the coil starts with no current: a voltage set across it by .ic would leave its DC current flowing
+* (3 mA for 10 mV through the coil's 3.15 Ohm) and start far above 10 mV. A 10 ps run at 1 mA
+* scales the charge to 10 mV. The final swing is read over the last 1.5 ns and must be at least
+* 0.2 V and within 5 % of the 1.5 ns before it, or the oscillator counts as not started.
+let startup = vector(1)*0 - 1
+let tstartup = 10e-9
+let twindow = 1.5e-9
+let startband = vector(2)*0
+let startvt = vector(2)*0
+let startband[0] = 7
+let startband[1] = 6
+let startvt[0] = 0
+let startvt[1] = 0
+foreach k 0 1
+  let sb2 = 0
+  let sb1 = 0
+  let sb0 = 0
+  let rest = startband[$k]
+  if rest >= 4
+    let sb2 = vsup
+    let rest = rest - 4
+  end
+  if rest >= 2
+    let sb1 = vsup
+    let rest = rest - 2
+  end
+  if rest >= 1
+    let sb0 = vsup
+  end
+  let vt = startvt[$k]
+  let sband = startband[$k]
+
+  * operating point of the case, which the .ic lines then hold
+  alterparam vtone=0
+  alterparam rsource=1m
+  alterparam ikick=0
+  reset
+  alter vband2 dc = $&sb2
+  alter vband1 dc = $&sb1
+  alter vband0 dc = $&sb0
+  alter vtune_dc dc = $&vt
+  op
+  let vop_p = v(outp)
+  let vop_n = v(outn)
+  alterparam vstartp=$&vop_p
+  alterparam vstartn=$&vop_n
+  setplot const
+  destroy all
+
+  * charge for a 10 mV kick
+  alterparam ikick=1m
+  reset
+  alter vband2 dc = $&sb2
+  alter vband1 dc = $&sb1
+  alter vband0 dc = $&sb0
+  alter vtune_dc dc = $&vt
+  tran 1p 10p 0 1p
+  let vd = v(outp) - v(outn)
+  let vkick = 0
+  meas tran vkick find vd at=5p
+  let ik = 0
+  if vkick > 1m
+    let ik = 1m*10m/vkick
+  else
+    echo "vco bench: kick not measured at band $&sband vtune $&vt"
+    let failures[0] = failures + 1
+  end
+  alterparam ikick=$&ik
+  setplot const
+  destroy all
+
+  reset
+  alter vband2 dc = $&sb2
+  alter vband1 dc = $&sb1
+  alter vband0 dc = $&sb0
+  alter vtune_dc dc = $&vt
+  tran 2.5p $&tstartup 0 2.5p
+  let vd = v(outp) - v(outn)
+
+  let tlate = tstartup - twindow
+  let tearly = tstartup - 2*twindow
+  let vmax = 0
+  let vmin = 0
+  let vmax_early = 0
+  let vmin_early = 0
+  meas tran vmax max vd from=$&tlate to=$&tstartup
+  meas tran vmin min vd from=$&tlate to=$&tstartup
+  meas tran vmax_early max vd from=$&tearly to=$&tlate
+  meas tran vmin_early min vd from=$&tearly to=$&tlate
+  let swing = vmax - vmin
+  let swing_early = vmax_early - vmin_early
+  let settled = 0
+  if swing >= 0.2
+    if abs(swing - swing_early) <= 0.05*swing
+      let settled = 1
+    end
+  end
+  let t90 = -1
+  if settled = 1
+    let level = 0.45*swing
+    meas tran t90 when vd=$&level rise=1
+  end
+  if t90 <= 0
+    echo "vco bench: no start-up at band $&sband vtune $&vt (swing $&swing V, $&swing_early V before)"
+    let failures[0] = failures + 1
+  else
+    echo "vco bench: start-up at band $&sband vtune $&vt in $&t90 s to $&swing V"
+    if t90 > startup
+      let startup[0] = t90
+    end
+  end
+
+  setplot const
+  destroy all
+end
+alterparam ikick=0
+alterparam vstartp=0.62
+alterparam vstartn=0.58
+let startup_ns = startup*1e9
+
 if failures = 0
   echo "f_low_ghz = $&flow"
   echo "f_high_ghz = $&fhigh"
@@ -420,6 +549,7 @@ if failures = 0
   echo "vco_power_mw = $&pvco"
   echo "lobuf_power_mw = $&plobuf"
   echo "lobuf_duty_pct = $&dutyworst"
+  echo "startup_ns = $&startup_ns"
 else
   echo "vco bench: $&failures measurements failed, no figures printed"
 end
