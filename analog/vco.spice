@@ -39,8 +39,8 @@ XMtail tail tail_gate vss vss sg13_lv_nmos w=200u l=0.5u ng=40 as=39.5p ad=38p p
 * cross-coupled pairs
 * At ss, 1.14 V and -40 C the tail sits in triode and the pair's own Vgs_n + Vsg_p sets the current,
 * so width buys the start-up current there. 2.5 times the first width takes the supply current at that
-* crossing's operating point from 0.38 to 0.79 mA at gm/ID about 20 (12 at tt), and band 7 at 0 V
-* starts in 1.8 ns there (hand runs; sizing/sg13_lv_nmos_gmid.csv)
+* crossing's operating point from 0.38 to 0.71 mA at gm/ID about 20 (14 at tt), and band 7 at 0 V,
+* the slowest case, starts there in 6.3 ns (hand runs; sizing/sg13_lv_nmos_gmid.csv)
 XMn_p outp outn tail vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 XMn_n outn outp tail vss sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 * twice the nmos width for equal gm (sizing/sg13_lv_pmos_gmid.csv)
@@ -49,7 +49,8 @@ XMp_n outn outp vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225
 
 * tank coil and fixed capacitance
 Xcoil outp outn vss vco_coil
-* trim of the band centres; the wider pair's own capacitance took the place of the rest (vco bench)
+* With the wider pair in place, 6.7 um rather than 2 um lowers band 4 at ss_hot by 4 %, which keeps
+* the lowest band under 5.6 GHz at the ss_bcs crossing (vco bench)
 Xcfixed outp outn cap_cmim w=6.7u l=6.7u
 
 * band control inverters

@@ -278,6 +278,44 @@ crossings between 0.6 and 2.4 ns and not at the amplitude. The oscillator's
 start-up is being reworked on its own, so it is not changed here. The case is
 listed (``crossing_vco_ss_cold``).
 
+The pair has since been widened (Oscillator start-up below), and the
+oscillator now starts on every band at every crossing.
+
+Oscillator start-up
+~~~~~~~~~~~~~~~~~~~
+
+While the loop acquires, the tuning line can reach either rail, and an
+oscillator that stops there gives the divider no edges. Start-up was
+therefore swept by hand on every band with the tuning line at 0 V, vdd/2 and
+vdd, at the three corners and the four crossings, one ngspice thread a run.
+Each deck holds the oscillator as the VCO bench loads it (prescaler at
+divide by 4, LO buffer with its mixer loads, wires), starts at the operating
+point and kicks the tank with a 2 ps differential charge scaled to 10 mV. A
+kick of charge leaves the coil with no current, which a voltage set across
+the tank with ``.ic`` would not (design notes, Oscillator start-up). Each cell gives the time in ns from the kick to 90 % of the final
+differential swing, with that swing in V peak-to-peak, read over the last
+1.5 ns of the run. A swing that still grows by more than 5 % over the
+1.5 ns before is shown as longer than the run allows, and one that falls as
+decays. The decks came from a generator script that is not in the
+repository, and the tables were written from their logs.
+
+The oscillator at commit 71b8bd2 (NMOS pair 40 µm, PMOS pair 80 µm, tail
+30 units, fixed capacitor 12.35 µm), 10 ns runs:
+
+BEFORE_TABLE
+
+The oscillator of this change (NMOS pair 100 µm, PMOS pair 200 µm, tail
+20 units, fixed capacitor 6.7 µm), 8 ns runs:
+
+AFTER_TABLE
+
+On the old pair the slowest cases were band 7 and then band 6 with the
+tuning line at 0 V, where the tank decayed at ss_hot, ss_bcs and ss_cold.
+Those two cases are what the VCO bench now runs at every corner, and the
+worse of them is its ``startup_ns`` figure (project row ``vco_startup``,
+at most 5 ns). The bench prints no figures and counts a failure when either
+case does not reach a steady swing of at least 0.2 V within 10 ns.
+
 Pump ratio at ff_hot and ss_bcs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
