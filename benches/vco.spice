@@ -403,11 +403,11 @@ end
 
 * Start-up from a 10 mV differential kick about the operating point, at bands 7 and 6 with the tuning
 * line at 0 V, the two slowest cases of a hand sweep over every band at 0 V, vdd/2 and vdd at every
-* corner and crossing. The kick is charge, so
-* the coil starts with no current: a voltage set across it by .ic would leave its DC current flowing
-* (3 mA for 10 mV through the coil's 3.15 Ohm) and start far above 10 mV. A 10 ps run at 1 mA
-* scales the charge to 10 mV. The final swing is read over the last 1.5 ns and must be at least
-* 0.2 V and within 5 % of the 1.5 ns before it, or the oscillator counts as not started.
+* corner and crossing. The kick is charge, so the coil starts with no current: a voltage set across
+* it by .ic would leave its DC current flowing (3 mA for 10 mV through the coil's 3.15 Ohm) and start
+* far above 10 mV. A 10 ps run at 1 mA scales the charge to 10 mV. The final swing is read over the
+* last 1.5 ns and must be at least 0.2 V and within 5 % of the 1.5 ns before it, or the oscillator
+* counts as not started.
 let startup = vector(1)*0 - 1
 let tstartup = 10e-9
 let twindow = 1.5e-9
