@@ -279,7 +279,15 @@ start-up is being reworked on its own, so it is not changed here. The case is
 listed (``crossing_vco_ss_cold``).
 
 The pair has since been widened (Oscillator start-up below), and the
-oscillator now starts on every band at every crossing.
+oscillator now starts on every band at every crossing. The VCO bench at
+ss_cold (``signoff sim crossings/hushspur.toml vco --corner ss_cold
+--samples 0`` at commit 4aafbb6, 430 CPU s) now prints every figure:
+f_low_ghz 5.175, f_high_ghz 6.402 and overlap_min 0.407, all met, 5.8 GHz
+on band 3 at 0.553 V, vco_power_mw 1.976. Two figures still miss there:
+startup_ns reads 6.151 ns against the project row's 5 ns (band 7 at 0 V,
+band 6 at 0 V took 5.631 ns), and lobuf_duty_pct reads 38.62 % against the
+LO buffer's 45 to 55 %, measured 5.5 ns after the bench's start, which at
+this crossing is barely past start-up.
 
 Oscillator start-up
 ~~~~~~~~~~~~~~~~~~~

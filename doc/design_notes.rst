@@ -1426,3 +1426,13 @@ Power and start-up before and after
   cc8675d). Its new startup_ns reads 1.96, 3.35 and 1.56 ns. On the old
   oscillator the same two cases in the sweep's decks took 3.98 ns at tt and
   decayed at ss_hot.
+
+LO duty at the edge of its budget at ss_hot
+  With the new oscillator the VCO bench read lobuf_duty_pct 44.97 % at
+  ss_hot (lo_n, 51.24 % before), against the LO buffer's 45 to 55 %, and
+  50.59 and 51.14 % at tt and ff_cold. A hand run of the bench's own ss_hot
+  deck (band 4, 0.57 V, the same start, steps of 2.8 and 3.42 ps) read
+  50.18 and 49.35 % for lo_p and lo_n at 5.5 ns and 52.01 and 51.97 % at
+  12 ns, with a steady swing of 1.23 V. Why the bench reads 5 % less at the
+  same point was not found, and the figure is not mended here.
+
