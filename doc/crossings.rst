@@ -302,23 +302,144 @@ point and kicks the tank with a 2 ps differential charge scaled to 10 mV. A
 kick of charge leaves the coil with no current, which a voltage set across
 the tank with ``.ic`` would not (design notes, Oscillator start-up). Each cell gives the time in ns from the kick to 90 % of the final
 differential swing, with that swing in V peak-to-peak, read over the last
-1.5 ns of the run. A swing that still grows by more than 5 % over the
-1.5 ns before is shown as longer than the run allows, and one that falls as
-decays. The decks came from a generator script that is not in the
+1.5 ns of the run. A swing that still grew by more than 5 % against the
+1.5 ns before is shown as growing, and one that fell as decays. The decks came from a generator script that is not in the
 repository, and the tables were written from their logs.
 
 The oscillator at commit 71b8bd2 (NMOS pair 40 µm, PMOS pair 80 µm, tail
 30 units, fixed capacitor 12.35 µm), 10 ns runs:
 
-BEFORE_TABLE
+=======  ====  ==============  ==============  ==============
+Corner   Band  vtune 0         vtune vdd/2     vtune vdd
+=======  ====  ==============  ==============  ==============
+tt       0     2.25 (1.69)     1.71 (1.88)     1.50 (2.04)
+tt       1     2.47 (1.66)     1.91 (1.84)     1.55 (2.00)
+tt       2     2.71 (1.62)     2.13 (1.80)     1.75 (1.95)
+tt       3     2.95 (1.59)     2.35 (1.76)     1.96 (1.90)
+tt       4     3.20 (1.54)     2.58 (1.71)     2.18 (1.85)
+tt       5     3.45 (1.51)     2.82 (1.67)     2.24 (1.81)
+tt       6     3.72 (1.47)     3.07 (1.63)     2.47 (1.76)
+tt       7     3.98 (1.43)     3.32 (1.59)     2.70 (1.72)
+ss_hot   0     7.62 (1.31)     4.21 (1.59)     2.87 (1.78)
+ss_hot   1     growing (1.02)  5.16 (1.50)     3.44 (1.69)
+ss_hot   2     growing (0.35)  6.64 (1.40)     4.35 (1.60)
+ss_hot   3     growing (0.12)  growing (1.28)  5.31 (1.51)
+ss_hot   4     growing (0.03)  growing (0.81)  6.83 (1.40)
+ss_hot   5     decays (0.016)  growing (0.30)  growing (1.27)
+ss_hot   6     decays (0.007)  growing (0.09)  growing (0.75)
+ss_hot   7     decays (0.004)  growing (0.04)  growing (0.28)
+ff_cold  0     1.27 (1.79)     1.08 (1.96)     1.04 (2.15)
+ff_cold  1     1.31 (1.77)     1.26 (1.93)     1.07 (2.12)
+ff_cold  2     1.50 (1.74)     1.30 (1.90)     1.10 (2.07)
+ff_cold  3     1.54 (1.72)     1.33 (1.87)     1.28 (2.04)
+ff_cold  4     1.57 (1.69)     1.53 (1.84)     1.32 (1.99)
+ff_cold  5     1.61 (1.67)     1.56 (1.81)     1.35 (1.96)
+ff_cold  6     1.82 (1.65)     1.60 (1.78)     1.38 (1.93)
+ff_cold  7     1.86 (1.63)     1.63 (1.76)     1.58 (1.90)
+ss_cold  0     decays (0.006)  decays (0.012)  growing (0.10)
+ss_cold  1     decays (0.004)  decays (0.007)  decays (0.013)
+ss_cold  2     decays (0.003)  decays (0.005)  decays (0.007)
+ss_cold  3     decays (0.003)  decays (0.004)  decays (0.005)
+ss_cold  4     decays (0.002)  decays (0.003)  decays (0.004)
+ss_cold  5     decays (0.002)  decays (0.003)  decays (0.003)
+ss_cold  6     decays (0.002)  decays (0.002)  decays (0.003)
+ss_cold  7     decays (0.002)  decays (0.002)  decays (0.002)
+ff_hot   0     1.74 (1.59)     1.38 (1.72)     1.18 (1.88)
+ff_hot   1     1.78 (1.56)     1.57 (1.69)     1.22 (1.84)
+ff_hot   2     1.99 (1.53)     1.62 (1.65)     1.40 (1.80)
+ff_hot   3     2.04 (1.51)     1.82 (1.62)     1.44 (1.76)
+ff_hot   4     2.25 (1.47)     1.86 (1.58)     1.63 (1.72)
+ff_hot   5     2.30 (1.44)     2.07 (1.55)     1.68 (1.68)
+ff_hot   6     2.53 (1.41)     2.12 (1.52)     1.88 (1.65)
+ff_hot   7     2.58 (1.39)     2.34 (1.49)     1.92 (1.62)
+ss_bcs   0     5.74 (1.39)     3.43 (1.63)     2.46 (1.81)
+ss_bcs   1     7.00 (1.32)     3.99 (1.57)     2.82 (1.75)
+ss_bcs   2     growing (1.21)  4.72 (1.51)     3.36 (1.69)
+ss_bcs   3     growing (0.97)  5.49 (1.45)     3.77 (1.63)
+ss_bcs   4     growing (0.44)  6.78 (1.36)     4.51 (1.55)
+ss_bcs   5     growing (0.18)  7.95 (1.28)     5.28 (1.50)
+ss_bcs   6     growing (0.11)  growing (1.09)  6.41 (1.42)
+ss_bcs   7     growing (0.05)  growing (0.76)  7.42 (1.35)
+ff_wcs   0     1.34 (1.73)     1.29 (1.92)     1.09 (2.12)
+ff_wcs   1     1.54 (1.70)     1.33 (1.87)     1.13 (2.07)
+ff_wcs   2     1.58 (1.67)     1.53 (1.83)     1.32 (2.01)
+ff_wcs   3     1.80 (1.64)     1.57 (1.79)     1.36 (1.96)
+ff_wcs   4     1.85 (1.60)     1.62 (1.74)     1.56 (1.91)
+ff_wcs   5     2.07 (1.57)     1.84 (1.71)     1.61 (1.86)
+ff_wcs   6     2.12 (1.53)     1.88 (1.67)     1.65 (1.82)
+ff_wcs   7     2.17 (1.51)     2.11 (1.63)     1.87 (1.78)
+=======  ====  ==============  ==============  ==============
 
 The oscillator of this change (NMOS pair 100 µm, PMOS pair 200 µm, tail
 20 units, fixed capacitor 6.7 µm), 8 ns runs:
 
-AFTER_TABLE
+=======  ====  ==============  ===========  ===========
+Corner   Band  vtune 0         vtune vdd/2  vtune vdd
+=======  ====  ==============  ===========  ===========
+tt       0     1.34 (1.36)     1.14 (1.49)  1.10 (1.65)
+tt       1     1.38 (1.33)     1.33 (1.46)  1.14 (1.61)
+tt       2     1.58 (1.30)     1.37 (1.42)  1.33 (1.56)
+tt       3     1.62 (1.27)     1.41 (1.39)  1.36 (1.52)
+tt       4     1.67 (1.23)     1.61 (1.34)  1.40 (1.47)
+tt       5     1.88 (1.20)     1.65 (1.31)  1.60 (1.44)
+tt       6     1.92 (1.17)     1.69 (1.27)  1.64 (1.40)
+tt       7     1.96 (1.14)     1.91 (1.24)  1.68 (1.37)
+ss_hot   0     1.83 (1.30)     1.61 (1.45)  1.40 (1.61)
+ss_hot   1     2.05 (1.25)     1.66 (1.39)  1.45 (1.54)
+ss_hot   2     2.11 (1.19)     1.87 (1.33)  1.65 (1.47)
+ss_hot   3     2.34 (1.14)     2.09 (1.27)  1.87 (1.41)
+ss_hot   4     2.58 (1.08)     2.15 (1.21)  1.93 (1.34)
+ss_hot   5     2.83 (1.04)     2.39 (1.16)  2.15 (1.29)
+ss_hot   6     3.09 (0.99)     2.63 (1.10)  2.38 (1.23)
+ss_hot   7     3.35 (0.95)     2.88 (1.06)  2.63 (1.18)
+ff_cold  0     1.19 (1.40)     0.99 (1.51)  0.96 (1.66)
+ff_cold  1     1.21 (1.38)     1.18 (1.48)  0.98 (1.63)
+ff_cold  2     1.24 (1.36)     1.21 (1.46)  1.17 (1.60)
+ff_cold  3     1.27 (1.34)     1.23 (1.44)  1.19 (1.57)
+ff_cold  4     1.47 (1.31)     1.26 (1.41)  1.22 (1.54)
+ff_cold  5     1.50 (1.30)     1.46 (1.39)  1.25 (1.51)
+ff_cold  6     1.53 (1.27)     1.49 (1.36)  1.28 (1.48)
+ff_cold  7     1.56 (1.26)     1.52 (1.34)  1.48 (1.46)
+ss_cold  0     2.85 (1.33)     2.09 (1.55)  1.73 (1.70)
+ss_cold  1     3.27 (1.28)     2.32 (1.49)  2.09 (1.64)
+ss_cold  2     3.54 (1.22)     2.56 (1.43)  2.33 (1.57)
+ss_cold  3     3.99 (1.16)     2.97 (1.37)  2.56 (1.52)
+ss_cold  4     4.46 (1.09)     3.23 (1.29)  2.81 (1.44)
+ss_cold  5     4.94 (1.04)     3.67 (1.24)  3.06 (1.38)
+ss_cold  6     5.63 (0.98)     4.14 (1.18)  3.50 (1.32)
+ss_cold  7     growing (0.93)  4.43 (1.12)  3.77 (1.26)
+ff_hot   0     1.35 (1.24)     1.31 (1.34)  1.11 (1.47)
+ff_hot   1     1.54 (1.22)     1.34 (1.31)  1.29 (1.44)
+ff_hot   2     1.58 (1.19)     1.37 (1.28)  1.32 (1.40)
+ff_hot   3     1.61 (1.17)     1.57 (1.26)  1.35 (1.37)
+ff_hot   4     1.82 (1.14)     1.61 (1.22)  1.39 (1.33)
+ff_hot   5     1.86 (1.12)     1.64 (1.20)  1.59 (1.30)
+ff_hot   6     1.90 (1.10)     1.85 (1.17)  1.62 (1.27)
+ff_hot   7     2.12 (1.08)     1.89 (1.15)  1.65 (1.25)
+ss_bcs   0     1.64 (1.34)     1.43 (1.47)  1.38 (1.62)
+ss_bcs   1     1.84 (1.30)     1.62 (1.43)  1.42 (1.57)
+ss_bcs   2     2.05 (1.26)     1.66 (1.39)  1.46 (1.52)
+ss_bcs   3     2.10 (1.23)     1.87 (1.35)  1.65 (1.48)
+ss_bcs   4     2.32 (1.18)     1.91 (1.30)  1.70 (1.42)
+ss_bcs   5     2.37 (1.15)     2.12 (1.26)  1.90 (1.39)
+ss_bcs   6     2.60 (1.11)     2.17 (1.22)  1.95 (1.34)
+ss_bcs   7     2.65 (1.08)     2.39 (1.19)  2.16 (1.31)
+ff_wcs   0     1.21 (1.36)     1.17 (1.48)  0.97 (1.65)
+ff_wcs   1     1.24 (1.34)     1.20 (1.45)  1.00 (1.61)
+ff_wcs   2     1.45 (1.31)     1.24 (1.41)  1.19 (1.57)
+ff_wcs   3     1.48 (1.28)     1.27 (1.38)  1.23 (1.53)
+ff_wcs   4     1.52 (1.25)     1.48 (1.34)  1.26 (1.48)
+ff_wcs   5     1.56 (1.22)     1.51 (1.32)  1.30 (1.45)
+ff_wcs   6     1.78 (1.19)     1.55 (1.28)  1.50 (1.41)
+ff_wcs   7     1.82 (1.17)     1.59 (1.26)  1.54 (1.38)
+=======  ====  ==============  ===========  ===========
+
+Band 7 at 0 V at ss_cold was still growing at the end of its 8 ns run. A
+14 ns run of the same deck reached 90 % of a 0.94 V swing in 6.34 ns.
 
 On the old pair the slowest cases were band 7 and then band 6 with the
-tuning line at 0 V, where the tank decayed at ss_hot, ss_bcs and ss_cold.
+tuning line at 0 V. There the tank decayed at ss_hot and ss_cold and was
+still growing after 10 ns at ss_bcs.
 Those two cases are what the VCO bench now runs at every corner, and the
 worse of them is its ``startup_ns`` figure (project row ``vco_startup``,
 at most 5 ns). The bench prints no figures and counts a failure when either

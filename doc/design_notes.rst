@@ -1344,8 +1344,9 @@ crossings, the oscillator loaded as in the VCO bench (prescaler at divide by
 point and kicks the tank with a 2 ps differential charge scaled to 10 mV,
 then reads the time to 90 % of the final differential swing. The sweep
 decks came from a generator script kept outside the repository, on the
-oscillator at commit 71b8bd2 (10 ns runs) and on the new pair (8 ns runs).
-The whole table is in ``doc/crossings.rst`` (Oscillator start-up).
+oscillator at commit 71b8bd2 (10 ns runs) and on that of commit cc8675d
+(8 ns runs). The whole table is in Crossings of the specification's ranges,
+Oscillator start-up.
 
 A voltage kick across the coil started far above 10 mV
   The first sweep set 10 mV across the tank with ``.ic``. The initial
@@ -1358,8 +1359,8 @@ A voltage kick across the coil started far above 10 mV
 
 Oscillator decays at ss_cold and on the high bands at ss_hot
   On the old pair (NMOS 40 µm, PMOS 80 µm) the tank decayed from the kick at
-  ss_cold on every band except band 0 at vdd, and at ss_hot on bands 5 to 7
-  at 0 V. Band 7 at 0 V was the slowest case everywhere and band 6 at 0 V
+  ss_cold in every case but band 0 at vdd, which had grown to only 0.10 V
+  after 10 ns, and at ss_hot on bands 5 to 7 at 0 V. Band 7 at 0 V was the slowest case everywhere and band 6 at 0 V
   the next. At tt band 7 at 0 V took 3.98 ns. At ss_cold the supply current
   at the operating point was 0.38 mA with the tail at 10 mV: the tail is in
   triode, and the pair's own Vgs_n + Vsg_p of 1.14 V sets the current, so
@@ -1424,8 +1425,8 @@ Power and start-up before and after
   2.105 and 2.704 mW at tt, ss_hot and ff_cold (``signoff sim
   signoff/hushspur.toml vco --corner C --samples 0`` at commits 71b8bd2 and
   cc8675d). Its new startup_ns reads 1.96, 3.35 and 1.56 ns. On the old
-  oscillator the same two cases in the sweep's decks took 3.98 ns at tt and
-  decayed at ss_hot.
+  oscillator the worse of the same two cases in the sweep's decks took
+  3.98 ns at tt and 1.86 ns at ff_cold, and both decayed at ss_hot.
 
 LO duty at the edge of its budget at ss_hot
   With the new oscillator the VCO bench read lobuf_duty_pct 44.97 % at
