@@ -1342,11 +1342,11 @@ tuning line at 0 V, vdd/2 and vdd, at the three corners and the four
 crossings, the oscillator loaded as in the VCO bench (prescaler at divide by
 4, LO buffer with its mixer loads, wires). Each run starts at the operating
 point and kicks the tank with a 2 ps differential charge scaled to 10 mV,
-then reads the time to 90 % of the final differential swing. The sweep
-decks came from a generator script kept outside the repository, on the
-oscillator at commit 71b8bd2 (10 ns runs) and on that of commit cc8675d
-(8 ns runs). The whole table is in Crossings of the specification's ranges,
-Oscillator start-up.
+then reads the time to 90 % of the final differential swing. The sweep decks
+came from a generator script kept outside the repository, on the oscillator
+at commit 71b8bd2 (10 ns runs) and on that of commit cc8675d (8 ns runs).
+The whole table is in Crossings of the specification's ranges, Oscillator
+start-up.
 
 A voltage kick across the coil started far above 10 mV
   The first sweep set 10 mV across the tank with ``.ic``. The initial
@@ -1360,80 +1360,80 @@ A voltage kick across the coil started far above 10 mV
 Oscillator decays at ss_cold and on the high bands at ss_hot
   On the old pair (NMOS 40 µm, PMOS 80 µm) the tank decayed from the kick at
   ss_cold in every case but band 0 at vdd, which had grown to only 0.10 V
-  after 10 ns, and at ss_hot on bands 5 to 7 at 0 V. Band 7 at 0 V was the slowest case everywhere and band 6 at 0 V
-  the next. At tt band 7 at 0 V took 3.98 ns. At ss_cold the supply current
-  at the operating point was 0.38 mA with the tail at 10 mV: the tail is in
-  triode, and the pair's own Vgs_n + Vsg_p of 1.14 V sets the current, so
-  the mirror's 3 mA never reaches the core. A small-signal check (AC current
-  across the tank at the operating point, net conductance where the
-  susceptance crosses zero) read +1.92 mS at ss_cold and +0.30 mS at ss_hot
-  on band 7 at 0 V, where a negative figure is needed. Widening only the
-  NMOS or only the PMOS pair twice gave +0.82 and +0.84 mS at ss_cold,
-  both pairs 1.5 times +0.55 mS, twice −0.70 mS, 2.5 times −2.21 mS and
-  three times −2.90 mS. Both pairs are now 2.5 times as wide (NMOS 100 µm,
-  PMOS 200 µm, 5 µm fingers). With the tail at 20 units (next entries) the
-  operating-point current at ss_cold is 0.71 mA at gm/ID about 20, the net
-  conductance −1.58 mS, and band 7 at 0 V starts there in 6.34 ns to
-  0.94 V (a 14 ns hand run). Three times the width would have lowered the
-  small-signal resonance of band 4 at vdd/2 at tt by 5 % even with the fixed
-  capacitor at 0.5 µm. For the first trials the fixed capacitor went from
-  12.35 µm to 2 µm a side.
+  after 10 ns, and at ss_hot on bands 5 to 7 at 0 V. Band 7 at 0 V was the
+  slowest case everywhere and band 6 at 0 V the next. At tt band 7 at 0 V
+  took 3.98 ns. At ss_cold the supply current at the operating point was
+  0.38 mA with the tail at 10 mV: the tail is in triode, and the pair's own
+  Vgs_n + Vsg_p of 1.14 V sets the current, so the mirror's 3 mA never
+  reaches the core. A small-signal check (AC current across the tank at the
+  operating point, net conductance where the susceptance crosses zero) read
+  +1.92 mS at ss_cold and +0.30 mS at ss_hot on band 7 at 0 V, where a
+  negative figure is needed. Widening only the NMOS or only the PMOS pair
+  twice gave +0.82 and +0.84 mS at ss_cold, both pairs 1.5 times +0.55 mS,
+  twice −0.70 mS, 2.5 times −2.21 mS and three times −2.90 mS. Both pairs
+  are now 2.5 times as wide (NMOS 100 µm, PMOS 200 µm, 5 µm fingers). With
+  the tail at 20 units (next entries) the operating-point current at ss_cold
+  is 0.71 mA at gm/ID about 20, the net conductance −1.58 mS, and band 7 at
+  0 V starts there in 6.34 ns to 0.94 V (a 14 ns hand run). Three times the
+  width would have lowered the small-signal resonance of band 4 at vdd/2 at
+  tt by 5 % even with the fixed capacitor at 0.5 µm. For the first trials
+  the fixed capacitor went from 12.35 µm to 2 µm a side.
 
 Band overlap at ss_hot 0.24 with the wider pair
-  With the pair 2.5 times as wide and the tail still at 30 units (3 mA),
-  the VCO bench read overlap_min 0.242 at ss_hot and 0.293 at tt, against
-  0.494 and 0.604 before (``signoff sim signoff/hushspur.toml vco`` at
-  ss_hot and tt on the working tree of this change). At ss_hot the core now
-  draws what the tail allows, and the larger swing averages the varactors'
-  C-V curve, so band 4 tuned over 194 MHz from 0.3 to 0.84 V against
-  248 MHz on the old oscillator (both from the VCO bench). The tail was cut to 22 and then 20 units, which gives up some
-  swing for range: hand runs at ss_hot read band 4's range as 227 MHz at 22
-  units and 254 MHz at 18 units. Start-up at ss_cold pays for it, since the
-  tail sits in triode there: band 7 at 0 V started in 5.16 ns at 22 units
-  and 6.12 ns at 18 units (8 ns runs, the fixed capacitor at 2 µm).
+  With the pair 2.5 times as wide and the tail still at 30 units (3 mA), the
+  VCO bench read overlap_min 0.242 at ss_hot and 0.293 at tt, against 0.494
+  and 0.604 before (``signoff sim signoff/hushspur.toml vco`` at ss_hot and
+  tt on a working copy, not committed, with the new pair, the tail at 30
+  units and the fixed capacitor at 2 µm). At ss_hot the core now draws what
+  the tail allows, and the larger swing averages the varactors' C-V curve,
+  so band 4 tuned over 194 MHz from 0.3 to 0.84 V against 248 MHz on the old
+  oscillator (both from the VCO bench). The tail was cut to 22 and then 20
+  units, which gives up some swing for range: hand runs at ss_hot read band
+  4's range as 227 MHz at 22 units and 254 MHz at 18 units. Start-up at
+  ss_cold pays for it, since the tail sits in triode there: band 7 at 0 V
+  started in 5.16 ns at 22 units and 6.12 ns at 18 units (8 ns runs, the
+  fixed capacitor at 2 µm).
 
 Lowest band too high at the ss_bcs crossing
   At 22 units band 4 at 0.3 V at ss_hot sat 169 MHz above the old
   oscillator's, whose swing there had been small (VCO bench at ss_hot,
   stopped after part of the tuning table). The ss_bcs crossing already read
   5.556 GHz for the lowest band, so a like shift would have taken it past
-  5.6 GHz (an estimate, not run). The fixed capacitor was brought back to 6.7 µm a side to lower
-  every band.
+  5.6 GHz (an estimate, not run). The fixed capacitor was brought back to
+  6.7 µm a side to lower every band.
 
 Oscillator phase noise worse with the wider pair
   The noise bench (``python3 benches/noise.py --corner tt --t-pfd-ps 198
   --t-inv-ps 40`` with the 5.8 GHz lock point that the VCO bench printed)
   read L(1 MHz) = −111.99 dBc/Hz on the old oscillator (band 4, 0.5744 V,
-  commit 71b8bd2) and −104.42 dBc/Hz on the new one (band 3, 0.7643 V, commit
-  cc8675d), with L(100 kHz) at −81.79 and −71.64 dBc/Hz. The differential
-  swing fell from 0.852 to 0.730 V, which accounts for 1.3 dB. Most of the
-  rest is common-mode: the bench's common-mode pushing rose from 31.9 to
-  127.6 kHz/µA and the common-mode share of L(1 MHz) from 0.47 to 0.61.
-  Two causes are likely and were not separated: the wider pair's
-  capacitance turns a change in the core current into a change of
-  frequency more strongly, and the tail at 20 units sits at 0.17 V at the
-  operating point at tt against 0.06 V before, nearer saturation, so more
-  of its noise reaches the core. The lock point also moved from band 4 to
-  band 3 near the top of the window, but that is not the cause: the same
-  bench on band 4 at 0.58 V read −103.09 dBc/Hz with 141.3 kHz/µA. This is
-  not mended here, and a tail
-  capacitor or a tail filter that keeps the tail's noise out of the core is
-  the next thing to try.
+  commit 71b8bd2) and −104.42 dBc/Hz on the new one (band 3, 0.7643 V,
+  commit cc8675d), with L(100 kHz) at −81.79 and −71.64 dBc/Hz. The
+  differential swing fell from 0.852 to 0.730 V, which accounts for 1.3 dB.
+  Most of the rest is common-mode: the bench's common-mode pushing rose from
+  31.9 to 127.6 kHz/µA and the common-mode share of L(1 MHz) from 0.47 to
+  0.61. Two causes are likely and were not separated: the wider pair's
+  capacitance turns a change in the core current into a change of frequency
+  more strongly, and the tail at 20 units sits at 0.17 V at the operating
+  point at tt against 0.06 V before, nearer saturation, so more of its noise
+  reaches the core. The lock point also moved from band 4 to band 3 near the
+  top of the window, but that is not the cause: the same bench on band 4 at
+  0.58 V read −103.09 dBc/Hz with 141.3 kHz/µA. This is not mended here, and
+  a tail capacitor or a tail filter that keeps the tail's noise out of the
+  core is the next thing to try.
 
 Power and start-up before and after
   The VCO bench's vco_power_mw went from 3.039, 1.995 and 3.608 mW to 2.387,
   2.105 and 2.704 mW at tt, ss_hot and ff_cold (``signoff sim
   signoff/hushspur.toml vco --corner C --samples 0`` at commits 71b8bd2 and
   cc8675d). Its new startup_ns reads 1.96, 3.35 and 1.56 ns. On the old
-  oscillator the worse of the same two cases in the sweep's decks took
-  3.98 ns at tt and 1.86 ns at ff_cold, and both decayed at ss_hot.
+  oscillator the worse of the same two cases in the sweep's decks took 3.98
+  ns at tt and 1.86 ns at ff_cold, and both decayed at ss_hot.
 
 LO duty at the edge of its budget at ss_hot
   With the new oscillator the VCO bench read lobuf_duty_pct 44.97 % at
   ss_hot (lo_n, 51.24 % before), against the LO buffer's 45 to 55 %, and
   50.59 and 51.14 % at tt and ff_cold. A hand run of the bench's own ss_hot
-  deck (band 4, 0.57 V, the same start, steps of 2.8 and 3.42 ps) read
-  50.18 and 49.35 % for lo_p and lo_n at 5.5 ns and 52.01 and 51.97 % at
-  12 ns, with a steady swing of 1.23 V. Why the bench reads 5 % less at the
-  same point was not found, and the figure is not mended here.
-
+  deck (band 4, 0.57 V, the same start, steps of 2.8 and 3.42 ps) read 50.18
+  and 49.35 % for lo_p and lo_n at 5.5 ns and 52.01 and 51.97 % at 12 ns,
+  with a steady swing of 1.23 V. Why the bench reads 5 % less at the same
+  point was not found, and the figure is not mended here.
