@@ -300,11 +300,13 @@ Each deck holds the oscillator as the VCO bench loads it (prescaler at
 divide by 4, LO buffer with its mixer loads, wires), starts at the operating
 point and kicks the tank with a 2 ps differential charge scaled to 10 mV. A
 kick of charge leaves the coil with no current, which a voltage set across
-the tank with ``.ic`` would not (design notes, Oscillator start-up). Each cell gives the time in ns from the kick to 90 % of the final
-differential swing, with that swing in V peak-to-peak, read over the last
-1.5 ns of the run. A swing that still grew by more than 5 % against the
-1.5 ns before is shown as growing, and one that fell as decays. The decks came from a generator script that is not in the
-repository, and the tables were written from their logs.
+the tank with ``.ic`` would not (design notes, Oscillator start-up). Each
+cell gives the time in ns from the kick to 90 % of the final differential
+swing, with that swing in V peak-to-peak, read over the last 1.5 ns of the
+run. A swing that still grew by more than 5 % against the 1.5 ns before is
+shown as growing, and any other as decays. The decks came from a
+generator script that is not in the repository, and the tables were written
+from their logs.
 
 The oscillator at commit 71b8bd2 (NMOS pair 40 µm, PMOS pair 80 µm, tail
 30 units, fixed capacitor 12.35 µm), 10 ns runs:
@@ -439,11 +441,11 @@ Band 7 at 0 V at ss_cold was still growing at the end of its 8 ns run. A
 
 On the old pair the slowest cases were band 7 and then band 6 with the
 tuning line at 0 V. There the tank decayed at ss_hot and ss_cold and was
-still growing after 10 ns at ss_bcs.
-Those two cases are what the VCO bench now runs at every corner, and the
-worse of them is its ``startup_ns`` figure (project row ``vco_startup``,
-at most 5 ns). The bench prints no figures and counts a failure when either
-case does not reach a steady swing of at least 0.2 V within 10 ns.
+still growing after 10 ns at ss_bcs. Those two cases are what the VCO bench
+now runs at every corner, and the worse of them is its ``startup_ns`` figure
+(project row ``vco_startup``, at most 5 ns). The bench prints no figures and
+counts a failure when either case does not reach a steady swing of at least
+0.2 V within 10 ns.
 
 Pump ratio at ff_hot and ss_bcs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
