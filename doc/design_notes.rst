@@ -1437,3 +1437,16 @@ LO duty at the edge of its budget at ss_hot
   and 49.35 % for lo_p and lo_n at 5.5 ns and 52.01 and 51.97 % at 12 ns,
   with a steady swing of 1.23 V. Why the bench reads 5 % less at the same
   point was not found, and the figure is not mended here.
+
+Pump bench at tt with the new oscillator
+  The pump bench (``signoff sim signoff/hushspur.toml pump --corner tt
+  --samples 0`` at commit b83ee9e, pfd and cp extracted, 653.6 CPU s) still
+  locks, now on band 3 at 0.756 V with K_VCO 432.3 MHz/V and the
+  controller's code 38 (band 4 and code 32 before). It meets spur (−52.0
+  dBc), pump_ratio (4.44 %) and balance_drift (0.14 ps), but misses
+  pump_centred: the locked UP − DN width difference is 109.5 ps against
+  2·t_inv of 80.0 ps, a margin of −9.49 ps (93.9 ps and +6.1 ps before). The
+  higher lock voltage and code move the pump's balance, and this is not
+  mended here. Recentring the 5.8 GHz lock point near vdd/2 with the fixed
+  capacitor is the first thing to try, within the ss_bcs crossing's margin
+  on the lowest band.
