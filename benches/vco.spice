@@ -97,7 +97,7 @@ echo "band,vtune,f_ghz" > vco_tuning.csv
 * Settle 0.6 ns, then 10 cycles. The varactor gate feeds settle over about 10 ns, so the table
 * reads about 0.2 % above a fully settled run.
 let tsettle = 0.6e-9
-let tduty = 5.5e-9
+let tduty = 11.2e-9
 let tpower = 2.2e-9
 
 * At least 50 steps a cycle: the step is the last measured period over 52. Frequency rises less
@@ -125,7 +125,7 @@ foreach b2 0 1
           end
         end
         if longrun = 1
-          tran $&tmax 6.2n 0 $&tmax
+          tran $&tmax 12n 0 $&tmax
         else
           tran $&tmax 3n 0 $&tmax
         end
@@ -144,7 +144,8 @@ foreach b2 0 1
         let ftab[7*band + $j] = f
         echo "$&band,$&vt,$&f" >> vco_tuning.csv
 
-        * supply power and LO duty at band 4, vdd/2, taken late, once the couplings have settled
+        * supply power and LO duty at band 4, vdd/2; the duty is read 11 ns in, since the LO buffer's input
+        * couplings were still moving at 5.5 ns on the wider pair (44.97 % then at ss_hot)
         if longrun = 1
           let trise1 = -1
           let tfall = -1
