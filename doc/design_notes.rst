@@ -1585,3 +1585,15 @@ Pump bench at tt with the new oscillator
   mended here. Recentring the 5.8 GHz lock point near vdd/2 with the fixed
   capacitor is the first thing to try, within the ss_bcs crossing's margin
   on the lowest band.
+
+5.8 GHz at the top of band 3 with the fixed capacitor at 6.7 µm
+  With the fixed capacitor at 6.7 µm a side, 5.8 GHz fell on band 3 at
+  0.764 V at tt, about halfway between two bands' centres, and the pump
+  bench missed pump_centred there (above). The VCO bench at tt (``signoff
+  sim signoff/hushspur.toml vco --corner tt --samples 0`` on commit 14ea7bd
+  with the capacitor changed by hand) put 5.8 GHz on band 2 at 0.592 V with
+  7.4 µm, at 0.658 V with 7.7 µm and at 0.724 V with 8.0 µm, with the lowest
+  band at 5.164, 5.145 and 5.126 GHz and the overlap at 0.506, 0.511 and
+  0.516. The capacitor is now 7.4 µm, which puts the lock point near vdd/2
+  and lowers every band, so the ss_bcs crossing's lowest band moves further
+  under 5.6 GHz.
