@@ -95,8 +95,6 @@ PREAMBLE = """{title}
 .include {root}/benches/driver.spice
 .include {root}/benches/mixer_load.spice
 
-.options gminsteps=0
-
 vdd vdd 0 {{vdd}}
 vbench vddb 0 {{vdd}}
 xdhigh vddb high vddb 0 bench_driver
