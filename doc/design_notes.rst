@@ -1597,3 +1597,47 @@ Pump bench at tt with the new oscillator
   0.516. The capacitor is now 7.4 µm, which puts the lock point near vdd/2
   and lowers every band, so the ss_bcs crossing's lowest band moves further
   under 5.6 GHz.
+
+Pump off centre at ff_cold on the widened oscillator
+  The wider pair lowered K_VCO by about 15 % (the pump bench reads 377 MHz/V
+  at the tt lock point against 429 MHz/V before), so the controller trims to
+  higher codes, and the lock points moved. With the fixed capacitor at
+  7.4 µm the pump bench (``signoff sim signoff/hushspur.toml pump --corner
+  C --samples 0`` at commit 14ea7bd with the capacitor of f50b238, pfd and
+  cp extracted) locks at tt on band 2 at 0.580 V with code 38 and holds
+  pump_centred with 6.3 ps, at ss_hot on band 3 at 0.820 V with code 31 and
+  18.0 ps, but at ff_cold on band 2 at 0.776 V with code 53 the UP − DN
+  width difference is 90.3 ps against 2·t_inv of 57.1 ps, −13.2 ps. Idn/Iup
+  is 2 % above its target at code 53 (pump bench), so more UP width is
+  needed to balance. Varactors of 64 µm with 22.1 µm couplings and the
+  fixed capacitor at 6.5 µm brought K_VCO back to 423 MHz/V in the VCO bench
+  at tt, but the pump bench then locked on band 3 at 0.831 V with code 33
+  and read −23.0 ps, so the balance also moves with the lock voltage. That
+  trial was not kept. The pump's balance over the tuning window and at high
+  codes is still to be mended, and the row stands in the pending list.
+
+LO duty read too early on the widened oscillator
+  The VCO bench read the LO buffer's duty 5.5 ns after the start of its band
+  4 run, where the wider pair's larger start left the buffer's input
+  couplings still moving (44.97 % at ss_hot). The run is now 12 ns and the
+  duty is read from 11.2 ns, which gives 51.2, 49.6 and 51.5 % at tt,
+  ss_hot and ff_cold (VCO bench at 14ea7bd with the capacitor of f50b238).
+
+Model bench without an operating point at ss_cold
+  The first fit at the ss_cold crossing on the new oscillator (``make
+  params`` at f50b238) stopped in the pump pulse deck, whose transient found
+  no operating point ("timestep too small", trouble at a bench driver's
+  inner node). Every deck of the model bench had gmin stepping turned off,
+  which left source stepping alone after a failed Newton start. The same
+  deck with gmin stepping on ran to its end, so the option is gone, and
+  decks that converged before take the same operating point.
+
+Oscillator noise estimate at tt on the widened oscillator
+  The model bench at tt on the new oscillator (``make params`` at f50b238)
+  gives a free-running L(1 MHz) of −90.2 dBc/Hz, 96 % of it from
+  differential noise, and a jitter of 0.904 ps. Its kick fit reads an ISF
+  rms of 1.21, against 0.63 and 0.72 at ss_hot and ff_cold, with a residual
+  of 3.3e-5 rad/fC against 1.6e-6 and 9.7e-7, and an amplitude transient of
+  4.4 cycles. The fit is the least certain at tt, and the figure is kept as
+  printed. The noise bench at band 3 on the 6.7 µm capacitor read −104.4
+  dBc/Hz (above), so the lock point on band 2 at 0.463 V may matter.

@@ -332,8 +332,9 @@ loop and model benches at the three corners from a whole CI run at commit
 f88aba1 on a clean clone, and reruns of that run's settling decks with the
 pump's inner nodes and bias lines saved. Unlike the rows above, its figures
 come from simulations with pfd and cp extracted. Eight cases came out of it.
-DR24, DR25 and DR27 are open. DR21 to DR23 were repaired with drain
-holders, rail clamps and a pmos kick on p1d, the stacked drawing and G0 set
+DR24, DR25 and DR27 were repaired in the oscillator, the noise bench and
+the logic bench, with what is still open in the pending list. DR21 to DR23
+were repaired with drain holders, rail clamps and a pmos kick on p1d, the stacked drawing and G0 set
 again on the measured gain (design notes, Periodic pump, with each figure's
 run); the project's rows balance_drift, pump_centred and pump_gain_model
 judge them in CI, and what is still open stands in the pending list.
@@ -410,20 +411,37 @@ judge them in CI, and what is still open stands in the pending list.
        oscillator gives the divider no edges. Nothing in CI measures
        start-up.
      - high
-     - Start-up margin on every band over the whole tuning line at every
-       corner and crossing.
-     - Open. The VCO bench will print ``startup_ns``, the worst time from a
-       10 mV kick to 90 % of the final swing, at every corner. Until then
-       the case stands in ``signoff/pending`` as ``vco_startup_ss_hot``.
+     - Both cross-coupled pairs are 2.5 times as wide (NMOS 100 µm, PMOS
+       200 µm), since at ss and −40 °C the pair's own Vgs_n + Vsg_p, not the
+       tail, sets the core current. The tail went from 30 to 20 units to keep
+       the band overlap at ss_hot, and the fixed capacitor to 7.4 µm to keep
+       5.8 GHz near vdd/2. A hand sweep of every band at 0 V, vdd/2 and vdd,
+       at the three corners and the four crossings, found band 7 and band 6
+       at 0 V the slowest everywhere (design notes, Oscillator start-up).
+       After it, the worst case starts in 1.96, 3.35 and 1.56 ns at tt,
+       ss_hot and ff_cold. The ss_cold crossing starts in 6.15 ns, over the
+       5 ns row, and stands in ``signoff/pending``
+       (``crossing_vco_ss_cold``). The wider pair cost phase noise and moved
+       the lock points (``vco_phase_noise``, ``pump_centred``).
+     - The VCO bench kicks the tank with 10 mV of charge on band 7 and band 6
+       at 0 V and prints ``startup_ns`` at every corner, against the
+       project row ``vco_startup`` (at most 5 ns).
    * - DR25
      - The jitter estimate (0.216 ps at tt) leaves out the varactor gates'
        bias noise, which a separate estimate puts at −109.7 dBc/Hz at 1 MHz,
        within about 1 dB of the oscillator's other sources, so the
        oscillator sits nearer −106 dBc/Hz. Jitter is estimated at tt only.
      - medium
-     - Every noise source in the sum, and the estimate at every corner.
-     - Open. ``jitter_ps`` at every corner, and the phase-noise plot by
-       source.
+     - The noise bench measures each varactor gate's tuning gain and adds
+       the gates' ``.noise`` as frequency noise, and estimates the divider's
+       feedback edge as it does the reference buffer. The model sums seven
+       sources, each through its own loop transfer, and the model bench fits
+       them at every corner (``doc/noise.rst``). The prescaler's CML stages
+       and the bank switches' bias resistors are still outside the sum and
+       stand in ``signoff/pending``.
+     - The model bench prints ``jitter_ps`` and ``vco_pn_1mhz_dbc`` at every
+       corner, with each source's share of the jitter. ``doc/phase_noise.png``
+       shows every source and says that it is an estimate.
    * - DR26
      - The README and the documents named hand runs by run folders on the
        machine that ran them, which no reader can open.
@@ -440,11 +458,14 @@ judge them in CI, and what is still open stands in the pending list.
        temperature and running at the other on one process is only in hand
        runs whose parameter sets are not committed.
      - medium
-     - Parameter sets at each process's cold and hot ends, committed with
-       their generator, and logic cases that trim on one and run on the
-       other. The process swaps stay in as listed misses.
-     - Open. The logic bench's temperature cases on the cold and hot
-       parameter sets.
+     - ``make params`` fits five sets: the three corners and the crossings
+       ss_cold and ff_hot, so each process has a set at −40 °C and at
+       125 °C. The logic bench trims on one end of a process and runs on the
+       other, on both channels, and checks bandwidth and phase margin. The
+       four process swaps stay in as cases.
+     - The logic bench's eight cases ``trim_ss_cold_run_hot_5g8`` to
+       ``trim_ff_hot_run_cold_5g6``. Misses stand in ``signoff/pending``
+       under ``logic_bench`` with their figures.
    * - DR28
      - ``make lock``, the README's first command, failed on a fresh clone
        after 50 s because the loop bench found no extracted pfd. The target
