@@ -462,7 +462,10 @@ extracted. The pump was made periodic after that run (drain holders, rail
 clamps and a kick on p1d, and G0 set again on the measured gain; design
 notes, Periodic pump), so the rows of the pump, model and loop benches below
 describe the earlier pump; README.md gives the repaired pump's figures with
-the runs that made them.
+the runs that made them. The oscillator's pairs were then widened for
+start-up (commit f50b238), which moved the lock points and the trimmed codes
+and changed the phase-noise estimate, so README.md also gives the VCO, pump,
+model and logic figures on the widened oscillator.
 
 .. list-table::
    :header-rows: 1
@@ -649,11 +652,16 @@ ss_hot (``python3 benches/model.py --corner ss_hot --params-only`` at commit
 543753c, 595 CPU s) matched the committed set in every line but the first,
 which names the command.
 
-The VCO bench at tt (schematic, ``make plots`` at commit 993ddd1) puts
-5.8 GHz on band 4 at 0.575 V with K_VCO 435.7 MHz/V, and 5.6 GHz on band 6 at
-0.706 V with 389.5 MHz/V. The tuning port loads the filter with 0.665, 0.507
-and 0.364 pF at 0.3 V, vdd/2 and vdd − 0.3 V, and the duty cycle of the LO
-outputs is 51.1 % at worst, inside its budget of 50 ± 5 %.
+The VCO bench at tt (schematic, ``make plots`` at commit 993ddd1) put
+5.8 GHz on band 4 at 0.575 V with K_VCO 435.7 MHz/V on the earlier
+oscillator. On the widened one (``signoff sim signoff/hushspur.toml vco``
+at commit 14ea7bd with the fixed capacitor of f50b238) it puts 5.8 GHz on
+band 2 at 0.592 V with 346 MHz/V across that table segment, and 5.6 GHz on
+band 4 at 0.716 V. The tuning port loads the filter with 0.703, 0.545 and
+0.372 pF at 0.3 V, vdd/2 and vdd − 0.3 V, the duty cycle of the LO outputs
+is 51.2 % (49.6 % at ss_hot), inside its budget of 50 ± 5 %, and the
+oscillator starts from a 10 mV kick in 2.17, 3.38 and 1.57 ns at tt, ss_hot
+and ff_cold on its slowest band and tuning voltage.
 
 Power and area
 --------------
@@ -780,8 +788,10 @@ default activity of 0.1 on every input and the clocks at their full rate,
 ``fb_cnt`` at the 250 MHz of its constraint (``flow/run.sh`` at commit
 490bea0). That estimate is not a simulation of the calibrated, locked
 controller, in which most registers are idle. The VCO bench,
-which feeds vco and lobuf from supplies of their own, gives 3.039 and
-5.997 mW at tt (``make plots`` at commit 993ddd1). The power bench took
+which feeds vco and lobuf from supplies of their own, gave 3.039 and
+5.997 mW at tt on the earlier oscillator (``make plots`` at commit 993ddd1)
+and gives 2.386 and 5.804 mW on the widened one (VCO bench at 14ea7bd with
+the fixed capacitor of f50b238). The power bench took
 1,215, 1,116 and 1,413 CPU s at tt, ss_hot and ff_cold.
 
 Area
@@ -834,16 +844,18 @@ Plots
 .. figure:: lock_from_reset.png
 
    Lock from reset on both channels (model on ``model/params/tt.txt``, the
-   typical fits of ``make params`` with pfd and cp from their schematics,
-   ``make lock-from-reset`` at commit f74bc6c). The band search, the trim at code 3 and lock at about 16 µs can
-   be seen.
+   typical fits of ``make params`` at commit f50b238 with pfd and cp from
+   their extraction, ``make lock-from-reset`` at commit 1ff980a). The band
+   search, the trim at code 3 and lock at about 16 µs can be seen.
 
 .. figure:: phase_noise.png
 
-   Closed-loop phase noise at 5.8 GHz by source (model on the same
-   typical fits, ``make noise-plot`` at commit f74bc6c). It is an estimate from
-   ``.noise`` and the oscillator's impulse sensitivity, as ``doc/noise.rst``
-   explains.
+   Closed-loop phase noise at 5.8 GHz by source, seven sources and their
+   total (model on the same typical fits, ``make noise-plot`` at commit
+   1ff980a). It is an estimate from ``.noise`` and the oscillator's impulse
+   sensitivity, as ``doc/noise.rst`` explains, and the oscillator's part is
+   the least certain at tt (design notes, Oscillator noise estimate at tt on
+   the widened oscillator).
 
 .. figure:: layout_pfd_cp.png
 
@@ -859,7 +871,7 @@ Plots
 Not yet met
 -----------
 
-These items stand in ``signoff/pending`` as CI ran it at commit 8eecf1a. Each is printed
+These items stand in ``signoff/pending``. Each is printed
 by CI as open until it is met.
 
 .. list-table::
@@ -876,36 +888,43 @@ by CI as open until it is met.
        155 MHz/V trims past code 63 with G0 3530.
      - 0 failures
    * - Phase monitor's late edge (``phase_monitor``)
-     - 11.10 ps at ss_hot (model bench, ``make params`` at 19a0e54), the edge
+     - 11.10 ps at ss_hot (model bench, ``make params`` at 19a0e54 and at
+       f50b238), the edge
        read to the gain deck's 7 ps sweep step; three trims of the late
        branch recorded in the design notes
      - ≤ 10 ps
    * - Pump's incremental gain near lock (``pump_gain``)
-     - 0.578, 0.628 and 0.456 of Iup at tt, ss_hot and ff_cold at the
-       controller's codes 32, 25 and 41 (pump bench, extracted, at 19a0e54)
+     - 0.624, 0.713 and 0.579 of Iup at tt, ss_hot and ff_cold at the
+       controller's codes 38, 31 and 53 (pump bench, extracted, at 14ea7bd
+       with the fixed capacitor of f50b238)
      - within 10 % of Iup
    * - The two benches' gains (``pump_gain_agreement``)
      - The pump bench's gain and the model bench's ``pump_gain_fit`` differ by
-       0.4, 8.6 and 12.9 % at tt, ss_hot and ff_cold (at 19a0e54)
+       11.0, 0.4 and 5.3 % at tt, ss_hot and ff_cold (the same runs and
+       ``make params`` at f50b238)
      - within 5 %
    * - Pump ratio at the crossings (``crossing_pump_ratio``)
      - 6.39 and 6.80 % at the ff_hot and ss_bcs crossings (pump bench,
        ``make crossings``), worst at code 63 and vdd − 0.3 V
      - ≤ 5 %
-   * - Oscillator at the ss_cold crossing (``crossing_vco_ss_cold``)
-     - Does not sustain: from the VCO bench's start at band 4 and 0.57 V the
-       swing falls to 4 mV peak-to-peak by 10 ns (``make crossings``)
-     - oscillates on every band at every crossing
-   * - Oscillator start-up at ss_hot (``vco_startup_ss_hot``)
-     - Band 4 at 0.28 V takes about 13 ns to full swing from a small
-       disturbance, and band 7 at 0.2 V decays (hand runs while the model
-       bench was built, recorded at commit f1ca8ae)
-     - start-up on every band over the tuning line
+   * - Oscillator start-up at the ss_cold crossing (``crossing_vco_ss_cold``)
+     - Sustains now, but starts in 6.15 ns on band 7 at 0 V (VCO bench
+       through ``crossings/hushspur.toml`` at 4aafbb6, fixed capacitor
+       6.7 µm)
+     - 5 ns, as the ``vco_startup`` row at the corners
    * - Oscillator phase noise (``vco_phase_noise``)
-     - L(1 MHz) = −108.6 dBc/Hz at tt (model bench, CI run at 3e3dd8c),
-       nearer −106 dBc/Hz with the varactor gates' bias noise, which the
-       estimate leaves out
+     - L(1 MHz) = −90.2, −92.0 and −103.9 dBc/Hz at tt, ss_hot and ff_cold
+       with every source in (model bench in ``make params`` at f50b238),
+       −105.8 dBc/Hz at tt before the pairs were widened
      - −110 dBc/Hz (plan)
+   * - Pump centred at ff_cold (``pump_centred``)
+     - −13.2 ps at ff_cold on band 2 at 0.776 V and code 53 (pump bench at
+       14ea7bd with the fixed capacitor of f50b238); 6.3 and 18.0 ps at tt
+       and ss_hot
+     - ≥ 0 ps
+   * - Noise sources outside the sum (``noise_prescaler``, ``noise_bank_bias``)
+     - The prescaler's CML stages and the bank switches' bias resistors
+     - in the jitter sum
    * - PFD reset width (``pfd_reset_width``)
      - 147, 198 and 272 ps at ff_cold, tt and ss_hot (pump bench, drawn
        pair), a spread of 1.85 to 1
@@ -917,6 +936,7 @@ by CI as open until it is met.
      - Run by hand (``make flow-drc-extra``), not in CI
      - in CI with the main rules
    * - Model bench CPU time (``model_bench_cpu``)
-     - 1,021, 788 and 856 CPU s at tt, ss_hot and ff_cold (CI run at
-       490bea0)
+     - 1,242, 1,194 and 1,251 CPU s at tt, ss_hot and ff_cold with the noise
+       fit at every corner (``make params`` at f50b238, five sets side by
+       side)
      - 600 s a corner

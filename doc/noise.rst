@@ -308,6 +308,51 @@ the divider 12 %, its edge jitter being 430.6 fs against the reference
 buffer's 149.5 fs. The specification holds the jitter at typical only, so
 the other corners are printed, not judged.
 
+On the widened oscillator
+-------------------------
+
+The figures above are on the oscillator before its pairs were widened for
+start-up. On the widened one, ``make params`` at commit f50b238 (the model
+bench at each corner, pfd and cp extracted, the rest schematic) gives these
+estimates at the controller's own lock points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lock point (band, tuning voltage, code)
+     - 2, 0.463 V, 32
+     - 3, 0.708 V, 27
+     - 2, 0.625 V, 40
+   * - Free-running L(1 MHz), every source
+     - −90.2 dBc/Hz
+     - −92.0 dBc/Hz
+     - −103.9 dBc/Hz
+   * - of which the varactor bias
+     - −109.8 dBc/Hz
+     - −109.0 dBc/Hz
+     - −111.9 dBc/Hz
+   * - ISF rms, and the kick fit's residual
+     - 1.21, 3.3e-5 rad/fC
+     - 0.63, 1.6e-6 rad/fC
+     - 0.72, 9.7e-7 rad/fC
+   * - Jitter, 10 kHz to 100 MHz
+     - 0.904 ps
+     - 0.514 ps
+     - 0.225 ps
+   * - The oscillator's share of the jitter's variance
+     - 0.92
+     - 0.65
+     - 0.28
+
+The tank's differential noise now sets the oscillator at tt and ss_hot. At tt
+the kick fit is poor, with a residual 30 times that of the other corners and
+an amplitude transient of 4.4 cycles, so that figure is the least certain of
+the three. The jitter row still holds at tt with 0.6 ps to spare.
+
 Limits of the estimate
 ----------------------
 

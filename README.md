@@ -40,42 +40,46 @@ pfd and cp come from Magic's capacitance-only extraction of their layout, with
 each device's fingers merged (`make extract`), and every other block is still
 a schematic, that is a hand-written transistor netlist with junction areas and
 estimated wire loads. "Model" means the C++ loop model fitted to those
-netlists at the same corner. The pump was made periodic at commit 19a0e54
-(holders, clamps and a kick on p1d, the stacked drawing, G0 3530). The rows
-of the pump bench come from `signoff sim signoff/hushspur.toml pump --corner
-tt,ss_hot,ff_cold --samples 0` and those of the model bench from `make params`,
-both at 19a0e54, the same figures as CI's whole `signoff run` on a clean clone
-at commit 8eecf1a (`.ci/run` beside `../shared` under an empty HOME); the rows
-of the loop bench and the spur over mismatch samples come from that CI run,
-the flow rows from it too, and the VCO rows from the CI run at 490bea0 (the
-oscillator is unchanged since), as each row's Run column says.
+netlists at the same corner. The pump was made periodic at commit 19a0e54,
+and the oscillator's pairs were widened for start-up at f50b238. The rows of
+the VCO and pump benches come from `signoff sim signoff/hushspur.toml vco`
+and `pump` with `--corner C --samples 0` at commit 14ea7bd with the fixed
+capacitor of f50b238 (the same netlists), those of the model bench from
+`make params` at f50b238, the logic bench from `python3 benches/logic.py`
+on those sets, and the loop bench from `signoff sim signoff/hushspur.toml
+loop --corner tt,ss_hot,ff_cold --samples 0` at 996622f. The spur over
+mismatch samples and the flow rows come from CI's whole `signoff run` on a
+clean clone at commit 8eecf1a (`.ci/run` beside `../shared` under an empty
+HOME), on the earlier oscillator, as each row's Run column says.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band at 0.3 V | ≤ 5.6 GHz | 5.343 | 5.208 | 5.451 | VCO bench, schematic |
-| Highest band at vdd − 0.3 V | ≥ 5.8 GHz | 6.607 | 6.562 | 6.631 | VCO bench, schematic |
-| Band overlap | ≥ 0.25 of spacing | 0.604 | 0.494 | 0.734 | VCO bench, schematic |
+| Lowest band at 0.3 V | ≤ 5.6 GHz | 5.164 | 5.114 | 5.197 | VCO bench, schematic |
+| Highest band at vdd − 0.3 V | ≥ 5.8 GHz | 6.210 | 6.269 | 6.113 | VCO bench, schematic |
+| Band overlap | ≥ 0.25 of spacing | 0.506 | 0.408 | 0.504 | VCO bench, schematic |
+| Start-up from a 10 mV kick, band 7 and band 6 at 0 V (project row) | ≤ 5 ns | 2.17 | 3.38 | 1.57 | VCO bench, schematic |
 | Lock wander, last 10 cycles | ≤ 2 ps | 1.176 | 0.372 | 0.567 | loop bench in CI at 8eecf1a, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
 | Frequency error, last 10 cycles | ≤ 100 ppm | 6.33 | 1.50 | 4.35 | loop bench in CI at 8eecf1a, settling run |
 | Step from first to locked offset | ≥ 100 ps | 252.6 | 154.8 | 295.2 | loop bench in CI at 8eecf1a, settling run, reference 200 ps late |
 | Model against transistors, phase step | ≤ 20 % of the step | 1.65 | 2.81 | 1.54 | loop bench, model against the settling run (CI's whole run on a clean clone at 8eecf1a, after the pump's repair; 51.49, 21.64 and 37.87 % on the earlier pump at 490bea0) |
 | Power, locked at 5.8 GHz | ≤ 35 mW | 17.79 | (12.31, not a row) | (22.21, not a row) | loop bench in CI at 8eecf1a, transistor run (pfd and cp extracted) |
-| Reference spur | ≤ −45 dBc | −54.1 | −51.8 | −62.4 | pump bench, extracted, read in cycles 10 to 12 at the controller's codes 32, 25 and 41, K_VCO at the lock point |
-| Spur over 8 mismatch samples | ≤ −45 dBc | −55.2 to −53.8 | | | pump bench in CI at 8eecf1a, extracted |
-| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 4.42 % | 4.94 % | 4.91 % | pump bench, extracted |
-| Balance's move from cycle 10 to 40, held offset (project row) | ≤ 2 ps | 0.09 | 0.45 | −0.02 | pump bench, extracted |
-| Locked UP − DN width difference inside 2·t_inv ± 20 ps (project row, margin) | ≥ 0 ps | 6.1 (93.9 against 80.0) | 4.0 (98.3 against 114.3) | 9.9 (67.3 against 57.2) | pump bench, extracted |
-| Pump gain at the lock point, share of Iup (not a row) | | 0.578 | 0.628 | 0.456 | pump bench, extracted; the model bench's pump_gain_fit is 0.576, 0.687 and 0.524 |
+| Reference spur | ≤ −45 dBc | −55.1 | −50.6 | −54.9 | pump bench, extracted, read from cycle 10 at the controller's codes 38, 31 and 53, K_VCO at the lock point |
+| Spur over 8 mismatch samples | ≤ −45 dBc | −55.2 to −53.8 | | | pump bench in CI at 8eecf1a, extracted, on the earlier oscillator |
+| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 4.44 % | 4.91 % | 4.94 % | pump bench, extracted |
+| Balance's move from cycle 10 to 40, held offset (project row) | ≤ 2 ps | 0.08 | −0.11 | −0.04 | pump bench, extracted |
+| Locked UP − DN width difference inside 2·t_inv ± 20 ps (project row, margin) | ≥ 0 ps | 6.3 (93.6 against 80.0) | 18.0 (112.2 against 114.2) | −13.2 (90.3 against 57.1, open) | pump bench, extracted |
+| Pump gain at the lock point, share of Iup (not a row) | | 0.624 | 0.713 | 0.579 | pump bench, extracted; the model bench's pump_gain_fit is 0.562, 0.716 and 0.550 |
 | The same on the drawn pair alone (pump_ratio_drawn) | ≤ 5 % | 4.37 % | 4.95 % | 4.82 % | `signoff run signoff/pfd_cp.toml` at 19a0e54, extracted |
 | Hold at 5.6 GHz, last 100 cycles | ≤ 2 ps | 0 | 0 | 0 | model bench (model; noiseless, so every locked cycle repeats) |
-| Model's own pump gain against pump_gain_fit (project row) | ≤ 5 % | 0.14 | 0.09 | 0.19 | model bench (model against the gain deck on transistors) |
+| Model's own pump gain against pump_gain_fit (project row) | ≤ 5 % | 0.10 | 0.10 | 0.17 | model bench (model against the gain deck on transistors) |
 | Lock from reset, slower channel | ≤ 25 µs | 16.05 | 16.05 | 16.05 | model bench (model) |
-| Bandwidth after trim, both channels | 3 to 5 MHz | 3.74 to 3.80 | 3.57 to 4.17 | 3.58 to 3.66 | model bench (model, gain measured at the controller's code) |
-| Phase margin after trim | ≥ 55° | 60.6 | 61.3 | 60.1 | model bench (model) |
-| Divider headroom | ≥ 5 % | 20.0 | 13.0 | 35.0 | model bench (transistor divider measured; 35 % is the top of the search ladder) |
-| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps | 0.242 | | | model bench (model, an estimate from .noise and the ISF) |
+| Bandwidth after trim, both channels | 3 to 5 MHz | 3.49 to 3.72 | 3.94 to 4.49 | 3.78 to 3.80 | model bench (model, gain measured at the controller's code) |
+| Phase margin after trim | ≥ 55° | 59.8 | 60.1 | 59.8 | model bench (model) |
+| Divider headroom | ≥ 5 % | 35.0 | 13.0 | 35.0 | model bench (transistor divider measured; 35 % is the top of the search ladder) |
+| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps (tt) | 0.904 | 0.514 | 0.225 | model bench (model, an estimate from .noise and the ISF, seven sources; the tt kick fit is the least certain, see the design notes) |
+| Oscillator's free-running L(1 MHz), every source (not a row) | −110 dBc/Hz (plan) | −90.2 | −92.0 | −103.9 | model bench (estimate; open as vco_phase_noise) |
 | Frequency monitor against the true count | ≤ 50 ppm | 0.45 | 0.45 | 0.45 | model bench (model around the Verilated controller, ±20, ±100 and ±1,000 ppm on both channels) |
-| Phase monitor's flag changes against 2·t_inv ± 20 ps | ≤ 10 ps | 4.61 | 11.10 (open) | 2.97 | model bench (model, window edges fitted from the transistor detector with pfd and cp extracted, read to a 7 ps step) |
+| Phase monitor's flag changes against 2·t_inv ± 20 ps | ≤ 10 ps | 4.61 | 11.10 (open) | 2.96 | model bench (model, window edges fitted from the transistor detector with pfd and cp extracted, read to a 7 ps step) |
 | Logic bench | 0 failures, ≥ 12 cases | 3 listed misses of 62 | | | logic bench (model around the Verilated controller, the sets of `make params` at 19a0e54; `python3 benches/logic.py` at 1f61f61) |
 | Reset test | 0 unknown outputs | 0 | | | logic bench (Icarus) |
 | Worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.277 | | | flow bench in CI at 8eecf1a (controller routed by the kit's stock OpenROAD flow; worst at slow) |
@@ -164,7 +168,8 @@ analysis of Reference Spurs in an Integer-N Phase-Locked Loop, Section 4,
 with the share of each cause. Jitter is an estimate: each noise source
 (`doc/noise.rst`) is shaped by its transfer function and integrated from
 10 kHz to 100 MHz. `doc/lock_from_reset.png` and `doc/phase_noise.png` are
-drawn from the model on the committed typical fits.
+drawn from the model on the committed typical fits (`make noise-plot` at
+commit 1ff980a).
 
 ### Logic bench
 
@@ -224,7 +229,7 @@ deck.
 | `make vco`, `make pump` | one bench at one corner (`CORNER=ss_hot`); the pump bench extracts pfd and cp first |
 | `make model`, `make model-test` | the loop model and logic bench, and the model's own tests |
 | `make logic` | the Icarus reset test and the logic bench |
-| `make params` | the committed parameter sets `model/params/*.txt`, fitted at the three corners (about 13 to 17 CPU minutes a corner) |
+| `make params` | the committed parameter sets `model/params/*.txt`, fitted at the three corners and at the ss_cold and ff_hot crossings (about 20 CPU minutes a set, with the noise fit) |
 | `make cport` | the small-signal C_port of the running oscillator at 0.3 V, vdd/2 and vdd − 0.3 V, 20 and 60 MHz (`CORNER=ss_hot`; about 730 CPU s) |
 | `make flow` | the controller through the kit's stock OpenROAD flow at the slow and fast corners, then the kit's KLayout DRC deck's main rules (`signoff sim signoff/hushspur.toml flow`; about 25 minutes on 3 cores) |
 | `make flow-drc-extra` | the kit's whole DRC deck, extra rules included, on the GDS of the last `make flow`, which it runs first when there is none (about 22 minutes on one core) |
@@ -314,9 +319,8 @@ run on `model/params/tt.txt` (`make lock-from-reset`), `doc/phase_noise.png` by
 `sizing/gmid.png` with the CSV tables by `sizing/sweep.py`, and
 `sizing/loop_filter.csv` by `sizing/loop_filter.py`. The parameter sets
 `model/params/*.txt` are written by `benches/model.py` through `make params`,
-and say so in their first line; `make params` runs the model bench by hand,
-which takes pfd and cp from their schematics, not from their extraction, so
-the committed sets are not yet fitted on the drawn pair (listed in
-`signoff/pending` as params_extracted). The flow bench's test reports in
+and say so in their first line; `make params` runs the model bench through
+signoff at the three corners and at the ss_cold and ff_hot crossings, so pfd
+and cp come from their extraction. The flow bench's test reports in
 `tests/cases/flow/` are written by `tests/cases/flow/make_cases.py`, and say
 so in their first line.
