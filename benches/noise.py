@@ -386,7 +386,8 @@ xminus clk_src vdd vddb divider_path
 {kicks}
 .control
 set num_threads=1
-option method=trap
+* the counters' dynamic nodes found no operating point at ss and -40 C without the shunts
+option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
 save v(xplus.fb) v(xminus.fb) v(xplus.pclk) {saved}
 tran 0.1p {stop:.5e} 0 200p
 wrdata {data} v(xplus.fb) v(xminus.fb) v(xplus.pclk) {saved}
