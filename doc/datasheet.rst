@@ -831,7 +831,8 @@ Plots
 .. figure:: tuning_curves.png
 
    Tuning curves of the eight bands at tt (VCO bench, schematic, ``make
-   plots`` at commit 993ddd1). The dashed lines are the two channels.
+   plots`` at commit 1ff980a, the widened oscillator). The dashed lines are the
+   two channels.
 
 .. figure:: lock_transient.png
 
