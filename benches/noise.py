@@ -735,9 +735,11 @@ class NoiseBench:
         levels = {node: wave[f"held_{k}"] for k, node in enumerate(held)}
         levels["fb"], levels["pclk"] = wave["plus"], wave["pclk"]
         rising = measure.crossings(wave["time"], wave["plus"], level, "rise")
+        # The counters' state after the operating point sets where the first edge falls, so the
+        # window of one and a half edge periods can hold two.
         rising = rising[rising > DIVIDER_SETTLE]
-        if rising.size != 1:
-            raise RuntimeError(f"the divider gave {rising.size} feedback edges where one was expected")
+        if rising.size == 0:
+            raise RuntimeError("the divider gave no feedback edge after it settled")
         clock = measure.crossings(wave["time"], wave["pclk"], level, "rise")
         clock = clock[clock < rising[0]]
         if clock.size == 0 or rising[0] - clock[-1] > edge_period / 7:
