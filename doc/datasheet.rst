@@ -837,10 +837,13 @@ Plots
 .. figure:: lock_transient.png
 
    Reference-to-feedback edge offset in the loop bench's settling run at tt
-   (``make lock`` at commit 2d46f50). The reference starts 200 ps late, pfd
-   and cp are extracted, lf, bias and the reference path are schematics, and
-   the oscillator and divider are behavioural. The run locks with the edges
-   1.85 ps apart and a wander of 0.333 ps, as in the CI run.
+   on the widened oscillator (``signoff sim signoff/hushspur.toml loop
+   --corner tt,ss_hot,ff_cold --samples 0`` at commit 996622f, drawn by
+   ``benches/lock_plot.py`` as ``make lock`` draws it). The reference starts
+   200 ps late, pfd and cp are extracted, lf, bias and the reference path are
+   schematics, and the oscillator and divider are behavioural. The run locks
+   at an offset of 56.0 ps with a wander of 0.440 ps, and the model's step
+   stays within 1.25 % of the transistors'.
 
 .. figure:: lock_from_reset.png
 
