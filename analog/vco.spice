@@ -49,8 +49,9 @@ XMp_n outn outp vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225
 
 * tank coil and fixed capacitance
 Xcoil outp outn vss vco_coil
-* With the wider pair in place, 7.4 um puts 5.8 GHz on band 2 at 0.59 V at tt, near vdd/2, and keeps
-* the lowest band under 5.6 GHz at the ss_bcs crossing (vco bench, 6.7 to 8.0 um tried)
+* With the wider pair in place, 7.4 um puts 5.8 GHz on band 2 at 0.59 V at tt, near vdd/2 (vco bench,
+* 6.7 to 8.0 um tried); it lowers every band from the 6.7 um trial's, which was chosen for the lowest
+* band at the ss_bcs crossing, where the vco bench has not been run on this capacitor
 Xcfixed outp outn cap_cmim w=7.4u l=7.4u
 
 * band control inverters

@@ -1641,3 +1641,19 @@ Oscillator noise estimate at tt on the widened oscillator
   4.4 cycles. The fit is the least certain at tt, and the figure is kept as
   printed. The noise bench at band 3 on the 6.7 µm capacitor read −104.4
   dBc/Hz (above), so the lock point on band 2 at 0.463 V may matter.
+
+Noise bench's divider decks at ss_cold
+  After the pump pulse deck was mended, the model bench at ss_cold (``signoff
+  sim crossings/hushspur.toml model --corner ss_cold --samples 0 -j 2`` at
+  commit 996622f) stopped in the noise bench's divider kick deck: its
+  operating point gave NaN at every node, with trouble at a bench driver's
+  inner node. The counters' dynamic nodes have no DC path, and the deck
+  lacked the 1 GΩ shunts and iteration limits that the other noise decks
+  carry. With them the same deck ran (hand run of its netlist), and they are
+  in since ca429c6. The next run (same command at ca429c6) then found two
+  feedback edges in the window of one and a half edge periods, because the
+  counters' state after the operating point sets where the first edge falls.
+  The bench now takes the first edge after settling (4a649e4). The run after
+  that (same command at 4a649e4) stopped in the model bench's own divider
+  deck, again without an operating point at a bench driver, so the ss_cold
+  set is not yet fitted and stands in the pending list as params_ss_cold.
