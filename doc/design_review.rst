@@ -481,6 +481,7 @@ judge them in CI, and what is still open stands in the pending list.
        a fresh clone and fails when the extraction or the model is not built
        before a run that needs it, or when a target is missing. On the
        Makefile before the fix it failed on ``make lock``, ``make pump`` and
-       ``make flow-drc-extra``. ``make lock`` on a clean clone at commit
-       71b8bd2 under an empty HOME built the model and the extraction,
-       met every loop row at tt and drew the plot (about 25 minutes).
+       ``make flow-drc-extra``. ``make lock`` on a clean clone under an empty
+       HOME, at commit 71b8bd2 and again at 58d25f7 on the widened
+       oscillator, built the model and the extraction, met every loop row at
+       tt and drew the plot (about 25 and 31 minutes).
