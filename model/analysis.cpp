@@ -2,6 +2,11 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
+#include <functional>
+#include <iterator>
+#include <map>
+#include <set>
 #include <stdexcept>
 
 #include "loop.hpp"
@@ -23,22 +28,15 @@ double table_current(const std::vector<double>& table, double code) {
   return table[below] + share * (table[below + 1] - table[below]);
 }
 
-// A pump setup in lock: both sources' amplitudes, delays, window stretches
-// and time constants, and the leakage.
-struct PumpSetup {
-  double iup = 0, idn = 0;
-  double up_delay = 0, dn_delay = 0;
-  double up_stretch = 0, dn_stretch = 0;
-  double tau_up_on = 0, tau_up_off = 0, tau_dn_on = 0, tau_dn_off = 0;
-  double t_pfd = 0, leak = 0, period = 0;
-};
+// share of a first-order rise reached after width; a zero time constant is a sharp edge
+double reached(double width, double tau) { return tau > 0 ? 1 - std::exp(-width / tau) : (width > 0 ? 1.0 : 0.0); }
 
 struct Window {
   double start = 0, end = 0;
 };
 
 // source windows for a reference edge at 0 and a feedback edge at lead
-std::pair<Window, Window> windows(const PumpSetup& s, double lead) {
+std::pair<Window, Window> windows(const SpurPump& s, double lead) {
   const double reset = std::max(0.0, lead) + s.t_pfd;
   Window up{s.up_delay, reset + s.up_delay + s.up_stretch};
   Window dn{lead + s.dn_delay, reset + s.dn_delay + s.dn_stretch};
@@ -47,48 +45,54 @@ std::pair<Window, Window> windows(const PumpSetup& s, double lead) {
   return {up, dn};
 }
 
-double net_charge(const PumpSetup& s, double lead) {
+// A source's pulse ends at its window when its turn-off edge carries a
+// measured outside charge, since that charge holds the tail.
+bool up_truncated(const SpurPump& s) { return s.outside[up_off].given; }
+bool dn_truncated(const SpurPump& s) { return s.outside[dn_off].given; }
+
+double window_charge(double current, const Window& w, double tau_on, double tau_off, bool truncated) {
+  const double width = w.end - w.start;
+  const double share = reached(width, tau_on);
+  return current * (width - tau_on * share + (truncated ? 0.0 : share * tau_off));
+}
+
+double net_charge(const SpurPump& s, double lead) {
   const auto [up, dn] = windows(s, lead);
-  return pulse_charge(s.iup, up.end - up.start, s.tau_up_on, s.tau_up_off) -
-         pulse_charge(s.idn, dn.end - dn.start, s.tau_dn_on, s.tau_dn_off) + s.leak * s.period;
+  double outside = 0;
+  for (const OutsideCharge& edge : s.outside) outside += edge.charge;
+  return window_charge(s.iup, up, s.tau_up_on, s.tau_up_off, up_truncated(s)) -
+         window_charge(s.idn, dn, s.tau_dn_on, s.tau_dn_off, dn_truncated(s)) + s.leak * s.period + outside;
 }
 
 // Lead at which a cycle's net charge is zero; the charge rises with the reference's lead.
-double locked_lead(const PumpSetup& s) {
+double locked_lead(const SpurPump& s) {
   double low = -0.5 * s.period, high = 0.5 * s.period;
   if (net_charge(s, low) > 0 || net_charge(s, high) < 0) throw std::runtime_error("the pump has no locked offset");
-  for (int i = 0; i < 200 && high - low > 1e-18; ++i) {
+  for (int i = 0; i < 400; ++i) {
     const double middle = 0.5 * (low + high);
-    (net_charge(s, middle) > 0 ? high : low) = middle;
+    if (middle <= low || middle >= high) break;
+    const double charge = net_charge(s, middle);
+    if (charge == 0) return middle;
+    (charge > 0 ? high : low) = middle;
   }
   return 0.5 * (low + high);
 }
 
-// Fourier transform at omega of one first-order pulse over a window
-Complex pulse_transform(double current, const Window& w, double tau_on, double tau_off, double omega) {
-  const Complex j(0, 1);
-  const double width = w.end - w.start;
-  const Complex rise_rate = 1 / tau_on + j * omega;
-  const Complex flat = (std::exp(-j * omega * w.start) - std::exp(-j * omega * w.end)) / (j * omega);
-  const Complex rising = std::exp(-j * omega * w.start) * (1.0 - std::exp(-width * rise_rate)) / rise_rate;
-  const double at_end = current * (1 - std::exp(-width / tau_on));
-  const Complex tail = at_end * std::exp(-j * omega * w.end) / (1 / tau_off + j * omega);
-  return current * (flat - rising) + tail;
-}
-
-// f_ref coefficient of the net pump current in lock (A, complex)
-Complex ripple_phasor(const PumpSetup& s) {
-  const double lead = locked_lead(s);
+// f_ref phasor of the net pump current at a lead, outside charges at their edges
+Complex ripple_phasor(const SpurPump& s, double lead) {
   const auto [up, dn] = windows(s, lead);
+  const Complex j(0, 1);
   const double omega = 2 * M_PI / s.period;
-  const Complex net = pulse_transform(s.iup, up, s.tau_up_on, s.tau_up_off, omega) -
-                      pulse_transform(s.idn, dn, s.tau_dn_on, s.tau_dn_off, omega);
-  return 2.0 * net / s.period;
+  Complex net = pulse_phasor(s.iup, up.start, up.end, s.tau_up_on, s.tau_up_off, s.period, up_truncated(s)) -
+                pulse_phasor(s.idn, dn.start, dn.end, s.tau_dn_on, s.tau_dn_off, s.period, dn_truncated(s));
+  const double edge_time[pump_edge_count] = {up.start, dn.start, up.end, dn.end};
+  for (int k = 0; k < pump_edge_count; ++k) net += s.outside[k].phasor * std::exp(-j * omega * edge_time[k]);
+  return net;
 }
 
-PumpSetup pump_setup(const Parameters& p, const LoopPoint& point) {
+SpurPump pump_setup(const Parameters& p, const LoopPoint& point) {
   const auto [up_stretch, dn_stretch] = pump_stretch(p);
-  PumpSetup s;
+  SpurPump s;
   s.iup = point.iup;
   s.idn = point.idn;
   s.up_delay = p.up_delay;
@@ -116,6 +120,24 @@ double interpolate_log(const std::vector<double>& offset, const std::vector<doub
 
 double up_current(const Parameters& p, double code) { return table_current(p.iup_code, code); }
 double dn_current(const Parameters& p, double code) { return table_current(p.idn_code, code); }
+
+const char* const pump_edge_names[pump_edge_count] = {"up_on", "dn_on", "up_off", "dn_off"};
+
+Complex pulse_phasor(double current, double start, double end, double tau_on, double tau_off, double period,
+                     bool truncated) {
+  const Complex j(0, 1);
+  const double omega = 2 * M_PI / period, width = end - start;
+  const Complex opening = std::exp(-j * omega * start), closing = std::exp(-j * omega * end);
+  const Complex flat = (opening - closing) / (j * omega);
+
+  // the rise's shortfall from the flat top, and the fall after the window
+  const double share = reached(width, tau_on);
+  const Complex shortfall =
+      opening * tau_on * (1.0 - (1 - share) * std::exp(-j * omega * width)) / (1.0 + j * omega * tau_on);
+  Complex pulse = current * (flat - shortfall);
+  if (!truncated) pulse += current * share * tau_off * closing / (1.0 + j * omega * tau_off);
+  return 2.0 * pulse / period;
+}
 
 LoopPoint lock_point(const Parameters& p, int modulus, int band, double code) {
   LoopPoint point;
@@ -270,7 +292,7 @@ TrimConstant trim_constant(const Parameters& p, double target_hz) {
 }
 
 double own_pump_gain(const Parameters& p, const LoopPoint& point) {
-  const PumpSetup s = pump_setup(p, point);
+  const SpurPump s = pump_setup(p, point);
   const double lead = locked_lead(s);
   const double step = 1e-12;
   return (net_charge(s, lead + step) - net_charge(s, lead - step)) / (2 * step) / s.iup;
@@ -355,48 +377,178 @@ PumpGain model_pump_gain(const Parameters& p, const LoopPoint& point) {
   return result;
 }
 
-SpurPrediction predict_spur(const Parameters& p, const LoopPoint& point) {
-  const PumpSetup actual = pump_setup(p, point);
+namespace {
+
+double spur_or_floor(double kv, double ripple, double f_ref) {
+  if (!(ripple > 0)) return spur_floor_dbc;
+  return std::max(spur_floor_dbc, ripple_spur_dbc(kv, ripple, f_ref));
+}
+
+// Equal currents and delays, sharp edges, no stretch, leakage or outside
+// charge. An edge whose outside charge was measured keeps its pulse
+// truncated, with the charge itself at zero.
+SpurPump ideal_pump(const SpurPump& actual) {
+  SpurPump ideal;
+  ideal.period = actual.period;
+  ideal.iup = ideal.idn = actual.iup;
+  ideal.up_delay = ideal.dn_delay = actual.dn_delay;
+  ideal.t_pfd = actual.t_pfd;
+  for (int k = 0; k < pump_edge_count; ++k) ideal.outside[k].given = actual.outside[k].given;
+  return ideal;
+}
+
+void take_timing(SpurPump& s, const SpurPump& actual) {
+  s.up_delay = actual.up_delay;
+  s.dn_delay = actual.dn_delay;
+  s.up_stretch = actual.up_stretch;
+  s.dn_stretch = actual.dn_stretch;
+}
+
+}  // namespace
+
+SpurPrediction predict_spur(const SpurInput& input) {
+  const SpurPump& actual = input.pump;
+  const double f_ref = 1 / actual.period;
   SpurPrediction result;
   result.locked_lead = locked_lead(actual);
+  result.ripple_v = std::abs(input.z * ripple_phasor(actual, result.locked_lead));
+  result.dbc = spur_or_floor(input.kv, result.ripple_v, f_ref);
 
-  // Non-idealities switched on one at a time, from an ideal pump (equal
-  // currents, equal delays, sharp edges, no leakage) to the fitted one.
-  PumpSetup stage = actual;
-  stage.idn = actual.iup;
-  stage.up_delay = actual.dn_delay;
-  stage.up_stretch = stage.dn_stretch = 0;
-  stage.tau_up_on = stage.tau_up_off = stage.tau_dn_on = stage.tau_dn_off = 1e-15;
-  stage.leak = 0;
-  std::vector<std::pair<std::string, Complex>> steps;
-  Complex previous = ripple_phasor(stage);
-
-  stage.leak = actual.leak;
-  steps.push_back({"leakage", ripple_phasor(stage) - previous});
-  previous += steps.back().second;
-
-  stage.idn = actual.idn;
-  steps.push_back({"mismatch", ripple_phasor(stage) - previous});
-  previous += steps.back().second;
-
-  stage.up_delay = actual.up_delay;
-  steps.push_back({"switching", ripple_phasor(stage) - previous});
-  previous += steps.back().second;
-
-  stage = actual;
-  steps.push_back({"edges", ripple_phasor(stage) - previous});
-  const Complex total = ripple_phasor(actual);
-
-  const LinearLoop loop(p, point);
-  const Complex filter = loop.transimpedance(p.f_ref);
-  result.ripple_v = std::abs(filter * total);
-  result.dbc = ripple_spur_dbc(point.kv, result.ripple_v, p.f_ref);
-
-  // each step's share of the total, projected on it, so the shares add to one
-  const double norm = std::norm(total);
-  for (const auto& [name, part] : steps)
-    result.shares.push_back({name, norm > 0 ? std::real(part * std::conj(total)) / norm : 0.0});
+  // each cause alone on the ideal pump, locked where its own charge balances
+  const SpurPump ideal = ideal_pump(actual);
+  const auto alone = [&](const std::string& cause, const std::function<void(SpurPump&)>& change) {
+    SpurPump s = ideal;
+    change(s);
+    const double ripple = std::abs(input.z * ripple_phasor(s, locked_lead(s)));
+    result.alone_dbc.push_back({cause, spur_or_floor(input.kv, ripple, f_ref)});
+  };
+  alone("leakage", [&](SpurPump& s) { s.leak = actual.leak; });
+  alone("mismatch", [&](SpurPump& s) { s.idn = actual.idn; });
+  alone("switching", [&](SpurPump& s) { take_timing(s, actual); });
+  alone("edges", [&](SpurPump& s) {
+    s.tau_up_on = actual.tau_up_on;
+    s.tau_up_off = actual.tau_up_off;
+    s.tau_dn_on = actual.tau_dn_on;
+    s.tau_dn_off = actual.tau_dn_off;
+  });
+  alone("outside", [&](SpurPump& s) { s.outside = actual.outside; });
+  alone("ratio_and_switching", [&](SpurPump& s) {
+    s.idn = actual.idn;
+    take_timing(s, actual);
+  });
   return result;
+}
+
+SpurPrediction predict_spur(const Parameters& p, const LoopPoint& point) {
+  SpurInput input;
+  input.pump = pump_setup(p, point);
+  input.kv = point.kv;
+  input.z = LinearLoop(p, point).transimpedance(p.f_ref);
+  return predict_spur(input);
+}
+
+namespace {
+
+const char* const required_spur_keys[] = {
+    "f_ref",     "kv",         "iup",       "idn",        "t_pfd", "up_delay", "dn_delay", "up_stretch",
+    "dn_stretch", "tau_up_on", "tau_up_off", "tau_dn_on", "tau_dn_off", "leak", "z_re", "z_im"};
+const char* const outside_parts[] = {"charge", "re", "im"};
+
+std::string trimmed(const std::string& text) {
+  const auto first = text.find_first_not_of(" \t\r");
+  if (first == std::string::npos) return "";
+  return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
+}
+
+}  // namespace
+
+SpurInput read_spur_input(const std::string& path) {
+  std::ifstream file(path);
+  if (!file) throw std::runtime_error(path + ": cannot open the spur file");
+
+  std::set<std::string> known(std::begin(required_spur_keys), std::end(required_spur_keys));
+  for (const char* edge : pump_edge_names)
+    for (const char* part : outside_parts) known.insert(std::string("outside_") + edge + "_" + part);
+
+  // key = value lines
+  std::map<std::string, double> values;
+  std::string line;
+  int number = 0;
+  const auto fail = [&](const std::string& what) {
+    throw std::runtime_error(path + " line " + std::to_string(number) + ": " + what);
+  };
+  while (std::getline(file, line)) {
+    ++number;
+    const auto hash = line.find('#');
+    if (hash != std::string::npos) line.erase(hash);
+    if (trimmed(line).empty()) continue;
+    const auto equals = line.find('=');
+    if (equals == std::string::npos) fail("'" + trimmed(line) + "' is not a 'key = value' line");
+    const std::string key = trimmed(line.substr(0, equals)), text = trimmed(line.substr(equals + 1));
+    if (!known.count(key)) fail("unknown key '" + key + "'");
+    if (values.count(key)) fail("'" + key + "' is given twice");
+    size_t used = 0;
+    double value = 0;
+    try {
+      value = std::stod(text, &used);
+    } catch (const std::exception&) {
+      used = 0;
+    }
+    if (text.empty() || used != text.size() || !std::isfinite(value))
+      fail("'" + key + "' holds '" + text + "', not a finite number");
+    values[key] = value;
+  }
+
+  std::string missing;
+  for (const char* key : required_spur_keys)
+    if (!values.count(key)) missing += std::string(missing.empty() ? "" : ", ") + key;
+  if (!missing.empty()) throw std::runtime_error(path + ": missing " + missing);
+
+  const auto positive = [&](const char* key) {
+    if (!(values.at(key) > 0)) throw std::runtime_error(path + ": '" + std::string(key) + "' must be positive");
+    return values.at(key);
+  };
+  const auto not_negative = [&](const char* key) {
+    if (values.at(key) < 0) throw std::runtime_error(path + ": '" + std::string(key) + "' must not be negative");
+    return values.at(key);
+  };
+
+  SpurInput input;
+  SpurPump& s = input.pump;
+  s.period = 1 / positive("f_ref");
+  input.kv = positive("kv");
+  s.iup = positive("iup");
+  s.idn = positive("idn");
+  s.t_pfd = positive("t_pfd");
+  s.up_delay = values.at("up_delay");
+  s.dn_delay = values.at("dn_delay");
+  s.up_stretch = values.at("up_stretch");
+  s.dn_stretch = values.at("dn_stretch");
+  s.tau_up_on = not_negative("tau_up_on");
+  s.tau_up_off = not_negative("tau_up_off");
+  s.tau_dn_on = not_negative("tau_dn_on");
+  s.tau_dn_off = not_negative("tau_dn_off");
+  s.leak = values.at("leak");
+  input.z = Complex(values.at("z_re"), values.at("z_im"));
+
+  // an edge's three keys come together or not at all
+  for (int k = 0; k < pump_edge_count; ++k) {
+    std::string present, absent;
+    for (const char* part : outside_parts) {
+      const std::string key = std::string("outside_") + pump_edge_names[k] + "_" + part;
+      std::string& list = values.count(key) ? present : absent;
+      list += (list.empty() ? "" : ", ") + key;
+    }
+    if (present.empty()) continue;
+    if (!absent.empty())
+      throw std::runtime_error(path + ": edge " + pump_edge_names[k] + " has " + present + " without " + absent);
+    const std::string prefix = std::string("outside_") + pump_edge_names[k] + "_";
+    OutsideCharge& edge = s.outside[k];
+    edge.given = true;
+    edge.charge = values.at(prefix + "charge");
+    edge.phasor = Complex(values.at(prefix + "re"), values.at(prefix + "im"));
+  }
+  return input;
 }
 
 NoiseEstimate estimate_noise(const Parameters& p, const LoopPoint& point, double f_low, double f_high) {

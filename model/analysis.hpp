@@ -1,6 +1,7 @@
 // Linear loop, loop-gain trim constant, reference spur and phase noise of the fitted blocks
 #pragma once
 
+#include <array>
 #include <complex>
 #include <string>
 #include <utility>
@@ -81,13 +82,59 @@ struct PumpGain {
 };
 PumpGain model_pump_gain(const Parameters& p, const LoopPoint& point);
 
+// Edges of a pump cycle; each may carry charge outside both source windows.
+enum PumpEdge { up_on, dn_on, up_off, dn_off, pump_edge_count };
+extern const char* const pump_edge_names[pump_edge_count];
+
+// Charge that the pump gives outside both source windows at one edge, and
+// its f_ref phasor (2/T) integral of i(t) exp(-j w (t - t_edge)) dt
+struct OutsideCharge {
+  bool given = false;
+  double charge = 0;
+  std::complex<double> phasor;
+};
+
+// A pump in lock as the spur analysis sees it: both sources' amplitudes,
+// delays, window stretches and time constants, the leakage (positive charges
+// the filter) and the outside charges
+struct SpurPump {
+  double period = 0;
+  double iup = 0, idn = 0;
+  double up_delay = 0, dn_delay = 0;
+  double up_stretch = 0, dn_stretch = 0;
+  double tau_up_on = 0, tau_up_off = 0, tau_dn_on = 0, tau_dn_off = 0;
+  double t_pfd = 0, leak = 0;
+  std::array<OutsideCharge, pump_edge_count> outside;
+};
+
+struct SpurInput {
+  SpurPump pump;
+  double kv = 0;               // Hz/V at the lock point
+  std::complex<double> z;      // pump output to tuning line at f_ref (ohm)
+};
+
+// A spur with no ripple, or below this, is given as this
+constexpr double spur_floor_dbc = -200;
+
 struct SpurPrediction {
   double locked_lead = 0;  // feedback minus reference at the PFD in lock (s)
   double ripple_v = 0;     // peak f_ref component of the tuning line
   double dbc = 0;
-  std::vector<std::pair<std::string, double>> shares;
+  // each cause alone on an otherwise ideal pump, in dBc
+  std::vector<std::pair<std::string, double>> alone_dbc;
 };
+SpurPrediction predict_spur(const SpurInput& input);
 SpurPrediction predict_spur(const Parameters& p, const LoopPoint& point);
+
+// Reads the key = value file of the spur mode; throws std::runtime_error
+// naming the file and line for anything missing, unknown or unreadable.
+SpurInput read_spur_input(const std::string& path);
+
+// f_ref phasor (2/T) integral of i(t) exp(-j w t) dt of one first-order
+// pulse that rises from start towards current and falls from end; a time
+// constant of 0 is a sharp edge, and a truncated pulse ends at end
+std::complex<double> pulse_phasor(double current, double start, double end, double tau_on, double tau_off,
+                                  double period, bool truncated);
 
 struct NoiseEstimate {
   std::vector<double> offset_hz;

@@ -1,4 +1,4 @@
-// hushspur_model: the loop from reset on both channels, or one phase-step run
+// hushspur_model: the loop from reset on both channels, one phase-step run, or the spur of a measured pump
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -37,7 +37,8 @@ constexpr double phase_edge_resolution = 0.05e-12;
 const char* usage =
     "usage: hushspur_model PARAMS [--out DIR] [--run-us US] [--g0 N] [--gain-band B --gain-code C]\n"
     "       hushspur_model PARAMS --step --band B --code C --vtune V --late S\n"
-    "                      [--modulus 28|29] [--first-feedback S] [--pump-on S] [--cycles K] --out FILE\n";
+    "                      [--modulus 28|29] [--first-feedback S] [--pump-on S] [--cycles K] --out FILE\n"
+    "       hushspur_model --spur FILE\n";
 
 struct Options {
   std::string params;
@@ -69,7 +70,7 @@ struct Options {
 
 Options parse(int argc, char** argv) {
   Options options;
-  const std::vector<std::string> known = {"out", "run-us", "g0", "band", "code", "vtune", "late",
+  const std::vector<std::string> known = {"spur", "out", "run-us", "g0", "band", "code", "vtune", "late",
                                           "modulus", "first-feedback", "pump-on", "cycles", "gain-band",
                                           "gain-code"};
   for (int i = 1; i < argc; ++i) {
@@ -88,7 +89,12 @@ Options parse(int argc, char** argv) {
       throw std::invalid_argument("unexpected argument: " + word);
     }
   }
-  if (options.params.empty()) throw std::invalid_argument("no parameter file given");
+  if (options.has("spur")) {
+    if (!options.params.empty() || options.step || options.values.size() > 1)
+      throw std::invalid_argument("--spur takes its file and nothing else");
+  } else if (options.params.empty()) {
+    throw std::invalid_argument("no parameter file given");
+  }
   return options;
 }
 
@@ -209,6 +215,13 @@ void phase_monitor(const Parameters& p) {
   print("phasemon_sweep_points", static_cast<double>(edges.sweep.size()));
 }
 
+void print_spur(const SpurPrediction& spur) {
+  print("spur_model_dbc", spur.dbc);
+  print("spur_model_ripple_uv", spur.ripple_v * 1e6);
+  print("spur_model_lead_ps", spur.locked_lead * 1e12);
+  for (const auto& [cause, dbc] : spur.alone_dbc) print("spur_alone_" + cause + "_dbc", dbc);
+}
+
 int lock_mode(const Parameters& p, const Options& options) {
   const std::string out = options.has("out") ? options.values.at("out") : "";
   const double run_length = options.number("run-us", 50) * 1e-6;
@@ -280,10 +293,7 @@ int lock_mode(const Parameters& p, const Options& options) {
   // reference spur at 5.8 GHz after trim
   const LoopPoint point = lock_point(p, 29, high.band, high.code);
   const SpurPrediction spur = predict_spur(p, point);
-  print("spur_model_dbc", spur.dbc);
-  print("spur_ripple_uv", spur.ripple_v * 1e6);
-  print("spur_locked_lead_ps", spur.locked_lead * 1e12);
-  for (const auto& [name, share] : spur.shares) print("spur_share_" + name, share);
+  print_spur(spur);
   print("spur_time_domain_dbc", ripple_spur_dbc(point.kv, high.ripple, p.f_ref));
 
   // phase noise and jitter at 5.8 GHz, an estimate
@@ -357,6 +367,10 @@ int step_mode(const Parameters& p, const Options& options) {
 int main(int argc, char** argv) {
   try {
     const Options options = parse(argc, argv);
+    if (options.has("spur")) {
+      print_spur(predict_spur(read_spur_input(options.values.at("spur"))));
+      return 0;
+    }
     const Parameters p = Parameters::read(options.params);
     // refused before the long runs, so that an older file fails at once
     if (p.has_noise && !p.has_noise_budget)

@@ -262,6 +262,107 @@ std::map<std::string, std::function<void()>> cases() {
     near(ripple_spur_dbc(400e6, 0.1, 200e6), -20.0, 1e-9, "ripple spur (dBc)");
     throws([] { ripple_spur_dbc(400e6, 0.0, 200e6); }, "zero ripple");
   };
+  all["spur_pulse_train_rc"] = [] {
+    // 100 uA for 700 ps every 5 ns into 5 kohm parallel 1 pF: the f_ref harmonic of the current is
+    // (2 I / pi) sin(pi W / T), and of the voltage that times |R / (1 + j w R C)|
+    const double current = 100e-6, width = 700e-12, period = 5e-9, start = 0.37e-9;
+    const double resistance = 5e3, capacitance = 1e-12, tau = resistance * capacitance;
+    const double omega = 2 * M_PI / period;
+    const double harmonic = 2 * current / M_PI * std::sin(M_PI * width / period);
+    const std::complex<double> z = resistance / std::complex<double>(1, omega * tau);
+    const double expected = harmonic * std::abs(z);
+
+    // the periodic steady state, sampled as the loop samples its tuning line
+    const double rail = current * resistance;
+    const double low = rail * (1 - std::exp(-width / tau)) * std::exp(-(period - width) / tau) /
+                       (1 - std::exp(-period / tau));
+    const double high = rail + (low - rail) * std::exp(-width / tau);
+    const double step = period / 64;
+    std::vector<double> samples(64 * 50);
+    for (size_t n = 0; n < samples.size(); ++n) {
+      const double since = std::fmod(n * step - start + 10 * period, period);
+      samples[n] = since < width ? rail + (low - rail) * std::exp(-since / tau)
+                                 : high * std::exp(-(since - width) / tau);
+    }
+    near(tone_amplitude(samples, 1 / step, 1 / period), expected, 1e-3 * expected,
+         "time-domain ripple at f_ref (V)");
+
+    // the analysis's transform of the same pulse, phase included
+    const std::complex<double> j(0, 1);
+    const std::complex<double> known =
+        2 * current / period * std::exp(-j * omega * start) * (1.0 - std::exp(-j * omega * width)) / (j * omega);
+    const std::complex<double> phasor = pulse_phasor(current, start, start + width, 0, 0, period, false);
+    near(phasor.real(), known.real(), 1e-9 * harmonic, "pulse phasor, real part (A)");
+    near(phasor.imag(), known.imag(), 1e-9 * harmonic, "pulse phasor, imaginary part (A)");
+    near(std::abs(phasor), harmonic, 1e-9 * harmonic, "pulse harmonic (A)");
+    near(std::abs(z * phasor), expected, 1e-9 * expected, "analysis ripple at f_ref (V)");
+  };
+  all["spur_pulse_first_order"] = [] {
+    // a first-order pulse against a numerical integral, with and without its fall after the window
+    const double current = -80e-6, start = 0.4e-9, end = 0.65e-9, tau_on = 50e-12, tau_off = 30e-12;
+    const double period = 5e-9, omega = 2 * M_PI / period;
+    const auto shape = [&](double t) {
+      const double at_end = current * (1 - std::exp(-(end - start) / tau_on));
+      if (t < start) return 0.0;
+      if (t <= end) return current * (1 - std::exp(-(t - start) / tau_on));
+      return at_end * std::exp(-(t - end) / tau_off);
+    };
+    const auto integral = [&](double from, double to) {
+      const int count = 200000;
+      const double h = (to - from) / count;
+      std::complex<double> sum;
+      for (int k = 0; k <= count; ++k) {
+        const double t = from + k * h, weight = (k == 0 || k == count) ? 0.5 : 1.0;
+        sum += weight * shape(t) * std::exp(std::complex<double>(0, -omega * t));
+      }
+      return 2.0 * sum * h / period;
+    };
+    const std::complex<double> whole = integral(start, end + 40 * tau_off), inside = integral(start, end);
+    const std::complex<double> full = pulse_phasor(current, start, end, tau_on, tau_off, period, false);
+    const std::complex<double> truncated = pulse_phasor(current, start, end, tau_on, tau_off, period, true);
+    const double scale = std::abs(whole);
+    near(full.real(), whole.real(), 1e-6 * scale, "whole pulse, real part (A)");
+    near(full.imag(), whole.imag(), 1e-6 * scale, "whole pulse, imaginary part (A)");
+    near(truncated.real(), inside.real(), 1e-6 * scale, "pulse inside its window, real part (A)");
+    near(truncated.imag(), inside.imag(), 1e-6 * scale, "pulse inside its window, imaginary part (A)");
+    check(std::abs(full - truncated) > 0.05 * scale, "the fall carries a share the truncation drops");
+  };
+  all["spur_alone_typical"] = [] {
+    // each cause alone on the ideal pump, from a parameter file: leakage and mismatch in closed form
+    const Parameters p = typical();
+    const LoopPoint point = lock_point(p, 29, 4, 16);
+    const SpurPrediction spur = predict_spur(p, point);
+    const std::vector<std::string> causes = {"leakage", "mismatch", "switching", "edges", "outside",
+                                             "ratio_and_switching"};
+    check(spur.alone_dbc.size() == causes.size(), "six causes");
+    std::map<std::string, double> alone;
+    for (size_t k = 0; k < causes.size(); ++k) {
+      check(spur.alone_dbc[k].first == causes[k], "cause " + causes[k] + " in order");
+      alone[causes[k]] = spur.alone_dbc[k].second;
+      std::printf("alone %s = %.3f dBc\n", causes[k].c_str(), alone[causes[k]]);
+    }
+    near(alone["outside"], spur_floor_dbc, 0, "no outside charge in a parameter file gives the floor (dBc)");
+
+    const double period = 1 / p.f_ref, omega = 2 * M_PI / period;
+    const double z = std::abs(LinearLoop(p, point).transimpedance(p.f_ref));
+    const auto spur_of = [&](double current) { return 20 * std::log10(point.kv * z * current / (2 * p.f_ref)); };
+
+    // leakage: the sources cancel leak T in a pulse of leak T / Iup, so the harmonic is 2 leak sinc
+    const double width = p.leak * period / point.iup;
+    near(alone["leakage"], spur_of(2 * p.leak * std::sin(omega * width / 2) / (omega * width / 2)), 1e-6,
+         "leakage alone (dBc)");
+
+    // mismatch: Iup over the lead and Iup - Idn over t_pfd, both windows ending together
+    const std::complex<double> j(0, 1);
+    const auto rectangle = [&](double from, double to) {
+      return 2.0 / period * (std::exp(-j * omega * from) - std::exp(-j * omega * to)) / (j * omega);
+    };
+    check(point.idn > point.iup, "the typical set's DN current is the larger");
+    const double lead = p.t_pfd * (point.idn / point.iup - 1), delay = p.dn_delay;
+    const std::complex<double> mismatch = point.iup * rectangle(delay, delay + lead) +
+                                          (point.iup - point.idn) * rectangle(delay + lead, delay + lead + p.t_pfd);
+    near(alone["mismatch"], spur_of(std::abs(mismatch)), 1e-6, "mismatch alone (dBc)");
+  };
   all["worst_of"] = [] {
     near(largest({3.2, 4.7}), 4.7, 0, "largest, ascending");
     near(largest({4.7, 3.2}), 4.7, 0, "largest, descending");
@@ -494,7 +595,7 @@ std::map<std::string, std::function<void()>> cases() {
     const double ripple = tone_amplitude(samples, 1 / step, p.f_ref);
     std::printf("ripple %.4g uV time domain, %.4g uV predicted; spur %.2f dBc predicted\n", ripple * 1e6,
                 predicted.ripple_v * 1e6, predicted.dbc);
-    for (const auto& [name, share] : predicted.shares) std::printf("share %s = %.3f\n", name.c_str(), share);
+    for (const auto& [cause, dbc] : predicted.alone_dbc) std::printf("%s alone = %.2f dBc\n", cause.c_str(), dbc);
     near(20 * std::log10(ripple / predicted.ripple_v), 0.0, 1.0, "time domain against prediction (dB)");
   };
   all["closed_loop_against_linear"] = [] {
