@@ -321,17 +321,74 @@ Spur and noise
 --------------
 
 The spur follows the Fourier-series ripple analysis of Reference Spurs in an
-Integer-N Phase-Locked Loop, Section 4. We find the locked offset at which a
-cycle's net charge, leakage included, is zero, take the f_ref component of the
-net pump current from the closed-form transform of the two first-order pulses,
-and pass it through :math:`Z(j 2\pi f_{ref})` to get the ripple ΔV, so that
-:math:`P_r = 20\log(K_v \Delta V / 2 f_{ref})`. The shares switch the
-non-idealities on one at a time, from an ideal pump through leakage, current
-mismatch, switching delay and edge rates, and give each step's part of the
-final f_ref phasor projected on it, so they add to one. In the ratioed pump
-mismatch and switching delay cancel, so their shares are large and of opposite
-sign. The locked run's own ripple is printed alongside as
-``spur_time_domain_dbc``.
+Integer-N Phase-Locked Loop, Section 4. We find the locked lead (feedback minus
+reference) at which a cycle's net charge is zero, take the f_ref component of
+the net pump current, and pass it through :math:`Z(j 2\pi f_{ref})` to get the
+peak ripple ΔV, so that :math:`P_r = 20\log(K_v \Delta V / 2 f_{ref})`. The net
+current holds the two source windows as the time-domain pump places them
+(from each flop's edge plus its delay to the reset plus the delay and stretch),
+each a first-order pulse with a closed-form transform, the leakage, and the
+charges that the pump gives outside both windows.
+
+The pump's inner nodes give charge at each turn-on and take most of it back a
+fraction of a nanosecond later, outside the UP and DN windows. The analysis
+takes such charges per edge (UP and DN turn-on and turn-off), each as its net
+charge and its f_ref phasor about the edge's own time. An edge's charge sits at
+that edge in the analysis's own lock geometry, the turn-on edges at the starts
+of the windows and the turn-off edges at their ends, so it moves with its
+window when the lock moves. The charges enter the balance that sets the lead,
+and their phasors, turned to their edges' times, are added to the pulses'.
+Where a turn-off edge carries a measured charge, its source's pulse ends at the
+window instead of falling with ``tau_*_off`` after it, because the measured
+charge already holds that fall. A parameter file carries no outside charges,
+so the model bench's spur keeps the whole pulses.
+
+Each cause is also given alone, as the spur of an ideal pump with only that
+cause added, locked at its own balance. The ideal pump has both currents at
+Iup, both delays at ``dn_delay``, sharp edges, and no stretch, leakage or
+outside charge. The alone figures do not add up to the spur, and need not,
+since each says how large that cause's spur would be with nothing to cancel
+it. In the ratioed pump, mismatch and switching are designed to cancel, so
+they are also given together.
+
+=======================  =====================================================
+Cause                    Added to the ideal pump
+=======================  =====================================================
+``leakage``              ``leak``
+``mismatch``             Idn at the code and lock voltage
+``switching``            ``up_delay``, ``dn_delay`` and both window stretches
+``edges``                the four time constants
+``outside``              the outside charges
+``ratio_and_switching``  mismatch and switching together
+=======================  =====================================================
+
+A figure with no ripple, and any figure below −200 dBc, is printed as
+−200 dBc. The locked run's own ripple is printed alongside as
+``spur_time_domain_dbc``, and agrees with ``spur_model_dbc`` to within
+0.1 dB on the committed sets.
+
+On the committed sets (``make params`` at f50b238) the model program at
+commit 7e4457e (``hushspur_model model/params/CORNER.txt --out DIR``, as
+``make -f model/Makefile lock-plot`` runs it) gives these figures at 5.8 GHz,
+on the band and code of its own run from reset (model):
+
+======================================  ===============  ===============  ===============
+Figure (dBc)                            tt (2, 32)       ss_hot (3, 28)   ff_cold (2, 40)
+======================================  ===============  ===============  ===============
+``spur_model_dbc``                      −77.67           −85.56           −86.79
+``spur_alone_leakage_dbc``              −153.50          −98.30           −145.00
+``spur_alone_mismatch_dbc``             −61.58           −56.09           −62.99
+``spur_alone_switching_dbc``            −76.55           −67.60           −91.82
+``spur_alone_edges_dbc``                −78.72           −58.54           −79.83
+``spur_alone_outside_dbc``              −200             −200             −200
+``spur_alone_ratio_and_switching_dbc``  −86.64           −69.66           −70.03
+======================================  ===============  ===============  ===============
+
+The parameter sets carry no outside charge, so these figures stay far below
+the −55.1, −50.6 and −54.9 dBc that the pump bench reads on transistors (pump
+bench at 14ea7bd, pfd and cp extracted). The spur mode (Program, below) takes
+the outside charges from a measured pump, so that the analysis and the pump
+bench can be compared on the same pump.
 
 The jitter is an estimate from ``.noise`` and the impulse sensitivity. The
 oscillator's tank noise and its varactor bias noise are shaped by
@@ -369,8 +426,15 @@ run writes ``CHANNEL`` right after reset) for 50 µs each and prints one
        channel's band and code, worst over both channels
    * - ``div_headroom_pct``
      - ``div_fmax`` above the highest frequency of any band table
-   * - ``spur_model_dbc``, ``spur_share_*``
-     - reference spur at 5.8 GHz and the share of each non-ideality
+   * - ``spur_model_dbc``, ``spur_model_ripple_uv``, ``spur_model_lead_ps``
+     - reference spur at 5.8 GHz from the Fourier-series analysis, its peak
+       ripple, and the locked lead, feedback minus reference (Spur and noise)
+   * - ``spur_alone_<cause>_dbc``
+     - the spur of each cause alone on the ideal pump, for the causes
+       ``leakage``, ``mismatch``, ``switching``, ``edges``, ``outside`` and
+       ``ratio_and_switching``
+   * - ``spur_time_domain_dbc``
+     - the same spur from the locked 5.8 GHz run's own tuning-line ripple
    * - ``jitter_ps``, ``jitter_share_*``
      - rms jitter, an estimate, when the noise keys are present, and each
        source's share of its variance
@@ -418,8 +482,54 @@ The first feedback edge reaches the PFD at ``--first-feedback`` (default
 is tristated until ``--pump-on``. The file has the columns cycle,
 reference_s, offset_s and vtune_v, with the offset as feedback minus reference.
 
-The program exits with 1 when the parameter file or a run fails and with 2 on
-a bad command line. ``make -f model/Makefile model-test`` runs the unit tests
+The spur mode works out the spur analysis for a pump measured elsewhere, as
+the pump bench measures it on transistors, and prints the same spur figures as
+the run from reset (``spur_model_dbc``, ``spur_model_ripple_uv``,
+``spur_model_lead_ps`` and the six ``spur_alone_<cause>_dbc``)::
+
+   hushspur_model --spur FILE
+
+The file has one ``key = value`` a line in SI units. A ``#`` starts a comment,
+and blank lines are skipped. Every key below is needed except the outside
+keys, which an edge E (``up_on``, ``dn_on``, ``up_off`` or ``dn_off``) has all
+three of or none. A missing, unknown or repeated key, a value that is not a
+finite number, or an edge with only some of its keys stops the program with
+the file's name, and the line where there is one. Where ``up_off`` or
+``dn_off`` is given, that source's pulse ends at its window (Spur and noise).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``f_ref``, ``kv``
+     - reference (Hz) and K_VCO at the lock point (Hz/V), both positive
+   * - ``iup``, ``idn``
+     - UP and DN current at the lock point and code (A), both positive
+   * - ``t_pfd``, ``up_delay``, ``dn_delay``
+     - reset width (positive) and each source's delay, as the parameters of
+       those names (s)
+   * - ``up_stretch``, ``dn_stretch``
+     - how far each window ends after the reset plus its delay, the stretch
+       of Events and the exact solution (s)
+   * - ``tau_up_on``, ``tau_up_off``, ``tau_dn_on``, ``tau_dn_off``
+     - first-order time constants of the edges (s), 0 for a sharp edge and
+       never negative
+   * - ``leak``
+     - current into the filter with both sources off, positive when it
+       charges the filter (A)
+   * - ``z_re``, ``z_im``
+     - the filter's transimpedance from the pump output to the tuning line
+       at f_ref (Ω)
+   * - ``outside_E_charge``
+     - net charge that the pump gives outside both source windows and that
+       belongs to edge E, positive into the filter (C)
+   * - ``outside_E_re``, ``outside_E_im``
+     - its phasor :math:`(2/T)\int i(t)\,e^{-j\omega (t - t_E)}\,dt` over
+       the cycle, with t_E the edge's own time, so a peak amplitude (A)
+
+The program exits with 1 when the parameter file, the spur file or a run fails
+and with 2 on a bad command line. ``make -f model/Makefile model-test`` runs the unit tests
 (``tests/test_model.py``).
 
 Parameter file
