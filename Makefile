@@ -153,6 +153,13 @@ flow-drc-extra: $(FLOW_GDS)
 $(FLOW_GDS):
 	$(MAKE) flow
 
+# results tables of README.md and doc/datasheet.rst from one whole signoff run of every configuration
+# (RUN=build/signoff after make test), made on commit COMMIT
+.PHONY: results
+results:
+	@test -n "$(COMMIT)" || { echo "error: COMMIT is not set: give the commit that the signoff run was made on"; exit 1; }
+	$(PYTHON) doc/results.py --run $(RUN) --commit $(COMMIT)
+
 loop-behavioural: tools
 	mkdir -p $(RUN)/behavioural
 	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUN)/behavioural/

@@ -432,15 +432,9 @@ software action. Software normally writes ``CHANNEL`` and waits for
 
 The model runs the same sequence in the same time at every corner, since
 each step's length is set by the controller's counts and only the band and
-code differ. On the committed parameter sets, fitted with pfd and cp from
-their schematics (``build/model/hushspur_model
-model/params/CORNER.txt --out DIR``, the program that ``make
-lock-from-reset`` runs, at commit 993ddd1), the band search hands over to the
-trim 5.97 µs after reset release, the trimmed code is set at 14.46 µs, and
-lock is declared at 16.05 µs, on both channels at tt, ss_hot and ff_cold
-(read from its ``lock_5g8.csv`` and ``lock_5g6.csv``, sampled every 10 ns).
-So settling and detection take 1.59 µs against a budget of 3.5 µs, and the
-whole sequence 16.05 µs against 19.2 µs.
+code differ. The time from reset release to lock on the slower channel is
+the row ``lock_time`` of the results, held to the specification's 25 µs, and
+``doc/lock_from_reset.png`` shows the steps on the typical fits.
 
 A loss of lock (16 clk samples in a row outside the lock window, or a 5.12 µs
 count more than 4 edges from 2048) sets ``LOSS_FLAG`` and starts a whole
@@ -453,215 +447,43 @@ one band.
 Results
 -------
 
-Unless a row names another run, each figure comes from CI's whole
-``signoff run`` on a clean clone at commit 490bea0, on
-``signoff/hushspur.toml`` and ``signoff/pfd_cp.toml``, at the corner of its
-column. The Run column names the bench and what it simulates: model
-(the C++ loop model, fitted to the netlists at the same corner), schematic, or
-extracted. The pump was made periodic after that run (drain holders, rail
-clamps and a kick on p1d, and G0 set again on the measured gain; design
-notes, Periodic pump), so the rows of the pump, model and loop benches below
-describe the earlier pump; README.md gives the repaired pump's figures with
-the runs that made them. The oscillator's pairs were then widened for
-start-up (commit f50b238), which moved the lock points and the trimmed codes
-and changed the phase-noise estimate, so README.md also gives the VCO, pump,
-model and logic figures on the widened oscillator.
+The tables of this section are written by ``make results`` from one whole CI
+run: ``make test`` on a clean clone, which ends in ``signoff run`` on
+``signoff/hushspur.toml`` and ``signoff/pfd_cp.toml``. Each table says which
+commit the run was made on and what signoff's verdicts were.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 13 10 10 10 31
+The Simulated column says what a row simulates. Model means the C++ loop
+model, fitted to the netlists at the same corner. Schematic means hand-written
+transistor netlists with junction areas and estimated wire loads, with no
+drawn block in the simulation. Extracted means pfd and cp from Magic's
+capacitance-only extraction of their layout and every other block a
+schematic, and with pfd and cp alone it is the drawn pair with its own bias
+and a 27 pF load. The loop bench's settling run has a behavioural oscillator
+and divider fitted at its corner, the logic bench runs the Verilated
+controller around the model on the committed parameter sets, and the flow
+rows are the controller as routed by the kit's stock OpenROAD flow. A row is
+met, open (it misses and stands in ``signoff/pending`` with its reason), not
+met, or a stretch row, which gates nothing. Figures are in the unit of the
+limit, and a row held at tt alone is blank at the other corners.
 
-   * - Row
-     - Limit
-     - tt
-     - ss_hot
-     - ff_cold
-     - Run
-   * - Lowest band at 0.3 V
-     - ≤ 5.6 GHz
-     - 5.343
-     - 5.208
-     - 5.451
-     - VCO bench, schematic
-   * - Highest band at vdd − 0.3 V
-     - ≥ 5.8 GHz
-     - 6.607
-     - 6.562
-     - 6.631
-     - VCO bench, schematic
-   * - Band overlap, share of spacing
-     - ≥ 0.25
-     - 0.604
-     - 0.494
-     - 0.734
-     - VCO bench, schematic
-   * - Lock wander at 5.8 GHz, last 10 cycles
-     - ≤ 2 ps
-     - 0.943
-     - 1.067
-     - 0.451
-     - Loop bench settling run, extracted, oscillator and divider
-       behavioural
-   * - Frequency error, last 10 cycles
-     - ≤ 100 ppm
-     - 5.67
-     - 1.44
-     - 3.17
-     - Loop bench settling run, as above
-   * - Step from first to locked offset
-     - ≥ 100 ps
-     - 193.6
-     - 129.6
-     - 229.0
-     - Loop bench settling run, reference 200 ps late
-   * - Transistor run: count and correction
-     - 29, right sign
-     - 29, right
-     - 29, right
-     - 29, right
-     - Loop bench, ten cycles with every block on transistors, extracted
-   * - Model against transistors, phase step
-     - ≤ 20 % of step
-     - 51.49
-     - 21.64
-     - 37.87
-     - Loop bench, model against the settling run (not met)
-   * - Power, locked at 5.8 GHz
-     - ≤ 35 mW at tt
-     - 17.47
-     - 12.14
-     - 21.62
-     - Loop bench transistor run, extracted
-   * - Reference spur
-     - ≤ −45 dBc
-     - −69.6
-     - −63.1
-     - −74.6
-     - Pump bench with K_VCO at the lock point, extracted
-   * - Spur over 8 mismatch samples
-     - ≤ −45 dBc
-     - −77.2 to −64.7
-     -
-     -
-     - Pump bench, extracted
-   * - Idn/Iup against 2·t_inv/t_PFD + 1
-     - ≤ 5 %
-     - 4.45
-     - 4.83
-     - 4.89
-     - Pump bench, extracted
-   * - The same on the drawn pair alone
-     - ≤ 5 %
-     - 4.45
-     - 4.85
-     - 4.86
-     - Pump bench of ``signoff/pfd_cp.toml``, extracted (CI run at 3e3dd8c;
-       pfd and cp unchanged since)
-   * - Hold at 5.6 GHz, last 100 cycles
-     - ≤ 2 ps
-     - 0
-     - 0
-     - 0
-     - Model bench, model (noiseless, so every locked cycle repeats)
-   * - Lock from reset, slower channel
-     - ≤ 25 µs
-     - 16.05
-     - 16.05
-     - 16.05
-     - Model bench, model
-   * - Bandwidth after trim, both channels
-     - 3 to 5 MHz
-     - 4.58 to 4.66
-     - 4.10 to 4.78
-     - 4.57 to 4.67
-     - Model bench, model
-   * - Phase margin after trim
-     - ≥ 55°
-     - 59.0
-     - 59.4
-     - 59.7
-     - Model bench, model
-   * - Divider headroom
-     - ≥ 5 %
-     - 20.0
-     - 13.0
-     - 35.0
-     - Model bench, divider on transistors (35 % is the top of its search)
-   * - Integrated jitter, 10 kHz to 100 MHz
-     - ≤ 1.5 ps
-     - 0.216
-     -
-     -
-     - Model bench, model (an estimate from ``.noise`` and the ISF)
-   * - Frequency monitor against the true count
-     - ≤ 50 ppm
-     - 0.45
-     - 0.45
-     - 0.45
-     - Model bench, model around the Verilated controller, ±20, ±100 and
-       ±1,000 ppm on both channels
-   * - Phase monitor's flag changes against 2·t_inv ± 20 ps
-     - ≤ 10 ps
-     - 2.40
-     - 5.79
-     - 4.62
-     - Model bench, window edges fitted from the transistor detector with
-       pfd and cp extracted
-   * - Logic bench
-     - 0 failures
-     - 2 listed misses of 62 cases
-     -
-     -
-     - Logic bench, Verilated controller around the model on the committed
-       parameter sets
-   * - Reset test
-     - 0 unknown outputs
-     - 0
-     -
-     -
-     - Logic bench, Icarus
-   * - Worst setup and hold slack, slow and fast, 5 % derate
-     - ≥ 0 ns
-     - 0.573 and 0.057
-     -
-     -
-     - Flow bench, controller routed by the kit's stock OpenROAD flow
-   * - Routing violations and DRC errors
-     - 0
-     - 0 and 0
-     -
-     -
-     - Flow bench, the kit's KLayout deck (main rules)
+.. begin generated results (doc/results.py)
 
-Figures are in GHz, ps, ppm, %, mW, dBc, µs, MHz and degrees as the limit
-gives them. The power row is a limit at tt alone, and ss_hot and ff_cold are
-printed beside it. The pump bench gives t_inv 40.2, 57.3 and 28.7 ps and
-t_PFD 198.4, 272.3 and 147.4 ps at tt, ss_hot and ff_cold (extracted), and
-the model's Fourier-series spur is −67.1, −65.8 and −69.9 dBc (model bench).
+This block is written by ``make results`` from the next whole CI run.
+
+.. end generated results
+
 Every phase-noise and jitter figure is an estimate, because ngspice has no
-periodic noise analysis and its devices are silent in a transient.
+periodic noise analysis and its devices are silent in a transient. The
+figures below are not rows. They give the pump's delays and lock point, each
+bench's pump code, the oscillator's tuning and port load, the drawn pair
+alone and each bench's CPU time, and the README's section on the ratioed
+pump in lock explains them.
 
-The committed parameter sets in ``model/params/``, which the logic bench and
-the model's plots use, are fitted by ``make params``, whose runs take pfd and
-cp from their schematics. They give lower bandwidths after trim than the
-CI run's fits on the extracted pair: 3.44 to 3.50 MHz at tt, 2.98 to
-3.49 MHz at ss_hot and 3.60 to 3.68 MHz at ff_cold, with phase margins of
-61.3°, 63.1° and 60.4° (the model program on each set at commit 993ddd1). The
-ss_hot set misses the 3 MHz floor at 5.8 GHz by 0.02 MHz. A fresh fit at
-ss_hot (``python3 benches/model.py --corner ss_hot --params-only`` at commit
-543753c, 595 CPU s) matched the committed set in every line but the first,
-which names the command.
+.. begin generated figures (doc/results.py)
 
-The VCO bench at tt (schematic, ``make plots`` at commit 993ddd1) put
-5.8 GHz on band 4 at 0.575 V with K_VCO 435.7 MHz/V on the earlier
-oscillator. On the widened one (``signoff sim signoff/hushspur.toml vco``
-at commit 14ea7bd with the fixed capacitor of f50b238) it puts 5.8 GHz on
-band 2 at 0.592 V with 346 MHz/V across that table segment, and 5.6 GHz on
-band 4 at 0.716 V. The tuning port loads the filter with 0.703, 0.545 and
-0.372 pF at 0.3 V, vdd/2 and vdd − 0.3 V, the duty cycle of the LO outputs
-is 51.2 % (49.6 % at ss_hot), inside its budget of 50 ± 5 %, and the
-oscillator starts from a 10 mV kick in 2.17, 3.38 and 1.57 ns at tt, ss_hot
-and ff_cold on its slowest band and tuning voltage.
+This block is written by ``make results`` from the next whole CI run.
+
+.. end generated figures
 
 Power and area
 --------------
@@ -683,8 +505,11 @@ most 200 ps a cycle, which at its UP current of about 0.2 mA is about
 
 The figures below come from ``make power CORNER=tt,ss_hot,ff_cold``
 (``signoff sim benches/power.toml power``, which runs the bench through
-signoff's header and netlist at each corner) at commit 027b8b0, in mW.
-Budgets are from the hushspur architecture, section Blocks.
+signoff's header and netlist at each corner) at commit 027b8b0, in mW. That
+run predates the widened oscillator pair and the prescaler's longer latch
+loads, so the table gives the split between the blocks on the earlier design,
+and the power row of the results gives the total of the current one. Budgets
+are from the hushspur architecture, section Blocks.
 
 .. list-table::
    :header-rows: 1
@@ -765,65 +590,41 @@ Budgets are from the hushspur architecture, section Blocks.
      - 12.167
      - 21.741
      -
-   * - Loop bench in the CI run at 3e3dd8c
-     - 17.5
-     - 12.2
-     - 21.7
-     -
 
 The sum of the blocks equals the supply's own figure in the same run to
 better than 0.0001 %, so no current reaches the core except through a block's
-pin, and both agree with the loop bench's power in the CI run at 3e3dd8c to its last
-digit. ``make lock`` at tt at commit 2d46f50 gives 17.543 mW, within
-0.01 % of the sum of the blocks. The prescaler's latch loads were lengthened
-after these runs (2.6 to 2.75 µm, for the ss_bcs crossing), and the loop
-bench in the CI run at 490bea0 gives 17.47, 12.14 and 21.62 mW. The LO buffer, the prescaler and the
-oscillator draw 92 % of the total at tt, and the prescaler is over its budget
-at tt and ff_cold. fcount draws nothing while its gate is closed, as in lock. The filter's preset divider is
-off in lock, but it draws about 5.7 mA while ``lf_preset`` is high during
-calibration. The core's logic inputs come from bench drivers on a supply of
-their own, so the controller's power is not in these figures. The flow's
-timer puts the controller at 11.06 mW at typical (1.2 V, 25 °C), with its
-default activity of 0.1 on every input and the clocks at their full rate,
-``fb_cnt`` at the 250 MHz of its constraint (``flow/run.sh`` at commit
-490bea0). That estimate is not a simulation of the calibrated, locked
-controller, in which most registers are idle. The VCO bench,
-which feeds vco and lobuf from supplies of their own, gave 3.039 and
-5.997 mW at tt on the earlier oscillator (``make plots`` at commit 993ddd1)
-and gives 2.386 and 5.804 mW on the widened one (VCO bench at 14ea7bd with
-the fixed capacitor of f50b238). The power bench took
+pin. The LO buffer, the prescaler and the oscillator draw 92 % of the total
+at tt in that run, and the prescaler is over its budget at tt and ff_cold.
+fcount draws nothing while its gate is closed, as in lock. The filter's
+preset divider is off in lock, but it draws about 5.7 mA while
+``lf_preset`` is high during calibration. The core's logic inputs come from
+bench drivers on a supply of their own, so the controller's power is not in
+these figures. The flow bench prints the controller's power by the flow's
+timer at typical (1.2 V, 25 °C), with its default activity of 0.1 on every
+input and the clocks at their full rate, ``fb_cnt`` at the 250 MHz of its
+constraint, and the figures of the results carry it. That estimate is not a
+simulation of the calibrated, locked controller, in which most registers are
+idle. The VCO bench feeds vco and lobuf from supplies of their own and prints
+their power, which the figures of the results carry too. The power bench took
 1,215, 1,116 and 1,413 CPU s at tt, ss_hot and ff_cold.
 
 Area
 ~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 30 20 30
+The areas of pfd and cp are signoff's figures for the two drawn cells in the
+run of ``signoff/pfd_cp.toml``, and the controller's come from the flow bench.
 
-   * - Block
-     - Size
-     - Area
-     - Source
-   * - pfd
-     - 23.1 × 57.0 µm
-     - 1,315 µm²
-     - Layout, ``signoff/pfd_cp.toml`` in the CI run
-   * - cp
-     - 75.7 × 159.4 µm
-     - 12,072 µm²
-     - as above
-   * - hushspur_ctrl
-     - 545.1 × 545.1 µm die
-     - 98,014 µm² of cells, 38 % of the core
-     - The OpenROAD flow (``flow/run.sh`` at commit 490bea0); 6,219 cells
-       without fill, 780 of them flops
+.. begin generated area (doc/results.py)
 
-The sizes of pfd and cp come from ``make layout`` (``layout/pfd_cp.py``) and
-their areas from signoff's figures for the two cells. The controller's die
-is sized by the flow from its cell count at 35 % utilisation, which leaves
-room for routing; ``doc/flow.rst`` gives the floorplan. The other analog blocks are not drawn
-yet, so the area of the whole IP is not known.
+This block is written by ``make results`` from the next whole CI run.
+
+.. end generated area
+
+pfd and cp are drawn by ``make layout`` (``layout/pfd_cp.py``). The
+controller's die is sized by the flow from its cell count at 35 %
+utilisation, which leaves room for routing, and ``doc/flow.rst`` gives the
+floorplan. The other analog blocks are not drawn yet, so the area of the
+whole IP is not known.
 
 Plots
 -----
@@ -841,9 +642,7 @@ Plots
    --corner tt,ss_hot,ff_cold --samples 0`` at commit 996622f, drawn by
    ``benches/lock_plot.py`` as ``make lock`` draws it). The reference starts
    200 ps late, pfd and cp are extracted, lf, bias and the reference path are
-   schematics, and the oscillator and divider are behavioural. The run locks
-   at an offset of 56.0 ps with a wander of 0.440 ps, and the model's step
-   stays within 1.25 % of the transistors'.
+   schematics, and the oscillator and divider are behavioural.
 
 .. figure:: lock_from_reset.png
 
@@ -875,72 +674,13 @@ Plots
 Not yet met
 -----------
 
-These items stand in ``signoff/pending``. Each is printed
-by CI as open until it is met.
+These items stand in ``signoff/pending``, each with its reason and its
+recorded attempts, and CI prints each as open until it is met. An item that
+the signoff run measures carries that run's figures. The others are run
+outside CI or are parts not built yet.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 48 30
+.. begin generated open (doc/results.py)
 
-   * - Item
-     - Best figure
-     - Target
-   * - Logic bench (``logic_bench``)
-     - 3 listed misses of 62 cases on the sets of ``make params`` at 19a0e54.
-       Trimmed on the ss_hot set and run on the ff_cold set at 5.8 GHz the
-       bandwidth is 1.64 MHz; the count gate's phase at K_VCO 153 and
-       155 MHz/V trims past code 63 with G0 3530.
-     - 0 failures
-   * - Phase monitor's late edge (``phase_monitor``)
-     - 11.10 ps at ss_hot (model bench, ``make params`` at 19a0e54 and at
-       f50b238), the edge
-       read to the gain deck's 7 ps sweep step; three trims of the late
-       branch recorded in the design notes
-     - ≤ 10 ps
-   * - Pump's incremental gain near lock (``pump_gain``)
-     - 0.624, 0.713 and 0.579 of Iup at tt, ss_hot and ff_cold at the
-       controller's codes 38, 31 and 53 (pump bench, extracted, at 14ea7bd
-       with the fixed capacitor of f50b238)
-     - within 10 % of Iup
-   * - The two benches' gains (``pump_gain_agreement``)
-     - The pump bench's gain and the model bench's ``pump_gain_fit`` differ by
-       11.0, 0.4 and 5.3 % at tt, ss_hot and ff_cold (the same runs and
-       ``make params`` at f50b238)
-     - within 5 %
-   * - Pump ratio at the crossings (``crossing_pump_ratio``)
-     - 6.39 and 6.80 % at the ff_hot and ss_bcs crossings (pump bench,
-       ``make crossings``), worst at code 63 and vdd − 0.3 V
-     - ≤ 5 %
-   * - Oscillator start-up at the ss_cold crossing (``crossing_vco_ss_cold``)
-     - Sustains now, but starts in 6.15 ns on band 7 at 0 V (VCO bench
-       through ``crossings/hushspur.toml`` at 4aafbb6, fixed capacitor
-       6.7 µm)
-     - 5 ns, as the ``vco_startup`` row at the corners
-   * - Oscillator phase noise (``vco_phase_noise``)
-     - L(1 MHz) = −90.2, −92.0 and −103.9 dBc/Hz at tt, ss_hot and ff_cold
-       with every source in (model bench in ``make params`` at f50b238),
-       −105.8 dBc/Hz at tt before the pairs were widened
-     - −110 dBc/Hz (plan)
-   * - Pump centred at ff_cold (``pump_centred``)
-     - −13.2 ps at ff_cold on band 2 at 0.776 V and code 53 (pump bench at
-       14ea7bd with the fixed capacitor of f50b238); 6.3 and 18.0 ps at tt
-       and ss_hot
-     - ≥ 0 ps
-   * - Noise sources outside the sum (``noise_prescaler``, ``noise_bank_bias``)
-     - The prescaler's CML stages and the bank switches' bias resistors
-     - in the jitter sum
-   * - PFD reset width (``pfd_reset_width``)
-     - 147, 198 and 272 ps at ff_cold, tt and ss_hot (pump bench, drawn
-       pair), a spread of 1.85 to 1
-     - 150 to 250 ps (plan)
-   * - Prescaler power (``presc_power``)
-     - 7.20 mW at tt and 9.29 mW at ff_cold in the loop (power bench above)
-     - 7 mW (plan)
-   * - The kit's extra DRC rules on the controller (``flow_drc_extra_rules``)
-     - Run by hand (``make flow-drc-extra``), not in CI
-     - in CI with the main rules
-   * - Model bench CPU time (``model_bench_cpu``)
-     - 1,242, 1,194 and 1,251 CPU s at tt, ss_hot and ff_cold with the noise
-       fit at every corner (``make params`` at f50b238, five sets side by
-       side)
-     - 600 s a corner
+This block is written by ``make results`` from the next whole CI run.
+
+.. end generated open

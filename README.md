@@ -35,93 +35,75 @@ crossings of the specification's ranges (`make crossings`,
 
 ## Results
 
-The PFD and the pump are drawn: "extracted" below means a simulation in which
-pfd and cp come from Magic's capacitance-only extraction of their layout, with
-each device's fingers merged (`make extract`), and every other block is still
-a schematic, that is a hand-written transistor netlist with junction areas and
-estimated wire loads. "Model" means the C++ loop model fitted to those
-netlists at the same corner. The pump was made periodic at commit 19a0e54,
-and the oscillator's pairs were widened for start-up at f50b238. The rows of
-the VCO and pump benches come from `signoff sim signoff/hushspur.toml vco`
-and `pump` with `--corner C --samples 0` at commit 14ea7bd with the fixed
-capacitor of f50b238 (the same netlists), those of the model bench from
-`make params` at f50b238, the logic bench from `python3 benches/logic.py`
-on those sets, and the loop bench from `signoff sim signoff/hushspur.toml
-loop --corner tt,ss_hot,ff_cold --samples 0` at 996622f. The spur over
-mismatch samples and the flow rows come from CI's whole `signoff run` on a
-clean clone at commit 8eecf1a (`.ci/run` beside `../shared` under an empty
-HOME), on the earlier oscillator, as each row's Run column says.
+The tables below are written by `make results` from one whole CI run:
+`make test` on a clean clone, which ends in `signoff run` on each
+configuration in `signoff/`. The script reads that run's folders and the
+configurations and `signoff/pending` at the commit the run was made on, and
+it refuses a run with a missing figure, a garbled file or files of another
+commit. Each table says which commit and verdicts it comes from. Every other
+figure in this file is a design value, a size, a limit or an approximate run
+time.
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| Lowest band at 0.3 V | ≤ 5.6 GHz | 5.164 | 5.114 | 5.197 | VCO bench, schematic |
-| Highest band at vdd − 0.3 V | ≥ 5.8 GHz | 6.210 | 6.269 | 6.113 | VCO bench, schematic |
-| Band overlap | ≥ 0.25 of spacing | 0.506 | 0.408 | 0.504 | VCO bench, schematic |
-| Start-up from a 10 mV kick, band 7 and band 6 at 0 V (project row) | ≤ 5 ns | 2.17 | 3.38 | 1.57 | VCO bench, schematic |
-| Lock wander, last 10 cycles | ≤ 2 ps | 0.440 | 0.350 | 0.457 | loop bench at 996622f, settling run (behavioural oscillator and divider, pfd and cp extracted, the rest schematic) |
-| Frequency error, last 10 cycles | ≤ 100 ppm | 2.20 | 4.83 | 0.68 | loop bench at 996622f, settling run |
-| Step from first to locked offset | ≥ 100 ps | 251.7 | 170.3 | 291.8 | loop bench at 996622f, settling run, reference 200 ps late |
-| Model against transistors, phase step | ≤ 20 % of the step | 1.25 | 1.84 | 1.38 | loop bench at 996622f, model against the settling run (51.49, 21.64 and 37.87 % on the earlier pump at 490bea0) |
-| Power, locked at 5.8 GHz | ≤ 35 mW | 16.87 | (12.80, not a row) | (20.98, not a row) | loop bench at 996622f, transistor run (pfd and cp extracted) |
-| Reference spur | ≤ −45 dBc | −55.1 | −50.6 | −54.9 | pump bench, extracted, read from cycle 10 at the controller's codes 38, 31 and 53, K_VCO at the lock point |
-| Spur over 8 mismatch samples | ≤ −45 dBc | −55.2 to −53.8 | | | pump bench in CI at 8eecf1a, extracted, on the earlier oscillator |
-| Idn/Iup against 2·t_inv/t_PFD + 1 | ≤ 5 % | 4.44 % | 4.91 % | 4.94 % | pump bench, extracted |
-| Balance's move from cycle 10 to 40, held offset (project row) | ≤ 2 ps | 0.08 | −0.11 | −0.04 | pump bench, extracted |
-| Locked UP − DN width difference inside 2·t_inv ± 20 ps (project row, margin) | ≥ 0 ps | 6.3 (93.6 against 80.0) | 18.0 (112.2 against 114.2) | −13.2 (90.3 against 57.1, open) | pump bench, extracted |
-| Pump gain at the lock point, share of Iup (not a row) | | 0.624 | 0.713 | 0.579 | pump bench, extracted; the model bench's pump_gain_fit is 0.562, 0.716 and 0.550 |
-| The same on the drawn pair alone (pump_ratio_drawn) | ≤ 5 % | 4.37 % | 4.95 % | 4.82 % | `signoff run signoff/pfd_cp.toml` at 19a0e54, extracted |
-| Hold at 5.6 GHz, last 100 cycles | ≤ 2 ps | 0 | 0 | 0 | model bench (model; noiseless, so every locked cycle repeats) |
-| Model's own pump gain against pump_gain_fit (project row) | ≤ 5 % | 0.10 | 0.10 | 0.17 | model bench (model against the gain deck on transistors) |
-| Lock from reset, slower channel | ≤ 25 µs | 16.05 | 16.05 | 16.05 | model bench (model) |
-| Bandwidth after trim, both channels | 3 to 5 MHz | 3.49 to 3.72 | 3.94 to 4.49 | 3.78 to 3.80 | model bench (model, gain measured at the controller's code) |
-| Phase margin after trim | ≥ 55° | 59.8 | 60.1 | 59.8 | model bench (model) |
-| Divider headroom | ≥ 5 % | 35.0 | 13.0 | 35.0 | model bench (transistor divider measured; 35 % is the top of the search ladder) |
-| Integrated jitter, 10 kHz to 100 MHz | ≤ 1.5 ps (tt) | 0.904 | 0.514 | 0.225 | model bench (model, an estimate from .noise and the ISF, seven sources; the tt kick fit is the least certain, see the design notes) |
-| Oscillator's free-running L(1 MHz), every source (not a row) | −110 dBc/Hz (plan) | −90.2 | −92.0 | −103.9 | model bench (estimate; open as vco_phase_noise) |
-| Frequency monitor against the true count | ≤ 50 ppm | 0.45 | 0.45 | 0.45 | model bench (model around the Verilated controller, ±20, ±100 and ±1,000 ppm on both channels) |
-| Phase monitor's flag changes against 2·t_inv ± 20 ps | ≤ 10 ps | 4.61 | 11.10 (open) | 2.96 | model bench (model, window edges fitted from the transistor detector with pfd and cp extracted, read to a 7 ps step) |
-| Logic bench | 0 failures, ≥ 12 cases | 9 listed misses of 70 | | | logic bench (model around the Verilated controller, the sets of `make params` at f50b238, no ss_cold set yet; `python3 benches/logic.py` at 4a649e4) |
-| Reset test | 0 unknown outputs | 0 | | | logic bench (Icarus) |
-| Worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 0.277 | | | flow bench in CI at 8eecf1a (controller routed by the kit's stock OpenROAD flow; worst at slow) |
-| Worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.059 | | | flow bench in CI at 8eecf1a (worst at fast) |
-| Detailed routing violations | 0 | 0 | | | flow bench in CI at 8eecf1a |
-| Errors of the kit's KLayout DRC deck | 0 | 0 | | | flow bench in CI at 8eecf1a (main rules, density left to the chip; the extra rules by `make flow-drc-extra`, listed) |
+The Simulated column says what a row simulates. The PFD and the pump are
+drawn, so "extracted" means a simulation in which pfd and cp come from
+Magic's capacitance-only extraction of their layout, with each device's
+fingers merged (`make extract`), and every other block is a schematic, that
+is a hand-written transistor netlist with junction areas and estimated wire
+loads. "Extracted, pfd and cp alone" is the drawn pair with its own bias and
+a 27 pF load (`signoff/pfd_cp.toml`), and "schematic" a simulation with no
+drawn block in it. The loop bench's settling run has a behavioural
+oscillator and divider fitted at the same corner. "Model" means the C++ loop
+model fitted to the netlists at the same corner, and the logic bench runs the
+Verilated controller around the model on the committed parameter sets. A row
+is met, open (it misses and stands in `signoff/pending` with its reason), not
+met (the run fails), or a stretch row, which gates nothing.
 
-The pump bench also prints the figures behind the ratio: t_inv 40.0, 57.2 and
-28.6 ps and t_PFD 198.6, 272.7 and 147.8 ps at tt, ss_hot and ff_cold
-(extracted, at 19a0e54). The transistor run of the loop bench counted 29 at
-every corner and corrected with the right sign (CI run at 490bea0). The model's Fourier-series spur was −67.1,
-−65.8 and −69.9 dBc on the earlier pump (model bench, CI run at 490bea0).
+<!-- begin generated results (doc/results.py) -->
+
+This block is written by `make results` from the next whole CI run.
+
+<!-- end generated results -->
+
+The figures below are not rows, but the sections that follow explain them:
+the pump bench's delays, widths, codes and lock points, the other benches'
+codes and fits, the oscillator's tuning, the drawn pair alone, and each
+bench's CPU time.
+
+<!-- begin generated figures (doc/results.py) -->
+
+This block is written by `make results` from the next whole CI run.
+
+<!-- end generated figures -->
 
 ### The ratioed pump in lock
 
 The pump bench measures t_inv and t_PFD with the reference and feedback in
 phase, and Idn/Iup = (2·t_inv/t_PFD) + 1 is sized from them on the extracted
-pair (N1/N3 = 1.442). Every figure of the pump bench is read from the tenth
-reference cycle after enable or later, at the code that the controller's trim
-works out from the bench's own oscillator counts, and the bench prints the net
-charge of cycles 1 to 9 as a table of their own. In lock three different
-figures describe the pump's offset, and they are easy to mix up. At typical
-(`signoff sim signoff/hushspur.toml pump --corner tt` at commit 19a0e54, code
-32, pfd and cp extracted):
+pair (N1/N3 = 1.440 in `analog/cp.spice`). Every figure of the pump bench is
+read from the tenth reference cycle after enable or later, at the code that
+the controller's trim works out from the bench's own oscillator counts, and
+the bench prints the net charge of cycles 1 to 9 as a table of their own. In
+lock three different figures describe the pump's offset, and they are easy to
+mix up. Each stands in the figures table at every corner.
 
-| Figure | Typical | What it is |
-|---|---|---|
-| 2·t_inv | 80.0 ps | the UP path's extra delay, twice; what the technique cancels |
-| UP width − DN width at the pump | 93.9 ps (307.1 − 213.2 ps) | the widths whose charges balance; the phase monitor's window is 2·t_inv ± 20 ps |
-| reference-to-feedback edge offset at the pads | 56.2 ps, reference leading | the width difference less the skew between the reference path (refbuf) and the feedback path, 191.2 ps of reference path |
+| Figure | What it is |
+|---|---|
+| 2·t_inv | the UP path's extra delay, twice; what the technique cancels |
+| UP − DN width difference in lock | the widths at the pump whose charges balance; the phase monitor's window is 2·t_inv ± 20 ps, and `pump_centred` is the margin to its nearer edge |
+| reference-to-feedback edge offset in lock | the width difference less the skew between the reference path (refbuf) and the feedback path |
 
 The pump repeats itself from cycle 10: each kicked cascode gate is clamped to
 its rail while its hold switch is open, and p1d and n1d are tied to the same
 nodes of their diode branches while their own source is off. A 5 µm pmos gate
 on p1d, driven from up_on, takes back the charge that the UP source still
-gives in excess at each turn-on, which brings the locked width difference
-within 2·t_inv ± 20 ps at every corner: 93.9, 98.3 and 67.3 ps against 80.0,
-114.3 and 57.2 ps at tt, ss_hot and ff_cold (the attempts are in
-`doc/design_notes.rst`, Periodic pump). The pump's incremental gain at its lock
-point is 0.58, 0.63 and 0.46 of Iup, and the model carries the gain that the
-model bench measures at its own lock point (`pump_gain_fit`, within 9 and 13 %
-of the pump bench's at ss_hot and ff_cold, listed).
+gives in excess at each turn-on, which pulls the locked width difference
+toward 2·t_inv (the attempts are in the design notes, Periodic pump). Both
+sources are still turning on when a reset-width pulse ends, so extra UP width
+adds less than Iup, and the pump's incremental gain at its lock point is a
+share of Iup below one (`pump_gain` in `signoff/pending`). G0 is set on
+that measured gain, and the model carries the gain that the model bench
+measures at its own lock point (`pump_gain_fit`). The row `pump_gain_model`
+holds the model's own gain to that fit.
 
 ### The drawn PFD and pump
 
@@ -129,29 +111,17 @@ The PFD and the pump are drawn by `layout/pfd_cp.py` (`make layout`; the
 scheme and the matching are in `doc/layout.rst`), pass the kit's KLayout DRC
 deck and LVS in `signoff/pfd_cp.toml`, and are simulated from Magic's
 extraction (capacitance only) with each device's fingers merged, in both
-configurations (`make extract`). pfd is 23 × 57 µm and cp 76 × 159 µm
-(`doc/layout_pfd_cp.png`). The pump bench on the pair alone, with its own bias
-and a 27 pF load, gives these shifts from the schematic (no wire loads) to the
-extraction of the same design (`signoff sim signoff/pfd_cp.toml pump`, with
-and without `--schematic`, at each corner, recorded at commit b89993a; 16 to
-21 CPU s a run):
+configurations (`make extract`). `doc/layout_pfd_cp.png` shows the drawing.
+`signoff/pfd_cp.toml` runs the pump bench on the pair alone, with its own bias
+and a 27 pF load, and holds it to `pump_ratio_drawn`; its t_inv and t_PFD, the
+cells' areas and their wiring capacitance stand in the figures table.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| t_inv, schematic → extracted (ps) | 38.56 → 40.18 | 54.12 → 57.34 | 28.04 → 28.73 |
-| t_PFD, schematic → extracted (ps) | 185.7 → 198.3 | 253.4 → 272.1 | 141.0 → 147.2 |
-| target 2·t_inv/t_PFD + 1 | 1.415 → 1.405 | 1.427 → 1.421 | 1.398 → 1.390 |
-| Idn/Iup at code 24, vdd/2 (DC, the same on both) | 1.411 | 1.414 | 1.406 |
-| pump_ratio_drawn, worst of 9 points (≤ 5 %) | 4.23 → 4.45 | 5.23 → 4.85 | 4.30 → 4.86 |
-
-The ratio was sized again on the extraction (N1/N3 = 1.442, the reset NAND's
-pull-down 3 µm), so the margin is thin: Idn/Iup itself moves by −4 to +4.5 %
-over the tuning window and the codes. The drawing now stacks each mirror
-finger on its cascode finger, so p1d and n1d carry under 20 fF of wiring each
-(`doc/layout.rst`), and the holders, clamps and kick of the periodic pump are
-drawn. On the current pair `signoff run signoff/pfd_cp.toml` at commit b6a086c
-reads pump_ratio_drawn 4.46, 4.83 and 4.92 % with t_inv 40.07, 57.14 and
-28.64 ps; the table above is the earlier drawing.
+The ratio is sized on the extraction (N1/N3 = 1.440, and the reset NAND's
+pull-down is 3 µm), and the rows `pump_ratio` and `pump_ratio_drawn` give its
+margin to 5 % at each corner. The drawing stacks each
+mirror finger on its cascode finger, which keeps the wiring on p1d and n1d
+short (`doc/layout.rst`), and the holders, clamps and kick of the periodic
+pump are drawn.
 
 ### Loop model
 
@@ -179,27 +149,21 @@ commit 1ff980a).
 bench: the Verilated controller closed around the model with the committed
 parameter sets (`model/params/`, generated by `make params`, which runs the
 model bench through signoff at the three corners and at the ss_cold and
-ff_hot crossings, so pfd and cp come from their extraction). It runs 70 cases
-and misses 9, which stay in as listed misses (`python3 benches/logic.py --run
-RUN` at commit 4a649e4, 42.0 CPU s). The four ss temperature cases miss
-because the ss_cold set is not yet fitted (listed as params_ss_cold). The
-four ff temperature cases, trimmed at one end of the ff process and run at
-the other on both channels, pass, the lowest at 3.02 MHz and 59.0° (trimmed
-at ff_hot, run at ff_cold). Three of the four process swaps miss: trimmed at
-ff_cold and run at ss_hot the loop runs at 6.00 and 6.45 MHz, and trimmed at
-ss_hot and run at ff_cold on 5.6 GHz at 2.64 MHz. Those swaps change process
-as well as temperature, which no chip sees, and `doc/design_notes.rst` gives
-the attempts on them. The count gate's phase at K_VCO 153 and 155 MHz/V, a
-third of typical, trims past code 63 with G0 3530, so calibration ends in its
-code-high failure there. Every other case passes: lock on both channels at
-every corner (about 16 µs), the four ways calibration can fail, loss of lock
-and relock, three disturbances 250 µs apart, 18 targets across band gaps,
-Icp·R2 at 1.33 times typical, the count gate's phase at the other two K_VCO
-values, Idn/Iup 10 % high and low at every corner, 1 ms locked with no false
-flag, the oscillator held 1,500 ppm off, the frequency monitor at ±20, ±100,
-±1,000 and ±50,000 ppm and in lock, the phase monitor's flag changes at each
-corner's detector edges, its flags and interrupt and its reading in lock, and
-register access.
+ff_hot crossings, so pfd and cp come from their extraction). Its cases are
+lock on both channels at every corner, the four ways calibration can fail,
+loss of lock and relock, three disturbances 250 µs apart, 18 targets across
+band gaps, Icp·R2 at 1.33 times typical, the count gate's phase at three
+K_VCO values, Idn/Iup 10 % high and low at every corner, 1 ms locked with no
+false flag, the oscillator held 1,500 ppm off, the frequency monitor at ±20,
+±100, ±1,000 and ±50,000 ppm and in lock, the phase monitor's flag changes at
+each corner's detector edges, its flags and interrupt and its reading in
+lock, register access, and the temperature and process cases. A temperature
+case trims at one end of a process's temperature range and runs at the
+other, on the sets of the crossings; a process swap trims at one process
+corner and runs at the other, which changes process as well as temperature
+and so goes beyond what a chip sees (the design notes give the attempts on
+them). A case that misses stays in as a listed miss: the figures name the
+run's misses, and `signoff/pending` gives their reasons.
 
 ### Simulation time
 
@@ -213,14 +177,13 @@ reference 200 ps late. Beside them it fits what the model's step response
 needs: the settling run's own oscillator, C_port and feedback delay are handed
 to the model, and the net charge against offset of the settling run's own pump
 and filter at the step's code, read from cycle 10 after enable with the first
-nine pulses kept as a table of their own, sets the model's pulse windows. In CI's whole run at 8eecf1a the loop bench took 2,829, 2,551
-and 2,991 CPU s at tt, ss_hot and ff_cold (60 minutes allowed), the pump bench
-485 to 545 CPU s a corner, the model bench 1,010, 825 and 838 CPU s a corner,
-over its budget of 600 s (listed, with the attempts in
-`doc/design_notes.rst`). pfd and cp are simulated with their fingers merged:
-Magic's netlist carries every finger as its own transistor (525 in cp against
-73 merged), which took three times the CPU time on the pump bench's in-phase
-deck.
+nine pulses kept as a table of their own, sets the model's pulse windows.
+Each bench's CPU time in the run stands in the figures table. The loop bench
+is allowed 60 minutes a corner, and the model bench has a budget of 600 s a
+corner (`model_bench_cpu` in `signoff/pending` while it is over). pfd and cp
+are simulated with their fingers merged, because Magic's netlist carries
+every finger as its own transistor, several times as many devices as the
+merged netlist, and the pump bench's decks slowed down accordingly.
 
 ## Commands
 
@@ -244,8 +207,10 @@ deck.
 | `make blocks` | the block decks (bias, divider, fcount, phmon, refbuf) at typical; fcount alone takes about 30 CPU minutes |
 | `make plots` | the tuning curves, `doc/tuning_curves.png` |
 | `make sizing` | the sizing tables, again |
+| `make results RUN=build/signoff COMMIT=HASH` | the results tables of this file and `doc/datasheet.rst`, written by `doc/results.py` from the whole CI run that `make test` left in `build/signoff` on commit HASH; it writes nothing when a figure is missing, a file is garbled or the run's files are not all that commit's |
 
-Each of these commands builds what it needs on a fresh clone. `tests/test_readme.py`
+Each of these commands builds what it needs on a fresh clone, except `make
+results`, which reads a finished run. `tests/test_readme.py`
 checks that with a dry run of every make command in this file in a fresh clone of
 the repository: the extraction and the model must be built before any run that
 simulates or calls them.
@@ -263,7 +228,7 @@ results are in `doc/design_notes.rst` and `sizing/loop_filter.csv`.
 The limits come from the specification, in two locked copies:
 `signoff/hushspur.limits.toml` for the whole IP and `signoff/pfd_cp.limits.toml`
 for the drawn PFD and pump. `signoff/hushspur.toml` (kind models) adds the
-cells, benches, SPICE settings and three planted faults; `signoff/pfd_cp.toml`
+cells, benches, SPICE settings and four planted faults; `signoff/pfd_cp.toml`
 (kind analog) lists pfd and cp with their layouts, runs the kit's DRC deck,
 LVS and extraction on them and the pump bench on the extracted pair alone, and
 holds the layout fault. The faults are in `tests/faults/`: R2 drawn a tenth of
@@ -278,22 +243,13 @@ open, the run ends SIGNOFF OPEN, and every open item stands in
 `signoff/pending` with its reason. The stretch row on jitter (1.2 ps) gates
 nothing.
 
-In the whole CI run at 3e3dd8c (2,967 s of wall time, 323 CPU minutes) the
-four planted faults of that time were caught: R2 a tenth of its length took
-the phase margin to 20.0 to 27.7°, N1 in 32 fingers took the ratio error to
-32.1 to 33.4 %, the band search that keeps its last band made the logic bench
-exit 1 on its band-gap cases, and the missing finger made LVS read N1 at
-226.07 µm against 230.88 µm. `signoff/pfd_cp.toml` ended SIGNOFF PASS (DRC,
-LVS, extraction, pump_ratio_drawn 4.45 to 4.86 %, its fault); pfd's extracted
-wiring is 201.7 fF and cp's 1,277.7 fF, and their areas 1,315 and
-12,072 µm². The frequency monitor's fault was applied by hand to a copy at
-commit 490bea0, where the logic bench printed "miss: freqmon" on three cases
-and exited 1. In the whole CI run at 490bea0 every row of
-`signoff/hushspur.toml` whose part is built was met at every corner except
-two, which stand in `signoff/pending` with their figures and recorded
-attempts: the model against transistors (51.5 %, 21.6 % and 37.9 % against
-20 %) and the logic bench's two listed misses. That run's faults and
-`signoff/pfd_cp.toml` are not recorded here.
+The verdicts, checks and planted faults of the last whole CI run:
+
+<!-- begin generated signoff (doc/results.py) -->
+
+This block is written by `make results` from the next whole CI run.
+
+<!-- end generated signoff -->
 
 ## Layout of the repository
 
@@ -310,7 +266,7 @@ attempts: the model against transistors (51.5 %, 21.6 % and 37.9 % against
 | `crossings/` | the crossings' configurations (outside `signoff/`, so CI never runs them) and their runner |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests of the measurement and model code, the reset test, the planted faults, and their cases |
-| `doc/` | datasheet, design review, design notes, registers, model, noise estimate, flow, crossings, plots |
+| `doc/` | datasheet, design review, design notes, registers, model, noise estimate, flow, crossings, plots, and the script that writes the results tables |
 
 The plots are generated files: `doc/layout_logic.png` by `flow/plot.py` from
 the GDS of `make flow`, `doc/layout_pfd_cp.png` by `layout/plot.py`
@@ -327,4 +283,7 @@ and say so in their first line; `make params` runs the model bench through
 signoff at the three corners and at the ss_cold and ff_hot crossings, so pfd
 and cp come from their extraction. The flow bench's test reports in
 `tests/cases/flow/` are written by `tests/cases/flow/make_cases.py`, and say
-so in their first line.
+so in their first line. The results tables of this file and of
+`doc/datasheet.rst` are written by `doc/results.py` (`make results`) between
+markers, and each says in its first line that it is generated, by which
+command and from which commit's run.
