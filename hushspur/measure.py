@@ -232,6 +232,63 @@ def fourier_component(t, v, f, t0, t1):
     return float(np.hypot(cosine, sine))
 
 
+def fourier_phasor(t, v, f, t0, t1):
+    """Complex component of v at frequency f over [t0, t1]: peak amplitude, phase against t0.
+
+    v = A cos(2 pi f (t - t0) + phi) gives A exp(j phi), so its magnitude is what
+    fourier_component reads, under the same rules for the window and the mean.
+    """
+    t, v = _series(t, v)
+    if not (f > 0 and math.isfinite(f)):
+        raise ValueError("frequency must be positive")
+    if not (t1 > t0):
+        raise ValueError("the window must end after it starts")
+    if t0 < t[0] or t1 > t[-1]:
+        raise ValueError(f"window [{t0:g}, {t1:g}] s is outside the data [{t[0]:g}, {t[-1]:g}] s")
+    periods = (t1 - t0) * f
+    if round(periods) < 1 or abs(periods - round(periods)) > 0.01:
+        raise ValueError(f"the window holds {periods:.4f} periods of {f:g} Hz, not a whole number")
+    times, values = _clipped(t, v, t0, t1)
+    span = t1 - t0
+    values = values - np.trapezoid(values, times) / span
+    return complex(2 / span * np.trapezoid(values * np.exp(-2j * np.pi * f * (times - t0)), times))
+
+
+def interval_integral(t, v, begin, end):
+    """Integral of v over [begin, end], by trapezoids with the ends interpolated."""
+    t, v = _series(t, v)
+    times, values = _clipped(t, v, begin, end)
+    return float(np.trapezoid(values, times))
+
+
+def interval_phasor(t, v, f, begin, end, origin):
+    """2 f times the integral of v(t) exp(-j 2 pi f (t - origin)) over [begin, end].
+
+    Over whole periods this is the period's component at f in the peak convention (the mean kept,
+    so only whole periods drop it), with its phase against origin; over pieces of a period it is
+    each piece's share, so the pieces add up to the whole.
+    """
+    t, v = _series(t, v)
+    if not (f > 0 and math.isfinite(f) and math.isfinite(origin)):
+        raise ValueError("frequency must be positive and the origin finite")
+    times, values = _clipped(t, v, begin, end)
+    return complex(2 * f * np.trapezoid(values * np.exp(-2j * np.pi * f * (times - origin)), times))
+
+
+def _clipped(t, v, begin, end):
+    """Samples inside [begin, end] with both ends interpolated onto the waveform."""
+    if not (math.isfinite(begin) and math.isfinite(end)):
+        raise ValueError("interval ends must be finite")
+    if end < begin:
+        raise ValueError(f"interval [{begin:g}, {end:g}] s ends before it starts")
+    if begin < t[0] or end > t[-1]:
+        raise ValueError(f"interval [{begin:g}, {end:g}] s is outside the data [{t[0]:g}, {t[-1]:g}] s")
+    inside = (t > begin) & (t < end)
+    times = np.concatenate(([begin], t[inside], [end]))
+    values = np.concatenate(([np.interp(begin, t, v)], v[inside], [np.interp(end, t, v)]))
+    return times, values
+
+
 def spur_dbc(kv_hz_per_v, dv, f_ref):
     """Reference spur of narrow-band FM, 20 log10(Kv dV / (2 f_ref)), in dBc."""
     for name, value in (("kv_hz_per_v", kv_hz_per_v), ("dv", dv), ("f_ref", f_ref)):

@@ -262,6 +262,91 @@ def test_fourier_component_rejects_bad_window():
         measure.fourier_component(t[:-1], v, F_REF, 2e-9, 2e-9 + T_REF)
 
 
+def pulse_train(t, level, start, width, periods, edge=0.1e-12):
+    """Current pulses of one level and width, one a reference period from start, with short linear edges."""
+    corners_t, corners_v = [], []
+    for k in range(periods):
+        begin = start + k * T_REF
+        corners_t += [begin - edge / 2, begin + edge / 2, begin + width - edge / 2, begin + width + edge / 2]
+        corners_v += [0.0, level, level, 0.0]
+    return np.interp(t, corners_t, corners_v, left=0.0, right=0.0)
+
+
+def pulse_phasor(level, start, width, origin):
+    """Peak-convention f_ref component of one such pulse a period, phase against origin."""
+    omega = 2 * np.pi * F_REF
+    return 2 * F_REF * level * (np.exp(-1j * omega * (start - origin))
+                                - np.exp(-1j * omega * (start + width - origin))) / (1j * omega)
+
+
+def test_fourier_phasor_gives_amplitude_and_phase_against_the_window_start():
+    t = uneven_grid(30e-9)
+    t = t[t <= 30e-9]
+    v = ripple(t, amplitude=1e-4, phase=0.7)
+    t0 = 7.13e-9
+    found = measure.fourier_phasor(t, v, F_REF, t0, t0 + 4 * T_REF)
+    # 1e-4 sin(w t + 0.7) is 1e-4 cos(w (t - t0) + w t0 + 0.7 - pi/2)
+    expected = 1e-4 * np.exp(1j * (2 * np.pi * F_REF * t0 + 0.7 - np.pi / 2))
+    assert abs(found - expected) < 1e-3 * 1e-4
+    assert abs(found) == pytest.approx(measure.fourier_component(t, v, F_REF, t0, t0 + 4 * T_REF), rel=1e-9)
+
+
+def test_fourier_phasor_of_a_later_signal_lags():
+    t = uneven_grid(30e-9)
+    t = t[t <= 30e-9]
+    delay = 0.3e-9
+    early = measure.fourier_phasor(t, ripple(t), F_REF, 5e-9, 5e-9 + 3 * T_REF)
+    late = measure.fourier_phasor(t, ripple(t - delay), F_REF, 5e-9, 5e-9 + 3 * T_REF)
+    assert late / early == pytest.approx(np.exp(-2j * np.pi * F_REF * delay), abs=1e-3)
+
+
+def test_a_pulse_train_gives_its_known_harmonic_and_charge():
+    t = np.union1d(uneven_grid(30e-9), np.arange(0, 30e-9, 1e-12))
+    t = t[t <= 30e-9]
+    level, start, width = 480e-6, 3.5e-9, 0.3e-9
+    current = pulse_train(t, level, start, width, periods=5)
+    t0 = 2e-9
+    expected = pulse_phasor(level, start, width, t0)
+    # peak convention: 2 f I w sinc(f w)
+    assert abs(expected) == pytest.approx(2 * F_REF * level * width * np.sinc(F_REF * width), rel=1e-9)
+    assert measure.fourier_phasor(t, current, F_REF, t0, t0 + 3 * T_REF) == pytest.approx(expected, rel=1e-3)
+    one = measure.interval_phasor(t, current, F_REF, t0, t0 + T_REF, t0)
+    assert one == pytest.approx(expected, rel=1e-3)
+    assert measure.interval_integral(t, current, t0, t0 + T_REF) == pytest.approx(level * width, rel=1e-3)
+
+
+def test_interval_phasors_of_the_pieces_add_up_to_the_period():
+    t = np.union1d(uneven_grid(30e-9), np.arange(0, 30e-9, 1e-12))
+    t = t[t <= 30e-9]
+    current = pulse_train(t, 480e-6, 3.5e-9, 0.3e-9, periods=5) - pulse_train(t, 690e-6, 3.6e-9, 0.2e-9, periods=5)
+    t0 = 2e-9
+    cuts = [t0, 3.55e-9, 3.7e-9, 3.81e-9, t0 + T_REF]
+    pieces = [measure.interval_phasor(t, current, F_REF, a, b, t0) for a, b in zip(cuts[:-1], cuts[1:])]
+    whole = measure.interval_phasor(t, current, F_REF, t0, t0 + T_REF, t0)
+    assert sum(pieces) == pytest.approx(whole, rel=1e-9)
+    # the UP piece alone is the UP pulse's share before 3.55 ns
+    assert pieces[0] == pytest.approx(pulse_phasor(480e-6, 3.5e-9, 0.05e-9, t0), rel=1e-2)
+    # moving the origin later turns the phasor forward
+    later = measure.interval_phasor(t, current, F_REF, t0, t0 + T_REF, t0 + 1e-9)
+    assert later == pytest.approx(whole * np.exp(2j * np.pi * F_REF * 1e-9), rel=1e-9)
+
+
+def test_interval_measures_reject_bad_intervals():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.ones_like(t)
+    assert measure.interval_integral(t, v, 2e-9, 2e-9) == 0
+    with pytest.raises(ValueError):
+        measure.interval_integral(t, v, 3e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.interval_phasor(t, v, F_REF, 9e-9, 11e-9, 0.0)
+    with pytest.raises(ValueError):
+        measure.interval_phasor(t, v, -F_REF, 1e-9, 2e-9, 0.0)
+    with pytest.raises(ValueError):
+        measure.interval_integral(t, np.where(t > 5e-9, np.nan, v), 1e-9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.fourier_phasor(t, v, F_REF, 1e-9, 1e-9 + 1.5 * T_REF)
+
+
 # spur
 
 def test_spur_dbc_exact():
