@@ -3,9 +3,12 @@
 
 import argparse
 import concurrent.futures
+import itertools
 import math
+import os
 import re
 import resource
+import subprocess
 import sys
 import threading
 import time
@@ -65,6 +68,29 @@ PAIR_CELLS = {"pfd", "cp"}
 
 # about C1 + C2 of the loop filter
 FILTER_LOAD = 27e-12
+
+# the locked cycle's current, split by time
+SEGMENTS = ("up_only", "overlap", "dn_only", "outside")
+EDGES = ("up_on", "dn_on", "up_off", "dn_off")
+
+# the model's spur analysis, fed from this bench
+MODEL = Path(os.environ.get("HUSHSPUR_MODEL_BUILD", ROOT / "build" / "model")) / "hushspur_model"
+SPUR_KEYS = ("f_ref", "kv", "iup", "idn", "t_pfd", "up_delay", "dn_delay", "up_stretch", "dn_stretch",
+             "tau_up_on", "tau_up_off", "tau_dn_on", "tau_dn_off", "leak", "z_re", "z_im")
+SPUR_CAUSES = ("leakage", "mismatch", "switching", "edges", "outside", "ratio_and_switching")
+SPUR_OUTPUTS = ("spur_model_dbc", "spur_model_ripple_uv", "spur_model_lead_ps",
+                *(f"spur_alone_{cause}_dbc" for cause in SPUR_CAUSES))
+
+# conventional copy of cp: the DN output devices by their nets (gate, drain and source)
+CONVENTIONAL_CELL = "cp_conventional"
+CONVENTIONAL_ROLES = {"N1": ("ibias", {"n1d", "n1s"}), "N1c": ("g1n", {"n1d", "out"}), "N1sw": ("sw_n", {"n1s", "vss"})}
+SCALED_PARAMETERS = ("w", "as", "ad", "ps", "pd")
+CONVENTIONAL_TOLERANCE = 0.005
+CONVENTIONAL_TRIES = 3
+# decks of the ripple's sources and of the conventional pump, whose CPU time is printed as a sum
+STUDY_DECKS = ("point_currents", "filter_z", "lock_tristated", "conventional", "lone_dn_")
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+                "a": 1e-18}
 
 PREAMBLE = """{title}
 .include {header}
@@ -311,6 +337,356 @@ def off_levels(t, levels, sw_p, sw_n, cycles, vdd, lead=OFF_LEAD):
     return result
 
 
+def gate_edges(t, sw_p, sw_n, span, vdd):
+    """Half-swing crossings of the switch gates inside span: UP on (sw_p falls) and off, DN on (sw_n rises) and off."""
+    begin, end = span
+    found = {}
+    for edge, wave, kind in (("up_on", sw_p, "fall"), ("up_off", sw_p, "rise"),
+                             ("dn_on", sw_n, "rise"), ("dn_off", sw_n, "fall")):
+        times = measure.crossings(t, wave, vdd / 2, kind)
+        times = times[(times >= begin) & (times < end)]
+        if times.size != 1:
+            raise ValueError(f"{times.size} {edge} gate edges between {begin:g} and {end:g} s, not one")
+        found[edge] = float(times[0])
+    for source in ("up", "dn"):
+        if not found[f"{source}_off"] > found[f"{source}_on"]:
+            raise ValueError(f"the {source.upper()} switch gate turns off before it turns on")
+    return found
+
+
+def source_windows(gates, delays):
+    """Each source's window in a cycle, between its half-current turn-on and turn-off.
+
+    delays maps up and dn to the lone pulse's (gate on to half current, gate off to half current).
+    A window that would close before it opens is empty at its opening, as the analysis takes it.
+    """
+    windows = {}
+    for source in ("up", "dn"):
+        on_delay, off_delay = delays[source]
+        start = gates[f"{source}_on"] + on_delay
+        windows[source] = (start, max(start, gates[f"{source}_off"] + off_delay))
+    return windows
+
+
+def segment_of(when, windows):
+    inside_up = windows["up"][0] < when < windows["up"][1]
+    inside_dn = windows["dn"][0] < when < windows["dn"][1]
+    return {(True, True): "overlap", (True, False): "up_only",
+            (False, True): "dn_only", (False, False): "outside"}[inside_up, inside_dn]
+
+
+def edge_time(edge, windows):
+    """An edge's own time: the window's opening for a turn-on, its closing for a turn-off."""
+    source, kind = edge.split("_")
+    return windows[source][0 if kind == "on" else 1]
+
+
+def edge_owner(when, gates, windows, period):
+    """Edge that owns the outside current at `when`, and the number of periods from its own cycle.
+
+    The current goes to the nearest switch-gate edge in time, except that a turn-on edge takes nothing
+    after its own window has opened and a turn-off edge nothing before its own window has closed. So
+    a kick at one source's turn-on goes to that source even inside the other's opening, and a tail
+    after both windows goes to the turn-off nearest it.
+    """
+    best = None
+    for edge, shift in itertools.product(EDGES, (-1, 0, 1)):
+        source, kind = edge.split("_")
+        start, stop = (bound + shift * period for bound in windows[source])
+        if kind == "on":
+            eligible = stop - period < when < start
+        else:
+            eligible = stop < when < start + period
+        distance = abs(when - gates[edge] - shift * period)
+        if eligible and (best is None or distance < best[0]):
+            best = (distance, edge, shift)
+    if best is None:
+        raise ValueError(f"no edge owns {when:g} s")
+    return best[1], best[2]
+
+
+def cycle_split(t, current, span, gates, windows, f=F_REF, period=T_REF):
+    """Charge and f phasor of one cycle's current in each segment, and of the outside current each edge owns.
+
+    Segment phasors are taken against span's start, each edge's against its own time.
+    """
+    begin, end = span
+    bounds = [bound for window in windows.values() for bound in window]
+    if not (begin < min(bounds) and max(bounds) < end):
+        raise ValueError("a source window reaches outside its cycle")
+    images = [gates[edge] + shift * period for edge in EDGES for shift in (-1, 0, 1)]
+    cuts = {begin, end, *bounds, *(bound + period for bound in bounds), *(bound - period for bound in bounds)}
+    cuts |= {0.5 * (a + b) for a, b in itertools.combinations(images, 2)}
+    cuts = sorted(cut for cut in cuts if begin <= cut <= end)
+
+    segments = {name: [0.0, 0j] for name in SEGMENTS}
+    outside = {edge: [0.0, 0j] for edge in EDGES}
+    for a, b in zip(cuts[:-1], cuts[1:]):
+        if not b > a:
+            continue
+        middle = 0.5 * (a + b)
+        name = segment_of(middle, windows)
+        charge = measure.interval_integral(t, current, a, b)
+        segments[name][0] += charge
+        segments[name][1] += measure.interval_phasor(t, current, f, a, b, begin)
+        if name == "outside":
+            edge, shift = edge_owner(middle, gates, windows, period)
+            outside[edge][0] += charge
+            outside[edge][1] += measure.interval_phasor(t, current, f, a, b, edge_time(edge, windows) + shift * period)
+    return ({name: tuple(value) for name, value in segments.items()},
+            {edge: tuple(value) for edge, value in outside.items()})
+
+
+def locked_split(data, cycles, delays, vdd):
+    """The current into the filter over locked cycles, split by segment and by edge, averaged over the cycles.
+
+    data holds time, current, sw_p, sw_n, ref and fb. Also gives the f_ref phasor of the whole
+    current against each cycle's start, and the windows placed as the analysis places them: each
+    opening against its own input edge (UP against ref, DN against fb), each closing against the
+    later of the two.
+    """
+    t, current = data["time"], data["current"]
+    segments = {name: np.zeros(2, dtype=complex) for name in SEGMENTS}
+    outside = {edge: np.zeros(2, dtype=complex) for edge in EDGES}
+    placement = []
+    for cycle in cycles:
+        span = cycle_window(cycle)
+        gates = gate_edges(t, data["sw_p"], data["sw_n"], span, vdd)
+        windows = source_windows(gates, delays)
+        parts, edges = cycle_split(t, current, span, gates, windows)
+        for name in SEGMENTS:
+            segments[name] += parts[name]
+        for edge in EDGES:
+            outside[edge] += edges[edge]
+        inputs = []
+        for signal in ("ref", "fb"):
+            times = measure.crossings(t, data[signal], vdd / 2, "rise")
+            times = times[(times >= span[0]) & (times < span[1])]
+            if times.size != 1:
+                raise ValueError(f"cycle {cycle}: {times.size} rising edges of {signal}, not one")
+            inputs.append(float(times[0]))
+        ref, fb = inputs
+        reset = max(ref, fb)
+        placement.append((windows["up"][0] - ref, windows["dn"][0] - fb,
+                          windows["up"][1] - reset, windows["dn"][1] - reset, fb - ref))
+    count = len(cycles)
+    if count < 1:
+        raise ValueError("no cycles to split")
+    segments = {name: (float(value[0].real) / count, complex(value[1]) / count) for name, value in segments.items()}
+    outside = {edge: (float(value[0].real) / count, complex(value[1]) / count) for edge, value in outside.items()}
+    up_delay, dn_delay, up_end, dn_end, lead = np.mean(placement, axis=0)
+    return {
+        "segments": segments,
+        "outside": outside,
+        "phasor": sum(value[1] for value in segments.values()),
+        "charge": sum(value[0] for value in segments.values()),
+        "up_delay": float(up_delay), "dn_delay": float(dn_delay),
+        "up_end": float(up_end), "dn_end": float(dn_end), "lead": float(lead),
+    }
+
+
+def split_figures(split, z, prefix=""):
+    """Each segment's and each edge's ripple through z, alone and along the whole current's ripple."""
+    figures = {}
+    whole = split["phasor"]
+    for name in SEGMENTS:
+        charge, phasor = split["segments"][name]
+        figures[f"{prefix}segment_{name}_charge_fc"] = charge * 1e15
+        figures[f"{prefix}segment_{name}_ripple_uv"] = abs(phasor * z) * 1e6
+        # the part along the whole, so that the four add up to the ripple from the current
+        figures[f"{prefix}segment_{name}_in_phase_uv"] = (phasor * whole.conjugate()).real / abs(whole) * abs(z) * 1e6
+    for edge in EDGES:
+        charge, phasor = split["outside"][edge]
+        figures[f"{prefix}outside_{edge}_charge_fc"] = charge * 1e15
+        figures[f"{prefix}outside_{edge}_ripple_uv"] = abs(phasor * z) * 1e6
+    return figures
+
+
+def spur_setup(kv, iup, idn, t_pfd, split, pulses, leak, z):
+    """Pump setup of the model's spur analysis, from the bench's own measurements at the lock point."""
+    setup = {
+        "f_ref": F_REF, "kv": kv, "iup": iup, "idn": idn, "t_pfd": t_pfd,
+        "up_delay": split["up_delay"], "dn_delay": split["dn_delay"],
+        "up_stretch": split["up_end"] - t_pfd - split["up_delay"],
+        "dn_stretch": split["dn_end"] - t_pfd - split["dn_delay"],
+        "tau_up_on": pulses["up"]["tau_on"], "tau_up_off": pulses["up"]["tau_off"],
+        "tau_dn_on": pulses["dn"]["tau_on"], "tau_dn_off": pulses["dn"]["tau_off"],
+        "leak": leak, "z_re": z.real, "z_im": z.imag,
+    }
+    for edge in EDGES:
+        charge, phasor = split["outside"][edge]
+        setup.update({f"outside_{edge}_charge": charge, f"outside_{edge}_re": phasor.real,
+                      f"outside_{edge}_im": phasor.imag})
+    return setup
+
+
+def spur_file_text(setup, title):
+    """The model's spur input: one 'key = value' line a quantity, SI units."""
+    known = set(SPUR_KEYS) | {f"outside_{edge}_{part}" for edge in EDGES for part in ("charge", "re", "im")}
+    unknown = sorted(set(setup) - known)
+    if unknown:
+        raise ValueError(f"the spur setup has unknown keys {', '.join(unknown)}")
+    missing = [key for key in SPUR_KEYS if key not in setup]
+    if missing:
+        raise ValueError(f"the spur setup lacks {', '.join(missing)}")
+    keys = list(SPUR_KEYS)
+    for edge in EDGES:
+        group = [f"outside_{edge}_{part}" for part in ("charge", "re", "im")]
+        given = [key in setup for key in group]
+        if any(given) and not all(given):
+            raise ValueError(f"outside_{edge} needs its charge and both parts of its phasor")
+        keys += group if all(given) else []
+    lines = [f"# {title}", "# generated by the pump bench"]
+    for key in keys:
+        value = float(setup[key])
+        if not math.isfinite(value):
+            raise ValueError(f"{key} is not a finite number")
+        lines.append(f"{key} = {value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_spur_output(text):
+    """The spur analysis's 'name = value' lines; every line must be one, and every expected name given once."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
+        value = spice_value(match[2]) if match else None
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"line {number} is not 'name = number': {line.strip()[:80]}")
+        if match[1] in values:
+            raise ValueError(f"{match[1]} is given twice")
+        values[match[1]] = value
+    missing = [name for name in SPUR_OUTPUTS if name not in values]
+    if missing:
+        raise ValueError(f"the spur analysis gave no {', '.join(missing)}")
+    return values
+
+
+def spice_value(word):
+    """A number with an optional SPICE scale suffix (230.4u, 1.5meg), or None."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", word.strip(), re.IGNORECASE)
+    if not match:
+        return None
+    return float(match[1]) * SPICE_SCALES.get((match[2] or "").lower(), 1.0)
+
+
+def netlist_lines(text):
+    """Netlist lines with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def conventional_cell(netlist_text, scale, name=CONVENTIONAL_CELL):
+    """cp renamed, with the DN output source's devices (N1, N1c, N1sw) scaled in width, junction areas and
+    perimeters; and how many devices of each role were scaled."""
+    if not (math.isfinite(scale) and 0.1 < scale < 10):
+        raise ValueError(f"scale {scale!r} is not a plausible width factor")
+    lines = netlist_lines(netlist_text)
+    starts = [k for k, line in enumerate(lines) if line.split()[:2] and line.split()[0].lower() == ".subckt"
+              and len(line.split()) > 1 and line.split()[1].lower() == "cp"]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} definitions of cp in the netlist, not one")
+    start = starts[0]
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].split()[:1] and lines[k].split()[0].lower()
+                in (".ends", ".subckt")), None)
+    if end is None or lines[end].split()[0].lower() != ".ends":
+        raise ValueError("cp has no .ends of its own")
+    words = lines[start].split()
+    block = [" ".join([words[0], name, *words[2:]])]
+    counts = dict.fromkeys(CONVENTIONAL_ROLES, 0)
+    for line in lines[start + 1:end + 1]:
+        words = line.split()
+        role = None
+        if len(words) > 5 and words[0][:1].lower() == "x" and words[5].lower() == "sg13_lv_nmos":
+            drain, gate, source = (word.lower() for word in words[1:4])
+            role = next((key for key, (net, pair) in CONVENTIONAL_ROLES.items()
+                         if gate == net and {drain, source} == pair), None)
+        if role is None:
+            block.append(line)
+            continue
+        counts[role] += 1
+        for index, word in enumerate(words[6:], start=6):
+            key, _, value = word.partition("=")
+            if key.lower() in SCALED_PARAMETERS:
+                number = spice_value(value)
+                if number is None:
+                    raise ValueError(f"{words[0]}: {word} is not a number")
+                words[index] = f"{key}={number * scale:.6g}"
+        block.append(" ".join(words))
+    missing = [role for role, count in counts.items() if count == 0]
+    if missing:
+        raise ValueError(f"cp has no {', '.join(missing)} (DN output devices by their nets)")
+    return "\n".join(block) + "\n", counts
+
+
+def spur_model(setup_path, binary=MODEL):
+    """The model's spur analysis on one setup file, as {name: value}."""
+    binary = Path(binary)
+    if not binary.is_file():
+        raise BenchError(f"no model binary at {binary}")
+    done = subprocess.run([str(binary), "--spur", str(setup_path)], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        message = " ".join((done.stderr + " " + done.stdout).split())
+        if "--spur" in message and ("unknown option" in message or "usage" in message):
+            raise BenchError(f"the model at {binary} does not accept --spur yet: {message[:160]}")
+        raise BenchError(f"the model's spur analysis exited with {done.returncode}: {message[:300]}")
+    try:
+        return parse_spur_output(done.stdout)
+    except ValueError as error:
+        raise BenchError(f"the model's spur analysis: {error}") from error
+
+
+def pulse_timing(t, waves, side, level, start, half):
+    """Delays, switching times and first-order time constants of one source's lone pulse.
+
+    waves maps input (the PFD input edge), output (the PFD output), gate (the switch gate) and
+    current (into the load, positive for either source) to their waveforms.
+    """
+    on_edge = "fall" if side == "up" else "rise"
+    off_edge = "rise" if on_edge == "fall" else "fall"
+
+    def after(name, edge, when):
+        times = measure.crossings(t, waves[name], half, edge)
+        times = times[times > when]
+        if times.size == 0:
+            raise BenchError(f"lone {side} pulse: no {edge} of the {name} after {when:g} s")
+        return float(times[0])
+
+    input_edge = after("input", "rise", start)
+    output_rise = after("output", "rise", input_edge)
+    output_fall = after("output", "fall", output_rise)
+    gate_on = after("gate", on_edge, input_edge)
+    gate_off = after("gate", off_edge, gate_on)
+    try:
+        fit = first_order_fit(t, waves["current"], level, gate_on, gate_off)
+    except ValueError as error:
+        raise BenchError(f"lone {side} pulse: {error}") from error
+    # half current on the fall, after the turn-off kick, as fall90 is taken
+    halves = measure.crossings(t, waves["current"], 0.5 * level, "fall")
+    halves = halves[(halves > fit["t90"]) & (halves <= fit["fall10"])]
+    if halves.size == 0:
+        raise BenchError(f"lone {side} pulse: the current never falls through half its level")
+    return {
+        "level": level,
+        "delay": fit["start"] - input_edge,
+        "delay_off": fit["stop"] - output_fall,
+        "input_to_half": fit["t50"] - output_rise,
+        "gate_to_half": fit["t50"] - gate_on,
+        "gate_to_90": fit["t90"] - gate_on,
+        "gate_off_to_half": float(halves[-1]) - gate_off,
+        "tau_on": fit["tau_on"],
+        "tau_off": fit["tau_off"],
+    }
+
+
 def phase_figures(phase):
     """Figures of the in-phase run, with the ratio target that its t_inv and t_PFD give."""
     figures = {
@@ -428,6 +804,7 @@ class Bench:
         self.lock = threading.Lock()
         self.deck_seconds = {}
         self.ibias = {}
+        self.failures = []
 
     # decks
 
@@ -775,39 +1152,37 @@ rusage all
                                    ["ref1", "up1", "sw_p", "iup", "fb2", "dn2", "sw_n", "idn"])
         t = data["time"]
         start = T_START + (PULSE_CYCLES - 1) * T_REF - 0.5e-9
-        result = {}
-        for side, edge_in, pfd_out, gate, on_edge, current, level in (
-                ("up", "ref1", "up1", "sw_p", "fall", data["iup"], iup),
-                ("dn", "fb2", "dn2", "sw_n", "rise", -data["idn"], idn)):
-            off_edge = "rise" if on_edge == "fall" else "fall"
+        return {
+            "up": pulse_timing(t, {"input": data["ref1"], "output": data["up1"], "gate": data["sw_p"],
+                                   "current": data["iup"]}, "up", iup, start, half),
+            "dn": pulse_timing(t, {"input": data["fb2"], "output": data["dn2"], "gate": data["sw_n"],
+                                   "current": -data["idn"]}, "dn", idn, start, half),
+        }
 
-            def after(name, edge, when):
-                times = measure.crossings(t, data[name], half, edge)
-                times = times[times > when]
-                if times.size == 0:
-                    raise BenchError(f"lone {side} pulse: no {edge} of {name} after {when:g} s")
-                return float(times[0])
-
-            input_edge = after(edge_in, "rise", start)
-            output_rise = after(pfd_out, "rise", input_edge)
-            output_fall = after(pfd_out, "fall", output_rise)
-            gate_on = after(gate, on_edge, input_edge)
-            gate_off = after(gate, off_edge, gate_on)
-            try:
-                fit = first_order_fit(t, current, level, gate_on, gate_off)
-            except ValueError as error:
-                raise BenchError(f"lone {side} pulse: {error}") from error
-            result[side] = {
-                "level": level,
-                "delay": fit["start"] - input_edge,
-                "delay_off": fit["stop"] - output_fall,
-                "input_to_half": fit["t50"] - output_rise,
-                "gate_to_half": fit["t50"] - gate_on,
-                "gate_to_90": fit["t90"] - gate_on,
-                "tau_on": fit["tau_on"],
-                "tau_off": fit["tau_off"],
-            }
-        return result
+    def lone_dn_pulse(self, code, level, cell, extra):
+        """The DN source's lone pulse on another pump cell, as lone_pulses measures it."""
+        half = self.vdd / 2
+        stop = T_START + PULSE_CYCLES * T_REF - 0.5e-9
+        name = f"lone_dn_{cell}_{code}"
+        body = self.bias("b", code) + self.logic(en=1, up_test=0) \
+            + self.reference("2", T_START + PULSE_LEAD) + self.feedback("2", T_START) + f"""
+xpfd2 ref2 fb2 up2 dn2 vdd 0 pfd
+cwire_up2 up2 0 20f
+cwire_dn2 dn2 0 20f
+xload2 up2 vdd load2 vdd 0 bench_nand2_load
+xcpb 0 dn2 en up_test icpb outb vdd 0 {cell}
+voutb outb 0 {half}
+.control
+tran {STEP_PULSE / 2} {stop:.6e} 0 {STEP_PULSE}
+wrdata {self.work}/{name}.txt v(fb2) v(dn2) v(xcpb.sw_n) i(voutb)
+rusage all
+.endc
+"""
+        self.deck(name, f"DN source alone on {cell}, code {code}", body, extra=extra)
+        data = measure.read_wrdata(self.work / f"{name}.txt", ["fb2", "dn2", "sw_n", "idn"])
+        start = T_START + (PULSE_CYCLES - 1) * T_REF - 0.5e-9
+        return pulse_timing(data["time"], {"input": data["fb2"], "output": data["dn2"], "gate": data["sw_n"],
+                                           "current": -data["idn"]}, "dn", level, start, half)
 
     # oscillator gain at the lock point, with its real loads
 
@@ -873,13 +1248,16 @@ rusage all
 
     # PFD, pump and filter near lock
 
-    def loop_deck(self, name, code, band, vlock, delays, measured, widths=None, probes=False):
+    def loop_deck(self, name, code, band, vlock, delays, measured, widths=None, probes=False, cell="cp", en=1,
+                  extra=""):
         """Run with the feedback delay set cycle by cycle; the net charge into the filter of each measured cycle.
 
         delays[k] is the delay of cycle k + 1. widths names a cycle whose edge offset and UP and DN
         widths are measured; probes writes the tuning line, the pump's inner nodes and its switch
-        gates. The oscillator is held still (no tail current), so its varactors load the tuning
-        line at their bias while the run takes long steps between the pump's pulses.
+        gates, the current into the filter and the PFD's inputs. The oscillator is held still (no
+        tail current), so its varactors load the tuning line at their bias while the run takes long
+        steps between the pump's pulses. cell names the pump's subcircuit, which extra includes when
+        it is not the netlist's, and en its enable.
         """
         stop = cycle_edge(len(delays) + 1) - 1e-9
         lines = []
@@ -898,14 +1276,14 @@ rusage all
         save = ""
         if probes:
             nodes = " ".join(f"v(xcp.{node})" for node in PUMP_NODES + ("sw_p", "sw_n"))
-            save = f"wrdata {self.work}/{name}.txt v(vtune) {nodes}\n"
+            save = f"wrdata {self.work}/{name}.txt v(vtune) {nodes} i(vsense) v(ref) v(fb)\n"
         body = self.bias(code=code) + self.band_inputs(band) + self.logic(
-            en=1, up_test=0, preset=0, vpreset_sel1=0, vpreset_sel0=0) + self.reference("", T_START) \
+            en=en, up_test=0, preset=0, vpreset_sel1=0, vpreset_sel0=0) + self.reference("", T_START) \
             + self.feedback_steps(delays) + f"""
 xpfd ref fb up dn vdd 0 pfd
 cwire_up up 0 20f
 cwire_dn dn 0 20f
-xcp up dn en up_test icp cpout vdd 0 cp
+xcp up dn en up_test icp cpout vdd 0 {cell}
 vsense cpout lfin 0
 cwire_cpout cpout 0 40f
 xlf lfin vtune preset vpreset_sel1 vpreset_sel0 vdd 0 lf
@@ -918,7 +1296,7 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
 {save}rusage all
 .endc
 """
-        values = measures(self.deck(name, f"PFD, pump and filter near lock, code {code}", body))
+        values = measures(self.deck(name, f"PFD, pump and filter near lock, code {code}", body, extra=extra))
         charges = needed(values, [f"charge{cycle}" for cycle in measured], name)
         result = {"charges": dict(zip(measured, charges))}
         if widths is not None:
@@ -926,7 +1304,7 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             result.update(offset=fb_edge - ref_edge, up_width=up_width, dn_width=dn_width)
         return result
 
-    def lock_search(self, code, band, vlock, guess):
+    def lock_search(self, code, band, vlock, guess, cell="cp", extra="", prefix="lock_search"):
         """Feedback delay of zero net charge, from delays GAIN_SPAN apart after the settled cycle, recentred until it is bracketed.
 
         Each run holds its centre from enable to the settled cycles, so every charge is read on the settled pump.
@@ -935,7 +1313,7 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         for attempt in range(SEARCH_RUNS):
             offsets = [centre + step * GAIN_SPAN for step in SEARCH_STEPS]
             delays, measured = search_schedule(centre, offsets)
-            run = self.loop_deck(f"lock_search{attempt}", code, band, vlock, delays, measured)
+            run = self.loop_deck(f"{prefix}{attempt}", code, band, vlock, delays, measured, cell=cell, extra=extra)
             try:
                 delay, slope, middle = search_line(offsets, [run["charges"][cycle] for cycle in measured])
             except ValueError as error:
@@ -961,7 +1339,7 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         run = self.loop_deck("lock_hold", code, band, vlock, delays, held + ends,
                              widths=ripple_cycles[-1], probes=True)
 
-        columns = ["vtune", *PUMP_NODES, "sw_p", "sw_n"]
+        columns = ["vtune", *PUMP_NODES, "sw_p", "sw_n", "current", "ref", "fb"]
         data = measure.read_wrdata(self.work / "lock_hold.txt", columns)
         try:
             ripple, drift = tuning_ripple(data["time"], data["vtune"], SETTLED_CYCLE, RIPPLE_CYCLES)
@@ -981,7 +1359,129 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             "offset": run["offset"],
             "up_width": run["up_width"],
             "dn_width": run["dn_width"],
+            "data": data,
         }
+
+    def short_hold(self, name, code, band, vlock, delay, cell="cp", en=1, extra=""):
+        """The lock delay held from enable to the last ripple cycle: the ripple, and with the pump enabled
+        the widths, residual charge and current of the ripple cycles."""
+        ripple_cycles = list(range(SETTLED_CYCLE, SETTLED_CYCLE + RIPPLE_CYCLES))
+        delays = [delay] * ripple_cycles[-1]
+        run = self.loop_deck(name, code, band, vlock, delays, ripple_cycles, widths=ripple_cycles[-1] if en else None,
+                             probes=True, cell=cell, en=en, extra=extra)
+        columns = ["vtune", *PUMP_NODES, "sw_p", "sw_n", "current", "ref", "fb"]
+        data = measure.read_wrdata(self.work / f"{name}.txt", columns)
+        try:
+            ripple, drift = tuning_ripple(data["time"], data["vtune"], SETTLED_CYCLE, RIPPLE_CYCLES)
+        except ValueError as error:
+            raise BenchError(f"{name}: {error}") from error
+        result = {"ripple": ripple, "drift": drift, "data": data,
+                  "residual": float(np.mean([run["charges"][cycle] for cycle in ripple_cycles]))}
+        result.update({key: run[key] for key in ("offset", "up_width", "dn_width") if key in run})
+        return result
+
+    def point_currents(self, code, points, cell="cp", extra="", tag=""):
+        """Iup, Idn and the current with both sources off (positive into the filter) at each output voltage."""
+        control = []
+        for index, vout in enumerate(points):
+            control.append(f"alter vout dc = {vout:.6f}")
+            for side, up, dn, sign in (("iup", self.vdd, 0, ""), ("idn", 0, self.vdd, "-"), ("leak", 0, 0, "")):
+                control += [f"alter vupsrc dc = {up}", f"alter vdnsrc dc = {dn}", "op",
+                            f"let {side}{index} = {sign}i(vout)", f'echo "point_{side}_{index} = $&{side}{index}"']
+        body = self.bias(code=code) + self.logic(en=1, up_test=0) + f"""
+vupsrc upsrc 0 0
+vdnsrc dnsrc 0 0
+xdup upsrc up vddb 0 bench_driver
+xddn dnsrc dn vddb 0 bench_driver
+xcp up dn en up_test icp out vdd 0 {cell}
+vout out 0 {points[0]:.6f}
+.control
+""" + "\n".join(control) + "\nrusage all\n.endc\n"
+        name = f"point_currents_{cell}_{code}{tag}"
+        values = measures(self.deck(name, f"pump currents of {cell} at chosen output voltages, code {code}", body,
+                                    extra=extra))
+        result = []
+        for index, vout in enumerate(points):
+            iup, idn, leak = needed(values, [f"point_{side}_{index}" for side in ("iup", "idn", "leak")], name)
+            if not (iup > 0 and idn > 0):
+                raise BenchError(f"{name}: a pump current at {vout:.3f} V is not positive")
+            result.append({"vout": vout, "iup": iup, "idn": idn, "leak": leak})
+        return result
+
+    def filter_transimpedance(self, code, band, vlock):
+        """Tuning line over the current into the filter at f_ref, complex, at the lock point with the pump tristated.
+
+        A source at vlock behind 1 H sets the operating point on the pump's side of vsense; the ratio
+        v(vtune) / i(vsense) holds only what lies past vsense, as the loop decks' current record does.
+        """
+        body = self.bias(code=code) + self.band_inputs(band) + self.logic(
+            en=0, up_test=0, preset=0, vpreset_sel1=0, vpreset_sel0=0, up=0, dn=0) + f"""
+xcp up dn en up_test icp cpout vdd 0 cp
+vsense cpout lfin 0
+cwire_cpout cpout 0 40f
+xlf lfin vtune preset vpreset_sel1 vpreset_sel0 vdd 0 lf
+cwire_vtune vtune 0 100f
+xvco vtune band2 band1 band0 vco_still outp outn vdd 0 vco
+vlock lock 0 {vlock:.5f}
+lhold lock cpout 1
+iinject 0 cpout dc 0 ac 1
+.control
+op
+let vop = v(vtune)
+echo "filter_vop = $&vop"
+ac lin 1 {F_REF:.6e} {F_REF:.6e}
+let z = v(vtune) / i(vsense)
+let zre = real(z)
+let zim = imag(z)
+echo "filter_z_re = $&zre"
+echo "filter_z_im = $&zim"
+rusage all
+.endc
+"""
+        values = measures(self.deck("filter_z", f"filter transimpedance at f_ref at {vlock:.3f} V", body))
+        vop, real, imaginary = needed(values, ("filter_vop", "filter_z_re", "filter_z_im"), "filter transimpedance")
+        if abs(vop - vlock) > 1e-3:
+            raise BenchError(f"filter transimpedance: the tuning line sits at {vop:.4f} V, not at {vlock:.4f} V")
+        z = complex(real, imaginary)
+        if not abs(z) > 0:
+            raise BenchError("filter transimpedance: no transfer to the tuning line")
+        return z
+
+    def conventional_pump(self, code, vlock, iup, idn):
+        """A copy of cp in the run folder with the DN output devices scaled so that Idn = Iup at the lock point.
+
+        iup and idn are the ratioed pump's at vlock. The scale is corrected from the copy's own
+        currents until Idn/Iup is within CONVENTIONAL_TOLERANCE of one.
+        """
+        netlist = Path(self.env.netlist).read_text()
+        path = self.work / f"{CONVENTIONAL_CELL}.spice"
+        extra = f".include {path}\n"
+        scale = iup / idn
+        tried = []
+        for attempt in range(CONVENTIONAL_TRIES):
+            try:
+                text, counts = conventional_cell(netlist, scale)
+            except ValueError as error:
+                raise BenchError(f"conventional pump: {error}") from error
+            path.write_text(f"* cp with its DN output devices scaled by {scale:.6f}, so that Idn = Iup at code {code} "
+                            f"and {vlock:.4f} V\n* generated by the pump bench; never a mode of the product\n" + text)
+            point, middle = self.point_currents(code, [vlock, self.vdd / 2], CONVENTIONAL_CELL, extra, f"_{attempt}")
+            ratio = point["idn"] / point["iup"]
+            if abs(ratio - 1) <= CONVENTIONAL_TOLERANCE:
+                return {"scale": scale, "ratio": ratio, "counts": counts, "extra": extra, "point": point,
+                        "middle": middle, "tries": attempt + 1}
+            tried.append((scale, ratio))
+            # Narrower fingers carry less current a micron, so Idn grows faster than the width: after
+            # the first try the step follows the power law through the last two.
+            power = 1.0
+            if len(tried) > 1:
+                (first, first_ratio), (last, last_ratio) = tried[-2:]
+                power = math.log(last_ratio / first_ratio) / math.log(last / first)
+                if not 0.5 < power < 2:
+                    raise BenchError(f"conventional pump: Idn grows as the width to the power {power:.2f}")
+            scale *= ratio ** (-1 / power)
+        raise BenchError(f"conventional pump: Idn/Iup is {ratio:.4f} at scale {tried[-1][0]:.4f} after "
+                         f"{CONVENTIONAL_TRIES} tries")
 
     # whole bench
 
@@ -1038,6 +1538,7 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             if code not in dc["window"]:
                 dc["window"][code] = self.window_currents(code)
             pulses_job = pool.submit(self.lone_pulses, code, dc["window"][code])
+            point_job = pool.submit(self.point_currents, code, [vlock])
             phase = phase_job.result()
             t_inv = phase["t_inv"]
 
@@ -1048,8 +1549,18 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             iup_lock = float(np.interp(vlock, window["vout"], window["iup"]))
             guess = phase["ref_path_skew"] + 0.5 * t_inv - (phase["up_path"] - phase["dn_path"])
             search = self.lock_search(code, band, vlock, guess)
-            final = self.lock_hold(code, band, vlock, search["delay"])
+
+            # beside the hold: the other paths to the tuning line, the filter's transfer and the conventional pump
+            hold_job = pool.submit(self.lock_hold, code, band, vlock, search["delay"])
+            point = point_job.result()[0]
+            conventional_job = pool.submit(self.conventional_run, code, band, vlock, search["delay"], point)
+            tristated_job = pool.submit(self.short_hold, "lock_tristated", code, band, vlock, search["delay"], en=0)
+            z_job = pool.submit(self.filter_transimpedance, code, band, vlock)
+            final = hold_job.result()
             pulses = pulses_job.result()
+            conventional = conventional_job.result()
+            tristated = tristated_job.result()
+            z = z_job.result()
         finally:
             pool.shutdown(cancel_futures=True)
 
@@ -1066,6 +1577,7 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             figures[f"switch_90_{side}_ps"] = entry["gate_to_90"] * 1e12
             figures[f"tau_{side}_on_ps"] = entry["tau_on"] * 1e12
             figures[f"tau_{side}_off_ps"] = entry["tau_off"] * 1e12
+            figures[f"switch_half_off_{side}_ps"] = entry["gate_off_to_half"] * 1e12
 
         figures["itest_ua"] = test["itest"] * 1e6
         figures["itest_v"] = test["vin"]
@@ -1111,7 +1623,104 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         for node in PUMP_NODES:
             for cycle in (SETTLED_CYCLE, DRIFT_CYCLE):
                 figures[f"off_{node}_v_c{cycle}"] = final["off_levels"][node, cycle]
+
+        setups = self.ripple_figures(figures, kv, phase, pulses, point, final, tristated, z, conventional)
+        self.model_figures(figures, setups)
         return figures
+
+    def conventional_run(self, code, band, vlock, delay, point):
+        """The conventional copy at the same code, band and lock point: its DN pulse, its own lock and a short hold."""
+        pump = self.conventional_pump(code, vlock, point["iup"], point["idn"])
+        extra = pump["extra"]
+        pulse = self.lone_dn_pulse(code, pump["middle"]["idn"], CONVENTIONAL_CELL, extra)
+        # The conventional pump has locked within a few ps of the ratioed one, so its search starts there.
+        search = self.lock_search(code, band, vlock, delay, CONVENTIONAL_CELL, extra, "conventional_search")
+        hold = self.short_hold("conventional_hold", code, band, vlock, search["delay"], CONVENTIONAL_CELL, extra=extra)
+        return {"pump": pump, "pulse": pulse, "search": search, "hold": hold}
+
+    def ripple_split(self, name, data, pulses, current_check=True):
+        """The ripple cycles' current split by segment and by edge, checked against the whole window's phasor."""
+        cycles = list(range(SETTLED_CYCLE, SETTLED_CYCLE + RIPPLE_CYCLES))
+        delays = {side: (pulses[side]["gate_to_half"], pulses[side]["gate_off_to_half"]) for side in ("up", "dn")}
+        begin = cycle_window(SETTLED_CYCLE)[0]
+        try:
+            split = locked_split(data, cycles, delays, self.vdd)
+            phasor = measure.fourier_phasor(data["time"], data["current"], F_REF, begin, begin + RIPPLE_CYCLES * T_REF)
+        except ValueError as error:
+            raise BenchError(f"{name}: {error}") from error
+        if abs(split["phasor"] - phasor) > 0.01 * abs(phasor):
+            raise BenchError(f"{name}: the segments add up to {abs(split['phasor']) * 1e6:.3f} uA at f_ref, "
+                             f"the whole current has {abs(phasor) * 1e6:.3f} uA")
+        split["whole"] = phasor
+        return split
+
+    def ripple_figures(self, figures, kv, phase, pulses, point, final, tristated, z, conventional):
+        """Where the ripple comes from, on the ratioed pump and its conventional copy, and the model's setups."""
+        figures["iup_lock_ua"] = point["iup"] * 1e6
+        figures["idn_lock_ua"] = point["idn"] * 1e6
+        figures["leak_lock_na"] = point["leak"] * 1e9
+        figures["filter_z_fref_ohm"] = abs(z)
+        figures["filter_z_fref_deg"] = math.degrees(np.angle(z))
+        split = self.ripple_split("lock hold", final["data"], pulses)
+        figures["current_fref_ua"] = abs(split["whole"]) * 1e6
+        figures["ripple_from_current_uv"] = abs(split["whole"] * z) * 1e6
+        figures["ripple_tristated_uv"] = tristated["ripple"] * 1e6
+        for key in ("up_delay", "dn_delay", "up_end", "dn_end"):
+            figures[f"lock_{key}_ps"] = split[key] * 1e12
+        figures.update(split_figures(split, z))
+        setups = {"ratioed": spur_setup(kv, point["iup"], point["idn"], phase["t_pfd"], split, pulses, point["leak"],
+                                        z)}
+
+        pump, hold = conventional["pump"], conventional["hold"]
+        pulses_conventional = {"up": pulses["up"], "dn": conventional["pulse"]}
+        figures["conventional_scale"] = pump["scale"]
+        figures["conventional_idn_iup"] = pump["ratio"]
+        figures["conventional_sizing_runs"] = pump["tries"]
+        for side in ("iup", "idn"):
+            figures[f"conventional_{side}_lock_ua"] = pump["point"][side] * 1e6
+        figures["conventional_switch_half_dn_ps"] = conventional["pulse"]["gate_to_half"] * 1e12
+        figures["conventional_switch_half_off_dn_ps"] = conventional["pulse"]["gate_off_to_half"] * 1e12
+        figures["conventional_tau_dn_on_ps"] = conventional["pulse"]["tau_on"] * 1e12
+        figures["conventional_tau_dn_off_ps"] = conventional["pulse"]["tau_off"] * 1e12
+        figures["conventional_fb_delay_ps"] = conventional["search"]["delay"] * 1e12
+        figures["conventional_search_runs"] = conventional["search"]["runs"]
+        figures["conventional_lock_offset_ps"] = hold["offset"] * 1e12
+        figures["conventional_up_width_ps"] = hold["up_width"] * 1e12
+        figures["conventional_dn_width_ps"] = hold["dn_width"] * 1e12
+        figures["conventional_width_difference_ps"] = (hold["up_width"] - hold["dn_width"]) * 1e12
+        figures["conventional_residual_fc"] = hold["residual"] * 1e15
+        figures["ripple_conventional_uv"] = hold["ripple"] * 1e6
+        figures["spur_conventional_dbc"] = measure.spur_dbc(kv, hold["ripple"], F_REF)
+        figures["spur_ratio_benefit_db"] = figures["spur_conventional_dbc"] - figures["spur_dbc"]
+        split = self.ripple_split("conventional hold", hold["data"], pulses_conventional)
+        figures["conventional_current_fref_ua"] = abs(split["whole"]) * 1e6
+        figures["conventional_ripple_from_current_uv"] = abs(split["whole"] * z) * 1e6
+        figures.update(split_figures(split, z, "conventional_"))
+        setups["conventional"] = spur_setup(kv, pump["point"]["iup"], pump["point"]["idn"], phase["t_pfd"], split,
+                                            pulses_conventional, pump["point"]["leak"], z)
+        return setups
+
+    def model_figures(self, figures, setups):
+        """The model's spur analysis on both setups; a failure is kept for the end, after the figures."""
+        results = {}
+        try:
+            for name, setup in setups.items():
+                path = self.work / f"spur_setup_{name}.txt"
+                path.write_text(spur_file_text(setup, f"{name} pump at the lock point, {self.env.corner}"))
+                results[name] = spur_model(path)
+        except (BenchError, ValueError) as error:
+            self.failures.append(f"spur model: {error}")
+            return
+        ratioed, conventional = results["ratioed"], results["conventional"]
+        figures["spur_model_dbc"] = ratioed["spur_model_dbc"]
+        figures["spur_model_ripple_uv"] = ratioed["spur_model_ripple_uv"]
+        figures["spur_model_lead_ps"] = ratioed["spur_model_lead_ps"]
+        figures["spur_model_error_db"] = abs(ratioed["spur_model_dbc"] - figures["spur_dbc"])
+        for cause in SPUR_CAUSES:
+            figures[f"spur_alone_{cause}_dbc"] = ratioed[f"spur_alone_{cause}_dbc"]
+        figures["spur_model_conventional_dbc"] = conventional["spur_model_dbc"]
+        figures["spur_model_conventional_lead_ps"] = conventional["spur_model_lead_ps"]
+        figures["spur_model_benefit_db"] = conventional["spur_model_dbc"] - ratioed["spur_model_dbc"]
 
 
 def analysis_seconds(log):
@@ -1144,9 +1753,15 @@ def main(argv=None):
     for name, seconds in sorted(bench.deck_seconds.items()):
         if seconds is not None:
             print(f"deck_cpu_s_{name} = {seconds:.1f}")
+    study = [seconds for name, seconds in bench.deck_seconds.items()
+             if seconds is not None and name.startswith(STUDY_DECKS)]
+    if study:
+        print(f"deck_cpu_s_ripple_study = {sum(study):.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
-    return 0
+    for failure in bench.failures:
+        print(f"pump bench failed: {failure}", file=sys.stderr)
+    return 1 if bench.failures else 0
 
 
 if __name__ == "__main__":

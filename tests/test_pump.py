@@ -1,4 +1,7 @@
 import math
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -428,3 +431,338 @@ def test_the_trim_reuses_the_band_search_points_and_runs_only_what_is_missing(tm
     found = bench.controller_trim(5, test, {0.4: 5.0e9})
     assert runs == [(5, 0.68, pump.TEST_CODE)]
     assert found["f_driven"] == pytest.approx(5.08e9)
+
+
+# the locked cycle's current, split by segment and by edge
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+REF_PATH = 190 * PS
+LEAD = 56 * PS
+GATES = {"up_on": 576 * PS, "dn_on": 621 * PS, "dn_off": 834 * PS, "up_off": 889 * PS}
+DELAYS = {"up": (270 * PS, 30 * PS), "dn": (127 * PS, 40 * PS)}
+# (level, start, stop) after each reference edge at the PFD
+BLOCKS = {
+    "up_kick": (-400e-6, 546 * PS, 586 * PS),
+    "dn_kick": (200e-6, 600 * PS, 640 * PS),
+    "dn_only": (-250e-6, 760 * PS, 840 * PS),
+    "overlap": (-100e-6, 850 * PS, 870 * PS),
+    "up_only": (500e-6, 880 * PS, 910 * PS),
+    "tail": (50e-6, 950 * PS, 1250 * PS),
+}
+
+
+def locked_waveforms(cycles=13, step=1 * PS, blocks=BLOCKS, vdd=1.2):
+    """Reference, feedback, switch gates and pump current of a locked pump, every cycle alike."""
+    t = np.arange(0, pump.cycle_edge(cycles + 1), step)
+    since = (t - pump.T_START - REF_PATH) % pump.T_REF
+
+    def level(begin, end, value, edge=2 * PS):
+        rise = np.clip((since - begin) / edge + 0.5, 0, 1)
+        fall = np.clip((since - end) / edge + 0.5, 0, 1)
+        return value * (rise - fall)
+
+    current = sum(level(begin, end, value, 0.1 * PS) for value, begin, end in blocks.values())
+    return {
+        "time": t,
+        "current": current,
+        "ref": level(0, 2.5e-9, vdd, 20 * PS),
+        "fb": level(LEAD, LEAD + 2.5e-9, vdd, 20 * PS),
+        "sw_p": vdd - level(GATES["up_on"], GATES["up_off"], vdd, 20 * PS),
+        "sw_n": level(GATES["dn_on"], GATES["dn_off"], vdd, 20 * PS),
+    }
+
+
+def block_charge(name):
+    value, begin, end = BLOCKS[name]
+    return value * (end - begin)
+
+
+def block_phasor(name, origin):
+    """f_ref phasor of one block a period against origin, both after the reference edge."""
+    value, begin, end = BLOCKS[name]
+    omega = 2 * np.pi * pump.F_REF
+    turns = np.exp(-1j * omega * (begin - origin)) - np.exp(-1j * omega * (end - origin))
+    return 2 * pump.F_REF * value * turns / (1j * omega)
+
+
+def test_gate_edges_are_read_once_a_cycle_and_in_order():
+    data = locked_waveforms()
+    edge = pump.cycle_edge(11) + REF_PATH
+    found = pump.gate_edges(data["time"], data["sw_p"], data["sw_n"], pump.cycle_window(11), 1.2)
+    for name, when in GATES.items():
+        assert found[name] == pytest.approx(edge + when, abs=0.01 * PS)
+    with pytest.raises(ValueError, match="up_on"):
+        pump.gate_edges(data["time"], np.full_like(data["sw_p"], 1.2), data["sw_n"], pump.cycle_window(11), 1.2)
+    # a DN gate upside down turns off before it turns on
+    with pytest.raises(ValueError, match="DN"):
+        pump.gate_edges(data["time"], data["sw_p"], 1.2 - data["sw_n"], pump.cycle_window(11), 1.2)
+
+
+def test_windows_open_and_close_after_their_gates_and_never_turn_inside_out():
+    windows = pump.source_windows(GATES, DELAYS)
+    assert windows["up"] == pytest.approx((846 * PS, 919 * PS))
+    assert windows["dn"] == pytest.approx((748 * PS, 874 * PS))
+    late = pump.source_windows(GATES, {"up": (400 * PS, 0.0), "dn": DELAYS["dn"]})
+    assert late["up"] == pytest.approx((976 * PS, 976 * PS))
+
+
+def test_the_outside_current_goes_to_its_own_edge():
+    windows = pump.source_windows(GATES, DELAYS)
+    period = pump.T_REF
+    cases = [(565, "up_on", 0), (620, "dn_on", 0), (740, "dn_on", 0), (1000, "up_off", 0), (3000, "up_off", 0),
+             (-500, "up_on", 0), (-2000, "up_off", -1), (4000, "up_on", 1)]
+    for when, edge, shift in cases:
+        assert pump.edge_owner(when * PS, GATES, windows, period) == (edge, shift), when
+    # with DN closing well before UP opens, DN's tail is its own turn-off's, not the UP turn-on's
+    apart = {"up": (846 * PS, 919 * PS), "dn": (650 * PS, 700 * PS)}
+    assert pump.edge_owner(750 * PS, GATES, apart, period) == ("dn_off", 0)
+    assert pump.edge_owner(590 * PS, GATES, apart, period) == ("up_on", 0)
+
+
+def test_the_split_gives_each_block_to_its_segment_and_edge():
+    data = locked_waveforms()
+    split = pump.locked_split(data, [10, 11, 12], DELAYS, 1.2)
+    charges = {name: split["segments"][name][0] for name in pump.SEGMENTS}
+    assert charges["up_only"] == pytest.approx(block_charge("up_only"), rel=1e-3)
+    assert charges["dn_only"] == pytest.approx(block_charge("dn_only"), rel=1e-3)
+    assert charges["overlap"] == pytest.approx(block_charge("overlap"), rel=1e-3)
+    outside = block_charge("up_kick") + block_charge("dn_kick") + block_charge("tail")
+    assert charges["outside"] == pytest.approx(outside, rel=1e-3)
+
+    edges = split["outside"]
+    assert edges["up_on"][0] == pytest.approx(block_charge("up_kick"), rel=1e-3)
+    assert edges["dn_on"][0] == pytest.approx(block_charge("dn_kick"), rel=1e-3)
+    assert edges["up_off"][0] == pytest.approx(block_charge("tail"), rel=1e-3)
+    assert edges["dn_off"] == (0.0, 0j)
+
+    # each edge's phasor is taken against its own window edge
+    windows = pump.source_windows(GATES, DELAYS)
+    assert edges["up_on"][1] == pytest.approx(block_phasor("up_kick", windows["up"][0]), rel=2e-3)
+    assert edges["dn_on"][1] == pytest.approx(block_phasor("dn_kick", windows["dn"][0]), rel=2e-3)
+    assert edges["up_off"][1] == pytest.approx(block_phasor("tail", windows["up"][1]), rel=2e-3)
+
+    # the segments add up to the whole current's phasor, against the first cycle's start
+    begin = pump.cycle_window(10)[0]
+    whole = measure_phasor(data, begin)
+    assert split["phasor"] == pytest.approx(whole, rel=1e-3)
+    expected = sum(block_phasor(name, begin - pump.cycle_edge(10) - REF_PATH) for name in BLOCKS)
+    assert whole == pytest.approx(expected, rel=2e-3)
+
+    # windows against the edges that start them, the closings against the later input edge (fb)
+    assert split["up_delay"] == pytest.approx(846 * PS, abs=0.05 * PS)
+    assert split["dn_delay"] == pytest.approx(748 * PS - LEAD, abs=0.05 * PS)
+    assert split["up_end"] == pytest.approx(919 * PS - LEAD, abs=0.05 * PS)
+    assert split["dn_end"] == pytest.approx(874 * PS - LEAD, abs=0.05 * PS)
+    assert split["lead"] == pytest.approx(LEAD, abs=0.05 * PS)
+
+
+def measure_phasor(data, begin):
+    return pump.measure.fourier_phasor(data["time"], data["current"], pump.F_REF, begin, begin + 3 * pump.T_REF)
+
+
+def test_the_split_refuses_a_cycle_without_its_edges():
+    data = locked_waveforms(cycles=11)
+    with pytest.raises(ValueError):
+        pump.locked_split(data, [10, 11, 12], DELAYS, 1.2)
+    data = locked_waveforms()
+    data["fb"] = np.zeros_like(data["fb"])
+    with pytest.raises(ValueError, match="fb"):
+        pump.locked_split(data, [10, 11, 12], DELAYS, 1.2)
+
+
+def test_segment_figures_add_up_to_the_ripple_through_z():
+    data = locked_waveforms()
+    split = pump.locked_split(data, [10, 11, 12], DELAYS, 1.2)
+    z = complex(-216, -530)
+    figures = pump.split_figures(split, z)
+    total = sum(figures[f"segment_{name}_in_phase_uv"] for name in pump.SEGMENTS)
+    assert total == pytest.approx(abs(split["phasor"] * z) * 1e6, rel=1e-9)
+    assert figures["segment_up_only_ripple_uv"] == pytest.approx(abs(split["segments"]["up_only"][1] * z) * 1e6)
+    assert figures["outside_up_on_charge_fc"] == pytest.approx(block_charge("up_kick") * 1e15, rel=1e-3)
+    assert figures["outside_up_off_ripple_uv"] == pytest.approx(abs(block_phasor("tail", 0) * z) * 1e6, rel=2e-3)
+    assert "conventional_segment_outside_ripple_uv" in pump.split_figures(split, z, "conventional_")
+
+
+# the model's spur analysis
+
+PULSES = {"up": {"tau_on": 379 * PS, "tau_off": 14 * PS}, "dn": {"tau_on": 788 * PS, "tau_off": 39 * PS}}
+
+
+def known_split():
+    outside = {edge: (charge * 1e-15, complex(re, im) * 1e-6) for edge, charge, re, im in (
+        ("up_on", -16.0, -3.0, 1.5), ("dn_on", 8.0, 1.0, -0.5), ("up_off", 15.0, 2.0, 2.5), ("dn_off", 0.0, 0.0, 0.0))}
+    return {"up_delay": 846 * PS, "dn_delay": 692 * PS, "up_end": 863 * PS, "dn_end": 818 * PS, "outside": outside}
+
+
+def test_the_spur_setup_places_the_windows_as_the_analysis_does():
+    setup = pump.spur_setup(377e6, 488e-6, 690e-6, 198.6 * PS, known_split(), PULSES, 1e-11, complex(-216, -530))
+    # a window closes at reset + delay + stretch
+    assert setup["up_stretch"] == pytest.approx((863 - 198.6 - 846) * PS)
+    assert setup["dn_stretch"] == pytest.approx((818 - 198.6 - 692) * PS)
+    assert (setup["tau_up_on"], setup["tau_dn_off"]) == (379 * PS, 39 * PS)
+    assert (setup["z_re"], setup["z_im"]) == (-216, -530)
+    assert setup["outside_up_on_charge"] == -16e-15
+    assert (setup["outside_up_off_re"], setup["outside_up_off_im"]) == pytest.approx((2e-6, 2.5e-6))
+
+
+def test_the_spur_file_has_every_key_once_and_round_trips():
+    setup = pump.spur_setup(377e6, 488e-6, 690e-6, 198.6 * PS, known_split(), PULSES, 1e-11, complex(-216, -530))
+    text = pump.spur_file_text(setup, "ratioed pump at the lock point, tt")
+    values = {}
+    for line in text.splitlines():
+        if line.startswith("#"):
+            continue
+        key, value = (word.strip() for word in line.split("="))
+        assert key not in values
+        values[key] = float(value)
+    assert set(values) == set(setup)
+    for key, value in setup.items():
+        assert values[key] == pytest.approx(value, rel=1e-8, abs=1e-30)
+
+
+def test_the_spur_file_refuses_a_bad_setup():
+    good = pump.spur_setup(377e6, 488e-6, 690e-6, 198.6 * PS, known_split(), PULSES, 1e-11, complex(-216, -530))
+    for change in ({"kv": math.nan}, {"extra": 1.0}):
+        with pytest.raises(ValueError):
+            pump.spur_file_text({**good, **change}, "bad")
+    for key in ("leak", "outside_dn_on_im"):
+        setup = dict(good)
+        del setup[key]
+        with pytest.raises(ValueError, match=key.rsplit("_", 1)[0] if key != "leak" else "leak"):
+            pump.spur_file_text(setup, "bad")
+    # an edge may be left out whole
+    setup = {key: value for key, value in good.items() if not key.startswith("outside_dn_off")}
+    assert "outside_dn_off" not in pump.spur_file_text(setup, "three edges")
+
+
+def test_the_spur_output_is_read_whole():
+    values = pump.parse_spur_output((CASES / "pump_spur_output.txt").read_text())
+    assert values["spur_model_dbc"] == -54.2
+    assert values["spur_alone_leakage_dbc"] == -200
+    assert values["spur_alone_ratio_and_switching_dbc"] == -62.8
+    with pytest.raises(ValueError, match="spur_alone_outside_dbc"):
+        pump.parse_spur_output((CASES / "pump_spur_output_missing.txt").read_text())
+    with pytest.raises(ValueError, match="line 3"):
+        pump.parse_spur_output((CASES / "pump_spur_output_garbled.txt").read_text())
+    with pytest.raises(ValueError, match="twice"):
+        pump.parse_spur_output((CASES / "pump_spur_output.txt").read_text() + "spur_model_dbc = -50\n")
+    with pytest.raises(ValueError):
+        pump.parse_spur_output("")
+
+
+def stub(tmp_path, text, code=0, stream=1):
+    program = tmp_path / "hushspur_model"
+    program.write_text(f"#!/bin/sh\ncat <<'END' >&{stream}\n{text}END\nexit {code}\n")
+    program.chmod(0o755)
+    return program
+
+
+def test_the_spur_call_names_a_program_without_the_mode(tmp_path):
+    setup = tmp_path / "setup.txt"
+    setup.write_text("f_ref = 200e6\n")
+    usage = "hushspur_model: unknown option or missing value: --spur\nusage: hushspur_model PARAMS [--out DIR]\n"
+    with pytest.raises(pump.BenchError, match="does not accept --spur"):
+        pump.spur_model(setup, stub(tmp_path, usage, 2, 2))
+    with pytest.raises(pump.BenchError, match="exited with 1"):
+        pump.spur_model(setup, stub(tmp_path, "hushspur_model: setup.txt: missing kv\n", 1, 2))
+    with pytest.raises(pump.BenchError, match="no model binary"):
+        pump.spur_model(setup, tmp_path / "absent")
+    with pytest.raises(pump.BenchError, match="spur_alone_outside_dbc"):
+        pump.spur_model(setup, stub(tmp_path, (CASES / "pump_spur_output_missing.txt").read_text()))
+    found = pump.spur_model(setup, stub(tmp_path, (CASES / "pump_spur_output.txt").read_text()))
+    assert found["spur_model_lead_ps"] == 61.3
+
+
+def test_the_program_reads_the_written_file_as_its_own_case(tmp_path):
+    build = Path(os.environ.get("HUSHSPUR_MODEL_BUILD", ROOT / "build" / "model"))
+    done = subprocess.run(["make", "-f", "model/Makefile", f"BUILD={build}", str(build / "hushspur_model")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    case = {}
+    for line in (CASES / "spur_doublet.txt").read_text().splitlines():
+        line = line.split("#")[0]
+        if line.strip():
+            key, value = line.split("=")
+            case[key.strip()] = float(value)
+    written = tmp_path / "doublet.txt"
+    written.write_text(pump.spur_file_text(case, "the doublet case, written again"))
+    found = pump.spur_model(written, build / "hushspur_model")
+    expected = pump.spur_model(CASES / "spur_doublet.txt", build / "hushspur_model")
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+# conventional copy of cp
+
+def test_the_conventional_copy_scales_the_dn_output_devices_alone():
+    text, counts = pump.conventional_cell((CASES / "pump_cp_netlist.spice").read_text(), 0.7)
+    assert counts == {"N1": 1, "N1c": 1, "N1sw": 1}
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert text.splitlines()[0] == ".subckt cp_conventional up dn en up_test ibias out vdd vss"
+    assert text.splitlines()[-1].lower().startswith(".ends")
+    assert "w=0.00016128 l=0.5u ng=48 as=4.07232e-11 ad=3.70104e-11 ps=0.000245448 pd=0.000179424" in lines["X0"]
+    # the continued line is scaled whole, the switch found with its source and drain swapped
+    assert "ps=0.000108696 pd=0.000179424 pre_layout=0" in lines["X12"]
+    assert "w=1.9992e-05" in lines["X132"]
+    for name in ("X5", "X18", "X347", "X3", "Cw45"):
+        assert lines[name] in (CASES / "pump_cp_netlist.spice").read_text()
+    assert "sg13_lv_pmos" not in text.split("X3")[0]
+
+
+def test_the_conventional_copy_refuses_a_netlist_it_cannot_read():
+    netlist = (CASES / "pump_cp_netlist.spice").read_text()
+    with pytest.raises(ValueError, match="N1sw"):
+        pump.conventional_cell(netlist.replace("X132 vss sw_n n1s", "X132 vss sw_p n1s"), 0.7)
+    with pytest.raises(ValueError, match="definitions of cp"):
+        pump.conventional_cell(netlist.replace(".subckt lf ", ".subckt cp "), 0.7)
+    with pytest.raises(ValueError, match="not a number"):
+        pump.conventional_cell(netlist.replace("w=230.4u", "w={wn}"), 0.7)
+    with pytest.raises(ValueError, match="scale"):
+        pump.conventional_cell(netlist, 0.0)
+    assert pump.spice_value("1.5meg") == 1.5e6
+    assert pump.spice_value("230.4u") == pytest.approx(230.4e-6)
+    assert pump.spice_value("2M") == pytest.approx(2e-3)
+    assert pump.spice_value("5ps") is None
+
+
+# lone pulse timing
+
+def test_the_lone_pulse_gives_its_half_current_turn_off():
+    t = np.linspace(0, 2e-9, 20001)
+    current = pulse(t, 300e-6, 200 * PS, 1200 * PS, 20 * PS, 50 * PS)
+    gate = np.where((t > 150 * PS) & (t < 1190 * PS), 0.0, 1.2)
+    edge = np.where(t > 100 * PS, 1.2, 0.0)
+    output = np.where((t > 120 * PS) & (t < 1100 * PS), 1.2, 0.0)
+    waves = {"input": edge, "output": output, "gate": gate, "current": current}
+    found = pump.pulse_timing(t, waves, "up", 300e-6, 0.0, 0.6)
+    assert found["gate_to_half"] == pytest.approx(50 * PS + 20 * PS * math.log(2), abs=0.2 * PS)
+    assert found["gate_off_to_half"] == pytest.approx(10 * PS + 50 * PS * math.log(2), abs=0.2 * PS)
+    assert found["tau_off"] == pytest.approx(50 * PS, rel=0.01)
+    with pytest.raises(pump.BenchError, match="gate"):
+        pump.pulse_timing(t, {**waves, "gate": np.full_like(t, 1.2)}, "up", 300e-6, 0.0, 0.6)
+
+
+def test_the_conventional_sizing_follows_a_power_law_to_equal_currents(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    bench = pump.Bench(pump.spice.Environment(header, CASES / "pump_cp_netlist.spice", tmp_path, "tt", 1.2))
+    scales = []
+
+    def point_currents(code, points, cell="cp", extra="", tag=""):
+        scale = float(re.search(r"scaled by ([0-9.]+)", (tmp_path / "cp_conventional.spice").read_text())[1])
+        scales.append(scale)
+        idn = 690e-6 * scale ** 1.25
+        return [{"vout": vout, "iup": 488e-6, "idn": idn, "leak": 1e-11} for vout in points]
+
+    monkeypatch.setattr(bench, "point_currents", point_currents)
+    found = bench.conventional_pump(38, 0.58, 488e-6, 690e-6)
+    assert found["ratio"] == pytest.approx(1, abs=pump.CONVENTIONAL_TOLERANCE)
+    assert found["scale"] == pytest.approx((488 / 690) ** (1 / 1.25), rel=2e-3)
+    assert scales[0] == pytest.approx(488 / 690) and len(scales) == found["tries"] <= 3
+    assert "cp_conventional" in found["extra"]
+
+    # a copy whose current does not follow its width fails
+    flat = [{"vout": vout, "iup": 488e-6, "idn": 600e-6, "leak": 0.0} for vout in (0.58, 0.6)]
+    monkeypatch.setattr(bench, "point_currents", lambda *args, **kwargs: flat)
+    with pytest.raises(pump.BenchError, match="power|tries"):
+        bench.conventional_pump(38, 0.58, 488e-6, 690e-6)
