@@ -87,6 +87,7 @@ CONVENTIONAL_ROLES = {"N1": ("ibias", {"n1d", "n1s"}), "N1c": ("g1n", {"n1d", "o
 SCALED_PARAMETERS = ("w", "as", "ad", "ps", "pd")
 CONVENTIONAL_TOLERANCE = 0.005
 CONVENTIONAL_TRIES = 3
+CONVENTIONAL_POWER = 1.25
 # decks of the ripple's sources and of the conventional pump, whose CPU time is printed as a sum
 STUDY_DECKS = ("point_currents", "filter_z", "lock_tristated", "conventional", "lone_dn_")
 SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
@@ -1471,9 +1472,10 @@ rusage all
                 return {"scale": scale, "ratio": ratio, "counts": counts, "extra": extra, "point": point,
                         "middle": middle, "tries": attempt + 1}
             tried.append((scale, ratio))
-            # Narrower fingers carry less current a micron, so Idn grows faster than the width: after
-            # the first try the step follows the power law through the last two.
-            power = 1.0
+            # Narrower fingers carry less current a micron, so Idn grows faster than the width: the first
+            # step takes the power that the typical extracted pump shows, later ones the power through the
+            # last two tries.
+            power = CONVENTIONAL_POWER
             if len(tried) > 1:
                 (first, first_ratio), (last, last_ratio) = tried[-2:]
                 power = math.log(last_ratio / first_ratio) / math.log(last / first)
