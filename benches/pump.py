@@ -58,6 +58,7 @@ DRIFT_CYCLE = 40
 OFF_LEAD = 0.25e-9
 # the phase monitor's window is 2 t_inv with this margin either side
 MONITOR_MARGIN = 20e-12
+LOCK_PAST_SKEW = 75e-12
 PUMP_NODES = ("g1p", "g1n", "p1d", "n1d")
 
 WORKERS = 2
@@ -1544,12 +1545,13 @@ rusage all
             phase = phase_job.result()
             t_inv = phase["t_inv"]
 
-            # First guess: read from cycle 10 on, the settled pump has locked 0.1 to 0.9 t_inv past the
-            # reference path's skew less the difference of the switch paths, so the search starts half a
-            # t_inv past it and is bracketed in one run at each corner.
+            # First guess: read from cycle 10 on, the settled pump has locked 69 to 80 ps past the reference
+            # path's skew less the difference of the switch paths at tt, ss_hot and ff_cold, for t_inv of 29
+            # to 57 ps, since the cascode gates' kicks set most of each cycle's charge. The search starts
+            # LOCK_PAST_SKEW past it and is bracketed in one run at each corner.
             window = dc["window"][code]
             iup_lock = float(np.interp(vlock, window["vout"], window["iup"]))
-            guess = phase["ref_path_skew"] + 0.5 * t_inv - (phase["up_path"] - phase["dn_path"])
+            guess = phase["ref_path_skew"] + LOCK_PAST_SKEW - (phase["up_path"] - phase["dn_path"])
             search = self.lock_search(code, band, vlock, guess)
 
             # beside the hold: the other paths to the tuning line, the filter's transfer and the conventional pump
