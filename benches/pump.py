@@ -1630,7 +1630,16 @@ rusage all
 
         setups = self.ripple_figures(figures, kv, phase, pulses, point, final, tristated, z, conventional)
         self.model_figures(figures, setups)
-        return figures
+
+        # the ripple's readings from the current and with the pump tristated go beside the ripple itself
+        beside = ("ripple_from_current_uv", "ripple_tristated_uv", "filter_z_fref_ohm", "filter_z_fref_deg")
+        ordered = {}
+        for name, value in figures.items():
+            if name not in beside:
+                ordered[name] = value
+            if name == "ripple_uv":
+                ordered.update((key, figures[key]) for key in beside)
+        return ordered
 
     def conventional_run(self, code, band, vlock, delay, point):
         """The conventional copy at the same code, band and lock point: its DN pulse, its own lock and a short hold."""
