@@ -1651,7 +1651,7 @@ rusage all
         hold = self.short_hold("conventional_hold", code, band, vlock, search["delay"], CONVENTIONAL_CELL, extra=extra)
         return {"pump": pump, "pulse": pulse, "search": search, "hold": hold}
 
-    def ripple_split(self, name, data, pulses, current_check=True):
+    def ripple_split(self, name, data, pulses):
         """The ripple cycles' current split by segment and by edge, checked against the whole window's phasor."""
         cycles = list(range(SETTLED_CYCLE, SETTLED_CYCLE + RIPPLE_CYCLES))
         delays = {side: (pulses[side]["gate_to_half"], pulses[side]["gate_off_to_half"]) for side in ("up", "dn")}
