@@ -166,9 +166,9 @@ loop-behavioural: tools
 	cd $(RUN)/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.spice > run.log
 	$(PYTHON) benches/loop_behavioural.py $(RUN)/behavioural/loop_behavioural.txt
 
-# the pump bench simulates pfd and cp from their extraction
+# the pump bench simulates pfd and cp from their extraction and runs the model's spur analysis
 vco: tools
-pump: extract
+pump: extract model
 vco pump:
 	signoff sim signoff/hushspur.toml $@ --corner $(CORNER)
 
@@ -186,7 +186,7 @@ blocks: tools
 # each block's shortest bench at the four crossings of the specification's ranges, outside CI;
 # the table is printed whole before a failed run makes the target fail
 CROSSINGS_JOBS ?= 2
-crossings: extract
+crossings: extract model
 	@rm -rf build/crossings
 	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS) --build build/crossings
 
