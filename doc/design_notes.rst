@@ -1657,3 +1657,74 @@ Noise bench's divider decks at ss_cold
   that (same command at 4a649e4) stopped in the model bench's own divider
   deck, again without an operating point at a bench driver, so the ss_cold
   set is not yet fitted and stands in the pending list as params_ss_cold.
+
+Spur sources
+------------
+
+The analysis missed the bench by 22 to 35 dB
+  The model's Fourier-series analysis predicted −77.7, −85.6 and −86.8 dBc
+  where the pump bench read −55.1, −50.6 and −54.9 dBc at tt, ss_hot and
+  ff_cold (model bench in ``make params`` at f50b238, pump bench at 14ea7bd,
+  pfd and cp extracted), and its projected shares were large numbers of
+  opposite sign. The pump bench now records the current into the filter over
+  the settled locked cycles and passes its f_ref component through the
+  filter's transimpedance from a short .ac deck at the same lock point. That
+  product reproduces the measured ripple to 0.3 % at every corner (1,866.5
+  against 1,870.8 µV at tt, 2,902.8 against 2,904.6 µV at ss_hot, 1,854.5
+  against 1,858.5 µV at ff_cold), and the same lock point with the pump
+  tristated leaves 0.27, 0.55 and 0.15 µV on the tuning line (``signoff sim
+  signoff/hushspur.toml pump --corner C --samples 0`` at 9b48c10, extracted).
+  So the whole ripple is the pump's output current, and no other path counts.
+
+  The locked current is a charge pair made by the UP cascode's gate kick. At
+  UP turn-on the kick capacitor pulls g1p from above vdd to about 0.5 V, and
+  P1c (144 µm, 64 fingers at 0.13 µm) takes 16 to 25 fC from the filter
+  through its gate-drain overlap and channel charge. At UP turn-off, 250 to
+  415 ps later, g1p is kicked back and the charge returns. N1c's kick makes a
+  smaller pair of the other sign at DN turn-on. The charge outside both
+  source windows at UP turn-on is −19.3, −16.0 and −24.9 fC at tt, ss_hot and
+  ff_cold (same runs), and alone it would make 4.4, 3.9 and 6.4 mV of ripple.
+  A held-terminal deck of P1c alone gave 36 fC for a 0.7 V gate swing. The
+  review had put this charge on p1d; the measurement puts it on P1c's gate.
+  The sources' own currents add little, since in lock the UP source reaches
+  half its current only 216 to 301 ps after its switch gate falls.
+
+  The analysis now takes the charge outside the source windows per edge, read
+  from that waveform, as a cause of its own, truncates its first-order pulses
+  at their window ends so that a tail is counted once, and gives each cause
+  alone on an ideal pump so shares cannot cancel. Fed from the pump bench's
+  own delays, currents, edge rates, leakage, outside charges and
+  transimpedance, it predicts −55.61, −52.10 and −54.87 dBc, within 0.53,
+  1.47 and 0.02 dB of the bench (same runs; the project row
+  ``spur_model_error`` holds it to 3 dB). The analysis locks at 110 to 118 ps
+  where the bench locks at 56 to 64 ps, because its first-order pulses start
+  from zero at the half-current window start, where the real source already
+  carries half its current. The spur still agrees because the outside charges
+  dominate it, so the analysis' lock geometry is the next thing to mend once
+  the charge pair is gone.
+
+The ratio bought 0.2 to 0.35 dB
+  A copy of cp written in the bench's run folder with N1, N1c and N1sw scaled
+  to Idn = Iup (0.757, 0.741 and 0.747 of their widths, with their junction
+  areas and perimeters) and locked at the same code, lock point and K_VCO
+  reads −54.72, −50.45 and −54.52 dBc, only 0.35, 0.18 and 0.34 dB above the
+  ratioed pump (same runs), against the 6 dB that the project row
+  ``spur_ratio_benefit`` asks. Both pumps carry the same UP side, so the P1c
+  charge pair dominates both, and the cancellation of the switching delay
+  that the ratio buys is below it: the analysis puts the ratioed pump with
+  mismatch and switching alone at −60.5 dBc at tt against −60.6 dBc for the
+  switching delay alone. Plain proportional scaling of the copy missed
+  Idn = Iup by 8 %, since the narrower fingers carry relatively more current
+  (Idn grows as W to the power 1.23 at tt), so the copy is sized in two dc
+  decks along that power law.
+
+Lock search bracket and the balance drift
+  The pump bench's lock search started half a t_inv past the reference
+  path's skew less the switch paths' difference and needed two runs at tt. It
+  now starts 75 ps past it, where the settled pump locks at every corner, and
+  brackets in one run (commit c2c1844). The held lock delay moved by 0.29 ps
+  at tt, and balance_drift_ps went from 0.08 to 0.77 ps at tt and from −0.11
+  to 0.44 ps at ss_hot (pump bench before and after c2c1844). The row holds,
+  but a drift figure that moves by 0.7 ps for a 0.3 ps change of the held
+  delay reads the settled charge near the resolution of the run's time step,
+  so the row's margin is smaller than its figure suggests.
