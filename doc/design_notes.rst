@@ -1728,3 +1728,54 @@ Lock search bracket and the balance drift
   but a drift figure that moves by 0.7 ps for a 0.3 ps change of the held
   delay reads the settled charge near the resolution of the run's time step,
   so the row's margin is smaller than its figure suggests.
+
+Lock pulses carry a tenth of their charge
+  Read on copies of the pump bench's lock hold with a 5 ps step and
+  zero-volt sense sources on P1c, N1c, P1, N1, both holders and both switches
+  (cycle 13, pump bench decks at 41ee3cb, extracted), the sources never reach
+  their current in a locked pulse. At ff_cold the UP window is worth 176.5 fC
+  at its DC current and P1c delivers 18.4 fC net, and the DN window is worth
+  159.7 fC where N1c delivers 19.1 fC (152.4 against 18.1 fC and 146.5
+  against 18.3 fC at tt, 156.2 against 28.1 fC and 159.0 against 27.9 fC at
+  ss_hot). The lock therefore rests on the difference of two turn-on losses
+  of 130 to 160 fC each, not on Idn/Iup. At each turn-on p1s swings from 1.05
+  to 1.24 V and n1s from 0.20 to 0.01 V, which lifts vgp by 28 mV and drops
+  ibias by 22 mV through the mirror gates, and the g1p kick drags p1d from
+  0.99 to 0.81 V, so P1 must recharge p1d before any current reaches the
+  output. ff_cold is the worst corner because there P1's overdrive is lowest
+  and the UP source loses about 18 fC more than the DN source. At ff_cold and
+  0.776 V the locked width difference is 110.1, 98.1 and about 92 ps at codes
+  30, 41 and 53, and at code 53 it is 74.5, 82.4 and 91.8 ps at 0.50, 0.63 and
+  0.776 V, so the miss of ``pump_centred`` there grows with the lock voltage,
+  where the holders' fixed p3d and n3d levels stop matching p1d and n1d, on
+  top of a loss imbalance of about 17 ps. Idn/Iup itself is 1.430 against
+  1.387 at that point (+3.1 %), which moves the lock by only about 1.5 ps.
+  The ratio's benefit over a conventional copy is small for the same reason
+  (Spur sources above).
+
+  Three designs were tried on hand-edited copies of the extracted cp (new
+  devices unextracted), each judged by held-offset lock searches at tt,
+  ss_hot and ff_cold against 2 t_inv of 80.0, 114.2 and 57.1 ps, and each
+  dropped before drawing:
+
+  * Sources always on, with their current switched between P1c and N1c and a
+    pair of dump cascodes. The pump repeated itself (0.07 fC from cycle 10
+    to 40) and each pulse carried about 90 % of its DC charge, but the
+    balance followed the dump node's voltage, since P1c runs near triode at
+    0.78 to 0.82 V. The best sets gave width differences of 59.2, about 146
+    and 64.5 ps, and 49.4, 120.5 and 57.1 ps, so neither fits all three
+    corners, and the f_ref current was unchanged (2.57 µA at ff_cold)
+    because the cascode gates' kick feedthrough stays. It also leaves the
+    source-switched topology that the specification names.
+  * A counter-kick capacitor on vgp from an enlarged kick driver. It cancels
+    the vgp bump but moves every corner by about −25 ps: 70.5, 87.4 and
+    70.1 ps with 8 µm, so ss_hot misses.
+  * The same capacitor driven from sw_p. It raised t_inv by 17, 27 and 11 ps,
+    which the ratio cannot follow, since ``pump_ratio`` has only 0.06 to
+    0.09 % of margin at ss_hot and ff_cold.
+
+  What would hold at every corner is a pump whose pulses reach their current,
+  that is a reset pulse longer than the sources' turn-on (DR14 of the review
+  table) or sources that stay on with their drain node held at the output's
+  level by an amplifier. Both change the PFD, the ratio and the drawing, and
+  neither is built yet.
