@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model as model_bench  # noqa: E402
-from hushspur import measure, spice, step, trim  # noqa: E402
+from hushspur import calibration, measure, spice, step, trim  # noqa: E402
 
 F_REF = 200e6
 N_DIV = 29
@@ -260,16 +260,29 @@ class Bench:
         cport = current / (FIT_RAMP_V / FIT_S)
         return frequency, cport
 
-    def fit_oscillator(self, code):
-        """Band holding 5.8 GHz, and f(vtune) on it as a quadratic through three points."""
+    def controller_trim(self):
+        """The controller's band, trim levels and code from the shared calibration decks."""
+        def run(path, log_path):
+            log = spice.run_ngspice(path, self.env.workdir, log_path)
+            with self.lock:
+                self.cpu[path.stem] = analysis_seconds(log, path.stem)
+            return log
+
+        return calibration.controller_trim(self.env, N_DIV, trim.g0_reset(), run=run)
+
+    def fit_oscillator(self, code, band=None):
+        """f(vtune) as a quadratic through three points on a band: the given one, or else the one
+        holding 5.8 GHz at vdd/2."""
         middle = self.vdd / 2
-        f4, _ = self.fit_point(4, middle, code)
-        f3, _ = self.fit_point(3, middle, code)
-        spacing = f3 - f4
-        if spacing <= 0:
-            raise RuntimeError("band 3 does not lie above band 4")
-        band = int(np.clip(4 - round((F_TARGET - f4) / spacing), 0, 7))
-        points = {4: f4, 3: f3}
+        points, spacing = {}, None
+        if band is None:
+            f4, _ = self.fit_point(4, middle, code)
+            f3, _ = self.fit_point(3, middle, code)
+            spacing = f3 - f4
+            if spacing <= 0:
+                raise RuntimeError("band 3 does not lie above band 4")
+            band = int(np.clip(4 - round((F_TARGET - f4) / spacing), 0, 7))
+            points = {4: f4, 3: f3}
         f_mid = points[band] if band in points else self.fit_point(band, middle, code)[0]
         low = max(0.3, middle - 0.15)
         high = min(self.vdd - 0.3, middle + 0.15)
@@ -449,7 +462,7 @@ class StepFits:
         # comes back to this process when the pool is shut down.
         self.pool = concurrent.futures.ProcessPoolExecutor(
             max_workers=1, mp_context=multiprocessing.get_context("fork"))
-        # the trim's presets and filter first, since the settling run waits for the code
+        # the parameter file's presets, filter and pump currents first
         self.jobs = {name: self.pool.submit(model_bench.worker, method, env)
                      for name, method in (("presets", "presets"), ("filter", "filter_network"),
                                           ("pump_codes", "pump_codes"))}
@@ -632,9 +645,9 @@ def main():
     errors = []
 
     def settling_lane():
-        fit = bench.fit_oscillator(ICP_CODE_FIT)
-        presets, network = fits.jobs["presets"].result()[0], fits.jobs["filter"].result()[0]
-        trimmed = controller_code(fit, presets, network, trim.g0_reset())
+        # the settling run's own oscillator is fitted on the band that the controller's search keeps
+        trimmed = bench.controller_trim()
+        fit = bench.fit_oscillator(ICP_CODE_FIT, band=trimmed["band"])
         code = trimmed["code"]
         oscillator.set_result(dict(fit, code=code, trim=trimmed))
         ref_delay, fb_edge = bench.reference_path(fit, code)
@@ -674,7 +687,6 @@ def main():
     code = fit["code"]
     ref_delay, _ = opened.result()
     print(f"band = {fit['band']}")
-    print(f"band_spacing_mhz = {fit['spacing'] / 1e6:.1f}")
     print(f"vlock_v = {fit['vlock']:.4f}")
     print(f"kv_mhz_v = {fit['kv'] / 1e6:.1f}")
     print(f"cport_pf = {fit['cport'] / 1e-12:.4f}")
@@ -682,6 +694,8 @@ def main():
     print(f"trim_count_delta = {fit['trim']['delta']}")
     print(f"trim_held_ghz = {fit['trim']['f_held'] / 1e9:.6f}")
     print(f"trim_driven_ghz = {fit['trim']['f_driven'] / 1e9:.6f}")
+    print(f"trim_held_v = {fit['trim']['held_v']:.4f}")
+    print(f"trim_driven_v = {fit['trim']['driven_v']:.4f}")
     print(f"ref_path_delay_ps = {ref_delay / 1e-12:.1f}")
 
     # settling run: lock figures

@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from hushspur import fits, measure, spice, trim  # noqa: E402
+from hushspur import calibration, fits, measure, spice, trim  # noqa: E402
+from hushspur.calibration import bias, code_nets, presc_ic  # noqa: E402
 
 WORKERS = 2
 F_REF = 200e6
@@ -37,20 +38,7 @@ WINDOW_MARGIN_V = 0.3
 # others, whose tables are their neighbours' moved to that point
 TABLE_MARGIN_V = 0.25
 TABLE_POINTS = 15
-RAMP_LOW_V = 0.15
-RAMP_TOP_MARGIN_V = 0.1
-RAMP_S = 12e-9
 RAMPED_BANDS = (0, 4, 7)
-SHORT_RAMP_V = 0.1
-OSC_STEP_S = 3.4e-12
-# Each ramp starts at its top, where the tank has the most gain, from a charge kick of about the
-# swing: a small start takes tens of nanoseconds to grow at ss_hot, and an .ic across the tank
-# leaves an inductor current that overshoots the swing and knocks the varactor feeds off bias.
-OSC_START_S = 3e-9
-KICK_C = 0.5e-12
-KICK_S = 100e-12
-SWING_SETTLED = 0.03
-SWING_DEAD_V = 0.05
 
 # tuning-port capacitance, small-signal while oscillating
 PORT_FREQUENCIES = (20e6, 60e6)
@@ -78,6 +66,16 @@ GAIN_OFFSETS_S = (-110e-12, 120e-12)
 GAIN_LOWEST_S = -20e-12
 GAIN_STEP_S = 7e-12
 PHASEMON_HALF_WIDTH_S = 20e-12
+# the second sweep steps the offset by FINE_STEP_S from FINE_MARGIN_S below each flag's bracketing
+# step to as far above it, and each edge must come out resolved to FINE_RESOLUTION_S on every basis
+FINE_STEP_S = 0.8e-12
+FINE_MARGIN_S = 0.4e-12
+FINE_RESOLUTION_S = 1e-12
+# the phase monitor's flags, each with the way it changes as the feedback comes later
+FLAGS = (("lock_early", False), ("mon_early", False), ("mon_late", True), ("lock_late", True))
+GAIN_COLUMNS = ["ref", "fb", "up", "dn", "iout", "mon_early", "mon_late", "lock_early", "lock_late"]
+GAIN_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vmeter)", "v(mon_early)", "v(mon_late)",
+                "v(lock_early)", "v(lock_late)"]
 
 # divider: a sine of the oscillator's swing through a source resistance, counted at N = 29.
 # Two pieces at 5.2 and 6.2 GHz give the latency, then a ladder of frequencies above the
@@ -89,59 +87,7 @@ DIVIDER_STEPS_PER_CYCLE = 14
 
 FCOUNT_CYCLES = 24
 
-PREAMBLE = """{title}
-.include {header}
-.include {netlist}
-.include {root}/benches/driver.spice
-.include {root}/benches/mixer_load.spice
-
-vdd vdd 0 {{vdd}}
-vbench vddb 0 {{vdd}}
-xdhigh vddb high vddb 0 bench_driver
-xdlow 0 low vddb 0 bench_driver
-"""
-
-BIAS = """xbias{suffix} {code} icp{suffix} ivco{suffix} ipresc{suffix} ilobuf{suffix} vdd 0 bias
-cwire_icp{suffix} icp{suffix} 0 100f
-cwire_ivco{suffix} ivco{suffix} 0 100f
-cwire_ipresc{suffix} ipresc{suffix} 0 100f
-cwire_ilobuf{suffix} ilobuf{suffix} 0 100f
-"""
-
-# tails that a deck does not run, sunk by diodes as their blocks would sink them
-SINKS = {
-    "icp": "xsink_icp{suffix} icp{suffix} icp{suffix} 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n",
-    "ivco": "xsink_vco{suffix} ivco{suffix} ivco{suffix} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n",
-    "ipresc": "xsink_presc{suffix} ipresc{suffix} ipresc{suffix} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n",
-    "ilobuf": "xsink_lobuf{suffix} ilobuf{suffix} ilobuf{suffix} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n",
-}
-
-OSCILLATOR_DECK = """
-{band_pins}
-vtune tune 0 pwl({ramp})
-{bias}
-xvco tune band2 band1 band0 ivco outp outn vdd 0 vco
-xlobuf outp outn lo_p lo_n ilobuf vdd 0 lobuf
-xpresc outp outn low ipresc pclk vdd 0 presc
-* the counters' clock input stands in as its gate load
-cload_counters pclk 0 15f
-xmixp lo_p 0 mixer_load
-xmixn lo_n 0 mixer_load
-cwire_outp outp 0 30f
-cwire_outn outn 0 30f
-cwire_pclk pclk 0 40f
-
-ikick outn outp pwl(0 0 {kick_half:.3e} {kick_peak:.4e} {kick_width:.3e} 0)
-.ic {presc_ic}
-.control
-option method=trap rshunt=1e9 gmin=1e-11 itl1=400 itl2=400
-save {vectors}
-tran 1p {t_stop:.4e} 0 {t_max:.3e}
-set wr_singlescale
-wrdata {data} {vectors}
-.endc
-.end
-"""
+PREAMBLE = calibration.PREAMBLE
 
 CODES_DECK = """
 {code_pins}
@@ -226,8 +172,8 @@ xrefbuf ref_in ref vdd 0 refbuf
 cwire_ref ref 0 60f
 
 * Feedback through a copy of the reference path, so that the sweep starts near the offset asked
-* for at every corner, slipping by one offset step a cycle
-vfbsrc fbsrc 0 pulse(0 {{vdd}} {t_fb:.6e} 50p 50p {half_fb:.6e} {period_fb:.6e})
+* for at every corner, its source's delay set cycle by cycle
+{feedback}
 xdfb fbsrc fb_drv vddb 0 bench_driver
 cwire_fbin fb_drv 0 100f
 rfbpad fb_drv fb_in 50
@@ -311,11 +257,6 @@ class BenchError(RuntimeError):
     """A fit that gives no figure."""
 
 
-def code_nets(code):
-    """The six icp_code pins, MSB first, on the high or low driver."""
-    return " ".join("high" if (code >> bit) & 1 else "low" for bit in range(5, -1, -1))
-
-
 def code_pins():
     """icp_code pins from their own drivers, with sources that the control block sets."""
     return "\n".join(f"vcode{bit} code{bit}src 0 0\nxdcode{bit} code{bit}src icp_code{bit} vddb 0 bench_driver"
@@ -324,17 +265,6 @@ def code_pins():
 
 def set_code(code, vdd):
     return "\n".join(f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(6))
-
-
-def presc_ic(prefix=""):
-    """A legal prescaler state, which has no stable operating point of its own."""
-    return " ".join(f"v({prefix}xpresc.{latch}p)={{vdd}} v({prefix}xpresc.{latch}n)={{vdd-0.45}}"
-                    for latch in ("m1", "q1", "m2", "q2", "m3", "q3"))
-
-
-def bias(code, sinks, suffix=""):
-    text = BIAS.format(code=code, suffix=suffix)
-    return text + "".join(SINKS[name].format(suffix=suffix) for name in sinks)
 
 
 def table_grid(vdd):
@@ -374,67 +304,40 @@ class Fitter:
         self.env = env
         self.vdd = env.vdd
         self.work = env.workdir
+        self.deck_cpu = {}
 
     def deck(self, name, title, body, may_fail=()):
-        text = PREAMBLE.format(title=title, header=self.env.header, netlist=self.env.netlist, root=ROOT) + body
-        path = self.work / f"{name}.spice"
-        path.write_text(text)
-        return spice.run_ngspice(path, self.work, self.work / f"{name}.log", may_fail=may_fail)
+        return calibration.deck(self.env, name, title, body, run=lambda path, log: self.run(path, log, may_fail))
+
+    def run(self, path, log_path, may_fail=()):
+        """One ngspice run, its CPU time kept under the deck's name."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = spice.run_ngspice(path, self.work, log_path, may_fail=may_fail)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.deck_cpu[path.stem] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        return log
 
     # oscillator: f(vtune) of one band from a falling tuning ramp, whole or short
     def oscillator(self, band, whole):
         if whole:
-            low, high = RAMP_LOW_V, self.vdd - RAMP_TOP_MARGIN_V
+            low, high = calibration.RAMP_LOW_V, self.vdd - calibration.RAMP_TOP_MARGIN_V
         else:
-            low, high = self.vdd / 2 - SHORT_RAMP_V, self.vdd / 2 + SHORT_RAMP_V
-        rate = (self.vdd - RAMP_TOP_MARGIN_V - RAMP_LOW_V) / RAMP_S
-        t_stop = OSC_START_S + (high - low) / rate
-        pins = "\n".join(f"xdband{bit} {'vddb' if (band >> bit) & 1 else '0'} band{bit} vddb 0 bench_driver"
-                         for bit in range(3))
-        name = f"osc_band{band}"
-        vectors = ("v(outp) v(outn) v(tune) v(xvco.var_high_p) v(xvco.var_high_n) "
-                   "v(xvco.var_low_p) v(xvco.var_low_n)")
-        body = OSCILLATOR_DECK.format(
-            band_pins=pins, ramp=f"0 {high:.4f} {OSC_START_S:.4e} {high:.4f} {t_stop:.4e} {low:.4f}",
-            bias=bias(code_nets(FIT_CODE), ["icp"]), presc_ic=presc_ic(), vectors=vectors,
-            kick_half=KICK_S / 2, kick_peak=2 * KICK_C / KICK_S, kick_width=KICK_S,
-            t_stop=t_stop, t_max=OSC_STEP_S, data=f"{name}.txt")
-        self.deck(name, f"hushspur model fit, oscillator band {band} on a tuning ramp", body)
-        wave = measure.read_wrdata(self.work / f"{name}.txt",
-                                   ["outp", "outn", "tune", "hp", "hn", "lp", "ln"], single_scale=True)
-        t = wave["time"]
-        differential = wave["outp"] - wave["outn"]
-        starts, periods, (tune, hp, hn, lp, ln) = fits.cycle_means(
-            t, differential, wave["tune"], wave["hp"], wave["hn"], wave["lp"], wave["ln"])
-
-        def swing(begin, end):
-            window = (t >= begin) & (t <= end)
-            return float(0.5 * (differential[window].max() - differential[window].min()))
-
-        # the swing must have settled at the top before the ramp, and must last to its bottom
-        held = swing(OSC_START_S - 1e-9, OSC_START_S)
-        if abs(swing(OSC_START_S - 2e-9, OSC_START_S - 1e-9) / held - 1) > SWING_SETTLED:
-            raise BenchError(f"band {band}: the swing has not settled {OSC_START_S * 1e9:.0f} ns after the kick")
-        last = swing(t_stop - 0.5e-9, t_stop)
-        if last < SWING_DEAD_V:
-            raise BenchError(f"band {band}: the oscillator stops on the way down to {low:.2f} V "
-                             f"(swing {last * 1e3:.0f} mV)")
-
-        # the gate feeds' bias is their operating point, before the tank swings
-        high_shift = 0.5 * (hp + hn) - 0.5 * (wave["hp"][0] + wave["hn"][0])
-        low_shift = 0.5 * (lp + ln) - 0.5 * (wave["lp"][0] + wave["ln"][0])
-        effective = fits.effective_tuning(tune, high_shift, low_shift)
-
-        inside = starts >= OSC_START_S
-        result = {"band": band, "swing": held, "swing_bottom": last}
+            low, high = self.vdd / 2 - calibration.SHORT_RAMP_V, self.vdd / 2 + calibration.SHORT_RAMP_V
+        cycles = calibration.ramp(self.env, band, high, low, FIT_CODE, f"osc_band{band}",
+                                  f"hushspur model fit, oscillator band {band} on a tuning ramp", run=self.run)
+        result = {"band": band, "swing": cycles["swing"], "swing_bottom": cycles["swing_bottom"]}
         if whole:
             result["table"], result["residual"] = fits.oscillator_table(
-                effective[inside], 1 / periods[inside], table_grid(self.vdd))
+                cycles["effective"], cycles["frequency"], table_grid(self.vdd))
         else:
-            point, result["residual"] = fits.oscillator_table(effective[inside], 1 / periods[inside],
+            point, result["residual"] = fits.oscillator_table(cycles["effective"], cycles["frequency"],
                                                               [self.vdd / 2], degree=1)
             result["point"] = float(point[0])
         return result
+
+    # the controller's band, trim levels and code, and the lock voltage on that band
+    def controller_trim(self):
+        return calibration.controller_trim(self.env, MODULUS, trim.g0_reset(), clamp=True, run=self.run)
 
     # tuning-port capacitance at the 5.8 GHz lock point
     def port(self, band, vtune):
@@ -510,13 +413,26 @@ class Fitter:
         """PFD, phase monitor and pumps with the feedback edge swept over offsets (first, step, count)."""
         first, step, count = offsets
         cycles = PULSE_WARMUP + count
-        t_ref = PULSE_START_S
-        t_fb = t_ref + first - PULSE_WARMUP * step
+        t_fb = PULSE_START_S + first - PULSE_WARMUP * step
         period_fb = T_REF + step
+        feedback = (f"vfbsrc fbsrc 0 pulse(0 {{vdd}} {t_fb:.6e} 50p 50p {period_fb / 2 - 50e-12:.6e} "
+                    f"{period_fb:.6e})")
+        return self.feedback_run(name, title, pumps, feedback, cycles, vectors, columns)
+
+    def schedule_run(self, name, title, pumps, delays, vectors, columns):
+        """The same deck with the feedback source's delay behind the reference source given for every cycle."""
+        points = [(0.0, 0.0)]
+        for cycle, delay in enumerate(delays):
+            rise = PULSE_START_S + cycle * T_REF + delay
+            fall = rise + T_REF / 2 - 50e-12
+            points += [(rise, 0.0), (rise + 50e-12, self.vdd), (fall, self.vdd), (fall + 50e-12, 0.0)]
+        feedback = "vfbsrc fbsrc 0 pwl(" + " ".join(f"{when:.12e} {level:g}" for when, level in points) + ")"
+        return self.feedback_run(name, title, pumps, feedback, len(delays), vectors, columns)
+
+    def feedback_run(self, name, title, pumps, feedback, cycles, vectors, columns):
         body = PULSE_DECK.format(
-            t_ref=t_ref, half_ref=T_REF / 2 - 50e-12, period_ref=T_REF, t_fb=t_fb,
-            half_fb=period_fb / 2 - 50e-12, period_fb=period_fb, pumps=pumps,
-            t_stop=t_ref + (cycles + 0.6) * T_REF, t_max=PULSE_STEP_S, data=f"{name}.txt",
+            t_ref=PULSE_START_S, half_ref=T_REF / 2 - 50e-12, period_ref=T_REF, feedback=feedback, pumps=pumps,
+            t_stop=PULSE_START_S + (cycles + 0.6) * T_REF, t_max=PULSE_STEP_S, data=f"{name}.txt",
             vectors=" ".join(vectors))
         self.deck(name, title, body)
         wave = measure.read_wrdata(self.work / f"{name}.txt", columns, single_scale=True)
@@ -608,51 +524,86 @@ class Fitter:
     def pump_gain(self, t_inv, code, vlock):
         pumps = PUMP_FILTER.format(bias=bias(code_nets(code), ["ivco", "ipresc", "ilobuf"]),
                                    wires=core_wires(("cpout", "vtune")), vlock=vlock)
-        columns = ["ref", "fb", "up", "dn", "iout", "mon_early", "mon_late", "lock_early", "lock_late"]
-        vectors = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vmeter)", "v(mon_early)", "v(mon_late)",
-                   "v(lock_early)", "v(lock_late)"]
         low, high = (2 * t_inv + edge for edge in GAIN_OFFSETS_S)
         low = min(low, GAIN_LOWEST_S)
-        offsets = (low, GAIN_STEP_S, int(round((high - low) / GAIN_STEP_S)) + 1)
-        wave, count = self.pulse_run("pump_gain", "hushspur model fit, pump charge and phase monitor around lock",
-                                     pumps, offsets, vectors, columns)
-        t = wave["time"]
-        rows = self.cycles(wave, count)[PULSE_WARMUP:]
-        offsets, charges, differences, rises = [], [], [], []
-        flags = {name: [] for name in ("mon_early", "mon_late", "lock_early", "lock_late")}
-        for row in rows:
-            window = (t >= row["begin"]) & (t <= row["end"])
-            offsets.append(row["fb"] - row["ref"])
-            charges.append(np.trapezoid(wave["iout"][window], t[window]))
-            differences.append((row["up_fall"] - row["up_rise"]) - (row["dn_fall"] - row["dn_rise"]))
-            rises.append(row["dn_rise"] - row["up_rise"])
-            # each flag holds the decision of this cycle from DN's rise until the next reference edge
-            for name in flags:
-                flags[name].append(np.interp(row["end"] + 0.5e-9, t, wave[name]) > self.vdd / 2)
-        zero, slope = fits.charge_balance(offsets, charges, GAIN_HALF_WIDTH_S)
-        lock = int(np.argmin(np.abs(np.array(offsets) - zero)))
+        count = int(round((high - low) / GAIN_STEP_S)) + 1
+        wave, cycles = self.pulse_run("pump_gain", "hushspur model fit, pump charge and phase monitor around lock",
+                                      pumps, (low, GAIN_STEP_S, count), GAIN_VECTORS, GAIN_COLUMNS)
+        coarse = self.sweep_cycles(wave, cycles)
+        offsets, differences, rises = coarse["offset"], coarse["width"], coarse["rise"]
+        zero, slope = fits.charge_balance(offsets, coarse["charge"], GAIN_HALF_WIDTH_S)
+        lock = int(np.argmin(np.abs(offsets - zero)))
+
+        # Each flag edge is known only to the sweep's step there, so a second run steps the offset
+        # by under 1 ps across each bracketing step, at delays corrected by the first run's own skew
+        # between the source and the PFD inputs.
+        brackets = {}
+        for name, rising in FLAGS:
+            try:
+                brackets[name] = fits.flag_bracket(offsets, coarse[name], rising)
+            except fits.FitError as error:
+                raise BenchError(f"phase monitor, {name}: {error}") from None
+        programmed = low + GAIN_STEP_S * np.arange(count)
+        groups = fine_offsets([brackets[name] for name, _ in FLAGS], FINE_STEP_S, FINE_MARGIN_S)
+        delays = [target - float(np.interp(target, offsets, offsets - programmed))
+                  for group in groups for target in group]
+        delays = [delays[0]] * PULSE_WARMUP + delays
+        wave, cycles = self.schedule_run("phmon_fine", "hushspur model fit, phase monitor flags on a fine sweep",
+                                         pumps, delays, GAIN_VECTORS, GAIN_COLUMNS)
+        fine = self.sweep_cycles(wave, cycles)
+
         # The model's PFD gives a width difference equal to the input offset, so the model takes
         # the offsets at which the flags change; the transistor widths are kept as figures.
-        edges = {}
         # phmon times the rising edges of UP and DN, so the rise basis is what it sees; the two
-        # differ by the skew between UP's and DN's falls at the reset
-        for basis, values in (("offset", offsets), ("width", differences), ("rise", rises)):
-            for name, rising in (("lock_early", False), ("lock_late", True), ("mon_early", False), ("mon_late", True)):
+        # differ by the skew between UP's and DN's falls at the reset.
+        edges, gaps, spans = {}, [], []
+        start = 0
+        for (name, rising), group in zip(FLAGS, groups):
+            chosen = slice(start, start + len(group))
+            start += len(group)
+            spans.append((fine["offset"][chosen].min(), fine["offset"][chosen].max()))
+            for basis in ("offset", "width", "rise"):
+                near = fits.flag_bracket(coarse[basis], coarse[name], rising)
                 try:
-                    edges[basis, name] = fits.flag_edge(values, flags[name], rising)
+                    bracket = fits.flag_bracket(fine[basis][chosen], fine[name][chosen], rising)
+                    edges[basis, name] = fits.flag_edge(
+                        fine[basis][chosen], fine[name][chosen], rising, resolution=FINE_RESOLUTION_S,
+                        within=(near[0] - FINE_MARGIN_S, near[1] + FINE_MARGIN_S))
                 except fits.FitError as error:
-                    raise BenchError(f"phase monitor, {name}: {error}") from None
+                    raise BenchError(f"phase monitor, {name} on the fine sweep ({basis}): {error}") from None
+                gaps.append(bracket[1] - bracket[0])
+        map_offsets, map_differences = width_map(offsets, differences, fine["offset"], fine["width"], spans)
         return {
-            "code": code, "vlock": vlock, "charges": list(charges),
+            "code": code, "vlock": vlock, "charges": list(coarse["charge"]),
             "balance_offset": zero, "charge_slope": slope, "lock_difference": differences[lock],
-            "offsets": list(offsets), "differences": list(differences),
+            "offsets": list(map_offsets), "differences": list(map_differences),
             "phmon_lock": (edges["offset", "lock_early"], edges["offset", "lock_late"]),
             "phmon_mon": (edges["offset", "mon_early"], edges["offset", "mon_late"]),
             "phmon_lock_width": (edges["width", "lock_early"], edges["width", "lock_late"]),
             "phmon_mon_width": (edges["width", "mon_early"], edges["width", "mon_late"]),
             "phmon_mon_rise": (edges["rise", "mon_early"], edges["rise", "mon_late"]),
+            "phmon_coarse_mon": tuple(0.5 * sum(brackets[name]) for name in ("mon_early", "mon_late")),
             "lock_fall_skew": differences[lock] - rises[lock],
+            "fine_cycles": cycles - PULSE_WARMUP, "fine_gap_max": max(gaps),
+            "fine_cpu_s": self.deck_cpu["phmon_fine"],
         }
+
+    def sweep_cycles(self, wave, count):
+        """Every cycle from the tenth after enable: input offset, net charge, UP - DN width and rise
+        differences, and each flag's decision."""
+        t = wave["time"]
+        rows = self.cycles(wave, count)[PULSE_WARMUP:]
+        result = {key: [] for key in ("offset", "charge", "width", "rise") + tuple(name for name, _ in FLAGS)}
+        for row in rows:
+            window = (t >= row["begin"]) & (t <= row["end"])
+            result["offset"].append(row["fb"] - row["ref"])
+            result["charge"].append(np.trapezoid(wave["iout"][window], t[window]))
+            result["width"].append((row["up_fall"] - row["up_rise"]) - (row["dn_fall"] - row["dn_rise"]))
+            result["rise"].append(row["dn_rise"] - row["up_rise"])
+            # each flag holds the decision of this cycle from DN's rise until the next reference edge
+            for name, _ in FLAGS:
+                result[name].append(np.interp(row["end"] + 0.5e-9, t, wave[name]) > self.vdd / 2)
+        return {key: np.array(values) for key, values in result.items()}
 
     # divider: latency, and the highest frequency of a ladder that it still counts
     def divider(self, f_highest, swing):
@@ -793,37 +744,6 @@ def gain_share(gain, codes):
     return gain["charge_slope"] / pump_levels(codes, gain["code"], gain["vlock"])[0]
 
 
-def band_voltage(grid, table, target):
-    """Tuning voltage at which a band's table, interpolated as the model does, reaches the target."""
-    low, high = float(grid[0]), float(grid[-1])
-    if np.any(np.diff(table) <= 0) or not (table[0] <= target <= table[-1]):
-        raise BenchError(f"the band does not reach {target / 1e9:.3f} GHz on a rising curve inside its table")
-    for _ in range(80):
-        middle = 0.5 * (low + high)
-        if fits.monotone_cubic(grid, table, middle) > target:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
-
-
-def controller_trim(tables, grid, preset, network, g0):
-    """The controller's band and code on the 5.8 GHz channel from the fitted blocks, and the lock
-    voltage on that band.
-
-    A code outside 8 to 63 is taken at the limit that the controller leaves in icp_code as it
-    fails, so that the fits go on and the model shows the failure.
-    """
-    try:
-        result = trim.controller_code(lambda band, vtune: fits.monotone_cubic(grid, tables[band], vtune),
-                                      preset["vpreset"][0], preset["vpreset"][1], preset["itest"],
-                                      network["leak"], network["r2"], MODULUS, g0, clamp=True)
-    except (ValueError, fits.FitError) as error:
-        raise BenchError(f"controller's trim: {error}") from None
-    result["vlock"] = band_voltage(grid, tables[result["band"]], F_5G8)
-    return result
-
-
 def balanced_dn_charge(pulses, gain, codes, leak):
     """In-phase DN pulse charge at the fit code that puts the model's own lock, at the gain deck's
     code and lock voltage, on the offset where the joint pump's net charge crosses zero.
@@ -874,6 +794,36 @@ def parameter_file(corner, vdd, temp, header, parts):
     if parts.get("noise"):
         lines += ["", "# noise"] + [row(name, *values) for name, values in parts["noise"].items()]
     return "\n".join(lines) + "\n"
+
+
+def fine_offsets(brackets, step, margin):
+    """Offsets of the fine sweep: for each (low, high) bracket, evenly spaced from margin below low to
+    margin above high, no further apart than step."""
+    if not (step > 0 and margin >= 0):
+        raise BenchError(f"a fine step of {step!r} s with a margin of {margin!r} s")
+    groups = []
+    for low, high in brackets:
+        if not (np.isfinite(low) and np.isfinite(high) and high > low):
+            raise BenchError(f"bracket {low!r} to {high!r} s does not rise")
+        intervals = int(math.ceil((high - low + 2 * margin) / step - 1e-9))
+        groups.append(list(np.linspace(low - margin, high + margin, intervals + 1)))
+    return groups
+
+
+def width_map(offsets, differences, fine_offsets, fine_differences, spans):
+    """The width differences against offset of both sweeps, the fine cycles standing in for the coarse
+    ones inside each fine span."""
+    offsets, differences = np.asarray(offsets, dtype=float), np.asarray(differences, dtype=float)
+    outside = np.ones(offsets.size, dtype=bool)
+    for low, high in spans:
+        outside &= ~((offsets >= low) & (offsets <= high))
+    merged_offsets = np.concatenate([offsets[outside], np.asarray(fine_offsets, dtype=float)])
+    merged_differences = np.concatenate([differences[outside], np.asarray(fine_differences, dtype=float)])
+    order = np.argsort(merged_offsets, kind="stable")
+    merged_offsets, merged_differences = merged_offsets[order], merged_differences[order]
+    # overlapping fine spans may repeat an offset to within rounding; the first is kept
+    keep = np.concatenate([[True], np.diff(merged_offsets) > 1e-15])
+    return merged_offsets[keep], merged_differences[keep]
 
 
 def width_difference(offsets, differences, offset):
@@ -957,6 +907,10 @@ def fit_figures(parts):
     figures["trim_count_delta_fit"] = trimmed["delta"]
     figures["trim_held_ghz"] = trimmed["f_held"] / 1e9
     figures["trim_driven_ghz"] = trimmed["f_driven"] / 1e9
+    figures["trim_held_v"] = trimmed["held_v"]
+    figures["trim_driven_v"] = trimmed["driven_v"]
+    figures["trim_vlock_v"] = trimmed["vlock"]
+    figures["trim_kv_mhz_v"] = trimmed["kv"] / 1e6
     figures["pump_gain_lock_v"] = gain["vlock"]
     figures["pump_gain_iup_ua"] = pump_levels(codes, gain["code"], gain["vlock"])[0] * 1e6
     figures["pump_gain_fit"] = gain_share(gain, codes)
@@ -985,6 +939,10 @@ def fit_figures(parts):
         figures[f"phmon_{window}_lo_width_ps"], figures[f"phmon_{window}_hi_width_ps"] = (
             edge * 1e12 for edge in gain[f"phmon_{window}_width"])
     figures["phmon_mon_lo_rise_ps"], figures["phmon_mon_hi_rise_ps"] = (edge * 1e12 for edge in gain["phmon_mon_rise"])
+    figures["phmon_mon_lo_coarse_ps"], figures["phmon_mon_hi_coarse_ps"] = (
+        edge * 1e12 for edge in gain["phmon_coarse_mon"])
+    figures["phmon_fine_cycles"] = gain["fine_cycles"]
+    figures["phmon_fine_step_max_ps"] = gain["fine_gap_max"] * 1e12
     figures["pfd_fall_skew_at_balance_ps"] = gain["lock_fall_skew"] * 1e12
     figures["fcount_expected"] = count["fcount_short_expected"]
     figures["fcount_read"] = count["fcount_short_read"]
@@ -1023,7 +981,7 @@ def run_fits(env, cpu):
     """Every fit on WORKERS processes, each started as soon as the fits it needs are done."""
     results = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        running = {pool.submit(worker, "pump_codes", env): "pump_codes"}
+        running = {pool.submit(worker, "pump_codes", env): "pump_codes", pool.submit(worker, "controller_trim", env): "trim"}
         for band in range(BANDS):
             running[pool.submit(worker, "oscillator", env, band, band in RAMPED_BANDS)] = f"osc_band{band}"
         for name in ("filter_network", "presets", "noise_edges"):
@@ -1051,14 +1009,12 @@ def run_fits(env, cpu):
                                              ("fcount", (f_highest / 4,))):
                             running[pool.submit(worker, later, env, *extra)] = later
                     # the gain deck runs at the controller's code and lock voltage
-                    ready = ("tables", "presets", "filter_network", "pump_pulses")
-                    if "trim" not in results and all(key in results for key in ready):
-                        results["trim"] = controller_trim(results["tables"], table_grid(env.vdd), results["presets"],
-                                                          results["filter_network"], trim.g0_reset())
-                        running[pool.submit(worker, "pump_gain", env, results["pump_pulses"]["t_inv"],
-                                            results["trim"]["code"], results["trim"]["vlock"])] = "pump_gain"
-                        # the noise fit runs at every corner, beside the others, at the trimmed point
+                    if "pump_gain" not in cpu and "pump_gain" not in running.values() and all(
+                            key in results for key in ("trim", "pump_pulses")):
                         trimmed = results["trim"]
+                        running[pool.submit(worker, "pump_gain", env, results["pump_pulses"]["t_inv"],
+                                            trimmed["code"], trimmed["vlock"])] = "pump_gain"
+                        # the noise fit runs at every corner, beside the others, at the trimmed point
                         running[pool.submit(worker, "noise", env, results["pump_pulses"]["t_pfd"],
                                             results["pump_pulses"]["t_inv"], trimmed["band"], trimmed["vlock"],
                                             trimmed["code"])] = "noise"
@@ -1100,6 +1056,7 @@ def main(argv=None):
         parts = {part: results[name] for name, part in names.items()}
         parts["osc"] = osc
         parts["trim"] = results["trim"]
+        cpu["phmon_fine"] = parts["gain"]["fine_cpu_s"]
 
         parts["noise"] = importlib.import_module("noise").ordered({**results["noise"]["keys"],
                                                                     **results["noise_edges"]["keys"]})

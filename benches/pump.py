@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hushspur import measure, spice, trim  # noqa: E402
+from hushspur import calibration, fits, measure, spice, trim  # noqa: E402
 
 F_REF = 200e6
 T_REF = 1 / F_REF
@@ -26,20 +26,15 @@ F_TARGET = N_DIV * F_REF
 NOMINAL_CODE = 24
 LOWEST_CODE = 8
 HIGHEST_CODE = 63
-TEST_CODE = trim.TEST_CODE
 WINDOW_MARGIN_V = 0.3
-NOMINAL_BAND = 4
 
 # timing of the transient decks
 T_START = 2e-9
 EDGE = 50e-12
 STEP_PULSE = 10e-12
 STEP_LOOP = 50e-12
-STEP_VCO = 3.4e-12
 PULSE_LEAD = 1.5e-9
 PULSE_CYCLES = 2
-VCO_RUN = 4e-9
-VCO_SETTLE = 2e-9
 GAIN_SPAN = 20e-12
 RIPPLE_CYCLES = 3
 GAIN_CYCLES = 2
@@ -78,25 +73,6 @@ vbench vddb 0 {vdd}
 
 # a tail of the bias block that this bench does not power, sunk by a diode
 SINK = "xsink_{name}{tag} {name}{tag} {name}{tag} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u\n"
-
-# prescaler and LO buffer as the oscillator's next stages, with the mixer's LO ports
-OSCILLATOR = """xvco vt band2 band1 band0 ivco outp outn vdd 0 vco
-xlobuf outp outn lo_p lo_n ilobuf vdd 0 lobuf
-xpresc outp outn mc ipresc pclk vdd 0 presc
-* the counters' clock input stands in as its gate load, since they do not load the tank
-cload_counters pclk 0 15f
-xdmc 0 mc vddb 0 bench_driver
-xmixp lo_p 0 mixer_load
-xmixn lo_n 0 mixer_load
-cwire_outp outp 0 30f
-cwire_outn outn 0 30f
-cwire_pclk pclk 0 40f
-cwire_mc mc 0 20f
-cwire_ivco ivco 0 100f
-cwire_ipresc ipresc 0 100f
-cwire_ilobuf ilobuf 0 100f
-"""
-
 
 class BenchError(RuntimeError):
     """A run that gives no figure."""
@@ -182,17 +158,6 @@ def incremental_gain(charge_early, charge_late, span, iup):
     if not (span > 0 and iup > 0):
         raise ValueError("span and Iup must be positive")
     return (charge_late - charge_early) / span / iup
-
-
-def controller_code(f_held, f_driven, g0):
-    """The controller's trimmed code and count difference from the oscillator at the held and driven levels.
-
-    A code that the controller would refuse fails the bench with the controller's reason.
-    """
-    try:
-        return trim.trim(f_held, f_driven, N_DIV, g0)
-    except ValueError as error:
-        raise BenchError(f"loop-gain trim: {error}") from error
 
 
 def cycle_edge(cycle):
@@ -625,36 +590,6 @@ vout out 0 {half}
                 raise BenchError(f"bias currents: code {code} gives {current:g} A")
         return dict(zip(codes, values))
 
-    # loop-gain trim test current
-
-    def test_current(self, code=TEST_CODE, band=NOMINAL_BAND):
-        """UP current at the test code with the filter in trim mode (C2 node held), at the voltage it drives."""
-        body = self.bias(code=code) + self.band_inputs(band) + self.logic(
-            en=0, up_test=1, preset=1, vpreset_sel1=1, vpreset_sel0=1, up=0, dn=0) + """
-xcp up dn en up_test icp cpout vdd 0 cp
-vsense cpout lfin 0
-cwire_cpout cpout 0 40f
-xlf lfin vtune preset vpreset_sel1 vpreset_sel0 vdd 0 lf
-cwire_vtune vtune 0 100f
-xvco vtune band2 band1 band0 vco_still outp outn vdd 0 vco
-.control
-op
-let itest = i(vsense)
-let vin = v(lfin)
-let vc2 = v(xlf.c2top)
-let r2 = (v(lfin) - v(xlf.c2top)) / i(vsense)
-echo "itest = $&itest"
-echo "itest_vin = $&vin"
-echo "itest_vc2 = $&vc2"
-echo "itest_r2 = $&r2"
-.endc
-"""
-        values = measures(self.deck("test_current", f"trim test current at code {code}", body))
-        itest, vin, vc2, r2 = needed(values, ("itest", "itest_vin", "itest_vc2", "itest_r2"), "test current")
-        if not (itest > 0 and r2 > 0):
-            raise BenchError(f"test current {itest:g} A into R2 {r2:g} ohm is not positive")
-        return {"itest": itest, "vin": vin, "vc2": vc2, "r2": r2}
-
     # PFD and pump with reference and feedback in phase
 
     def in_phase(self, code=NOMINAL_CODE):
@@ -809,67 +744,29 @@ rusage all
             }
         return result
 
-    # oscillator gain at the lock point, with its real loads
+    # the controller's band, trim levels and code, and the lock point on that band
 
-    def oscillator_point(self, band, vtune, code=NOMINAL_CODE):
-        name = f"vco_b{band}_{vtune:.3f}" + ("" if code == NOMINAL_CODE else f"_c{code}")
-        presc = " ".join(f"v(xpresc.{latch}p)={self.vdd} v(xpresc.{latch}n)={self.vdd - 0.45:.3f}"
-                         for latch in ("m1", "q1", "m2", "q2", "m3", "q3"))
-        body = self.bias(code=code, sinks=False) + self.band_inputs(band) + f"""
-.include {ROOT}/benches/mixer_load.spice
-vtune vt 0 {vtune:.5f}
-{OSCILLATOR}
-.ic v(outp)={self.vdd / 2 + 0.1:.4f} v(outn)={self.vdd / 2 - 0.1:.4f} {presc}
-.control
-tran {STEP_VCO / 2} {VCO_RUN:.4e} 0 {STEP_VCO}
-wrdata {self.work}/{name}.txt v(outp) v(outn)
-rusage all
-.endc
-"""
-        self.deck(name, f"oscillator on band {band} at {vtune:.3f} V, prescaler and LO buffer as loads", body,
-                  extra=self.next_stages)
-        data = measure.read_wrdata(self.work / f"{name}.txt", ["outp", "outn"])
-        edges = measure.crossings(data["time"], data["outp"] - data["outn"], 0.0, "rise")
-        edges = edges[edges > VCO_SETTLE]
-        if edges.size < 10:
-            raise BenchError(f"{name}: the oscillator gave {edges.size} cycles after {VCO_SETTLE:g} s")
-        return (edges.size - 1) / (edges[-1] - edges[0])
+    def controller_trim(self):
+        """The controller's band search and trim on the shared calibration decks, run within the bench's workers."""
+        def run(path, log_path):
+            with self.slots:
+                log = spice.run_ngspice(path, self.work, log_path)
+            with self.lock:
+                self.deck_seconds[path.stem] = analysis_seconds(log)
+            return log
 
-    def oscillator(self, first_points, code=TEST_CODE):
-        """Band that holds 5.8 GHz inside the window, its tuning voltage there and K_VCO at that point.
+        try:
+            return calibration.controller_trim(self.env, N_DIV, trim.g0_reset(), run=run, extra=self.next_stages)
+        except (ValueError, fits.FitError) as error:
+            raise BenchError(f"loop-gain trim: {error}") from error
 
-        Each band tried is run first at the two voltages of first_points, and the frequencies there
-        on the chosen band are returned too.
-        """
+    def oscillator(self, trimmed):
+        """Lock voltage and K_VCO at 5.8 GHz on the controller's band, which must lie inside the tuning window."""
         low_end, high_end = WINDOW_MARGIN_V, self.vdd - WINDOW_MARGIN_V
-        if not first_points[1] > first_points[0]:
-            raise BenchError(f"oscillator points {first_points[0]:.3f} and {first_points[1]:.3f} V must rise")
-        band = NOMINAL_BAND
-        tried = set()
-        while True:
-            tried.add(band)
-            volts = list(first_points)
-            freqs = self.parallel(*[(self.oscillator_point, band, v, code) for v in volts])
-            slope = (freqs[1] - freqs[0]) / (volts[1] - volts[0])
-            if not slope > 0:
-                raise BenchError(f"band {band}: frequency does not rise with vtune ({freqs[0]:g} to {freqs[1]:g} Hz)")
-            guess = volts[0] + (F_TARGET - freqs[0]) / slope
-            # a higher band code adds capacitance and lowers the frequency
-            step = 0 if low_end <= guess <= high_end else (1 if guess < low_end else -1)
-            if step == 0:
-                break
-            band += step
-            if band in tried or not 0 <= band <= 7:
-                raise BenchError(f"no band holds {F_TARGET / 1e9:.2f} GHz inside the tuning window")
-        volts.append(guess)
-        freqs.append(self.oscillator_point(band, guess, code))
-        k2, k1, k0 = np.polyfit(np.array(volts) - guess, freqs, 2)
-        roots = np.roots([k2, k1, k0 - F_TARGET]).real + guess
-        vlock = float(roots[np.argmin(abs(roots - guess))])
-        kv = k1 + 2 * k2 * (vlock - guess)
+        vlock, kv = trimmed["vlock"], trimmed["kv"]
         if not (low_end <= vlock <= high_end and kv > 0):
-            raise BenchError(f"band {band}: lock point {vlock:.3f} V or K_VCO {kv:g} Hz/V unusable")
-        return {"band": band, "vlock": vlock, "kv": kv, "points": dict(zip(first_points, freqs[:2]))}
+            raise BenchError(f"band {trimmed['band']}: lock point {vlock:.3f} V or K_VCO {kv:g} Hz/V unusable")
+        return {"band": trimmed["band"], "vlock": vlock, "kv": kv}
 
     # PFD, pump and filter near lock
 
@@ -1000,22 +897,6 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         figures["trim_code"] = NOMINAL_CODE
         return figures
 
-    def controller_trim(self, band, test, known):
-        """The controller's code from the oscillator on the lock band at the held C2 level and at the level that I_test drives.
-
-        known maps tuning voltages to frequencies already run on that band at the test code.
-        """
-        levels = (test["vc2"], test["vin"])
-        missing = [level for level in levels if level not in known]
-        known = dict(known)
-        if missing:
-            known.update(zip(missing, self.parallel(*[(self.oscillator_point, band, level, TEST_CODE)
-                                                      for level in missing])))
-        f_held, f_driven = (known[level] for level in levels)
-        g0 = trim.g0_reset()
-        code, delta = controller_code(f_held, f_driven, g0)
-        return {"code": code, "delta": delta, "f_held": f_held, "f_driven": f_driven, "g0": g0}
-
     def run(self):
         if self.mode == "pair":
             return self.run_pair()
@@ -1024,14 +905,9 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         pool = concurrent.futures.ThreadPoolExecutor(4)
         dc_job = pool.submit(self.dc_currents, window_codes)
         try:
-            # The trim's held and driven levels are the band search's first points, so the lock band's
-            # oscillator is run there once. Every oscillator point runs at the trim's test code.
-            test = self.test_current(band=NOMINAL_BAND)
-            oscillator = self.oscillator((test["vc2"], test["vin"]))
+            trimmed = self.controller_trim()
+            oscillator = self.oscillator(trimmed)
             kv, vlock, band = oscillator["kv"], oscillator["vlock"], oscillator["band"]
-            if band != NOMINAL_BAND:
-                test = self.test_current(band=band)
-            trimmed = self.controller_trim(band, test, oscillator["points"])
             code = trimmed["code"]
             phase_job = pool.submit(self.in_phase, code)
             dc = dc_job.result()
@@ -1067,11 +943,12 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
             figures[f"tau_{side}_on_ps"] = entry["tau_on"] * 1e12
             figures[f"tau_{side}_off_ps"] = entry["tau_off"] * 1e12
 
-        figures["itest_ua"] = test["itest"] * 1e6
-        figures["itest_v"] = test["vin"]
-        figures["itest_c2_v"] = test["vc2"]
-        figures["r2_kohm"] = test["r2"] / 1e3
-        figures["icp_r2_v"] = nominal["iup"][1] * test["r2"]
+        figures["itest_ua"] = trimmed["itest"] * 1e6
+        figures["itest_v"] = trimmed["driven_v"]
+        figures["itest_c2_v"] = trimmed["c2_v"]
+        figures["trim_held_v"] = trimmed["held_v"]
+        figures["r2_kohm"] = trimmed["r2"] / 1e3
+        figures["icp_r2_v"] = nominal["iup"][1] * trimmed["r2"]
 
         figures["band"] = band
         figures["kv_mhz_v"] = kv / 1e6

@@ -9,6 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 F_REF = 200e6
 # the long fcount gate in reference cycles, 384 clk cycles at f_ref / 2
 GATE_CYCLES = 768
+# the band search's short gate, 128 clk cycles, and the count it compares against
+SHORT_GATE_CYCLES = 256
+TARGET_COUNT = 1792
+FIRST_BAND = 4
+BANDS = 8
 TEST_CODE = 3
 MIN_CODE = 8
 MAX_CODE = 63
@@ -23,12 +28,12 @@ def g0_reset(root=ROOT):
     return int(found[0])
 
 
-def count(frequency, modulus):
-    """What fcount holds after the long gate: the oscillator's cycles over modulus / 7."""
+def count(frequency, modulus, gate_cycles=GATE_CYCLES):
+    """What fcount holds after a gate (the long one by default): the oscillator's cycles over modulus / 7."""
     if not (frequency > 0 and modulus > 0):
         raise ValueError(f"frequency {frequency!r} and modulus {modulus!r} must be positive")
     # integer factors first, so that a whole count is not rounded down by the float product
-    return math.floor(7 * GATE_CYCLES * frequency / (modulus * F_REF))
+    return math.floor(7 * gate_cycles * frequency / (modulus * F_REF))
 
 
 def trim(f_held, f_driven, modulus, g0, clamp=False):
@@ -52,18 +57,45 @@ def trim(f_held, f_driven, modulus, g0, clamp=False):
     return code, delta
 
 
+def search_band(frequency, modulus):
+    """The band that the sequencer's search keeps, and the short counts it took, in their order.
 
-def search_band(frequencies, target):
-    """The band that the search keeps: the one nearest the target at the vdd/2 preset.
-
-    frequencies maps each band to its oscillator frequency at that preset.
+    frequency(band) gives the oscillator at the vdd/2 preset, and is asked only for the bands that
+    the sequencer counts: three binary steps from band 4, then the missing end of the bracket. The
+    nearer of the closest band above and the closest below the target count is kept, the first
+    counted on a tie. A search that ends on band 0 or 7 needs the range check at another preset,
+    which is not worked out here, so it fails.
     """
-    if not frequencies:
-        raise ValueError("no band to search")
-    for band, frequency in frequencies.items():
-        if not (math.isfinite(frequency) and frequency > 0):
-            raise ValueError(f"band {band}: frequency {frequency!r} is not a positive number")
-    return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
+    counts = {}
+
+    def counted(band):
+        if band not in counts:
+            value = frequency(band)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"band {band}: frequency {value!r} is not a positive number")
+            counts[band] = count(value, modulus, SHORT_GATE_CYCLES)
+        return counts[band]
+
+    # binary steps: a fast count keeps the band as the bracket's lower code
+    bracket = 0
+    for bit in (2, 1, 0):
+        band = bracket | (1 << bit)
+        if counted(band) >= TARGET_COUNT:
+            bracket = band
+    counted(bracket)
+    if bracket != BANDS - 1:
+        counted(bracket + 1)
+
+    above = [(counts[band] - TARGET_COUNT, band) for band in counts if counts[band] >= TARGET_COUNT]
+    below = [(TARGET_COUNT - counts[band], band) for band in counts if counts[band] < TARGET_COUNT]
+    # min over (distance, order) keeps the first counted of two equal distances
+    order = list(counts)
+    nearest = lambda side: min(side, key=lambda entry: (entry[0], order.index(entry[1])))  # noqa: E731
+    pick_above = bool(above) and (not below or nearest(above)[0] <= nearest(below)[0])
+    band = nearest(above if pick_above else below)[1]
+    if (band == BANDS - 1 and pick_above and nearest(above)[0] != 0) or (band == 0 and not pick_above):
+        raise ValueError(f"the search ends on band {band}, whose range check is not worked out here")
+    return band, counts
 
 
 def trim_levels(vpreset_trim, itest, leak, r2):
@@ -77,18 +109,3 @@ def trim_levels(vpreset_trim, itest, leak, r2):
     if not (itest > 0 and r2 > 0):
         raise ValueError(f"I_test {itest!r} and R2 {r2!r} must be positive")
     return vpreset_trim + leak * r2, vpreset_trim + (itest + leak) * r2
-
-
-def controller_code(frequency, preset_mid, vpreset_trim, itest, leak, r2, modulus, g0, clamp=False):
-    """Band and code that the controller picks, from a bench's fitted oscillator.
-
-    frequency(band, vtune) gives the fitted oscillator frequency. The band is searched at the
-    vdd/2 preset (preset_mid), and the code comes from the two trim counts on that band.
-    """
-    target = modulus * F_REF
-    band = search_band({band: frequency(band, preset_mid) for band in range(8)}, target)
-    held, driven = trim_levels(vpreset_trim, itest, leak, r2)
-    f_held, f_driven = frequency(band, held), frequency(band, driven)
-    code, delta = trim(f_held, f_driven, modulus, g0, clamp)
-    return {"band": band, "code": code, "delta": delta, "held_v": held, "driven_v": driven,
-            "f_held": f_held, "f_driven": f_driven}

@@ -94,3 +94,24 @@ def test_controller_code_from_the_settling_oscillator():
     assert 1.9 < result["code"] / steep["code"] < 2.1
     with pytest.raises(ValueError):
         loop.controller_code(dict(fit, k1=-3e8), presets, network, 1847)
+
+
+def test_the_settling_oscillator_is_fitted_on_the_band_given(tmp_path, monkeypatch):
+    env = loop.spice.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 1.2)
+    bench = loop.Bench(env)
+    runs = []
+
+    def fit_point(band, vtune, code):
+        runs.append((band, round(vtune, 3)))
+        return 5.86e9 + (2 - band) * 150e6 + 400e6 * (vtune - 0.6), 0.5e-12
+
+    monkeypatch.setattr(bench, "fit_point", fit_point)
+    fit = bench.fit_oscillator(24, band=2)
+    assert runs == [(2, 0.6), (2, 0.45), (2, 0.75)]
+    assert fit["band"] == 2 and fit["spacing"] is None
+    assert fit["vlock"] == pytest.approx(0.45)
+    assert fit["kv"] == pytest.approx(400e6)
+    # without a band it searches from bands 4 and 3 at vdd/2, as the power bench asks
+    runs.clear()
+    assert bench.fit_oscillator(24)["band"] == 2
+    assert runs[:2] == [(4, 0.6), (3, 0.6)]

@@ -114,38 +114,38 @@ def test_monotone_cubic_known_values():
             fits.monotone_cubic(*bad)
 
 
-def _tables():
-    grid = np.linspace(0.25, 0.95, 15)
-    return grid, {band: 5.8e9 + (4 - band) * 60e6 + 300e6 * (grid - 0.6) for band in range(8)}
+# the fine sweep of the phase monitor's flags
 
-
-def test_controller_trim_picks_band_code_and_lock_voltage():
-    grid, tables = _tables()
-    preset = {"vpreset": [0.6, 0.4, 0.8], "itest": 40e-6}
-    network = {"leak": 0.0, "r2": 7000.0}
-    result = model.controller_trim(tables, grid, preset, network, 1847)
-    assert result["band"] == 4
-    assert result["code"] == round(1847 / result["delta"])
-    assert result["vlock"] == pytest.approx(0.6, abs=1e-6)
-    # the band search follows the preset: at 0.45 V band 3 lies 15 MHz off 5.8 GHz and band 4 45 MHz,
-    # and band 3 reaches 5.8 GHz at 0.4 V
-    lower = dict(preset, vpreset=[0.45, 0.4, 0.8])
-    shifted = model.controller_trim(tables, grid, lower, network, 1847)
-    assert shifted["band"] == 3
-    assert shifted["vlock"] == pytest.approx(0.4, abs=1e-6)
-
-
-def test_controller_trim_takes_the_failing_code_at_its_limit_and_fails_without_a_lock_voltage():
-    grid, tables = _tables()
-    network = {"leak": 0.0, "r2": 7000.0}
-    # a test current this small trims far past code 63, where the sequencer leaves icp_code at 63
-    result = model.controller_trim(tables, grid, {"vpreset": [0.6, 0.4, 0.8], "itest": 1e-6}, network, 1847)
-    assert result["code"] == 63
-    assert round(1847 / result["delta"]) > 63
-    flat = dict(tables)
-    flat[4] = 5.7e9 + 1e8 * (grid - 0.6)
+def test_fine_offsets_cover_each_bracket_with_margins_in_steps_no_longer_than_asked():
+    groups = model.fine_offsets([(40e-12, 47e-12), (101.3e-12, 108.3e-12)], 0.8e-12, 0.4e-12)
+    assert len(groups) == 2
+    for group, (low, high) in zip(groups, [(40e-12, 47e-12), (101.3e-12, 108.3e-12)]):
+        assert group[0] == pytest.approx(low - 0.4e-12)
+        assert group[-1] == pytest.approx(high + 0.4e-12)
+        steps = np.diff(group)
+        assert np.all(steps > 0) and steps.max() <= 0.8e-12 * (1 + 1e-9)
+        assert len(group) == 11
+    # a step that divides the span exactly adds no extra point
+    assert len(model.fine_offsets([(0.0, 7e-12)], 1e-12, 0.0)[0]) == 8
+    for bad in ([(47e-12, 40e-12)], [(40e-12, float("nan"))]):
+        with pytest.raises(model.BenchError):
+            model.fine_offsets(bad, 0.8e-12, 0.4e-12)
     with pytest.raises(model.BenchError):
-        model.band_voltage(grid, flat[4], 5.8e9)
+        model.fine_offsets([(40e-12, 47e-12)], 0.0, 0.4e-12)
+
+
+def test_width_map_takes_the_fine_cycles_inside_their_spans():
+    coarse = np.arange(0.0, 50e-12, 7e-12)
+    fine = np.array([13.6e-12, 14.4e-12, 15.2e-12, 16.0e-12, 35.0e-12, 35.8e-12])
+    offsets, widths = model.width_map(coarse, coarse + 12e-12, fine, fine + 13e-12,
+                                      [(13.6e-12, 16.0e-12), (35.0e-12, 35.8e-12)])
+    assert np.all(np.diff(offsets) > 0)
+    # the coarse cycles at 14 and 35 ps lie inside the spans and give way to the fine ones
+    assert 14e-12 not in offsets
+    assert widths[offsets == 35e-12] == pytest.approx([48e-12])
+    assert list(widths[np.isin(offsets, fine)]) == pytest.approx(list(fine + 13e-12))
+    assert widths[offsets == 21e-12][0] == pytest.approx(33e-12)
+    assert offsets.size == coarse.size - 2 + fine.size
 
 
 CODES = {"iup": [100e-6 * code / 24 for code in range(64)], "idn": [140e-6 * code / 24 for code in range(64)],

@@ -132,24 +132,6 @@ def test_gain_is_a_share_of_iup_with_its_sign():
 
 # the controller's trim code
 
-def test_the_code_is_the_controllers_rounded_quotient():
-    # counts 4634 and 4708 over the long gate at N = 29, so G0 1847 over 74 is 24.96
-    assert pump.controller_code(5.0e9, 5.08e9, 1847) == (25, 74)
-    assert pump.controller_code(5.0e9, 5.16e9, 1847) == (12, 148)
-    assert pump.controller_code(5.0e9, 5.08e9, 2 * 1847) == (50, 74)
-
-
-def test_a_code_the_controller_refuses_fails_the_bench():
-    with pytest.raises(pump.BenchError, match="above 63"):
-        pump.controller_code(5.0e9, 5.01e9, 1847)
-    with pytest.raises(pump.BenchError, match="below 8"):
-        pump.controller_code(5.0e9, 5.6e9, 1847)
-    with pytest.raises(pump.BenchError, match="does not rise"):
-        pump.controller_code(5.08e9, 5.0e9, 1847)
-    with pytest.raises(pump.BenchError):
-        pump.controller_code(float("nan"), 5.0e9, 1847)
-
-
 def test_g0_is_read_from_the_controller(tmp_path):
     assert pump.trim.g0_reset() > 0
     (tmp_path / "rtl").mkdir()
@@ -410,21 +392,35 @@ def loop_bench(tmp_path):
     return pump.Bench(pump.spice.Environment(header, netlist, tmp_path, "tt", 1.2))
 
 
-def test_the_trim_reuses_the_band_search_points_and_runs_only_what_is_missing(tmp_path, monkeypatch):
+def test_the_trim_runs_the_shared_decks_within_the_benchs_workers(tmp_path, monkeypatch):
     bench = loop_bench(tmp_path)
-    runs = []
+    seen = {}
 
-    def oscillator_point(band, vtune, code=pump.NOMINAL_CODE):
-        runs.append((band, vtune, code))
-        return 5.0e9 + (vtune - 0.4) / 0.28 * 80e6
+    def controller_trim(env, modulus, g0, run, extra):
+        seen.update(modulus=modulus, g0=g0, extra=extra)
+        deck = tmp_path / "trim_levels.spice"
+        deck.write_text("* deck\n")
+        monkeypatch.setattr(pump.spice, "run_ngspice",
+                            lambda path, cwd, log: "Total analysis time (seconds) = 2.5\n")
+        run(deck, tmp_path / "trim_levels.log")
+        return {"band": 2, "code": 33, "vlock": 0.46, "kv": 410e6}
 
-    monkeypatch.setattr(bench, "oscillator_point", oscillator_point)
-    test = {"vc2": 0.4, "vin": 0.68}
-    found = bench.controller_trim(4, test, {0.4: 5.0e9, 0.68: 5.08e9})
-    assert runs == []
-    assert (found["code"], found["delta"]) == (pump.controller_code(5.0e9, 5.08e9, found["g0"]))
-    assert found["f_held"] == 5.0e9 and found["f_driven"] == 5.08e9
+    monkeypatch.setattr(pump.calibration, "controller_trim", controller_trim)
+    assert bench.controller_trim()["code"] == 33
+    assert seen == {"modulus": 29, "g0": pump.trim.g0_reset(), "extra": ""}
+    assert bench.deck_seconds["trim_levels"] == 2.5
 
-    found = bench.controller_trim(5, test, {0.4: 5.0e9})
-    assert runs == [(5, 0.68, pump.TEST_CODE)]
-    assert found["f_driven"] == pytest.approx(5.08e9)
+    def refused(*args, **kwargs):
+        raise ValueError("the trimmed code 70 is above 63 (FAIL_CODE_HIGH)")
+
+    monkeypatch.setattr(pump.calibration, "controller_trim", refused)
+    with pytest.raises(pump.BenchError, match="above 63"):
+        bench.controller_trim()
+
+
+def test_the_lock_point_must_lie_inside_the_tuning_window(tmp_path):
+    bench = loop_bench(tmp_path)
+    assert bench.oscillator({"band": 2, "vlock": 0.46, "kv": 410e6}) == {"band": 2, "vlock": 0.46, "kv": 410e6}
+    for vlock, kv in ((0.25, 410e6), (0.95, 410e6), (0.46, -1.0)):
+        with pytest.raises(pump.BenchError):
+            bench.oscillator({"band": 2, "vlock": vlock, "kv": kv})
