@@ -66,11 +66,21 @@ GAIN_OFFSETS_S = (-110e-12, 120e-12)
 GAIN_LOWEST_S = -20e-12
 GAIN_STEP_S = 7e-12
 PHASEMON_HALF_WIDTH_S = 20e-12
-# the second sweep steps the offset by FINE_STEP_S from FINE_MARGIN_S below each flag's bracketing
-# step to as far above it, and each edge must come out resolved to FINE_RESOLUTION_S on every basis
-FINE_STEP_S = 0.8e-12
-FINE_MARGIN_S = 0.4e-12
+# Fine passes around each flag edge. The first spreads cycles no further apart than
+# FINE_SEARCH_STEP_S over the gain deck's bracketing step and FINE_MARGIN_S either side; each later
+# one fills the two cycles that bracket the change at no more than FINE_STEP_S, until they lie within
+# FINE_RESOLUTION_S as offsets and as width differences. A pass runs at a 5 ps step, since at the
+# gain deck's 20 ps the flags changed up to 1.6 ps away, at 10 ps up to 0.8 ps, and 5 and 2.5 ps
+# agreed, and it warms up for two cycles only, since cycles 3 on gave the same offsets, widths and
+# flags as after ten to 1 fs (hand runs at tt).
+FINE_SEARCH_STEP_S = 2.1e-12
+FINE_STEP_S = 0.7e-12
+FINE_MARGIN_S = 0.8e-12
 FINE_RESOLUTION_S = 1e-12
+FINE_MAX_STEP_S = 5e-12
+FINE_WARMUP = 2
+FINE_PASSES = 4
+FINE_KEYS = ("offset", "width", "rise")
 # the phase monitor's flags, each with the way it changes as the feedback comes later
 FLAGS = (("lock_early", False), ("mon_early", False), ("mon_late", True), ("lock_late", True))
 GAIN_COLUMNS = ["ref", "fb", "up", "dn", "iout", "mon_early", "mon_late", "lock_early", "lock_late"]
@@ -419,7 +429,7 @@ class Fitter:
                     f"{period_fb:.6e})")
         return self.feedback_run(name, title, pumps, feedback, cycles, vectors, columns)
 
-    def schedule_run(self, name, title, pumps, delays, vectors, columns):
+    def schedule_run(self, name, title, pumps, delays, vectors, columns, warmup=PULSE_WARMUP, t_max=PULSE_STEP_S):
         """The same deck with the feedback source's delay behind the reference source given for every cycle."""
         points = [(0.0, 0.0)]
         for cycle, delay in enumerate(delays):
@@ -427,12 +437,12 @@ class Fitter:
             fall = rise + T_REF / 2 - 50e-12
             points += [(rise, 0.0), (rise + 50e-12, self.vdd), (fall, self.vdd), (fall + 50e-12, 0.0)]
         feedback = "vfbsrc fbsrc 0 pwl(" + " ".join(f"{when:.12e} {level:g}" for when, level in points) + ")"
-        return self.feedback_run(name, title, pumps, feedback, len(delays), vectors, columns)
+        return self.feedback_run(name, title, pumps, feedback, len(delays), vectors, columns, t_max)
 
-    def feedback_run(self, name, title, pumps, feedback, cycles, vectors, columns):
+    def feedback_run(self, name, title, pumps, feedback, cycles, vectors, columns, t_max=PULSE_STEP_S):
         body = PULSE_DECK.format(
             t_ref=PULSE_START_S, half_ref=T_REF / 2 - 50e-12, period_ref=T_REF, feedback=feedback, pumps=pumps,
-            t_stop=PULSE_START_S + (cycles + 0.6) * T_REF, t_max=PULSE_STEP_S, data=f"{name}.txt",
+            t_stop=PULSE_START_S + (cycles + 0.6) * T_REF, t_max=t_max, data=f"{name}.txt",
             vectors=" ".join(vectors))
         self.deck(name, title, body)
         wave = measure.read_wrdata(self.work / f"{name}.txt", columns, single_scale=True)
@@ -534,9 +544,9 @@ class Fitter:
         zero, slope = fits.charge_balance(offsets, coarse["charge"], GAIN_HALF_WIDTH_S)
         lock = int(np.argmin(np.abs(offsets - zero)))
 
-        # Each flag edge is known only to the sweep's step there, so a second run steps the offset
-        # by under 1 ps across each bracketing step, at delays corrected by the first run's own skew
-        # between the source and the PFD inputs.
+        # Each flag edge is known only to the sweep's step there, and the gain deck's 20 ps time
+        # step moves the detector's decisions by up to 1.6 ps, so the edges are found again on
+        # short runs at a 5 ps step.
         brackets = {}
         for name, rising in FLAGS:
             try:
@@ -544,35 +554,27 @@ class Fitter:
             except fits.FitError as error:
                 raise BenchError(f"phase monitor, {name}: {error}") from None
         programmed = low + GAIN_STEP_S * np.arange(count)
-        groups = fine_offsets([brackets[name] for name, _ in FLAGS], FINE_STEP_S, FINE_MARGIN_S)
-        delays = [target - float(np.interp(target, offsets, offsets - programmed))
-                  for group in groups for target in group]
-        delays = [delays[0]] * PULSE_WARMUP + delays
-        wave, cycles = self.schedule_run("phmon_fine", "hushspur model fit, phase monitor flags on a fine sweep",
-                                         pumps, delays, GAIN_VECTORS, GAIN_COLUMNS)
-        fine = self.sweep_cycles(wave, cycles)
+        fine, passes, cpu = self.fine_edges(pumps, brackets, float(np.median(offsets - programmed)))
 
         # The model's PFD gives a width difference equal to the input offset, so the model takes
         # the offsets at which the flags change; the transistor widths are kept as figures.
         # phmon times the rising edges of UP and DN, so the rise basis is what it sees; the two
         # differ by the skew between UP's and DN's falls at the reset.
-        edges, gaps, spans = {}, [], []
-        start = 0
-        for (name, rising), group in zip(FLAGS, groups):
-            chosen = slice(start, start + len(group))
-            start += len(group)
-            spans.append((fine["offset"][chosen].min(), fine["offset"][chosen].max()))
+        edges, gaps = {}, {"offset": [], "width": []}
+        for name, rising in FLAGS:
+            cycles_of = fine[name]
             for basis in ("offset", "width", "rise"):
-                near = fits.flag_bracket(coarse[basis], coarse[name], rising)
                 try:
-                    bracket = fits.flag_bracket(fine[basis][chosen], fine[name][chosen], rising)
-                    edges[basis, name] = fits.flag_edge(
-                        fine[basis][chosen], fine[name][chosen], rising, resolution=FINE_RESOLUTION_S,
-                        within=(near[0] - FINE_MARGIN_S, near[1] + FINE_MARGIN_S))
+                    edges[basis, name] = fits.flag_edge(cycles_of[basis], cycles_of["flag"], rising)
+                    low_side, high_side = fits.flag_bracket(cycles_of[basis], cycles_of["flag"], rising)
                 except fits.FitError as error:
-                    raise BenchError(f"phase monitor, {name} on the fine sweep ({basis}): {error}") from None
-                gaps.append(bracket[1] - bracket[0])
-        map_offsets, map_differences = width_map(offsets, differences, fine["offset"], fine["width"], spans)
+                    raise BenchError(f"phase monitor, {name} on the fine passes ({basis}): {error}") from None
+                if basis in gaps:
+                    gaps[basis].append(high_side - low_side)
+        spans = [(fine[name]["offset"].min(), fine[name]["offset"].max()) for name, _ in FLAGS]
+        map_offsets, map_differences = width_map(
+            offsets, differences, np.concatenate([fine[name]["offset"] for name, _ in FLAGS]),
+            np.concatenate([fine[name]["width"] for name, _ in FLAGS]), spans)
         return {
             "code": code, "vlock": vlock, "charges": list(coarse["charge"]),
             "balance_offset": zero, "charge_slope": slope, "lock_difference": differences[lock],
@@ -584,15 +586,62 @@ class Fitter:
             "phmon_mon_rise": (edges["rise", "mon_early"], edges["rise", "mon_late"]),
             "phmon_coarse_mon": tuple(0.5 * sum(brackets[name]) for name in ("mon_early", "mon_late")),
             "lock_fall_skew": differences[lock] - rises[lock],
-            "fine_cycles": cycles - PULSE_WARMUP, "fine_gap_max": max(gaps),
-            "fine_cpu_s": self.deck_cpu["phmon_fine"],
+            "fine_passes": passes, "fine_cycles": sum(fine[name]["offset"].size for name, _ in FLAGS),
+            "fine_offset_gap_max": max(gaps["offset"]), "fine_width_gap_max": max(gaps["width"]),
+            "fine_cpu_s": cpu,
         }
 
-    def sweep_cycles(self, wave, count):
-        """Every cycle from the tenth after enable: input offset, net charge, UP - DN width and rise
-        differences, and each flag's decision."""
+    def fine_edges(self, pumps, brackets, skew):
+        """Each flag's cycles around its edge, from short runs that close in on it pass by pass.
+
+        A pass spreads cycles over each flag's search span, or inside the two cycles that bracket
+        its change, and a flag is done once those two lie within FINE_RESOLUTION_S of each other as
+        offsets and as width differences. Every pass starts with a short warm-up of its own.
+        Returns each flag's cycles, the passes run and their CPU time.
+        """
+        spans = {name: (low - FINE_MARGIN_S, high + FINE_MARGIN_S) for name, (low, high) in brackets.items()}
+        found = {name: None for name, _ in FLAGS}
+        pending = dict(FLAGS)
+        cpu = 0.0
+        for number in range(1, FINE_PASSES + 1):
+            targets = {}
+            for name, rising in pending.items():
+                if found[name] is None:
+                    targets[name] = fine_offsets([spans[name]], FINE_SEARCH_STEP_S, 0.0)[0]
+                else:
+                    targets[name] = refined_offsets(found[name], rising)
+            delays = [target - skew for name in pending for target in targets[name]]
+            run = f"phmon_fine{number}"
+            wave, cycles = self.schedule_run(run, f"hushspur model fit, phase monitor flags, fine pass {number}",
+                                             pumps, [delays[0]] * FINE_WARMUP + delays, GAIN_VECTORS, GAIN_COLUMNS,
+                                             warmup=FINE_WARMUP, t_max=FINE_MAX_STEP_S)
+            cpu += self.deck_cpu[run]
+            result = self.sweep_cycles(wave, cycles, FINE_WARMUP)
+            start = 0
+            for name in list(pending):
+                chosen = slice(start, start + len(targets[name]))
+                start += len(targets[name])
+                found[name] = merge_cycles(found[name], {key: result[key][chosen] for key in FINE_KEYS},
+                                           result[name][chosen])
+                state = fine_state(found[name], pending[name])
+                if state == "done":
+                    del pending[name]
+                elif state in ("above", "below"):
+                    # the edge lies past the span searched: the next span joins on at that side
+                    width = spans[name][1] - spans[name][0]
+                    shift = width if state == "above" else -width
+                    spans[name] = (spans[name][0] + shift, spans[name][1] + shift)
+                    found[name] = None
+            if not pending:
+                return found, number, cpu
+        raise BenchError(f"phase monitor: {', '.join(pending)} not resolved to {FINE_RESOLUTION_S * 1e12:.1f} ps "
+                         f"in {FINE_PASSES} fine passes")
+
+    def sweep_cycles(self, wave, count, warmup=PULSE_WARMUP):
+        """Every cycle after the warm-up: input offset, net charge, UP - DN width and rise differences,
+        and each flag's decision."""
         t = wave["time"]
-        rows = self.cycles(wave, count)[PULSE_WARMUP:]
+        rows = self.cycles(wave, count)[warmup:]
         result = {key: [] for key in ("offset", "charge", "width", "rise") + tuple(name for name, _ in FLAGS)}
         for row in rows:
             window = (t >= row["begin"]) & (t <= row["end"])
@@ -810,6 +859,43 @@ def fine_offsets(brackets, step, margin):
     return groups
 
 
+def merge_cycles(found, cycles, flags):
+    """A flag's fine cycles so far with a pass's new ones, in rising offset."""
+    new = {key: np.asarray(cycles[key], dtype=float) for key in FINE_KEYS}
+    new["flag"] = np.asarray(flags, dtype=bool)
+    if found is not None:
+        new = {key: np.concatenate([found[key], new[key]]) for key in new}
+    order = np.argsort(new["offset"], kind="stable")
+    return {key: values[order] for key, values in new.items()}
+
+
+def refined_offsets(found, rising, step=FINE_STEP_S):
+    """Offsets inside the two cycles that bracket a flag's change, no further apart than step as offsets
+    or, at the slope between those two, as width differences."""
+    try:
+        low, high = fits.flag_bracket(found["offset"], found["flag"], rising)
+        width_low, width_high = fits.flag_bracket(found["width"], found["flag"], rising)
+    except fits.FitError as error:
+        raise BenchError(f"phase monitor on the fine passes: {error}") from None
+    intervals = max(2, math.ceil((high - low) / step - 1e-9), math.ceil((width_high - width_low) / step - 1e-9))
+    return list(np.linspace(low, high, intervals + 1)[1:-1])
+
+
+def fine_state(found, rising, resolution=FINE_RESOLUTION_S):
+    """'done' when a flag's change is bracketed to the resolution as offsets and as width differences,
+    'refine' when it is bracketed more widely, and 'above' or 'below' when the cycles show no change
+    and the edge lies past them at that side."""
+    flags = found["flag"]
+    if np.all(flags == flags[0]):
+        # before the edge a rising flag reads false and a falling one true
+        return "above" if flags[0] != rising else "below"
+    try:
+        gaps = [np.subtract(*fits.flag_bracket(found[basis], flags, rising)[::-1]) for basis in ("offset", "width")]
+    except fits.FitError as error:
+        raise BenchError(f"phase monitor on the fine passes: {error}") from None
+    return "done" if max(gaps) <= resolution * (1 + 1e-9) else "refine"
+
+
 def width_map(offsets, differences, fine_offsets, fine_differences, spans):
     """The width differences against offset of both sweeps, the fine cycles standing in for the coarse
     ones inside each fine span."""
@@ -941,8 +1027,10 @@ def fit_figures(parts):
     figures["phmon_mon_lo_rise_ps"], figures["phmon_mon_hi_rise_ps"] = (edge * 1e12 for edge in gain["phmon_mon_rise"])
     figures["phmon_mon_lo_coarse_ps"], figures["phmon_mon_hi_coarse_ps"] = (
         edge * 1e12 for edge in gain["phmon_coarse_mon"])
+    figures["phmon_fine_passes"] = gain["fine_passes"]
     figures["phmon_fine_cycles"] = gain["fine_cycles"]
-    figures["phmon_fine_step_max_ps"] = gain["fine_gap_max"] * 1e12
+    figures["phmon_fine_offset_step_max_ps"] = gain["fine_offset_gap_max"] * 1e12
+    figures["phmon_fine_width_step_max_ps"] = gain["fine_width_gap_max"] * 1e12
     figures["pfd_fall_skew_at_balance_ps"] = gain["lock_fall_skew"] * 1e12
     figures["fcount_expected"] = count["fcount_short_expected"]
     figures["fcount_read"] = count["fcount_short_read"]

@@ -346,22 +346,13 @@ def flag_bracket(differences, flags, rising):
     return float(differences[k]), float(differences[k + 1])
 
 
-def flag_edge(differences, flags, rising, resolution=None, within=None):
+def flag_edge(differences, flags, rising):
     """Width difference at which a flag changes, half-way between the cycles either side.
 
-    With resolution, the two cycles must lie no further apart than that. With within, a (low, high)
-    bracket from an earlier, coarser sweep, the edge must fall inside it, so a flag that does not
-    depend on the width difference alone fails.
+    The differences must grow cycle by cycle; a flag that changes more than once, or never, fails.
     """
     low, high = flag_bracket(differences, flags, rising)
-    if resolution is not None and high - low > resolution * (1 + 1e-9):
-        raise FitError(f"the flag's bracketing cycles are {(high - low) * 1e12:.2f} ps apart, "
-                       f"more than {resolution * 1e12:.2f} ps")
-    edge = 0.5 * (low + high)
-    if within is not None and not within[0] <= edge <= within[1]:
-        raise FitError(f"the flag changes at {edge * 1e12:.2f} ps, outside the earlier sweep's bracket of "
-                       f"{within[0] * 1e12:.2f} to {within[1] * 1e12:.2f} ps")
-    return edge
+    return 0.5 * (low + high)
 
 
 def monotone_cubic(x, y, at):

@@ -248,43 +248,32 @@ def test_flag_edge_rejects_a_flickering_flag_and_a_disordered_sweep():
         fits.flag_edge(differences[::-1], differences[::-1] > 60e-12, rising=True)
 
 
-def test_fine_flag_edge_finds_a_known_edge_either_way_on_unequal_steps():
+def test_flag_bracket_and_edge_on_unequal_steps_either_way():
     # steps of 0.6 to 0.95 ps across a late edge at 104.3 ps and an early edge at 61.7 ps
     steps = np.array([0.6, 0.95, 0.7, 0.8, 0.9, 0.65, 0.85, 0.75, 0.95, 0.6]) * 1e-12
     late_sweep = 100e-12 + np.concatenate([[0.0], np.cumsum(steps)])
     late = late_sweep > 104.3e-12
-    edge = fits.flag_edge(late_sweep, late, rising=True, resolution=1e-12, within=(100e-12, 107e-12))
-    assert abs(edge - 104.3e-12) <= 0.5e-12
-    k = np.nonzero(late)[0][0]
-    assert edge == pytest.approx(0.5 * (late_sweep[k - 1] + late_sweep[k]))
+    low, high = fits.flag_bracket(late_sweep, late, rising=True)
+    assert low < 104.3e-12 < high and high - low <= 0.95e-12
+    assert fits.flag_edge(late_sweep, late, rising=True) == pytest.approx(0.5 * (low + high))
     early_sweep = 58e-12 + np.concatenate([[0.0], np.cumsum(steps[::-1])])
     early = early_sweep < 61.7e-12
-    edge = fits.flag_edge(early_sweep, early, rising=False, resolution=1e-12, within=(58e-12, 65e-12))
-    assert abs(edge - 61.7e-12) <= 0.5e-12
+    low, high = fits.flag_bracket(early_sweep, early, rising=False)
+    assert low < 61.7e-12 < high
     # a swapped direction fails
     with pytest.raises(fits.FitError):
-        fits.flag_edge(late_sweep, late, rising=False, resolution=1e-12)
+        fits.flag_bracket(late_sweep, late, rising=False)
     with pytest.raises(fits.FitError):
-        fits.flag_edge(early_sweep, early, rising=True, resolution=1e-12)
+        fits.flag_edge(early_sweep, early, rising=True)
 
 
-def test_fine_flag_edge_fails_on_a_flag_that_never_changes():
+def test_a_flag_that_never_changes_has_no_edge():
     sweep = 100e-12 + 0.8e-12 * np.arange(11)
     for flags in (np.zeros(11, dtype=bool), np.ones(11, dtype=bool)):
         with pytest.raises(fits.FitError, match="0 times"):
-            fits.flag_edge(sweep, flags, rising=True, resolution=1e-12)
-
-
-def test_fine_flag_edge_fails_on_a_coarse_step_or_outside_its_bracket():
-    # the coarse sweep's 7 ps step does not resolve the edge to 1 ps
-    coarse = np.arange(20e-12, 140e-12, 7e-12)
-    with pytest.raises(fits.FitError, match="7.00 ps apart"):
-        fits.flag_edge(coarse, coarse > 118e-12, rising=True, resolution=1e-12)
-    assert fits.flag_bracket(coarse, coarse > 118e-12, rising=True) == pytest.approx((118e-12, 125e-12))
-    # a fine edge at 112 ps lies outside the coarse bracket of 118 to 125 ps
-    fine = 117.6e-12 - 6e-12 + 0.8e-12 * np.arange(11)
-    with pytest.raises(fits.FitError, match="outside"):
-        fits.flag_edge(fine, fine > 112e-12, rising=True, resolution=1e-12, within=(117.6e-12, 125.4e-12))
+            fits.flag_bracket(sweep, flags, rising=True)
+        with pytest.raises(fits.FitError, match="0 times"):
+            fits.flag_edge(sweep, flags, rising=False)
 
 
 def test_first_order_fits_pass_a_switching_glitch():

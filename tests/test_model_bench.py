@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model  # noqa: E402
+from hushspur import fits  # noqa: E402
 
 
 def test_echoed_reads_a_quoted_row():
@@ -132,6 +133,79 @@ def test_fine_offsets_cover_each_bracket_with_margins_in_steps_no_longer_than_as
             model.fine_offsets(bad, 0.8e-12, 0.4e-12)
     with pytest.raises(model.BenchError):
         model.fine_offsets([(40e-12, 47e-12)], 0.0, 0.4e-12)
+
+
+TRUE_EDGES = {"lock_early": 17.3e-12, "mon_early": 45.9e-12, "mon_late": 84.6e-12, "lock_late": 152.2e-12}
+
+
+def fine_fitter(monkeypatch, edges=TRUE_EDGES):
+    """A Fitter whose fine passes read flags with known edges, through a source-to-PFD skew of 0.3 ps
+    and a few tens of femtoseconds of unequal steps; it keeps the delays of every pass."""
+    fitter = model.Fitter(model.spice.Environment(None, None, None, "tt", 1.2))
+    passes = []
+
+    def schedule_run(name, title, pumps, delays, vectors, columns, warmup=10, t_max=20e-12):
+        passes.append((name, list(delays), warmup, t_max))
+        fitter.deck_cpu[name] = 2.0
+        return np.array(delays), len(delays)
+
+    def sweep_cycles(wave, count, warmup=10):
+        offset = wave[warmup:] + 0.3e-12 + 0.04e-12 * np.sin(np.arange(count - warmup))
+        result = {"offset": offset, "width": 1.3 * offset + 2e-12, "rise": offset - 12e-12,
+                  "charge": np.zeros(offset.size)}
+        for name, rising in model.FLAGS:
+            result[name] = offset > edges[name] if rising else offset < edges[name]
+        return result
+
+    monkeypatch.setattr(fitter, "schedule_run", schedule_run)
+    monkeypatch.setattr(fitter, "sweep_cycles", sweep_cycles)
+    return fitter, passes
+
+
+def test_fine_passes_find_known_edges_either_way_to_1_ps(monkeypatch):
+    fitter, passes = fine_fitter(monkeypatch)
+    # the coarse bracket of mon_late misses its edge by 1.6 ps, so its first span shows no change
+    brackets = {"lock_early": (14.2e-12, 21.2e-12), "mon_early": (41.8e-12, 48.8e-12),
+                "mon_late": (86.2e-12, 93.2e-12), "lock_late": (146.7e-12, 153.7e-12)}
+    found, number, cpu = fitter.fine_edges("pumps", brackets, 0.3e-12)
+    assert number == len(passes) == 3 and cpu == pytest.approx(6.0)
+    assert all(warmup == model.FINE_WARMUP and t_max == model.FINE_MAX_STEP_S for _, _, warmup, t_max in passes)
+    for name, rising in model.FLAGS:
+        cycles = found[name]
+        assert np.all(np.diff(cycles["offset"]) > 0)
+        low, high = fits.flag_bracket(cycles["offset"], cycles["flag"], rising)
+        width_low, width_high = fits.flag_bracket(cycles["width"], cycles["flag"], rising)
+        assert low < TRUE_EDGES[name] < high
+        assert high - low <= 1e-12 and width_high - width_low <= 1e-12
+        assert fits.flag_edge(cycles["offset"], cycles["flag"], rising) == pytest.approx(TRUE_EDGES[name], abs=0.5e-12)
+    # the first pass searches every span at no more than 2.1 ps, with the 0.3 ps skew taken off
+    first = passes[0][1][model.FINE_WARMUP:]
+    assert first[0] == pytest.approx(14.2e-12 - model.FINE_MARGIN_S - 0.3e-12)
+    assert len(first) == 4 * 6
+
+
+def test_fine_passes_fail_on_a_flag_that_never_changes(monkeypatch):
+    fitter, _ = fine_fitter(monkeypatch, dict(TRUE_EDGES, lock_late=400e-12))
+    brackets = {"lock_early": (14.2e-12, 21.2e-12), "mon_early": (41.8e-12, 48.8e-12),
+                "mon_late": (83.2e-12, 90.2e-12), "lock_late": (146.7e-12, 153.7e-12)}
+    with pytest.raises(model.BenchError, match="lock_late not resolved"):
+        fitter.fine_edges("pumps", brackets, 0.3e-12)
+
+
+def test_fine_state_and_refinement():
+    offsets = 40e-12 + np.array([0.0, 2.0, 4.1, 6.0, 8.2]) * 1e-12
+    found = model.merge_cycles(None, {"offset": offsets, "width": offsets + 12e-12, "rise": offsets},
+                               offsets > 44e-12)
+    assert model.fine_state(found, True) == "refine"
+    inside = model.refined_offsets(found, True)
+    assert inside == pytest.approx([42.7e-12, 43.4e-12])
+    found = model.merge_cycles(found, {"offset": np.array(inside), "width": np.array(inside) + 12e-12,
+                                       "rise": np.array(inside)}, np.array(inside) > 44e-12)
+    assert model.fine_state(found, True) == "done"
+    everything_late = model.merge_cycles(None, {"offset": offsets, "width": offsets, "rise": offsets},
+                                         np.ones(5, dtype=bool))
+    assert model.fine_state(everything_late, True) == "below"
+    assert model.fine_state(everything_late, False) == "above"
 
 
 def test_width_map_takes_the_fine_cycles_inside_their_spans():
