@@ -326,10 +326,10 @@ def divider_timing(edges, knots_t, knots_phase, modulus, latency_edges, toleranc
     return latency, first, cycles, np.abs(cycles - modulus) < tolerance
 
 
-def flag_edge(differences, flags, rising):
-    """Width difference at which a flag changes, half-way between the cycles either side.
+def flag_bracket(differences, flags, rising):
+    """The width differences of the two neighbouring cycles between which a flag changes.
 
-    The differences must grow cycle by cycle; a flag that changes more than once fails.
+    The differences must grow cycle by cycle; a flag that changes more than once, or never, fails.
     """
     differences = np.asarray(differences, dtype=float)
     flags = np.asarray(flags, dtype=bool)
@@ -343,7 +343,16 @@ def flag_edge(differences, flags, rising):
     k = changes[0]
     if flags[k + 1] != rising:
         raise FitError("the flag changes the wrong way")
-    return float(0.5 * (differences[k] + differences[k + 1]))
+    return float(differences[k]), float(differences[k + 1])
+
+
+def flag_edge(differences, flags, rising):
+    """Width difference at which a flag changes, half-way between the cycles either side.
+
+    The differences must grow cycle by cycle; a flag that changes more than once, or never, fails.
+    """
+    low, high = flag_bracket(differences, flags, rising)
+    return 0.5 * (low + high)
 
 
 def monotone_cubic(x, y, at):

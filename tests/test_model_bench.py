@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model  # noqa: E402
+from hushspur import fits  # noqa: E402
 
 
 def test_echoed_reads_a_quoted_row():
@@ -114,38 +115,111 @@ def test_monotone_cubic_known_values():
             fits.monotone_cubic(*bad)
 
 
-def _tables():
-    grid = np.linspace(0.25, 0.95, 15)
-    return grid, {band: 5.8e9 + (4 - band) * 60e6 + 300e6 * (grid - 0.6) for band in range(8)}
+# the fine sweep of the phase monitor's flags
 
-
-def test_controller_trim_picks_band_code_and_lock_voltage():
-    grid, tables = _tables()
-    preset = {"vpreset": [0.6, 0.4, 0.8], "itest": 40e-6}
-    network = {"leak": 0.0, "r2": 7000.0}
-    result = model.controller_trim(tables, grid, preset, network, 1847)
-    assert result["band"] == 4
-    assert result["code"] == round(1847 / result["delta"])
-    assert result["vlock"] == pytest.approx(0.6, abs=1e-6)
-    # the band search follows the preset: at 0.45 V band 3 lies 15 MHz off 5.8 GHz and band 4 45 MHz,
-    # and band 3 reaches 5.8 GHz at 0.4 V
-    lower = dict(preset, vpreset=[0.45, 0.4, 0.8])
-    shifted = model.controller_trim(tables, grid, lower, network, 1847)
-    assert shifted["band"] == 3
-    assert shifted["vlock"] == pytest.approx(0.4, abs=1e-6)
-
-
-def test_controller_trim_takes_the_failing_code_at_its_limit_and_fails_without_a_lock_voltage():
-    grid, tables = _tables()
-    network = {"leak": 0.0, "r2": 7000.0}
-    # a test current this small trims far past code 63, where the sequencer leaves icp_code at 63
-    result = model.controller_trim(tables, grid, {"vpreset": [0.6, 0.4, 0.8], "itest": 1e-6}, network, 1847)
-    assert result["code"] == 63
-    assert round(1847 / result["delta"]) > 63
-    flat = dict(tables)
-    flat[4] = 5.7e9 + 1e8 * (grid - 0.6)
+def test_fine_offsets_cover_each_bracket_with_margins_in_steps_no_longer_than_asked():
+    groups = model.fine_offsets([(40e-12, 47e-12), (101.3e-12, 108.3e-12)], 0.8e-12, 0.4e-12)
+    assert len(groups) == 2
+    for group, (low, high) in zip(groups, [(40e-12, 47e-12), (101.3e-12, 108.3e-12)]):
+        assert group[0] == pytest.approx(low - 0.4e-12)
+        assert group[-1] == pytest.approx(high + 0.4e-12)
+        steps = np.diff(group)
+        assert np.all(steps > 0) and steps.max() <= 0.8e-12 * (1 + 1e-9)
+        assert len(group) == 11
+    # a step that divides the span exactly adds no extra point
+    assert len(model.fine_offsets([(0.0, 7e-12)], 1e-12, 0.0)[0]) == 8
+    for bad in ([(47e-12, 40e-12)], [(40e-12, float("nan"))]):
+        with pytest.raises(model.BenchError):
+            model.fine_offsets(bad, 0.8e-12, 0.4e-12)
     with pytest.raises(model.BenchError):
-        model.band_voltage(grid, flat[4], 5.8e9)
+        model.fine_offsets([(40e-12, 47e-12)], 0.0, 0.4e-12)
+
+
+TRUE_EDGES = {"lock_early": 17.3e-12, "mon_early": 45.9e-12, "mon_late": 84.6e-12, "lock_late": 152.2e-12}
+
+
+def fine_fitter(monkeypatch, edges=TRUE_EDGES):
+    """A Fitter whose fine passes read flags with known edges, through a source-to-PFD skew of 0.3 ps
+    and a few tens of femtoseconds of unequal steps; it keeps the delays of every pass."""
+    fitter = model.Fitter(model.spice.Environment(None, None, None, "tt", 1.2))
+    passes = []
+
+    def schedule_run(name, title, pumps, delays, vectors, columns, warmup=10, t_max=20e-12):
+        passes.append((name, list(delays), warmup, t_max))
+        fitter.deck_cpu[name] = 2.0
+        return np.array(delays), len(delays)
+
+    def sweep_cycles(wave, count, warmup=10):
+        offset = wave[warmup:] + 0.3e-12 + 0.04e-12 * np.sin(np.arange(count - warmup))
+        result = {"offset": offset, "width": 1.3 * offset + 2e-12, "rise": offset - 12e-12,
+                  "charge": np.zeros(offset.size)}
+        for name, rising in model.FLAGS:
+            result[name] = offset > edges[name] if rising else offset < edges[name]
+        return result
+
+    monkeypatch.setattr(fitter, "schedule_run", schedule_run)
+    monkeypatch.setattr(fitter, "sweep_cycles", sweep_cycles)
+    return fitter, passes
+
+
+def test_fine_passes_find_known_edges_either_way_to_1_ps(monkeypatch):
+    fitter, passes = fine_fitter(monkeypatch)
+    # the coarse bracket of mon_late misses its edge by 1.6 ps, so its first span shows no change
+    brackets = {"lock_early": (14.2e-12, 21.2e-12), "mon_early": (41.8e-12, 48.8e-12),
+                "mon_late": (86.2e-12, 93.2e-12), "lock_late": (146.7e-12, 153.7e-12)}
+    found, number, cpu = fitter.fine_edges("pumps", brackets, 0.3e-12)
+    assert number == len(passes) == 3 and cpu == pytest.approx(6.0)
+    assert all(warmup == model.FINE_WARMUP and t_max == model.FINE_MAX_STEP_S for _, _, warmup, t_max in passes)
+    for name, rising in model.FLAGS:
+        cycles = found[name]
+        assert np.all(np.diff(cycles["offset"]) > 0)
+        low, high = fits.flag_bracket(cycles["offset"], cycles["flag"], rising)
+        width_low, width_high = fits.flag_bracket(cycles["width"], cycles["flag"], rising)
+        assert low < TRUE_EDGES[name] < high
+        assert high - low <= 1e-12 and width_high - width_low <= 1e-12
+        assert fits.flag_edge(cycles["offset"], cycles["flag"], rising) == pytest.approx(TRUE_EDGES[name], abs=0.5e-12)
+    # the first pass searches every span at no more than 2.1 ps, with the 0.3 ps skew taken off
+    first = passes[0][1][model.FINE_WARMUP:]
+    assert first[0] == pytest.approx(14.2e-12 - model.FINE_MARGIN_S - 0.3e-12)
+    assert len(first) == 4 * 6
+
+
+def test_fine_passes_fail_on_a_flag_that_never_changes(monkeypatch):
+    fitter, _ = fine_fitter(monkeypatch, dict(TRUE_EDGES, lock_late=400e-12))
+    brackets = {"lock_early": (14.2e-12, 21.2e-12), "mon_early": (41.8e-12, 48.8e-12),
+                "mon_late": (83.2e-12, 90.2e-12), "lock_late": (146.7e-12, 153.7e-12)}
+    with pytest.raises(model.BenchError, match="lock_late not resolved"):
+        fitter.fine_edges("pumps", brackets, 0.3e-12)
+
+
+def test_fine_state_and_refinement():
+    offsets = 40e-12 + np.array([0.0, 2.0, 4.1, 6.0, 8.2]) * 1e-12
+    found = model.merge_cycles(None, {"offset": offsets, "width": offsets + 12e-12, "rise": offsets},
+                               offsets > 44e-12)
+    assert model.fine_state(found, True) == "refine"
+    inside = model.refined_offsets(found, True)
+    assert inside == pytest.approx([42.7e-12, 43.4e-12])
+    found = model.merge_cycles(found, {"offset": np.array(inside), "width": np.array(inside) + 12e-12,
+                                       "rise": np.array(inside)}, np.array(inside) > 44e-12)
+    assert model.fine_state(found, True) == "done"
+    everything_late = model.merge_cycles(None, {"offset": offsets, "width": offsets, "rise": offsets},
+                                         np.ones(5, dtype=bool))
+    assert model.fine_state(everything_late, True) == "below"
+    assert model.fine_state(everything_late, False) == "above"
+
+
+def test_width_map_takes_the_fine_cycles_inside_their_spans():
+    coarse = np.arange(0.0, 50e-12, 7e-12)
+    fine = np.array([13.6e-12, 14.4e-12, 15.2e-12, 16.0e-12, 35.0e-12, 35.8e-12])
+    offsets, widths = model.width_map(coarse, coarse + 12e-12, fine, fine + 13e-12,
+                                      [(13.6e-12, 16.0e-12), (35.0e-12, 35.8e-12)])
+    assert np.all(np.diff(offsets) > 0)
+    # the coarse cycles at 14 and 35 ps lie inside the spans and give way to the fine ones
+    assert 14e-12 not in offsets
+    assert widths[offsets == 35e-12] == pytest.approx([48e-12])
+    assert list(widths[np.isin(offsets, fine)]) == pytest.approx(list(fine + 13e-12))
+    assert widths[offsets == 21e-12][0] == pytest.approx(33e-12)
+    assert offsets.size == coarse.size - 2 + fine.size
 
 
 CODES = {"iup": [100e-6 * code / 24 for code in range(64)], "idn": [140e-6 * code / 24 for code in range(64)],
