@@ -102,8 +102,30 @@ In the model the PFD's outputs rise at its input edges and fall together, so
 its width difference equals the input offset, feedback minus reference. The
 model bench's gain deck sweeps the offset and records for every cycle the
 input offset, the width difference and the rise difference at the outputs,
-with the four flags. It fits every flag edge on each basis: ``phmon_mon`` and
-``phmon_lock`` as the input offsets at which the flags change, which the
+with the four flags. Its 7 ps step brackets each flag's change, and the edges
+are then found again on short runs whose feedback delay is set cycle by
+cycle. The first run spreads cycles at most 2.1 ps apart over each bracket
+and 0.8 ps past either end. Each later run fills the two cycles either side
+of a change at most 0.7 ps apart, and a flag whose span shows no change is
+searched on the span next to it. A flag is done once its two cycles lie
+within 1 ps of each other both as input offsets and as width differences,
+and the bench fails after four runs. These runs take a 5 ps time step where
+the gain deck takes 20 ps, because at 20 ps the simulated edges move by up to
+0.8 ps from cycle to cycle and the flags change up to 1.6 ps away from where
+they change at 5 ps. At 10 ps the flags still moved by up to 0.8 ps, and at
+2.5 ps the offsets and widths stayed within 0.06 ps of the 5 ps run with the
+same flags (hand runs of the first fine sweep at tt, commit a84b858). Each
+run starts with two warm-up cycles, since after two and after ten the
+offsets, widths and flags agreed to 1 fs in the same hand runs. The cycles
+of all runs are pooled, which the same check allows. The bench prints the
+runs (``phmon_fine_passes``), their cycles, the widest final bracket as
+offsets and as widths (``phmon_fine_offset_step_max_ps``,
+``phmon_fine_width_step_max_ps``), the midpoints of the gain deck's own
+brackets (``phmon_mon_lo_coarse_ps``, ``phmon_mon_hi_coarse_ps``) and the
+CPU time of the runs (``cpu_phmon_fine_s``).
+
+Every flag edge is fitted on each basis from these cycles: ``phmon_mon``
+and ``phmon_lock`` as the input offsets at which the flags change, which the
 parameter file carries, and the width and rise differences there, which it
 prints as ``phmon_*_width_ps`` and ``phmon_mon_*_rise_ps``, with the fall
 skew at the charge balance as ``pfd_fall_skew_at_balance_ps``.
@@ -113,7 +135,8 @@ charge table is indexed by it), and its flags must change at the same input
 offset as the transistors' do, so that lock detection and the monitor see
 the same cycles as they would on the chip. For the ``phase_monitor`` row the
 bench turns the model's flag changes back into transistor width differences
-through the gain deck's own pairs of offset and width difference, and
+through the pairs of offset and width difference of the gain deck and of the
+fine runs, which stand in for the gain deck's cycles inside their spans, and
 compares them with 2·t_inv ± 20 ps, t_inv from the same corner's pulse deck.
 It prints the flag changes (``phasemon_early_edge_ps``,
 ``phasemon_late_edge_ps``), the designed edges (``phasemon_design_early_ps``,
@@ -147,28 +170,38 @@ ed9a2e7 for the other two, pfd and cp extracted) the count register held
 exactly the true count at every offset, and ``FMON_PPM`` came within
 0.45 ppm of the true count's ppm, which is its rounding.
 
-The phase-monitor figures below come from the model bench at commit ddfde8f
-(``signoff sim signoff/hushspur.toml model --corner tt,ss_hot,ff_cold``, pfd
-and cp extracted), after phmon's monitor edges were moved onto the drawn PFD
-(Design notes, Phase monitor on the drawn PFD). The flag changes read
-through the registers fell within 0.02 ps of the fitted ``phmon_mon`` at
-every corner. As width differences at the PFD outputs they lie at
+The phase-monitor figures below come from the model bench at commit d2f8779
+(``signoff sim signoff/hushspur.toml model --corner CORNER`` at each corner,
+pfd and cp extracted), with every edge found on the fine runs in two runs at
+tt and ss_hot and three at ff_cold, the widest final bracket 0.68 ps as
+offsets and 0.74 ps as widths. The flag changes read through the registers
+fell within 0.02 ps of the fitted ``phmon_mon`` at every corner. As width
+differences at the PFD outputs they lie at
 
 =================================  ===============  ===============  ===============
 Figure (ps)                        tt               ss_hot           ff_cold
 =================================  ===============  ===============  ===============
-flag changes, width difference     64.38 / 102.20   95.17 / 141.76   43.42 / 74.49
-2·t_inv ± 20                       61.97 / 101.97   95.97 / 135.97   38.79 / 78.79
-``phasemon_edge_error_ps``         2.40             5.79             4.62
+flag changes, width difference     56.96 / 100.54   91.55 / 143.36   36.31 / 71.75
+2·t_inv ± 20                       61.64 / 101.64   95.46 / 135.46   39.15 / 79.15
+``phasemon_edge_error_ps``         4.67             7.89             7.41
 =================================  ===============  ===============  ===============
 
-against a limit of 10 ps. In lock the model locks at offsets of 42 to 45,
-55 to 59 and 35 to 37 ps (width differences of 51 to 55, 65 to 70 and 42 to
-44 ps). Below the window the monitor read 1024 early samples of 1024 on both
-channels at tt and ss_hot and at 5.8 GHz at ff_cold, while at 5.6 GHz at
-ff_cold the width difference of 44.0 ps lies just inside the lower edge and
-the monitor read no sample early or late. Every lock will read inside only
-once the pump locks at its designed offset.
+against a limit of 10 ps. Read to the gain deck's 7 ps step the same decks
+gave 4.61 ps at tt (commit 41ee3cb) and 11.10 ps at ss_hot (make params at
+f50b238), and the fine runs moved the upper monitor edge 3.6, 3.7 and
+4.6 ps down from the middle of the gain deck's bracket at tt, ss_hot and
+ff_cold (``phmon_mon_hi_coarse_ps`` against ``phmon_mon_hi_ps``). The upper
+edge now sits 7.9 ps above 2·t_inv + 20 ps at ss_hot and 7.4 ps below it at
+ff_cold, so the window's centre moves with the corner by about as much as
+the row allows, and the resolution no longer hides it.
+
+In lock the model locks at input offsets of 68.3 to 69.0, 75.4 to 76.5 and
+77.5 to 77.8 ps at tt, ss_hot and ff_cold (width differences of 83.2 to
+83.9, 92.8 to 94.2 and 89.9 to 90.2 ps). The monitor read no sample early or
+late on either channel at tt and ss_hot, where the lowest lock lies 1.1 ps
+above the lower monitor edge, and 1024 late samples of 1024 on both
+channels at ff_cold, where the lock lies 17.4 to 17.6 ps above the upper edge
+(the pump locks 31 ps past 2·t_inv there).
 
 Pump gain
 ---------
@@ -177,16 +210,56 @@ The linear loop and the time-domain pump use one gain, ``pump_gain``, and
 the model bench measures it where the loop works: at the controller's own
 code, on the settled pump, at its lock point and into the real filter.
 
-The code is worked out the controller's way from the bench's own fits. The
-band is the one whose fitted table lies nearest 5.8 GHz at the vdd/2 preset
-(``vpreset[0]``), as the band search keeps the nearer band. On that band the
-table is read at the two trim levels, the C2 node preset
-(``vpreset[1] + leak·R2``) and the tuning line driven by I_test
-(``vpreset[1] + (itest + leak)·R2``), with the model's own interpolation, and
-each frequency is turned into the long fcount's count. The code is the
-controller's rounding of G0 over the count difference, G0 read from
-``G0_RESET`` in the controller. The bench prints it as ``trim_code_fit``, with
-``trim_band_fit`` and ``trim_count_delta_fit``.
+The code is the controller's own, and the pump, loop and model benches take
+it from the same decks (``hushspur/calibration.py``), each running them
+itself. One operating-point deck gives the tuning line at the band search's
+vdd/2 preset and, with the C2 node held alone as in the trim, without and
+with the UP source at the test code, which are the held and driven levels
+(``trim_held_v``, ``trim_driven_v``). The band search then asks only for the
+bands that the sequencer counts: three binary steps from band 4 and the
+missing end of the bracket, each a short count, keeping the nearer of the
+closest bands above and below the target count. Each of those bands runs on a
+short tuning ramp through the vdd/2 level, the chosen band on one through
+each trim level, and each frequency is turned into the long fcount's count.
+The code is the controller's rounding of G0 over the count difference, G0
+read from ``G0_RESET`` in the controller. A last ramp through the voltage at
+which the line through the two trim points reaches 5.8 GHz gives the lock
+voltage and K_VCO on that band from a quadratic. The model bench prints the
+result as ``trim_code_fit``, ``trim_band_fit``, ``trim_count_delta_fit``,
+``trim_vlock_v`` and ``trim_kv_mhz_v``, the pump bench as ``trim_code``,
+``band``, ``vtune_lock_v`` and ``kv_mhz_v``, and the loop bench as
+``icp_code``. The seven or eight decks take 35 to 63 CPU s a corner.
+
+Each ramp starts at its top from a charge kick, holds 3 ns, and falls
+0.2 V in about 2.5 ns, and every oscillator cycle is read at the tuning
+voltage that the varactors see, with the lag of their gate feeds taken
+out, as the model bench's own tables are. A straight line through the
+cycles then gives the frequency at the ramp's middle. We checked it against
+the oscillator held still for 100 ns on band 2 at tt (hand runs of the pump
+bench's deck at commit 41ee3cb), which settles to about 5.7787 and
+5.8943 GHz at 0.4016 and 0.6818 V. Short ramps through those voltages read
+5.7795 and 5.8955 GHz, within 1.2 MHz. One count of the long gate is
+1.08 MHz, and one code near 32 is about three counts.
+
+Before, each bench trimmed from its own oscillator fit, and the pump and
+loop benches read codes 16 to 25 % above the model bench's. The cause is
+their oscillator decks, which started the tank from an ``.ic`` of 0.2 V
+across it. That leaves 63 mA in the coil at the operating point, the swing
+overshoots to 1.44 V, and the varactor gate feeds are knocked 90 to 130 mV
+above their bias, from which they relax over tens of nanoseconds. In the
+100 ns hand runs above, band 2 read 5.746 and 5.852 GHz 5 to 10 ns in and
+was still 5 MHz below its final value after 60 ns. The pump bench read its
+points 2 to 4 ns in, and at tt they gave 5.7407 and 5.8409 GHz at the trim
+levels, 358 MHz/V against about 413 MHz/V settled, 92 counts and code 38.
+The loop bench's points, read 3 to 8 ns in after the same start, gave the
+same code. The model bench's tables (whole ramps on three bands and the
+others moved from them) read 5.7735 and 5.8921 GHz at its levels, within
+3 MHz of the settled oscillator, and gave 110 counts and code 32, where the
+settled oscillator gives about 109 counts and code 32. The preset and
+test-current deck and the filter fit agreed between the benches (I_test
+40.06 µA, R2 6.99 kΩ at tt), except that the pump bench took the C2 node's
+voltage while I_test flowed as the held level, 5.3 mV above the held tuning
+line.
 
 The gain deck then runs the reference path, PFD, phase monitor, bias at that
 code, pump and filter on transistors, with the filter preset at the voltage
@@ -213,20 +286,52 @@ model bench runs it at ``trim_code_fit`` on ``trim_band_fit`` and prints
 ``pump_gain_model_error_pct``, the distance from ``pump_gain_fit`` in per cent
 of it.
 
-In the model bench at tt (``signoff sim signoff/hushspur.toml model --corner
-tt`` at commit d7b73dd, pfd and cp extracted) the controller's way gave
-band 4, a count difference of 115 and code 16, the same band and code as the
-model's own run from reset. The gain deck balanced at 21.8 ps with the
-filter at 0.538 V, and gave a gain of 1.251 of Iup (207.8 µA). The
-time-domain pump gave 1.247 at the same band and code, 0.30 % from the fit,
-and balanced at 21.8 ps. That balance lies below the lock window's early
-edge (24.9 ps in the same deck), so the run never asserted ``locked``
-(Design notes, Pump gain at the controller's code).
+With one fit, the pump bench (``signoff sim signoff/hushspur.toml pump
+--corner CORNER``) and the model bench (the same with ``model``) at commit
+d2f8779, pfd and cp extracted, give
 
-The loop bench works out its code in the same way from its own fits: its
-settling run's fitted oscillator on the band that holds 5.8 GHz at vdd/2,
-and the presets and filter of the model bench's decks. It runs the same gain
-deck at that code and lock voltage for the step run's parameter file. Its
+============================================  ===============  ===============  ===============
+Figure                                        tt               ss_hot           ff_cold
+============================================  ===============  ===============  ===============
+code before: loop, pump, model fit            38, 38, 32       30, 31, 27       53, 53, 40
+band, count difference, code (every bench)    2, 109, 32       3, 129, 27       2, 85, 42
+lock voltage, K_VCO                           0.462 V, 406     0.711 V, 370     0.628 V, 414
+``pump_gain`` (pump bench)                    0.547            0.654            0.508
+``pump_gain_fit`` (model bench)               0.562            0.715            0.565
+``pump_gain_model_error_pct``                 0.09             0.10             0.17
+model's own code at 5.6 and 5.8 GHz           33, 32           27, 28           41, 40
+bandwidth (MHz), phase margin                 3.49 to 3.72,    3.94 to 4.49,    3.88 to 3.90,
+                                              59.8°            60.1°            59.8°
+============================================  ===============  ===============  ===============
+
+K_VCO in MHz/V. The model's own run from reset trims on its tables and may
+land one code away, and the bandwidth and phase margin come from that run.
+
+The pump bench's gain lies 2.8, 8.5 and 10.2 % below ``pump_gain_fit``,
+because the two benches step the offset differently. The gain deck slips
+the offset by 7 ps a cycle and fits a line through the cycles within 20 ps
+of the balance. The pump bench holds the lock offset, then steps it 20 ps
+early, 40 ps late and 40 ps early, each for two cycles, and takes the
+second cycle of each step, while the pump's charge after a step settles
+over four to five cycles. The pump bench's deck with each step held for six
+cycles instead (hand runs of its loop deck at commit d2f8779, at the same
+code, lock voltage and held delay) gave 0.538, 0.656 and 0.507 of Iup in
+the second cycle after the steps, as the bench reads it, and 0.562, 0.712 and
+0.522 in the sixth, within 0.02, 0.4 and 7.7 % of ``pump_gain_fit``. At
+ff_cold the rest comes from two more differences. The gain deck's filter
+has taken 0.80 pC by the balance, about 30 mV below the lock voltage, and
+the same held steps there gave 0.530. Its charge against offset also bends
+within the 20 ps: a chord through ±20 ps of the balance gives 0.543 where
+the line through its cycles gives 0.565. The loop's crossover lies near
+4 MHz, 50 reference cycles a period, so the settled gain is the one it
+sees.
+
+The loop bench takes its band and code from the same decks, and fits its
+settling run's own oscillator on that band. At tt (``signoff sim
+signoff/hushspur.toml loop --corner tt`` at commit d2f8779) it took band 2
+and code 32 from a count difference of 109, as the other two benches did. It
+runs the same gain deck at that code and at its settling run's lock voltage
+for the step run's parameter file. Its
 charge table comes from the settling run's own pump and filter, with the
 offset held at the run's first offset up to the tenth cycle after enable and
 swept from there. The nine pulses before it are kept apart as
