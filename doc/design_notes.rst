@@ -1779,3 +1779,67 @@ Lock pulses carry a tenth of their charge
   table) or sources that stay on with their drain node held at the output's
   level by an amplifier. Both change the PFD, the ratio and the drawing, and
   neither is built yet.
+
+One code a corner
+-----------------
+
+Three benches, three codes
+  The loop bench trimmed to codes 38, 30 and 53, the pump bench to 38, 31 and
+  53 and the model bench's fit to 32, 27 and 40 at tt, ss_hot and ff_cold, so
+  the pump bench's gain and the model bench's pump_gain_fit came from
+  different pumps. The model bench was right. The pump and loop benches
+  started their oscillator decks from an initial condition of 0.2 V across
+  the tank, which leaves 63 mA in the coil, so the swing overshot to 1.44 V
+  and the varactor gate feeds sat 90 to 130 mV off their bias for tens of
+  nanoseconds. At tt on band 2 the pump bench's deck read 5.7407 and
+  5.8409 GHz 2 to 4 ns in (358 MHz/V, 92 counts, code 38), where the same
+  oscillator settles to about 5.7787 and 5.8943 GHz (413 MHz/V, about 109
+  counts, code 32) in 100 ns hand runs of that deck (41ee3cb). Every bench
+  now calls one module, ``hushspur/calibration.py``, which runs the
+  sequencer's band search and the trim from one operating-point deck of the
+  filter's presets and short kick-started tuning ramps, each cycle read at
+  the varactors' own voltage. Its frequencies lie within 1.2 MHz of the
+  settled ones, and the three benches print codes 32, 27 and 42 (model, pump
+  and loop benches at d2f8779). A cubic through one whole ramp missed by up
+  to 5 MHz (a count difference of 112 for 109), so each level has its own
+  short ramp.
+
+Gain read two cycles after a step
+  At one code the pump bench's gain is 0.547, 0.654 and 0.508 of Iup against
+  the model bench's 0.562, 0.715 and 0.565 (d2f8779), 2.8, 8.5 and 10.2 %
+  apart. The pump bench reads the second cycle after each 20 ps step of the
+  held offset, while the pump's charge takes four to five cycles to settle
+  after a step. Holding each step for six cycles in hand runs of the pump
+  bench's loop deck (same code, lock voltage and delay, d2f8779) gives 0.562,
+  0.712 and 0.522, within 0.02, 0.4 and 7.7 % of pump_gain_fit. The rest at
+  ff_cold comes from the model bench's gain deck, whose filter has drifted
+  about 30 mV below the lock voltage by the balance (the held steps there give
+  0.530), and from the bend of the charge curve inside ±20 ps (a chord gives
+  0.543, the fitted line 0.565). The pump bench's hold is to be lengthened to
+  six cycles a step.
+
+Phase monitor read to its sweep step
+  ``phase_monitor`` read 11.10 ps at ss_hot against 10 ps because the gain
+  deck steps the feedback offset by 7 ps, so each flag edge was known to a
+  step. The gain deck's 20 ps time step also moves the detector's decisions
+  by up to 1.6 ps from cycle to cycle (hand runs at tt, a84b858), while 5 ps
+  and 2.5 ps steps agree to 0.06 ps. The model bench now runs short fine
+  passes at a 5 ps step across each flag's bracketing step, filling in until
+  the two cycles either side of each change lie within 1 ps both as offsets
+  and as widths, and fails after four passes. The first try filled on the
+  offset alone and stopped on a 1.19 ps bracket in width, since the width
+  changes 1.3 to 1.46 times faster than the offset there, so the rule now
+  checks both. The widest final brackets are 0.67, 0.62 and 0.74 ps in width,
+  the passes cost 221 to 271 CPU s a corner, and ``phase_monitor`` reads
+  4.67, 7.89 and 7.41 ps at tt, ss_hot and ff_cold (model bench at d2f8779).
+  No window or resistor was moved.
+
+Noise fit that follows the lock voltage
+  Moving the typical lock voltage by 1.5 mV (0.4633 to 0.4618 V, the shared
+  calibration decks) moved the kick fit's ISF rms from 1.21 to 0.66 and
+  jitter_ps from 0.904 to 0.315 ps (model bench at d2f8779 against
+  ``make params`` at f50b238). An estimate that moves by a factor of three
+  for a shift far below the loop's own wander is not a measurement of the
+  oscillator, so the typical jitter figure stands only as far as the kick
+  fit's residual allows, and the noise bench's check against a seeded
+  injected-noise transient is what will decide it.
