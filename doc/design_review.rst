@@ -485,3 +485,104 @@ judge them in CI, and what is still open stands in the pending list.
        HOME, at commit 71b8bd2 and again at 58d25f7 on the widened
        oscillator, built the model and the extraction, met every loop row at
        tt and drew the plot (about 25 and 31 minutes).
+
+Fourth review: the technique's proof
+------------------------------------
+
+The fourth review read the pump, loop, model and noise benches' logs at the
+three corners from a whole CI run of main at commit 41ee3cb on a clean clone,
+with pfd and cp extracted, the netlists of vco and cp, the README and the
+datasheet. The cases below are the ones about the pump, its spur analysis,
+the codes and the published figures. The oscillator's cases of the same
+review (DR32, DR33, DR36 to DR39) are repaired with the oscillator's
+amplitude calibration and stand in the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - The model's Fourier-series analysis predicted −77.7, −85.6 and
+       −86.8 dBc where the pump bench read −55.1, −50.6 and −54.9 dBc at tt,
+       ss_hot and ff_cold, and its cause shares were large numbers of
+       opposite sign that cancelled.
+     - high
+     - The pump bench records the current into the filter over the settled
+       locked cycles, passes its f_ref component through the filter's
+       transimpedance from a short .ac deck, and runs the lock point with the
+       pump tristated: the pump current reproduces the ripple to 0.3 %, and
+       other paths leave under 1 µV. The analysis takes the charge outside
+       the source windows per edge as a cause of its own, truncates its
+       pulses at the window ends, prints each cause alone on an ideal pump,
+       and is fed from the pump bench's own measurements through
+       ``hushspur_model --spur`` (design notes, Spur sources).
+     - Project row ``spur_model_error`` (≤ 3 dB) at every corner in the
+       pump bench. The model's tests include a rectangular pulse train
+       through an RC, whose harmonic is known in closed form, on both the
+       time-domain measurement and the analysis, and closed-form cases of
+       leakage, mismatch and a charge doublet in the spur mode.
+   * - DR30
+     - No bench compared the ratioed pump with a conventional one, so the
+       technique's benefit was not shown.
+     - high
+     - The pump bench writes a copy of cp with N1, N1c and N1sw scaled to
+       Idn = Iup in its run folder, never as a mode of the product, locks
+       and holds it at the same code, lock point and K_VCO, and prints its
+       spur and the benefit, with the model's pair from the same analysis.
+       The copy reads only 0.2 to 0.6 dB worse than the ratioed pump,
+       because a charge pair made by the UP cascode's gate kick through P1c
+       dominates both pumps, and each locked pulse carries about a tenth of
+       its DC charge (design notes, Spur sources and Lock pulses carry a
+       tenth of their charge, with the three pump designs tried).
+     - Project row ``spur_ratio_benefit`` (≥ 6 dB), open in the pending
+       list; stretch row ``spur_low`` (≤ −70 dBc) printed at every corner.
+   * - DR31
+     - The loop, pump and model benches trimmed three codes (38, 30, 53;
+       38, 31, 53; 32, 27, 40).
+     - medium
+     - One module, ``hushspur/calibration.py``, runs the sequencer's band
+       search and the trim from one filter deck and short kick-started
+       tuning ramps, and every bench calls it. The pump and loop benches'
+       oscillator decks had started from a 0.2 V initial condition across
+       the tank and read the frequency while the tank still rang (design
+       notes, Three benches, three codes).
+     - Each bench prints its code (``trim_code``, ``trim_code_fit``,
+       ``icp_code``); ``tests/test_calibration.py``; the gain agreement at
+       one code stands in the pending list with its measured cause.
+   * - DR34
+     - README's results table gathered rows from five commits, and its prose
+       contradicted its table.
+     - medium
+     - ``doc/results.py`` (``make results``) writes README's and the
+       datasheet's results tables from one whole CI run and the commit it
+       ran on, and refuses a run with a missing figure, a garbled file or
+       files of another commit. Prose quotes no figure of another run.
+     - ``tests/test_results.py`` on a hand-written run folder with its known
+       tables, a missing figure and a garbled file.
+   * - DR35
+     - ``phase_monitor`` read 11.10 ps at ss_hot because the gain deck steps
+       the offset by 7 ps; ``pump_centred`` missed at ff_cold by 13.2 ps.
+     - medium
+     - The model bench closes in on each flag edge with fine passes at a
+       5 ps time step until both bracketing cycles lie within 1 ps, as
+       offsets and as widths (design notes, Phase monitor read to its sweep
+       step). The centring at ff_cold rests on the sources' turn-on losses;
+       three pump designs were tried and dropped.
+     - ``phase_monitor`` at every corner; ``tests/test_fits.py`` on flags
+       with known edges; ``pump_centred`` open in the pending list.
+   * - DR40
+     - The analysis lacked the charge that the pump gives at each turn-on
+       outside its windows.
+     - high
+     - The pump bench reads the charge outside both windows per edge from
+       the locked cycle's current, and the analysis takes it as the cause
+       ``outside``. The measurement puts it on P1c's gate kick (16 to 25 fC
+       taken from the filter at UP turn-on and returned at turn-off), not on
+       p1d.
+     - ``spur_model_error``; the pump bench's ``outside_*`` figures at every
+       corner.
