@@ -7,7 +7,9 @@ worked concrete cases through the loop, the logic's sequences and the budgets
 found four more cases (DR10 to DR13). Every case of those two rounds was shown
 by arithmetic on the plan, and the plan was changed as its fix says. Two later
 reviews read the first closed loop (DR14 to DR20) and the drawn pair with the
-fitted model (DR21 to DR28). No requirement was eased.
+fitted model (DR21 to DR28), and a fourth read the technique's proof, the
+oscillator's floor and the amplitude calibration (DR29 to DR40). No
+requirement was eased.
 
 Every figure of the first three sections comes from a simulation of the
 schematic (transistor netlists with junction areas and estimated wire loads)
