@@ -4,8 +4,10 @@ hushspur is an integer-N LO synthesizer IP for the RF transceiver of a wireless
 chip. It makes 5.6 GHz and 5.8 GHz from a 200 MHz reference (N = 28 or 29,
 built as 4·7 + S) in IHP SG13G2 1.2 V CMOS. The loop rests on a ratioed-current
 charge pump: the down current is (2·t_inv/t_PFD) + 1 times the up current, so
-the UP switch's extra inverter delay no longer leaves a ripple on the tuning
-line, and the reference spur drops.
+that the UP switch's extra inverter delay leaves no ripple on the tuning line.
+On the drawn pump this cancellation is not yet what sets the spur: a charge
+pair from the UP cascode's gate kick dominates the ripple of the ratioed pump
+and of a conventional copy alike (The reference spur, below).
 
 ```
 ref 200 MHz ─► refbuf ─┬─► pfd ─UP/DN─► cp (ratioed) ─► lf (3rd order) ─vtune─► vco ─┬─► lobuf ─► mixer load
@@ -105,6 +107,36 @@ that measured gain, and the model carries the gain that the model bench
 measures at its own lock point (`pump_gain_fit`). The row `pump_gain_model`
 holds the model's own gain to that fit.
 
+### The reference spur
+
+The pump bench records the current into the filter over the settled locked
+cycles and passes its f_ref component through the filter's transimpedance,
+taken from a short AC deck at the same lock point. That product reproduces
+the measured tuning-line ripple (`ripple_from_current_uv` against
+`ripple_uv`), and the same lock point with the pump tristated leaves almost
+nothing (`ripple_tristated_uv`), so the ripple is the pump's own output
+current. The bench splits that current by time: the UP-only window, the
+overlap, the DN-only window, and the charge that the pump gives outside both
+windows at each edge (`outside_*`). The charge outside the windows dominates.
+At UP turn-on the kick capacitor pulls the cascode gate g1p from above vdd to
+about 0.5 V, and P1c takes a few tens of fC from the filter through its
+gate-drain overlap and channel charge, which return at UP turn-off a few
+hundred ps later. In lock each source delivers only about a tenth of its DC
+charge, because the reset pulse is shorter than the sources' turn-on, so the
+lock rests on the two sources' turn-on losses more than on Idn/Iup.
+
+The model's analysis, fed with the bench's own delays, currents, edge rates,
+leakage, outside charges and transimpedance, is held to the bench within
+3 dB (`spur_model_error`). A copy of cp with Idn = Iup, written in the bench's
+run folder and locked at the same code, lock point and K_VCO, gives
+`spur_conventional_dbc` and the ratio's benefit `spur_ratio_benefit_db`,
+which the project holds to 6 dB or more. Today the ratio buys well under a dB
+(open in `signoff/pending`), for the reasons above, and the spur meets the
+specification's −45 dBc with a margin but not the −70 dBc stretch row
+(`spur_low`). Both figures stand in the generated tables. The pump designs
+tried so far are in `doc/design_notes.rst` (Spur sources, and Lock pulses
+carry a tenth of their charge).
+
 ### The drawn PFD and pump
 
 The PFD and the pump are drawn by `layout/pfd_cp.py` (`make layout`; the
@@ -135,7 +167,9 @@ parameter file. The model then runs from reset on both channels through band
 search, trim and lock detection. Bandwidth and phase margin come from the
 fitted linear loop after trim, and the spur from the Fourier-series ripple
 analysis of Reference Spurs in an Integer-N Phase-Locked Loop, Section 4,
-with the share of each cause. Jitter is an estimate: each noise source
+with each cause alone on an ideal pump, so that no two causes cancel. The
+pump bench feeds the same analysis with its own measured pump through
+`hushspur_model --spur` (`doc/model.rst`). Jitter is an estimate: each noise source
 (`doc/noise.rst`) is shaped by its transfer function and integrated from
 10 kHz to 100 MHz. `doc/lock_from_reset.png` and `doc/phase_noise.png` are
 drawn from the model on the committed typical fits (`make noise-plot` at
