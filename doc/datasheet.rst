@@ -5,9 +5,13 @@ hushspur is an integer-N charge-pump PLL that makes the 5.6 GHz and 5.8 GHz
 LO of an RF transceiver from a 200 MHz reference, in IHP SG13G2 1.2 V CMOS.
 The divider is a CML ÷4/5 prescaler and TSPC pulse-swallow counters, so
 N = 4·7 + S is 28 or 29. Its charge pump is ratioed: the DN current is
-(2·t_inv/t_PFD) + 1 times the UP current, which cancels the tuning-line ripple
-that the UP switch's extra inverter delay and the PFD's reset would otherwise
-leave, and so lowers the reference spur. A small controller in SystemVerilog
+(2·t_inv/t_PFD) + 1 times the UP current, meant to cancel the tuning-line
+ripple that the UP switch's extra inverter delay and the PFD's reset would
+otherwise leave. On the drawn pump the ripple is still set by a charge pair
+from the UP cascode's gate kick, which a conventional copy shares, so the
+ratio buys well under a dB today (``spur_ratio_benefit`` in the results
+table, open in ``signoff/pending``); the spur meets the specification's
+limit. A small controller in SystemVerilog
 brings the loop up by itself after reset. It searches the oscillator's band,
 trims the pump current against the measured loop gain so that the bandwidth
 holds at 3 to 5 MHz, declares lock and watches for its loss. Software reaches
