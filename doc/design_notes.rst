@@ -1703,6 +1703,16 @@ The analysis missed the bench by 22 to 35 dB
   dominate it, so the analysis' lock geometry is the next thing to mend once
   the charge pair is gone.
 
+Analysis in the mismatch samples
+  In CI's whole signoff run at 7c25ac2 the analysis lands within 0.32, 1.36
+  and 0.72 dB of the pump bench at tt, ss_hot and ff_cold, but in two of the
+  eight mismatch samples at tt it misses by 3.07 and 3.71 dB (samples 1 and
+  5; the other six lie within 0.06 to 0.63 dB). ``spur_model_error`` is a
+  corner row without samples, so those two are printed and not judged. The
+  analysis' own lock geometry, 110 to 118 ps against the bench's 56 to 64 ps
+  (above), is the likely cause, since a sample that moves the balance moves
+  the outside charges against the windows differently in the two.
+
 The ratio bought 0.2 to 0.35 dB
   A copy of cp written in the bench's run folder with N1, N1c and N1sw scaled
   to Idn = Iup (0.757, 0.741 and 0.747 of their widths, with their junction
