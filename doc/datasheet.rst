@@ -1264,9 +1264,9 @@ Plots
 .. figure:: lock_transient.png
 
    Reference-to-feedback edge offset in the loop bench's settling run at tt
-   on the widened oscillator (``signoff sim signoff/hushspur.toml loop
-   --corner tt,ss_hot,ff_cold --samples 0`` at commit 996622f, drawn by
-   ``benches/lock_plot.py`` as ``make lock`` draws it). The reference starts
+   at the controller's code 32 from the shared calibration decks (``make
+   lock`` on a clean clone at commit a743a52, drawn by
+   ``benches/lock_plot.py``). The reference starts
    200 ps late, pfd and cp are extracted, lf, bias and the reference path are
    schematics, and the oscillator and divider are behavioural.
 
