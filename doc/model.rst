@@ -441,7 +441,7 @@ takes such charges per edge (UP and DN turn-on and turn-off), each as its net
 charge and its f_ref phasor about the edge's own time. An edge's charge sits at
 that edge in the analysis's own lock geometry, the turn-on edges at the starts
 of the windows and the turn-off edges at their ends, so it moves with its
-window when the lock moves. The charges enter the balance that sets the lead,
+window when the lock moves. The charges enter the balance that sets the locked lead,
 and their phasors, turned to their edges' times, are added to the pulses'.
 Where a turn-off edge carries a measured charge, its source's pulse ends at the
 window instead of falling with ``tau_*_off`` after it, because the measured

@@ -352,7 +352,7 @@ std::map<std::string, std::function<void()>> cases() {
     near(alone["leakage"], spur_of(2 * p.leak * std::sin(omega * width / 2) / (omega * width / 2)), 1e-6,
          "leakage alone (dBc)");
 
-    // mismatch: Iup over the lead and Iup - Idn over t_pfd, both windows ending together
+    // mismatch: Iup over the locked lead and Iup - Idn over t_pfd, both windows ending together
     const std::complex<double> j(0, 1);
     const auto rectangle = [&](double from, double to) {
       return 2.0 / period * (std::exp(-j * omega * from) - std::exp(-j * omega * to)) / (j * omega);
