@@ -209,27 +209,7 @@ def fourier_component(t, v, f, t0, t1):
     trapezoids on the given time points. The window's mean is removed first, so a
     window slightly off a whole period does not leak the DC level into the result.
     """
-    t, v = _series(t, v)
-    if not (f > 0 and math.isfinite(f)):
-        raise ValueError("frequency must be positive")
-    if not (t1 > t0):
-        raise ValueError("the window must end after it starts")
-    if t0 < t[0] or t1 > t[-1]:
-        raise ValueError(f"window [{t0:g}, {t1:g}] s is outside the data [{t[0]:g}, {t[-1]:g}] s")
-    periods = (t1 - t0) * f
-    if round(periods) < 1 or abs(periods - round(periods)) > 0.01:
-        raise ValueError(f"the window holds {periods:.4f} periods of {f:g} Hz, not a whole number")
-
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
-    span = t1 - t0
-    values = values - np.trapezoid(values, times) / span
-
-    phase = 2 * np.pi * f * (times - t0)
-    cosine = 2 / span * np.trapezoid(values * np.cos(phase), times)
-    sine = 2 / span * np.trapezoid(values * np.sin(phase), times)
-    return float(np.hypot(cosine, sine))
+    return float(abs(fourier_phasor(t, v, f, t0, t1)))
 
 
 def fourier_phasor(t, v, f, t0, t1):
