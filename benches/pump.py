@@ -56,6 +56,28 @@ MONITOR_MARGIN = 20e-12
 LOCK_PAST_SKEW = 75e-12
 PUMP_NODES = ("g1p", "g1n", "p1d", "n1d")
 
+# The lock window's check: the pump's balance at both ends of the tuning window and at every lock
+# point that the band search can keep for either channel, against phmon's lock edges. The edges are
+# walked at the trimmed lock point, first in coarse steps over the span, then finely inside each
+# bracket; phmon sees only UP and DN, so its edges hold at every tuning voltage.
+CHANNELS = (("5g6", 28), ("5g8", 29))
+FLAG_NAMES = ("lock_early", "mon_early", "mon_late", "lock_late")
+# lock_early and mon_early clear as the width difference grows, the late flags set
+FLAG_RISING = {"lock_early": False, "mon_early": False, "mon_late": True, "lock_late": True}
+WALK_WARMUP = 2
+WALK_SPAN = (-180e-12, 180e-12)
+WALK_COARSE_STEP = 20e-12
+# The coarse walk runs at the loop decks' time step, whose decisions can sit a few ps off, so each
+# lock flag's fine cycles reach WALK_FINE_REACH past its coarse bracket and run at WALK_MAX_STEP.
+WALK_FINE_POINTS = 9
+WALK_FINE_REACH = 2e-12
+WALK_MAX_STEP = 10e-12
+LOCK_FLAGS = ("lock_early", "lock_late")
+# balance against tuning voltage for the first guess of each search, about 15 ps per 100 mV
+BALANCE_SLOPE_GUESS = 150e-12
+# a band's lock point is read from a ramp that passes the tuning window by this much at each end
+WINDOW_RAMP_PAST_V = 0.1
+
 WORKERS = 2
 
 # cells of the two configurations
@@ -243,6 +265,114 @@ def balance_drift(charge_first, charge_last, slope):
 def width_centre_margin(width_difference, t_inv, margin=MONITOR_MARGIN):
     """Room left between the locked width difference and the edge of the phase monitor's window around 2 t_inv."""
     return margin - abs(width_difference - 2 * t_inv)
+
+
+def bracket_bands(counts, target=trim.TARGET_COUNT):
+    """The two bands that the band search can keep: the nearest counted above the target and the nearest below."""
+    above = [(count - target, band) for band, count in counts.items() if count >= target]
+    below = [(target - count, band) for band, count in counts.items() if count < target]
+    if not (above and below):
+        raise ValueError(f"the counts {counts} do not bracket the target count {target}")
+    return sorted({min(above)[1], min(below)[1]})
+
+
+def width_map(delays, differences, at):
+    """UP - DN width difference at feedback delays, interpolated between the walk's cycles.
+
+    The difference grows about 1.2 ps a ps of delay near lock and faster near zero offset, where
+    the PFD's reset shapes both pulses, so no straight line serves. A delay outside the walk, or a
+    difference that does not rise with the delay, fails.
+    """
+    delays = np.asarray(delays, dtype=float)
+    differences = np.asarray(differences, dtype=float)
+    if delays.size < 2 or delays.size != differences.size:
+        raise ValueError("need two or more delays, each with its width difference")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(differences))):
+        raise ValueError("delays or width differences hold NaN")
+    order = np.argsort(delays)
+    delays, differences = delays[order], differences[order]
+    if np.any(np.diff(delays) <= 0) or np.any(np.diff(differences) <= 0):
+        raise ValueError("the width difference does not rise with the feedback delay")
+    at = np.asarray(at, dtype=float)
+    if np.any(at < delays[0]) or np.any(at > delays[-1]):
+        raise ValueError(f"a delay lies outside the walk's {delays[0] * 1e12:.1f} to {delays[-1] * 1e12:.1f} ps")
+    return np.interp(at, delays, differences)
+
+
+def window_margin(difference, low_edge, high_edge):
+    """Room between a width difference and the nearer edge of a window; negative outside it."""
+    if not low_edge < high_edge:
+        raise ValueError(f"the window's edges {low_edge!r} and {high_edge!r} are not in order")
+    return min(difference - low_edge, high_edge - difference)
+
+
+def walk_delays(centre, span=WALK_SPAN, step=WALK_COARSE_STEP):
+    """Rising feedback delays of the coarse walk around a centre."""
+    count = int(round((span[1] - span[0]) / step)) + 1
+    return [centre + span[0] + k * step for k in range(count)]
+
+
+def fine_delays(bracket, points=WALK_FINE_POINTS, reach=WALK_FINE_REACH):
+    """Delays spread evenly over a bracket widened by reach at each end, both ends included."""
+    low, high = bracket
+    if not low < high:
+        raise ValueError(f"the bracket {bracket!r} is empty")
+    if points < 2:
+        raise ValueError("a fine pass needs two or more points")
+    low, high = low - reach, high + reach
+    return [low + (high - low) * k / (points - 1) for k in range(points)]
+
+
+def cycle_readings(t, waves, cycles, vdd):
+    """Each cycle's feedback-less-reference offset at the PFD, UP and DN widths and the flags it decided.
+
+    A cycle runs over cycle_window; each flag is read at the window's end, where it holds the
+    cycle's decision. A cycle without exactly one rise and one fall of each pulse fails.
+    """
+    half = vdd / 2
+    edges = {(name, kind): measure.crossings(t, waves[name], half, kind)
+             for name in ("ref", "fb", "up", "dn") for kind in ("rise", "fall")}
+    readings = []
+    for cycle in cycles:
+        begin, end = cycle_window(cycle)
+        found = {}
+        for (name, kind), times in edges.items():
+            inside = times[(times > begin) & (times < end)]
+            if name in ("up", "dn") or kind == "rise":
+                if inside.size != 1:
+                    raise ValueError(f"cycle {cycle}: {inside.size} {kind} edges of {name}")
+                found[name, kind] = inside[0]
+        up_width = found["up", "fall"] - found["up", "rise"]
+        dn_width = found["dn", "fall"] - found["dn", "rise"]
+        reading = {"cycle": cycle, "offset": found["fb", "rise"] - found["ref", "rise"],
+                   "up_width": up_width, "dn_width": dn_width, "difference": up_width - dn_width}
+        for flag in FLAG_NAMES:
+            reading[flag] = bool(np.interp(end, t, waves[flag]) > half)
+        readings.append(reading)
+    return readings
+
+
+def walk_edges(delays, readings, flags=FLAG_NAMES):
+    """Each flag's edge as a width difference, half-way between the two cycles either side of its change.
+
+    delays and readings belong together cycle by cycle, in any order. Returns the edges, the
+    brackets of feedback delay around each change and the widest bracket as a width difference.
+    """
+    order = np.argsort([reading["difference"] for reading in readings])
+    differences = np.array([readings[k]["difference"] for k in order])
+    delays = np.array([delays[k] for k in order])
+    edges, brackets, widest = {}, {}, 0.0
+    for flag in flags:
+        states = [readings[k][flag] for k in order]
+        try:
+            low, high = fits.flag_bracket(differences, states, FLAG_RISING[flag])
+        except fits.FitError as error:
+            raise ValueError(f"{flag}: {error}") from None
+        edges[flag] = 0.5 * (low + high)
+        k = int(np.nonzero(differences == low)[0][0])
+        brackets[flag] = (float(delays[k]), float(delays[k + 1]))
+        widest = max(widest, high - low)
+    return edges, brackets, widest
 
 
 def window_mean(t, v, begin, end):
@@ -1123,17 +1253,19 @@ rusage all
 
     # the controller's band, trim levels and code, and the lock point on that band
 
+    def calibration_run(self, path, log_path):
+        """A shared calibration deck, run within the bench's workers."""
+        with self.slots:
+            log = spice.run_ngspice(path, self.work, log_path)
+        with self.lock:
+            self.deck_seconds[path.stem] = analysis_seconds(log)
+        return log
+
     def controller_trim(self):
         """The controller's band search and trim on the shared calibration decks, run within the bench's workers."""
-        def run(path, log_path):
-            with self.slots:
-                log = spice.run_ngspice(path, self.work, log_path)
-            with self.lock:
-                self.deck_seconds[path.stem] = analysis_seconds(log)
-            return log
-
         try:
-            return calibration.controller_trim(self.env, N_DIV, trim.g0_reset(), run=run, extra=self.next_stages)
+            return calibration.controller_trim(self.env, N_DIV, trim.g0_reset(), run=self.calibration_run,
+                                               extra=self.next_stages)
         except (ValueError, fits.FitError) as error:
             raise BenchError(f"loop-gain trim: {error}") from error
 
@@ -1148,7 +1280,7 @@ rusage all
     # PFD, pump and filter near lock
 
     def loop_deck(self, name, code, band, vlock, delays, measured, widths=None, probes=False, cell="cp", en=1,
-                  extra=""):
+                  extra="", monitor=False, t_max=STEP_LOOP):
         """Run with the feedback delay set cycle by cycle; the net charge into the filter of each measured cycle.
 
         delays[k] is the delay of cycle k + 1. widths names a cycle whose edge offset and UP and DN
@@ -1156,7 +1288,8 @@ rusage all
         gates, the current into the filter and the PFD's inputs. The oscillator is held still (no
         tail current), so its varactors load the tuning line at their bias while the run takes long
         steps between the pump's pulses. cell names the pump's subcircuit, which extra includes when
-        it is not the netlist's, and en its enable.
+        it is not the netlist's, and en its enable. monitor hangs phmon on UP and DN as the core
+        does and writes its flags with the PFD's edges; t_max is the longest time step.
         """
         stop = cycle_edge(len(delays) + 1) - 1e-9
         lines = []
@@ -1176,6 +1309,16 @@ rusage all
         if probes:
             nodes = " ".join(f"v(xcp.{node})" for node in PUMP_NODES + ("sw_p", "sw_n"))
             save = f"wrdata {self.work}/{name}.txt v(vtune) {nodes} i(vsense) v(ref) v(fb)\n"
+        phmon = ""
+        if monitor:
+            phmon = """xphmon up dn mon_early mon_late lock_early lock_late vdd 0 phmon
+cwire_mon_early mon_early 0 20f
+cwire_mon_late mon_late 0 20f
+cwire_lock_early lock_early 0 20f
+cwire_lock_late lock_late 0 20f
+"""
+            flags = " ".join(f"v({flag})" for flag in FLAG_NAMES)
+            save += f"wrdata {self.work}/{name}_flags.txt v(ref) v(fb) v(up) v(dn) {flags}\n"
         body = self.bias(code=code) + self.band_inputs(band) + self.logic(
             en=en, up_test=0, preset=0, vpreset_sel1=0, vpreset_sel0=0) + self.reference("", T_START) \
             + self.feedback_steps(delays) + f"""
@@ -1188,10 +1331,10 @@ cwire_cpout cpout 0 40f
 xlf lfin vtune preset vpreset_sel1 vpreset_sel0 vdd 0 lf
 cwire_vtune vtune 0 100f
 xvco vtune band2 band1 band0 vco_still outp outn vdd 0 vco
-.ic v(lfin)={vlock:.5f} v(vtune)={vlock:.5f} v(xlf.c2top)={vlock:.5f}
+{phmon}.ic v(lfin)={vlock:.5f} v(vtune)={vlock:.5f} v(xlf.c2top)={vlock:.5f}
 """ + "\n".join(lines) + f"""
 .control
-tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
+tran {t_max / 4} {stop:.6e} 0 {t_max}
 {save}rusage all
 .endc
 """
@@ -1201,6 +1344,13 @@ tran {STEP_LOOP / 4} {stop:.6e} 0 {STEP_LOOP}
         if widths is not None:
             ref_edge, fb_edge, up_width, dn_width = needed(values, ("ref_edge", "fb_edge", "up_width", "dn_width"), name)
             result.update(offset=fb_edge - ref_edge, up_width=up_width, dn_width=dn_width)
+        if monitor:
+            columns = ["ref", "fb", "up", "dn", *FLAG_NAMES]
+            waves = measure.read_wrdata(self.work / f"{name}_flags.txt", columns)
+            try:
+                result["readings"] = cycle_readings(waves["time"], waves, measured, self.vdd)
+            except ValueError as error:
+                raise BenchError(f"{name}: {error}") from error
         return result
 
     def lock_search(self, code, band, vlock, guess, cell="cp", extra="", prefix="lock_search"):
@@ -1400,7 +1550,11 @@ rusage all
         figures["trim_code"] = NOMINAL_CODE
         return figures
 
-    def run(self):
+    def run(self, part="all"):
+        if part == "lock-window":
+            if self.mode != "full":
+                raise BenchError("the lock window's check needs the whole loop's blocks")
+            return self.run_lock_window()
         if self.mode == "pair":
             return self.run_pair()
         figures = {}
@@ -1518,6 +1672,186 @@ rusage all
                 ordered.update((key, figures[key]) for key in beside)
         return ordered
 
+    # the pump's balance across the tuning window against phmon's lock window
+
+    def window_points(self, trimmed):
+        """Tuning voltages of the check: the window's ends and every lock point that the search can keep.
+
+        Each channel's search is worked out on the frequencies at the vdd/2 preset's level that the
+        trim counted, counting any other band it asks for; both bands of its final bracket are
+        candidates, each at its lock point when that lies inside the window.
+        """
+        low, high = WINDOW_MARGIN_V, self.vdd - WINDOW_MARGIN_V
+        searched = dict(trimmed["searched"])
+
+        def at_mid(band):
+            if band not in searched:
+                searched[band], _ = calibration.point(
+                    self.env, band, trimmed["mid_v"], f"trim_search_band{band}",
+                    f"hushspur trim, band {band} through the vdd/2 preset's level", self.calibration_run,
+                    self.next_stages)
+            return searched[band]
+
+        candidates = []
+        for channel, modulus in CHANNELS:
+            try:
+                kept, counts = trim.search_band(at_mid, modulus)
+                bands = bracket_bands(counts)
+            except (ValueError, fits.FitError) as error:
+                raise BenchError(f"band search for {channel}: {error}") from error
+            candidates += [(channel, modulus, band, band == kept) for band in bands]
+
+        def lock_point(channel, modulus, band):
+            if modulus == N_DIV and band == trimmed["band"]:
+                return trimmed["vlock"]
+            try:
+                found = calibration.window_lock_point(
+                    self.env, band, modulus * F_REF, low, high, WINDOW_RAMP_PAST_V, f"window_band{band}",
+                    self.calibration_run, self.next_stages)
+            except fits.FitError as error:
+                raise BenchError(f"band {band} across the window: {error}") from error
+            return None if found is None else found[0]
+
+        # one ramp a band serves both channels
+        ramps = {}
+        with concurrent.futures.ThreadPoolExecutor(self.workers) as pool:
+            for channel, modulus, band, _ in candidates:
+                key = (modulus, band)
+                if key not in ramps:
+                    ramps[key] = pool.submit(lock_point, channel, modulus, band)
+            points = [{"label": "low", "band": trimmed["band"], "vtune": low, "kept": False}]
+            outside = []
+            for channel, modulus, band, kept in candidates:
+                vtune = ramps[modulus, band].result()
+                label = f"{channel}_band{band}"
+                if vtune is None:
+                    outside.append(label)
+                    continue
+                points.append({"label": label, "band": band, "vtune": vtune, "kept": kept})
+        points.append({"label": "top", "band": trimmed["band"], "vtune": high, "kept": False})
+        for label in outside:
+            self.notes.append(f"lock_window: {label} does not reach its channel inside the tuning window")
+        return sorted(points, key=lambda point: point["vtune"])
+
+    def balance_chain(self, code, points, start):
+        """Zero-charge feedback delay at each point in turn, each search started from the trend of the last two."""
+        known = [start]
+        for point in points:
+            if len(known) > 1:
+                (v0, d0), (v1, d1) = known[-2:]
+                slope = (d1 - d0) / (v1 - v0) if abs(v1 - v0) > 1e-3 else BALANCE_SLOPE_GUESS
+            else:
+                slope = BALANCE_SLOPE_GUESS
+            v1, d1 = known[-1]
+            guess = d1 + slope * (point["vtune"] - v1)
+            search = self.lock_search(code, point["band"], point["vtune"], guess,
+                                      prefix=f"window_search_{point['label']}_")
+            point.update(delay=search["delay"], slope=search["slope"], runs=search["runs"])
+            known.append((point["vtune"], search["delay"]))
+        return points
+
+    def edge_walk(self, code, band, vlock, centre):
+        """phmon's four edges as width differences, and the width difference against feedback delay.
+
+        A coarse walk over the span gives every edge to its step and the width map; each lock
+        flag's edge is then read again from fine cycles around its bracket at a shorter time step.
+        """
+        coarse = walk_delays(centre)
+        run = self.loop_deck("walk_coarse", code, band, vlock, [coarse[0]] * WALK_WARMUP + coarse,
+                             range(WALK_WARMUP + 1, WALK_WARMUP + len(coarse) + 1), monitor=True)
+        readings = run["readings"]
+        try:
+            edges, brackets, coarse_widest = walk_edges(coarse, readings)
+            width_map(coarse, [reading["difference"] for reading in readings], centre)
+        except ValueError as error:
+            raise BenchError(f"coarse walk: {error}") from error
+        chosen = {flag: fine_delays(brackets[flag]) for flag in LOCK_FLAGS}
+        fine = [delay for flag in LOCK_FLAGS for delay in chosen[flag]]
+        run = self.loop_deck("walk_fine", code, band, vlock, [fine[0]] * WALK_WARMUP + fine,
+                             range(WALK_WARMUP + 1, WALK_WARMUP + len(fine) + 1), monitor=True, t_max=WALK_MAX_STEP)
+        fine_widest = 0.0
+        start = 0
+        for flag in LOCK_FLAGS:
+            part = slice(start, start + len(chosen[flag]))
+            start += len(chosen[flag])
+            try:
+                found, _, widest = walk_edges(chosen[flag], run["readings"][part], (flag,))
+            except ValueError as error:
+                raise BenchError(f"fine walk: {error}") from error
+            edges[flag] = found[flag]
+            fine_widest = max(fine_widest, widest)
+        return {"edges": edges, "resolution": fine_widest, "coarse_resolution": coarse_widest,
+                "delays": coarse, "differences": [reading["difference"] for reading in readings],
+                "cycles": len(coarse) + len(fine)}
+
+    def run_lock_window(self):
+        trimmed = self.controller_trim()
+        oscillator = self.oscillator(trimmed)
+        code, band, vlock = trimmed["code"], oscillator["band"], oscillator["vlock"]
+        phase = self.in_phase(code)
+        guess = phase["ref_path_skew"] + LOCK_PAST_SKEW - (phase["up_path"] - phase["dn_path"])
+        search = self.lock_search(code, band, vlock, guess)
+        points = self.window_points(trimmed)
+
+        # two chains of searches outward from the lock point, beside the edge walk
+        start = (vlock, search["delay"])
+        below = [point for point in points if point["vtune"] < vlock][::-1]
+        above = [point for point in points if point["vtune"] >= vlock]
+        walk, _, _ = self.parallel((self.edge_walk, code, band, vlock, search["delay"]),
+                                   (self.balance_chain, code, below, start), (self.balance_chain, code, above, start))
+
+        edges = walk["edges"]
+        flagged = 0
+        for point in points:
+            try:
+                point["difference"] = float(width_map(walk["delays"], walk["differences"], point["delay"]))
+            except ValueError as error:
+                raise BenchError(f"{point['label']}: {error}") from error
+            point["margin"] = window_margin(point["difference"], edges["lock_early"], edges["lock_late"])
+            point.update({flag: point["difference"] < edges[flag] if not FLAG_RISING[flag]
+                          else point["difference"] > edges[flag] for flag in FLAG_NAMES})
+            flagged += point["lock_early"] or point["lock_late"]
+
+        # the flags read straight from phmon at the balance of the point nearest an edge
+        worst = min(points, key=lambda point: point["margin"])
+        settled = list(range(SETTLED_CYCLE, SETTLED_CYCLE + RIPPLE_CYCLES))
+        direct = self.loop_deck("window_direct", code, worst["band"], worst["vtune"], [worst["delay"]] * settled[-1],
+                                settled, monitor=True, t_max=WALK_MAX_STEP)["readings"]
+        for flag in ("lock_early", "lock_late"):
+            read = {reading[flag] for reading in direct}
+            if len(read) != 1:
+                raise BenchError(f"window_direct: {flag} changes over the settled cycles at one held delay")
+            if read != {worst[flag]} and abs(worst["margin"]) > walk["resolution"]:
+                raise BenchError(f"window_direct: {flag} reads {read.pop()} at {worst['label']}, where the walk's "
+                                 f"edges give {worst[flag]} with {worst['margin'] * 1e12:.1f} ps of margin")
+
+        figures = {"trim_code": code, "band": band, "vtune_lock_v": vlock, "fb_delay_ps": search["delay"] * 1e12,
+                   "two_t_inv_ps": 2 * phase["t_inv"] * 1e12}
+        for flag in FLAG_NAMES:
+            figures[f"edge_{flag}_ps"] = edges[flag] * 1e12
+        figures["edge_resolution_ps"] = walk["resolution"] * 1e12
+        figures["edge_resolution_mon_ps"] = walk["coarse_resolution"] * 1e12
+        figures["walk_cycles"] = walk["cycles"]
+        for point in points:
+            label = point["label"]
+            figures[f"vtune_v_{label}"] = point["vtune"]
+            figures[f"band_{label}"] = point["band"]
+            figures[f"kept_{label}"] = int(point["kept"])
+            figures[f"balance_delay_ps_{label}"] = point["delay"] * 1e12
+            figures[f"balance_width_difference_ps_{label}"] = point["difference"] * 1e12
+            figures[f"search_runs_{label}"] = point["runs"]
+            for flag in FLAG_NAMES:
+                figures[f"{flag}_{label}"] = int(point[flag])
+            figures[f"margin_ps_{label}"] = point["margin"] * 1e12
+        figures["direct_vtune_v"] = worst["vtune"]
+        figures["direct_width_difference_ps"] = float(np.mean([reading["difference"] for reading in direct])) * 1e12
+        for flag in FLAG_NAMES:
+            figures[f"direct_{flag}"] = int(direct[-1][flag])
+        figures["points"] = len(points)
+        figures["flagged_points"] = flagged
+        figures["margin_ps"] = worst["margin"] * 1e12
+        return figures
+
     def conventional_run(self, code, band, vlock, delay, point):
         """The conventional copy at the same code, band and lock point: its DN pulse, its own lock and a short hold."""
         pump = self.conventional_pump(code, vlock, point["iup"], point["idn"])
@@ -1626,13 +1960,15 @@ def cpu_seconds():
 
 def main(argv=None):
     parser = spice.add_arguments(argparse.ArgumentParser(description=__doc__))
+    parser.add_argument("--part", choices=("all", "lock-window"), default="all",
+                        help="the whole bench, or the pump's balance across the tuning window against phmon")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
         env = spice.environment(args)
         spice.prepare_run_dir(env.workdir)
         bench = Bench(env)
-        figures = bench.run()
+        figures = bench.run(args.part)
     except (BenchError, spice.NgspiceError, spice.SetupError, ValueError, OSError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1

@@ -294,3 +294,18 @@ def controller_trim(env, modulus=29, g0=None, clamp=False, run=plain_run, extra=
         "itest": levels["itest"], "r2": levels["r2"], "f_held": f_held, "f_driven": f_driven,
         "searched": searched, "counts": counts, "vlock": vlock, "kv": kv,
     }
+
+
+def window_lock_point(env, band, target, low, high, past, name, run=plain_run, extra=""):
+    """Lock point and K_VCO of a band inside the tuning window [low, high], or None where it does not reach the target there.
+
+    The ramp runs past each end of the window by past volts, so that the gate feeds' lag leaves the
+    whole window inside the measured span.
+    """
+    cycles = ramp(env, band, high + past, low - past, trim.TEST_CODE, name,
+                  f"hushspur band {band} across the tuning window", run, extra)
+    grid = np.linspace(low, high, LOCK_GRID_POINTS)
+    values, _ = fits.oscillator_table(cycles["effective"], cycles["frequency"], grid, degree=3)
+    if not values[0] <= target <= values[-1]:
+        return None
+    return lock_point(grid, values, target)

@@ -208,6 +208,123 @@ def test_the_centre_margin_is_the_room_inside_the_monitor_window():
     assert pump.width_centre_margin(80 * PS, 40 * PS) == pytest.approx(20 * PS)
 
 
+# the lock window across the tuning line
+
+def test_the_search_can_keep_either_band_of_its_final_bracket():
+    target = 1792
+    assert pump.bracket_bands({4: 1800, 2: 1770, 3: 1785}, target) == [3, 4]
+    assert pump.bracket_bands({4: 1760, 2: 1850, 3: 1795}, target) == [3, 4]
+    # an exact count sits above
+    assert pump.bracket_bands({4: 1792, 5: 1760, 6: 1740}, target) == [4, 5]
+    with pytest.raises(ValueError):
+        pump.bracket_bands({4: 1800, 6: 1795}, target)
+    with pytest.raises(ValueError):
+        pump.bracket_bands({}, target)
+
+
+def test_the_width_map_follows_a_bent_walk_and_refuses_a_broken_one():
+    delays = np.linspace(100, 400, 31) * PS
+    # slope 1.5 below 250 ps, 1.2 above, as the PFD gives near zero offset and near lock
+    differences = np.where(delays < 250 * PS, 1.5 * (delays - 250 * PS), 1.2 * (delays - 250 * PS))
+    assert pump.width_map(delays, differences, 300 * PS) == pytest.approx(60 * PS)
+    assert pump.width_map(delays, differences, 230 * PS) == pytest.approx(-30 * PS)
+    # the same cycles in another order
+    assert pump.width_map(delays[::-1], differences[::-1], 300 * PS) == pytest.approx(60 * PS)
+    with pytest.raises(ValueError):
+        pump.width_map(delays, differences, 450 * PS)
+    with pytest.raises(ValueError):
+        pump.width_map(delays, -differences, 300 * PS)
+    with pytest.raises(ValueError):
+        pump.width_map(delays[:1], differences[:1], 100 * PS)
+    with pytest.raises(ValueError):
+        pump.width_map(delays, np.full(delays.size, np.nan), 300 * PS)
+
+
+def test_the_window_margin_takes_the_nearer_edge_with_its_sign():
+    assert pump.window_margin(60 * PS, 48 * PS, 190 * PS) == pytest.approx(12 * PS)
+    assert pump.window_margin(180 * PS, 48 * PS, 190 * PS) == pytest.approx(10 * PS)
+    assert pump.window_margin(46 * PS, 48 * PS, 190 * PS) == pytest.approx(-2 * PS)
+    assert pump.window_margin(200 * PS, 48 * PS, 190 * PS) == pytest.approx(-10 * PS)
+    with pytest.raises(ValueError):
+        pump.window_margin(60 * PS, 190 * PS, 48 * PS)
+
+
+def test_the_walk_spans_its_centre_and_the_fine_cycles_stay_inside_their_bracket():
+    delays = pump.walk_delays(300 * PS, (-20 * PS, 30 * PS), 10 * PS)
+    assert delays == pytest.approx([280 * PS, 290 * PS, 300 * PS, 310 * PS, 320 * PS, 330 * PS])
+    fine = pump.fine_delays((290 * PS, 300 * PS), 5, 5 * PS)
+    assert fine == pytest.approx([285 * PS, 290 * PS, 295 * PS, 300 * PS, 305 * PS])
+    with pytest.raises(ValueError):
+        pump.fine_delays((300 * PS, 290 * PS))
+    with pytest.raises(ValueError):
+        pump.fine_delays((290 * PS, 300 * PS), 1)
+
+
+def flag_readings(differences, edges):
+    readings = []
+    for difference in differences:
+        reading = {"difference": difference}
+        for flag in pump.FLAG_NAMES:
+            reading[flag] = difference < edges[flag] if not pump.FLAG_RISING[flag] else difference > edges[flag]
+        readings.append(reading)
+    return readings
+
+
+def test_walk_edges_read_each_flag_in_either_order():
+    edges = {"lock_early": 47 * PS, "mon_early": 95 * PS, "mon_late": 133 * PS, "lock_late": 191 * PS}
+    delays = list(np.arange(100, 450, 10) * PS)
+    differences = [delay - 200 * PS for delay in delays]
+    readings = flag_readings(differences, edges)
+    found, brackets, widest = pump.walk_edges(delays, readings)
+    for flag, edge in edges.items():
+        assert found[flag] == pytest.approx(edge, abs=5 * PS)
+        low, high = brackets[flag]
+        assert low < edge + 200 * PS < high
+    assert widest == pytest.approx(10 * PS)
+    # the same cycles backwards give the same edges
+    back, _, _ = pump.walk_edges(delays[::-1], readings[::-1])
+    assert back == pytest.approx(found)
+    # lock_early read the wrong way round is refused
+    for reading in readings:
+        reading["lock_early"] = not reading["lock_early"]
+    with pytest.raises(ValueError):
+        pump.walk_edges(delays, readings)
+
+
+def test_walk_edges_refuse_a_flag_that_never_changes():
+    edges = {"lock_early": -500 * PS, "mon_early": 95 * PS, "mon_late": 133 * PS, "lock_late": 191 * PS}
+    delays = list(np.arange(100, 450, 10) * PS)
+    with pytest.raises(ValueError):
+        pump.walk_edges(delays, flag_readings([delay - 200 * PS for delay in delays], edges))
+
+
+def test_cycle_readings_take_widths_and_the_held_flags():
+    vdd = 1.2
+    t = np.linspace(0, pump.cycle_edge(4), 200001)
+    waves = {name: np.zeros_like(t) for name in ("ref", "fb", "up", "dn", *pump.FLAG_NAMES)}
+
+    def high(name, begin, end):
+        waves[name][(t >= begin) & (t < end)] = vdd
+
+    for cycle, (offset, early) in zip((1, 2, 3), ((40 * PS, True), (120 * PS, False), (-30 * PS, True))):
+        edge = pump.cycle_edge(cycle) + 200 * PS
+        fb = edge + offset
+        high("ref", edge, edge + 2e-9)
+        high("fb", fb, fb + 2e-9)
+        reset = max(edge, fb) + 150 * PS
+        high("up", edge, reset + 10 * PS)
+        high("dn", fb, reset)
+        if early:
+            high("lock_early", fb + 1e-9, pump.cycle_edge(cycle + 1) + 0.5e-9)
+    readings = pump.cycle_readings(t, waves, [1, 2, 3], vdd)
+    assert [reading["offset"] / PS for reading in readings] == pytest.approx([40, 120, -30], abs=0.1)
+    assert [reading["difference"] / PS for reading in readings] == pytest.approx([50, 130, -20], abs=0.1)
+    assert [reading["lock_early"] for reading in readings] == [True, False, True]
+    assert not any(reading["lock_late"] for reading in readings)
+    with pytest.raises(ValueError):
+        pump.cycle_readings(t, waves, [1, 2, 3, 4], vdd)
+
+
 # tuning-line ripple
 
 def test_ripple_reads_the_reference_tone_of_the_settled_cycles():
