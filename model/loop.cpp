@@ -404,17 +404,21 @@ double Loop::State::gain_correction(double offset, double iup, double idn) const
 
 // Charge that this cycle's windows must add to carry the measured pump gain,
 // or to match the joint pump's table where one is given at this code, and the
-// first pulses after enable. Past the table's ends the correction at the
-// nearest end holds.
+// first pulses after enable. The cycle carries the charge that the lock
+// voltage's pump gives at the offset less the balance shift at the tuning
+// line, so the lock follows the tuning line and the slope about it stays.
+// Past the table's ends the correction at the nearest end holds.
 double Loop::State::charge_correction(double offset) {
   if (!out.cp_en || !pump_enabled || out.up_test) return 0;
   const double iup = up_level(), idn = dn_level();
+  const double shift = p.balance_offset(x[tuning_node]);
   double extra = 0;
   if (out.icp_code == p.charge_code) {
-    const double at = std::clamp(offset, p.charge_offset.front(), p.charge_offset.back());
-    extra = p.charge_share(at) * iup - own_charge(at, iup, idn);
+    const double at = std::clamp(offset - shift, p.charge_offset.front(), p.charge_offset.back());
+    extra = p.charge_share(at) * iup - own_charge(at + shift, iup, idn);
   } else {
-    extra = gain_correction(offset, iup, idn);
+    const double at = offset - shift;
+    extra = own_charge(at, iup, idn) - own_charge(offset, iup, idn) + gain_correction(at, iup, idn);
   }
   if (pulses_since_enable < p.charge_enable.size()) extra += p.charge_enable[pulses_since_enable] * iup;
   ++pulses_since_enable;

@@ -225,6 +225,16 @@ Parameters Parameters::read(const std::string& path) {
   }
   if (reader.has("charge_enable")) p.charge_enable = reader.numbers("charge_enable");
 
+  // Optional balance against the tuning line, the two keys together. The sets in model/params/ were
+  // fitted before the keys existed, so without them the balance stays where the lock voltage puts it.
+  const int balance_found = reader.has("balance_vtune") + reader.has("balance_shift");
+  if (balance_found == 1) reader.fail("balance_vtune and balance_shift must come together");
+  if (balance_found == 2) {
+    p.balance_vtune = reader.numbers("balance_vtune");
+    require_ascending(reader, p.balance_vtune, "balance_vtune");
+    p.balance_shift = reader.numbers("balance_shift", p.balance_vtune.size());
+  }
+
   // filter
   p.c1 = reader.positive("c1");
   p.r2 = reader.positive("r2");
@@ -292,6 +302,10 @@ double Parameters::oscillator_gain(double vtune, int band) const {
 double Parameters::port_capacitance(double vtune) const { return linear(cport_vtune, cport, vtune); }
 
 double Parameters::charge_share(double offset) const { return linear(charge_offset, charge_net, offset); }
+
+double Parameters::balance_offset(double vtune) const {
+  return balance_vtune.empty() ? 0.0 : linear(balance_vtune, balance_shift, vtune);
+}
 
 namespace {
 

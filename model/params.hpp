@@ -33,6 +33,9 @@ struct Parameters {
   std::vector<double> charge_offset, charge_net;
   std::vector<double> charge_enable;  // extra net charge of the first pulses after enable, same share
 
+  // offset of the pump's zero net charge at each tuning voltage less the one at the lock voltage (V, s)
+  std::vector<double> balance_vtune, balance_shift;
+
   // filter
   double c1 = 0, r2 = 0, c2 = 0, r3 = 0, c3 = 0;
   std::vector<double> vpreset;
@@ -60,6 +63,7 @@ struct Parameters {
   double up_shape(double vout) const;
   double dn_shape(double vout) const;
   double charge_share(double offset) const;
+  double balance_offset(double vtune) const;
   double highest_frequency() const;
 };
 

@@ -126,6 +126,37 @@ std::vector<double> step_response(const Parameters& p, double code, double icp_s
   return offsets_of(loop);
 }
 
+// Mean offset and tuning line of the last ten cycles of a phase-step run on
+// band 4, its table scaled so that the loop locks at the given tuning voltage
+struct Held {
+  double offset = 0, vtune = 0;
+};
+
+Held held_lock(Parameters p, double code, double vtune) {
+  const double scale = 5.8e9 / p.oscillator_frequency(vtune, 4);
+  for (double& f : p.vco_band[4]) f *= scale;
+  const LoopPoint point = lock_point(p, 29, 4, code);
+  ControllerOutputs pins;
+  pins.band = 4;
+  pins.icp_code = static_cast<int>(code);
+  pins.cp_en = true;
+  pins.lf_preset = false;
+  pins.s = true;
+  Start start;
+  start.vtune = point.vtune;
+  start.first_feedback = 2e-9;
+  start.reference_late = 100e-12;
+  Loop loop(p, make_fixed_controller(pins), start);
+  loop.run_until(2e-9 + 600 / p.f_ref);
+  const auto& cycles = loop.cycles();
+  Held held;
+  for (size_t i = cycles.size() - 10; i < cycles.size(); ++i) {
+    held.offset += cycles[i].offset / 10;
+    held.vtune += cycles[i].vtune / 10;
+  }
+  return held;
+}
+
 std::map<std::string, std::function<void()>> cases() {
   std::map<std::string, std::function<void()>> all;
 
@@ -144,6 +175,22 @@ std::map<std::string, std::function<void()>> cases() {
   all["params_short_table"] = [] { throws([] { Parameters::read(cases_folder + "/model_short_table.txt"); }, "short band table"); };
   all["params_partial_noise"] = [] { throws([] { Parameters::read(cases_folder + "/model_partial_noise.txt"); }, "partial noise keys"); };
   all["params_partial_charge"] = [] { throws([] { Parameters::read(cases_folder + "/model_partial_charge.txt"); }, "charge code alone"); };
+  all["params_balance_offset"] = [] {
+    Parameters p = typical();
+    near(p.balance_offset(0.9), 0.0, 0.0, "no balance keys, no shift (s)");
+    p.balance_vtune = {0.35, 0.6, 0.85};
+    p.balance_shift = {-30e-12, 0, 30e-12};
+    near(p.balance_offset(0.475), -15e-12, 1e-18, "halfway down (s)");
+    near(p.balance_offset(0.7), 12e-12, 1e-18, "part way up (s)");
+    near(p.balance_offset(0.1), -30e-12, 1e-18, "held below the lowest voltage (s)");
+    near(p.balance_offset(1.1), 30e-12, 1e-18, "held above the highest voltage (s)");
+  };
+  all["params_balance_count"] = [] {
+    throws([] { Parameters::read(cases_folder + "/model_balance_count.txt"); }, "fewer balance shifts than voltages");
+  };
+  all["params_balance_descending"] = [] {
+    throws([] { Parameters::read(cases_folder + "/model_balance_descending.txt"); }, "descending balance voltages");
+  };
   all["params_no_file"] = [] { throws([] { Parameters::read(cases_folder + "/no_such_file.txt"); }, "missing file"); };
 
   // matrix exponential
@@ -481,6 +528,30 @@ std::map<std::string, std::function<void()>> cases() {
     p.charge_code = 17;
     const auto other_code = step_response(p, 16, 1.0);
     near(other_code.back(), own.back(), 1e-15, "a table at another code leaves the windows alone (s)");
+  };
+  all["step_balance_shift"] = [] {
+    // A balance 30 ps late at 0.85 V and 30 ps early at 0.35 V moves the lock by as much, with or
+    // without a table. The pump node stays inside the pump's window, where the windows' charge
+    // follows the closed form that the correction assumes.
+    for (bool table : {false, true}) {
+      Parameters p = typical();
+      if (table) {
+        p.charge_code = 16;
+        p.charge_offset = {-300e-12, 300e-12};
+        p.charge_net = {-330e-12, 270e-12};
+      }
+      Parameters shifted = p;
+      shifted.balance_vtune = {0.35, 0.6, 0.85};
+      shifted.balance_shift = {-30e-12, 0, 30e-12};
+      const std::string label = table ? " with the table" : " with the gain term";
+      for (double vtune : {0.35, 0.6, 0.85}) {
+        const Held plain = held_lock(p, 16, vtune), moved = held_lock(shifted, 16, vtune);
+        const std::string at = " at " + std::to_string(vtune).substr(0, 4) + " V" + label;
+        near(moved.vtune, vtune, 0.01, "locked tuning line" + at + " (V)");
+        near(moved.offset - plain.offset, shifted.balance_offset(moved.vtune), 1e-12, "lock moved" + at + " (s)");
+        near(moved.offset - plain.offset, 1.2e-10 * (vtune - 0.6), 2e-12, "lock moved by the shift" + at + " (s)");
+      }
+    }
   };
   all["step_charge_enable"] = [] {
     // extra UP charge in the first pulse speeds the oscillator, so the next feedback edges come earlier

@@ -19,11 +19,11 @@ BINARY_CASES = [
     "apb_helpers", "closed_loop_against_linear", "expm_known", "fcount_exact", "freqmon_scale", "jitter_bad_input", "jitter_flat", "jitter_slopes",
     "noise_sources", "noise_unbudgeted_file",
     "lock_standin", "params_garbled", "params_missing_key", "params_no_file", "params_partial_noise",
-    "params_partial_budget", "params_partial_charge", "params_short_table", "params_typical", "phase_edges_bad_input", "phase_edges_known",
+    "params_balance_count", "params_balance_descending", "params_balance_offset", "params_partial_budget", "params_partial_charge", "params_short_table", "params_typical", "phase_edges_bad_input", "phase_edges_known",
     "phase_margin_typical", "phmon_flags", "pump_gain", "pump_gain_time_domain",
     "spur_alone_typical", "spur_bad_input", "spur_fm_tone", "spur_pulse_first_order", "spur_pulse_train_rc",
     "spur_ripple_relation", "spur_time_domain", "spur_worst_sideband",
-    "step_charge_enable", "step_charge_table", "step_halved_icp", "trim_count", "trim_g0", "worst_of",
+    "step_balance_shift", "step_charge_enable", "step_charge_table", "step_halved_icp", "trim_count", "trim_g0", "worst_of",
 ]
 
 ROWS = ["lock_time_us", "hold_5g6_ps", "bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg",
@@ -75,6 +75,7 @@ def test_unknown_case_fails(test_binary):
 @pytest.mark.parametrize("name", ["model_garbled.txt", "model_missing_key.txt", "model_short_table.txt",
                                   "model_partial_noise.txt", "model_partial_budget.txt",
                                   "model_noise_unbudgeted.txt", "model_partial_charge.txt",
+                                  "model_balance_count.txt", "model_balance_descending.txt",
                                   "no_such_file.txt"])
 def test_program_refuses_bad_parameters(program, name, tmp_path):
     result = subprocess.run([program, CASES / name, "--out", tmp_path], capture_output=True, text=True)
