@@ -66,6 +66,16 @@ GAIN_OFFSETS_S = (-110e-12, 120e-12)
 GAIN_LOWEST_S = -20e-12
 GAIN_STEP_S = 7e-12
 PHASEMON_HALF_WIDTH_S = 20e-12
+# Pump balance at the window's edges, on short sweeps of the gain deck's step and time step around a
+# guess that moves BALANCE_SLOPE_S_V from the gain deck's balance, since the balance moves about
+# 15 ps per 100 mV at ss_hot. The time step stays at the gain deck's, because at 80 ps the balance
+# at 0.3 V moved 12 ps (hand runs at ss_hot). A sweep that misses the balance runs once more around
+# the zero of a line through its charges. An edge within BALANCE_GAP_V of the lock voltage is left
+# to the gain deck.
+BALANCE_SLOPE_S_V = 150e-12
+BALANCE_CYCLES = 3
+BALANCE_TRIES = 2
+BALANCE_GAP_V = 0.05
 # Fine passes around each flag edge. The first spreads cycles no further apart than
 # FINE_SEARCH_STEP_S over the gain deck's bracketing step and FINE_MARGIN_S either side; each later
 # one fills the two cycles that bracket the change at no more than FINE_STEP_S, until they lie within
@@ -591,6 +601,26 @@ class Fitter:
             "fine_cpu_s": cpu,
         }
 
+    # the same pump, code and filter preset at another tuning voltage: the offset of zero net charge
+    # and the UP - DN width difference there
+    def pump_balance(self, label, code, vtune, guess):
+        pumps = PUMP_FILTER.format(bias=bias(code_nets(code), ["ivco", "ipresc", "ilobuf"]),
+                                   wires=core_wires(("cpout", "vtune")), vlock=vtune)
+        centre = guess
+        for attempt in range(1, BALANCE_TRIES + 1):
+            first = centre - 0.5 * (BALANCE_CYCLES - 1) * GAIN_STEP_S
+            name = f"pump_balance_{label}{attempt}"
+            wave, cycles = self.pulse_run(name, f"hushspur model fit, pump balance at {vtune:.3f} V",
+                                          pumps, (first, GAIN_STEP_S, BALANCE_CYCLES), GAIN_VECTORS, GAIN_COLUMNS)
+            sweep = self.sweep_cycles(wave, cycles)
+            try:
+                zero, width = balance_point(sweep["offset"], sweep["charge"], sweep["width"])
+                return {"label": label, "vtune": vtune, "offset": zero, "width": width, "tries": attempt}
+            except fits.FitError as error:
+                if attempt == BALANCE_TRIES:
+                    raise BenchError(f"pump balance at {vtune:.3f} V: {error}") from None
+                centre = balance_centre(sweep["offset"], sweep["charge"])
+
     def fine_edges(self, pumps, brackets, skew):
         """Each flag's cycles around its edge, from short runs that close in on it pass by pass.
 
@@ -814,6 +844,58 @@ def balanced_dn_charge(pulses, gain, codes, leak):
     return pulse_charge(dn_fit, t_pfd + dn_stretch, *dn_taus)
 
 
+def balance_point(offsets, charges, widths):
+    """Offset of zero net charge on a short sweep, and the UP - DN width difference there."""
+    offsets, charges, widths = (np.asarray(values, dtype=float) for values in (offsets, charges, widths))
+    if not (offsets.ndim == 1 and offsets.size == charges.size == widths.size):
+        raise fits.FitError("the sweep needs an offset, a charge and a width difference for every cycle")
+    if not np.all(np.isfinite(widths)):
+        raise fits.FitError("a width difference is not finite")
+    zero, slope = fits.charge_balance(offsets, charges, GAIN_HALF_WIDTH_S)
+    if not slope > 0:
+        raise fits.FitError(f"the net charge falls with the offset ({slope:.3g} C/s)")
+    order = np.argsort(offsets)
+    return zero, float(np.interp(zero, offsets[order], widths[order]))
+
+
+def balance_centre(offsets, charges):
+    """Offset at which a straight line through a sweep's net charges crosses zero."""
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    if not (offsets.ndim == 1 and offsets.size == charges.size and offsets.size >= 2):
+        raise BenchError("a line through the charges needs two cycles or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise BenchError("the sweep's offsets and charges must be finite")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise BenchError(f"the net charge does not rise with the offset ({slope:.3g} C/s)")
+    return float(-intercept / slope)
+
+
+def balance_voltages(vlock, vdd):
+    """Labels and tuning voltages of the balance sweeps: the window's edges, less any too near the lock
+    voltage."""
+    if not (np.isfinite(vlock) and np.isfinite(vdd) and 2 * WINDOW_MARGIN_V < vdd):
+        raise BenchError(f"no balance window for a lock voltage of {vlock!r} V at vdd {vdd!r} V")
+    edges = (("bottom", WINDOW_MARGIN_V), ("top", vdd - WINDOW_MARGIN_V))
+    return [(label, volts) for label, volts in edges if abs(volts - vlock) >= BALANCE_GAP_V]
+
+
+def balance_table(gain, points):
+    """The balance at each tuning voltage, ascending, with the gain deck's at the lock voltage and each
+    offset's shift from that one."""
+    lock = {"label": "lock", "vtune": gain["vlock"], "offset": gain["balance_offset"],
+            "width": width_difference(gain["offsets"], gain["differences"], gain["balance_offset"])}
+    rows = sorted([lock] + [dict(point) for point in points], key=lambda row: row["vtune"])
+    voltages = [row["vtune"] for row in rows]
+    if np.any(np.diff(voltages) <= 0):
+        raise BenchError(f"the balance voltages {voltages} repeat")
+    for row in rows:
+        if not all(np.isfinite(row[key]) for key in ("vtune", "offset", "width")):
+            raise BenchError(f"the balance at {row['vtune']!r} V is not finite")
+        row["shift"] = row["offset"] - lock["offset"]
+    return {"points": rows, "vtune": voltages, "shift": [row["shift"] for row in rows]}
+
+
 def parameter_file(corner, vdd, temp, header, parts):
     """The model's parameter file, one quantity a line."""
     osc, port, codes, network, preset, pulses, gain, divider = (
@@ -830,6 +912,7 @@ def parameter_file(corner, vdd, temp, header, parts):
               row("pump_vout", *codes["vout"]), row("iup_shape", *codes["iup_shape"]),
               row("idn_shape", *codes["idn_shape"]), row("t_pfd", pulses["t_pfd"]), row("t_inv", pulses["t_inv"]),
               row("pump_gain", gain_share(gain, codes)),
+              row("balance_vtune", *parts["balance"]["vtune"]), row("balance_shift", *parts["balance"]["shift"]),
               row("up_delay", pulses["up_delay"]), row("dn_delay", pulses["dn_delay"])]
     lines += [row(name, pulses[name]) for name in ("tau_up_on", "tau_up_off", "tau_dn_on", "tau_dn_off")]
     lines += [row("q_up_pulse", pulses["q_up"]),
@@ -1002,6 +1085,12 @@ def fit_figures(parts):
     figures["pump_gain_fit"] = gain_share(gain, codes)
     figures["balance_offset_ps"] = gain["balance_offset"] * 1e12
     figures["balance_width_difference_ps"] = gain["lock_difference"] * 1e12
+    for point in parts["balance"]["points"]:
+        label = point["label"]
+        figures[f"balance_{label}_v"] = point["vtune"]
+        figures[f"balance_{label}_offset_ps"] = point["offset"] * 1e12
+        figures[f"balance_{label}_width_ps"] = point["width"] * 1e12
+        figures[f"balance_{label}_shift_ps"] = point["shift"] * 1e12
     figures["leak_na"] = network["leak"] * 1e9
     figures["itest_ua"] = preset["itest"] * 1e6
     figures["itest_vtune_v"] = preset["trim_driven"]
@@ -1082,6 +1171,12 @@ def run_fits(env, cpu):
                     name = running.pop(job)
                     results[name], cpu[name] = job.result()
                     print(f"fit {name} done, {cpu[name]:.1f} CPU s", file=sys.stderr)
+                    if name == "pump_gain":
+                        gain = results[name]
+                        for label, vtune in balance_voltages(gain["vlock"], env.vdd):
+                            guess = gain["balance_offset"] + BALANCE_SLOPE_S_V * (vtune - gain["vlock"])
+                            running[pool.submit(worker, "pump_balance", env, label, gain["code"], vtune,
+                                                guess)] = f"balance_{label}"
                     if name == "pump_codes":
                         codes = results[name]
                         levels = {"up": codes["iup_window"][1], "dn": codes["idn_window"][1]}
@@ -1144,6 +1239,8 @@ def main(argv=None):
         parts = {part: results[name] for name, part in names.items()}
         parts["osc"] = osc
         parts["trim"] = results["trim"]
+        parts["balance"] = balance_table(parts["gain"], [results[name] for name in sorted(results)
+                                                         if name.startswith("balance_")])
         cpu["phmon_fine"] = parts["gain"]["fine_cpu_s"]
 
         parts["noise"] = importlib.import_module("noise").ordered({**results["noise"]["keys"],

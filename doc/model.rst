@@ -64,7 +64,20 @@ lengthens the UP window for a missing charge or the DN window for a surplus.
 The first pulses after the pump is enabled carry the extra charges of
 ``charge_enable``, because the transistor pump's inner nodes take several
 cycles to settle after the enable. Both are kept as shares of the UP current,
-so they scale with the pump current as the windows do. A source's current is its code's current times its
+so they scale with the pump current as the windows do.
+
+The ratioed pump's balance follows the tuning line, because in a locked pulse
+both sources are still turning on and their turn-on charge depends on the
+voltage across them. A parameter file can carry that balance as shifts of the
+offset of zero net charge from the one at the lock voltage (``balance_vtune``,
+``balance_shift``). At every PFD reset the model reads the shift at the tuning
+line and gives the cycle the charge that the table, or the windows with their
+gain-setting term, give at the offset less the shift. The lock thus moves by
+the shift while the slope about it stays, and the phase monitor's flags, which
+compare the model's width difference with fixed edges, see the moved lock.
+Without the keys the balance stays where it is at the lock voltage.
+
+A source's current is its code's current times its
 shape at the pump node. Outside the measured window the shape falls linearly to
 zero at the rail that the source pulls towards, and there the current is
 sampled every 20 ps, because a long pulse during acquisition would otherwise
@@ -273,6 +286,16 @@ zero, and the gain is the slope of a straight line through the cycles within
 time constants also drops its first ten cycles. Its DN pulse charge is
 written so that the windows at the gain deck's code and lock voltage balance
 at the gain deck's balance offset.
+
+The same deck runs again with the filter preset at 0.3 V and at vdd − 0.3 V,
+with three cycles after the ten warm-up cycles, 7 ps apart around a guess that
+moves 150 ps a volt from the balance at the lock voltage. A run whose cycles
+do not bracket the balance is repeated once around the zero of a straight line
+through its charges, and a second miss fails the bench. An edge within 50 mV
+of the lock voltage is not run. The bench writes the balances less the one at
+the lock voltage as ``balance_shift`` and prints each voltage's balance offset,
+UP − DN width difference and shift (``balance_bottom_*``, ``balance_lock_*``,
+``balance_top_*``).
 
 ``pump_gain_model`` is measured on the time-domain loop, not worked out from
 the windows, so that it sees exactly what a run sees. For each offset a fresh
@@ -702,6 +725,11 @@ is an error, and so is a line it cannot read.
      - optional, together: net pump charge of one reference cycle against the
        feedback-minus-reference offset at that code, as a share of the UP
        current at the code (s)
+   * - ``balance_vtune``, ``balance_shift``
+     - n each
+     - optional, together: tuning voltages, ascending, and the offset of the
+       pump's zero net charge at each less the one at the lock voltage, at the
+       gain deck's code (V, s); without them the balance does not move
    * - ``charge_enable``
      - j
      - optional: extra net charge of the first j pulses after enable against

@@ -279,3 +279,56 @@ def test_gain_error_is_a_percentage_of_the_fitted_gain():
     for bad in ((float("nan"), 0.8), (0.8, 0.0), (-0.8, 0.8), (0.8, None)):
         with pytest.raises(model.BenchError):
             model.gain_error_pct(*bad)
+
+
+def test_balance_point_of_a_straight_charge_line():
+    # 2 uA a picosecond crossing zero at 37 ps, widths 14 ps above the offsets
+    offsets = np.array([30, 37.5, 44, 51]) * 1e-12
+    charges = 2e-6 * (offsets - 37e-12)
+    zero, width = model.balance_point(offsets, charges, offsets + 14e-12)
+    assert zero == pytest.approx(37e-12, abs=1e-16)
+    assert width == pytest.approx(51e-12, abs=1e-16)
+    assert model.balance_centre(offsets, charges) == pytest.approx(37e-12, abs=1e-16)
+    # a sweep all on one side still points at the crossing
+    later = offsets + 50e-12
+    assert model.balance_centre(later, 2e-6 * (later - 67e-12)) == pytest.approx(67e-12, abs=1e-16)
+
+
+def test_balance_point_fails_on_a_missed_falling_or_garbled_sweep():
+    offsets = np.array([30, 37, 44, 51]) * 1e-12
+    with pytest.raises(fits.FitError):
+        model.balance_point(offsets, 2e-6 * (offsets - 80e-12), offsets)
+    with pytest.raises(fits.FitError):
+        model.balance_point(offsets, -2e-6 * (offsets - 40e-12), offsets)
+    with pytest.raises(fits.FitError):
+        model.balance_point(offsets, 2e-6 * (offsets - 40e-12), offsets[:3])
+    with pytest.raises(fits.FitError):
+        model.balance_point(offsets, 2e-6 * (offsets - 40e-12), [1e-12, np.nan, 2e-12, 3e-12])
+    with pytest.raises(model.BenchError):
+        model.balance_centre(offsets, -2e-6 * (offsets - 40e-12))
+    with pytest.raises(model.BenchError):
+        model.balance_centre(offsets, [1e-15, np.inf, 2e-15, 3e-15])
+    with pytest.raises(model.BenchError):
+        model.balance_centre(offsets[:1], [1e-15])
+
+
+def test_balance_voltages_leave_an_edge_near_the_lock_to_the_gain_deck():
+    assert model.balance_voltages(0.6, 1.2) == [("bottom", 0.3), ("top", pytest.approx(0.9))]
+    assert model.balance_voltages(0.32, 1.14) == [("top", pytest.approx(0.84))]
+    with pytest.raises(model.BenchError):
+        model.balance_voltages(float("nan"), 1.2)
+
+
+def test_balance_table_shifts_from_the_lock_in_ascending_voltage():
+    gain = dict(_gain(14.0), vlock=0.71, balance_offset=77e-12)
+    points = [{"label": "top", "vtune": 0.84, "offset": 96.5e-12, "width": 110e-12},
+              {"label": "bottom", "vtune": 0.3, "offset": 15e-12, "width": 31e-12}]
+    table = model.balance_table(gain, points)
+    assert table["vtune"] == [0.3, 0.71, 0.84]
+    assert table["shift"] == pytest.approx([-62e-12, 0.0, 19.5e-12], abs=1e-18)
+    assert [point["label"] for point in table["points"]] == ["bottom", "lock", "top"]
+    assert table["points"][1]["width"] == pytest.approx(91e-12)
+    with pytest.raises(model.BenchError):
+        model.balance_table(gain, [dict(points[0], vtune=0.71)])
+    with pytest.raises(model.BenchError):
+        model.balance_table(gain, [dict(points[0], offset=float("nan"))])
