@@ -67,12 +67,12 @@ GAIN_LOWEST_S = -20e-12
 GAIN_STEP_S = 7e-12
 PHASEMON_HALF_WIDTH_S = 20e-12
 # Pump balance at the window's edges, on short sweeps of the gain deck's step and time step around a
-# guess that moves BALANCE_SLOPE_S_V from the gain deck's balance, since the balance moves about
-# 15 ps per 100 mV at ss_hot. The time step stays at the gain deck's, because at 80 ps the balance
-# at 0.3 V moved 12 ps (hand runs at ss_hot). A sweep that misses the balance runs once more around
-# the zero of a line through its charges. An edge within BALANCE_GAP_V of the lock voltage is left
-# to the gain deck.
-BALANCE_SLOPE_S_V = 150e-12
+# guess that moves BALANCE_SLOPE_S_V from the gain deck's balance. At ss_hot the balance moved 126 ps
+# a volt below the lock voltage and 170 ps a volt above it, so the guess lands within the sweep at
+# both edges. The time step stays at the gain deck's, because at 80 ps the balance at 0.3 V moved
+# 12 ps (hand runs at ss_hot). A sweep that misses the balance runs once more around the zero of a
+# line through its charges. An edge within BALANCE_GAP_V of the lock voltage is left to the gain deck.
+BALANCE_SLOPE_S_V = 130e-12
 BALANCE_CYCLES = 3
 BALANCE_TRIES = 2
 BALANCE_GAP_V = 0.05

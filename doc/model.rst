@@ -289,13 +289,17 @@ at the gain deck's balance offset.
 
 The same deck runs again with the filter preset at 0.3 V and at vdd − 0.3 V,
 with three cycles after the ten warm-up cycles, 7 ps apart around a guess that
-moves 150 ps a volt from the balance at the lock voltage. A run whose cycles
+moves 130 ps a volt from the balance at the lock voltage. A run whose cycles
 do not bracket the balance is repeated once around the zero of a straight line
 through its charges, and a second miss fails the bench. An edge within 50 mV
 of the lock voltage is not run. The bench writes the balances less the one at
 the lock voltage as ``balance_shift`` and prints each voltage's balance offset,
 UP − DN width difference and shift (``balance_bottom_*``, ``balance_lock_*``,
-``balance_top_*``).
+``balance_top_*``). At ss_hot (the model bench at commit 7d9042f, pfd and cp
+extracted) the balance lay at 24.7, 76.5 and 98.4 ps at 0.30, 0.711 and
+0.84 V, with width differences of 25.6, 94.1 and 119.0 ps. The two extra
+edges took 137 CPU s there, the bottom one in two runs at the guess of 150 ps
+a volt used then.
 
 ``pump_gain_model`` is measured on the time-domain loop, not worked out from
 the windows, so that it sees exactly what a run sees. For each offset a fresh
