@@ -73,12 +73,12 @@ xdn4 dn1 dn4 vdd vss phmon_driver
 
 * UP branch for lock_lo
 * The falling edge is slowed by the rppd, the rising edge resets the node at once.
-* The window edges come from rppd length against the DN branch, about 5.7 ps a um at tt,
+* The window edges come from rppd length against the DN branch, about 10 ps a um at ss_hot,
 * so the half widths follow the passives more than the transistors.
 * The lock window is not centred on 2 t_inv. The pump locks where its charges balance, and that
-* offset moves about 40 ps for Idn/Iup 10 % off and follows t_inv less than the centre delay does.
-* Each lock edge sits 14 ps or more outside the locked offsets of Idn/Iup +-10 %, lock_lo bound
-* at ss_hot and lock_hi at ff_cold.
+* offset rises with the tuning voltage (about 15 ps for every 100 mV at ss_hot) and moves about
+* 40 ps for Idn/Iup 10 % off. lock_lo therefore sits below the balance at 0.3 V, bound at ss_hot,
+* and lock_hi above the balance at vdd - 0.3 V, bound at ff_cold (lock window bench).
 * nmos 2 um, on-resistance part of this short branch's delay
 Xnb_up_lock_lo up_lock_lo_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2 um, edge below the locked offset at Idn/Iup -10 % (model bench fit)
@@ -93,8 +93,9 @@ Xpd_up_lock_lo up_lock_lo_d up_lock_lo_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0
 * DN branch for lock_lo
 * nmos 2 um, its on-resistance small against the rppd
 Xnb_dn_lock_lo dn_lock_lo_n dn4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 15 um, the reference that the UP branches are timed against
-Xr_dn_lock_lo dn_lock_lo_rc dn_lock_lo_n vss rppd w=0.5u l=15u b=0
+* 23 um against the other branches' 15 um puts lock_lo below the balance at 0.3 V with room
+* for Idn/Iup 10 % low at ss_hot; at 15 um it sat 26 ps above that balance
+Xr_dn_lock_lo dn_lock_lo_rc dn_lock_lo_n vss rppd w=0.5u l=23u b=0
 * reset only
 Xpb_dn_lock_lo dn_lock_lo_rc dn4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * about 5 fF, small enough that the node crosses well inside a 150 ps DN pulse

@@ -11,8 +11,9 @@ hushspur phmon bench, UP/DN width difference swept through both windows
 .include ../analog/cp.spice
 .include ../analog/phmon.spice
 
-* fb runs 2 ps a cycle slower than ref, so the reference lead grows by 2 ps every cycle
-.param tref=5n tstep_lead=2p lead0=-40p ncycles=130
+* fb runs 2 ps a cycle slower than ref, so the reference lead grows by 2 ps every cycle from
+* far enough below zero to cross lock_lo
+.param tref=5n tstep_lead=2p lead0=-100p ncycles=160
 .param tfb={tref+tstep_lead}
 .param tstop={(ncycles+1)*tref}
 
