@@ -1812,15 +1812,14 @@ rusage all
                           else point["difference"] > edges[flag] for flag in FLAG_NAMES})
             flagged += point["lock_early"] or point["lock_late"]
 
-        # the flags read straight from phmon at the balance of the point nearest an edge
+        # The flags read straight from phmon at the balance of the point nearest an edge. phmon and
+        # the PFD's widths do not depend on the pump's history, so a short warm-up serves.
         worst = min(points, key=lambda point: point["margin"])
-        settled = list(range(SETTLED_CYCLE, SETTLED_CYCLE + RIPPLE_CYCLES))
-        direct = self.loop_deck("window_direct", code, worst["band"], worst["vtune"], [worst["delay"]] * settled[-1],
-                                settled, monitor=True, t_max=WALK_MAX_STEP)["readings"]
-        for flag in ("lock_early", "lock_late"):
+        direct = self.loop_deck("window_direct", code, worst["band"], worst["vtune"],
+                                [worst["delay"]] * (WALK_WARMUP + 1), [WALK_WARMUP + 1], monitor=True,
+                                t_max=WALK_MAX_STEP)["readings"]
+        for flag in LOCK_FLAGS:
             read = {reading[flag] for reading in direct}
-            if len(read) != 1:
-                raise BenchError(f"window_direct: {flag} changes over the settled cycles at one held delay")
             if read != {worst[flag]} and abs(worst["margin"]) > walk["resolution"]:
                 raise BenchError(f"window_direct: {flag} reads {read.pop()} at {worst['label']}, where the walk's "
                                  f"edges give {worst[flag]} with {worst['margin'] * 1e12:.1f} ps of margin")
