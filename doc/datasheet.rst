@@ -163,7 +163,9 @@ means that the controller changes the pin on its clock.
      - reference
      - Lock window flags, one decision a reference cycle, held until the
        next. One of them high means that the UP/DN width difference fell
-       outside the lock window on that side.
+       outside the lock window on that side. The window holds the pump's
+       locked width difference, which rises with the tuning voltage, over
+       the whole tuning line.
    * - ``mon_early``, ``mon_late``
      - out
      - reference

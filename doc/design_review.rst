@@ -588,3 +588,9 @@ amplitude calibration and stand in the pending list until then.
        p1d.
      - ``spur_model_error``; the pump bench's ``outside_*`` figures at every
        corner.
+   * - DR41
+     - On band 2 at ss_hot the pump locked below lock_lo, placed at one lock
+       voltage, so lock was never declared.
+     - high
+     - lock_lo lies below the balance at 0.3 V at every corner.
+     - ``lock_window`` at every corner and crossing.
