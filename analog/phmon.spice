@@ -77,8 +77,8 @@ xdn4 dn1 dn4 vdd vss phmon_driver
 * so the half widths follow the passives more than the transistors.
 * The lock window is not centred on 2 t_inv. The pump locks where its charges balance, and that
 * offset rises with the tuning voltage (about 15 ps for every 100 mV at ss_hot) and moves about
-* 40 ps for Idn/Iup 10 % off. lock_lo therefore sits below the balance at 0.3 V, bound at ss_hot,
-* and lock_hi above the balance at vdd - 0.3 V, bound at ff_cold (lock window bench).
+* 40 ps for Idn/Iup 10 % off. lock_lo therefore sits below the balance at 0.3 V and lock_hi above
+* the balance at vdd - 0.3 V (lock window bench).
 * nmos 2 um, on-resistance part of this short branch's delay
 Xnb_up_lock_lo up_lock_lo_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2 um, edge below the locked offset at Idn/Iup -10 % (model bench fit)
@@ -93,9 +93,9 @@ Xpd_up_lock_lo up_lock_lo_d up_lock_lo_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0
 * DN branch for lock_lo
 * nmos 2 um, its on-resistance small against the rppd
 Xnb_dn_lock_lo dn_lock_lo_n dn4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 23 um against the other branches' 15 um puts lock_lo below the balance at 0.3 V with room
-* for Idn/Iup 10 % low at ss_hot; at 15 um it sat 26 ps above that balance
-Xr_dn_lock_lo dn_lock_lo_rc dn_lock_lo_n vss rppd w=0.5u l=23u b=0
+* 26 um against the other branches' 15 um puts lock_lo below the balance at 0.3 V at every
+* corner and crossing, the least room at ff_hot; at 15 um it sat 28 ps above that balance at ss_hot
+Xr_dn_lock_lo dn_lock_lo_rc dn_lock_lo_n vss rppd w=0.5u l=26u b=0
 * reset only
 Xpb_dn_lock_lo dn_lock_lo_rc dn4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * about 5 fF, small enough that the node crosses well inside a 150 ps DN pulse
@@ -159,8 +159,9 @@ Xpd_dn_mon_hi dn_mon_hi_d dn_mon_hi_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34
 * UP branch for lock_hi
 * nmos 2 um, its on-resistance small against the rppd
 Xnb_up_lock_hi up_lock_hi_n up4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 26.5 um, edge above the locked offset at Idn/Iup +10 % (model bench fit)
-Xr_up_lock_hi up_lock_hi_rc up_lock_hi_n vss rppd w=0.5u l=26.5u b=0
+* 31 um puts lock_hi above the balance at vdd - 0.3 V at every corner and crossing, the least
+* room at ff_wcs, where 26.5 um left it 0.2 ps above (lock window bench)
+Xr_up_lock_hi up_lock_hi_rc up_lock_hi_n vss rppd w=0.5u l=31u b=0
 * reset only
 Xpb_up_lock_hi up_lock_hi_rc up4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * about 5 fF, small enough that the node crosses well inside a 150 ps DN pulse

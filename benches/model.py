@@ -56,14 +56,12 @@ PULSE_STEP_S = 20e-12
 PULSE_WARMUP = 10
 PULSE_OFFSETS_S = (-4e-12, 4e-12, 3)
 GAIN_HALF_WIDTH_S = 20e-12
-# Offsets swept past both lock-window edges. The lock window is sized on the pump's locked offsets
-# with Idn/Iup 10 % off, so it runs from near zero offset to about 2 t_inv + 60 ps; with the drawn
-# PFD its late edge reached 2 t_inv + 78 ps at ss_hot, so the sweep goes 120 ps past 2 t_inv.
+# Offsets swept past both lock-window edges. The lock window holds the pump's balance over the whole
+# tuning line, so its late edge lies up to about 2 t_inv + 100 ps (ss_hot) and its early edge below
+# zero offset, near -90 ps at the ff_wcs crossing; the sweep goes 120 ps past 2 t_inv and starts at
+# or below GAIN_LOWEST_S.
 GAIN_OFFSETS_S = (-110e-12, 120e-12)
-# The settled pump at the controller's code balanced at 21.8 ps at tt, and the gain is fitted over
-# 20 ps either side, so the sweep starts at or below -20 ps even where 2 t_inv - 110 ps lies above
-# it (+4.7 ps at ss_hot).
-GAIN_LOWEST_S = -20e-12
+GAIN_LOWEST_S = -110e-12
 GAIN_STEP_S = 7e-12
 PHASEMON_HALF_WIDTH_S = 20e-12
 # Pump balance at the window's edges, on short sweeps of the gain deck's step and time step around a

@@ -13,7 +13,7 @@ hushspur phmon bench, UP/DN width difference swept through both windows
 
 * fb runs 2 ps a cycle slower than ref, so the reference lead grows by 2 ps every cycle from
 * far enough below zero to cross lock_lo
-.param tref=5n tstep_lead=2p lead0=-100p ncycles=160
+.param tref=5n tstep_lead=2p lead0=-100p ncycles=190
 .param tfb={tref+tstep_lead}
 .param tstop={(ncycles+1)*tref}
 

@@ -61,6 +61,12 @@ BENCHES = (
               ("width_difference_ps", None), ("band", None), ("vtune_lock_v", None),
               ("kv_mhz_v", None), ("trim_code", None), ("icp_r2_v", None), ("cpu_s", None)),
           cores=2),
+    Bench("lock_window", "crossings/hushspur.toml", "lock_window",
+          ("refbuf", "pfd", "cp", "lf", "bias", "vco", "presc", "lobuf", "phmon"), "command.log", (
+              ("margin_ps", ROW), ("edge_lock_early_ps", None), ("edge_lock_late_ps", None),
+              ("balance_width_difference_ps_low", None), ("balance_width_difference_ps_top", None),
+              ("flagged_points", None), ("cpu_s", None)),
+          cores=2),
     Bench("vco", "crossings/hushspur.toml", "vco", ("vco", "presc", "lobuf"), "run.log", (
         ("f_low_ghz", ROW), ("f_high_ghz", ROW), ("overlap_min", ROW), ("kvco_mhz_v", None),
         ("band_5g8", None), ("vtune_5g8_v", None), ("band_5g6", None), ("vtune_5g6_v", None),
