@@ -11,7 +11,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump blocks plots clean \
+.PHONY: all tools sizing pytest test signoff lock loop-behavioural vco pump lock_window blocks plots clean \
 	model model-test logic params noise-plot lock-from-reset cport layout layout-plot extract power \
 	crossings
 
@@ -169,7 +169,8 @@ loop-behavioural: tools
 # the pump bench simulates pfd and cp from their extraction and runs the model's spur analysis
 vco: tools
 pump: extract model
-vco pump:
+lock_window: extract
+vco pump lock_window:
 	signoff sim signoff/hushspur.toml $@ --corner $(CORNER)
 
 # block decks at typical, one run folder each

@@ -78,8 +78,10 @@ Results
 
 All figures below come from one ``make crossings`` at commit 741670c
 (``crossings/run.py --jobs 2``), and the tables were written from its logs
-with ``crossings/run.py --summary-only``. The benches, configurations and
-decks have not changed since, but the prescaler has (Divider at ss_bcs below).
+with ``crossings/run.py --summary-only``. Since then the prescaler has
+changed (Divider at ss_bcs below), and so have phmon's lock branches and the
+phmon deck's sweep, so the phmon deck's ``lock_lo_ps`` and ``lock_hi_ps``
+below describe the earlier lock window (Lock window bench).
 pfd and cp are Magic's extraction of their layout with the fingers merged, and
 every other block is its schematic. A figure with no row or budget is shown
 for reference only. CPU s is the whole ``signoff sim`` with its children.
@@ -247,6 +249,31 @@ fcount_short_read               100      100     100     100
 fcount_short_error  works: = 0  0 met    0 met   0 met   0 met
 CPU s                           61       64      48      76
 ==================  ==========  =======  ======  ======  ======
+
+Lock window bench
+~~~~~~~~~~~~~~~~~
+
+The lock window bench came after the ``make crossings`` above, so its
+figures come from one ``signoff sim crossings/hushspur.toml lock_window
+--corner ss_cold,ff_hot,ss_bcs,ff_wcs --samples 0 -j 4`` at commit 8d071f8,
+pfd and cp extracted. It finds the pump's balance (the UP − DN width
+difference of zero net charge) at 0.3 V, at vdd − 0.3 V and at the lock point
+of both bands of each channel's final search bracket, walks phmon's edges on
+the same PFD, and gives the room between each balance and the nearer edge of
+the lock window (the ``lock_window`` row). No balance lies outside the lock
+window at any crossing.
+
+================================  =======  ==========  ==========  ==========  ==========
+Figure                            Limit    ss_cold     ff_hot      ss_bcs      ff_wcs
+================================  =======  ==========  ==========  ==========  ==========
+margin_ps                         row      102.7 met   28.21 met   56.82 met   27.39 met
+edge_lock_early_ps                         -87.10      -43.64      -5.532      -97.16
+edge_lock_late_ps                          271.0       173.8       240.0       171.5
+balance_width_difference_ps_low            83.81       -15.43      51.28       36.62
+balance_width_difference_ps_top            168.3       85.48       112.7       144.1
+flagged_points                             0           0           0           0
+CPU s                                      1061        977         990         1076
+================================  =======  ==========  ==========  ==========  ==========
 
 What the crossings found
 ------------------------

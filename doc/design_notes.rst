@@ -807,27 +807,33 @@ Phase monitor off its window in width difference
   balance) takes most of the ±10 ps.
 
 Lock window placed at one lock voltage
-  At ss_hot the band search keeps band 2 for 5.8 GHz from the oscillator's
-  own counts, where the tuning line locks near 0.41 V, while the pump, loop
-  and model benches all locked on band 3 near 0.71 V, where the lock window
-  held. The lock window bench (``signoff sim signoff/hushspur.toml
-  lock_window --corner ss_hot`` at d58bb28, pfd and cp extracted) puts the
-  pump's balance at an UP − DN width difference of 24.4 ps at 0.3 V, 48.0 ps
-  on band 2 at 0.406 V and 95.2 ps on band 3, against phmon's lock_lo edge at
-  52.1 ps. lock_early was therefore high in every locked cycle at the low end
-  of the tuning line, and the controller never declared lock. The slope comes
-  from the pump: in a locked pulse both sources are still turning on, and
-  their turn-on charge depends on the voltage across them, so the balance
-  rises by about 16 ps for every 100 mV at ss_hot, 12 ps at tt and 8 ps at
-  ff_cold. lock_lo had been placed around the locked offsets at Idn/Iup
-  ±10 % at one lock voltage. Its DN reference branch was lengthened from 15
-  to 23 µm, which moves lock_lo by 8 to 10 ps a µm, to −45.8, −30.4 and
-  −47.5 ps at tt, ss_hot and ff_cold. The same bench with phmon as committed
-  at 433db7d then reads 40.2, 54.4 and 16.2 ps of margin, the ff_cold figure
-  against lock_late at vdd − 0.3 V. Walks of the edges alone at 22 and 27 µm
-  at ss_hot gave −20.8 and −71.9 ps. The monitor window did not move, so the
-  phase monitor still counts a lock that sits far from 2·t_inv, such as
-  band 2 at ss_hot.
+  At ss_hot the band search can keep band 2 for 5.8 GHz, where the tuning
+  line locks near 0.41 V, while the pump, loop and model benches all locked
+  on band 3 near 0.71 V, where the lock window held. The lock window bench
+  (``signoff sim signoff/hushspur.toml lock_window --corner ss_hot`` at
+  d58bb28, pfd and cp extracted) puts the pump's balance at an UP − DN width
+  difference of 24.4 ps at 0.3 V, 48.0 ps on band 2 at 0.406 V and 95.2 ps
+  on band 3, against phmon's lock_lo edge at 52.1 ps. lock_early was
+  therefore high in every locked cycle at the low end of the tuning line, and
+  the controller never declared lock. The slope comes from the pump: in a
+  locked pulse both sources are still turning on, and their turn-on charge
+  depends on the voltage across them, so the balance rises by about 16 ps for
+  every 100 mV at ss_hot, 12 ps at tt and 8 ps at ff_cold. lock_lo had been
+  placed around the locked offsets at Idn/Iup ±10 % at one lock voltage.
+
+  Its DN reference branch was lengthened from 15 to 23 µm first, which moves
+  lock_lo by 8 to 10 ps a µm and gave margins of 40.2, 54.4 and 16.2 ps at
+  tt, ss_hot and ff_cold (phmon at 433db7d); walks of the edges alone at 22
+  and 27 µm at ss_hot gave −20.8 and −71.9 ps. At the crossings (``signoff
+  sim crossings/hushspur.toml lock_window`` at f96b284 with phmon at
+  433db7d) that left 7.8 ps at ff_hot, where the balance at 0.3 V is
+  −15.4 ps, and 0.2 ps at ff_wcs, where the balance at vdd − 0.3 V reaches
+  lock_hi at 144.5 ps. lock_lo's branch went to 26 µm and lock_hi's from
+  26.5 to 31 µm, and the same bench at 8d071f8 gives 64.4, 83.9 and 37.2 ps
+  at tt, ss_hot and ff_cold, and 102.7, 28.2, 56.8 and 27.4 ps at ss_cold,
+  ff_hot, ss_bcs and ff_wcs. The monitor window did not move, so the phase
+  monitor still counts a lock that sits far from 2·t_inv, such as band 2 at
+  ss_hot.
 
 Power by block
 --------------

@@ -592,5 +592,5 @@ amplitude calibration and stand in the pending list until then.
      - On band 2 at ss_hot the pump locked below lock_lo, placed at one lock
        voltage, so lock was never declared.
      - high
-     - lock_lo lies below the balance at 0.3 V at every corner.
+     - The lock window lies outside the balance over the whole tuning line.
      - ``lock_window`` at every corner and crossing.

@@ -219,6 +219,18 @@ that measured gain, and the model carries the gain that the model bench
 measures at its own lock point (`pump_gain_fit`). The row `pump_gain_model`
 holds the model's own gain to that fit.
 
+The balance follows the tuning voltage. In a locked pulse both sources are
+still turning on, and their turn-on charge depends on the voltage across
+them, so the locked width difference rises with the tuning line (the figures
+table gives it at 0.3 V and at vdd − 0.3 V). The lock window bench
+(`lock_window`) finds the balance at both ends of the tuning window and at
+the lock point of both bands of each channel's final search bracket, and
+walks phmon's edges on the same PFD. The row `lock_window` is the room
+between each balance and the nearer edge of the lock window, which is placed
+outside the balance over the whole tuning line, so lock is declared wherever
+the loop locks. The monitor window stays centred on 2·t_inv, so the phase
+monitor counts a lock that sits far from it, as on band 2 at ss_hot.
+
 ### The reference spur
 
 The pump bench records the current into the filter over the settled locked
@@ -339,7 +351,7 @@ merged netlist, and the pump bench's decks slowed down accordingly.
 | `make layout`, `make extract` | pfd and cp drawn into `build/gds/`, then extracted through `signoff extract` with each device's fingers merged into `build/extracted/merged/` |
 | `make layout-plot` | `doc/layout_pfd_cp.png` from the GDS |
 | `make test` | what CI runs: the model build, the unit tests, then `signoff run` whole on each configuration in `signoff/` |
-| `make vco`, `make pump` | one bench at one corner (`CORNER=ss_hot`); the pump bench extracts pfd and cp first |
+| `make vco`, `make pump`, `make lock_window` | one bench at one corner (`CORNER=ss_hot`); the pump and lock window benches extract pfd and cp first |
 | `make model`, `make model-test` | the loop model and logic bench, and the model's own tests |
 | `make logic` | the Icarus reset test and the logic bench |
 | `make params` | the committed parameter sets `model/params/*.txt`, fitted at the three corners and at the ss_cold and ff_hot crossings (about 20 CPU minutes a set, with the noise fit) |
