@@ -57,10 +57,10 @@ PULSE_WARMUP = 10
 PULSE_OFFSETS_S = (-4e-12, 4e-12, 3)
 GAIN_HALF_WIDTH_S = 20e-12
 # Offsets swept past both lock-window edges. The lock window holds the pump's balance over the whole
-# tuning line, so its late edge lies up to about 2 t_inv + 100 ps (ss_hot) and its early edge below
-# zero offset, near -90 ps at the ff_wcs crossing; the sweep goes 120 ps past 2 t_inv and starts at
+# tuning line, so its early edge lies below zero offset, near -90 ps at the ff_wcs crossing, and at
+# ss_hot its late edge lay past 2 t_inv + 120 ps; the sweep goes 170 ps past 2 t_inv and starts at
 # or below GAIN_LOWEST_S.
-GAIN_OFFSETS_S = (-110e-12, 120e-12)
+GAIN_OFFSETS_S = (-110e-12, 170e-12)
 GAIN_LOWEST_S = -110e-12
 GAIN_STEP_S = 7e-12
 PHASEMON_HALF_WIDTH_S = 20e-12
@@ -858,15 +858,10 @@ def balance_point(offsets, charges, widths):
 
 def balance_centre(offsets, charges):
     """Offset at which a straight line through a sweep's net charges crosses zero."""
-    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
-    if not (offsets.ndim == 1 and offsets.size == charges.size and offsets.size >= 2):
-        raise BenchError("a line through the charges needs two cycles or more")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise BenchError("the sweep's offsets and charges must be finite")
-    slope, intercept = np.polyfit(offsets, charges, 1)
-    if not slope > 0:
-        raise BenchError(f"the net charge does not rise with the offset ({slope:.3g} C/s)")
-    return float(-intercept / slope)
+    try:
+        return fits.charge_line(offsets, charges)[0]
+    except fits.FitError as error:
+        raise BenchError(str(error)) from None
 
 
 def balance_voltages(vlock, vdd):

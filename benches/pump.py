@@ -173,16 +173,10 @@ def first_order_fit(t, current, level, gate_on, gate_off):
 
 def lock_line(offsets, charges):
     """Straight line through (offset, net charge a cycle): the offset of zero charge and the slope."""
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.size < 2 or offsets.size != charges.size:
-        raise ValueError("need at least two offsets, each with its charge")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise ValueError("offsets or charges hold NaN")
-    slope, intercept = np.polyfit(offsets, charges, 1)
-    if not slope > 0:
-        raise ValueError(f"net charge does not rise with the feedback delay (slope {slope:g} C/s)")
-    return -intercept / slope, slope
+    try:
+        return fits.charge_line(offsets, charges)
+    except fits.FitError as error:
+        raise ValueError(str(error)) from None
 
 
 def search_line(offsets, charges):

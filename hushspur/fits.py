@@ -258,6 +258,23 @@ def _fall_from_level(t, current, level, low, high):
     return float(-1 / slope)
 
 
+def charge_line(offsets, charges):
+    """Straight line through (offset, net charge a cycle): the offset of zero charge and the slope.
+
+    Fewer than two points, a NaN or a slope that is not positive fails.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or offsets.size != charges.size:
+        raise FitError("need at least two offsets, each with its charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise FitError("offsets or charges are not finite")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise FitError(f"net charge does not rise with the offset (slope {slope:g} C/s)")
+    return float(-intercept / slope), float(slope)
+
+
 def charge_balance(offsets, charges, half_width):
     """Offset at which the net charge a cycle crosses zero, and its slope around there.
 

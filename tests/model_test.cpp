@@ -107,8 +107,8 @@ std::vector<double> offsets_of(const Loop& loop) {
   return offsets;
 }
 
-// phase-step run from a preset tuning line, reference 100 ps late
-std::vector<double> step_response(const Parameters& p, double code, double icp_scale) {
+// closed loop on band 4 at 5.8 GHz from its preset lock voltage, reference 100 ps late
+Loop step_loop(const Parameters& p, double code) {
   const LoopPoint point = lock_point(p, 29, 4, code);
   ControllerOutputs pins;
   pins.band = 4;
@@ -120,7 +120,12 @@ std::vector<double> step_response(const Parameters& p, double code, double icp_s
   start.vtune = point.vtune;
   start.first_feedback = 2e-9;
   start.reference_late = 100e-12;
-  Loop loop(p, make_fixed_controller(pins), start);
+  return Loop(p, make_fixed_controller(pins), start);
+}
+
+// phase-step run from a preset tuning line
+std::vector<double> step_response(const Parameters& p, double code, double icp_scale) {
+  Loop loop = step_loop(p, code);
   loop.scale_pump(icp_scale, 1.0);
   loop.run_until(2e-9 + 160 / p.f_ref);
   return offsets_of(loop);
@@ -135,18 +140,7 @@ struct Held {
 Held held_lock(Parameters p, double code, double vtune) {
   const double scale = 5.8e9 / p.oscillator_frequency(vtune, 4);
   for (double& f : p.vco_band[4]) f *= scale;
-  const LoopPoint point = lock_point(p, 29, 4, code);
-  ControllerOutputs pins;
-  pins.band = 4;
-  pins.icp_code = static_cast<int>(code);
-  pins.cp_en = true;
-  pins.lf_preset = false;
-  pins.s = true;
-  Start start;
-  start.vtune = point.vtune;
-  start.first_feedback = 2e-9;
-  start.reference_late = 100e-12;
-  Loop loop(p, make_fixed_controller(pins), start);
+  Loop loop = step_loop(p, code);
   loop.run_until(2e-9 + 600 / p.f_ref);
   const auto& cycles = loop.cycles();
   Held held;

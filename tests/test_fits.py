@@ -288,3 +288,18 @@ def test_first_order_fits_pass_a_switching_glitch():
     assert fits.first_order_fall(t, current, level=300e-6) < 0.06e-9
     assert fits.first_order_fall(t, pulse(t, 300e-6, 0.5e-9, 0.03e-9, 0.9e-9, 0.2e-9), level=300e-6) == \
         pytest.approx(0.2e-9, rel=0.05)
+
+
+def test_the_charge_line_finds_zero_charge_and_refuses_a_falling_line():
+    offsets = np.array([20e-12, 40e-12, 60e-12])
+    zero, slope = fits.charge_line(offsets, 3e-6 * (offsets - 37e-12))
+    assert zero == pytest.approx(37e-12, abs=1e-16)
+    assert slope == pytest.approx(3e-6)
+    zero, _ = fits.charge_line(offsets[::-1], 3e-6 * (offsets[::-1] - 37e-12))
+    assert zero == pytest.approx(37e-12, abs=1e-16)
+    with pytest.raises(fits.FitError):
+        fits.charge_line(offsets, -3e-6 * (offsets - 37e-12))
+    with pytest.raises(fits.FitError):
+        fits.charge_line(offsets[:1], [1e-15])
+    with pytest.raises(fits.FitError):
+        fits.charge_line(offsets, [1e-15, np.nan, 2e-15])
