@@ -22,7 +22,11 @@ file in ``analog/``) and the controller ``hushspur_ctrl`` (``rtl/``). The PFD
 and the pump are drawn (``layout/``) and every other analog block is a
 schematic with junction areas and estimated wire loads. "Extracted" below
 means a simulation with pfd and cp from Magic's capacitance-only extraction
-of their layout and every other block a schematic.
+of their layout, with each device's fingers merged, and every other block a
+schematic. The two netlists are not equivalent for the pump. t_inv, the lock
+point, the pump's gain and the trimmed bandwidth hold for the merged netlist;
+Magic's per-finger netlist gives a longer t_inv, a lower lock point and a
+smaller gain.
 
 Block diagram
 -------------
@@ -462,15 +466,16 @@ The Simulated column says what a row simulates. Model means the C++ loop
 model, fitted to the netlists at the same corner. Schematic means hand-written
 transistor netlists with junction areas and estimated wire loads, with no
 drawn block in the simulation. Extracted means pfd and cp from Magic's
-capacitance-only extraction of their layout and every other block a
-schematic, and with pfd and cp alone it is the drawn pair with its own bias
-and a 27 pF load. The loop bench's settling run has a behavioural oscillator
-and divider fitted at its corner, the logic bench runs the Verilated
-controller around the model on the committed parameter sets, and the flow
-rows are the controller as routed by the kit's stock OpenROAD flow. A row is
-met, open (it misses and stands in ``signoff/pending`` with its reason), not
-met, or a stretch row, which gates nothing. Figures are in the unit of the
-limit, and a row held at tt alone is blank at the other corners.
+capacitance-only extraction of their layout with each device's fingers merged,
+as the opening says, and every other block a schematic, and with pfd and cp
+alone it is the drawn pair with its own bias and a 27 pF load. The loop
+bench's settling run has a behavioural oscillator and divider fitted at its
+corner, the logic bench runs the Verilated controller around the model on the
+committed parameter sets, and the flow rows are the controller as routed by
+the kit's stock OpenROAD flow. A row is met, open (it misses and stands in
+``signoff/pending`` with its reason), not met, or a stretch row, which gates
+nothing. Figures are in the unit of the limit, and a row held at tt alone is
+blank at the other corners.
 
 .. begin generated results (doc/results.py)
 

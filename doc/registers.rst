@@ -516,7 +516,10 @@ say whether either is not zero, and ``OUTSIDE`` is set until it is cleared,
 so software can leave the monitor running continuously and poll or take the
 interrupt on ``OUTSIDE``.
 
-In lock the width difference should sit at the pump's designed offset,
-2·t_inv, and both counts stay at zero. A count of a few samples points to
-jitter near a window edge, while counts near the window length mean that the
-loop locks off its designed offset.
+The locked width difference follows the tuning voltage, so in lock the
+counts stay at zero only where the pump balances inside 2·t_inv ± 20 ps. The
+lock window bench finds that in the lower part of the tuning line at tt and
+ff_cold and in its upper part at ss_hot. Elsewhere the loop still locks and
+lock is declared, but one count runs near the window length, as on band 2 at
+ss_hot, where the pump locks far below 2·t_inv. A count of a few samples
+points to jitter near a window edge.

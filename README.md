@@ -47,18 +47,21 @@ figure in this file is a design value, a size, a limit or an approximate run
 time.
 
 The Simulated column says what a row simulates. The PFD and the pump are
-drawn, so "extracted" means a simulation in which pfd and cp come from
-Magic's capacitance-only extraction of their layout, with each device's
-fingers merged (`make extract`), and every other block is a schematic, that
-is a hand-written transistor netlist with junction areas and estimated wire
-loads. "Extracted, pfd and cp alone" is the drawn pair with its own bias and
-a 27 pF load (`signoff/pfd_cp.toml`), and "schematic" a simulation with no
-drawn block in it. The loop bench's settling run has a behavioural
-oscillator and divider fitted at the same corner. "Model" means the C++ loop
-model fitted to the netlists at the same corner, and the logic bench runs the
-Verilated controller around the model on the committed parameter sets. A row
-is met, open (it misses and stands in `signoff/pending` with its reason), not
-met (the run fails), or a stretch row, which gates nothing.
+drawn, so "extracted" means a simulation in which pfd and cp come from Magic's
+capacitance-only extraction of their layout, with each device's fingers merged
+(`make extract`), and every other block is a schematic, that is a hand-written
+transistor netlist with junction areas and estimated wire loads. The two
+netlists are not equivalent for the pump. t_inv, the lock point, the pump's
+gain and the trimmed bandwidth hold for the merged netlist; Magic's per-finger
+netlist gives a longer t_inv, a lower lock point and a smaller gain.
+"Extracted, pfd and cp alone" is the drawn pair with its own bias and a 27 pF
+load (`signoff/pfd_cp.toml`), and "schematic" a simulation with no drawn block
+in it. The loop bench's settling run has a behavioural oscillator and divider
+fitted at the same corner. "Model" means the C++ loop model fitted to the
+netlists at the same corner, and the logic bench runs the Verilated controller
+around the model on the committed parameter sets. A row is met, open (it
+misses and stands in `signoff/pending` with its reason), not met (the run
+fails), or a stretch row, which gates nothing.
 
 <!-- begin generated results (doc/results.py) -->
 
@@ -339,9 +342,9 @@ nine pulses kept as a table of their own, sets the model's pulse windows.
 Each bench's CPU time in the run stands in the figures table. The loop bench
 is allowed 60 minutes a corner, and the model bench has a budget of 600 s a
 corner (`model_bench_cpu` in `signoff/pending` while it is over). pfd and cp
-are simulated with their fingers merged, because Magic's netlist carries
-every finger as its own transistor, several times as many devices as the
-merged netlist, and the pump bench's decks slowed down accordingly.
+are simulated from the merged netlist, which has several times fewer devices
+than Magic's per-finger netlist and keeps the pump bench's decks short. Its
+figures are not those of the per-finger netlist (Results).
 
 ## Commands
 
