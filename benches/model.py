@@ -904,9 +904,12 @@ def parameter_file(corner, vdd, temp, header, parts):
               "# pump", row("iup_code", *codes["iup"]), row("idn_code", *codes["idn"]),
               row("pump_vout", *codes["vout"]), row("iup_shape", *codes["iup_shape"]),
               row("idn_shape", *codes["idn_shape"]), row("t_pfd", pulses["t_pfd"]), row("t_inv", pulses["t_inv"]),
-              row("pump_gain", gain_share(gain, codes)),
-              row("balance_vtune", *parts["balance"]["vtune"]), row("balance_shift", *parts["balance"]["shift"]),
-              row("up_delay", pulses["up_delay"]), row("dn_delay", pulses["dn_delay"])]
+              row("pump_gain", gain_share(gain, codes))]
+    # The loop bench's step set is fitted at its own lock point alone, where the shift is zero, and
+    # its settling run stays within a few mV of it, so that set carries no balance table.
+    if "balance" in parts:
+        lines += [row("balance_vtune", *parts["balance"]["vtune"]), row("balance_shift", *parts["balance"]["shift"])]
+    lines += [row("up_delay", pulses["up_delay"]), row("dn_delay", pulses["dn_delay"])]
     lines += [row(name, pulses[name]) for name in ("tau_up_on", "tau_up_off", "tau_dn_on", "tau_dn_off")]
     lines += [row("q_up_pulse", pulses["q_up"]),
               row("q_dn_pulse", balanced_dn_charge(pulses, gain, codes, network["leak"])),
