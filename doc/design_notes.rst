@@ -835,6 +835,17 @@ Lock window placed at one lock voltage
   monitor still counts a lock that sits far from 2·t_inv, such as band 2 at
   ss_hot.
 
+Loop bench stopped on the balance table
+  CI's whole run at 823bb14 stopped the loop bench at every corner with
+  ``KeyError: 'balance'``. The loop bench writes its step parameters through
+  the model bench's ``parameter_file``, and its fit at the loop's own lock
+  point has no sweep across the tuning line. That set now carries no balance
+  table (fa35619); the fix has passed the unit tests and has not yet been run
+  through the loop bench. The same run also stopped the model bench at tt
+  after its 30 minutes: with the gain sweep from −110 ps to 2·t_inv + 170 ps,
+  the balance runs and the fine passes at the far lock edges it took 1,803 and
+  1,815 CPU s at ff_cold and ss_hot. Bringing it back inside its time is open.
+
 Power by block
 --------------
 
