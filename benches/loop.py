@@ -484,7 +484,10 @@ class StepFits:
         parts["pulses"] = self.call("pump_pulses", "pump_pulses", levels)
 
         chosen = oscillator.result()
-        parts["gain"] = self.call("pump_gain", "pump_gain", parts["pulses"]["t_inv"], chosen["code"], chosen["vlock"])
+        # the step set's phase monitor edges only flag cycles and steer nothing, so they keep the
+        # gain deck's brackets and the fine runs are left to the model bench
+        parts["gain"] = self.call("pump_gain", "pump_gain", parts["pulses"]["t_inv"], chosen["code"], chosen["vlock"],
+                                  ())
         band = chosen["band"]
         table = self.call("oscillator", "oscillator", band, True)
         grid = model_bench.table_grid(self.env.vdd)

@@ -91,6 +91,11 @@ FINE_PASSES = 4
 FINE_KEYS = ("offset", "width", "rise")
 # the phase monitor's flags, each with the way it changes as the feedback comes later
 FLAGS = (("lock_early", False), ("mon_early", False), ("mon_late", True), ("lock_late", True))
+# Only the monitor's edges are found again on fine runs, for the phase_monitor row. The lock edges
+# keep the gain deck's 7 ps brackets: they lay 27 ps or more from the pump's balance at the three
+# corners and the crossings (lock window bench, hand runs at 8d071f8), so 3.5 ps moves no locked
+# cycle across them, and the model's lock detector meets them only as the settling loop passes.
+REFINED_FLAGS = ("mon_early", "mon_late")
 GAIN_COLUMNS = ["ref", "fb", "up", "dn", "iout", "mon_early", "mon_late", "lock_early", "lock_late"]
 GAIN_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vmeter)", "v(mon_early)", "v(mon_late)",
                 "v(lock_early)", "v(lock_late)"]
@@ -539,7 +544,7 @@ class Fitter:
 
     # whole pump at the controller's code into the filter around its lock point: net charge
     # against offset, and the phase monitor's flags
-    def pump_gain(self, t_inv, code, vlock):
+    def pump_gain(self, t_inv, code, vlock, refined=REFINED_FLAGS):
         pumps = PUMP_FILTER.format(bias=bias(code_nets(code), ["ivco", "ipresc", "ilobuf"]),
                                    wires=core_wires(("cpout", "vtune")), vlock=vlock)
         low, high = (2 * t_inv + edge for edge in GAIN_OFFSETS_S)
@@ -553,8 +558,8 @@ class Fitter:
         lock = int(np.argmin(np.abs(offsets - zero)))
 
         # Each flag edge is known only to the sweep's step there, and the gain deck's 20 ps time
-        # step moves the detector's decisions by up to 1.6 ps, so the edges are found again on
-        # short runs at a 5 ps step.
+        # step moves the detector's decisions by up to 1.6 ps, so the edges that are refined are
+        # found again on short runs at a 5 ps step.
         brackets = {}
         for name, rising in FLAGS:
             try:
@@ -562,7 +567,16 @@ class Fitter:
             except fits.FitError as error:
                 raise BenchError(f"phase monitor, {name}: {error}") from None
         programmed = low + GAIN_STEP_S * np.arange(count)
-        fine, passes, cpu = self.fine_edges(pumps, brackets, float(np.median(offsets - programmed)))
+        if refined:
+            fine, passes, cpu = self.fine_edges(pumps, {name: brackets[name] for name in refined},
+                                                float(np.median(offsets - programmed)))
+        else:
+            fine, passes, cpu = {}, 0, 0.0
+        fine_cycles = sum(fine[name]["offset"].size for name in fine)
+        # a flag left unrefined keeps the gain deck's own cycles, its edge half-way across one step
+        for name, _ in FLAGS:
+            if name not in fine:
+                fine[name] = {"offset": offsets, "width": differences, "rise": rises, "flag": coarse[name]}
 
         # The model's PFD gives a width difference equal to the input offset, so the model takes
         # the offsets at which the flags change; the transistor widths are kept as figures.
@@ -577,12 +591,12 @@ class Fitter:
                     low_side, high_side = fits.flag_bracket(cycles_of[basis], cycles_of["flag"], rising)
                 except fits.FitError as error:
                     raise BenchError(f"phase monitor, {name} on the fine passes ({basis}): {error}") from None
-                if basis in gaps:
+                if basis in gaps and name in refined:
                     gaps[basis].append(high_side - low_side)
-        spans = [(fine[name]["offset"].min(), fine[name]["offset"].max()) for name, _ in FLAGS]
+        spans = [(fine[name]["offset"].min(), fine[name]["offset"].max()) for name in refined]
         map_offsets, map_differences = width_map(
-            offsets, differences, np.concatenate([fine[name]["offset"] for name, _ in FLAGS]),
-            np.concatenate([fine[name]["width"] for name, _ in FLAGS]), spans)
+            offsets, differences, np.concatenate([fine[name]["offset"] for name in refined] + [[]]),
+            np.concatenate([fine[name]["width"] for name in refined] + [[]]), spans)
         return {
             "code": code, "vlock": vlock, "charges": list(coarse["charge"]),
             "balance_offset": zero, "charge_slope": slope, "lock_difference": differences[lock],
@@ -594,8 +608,9 @@ class Fitter:
             "phmon_mon_rise": (edges["rise", "mon_early"], edges["rise", "mon_late"]),
             "phmon_coarse_mon": tuple(0.5 * sum(brackets[name]) for name in ("mon_early", "mon_late")),
             "lock_fall_skew": differences[lock] - rises[lock],
-            "fine_passes": passes, "fine_cycles": sum(fine[name]["offset"].size for name, _ in FLAGS),
-            "fine_offset_gap_max": max(gaps["offset"]), "fine_width_gap_max": max(gaps["width"]),
+            "fine_passes": passes, "fine_cycles": fine_cycles,
+            "fine_offset_gap_max": max(gaps["offset"], default=math.nan),
+            "fine_width_gap_max": max(gaps["width"], default=math.nan),
             "fine_cpu_s": cpu,
         }
 
@@ -628,8 +643,8 @@ class Fitter:
         Returns each flag's cycles, the passes run and their CPU time.
         """
         spans = {name: (low - FINE_MARGIN_S, high + FINE_MARGIN_S) for name, (low, high) in brackets.items()}
-        found = {name: None for name, _ in FLAGS}
-        pending = dict(FLAGS)
+        found = {name: None for name in brackets}
+        pending = {name: rising for name, rising in FLAGS if name in brackets}
         cpu = 0.0
         for number in range(1, FINE_PASSES + 1):
             targets = {}

@@ -184,6 +184,18 @@ def test_fine_passes_find_known_edges_either_way_to_1_ps(monkeypatch):
     assert len(first) == 4 * 6
 
 
+def test_fine_passes_run_only_the_flags_asked(monkeypatch):
+    fitter, passes = fine_fitter(monkeypatch)
+    brackets = {"mon_early": (41.8e-12, 48.8e-12), "mon_late": (80.2e-12, 87.2e-12)}
+    found, number, _ = fitter.fine_edges("pumps", brackets, 0.3e-12)
+    assert set(found) == set(model.REFINED_FLAGS) == set(brackets)
+    assert len(passes[0][1]) == model.FINE_WARMUP + 2 * 6
+    for name in brackets:
+        rising = dict(model.FLAGS)[name]
+        assert fits.flag_edge(found[name]["offset"], found[name]["flag"], rising) == pytest.approx(
+            TRUE_EDGES[name], abs=0.5e-12)
+
+
 def test_fine_passes_fail_on_a_flag_that_never_changes(monkeypatch):
     fitter, _ = fine_fitter(monkeypatch, dict(TRUE_EDGES, lock_late=400e-12))
     brackets = {"lock_early": (14.2e-12, 21.2e-12), "mon_early": (41.8e-12, 48.8e-12),
