@@ -3,7 +3,9 @@
 
 import argparse
 import concurrent.futures
+import heapq
 import importlib
+import itertools
 import math
 import os
 import re
@@ -91,11 +93,12 @@ FINE_PASSES = 4
 FINE_KEYS = ("offset", "width", "rise")
 # the phase monitor's flags, each with the way it changes as the feedback comes later
 FLAGS = (("lock_early", False), ("mon_early", False), ("mon_late", True), ("lock_late", True))
-# Only the monitor's edges are found again on fine runs, for the phase_monitor row. The lock edges
-# keep the gain deck's 7 ps brackets: they lay 27 ps or more from the pump's balance at the three
-# corners and the crossings (lock window bench, hand runs at 8d071f8), so 3.5 ps moves no locked
-# cycle across them, and the model's lock detector meets them only as the settling loop passes.
-REFINED_FLAGS = ("mon_early", "mon_late")
+# The fine runs take all four flags in this order, each span from below, because phmon's decision
+# near an edge hangs on the offsets of the cycles before it: at ff_cold, on runs of the monitor's
+# flags alone, mon_early read late at 29.1 ps held there from enable and early at 29.1 ps reached
+# from 20.5 ps, after two warm-up cycles and after ten alike (model bench at c3c3556 and after), so
+# neither span closed; with lock_early's cycles first it closed at every corner (CI's run at 823bb14).
+REFINED_FLAGS = tuple(name for name, _ in FLAGS)
 GAIN_COLUMNS = ["ref", "fb", "up", "dn", "iout", "mon_early", "mon_late", "lock_early", "lock_late"]
 GAIN_VECTORS = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vmeter)", "v(mon_early)", "v(mon_late)",
                 "v(lock_early)", "v(lock_late)"]
@@ -1165,17 +1168,38 @@ def gain_error_pct(model_gain, fitted_gain):
     return 100 * abs(model_gain / fitted_gain - 1)
 
 
+# Ranks of the fits on the pool's queue: the chain that ends in the gain deck, its fine runs and the
+# balance runs is the longest, so its fits go first and the others fill the second process.
+CHAIN, OSCILLATOR, OTHER = 0, 1, 2
+
+
 def run_fits(env, cpu):
-    """Every fit on WORKERS processes, each started as soon as the fits it needs are done."""
+    """Every fit on WORKERS processes, each queued as soon as the fits it needs are done and started
+    by rank, the gain deck's chain first."""
     results = {}
+    ready, order, queued = [], itertools.count(), set()
+
+    def queue(rank, name, method, *args):
+        queued.add(name)
+        heapq.heappush(ready, (rank, next(order), name, method, args))
+
+    queue(CHAIN, "trim", "controller_trim")
+    queue(CHAIN, "pump_codes", "pump_codes")
+    for band in range(BANDS):
+        queue(OSCILLATOR, f"osc_band{band}", "oscillator", band, band in RAMPED_BANDS)
+    for name in ("filter_network", "presets", "noise_edges"):
+        queue(OTHER, name, name)
+
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        running = {pool.submit(worker, "pump_codes", env): "pump_codes", pool.submit(worker, "controller_trim", env): "trim"}
-        for band in range(BANDS):
-            running[pool.submit(worker, "oscillator", env, band, band in RAMPED_BANDS)] = f"osc_band{band}"
-        for name in ("filter_network", "presets", "noise_edges"):
-            running[pool.submit(worker, name, env)] = name
+        running = {}
+
+        def start():
+            while ready and len(running) < WORKERS:
+                _, _, name, method, args = heapq.heappop(ready)
+                running[pool.submit(worker, method, env, *args)] = name
 
         try:
+            start()
             while running:
                 done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
                 for job in done:
@@ -1186,12 +1210,11 @@ def run_fits(env, cpu):
                         gain = results[name]
                         for label, vtune in balance_voltages(gain["vlock"], env.vdd):
                             guess = gain["balance_offset"] + BALANCE_SLOPE_S_V * (vtune - gain["vlock"])
-                            running[pool.submit(worker, "pump_balance", env, label, gain["code"], vtune,
-                                                guess)] = f"balance_{label}"
+                            queue(CHAIN, f"balance_{label}", "pump_balance", label, gain["code"], vtune, guess)
                     if name == "pump_codes":
                         codes = results[name]
                         levels = {"up": codes["iup_window"][1], "dn": codes["idn_window"][1]}
-                        running[pool.submit(worker, "pump_pulses", env, levels)] = "pump_pulses"
+                        queue(CHAIN, "pump_pulses", "pump_pulses", levels)
                     elif name.startswith("osc_band") and all(f"osc_band{band}" in results for band in range(BANDS)):
                         tables = oscillator_tables(results, table_grid(env.vdd), env.vdd)
                         results["tables"] = tables
@@ -1201,17 +1224,16 @@ def run_fits(env, cpu):
                         swing = results["osc_band0"]["swing"]
                         for later, extra in (("port", results["lock"]), ("divider", (f_highest, swing)),
                                              ("fcount", (f_highest / 4,))):
-                            running[pool.submit(worker, later, env, *extra)] = later
+                            queue(OTHER, later, later, *extra)
                     # the gain deck runs at the controller's code and lock voltage
-                    if "pump_gain" not in cpu and "pump_gain" not in running.values() and all(
-                            key in results for key in ("trim", "pump_pulses")):
+                    if "pump_gain" not in queued and all(key in results for key in ("trim", "pump_pulses")):
                         trimmed = results["trim"]
-                        running[pool.submit(worker, "pump_gain", env, results["pump_pulses"]["t_inv"],
-                                            trimmed["code"], trimmed["vlock"])] = "pump_gain"
+                        queue(CHAIN, "pump_gain", "pump_gain", results["pump_pulses"]["t_inv"],
+                              trimmed["code"], trimmed["vlock"])
                         # the noise fit runs at every corner, beside the others, at the trimmed point
-                        running[pool.submit(worker, "noise", env, results["pump_pulses"]["t_pfd"],
-                                            results["pump_pulses"]["t_inv"], trimmed["band"], trimmed["vlock"],
-                                            trimmed["code"])] = "noise"
+                        queue(OTHER, "noise", "noise", results["pump_pulses"]["t_pfd"],
+                              results["pump_pulses"]["t_inv"], trimmed["band"], trimmed["vlock"], trimmed["code"])
+                start()
         except Exception:
             for job in running:
                 job.cancel()

@@ -1552,6 +1552,8 @@ rusage all
         if self.mode == "pair":
             return self.run_pair()
         figures = {}
+        # signoff sets a seed for a mismatch sample and leaves it empty at a corner
+        mismatch = bool(os.environ.get("SIGNOFF_SEED"))
         window_codes = [LOWEST_CODE, NOMINAL_CODE, HIGHEST_CODE]
         pool = concurrent.futures.ThreadPoolExecutor(4)
         dc_job = pool.submit(self.dc_currents, window_codes)
@@ -1578,17 +1580,21 @@ rusage all
             guess = phase["ref_path_skew"] + LOCK_PAST_SKEW - (phase["up_path"] - phase["dn_path"])
             search = self.lock_search(code, band, vlock, guess)
 
-            # beside the hold: the other paths to the tuning line, the filter's transfer and the conventional pump
+            # beside the hold: the other paths to the tuning line, the filter's transfer and the conventional
+            # pump, which only the corners' rows read; a mismatch sample is judged on its spur alone
             hold_job = pool.submit(self.lock_hold, code, band, vlock, search["delay"])
             point = point_job.result()[0]
-            conventional_job = pool.submit(self.conventional_run, code, band, vlock, search["delay"], point)
-            tristated_job = pool.submit(self.short_hold, "lock_tristated", code, band, vlock, search["delay"], en=0)
-            z_job = pool.submit(self.filter_transimpedance, code, band, vlock)
+            if not mismatch:
+                conventional_job = pool.submit(self.conventional_run, code, band, vlock, search["delay"], point)
+                tristated_job = pool.submit(self.short_hold, "lock_tristated", code, band, vlock, search["delay"],
+                                            en=0)
+                z_job = pool.submit(self.filter_transimpedance, code, band, vlock)
             final = hold_job.result()
             pulses = pulses_job.result()
-            conventional = conventional_job.result()
-            tristated = tristated_job.result()
-            z = z_job.result()
+            if not mismatch:
+                conventional = conventional_job.result()
+                tristated = tristated_job.result()
+                z = z_job.result()
         finally:
             pool.shutdown(cancel_futures=True)
 
@@ -1653,6 +1659,10 @@ rusage all
             for cycle in (SETTLED_CYCLE, DRIFT_CYCLE):
                 figures[f"off_{node}_v_c{cycle}"] = final["off_levels"][node, cycle]
 
+        if mismatch:
+            self.notes.append("mismatch_sample: the conventional copy, the tristated hold, the filter's "
+                              "transfer and the spur analysis run at the corners only")
+            return figures
         setups = self.ripple_figures(figures, kv, phase, pulses, point, final, tristated, z, conventional)
         self.model_figures(figures, setups)
 

@@ -115,12 +115,15 @@ In the model the PFD's outputs rise at its input edges and fall together, so
 its width difference equals the input offset, feedback minus reference. The
 model bench's gain deck sweeps the offset and records for every cycle the
 input offset, the width difference and the rise difference at the outputs,
-with the four flags. Its 7 ps step brackets each flag's change. The two lock
-edges are taken half-way across their brackets, since they lay 27 ps or more
-from the pump's balance at the corners and crossings (lock window bench, hand
-runs at 8d071f8) and set no row of their own. The two monitor edges, which the
-``phase_monitor`` row reads, are found again on short runs whose feedback delay
-is set cycle by cycle. The loop bench's step set takes all four edges from the
+with the four flags. Its 7 ps step brackets each flag's change, and the edges
+are then found again on short runs whose feedback delay is set cycle by
+cycle, the four flags' spans in turn from the earliest. phmon's decision near
+an edge hangs on the offsets of the cycles before it: on runs of the two
+monitor flags alone at ff_cold, mon_early read late at 29.1 ps held there
+from enable and early at 29.1 ps reached from 20.5 ps, with two warm-up
+cycles and with ten (model bench at c3c3556 and after), so its span never
+closed, while behind lock_early's cycles it closes at every corner. The loop
+bench's step set takes all four edges half-way across the gain deck's
 brackets, since its step run holds every controller pin. The first run spreads cycles at most 2.1 ps apart over each bracket
 and 0.8 ps past either end. Each later run fills the two cycles either side
 of a change at most 0.7 ps apart, and a flag whose span shows no change is

@@ -188,7 +188,7 @@ def test_fine_passes_run_only_the_flags_asked(monkeypatch):
     fitter, passes = fine_fitter(monkeypatch)
     brackets = {"mon_early": (41.8e-12, 48.8e-12), "mon_late": (80.2e-12, 87.2e-12)}
     found, number, _ = fitter.fine_edges("pumps", brackets, 0.3e-12)
-    assert set(found) == set(model.REFINED_FLAGS) == set(brackets)
+    assert set(found) == set(brackets)
     assert len(passes[0][1]) == model.FINE_WARMUP + 2 * 6
     for name in brackets:
         rising = dict(model.FLAGS)[name]
