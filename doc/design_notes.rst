@@ -840,11 +840,30 @@ Loop bench stopped on the balance table
   ``KeyError: 'balance'``. The loop bench writes its step parameters through
   the model bench's ``parameter_file``, and its fit at the loop's own lock
   point has no sweep across the tuning line. That set now carries no balance
-  table (fa35619); the fix has passed the unit tests and has not yet been run
-  through the loop bench. The same run also stopped the model bench at tt
-  after its 30 minutes: with the gain sweep from −110 ps to 2·t_inv + 170 ps,
-  the balance runs and the fine passes at the far lock edges it took 1,803 and
-  1,815 CPU s at ff_cold and ss_hot. Bringing it back inside its time is open.
+  table (fa35619); in CI's run at c3c3556 the loop bench ran to its end at
+  all three corners. The same run at 823bb14 also stopped the model bench at
+  tt after its 30 minutes: with the gain sweep from −110 ps to 2·t_inv +
+  170 ps, the balance runs and the fine passes at the far lock edges it took
+  1,803 and 1,815 CPU s at ff_cold and ss_hot, and the whole run 6,502 s.
+  The loop bench's step set now takes phmon's edges from the gain deck's
+  brackets, since its step run holds every controller pin (c3c3556: 2,409 to
+  2,464 s a corner against about 3,300 s). The model bench's pool starts the
+  chain that ends in the gain deck first (e974fd7), and a mismatch sample of
+  the pump bench, where only the spur row is judged, leaves out the
+  conventional copy, the tristated hold, the filter's transfer and the spur
+  analysis (e974fd7).
+
+Fine runs of the monitor's flags alone
+  To save time the model bench refined only mon_early and mon_late, taking
+  the lock edges from the gain deck's brackets (c3c3556). At ff_cold
+  mon_early's span never closed: held at 29.1 ps from enable the flag read
+  late, and reached from 20.5 ps it read early at the same 29.1 ps and the
+  same width difference, so each pass moved the span back (CI's run at
+  c3c3556). Ten warm-up cycles in place of two changed no reading (hand run
+  of the model bench at ff_cold on the same commit with that change). phmon's
+  decision near its edge hangs on the offsets of the cycles before it. The
+  fine runs take the four flags in turn again, lock_early's cycles first, as
+  at 823bb14, where every span closed at the three corners.
 
 Power by block
 --------------
