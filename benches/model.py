@@ -71,10 +71,14 @@ PHASEMON_HALF_WIDTH_S = 20e-12
 # a volt below the lock voltage and 170 ps a volt above it, so the guess lands within the sweep at
 # both edges. The time step stays at the gain deck's, because at 80 ps the balance at 0.3 V moved
 # 12 ps (hand runs at ss_hot). A sweep that misses the balance runs once more around the zero of a
-# line through its charges. An edge within BALANCE_GAP_V of the lock voltage is left to the gain deck.
+# line through its charges, or between the nearest cycles of opposite charge once the sweeps hold
+# both, up to BALANCE_TRIES sweeps: at ff_cold with R2 a tenth the trim rails at code 63, and at
+# 0.3 V the first sweep read -12 to -9.6 fC at 10 to 25 ps and the line's zero sent the second to
+# 75 to 89 ps, +12.8 to +22.6 fC (the planted fault's run at e974fd7). An edge within BALANCE_GAP_V
+# of the lock voltage is left to the gain deck.
 BALANCE_SLOPE_S_V = 130e-12
 BALANCE_CYCLES = 3
-BALANCE_TRIES = 2
+BALANCE_TRIES = 4
 BALANCE_GAP_V = 0.05
 # Fine passes around each flag edge. The first spreads cycles no further apart than
 # FINE_SEARCH_STEP_S over the gain deck's bracketing step and FINE_MARGIN_S either side; each later
@@ -623,6 +627,7 @@ class Fitter:
         pumps = PUMP_FILTER.format(bias=bias(code_nets(code), ["ivco", "ipresc", "ilobuf"]),
                                    wires=core_wires(("cpout", "vtune")), vlock=vtune)
         centre = guess
+        swept = {"offset": [], "charge": []}
         for attempt in range(1, BALANCE_TRIES + 1):
             first = centre - 0.5 * (BALANCE_CYCLES - 1) * GAIN_STEP_S
             name = f"pump_balance_{label}{attempt}"
@@ -635,7 +640,9 @@ class Fitter:
             except fits.FitError as error:
                 if attempt == BALANCE_TRIES:
                     raise BenchError(f"pump balance at {vtune:.3f} V: {error}") from None
-                centre = balance_centre(sweep["offset"], sweep["charge"])
+                swept["offset"] += list(sweep["offset"])
+                swept["charge"] += list(sweep["charge"])
+                centre = balance_centre(swept["offset"], swept["charge"])
 
     def fine_edges(self, pumps, brackets, skew):
         """Each flag's cycles around its edge, from short runs that close in on it pass by pass.
@@ -875,7 +882,17 @@ def balance_point(offsets, charges, widths):
 
 
 def balance_centre(offsets, charges):
-    """Offset at which a straight line through a sweep's net charges crosses zero."""
+    """Where the next balance sweep is centred: between the two nearest cycles of opposite charge
+    when the sweeps so far hold both signs, else where a straight line through the charges crosses
+    zero."""
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    order = np.argsort(offsets, kind="stable")
+    offsets, charges = offsets[order], charges[order]
+    if offsets.size >= 2 and np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges)):
+        change = np.nonzero((charges[:-1] < 0) & (charges[1:] > 0))[0]
+        if change.size:
+            k = change[-1]
+            return float(offsets[k] - charges[k] * (offsets[k + 1] - offsets[k]) / (charges[k + 1] - charges[k]))
     try:
         return fits.charge_line(offsets, charges)[0]
     except fits.FitError as error:

@@ -306,6 +306,16 @@ def test_balance_point_of_a_straight_charge_line():
     assert model.balance_centre(later, 2e-6 * (later - 67e-12)) == pytest.approx(67e-12, abs=1e-16)
 
 
+def test_balance_centre_goes_between_two_sweeps_of_opposite_charge():
+    # the planted fault's two sweeps at ff_cold, 0.3 V: all negative, then all positive
+    offsets = np.array([10.1, 17.4, 24.6, 74.8, 81.9, 88.8]) * 1e-12
+    charges = np.array([-11.97, -10.78, -9.56, 12.78, 17.96, 22.58]) * 1e-15
+    centre = model.balance_centre(offsets, charges)
+    assert centre == pytest.approx((24.6 + 9.56 * 50.2 / 22.34) * 1e-12, abs=1e-15)
+    # the order of the sweeps does not matter
+    assert model.balance_centre(offsets[::-1], charges[::-1]) == pytest.approx(centre, abs=1e-18)
+
+
 def test_balance_point_fails_on_a_missed_falling_or_garbled_sweep():
     offsets = np.array([30, 37, 44, 51]) * 1e-12
     with pytest.raises(fits.FitError):
