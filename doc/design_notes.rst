@@ -851,7 +851,12 @@ Loop bench stopped on the balance table
   chain that ends in the gain deck first (e974fd7), and a mismatch sample of
   the pump bench, where only the spur row is judged, leaves out the
   conventional copy, the tristated hold, the filter's transfer and the spur
-  analysis (e974fd7).
+  analysis (e974fd7). CI's run at e974fd7 took 5,429 s: the spec check
+  3,490 s (model bench 1,462 to 1,551 s a corner, pump samples 372 to 487
+  CPU s against 619 to 720), and the fault r2_tenth stopped the model bench
+  at ff_cold in its balance sweep at 0.3 V, where the railed code 63 put the
+  balance between the two sweeps allowed; later sweeps now go between the
+  nearest cycles of opposite charge, up to four (dbc4064, unit tests only).
 
 Fine runs of the monitor's flags alone
   To save time the model bench refined only mon_early and mon_late, taking
