@@ -1775,7 +1775,9 @@ Analysis in the mismatch samples
   corner row without samples, so those two are printed and not judged. The
   analysis' own lock geometry, 110 to 118 ps against the bench's 56 to 64 ps
   (above), is the likely cause, since a sample that moves the balance moves
-  the outside charges against the windows differently in the two.
+  the outside charges against the windows differently in the two. Since
+  e974fd7 a mismatch sample runs its spur alone, so the analysis is no longer
+  printed there.
 
 The ratio bought 0.2 to 0.35 dB
   A copy of cp written in the bench's run folder with N1, N1c and N1sw scaled
